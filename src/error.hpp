@@ -1,0 +1,15 @@
+#pragma once
+
+#include <stdexcept>
+#include <string>
+
+namespace haloop {
+
+// every refusal of an input, a kit file or a run goes through this type, so the
+// command line can print it and exit non-zero
+class Error : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+}  // namespace haloop
