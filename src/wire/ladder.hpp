@@ -1,0 +1,71 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include <Eigen/Dense>
+
+namespace haloop::wire {
+
+enum class Role { signal, power, ground, grid };
+
+struct Conductor {
+    std::string name;
+    Role role = Role::signal;
+    double x = 0, y = 0;                  // centre, um
+    double width = 0, thickness = 0;      // um
+    double resistance = 0;                // ohm/um
+    double ground_capacitance = 0;        // fF/um
+    int ground_return = -1;               // conductor whose nodes end the ground capacitance
+    std::string supply;                   // node tied at both ends, for power, ground and grid
+};
+
+struct Coupling {
+    int first = 0, second = 0;
+    double capacitance = 0;  // fF/um
+};
+
+struct Element {
+    enum Kind { resistor, inductor, capacitor, mutual };
+    Kind kind = resistor;
+    std::string name;
+    std::string node_a, node_b;  // for a mutual: the two inductors
+    double value = 0;            // ohm, H, F, or the coupling factor k
+    int section = -1;
+    int conductor = -1;          // for a mutual: the first conductor
+    int other = -1;              // for a mutual: the second conductor
+};
+
+struct Ladder {
+    int sections = 0;
+    bool inductance = false;
+    std::vector<Element> elements;
+};
+
+// the letter's six sections per 1500 um, and never fewer than two
+int letter_sections(double length);
+
+// the longest length the study accepts, um
+constexpr double longest_length = 5000;
+
+// shortest legal length for this set of conductors, um
+double shortest_length(const std::vector<Conductor>& conductors);
+
+// node k (0 at the near end, sections at the far end) of a conductor as written
+std::string node(const Conductor& conductor, int index, int sections);
+
+// R, C and, with inductance, L and K of every conductor over its whole length;
+// refuses a length out of range and a pair whose mutual is not positive
+Ladder build_ladder(const std::vector<Conductor>& conductors, const std::vector<Coupling>& couplings,
+                    double length, int sections, bool inductance);
+
+// the partial inductance matrix of one section as the elements write it, signs included
+Eigen::MatrixXd section_matrix(const Ladder& ladder, int conductors, int section);
+
+// Cholesky of the written matrix; throws naming the least eigenvalue and its conductors
+void check_matrix(const Eigen::MatrixXd& matrix, const std::vector<Conductor>& conductors);
+
+// the ladder as SPICE element lines
+std::string spice_text(const Ladder& ladder);
+
+}  // namespace haloop::wire
