@@ -1,0 +1,183 @@
+#include "bus/netlist.hpp"
+
+#include <algorithm>
+#include <cctype>
+
+#include <fmt/format.h>
+
+#include "error.hpp"
+#include "wire/ladder.hpp"
+
+namespace haloop::bus {
+
+namespace {
+
+std::string lower(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+std::string ps(double value)
+{
+    return spice::number(value * 1e-12);
+}
+
+std::string volts(double value)
+{
+    return spice::number(value);
+}
+
+// port nodes in .subckt order
+std::string instance(const std::string& name, const CellUse& cell, const std::string& input_node,
+                     const std::string& output_node)
+{
+    std::string line = name;
+    for (const auto& port : cell.netlist.ports) {
+        std::string key = lower(port);
+        if (key == "vdd")
+            line += " vdd";
+        else if (key == "vss")
+            line += " 0";
+        else if (key == lower(cell.input))
+            line += " " + input_node;
+        else if (key == lower(cell.output))
+            line += " " + output_node;
+        else {
+            auto side = std::find_if(cell.side.begin(), cell.side.end(),
+                                     [&](const auto& entry) { return lower(entry.first) == key; });
+            if (side == cell.side.end())
+                throw Error(fmt::format("port {} of {} has no connection", port, cell.netlist.name));
+            line += side->second ? " vdd" : " 0";
+        }
+    }
+    return line + " " + cell.netlist.name;
+}
+
+std::string source(const std::string& name, const std::string& node, Wave wave, double vdd, double ramp)
+{
+    switch (wave) {
+    case Wave::high: return fmt::format("{} {} 0 {}", name, node, volts(vdd));
+    case Wave::low: return fmt::format("{} {} 0 0", name, node);
+    case Wave::rise:
+        return fmt::format("{} {} 0 PWL(0 0 {} 0 {} {})", name, node, ps(ramp_start), ps(ramp_start + ramp), volts(vdd));
+    case Wave::fall:
+        return fmt::format("{} {} 0 PWL(0 {} {} {} {} 0)", name, node, volts(vdd), ps(ramp_start), volts(vdd),
+                           ps(ramp_start + ramp));
+    }
+    return "";
+}
+
+const char* direction(Wave wave)
+{
+    return wave == Wave::rise ? "rise" : "fall";
+}
+
+}  // namespace
+
+std::string BusPoint::name() const
+{
+    return fmt::format("{}_{}_{}_{}_{}", layer, spice::number(length), pattern_name(pattern), inductance ? "rlc" : "rc",
+                       wave_name(edge));
+}
+
+double stop_time(const Geometry& geometry, const BusPoint& point)
+{
+    double capacitance = (geometry.ground_capacitance + 4 * geometry.coupling_capacitance) * point.length + point.load;
+    double resistance = geometry.resistance * point.length;
+    double elmore = point.driver_resistance * capacitance + resistance * (capacitance - point.load) / 2 +
+                    resistance * point.load;
+    return ramp_start + point.ramp + 5 * elmore * 1e-3;
+}
+
+std::vector<std::string> bus_measures(Pattern pattern)
+{
+    if (pattern == Pattern::b)
+        return {"far_max", "far_min", "out_max", "out_min"};
+    return {"delay", "path", "slew2080", "slew1090"};
+}
+
+spice::Deck bus_deck(const Geometry& geometry, const BusPoint& point, const CellUse& driver,
+                     const CellUse& receiver, const Supply& supply, const Thresholds& thresholds)
+{
+    Window window = make_window(geometry, point.layer);
+    int sections = point.sections > 0 ? point.sections : wire::letter_sections(point.length);
+    wire::Ladder ladder = wire::build_ladder(window.conductors, window.couplings, point.length, sections,
+                                             point.inductance);
+    if (point.inductance)
+        for (int s = 0; s < sections; ++s)
+            wire::check_matrix(wire::section_matrix(ladder, static_cast<int>(window.conductors.size()), s),
+                               window.conductors);
+
+    std::vector<Wave> waves = wire_waves(window, point.pattern, point.edge);
+    std::string stimulus, instances;
+    for (size_t k = 0; k < window.signals.size(); ++k) {
+        const auto& signal = window.signals[k];
+        const auto& conductor = window.conductors[signal.conductor];
+        std::string name = signal_name(signal);
+        stimulus += source("V" + name, "in_" + name, input_wave(waves[k], driver.inverting), supply.vdd, point.ramp) + "\n";
+        instances += instance("XD" + name, driver, "in_" + name, wire::node(conductor, 0, sections)) + "\n";
+        instances += instance("XR" + name, receiver, wire::node(conductor, sections, sections), "out_" + name) + "\n";
+        instances += fmt::format("CL{} out_{} 0 {}\n", name, name, spice::number(point.load * 1e-15));
+    }
+
+    const auto& victim = window.signals[window.victim];
+    std::string victim_name = signal_name(victim);
+    std::string in = "v(in_" + victim_name + ")";
+    std::string far = "v(" + wire::node(window.conductors[victim.conductor], sections, sections) + ")";
+    std::string out = "v(out_" + victim_name + ")";
+    double stop = stop_time(geometry, point);
+    double vdd = supply.vdd;
+
+    std::string measures;
+    if (point.pattern == Pattern::b) {
+        std::string window_text = fmt::format("from={} to={}", ps(ramp_start), ps(stop));
+        measures += fmt::format(".meas tran far_max max {} {}\n", far, window_text);
+        measures += fmt::format(".meas tran far_min min {} {}\n", far, window_text);
+        measures += fmt::format(".meas tran out_max max {} {}\n", out, window_text);
+        measures += fmt::format(".meas tran out_min min {} {}\n", out, window_text);
+    } else {
+        Wave input = input_wave(point.edge, driver.inverting);
+        Wave output = input_wave(point.edge, receiver.inverting);
+        double trig = (input == Wave::rise ? thresholds.input_rise : thresholds.input_fall) / 100 * vdd;
+        double at_far = (point.edge == Wave::rise ? thresholds.input_rise : thresholds.input_fall) / 100 * vdd;
+        double at_out = (output == Wave::rise ? thresholds.output_rise : thresholds.output_fall) / 100 * vdd;
+        std::string start = fmt::format("trig {} val={} {}=1", in, volts(trig), direction(input));
+        measures += fmt::format(".meas tran delay {} targ {} val={} {}=LAST\n", start, far, volts(at_far),
+                                direction(point.edge));
+        measures += fmt::format(".meas tran path {} targ {} val={} {}=LAST\n", start, out, volts(at_out),
+                                direction(output));
+        auto slew = [&](const char* name, double low, double high) {
+            double first = point.edge == Wave::rise ? low : high;
+            double second = point.edge == Wave::rise ? high : low;
+            const char* edge = direction(point.edge);
+            return fmt::format(".meas tran {} trig {} val={} {}=LAST targ {} val={} {}=LAST\n", name, far,
+                               volts(first * vdd), edge, far, volts(second * vdd), edge);
+        };
+        measures += slew("slew2080", 0.2, 0.8);
+        measures += slew("slew1090", thresholds.slew_lower / 100, thresholds.slew_upper / 100);
+    }
+
+    std::string cells = driver.netlist.text;
+    if (receiver.netlist.name != driver.netlist.name)
+        cells += receiver.netlist.text;
+
+    spice::Deck deck;
+    deck.name = point.name();
+    deck.loads = supply.loads;
+    deck.measures = bus_measures(point.pattern);
+    deck.text = spice::fill(spice::read_template("bus.sp"), {
+        {"name", deck.name},
+        {"header", supply.header},
+        {"cells", cells},
+        {"vdd", volts(vdd)},
+        {"stimulus", stimulus},
+        {"instances", instances},
+        {"wires", wire::spice_text(ladder)},
+        {"stop", ps(stop)},
+        {"measures", measures},
+    });
+    return deck;
+}
+
+}  // namespace haloop::bus

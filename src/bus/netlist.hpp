@@ -1,0 +1,63 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "bus/pattern.hpp"
+#include "bus/window.hpp"
+#include "kit/netlist.hpp"
+#include "spice/deck.hpp"
+
+namespace haloop::bus {
+
+// a cell as a bus deck instantiates it
+struct CellUse {
+    kit::CellNetlist netlist;
+    std::string input;                   // the switching input
+    std::string output;
+    std::map<std::string, bool> side;    // held side inputs
+    bool inverting = false;
+};
+
+// model card, temperature and supply as the deck writes them
+struct Supply {
+    std::string header;                          // .include, .temp, .param vdd lines
+    double vdd = 0;
+    std::vector<std::filesystem::path> loads;    // files the header loads
+};
+
+// the Liberty header's thresholds, in per cent of the supply
+struct Thresholds {
+    double input_rise = 50, input_fall = 50;
+    double output_rise = 50, output_fall = 50;
+    double slew_lower = 10, slew_upper = 90;
+};
+
+struct BusPoint {
+    std::string layer = "m6";  // the victim's layer
+    double length = 1000;      // um
+    Pattern pattern = Pattern::a;
+    bool inductance = false;
+    Wave edge = Wave::rise;    // at the victim's far end
+    int sections = 0;          // 0 takes the letter's count
+    double ramp = 80;          // input 0 to 100 %, ps
+    double load = 2;           // receiver output load, fF
+    double driver_resistance = 0;  // ohm, sets the stop time only
+
+    std::string name() const;  // m6_1000_a_rlc_rise
+};
+
+inline constexpr double ramp_start = 20;  // ps
+
+// stop time: five Elmore delays of the victim's path plus the ramp, ps
+double stop_time(const Geometry& geometry, const BusPoint& point);
+
+spice::Deck bus_deck(const Geometry& geometry, const BusPoint& point, const CellUse& driver,
+                     const CellUse& receiver, const Supply& supply, const Thresholds& thresholds);
+
+// the measures of each pattern, as the deck names them
+std::vector<std::string> bus_measures(Pattern pattern);
+
+}  // namespace haloop::bus

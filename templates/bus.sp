@@ -1,0 +1,23 @@
+haloop bus {{name}}
+* written by haloop from templates/bus.sp
+{{header}}
+.options klu
+
+* cells
+{{cells}}
+
+* supply
+Vsupply vdd 0 {{vdd}}
+
+* stimulus
+{{stimulus}}
+
+* drivers, receivers and loads
+{{instances}}
+
+* wires
+{{wires}}
+
+.tran 5p {{stop}}
+{{measures}}
+.end

@@ -1,0 +1,95 @@
+#include <algorithm>
+
+#include <catch2/catch_test_macros.hpp>
+
+#include "bus/pattern.hpp"
+#include "bus/window.hpp"
+#include "error.hpp"
+
+using namespace haloop;
+using bus::Wave;
+
+TEST_CASE("the window holds 56 conductors and the victim sits between two signals")
+{
+    for (const char* layer : {"m6", "m4"}) {
+        auto window = bus::make_window(bus::Geometry{}, layer);
+        REQUIRE(window.conductors.size() == 56);
+        REQUIRE(window.signals.size() == 30);
+        const auto& victim = window.signals[window.victim];
+        REQUIRE(victim.layer == layer);
+        REQUIRE(victim.slot == 7);
+        auto adjacent = window.neighbours(window.victim);
+        REQUIRE(adjacent.size() == 2);
+        for (int k : adjacent)
+            REQUIRE(window.signals[k].layer == layer);
+    }
+    REQUIRE_THROWS_AS(bus::make_window(bus::Geometry{}, "m5"), Error);
+}
+
+TEST_CASE("ground capacitance ends on the nearest strip of the layer's own grid")
+{
+    auto window = bus::make_window(bus::Geometry{}, "m6");
+    for (const auto& signal : window.signals) {
+        const auto& wire = window.conductors[signal.conductor];
+        const auto& strip = window.conductors.at(wire.ground_return);
+        REQUIRE(strip.role == haloop::wire::Role::grid);
+        REQUIRE(strip.name.substr(0, 2) == (signal.layer == "m6" ? "gt" : "gb"));
+    }
+}
+
+TEST_CASE("pattern a puts exactly the two adjacent signals opposite to the victim")
+{
+    auto window = bus::make_window(bus::Geometry{}, "m6");
+    for (Wave edge : {Wave::rise, Wave::fall}) {
+        auto waves = bus::wire_waves(window, bus::Pattern::a, edge);
+        REQUIRE(waves[window.victim] == edge);
+        auto adjacent = window.neighbours(window.victim);
+        int opposite = 0;
+        for (size_t k = 0; k < waves.size(); ++k) {
+            if (waves[k] == bus::opposite(edge)) {
+                ++opposite;
+                REQUIRE(std::find(adjacent.begin(), adjacent.end(), static_cast<int>(k)) != adjacent.end());
+            } else {
+                REQUIRE(waves[k] == edge);
+            }
+        }
+        REQUIRE(opposite == 2);
+    }
+}
+
+TEST_CASE("pattern b holds the victim at the rail its neighbours pull away from")
+{
+    auto window = bus::make_window(bus::Geometry{}, "m4");
+    auto rising = bus::wire_waves(window, bus::Pattern::b, Wave::rise);
+    REQUIRE(rising[window.victim] == Wave::high);
+    for (int k : window.neighbours(window.victim))
+        REQUIRE(rising[k] == Wave::fall);
+    auto falling = bus::wire_waves(window, bus::Pattern::b, Wave::fall);
+    REQUIRE(falling[window.victim] == Wave::low);
+    for (int k : window.neighbours(window.victim))
+        REQUIRE(falling[k] == Wave::rise);
+}
+
+TEST_CASE("pattern c holds every other signal at its initial level")
+{
+    auto window = bus::make_window(bus::Geometry{}, "m6");
+    auto waves = bus::wire_waves(window, bus::Pattern::c, Wave::fall);
+    for (size_t k = 0; k < waves.size(); ++k)
+        REQUIRE(waves[k] == (static_cast<int>(k) == window.victim ? Wave::fall : Wave::high));
+}
+
+TEST_CASE("an inverting driver flips the input edge")
+{
+    REQUIRE(bus::input_wave(Wave::rise, false) == Wave::rise);
+    REQUIRE(bus::input_wave(Wave::rise, true) == Wave::fall);
+    REQUIRE(bus::input_wave(Wave::fall, true) == Wave::rise);
+    REQUIRE(bus::input_wave(Wave::high, true) == Wave::low);
+    REQUIRE(bus::input_wave(Wave::low, true) == Wave::high);
+}
+
+TEST_CASE("patterns and edges are read by name")
+{
+    REQUIRE(bus::parse_pattern("b") == bus::Pattern::b);
+    REQUIRE_THROWS_AS(bus::parse_pattern("d"), Error);
+    REQUIRE_THROWS_AS(bus::parse_edge("high"), Error);
+}
