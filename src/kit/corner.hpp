@@ -1,0 +1,18 @@
+#pragma once
+
+#include <optional>
+#include <string>
+
+namespace haloop::kit {
+
+struct Corner {
+    std::string name;     // tt, ff, ss, lowv
+    std::string process;  // TT, FF or SS: model card and Liberty header
+    double vdd = 0;       // V
+    double temp = 0;      // C
+};
+
+// the corner table; lowv takes the TT header and needs the study's supply
+Corner corner(const std::string& name, std::optional<double> supply = std::nullopt);
+
+}  // namespace haloop::kit

@@ -1,0 +1,192 @@
+#include "kit/function.hpp"
+
+#include <algorithm>
+#include <cctype>
+
+#include <fmt/format.h>
+
+#include "error.hpp"
+
+namespace haloop::kit {
+
+class FunctionParser {
+public:
+    FunctionParser(Function& function) : function_(function), text_(function.text_) {}
+
+    void parse()
+    {
+        function_.root_ = parse_or();
+        skip();
+        if (position_ != text_.size())
+            fail("unexpected text");
+    }
+
+private:
+    Function& function_;
+    const std::string& text_;
+    size_t position_ = 0;
+
+    [[noreturn]] void fail(const std::string& why)
+    {
+        throw Error(fmt::format("can't read Liberty function \"{}\" at character {}: {}", text_, position_ + 1, why));
+    }
+
+    void skip()
+    {
+        while (position_ < text_.size() && std::isspace(static_cast<unsigned char>(text_[position_])))
+            ++position_;
+    }
+
+    bool take(char c)
+    {
+        skip();
+        if (position_ < text_.size() && text_[position_] == c) {
+            ++position_;
+            return true;
+        }
+        return false;
+    }
+
+    int add(char op, int left = -1, int right = -1, const std::string& pin = "")
+    {
+        function_.nodes_.push_back({op, pin, left, right});
+        return static_cast<int>(function_.nodes_.size()) - 1;
+    }
+
+    int parse_or()
+    {
+        int left = parse_xor();
+        while (take('+') || take('|'))
+            left = add('+', left, parse_xor());
+        return left;
+    }
+
+    int parse_xor()
+    {
+        int left = parse_and();
+        while (take('^'))
+            left = add('^', left, parse_and());
+        return left;
+    }
+
+    bool starts_factor()
+    {
+        skip();
+        if (position_ >= text_.size())
+            return false;
+        char c = text_[position_];
+        return std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '(' || c == '!';
+    }
+
+    // juxtaposition (A B) is an AND in Liberty
+    int parse_and()
+    {
+        int left = parse_not();
+        for (;;) {
+            if (take('*') || take('&'))
+                left = add('*', left, parse_not());
+            else if (starts_factor())
+                left = add('*', left, parse_not());
+            else
+                return left;
+        }
+    }
+
+    int parse_not()
+    {
+        if (take('!'))
+            return add('!', parse_not());
+        int operand = parse_primary();
+        while (take('\''))
+            operand = add('!', operand);
+        return operand;
+    }
+
+    int parse_primary()
+    {
+        skip();
+        if (take('(')) {
+            int inner = parse_or();
+            if (!take(')'))
+                fail("missing )");
+            return inner;
+        }
+        size_t start = position_;
+        while (position_ < text_.size() &&
+               (std::isalnum(static_cast<unsigned char>(text_[position_])) || text_[position_] == '_'))
+            ++position_;
+        if (start == position_)
+            fail("expected a pin, a constant or (");
+        std::string word = text_.substr(start, position_ - start);
+        if (word == "0" || word == "1")
+            return add(word[0]);
+        if (!std::isalpha(static_cast<unsigned char>(word[0])) && word[0] != '_')
+            fail(fmt::format("{} is not a pin name", word));
+        auto& pins = function_.pins_;
+        if (std::find(pins.begin(), pins.end(), word) == pins.end())
+            pins.push_back(word);
+        return add('v', -1, -1, word);
+    }
+};
+
+Function::Function(const std::string& text) : text_(text)
+{
+    std::string trimmed = text;
+    trimmed.erase(std::remove(trimmed.begin(), trimmed.end(), '"'), trimmed.end());
+    text_ = trimmed;
+    FunctionParser(*this).parse();
+    std::sort(pins_.begin(), pins_.end());
+}
+
+bool Function::evaluate(const std::map<std::string, bool>& inputs) const
+{
+    std::vector<signed char> value(nodes_.size(), -1);
+    // nodes are stored children first, so one pass in order evaluates the tree
+    for (size_t k = 0; k < nodes_.size(); ++k) {
+        const Node& node = nodes_[k];
+        switch (node.op) {
+        case '0': value[k] = 0; break;
+        case '1': value[k] = 1; break;
+        case 'v': {
+            auto found = inputs.find(node.pin);
+            if (found == inputs.end())
+                throw Error(fmt::format("function \"{}\" needs a value for pin {}", text_, node.pin));
+            value[k] = found->second;
+            break;
+        }
+        case '!': value[k] = !value[node.left]; break;
+        case '*': value[k] = value[node.left] && value[node.right]; break;
+        case '+': value[k] = value[node.left] || value[node.right]; break;
+        case '^': value[k] = value[node.left] != value[node.right]; break;
+        }
+    }
+    return value[root_];
+}
+
+Sensitisation sensitise(const Function& function, const std::string& pin)
+{
+    const auto& pins = function.pins();
+    if (std::find(pins.begin(), pins.end(), pin) == pins.end())
+        throw Error(fmt::format("pin {} is not an input of \"{}\"", pin, function.text()));
+    std::vector<std::string> side;
+    for (const auto& other : pins)
+        if (other != pin)
+            side.push_back(other);
+    for (unsigned code = 0; code < (1u << side.size()); ++code) {
+        std::map<std::string, bool> inputs;
+        // the first side pin takes the highest bit, so counting order is the pins' order
+        for (size_t k = 0; k < side.size(); ++k)
+            inputs[side[k]] = (code >> (side.size() - 1 - k)) & 1u;
+        inputs[pin] = false;
+        bool low = function.evaluate(inputs);
+        inputs[pin] = true;
+        bool high = function.evaluate(inputs);
+        if (low != high) {
+            inputs.erase(pin);
+            return {inputs, high == false};
+        }
+    }
+    throw Error(fmt::format("no side values make \"{}\" follow pin {}", function.text(), pin));
+}
+
+}  // namespace haloop::kit

@@ -1,0 +1,74 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace haloop::kit {
+
+// a two-axis lookup table; index_1 is input transition, index_2 output load
+struct Table {
+    std::vector<double> index_1;
+    std::vector<double> index_2;
+    std::vector<std::vector<double>> values;  // values[i][j] at index_1[i], index_2[j]
+
+    // bilinear, and linear beyond the last interval as STA tools do
+    double at(double x1, double x2) const;
+};
+
+struct TimingArc {
+    std::string related_pin;
+    std::string timing_sense;  // positive_unate, negative_unate, non_unate
+    std::string when;
+    Table cell_rise, cell_fall, rise_transition, fall_transition;
+};
+
+struct Pin {
+    std::string name;
+    std::string direction;
+    std::string function;
+    double capacitance = 0;      // library capacitance unit
+    double max_capacitance = 0;  // 0 where the pin has none
+    std::vector<TimingArc> timing;
+};
+
+struct Cell {
+    std::string name;
+    std::map<std::string, Pin> pins;
+};
+
+// the header fields Haloop needs; a missing one is an error naming it
+struct Header {
+    std::string library;
+    double nom_voltage = 0;
+    double nom_temperature = 0;
+    double time_unit = 0;         // s
+    double capacitance_unit = 0;  // F
+    double input_threshold_rise = 0, input_threshold_fall = 0;    // %
+    double output_threshold_rise = 0, output_threshold_fall = 0;  // %
+    double slew_lower_rise = 0, slew_lower_fall = 0;              // %
+    double slew_upper_rise = 0, slew_upper_fall = 0;              // %
+    double slew_derate = 1;
+};
+
+struct Library {
+    std::filesystem::path file;
+    Header header;
+    std::map<std::string, Cell> cells;
+};
+
+// reads a .lib or .lib.gz; only the named cells are kept, and each must be present
+Library read_liberty(const std::filesystem::path& file, const std::vector<std::string>& cells);
+
+// the kit's Liberty holding the cell at a process corner (TT, FF, SS) under
+// $FLOW_HOME/platforms/asap7/lib/NLDM; of two dates the newer is taken
+struct LibertyChoice {
+    std::filesystem::path file;
+    std::vector<std::filesystem::path> passed_over;  // older dates of the same group
+};
+LibertyChoice find_liberty(const std::string& cell, const std::string& process,
+                           const std::filesystem::path& folder);
+std::filesystem::path kit_liberty_folder();
+
+}  // namespace haloop::kit
