@@ -1,0 +1,31 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace haloop::spice {
+
+// a deck ready to run: its text, the files it loads (hashed into the cache key)
+// and the measures that a good run must print
+struct Deck {
+    std::string name;  // for progress lines and logs, e.g. m6_1000_a_rlc_rise
+    std::string text;
+    std::vector<std::filesystem::path> loads;
+    std::vector<std::string> measures;
+};
+
+// fixed-precision number text, so equal inputs give equal decks
+std::string number(double value, int digits = 6);
+
+// fills {{key}} fields of a template; an unknown or unfilled field is an error
+std::string fill(const std::string& text, const std::map<std::string, std::string>& fields);
+
+// templates/NAME from the source tree
+std::string read_template(const std::string& name);
+
+// refuses a template whose first line is not a title or that holds a .control block
+void check_template(const std::string& text, const std::string& name);
+
+}  // namespace haloop::spice

@@ -1,0 +1,224 @@
+#include "spice/measure.hpp"
+
+#include <charconv>
+#include <cmath>
+#include <optional>
+#include <sstream>
+
+#include "error.hpp"
+
+namespace haloop::spice {
+
+namespace {
+
+std::string trim(const std::string& text)
+{
+    const auto first = text.find_first_not_of(" \t\r\n");
+    if (first == std::string::npos) {
+        return "";
+    }
+    const auto last = text.find_last_not_of(" \t\r\n");
+    return text.substr(first, last - first + 1);
+}
+
+std::string lower(std::string text)
+{
+    for (auto& character : text) {
+        if (character >= 'A' && character <= 'Z') {
+            character = static_cast<char>(character - 'A' + 'a');
+        }
+    }
+    return text;
+}
+
+bool starts_with(const std::string& text, const std::string& prefix)
+{
+    return text.rfind(prefix, 0) == 0;
+}
+
+std::vector<std::string> words(const std::string& text)
+{
+    std::vector<std::string> result;
+    std::istringstream stream(text);
+    std::string word;
+    while (stream >> word) {
+        result.push_back(word);
+    }
+    return result;
+}
+
+std::vector<std::string> split_lines(const std::string& text)
+{
+    std::vector<std::string> lines;
+    std::istringstream stream(text);
+    std::string line;
+    while (std::getline(stream, line)) {
+        if (!line.empty() && line.back() == '\r') {
+            line.pop_back();
+        }
+        lines.push_back(line);
+    }
+    return lines;
+}
+
+// the lower-case name of the measure that a failure line reports, for
+// "Error: measure  s  trig(TARG) : ...", ".meas tran s ... failed!" and "measure 's'  failed"
+std::optional<std::string> failed_measure(const std::string& line)
+{
+    const auto text = lower(trim(line));
+
+    if (starts_with(text, "error:")) {
+        const auto rest = words(text.substr(6));
+        if (rest.size() >= 2 && rest[0] == "measure") {
+            return rest[1];
+        }
+        return std::nullopt;
+    }
+
+    const auto parts = words(text);
+    if (parts.empty()) {
+        return std::nullopt;
+    }
+    const auto& card = parts.front();
+    const bool meas_card = card == ".meas" || card == ".measure" || card == "meas" || card == "measure";
+    if (meas_card && text.find("failed!") != std::string::npos) {
+        return parts.size() >= 3 ? parts[2] : std::string();
+    }
+    if (card == "measure" && text.find("failed") != std::string::npos) {
+        const auto open = text.find('\'');
+        const auto close = open == std::string::npos ? open : text.find('\'', open + 1);
+        if (close != std::string::npos) {
+            return text.substr(open + 1, close - open - 1);
+        }
+        return std::string();
+    }
+    return std::nullopt;
+}
+
+std::optional<double> read_number(std::string text)
+{
+    if (!text.empty() && text.front() == '+') {
+        text.erase(0, 1);
+    }
+    double value = 0;
+    const auto end = text.data() + text.size();
+    const auto result = std::from_chars(text.data(), end, value);
+    if (result.ec != std::errc() || result.ptr != end || !std::isfinite(value)) {
+        return std::nullopt;
+    }
+    return value;
+}
+
+std::string format(double value)
+{
+    char buffer[64];
+    const auto result = std::to_chars(buffer, buffer + sizeof buffer, value);
+    return std::string(buffer, result.ptr);
+}
+
+}  // namespace
+
+std::map<std::string, double> parse_measures(const std::string& log, const std::vector<std::string>& expected,
+                                             std::vector<std::string>& lines)
+{
+    // ngspice prints measure names in lower case
+    std::map<std::string, std::string> spelling;
+    for (const auto& name : expected) {
+        spelling.emplace(lower(name), name);
+    }
+
+    std::map<std::string, double> values;
+    lines.clear();
+    for (const auto& line : split_lines(log)) {
+        const auto failed = failed_measure(line);
+        if (failed) {
+            const auto name = spelling.find(*failed);
+            if (name != spelling.end()) {
+                throw Error("measure " + name->second + " failed: " + trim(line));
+            }
+            continue;
+        }
+
+        const auto equals = line.find('=');
+        if (equals == std::string::npos) {
+            continue;
+        }
+        const auto left = trim(line.substr(0, equals));
+        if (left.empty() || left.find_first_of(" \t") != std::string::npos) {
+            continue;
+        }
+        const auto name = spelling.find(lower(left));
+        if (name == spelling.end()) {
+            continue;
+        }
+
+        const auto right = words(line.substr(equals + 1));
+        const auto value = right.empty() ? std::nullopt : read_number(right.front());
+        if (!value) {
+            throw Error("measure " + name->second + " has no valid value: " + trim(line));
+        }
+
+        const auto known = values.find(name->second);
+        if (known != values.end() && known->second != *value) {
+            throw Error("measure " + name->second + " printed twice with different values, " + format(known->second) +
+                        " and " + format(*value));
+        }
+        values[name->second] = *value;
+        lines.push_back(line);
+    }
+
+    std::string missing;
+    for (const auto& [key, name] : spelling) {
+        if (values.count(name) == 0) {
+            missing += (missing.empty() ? "" : ", ") + name;
+        }
+    }
+    if (!missing.empty()) {
+        throw Error("measure missing from the log: " + missing);
+    }
+    return values;
+}
+
+std::map<std::string, double> parse_measures(const std::string& log, const std::vector<std::string>& expected)
+{
+    std::vector<std::string> lines;
+    return parse_measures(log, expected, lines);
+}
+
+std::vector<std::string> error_lines(const std::string& log)
+{
+    static const std::vector<std::string> prefixes = {"Error", "ERROR", "Fatal"};
+    static const std::vector<std::string> markers = {
+        "simulation(s) aborted",
+        "Timestep too small",
+        "Unable to open input file",
+        "no such command",
+        "is not a valid",
+        "Undefined parameter",
+        "Too few parameters for subcircuit",
+        "Too many parameters for subcircuit",
+    };
+
+    std::vector<std::string> found;
+    for (const auto& line : split_lines(log)) {
+        // a failed measure is reported by parse_measures, with its name
+        if (failed_measure(line)) {
+            continue;
+        }
+
+        const auto text = trim(line);
+        bool bad = lower(text).find("error:") != std::string::npos;
+        for (const auto& prefix : prefixes) {
+            bad = bad || starts_with(text, prefix);
+        }
+        for (const auto& marker : markers) {
+            bad = bad || text.find(marker) != std::string::npos;
+        }
+        if (bad) {
+            found.push_back(text);
+        }
+    }
+    return found;
+}
+
+}  // namespace haloop::spice

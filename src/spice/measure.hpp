@@ -1,0 +1,20 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace haloop::spice {
+
+// the values of the named .meas results in an ngspice log; a missing,
+// failed or garbled measure, or one printed twice with different values, throws
+std::map<std::string, double> parse_measures(const std::string& log, const std::vector<std::string>& expected);
+
+// the same, and also the log lines that held the values, in log order
+std::map<std::string, double> parse_measures(const std::string& log, const std::vector<std::string>& expected,
+                                             std::vector<std::string>& lines);
+
+// lines of a log that make a run worthless (errors, aborts, timestep too small)
+std::vector<std::string> error_lines(const std::string& log);
+
+}  // namespace haloop::spice

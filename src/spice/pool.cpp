@@ -1,0 +1,601 @@
+#include "spice/pool.hpp"
+
+#include <algorithm>
+#include <atomic>
+#include <cctype>
+#include <cerrno>
+#include <chrono>
+#include <cstdlib>
+#include <cstring>
+#include <fstream>
+#include <iostream>
+#include <mutex>
+#include <sstream>
+#include <system_error>
+#include <thread>
+
+#include <fcntl.h>
+#include <openssl/evp.h>
+#include <spawn.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <fmt/format.h>
+
+#include "error.hpp"
+#include "spice/measure.hpp"
+
+extern char** environ;
+
+namespace haloop::spice {
+
+namespace {
+
+namespace fs = std::filesystem;
+
+class Sha256 {
+public:
+    Sha256() : context(EVP_MD_CTX_new())
+    {
+        if (context == nullptr || EVP_DigestInit_ex(context, EVP_sha256(), nullptr) != 1) {
+            EVP_MD_CTX_free(context);
+            throw Error("cannot start a SHA-256 digest");
+        }
+    }
+    Sha256(const Sha256&) = delete;
+    Sha256& operator=(const Sha256&) = delete;
+    ~Sha256() { EVP_MD_CTX_free(context); }
+
+    void add(const char* data, std::size_t size)
+    {
+        if (EVP_DigestUpdate(context, data, size) != 1) {
+            throw Error("SHA-256 digest failed");
+        }
+    }
+
+    // a label and the length go first, so that no two sets of parts give the same stream
+    void add_part(const std::string& label, const std::string& bytes)
+    {
+        const auto head = label + " " + std::to_string(bytes.size()) + "\n";
+        add(head.data(), head.size());
+        add(bytes.data(), bytes.size());
+    }
+
+    std::string hex()
+    {
+        unsigned char digest[EVP_MAX_MD_SIZE];
+        unsigned int size = 0;
+        if (EVP_DigestFinal_ex(context, digest, &size) != 1) {
+            throw Error("SHA-256 digest failed");
+        }
+        static const char digits[] = "0123456789abcdef";
+        std::string text;
+        for (unsigned int index = 0; index < size; ++index) {
+            text += digits[digest[index] >> 4];
+            text += digits[digest[index] & 15];
+        }
+        return text;
+    }
+
+private:
+    EVP_MD_CTX* context;
+};
+
+std::string file_digest(const fs::path& path)
+{
+    std::ifstream file(path, std::ios::binary);
+    if (!file || fs::is_directory(path)) {
+        throw Error("loaded file " + path.string() + " is missing or unreadable");
+    }
+    Sha256 digest;
+    std::vector<char> buffer(1 << 16);
+    while (file) {
+        file.read(buffer.data(), static_cast<std::streamsize>(buffer.size()));
+        digest.add(buffer.data(), static_cast<std::size_t>(file.gcount()));
+    }
+    if (file.bad()) {
+        throw Error("cannot read loaded file " + path.string());
+    }
+    return digest.hex();
+}
+
+// the OSDI library of a batch is hashed once, not once per deck
+std::string deck_key(const Deck& deck, const std::string& spiceinit, const std::string& version,
+                     std::map<fs::path, std::string>& digests)
+{
+    Sha256 digest;
+    digest.add_part("deck", deck.text);
+    for (const auto& path : deck.loads) {
+        auto known = digests.find(path);
+        if (known == digests.end()) {
+            known = digests.emplace(path, file_digest(path)).first;
+        }
+        digest.add_part("load", known->second);
+    }
+    digest.add_part("spiceinit", spiceinit);
+    digest.add_part("version", version);
+    return digest.hex();
+}
+
+std::string lower(std::string text)
+{
+    for (auto& character : text) {
+        if (character >= 'A' && character <= 'Z') {
+            character = static_cast<char>(character - 'A' + 'a');
+        }
+    }
+    return text;
+}
+
+std::optional<std::string> read_text(const fs::path& path)
+{
+    std::ifstream file(path, std::ios::binary);
+    if (!file) {
+        return std::nullopt;
+    }
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+void write_text(const fs::path& path, const std::string& text)
+{
+    std::ofstream file(path, std::ios::binary | std::ios::trunc);
+    file << text;
+    file.close();
+    if (!file) {
+        throw Error("cannot write " + path.string());
+    }
+}
+
+std::string log_name(const std::string& name)
+{
+    std::string text;
+    for (const char character : name) {
+        const bool plain = std::isalnum(static_cast<unsigned char>(character)) || character == '_' ||
+                           character == '-' || character == '.' || character == '+';
+        text += plain ? character : '_';
+    }
+    if (text.empty() || text.front() == '.') {
+        text = "deck" + text;
+    }
+    return text + ".log";
+}
+
+std::optional<std::string> find_program(const std::string& program)
+{
+    const auto runnable = [](const fs::path& path) {
+        std::error_code error;
+        return fs::is_regular_file(path, error) && access(path.c_str(), X_OK) == 0;
+    };
+
+    if (program.empty()) {
+        return std::nullopt;
+    }
+    if (program.find('/') != std::string::npos) {
+        const auto path = fs::absolute(program);
+        return runnable(path) ? std::optional<std::string>(path.string()) : std::nullopt;
+    }
+
+    const char* search = std::getenv("PATH");
+    std::istringstream folders(search != nullptr ? search : "/usr/local/bin:/usr/bin:/bin");
+    std::string folder;
+    while (std::getline(folders, folder, ':')) {
+        const auto path = fs::absolute(fs::path(folder.empty() ? "." : folder) / program);
+        if (runnable(path)) {
+            return path.string();
+        }
+    }
+    return std::nullopt;
+}
+
+struct Exit {
+    int error = 0;  // errno when the program could not be started
+    int status = 0;
+};
+
+// stdout and stderr go to the log, and the child runs in folder
+Exit run_program(const std::vector<std::string>& arguments, const fs::path& folder, const fs::path& log,
+                 const std::vector<char*>& environment)
+{
+    std::vector<char*> argv;
+    for (const auto& argument : arguments) {
+        argv.push_back(const_cast<char*>(argument.c_str()));
+    }
+    argv.push_back(nullptr);
+
+    posix_spawn_file_actions_t actions;
+    posix_spawn_file_actions_init(&actions);
+    posix_spawn_file_actions_addchdir_np(&actions, folder.c_str());
+    posix_spawn_file_actions_addopen(&actions, 0, "/dev/null", O_RDONLY, 0);
+    posix_spawn_file_actions_addopen(&actions, 1, log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    posix_spawn_file_actions_adddup2(&actions, 1, 2);
+
+    Exit exit;
+    pid_t child = 0;
+    exit.error = posix_spawn(&child, argv.front(), &actions, nullptr, argv.data(), environment.data());
+    posix_spawn_file_actions_destroy(&actions);
+    if (exit.error != 0) {
+        return exit;
+    }
+
+    while (waitpid(child, &exit.status, 0) < 0) {
+        if (errno != EINTR) {
+            exit.error = errno;
+            return exit;
+        }
+    }
+    return exit;
+}
+
+struct Group {
+    std::string key;
+    std::vector<std::size_t> members;
+    std::vector<std::string> measures;  // union over the members
+};
+
+// what every run of a batch shares: the run folder setup, the child environment, ngspice and its version
+class Batch {
+public:
+    explicit Batch(const PoolSettings& settings) : root(fs::absolute(settings.run_root))
+    {
+        fs::create_directories(root);
+        version_log = root / "ngspice-version.log";
+        spiceinit = "set num_threads=1\n";
+        if (!settings.osdi.empty()) {
+            osdi = fs::absolute(settings.osdi);
+            spiceinit += "osdi " + osdi.string() + "\n";
+        }
+
+        // child environment
+        for (char** variable = environ; *variable != nullptr; ++variable) {
+            const std::string text = *variable;
+            if (text.rfind("OMP_NUM_THREADS=", 0) != 0 && text.rfind("SPICE_USERINIT_DIR=", 0) != 0) {
+                variables.push_back(text);
+            }
+        }
+        variables.push_back("OMP_NUM_THREADS=1");
+        for (auto& variable : variables) {
+            environment.push_back(variable.data());
+        }
+        environment.push_back(nullptr);
+
+        // ngspice and its version
+        const auto see = ", see " + version_log.string();
+        const auto found = find_program(settings.ngspice);
+        if (!found) {
+            const auto reason = "ngspice (" + settings.ngspice + ") not found";
+            write_text(version_log, reason + "\n");
+            failure = reason + see;
+            return;
+        }
+        program = *found;
+        const auto exit = run_program({program, "-v"}, root, version_log, environment);
+        if (exit.error != 0) {
+            failure = "cannot start " + program + ": " + std::strerror(exit.error) + see;
+            return;
+        }
+        std::istringstream text(read_text(version_log).value_or(""));
+        for (std::string line; std::getline(text, line);) {
+            if (line.find("ngspice") != std::string::npos) {
+                version = line;
+                break;
+            }
+        }
+        if (version.empty()) {
+            failure = program + " -v printed no version line" + see;
+        }
+    }
+    Batch(const Batch&) = delete;
+    Batch& operator=(const Batch&) = delete;
+
+    std::string key(const Deck& deck, std::map<fs::path, std::string>& digests) const
+    {
+        if (osdi.empty()) {
+            return deck_key(deck, spiceinit, version, digests);
+        }
+        auto loaded = deck;
+        loaded.loads.push_back(osdi);
+        return deck_key(loaded, spiceinit, version, digests);
+    }
+
+    fs::path root;
+    fs::path osdi;
+    fs::path version_log;
+    std::string spiceinit;
+    std::vector<std::string> variables;
+    std::vector<char*> environment;  // points into variables
+    std::string program;
+    std::string version;
+    std::string failure;  // why ngspice cannot be used, empty when it can
+};
+
+fs::path entry_path(const fs::path& cache, const std::string& key)
+{
+    return cache / key.substr(0, 2) / (key + ".meas");
+}
+
+std::atomic<unsigned long> temporary_count{0};
+
+// written under a temporary name and renamed, so an interrupted write leaves no entry
+void store(const fs::path& cache, const std::string& key, const std::vector<std::string>& lines)
+{
+    const auto entry = entry_path(cache, key);
+    const auto folder = entry.parent_path();
+    fs::create_directories(folder);
+    const auto temporary = folder / (key + ".meas.tmp." + std::to_string(getpid()) + "." +
+                                     std::to_string(temporary_count++));
+
+    std::string text;
+    for (const auto& line : lines) {
+        text += line + "\n";
+    }
+
+    const int file = open(temporary.c_str(), O_WRONLY | O_CREAT | O_EXCL | O_CLOEXEC, 0644);
+    if (file < 0) {
+        throw Error("cannot create " + temporary.string() + ": " + std::strerror(errno));
+    }
+    std::size_t written = 0;
+    while (written < text.size()) {
+        const auto count = write(file, text.data() + written, text.size() - written);
+        if (count < 0 && errno == EINTR) {
+            continue;
+        }
+        if (count <= 0) {
+            const int error = errno;
+            close(file);
+            unlink(temporary.c_str());
+            throw Error("cannot write " + temporary.string() + ": " + std::strerror(error));
+        }
+        written += static_cast<std::size_t>(count);
+    }
+    if (fsync(file) != 0 || close(file) != 0) {
+        const int error = errno;
+        unlink(temporary.c_str());
+        throw Error("cannot write " + temporary.string() + ": " + std::strerror(error));
+    }
+    if (rename(temporary.c_str(), entry.c_str()) != 0) {
+        const int error = errno;
+        unlink(temporary.c_str());
+        throw Error("cannot rename " + temporary.string() + ": " + std::strerror(error));
+    }
+}
+
+}  // namespace
+
+std::string cache_key(const Deck& deck, const std::string& spiceinit, const std::string& version)
+{
+    std::map<fs::path, std::string> digests;
+    return deck_key(deck, spiceinit, version, digests);
+}
+
+std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& settings)
+{
+    if (settings.jobs < 1) {
+        throw Error("jobs must be at least 1, not " + std::to_string(settings.jobs));
+    }
+
+    std::vector<Result> results(decks.size());
+    for (std::size_t index = 0; index < decks.size(); ++index) {
+        results[index].name = decks[index].name;
+    }
+    if (decks.empty()) {
+        return results;
+    }
+
+    // progress
+    std::mutex output;
+    std::size_t finished = 0;
+    const auto report = [&](std::size_t index, const std::string& text) {
+        std::lock_guard<std::mutex> lock(output);
+        ++finished;
+        if (settings.progress) {
+            std::cerr << fmt::format("[{}/{}] {} {}\n", finished, decks.size(), decks[index].name, text);
+        }
+    };
+
+    const Batch batch(settings);
+    if (!batch.failure.empty()) {
+        for (std::size_t index = 0; index < decks.size(); ++index) {
+            results[index].reason = batch.failure;
+            results[index].log = batch.version_log;
+            report(index, "failed");
+        }
+        return results;
+    }
+
+    // keys, with equal keys in one group
+    std::vector<Group> groups;
+    std::map<std::string, std::size_t> group_of_key;
+    std::map<fs::path, std::string> digests;
+    for (std::size_t index = 0; index < decks.size(); ++index) {
+        const auto& deck = decks[index];
+        try {
+            results[index].key = batch.key(deck, digests);
+        } catch (const Error& error) {
+            results[index].reason = error.what();
+            report(index, "failed");
+            continue;
+        }
+
+        const auto [known, added] = group_of_key.emplace(results[index].key, groups.size());
+        if (added) {
+            groups.push_back({results[index].key, {}, {}});
+        }
+        auto& group = groups[known->second];
+        group.members.push_back(index);
+        for (const auto& name : deck.measures) {
+            bool listed = false;
+            for (const auto& other : group.measures) {
+                listed = listed || lower(other) == lower(name);
+            }
+            if (!listed) {
+                group.measures.push_back(name);
+            }
+        }
+    }
+
+    // cache hits (an entry that lacks a measure is run again)
+    std::vector<const Group*> pending;
+    for (const auto& group : groups) {
+        const auto entry = entry_path(settings.cache, group.key);
+        const auto text = read_text(entry);
+        bool hit = false;
+        if (text) {
+            try {
+                parse_measures(*text, group.measures);
+                for (const auto index : group.members) {
+                    results[index].measures = parse_measures(*text, decks[index].measures);
+                    results[index].ok = true;
+                    results[index].cached = true;
+                    results[index].log = entry;
+                }
+                hit = true;
+            } catch (const Error&) {
+                for (const auto index : group.members) {
+                    results[index] = Result{decks[index].name, false, false, "", {}, group.key, {}};
+                }
+            }
+        }
+        if (hit) {
+            for (const auto index : group.members) {
+                report(index, "cached");
+            }
+        } else {
+            pending.push_back(&group);
+        }
+    }
+
+    const auto run_group = [&](const Group& group, const fs::path& folder) {
+        const auto& deck = decks[group.members.front()];
+        const auto log = folder / log_name(deck.name);
+        std::string reason;
+        const auto start = std::chrono::steady_clock::now();
+
+        try {
+            write_text(folder / "deck.sp", deck.text);
+            const auto exit = run_program({batch.program, "-b", "deck.sp"}, folder, log, batch.environment);
+            const auto text = read_text(log).value_or("");
+            const auto errors = error_lines(text);
+            const auto see = ", see " + log.string();
+
+            if (exit.error != 0) {
+                reason = "cannot run " + batch.program + ": " + std::strerror(exit.error) + see;
+            } else if (WIFSIGNALED(exit.status)) {
+                reason = "ngspice was killed by signal " + std::to_string(WTERMSIG(exit.status)) + see;
+            } else if (!errors.empty()) {
+                reason = "ngspice printed an error (" + errors.front() + ")" + see;
+            } else if (!WIFEXITED(exit.status) || WEXITSTATUS(exit.status) != 0) {
+                reason = "ngspice exited with status " + std::to_string(WEXITSTATUS(exit.status)) + see;
+            } else {
+                std::vector<std::string> lines;
+                try {
+                    parse_measures(text, group.measures, lines);
+                    for (const auto index : group.members) {
+                        results[index].measures = parse_measures(text, decks[index].measures);
+                    }
+                } catch (const Error& error) {
+                    reason = error.what() + see;
+                }
+                if (reason.empty()) {
+                    try {
+                        store(settings.cache, group.key, lines);
+                    } catch (const std::exception& error) {
+                        std::lock_guard<std::mutex> lock(output);
+                        std::cerr << "cache entry for " << deck.name << " not written: " << error.what() << "\n";
+                    }
+                }
+            }
+        } catch (const std::exception& error) {
+            reason = error.what();
+        }
+
+        const std::chrono::duration<double> seconds = std::chrono::steady_clock::now() - start;
+        for (const auto index : group.members) {
+            auto& result = results[index];
+            result.ok = reason.empty();
+            result.cached = false;
+            result.reason = reason;
+            result.log = log;
+            if (!result.ok) {
+                result.measures.clear();
+            }
+            auto text = fmt::format("{:.1f} s", seconds.count());
+            if (index != group.members.front()) {
+                text += ", same run as " + deck.name;
+            }
+            report(index, result.ok ? text : text + ", failed");
+        }
+    };
+
+    // workers
+    std::atomic<std::size_t> next{0};
+    const auto work = [&](int worker) {
+        const auto folder = batch.root / ("w" + std::to_string(worker));
+        std::string setup_error;
+        try {
+            fs::create_directories(folder);
+            write_text(folder / ".spiceinit", batch.spiceinit);
+        } catch (const std::exception& error) {
+            setup_error = error.what();
+        }
+
+        for (auto index = next++; index < pending.size(); index = next++) {
+            if (setup_error.empty()) {
+                run_group(*pending[index], folder);
+                continue;
+            }
+            for (const auto member : pending[index]->members) {
+                results[member].reason = "cannot set up " + folder.string() + ": " + setup_error;
+                report(member, "failed");
+            }
+        }
+    };
+
+    const auto count = std::min<std::size_t>(static_cast<std::size_t>(settings.jobs), pending.size());
+    std::vector<std::thread> threads;
+    for (std::size_t worker = 0; worker < count; ++worker) {
+        try {
+            threads.emplace_back(work, static_cast<int>(worker));
+        } catch (const std::system_error&) {
+            break;
+        }
+    }
+    for (auto& thread : threads) {
+        thread.join();
+    }
+
+    // no thread could be started, so the work is done here
+    if (threads.empty() && count > 0) {
+        work(0);
+    }
+    return results;
+}
+
+std::size_t cached_count(const std::vector<Deck>& decks, const PoolSettings& settings)
+{
+    if (decks.empty()) {
+        return 0;
+    }
+    const Batch batch(settings);
+    if (!batch.failure.empty()) {
+        return 0;
+    }
+
+    std::size_t count = 0;
+    std::map<fs::path, std::string> digests;
+    for (const auto& deck : decks) {
+        try {
+            const auto text = read_text(entry_path(settings.cache, batch.key(deck, digests)));
+            if (text) {
+                parse_measures(*text, deck.measures);
+                ++count;
+            }
+        } catch (const Error&) {
+            continue;
+        }
+    }
+    return count;
+}
+
+}  // namespace haloop::spice

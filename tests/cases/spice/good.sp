@@ -1,0 +1,5 @@
+rc template
+r1 a 0 {{r}}
+c1 a 0 {{c}}
+.tran 5p {{stop}}
+.end
