@@ -1,0 +1,41 @@
+#include <iostream>
+
+#include <CLI/CLI.hpp>
+#include <fmt/format.h>
+
+#include "error.hpp"
+#include "study/bench.hpp"
+#include "study/study.hpp"
+
+int main(int argc, char** argv)
+{
+    CLI::App app{"haloop: RC against RLC on a coupled ASAP7 bus"};
+    app.require_subcommand(1);
+    haloop::study::BenchOptions options;
+    std::string file;
+
+    auto* run = app.add_subcommand("run", "run every stage a study supports, at each of its corners");
+    auto* plan = app.add_subcommand("plan", "print the number of runs, how many are cached, and a time estimate");
+    auto* bench = app.add_subcommand("bench", "run a study at one corner and print its figures for signoff");
+    for (auto* command : {run, plan, bench}) {
+        command->add_option("study", file, "study file")->required()->check(CLI::ExistingFile);
+        command->add_option("-j", options.jobs, "ngspice runs at a time")->check(CLI::Range(1, 64));
+        command->add_option("--corner", options.corner, "corner, where signoff does not give one");
+    }
+    bench->add_flag("--write-reference", options.write_reference,
+                    "write the study's reference file from this run");
+
+    CLI11_PARSE(app, argc, argv);
+
+    try {
+        auto study = haloop::study::read_study(file);
+        if (run->parsed())
+            return haloop::study::run_study(study, options, std::cout);
+        if (plan->parsed())
+            return haloop::study::plan_study(study, options, std::cout);
+        return haloop::study::bench(study, options, std::cout);
+    } catch (const haloop::Error& error) {
+        std::cerr << "haloop: " << error.what() << "\n";
+        return 2;
+    }
+}

@@ -1,0 +1,165 @@
+#include "study/bench.hpp"
+
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <ostream>
+
+#include <fmt/format.h>
+
+#include "error.hpp"
+#include "study/cells.hpp"
+#include "study/reference.hpp"
+#include "study/setup.hpp"
+#include "study/sweep.hpp"
+
+namespace haloop::study {
+
+namespace {
+
+void print(std::ostream& out, const std::string& name, double value)
+{
+    out << fmt::format("{} = {:.6g}\n", name, value);
+}
+
+// runs one corner; figures are printed and appended to collected
+bool run_corner(const Study& study, const Source& source, const BenchOptions& options, std::ostream& out,
+                Figures& collected)
+{
+    auto settings = pool_settings(options.jobs);
+    bool ok = true;
+
+    if (study.cells) {
+        auto plan = plan_cells(source, *study.cells);
+        auto results = spice::run_all(plan.decks, settings);
+        for (const auto& result : results)
+            if (!result.ok) {
+                std::cerr << fmt::format("run {} failed: {}\n", result.name, result.reason);
+                ok = false;
+            }
+        if (ok) {
+            auto summary = summarise_cells(plan, results);
+            out << fmt::format("# greatest median: {} {}\n", summary.worst_median.group, summary.worst_median.quantity);
+            out << fmt::format("# worst point: {} {}, ngspice {:.4g} ps against the table's {:.4g} ps\n",
+                               summary.worst_point.point.name(), summary.worst_quantity,
+                               summary.worst_quantity == "delay" ? summary.worst_point.delay : summary.worst_point.slew,
+                               summary.worst_quantity == "delay" ? summary.worst_point.point.table_delay
+                                                                 : summary.worst_point.point.table_slew);
+            Figures figures{{"kit_median_error_pct", summary.worst_median.median}};
+            double worst = summary.worst_quantity == "delay" ? summary.worst_point.delay_error
+                                                             : summary.worst_point.slew_error;
+            figures.push_back({"kit_worst_point_error_pct", std::abs(worst)});
+            for (const auto& group : summary.medians)
+                figures.push_back({fmt::format("kit_median_{}_{}_pct", group.group, group.quantity), group.median});
+            for (const auto& [name, value] : figures) {
+                print(out, name, value);
+                collected.push_back({name, value});
+            }
+        }
+    }
+
+    if (study.bus) {
+        auto plan = plan_bus(source, *study.bus);
+        auto results = spice::run_all(plan.decks, settings);
+        auto outcome = bus_outcome(plan, results);
+        for (const auto& failure : outcome.failures) {
+            std::cerr << "run failed: " << failure << "\n";
+            ok = false;
+        }
+        for (const auto& [name, value] : outcome.figures) {
+            print(out, name, value);
+            collected.push_back({name, value});
+        }
+        if (study.reference) {
+            if (options.write_reference) {
+                if (!ok)
+                    throw Error("a run failed, so no reference is written");
+                Figures rows;
+                for (const auto& entry : outcome.figures)
+                    if (entry.first.find("pushout") == std::string::npos &&
+                        entry.first.find("noise_ratio") == std::string::npos)
+                        rows.push_back(entry);
+                write_reference(*study.reference, study.file, rows);
+                std::cerr << "wrote " << study.reference->string() << "\n";
+            } else if (ok) {
+                for (const auto& [name, value] : reference_shifts(read_reference(*study.reference), outcome.figures)) {
+                    print(out, name, value);
+                    collected.push_back({name, value});
+                }
+            }
+        }
+    }
+    return ok;
+}
+
+}  // namespace
+
+spice::PoolSettings pool_settings(int jobs)
+{
+    spice::PoolSettings settings;
+    settings.jobs = jobs;
+    if (const char* folder = std::getenv("SIGNOFF_DIR"); folder && *folder)
+        settings.run_root = std::filesystem::path(folder) / "runs";
+    settings.osdi = osdi_library();
+    return settings;
+}
+
+int bench(const Study& study, const BenchOptions& options, std::ostream& out)
+{
+    Source source = under_signoff() ? signoff_source(study.supply)
+                                    : kit_source(options.corner.value_or(study.corners.front()), study.supply);
+    Figures figures;
+    return run_corner(study, source, options, out, figures) ? 0 : 1;
+}
+
+int run_study(const Study& study, const BenchOptions& options, std::ostream& out)
+{
+    auto folder = std::filesystem::path("build") / study.name;
+    std::filesystem::create_directories(folder);
+    std::ofstream table(folder / "figures.csv");
+    table << "corner,figure,value\n";
+    bool ok = true;
+    for (const auto& corner : study.corners) {
+        if (options.corner && *options.corner != corner)
+            continue;
+        out << fmt::format("# corner {}\n", corner);
+        Figures figures;
+        ok = run_corner(study, kit_source(corner, study.supply), options, out, figures) && ok;
+        for (const auto& [name, value] : figures)
+            table << fmt::format("{},{},{:.6g}\n", corner, name, value);
+    }
+    out << fmt::format("# figures in {}\n", (folder / "figures.csv").string());
+    out << "# not computed: the report, the SPEF and SDC views, the derate, the noise sweep and the threshold length "
+           "are not built yet (signoff/pending)\n";
+    return ok ? 0 : 1;
+}
+
+int plan_study(const Study& study, const BenchOptions& options, std::ostream& out)
+{
+    auto settings = pool_settings(options.jobs);
+    size_t runs = 0, cached = 0;
+    double seconds = 0;
+    for (const auto& corner : study.corners) {
+        Source source = kit_source(corner, study.supply);
+        std::vector<spice::Deck> decks;
+        if (study.cells) {
+            auto plan = plan_cells(source, *study.cells);
+            decks.insert(decks.end(), plan.decks.begin(), plan.decks.end());
+            seconds += 1.5 * plan.decks.size();
+        }
+        if (study.bus) {
+            auto plan = plan_bus(source, *study.bus);
+            decks.insert(decks.end(), plan.decks.begin(), plan.decks.end());
+            // planning runs: 11 s RC and 22 s RLC for a 1000 um bus, growing with sections and stop time
+            for (const auto& point : plan.points)
+                seconds += (point.inductance ? 22.0 : 11.0) * point.length / 1000;
+        }
+        runs += decks.size();
+        cached += spice::cached_count(decks, settings);
+    }
+    out << fmt::format("runs = {}\ncached = {}\nestimate_minutes = {:.1f}\n", runs, cached,
+                       seconds / 60 / std::max(1, options.jobs));
+    return 0;
+}
+
+}  // namespace haloop::study

@@ -1,0 +1,206 @@
+#include "study/cells.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+
+#include <fmt/format.h>
+
+#include "error.hpp"
+#include "kit/function.hpp"
+
+namespace haloop::study {
+
+namespace {
+
+constexpr double start = 20;  // ps
+
+std::string lower(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+}  // namespace
+
+std::string CellPoint::name() const
+{
+    return fmt::format("{}_{}_{}", group(), slew_index, load_index);
+}
+
+std::string CellPoint::group() const
+{
+    return fmt::format("{}_{}_{}_{}", cell, pin, output, rise ? "rise" : "fall");
+}
+
+double median(std::vector<double> values)
+{
+    if (values.empty())
+        throw Error("median of no values");
+    std::sort(values.begin(), values.end());
+    size_t n = values.size();
+    return n % 2 ? values[n / 2] : (values[n / 2 - 1] + values[n / 2]) / 2;
+}
+
+CellPlan plan_cells(const Source& source, const CellSweep& sweep)
+{
+    CellPlan plan;
+    for (const auto& name : sweep.cells) {
+        const auto& library = liberty(source, name);
+        const auto& cell = library.cells.at(name);
+        const auto& header = library.header;
+        auto netlist = cell_netlist(source, name);
+        double time = header.time_unit / 1e-12;          // table unit in ps
+        double capacitance = header.capacitance_unit / 1e-15;  // table unit in fF
+        double slew_span = (header.slew_upper_rise - header.slew_lower_rise) / 100;
+        double vdd = source.supply.vdd;
+
+        for (const auto& [output, pin] : cell.pins) {
+            if (pin.direction != "output")
+                continue;
+            kit::Function function(pin.function);
+            std::map<std::string, int> seen;
+            for (const auto& arc : pin.timing) {
+                if (++seen[arc.related_pin] > 1)
+                    throw Error(fmt::format("{} has more than one timing group from {} to {}", name, arc.related_pin,
+                                            output));
+                auto sensitised = kit::sensitise(function, arc.related_pin);
+                for (bool rise : {true, false}) {
+                    const auto& delays = rise ? arc.cell_rise : arc.cell_fall;
+                    const auto& slews = rise ? arc.rise_transition : arc.fall_transition;
+                    bool input_rise = rise != sensitised.inverting;
+                    for (int i : sweep.grid) {
+                        for (int j : sweep.grid) {
+                            if (i >= static_cast<int>(delays.index_1.size()) ||
+                                j >= static_cast<int>(delays.index_2.size()))
+                                throw Error(fmt::format("grid position {} or {} is beyond the {}x{} table of {}", i, j,
+                                                        delays.index_1.size(), delays.index_2.size(), name));
+                            CellPoint point;
+                            point.cell = name;
+                            point.pin = arc.related_pin;
+                            point.output = output;
+                            point.rise = rise;
+                            point.slew_index = i;
+                            point.load_index = j;
+                            point.slew = delays.index_1[i];
+                            point.load = delays.index_2[j];
+                            point.table_delay = delays.values[i][j];
+                            point.table_slew = slews.at(point.slew, point.load);
+
+                            double ramp = point.slew * time * header.slew_derate / slew_span;
+                            // the window is sized from the kit's own figures, ten times over
+                            double stop = start + ramp + 10 * (point.table_delay + point.table_slew) * time;
+
+                            std::string stimulus;
+                            if (input_rise)
+                                stimulus = fmt::format("Vin in 0 PWL(0 0 {} 0 {} {})", spice::number(start * 1e-12),
+                                                       spice::number((start + ramp) * 1e-12), spice::number(vdd));
+                            else
+                                stimulus = fmt::format("Vin in 0 PWL(0 {} {} {} {} 0)", spice::number(vdd),
+                                                       spice::number(start * 1e-12), spice::number(vdd),
+                                                       spice::number((start + ramp) * 1e-12));
+
+                            std::string instance = "Xcell";
+                            for (const auto& port : netlist.ports) {
+                                std::string key = lower(port);
+                                if (key == "vdd")
+                                    instance += " vdd";
+                                else if (key == "vss")
+                                    instance += " 0";
+                                else if (key == lower(arc.related_pin))
+                                    instance += " in";
+                                else if (key == lower(output))
+                                    instance += " out";
+                                else {
+                                    auto side = std::find_if(sensitised.side.begin(), sensitised.side.end(),
+                                                             [&](const auto& e) { return lower(e.first) == key; });
+                                    if (side == sensitised.side.end())
+                                        throw Error(fmt::format("port {} of {} has no connection", port, name));
+                                    instance += side->second ? " vdd" : " 0";
+                                }
+                            }
+                            instance += " " + netlist.name;
+
+                            const char* in_edge = input_rise ? "rise" : "fall";
+                            const char* out_edge = rise ? "rise" : "fall";
+                            double trig = (input_rise ? header.input_threshold_rise : header.input_threshold_fall) / 100;
+                            double targ = (rise ? header.output_threshold_rise : header.output_threshold_fall) / 100;
+                            double low = (rise ? header.slew_lower_rise : header.slew_lower_fall) / 100;
+                            double high = (rise ? header.slew_upper_rise : header.slew_upper_fall) / 100;
+                            double first = rise ? low : high, second = rise ? high : low;
+                            std::string measures = fmt::format(
+                                ".meas tran delay trig v(in) val={} {}=1 targ v(out) val={} {}=LAST\n"
+                                ".meas tran slew trig v(out) val={} {}=LAST targ v(out) val={} {}=LAST\n",
+                                spice::number(trig * vdd), in_edge, spice::number(targ * vdd), out_edge,
+                                spice::number(first * vdd), out_edge, spice::number(second * vdd), out_edge);
+
+                            spice::Deck deck;
+                            deck.name = point.name();
+                            deck.loads = source.supply.loads;
+                            deck.measures = {"delay", "slew"};
+                            deck.text = spice::fill(spice::read_template("cell.sp"), {
+                                {"name", deck.name},
+                                {"header", source.supply.header},
+                                {"cells", netlist.text},
+                                {"vdd", spice::number(vdd)},
+                                {"stimulus", stimulus},
+                                {"instance", instance},
+                                {"load", spice::number(point.load * capacitance * 1e-15)},
+                                {"stop", spice::number(stop * 1e-12)},
+                                {"measures", measures},
+                            });
+                            plan.points.push_back(point);
+                            plan.decks.push_back(deck);
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return plan;
+}
+
+CellSummary summarise_cells(const CellPlan& plan, const std::vector<spice::Result>& results)
+{
+    if (results.size() != plan.points.size())
+        throw Error("cell results do not match the plan");
+    CellSummary summary;
+    std::map<std::pair<std::string, std::string>, std::vector<double>> groups;
+    double worst = -1;
+    for (size_t k = 0; k < results.size(); ++k) {
+        const auto& result = results[k];
+        const auto& point = plan.points[k];
+        if (!result.ok)
+            throw Error(fmt::format("cell run {} failed: {}", point.name(), result.reason));
+        CellError error;
+        error.point = point;
+        error.delay = result.measures.at("delay") * 1e12;
+        error.slew = result.measures.at("slew") * 1e12;
+        if (!(point.table_delay > 0) || !(point.table_slew > 0))
+            throw Error(fmt::format("the kit's table at {} is not positive", point.name()));
+        error.delay_error = (error.delay - point.table_delay) / point.table_delay * 100;
+        error.slew_error = (error.slew - point.table_slew) / point.table_slew * 100;
+        groups[{point.group(), "delay"}].push_back(std::abs(error.delay_error));
+        groups[{point.group(), "slew"}].push_back(std::abs(error.slew_error));
+        for (auto [quantity, value] : {std::pair{"delay", error.delay_error}, std::pair{"slew", error.slew_error}}) {
+            if (std::abs(value) > worst) {
+                worst = std::abs(value);
+                summary.worst_point = error;
+                summary.worst_quantity = quantity;
+            }
+        }
+        summary.errors.push_back(error);
+    }
+    if (summary.errors.empty())
+        throw Error("no cell point was run");
+    summary.worst_median.median = -1;
+    for (const auto& [key, values] : groups) {
+        GroupMedian group{key.first, key.second, median(values), static_cast<int>(values.size())};
+        if (group.median > summary.worst_median.median)
+            summary.worst_median = group;
+        summary.medians.push_back(group);
+    }
+    return summary;
+}
+
+}  // namespace haloop::study

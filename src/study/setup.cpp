@@ -1,0 +1,212 @@
+#include "study/setup.hpp"
+
+#include <cstdlib>
+#include <fstream>
+#include <mutex>
+#include <regex>
+#include <sstream>
+
+#include <fmt/format.h>
+
+#include "error.hpp"
+#include "kit/function.hpp"
+#include "spice/deck.hpp"
+
+namespace haloop::study {
+
+namespace {
+
+std::string environment(const char* name)
+{
+    const char* value = std::getenv(name);
+    if (!value || !*value)
+        throw Error(fmt::format("${} is not set", name));
+    return value;
+}
+
+std::string read_file(const std::filesystem::path& path)
+{
+    std::ifstream in(path, std::ios::binary);
+    if (!in)
+        throw Error(fmt::format("can't read {}", path.string()));
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+const kit::Cell& liberty_cell(const Source& source, const std::string& name)
+{
+    const auto& library = liberty(source, name);
+    auto found = library.cells.find(name);
+    if (found == library.cells.end())
+        throw Error(fmt::format("{} holds no cell {}", library.file.string(), name));
+    return found->second;
+}
+
+}  // namespace
+
+bool under_signoff()
+{
+    const char* header = std::getenv("SIGNOFF_HEADER");
+    return header && *header;
+}
+
+std::filesystem::path osdi_library()
+{
+    return std::filesystem::path(environment("PDK_ROOT")) / "asap7/models/osdi/bsimcmg.osdi";
+}
+
+bus::Supply read_header(const std::string& text)
+{
+    bus::Supply supply;
+    std::optional<double> vdd, temp;
+    static const std::regex include(R"re(^\s*\.include\s+"?([^"\s]+)"?\s*$)re", std::regex::icase);
+    static const std::regex temperature(R"(^\s*\.temp\s+(\S+)\s*$)", std::regex::icase);
+    static const std::regex parameter(R"(^\s*\.param\s+vdd\s*=\s*(\S+)\s*$)", std::regex::icase);
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::smatch match;
+        try {
+            if (std::regex_match(line, match, include))
+                supply.loads.emplace_back(match[1].str());
+            else if (std::regex_match(line, match, temperature))
+                temp = std::stod(match[1].str());
+            else if (std::regex_match(line, match, parameter))
+                vdd = std::stod(match[1].str());
+        } catch (const std::logic_error&) {
+            throw Error(fmt::format("can't read the header line \"{}\"", line));
+        }
+        supply.header += line + "\n";
+    }
+    if (!vdd)
+        throw Error("the header sets no .param vdd");
+    if (!temp)
+        throw Error("the header sets no .temp");
+    if (supply.loads.empty())
+        throw Error("the header loads no model card");
+    supply.vdd = *vdd;
+    while (!supply.header.empty() && supply.header.back() == '\n')
+        supply.header.pop_back();
+    return supply;
+}
+
+Source kit_source(const std::string& corner, std::optional<double> supply)
+{
+    Source source;
+    source.corner = kit::corner(corner, supply);
+    auto card = std::filesystem::path(environment("PDK_ROOT")) /
+                fmt::format("asap7/models/ngspice/7nm_{}.pm", source.corner.process);
+    source.supply = read_header(fmt::format(".include {}\n.temp {}\n.param vdd={}", card.string(),
+                                            spice::number(source.corner.temp), spice::number(source.corner.vdd)));
+    return source;
+}
+
+Source signoff_source(std::optional<double> supply)
+{
+    Source source;
+    source.signoff = true;
+    source.corner = kit::corner(environment("SIGNOFF_CORNER"), supply);
+    source.supply = read_header(read_file(environment("SIGNOFF_HEADER")));
+    source.netlist = environment("SIGNOFF_NETLIST");
+    if (std::abs(source.supply.vdd - source.corner.vdd) > 1e-9)
+        throw Error(fmt::format("signoff's header sets vdd = {} V, and corner {} is {} V", source.supply.vdd,
+                                source.corner.name, source.corner.vdd));
+    return source;
+}
+
+const kit::Library& liberty(const Source& source, const std::string& cell)
+{
+    static std::mutex lock;
+    static std::map<std::string, kit::Library> libraries;
+    std::lock_guard<std::mutex> guard(lock);
+    std::string key = source.corner.process + "|" + cell;
+    auto found = libraries.find(key);
+    if (found == libraries.end()) {
+        auto choice = kit::find_liberty(cell, source.corner.process, kit::kit_liberty_folder());
+        found = libraries.emplace(key, kit::read_liberty(choice.file, {cell})).first;
+    }
+    return found->second;
+}
+
+kit::CellNetlist cell_netlist(const Source& source, const std::string& cell)
+{
+    auto file = source.netlist ? *source.netlist : kit::kit_netlist(kit::flavour(cell));
+    return kit::read_cell(file, cell);
+}
+
+bus::Thresholds thresholds(const kit::Header& header)
+{
+    bus::Thresholds out;
+    out.input_rise = header.input_threshold_rise;
+    out.input_fall = header.input_threshold_fall;
+    out.output_rise = header.output_threshold_rise;
+    out.output_fall = header.output_threshold_fall;
+    if (header.slew_lower_rise != header.slew_lower_fall || header.slew_upper_rise != header.slew_upper_fall)
+        throw Error(fmt::format("{} has different slew thresholds for rise and fall", header.library));
+    out.slew_lower = header.slew_lower_rise;
+    out.slew_upper = header.slew_upper_rise;
+    return out;
+}
+
+namespace {
+
+bus::CellUse cell_use(const Source& source, const std::string& name, bool single_input)
+{
+    const auto& cell = liberty_cell(source, name);
+    bus::CellUse use;
+    use.netlist = cell_netlist(source, name);
+    std::vector<std::string> inputs;
+    for (const auto& [pin, data] : cell.pins) {
+        if (data.direction == "input")
+            inputs.push_back(pin);
+        else if (data.direction == "output") {
+            if (!use.output.empty())
+                throw Error(fmt::format("{} has more than one output", name));
+            use.output = pin;
+        }
+    }
+    if (use.output.empty() || inputs.empty())
+        throw Error(fmt::format("{} has no input or no output in its Liberty", name));
+    if (single_input && inputs.size() != 1)
+        throw Error(fmt::format("driver {} must have one input, it has {}", name, inputs.size()));
+    use.input = inputs.front();
+    kit::Function function(cell.pins.at(use.output).function);
+    auto sensitised = kit::sensitise(function, use.input);
+    use.side = sensitised.side;
+    use.inverting = sensitised.inverting;
+    return use;
+}
+
+}  // namespace
+
+bus::CellUse driver_use(const Source& source, const std::string& cell)
+{
+    return cell_use(source, cell, true);
+}
+
+bus::CellUse receiver_use(const Source& source, const std::string& cell)
+{
+    return cell_use(source, cell, false);
+}
+
+double driver_resistance(const Source& source, const std::string& name)
+{
+    const auto& library = liberty(source, name);
+    const auto& cell = liberty_cell(source, name);
+    double slope = 0;
+    for (const auto& [pin, data] : cell.pins)
+        for (const auto& arc : data.timing)
+            for (const auto* table : {&arc.cell_rise, &arc.cell_fall}) {
+                size_t n = table->index_2.size();
+                if (n < 2 || table->values.empty())
+                    continue;
+                double step = table->index_2[n - 1] - table->index_2[n - 2];
+                slope = std::max(slope, (table->values[0][n - 1] - table->values[0][n - 2]) / step);
+            }
+    if (slope <= 0)
+        throw Error(fmt::format("{} has no delay table to size the stop time", name));
+    return slope * library.header.time_unit / library.header.capacitance_unit;
+}
+
+}  // namespace haloop::study

@@ -1,0 +1,152 @@
+#include "study/study.hpp"
+
+#include <set>
+
+#include <fmt/format.h>
+#include <toml++/toml.hpp>
+
+#include "error.hpp"
+#include "wire/ladder.hpp"
+
+namespace haloop::study {
+
+namespace {
+
+void known_keys(const toml::table& table, const std::set<std::string>& keys, const std::string& where)
+{
+    for (const auto& [key, value] : table)
+        if (!keys.count(std::string(key.str())))
+            throw Error(fmt::format("{}: unknown key {}", where, key.str()));
+}
+
+template <typename T>
+std::vector<T> list(const toml::table& table, const std::string& key, const std::string& where)
+{
+    const auto* array = table[key].as_array();
+    if (!array || array->empty())
+        throw Error(fmt::format("{}: {} must be a list that is not empty", where, key));
+    std::vector<T> out;
+    for (const auto& item : *array) {
+        if constexpr (std::is_same_v<T, double>) {
+            auto value = item.value<double>();
+            if (!value)
+                throw Error(fmt::format("{}: {} must hold numbers", where, key));
+            out.push_back(*value);
+        } else if constexpr (std::is_same_v<T, int>) {
+            auto value = item.value<int64_t>();
+            if (!value)
+                throw Error(fmt::format("{}: {} must hold integers", where, key));
+            out.push_back(static_cast<int>(*value));
+        } else {
+            auto value = item.value<std::string>();
+            if (!value)
+                throw Error(fmt::format("{}: {} must hold strings", where, key));
+            out.push_back(*value);
+        }
+    }
+    return out;
+}
+
+double number(const toml::table& table, const std::string& key, double fallback, double low, double high,
+              const std::string& where)
+{
+    if (!table.contains(key))
+        return fallback;
+    auto value = table[key].value<double>();
+    if (!value)
+        throw Error(fmt::format("{}: {} must be a number", where, key));
+    if (!(*value >= low && *value <= high))
+        throw Error(fmt::format("{}: {} = {} is out of range [{}, {}]", where, key, *value, low, high));
+    return *value;
+}
+
+BusSweep read_bus(const toml::table& table, const std::string& where)
+{
+    known_keys(table, {"pairs", "layers", "lengths_um", "patterns", "models", "edges", "ramp_2080_ps", "load_ff",
+                       "sections"}, where);
+    BusSweep sweep;
+    const auto* pairs = table["pairs"].as_array();
+    if (!pairs || pairs->empty())
+        throw Error(fmt::format("{}: pairs must be a list of [driver, receiver]", where));
+    for (const auto& item : *pairs) {
+        const auto* pair = item.as_array();
+        if (!pair || pair->size() != 2 || !(*pair)[0].is_string() || !(*pair)[1].is_string())
+            throw Error(fmt::format("{}: pairs must be a list of [driver, receiver]", where));
+        sweep.pairs.push_back({*(*pair)[0].value<std::string>(), *(*pair)[1].value<std::string>()});
+    }
+    for (const auto& layer : list<std::string>(table, "layers", where)) {
+        if (layer != "m6" && layer != "m4")
+            throw Error(fmt::format("{}: layers holds {}, not m6 or m4", where, layer));
+        sweep.layers.push_back(layer);
+    }
+    for (double length : list<double>(table, "lengths_um", where)) {
+        if (!(length > 0 && length <= wire::longest_length))
+            throw Error(fmt::format("{}: lengths_um holds {}, out of range (0, {}]", where, length,
+                                    wire::longest_length));
+        sweep.lengths.push_back(length);
+    }
+    for (const auto& text : list<std::string>(table, "patterns", where))
+        sweep.patterns.push_back(bus::parse_pattern(text));
+    for (const auto& text : list<std::string>(table, "models", where)) {
+        if (text != "rc" && text != "rlc")
+            throw Error(fmt::format("{}: models holds {}, not rc or rlc", where, text));
+        sweep.models.push_back(text == "rlc");
+    }
+    for (const auto& text : list<std::string>(table, "edges", where))
+        sweep.edges.push_back(bus::parse_edge(text));
+    sweep.ramp_2080 = number(table, "ramp_2080_ps", 48, 1, 1000, where);
+    sweep.load = number(table, "load_ff", 2, 0, 1000, where);
+    sweep.sections = static_cast<int>(number(table, "sections", 0, 1, 200, where));
+    return sweep;
+}
+
+CellSweep read_cells(const toml::table& table, const std::string& where)
+{
+    known_keys(table, {"cells", "grid"}, where);
+    CellSweep sweep;
+    sweep.cells = list<std::string>(table, "cells", where);
+    sweep.grid = list<int>(table, "grid", where);
+    for (int position : sweep.grid)
+        if (position < 0)
+            throw Error(fmt::format("{}: grid holds {}, a table position is 0 or more", where, position));
+    return sweep;
+}
+
+}  // namespace
+
+Study read_study(const std::filesystem::path& file)
+{
+    toml::table root;
+    try {
+        root = toml::parse_file(file.string());
+    } catch (const toml::parse_error& error) {
+        throw Error(fmt::format("{}: {}", file.string(), error.description()));
+    }
+    std::string where = file.string();
+    known_keys(root, {"name", "corners", "supply_v", "bus", "cells", "reference"}, where);
+
+    Study study;
+    study.file = file;
+    study.name = root["name"].value_or(file.stem().string());
+    study.corners = list<std::string>(root, "corners", where);
+    if (root.contains("supply_v"))
+        study.supply = number(root, "supply_v", 0, 0.3, 1.0, where);
+    if (const auto* table = root["bus"].as_table())
+        study.bus = read_bus(*table, where + " [bus]");
+    if (const auto* table = root["cells"].as_table())
+        study.cells = read_cells(*table, where + " [cells]");
+    if (const auto* table = root["reference"].as_table()) {
+        known_keys(*table, {"file"}, where + " [reference]");
+        auto path = (*table)["file"].value<std::string>();
+        if (!path)
+            throw Error(fmt::format("{} [reference]: file must name the reference results", where));
+        if (!study.bus)
+            throw Error(fmt::format("{}: [reference] compares the [bus] points, and there is none", where));
+        study.reference = *path;
+    }
+    if (!study.bus && !study.cells)
+        throw Error(fmt::format("{}: a study needs [bus] or [cells]", where));
+    return study;
+}
+
+}  // namespace haloop::study

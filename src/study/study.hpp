@@ -1,0 +1,47 @@
+#pragma once
+
+#include <filesystem>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "bus/pattern.hpp"
+
+namespace haloop::study {
+
+struct Pair {
+    std::string driver;
+    std::string receiver;
+};
+
+struct BusSweep {
+    std::vector<Pair> pairs;
+    std::vector<std::string> layers;
+    std::vector<double> lengths;  // um
+    std::vector<bus::Pattern> patterns;
+    std::vector<bool> models;     // false RC, true RLC
+    std::vector<bus::Wave> edges;
+    double ramp_2080 = 48;        // ps, the letter's Fig. 2
+    double load = 2;              // fF
+    int sections = 0;             // 0 takes the letter's count
+};
+
+struct CellSweep {
+    std::vector<std::string> cells;
+    std::vector<int> grid;        // table positions taken on both axes
+};
+
+struct Study {
+    std::string name;
+    std::filesystem::path file;
+    std::vector<std::string> corners;
+    std::optional<double> supply;  // V, for lowv
+    std::optional<BusSweep> bus;
+    std::optional<CellSweep> cells;
+    std::optional<std::filesystem::path> reference;
+};
+
+// a study file; an unknown key or a value out of range is refused naming the key
+Study read_study(const std::filesystem::path& file);
+
+}  // namespace haloop::study

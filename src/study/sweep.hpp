@@ -1,0 +1,38 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "bus/netlist.hpp"
+#include "spice/pool.hpp"
+#include "study/setup.hpp"
+#include "study/study.hpp"
+
+namespace haloop::study {
+
+using Figures = std::vector<std::pair<std::string, double>>;
+
+struct BusPlan {
+    std::vector<bus::BusPoint> points;
+    std::vector<spice::Deck> decks;
+    std::vector<bool> receiver_inverting;
+    double vdd = 0;
+};
+
+BusPlan plan_bus(const Source& source, const BusSweep& sweep);
+
+// far-end and receiver-output figures of one run, in ps and mV
+Figures point_figures(const bus::BusPoint& point, const spice::Result& result, double vdd, bool receiver_inverting);
+
+struct BusOutcome {
+    Figures figures;                   // every point, then pushout and noise ratio
+    std::vector<std::string> failures; // runs that failed, with their reasons
+};
+
+BusOutcome bus_outcome(const BusPlan& plan, const std::vector<spice::Result>& results);
+
+double figure(const Figures& figures, const std::string& name);
+
+}  // namespace haloop::study

@@ -1,0 +1,19 @@
+haloop cell {{name}}
+* written by haloop from templates/cell.sp
+{{header}}
+.options klu
+
+* cell
+{{cells}}
+
+* supply and stimulus
+Vsupply vdd 0 {{vdd}}
+{{stimulus}}
+
+* cell on a lumped load
+{{instance}}
+Cload out 0 {{load}}
+
+.tran 1p {{stop}}
+{{measures}}
+.end
