@@ -22,6 +22,10 @@ int main(int argc, char** argv)
         command->add_option("-j", options.jobs, "ngspice runs at a time")->check(CLI::Range(1, 64));
         command->add_option("--corner", options.corner, "corner, where signoff does not give one");
     }
+    std::string bench_name;
+    auto* goals = app.add_subcommand("goals", "print signoff rows that record every bus figure of a bench");
+    goals->add_option("study", file, "study file")->required()->check(CLI::ExistingFile);
+    goals->add_option("bench", bench_name, "the bench's name in the signoff configuration")->required();
     bench->add_flag("--write-reference", options.write_reference,
                     "write the study's reference file from this run");
 
@@ -31,6 +35,8 @@ int main(int argc, char** argv)
         auto study = haloop::study::read_study(file);
         if (run->parsed())
             return haloop::study::run_study(study, options, std::cout);
+        if (goals->parsed())
+            return haloop::study::write_goals(study, bench_name, std::cout);
         if (plan->parsed())
             return haloop::study::plan_study(study, options, std::cout);
         return haloop::study::bench(study, options, std::cout);

@@ -23,6 +23,9 @@ int bench(const Study& study, const BenchOptions& options, std::ostream& out);
 // every corner of the study; figures go to build/NAME/figures.csv as well
 int run_study(const Study& study, const BenchOptions& options, std::ostream& out);
 
+// stretch [[spec]] rows and unbounded [[goal]] rows that record every bus figure of a bench
+int write_goals(const Study& study, const std::string& bench_name, std::ostream& out);
+
 // run counts, cached runs and an estimate of the time
 int plan_study(const Study& study, const BenchOptions& options, std::ostream& out);
 

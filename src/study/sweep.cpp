@@ -46,22 +46,32 @@ BusPlan plan_bus(const Source& source, const BusSweep& sweep)
     return plan;
 }
 
+std::vector<std::string> point_parts(bus::Pattern pattern)
+{
+    if (pattern == bus::Pattern::b)
+        return {"glitch_mv", "rxglitch_mv"};
+    return {"delay_ps", "path_ps", "slew2080_ps", "slew1090_ps"};
+}
+
 Figures point_figures(const bus::BusPoint& point, const spice::Result& result, double vdd, bool receiver_inverting)
 {
-    std::string name = point.name();
     const auto& m = result.measures;
+    std::vector<double> values;
     if (point.pattern == bus::Pattern::b) {
         bool high = bus::final_level(point.edge) == bus::Wave::high;
         double rail = high ? vdd : 0;
         double out_rail = high != receiver_inverting ? vdd : 0;
         double glitch = std::max(rail - m.at("far_min"), m.at("far_max") - rail);
         double rxglitch = std::max(out_rail - m.at("out_min"), m.at("out_max") - out_rail);
-        return {{name + "_glitch_mv", glitch * 1e3}, {name + "_rxglitch_mv", rxglitch * 1e3}};
+        values = {glitch * 1e3, rxglitch * 1e3};
+    } else {
+        values = {m.at("delay") * 1e12, m.at("path") * 1e12, m.at("slew2080") * 1e12, m.at("slew1090") * 1e12};
     }
-    return {{name + "_delay_ps", m.at("delay") * 1e12},
-            {name + "_path_ps", m.at("path") * 1e12},
-            {name + "_slew2080_ps", m.at("slew2080") * 1e12},
-            {name + "_slew1090_ps", m.at("slew1090") * 1e12}};
+    auto parts = point_parts(point.pattern);
+    Figures figures;
+    for (size_t k = 0; k < parts.size(); ++k)
+        figures.push_back({point.name() + "_" + parts[k], values[k]});
+    return figures;
 }
 
 double figure(const Figures& figures, const std::string& name)
@@ -70,6 +80,41 @@ double figure(const Figures& figures, const std::string& name)
         if (key == name)
             return value;
     throw Error(fmt::format("no figure {}", name));
+}
+
+std::vector<Summary> summaries(const BusPlan& plan)
+{
+    std::vector<Summary> out;
+    auto has = [&](const bus::BusPoint& point, bool inductance) {
+        return std::any_of(plan.points.begin(), plan.points.end(), [&](const bus::BusPoint& other) {
+            return other.layer == point.layer && other.length == point.length && other.pattern == point.pattern &&
+                   other.edge == point.edge && other.inductance == inductance;
+        });
+    };
+    for (const auto& point : plan.points) {
+        if (point.pattern == bus::Pattern::c || point.inductance || !has(point, true))
+            continue;
+        auto rlc = point;
+        rlc.inductance = true;
+        std::string stem = fmt::format("{}_{}_{}", point.layer, spice::number(point.length), bus::wave_name(point.edge));
+        bool ratio = point.pattern == bus::Pattern::b;
+        std::string quantity = ratio ? "_glitch_mv" : "_delay_ps";
+        out.push_back({stem + (ratio ? "_noise_ratio" : "_pushout_ps"), point.name() + quantity, rlc.name() + quantity,
+                       ratio});
+    }
+    return out;
+}
+
+std::vector<std::string> figure_names(const BusPlan& plan)
+{
+    std::vector<std::string> names;
+    for (const auto& point : plan.points) {
+        for (const auto& part : point_parts(point.pattern))
+            names.push_back(point.name() + "_" + part);
+    }
+    for (const auto& summary : summaries(plan))
+        names.push_back(summary.name);
+    return names;
 }
 
 BusOutcome bus_outcome(const BusPlan& plan, const std::vector<spice::Result>& results)
@@ -90,28 +135,18 @@ BusOutcome bus_outcome(const BusPlan& plan, const std::vector<spice::Result>& re
     }
 
     // pushout of pattern a and noise ratio of pattern b, where both models ran
-    std::vector<std::string> done;
-    for (const auto& point : plan.points) {
-        std::string stem = fmt::format("{}_{}", point.layer, spice::number(point.length));
-        std::string edge = bus::wave_name(point.edge);
-        std::string key = stem + "_" + edge;
-        if (std::find(done.begin(), done.end(), key + bus::pattern_name(point.pattern)) != done.end())
+    for (const auto& summary : summaries(plan)) {
+        auto rc = known.find(summary.rc);
+        auto rlc = known.find(summary.rlc);
+        if (rc == known.end() || rlc == known.end())
             continue;
-        done.push_back(key + bus::pattern_name(point.pattern));
-        if (point.pattern == bus::Pattern::a) {
-            auto rc = known.find(fmt::format("{}_a_rc_{}_delay_ps", stem, edge));
-            auto rlc = known.find(fmt::format("{}_a_rlc_{}_delay_ps", stem, edge));
-            if (rc != known.end() && rlc != known.end())
-                outcome.figures.push_back({key + "_pushout_ps", rlc->second - rc->second});
-        } else if (point.pattern == bus::Pattern::b) {
-            auto rc = known.find(fmt::format("{}_b_rc_{}_glitch_mv", stem, edge));
-            auto rlc = known.find(fmt::format("{}_b_rlc_{}_glitch_mv", stem, edge));
-            if (rc != known.end() && rlc != known.end()) {
-                if (!(rc->second > 0))
-                    throw Error(fmt::format("{}: the RC glitch is {} mV, so the noise ratio has no value", key,
-                                            rc->second));
-                outcome.figures.push_back({key + "_noise_ratio", rlc->second / rc->second});
-            }
+        if (summary.ratio) {
+            if (!(rc->second > 0))
+                throw Error(fmt::format("{}: the RC glitch is {} mV, so the noise ratio has no value", summary.name,
+                                        rc->second));
+            outcome.figures.push_back({summary.name, rlc->second / rc->second});
+        } else {
+            outcome.figures.push_back({summary.name, rlc->second - rc->second});
         }
     }
     return outcome;

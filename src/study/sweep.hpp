@@ -23,6 +23,9 @@ struct BusPlan {
 
 BusPlan plan_bus(const Source& source, const BusSweep& sweep);
 
+// the figures of one run: delay, path and slews for patterns a and c, glitches for b
+std::vector<std::string> point_parts(bus::Pattern pattern);
+
 // far-end and receiver-output figures of one run, in ps and mV
 Figures point_figures(const bus::BusPoint& point, const spice::Result& result, double vdd, bool receiver_inverting);
 
@@ -30,6 +33,17 @@ struct BusOutcome {
     Figures figures;                   // every point, then pushout and noise ratio
     std::vector<std::string> failures; // runs that failed, with their reasons
 };
+
+// pushout of pattern a (RLC minus RC delay) and noise ratio of pattern b (RLC over RC glitch)
+struct Summary {
+    std::string name;
+    std::string rc, rlc;  // the figures it is made of
+    bool ratio = false;
+};
+std::vector<Summary> summaries(const BusPlan& plan);
+
+// every figure the plan's runs give, in the order they are printed
+std::vector<std::string> figure_names(const BusPlan& plan);
 
 BusOutcome bus_outcome(const BusPlan& plan, const std::vector<spice::Result>& results);
 

@@ -1,0 +1,35 @@
+# Haloop
+
+Haloop drives a coupled two-layer bus, with the wire values of Qi et al. ("Simulation of Interconnect Inductive Impact in the Presence of Process Variations in 90 nm and Beyond", IEEE Electron Device Letters, 2006), from ASAP7 standard cells simulated at transistor level in ngspice, and measures how far the RC and the RLC model of the bus differ in far-end delay and glitch. Its figures come only from its own ngspice runs and are judged by `signoff`.
+
+## Set-up
+
+On a fresh Debian machine with the ASAP7 kit in `$PDK_ROOT`, OpenROAD-flow-scripts in `$FLOW_HOME`, ngspice and `signoff` on the path, the default study is run with
+
+    ./setup.sh && build/cmake/bin/haloop run studies/default.toml
+
+and the tests with
+
+    ./setup.sh && ctest --test-dir build/cmake --output-on-failure && signoff run signoff/haloop.toml
+
+`setup.sh` installs the Debian packages that are missing (CMake, Eigen, toml++, CLI11, fmt, Catch2, OpenSSL, zlib) and builds Haloop in `build/cmake`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice 45 with KLU | every simulation, with BSIM-CMG loaded from the kit's OSDI library |
+| signoff | the project's sign-off, run on signoff/haloop.toml |
+
+Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the list of open items, signoff/pending, which also holds every part of the design not built yet. CI prints that list.
+
+## Commands
+
+| command | does |
+|---|---|
+| `haloop run STUDY.toml` | runs the study at each of its corners and writes build/NAME/figures.csv |
+| `haloop plan STUDY.toml` | prints the number of runs, how many are cached, and an estimate of the time |
+| `haloop bench STUDY.toml` | runs the study at one corner (signoff's, under signoff) and prints each figure as `name = value` |
+| `haloop goals STUDY.toml BENCH` | prints the signoff rows that record every bus figure of a bench (signoff/haloop-bus.toml) |
+
+Runs go to build/runs, one folder for each worker (`-j`, default 2), and successful runs are cached in build/cache. The reference manual is doc/manual.rst, and the design review table is doc/design_review.rst.
