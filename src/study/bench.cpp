@@ -1,5 +1,6 @@
 #include "study/bench.hpp"
 
+#include <algorithm>
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
@@ -28,6 +29,17 @@ bool run_corner(const Study& study, const Source& source, const BenchOptions& op
 {
     auto settings = pool_settings(options.jobs);
     bool ok = true;
+
+    std::vector<std::string> cells;
+    if (study.cells)
+        cells = study.cells->cells;
+    if (study.bus)
+        for (const auto& pair : study.bus->pairs)
+            for (const auto& cell : {pair.driver, pair.receiver})
+                if (std::find(cells.begin(), cells.end(), cell) == cells.end())
+                    cells.push_back(cell);
+    for (const auto& cell : cells)
+        out << "# " << liberty_note(source, cell) << "\n";
 
     if (study.cells) {
         auto plan = plan_cells(source, *study.cells);

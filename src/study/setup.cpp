@@ -115,18 +115,42 @@ Source signoff_source(std::optional<double> supply)
     return source;
 }
 
-const kit::Library& liberty(const Source& source, const std::string& cell)
+namespace {
+
+struct Chosen {
+    kit::LibertyChoice choice;
+    kit::Library library;
+};
+
+const Chosen& chosen(const Source& source, const std::string& cell)
 {
     static std::mutex lock;
-    static std::map<std::string, kit::Library> libraries;
+    static std::map<std::string, Chosen> libraries;
     std::lock_guard<std::mutex> guard(lock);
     std::string key = source.corner.process + "|" + cell;
     auto found = libraries.find(key);
     if (found == libraries.end()) {
         auto choice = kit::find_liberty(cell, source.corner.process, kit::kit_liberty_folder());
-        found = libraries.emplace(key, kit::read_liberty(choice.file, {cell})).first;
+        auto library = kit::read_liberty(choice.file, {cell});
+        found = libraries.emplace(key, Chosen{choice, library}).first;
     }
     return found->second;
+}
+
+}  // namespace
+
+const kit::Library& liberty(const Source& source, const std::string& cell)
+{
+    return chosen(source, cell).library;
+}
+
+std::string liberty_note(const Source& source, const std::string& cell)
+{
+    const auto& choice = chosen(source, cell).choice;
+    std::string note = fmt::format("Liberty of {}: {}", cell, choice.file.filename().string());
+    for (const auto& older : choice.passed_over)
+        note += fmt::format(", newer than {}", older.filename().string());
+    return note;
 }
 
 kit::CellNetlist cell_netlist(const Source& source, const std::string& cell)

@@ -33,6 +33,9 @@ bus::Supply read_header(const std::string& text);
 // a cell's Liberty at the source's corner; files are read once
 const kit::Library& liberty(const Source& source, const std::string& cell);
 
+// the file taken for a cell, and the older dates passed over
+std::string liberty_note(const Source& source, const std::string& cell);
+
 kit::CellNetlist cell_netlist(const Source& source, const std::string& cell);
 
 bus::Thresholds thresholds(const kit::Header& header);
