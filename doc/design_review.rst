@@ -1,0 +1,77 @@
+Design review
+=============
+
+These are the failing cases found in the plan of Haloop by its design review, two of them while its findings were being checked, and by a second review that read the plan and simulated nothing (the last four rows). A part that is not built yet is named by its key in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - A planted fault that negates every mutual inductance makes the section matrix indefinite at 1000 um. Its least eigenvalue falls to -24.6 Lself, against +0.117 Lself for the clean matrix, so the run is refused or ngspice stops with "Timestep too small", and signoff would score a crash instead of a catch.
+     - high
+     - The fault negates only the K elements of the victim, as a reversed victim would. That changes the sign of one row and column and leaves the eigenvalues as they were, so the run completes with different figures. The matrix check refuses the all-negative matrix.
+     - Unit test "every mutual negated is refused, one conductor's row and column negated is accepted". Fault ``victim_mutual_sign``, caught by the signoff row ``m6_1000_rlc_glitch_shift`` (a shift of 5.38 % against 2 % in the signoff run of signoff/haloop.toml at tt).
+   * - Ground capacitance ended on the ideal ground node, so the return current met no inductance. The victim of pattern a at 1000 um then showed a loop inductance of 28 nH, 16.6 times its partial self inductance, where the power wires as returns give 0.57 nH.
+     - high
+     - Grid strips above m6 and below m4 are conductors of the inductance matrix. Ground capacitance of each bus wire ends on the nearest strip, and power, ground and grid conductors are tied to the supplies at both ends of the window. Built. The AC check of loop inductance is not built.
+     - Unit tests "the window holds 56 conductors and the victim sits between two signals" and "ground capacitance ends on the nearest strip of the layer's own grid". Loop inductance check not built, ``plan:check:loop_inductance``.
+   * - The SDC that carried the derate also fed the fit of that derate. Repeated runs gave 1.30, 1.23 and 1.244 before settling at 1.245, so the derate written to the committed SDC changed with the number of runs.
+     - high
+     - Correlation and fit read a base SDC without derates. Only the validation pass reads the derated SDC. Not built.
+     - Not built, ``plan:views:sdc`` and ``plan:derate:fit``.
+   * - The derate was proven against the 10 % path bound alone. Taking the stage delays of the letter, 125 ps for RC and 137 ps for RLC, the path error was -8.8 % with a derate of 1.0 and +8.8 % with twice the fitted derate, so both were accepted.
+     - high
+     - At unseen lengths the derated stage delay must also fall within 5 % or 2 ps of ngspice RLC. The report shows predicted beside measured pushout, and a planted "derate dropped" fault must be caught. Not built.
+     - Not built, ``plan:derate:fit``, ``plan:derate:unit_test`` and ``plan:fault:derate_dropped``.
+   * - BUFx10_ASAP7_75t_R has a max_capacitance of 368.64 fF. The decoupled load is 380 fF at 1000 um and 570 fF at 1500 um, and OpenSTA silently extrapolates past the end of the table.
+     - medium
+     - OpenSTA delays are compared with ngspice only at points where the OpenSTA report shows no electrical violation. A point past the table is still simulated and reported, and its STA rows stay on the pending list until a Liberty written by Haloop reaches that load. Not built.
+     - Unit test "kit the first cells in the kit Liberty" reads 368.64 fF as the last load index. The comparison limit is not built, ``plan:sta:table_range`` and ``plan:liberty:haloop``.
+   * - A signoff configuration runs all its benches at each of its corners. With four corners, each costing 4.5 to 4.9 times as much as tt, the benches needed 57 to 76 minutes without build and install, more than the 60 minutes that CI allows.
+     - high
+     - signoff/haloop.toml holds tt alone, with the cells, bus and reference benches and the faults. ff and ss go to signoff/haloop-corners.toml with a thin sample, and lowv stays in studies until Haloop writes its own Liberty. The tt configuration is built with four of the five faults of the plan, and a fifth of its own for the cells bench. signoff/haloop-corners.toml is not built, and only its limits file exists.
+     - Signoff run of signoff/haloop.toml. The ff, ss and lowv parts are not built, ``plan:corner:ff``, ``plan:corner:ss`` and ``plan:corner:lowv``. No timed run of the whole CI is recorded yet.
+   * - The reference rows held tt values, so they failed at ff, ss and lowv. The kit has no Liberty at lowv, so every lowv run was refused for want of a header.
+     - high
+     - Reference rows appear only in the configuration whose corner is tt. The lowv corner uses the TT model card, reads thresholds and units from the TT header, and gets its supply from the study. Built.
+     - Unit test "kit lowv takes the TT header and the study's supply". Signoff run of signoff/haloop.toml for the reference rows. The run of both configurations waits for ``plan:corner:ff`` and ``plan:corner:ss``.
+   * - A sweep with linear drivers gave a noise ratio of 1.0018 at 50 um and 1.008 at 100 um, so the first length above 1 was always the start of the sweep. The window of Ismail, Friedman and Neves came out inverted, about 1160 um against 690 um.
+     - high
+     - The report gives the crossing of 1 and of 1 + u, with u measured. It says "at or below" and "none up to" in plain words and prints an inverted window as empty. Not built.
+     - Not built, ``plan:study:noise_sweep``, ``plan:study:threshold`` and ``plan:study:convergence`` (for u).
+   * - The default study has one length, so it cannot give the derate, the noise curve or the threshold, while the plan promised a full report in 3 minutes. Sweeping one driver and receiver pair properly takes about 25 minutes.
+     - medium
+     - The default study produces only the figures that its points allow and names, for each stage it leaves out, the study that produces it. haloop plan prints the run count, the cached count and a time estimate. haloop plan is built, and haloop run ends with a line naming the stages it did not compute. The report is not built.
+     - haloop plan has no unit test. The report and its test are not built, ``plan:report:default_study``.
+   * - The kit ships the SIMPLE RVT FF Liberty under two dates, 211120 and 250407, and OpenSTA warns that the library already exists when it reads both.
+     - medium
+     - The newest date of each group is taken. Two files of one date, and a cell found in no group or in two, are refused. Each bench names the file it took and the older dates it passed over. Built.
+     - Unit tests "kit of two dates of one group the newer is taken" and "kit the Liberty search refuses a missing corner, a foreign kit and ambiguity".
+   * - A deck whose .control block called ``run`` was simulated twice in batch mode. The two RLC delays differed by 2.2 % (254.7 ps against 249.1 ps) because the second pass took another step history.
+     - high
+     - Each run folder loads the OSDI library from its .spiceinit. A template with a .control block is refused, and a run whose log gives one measure two different values fails. Built.
+     - Unit tests "spice template checks its title line and control block", "spice run folder holds the spiceinit and a clean environment" and "spice parse_measures refuses a measure printed twice with different values".
+   * - Going from 6 to 48 sections shifted the far-end delay of a bus with linear drivers by 6 %. At 1000 um the bus with ASAP7 drivers and returns shifted by 0.6 % from 6 to 24 sections.
+     - medium
+     - A convergence study tests the section count at the shortest and longest lengths and at the slow corner, and switches to the converged count wherever six sections fall short. Not built. The letter's count is the default, and the ``sections`` key of a study sets another.
+     - Unit test "letter section count". The convergence study is not built, ``plan:study:convergence``.
+   * - The derate check passes with no derate, a doubled derate or one of the wrong sign. At 1000 um (L about 0.6 nH, R 250 ohm, C 0.38 pF) the wire is heavily damped and the pushout is a fraction of a ps, far inside the stage bound of 5 % or 2 ps and the path bound of 10 %. The signoff run of signoff/haloop.toml at tt measured a pattern a pushout of 0.05 to 1.01 ps between 500 and 1500 um.
+     - high
+     - Both bounds stay. Derated minus base OpenSTA delay is also gated against the measured t_RLC - t_RC at unseen lengths, tightly enough to catch a factor of 2 or a wrong sign, and that gate catches the "derate dropped" fault. Not built.
+     - Not built, ``plan:derate:pushout_gate`` and ``plan:fault:derate_dropped``.
+   * - Neither SPEF gives safe late timing for the bus under the derated SDC. The decoupled SPEF grounds each coupling by the switching of the studied victim's pattern, so the middle signal of another group, whose neighbours switch with it, carries 0.10 fF/um instead of 0.38 fF/um. At 900 um it reads about 10 ps of wire Elmore delay instead of 38 ps, yet takes the same derate.
+     - high
+     - The derated SDC is delivered with a late SPEF that grounds every signal-to-signal coupling at factor 2 on every net, and the SDC names that SPEF. Not built.
+     - Not built, ``plan:views:late_spef``.
+   * - The bus lengths of CI leave no unseen length for the derate check. At 0.38 fF/um the decoupled loads at 500, 1000 and 1500 um are 190, 380 and 570 fF, and BUFx10_ASAP7_75t_R has a max_capacitance of 368.64 fF, so only 500 um lies inside the table.
+     - high
+     - CI takes its derate lengths inside the table, 500 and 900 um for training and 700 um for validation. A class with no valid unseen length fails. Not built.
+     - Not built, ``plan:derate:ci_lengths``.
+   * - One median over all cells hides a cell or an arc that is wholly wrong.
+     - medium
+     - The cells bench takes the median of absolute error separately for each cell, arc, edge and quantity (delay or slew), prints the greatest as ``kit_median_error_pct`` and names its group. Built. The signoff run of signoff/haloop.toml at tt gave a greatest median of 5.26 % (NAND2xp5_ASAP7_75t_R, A to Y, fall delay) and a worst single point of 30.6 %.
+     - Signoff row ``kit_median`` of the cells bench, at most 25 %. Unit test "one wholly wrong arc is not hidden by the right ones". Fault ``arc_axes_swapped``, which reads one arc of NAND2xp5_ASAP7_75t_R with its table axes exchanged and raised the greatest median to 66.1 % in a run of the patched cells bench at tt.

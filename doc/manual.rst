@@ -1,0 +1,536 @@
+Haloop reference manual
+=======================
+
+Haloop measures how far the RC and the RLC model of a coupled on-chip bus differ in far-end delay and glitch. The bus copies the two-layer structure of Qi et al., "Simulation of Interconnect Inductive Impact in the Presence of Process Variations in 90 nm and Beyond" (IEEE Electron Device Letters, 2006, Section II and Figs. 1 and 2), and uses the per-micron wire values given there. ASAP7 standard cells drive and receive each signal, and ngspice simulates them at transistor level with the BSIM-CMG models of the kit. All figures come from ngspice runs that Haloop writes and runs. A failed run is reported with its reason, and no default value takes its place.
+
+The SPEF and SDC views, the OpenSTA comparison, the net derate, the noise sweep, the threshold search and the report are not built yet, and signoff/pending lists them with the other open items.
+
+Bus window
+----------
+
+Each run simulates one window of two parallel bus layers, m6 above m4, between a return grid above and a return grid below. The layer names follow the letter and stand for wire classes of the study, not for the metal layers of the kit. Each layer holds 15 signals in five groups of three. Power and ground wires alternate between the groups, and each is shared by the two groups beside it, so one layer carries 21 wires in the order P S S S G S S S P and onwards. Counting the 14 grid strips, the window has 56 conductors.
+
+.. list-table:: Conductors of the window
+   :header-rows: 1
+
+   * - Conductor
+     - Names
+     - Count
+     - Ends
+   * - signal
+     - m6_0 to m6_14, m4_0 to m4_14
+     - 30
+     - driver output at the near end, receiver input at the far end
+   * - power
+     - m6_p0, m6_p2, m6_p4, m4_p0, m4_p2, m4_p4
+     - 6
+     - vdd at both ends
+   * - ground
+     - m6_g1, m6_g3, m6_g5, m4_g1, m4_g3, m4_g5
+     - 6
+     - ground at both ends
+   * - grid strip
+     - gt0 to gt6 above m6, gb0 to gb6 below m4
+     - 14
+     - ground (even index) or vdd (odd index) at both ends
+
+.. list-table:: Geometry and wire values
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Source
+   * - resistance of a bus wire
+     - 0.25 ohm/um
+     - the letter, Fig. 1
+   * - ground capacitance of a bus wire
+     - 0.10 fF/um
+     - the letter, Fig. 1
+   * - coupling capacitance
+     - 0.07 fF/um to each adjacent wire of the same layer
+     - the letter, Fig. 1
+   * - pitch
+     - 0.6 um
+     - the letter, Fig. 1
+   * - thickness
+     - 0.33 um
+     - the letter, Fig. 1
+   * - width
+     - 0.3 um
+     - assumed, half the pitch
+   * - layer separation
+     - 1.2 um from m6 to m4, centre to centre
+     - assumed
+   * - grid strips
+     - 1.2 um wide, 0.5 um thick, 2.4 um pitch, 0.02 ohm/um
+     - assumed
+   * - grid position
+     - centres 1.2 um above m6 and 1.2 um below m4
+     - assumed
+
+The letter states resistance and capacitance for the victim wire. Haloop applies them to all bus wires of both layers, power and ground wires included. The two layers do not couple because a routing layer lies between them, and the grid strips carry no capacitance of their own.
+
+Slot 7, the middle signal of the middle group (m6_7 or m4_7), is the victim, and its two neighbours are therefore signals. A study names the layer of the victim.
+
+Wire model
+----------
+
+Each conductor is a ladder of N sections. The default count follows the six sections per 1500 um of the letter (Fig. 1).
+
+::
+
+   N = max(2, ceil(l / 250 um))
+
+The ``sections`` key of a study sets another count. In the RC model a section is a series resistor. In the RLC model it is a series resistor followed by a series inductor. The ground and coupling capacitance of a section is split in half between its two end nodes.
+
+The partial self and mutual inductances below are taken over the whole length l and shared equally by the N sections.
+
+::
+
+   Lself = mu0 l / (2 pi) [ ln(2 l / (w + t)) + 1/2 ]
+   M     = mu0 l / (2 pi) [ ln(2 l / d) - 1 ]
+
+Here w and t are the width and thickness of the conductor and d is the centre-to-centre distance of the pair. Taking the formulas per section instead would lose the mutual inductance between sections of the same wire, and the total would then shrink as N grows. Each pair of conductors gets a K element in each section with k = M / sqrt(L1 L2), where L1 and L2 are the self inductances of the pair. That makes 1540 K elements per section.
+
+Ground capacitance of a bus wire ends on the node of the same index on the nearest grid strip, not on the ideal ground node, so the return current of each loop flows through conductors that carry partial inductance. Wires of m6 return through the strips above and wires of m4 through the strips below. At both ends of the window the power, ground and grid conductors connect to the ideal supply nodes, which play the part of the power bays in the letter. The cells take their supplies from the same ideal nodes.
+
+The formula for M is positive only for d < 2 l / e. The widest pair of the window, two grid strips at opposite corners, lies 14.8 um apart, so the shortest legal length is 20.2 um. The longest length accepted is 5000 um. Every element value is rounded to the six significant digits that the deck prints. In the RLC model the inductance matrix of each section is then rebuilt from the written elements, signs included, and factorised with Cholesky (Eigen). If the matrix is not positive definite the run stops, and the message gives the least eigenvalue and the three conductors with the largest share of its eigenvector. A pair with M <= 0 stops the run with the names of the pair.
+
+Patterns
+--------
+
+E is a rising or falling edge at the far end of the victim. Patterns are stated for the wire edges. Each driver input gets the edge that produces the wanted wire edge through that driver, which is the opposite edge for an inverting driver. A signal that is held stays at the level it starts from.
+
+.. list-table:: Switching patterns
+   :header-rows: 1
+
+   * - Pattern
+     - Victim
+     - Two adjacent signals
+     - All other signals of both layers
+   * - a, worst delay
+     - edge E
+     - opposite to E
+     - same as E
+   * - b, peak noise
+     - held at the final level of E
+     - opposite to E
+     - same as E
+   * - c, all quiet
+     - edge E
+     - held
+     - held
+
+In pattern b the adjacent edges pull the victim away from its rail, which is the harmful glitch.
+
+Each signal has a driver and a receiver, and each receiver output drives a capacitor of ``load_ff`` (2 fF by default). A switching input holds its initial level for 20 ps and then ramps linearly across the full supply in ``ramp_2080_ps`` / 0.6. The default of 48 ps from 20 to 80 % (the letter, Fig. 2) is 80 ps from 0 to 100 %. All ramps start at the same time. A driver must have one input, and a receiver switches on its first input in alphabetical order. Side inputs take the first values, counting up from all zeros, that make the output follow the switching pin in the Liberty function of the cell. This gives B = 1 on NAND2, A2 = 1 and B = 0 on AOI21 with A1 switching, and B = 0 on XOR2.
+
+Cells and kit files
+-------------------
+
+The studies and benches use BUFx10_ASAP7_75t_R as the driver and NAND2xp5_ASAP7_75t_R as the receiver. The readers take any ASAP7 cell of the R, L or SL flavour, and the flavour is read from the suffix of the cell name.
+
+.. list-table:: Kit files
+   :header-rows: 1
+
+   * - File
+     - Path
+     - Use
+   * - cell netlists
+     - $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_{R,L,SL}.sp
+     - subcircuits of the cells, by flavour
+   * - model cards
+     - $PDK_ROOT/asap7/models/ngspice/7nm_{TT,FF,SS}.pm
+     - included by each deck
+   * - OSDI library
+     - $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
+     - BSIM-CMG, loaded by the .spiceinit of each run folder
+   * - Liberty
+     - $FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_GROUP_VT_PROCESS_nldm_DATE.lib.gz
+     - thresholds, units, pin functions, max_capacitance and timing tables
+
+The netlist reader copies the subcircuit of the cell and each subcircuit that it calls (the PM\_ subcircuits) into the deck. ngspice binds an OSDI model only to an instance whose name starts with N, so the reader puts an N in front of each transistor name. BSIM-CMG sizes a device by nfin and rejects a W parameter, so W is removed. Comments and $ annotations are dropped and continuation lines are joined. A device whose model does not end in the suffix of the flavour (_rvt, _lvt or _slvt) is refused. The CDL files are not read.
+
+Liberty file names carry a date that differs from file to file, so the file is found by a pattern. VT is RVT, LVT or SLVT after the flavour, and PROCESS is the process of the corner. Of two dates of one group the newest is taken. Two files of one date, and a cell found in no group or in more than one, are refused with the file names. Haloop reads nom_voltage, nom_temperature, time_unit, capacitive_load_unit, the input and output thresholds, the slew thresholds and slew_derate_from_library (1 where absent). A missing header field is refused with its name. The driver and the receiver must share their input threshold, and each library must have equal slew thresholds for rise and fall. The libraries of the kit put the input and output thresholds at 50 % and the slew thresholds at 10 and 90 %, in units of 1 ps and 1 fF.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Model card and Liberty
+     - Supply
+     - Temperature
+   * - tt
+     - TT
+     - 0.70 V
+     - 25 C
+   * - ff
+     - FF
+     - 0.77 V
+     - 0 C
+   * - ss
+     - SS
+     - 0.63 V
+     - 100 C
+   * - lowv
+     - TT
+     - ``supply_v`` of the study
+     - 25 C
+
+A corner other than lowv refuses a study supply that differs from the one in the table, because the Liberty tables of the kit are characterised at that supply. lowv refuses a study without ``supply_v``.
+
+Outside signoff, Haloop writes the deck header itself as an .include of the model card, a .temp line and a .param vdd line. Under signoff (when $SIGNOFF_HEADER is set) the corner comes from $SIGNOFF_CORNER, the header text from $SIGNOFF_HEADER and the cell subcircuits from $SIGNOFF_NETLIST, so that signoff knows which circuit the figures belong to. That header must load a model card and set .temp and .param vdd, and its vdd must equal the supply of the corner. The Liberty is always taken from $FLOW_HOME. Because the header and subcircuit text go into the deck itself, neither the deck nor its cache key depends on where signoff runs.
+
+Decks and measures
+------------------
+
+Decks are filled from two templates.
+
+.. list-table:: Deck templates
+   :header-rows: 1
+
+   * - Template
+     - Title line
+     - Analysis
+     - Use
+   * - templates/bus.sp
+     - haloop bus NAME
+     - .tran 5p STOP
+     - bus runs
+   * - templates/cell.sp
+     - haloop cell NAME
+     - .tran 1p STOP
+     - cell runs of the cells bench
+
+Both templates set ``.options klu`` and carry the header, the cell subcircuits and the supply source. A field is written as {{name}}, and a field without a value or a value without a field is an error. A template that does not start with a title line, or that holds a .control block, is refused, because a ``run`` in a .control block would simulate the circuit a second time in batch mode with another step history. Numbers are written with six significant digits in a format that ignores the locale, so equal inputs give equal decks.
+
+The stop time of a bus deck is 20 ps plus the 0 to 100 % ramp plus five Elmore delays of the victim's path. The Elmore delay takes the wire capacitance at 0.38 fF/um (ground capacitance and both couplings at factor 2), the receiver output load, and a driver resistance equal to the steeper slope of the rise and fall delay tables of the driver between their two largest loads at the smallest input slew. A slow corner therefore gets a longer window. The stop time of a cell deck is 20 ps plus the ramp plus ten times the sum of the delay and slew in the table.
+
+All measures are taken on the victim, and the far end is the input pin of its receiver. Delays and slews use the last crossing at the far end and at the receiver output, because an RLC far end can ring through a threshold more than once. The run fails if a measure finds no crossing or if the log gives one measure two different values. A bus figure is named LAYER_LENGTH_PATTERN_MODEL_EDGE_QUANTITY_UNIT, with the length in um (for example m6_1000_a_rc_rise_delay_ps).
+
+.. list-table:: Bus figures as printed by the benches
+   :header-rows: 1
+
+   * - Figure
+     - Patterns
+     - Definition
+     - Unit
+   * - ..._delay_ps
+     - a, c
+     - driver input at its input threshold (first crossing) to the far end at the same threshold (last crossing)
+     - ps
+   * - ..._path_ps
+     - a, c
+     - driver input at its input threshold to the receiver output at its output threshold (last crossing)
+     - ps
+   * - ..._slew2080_ps
+     - a, c
+     - far end from 20 % to 80 % of the supply (last crossings)
+     - ps
+   * - ..._slew1090_ps
+     - a, c
+     - far end between the Liberty's slew thresholds (last crossings)
+     - ps
+   * - ..._glitch_mv
+     - b
+     - largest excursion of the far end from the victim's rail, in either direction, between 20 ps and the stop time
+     - mV
+   * - ..._rxglitch_mv
+     - b
+     - largest excursion of the receiver output from its rail in the same window
+     - mV
+   * - LAYER_LENGTH_EDGE_pushout_ps
+     - a
+     - RLC delay minus RC delay
+     - ps
+   * - LAYER_LENGTH_EDGE_noise_ratio
+     - b
+     - RLC glitch over RC glitch
+     - none
+
+Pushout and noise ratio are printed where both models ran for the same layer, length, pattern and edge. An RC glitch of zero stops the bench, because the ratio then has no value.
+
+Pool and cache
+--------------
+
+A pool of C++ threads runs the decks of a batch, ``-j`` at a time (2 by default). Each worker owns one run folder and runs one ngspice process at a time in batch mode (``ngspice -b deck.sp``). The .spiceinit of the folder sets ``num_threads=1`` and loads the OSDI library, and the child runs with OMP_NUM_THREADS=1 and without SPICE_USERINIT_DIR. The ngspice version line is read once per batch. One progress line is printed on standard error for every finished run, with its time, "cached" or "failed".
+
+A run fails when ngspice cannot be found or started, is killed by a signal, exits with a non-zero status or prints an error line (for example "Timestep too small" or "simulation(s) aborted"). It also fails when an expected measure is missing, reported as failed, not a finite number, or printed twice with different values. The reason names the log. There is no wall-clock limit on a run. The fixed stop time and the iteration limits of ngspice bound it.
+
+The cache key is the SHA-256 digest of the deck text, the contents of each file that the deck loads (model card and OSDI library), the .spiceinit text and the version line of ngspice. A successful run stores its measure lines under the key. The entry is written to a temporary file, flushed and renamed, so an interrupted run leaves no entry. Measures are parsed again on every read, and an entry that lacks an expected measure is run again. Decks of one batch that share a key are simulated once. A failed run is not cached.
+
+.. list-table:: Files of the pool
+   :header-rows: 1
+
+   * - Path
+     - Contents
+   * - build/runs/wK
+     - .spiceinit, deck.sp and one log per deck of worker K (under signoff, $SIGNOFF_DIR/runs/wK)
+   * - build/runs/ngspice-version.log
+     - output of ``ngspice -v``
+   * - build/cache/XX/KEY.meas
+     - measure lines of one successful run, XX being the first two hex digits of the key
+
+Study files
+-----------
+
+A study is a TOML file. An unknown key, a value of the wrong type or a value out of range is refused with the name of the key. A study needs a [bus] or a [cells] table, and a [reference] table needs [bus].
+
+.. list-table:: Study file keys
+   :header-rows: 1
+
+   * - Table
+     - Key
+     - Value
+     - Default
+   * - top
+     - ``name``
+     - name of the study and of its folder under build/
+     - file name without .toml
+   * - top
+     - ``corners``
+     - list of tt, ff, ss and lowv, not empty
+     - required
+   * - top
+     - ``supply_v``
+     - supply for lowv, 0.3 to 1.0 V
+     - none
+   * - [bus]
+     - ``pairs``
+     - list of [driver, receiver] cell names, not empty
+     - required
+   * - [bus]
+     - ``layers``
+     - victim layers, m6 or m4
+     - required
+   * - [bus]
+     - ``lengths_um``
+     - wire lengths, above 0 and at most 5000 um
+     - required
+   * - [bus]
+     - ``patterns``
+     - a, b or c
+     - required
+   * - [bus]
+     - ``models``
+     - rc or rlc
+     - required
+   * - [bus]
+     - ``edges``
+     - rise or fall, the victim's edge at the far end
+     - required
+   * - [bus]
+     - ``ramp_2080_ps``
+     - input ramp from 20 to 80 %, 1 to 1000 ps
+     - 48
+   * - [bus]
+     - ``load_ff``
+     - receiver output load, 0 to 1000 fF
+     - 2
+   * - [bus]
+     - ``sections``
+     - sections per conductor, 1 to 200
+     - the letter's count
+   * - [cells]
+     - ``cells``
+     - cell names, not empty
+     - required
+   * - [cells]
+     - ``grid``
+     - table positions taken on both axes, 0 or more
+     - required
+   * - [reference]
+     - ``file``
+     - reference results that the [bus] figures are compared with
+     - required
+
+Corner names are checked when a corner is used. A length below the shortest legal length of 20.2 um is refused when its ladder is built, and a grid position beyond a cell's table is refused when the cells are planned. Each list of [bus] is swept in full, so a study runs the product of its pairs, layers, lengths, patterns, models and edges at each corner.
+
+.. list-table:: Studies of the project
+   :header-rows: 1
+
+   * - Study
+     - Contents
+     - Runs at one corner
+   * - studies/default.toml
+     - the first cells on m6 at 1500 um, patterns a, b and c, RC and RLC, both edges, tt
+     - 12
+   * - studies/ci-bus.toml
+     - the same at 500, 1000 and 1500 um
+     - 36
+   * - studies/ci-cells.toml
+     - the first cells at table positions 0, 3 and 6, tt
+     - 54
+   * - studies/ci-reference.toml
+     - m6 at 1000 um, patterns a and b, RC and RLC, rising edge, against tests/cases/reference/tt.toml
+     - 4
+
+Commands
+--------
+
+Haloop is built in build/cmake by setup.sh, and the binary is build/cmake/bin/haloop.
+
+.. list-table:: Commands
+   :header-rows: 1
+
+   * - Command
+     - Action
+     - Output
+   * - ``haloop run STUDY``
+     - runs the study at each of its corners, or at ``--corner`` alone, with the kit's files
+     - the figures as ``name = value`` after a ``# corner C`` line, and build/NAME/figures.csv with the columns corner, figure and value
+   * - ``haloop plan STUDY``
+     - counts the runs of all corners of the study and looks them up in the cache
+     - ``runs``, ``cached`` and ``estimate_minutes``
+   * - ``haloop bench STUDY``
+     - runs the study at one corner, the one signoff gives under signoff and otherwise ``--corner`` or the first of the study
+     - the figures as ``name = value``, after comment lines starting with # that name the Liberty file of each cell and any older date passed over
+   * - ``haloop goals STUDY BENCH``
+     - lists every bus figure that the study gives
+     - a stretch [[spec]] row with no bound and a [[goal]] row for each figure
+
+``run``, ``plan`` and ``bench`` take ``-j N`` (1 to 64, default 2) and ``--corner C``. ``bench --write-reference`` writes the reference file of the study from the run instead of comparing with it. It leaves out pushout and noise ratio, and it is refused when a run failed. Figures are printed with six significant digits.
+
+``haloop run`` ends with the path of figures.csv and a line naming the stages that are not computed. The estimate of ``haloop plan`` charges 1.5 s for a cell run and 11 s (RC) or 22 s (RLC) for a bus run at 1000 um, scaled with length and divided by ``-j``. Its cached count is 0 when ngspice cannot be run.
+
+The exit status is 0 when all runs succeeded and 1 when any run failed. An error that stops the command, such as a refused study file, a missing kit file or a matrix that is not positive definite, is printed as ``haloop: MESSAGE`` and gives status 2.
+
+Signoff benches
+---------------
+
+signoff/haloop.toml includes signoff/haloop.limits.toml, which is the part from the specification and is locked, and signoff/haloop-bus.toml, which ``haloop goals studies/ci-bus.toml bus`` writes. It adds the six cells of the library, the three benches, ``no_liberty`` with its reason and the planted faults. Its one corner is tt. signoff runs a bench only for a [[spec]] row, so every bus figure has a stretch row that gates nothing and a [[goal]] row that records it.
+
+CI runs .ci/run, which builds Haloop with setup.sh, prints signoff/pending, and fails when an accuracy gate stands on that list. It then runs the unit tests with ctest and ``signoff run signoff/haloop.toml``. Only SIGNOFF PASS is signed off.
+
+.. list-table:: Benches of signoff/haloop.toml
+   :header-rows: 1
+
+   * - Bench
+     - Study
+     - Runs
+     - Prints
+   * - cells
+     - studies/ci-cells.toml
+     - 54
+     - ``kit_median_error_pct``, ``kit_worst_point_error_pct`` and one median per group
+   * - bus
+     - studies/ci-bus.toml
+     - 36
+     - the bus figures of the sample, and the pushout and noise ratio of each length and edge
+   * - reference
+     - studies/ci-reference.toml
+     - 4, the same decks as four bus runs, so they share cache entries
+     - its bus figures and the four shift figures
+
+The cells bench runs each timing arc of BUFx10_ASAP7_75t_R and NAND2xp5_ASAP7_75t_R, rising and falling, at table positions 0, 3 and 6 of both axes (the corners, edges and centre of the 7 by 7 tables of the kit). Each cell drives a lumped capacitor of the table's load from a linear ramp whose slew between the slew thresholds equals the input slew of the table, scaled by slew_derate_from_library. Delay runs from the input at its threshold (first crossing) to the output at its threshold (last crossing), and slew runs between the slew thresholds of the output (last crossings). The error of each point is (ngspice - table) / table. The bench takes the median of absolute error for each group of cell, arc, edge and quantity, and prints two comment lines naming the group with the greatest median and the worst single point. A single median over all points would hide an arc that is wrong at every point, which the fault ``arc_axes_swapped`` plants.
+
+.. list-table:: Figures of the cells and reference benches
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Unit
+   * - ``kit_median_error_pct``
+     - greatest median over the groups
+     - %
+   * - ``kit_worst_point_error_pct``
+     - largest absolute error of a single point, delay or slew
+     - %
+   * - ``kit_median_CELL_PIN_OUTPUT_EDGE_QUANTITY_pct``
+     - median absolute error of one group (for example kit_median_BUFx10_ASAP7_75t_R_A_Y_fall_delay_pct)
+     - %
+   * - ``LAYER_LENGTH_MODEL_delay_shift_pct``
+     - largest \|fresh - reference\| / \|reference\| over the delay rows of patterns a and c
+     - %
+   * - ``LAYER_LENGTH_MODEL_glitch_shift_pct``
+     - the same over the glitch rows of pattern b
+     - %
+
+tests/cases/reference/tt.toml holds the reference results. Its first line says that ``haloop bench --write-reference`` wrote it from studies/ci-reference.toml, and its [figures] table holds the 12 bus figures of that sample. A row missing on either side fails the reference bench. Path, slew and receiver glitch rows are compared for presence only.
+
+.. list-table:: Gated rows
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Bound
+   * - ``kit_median``
+     - cells.kit_median_error_pct
+     - at most 25 %
+   * - ``m6_1000_rc_delay_shift``
+     - reference.m6_1000_rc_delay_shift_pct
+     - at most 1 %
+   * - ``m6_1000_rlc_delay_shift``
+     - reference.m6_1000_rlc_delay_shift_pct
+     - at most 1 %
+   * - ``m6_1000_rc_glitch_shift``
+     - reference.m6_1000_rc_glitch_shift_pct
+     - at most 2 %
+   * - ``m6_1000_rlc_glitch_shift``
+     - reference.m6_1000_rlc_glitch_shift_pct
+     - at most 2 %
+
+The signoff run of signoff/haloop.toml at tt gave a greatest group median of 5.26 % (NAND2xp5_ASAP7_75t_R, A to Y, fall delay) and a worst single point of 30.6 %, in the same group at the largest input slew and smallest load. Every reference shift of that run was below 0.001 %. That run gave these figures for the m6 class at 1000 um with a rising edge.
+
+.. list-table:: m6 at 1000 um, rising edge, signoff run of signoff/haloop.toml at tt
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - m6_1000_a_rc_rise_delay_ps
+     - 252.50
+   * - m6_1000_a_rlc_rise_delay_ps
+     - 252.93
+   * - m6_1000_b_rc_rise_glitch_mv
+     - 167.09
+   * - m6_1000_b_rlc_rise_glitch_mv
+     - 173.18
+   * - m6_1000_rise_pushout_ps
+     - 0.43
+   * - m6_1000_rise_noise_ratio
+     - 1.036
+
+At 1500 um the signoff run of signoff/haloop.toml at tt gave a pushout of 0.61 ps (rise) and 1.01 ps (fall) and a noise ratio of 1.048 (rise) and 1.056 (fall). The letter reports a pushout of 12 ps (9.6 %) and a noise ratio of 2.1 for its 1500 um bus (Section II).
+
+signoff/haloop-corners.limits.toml holds the ff and ss rows, and the configuration that runs them stands on signoff/pending.
+
+Planted faults
+--------------
+
+Each fault is a patch under tests/faults whose first line says that it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds Haloop there from an empty CMake folder because the copied CMake cache names the original folder, and expects the named row to fail. The last column gives the figure of that row in the signoff run of signoff/haloop.toml at tt, where no other run is named.
+
+.. list-table:: Planted faults
+   :header-rows: 1
+
+   * - Fault
+     - Patch changes
+     - Effect
+     - Caught by
+     - Shift at tt
+   * - ``victim_mutual_sign``
+     - src/bus/netlist.cpp
+     - writes every K element of the victim with the opposite sign, as a reversed orientation of the victim would, and the matrix stays positive definite
+     - ``m6_1000_rlc_glitch_shift``
+     - 5.38 %
+   * - ``inductance_per_um_1000``
+     - src/wire/inductance.cpp
+     - scales the self and mutual inductance per um by 1000
+     - ``m6_1000_rlc_delay_shift``
+     - 38.5 %
+   * - ``patterns_swapped``
+     - src/bus/pattern.cpp
+     - exchanges the roles in patterns a and b, so the adjacent signals switch with the edge of the victim and all other signals against it
+     - ``m6_1000_rc_delay_shift``
+     - 61.1 %
+   * - ``coupling_to_ground``
+     - src/wire/ladder.cpp
+     - writes each coupling capacitance as two capacitors of the same value from its two conductors to ground
+     - ``m6_1000_rc_glitch_shift``
+     - 99.7 %
+   * - ``arc_axes_swapped``
+     - src/study/cells.cpp
+     - reads the tables of every arc from a pin named B with their axes exchanged, so that one arc of NAND2xp5_ASAP7_75t_R is wrong while the others stay right
+     - ``kit_median``
+     - greatest median 66.1 %, against 25 % (a run of the patched cells bench at tt)
+
+Negating all mutual inductances instead of those of the victim makes the matrix indefinite, and the matrix check refuses it. The unit test "every mutual negated is refused, one conductor's row and column negated is accepted" covers that case. The fault that drops the derate lines stands on signoff/pending with the derated SDC.
