@@ -6,17 +6,14 @@
 #include <fmt/format.h>
 
 #include "error.hpp"
+#include "text.hpp"
 #include "wire/ladder.hpp"
 
 namespace haloop::bus {
 
 namespace {
 
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
+using text::lower;
 
 std::string ps(double value)
 {
@@ -28,9 +25,10 @@ std::string volts(double value)
     return spice::number(value);
 }
 
-// port nodes in .subckt order
-std::string instance(const std::string& name, const CellUse& cell, const std::string& input_node,
-                     const std::string& output_node)
+}  // namespace
+
+std::string instance_line(const std::string& name, const CellUse& cell, const std::string& input_node,
+                          const std::string& output_node)
 {
     std::string line = name;
     for (const auto& port : cell.netlist.ports) {
@@ -53,6 +51,8 @@ std::string instance(const std::string& name, const CellUse& cell, const std::st
     }
     return line + " " + cell.netlist.name;
 }
+
+namespace {
 
 std::string source(const std::string& name, const std::string& node, Wave wave, double vdd, double ramp)
 {
@@ -116,8 +116,8 @@ spice::Deck bus_deck(const Geometry& geometry, const BusPoint& point, const Cell
         const auto& conductor = window.conductors[signal.conductor];
         std::string name = signal_name(signal);
         stimulus += source("V" + name, "in_" + name, input_wave(waves[k], driver.inverting), supply.vdd, point.ramp) + "\n";
-        instances += instance("XD" + name, driver, "in_" + name, wire::node(conductor, 0, sections)) + "\n";
-        instances += instance("XR" + name, receiver, wire::node(conductor, sections, sections), "out_" + name) + "\n";
+        instances += instance_line("XD" + name, driver, "in_" + name, wire::node(conductor, 0, sections)) + "\n";
+        instances += instance_line("XR" + name, receiver, wire::node(conductor, sections, sections), "out_" + name) + "\n";
         instances += fmt::format("CL{} out_{} 0 {}\n", name, name, spice::number(point.load * 1e-15));
     }
 

@@ -21,6 +21,10 @@ struct CellUse {
     bool inverting = false;
 };
 
+// an instance line with the ports in .subckt order; supplies go to vdd and 0, side inputs to their levels
+std::string instance_line(const std::string& name, const CellUse& cell, const std::string& input_node,
+                          const std::string& output_node);
+
 // model card, temperature and supply as the deck writes them
 struct Supply {
     std::string header;                          // .include, .temp, .param vdd lines

@@ -13,23 +13,15 @@
 #include <zlib.h>
 
 #include "error.hpp"
+#include "text.hpp"
 #include "kit/netlist.hpp"
 
 namespace haloop::kit {
 
 namespace {
 
-std::string lower(std::string_view text) {
-    std::string result(text);
-    for (auto& c : result) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return result;
-}
-
-std::string upper(std::string_view text) {
-    std::string result(text);
-    for (auto& c : result) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
-    return result;
-}
+using text::lower;
+using text::upper;
 
 std::string read_file(const std::filesystem::path& file) {
     // gzread passes a plain file through unchanged, so one reader serves .lib and .lib.gz

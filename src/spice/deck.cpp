@@ -7,30 +7,14 @@
 #include <sstream>
 
 #include "error.hpp"
+#include "text.hpp"
 
 namespace haloop::spice {
 
 namespace {
 
-std::string trim(const std::string& text)
-{
-    const auto first = text.find_first_not_of(" \t\r\n");
-    if (first == std::string::npos) {
-        return "";
-    }
-    const auto last = text.find_last_not_of(" \t\r\n");
-    return text.substr(first, last - first + 1);
-}
-
-std::string lower(std::string text)
-{
-    for (auto& character : text) {
-        if (character >= 'A' && character <= 'Z') {
-            character = static_cast<char>(character - 'A' + 'a');
-        }
-    }
-    return text;
-}
+using text::trim;
+using text::lower;
 
 std::string join(const std::set<std::string>& names)
 {

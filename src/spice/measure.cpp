@@ -6,35 +6,15 @@
 #include <sstream>
 
 #include "error.hpp"
+#include "text.hpp"
 
 namespace haloop::spice {
 
 namespace {
 
-std::string trim(const std::string& text)
-{
-    const auto first = text.find_first_not_of(" \t\r\n");
-    if (first == std::string::npos) {
-        return "";
-    }
-    const auto last = text.find_last_not_of(" \t\r\n");
-    return text.substr(first, last - first + 1);
-}
-
-std::string lower(std::string text)
-{
-    for (auto& character : text) {
-        if (character >= 'A' && character <= 'Z') {
-            character = static_cast<char>(character - 'A' + 'a');
-        }
-    }
-    return text;
-}
-
-bool starts_with(const std::string& text, const std::string& prefix)
-{
-    return text.rfind(prefix, 0) == 0;
-}
+using text::trim;
+using text::lower;
+using text::starts_with;
 
 std::vector<std::string> words(const std::string& text)
 {

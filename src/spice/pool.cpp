@@ -23,6 +23,7 @@
 #include <fmt/format.h>
 
 #include "error.hpp"
+#include "text.hpp"
 #include "spice/measure.hpp"
 
 extern char** environ;
@@ -30,6 +31,8 @@ extern char** environ;
 namespace haloop::spice {
 
 namespace {
+
+using text::lower;
 
 namespace fs = std::filesystem;
 
@@ -115,16 +118,6 @@ std::string deck_key(const Deck& deck, const std::string& spiceinit, const std::
     digest.add_part("spiceinit", spiceinit);
     digest.add_part("version", version);
     return digest.hex();
-}
-
-std::string lower(std::string text)
-{
-    for (auto& character : text) {
-        if (character >= 'A' && character <= 'Z') {
-            character = static_cast<char>(character - 'A' + 'a');
-        }
-    }
-    return text;
 }
 
 std::optional<std::string> read_text(const fs::path& path)

@@ -7,6 +7,7 @@
 #include <fmt/format.h>
 
 #include "error.hpp"
+#include "bus/netlist.hpp"
 #include "kit/function.hpp"
 
 namespace haloop::study {
@@ -14,12 +15,6 @@ namespace haloop::study {
 namespace {
 
 constexpr double start = 20;  // ps
-
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
 
 }  // namespace
 
@@ -100,26 +95,8 @@ CellPlan plan_cells(const Source& source, const CellSweep& sweep)
                                                        spice::number(start * 1e-12), spice::number(vdd),
                                                        spice::number((start + ramp) * 1e-12));
 
-                            std::string instance = "Xcell";
-                            for (const auto& port : netlist.ports) {
-                                std::string key = lower(port);
-                                if (key == "vdd")
-                                    instance += " vdd";
-                                else if (key == "vss")
-                                    instance += " 0";
-                                else if (key == lower(arc.related_pin))
-                                    instance += " in";
-                                else if (key == lower(output))
-                                    instance += " out";
-                                else {
-                                    auto side = std::find_if(sensitised.side.begin(), sensitised.side.end(),
-                                                             [&](const auto& e) { return lower(e.first) == key; });
-                                    if (side == sensitised.side.end())
-                                        throw Error(fmt::format("port {} of {} has no connection", port, name));
-                                    instance += side->second ? " vdd" : " 0";
-                                }
-                            }
-                            instance += " " + netlist.name;
+                            bus::CellUse use{netlist, arc.related_pin, output, sensitised.side, sensitised.inverting};
+                            std::string instance = bus::instance_line("Xcell", use, "in", "out");
 
                             const char* in_edge = input_rise ? "rise" : "fall";
                             const char* out_edge = rise ? "rise" : "fall";
