@@ -46,7 +46,7 @@ These are the failing cases found in the plan of Haloop by its design review, tw
    * - The default study has one length, so it cannot give the derate, the noise curve or the threshold, while the plan promised a full report in 3 minutes. Sweeping one driver and receiver pair properly takes about 25 minutes.
      - medium
      - The default study produces only the figures that its points allow and names, for each stage it leaves out, the study that produces it. haloop plan prints the run count, the cached count and a time estimate. haloop plan is built, and haloop run ends with a line naming the stages it did not compute. The report is not built.
-     - haloop plan has no unit test. The report and its test are not built, ``plan:report:default_study``.
+     - Unit test "plan counts the runs of the default study and of the cells bench". The report and its test are not built, ``plan:report:default_study``.
    * - The kit ships the SIMPLE RVT FF Liberty under two dates, 211120 and 250407, and OpenSTA warns that the library already exists when it reads both.
      - medium
      - The newest date of each group is taken. Two files of one date, and a cell found in no group or in two, are refused. Each bench names the file it took and the older dates it passed over. Built.
