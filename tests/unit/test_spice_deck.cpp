@@ -1,26 +1,12 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
-#include <fstream>
-#include <sstream>
-
+#include "cases.hpp"
 #include "error.hpp"
 #include "spice/deck.hpp"
 
 using namespace haloop::spice;
 using Catch::Matchers::ContainsSubstring;
-
-namespace {
-
-std::string read_case(const std::string& name)
-{
-    std::ifstream file(std::string(HALOOP_TEST_CASES) + "/spice/" + name);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-}  // namespace
 
 TEST_CASE("spice number gives the same text for equal input")
 {
@@ -51,9 +37,9 @@ TEST_CASE("spice fill refuses an unused value")
 
 TEST_CASE("spice template checks its title line and control block")
 {
-    CHECK_NOTHROW(check_template(read_case("good.sp"), "good.sp"));
-    CHECK_THROWS_WITH(check_template(read_case("title_card.sp"), "title_card.sp"), ContainsSubstring("title"));
-    CHECK_THROWS_WITH(check_template(read_case("control_block.sp"), "control_block.sp"),
+    CHECK_NOTHROW(check_template(read_case("spice/good.sp"), "good.sp"));
+    CHECK_THROWS_WITH(check_template(read_case("spice/title_card.sp"), "title_card.sp"), ContainsSubstring("title"));
+    CHECK_THROWS_WITH(check_template(read_case("spice/control_block.sp"), "control_block.sp"),
                       ContainsSubstring(".control"));
     CHECK_THROWS_AS(check_template("\nr1 a 0 1\n", "empty"), haloop::Error);
     CHECK_THROWS_AS(read_template("no_such_template.sp"), haloop::Error);

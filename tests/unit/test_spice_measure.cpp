@@ -1,9 +1,7 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
-#include <fstream>
-#include <sstream>
-
+#include "cases.hpp"
 #include "error.hpp"
 #include "spice/measure.hpp"
 
@@ -11,14 +9,6 @@ using namespace haloop::spice;
 using Catch::Matchers::ContainsSubstring;
 
 namespace {
-
-std::string read_case(const std::string& name)
-{
-    std::ifstream file(std::string(HALOOP_TEST_CASES) + "/spice/" + name);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
 
 const std::string good =
     "  Measurements for Transient Analysis\n\n"
@@ -62,7 +52,7 @@ TEST_CASE("spice parse_measures refuses a measure printed twice with different v
 
 TEST_CASE("spice parse_measures refuses a failed measure")
 {
-    const auto log = read_case("failed_measure.log");
+    const auto log = read_case("spice/failed_measure.log");
     CHECK(parse_measures(log, {"delay", "vmax"}).at("delay") == 6.931439e-10);
     CHECK_THROWS_WITH(parse_measures(log, {"delay", "bad"}), ContainsSubstring("bad"));
     CHECK_THROWS_WITH(parse_measures(log, {"S"}), ContainsSubstring("S failed"));
@@ -73,7 +63,7 @@ TEST_CASE("spice parse_measures refuses a failed measure")
 
 TEST_CASE("spice error_lines catches a timestep too small")
 {
-    const auto errors = error_lines(read_case("timestep.log"));
+    const auto errors = error_lines(read_case("spice/timestep.log"));
     bool timestep = false;
     for (const auto& line : errors) {
         timestep = timestep || line.find("Timestep too small") != std::string::npos;
@@ -84,7 +74,7 @@ TEST_CASE("spice error_lines catches a timestep too small")
 
 TEST_CASE("spice error_lines leaves failed measures to parse_measures")
 {
-    CHECK(error_lines(read_case("failed_measure.log")).empty());
+    CHECK(error_lines(read_case("spice/failed_measure.log")).empty());
     CHECK(error_lines(good).empty());
     CHECK(error_lines("Error: Could not find include file /x/model.pm\n").size() == 1);
     CHECK(error_lines("Too few parameters for subcircuit type \"buf\"\n").size() == 1);
