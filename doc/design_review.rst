@@ -34,7 +34,7 @@ These are the failing cases found in the plan of Haloop by its design review, tw
    * - A signoff configuration runs all its benches at each of its corners. With four corners, each costing 4.5 to 4.9 times as much as tt, the benches needed 57 to 76 minutes without build and install, more than the 60 minutes that CI allows.
      - high
      - signoff/haloop.toml holds tt alone, with the cells, bus and reference benches and the faults. ff and ss go to signoff/haloop-corners.toml with a thin sample, and lowv stays in studies until Haloop writes its own Liberty. The tt configuration is built with four of the five faults of the plan, and a fifth of its own for the cells bench. signoff/haloop-corners.toml is not built, and only its limits file exists.
-     - Signoff run of signoff/haloop.toml. The ff, ss and lowv parts are not built, ``plan:corner:ff``, ``plan:corner:ss`` and ``plan:corner:lowv``. No timed run of the whole CI is recorded yet.
+     - Signoff run of signoff/haloop.toml. The ff, ss and lowv parts are not built, ``plan:corner:ff``, ``plan:corner:ss`` and ``plan:corner:lowv``. A whole .ci/run of commit 11b23f8 on a clean clone, held to two cores with an empty HOME, took 12.3 minutes with build, unit tests and signoff run.
    * - The reference rows held tt values, so they failed at ff, ss and lowv. The kit has no Liberty at lowv, so every lowv run was refused for want of a header.
      - high
      - Reference rows appear only in the configuration whose corner is tt. The lowv corner uses the TT model card, reads thresholds and units from the TT header, and gets its supply from the study. Built.
