@@ -1,9 +1,11 @@
+#include <csignal>
 #include <iostream>
 
 #include <CLI/CLI.hpp>
 #include <fmt/format.h>
 
 #include "error.hpp"
+#include "spice/pool.hpp"
 #include "study/bench.hpp"
 #include "study/study.hpp"
 
@@ -32,6 +34,7 @@ int main(int argc, char** argv)
     CLI11_PARSE(app, argc, argv);
 
     try {
+        haloop::spice::stop_runs_on_signals();
         auto study = haloop::study::read_study(file);
         if (run->parsed())
             return haloop::study::run_study(study, options, std::cout);
@@ -43,5 +46,11 @@ int main(int argc, char** argv)
     } catch (const haloop::Error& error) {
         std::cerr << "haloop: " << error.what() << "\n";
         return 2;
+    } catch (const haloop::spice::Stopped& stopped) {
+        // every ngspice child has ended; the process now ends by the signal, as the shell expects
+        std::cerr << "haloop: " << stopped.what() << ", its ngspice runs were ended and not cached\n";
+        std::signal(stopped.signal, SIG_DFL);
+        std::raise(stopped.signal);
+        return 128 + stopped.signal;
     }
 }

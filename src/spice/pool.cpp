@@ -5,10 +5,12 @@
 #include <cctype>
 #include <cerrno>
 #include <chrono>
+#include <cstdint>
 #include <cstdlib>
 #include <cstring>
 #include <fstream>
 #include <iostream>
+#include <memory>
 #include <mutex>
 #include <sstream>
 #include <system_error>
@@ -16,7 +18,9 @@
 
 #include <fcntl.h>
 #include <openssl/evp.h>
+#include <signal.h>
 #include <spawn.h>
+#include <sys/file.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -33,8 +37,64 @@ namespace haloop::spice {
 namespace {
 
 using text::lower;
+using text::trim;
 
 namespace fs = std::filesystem;
+
+// raised whenever an older entry can no longer be trusted; entries of format 1 were
+// written while two processes could share a run folder, so any of them may hold another deck's figures
+constexpr const char* cache_format = "2";
+
+// a count, not a time: a pool takes the first of these run folders that no process holds
+constexpr int run_folder_limit = 256;
+
+// ngspice children of every pool in this process, read by the signal handler
+constexpr int child_slot_count = 256;
+std::atomic<pid_t> child_slots[child_slot_count];
+std::atomic<int> stop_signal{0};
+std::atomic<int> running_pools{0};
+
+void on_stop_signal(int signal)
+{
+    stop_signal.store(signal);
+    for (auto& slot : child_slots) {
+        const pid_t child = slot.load();
+        if (child > 0) {
+            kill(-child, SIGKILL);
+        }
+    }
+
+    // outside a pool the signal ends the process as it would have without this handler
+    if (running_pools.load() == 0) {
+        struct sigaction action {};
+        action.sa_handler = SIG_DFL;
+        sigemptyset(&action.sa_mask);
+        sigaction(signal, &action, nullptr);
+        raise(signal);
+    }
+}
+
+struct Split {
+    std::string title;
+    std::string body;
+};
+
+class PoolGuard {
+public:
+    PoolGuard() { ++running_pools; }
+    PoolGuard(const PoolGuard&) = delete;
+    PoolGuard& operator=(const PoolGuard&) = delete;
+    ~PoolGuard() { --running_pools; }
+};
+
+Split split_title(const std::string& text)
+{
+    const auto end = text.find('\n');
+    if (end == std::string::npos || trim(text.substr(0, end)).empty()) {
+        throw Error("a deck must start with a title line and hold more below it");
+    }
+    return {trim(text.substr(0, end)), text.substr(end + 1)};
+}
 
 class Sha256 {
 public:
@@ -107,7 +167,8 @@ std::string deck_key(const Deck& deck, const std::string& spiceinit, const std::
                      std::map<fs::path, std::string>& digests)
 {
     Sha256 digest;
-    digest.add_part("deck", deck.text);
+    digest.add_part("format", cache_format);
+    digest.add_part("deck", split_title(deck.text).body);
     for (const auto& path : deck.loads) {
         auto known = digests.find(path);
         if (known == digests.end()) {
@@ -187,9 +248,10 @@ struct Exit {
     int status = 0;
 };
 
-// stdout and stderr go to the log, and the child runs in folder
+// the child leads a process group of its own, so a stop kills whatever it started too;
+// lock, when given, is inherited as descriptor 3, so the run folder stays held while the child lives
 Exit run_program(const std::vector<std::string>& arguments, const fs::path& folder, const fs::path& log,
-                 const std::vector<char*>& environment)
+                 const std::vector<char*>& environment, int lock = -1)
 {
     std::vector<char*> argv;
     for (const auto& argument : arguments) {
@@ -203,23 +265,90 @@ Exit run_program(const std::vector<std::string>& arguments, const fs::path& fold
     posix_spawn_file_actions_addopen(&actions, 0, "/dev/null", O_RDONLY, 0);
     posix_spawn_file_actions_addopen(&actions, 1, log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
     posix_spawn_file_actions_adddup2(&actions, 1, 2);
+    if (lock >= 0) {
+        posix_spawn_file_actions_adddup2(&actions, lock, 3);
+    }
+    posix_spawnattr_t attributes;
+    posix_spawnattr_init(&attributes);
+    posix_spawnattr_setflags(&attributes, POSIX_SPAWN_SETPGROUP);
+    posix_spawnattr_setpgroup(&attributes, 0);
 
     Exit exit;
+    if (stop_signal.load() != 0) {
+        exit.error = ECANCELED;
+    }
     pid_t child = 0;
-    exit.error = posix_spawn(&child, argv.front(), &actions, nullptr, argv.data(), environment.data());
+    if (exit.error == 0) {
+        exit.error = posix_spawn(&child, argv.front(), &actions, &attributes, argv.data(), environment.data());
+    }
     posix_spawn_file_actions_destroy(&actions);
+    posix_spawnattr_destroy(&attributes);
     if (exit.error != 0) {
         return exit;
+    }
+
+    // the handler sets the stop before it reads the slots, so either it sees this child or this thread sees the stop
+    std::atomic<pid_t>* slot = nullptr;
+    for (auto& candidate : child_slots) {
+        pid_t free = 0;
+        if (candidate.compare_exchange_strong(free, child)) {
+            slot = &candidate;
+            break;
+        }
+    }
+    if (slot == nullptr || stop_signal.load() != 0) {
+        kill(-child, SIGKILL);
     }
 
     while (waitpid(child, &exit.status, 0) < 0) {
         if (errno != EINTR) {
             exit.error = errno;
-            return exit;
+            break;
         }
+    }
+    if (slot != nullptr) {
+        slot->store(0);
+    }
+    if (slot == nullptr && exit.error == 0) {
+        exit.error = EAGAIN;
     }
     return exit;
 }
+
+// an exclusive flock on runs/wK/lock; the kernel drops it when the holder ends, so a crash blocks nothing
+class RunFolder {
+public:
+    explicit RunFolder(const fs::path& root)
+    {
+        for (int index = 0; index < run_folder_limit; ++index) {
+            const auto candidate = root / ("w" + std::to_string(index));
+            fs::create_directories(candidate);
+            const auto lock_path = candidate / "lock";
+            const int file = open(lock_path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
+            if (file < 0) {
+                throw Error("cannot open " + lock_path.string() + ": " + std::strerror(errno));
+            }
+            if (flock(file, LOCK_EX | LOCK_NB) == 0) {
+                descriptor = file;
+                path = candidate;
+                return;
+            }
+            const int error = errno;
+            close(file);
+            if (error != EWOULDBLOCK && error != EINTR) {
+                throw Error("cannot lock " + lock_path.string() + ": " + std::strerror(error));
+            }
+        }
+        throw Error("every run folder w0 to w" + std::to_string(run_folder_limit - 1) + " under " + root.string() +
+                    " is held by another process");
+    }
+    RunFolder(const RunFolder&) = delete;
+    RunFolder& operator=(const RunFolder&) = delete;
+    ~RunFolder() { close(descriptor); }
+
+    fs::path path;
+    int descriptor = -1;
+};
 
 struct Group {
     std::string key;
@@ -263,12 +392,18 @@ public:
             return;
         }
         program = *found;
-        const auto exit = run_program({program, "-v"}, root, version_log, environment);
+        // two processes may start together, so each writes its own file and renames it
+        const auto own_log = root / ("ngspice-version.log." + std::to_string(getpid()) + "." +
+                                     std::to_string(reinterpret_cast<std::uintptr_t>(this)));
+        const auto exit = run_program({program, "-v"}, root, own_log, environment);
+        const auto printed = read_text(own_log).value_or("");
+        std::error_code ignored;
+        fs::rename(own_log, version_log, ignored);
         if (exit.error != 0) {
             failure = "cannot start " + program + ": " + std::strerror(exit.error) + see;
             return;
         }
-        std::istringstream text(read_text(version_log).value_or(""));
+        std::istringstream text(printed);
         for (std::string line; std::getline(text, line);) {
             if (line.find("ngspice") != std::string::npos) {
                 version = line;
@@ -356,10 +491,43 @@ void store(const fs::path& cache, const std::string& key, const std::vector<std:
 
 }  // namespace
 
+Stopped::Stopped(int signal) : signal(signal), message("stopped by signal " + std::to_string(signal)) {}
+
+void stop_runs_on_signals()
+{
+    struct sigaction action {};
+    action.sa_handler = on_stop_signal;
+    sigemptyset(&action.sa_mask);
+    action.sa_flags = SA_RESTART;
+    for (const int signal : {SIGTERM, SIGINT}) {
+        if (sigaction(signal, &action, nullptr) != 0) {
+            throw Error(std::string("cannot catch signal ") + std::to_string(signal) + ": " + std::strerror(errno));
+        }
+    }
+}
+
 std::string cache_key(const Deck& deck, const std::string& spiceinit, const std::string& version)
 {
     std::map<fs::path, std::string> digests;
     return deck_key(deck, spiceinit, version, digests);
+}
+
+std::string titled_text(const Deck& deck, const std::string& key)
+{
+    const auto split = split_title(deck.text);
+    return split.title + " key " + key + "\n" + split.body;
+}
+
+std::string log_title(const std::string& log)
+{
+    std::istringstream lines(log);
+    for (std::string line; std::getline(lines, line);) {
+        const auto text = trim(line);
+        if (text::starts_with(text, "Circuit:")) {
+            return trim(text.substr(8));
+        }
+    }
+    return "";
 }
 
 std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& settings)
@@ -375,6 +543,7 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
     if (decks.empty()) {
         return results;
     }
+    const PoolGuard guard;
 
     // progress
     std::mutex output;
@@ -459,20 +628,26 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
         }
     }
 
-    const auto run_group = [&](const Group& group, const fs::path& folder) {
+    const auto run_group = [&](const Group& group, const RunFolder& folder) {
         const auto& deck = decks[group.members.front()];
-        const auto log = folder / log_name(deck.name);
+        const auto log = folder.path / log_name(deck.name);
         std::string reason;
         const auto start = std::chrono::steady_clock::now();
 
         try {
-            write_text(folder / "deck.sp", deck.text);
-            const auto exit = run_program({batch.program, "-b", "deck.sp"}, folder, log, batch.environment);
+            const auto text_written = titled_text(deck, group.key);
+            const auto title = trim(text_written.substr(0, text_written.find('\n')));
+            write_text(folder.path / "deck.sp", text_written);
+            const auto exit =
+                run_program({batch.program, "-b", "deck.sp"}, folder.path, log, batch.environment, folder.descriptor);
             const auto text = read_text(log).value_or("");
             const auto errors = error_lines(text);
+            const auto shown = log_title(text);
             const auto see = ", see " + log.string();
 
-            if (exit.error != 0) {
+            if (stop_signal.load() != 0) {
+                reason = "stopped by signal " + std::to_string(stop_signal.load()) + see;
+            } else if (exit.error != 0) {
                 reason = "cannot run " + batch.program + ": " + std::strerror(exit.error) + see;
             } else if (WIFSIGNALED(exit.status)) {
                 reason = "ngspice was killed by signal " + std::to_string(WTERMSIG(exit.status)) + see;
@@ -480,6 +655,10 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
                 reason = "ngspice printed an error (" + errors.front() + ")" + see;
             } else if (!WIFEXITED(exit.status) || WEXITSTATUS(exit.status) != 0) {
                 reason = "ngspice exited with status " + std::to_string(WEXITSTATUS(exit.status)) + see;
+            } else if (shown.empty()) {
+                reason = "the log shows no deck title" + see;
+            } else if (lower(shown) != lower(title)) {  // ngspice prints the title in lower case
+                reason = "the log shows the title \"" + shown + "\", not this deck's \"" + title + "\"" + see;
             } else {
                 std::vector<std::string> lines;
                 try {
@@ -490,7 +669,7 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
                 } catch (const Error& error) {
                     reason = error.what() + see;
                 }
-                if (reason.empty()) {
+                if (reason.empty() && stop_signal.load() == 0) {
                     try {
                         store(settings.cache, group.key, lines);
                     } catch (const std::exception& error) {
@@ -521,26 +700,32 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
         }
     };
 
+    const auto fail_group = [&](const Group& group, const std::string& reason) {
+        for (const auto member : group.members) {
+            results[member].reason = reason;
+            report(member, "failed");
+        }
+    };
+
     // workers
     std::atomic<std::size_t> next{0};
-    const auto work = [&](int worker) {
-        const auto folder = batch.root / ("w" + std::to_string(worker));
+    const auto work = [&]() {
+        std::unique_ptr<RunFolder> folder;
         std::string setup_error;
         try {
-            fs::create_directories(folder);
-            write_text(folder / ".spiceinit", batch.spiceinit);
+            folder = std::make_unique<RunFolder>(batch.root);
+            write_text(folder->path / ".spiceinit", batch.spiceinit);
         } catch (const std::exception& error) {
             setup_error = error.what();
         }
 
         for (auto index = next++; index < pending.size(); index = next++) {
-            if (setup_error.empty()) {
-                run_group(*pending[index], folder);
-                continue;
-            }
-            for (const auto member : pending[index]->members) {
-                results[member].reason = "cannot set up " + folder.string() + ": " + setup_error;
-                report(member, "failed");
+            if (const int signal = stop_signal.load(); signal != 0) {
+                fail_group(*pending[index], "not run, stopped by signal " + std::to_string(signal));
+            } else if (setup_error.empty()) {
+                run_group(*pending[index], *folder);
+            } else {
+                fail_group(*pending[index], "cannot set up a run folder: " + setup_error);
             }
         }
     };
@@ -549,7 +734,7 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
     std::vector<std::thread> threads;
     for (std::size_t worker = 0; worker < count; ++worker) {
         try {
-            threads.emplace_back(work, static_cast<int>(worker));
+            threads.emplace_back(work);
         } catch (const std::system_error&) {
             break;
         }
@@ -560,7 +745,10 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
 
     // no thread could be started, so the work is done here
     if (threads.empty() && count > 0) {
-        work(0);
+        work();
+    }
+    if (const int signal = stop_signal.load(); signal != 0) {
+        throw Stopped(signal);
     }
     return results;
 }
@@ -570,6 +758,7 @@ std::size_t cached_count(const std::vector<Deck>& decks, const PoolSettings& set
     if (decks.empty()) {
         return 0;
     }
+    const PoolGuard guard;
     const Batch batch(settings);
     if (!batch.failure.empty()) {
         return 0;

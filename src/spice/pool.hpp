@@ -23,12 +23,27 @@ struct Result {
 
 struct PoolSettings {
     int jobs = 2;
-    std::filesystem::path run_root = "build/runs";  // worker K runs in run_root/wK
+    std::filesystem::path run_root = "build/runs";  // each worker locks the first free run_root/wK
     std::filesystem::path cache = "build/cache";
     std::string ngspice = "ngspice";
     std::filesystem::path osdi;                      // loaded by each run folder's .spiceinit
     bool progress = true;
 };
+
+// thrown by run_all after SIGTERM or SIGINT, once every ngspice child has ended
+class Stopped : public std::exception {
+public:
+    explicit Stopped(int signal);
+    const char* what() const noexcept override { return message.c_str(); }
+    int signal = 0;
+
+private:
+    std::string message;
+};
+
+// SIGTERM and SIGINT kill the ngspice children of every pool and make run_all throw Stopped;
+// with no pool running they end the process as before
+void stop_runs_on_signals();
 
 // runs every deck, at most jobs at a time, and returns the results in deck order;
 // a failed run is reported, never cached and never given a value
@@ -37,8 +52,14 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
 // how many of the decks run_all would take from the cache; none when ngspice cannot be run
 std::size_t cached_count(const std::vector<Deck>& decks, const PoolSettings& settings);
 
-// cache key of a deck: SHA-256 over its text, the bytes of each loaded file,
-// the .spiceinit text and ngspice's version line
+// cache key of a deck: SHA-256 over the cache format, the deck text below its title line,
+// the bytes of each loaded file, the .spiceinit text and ngspice's version line
 std::string cache_key(const Deck& deck, const std::string& spiceinit, const std::string& version);
+
+// the deck as written to its run folder: the title line gains the key, and ngspice echoes it
+std::string titled_text(const Deck& deck, const std::string& key);
+
+// the title that an ngspice log echoes ("Circuit: ..."), empty when it shows none
+std::string log_title(const std::string& log);
 
 }  // namespace haloop::spice

@@ -1,10 +1,20 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <cerrno>
+#include <csignal>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <set>
 #include <sstream>
+
+#include <catch2/catch_approx.hpp>
+#include <fcntl.h>
+#include <openssl/evp.h>
+#include <sys/file.h>
+#include <sys/wait.h>
+#include <unistd.h>
 
 #include "spice/pool.hpp"
 
@@ -48,7 +58,8 @@ void write_text(const fs::path& path, const std::string& text)
     std::ofstream(path) << text;
 }
 
-// a stand-in for ngspice that obeys "* print", "* kill" and "* exit" comments in the deck
+// a stand-in for ngspice that echoes the deck's title as ngspice does, obeys "* print", "* sleep",
+// "* pid", "* title", "* notitle", "* kill" and "* exit" comments in the deck,
 // and appends a line to runs.txt for each batch run
 PoolSettings fake_settings(const fs::path& folder)
 {
@@ -60,7 +71,13 @@ PoolSettings fake_settings(const fs::path& folder)
                        "  exit 0\n"
                        "fi\n"
                        "echo run >> '" + (folder / "runs.txt").string() + "'\n"
+                       "if grep -q '^\\* pid' \"$2\"; then echo $$ > '" + (folder / "pid.txt").string() + "'; fi\n"
+                       "other=$(sed -n 's/^\\* title //p' \"$2\")\n"
+                       "if [ -n \"$other\" ]; then echo \"Circuit: $other\"\n"
+                       "elif ! grep -q '^\\* notitle' \"$2\"; then echo \"Circuit: $(head -n 1 \"$2\" | tr A-Z a-z)\"; fi\n"
                        "echo \"omp=$OMP_NUM_THREADS init=${SPICE_USERINIT_DIR-unset}\"\n"
+                       "pause=$(sed -n 's/^\\* sleep //p' \"$2\")\n"
+                       "if [ -n \"$pause\" ]; then sleep \"$pause\"; fi\n"
                        "sed -n 's/^\\* print //p' \"$2\"\n"
                        "if grep -q '^\\* kill' \"$2\"; then kill -9 $$; fi\n"
                        "code=$(sed -n 's/^\\* exit //p' \"$2\")\n"
@@ -242,4 +259,259 @@ TEST_CASE("spice missing ngspice or model card fails the run")
     CHECK_FALSE(missing_program.at(0).ok);
     CHECK_THAT(missing_program.at(0).reason, ContainsSubstring("not found"));
     CHECK(run_count(scratch.folder) == 0);
+}
+
+namespace {
+
+// the key of cache format 1, which hashed the whole deck text and no format part
+std::string format_one_key(const Deck& deck, const std::string& spiceinit, const std::string& version)
+{
+    std::string stream;
+    for (const auto& [label, bytes] : std::vector<std::pair<std::string, std::string>>{
+             {"deck", deck.text}, {"spiceinit", spiceinit}, {"version", version}}) {
+        stream += label + " " + std::to_string(bytes.size()) + "\n" + bytes;
+    }
+    unsigned char digest[EVP_MAX_MD_SIZE];
+    unsigned int size = 0;
+    EVP_Digest(stream.data(), stream.size(), digest, &size, EVP_sha256(), nullptr);
+    std::string text;
+    for (unsigned int index = 0; index < size; ++index) {
+        static const char digits[] = "0123456789abcdef";
+        text += digits[digest[index] >> 4];
+        text += digits[digest[index] & 15];
+    }
+    return text;
+}
+
+std::string fmt_name(int pool, int index)
+{
+    return "pool" + std::to_string(pool) + "_deck" + std::to_string(index);
+}
+
+// waits on a file by count of polls, never on the clock alone
+bool appears(const fs::path& path, int polls)
+{
+    for (int poll = 0; poll < polls; ++poll) {
+        if (fs::exists(path) && fs::file_size(path) > 0) {
+            return true;
+        }
+        usleep(5000);
+    }
+    return false;
+}
+
+bool group_gone(pid_t group, int polls)
+{
+    for (int poll = 0; poll < polls; ++poll) {
+        if (kill(-group, 0) != 0 && errno == ESRCH) {
+            return true;
+        }
+        usleep(5000);
+    }
+    return false;
+}
+
+}  // namespace
+
+TEST_CASE("spice cache key covers the text below the title and not the title")
+{
+    const Deck first{"first", "haloop bus first\nr1 a 0 1k\n.end\n", {}, {"delay"}};
+    const Deck renamed{"second", "haloop bus second\nr1 a 0 1k\n.end\n", {}, {"delay"}};
+    const Deck changed{"first", "haloop bus first\nr1 a 0 2k\n.end\n", {}, {"delay"}};
+
+    const auto key = cache_key(first, "set num_threads=1\n", "** ngspice-45");
+    CHECK(key.size() == 64);
+    CHECK(cache_key(renamed, "set num_threads=1\n", "** ngspice-45") == key);
+    CHECK(cache_key(changed, "set num_threads=1\n", "** ngspice-45") != key);
+    CHECK(titled_text(first, key) == "haloop bus first key " + key + "\nr1 a 0 1k\n.end\n");
+
+    CHECK_THROWS_WITH(cache_key({"empty", "", {}, {}}, "", ""), ContainsSubstring("title"));
+    CHECK_THROWS_WITH(titled_text({"untitled", "\nr1 a 0 1k\n", {}, {}}, key), ContainsSubstring("title"));
+}
+
+TEST_CASE("spice log title is read from the circuit line")
+{
+    CHECK(log_title("\nNote: No compatibility mode selected!\n\nCircuit: haloop bus m6 key 12ab\n\nDoing analysis\n") ==
+          "haloop bus m6 key 12ab");
+    CHECK(log_title("Error: incomplete or empty netlist\n").empty());
+    CHECK(log_title("").empty());
+}
+
+TEST_CASE("spice entry of cache format 1 is not read")
+{
+    Scratch scratch;
+    const auto settings = fake_settings(scratch.folder);
+    const auto deck = fake_deck("old");
+
+    // an entry of format 1 that holds another deck's figure
+    const auto old_key = format_one_key(deck, "set num_threads=1\n", "** ngspice-45 : fake");
+    fs::create_directories(settings.cache / old_key.substr(0, 2));
+    write_text(settings.cache / old_key.substr(0, 2) / (old_key + ".meas"),
+               "delay = 9.9e-11 targ= 1.1e-10 trig= 6e-11\n");
+
+    const auto results = run_all({deck}, settings);
+    REQUIRE(results.at(0).ok);
+    CHECK_FALSE(results.at(0).cached);
+    CHECK(results.at(0).key != old_key);
+    CHECK(results.at(0).measures.at("delay") == 5.822985e-11);
+    CHECK(run_count(scratch.folder) == 1);
+}
+
+TEST_CASE("spice log that shows another deck's title or none fails and is not cached")
+{
+    Scratch scratch;
+    const auto settings = fake_settings(scratch.folder);
+
+    const auto results = run_all({fake_deck("foreign", "* title haloop bus other key 0123\n"),
+                                  fake_deck("silent", "* notitle\n")},
+                                 settings);
+    CHECK_FALSE(results.at(0).ok);
+    CHECK_THAT(results.at(0).reason, ContainsSubstring("haloop bus other key 0123"));
+    CHECK_THAT(results.at(0).reason, ContainsSubstring("fake deck key " + results.at(0).key));
+    CHECK(results.at(0).measures.empty());
+    CHECK_FALSE(results.at(1).ok);
+    CHECK_THAT(results.at(1).reason, ContainsSubstring("no deck title"));
+    CHECK(cache_entries(settings.cache) == 0);
+}
+
+TEST_CASE("spice a held run folder is not entered, and a released one is taken again")
+{
+    Scratch scratch;
+    auto settings = fake_settings(scratch.folder);
+    settings.jobs = 1;
+
+    fs::create_directories(settings.run_root / "w0");
+    const auto lock_path = settings.run_root / "w0" / "lock";
+    const int holder = open(lock_path.c_str(), O_RDWR | O_CREAT, 0644);
+    REQUIRE(holder >= 0);
+    REQUIRE(flock(holder, LOCK_EX | LOCK_NB) == 0);
+
+    const auto held = run_all({fake_deck("held")}, settings);
+    REQUIRE(held.at(0).ok);
+    CHECK(held.at(0).log == settings.run_root / "w1" / "held.log");
+    CHECK_FALSE(fs::exists(settings.run_root / "w0" / "deck.sp"));
+
+    close(holder);
+    const auto released = run_all({fake_deck("released", "* print vmax = 0.7\n")}, settings);
+    REQUIRE(released.at(0).ok);
+    CHECK(released.at(0).log == settings.run_root / "w0" / "released.log");
+}
+
+TEST_CASE("spice two pools started at once in one folder each get their own decks' figures")
+{
+    Scratch scratch;
+    auto settings = fake_settings(scratch.folder);
+    settings.jobs = 2;
+    constexpr int pools = 2;
+    constexpr int decks_per_pool = 24;
+
+    // every deck prints a delay of its own, and sleeps so that the pools overlap
+    const auto deck_of = [](int pool, int index) {
+        std::ostringstream text;
+        text << "pool " << pool << " deck " << index << "\n* sleep 0.02\n* print delay = " << (100 * pool + index + 1)
+             << "e-12 targ= 1e-10 trig= 5e-11\n.end\n";
+        return Deck{fmt_name(pool, index), text.str(), {}, {"delay"}};
+    };
+
+    int gate[2];
+    REQUIRE(pipe(gate) == 0);
+    std::vector<pid_t> children;
+    for (int pool = 0; pool < pools; ++pool) {
+        const pid_t child = fork();
+        REQUIRE(child >= 0);
+        if (child == 0) {
+            close(gate[1]);
+            char byte;
+            while (read(gate[0], &byte, 1) > 0) {
+            }
+            int code = 0;
+            try {
+                std::vector<Deck> decks;
+                for (int index = 0; index < decks_per_pool; ++index) {
+                    decks.push_back(deck_of(pool, index));
+                }
+                std::ofstream out(scratch.folder / ("pool" + std::to_string(pool) + ".txt"));
+                for (const auto& result : run_all(decks, settings)) {
+                    out << result.name << " " << result.ok << " "
+                        << (result.ok ? result.measures.at("delay") : 0.0) << " " << result.log.parent_path().filename().string()
+                        << "\n";
+                }
+            } catch (...) {
+                code = 1;
+            }
+            _exit(code);
+        }
+        children.push_back(child);
+    }
+    close(gate[0]);
+    close(gate[1]);
+    for (const auto child : children) {
+        int status = 0;
+        REQUIRE(waitpid(child, &status, 0) == child);
+        REQUIRE(WIFEXITED(status));
+        REQUIRE(WEXITSTATUS(status) == 0);
+    }
+
+    std::set<std::string> folders[pools];
+    for (int pool = 0; pool < pools; ++pool) {
+        std::ifstream in(scratch.folder / ("pool" + std::to_string(pool) + ".txt"));
+        int count = 0;
+        std::string name, folder;
+        int ok = 0;
+        double delay = 0;
+        while (in >> name >> ok >> delay >> folder) {
+            INFO(name);
+            CHECK(name == fmt_name(pool, count));
+            CHECK(ok == 1);
+            CHECK(delay == Catch::Approx((100 * pool + count + 1) * 1e-12).epsilon(1e-6));
+            folders[pool].insert(folder);
+            ++count;
+        }
+        CHECK(count == decks_per_pool);
+    }
+    CHECK(run_count(scratch.folder) == pools * decks_per_pool);
+    CHECK(cache_entries(settings.cache) == pools * decks_per_pool);
+}
+
+TEST_CASE("spice pool sent SIGTERM during a run ends its ngspice and caches nothing")
+{
+    Scratch scratch;
+    auto settings = fake_settings(scratch.folder);
+    settings.jobs = 1;
+    const auto pid_file = scratch.folder / "pid.txt";
+
+    const pid_t child = fork();
+    REQUIRE(child >= 0);
+    if (child == 0) {
+        int code = 0;
+        try {
+            stop_runs_on_signals();
+            run_all({fake_deck("long", "* pid\n* sleep 60\n"), fake_deck("next", "* print vmax = 0.7\n")}, settings);
+        } catch (const Stopped& stopped) {
+            code = 128 + stopped.signal;
+        } catch (...) {
+            code = 1;
+        }
+        _exit(code);
+    }
+
+    const bool started = appears(pid_file, 4000);
+    if (!started) {
+        kill(child, SIGKILL);
+    }
+    REQUIRE(started);
+    pid_t ngspice = 0;
+    std::ifstream(pid_file) >> ngspice;
+    REQUIRE(ngspice > 0);
+
+    REQUIRE(kill(child, SIGTERM) == 0);
+    int status = 0;
+    REQUIRE(waitpid(child, &status, 0) == child);
+    REQUIRE(WIFEXITED(status));
+    CHECK(WEXITSTATUS(status) == 128 + SIGTERM);
+
+    // the stand-in and the sleep it started were one process group
+    CHECK(group_gone(ngspice, 2000));
+    CHECK(cache_entries(settings.cache) == 0);
+    CHECK(run_count(scratch.folder) == 1);
 }
