@@ -1,4 +1,5 @@
 #include <algorithm>
+#include <cmath>
 
 #include <catch2/catch_test_macros.hpp>
 
@@ -34,6 +35,31 @@ TEST_CASE("ground capacitance ends on the nearest strip of the layer's own grid"
         const auto& strip = window.conductors.at(wire.ground_return);
         REQUIRE(strip.role == haloop::wire::Role::grid);
         REQUIRE(strip.name.substr(0, 2) == (signal.layer == "m6" ? "gt" : "gb"));
+    }
+}
+
+TEST_CASE("every bus wire returns its ground capacitance to the nearest strip by distance")
+{
+    const bus::Geometry geometry;
+    for (const char* victim : {"m6", "m4"}) {
+        auto window = bus::make_window(geometry, victim);
+        int wires = 0;
+        for (const auto& wire : window.conductors) {
+            if (wire.role == haloop::wire::Role::grid)
+                continue;
+            ++wires;
+            const auto& strip = window.conductors.at(wire.ground_return);
+            REQUIRE(strip.role == haloop::wire::Role::grid);
+            REQUIRE(strip.name.substr(0, 2) == (wire.name.substr(0, 2) == "m6" ? "gt" : "gb"));
+            double chosen = std::hypot(wire.x - strip.x, wire.y - strip.y);
+            for (const auto& other : window.conductors)
+                if (other.role == haloop::wire::Role::grid)
+                    REQUIRE(std::hypot(wire.x - other.x, wire.y - other.y) >= chosen - 1e-9);
+            // off the centre by a strip pitch or more, the strip is on the wire's side
+            if (std::abs(wire.x) >= geometry.grid_pitch)
+                REQUIRE(wire.x * strip.x > 0);
+        }
+        REQUIRE(wires == 2 * bus::wires_per_layer);
     }
 }
 
