@@ -176,6 +176,48 @@ TEST_CASE("cell summary takes the greatest group median and the worst point")
     REQUIRE_THROWS_AS(study::summarise_cells(plan, results), Error);
 }
 
+TEST_CASE("cell errors are signed per cent of the kit's table and group medians take their magnitude")
+{
+    // table delay and slew, then ngspice delay and slew, in ps
+    struct Row {
+        double table_delay, table_slew, delay, slew;
+    };
+    const Row rows[] = {
+        {50, 40, 55, 36},  // delay +10 %, slew -10 %
+        {80, 20, 76, 23},  // delay -5 %, slew +15 %
+        {40, 25, 48, 22},  // delay +20 %, slew -12 %
+    };
+    study::CellPlan plan;
+    std::vector<spice::Result> results;
+    int index = 0;
+    for (const auto& row : rows) {
+        plan.points.push_back(cell_point("NAND2", false, index++, row.table_delay, row.table_slew));
+        results.push_back(result({{"delay", row.delay * 1e-12}, {"slew", row.slew * 1e-12}}));
+    }
+    auto summary = study::summarise_cells(plan, results);
+    REQUIRE(summary.errors.size() == 3);
+    REQUIRE(summary.errors[0].delay == Approx(55));
+    REQUIRE(summary.errors[0].slew == Approx(36));
+    REQUIRE(summary.errors[0].delay_error == Approx(10));
+    REQUIRE(summary.errors[0].slew_error == Approx(-10));
+    REQUIRE(summary.errors[1].delay_error == Approx(-5));
+    REQUIRE(summary.errors[1].slew_error == Approx(15));
+    REQUIRE(summary.errors[2].delay_error == Approx(20));
+    REQUIRE(summary.errors[2].slew_error == Approx(-12));
+
+    // medians of 10, 5, 20 and of 10, 15, 12
+    REQUIRE(summary.medians.size() == 2);
+    for (const auto& group : summary.medians) {
+        REQUIRE(group.group == "NAND2_A_Y_fall");
+        REQUIRE(group.points == 3);
+        REQUIRE(group.median == Approx(group.quantity == "delay" ? 10 : 12));
+    }
+    REQUIRE(summary.worst_median.quantity == "slew");
+    REQUIRE(summary.worst_median.median == Approx(12));
+    REQUIRE(summary.worst_quantity == "delay");
+    REQUIRE(summary.worst_point.delay_error == Approx(20));
+}
+
 TEST_CASE("median of an even and an odd count")
 {
     REQUIRE(study::median({3, 1, 2}) == Approx(2));
