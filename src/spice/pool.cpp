@@ -700,10 +700,10 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
         }
     };
 
-    const auto fail_group = [&](const Group& group, const std::string& reason) {
+    const auto fail_group = [&](const Group& group, const std::string& reason, const std::string& status) {
         for (const auto member : group.members) {
             results[member].reason = reason;
-            report(member, "failed");
+            report(member, status);
         }
     };
 
@@ -721,11 +721,11 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
 
         for (auto index = next++; index < pending.size(); index = next++) {
             if (const int signal = stop_signal.load(); signal != 0) {
-                fail_group(*pending[index], "not run, stopped by signal " + std::to_string(signal));
+                fail_group(*pending[index], "not run, stopped by signal " + std::to_string(signal), "not run");
             } else if (setup_error.empty()) {
                 run_group(*pending[index], *folder);
             } else {
-                fail_group(*pending[index], "cannot set up a run folder: " + setup_error);
+                fail_group(*pending[index], "cannot set up a run folder: " + setup_error, "failed");
             }
         }
     };

@@ -300,10 +300,29 @@ bool appears(const fs::path& path, int polls)
     return false;
 }
 
+// a live process of the group; a zombie has ended, whether or not its new parent has reaped it
+bool group_alive(pid_t group)
+{
+    for (const auto& entry : fs::directory_iterator("/proc")) {
+        std::ifstream file(entry.path() / "stat");
+        std::string line;
+        if (!std::getline(file, line) || line.rfind(')') == std::string::npos) {
+            continue;
+        }
+        std::istringstream fields(line.substr(line.rfind(')') + 1));
+        char state = 0;
+        pid_t parent = 0, process_group = 0;
+        if (fields >> state >> parent >> process_group && process_group == group && state != 'Z') {
+            return true;
+        }
+    }
+    return false;
+}
+
 bool group_gone(pid_t group, int polls)
 {
     for (int poll = 0; poll < polls; ++poll) {
-        if (kill(-group, 0) != 0 && errno == ESRCH) {
+        if (!group_alive(group)) {
             return true;
         }
         usleep(5000);
@@ -503,6 +522,7 @@ TEST_CASE("spice pool sent SIGTERM during a run ends its ngspice and caches noth
     pid_t ngspice = 0;
     std::ifstream(pid_file) >> ngspice;
     REQUIRE(ngspice > 0);
+    CHECK(group_alive(ngspice));
 
     REQUIRE(kill(child, SIGTERM) == 0);
     int status = 0;
@@ -514,4 +534,35 @@ TEST_CASE("spice pool sent SIGTERM during a run ends its ngspice and caches noth
     CHECK(group_gone(ngspice, 2000));
     CHECK(cache_entries(settings.cache) == 0);
     CHECK(run_count(scratch.folder) == 1);
+}
+
+TEST_CASE("spice folder of a killed pool stays held while its orphaned ngspice runs")
+{
+    Scratch scratch;
+    auto settings = fake_settings(scratch.folder);
+    settings.jobs = 1;
+    const auto pid_file = scratch.folder / "pid.txt";
+
+    // SIGKILL cannot be caught, so the child's ngspice lives on with the folder's lock
+    const pid_t child = fork();
+    REQUIRE(child >= 0);
+    if (child == 0) {
+        run_all({fake_deck("orphan", "* pid\n* sleep 60\n")}, settings);
+        _exit(0);
+    }
+    const bool started = appears(pid_file, 4000);
+    kill(child, SIGKILL);
+    int status = 0;
+    waitpid(child, &status, 0);
+    REQUIRE(started);
+    pid_t orphan = 0;
+    std::ifstream(pid_file) >> orphan;
+    REQUIRE(orphan > 0);
+    CHECK(group_alive(orphan));
+
+    const auto results = run_all({fake_deck("after", "* print vmax = 0.7\n")}, settings);
+    kill(-orphan, SIGKILL);
+    REQUIRE(results.at(0).ok);
+    CHECK(results.at(0).log == settings.run_root / "w1" / "after.log");
+    CHECK(group_gone(orphan, 2000));
 }
