@@ -1,7 +1,7 @@
 Design review
 =============
 
-These are the failing cases found in the plan of Haloop by its design review, two of them while its findings were being checked, and by a second review that read the plan and simulated nothing (the last four rows). A part that is not built yet is named by its key in signoff/pending.
+These are the failing cases found in the plan of Haloop by its design review, two of them while its findings were being checked, and by a second review that read the plan and simulated nothing (the four rows after the section-count row). The rows after those are cases found by running the built tool. A part that is not built yet is named by its key in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -75,3 +75,15 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - medium
      - The cells bench takes the median of absolute error separately for each cell, arc, edge and quantity (delay or slew), prints the greatest as ``kit_median_error_pct`` and names its group. Built. The signoff run of signoff/haloop.toml at tt gave a greatest median of 5.26 % (NAND2xp5_ASAP7_75t_R, A to Y, fall delay) and a worst single point of 30.6 %.
      - Signoff row ``kit_median`` of the cells bench, at most 25 %. Unit test "one wholly wrong arc is not hidden by the right ones". Fault ``arc_axes_swapped``, which reads one arc of NAND2xp5_ASAP7_75t_R with its table axes exchanged and raised the greatest median to 66.1 % in a run of the patched cells bench at tt.
+   * - Two cells studies started at once in one checkout, each with ``-j 2``, both ran in build/runs/w0 and w1. A deck written by one process was simulated under the other's cache key, and 5 of 294 cache entries held another deck's figures. The worst point error read 159.4 % for NAND2xp5_ASAP7_75t_R, against 30.6 % when the studies ran one after the other, and neither process printed a warning.
+     - high
+     - Each worker holds an exclusive flock on its run folder and takes the first free one of w0 to w255. The ngspice child inherits the lock, so a folder stays held while an orphaned ngspice runs in it. Every log must echo its deck's title, which carries the cache key. The cache format was raised to 2, so no entry of format 1 is read again. Built.
+     - Unit tests "spice two pools started at once in one folder each get their own decks' figures", "spice a held run folder is not entered, and a released one is taken again", "spice folder of a killed pool stays held while its orphaned ngspice runs" and "spice entry of cache format 1 is not read". The case was repeated on commit 09944db with a cache of each order, both at once and one after the other: 0 of 294 entries differ, and the worst point errors are 11.8131 % and 30.5729 % in both.
+   * - A deck title that carries its cache key cannot be part of the text that the key hashes, because the title would then depend on itself.
+     - low
+     - The key is hashed over the deck text below the title line, and the title is written with the key appended. A log whose ``Circuit:`` line shows another title, or none, fails the run with both titles named and leaves no cache entry. Built.
+     - Unit tests "spice cache key covers the text below the title and not the title", "spice log title is read from the circuit line" and "spice log that shows another deck's title or none fails and is not cached".
+   * - A bench sent SIGTERM four seconds in exited with status 143, but its ngspice children went on running, reparented to init, in run folders that the next process could take. A 3000 um RLC run lasts about 400 s.
+     - medium
+     - Each ngspice child leads a process group of its own. SIGTERM and SIGINT kill every group that a pool has running, the run is failed and not cached, the decks left are not run, and haloop ends by the same signal. Built.
+     - Unit test "spice pool sent SIGTERM during a run ends its ngspice and caches nothing". The bench case repeated on commit 09944db with studies/ci-bus.toml: exit status 143, no ngspice left in the checkout's run folders, no cache entry.

@@ -253,11 +253,19 @@ Pushout and noise ratio are printed where both models ran for the same layer, le
 Pool and cache
 --------------
 
-A pool of C++ threads runs the decks of a batch, ``-j`` at a time (2 by default). Each worker owns one run folder and runs one ngspice process at a time in batch mode (``ngspice -b deck.sp``). The .spiceinit of the folder sets ``num_threads=1`` and loads the OSDI library, and the child runs with OMP_NUM_THREADS=1 and without SPICE_USERINIT_DIR. The ngspice version line is read once per batch. One progress line is printed on standard error for every finished run, with its time, "cached" or "failed".
+A pool of C++ threads runs the decks of a batch, ``-j`` at a time (2 by default). Each worker runs one ngspice process at a time in batch mode (``ngspice -b deck.sp``) in a run folder that it holds for as long as it works. The .spiceinit of the folder sets ``num_threads=1`` and loads the OSDI library, and the child runs with OMP_NUM_THREADS=1 and without SPICE_USERINIT_DIR. The ngspice version line is read once per batch. One progress line is printed on standard error for every finished run, with its time, "cached", "failed" or "not run".
 
-A run fails when ngspice cannot be found or started, is killed by a signal, exits with a non-zero status or prints an error line (for example "Timestep too small" or "simulation(s) aborted"). It also fails when an expected measure is missing, reported as failed, not a finite number, or printed twice with different values. The reason names the log. There is no wall-clock limit on a run. The fixed stop time and the iteration limits of ngspice bound it.
+A run folder is held by an exclusive flock on its file named lock. A worker takes the first of build/runs/w0 to w255 whose lock it can get, so two studies, or a study and a signoff run, can share a checkout without writing into each other's folders. The kernel drops the lock when its holder ends, so a crashed process blocks nothing. The lock is also inherited by the ngspice child as its descriptor 3. A folder whose haloop was killed with SIGKILL therefore stays held until the orphaned ngspice ends, and a new process takes another folder meanwhile.
 
-The cache key is the SHA-256 digest of the deck text, the contents of each file that the deck loads (model card and OSDI library), the .spiceinit text and the version line of ngspice. A successful run stores its measure lines under the key. The entry is written to a temporary file, flushed and renamed, so an interrupted run leaves no entry. Measures are parsed again on every read, and an entry that lacks an expected measure is run again. Decks of one batch that share a key are simulated once. A failed run is not cached.
+Each ngspice child leads a process group of its own. On SIGTERM or SIGINT haloop kills the groups of all its running children, starts no further run, writes no cache entry for a run that was under way, and ends by the same signal (exit status 143 for SIGTERM, 130 for SIGINT). The decks left are reported as "not run".
+
+A run fails when ngspice cannot be found or started, is killed by a signal, exits with a non-zero status or prints an error line (for example "Timestep too small" or "simulation(s) aborted"). It also fails when the log does not echo the deck's title, or when an expected measure is missing, reported as failed, not a finite number, or printed twice with different values. The reason names the log. There is no wall-clock limit on a run. The fixed stop time and the iteration limits of ngspice bound it.
+
+The cache key is the SHA-256 digest of the cache format, the deck text below its title line, the contents of each file that the deck loads (model card and OSDI library), the .spiceinit text and the version line of ngspice. The title line is written to the run folder with the key appended (``haloop bus m6_1000_a_rc_rise key 3f9c...``). ngspice echoes it as ``Circuit: ...`` in lower case, and a log that shows another title, or none, fails the run with both titles named. The key cannot be part of the text it hashes, which is why the title line is left out.
+
+A successful run stores its measure lines under the key, and nothing else. The entry is written to a temporary file, flushed and renamed, so an interrupted run leaves no entry. Measures are parsed again on every read, and an entry that lacks an expected measure is run again. Decks of one batch that share a key are simulated once. A failed or stopped run is not cached.
+
+An entry cannot show by its content which deck produced it, so a stale entry is recognised by its key alone. The cache format is raised whenever older entries can no longer be trusted, and every entry written under an older format is then never looked up again. Format 2 was introduced because entries of format 1 were written while two processes could share a run folder, and a few of them hold another deck's figures. They stay on disk until build/cache is deleted.
 
 .. list-table:: Files of the pool
    :header-rows: 1
@@ -265,9 +273,9 @@ The cache key is the SHA-256 digest of the deck text, the contents of each file 
    * - Path
      - Contents
    * - build/runs/wK
-     - .spiceinit, deck.sp and one log per deck of worker K (under signoff, $SIGNOFF_DIR/runs/wK)
+     - lock, .spiceinit, deck.sp and one log per deck of the worker that holds the folder (under signoff, $SIGNOFF_DIR/runs/wK)
    * - build/runs/ngspice-version.log
-     - output of ``ngspice -v``
+     - output of ``ngspice -v``, written by each batch under a name of its own and renamed
    * - build/cache/XX/KEY.meas
      - measure lines of one successful run, XX being the first two hex digits of the key
 
@@ -393,7 +401,7 @@ Haloop is built in build/cmake by setup.sh, and the binary is build/cmake/bin/ha
 
 ``haloop run`` ends with the path of figures.csv and a line naming the stages that are not computed. The estimate of ``haloop plan`` charges 1.5 s for a cell run and 11 s (RC) or 22 s (RLC) for a bus run at 1000 um, scaled with length and divided by ``-j``. Its cached count is 0 when ngspice cannot be run.
 
-The exit status is 0 when all runs succeeded and 1 when any run failed. An error that stops the command, such as a refused study file, a missing kit file or a matrix that is not positive definite, is printed as ``haloop: MESSAGE`` and gives status 2.
+The exit status is 0 when all runs succeeded and 1 when any run failed. An error that stops the command, such as a refused study file, a missing kit file or a matrix that is not positive definite, is printed as ``haloop: MESSAGE`` and gives status 2. After SIGTERM or SIGINT the command ends by that signal once its ngspice children have ended.
 
 Signoff benches
 ---------------
