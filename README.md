@@ -32,4 +32,4 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `haloop bench STUDY.toml` | runs the study at one corner (signoff's, under signoff) and prints each figure as `name = value` |
 | `haloop goals STUDY.toml BENCH` | prints the signoff rows that record every bus figure of a bench (signoff/haloop-bus.toml) |
 
-Runs go to build/runs, one folder for each worker (`-j`, default 2), and successful runs are cached in build/cache. The reference manual is doc/manual.rst, and the design review table is doc/design_review.rst.
+Runs go to build/runs, where each worker (`-j`, default 2) holds a folder of its own under a lock, so two processes can share a checkout. Successful runs are cached in build/cache. The reference manual is doc/manual.rst, and the design review table is doc/design_review.rst.
