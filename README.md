@@ -12,7 +12,7 @@ and the tests with
 
     ./setup.sh && ctest --test-dir build/cmake --output-on-failure && signoff run signoff/haloop.toml
 
-`setup.sh` installs the Debian packages that are missing (CMake, Eigen, toml++, CLI11, fmt, Catch2, OpenSSL, zlib) and builds Haloop in `build/cmake`.
+`setup.sh` installs the Debian packages that are missing (CMake, Eigen, toml++, CLI11, fmt, Catch2, OpenSSL, zlib, ccache) and builds Haloop in `build/cmake`, with its compiler cache in `build/ccache`.
 
 ## Tools
 
