@@ -257,7 +257,7 @@ A pool of C++ threads runs the decks of a batch, ``-j`` at a time (2 by default)
 
 A run folder is held by an exclusive flock on its file named lock. A worker takes the first of build/runs/w0 to w255 whose lock it can get, so two studies, or a study and a signoff run, can share a checkout without writing into each other's folders. The kernel drops the lock when its holder ends, so a crashed process blocks nothing. The lock is also inherited by the ngspice child as its descriptor 3. A folder whose haloop was killed with SIGKILL therefore stays held until the orphaned ngspice ends, and a new process takes another folder meanwhile.
 
-Each ngspice child leads a process group of its own. On SIGTERM or SIGINT haloop kills the groups of all its running children, starts no further run, writes no cache entry for a run that was under way, and ends by the same signal (exit status 143 for SIGTERM, 130 for SIGINT). The decks left are reported as "not run".
+Each ngspice child leads a process group of its own. On SIGTERM or SIGINT haloop kills the groups of all its running children (a signal that its parent set to be ignored, as a shell does for a background job, stays ignored), starts no further run, writes no cache entry for a run that was under way, and ends by the same signal (exit status 143 for SIGTERM, 130 for SIGINT). The decks left are reported as "not run".
 
 A run fails when ngspice cannot be found or started, is killed by a signal, exits with a non-zero status or prints an error line (for example "Timestep too small" or "simulation(s) aborted"). It also fails when the log does not echo the deck's title, or when an expected measure is missing, reported as failed, not a finite number, or printed twice with different values. The reason names the log. There is no wall-clock limit on a run. The fixed stop time and the iteration limits of ngspice bound it.
 

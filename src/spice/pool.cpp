@@ -500,6 +500,11 @@ void stop_runs_on_signals()
     sigemptyset(&action.sa_mask);
     action.sa_flags = SA_RESTART;
     for (const int signal : {SIGTERM, SIGINT}) {
+        // a signal ignored by the parent stays ignored, as a shell's background job expects
+        struct sigaction current {};
+        if (sigaction(signal, nullptr, &current) == 0 && current.sa_handler == SIG_IGN) {
+            continue;
+        }
         if (sigaction(signal, &action, nullptr) != 0) {
             throw Error(std::string("cannot catch signal ") + std::to_string(signal) + ": " + std::strerror(errno));
         }

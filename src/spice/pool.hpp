@@ -42,7 +42,7 @@ private:
 };
 
 // SIGTERM and SIGINT kill the ngspice children of every pool and make run_all throw Stopped;
-// with no pool running they end the process as before
+// with no pool running they end the process as before, and one that is ignored stays ignored
 void stop_runs_on_signals();
 
 // runs every deck, at most jobs at a time, and returns the results in deck order;

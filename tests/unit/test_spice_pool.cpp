@@ -566,3 +566,24 @@ TEST_CASE("spice folder of a killed pool stays held while its orphaned ngspice r
     CHECK(results.at(0).log == settings.run_root / "w1" / "after.log");
     CHECK(group_gone(orphan, 2000));
 }
+
+TEST_CASE("spice stop handler leaves an ignored signal ignored")
+{
+    const pid_t child = fork();
+    REQUIRE(child >= 0);
+    if (child == 0) {
+        signal(SIGINT, SIG_IGN);
+        signal(SIGTERM, SIG_DFL);
+        stop_runs_on_signals();
+        struct sigaction interrupt {}, terminate {};
+        sigaction(SIGINT, nullptr, &interrupt);
+        sigaction(SIGTERM, nullptr, &terminate);
+        const bool kept = interrupt.sa_handler == SIG_IGN;
+        const bool caught = terminate.sa_handler != SIG_DFL && terminate.sa_handler != SIG_IGN;
+        _exit(kept && caught ? 0 : 1);
+    }
+    int status = 0;
+    REQUIRE(waitpid(child, &status, 0) == child);
+    CHECK(WIFEXITED(status));
+    CHECK(WEXITSTATUS(status) == 0);
+}
