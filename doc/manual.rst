@@ -505,7 +505,7 @@ signoff/haloop-corners.limits.toml holds the ff and ss rows, and the configurati
 Planted faults
 --------------
 
-Each fault is a patch under tests/faults whose first line says that it is a deliberate test bug. signoff applies it to a copy of the project, build folder included, and rebuilds Haloop there in a new CMake folder, because the copied CMake cache names the original folder. Compiles go through ccache, which keeps its cache in build/ccache and takes paths relative to the source root, so the copy recompiles only the files that the patch touches and deck.cpp, which carries the source path. A fault's build took 8 to 26 s on two cores against 103 s from an empty folder. signoff then expects the named row to fail. The last column gives the figure of that row in the signoff run of signoff/haloop.toml at tt, where no other run is named.
+Each fault is a patch under tests/faults whose first line says that it is a deliberate test bug. signoff applies it to a copy of the project, build folder included, and rebuilds Haloop there in a new CMake folder, because the copied CMake cache names the original folder. Compiles go through ccache, which keeps its cache in build/ccache and takes paths relative to the source root, so the copy recompiles only the files that the patch touches and deck.cpp, which carries the source path. In a copy of commit b897757 on two cores, the fault builds of ``coupling_to_ground`` and ``victim_mutual_sign`` took 26.5 s and 7.1 s, and the same build with ccache disabled took 78.8 s. signoff then expects the named row to fail. The last column gives the figure of that row in the signoff run of signoff/haloop.toml at tt, where no other run is named.
 
 .. list-table:: Planted faults
    :header-rows: 1
