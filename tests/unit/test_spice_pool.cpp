@@ -6,7 +6,6 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
-#include <set>
 #include <sstream>
 
 #include <catch2/catch_approx.hpp>
@@ -283,7 +282,7 @@ std::string format_one_key(const Deck& deck, const std::string& spiceinit, const
     return text;
 }
 
-std::string fmt_name(int pool, int index)
+std::string pool_deck_name(int pool, int index)
 {
     return "pool" + std::to_string(pool) + "_deck" + std::to_string(index);
 }
@@ -298,6 +297,16 @@ bool appears(const fs::path& path, int polls)
         usleep(5000);
     }
     return false;
+}
+
+// the process group of the stand-in once it has written its pid, or 0 if it never did
+pid_t started_group(const fs::path& pid_file)
+{
+    pid_t group = 0;
+    if (appears(pid_file, 4000)) {
+        std::ifstream(pid_file) >> group;
+    }
+    return group;
 }
 
 // a live process of the group; a zombie has ended, whether or not its new parent has reaped it
@@ -429,7 +438,7 @@ TEST_CASE("spice two pools started at once in one folder each get their own deck
         std::ostringstream text;
         text << "pool " << pool << " deck " << index << "\n* sleep 0.02\n* print delay = " << (100 * pool + index + 1)
              << "e-12 targ= 1e-10 trig= 5e-11\n.end\n";
-        return Deck{fmt_name(pool, index), text.str(), {}, {"delay"}};
+        return Deck{pool_deck_name(pool, index), text.str(), {}, {"delay"}};
     };
 
     int gate[2];
@@ -451,8 +460,7 @@ TEST_CASE("spice two pools started at once in one folder each get their own deck
                 }
                 std::ofstream out(scratch.folder / ("pool" + std::to_string(pool) + ".txt"));
                 for (const auto& result : run_all(decks, settings)) {
-                    out << result.name << " " << result.ok << " "
-                        << (result.ok ? result.measures.at("delay") : 0.0) << " " << result.log.parent_path().filename().string()
+                    out << result.name << " " << result.ok << " " << (result.ok ? result.measures.at("delay") : 0.0)
                         << "\n";
                 }
             } catch (...) {
@@ -471,19 +479,17 @@ TEST_CASE("spice two pools started at once in one folder each get their own deck
         REQUIRE(WEXITSTATUS(status) == 0);
     }
 
-    std::set<std::string> folders[pools];
     for (int pool = 0; pool < pools; ++pool) {
         std::ifstream in(scratch.folder / ("pool" + std::to_string(pool) + ".txt"));
         int count = 0;
-        std::string name, folder;
+        std::string name;
         int ok = 0;
         double delay = 0;
-        while (in >> name >> ok >> delay >> folder) {
+        while (in >> name >> ok >> delay) {
             INFO(name);
-            CHECK(name == fmt_name(pool, count));
+            CHECK(name == pool_deck_name(pool, count));
             CHECK(ok == 1);
             CHECK(delay == Catch::Approx((100 * pool + count + 1) * 1e-12).epsilon(1e-6));
-            folders[pool].insert(folder);
             ++count;
         }
         CHECK(count == decks_per_pool);
@@ -514,13 +520,10 @@ TEST_CASE("spice pool sent SIGTERM during a run ends its ngspice and caches noth
         _exit(code);
     }
 
-    const bool started = appears(pid_file, 4000);
-    if (!started) {
+    const pid_t ngspice = started_group(pid_file);
+    if (ngspice <= 0) {
         kill(child, SIGKILL);
     }
-    REQUIRE(started);
-    pid_t ngspice = 0;
-    std::ifstream(pid_file) >> ngspice;
     REQUIRE(ngspice > 0);
     CHECK(group_alive(ngspice));
 
@@ -550,13 +553,10 @@ TEST_CASE("spice folder of a killed pool stays held while its orphaned ngspice r
         run_all({fake_deck("orphan", "* pid\n* sleep 60\n")}, settings);
         _exit(0);
     }
-    const bool started = appears(pid_file, 4000);
+    const pid_t orphan = started_group(pid_file);
     kill(child, SIGKILL);
     int status = 0;
     waitpid(child, &status, 0);
-    REQUIRE(started);
-    pid_t orphan = 0;
-    std::ifstream(pid_file) >> orphan;
     REQUIRE(orphan > 0);
     CHECK(group_alive(orphan));
 
