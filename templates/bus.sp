@@ -18,6 +18,6 @@ Vsupply vdd 0 {{vdd}}
 * wires
 {{wires}}
 
-.tran 5p {{stop}}
+.tran {{step}} {{stop}}
 {{measures}}
 .end

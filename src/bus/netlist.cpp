@@ -77,8 +77,18 @@ const char* direction(Wave wave)
 
 std::string BusPoint::name() const
 {
-    return fmt::format("{}_{}_{}_{}_{}", layer, spice::number(length), pattern_name(pattern), inductance ? "rlc" : "rc",
-                       wave_name(edge));
+    return fmt::format("{}_{}_{}_{}_{}", layer, spice::number(length), pattern_name(pattern),
+                       inductance ? "rlc" : "rc", wave_name(edge)) + variant();
+}
+
+std::string BusPoint::variant() const
+{
+    std::string text;
+    if (sections > 0)
+        text += fmt::format("_n{}", sections);
+    if (step != default_step)
+        text += fmt::format("_t{}ps", spice::number(step));
+    return text;
 }
 
 double stop_time(const Geometry& geometry, const BusPoint& point)
@@ -100,6 +110,8 @@ std::vector<std::string> bus_measures(Pattern pattern)
 spice::Deck bus_deck(const Geometry& geometry, const BusPoint& point, const CellUse& driver,
                      const CellUse& receiver, const Supply& supply, const Thresholds& thresholds)
 {
+    if (!(point.step > 0 && point.step <= default_step))
+        throw Error(fmt::format("{}: a step of {} ps is out of range (0, {}]", point.name(), point.step, default_step));
     Window window = make_window(geometry, point.layer);
     int sections = point.sections > 0 ? point.sections : wire::letter_sections(point.length);
     wire::Ladder ladder = wire::build_ladder(window.conductors, window.couplings, point.length, sections,
@@ -174,6 +186,7 @@ spice::Deck bus_deck(const Geometry& geometry, const BusPoint& point, const Cell
         {"stimulus", stimulus},
         {"instances", instances},
         {"wires", wire::spice_text(ladder)},
+        {"step", spice::number(point.step) + "p"},
         {"stop", ps(stop)},
         {"measures", measures},
     });

@@ -39,6 +39,9 @@ struct Thresholds {
     double slew_lower = 10, slew_upper = 90;
 };
 
+inline constexpr double ramp_start = 20;  // ps
+inline constexpr double default_step = 5;  // ps, the step of every deck but the convergence study's
+
 struct BusPoint {
     std::string layer = "m6";  // the victim's layer
     double length = 1000;      // um
@@ -46,14 +49,15 @@ struct BusPoint {
     bool inductance = false;
     Wave edge = Wave::rise;    // at the victim's far end
     int sections = 0;          // 0 takes the letter's count
+    double step = default_step;  // transient print step, which also caps the internal step, ps
     double ramp = 80;          // input 0 to 100 %, ps
     double load = 2;           // receiver output load, fF
     double driver_resistance = 0;  // ohm, sets the stop time only
 
-    std::string name() const;  // m6_1000_a_rlc_rise
+    std::string name() const;     // m6_1000_a_rlc_rise, then the variant
+    std::string variant() const;  // _n8 for a set section count, _t1ps for another step, else empty
 };
 
-inline constexpr double ramp_start = 20;  // ps
 
 // stop time: five Elmore delays of the victim's path plus the ramp, ps
 double stop_time(const Geometry& geometry, const BusPoint& point);

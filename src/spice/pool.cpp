@@ -511,6 +511,15 @@ void stop_runs_on_signals()
     }
 }
 
+std::string ngspice_version(const PoolSettings& settings)
+{
+    Batch batch(settings);
+    if (!batch.failure.empty()) {
+        throw Error(batch.failure);
+    }
+    return batch.version;
+}
+
 std::string cache_key(const Deck& deck, const std::string& spiceinit, const std::string& version)
 {
     std::map<fs::path, std::string> digests;

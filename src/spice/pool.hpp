@@ -52,6 +52,9 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
 // how many of the decks run_all would take from the cache; none when ngspice cannot be run
 std::size_t cached_count(const std::vector<Deck>& decks, const PoolSettings& settings);
 
+// the version line that ngspice -v prints, as the cache key holds it; throws when ngspice cannot be run
+std::string ngspice_version(const PoolSettings& settings);
+
 // cache key of a deck: SHA-256 over the cache format, the deck text below its title line,
 // the bytes of each loaded file, the .spiceinit text and ngspice's version line
 std::string cache_key(const Deck& deck, const std::string& spiceinit, const std::string& version);

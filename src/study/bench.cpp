@@ -1,6 +1,7 @@
 #include "study/bench.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
@@ -13,10 +14,13 @@
 #include "study/reference.hpp"
 #include "study/setup.hpp"
 #include "study/sweep.hpp"
+#include "wire/ladder.hpp"
 
 namespace haloop::study {
 
 namespace {
+
+std::vector<Refinement> refinements(const Study& study);
 
 void print(std::ostream& out, const std::string& name, double value)
 {
@@ -71,7 +75,7 @@ bool run_corner(const Study& study, const Source& source, const BenchOptions& op
     }
 
     if (study.bus) {
-        auto plan = plan_bus(source, *study.bus);
+        auto plan = plan_bus(source, *study.bus, refinements(study));
         auto results = spice::run_all(plan.decks, settings);
         auto outcome = bus_outcome(plan, results);
         for (const auto& failure : outcome.failures) {
@@ -102,6 +106,11 @@ bool run_corner(const Study& study, const Source& source, const BenchOptions& op
         }
     }
     return ok;
+}
+
+std::vector<Refinement> refinements(const Study& study)
+{
+    return study.convergence ? study.convergence->refinements : std::vector<Refinement>{};
 }
 
 }  // namespace
@@ -181,11 +190,18 @@ int plan_study(const Study& study, const BenchOptions& options, std::ostream& ou
             seconds += 1.5 * plan.decks.size();
         }
         if (study.bus) {
-            auto plan = plan_bus(source, *study.bus);
+            auto plan = plan_bus(source, *study.bus, refinements(study));
             decks.insert(decks.end(), plan.decks.begin(), plan.decks.end());
-            // planning runs: 11 s RC and 22 s RLC for a 1000 um bus, growing with sections and stop time
-            for (const auto& point : plan.points)
-                seconds += (point.inductance ? 22.0 : 11.0) * point.length / 1000;
+            // planning runs: 11 s RC and 22 s RLC for a 1000 um bus, growing with the length; an RLC deck
+            // with six times the sections took ten times as long (exponent 1.3), and a 1 ps step 3.2 times
+            for (const auto& point : plan.points) {
+                double time = (point.inductance ? 22.0 : 11.0) * point.length / 1000;
+                if (point.sections > 0)
+                    time *= std::pow(point.sections / double(wire::letter_sections(point.length)),
+                                     point.inductance ? 1.3 : 1.0);
+                time *= std::pow(bus::default_step / point.step, 0.73);
+                seconds += time;
+            }
         }
         runs += decks.size();
         cached += spice::cached_count(decks, settings);

@@ -1,5 +1,6 @@
 #include "study/study.hpp"
 
+#include <algorithm>
 #include <set>
 
 #include <fmt/format.h>
@@ -112,7 +113,49 @@ CellSweep read_cells(const toml::table& table, const std::string& where)
     return sweep;
 }
 
+Convergence read_convergence(const toml::table& table, const BusSweep& bus, const std::string& where)
+{
+    known_keys(table, {"report", "refine"}, where);
+    Convergence convergence;
+    auto report = table["report"].value<std::string>();
+    if (!report || report->empty())
+        throw Error(fmt::format("{}: report must name the Markdown file the study writes", where));
+    convergence.report = *report;
+    const auto* refine = table["refine"].as_array();
+    if (!refine || refine->empty())
+        throw Error(fmt::format("{}: refine must be a list of tables", where));
+    for (const auto& item : *refine) {
+        const auto* entry = item.as_table();
+        std::string at = where + " refine";
+        if (!entry)
+            throw Error(fmt::format("{}: each entry must be a table", at));
+        known_keys(*entry, {"sections", "step_ps", "lengths_um"}, at);
+        Refinement refinement;
+        refinement.factor = static_cast<int>(number(*entry, "sections", 1, 1, 16, at));
+        if (refinement.factor != number(*entry, "sections", 1, 1, 16, at))
+            throw Error(fmt::format("{}: sections must be a whole number", at));
+        refinement.step = number(*entry, "step_ps", 5, 0.1, 5, at);
+        if (refinement.factor == 1 && refinement.step == 5)
+            throw Error(fmt::format("{}: an entry must set more sections or a shorter step", at));
+        if (refinement.factor != 1 && refinement.step != 5)
+            throw Error(fmt::format("{}: an entry sets either sections or step_ps, so each change is seen alone", at));
+        refinement.lengths = list<double>(*entry, "lengths_um", at);
+        for (double length : refinement.lengths)
+            if (std::find(bus.lengths.begin(), bus.lengths.end(), length) == bus.lengths.end())
+                throw Error(fmt::format("{}: {} um is not one of the bus's lengths_um", at, length));
+        convergence.refinements.push_back(refinement);
+    }
+    return convergence;
+}
+
 }  // namespace
+
+std::string Refinement::label() const
+{
+    if (factor != 1)
+        return fmt::format("{}N", factor);
+    return fmt::format("{} ps", step);
+}
 
 Study read_study(const std::filesystem::path& file)
 {
@@ -123,7 +166,7 @@ Study read_study(const std::filesystem::path& file)
         throw Error(fmt::format("{}: {}", file.string(), error.description()));
     }
     std::string where = file.string();
-    known_keys(root, {"name", "corners", "supply_v", "bus", "cells", "reference"}, where);
+    known_keys(root, {"name", "corners", "supply_v", "bus", "cells", "reference", "convergence"}, where);
 
     Study study;
     study.file = file;
@@ -143,6 +186,11 @@ Study read_study(const std::filesystem::path& file)
         if (!study.bus)
             throw Error(fmt::format("{}: [reference] compares the [bus] points, and there is none", where));
         study.reference = *path;
+    }
+    if (const auto* table = root["convergence"].as_table()) {
+        if (!study.bus)
+            throw Error(fmt::format("{}: [convergence] refines the [bus] points, and there is none", where));
+        study.convergence = read_convergence(*table, *study.bus, where + " [convergence]");
     }
     if (!study.bus && !study.cells)
         throw Error(fmt::format("{}: a study needs [bus] or [cells]", where));

@@ -26,6 +26,21 @@ struct BusSweep {
     int sections = 0;             // 0 takes the letter's count
 };
 
+// runs of the convergence study beside the bus points: a section count a whole number of times
+// the bus's, or another step, at some of its lengths
+struct Refinement {
+    int factor = 1;
+    double step = 5;  // ps
+    std::vector<double> lengths;  // um, each one of the bus's lengths
+
+    std::string label() const;  // 2N, or 1 ps
+};
+
+struct Convergence {
+    std::vector<Refinement> refinements;
+    std::filesystem::path report;  // the Markdown table the study writes
+};
+
 struct CellSweep {
     std::vector<std::string> cells;
     std::vector<int> grid;        // table positions taken on both axes
@@ -38,6 +53,7 @@ struct Study {
     std::optional<double> supply;  // V, for lowv
     std::optional<BusSweep> bus;
     std::optional<CellSweep> cells;
+    std::optional<Convergence> convergence;
     std::optional<std::filesystem::path> reference;
 };
 

@@ -7,10 +7,11 @@
 #include <fmt/format.h>
 
 #include "error.hpp"
+#include "wire/ladder.hpp"
 
 namespace haloop::study {
 
-BusPlan plan_bus(const Source& source, const BusSweep& sweep)
+BusPlan plan_bus(const Source& source, const BusSweep& sweep, const std::vector<Refinement>& refinements)
 {
     BusPlan plan;
     plan.vdd = source.supply.vdd;
@@ -37,10 +38,24 @@ BusPlan plan_bus(const Source& source, const BusSweep& sweep)
                             point.ramp = sweep.ramp_2080 / 0.6;
                             point.load = sweep.load;
                             point.driver_resistance = resistance;
-                            plan.points.push_back(point);
-                            plan.decks.push_back(
-                                bus::bus_deck(geometry, point, driver, receiver, source.supply, limits));
-                            plan.receiver_inverting.push_back(receiver.inverting);
+                            std::vector<bus::BusPoint> points{point};
+                            int count = sweep.sections > 0 ? sweep.sections : wire::letter_sections(length);
+                            for (const auto& refinement : refinements) {
+                                if (std::find(refinement.lengths.begin(), refinement.lengths.end(), length) ==
+                                    refinement.lengths.end())
+                                    continue;
+                                auto refined = point;
+                                if (refinement.factor != 1)
+                                    refined.sections = refinement.factor * count;
+                                refined.step = refinement.step;
+                                points.push_back(refined);
+                            }
+                            for (const auto& each : points) {
+                                plan.points.push_back(each);
+                                plan.decks.push_back(
+                                    bus::bus_deck(geometry, each, driver, receiver, source.supply, limits));
+                                plan.receiver_inverting.push_back(receiver.inverting);
+                            }
                         }
     }
     return plan;
@@ -88,7 +103,8 @@ std::vector<Summary> summaries(const BusPlan& plan)
     auto has = [&](const bus::BusPoint& point, bool inductance) {
         return std::any_of(plan.points.begin(), plan.points.end(), [&](const bus::BusPoint& other) {
             return other.layer == point.layer && other.length == point.length && other.pattern == point.pattern &&
-                   other.edge == point.edge && other.inductance == inductance;
+                   other.edge == point.edge && other.sections == point.sections && other.step == point.step &&
+                   other.inductance == inductance;
         });
     };
     for (const auto& point : plan.points) {
@@ -96,7 +112,8 @@ std::vector<Summary> summaries(const BusPlan& plan)
             continue;
         auto rlc = point;
         rlc.inductance = true;
-        std::string stem = fmt::format("{}_{}_{}", point.layer, spice::number(point.length), bus::wave_name(point.edge));
+        std::string stem = fmt::format("{}_{}_{}", point.layer, spice::number(point.length), bus::wave_name(point.edge)) +
+                           point.variant();
         bool ratio = point.pattern == bus::Pattern::b;
         std::string quantity = ratio ? "_glitch_mv" : "_delay_ps";
         out.push_back({stem + (ratio ? "_noise_ratio" : "_pushout_ps"), point.name() + quantity, rlc.name() + quantity,

@@ -21,7 +21,8 @@ struct BusPlan {
     double vdd = 0;
 };
 
-BusPlan plan_bus(const Source& source, const BusSweep& sweep);
+// the sweep's points in order, each followed by its refined runs
+BusPlan plan_bus(const Source& source, const BusSweep& sweep, const std::vector<Refinement>& refinements = {});
 
 // the figures of one run: delay, path and slews for patterns a and c, glitches for b
 std::vector<std::string> point_parts(bus::Pattern pattern);
