@@ -108,7 +108,8 @@ std::vector<std::string> bus_measures(Pattern pattern)
 }
 
 spice::Deck bus_deck(const Geometry& geometry, const BusPoint& point, const CellUse& driver,
-                     const CellUse& receiver, const Supply& supply, const Thresholds& thresholds)
+                     const CellUse& receiver, const Supply& supply, const Thresholds& thresholds,
+                     const CellUse* victim_driver)
 {
     if (!(point.step > 0 && point.step <= default_step))
         throw Error(fmt::format("{}: a step of {} ps is out of range (0, {}]", point.name(), point.step, default_step));
@@ -127,8 +128,9 @@ spice::Deck bus_deck(const Geometry& geometry, const BusPoint& point, const Cell
         const auto& signal = window.signals[k];
         const auto& conductor = window.conductors[signal.conductor];
         std::string name = signal_name(signal);
-        stimulus += source("V" + name, "in_" + name, input_wave(waves[k], driver.inverting), supply.vdd, point.ramp) + "\n";
-        instances += instance_line("XD" + name, driver, "in_" + name, wire::node(conductor, 0, sections)) + "\n";
+        const auto& own = victim_driver && static_cast<int>(k) == window.victim ? *victim_driver : driver;
+        stimulus += source("V" + name, "in_" + name, input_wave(waves[k], own.inverting), supply.vdd, point.ramp) + "\n";
+        instances += instance_line("XD" + name, own, "in_" + name, wire::node(conductor, 0, sections)) + "\n";
         instances += instance_line("XR" + name, receiver, wire::node(conductor, sections, sections), "out_" + name) + "\n";
         instances += fmt::format("CL{} out_{} 0 {}\n", name, name, spice::number(point.load * 1e-15));
     }
@@ -149,7 +151,7 @@ spice::Deck bus_deck(const Geometry& geometry, const BusPoint& point, const Cell
         measures += fmt::format(".meas tran out_max max {} {}\n", out, window_text);
         measures += fmt::format(".meas tran out_min min {} {}\n", out, window_text);
     } else {
-        Wave input = input_wave(point.edge, driver.inverting);
+        Wave input = input_wave(point.edge, (victim_driver ? *victim_driver : driver).inverting);
         Wave output = input_wave(point.edge, receiver.inverting);
         double trig = (input == Wave::rise ? thresholds.input_rise : thresholds.input_fall) / 100 * vdd;
         double at_far = (point.edge == Wave::rise ? thresholds.input_rise : thresholds.input_fall) / 100 * vdd;
@@ -173,6 +175,9 @@ spice::Deck bus_deck(const Geometry& geometry, const BusPoint& point, const Cell
     std::string cells = driver.netlist.text;
     if (receiver.netlist.name != driver.netlist.name)
         cells += receiver.netlist.text;
+    if (victim_driver && victim_driver->netlist.name != driver.netlist.name &&
+        victim_driver->netlist.name != receiver.netlist.name)
+        cells += victim_driver->netlist.text;
 
     spice::Deck deck;
     deck.name = point.name();

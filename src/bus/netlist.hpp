@@ -62,8 +62,10 @@ struct BusPoint {
 // stop time: five Elmore delays of the victim's path plus the ramp, ps
 double stop_time(const Geometry& geometry, const BusPoint& point);
 
+// every signal gets the driver, or the victim its own where victim_driver is given
 spice::Deck bus_deck(const Geometry& geometry, const BusPoint& point, const CellUse& driver,
-                     const CellUse& receiver, const Supply& supply, const Thresholds& thresholds);
+                     const CellUse& receiver, const Supply& supply, const Thresholds& thresholds,
+                     const CellUse* victim_driver = nullptr);
 
 // the measures of each pattern, as the deck names them
 std::vector<std::string> bus_measures(Pattern pattern);

@@ -11,6 +11,8 @@
 
 #include "error.hpp"
 #include "study/cells.hpp"
+#include "study/checks.hpp"
+#include "study/convergence.hpp"
 #include "study/reference.hpp"
 #include "study/setup.hpp"
 #include "study/sweep.hpp"
@@ -71,6 +73,14 @@ bool run_corner(const Study& study, const Source& source, const BenchOptions& op
                 print(out, name, value);
                 collected.push_back({name, value});
             }
+        }
+    }
+
+    if (study.checks) {
+        auto figures = run_checks(bus::Geometry{}, *study.checks, source.supply.vdd, settings);
+        for (const auto& [name, value] : figures) {
+            print(out, name, value);
+            collected.push_back({name, value});
         }
     }
 
@@ -140,6 +150,7 @@ int run_study(const Study& study, const BenchOptions& options, std::ostream& out
     std::ofstream table(folder / "figures.csv");
     table << "corner,figure,value\n";
     bool ok = true;
+    CornerFigures corners;
     for (const auto& corner : study.corners) {
         if (options.corner && *options.corner != corner)
             continue;
@@ -148,8 +159,27 @@ int run_study(const Study& study, const BenchOptions& options, std::ostream& out
         ok = run_corner(study, kit_source(corner, study.supply), options, out, figures) && ok;
         for (const auto& [name, value] : figures)
             table << fmt::format("{},{},{:.6g}\n", corner, name, value);
+        corners.push_back({corner, figures});
     }
     out << fmt::format("# figures in {}\n", (folder / "figures.csv").string());
+    if (study.convergence) {
+        if (!ok)
+            throw Error(fmt::format("a run failed, so {} is not written", study.convergence->report.string()));
+        if (options.corner)
+            throw Error(fmt::format("{} covers every corner of the study, so it is not written for --corner alone",
+                                    study.convergence->report.string()));
+        auto result = converge(study, corners);
+        auto text = convergence_report(study, result, source_commit(),
+                                       spice::ngspice_version(pool_settings(options.jobs)));
+        const auto& path = study.convergence->report;
+        if (path.has_parent_path())
+            std::filesystem::create_directories(path.parent_path());
+        std::ofstream report(path);
+        report << text;
+        if (!report)
+            throw Error(fmt::format("can't write {}", path.string()));
+        out << fmt::format("# convergence report in {}\n", path.string());
+    }
     out << "# not computed: the report, the SPEF and SDC views, the derate, the noise sweep and the threshold length "
            "are not built yet (signoff/pending)\n";
     return ok ? 0 : 1;

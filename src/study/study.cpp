@@ -148,6 +148,22 @@ Convergence read_convergence(const toml::table& table, const BusSweep& bus, cons
     return convergence;
 }
 
+CheckCase read_checks(const toml::table& table, const std::string& where)
+{
+    known_keys(table, {"layer", "length_um", "driver_ohm", "load_ff", "holder_ohm", "pin_ff", "frequency_ghz"}, where);
+    CheckCase check;
+    check.layer = table["layer"].value_or(check.layer);
+    if (check.layer != "m6" && check.layer != "m4")
+        throw Error(fmt::format("{}: layer is {}, not m6 or m4", where, check.layer));
+    check.length = number(table, "length_um", check.length, 1, wire::longest_length, where);
+    check.driver = number(table, "driver_ohm", check.driver, 1, 1e5, where);
+    check.load = number(table, "load_ff", check.load, 0, 1000, where);
+    check.holder = number(table, "holder_ohm", check.holder, 1, 1e7, where);
+    check.pin = number(table, "pin_ff", check.pin, 0, 100, where);
+    check.frequency = number(table, "frequency_ghz", check.frequency * 1e-9, 0.01, 100, where) * 1e9;
+    return check;
+}
+
 }  // namespace
 
 std::string Refinement::label() const
@@ -166,7 +182,7 @@ Study read_study(const std::filesystem::path& file)
         throw Error(fmt::format("{}: {}", file.string(), error.description()));
     }
     std::string where = file.string();
-    known_keys(root, {"name", "corners", "supply_v", "bus", "cells", "reference", "convergence"}, where);
+    known_keys(root, {"name", "corners", "supply_v", "bus", "cells", "reference", "convergence", "checks"}, where);
 
     Study study;
     study.file = file;
@@ -192,8 +208,10 @@ Study read_study(const std::filesystem::path& file)
             throw Error(fmt::format("{}: [convergence] refines the [bus] points, and there is none", where));
         study.convergence = read_convergence(*table, *study.bus, where + " [convergence]");
     }
-    if (!study.bus && !study.cells)
-        throw Error(fmt::format("{}: a study needs [bus] or [cells]", where));
+    if (const auto* table = root["checks"].as_table())
+        study.checks = read_checks(*table, where + " [checks]");
+    if (!study.bus && !study.cells && !study.checks)
+        throw Error(fmt::format("{}: a study needs [bus], [cells] or [checks]", where));
     return study;
 }
 

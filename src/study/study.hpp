@@ -41,6 +41,17 @@ struct Convergence {
     std::filesystem::path report;  // the Markdown table the study writes
 };
 
+// the linear-driver cases that the reported figures are held against
+struct CheckCase {
+    std::string layer = "m6";
+    double length = 1000;    // um
+    double driver = 200;     // ohm, every linear driver
+    double load = 20;        // fF, far-end load of the delay check
+    double holder = 20000;   // ohm, the victim's driver in the glitch check
+    double pin = 1;          // fF, input of the linear receiver
+    double frequency = 5e9;  // Hz, of the loop inductance check
+};
+
 struct CellSweep {
     std::vector<std::string> cells;
     std::vector<int> grid;        // table positions taken on both axes
@@ -54,6 +65,7 @@ struct Study {
     std::optional<BusSweep> bus;
     std::optional<CellSweep> cells;
     std::optional<Convergence> convergence;
+    std::optional<CheckCase> checks;
     std::optional<std::filesystem::path> reference;
 };
 

@@ -1,0 +1,46 @@
+#pragma once
+
+#include <string>
+
+#include "bus/netlist.hpp"
+#include "spice/pool.hpp"
+#include "study/study.hpp"
+#include "study/sweep.hpp"
+
+namespace haloop::study {
+
+// a subcircuit A Y VDD VSS that copies A through a series resistor
+bus::CellUse linear_driver(const std::string& name, double resistance);
+
+// a subcircuit A Y VDD VSS with a capacitor on A and Y a copy of A
+bus::CellUse linear_receiver(double capacitance);
+
+// 0.69 Rd (C + Cl) + 0.38 R C + 0.69 R Cl, in ps from ohm and fF
+double rc_delay_formula(double driver, double resistance, double capacitance, double load);
+
+// the victim's RC ladder as build_ladder writes it, every other conductor's node grounded, driven by a
+// step through the linear driver; the deck measures "delay" from the input's 50 % to the far end's
+spice::Deck rc_delay_deck(const bus::Geometry& geometry, const CheckCase& check, double vdd);
+
+// the victim's ground and coupling capacitance and its resistance, from the geometry alone
+struct VictimWire {
+    double resistance = 0;   // ohm
+    double ground = 0;       // fF
+    double coupling = 0;     // fF, to every neighbour together
+};
+VictimWire victim_wire(const bus::Geometry& geometry, const CheckCase& check);
+
+// pattern b on the whole window with linear drivers and a weak holder on the victim, rising edge
+spice::Deck rc_glitch_deck(const bus::Geometry& geometry, const CheckCase& check, double vdd);
+
+// charge sharing: vdd Cc / (Cc + Cg + Cpin), in mV
+double charge_sharing_glitch(const VictimWire& wire, double pin, double vdd);
+
+// the victim's far end pulled from its high rail toward ground, in mV; an excursion above the rail counts as none
+double falling_glitch(const spice::Result& result, double vdd);
+
+// the figures of the three checks; a failed run throws
+Figures run_checks(const bus::Geometry& geometry, const CheckCase& check, double vdd,
+                   const spice::PoolSettings& settings);
+
+}  // namespace haloop::study

@@ -1,0 +1,310 @@
+#include "study/convergence.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <set>
+
+#include <fmt/format.h>
+
+#include "error.hpp"
+#include "text.hpp"
+#include "wire/ladder.hpp"
+
+namespace haloop::study {
+
+namespace {
+
+struct Lookup {
+    std::map<std::string, double> values;
+    std::string corner;
+
+    double at(const std::string& name) const
+    {
+        auto found = values.find(name);
+        if (found == values.end())
+            throw Error(fmt::format("convergence: no figure {} at {}", name, corner));
+        return found->second;
+    }
+};
+
+int base_count(const BusSweep& sweep, double length)
+{
+    return sweep.sections > 0 ? sweep.sections : wire::letter_sections(length);
+}
+
+bool runs_at(const Refinement& refinement, double length)
+{
+    return std::find(refinement.lengths.begin(), refinement.lengths.end(), length) != refinement.lengths.end();
+}
+
+bus::BusPoint refined(const bus::BusPoint& point, int count, int factor, double step)
+{
+    auto out = point;
+    if (factor != 1)
+        out.sections = factor * count;
+    out.step = step;
+    return out;
+}
+
+double change_pct(double base, double value)
+{
+    return (value - base) / std::abs(base) * 100;
+}
+
+// the limit a part is judged by, none for slews and receiver figures
+std::optional<double> limit(const std::string& part)
+{
+    if (part == "delay_ps")
+        return converged_delay_pct;
+    if (part == "glitch_mv")
+        return converged_glitch_pct;
+    return std::nullopt;
+}
+
+std::string signed_pct(const std::optional<double>& change)
+{
+    if (!change)
+        return "";
+    return fmt::format("{:+.2f} %", *change);
+}
+
+std::string unit_of(const std::string& part)
+{
+    auto cut = part.rfind('_');
+    std::string name = part.substr(0, cut);
+    std::string unit = part.substr(cut + 1) == "mv" ? "mV" : "ps";
+    return fmt::format("{} ({})", name, unit);
+}
+
+}  // namespace
+
+ConvergenceResult converge(const Study& study, const CornerFigures& corners)
+{
+    if (!study.bus || !study.convergence)
+        throw Error(fmt::format("{} has no [bus] and [convergence]", study.file.string()));
+    const auto& sweep = *study.bus;
+    const auto& refinements = study.convergence->refinements;
+    ConvergenceResult result;
+
+    std::vector<Lookup> lookups;
+    for (const auto& [corner, figures] : corners)
+        lookups.push_back({std::map<std::string, double>(figures.begin(), figures.end()), corner});
+
+    // every figure of every base run against each refinement
+    for (const auto& lookup : lookups)
+        for (const auto& layer : sweep.layers)
+            for (double length : sweep.lengths)
+                for (auto pattern : sweep.patterns)
+                    for (bool inductance : sweep.models)
+                        for (auto edge : sweep.edges) {
+                            bus::BusPoint point;
+                            point.layer = layer;
+                            point.length = length;
+                            point.pattern = pattern;
+                            point.inductance = inductance;
+                            point.edge = edge;
+                            point.sections = sweep.sections;
+                            int count = base_count(sweep, length);
+                            for (const auto& part : point_parts(pattern)) {
+                                FigureChange change{lookup.corner, point, part,
+                                                    lookup.at(point.name() + "_" + part), {}};
+                                for (const auto& refinement : refinements) {
+                                    if (!runs_at(refinement, length)) {
+                                        change.changes.push_back(std::nullopt);
+                                        continue;
+                                    }
+                                    auto other = refined(point, count, refinement.factor, refinement.step);
+                                    change.changes.push_back(
+                                        change_pct(change.value, lookup.at(other.name() + "_" + part)));
+                                }
+                                result.changes.push_back(change);
+                            }
+                        }
+
+    // the noise ratio, where pattern b ran with both models
+    bool ratios = std::count(sweep.patterns.begin(), sweep.patterns.end(), bus::Pattern::b) &&
+                  std::count(sweep.models.begin(), sweep.models.end(), false) &&
+                  std::count(sweep.models.begin(), sweep.models.end(), true);
+    if (ratios)
+        for (const auto& lookup : lookups)
+            for (const auto& layer : sweep.layers)
+                for (double length : sweep.lengths)
+                    for (auto edge : sweep.edges) {
+                        bus::BusPoint point;
+                        point.layer = layer;
+                        point.length = length;
+                        point.edge = edge;
+                        point.sections = sweep.sections;
+                        int count = base_count(sweep, length);
+                        auto stem = [&](const bus::BusPoint& each) {
+                            return fmt::format("{}_{}_{}{}_noise_ratio", layer, spice::number(length),
+                                               bus::wave_name(edge), each.variant());
+                        };
+                        RatioChange change{lookup.corner, layer, length, edge, lookup.at(stem(point)), {}};
+                        for (const auto& refinement : refinements) {
+                            if (!runs_at(refinement, length)) {
+                                change.changes.push_back(std::nullopt);
+                                continue;
+                            }
+                            double moved = lookup.at(stem(refined(point, count, refinement.factor, refinement.step))) -
+                                           change.ratio;
+                            change.changes.push_back(moved);
+                            result.u = std::max(result.u, std::abs(moved));
+                        }
+                        result.ratios.push_back(change);
+                    }
+
+    // a shorter step
+    for (const auto& change : result.changes)
+        for (size_t k = 0; k < refinements.size(); ++k) {
+            if (refinements[k].factor != 1 || !change.changes[k])
+                continue;
+            double moved = std::abs(*change.changes[k]);
+            if (change.part == "delay_ps")
+                result.step_delay_pct = std::max(result.step_delay_pct, moved);
+            if (change.part == "glitch_mv")
+                result.step_glitch_pct = std::max(result.step_glitch_pct, moved);
+        }
+    result.step_converged =
+        result.step_delay_pct <= converged_delay_pct && result.step_glitch_pct <= converged_glitch_pct;
+
+    // the least section count whose change to every finer count run is within the limits
+    for (double length : sweep.lengths) {
+        int count = base_count(sweep, length);
+        std::set<int> factors{1};
+        for (const auto& refinement : refinements)
+            if (refinement.factor != 1 && runs_at(refinement, length))
+                factors.insert(refinement.factor);
+        SectionChoice choice{length, count, 0, ""};
+        for (int factor : factors) {
+            std::vector<int> finer(factors.upper_bound(factor), factors.end());
+            if (finer.empty()) {
+                choice.reason += fmt::format("{} sections have no finer run", factor * count);
+                break;
+            }
+            std::string miss;
+            for (const auto& lookup : lookups)
+                for (const auto& change : result.changes) {
+                    auto bound = limit(change.part);
+                    if (change.corner != lookup.corner || change.point.length != length || !bound)
+                        continue;
+                    double base = lookup.at(refined(change.point, count, factor, bus::default_step).name() + "_" +
+                                            change.part);
+                    for (int other : finer) {
+                        auto point = refined(change.point, count, other, bus::default_step);
+                        double moved = change_pct(base, lookup.at(point.name() + "_" + change.part));
+                        if (std::abs(moved) > *bound && miss.empty())
+                            miss = fmt::format("{} at {} moves {:+.2f} % from {} to {} sections", change.part,
+                                               lookup.corner, moved, factor * count, other * count);
+                    }
+                }
+            if (miss.empty()) {
+                choice.chosen = factor * count;
+                break;
+            }
+            choice.reason += miss + "; ";
+        }
+        result.sections.push_back(choice);
+    }
+    return result;
+}
+
+std::string convergence_report(const Study& study, const ConvergenceResult& result, const std::string& commit,
+                               const std::string& ngspice)
+{
+    const auto& sweep = *study.bus;
+    const auto& refinements = study.convergence->refinements;
+    std::string corners;
+    for (const auto& corner : study.corners)
+        corners += (corners.empty() ? "" : ", ") + corner;
+    std::string edges;
+    for (auto edge : sweep.edges)
+        edges += (edges.empty() ? "" : ", ") + std::string(bus::wave_name(edge));
+
+    std::string out;
+    out += "# Convergence of the wire model\n\n";
+    out += fmt::format("Generated by `haloop run {}` at commit {} with {}, corners {}. Do not edit.\n\n",
+                       study.file.generic_string(), commit, ngspice, corners);
+    std::string layers;
+    for (const auto& layer : sweep.layers)
+        layers += (layers.empty() ? "" : " and ") + layer;
+    out += fmt::format("The runs drive the {} victim from {} to {} on the {} edge. Each refinement changes one "
+                       "thing against the bus's own runs, which use N = max(2, ceil(l / 250 um)) sections and a "
+                       "5 ps step. A change is (refined - base) / base. The model counts as converged where the "
+                       "far-end delay moves by at most {} % and the far-end glitch by at most {} %.\n\n",
+                       layers, sweep.pairs.front().driver,
+                       sweep.pairs.front().receiver, edges, converged_delay_pct, converged_glitch_pct);
+
+    out += "## Section count\n\n";
+    out += "| length (um) | N | count used | reason |\n|---|---|---|---|\n";
+    for (const auto& choice : result.sections) {
+        std::string used = choice.chosen == choice.count ? fmt::format("{} (N)", choice.chosen)
+                           : choice.chosen > 0           ? fmt::format("{}", choice.chosen)
+                                                         : "none shown";
+        std::string reason = choice.chosen == choice.count ? "every refinement within the limits" : choice.reason;
+        if (!reason.empty() && reason.size() >= 2 && reason.substr(reason.size() - 2) == "; ")
+            reason.resize(reason.size() - 2);
+        out += fmt::format("| {} | {} | {} | {} |\n", spice::number(choice.length), choice.count, used, reason);
+    }
+    out += fmt::format("\nThe 5 ps step moves delay by at most {:.2f} % and glitch by at most {:.2f} % against "
+                       "the shorter step, so it is {}.\n\n",
+                       result.step_delay_pct, result.step_glitch_pct,
+                       result.step_converged ? "kept" : "not converged");
+
+    out += "## Noise ratio\n\n";
+    out += fmt::format("u = {:.4f} is the largest change of the noise ratio (RLC over RC glitch, pattern b) "
+                       "under any refinement.\n\n",
+                       result.u);
+    std::string head = "| corner | length (um) | edge | ratio |";
+    std::string rule = "|---|---|---|---|";
+    for (const auto& refinement : refinements) {
+        head += fmt::format(" {} |", refinement.label());
+        rule += "---|";
+    }
+    out += head + "\n" + rule + "\n";
+    for (const auto& ratio : result.ratios) {
+        out += fmt::format("| {} | {} | {} | {:.4f} |", ratio.corner, spice::number(ratio.length),
+                           bus::wave_name(ratio.edge), ratio.ratio);
+        for (const auto& change : ratio.changes)
+            out += change ? fmt::format(" {:+.4f} |", *change) : " |";
+        out += "\n";
+    }
+
+    out += "\n## Changes\n\n";
+    head = "| corner | length (um) | pattern | model | figure | base |";
+    rule = "|---|---|---|---|---|---|";
+    for (const auto& refinement : refinements) {
+        head += fmt::format(" {} |", refinement.label());
+        rule += "---|";
+    }
+    out += head + "\n" + rule + "\n";
+    for (const auto& change : result.changes) {
+        out += fmt::format("| {} | {} | {} | {} | {} | {:.2f} |", change.corner, spice::number(change.point.length),
+                           bus::pattern_name(change.point.pattern), change.point.inductance ? "RLC" : "RC",
+                           unit_of(change.part), change.value);
+        for (const auto& moved : change.changes)
+            out += fmt::format(" {} |", signed_pct(moved));
+        out += "\n";
+    }
+    return out;
+}
+
+std::string source_commit()
+{
+    std::FILE* pipe = popen("git describe --always --dirty --abbrev=12 2>/dev/null", "r");
+    if (!pipe)
+        throw Error("cannot run git to name the commit of the report");
+    std::string text;
+    char buffer[256];
+    while (std::fgets(buffer, sizeof buffer, pipe))
+        text += buffer;
+    int status = pclose(pipe);
+    text = text::trim(text);
+    if (status != 0 || text.empty())
+        throw Error("git cannot name the commit of the report, so it is not written");
+    return text;
+}
+
+}  // namespace haloop::study

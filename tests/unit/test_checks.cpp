@@ -1,0 +1,122 @@
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <regex>
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+
+#include "error.hpp"
+#include "study/checks.hpp"
+
+using namespace haloop;
+using Catch::Approx;
+namespace fs = std::filesystem;
+
+namespace {
+
+constexpr double vdd = 0.7;
+
+struct Scratch {
+    fs::path folder;
+    spice::PoolSettings settings;
+
+    Scratch()
+    {
+        auto pattern = (fs::temp_directory_path() / "haloop_checks_XXXXXX").string();
+        REQUIRE(mkdtemp(pattern.data()) != nullptr);
+        folder = pattern;
+        settings.run_root = folder / "runs";
+        settings.cache = folder / "cache";
+        settings.progress = false;
+    }
+    ~Scratch() { fs::remove_all(folder); }
+
+    spice::Result run(const spice::Deck& deck)
+    {
+        auto results = spice::run_all({deck}, settings);
+        REQUIRE(results.size() == 1);
+        INFO(results.front().reason);
+        REQUIRE(results.front().ok);
+        return results.front();
+    }
+};
+
+double error_pct(double value, double reference)
+{
+    return (value - reference) / reference * 100;
+}
+
+}  // namespace
+
+TEST_CASE("the RC delay formula from its three terms")
+{
+    // 200 ohm driver, 250 ohm and 240 fF of wire, 20 fF load
+    REQUIRE(study::rc_delay_formula(200, 250, 240, 20) == Approx(0.69 * 200 * 260e-3 + 0.38 * 250 * 240e-3 +
+                                                                  0.69 * 250 * 20e-3));
+    REQUIRE(study::rc_delay_formula(0, 250, 240, 0) == Approx(22.8));
+}
+
+TEST_CASE("the victim's wire and its charge-sharing glitch")
+{
+    study::CheckCase check;
+    auto wire = study::victim_wire(bus::Geometry{}, check);
+    REQUIRE(wire.resistance == Approx(250));
+    REQUIRE(wire.ground == Approx(100));
+    REQUIRE(wire.coupling == Approx(140));
+    REQUIRE(study::charge_sharing_glitch(wire, 1, 0.7) == Approx(700 * 140.0 / 241));
+}
+
+TEST_CASE("the RC ladder driven by a resistor meets the formula, and a factor of 2 in R or C misses it")
+{
+    Scratch scratch;
+    study::CheckCase check;
+    bus::Geometry geometry;
+    auto wire = study::victim_wire(geometry, check);
+    double formula = study::rc_delay_formula(check.driver, wire.resistance, wire.ground + wire.coupling, check.load);
+
+    double delay = scratch.run(study::rc_delay_deck(geometry, check, vdd)).measures.at("delay") * 1e12;
+    WARN("RC delay " << delay << " ps against " << formula << " ps, " << error_pct(delay, formula) << " %");
+    REQUIRE(std::abs(error_pct(delay, formula)) <= 5);
+
+    auto doubled = geometry;
+    doubled.resistance *= 2;
+    delay = scratch.run(study::rc_delay_deck(doubled, check, vdd)).measures.at("delay") * 1e12;
+    WARN("with R doubled " << error_pct(delay, formula) << " %");
+    REQUIRE(std::abs(error_pct(delay, formula)) > 5);
+
+    doubled = geometry;
+    doubled.ground_capacitance *= 2;
+    doubled.coupling_capacitance *= 2;
+    delay = scratch.run(study::rc_delay_deck(doubled, check, vdd)).measures.at("delay") * 1e12;
+    WARN("with C doubled " << error_pct(delay, formula) << " %");
+    REQUIRE(std::abs(error_pct(delay, formula)) > 5);
+}
+
+TEST_CASE("the pattern b glitch of linear drivers meets charge sharing, and a factor of 2 or a swapped aggressor misses it")
+{
+    Scratch scratch;
+    study::CheckCase check;
+    bus::Geometry geometry;
+    double estimate = study::charge_sharing_glitch(study::victim_wire(geometry, check), check.pin, vdd);
+
+    auto deck = study::rc_glitch_deck(geometry, check, vdd);
+    double glitch = study::falling_glitch(scratch.run(deck), vdd);
+    WARN("RC glitch " << glitch << " mV against " << estimate << " mV, " << error_pct(glitch, estimate) << " %");
+    REQUIRE(std::abs(error_pct(glitch, estimate)) <= 10);
+
+    auto doubled = geometry;
+    doubled.coupling_capacitance *= 2;
+    glitch = study::falling_glitch(scratch.run(study::rc_glitch_deck(doubled, check, vdd)), vdd);
+    WARN("with coupling doubled " << error_pct(glitch, estimate) << " %");
+    REQUIRE(std::abs(error_pct(glitch, estimate)) > 10);
+
+    // both adjacent aggressors rise with the victim held high, as a swapped edge would write them
+    auto swapped = deck;
+    std::regex falling(R"((Vm6_(6|8) in_m6_\2 0) PWL\(0 ([0-9.e+-]+) ([0-9.e+-]+) \3 ([0-9.e+-]+) 0\))");
+    swapped.text = std::regex_replace(deck.text, falling, "$1 PWL(0 0 $4 0 $5 $3)");
+    REQUIRE(swapped.text != deck.text);
+    glitch = study::falling_glitch(scratch.run(swapped), vdd);
+    WARN("with the aggressors swapped " << error_pct(glitch, estimate) << " %");
+    REQUIRE(std::abs(error_pct(glitch, estimate)) > 10);
+}
