@@ -1,0 +1,98 @@
+#include "wire/loop.hpp"
+
+#include <cmath>
+
+#include <fmt/format.h>
+
+#include "error.hpp"
+#include "wire/inductance.hpp"
+
+namespace haloop::wire {
+
+namespace {
+
+bool is_return(const Conductor& conductor)
+{
+    return !conductor.supply.empty();
+}
+
+void check_case(const std::vector<Conductor>& conductors, int victim, double frequency)
+{
+    if (victim < 0 || victim >= static_cast<int>(conductors.size()))
+        throw Error(fmt::format("victim {} is not one of the {} conductors", victim, conductors.size()));
+    if (is_return(conductors[victim]))
+        throw Error(fmt::format("victim {} is a return, not a signal", conductors[victim].name));
+    if (!(frequency > 0) || !std::isfinite(frequency))
+        throw Error(fmt::format("loop frequency must be positive, not {}", frequency));
+}
+
+std::vector<int> driven(const std::vector<Conductor>& conductors, int victim, Drive drive)
+{
+    if (drive == Drive::victim_alone)
+        return {victim};
+    std::vector<int> signals;
+    for (int c = 0; c < static_cast<int>(conductors.size()); ++c)
+        if (!is_return(conductors[c]))
+            signals.push_back(c);
+    return signals;
+}
+
+}  // namespace
+
+std::string drive_name(Drive drive)
+{
+    return drive == Drive::victim_alone ? "victim_alone" : "all_in_phase";
+}
+
+std::complex<double> loop_impedance(const std::vector<Conductor>& conductors, double length, int victim, Drive drive,
+                                    double frequency, bool resistance)
+{
+    check_case(conductors, victim, frequency);
+    if (!(length > 0) || !std::isfinite(length))
+        throw Error(fmt::format("loop length must be positive, not {} um", length));
+    int count = static_cast<int>(conductors.size());
+    double omega = 2 * M_PI * frequency;
+
+    // lumped impedance matrix
+    Eigen::MatrixXcd impedance(count, count);
+    for (int i = 0; i < count; ++i) {
+        const auto& first = conductors[i];
+        for (int j = 0; j < count; ++j) {
+            const auto& second = conductors[j];
+            double inductance = i == j ? self_inductance(length, first.width, first.thickness)
+                                       : mutual_inductance(length, std::hypot(first.x - second.x, first.y - second.y));
+            double series = i == j && resistance ? first.resistance * length : 0;
+            impedance(i, j) = {series, omega * inductance};
+        }
+    }
+
+    // return currents that leave no drop on a return
+    std::vector<int> returns;
+    for (int c = 0; c < count; ++c)
+        if (is_return(conductors[c]))
+            returns.push_back(c);
+    if (returns.empty())
+        throw Error("a loop needs at least one return conductor");
+    Eigen::VectorXcd current = Eigen::VectorXcd::Zero(count);
+    for (int c : driven(conductors, victim, drive))
+        current(c) = 1;
+    Eigen::VectorXcd drop = impedance * current;
+    int size = static_cast<int>(returns.size());
+    Eigen::MatrixXcd shorted(size, size);
+    Eigen::VectorXcd induced(size);
+    for (int a = 0; a < size; ++a) {
+        for (int b = 0; b < size; ++b)
+            shorted(a, b) = impedance(returns[a], returns[b]);
+        induced(a) = -drop(returns[a]);
+    }
+    Eigen::VectorXcd back = shorted.partialPivLu().solve(induced);
+    for (int a = 0; a < size; ++a)
+        current(returns[a]) = back(a);
+
+    std::complex<double> loop = (impedance.row(victim) * current)(0);
+    if (!std::isfinite(loop.real()) || !std::isfinite(loop.imag()))
+        throw Error(fmt::format("loop impedance of {} is not finite", conductors[victim].name));
+    return loop;
+}
+
+}  // namespace haloop::wire
