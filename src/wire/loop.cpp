@@ -5,6 +5,7 @@
 #include <fmt/format.h>
 
 #include "error.hpp"
+#include "spice/deck.hpp"
 #include "wire/inductance.hpp"
 
 namespace haloop::wire {
@@ -93,6 +94,51 @@ std::complex<double> loop_impedance(const std::vector<Conductor>& conductors, do
     if (!std::isfinite(loop.real()) || !std::isfinite(loop.imag()))
         throw Error(fmt::format("loop impedance of {} is not finite", conductors[victim].name));
     return loop;
+}
+
+spice::Deck loop_deck(const std::vector<Conductor>& conductors, const Ladder& ladder, int victim, Drive drive,
+                      double frequency)
+{
+    check_case(conductors, victim, frequency);
+    if (!ladder.inductance)
+        throw Error("a loop deck needs a ladder with inductance");
+
+    // capacitance would add a shunt to the series loop
+    Ladder series = ladder;
+    series.elements.clear();
+    for (const auto& element : ladder.elements)
+        if (element.kind != Element::capacitor)
+            series.elements.push_back(element);
+
+    // an undriven signal is tied at its far end only, so it carries no current and does not float
+    std::string sources;
+    for (int c : driven(conductors, victim, drive))
+        sources += fmt::format("Idrive{} 0 {} dc 0 ac 1\n", c, node(conductors[c], 0, ladder.sections));
+    for (int c : driven(conductors, victim, Drive::all_in_phase))
+        sources += fmt::format("Vfar{} {} 0 0\n", c, node(conductors[c], ladder.sections, ladder.sections));
+
+    spice::Deck deck;
+    deck.name = fmt::format("loop_{}_{}", conductors[victim].name, drive_name(drive));
+    deck.text = spice::fill(spice::read_template("loop.sp"),
+                            {{"name", deck.name},
+                             {"drive", sources},
+                             {"wires", spice_text(series)},
+                             {"start", spice::number(frequency / 2)},
+                             {"stop", spice::number(frequency * 1.5)},
+                             {"node", node(conductors[victim], 0, ladder.sections)},
+                             {"frequency", spice::number(frequency)}});
+    deck.measures = {"resistance", "reactance"};
+    return deck;
+}
+
+double loop_inductance(const spice::Result& result, double frequency)
+{
+    if (!result.ok)
+        throw Error(fmt::format("loop run {} failed: {}", result.name, result.reason));
+    auto reactance = result.measures.find("reactance");
+    if (reactance == result.measures.end())
+        throw Error(fmt::format("loop run {} has no reactance", result.name));
+    return reactance->second / (2 * M_PI * frequency);
 }
 
 }  // namespace haloop::wire

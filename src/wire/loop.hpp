@@ -4,6 +4,7 @@
 #include <string>
 #include <vector>
 
+#include "spice/pool.hpp"
 #include "wire/ladder.hpp"
 
 namespace haloop::wire {
@@ -19,5 +20,12 @@ constexpr double loop_frequency = 5e9;
 // undriven signals open, 1 A in each driven signal; ohm
 std::complex<double> loop_impedance(const std::vector<Conductor>& conductors, double length, int victim, Drive drive,
                                     double frequency, bool resistance = true);
+
+// the ladder's series elements in an AC deck, 1 A into each driven near end, every signal's far end at 0
+spice::Deck loop_deck(const std::vector<Conductor>& conductors, const Ladder& ladder, int victim, Drive drive,
+                      double frequency);
+
+// loop inductance of a run of loop_deck, H; throws with the reason of a failed run
+double loop_inductance(const spice::Result& result, double frequency);
 
 }  // namespace haloop::wire

@@ -2,13 +2,17 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <cmath>
+#include <cstdlib>
+#include <filesystem>
 
+#include "bus/window.hpp"
 #include "error.hpp"
 #include "wire/inductance.hpp"
 #include "wire/loop.hpp"
 
 using namespace haloop;
 using Catch::Matchers::ContainsSubstring;
+namespace fs = std::filesystem;
 
 namespace {
 
@@ -37,6 +41,28 @@ std::complex<double> mutual(double distance)
 {
     return {0, omega * wire::mutual_inductance(length, distance)};
 }
+
+struct Folder {
+    Folder()
+    {
+        auto pattern = (fs::temp_directory_path() / "haloop_loop_XXXXXX").string();
+        REQUIRE(mkdtemp(pattern.data()) != nullptr);
+        path = pattern;
+        settings.run_root = path / "runs";
+        settings.cache = path / "cache";
+        settings.progress = false;
+    }
+    ~Folder() { fs::remove_all(path); }
+    fs::path path;
+    spice::PoolSettings settings;
+};
+
+struct Bus {
+    bus::Window window = bus::make_window(bus::Geometry{}, "m6");
+    int victim = window.signals[window.victim].conductor;
+    wire::Ladder ladder =
+        wire::build_ladder(window.conductors, window.couplings, length, wire::letter_sections(length), true);
+};
 
 }  // namespace
 
@@ -67,4 +93,46 @@ TEST_CASE("loop reduction refuses a case it cannot form")
     CHECK_THROWS_AS(wire::loop_impedance(pair, length, -1, alone, 1), Error);
     CHECK_THROWS_WITH(wire::loop_impedance(pair, length, 1, alone, 1), ContainsSubstring("return"));
     CHECK_THROWS_WITH(wire::loop_impedance({pair[0]}, length, 0, alone, 1), ContainsSubstring("return"));
+}
+
+TEST_CASE("loop deck holds the ladder's series elements and no capacitor")
+{
+    Bus bus;
+    auto deck = wire::loop_deck(bus.window.conductors, bus.ladder, bus.victim, wire::Drive::victim_alone,
+                                wire::loop_frequency);
+    CHECK_THAT(deck.text, ContainsSubstring("\nR" + std::to_string(bus.victim) + "_0 m6_7_0 m6_7_0m "));
+    CHECK_THAT(deck.text, ContainsSubstring("\nK0_0_1 L0_0 L1_0 "));
+    CHECK_THAT(deck.text, ContainsSubstring("\nIdrive" + std::to_string(bus.victim) + " 0 m6_7_0 dc 0 ac 1\n"));
+    CHECK(deck.text.find("\nC") == std::string::npos);
+    CHECK(deck.text.find("Idrive" + std::to_string(bus.victim + 1)) == std::string::npos);
+    CHECK_THROWS_AS(wire::loop_deck(bus.window.conductors,
+                                    wire::build_ladder(bus.window.conductors, bus.window.couplings, length, 4, false),
+                                    bus.victim, wire::Drive::victim_alone, wire::loop_frequency),
+                    Error);
+}
+
+TEST_CASE("loop run without its measure or its frequency fails")
+{
+    Folder folder;
+    Bus bus;
+    auto deck = wire::loop_deck(bus.window.conductors, bus.ladder, bus.victim, wire::Drive::victim_alone,
+                                wire::loop_frequency);
+
+    auto unmeasured = deck;
+    auto line = unmeasured.text.find(".meas ac reactance");
+    REQUIRE(line != std::string::npos);
+    unmeasured.text.erase(line, unmeasured.text.find('\n', line) + 1 - line);
+
+    auto elsewhere = deck;
+    auto sweep = elsewhere.text.find(".ac lin 3 ");
+    REQUIRE(sweep != std::string::npos);
+    elsewhere.text.replace(sweep, elsewhere.text.find('\n', sweep) - sweep, ".ac lin 3 1e+10 2e+10");
+
+    auto runs = spice::run_all({unmeasured, elsewhere}, folder.settings);
+    CHECK_THROWS_WITH(wire::loop_inductance(runs[0], wire::loop_frequency), ContainsSubstring("reactance"));
+    CHECK_THROWS_WITH(wire::loop_inductance(runs[1], wire::loop_frequency), ContainsSubstring("measure resistance failed"));
+
+    spice::Result empty;
+    empty.ok = true;
+    CHECK_THROWS_AS(wire::loop_inductance(empty, wire::loop_frequency), Error);
 }
