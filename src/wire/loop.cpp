@@ -141,4 +141,37 @@ double loop_inductance(const spice::Result& result, double frequency)
     return reactance->second / (2 * M_PI * frequency);
 }
 
+std::vector<LoopResult> compare_loop(const std::vector<Conductor>& conductors, const Ladder& ladder, double length,
+                                     int victim, const spice::PoolSettings& settings, double frequency)
+{
+    const Drive drives[] = {Drive::victim_alone, Drive::all_in_phase};
+    std::vector<spice::Deck> decks;
+    for (Drive drive : drives)
+        decks.push_back(loop_deck(conductors, ladder, victim, drive, frequency));
+    auto runs = spice::run_all(decks, settings);
+
+    std::vector<LoopResult> results;
+    double omega = 2 * M_PI * frequency;
+    for (size_t k = 0; k < runs.size(); ++k) {
+        LoopResult result;
+        result.drive = drives[k];
+        result.ac = loop_inductance(runs[k], frequency);
+        result.reference = loop_impedance(conductors, length, victim, drives[k], frequency).imag() / omega;
+        result.error = (result.ac - result.reference) / result.reference * 100;
+        results.push_back(result);
+    }
+    return results;
+}
+
+void check_loop(const std::vector<LoopResult>& results)
+{
+    if (results.empty())
+        throw Error("no loop inductance to check");
+    for (const auto& result : results)
+        if (!(std::abs(result.error) <= loop_tolerance))
+            throw Error(fmt::format("{} loop inductance {:.4g} nH is {:.3g} % from the reference {:.4g} nH, "
+                                    "beyond {} %", drive_name(result.drive), result.ac * 1e9, result.error,
+                                    result.reference * 1e9, loop_tolerance));
+}
+
 }  // namespace haloop::wire

@@ -16,6 +16,9 @@ std::string drive_name(Drive drive);
 // 0.35 / 64 ps, the bandwidth of the 10-90 % input ramp, rounded down
 constexpr double loop_frequency = 5e9;
 
+// agreement of the two loop inductances, per cent
+constexpr double loop_tolerance = 2;
+
 // victim's loop impedance from the partial matrix of the whole length: returns shorted at both ends,
 // undriven signals open, 1 A in each driven signal; ohm
 std::complex<double> loop_impedance(const std::vector<Conductor>& conductors, double length, int victim, Drive drive,
@@ -27,5 +30,20 @@ spice::Deck loop_deck(const std::vector<Conductor>& conductors, const Ladder& la
 
 // loop inductance of a run of loop_deck, H; throws with the reason of a failed run
 double loop_inductance(const spice::Result& result, double frequency);
+
+struct LoopResult {
+    Drive drive = Drive::victim_alone;
+    double ac = 0;         // H
+    double reference = 0;  // H
+    double error = 0;      // per cent of the reference
+};
+
+// the ladder as given against the formula matrix of its conductors, victim alone and all in phase
+std::vector<LoopResult> compare_loop(const std::vector<Conductor>& conductors, const Ladder& ladder, double length,
+                                     int victim, const spice::PoolSettings& settings,
+                                     double frequency = loop_frequency);
+
+// throws naming the first case outside loop_tolerance
+void check_loop(const std::vector<LoopResult>& results);
 
 }  // namespace haloop::wire

@@ -62,6 +62,11 @@ struct Bus {
     int victim = window.signals[window.victim].conductor;
     wire::Ladder ladder =
         wire::build_ladder(window.conductors, window.couplings, length, wire::letter_sections(length), true);
+
+    std::vector<wire::LoopResult> compare(const wire::Ladder& written, const spice::PoolSettings& settings) const
+    {
+        return wire::compare_loop(window.conductors, written, length, victim, settings);
+    }
 };
 
 }  // namespace
@@ -95,6 +100,16 @@ TEST_CASE("loop reduction refuses a case it cannot form")
     CHECK_THROWS_WITH(wire::loop_impedance({pair[0]}, length, 0, alone, 1), ContainsSubstring("return"));
 }
 
+TEST_CASE("loop check holds at its tolerance and fails just past it")
+{
+    auto result = [](double error) { return wire::LoopResult{wire::Drive::all_in_phase, 1, 1, error}; };
+    CHECK_NOTHROW(wire::check_loop({result(1.999), result(-1.999)}));
+    CHECK_THROWS_WITH(wire::check_loop({result(0), result(2.001)}), ContainsSubstring("all_in_phase"));
+    CHECK_THROWS_AS(wire::check_loop({result(-2.001)}), Error);
+    CHECK_THROWS_AS(wire::check_loop({result(NAN)}), Error);
+    CHECK_THROWS_AS(wire::check_loop({}), Error);
+}
+
 TEST_CASE("loop deck holds the ladder's series elements and no capacitor")
 {
     Bus bus;
@@ -109,6 +124,45 @@ TEST_CASE("loop deck holds the ladder's series elements and no capacitor")
                                     wire::build_ladder(bus.window.conductors, bus.window.couplings, length, 4, false),
                                     bus.victim, wire::Drive::victim_alone, wire::loop_frequency),
                     Error);
+}
+
+TEST_CASE("loop inductance of the ngspice AC run matches the reduction at 1000 um")
+{
+    Folder folder;
+    Bus bus;
+    auto results = bus.compare(bus.ladder, folder.settings);
+    REQUIRE(results.size() == 2);
+    for (const auto& result : results) {
+        INFO(wire::drive_name(result.drive) << ": " << result.ac << " H against " << result.reference << " H");
+        CHECK(std::abs(result.error) <= wire::loop_tolerance);
+        CHECK(result.reference > 0);
+    }
+    CHECK_NOTHROW(wire::check_loop(results));
+}
+
+TEST_CASE("loop check fails on a negated victim row and on doubled inductors")
+{
+    Folder folder;
+    Bus bus;
+
+    // the victim alone is unchanged, the sign enters its loop impedance twice
+    auto negated = bus.ladder;
+    for (auto& element : negated.elements)
+        if (element.kind == wire::Element::mutual && (element.conductor == bus.victim || element.other == bus.victim))
+            element.value = -element.value;
+    auto results = bus.compare(negated, folder.settings);
+    CHECK(std::abs(results[0].error) <= wire::loop_tolerance);
+    CHECK(std::abs(results[1].error) > wire::loop_tolerance);
+    CHECK_THROWS_WITH(wire::check_loop(results), ContainsSubstring("all_in_phase"));
+
+    auto doubled = bus.ladder;
+    for (auto& element : doubled.elements)
+        if (element.kind == wire::Element::inductor)
+            element.value *= 2;
+    results = bus.compare(doubled, folder.settings);
+    CHECK(std::abs(results[0].error) > wire::loop_tolerance);
+    CHECK(std::abs(results[1].error) > wire::loop_tolerance);
+    CHECK_THROWS_AS(wire::check_loop(results), Error);
 }
 
 TEST_CASE("loop run without its measure or its frequency fails")
