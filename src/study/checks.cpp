@@ -8,6 +8,7 @@
 
 #include "error.hpp"
 #include "wire/ladder.hpp"
+#include "wire/loop.hpp"
 
 namespace haloop::study {
 
@@ -154,7 +155,19 @@ Figures run_checks(const bus::Geometry& geometry, const CheckCase& check, double
     double formula = rc_delay_formula(check.driver, wire.resistance, wire.ground + wire.coupling, check.load);
     double glitch = falling_glitch(results[1], vdd);
     double estimate = charge_sharing_glitch(wire, check.pin, vdd);
-    return {
+    auto window = bus::make_window(geometry, check.layer);
+    int victim = window.signals[window.victim].conductor;
+    auto ladder = wire::build_ladder(window.conductors, window.couplings, check.length,
+                                     wire::letter_sections(check.length), true);
+    Figures figures;
+    for (const auto& loop : wire::compare_loop(window.conductors, ladder, check.length, victim, settings,
+                                               check.frequency)) {
+        std::string stem = loop.drive == wire::Drive::victim_alone ? "loop_alone" : "loop_in_phase";
+        figures.push_back({stem + "_nh", loop.ac * 1e9});
+        figures.push_back({stem + "_reference_nh", loop.reference * 1e9});
+        figures.push_back({stem + "_error_pct", std::abs(loop.error)});
+    }
+    Figures linear{
         {"rc_delay_ps", delay},
         {"rc_delay_formula_ps", formula},
         {"rc_delay_error_pct", std::abs(error_pct(delay, formula))},
@@ -162,6 +175,8 @@ Figures run_checks(const bus::Geometry& geometry, const CheckCase& check, double
         {"rc_glitch_estimate_mv", estimate},
         {"rc_glitch_error_pct", std::abs(error_pct(glitch, estimate))},
     };
+    figures.insert(figures.end(), linear.begin(), linear.end());
+    return figures;
 }
 
 }  // namespace haloop::study

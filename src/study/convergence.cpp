@@ -86,6 +86,8 @@ ConvergenceResult converge(const Study& study, const CornerFigures& corners)
         throw Error(fmt::format("{} has no [bus] and [convergence]", study.file.string()));
     const auto& sweep = *study.bus;
     const auto& refinements = study.convergence->refinements;
+    if (corners.empty())
+        throw Error(fmt::format("{}: no corner's figures to compare", study.file.string()));
     ConvergenceResult result;
 
     std::vector<Lookup> lookups;

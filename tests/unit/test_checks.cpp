@@ -76,20 +76,20 @@ TEST_CASE("the RC ladder driven by a resistor meets the formula, and a factor of
     double formula = study::rc_delay_formula(check.driver, wire.resistance, wire.ground + wire.coupling, check.load);
 
     double delay = scratch.run(study::rc_delay_deck(geometry, check, vdd)).measures.at("delay") * 1e12;
-    WARN("RC delay " << delay << " ps against " << formula << " ps, " << error_pct(delay, formula) << " %");
+    INFO("RC delay " << delay << " ps against " << formula << " ps, " << error_pct(delay, formula) << " %");
     REQUIRE(std::abs(error_pct(delay, formula)) <= 5);
 
     auto doubled = geometry;
     doubled.resistance *= 2;
     delay = scratch.run(study::rc_delay_deck(doubled, check, vdd)).measures.at("delay") * 1e12;
-    WARN("with R doubled " << error_pct(delay, formula) << " %");
+    INFO("with R doubled " << error_pct(delay, formula) << " %");
     REQUIRE(std::abs(error_pct(delay, formula)) > 5);
 
     doubled = geometry;
     doubled.ground_capacitance *= 2;
     doubled.coupling_capacitance *= 2;
     delay = scratch.run(study::rc_delay_deck(doubled, check, vdd)).measures.at("delay") * 1e12;
-    WARN("with C doubled " << error_pct(delay, formula) << " %");
+    INFO("with C doubled " << error_pct(delay, formula) << " %");
     REQUIRE(std::abs(error_pct(delay, formula)) > 5);
 }
 
@@ -102,13 +102,13 @@ TEST_CASE("the pattern b glitch of linear drivers meets charge sharing, and a fa
 
     auto deck = study::rc_glitch_deck(geometry, check, vdd);
     double glitch = study::falling_glitch(scratch.run(deck), vdd);
-    WARN("RC glitch " << glitch << " mV against " << estimate << " mV, " << error_pct(glitch, estimate) << " %");
+    INFO("RC glitch " << glitch << " mV against " << estimate << " mV, " << error_pct(glitch, estimate) << " %");
     REQUIRE(std::abs(error_pct(glitch, estimate)) <= 10);
 
     auto doubled = geometry;
     doubled.coupling_capacitance *= 2;
     glitch = study::falling_glitch(scratch.run(study::rc_glitch_deck(doubled, check, vdd)), vdd);
-    WARN("with coupling doubled " << error_pct(glitch, estimate) << " %");
+    INFO("with coupling doubled " << error_pct(glitch, estimate) << " %");
     REQUIRE(std::abs(error_pct(glitch, estimate)) > 10);
 
     // both adjacent aggressors rise with the victim held high, as a swapped edge would write them
@@ -117,6 +117,6 @@ TEST_CASE("the pattern b glitch of linear drivers meets charge sharing, and a fa
     swapped.text = std::regex_replace(deck.text, falling, "$1 PWL(0 0 $4 0 $5 $3)");
     REQUIRE(swapped.text != deck.text);
     glitch = study::falling_glitch(scratch.run(swapped), vdd);
-    WARN("with the aggressors swapped " << error_pct(glitch, estimate) << " %");
+    INFO("with the aggressors swapped " << error_pct(glitch, estimate) << " %");
     REQUIRE(std::abs(error_pct(glitch, estimate)) > 10);
 }

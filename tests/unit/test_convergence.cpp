@@ -1,0 +1,249 @@
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+
+#include "error.hpp"
+#include "study/convergence.hpp"
+#include "wire/ladder.hpp"
+
+using namespace haloop;
+using Catch::Approx;
+
+namespace {
+
+std::filesystem::path scratch(const std::string& name, const std::string& text)
+{
+    auto folder = std::filesystem::temp_directory_path() / "haloop-test-convergence";
+    std::filesystem::create_directories(folder);
+    auto path = folder / name;
+    std::ofstream(path) << text;
+    return path;
+}
+
+study::Study sample()
+{
+    study::Study study;
+    study.name = "convergence";
+    study.file = "studies/convergence.toml";
+    study.corners = {"tt", "ss"};
+    study::BusSweep bus;
+    bus.pairs = {{"BUFx10_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"}};
+    bus.layers = {"m6"};
+    bus.lengths = {100, 1000};
+    bus.patterns = {bus::Pattern::a, bus::Pattern::b};
+    bus.models = {false, true};
+    bus.edges = {bus::Wave::rise};
+    study.bus = bus;
+    study::Convergence convergence;
+    convergence.report = "reports/convergence.md";
+    convergence.refinements = {{2, 5, {100, 1000}}, {4, 5, {100}}, {1, 1, {100, 1000}}};
+    study.convergence = convergence;
+    return study;
+}
+
+// a change per cent of a refined run, given its corner, point, part and the base count's multiple
+using Shift = std::function<double(const std::string&, const bus::BusPoint&, const std::string&, int)>;
+
+// every figure of the sample's runs: delay 100 ps, slews 50 ps, glitch 80 mV RC and 90 mV RLC, moved by shift
+study::CornerFigures figures(const study::Study& study, const Shift& shift)
+{
+    study::CornerFigures out;
+    for (const auto& corner : study.corners) {
+        study::Figures figures;
+        for (double length : study.bus->lengths)
+            for (auto pattern : study.bus->patterns)
+                for (bool inductance : study.bus->models) {
+                    bus::BusPoint point;
+                    point.length = length;
+                    point.pattern = pattern;
+                    point.inductance = inductance;
+                    int count = wire::letter_sections(length);
+                    std::vector<std::pair<bus::BusPoint, int>> runs{{point, 1}};
+                    for (const auto& refinement : study.convergence->refinements) {
+                        if (std::find(refinement.lengths.begin(), refinement.lengths.end(), length) ==
+                            refinement.lengths.end())
+                            continue;
+                        auto refined = point;
+                        if (refinement.factor != 1)
+                            refined.sections = refinement.factor * count;
+                        refined.step = refinement.step;
+                        runs.push_back({refined, refinement.factor});
+                    }
+                    for (const auto& [run, factor] : runs)
+                        for (const auto& part : study::point_parts(pattern)) {
+                            double base = part.find("glitch") != std::string::npos ? (inductance ? 90 : 80)
+                                          : part.find("slew") != std::string::npos ? 50
+                                                                                    : 100;
+                            double moved = run.name() == point.name() ? 0 : shift(corner, run, part, factor);
+                            figures.push_back({run.name() + "_" + part, base * (1 + moved / 100)});
+                        }
+                }
+        // noise ratios from the glitches, as bus_outcome forms them
+        std::map<std::string, double> known(figures.begin(), figures.end());
+        for (const auto& [name, value] : std::vector<std::pair<std::string, double>>(figures)) {
+            auto at = name.find("_b_rc_rise");
+            if (at == std::string::npos || name.substr(name.size() - 10) != "_glitch_mv" ||
+                name.find("rxglitch") != std::string::npos)
+                continue;
+            std::string rlc = name;
+            rlc.replace(at, 10, "_b_rlc_rise");
+            std::string variant = name.substr(at + 10, name.size() - 10 - at - 10);
+            std::string stem = name.substr(0, at) + "_rise" + variant + "_noise_ratio";
+            figures.push_back({stem, known.at(rlc) / value});
+        }
+        out.push_back({corner, figures});
+    }
+    return out;
+}
+
+}  // namespace
+
+TEST_CASE("convergence keeps the letter's count when every change is within the limits")
+{
+    auto study = sample();
+    auto result = study::converge(study, figures(study, [](auto&, auto&, auto&, int) { return 0.5; }));
+    REQUIRE(result.sections.size() == 2);
+    REQUIRE(result.sections[0].chosen == 2);
+    REQUIRE(result.sections[1].chosen == 4);
+    REQUIRE(result.step_converged);
+    REQUIRE(result.changes.size() == 2 * 2 * (4 + 2 + 4 + 2));
+    REQUIRE(result.changes.front().changes[0] == Approx(0.5));
+    REQUIRE(result.changes.front().changes[1].has_value());
+    REQUIRE_FALSE(result.changes.back().changes[1].has_value());
+}
+
+TEST_CASE("a change just past 1 % on delay or 2 % on glitch takes the next count")
+{
+    auto study = sample();
+    for (auto [part, over, under] : {std::tuple{"delay_ps", 1.01, 0.99}, std::tuple{"glitch_mv", 2.01, 1.99}}) {
+        std::string name = part;
+        // N to 2N just past the limit at 100 um only in ss; 2N to 4N within it
+        auto past = [&](const std::string& corner, const bus::BusPoint& point, const std::string& each, int factor) {
+            if (corner != "ss" || each != name || point.length != 100 || factor == 1)
+                return 0.0;
+            return over;
+        };
+        auto result = study::converge(study, figures(study, past));
+        INFO(name);
+        REQUIRE(result.sections[0].chosen == 4);
+        REQUIRE(result.sections[0].reason.find(name) != std::string::npos);
+        REQUIRE(result.sections[1].chosen == 4);
+
+        auto within = [&](const std::string& corner, const bus::BusPoint& point, const std::string& each, int factor) {
+            return past(corner, point, each, factor) == 0 ? 0.0 : under;
+        };
+        REQUIRE(study::converge(study, figures(study, within)).sections[0].chosen == 2);
+    }
+}
+
+TEST_CASE("a count with no finer run is not shown converged")
+{
+    auto study = sample();
+    auto past = [](auto&, const bus::BusPoint& point, const std::string& part, int factor) {
+        return point.length == 1000 && part == "delay_ps" && factor == 2 ? -1.5 : 0.0;
+    };
+    auto result = study::converge(study, figures(study, past));
+    REQUIRE(result.sections[1].chosen == 0);
+    REQUIRE(result.sections[1].reason.find("no finer run") != std::string::npos);
+    REQUIRE(result.sections[0].chosen == 2);
+}
+
+TEST_CASE("a change of the step past 1 % on delay fails the step, and slews are not judged")
+{
+    auto study = sample();
+    auto step = [](auto&, const bus::BusPoint& point, const std::string& part, int factor) {
+        if (factor == 1 && part == "slew1090_ps")
+            return 30.0;
+        return factor == 1 && part == "delay_ps" && point.length == 1000 ? 1.01 : 0.0;
+    };
+    auto result = study::converge(study, figures(study, step));
+    REQUIRE_FALSE(result.step_converged);
+    REQUIRE(result.step_delay_pct == Approx(1.01));
+    REQUIRE(result.sections[0].chosen == 2);
+
+    auto slews = [](auto&, const bus::BusPoint&, const std::string& part, int) {
+        return part == "slew1090_ps" ? 30.0 : 0.0;
+    };
+    result = study::converge(study, figures(study, slews));
+    REQUIRE(result.step_converged);
+    REQUIRE(result.sections[0].chosen == 2);
+}
+
+TEST_CASE("u is the largest move of the noise ratio, in either order and sign")
+{
+    auto study = sample();
+    for (bool swap : {false, true}) {
+        // the RLC glitch moves 3 % at one length and -4 % at the other under 2N
+        auto shift = [&](auto&, const bus::BusPoint& point, const std::string& part, int factor) {
+            if (part != "glitch_mv" || !point.inductance || factor != 2)
+                return 0.0;
+            bool first = (point.length == 100) != swap;
+            return first ? 3.0 : -4.0;
+        };
+        auto result = study::converge(study, figures(study, shift));
+        INFO("swap " << swap);
+        REQUIRE(result.u == Approx(90.0 / 80 * 0.04));
+    }
+}
+
+TEST_CASE("a missing figure fails the convergence study")
+{
+    auto study = sample();
+    auto all = figures(study, [](auto&, auto&, auto&, int) { return 0.0; });
+    auto& tt = all.front().second;
+    tt.erase(std::remove_if(tt.begin(), tt.end(),
+                            [](const auto& entry) { return entry.first == "m6_1000_b_rlc_rise_n8_glitch_mv"; }),
+             tt.end());
+    REQUIRE_THROWS_AS(study::converge(study, all), Error);
+    REQUIRE_THROWS_AS(study::converge(study, {}), Error);
+}
+
+TEST_CASE("the report names its run and the count it chose")
+{
+    auto study = sample();
+    auto result = study::converge(study, figures(study, [](auto&, auto&, auto&, int) { return 0.5; }));
+    auto text = study::convergence_report(study, result, "abc123", "ngspice-45");
+    REQUIRE(text.find("commit abc123") != std::string::npos);
+    REQUIRE(text.find("ngspice-45") != std::string::npos);
+    REQUIRE(text.find("| 1000 | 4 | 4 (N) |") != std::string::npos);
+    REQUIRE(text.find("| tt | 100 | a | RC | delay (ps) | 100.00 | +0.50 % | +0.50 % | +0.50 % |") != std::string::npos);
+}
+
+TEST_CASE("study files refuse a garbled convergence or checks table")
+{
+    const std::string bus = "corners = [\"tt\"]\n[bus]\npairs = [[\"BUFx10_ASAP7_75t_R\", \"NAND2xp5_ASAP7_75t_R\"]]\n"
+                            "layers = [\"m6\"]\nlengths_um = [100, 1000]\npatterns = [\"a\"]\nmodels = [\"rc\"]\n"
+                            "edges = [\"rise\"]\n";
+    auto good = study::read_study(scratch("good.toml", bus + "[convergence]\nreport = \"r.md\"\n"
+                                                             "[[convergence.refine]]\nsections = 2\nlengths_um = [100]\n"
+                                                             "[[convergence.refine]]\nstep_ps = 1\nlengths_um = [1000]\n"));
+    REQUIRE(good.convergence->refinements.size() == 2);
+    REQUIRE(good.convergence->refinements[0].label() == "2N");
+    REQUIRE(good.convergence->refinements[1].label() == "1 ps");
+
+    for (const auto& bad : {
+             "[convergence]\nreport = \"r.md\"\n[[convergence.refine]]\nsections = 2\nlengths_um = [300]\n",
+             "[convergence]\nreport = \"r.md\"\n[[convergence.refine]]\nsections = 2\nstep_ps = 1\nlengths_um = [100]\n",
+             "[convergence]\nreport = \"r.md\"\n[[convergence.refine]]\nlengths_um = [100]\n",
+             "[convergence]\nreport = \"r.md\"\n[[convergence.refine]]\nsections = 2.5\nlengths_um = [100]\n",
+             "[convergence]\nreport = \"r.md\"\n[[convergence.refine]]\nsections = 2\nlengths_um = [100]\ncolour = 1\n",
+             "[convergence]\n[[convergence.refine]]\nsections = 2\nlengths_um = [100]\n",
+             "[convergence]\nreport = \"r.md\"\n",
+             "[checks]\nlayer = \"m5\"\n",
+             "[checks]\nlength_um = -1\n",
+             "[checks]\ncolour = 1\n",
+         }) {
+        INFO(bad);
+        REQUIRE_THROWS_AS(study::read_study(scratch("bad.toml", bus + bad)), Error);
+    }
+    REQUIRE_THROWS_AS(study::read_study(scratch("nobus.toml", "corners = [\"tt\"]\n[convergence]\nreport = \"r.md\"\n"
+                                                              "[[convergence.refine]]\nsections = 2\nlengths_um = [100]\n")),
+                      Error);
+    auto checks = study::read_study(scratch("checks.toml", "corners = [\"tt\"]\n[checks]\nfrequency_ghz = 2\n"));
+    REQUIRE(checks.checks->frequency == Approx(2e9));
+    REQUIRE(checks.checks->length == 1000);
+}
