@@ -184,7 +184,7 @@ Outside signoff, Haloop writes the deck header itself as an .include of the mode
 Decks and measures
 ------------------
 
-Decks are filled from two templates.
+Decks are filled from four templates.
 
 .. list-table:: Deck templates
    :header-rows: 1
@@ -195,14 +195,22 @@ Decks are filled from two templates.
      - Use
    * - templates/bus.sp
      - haloop bus NAME
-     - .tran 5p STOP
+     - .tran STEP STOP, STEP 5 ps except in the convergence study
      - bus runs
    * - templates/cell.sp
      - haloop cell NAME
      - .tran 1p STOP
      - cell runs of the cells bench
+   * - templates/linear.sp
+     - haloop linear NAME
+     - .tran 1p STOP
+     - the RC delay check
+   * - templates/loop.sp
+     - haloop loop NAME
+     - .ac lin 3 F/2 3F/2
+     - the loop inductance check
 
-Both templates set ``.options klu`` and carry the header, the cell subcircuits and the supply source. A field is written as {{name}}, and a field without a value or a value without a field is an error. A template that does not start with a title line, or that holds a .control block, is refused, because a ``run`` in a .control block would simulate the circuit a second time in batch mode with another step history. Numbers are written with six significant digits in a format that ignores the locale, so equal inputs give equal decks.
+The bus and cell templates set ``.options klu`` and carry the header, the cell subcircuits and the supply source. A field is written as {{name}}, and a field without a value or a value without a field is an error. A template that does not start with a title line, or that holds a .control block, is refused, because a ``run`` in a .control block would simulate the circuit a second time in batch mode with another step history. Numbers are written with six significant digits in a format that ignores the locale, so equal inputs give equal decks.
 
 The stop time of a bus deck is 20 ps plus the 0 to 100 % ramp plus five Elmore delays of the victim's path. The Elmore delay takes the wire capacitance at 0.38 fF/um (ground capacitance and both couplings at factor 2), the receiver output load, and a driver resistance equal to the steeper slope of the rise and fall delay tables of the driver between their two largest loads at the smallest input slew. A slow corner therefore gets a longer window. The stop time of a cell deck is 20 ps plus the ramp plus ten times the sum of the delay and slew in the table.
 
@@ -282,7 +290,7 @@ An entry cannot show by its content which deck produced it, so a stale entry is 
 Study files
 -----------
 
-A study is a TOML file. An unknown key, a value of the wrong type or a value out of range is refused with the name of the key. A study needs a [bus] or a [cells] table, and a [reference] table needs [bus].
+A study is a TOML file. An unknown key, a value of the wrong type or a value out of range is refused with the name of the key. A study needs a [bus], [cells] or [checks] table, and a [reference] or [convergence] table needs [bus].
 
 .. list-table:: Study file keys
    :header-rows: 1
@@ -351,6 +359,52 @@ A study is a TOML file. An unknown key, a value of the wrong type or a value out
      - ``file``
      - reference results that the [bus] figures are compared with
      - required
+   * - [convergence]
+     - ``report``
+     - Markdown file that ``haloop run`` writes
+     - required
+   * - [[convergence.refine]]
+     - ``sections``
+     - section count as a whole multiple of the bus's, 2 to 16
+     - 1
+   * - [[convergence.refine]]
+     - ``step_ps``
+     - transient step, 0.1 to 5 ps
+     - 5
+   * - [[convergence.refine]]
+     - ``lengths_um``
+     - lengths of the [bus] at which the refined runs are added
+     - required
+   * - [checks]
+     - ``layer``
+     - victim layer, m6 or m4
+     - m6
+   * - [checks]
+     - ``length_um``
+     - wire length of the three checks
+     - 1000
+   * - [checks]
+     - ``driver_ohm``
+     - resistance of every linear driver
+     - 200
+   * - [checks]
+     - ``load_ff``
+     - far-end load of the RC delay check
+     - 20
+   * - [checks]
+     - ``holder_ohm``
+     - resistance of the victim's driver in the glitch check
+     - 20000
+   * - [checks]
+     - ``pin_ff``
+     - input capacitance of the linear receiver
+     - 1
+   * - [checks]
+     - ``frequency_ghz``
+     - frequency of the loop inductance check
+     - 5
+
+Each entry of [[convergence.refine]] sets either ``sections`` or ``step_ps``, so that every refined run differs from its bus run in one respect. A refined run is named after its bus run with ``_nK`` for K sections or ``_tSps`` for a step of S ps appended (for example m6_1000_a_rlc_rise_n8).
 
 Corner names are checked when a corner is used. A length below the shortest legal length of 20.2 um is refused when its ladder is built, and a grid position beyond a cell's table is refused when the cells are planned. Each list of [bus] is swept in full, so a study runs the product of its pairs, layers, lengths, patterns, models and edges at each corner.
 
@@ -371,6 +425,12 @@ Corner names are checked when a corner is used. A length below the shortest lega
      - 54
    * - studies/ci-reference.toml
      - m6 at 1000 um, patterns a and b, RC and RLC, rising edge, against tests/cases/reference/tt.toml
+     - 4
+   * - studies/convergence.toml
+     - the first cells on m6 at 100, 1000 and 3000 um, patterns a and b, RC and RLC, rising edge, tt and ss, with 2N at every length, 4N at 100 and 1000 um and a 1 ps step at every length
+     - 44
+   * - studies/checks.toml
+     - the three checks against an independent reference, m6 at 1000 um
      - 4
 
 Commands
@@ -399,7 +459,7 @@ Haloop is built in build/cmake by setup.sh, and the binary is build/cmake/bin/ha
 
 ``run``, ``plan`` and ``bench`` take ``-j N`` (1 to 64, default 2) and ``--corner C``. ``bench --write-reference`` writes the reference file of the study from the run instead of comparing with it. It leaves out pushout and noise ratio, and it is refused when a run failed. Figures are printed with six significant digits.
 
-``haloop run`` ends with the path of figures.csv and a line naming the stages that are not computed. The estimate of ``haloop plan`` charges 1.5 s for a cell run and 11 s (RC) or 22 s (RLC) for a bus run at 1000 um, scaled with length and divided by ``-j``. Its cached count is 0 when ngspice cannot be run.
+``haloop run`` ends with the path of figures.csv and a line naming the stages that are not computed. A study with [convergence] also writes its report, but only when every run succeeded and every corner of the study ran, and the report names the commit (``git describe --always --dirty``), so ``haloop run`` fails outside a git checkout. The estimate of ``haloop plan`` charges 1.5 s for a cell run and 11 s (RC) or 22 s (RLC) for a bus run at 1000 um, scaled with length and divided by ``-j``. An RLC run with k times the letter's sections is charged k^1.3 times as much, and a run with a step of S ps (5 / S)^0.73 times as much, from planning runs at 1000 um (24 sections took about ten times as long as 4, and a 1 ps step 3.2 times as long as 5 ps). Its cached count is 0 when ngspice cannot be run.
 
 The exit status is 0 when all runs succeeded and 1 when any run failed. An error that stops the command, such as a refused study file, a missing kit file or a matrix that is not positive definite, is printed as ``haloop: MESSAGE`` and gives status 2. After SIGTERM or SIGINT the command ends by that signal once its ngspice children have ended.
 
@@ -501,6 +561,63 @@ The signoff run of signoff/haloop.toml at tt gave a greatest group median of 5.2
 At 1500 um the signoff run of signoff/haloop.toml at tt gave a pushout of 0.61 ps (rise) and 1.01 ps (fall) and a noise ratio of 1.048 (rise) and 1.056 (fall). The letter reports a pushout of 12 ps (9.6 %) and a noise ratio of 2.1 for its 1500 um bus (Section II).
 
 signoff/haloop-corners.limits.toml holds the ff and ss rows, and the configuration that runs them stands on signoff/pending.
+
+Independent checks
+------------------
+
+Three kinds of figure that signoff does not simulate again are held against a reference of another kind, on cases of the m6 class at 1000 um with linear drivers. ``haloop bench studies/checks.toml`` prints their figures. The unit tests run the same cases, fail when a check misses its bound, and plant each error that the bound must catch. They run under ctest and not as a signoff bench, because signoff requires a bench command to read the cell netlist of its corner and these cases hold no kit cell.
+
+.. list-table:: Checks against an independent reference
+   :header-rows: 1
+
+   * - Check
+     - Simulated case
+     - Reference
+     - Bound
+     - Planted errors and their effect
+   * - loop inductance
+     - templates/loop.sp with the resistors, inductors and K elements of the written RLC ladder and no capacitor. Supplies are shorted, 1 A enters the near end of the victim alone or of every signal, and every signal's far end is grounded. The loop inductance is Im(Z) / (2 pi f) at 5 GHz.
+     - Z = R + j w L of the whole length, from the formulas, reduced with the returns shorted at both ends and the undriven signals open
+     - 2 %
+     - every inductor doubled: +87 % alone, +78 % in phase. The victim's K elements negated: -142 % in phase, none alone, because the sign enters the victim's own loop twice.
+   * - RC delay
+     - templates/linear.sp with the victim's RC ladder as it is written for the bus, every other node grounded, a 1 ps step through 200 ohm and 20 fF at the far end
+     - 0.69 Rd (C + Cl) + 0.38 R C + 0.69 R Cl, with C the ground capacitance and both couplings
+     - 5 %
+     - R doubled: +46 %. Ground and coupling capacitance doubled: +94 %.
+   * - RC glitch
+     - the bus deck of pattern b, rising edge, RC, with 200 ohm linear drivers, a 20 kohm driver holding the victim high and receivers of 1 fF
+     - charge sharing, Vdd Cc / (Cc + Cg + Cpin), with Cc both couplings of the victim
+     - 10 %
+     - coupling doubled: +20 %. Both adjacent aggressors rising with the victim: -100 %.
+
+The loop inductance check takes its deck without capacitors, because a capacitive shunt would add a false imaginary part. Without them every section carries the same currents, so the ladder must equal the lumped matrix up to the rounding of the written K factors. The frequency lies in the middle of a three-point sweep, because ``find ... at=`` fails on a sweep of one point.
+
+The charge-sharing estimate is the glitch of a floating victim. The 20 kohm holder makes the victim's time constant (4.8 ns at 241 fF) long against the aggressors' edges, so the far end falls short of the estimate only by the charge that leaks through the holder while the aggressors switch. The bound of 10 % passes that leak and catches a factor of 2 in the coupling capacitance and a swapped aggressor edge. A factor of 2 in every capacitance leaves the estimate as it is, and the RC delay check catches it. The glitch of this check is the far end's fall below the held rail, so an excursion above the rail counts as none.
+
+.. list-table:: Independent checks, {RUN}
+   :header-rows: 1
+
+   * - Check
+     - Simulated
+     - Reference
+     - Error
+   * - loop inductance, victim alone
+     - {LA} nH
+     - {LAR} nH
+     - {LAE} %
+   * - loop inductance, all in phase
+     - {LP} nH
+     - {LPR} nH
+     - {LPE} %
+   * - RC delay
+     - {D} ps
+     - {DR} ps
+     - {DE} %
+   * - RC glitch
+     - {G} mV
+     - {GR} mV
+     - {GE} %
 
 Planted faults
 --------------

@@ -82,6 +82,10 @@ bool run_corner(const Study& study, const Source& source, const BenchOptions& op
             print(out, name, value);
             collected.push_back({name, value});
         }
+        for (const auto& miss : check_misses(figures)) {
+            std::cerr << "check missed: " << miss << "\n";
+            ok = false;
+        }
     }
 
     if (study.bus) {

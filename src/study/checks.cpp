@@ -141,6 +141,25 @@ double falling_glitch(const spice::Result& result, double vdd)
     return std::max(0.0, vdd - result.measures.at("far_min")) * 1e3;
 }
 
+std::vector<std::string> check_misses(const Figures& figures)
+{
+    const std::pair<const char*, double> bounds[] = {
+        {"loop_alone_error_pct", wire::loop_tolerance},
+        {"loop_in_phase_error_pct", wire::loop_tolerance},
+        {"rc_delay_error_pct", rc_delay_tolerance},
+        {"rc_glitch_error_pct", rc_glitch_tolerance},
+    };
+    std::vector<std::string> misses;
+    for (const auto& [name, bound] : bounds) {
+        auto found = std::find_if(figures.begin(), figures.end(), [&](const auto& entry) { return entry.first == name; });
+        if (found == figures.end())
+            misses.push_back(fmt::format("{} is missing", name));
+        else if (!(std::abs(found->second) <= bound))
+            misses.push_back(fmt::format("{} = {:.4g} is past {} %", name, found->second, bound));
+    }
+    return misses;
+}
+
 Figures run_checks(const bus::Geometry& geometry, const CheckCase& check, double vdd,
                    const spice::PoolSettings& settings)
 {

@@ -9,6 +9,10 @@
 
 namespace haloop::study {
 
+// bounds of the linear checks, per cent
+inline constexpr double rc_delay_tolerance = 5;
+inline constexpr double rc_glitch_tolerance = 10;
+
 // a subcircuit A Y VDD VSS that copies A through a series resistor
 bus::CellUse linear_driver(const std::string& name, double resistance);
 
@@ -38,6 +42,9 @@ double charge_sharing_glitch(const VictimWire& wire, double pin, double vdd);
 
 // the victim's far end pulled from its high rail toward ground, in mV; an excursion above the rail counts as none
 double falling_glitch(const spice::Result& result, double vdd);
+
+// each error figure of run_checks past its bound, with the bound; a missing or non-finite figure is a miss
+std::vector<std::string> check_misses(const Figures& figures);
 
 // the figures of the three checks; a failed run throws
 Figures run_checks(const bus::Geometry& geometry, const CheckCase& check, double vdd,

@@ -67,6 +67,28 @@ TEST_CASE("the victim's wire and its charge-sharing glitch")
     REQUIRE(study::charge_sharing_glitch(wire, 1, 0.7) == Approx(700 * 140.0 / 241));
 }
 
+TEST_CASE("each check holds at its bound and misses just past it, or when its figure is missing")
+{
+    study::Figures inside{{"loop_alone_error_pct", 2}, {"loop_in_phase_error_pct", 2}, {"rc_delay_error_pct", 5},
+                          {"rc_glitch_error_pct", 10}};
+    REQUIRE(study::check_misses(inside).empty());
+    for (size_t k = 0; k < inside.size(); ++k) {
+        auto past = inside;
+        past[k].second *= 1.001;
+        auto misses = study::check_misses(past);
+        REQUIRE(misses.size() == 1);
+        REQUIRE(misses.front().find(inside[k].first) == 0);
+
+        auto missing = inside;
+        missing.erase(missing.begin() + k);
+        REQUIRE(study::check_misses(missing).size() == 1);
+
+        auto garbled = inside;
+        garbled[k].second = std::nan("");
+        REQUIRE(study::check_misses(garbled).size() == 1);
+    }
+}
+
 TEST_CASE("the RC ladder driven by a resistor meets the formula, and a factor of 2 in R or C misses it")
 {
     Scratch scratch;
@@ -77,20 +99,20 @@ TEST_CASE("the RC ladder driven by a resistor meets the formula, and a factor of
 
     double delay = scratch.run(study::rc_delay_deck(geometry, check, vdd)).measures.at("delay") * 1e12;
     INFO("RC delay " << delay << " ps against " << formula << " ps, " << error_pct(delay, formula) << " %");
-    REQUIRE(std::abs(error_pct(delay, formula)) <= 5);
+    REQUIRE(std::abs(error_pct(delay, formula)) <= study::rc_delay_tolerance);
 
     auto doubled = geometry;
     doubled.resistance *= 2;
     delay = scratch.run(study::rc_delay_deck(doubled, check, vdd)).measures.at("delay") * 1e12;
     INFO("with R doubled " << error_pct(delay, formula) << " %");
-    REQUIRE(std::abs(error_pct(delay, formula)) > 5);
+    REQUIRE(std::abs(error_pct(delay, formula)) > study::rc_delay_tolerance);
 
     doubled = geometry;
     doubled.ground_capacitance *= 2;
     doubled.coupling_capacitance *= 2;
     delay = scratch.run(study::rc_delay_deck(doubled, check, vdd)).measures.at("delay") * 1e12;
     INFO("with C doubled " << error_pct(delay, formula) << " %");
-    REQUIRE(std::abs(error_pct(delay, formula)) > 5);
+    REQUIRE(std::abs(error_pct(delay, formula)) > study::rc_delay_tolerance);
 }
 
 TEST_CASE("the pattern b glitch of linear drivers meets charge sharing, and a factor of 2 or a swapped aggressor misses it")
@@ -103,13 +125,13 @@ TEST_CASE("the pattern b glitch of linear drivers meets charge sharing, and a fa
     auto deck = study::rc_glitch_deck(geometry, check, vdd);
     double glitch = study::falling_glitch(scratch.run(deck), vdd);
     INFO("RC glitch " << glitch << " mV against " << estimate << " mV, " << error_pct(glitch, estimate) << " %");
-    REQUIRE(std::abs(error_pct(glitch, estimate)) <= 10);
+    REQUIRE(std::abs(error_pct(glitch, estimate)) <= study::rc_glitch_tolerance);
 
     auto doubled = geometry;
     doubled.coupling_capacitance *= 2;
     glitch = study::falling_glitch(scratch.run(study::rc_glitch_deck(doubled, check, vdd)), vdd);
     INFO("with coupling doubled " << error_pct(glitch, estimate) << " %");
-    REQUIRE(std::abs(error_pct(glitch, estimate)) > 10);
+    REQUIRE(std::abs(error_pct(glitch, estimate)) > study::rc_glitch_tolerance);
 
     // both adjacent aggressors rise with the victim held high, as a swapped edge would write them
     auto swapped = deck;
@@ -118,5 +140,5 @@ TEST_CASE("the pattern b glitch of linear drivers meets charge sharing, and a fa
     REQUIRE(swapped.text != deck.text);
     glitch = study::falling_glitch(scratch.run(swapped), vdd);
     INFO("with the aggressors swapped " << error_pct(glitch, estimate) << " %");
-    REQUIRE(std::abs(error_pct(glitch, estimate)) > 10);
+    REQUIRE(std::abs(error_pct(glitch, estimate)) > study::rc_glitch_tolerance);
 }
