@@ -17,8 +17,8 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - Unit test "every mutual negated is refused, one conductor's row and column negated is accepted". Fault ``victim_mutual_sign``, caught by the signoff row ``m6_1000_rlc_glitch_shift`` (a shift of 5.38 % against 2 % in the signoff run of signoff/haloop.toml at tt).
    * - Ground capacitance ended on the ideal ground node, so the return current met no inductance. The victim of pattern a at 1000 um then showed a loop inductance of 28 nH, 16.6 times its partial self inductance, where the power wires as returns give 0.57 nH.
      - high
-     - Grid strips above m6 and below m4 are conductors of the inductance matrix. Ground capacitance of each bus wire ends on the nearest strip, and power, ground and grid conductors are tied to the supplies at both ends of the window. Built. The AC check of loop inductance is not built.
-     - Unit tests "the window holds 56 conductors and the victim sits between two signals" and "ground capacitance ends on the nearest strip of the layer's own grid". Loop inductance check not built, ``plan:check:loop_inductance``.
+     - Grid strips above m6 and below m4 are conductors of the inductance matrix. Ground capacitance of each bus wire ends on the nearest strip, and power, ground and grid conductors are tied to the supplies at both ends of the window. An AC analysis of the written ladder is held within 2 % of the partial matrix reduced with the returns shorted. Built. At 1000 um and 5 GHz the two agree within 0.001 %, at 0.570 nH for the victim alone and 1.971 nH with all signals in phase.
+     - Unit tests "the window holds 56 conductors and the victim sits between two signals", "ground capacitance ends on the nearest strip of the layer's own grid", "loop inductance of the ngspice AC run matches the reduction at 1000 um" and "loop check fails on a negated victim row and on doubled inductors".
    * - The SDC that carried the derate also fed the fit of that derate. Repeated runs gave 1.30, 1.23 and 1.244 before settling at 1.245, so the derate written to the committed SDC changed with the number of runs.
      - high
      - Correlation and fit read a base SDC without derates. Only the validation pass reads the derated SDC. Not built.

@@ -29,23 +29,21 @@ struct Lookup {
     }
 };
 
-int base_count(const BusSweep& sweep, double length)
+// the point at a multiple of its own section count and the 5 ps step
+bus::BusPoint at_count(const bus::BusPoint& point, int factor)
 {
-    return sweep.sections > 0 ? sweep.sections : wire::letter_sections(length);
+    return refined(point, Refinement{factor, bus::default_step, {}});
 }
 
-bool runs_at(const Refinement& refinement, double length)
+// the change of a figure under each refinement, empty where the refinement does not run
+template <typename Value>
+std::vector<std::optional<double>> under_each(const std::vector<Refinement>& refinements, double length,
+                                              const Value& value)
 {
-    return std::find(refinement.lengths.begin(), refinement.lengths.end(), length) != refinement.lengths.end();
-}
-
-bus::BusPoint refined(const bus::BusPoint& point, int count, int factor, double step)
-{
-    auto out = point;
-    if (factor != 1)
-        out.sections = factor * count;
-    out.step = step;
-    return out;
+    std::vector<std::optional<double>> changes;
+    for (const auto& refinement : refinements)
+        changes.push_back(refinement.runs_at(length) ? std::optional<double>(value(refinement)) : std::nullopt);
+    return changes;
 }
 
 double change_pct(double base, double value)
@@ -96,67 +94,36 @@ ConvergenceResult converge(const Study& study, const CornerFigures& corners)
 
     // every figure of every base run against each refinement
     for (const auto& lookup : lookups)
-        for (const auto& layer : sweep.layers)
-            for (double length : sweep.lengths)
-                for (auto pattern : sweep.patterns)
-                    for (bool inductance : sweep.models)
-                        for (auto edge : sweep.edges) {
-                            bus::BusPoint point;
-                            point.layer = layer;
-                            point.length = length;
-                            point.pattern = pattern;
-                            point.inductance = inductance;
-                            point.edge = edge;
-                            point.sections = sweep.sections;
-                            int count = base_count(sweep, length);
-                            for (const auto& part : point_parts(pattern)) {
-                                FigureChange change{lookup.corner, point, part,
-                                                    lookup.at(point.name() + "_" + part), {}};
-                                for (const auto& refinement : refinements) {
-                                    if (!runs_at(refinement, length)) {
-                                        change.changes.push_back(std::nullopt);
-                                        continue;
-                                    }
-                                    auto other = refined(point, count, refinement.factor, refinement.step);
-                                    change.changes.push_back(
-                                        change_pct(change.value, lookup.at(other.name() + "_" + part)));
-                                }
-                                result.changes.push_back(change);
-                            }
-                        }
+        for (const auto& point : sweep_points(sweep))
+            for (const auto& part : point_parts(point.pattern)) {
+                double value = lookup.at(point.name() + "_" + part);
+                auto changes = under_each(refinements, point.length, [&](const Refinement& refinement) {
+                    return change_pct(value, lookup.at(refined(point, refinement).name() + "_" + part));
+                });
+                result.changes.push_back({lookup.corner, point, part, value, changes});
+            }
 
     // the noise ratio, where pattern b ran with both models
     bool ratios = std::count(sweep.patterns.begin(), sweep.patterns.end(), bus::Pattern::b) &&
                   std::count(sweep.models.begin(), sweep.models.end(), false) &&
                   std::count(sweep.models.begin(), sweep.models.end(), true);
-    if (ratios)
-        for (const auto& lookup : lookups)
-            for (const auto& layer : sweep.layers)
-                for (double length : sweep.lengths)
-                    for (auto edge : sweep.edges) {
-                        bus::BusPoint point;
-                        point.layer = layer;
-                        point.length = length;
-                        point.edge = edge;
-                        point.sections = sweep.sections;
-                        int count = base_count(sweep, length);
-                        auto stem = [&](const bus::BusPoint& each) {
-                            return fmt::format("{}_{}_{}{}_noise_ratio", layer, spice::number(length),
-                                               bus::wave_name(edge), each.variant());
-                        };
-                        RatioChange change{lookup.corner, layer, length, edge, lookup.at(stem(point)), {}};
-                        for (const auto& refinement : refinements) {
-                            if (!runs_at(refinement, length)) {
-                                change.changes.push_back(std::nullopt);
-                                continue;
-                            }
-                            double moved = lookup.at(stem(refined(point, count, refinement.factor, refinement.step))) -
-                                           change.ratio;
-                            change.changes.push_back(moved);
-                            result.u = std::max(result.u, std::abs(moved));
-                        }
-                        result.ratios.push_back(change);
-                    }
+    for (const auto& lookup : lookups)
+        for (const auto& point : sweep_points(sweep)) {
+            if (!ratios || point.pattern != bus::Pattern::b || point.inductance)
+                continue;
+            auto name = [&](const bus::BusPoint& each) {
+                return fmt::format("{}_{}_{}{}_noise_ratio", each.layer, spice::number(each.length),
+                                   bus::wave_name(each.edge), each.variant());
+            };
+            double ratio = lookup.at(name(point));
+            auto changes = under_each(refinements, point.length, [&](const Refinement& refinement) {
+                return lookup.at(name(refined(point, refinement))) - ratio;
+            });
+            for (const auto& change : changes)
+                if (change)
+                    result.u = std::max(result.u, std::abs(*change));
+            result.ratios.push_back({lookup.corner, point.layer, point.length, point.edge, ratio, changes});
+        }
 
     // a shorter step
     for (const auto& change : result.changes)
@@ -174,10 +141,10 @@ ConvergenceResult converge(const Study& study, const CornerFigures& corners)
 
     // the least section count whose change to every finer count run is within the limits
     for (double length : sweep.lengths) {
-        int count = base_count(sweep, length);
+        int count = sweep.sections > 0 ? sweep.sections : wire::letter_sections(length);
         std::set<int> factors{1};
         for (const auto& refinement : refinements)
-            if (refinement.factor != 1 && runs_at(refinement, length))
+            if (refinement.factor != 1 && refinement.runs_at(length))
                 factors.insert(refinement.factor);
         SectionChoice choice{length, count, 0, ""};
         for (int factor : factors) {
@@ -192,10 +159,9 @@ ConvergenceResult converge(const Study& study, const CornerFigures& corners)
                     auto bound = limit(change.part);
                     if (change.corner != lookup.corner || change.point.length != length || !bound)
                         continue;
-                    double base = lookup.at(refined(change.point, count, factor, bus::default_step).name() + "_" +
-                                            change.part);
+                    double base = lookup.at(at_count(change.point, factor).name() + "_" + change.part);
                     for (int other : finer) {
-                        auto point = refined(change.point, count, other, bus::default_step);
+                        auto point = at_count(change.point, other);
                         double moved = change_pct(base, lookup.at(point.name() + "_" + change.part));
                         if (std::abs(moved) > *bound && miss.empty())
                             miss = fmt::format("{} at {} moves {:+.2f} % from {} to {} sections", change.part,

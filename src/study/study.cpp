@@ -173,6 +173,11 @@ std::string Refinement::label() const
     return fmt::format("{} ps", step);
 }
 
+bool Refinement::runs_at(double length) const
+{
+    return std::find(lengths.begin(), lengths.end(), length) != lengths.end();
+}
+
 Study read_study(const std::filesystem::path& file)
 {
     toml::table root;

@@ -34,6 +34,7 @@ struct Refinement {
     std::vector<double> lengths;  // um, each one of the bus's lengths
 
     std::string label() const;  // 2N, or 1 ps
+    bool runs_at(double length) const;
 };
 
 struct Convergence {

@@ -23,42 +23,51 @@ BusPlan plan_bus(const Source& source, const BusSweep& sweep, const std::vector<
         if (thresholds(liberty(source, pair.receiver).header).input_rise != limits.input_rise)
             throw Error(fmt::format("{} and {} have different thresholds", pair.driver, pair.receiver));
         double resistance = driver_resistance(source, pair.driver);
-        for (const auto& layer : sweep.layers)
-            for (double length : sweep.lengths)
-                for (auto pattern : sweep.patterns)
-                    for (bool inductance : sweep.models)
-                        for (auto edge : sweep.edges) {
-                            bus::BusPoint point;
-                            point.layer = layer;
-                            point.length = length;
-                            point.pattern = pattern;
-                            point.inductance = inductance;
-                            point.edge = edge;
-                            point.sections = sweep.sections;
-                            point.ramp = sweep.ramp_2080 / 0.6;
-                            point.load = sweep.load;
-                            point.driver_resistance = resistance;
-                            std::vector<bus::BusPoint> points{point};
-                            int count = sweep.sections > 0 ? sweep.sections : wire::letter_sections(length);
-                            for (const auto& refinement : refinements) {
-                                if (std::find(refinement.lengths.begin(), refinement.lengths.end(), length) ==
-                                    refinement.lengths.end())
-                                    continue;
-                                auto refined = point;
-                                if (refinement.factor != 1)
-                                    refined.sections = refinement.factor * count;
-                                refined.step = refinement.step;
-                                points.push_back(refined);
-                            }
-                            for (const auto& each : points) {
-                                plan.points.push_back(each);
-                                plan.decks.push_back(
-                                    bus::bus_deck(geometry, each, driver, receiver, source.supply, limits));
-                                plan.receiver_inverting.push_back(receiver.inverting);
-                            }
-                        }
+        for (auto point : sweep_points(sweep)) {
+            point.driver_resistance = resistance;
+            std::vector<bus::BusPoint> points{point};
+            for (const auto& refinement : refinements)
+                if (refinement.runs_at(point.length))
+                    points.push_back(refined(point, refinement));
+            for (const auto& each : points) {
+                plan.points.push_back(each);
+                plan.decks.push_back(bus::bus_deck(geometry, each, driver, receiver, source.supply, limits));
+                plan.receiver_inverting.push_back(receiver.inverting);
+            }
+        }
     }
     return plan;
+}
+
+std::vector<bus::BusPoint> sweep_points(const BusSweep& sweep)
+{
+    std::vector<bus::BusPoint> points;
+    for (const auto& layer : sweep.layers)
+        for (double length : sweep.lengths)
+            for (auto pattern : sweep.patterns)
+                for (bool inductance : sweep.models)
+                    for (auto edge : sweep.edges) {
+                        bus::BusPoint point;
+                        point.layer = layer;
+                        point.length = length;
+                        point.pattern = pattern;
+                        point.inductance = inductance;
+                        point.edge = edge;
+                        point.sections = sweep.sections;
+                        point.ramp = sweep.ramp_2080 / 0.6;
+                        point.load = sweep.load;
+                        points.push_back(point);
+                    }
+    return points;
+}
+
+bus::BusPoint refined(const bus::BusPoint& point, const Refinement& refinement)
+{
+    auto out = point;
+    if (refinement.factor != 1)
+        out.sections = refinement.factor * (point.sections > 0 ? point.sections : wire::letter_sections(point.length));
+    out.step = refinement.step;
+    return out;
 }
 
 std::vector<std::string> point_parts(bus::Pattern pattern)

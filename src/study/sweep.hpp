@@ -21,6 +21,12 @@ struct BusPlan {
     double vdd = 0;
 };
 
+// the points of one pair in sweep order, with no driver resistance
+std::vector<bus::BusPoint> sweep_points(const BusSweep& sweep);
+
+// the point with the refinement's section count or step
+bus::BusPoint refined(const bus::BusPoint& point, const Refinement& refinement);
+
 // the sweep's points in order, each followed by its refined runs
 BusPlan plan_bus(const Source& source, const BusSweep& sweep, const std::vector<Refinement>& refinements = {});
 

@@ -36,7 +36,7 @@ study::Study sample()
     bus.lengths = {100, 1000};
     bus.patterns = {bus::Pattern::a, bus::Pattern::b};
     bus.models = {false, true};
-    bus.edges = {bus::Wave::rise};
+    bus.edges.push_back(bus::Wave::rise);
     study.bus = bus;
     study::Convergence convergence;
     convergence.report = "reports/convergence.md";
