@@ -206,9 +206,9 @@ TEST_CASE("the report names its run and the count it chose")
 {
     auto study = sample();
     auto result = study::converge(study, figures(study, [](auto&, auto&, auto&, int) { return 0.5; }));
-    auto text = study::convergence_report(study, result, "abc123", "ngspice-45");
-    REQUIRE(text.find("commit abc123") != std::string::npos);
-    REQUIRE(text.find("ngspice-45") != std::string::npos);
+    auto text = study::convergence_report(study, result, "abc123", "** ngspice-45 : Circuit level simulation program");
+    REQUIRE(text.find("commit abc123 with ngspice-45 : Circuit level simulation program, corners tt, ss") !=
+            std::string::npos);
     REQUIRE(text.find("| 1000 | 4 | 4 (N) |") != std::string::npos);
     REQUIRE(text.find("| tt | 100 | a | RC | delay (ps) | 100.00 | +0.50 % | +0.50 % | +0.50 % |") != std::string::npos);
 }
