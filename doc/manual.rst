@@ -81,7 +81,7 @@ Each conductor is a ladder of N sections. The default count follows the six sect
 
    N = max(2, ceil(l / 250 um))
 
-The ``sections`` key of a study sets another count. In the RC model a section is a series resistor. In the RLC model it is a series resistor followed by a series inductor. The ground and coupling capacitance of a section is split in half between its two end nodes.
+The ``sections`` key of a study sets another count. The convergence study below keeps the letter's count. In the RC model a section is a series resistor. In the RLC model it is a series resistor followed by a series inductor. The ground and coupling capacitance of a section is split in half between its two end nodes.
 
 The partial self and mutual inductances below are taken over the whole length l and shared equally by the N sections.
 
@@ -562,10 +562,37 @@ At 1500 um the signoff run of signoff/haloop.toml at tt gave a pushout of 0.61 p
 
 signoff/haloop-corners.limits.toml holds the ff and ss rows, and the configuration that runs them stands on signoff/pending.
 
+Convergence study
+-----------------
+
+studies/convergence.toml runs the first cells with the m6 victim in patterns a and b, RC and RLC, rising edge, at tt and ss, each at 100, 1000 and 3000 um with the letter's count N. Beside each run it adds the same deck with 2N sections at all three lengths, with 4N at 100 and 1000 um, and with a 1 ps step in place of 5 ps at all three lengths. 4N is left out at 3000 um because an RLC run with 24 sections at that length already took 90 minutes. ``haloop run studies/convergence.toml`` writes reports/convergence.md, which names its commit, the ngspice version and the corners, and gives every change.
+
+A change is (refined - base) / base. The wire model counts as converged at a length when every change of the far-end delay is within 1 % and every change of the far-end glitch within 2 %, at both corners and in both patterns and models. The count used at a length is the least count whose change to every finer count run there is within these limits, and a length where no count qualifies is reported as "none shown". The step is judged the same way. Path delays, slews and receiver glitches are reported without a limit. u is the largest change of the noise ratio under any refinement, in units of the ratio, and it is the numerical uncertainty that the threshold search will add to 1.
+
+In the run that reports/convergence.md names (commit a8a2f2a, ngspice-45, tt and ss), every change stayed within the limits, so the letter's count is kept at every length and so is the 5 ps step. The largest changes of that run are listed below.
+
+.. list-table:: Largest changes, run of studies/convergence.toml at commit a8a2f2a
+   :header-rows: 1
+
+   * - Refinement
+     - Far-end delay
+     - Far-end glitch
+   * - 2N
+     - -0.09 % (tt, 1000 um, pattern a, RC)
+     - -0.14 % (tt, 1000 um, RLC)
+   * - 4N
+     - -0.11 % (tt, 1000 um, pattern a, RC)
+     - -0.21 % (tt, 1000 um, RLC)
+   * - 1 ps step
+     - +0.09 % (ss, 100 um, pattern a, RC)
+     - +0.79 % (tt, 100 um, RLC)
+
+The noise ratio moved by at most 0.00045 (tt, 1000 um, 4N), so u = 0.00045. The receiver output glitch, which has no limit, moved by up to 1.72 % under the 1 ps step. The 88 runs took 11.9 run-hours on eight cores shared by up to ten runs. At 3000 um an RLC run took 530 to 790 s with N, 2590 to 3210 s with the 1 ps step and 5260 to 6680 s with 2N.
+
 Independent checks
 ------------------
 
-Three kinds of figure that signoff does not simulate again are held against a reference of another kind, on cases of the m6 class at 1000 um with linear drivers. ``haloop bench studies/checks.toml`` prints their figures. The unit tests run the same cases, fail when a check misses its bound, and plant each error that the bound must catch. They run under ctest and not as a signoff bench, because signoff requires a bench command to read the cell netlist of its corner and these cases hold no kit cell.
+Three kinds of figure that signoff does not simulate again are held against a reference of another kind, on cases of the m6 class at 1000 um with linear drivers. ``haloop bench studies/checks.toml`` prints their figures and exits with status 1 when a check misses its bound. The unit tests run the same cases, fail when a check misses its bound, and plant each error that the bound must catch. They run under ctest and not as a signoff bench, because signoff requires a bench command to read the cell netlist of its corner and these cases hold no kit cell.
 
 .. list-table:: Checks against an independent reference
    :header-rows: 1
@@ -581,7 +608,7 @@ Three kinds of figure that signoff does not simulate again are held against a re
      - 2 %
      - every inductor doubled: +87 % alone, +78 % in phase. The victim's K elements negated: -142 % in phase, none alone, because the sign enters the victim's own loop twice.
    * - RC delay
-     - templates/linear.sp with the victim's RC ladder as it is written for the bus, every other node grounded, a 1 ps step through 200 ohm and 20 fF at the far end
+     - templates/linear.sp with the victim's RC ladder as it is written for the bus, every other node grounded, a step with a 1 ps edge through 200 ohm, and 20 fF at the far end
      - 0.69 Rd (C + Cl) + 0.38 R C + 0.69 R Cl, with C the ground capacitance and both couplings
      - 5 %
      - R doubled: +46 %. Ground and coupling capacitance doubled: +94 %.
@@ -595,7 +622,7 @@ The loop inductance check takes its deck without capacitors, because a capacitiv
 
 The charge-sharing estimate is the glitch of a floating victim. The 20 kohm holder makes the victim's time constant (4.8 ns at 241 fF) long against the aggressors' edges, so the far end falls short of the estimate only by the charge that leaks through the holder while the aggressors switch. The bound of 10 % passes that leak and catches a factor of 2 in the coupling capacitance and a swapped aggressor edge. A factor of 2 in every capacitance leaves the estimate as it is, and the RC delay check catches it. The glitch of this check is the far end's fall below the held rail, so an excursion above the rail counts as none.
 
-.. list-table:: Independent checks, {RUN}
+.. list-table:: Independent checks, haloop bench studies/checks.toml at tt, commit 6424699
    :header-rows: 1
 
    * - Check
@@ -603,21 +630,21 @@ The charge-sharing estimate is the glitch of a floating victim. The 20 kohm hold
      - Reference
      - Error
    * - loop inductance, victim alone
-     - {LA} nH
-     - {LAR} nH
-     - {LAE} %
+     - 0.570048 nH
+     - 0.570048 nH
+     - +0.00004 %
    * - loop inductance, all in phase
-     - {LP} nH
-     - {LPR} nH
-     - {LPE} %
+     - 1.97084 nH
+     - 1.97084 nH
+     - -0.0004 %
    * - RC delay
-     - {D} ps
-     - {DR} ps
-     - {DE} %
+     - 63.66 ps
+     - 62.13 ps
+     - +2.47 %
    * - RC glitch
-     - {G} mV
-     - {GR} mV
-     - {GE} %
+     - 385.0 mV
+     - 406.6 mV
+     - -5.32 %
 
 Planted faults
 --------------

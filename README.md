@@ -27,9 +27,11 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 
 | command | does |
 |---|---|
-| `haloop run STUDY.toml` | runs the study at each of its corners and writes build/NAME/figures.csv |
+| `haloop run STUDY.toml` | runs the study at each of its corners and writes build/NAME/figures.csv, and for studies/convergence.toml also reports/convergence.md |
 | `haloop plan STUDY.toml` | prints the number of runs, how many are cached, and an estimate of the time |
 | `haloop bench STUDY.toml` | runs the study at one corner (signoff's, under signoff) and prints each figure as `name = value` |
 | `haloop goals STUDY.toml BENCH` | prints the signoff rows that record every bus figure of a bench (signoff/haloop-bus.toml) |
+
+The convergence study (studies/convergence.toml, about 12 run-hours) is run outside CI. The three checks against an independent reference (loop inductance, RC delay and RC glitch) run in the unit tests, and `haloop bench studies/checks.toml` prints their figures.
 
 Runs go to build/runs, where each worker (`-j`, default 2) holds a folder of its own under a lock, so two processes can share a checkout. Successful runs are cached in build/cache. The reference manual is doc/manual.rst, and the design review table is doc/design_review.rst.
