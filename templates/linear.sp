@@ -10,6 +10,6 @@ Rdriver in {{near}} {{driver}}
 {{wires}}
 Cload {{far}} 0 {{load}}
 
-.tran {{step}} {{stop}}
+.tran 1p {{stop}}
 .meas tran delay trig v(in) val={{half}} rise=1 targ v({{far}}) val={{half}} rise=LAST
 .end

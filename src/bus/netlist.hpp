@@ -58,7 +58,6 @@ struct BusPoint {
     std::string variant() const;  // _n8 for a set section count, _t1ps for another step, else empty
 };
 
-
 // stop time: five Elmore delays of the victim's path plus the ramp, ps
 double stop_time(const Geometry& geometry, const BusPoint& point);
 

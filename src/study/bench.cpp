@@ -22,7 +22,10 @@ namespace haloop::study {
 
 namespace {
 
-std::vector<Refinement> refinements(const Study& study);
+std::vector<Refinement> refinements(const Study& study)
+{
+    return study.convergence ? study.convergence->refinements : std::vector<Refinement>{};
+}
 
 void print(std::ostream& out, const std::string& name, double value)
 {
@@ -122,11 +125,6 @@ bool run_corner(const Study& study, const Source& source, const BenchOptions& op
     return ok;
 }
 
-std::vector<Refinement> refinements(const Study& study)
-{
-    return study.convergence ? study.convergence->refinements : std::vector<Refinement>{};
-}
-
 }  // namespace
 
 spice::PoolSettings pool_settings(int jobs)
@@ -166,12 +164,12 @@ int run_study(const Study& study, const BenchOptions& options, std::ostream& out
         corners.push_back({corner, figures});
     }
     out << fmt::format("# figures in {}\n", (folder / "figures.csv").string());
-    if (study.convergence) {
+    if (study.convergence && options.corner) {
+        out << fmt::format("# {} is written only when every corner runs, not for --corner {}\n",
+                           study.convergence->report.string(), *options.corner);
+    } else if (study.convergence) {
         if (!ok)
             throw Error(fmt::format("a run failed, so {} is not written", study.convergence->report.string()));
-        if (options.corner)
-            throw Error(fmt::format("{} covers every corner of the study, so it is not written for --corner alone",
-                                    study.convergence->report.string()));
         auto result = converge(study, corners);
         auto text = convergence_report(study, result, source_commit(),
                                        spice::ngspice_version(pool_settings(options.jobs)));

@@ -74,8 +74,8 @@ spice::Deck rc_delay_deck(const bus::Geometry& geometry, const CheckCase& check,
     auto window = bus::make_window(geometry, check.layer);
     int sections = wire::letter_sections(check.length);
     auto ladder = wire::build_ladder(window.conductors, window.couplings, check.length, sections, false);
-    const auto& victim = window.conductors[window.signals[window.victim].conductor];
     int index = window.signals[window.victim].conductor;
+    const auto& victim = window.conductors[index];
 
     std::set<std::string> own;
     for (int k = 0; k <= sections; ++k)
@@ -105,7 +105,6 @@ spice::Deck rc_delay_deck(const bus::Geometry& geometry, const CheckCase& check,
         {"wires", wires},
         {"far", wire::node(victim, sections, sections)},
         {"load", farads(check.load)},
-        {"step", "1p"},
         {"stop", seconds(bus::ramp_start + step_ramp + 5 * formula)},
         {"half", spice::number(vdd / 2)},
     });

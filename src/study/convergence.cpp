@@ -91,6 +91,9 @@ ConvergenceResult converge(const Study& study, const CornerFigures& corners)
     std::vector<Lookup> lookups;
     for (const auto& [corner, figures] : corners)
         lookups.push_back({std::map<std::string, double>(figures.begin(), figures.end()), corner});
+    std::map<std::string, const Lookup*> by_corner;
+    for (const auto& lookup : lookups)
+        by_corner[lookup.corner] = &lookup;
 
     // every figure of every base run against each refinement
     for (const auto& lookup : lookups)
@@ -111,13 +114,9 @@ ConvergenceResult converge(const Study& study, const CornerFigures& corners)
         for (const auto& point : sweep_points(sweep)) {
             if (!ratios || point.pattern != bus::Pattern::b || point.inductance)
                 continue;
-            auto name = [&](const bus::BusPoint& each) {
-                return fmt::format("{}_{}_{}{}_noise_ratio", each.layer, spice::number(each.length),
-                                   bus::wave_name(each.edge), each.variant());
-            };
-            double ratio = lookup.at(name(point));
+            double ratio = lookup.at(summary_name(point));
             auto changes = under_each(refinements, point.length, [&](const Refinement& refinement) {
-                return lookup.at(name(refined(point, refinement))) - ratio;
+                return lookup.at(summary_name(refined(point, refinement))) - ratio;
             });
             for (const auto& change : changes)
                 if (change)
@@ -149,30 +148,31 @@ ConvergenceResult converge(const Study& study, const CornerFigures& corners)
         SectionChoice choice{length, count, 0, ""};
         for (int factor : factors) {
             std::vector<int> finer(factors.upper_bound(factor), factors.end());
+            auto note = [&](const std::string& text) { choice.reason += (choice.reason.empty() ? "" : "; ") + text; };
             if (finer.empty()) {
-                choice.reason += fmt::format("{} sections have no finer run", factor * count);
+                note(fmt::format("{} sections have no finer run", factor * count));
                 break;
             }
             std::string miss;
-            for (const auto& lookup : lookups)
-                for (const auto& change : result.changes) {
-                    auto bound = limit(change.part);
-                    if (change.corner != lookup.corner || change.point.length != length || !bound)
-                        continue;
-                    double base = lookup.at(at_count(change.point, factor).name() + "_" + change.part);
-                    for (int other : finer) {
-                        auto point = at_count(change.point, other);
-                        double moved = change_pct(base, lookup.at(point.name() + "_" + change.part));
-                        if (std::abs(moved) > *bound && miss.empty())
-                            miss = fmt::format("{} at {} moves {:+.2f} % from {} to {} sections", change.part,
-                                               lookup.corner, moved, factor * count, other * count);
-                    }
+            for (const auto& change : result.changes) {
+                auto bound = limit(change.part);
+                if (change.point.length != length || !bound)
+                    continue;
+                const auto& lookup = *by_corner.at(change.corner);
+                double base = lookup.at(at_count(change.point, factor).name() + "_" + change.part);
+                for (int other : finer) {
+                    auto point = at_count(change.point, other);
+                    double moved = change_pct(base, lookup.at(point.name() + "_" + change.part));
+                    if (std::abs(moved) > *bound && miss.empty())
+                        miss = fmt::format("{} at {} moves {:+.2f} % from {} to {} sections", change.part,
+                                           change.corner, moved, factor * count, other * count);
                 }
+            }
             if (miss.empty()) {
                 choice.chosen = factor * count;
                 break;
             }
-            choice.reason += miss + "; ";
+            note(miss);
         }
         result.sections.push_back(choice);
     }
@@ -214,8 +214,6 @@ std::string convergence_report(const Study& study, const ConvergenceResult& resu
                            : choice.chosen > 0           ? fmt::format("{}", choice.chosen)
                                                          : "none shown";
         std::string reason = choice.chosen == choice.count ? "every refinement within the limits" : choice.reason;
-        if (!reason.empty() && reason.size() >= 2 && reason.substr(reason.size() - 2) == "; ")
-            reason.resize(reason.size() - 2);
         out += fmt::format("| {} | {} | {} | {} |\n", spice::number(choice.length), choice.count, used, reason);
     }
     out += fmt::format("\nThe 5 ps step moves delay by at most {:.2f} % and glitch by at most {:.2f} % against "

@@ -131,8 +131,9 @@ Convergence read_convergence(const toml::table& table, const BusSweep& bus, cons
             throw Error(fmt::format("{}: each entry must be a table", at));
         known_keys(*entry, {"sections", "step_ps", "lengths_um"}, at);
         Refinement refinement;
-        refinement.factor = static_cast<int>(number(*entry, "sections", 1, 1, 16, at));
-        if (refinement.factor != number(*entry, "sections", 1, 1, 16, at))
+        double sections = number(*entry, "sections", 1, 1, 16, at);
+        refinement.factor = static_cast<int>(sections);
+        if (refinement.factor != sections)
             throw Error(fmt::format("{}: sections must be a whole number", at));
         refinement.step = number(*entry, "step_ps", 5, 0.1, 5, at);
         if (refinement.factor == 1 && refinement.step == 5)

@@ -106,6 +106,12 @@ double figure(const Figures& figures, const std::string& name)
     throw Error(fmt::format("no figure {}", name));
 }
 
+std::string summary_name(const bus::BusPoint& point)
+{
+    return fmt::format("{}_{}_{}{}_{}", point.layer, spice::number(point.length), bus::wave_name(point.edge),
+                       point.variant(), point.pattern == bus::Pattern::b ? "noise_ratio" : "pushout_ps");
+}
+
 std::vector<Summary> summaries(const BusPlan& plan)
 {
     std::vector<Summary> out;
@@ -121,12 +127,9 @@ std::vector<Summary> summaries(const BusPlan& plan)
             continue;
         auto rlc = point;
         rlc.inductance = true;
-        std::string stem = fmt::format("{}_{}_{}", point.layer, spice::number(point.length), bus::wave_name(point.edge)) +
-                           point.variant();
         bool ratio = point.pattern == bus::Pattern::b;
         std::string quantity = ratio ? "_glitch_mv" : "_delay_ps";
-        out.push_back({stem + (ratio ? "_noise_ratio" : "_pushout_ps"), point.name() + quantity, rlc.name() + quantity,
-                       ratio});
+        out.push_back({summary_name(point), point.name() + quantity, rlc.name() + quantity, ratio});
     }
     return out;
 }

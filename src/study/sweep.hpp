@@ -41,6 +41,9 @@ struct BusOutcome {
     std::vector<std::string> failures; // runs that failed, with their reasons
 };
 
+// the pushout (pattern a) or noise ratio (pattern b) figure that the point's RC and RLC runs give
+std::string summary_name(const bus::BusPoint& point);
+
 // pushout of pattern a (RLC minus RC delay) and noise ratio of pattern b (RLC over RC glitch)
 struct Summary {
     std::string name;

@@ -1,5 +1,4 @@
 #include <cmath>
-#include <cstdlib>
 #include <filesystem>
 #include <regex>
 
@@ -7,40 +6,24 @@
 #include <catch2/catch_test_macros.hpp>
 
 #include "error.hpp"
+#include "scratch.hpp"
 #include "study/checks.hpp"
 
 using namespace haloop;
 using Catch::Approx;
-namespace fs = std::filesystem;
 
 namespace {
 
 constexpr double vdd = 0.7;
 
-struct Scratch {
-    fs::path folder;
-    spice::PoolSettings settings;
-
-    Scratch()
-    {
-        auto pattern = (fs::temp_directory_path() / "haloop_checks_XXXXXX").string();
-        REQUIRE(mkdtemp(pattern.data()) != nullptr);
-        folder = pattern;
-        settings.run_root = folder / "runs";
-        settings.cache = folder / "cache";
-        settings.progress = false;
-    }
-    ~Scratch() { fs::remove_all(folder); }
-
-    spice::Result run(const spice::Deck& deck)
-    {
-        auto results = spice::run_all({deck}, settings);
-        REQUIRE(results.size() == 1);
-        INFO(results.front().reason);
-        REQUIRE(results.front().ok);
-        return results.front();
-    }
-};
+spice::Result run(ScratchPool& pool, const spice::Deck& deck)
+{
+    auto results = spice::run_all({deck}, pool.settings);
+    REQUIRE(results.size() == 1);
+    INFO(results.front().reason);
+    REQUIRE(results.front().ok);
+    return results.front();
+}
 
 double error_pct(double value, double reference)
 {
@@ -91,45 +74,45 @@ TEST_CASE("each check holds at its bound and misses just past it, or when its fi
 
 TEST_CASE("the RC ladder driven by a resistor meets the formula, and a factor of 2 in R or C misses it")
 {
-    Scratch scratch;
+    ScratchPool pool("haloop_checks");
     study::CheckCase check;
     bus::Geometry geometry;
     auto wire = study::victim_wire(geometry, check);
     double formula = study::rc_delay_formula(check.driver, wire.resistance, wire.ground + wire.coupling, check.load);
 
-    double delay = scratch.run(study::rc_delay_deck(geometry, check, vdd)).measures.at("delay") * 1e12;
+    double delay = run(pool, study::rc_delay_deck(geometry, check, vdd)).measures.at("delay") * 1e12;
     INFO("RC delay " << delay << " ps against " << formula << " ps, " << error_pct(delay, formula) << " %");
     REQUIRE(std::abs(error_pct(delay, formula)) <= study::rc_delay_tolerance);
 
     auto doubled = geometry;
     doubled.resistance *= 2;
-    delay = scratch.run(study::rc_delay_deck(doubled, check, vdd)).measures.at("delay") * 1e12;
+    delay = run(pool, study::rc_delay_deck(doubled, check, vdd)).measures.at("delay") * 1e12;
     INFO("with R doubled " << error_pct(delay, formula) << " %");
     REQUIRE(std::abs(error_pct(delay, formula)) > study::rc_delay_tolerance);
 
     doubled = geometry;
     doubled.ground_capacitance *= 2;
     doubled.coupling_capacitance *= 2;
-    delay = scratch.run(study::rc_delay_deck(doubled, check, vdd)).measures.at("delay") * 1e12;
+    delay = run(pool, study::rc_delay_deck(doubled, check, vdd)).measures.at("delay") * 1e12;
     INFO("with C doubled " << error_pct(delay, formula) << " %");
     REQUIRE(std::abs(error_pct(delay, formula)) > study::rc_delay_tolerance);
 }
 
 TEST_CASE("the pattern b glitch of linear drivers meets charge sharing, and a factor of 2 or a swapped aggressor misses it")
 {
-    Scratch scratch;
+    ScratchPool pool("haloop_checks");
     study::CheckCase check;
     bus::Geometry geometry;
     double estimate = study::charge_sharing_glitch(study::victim_wire(geometry, check), check.pin, vdd);
 
     auto deck = study::rc_glitch_deck(geometry, check, vdd);
-    double glitch = study::falling_glitch(scratch.run(deck), vdd);
+    double glitch = study::falling_glitch(run(pool, deck), vdd);
     INFO("RC glitch " << glitch << " mV against " << estimate << " mV, " << error_pct(glitch, estimate) << " %");
     REQUIRE(std::abs(error_pct(glitch, estimate)) <= study::rc_glitch_tolerance);
 
     auto doubled = geometry;
     doubled.coupling_capacitance *= 2;
-    glitch = study::falling_glitch(scratch.run(study::rc_glitch_deck(doubled, check, vdd)), vdd);
+    glitch = study::falling_glitch(run(pool, study::rc_glitch_deck(doubled, check, vdd)), vdd);
     INFO("with coupling doubled " << error_pct(glitch, estimate) << " %");
     REQUIRE(std::abs(error_pct(glitch, estimate)) > study::rc_glitch_tolerance);
 
@@ -138,7 +121,7 @@ TEST_CASE("the pattern b glitch of linear drivers meets charge sharing, and a fa
     std::regex falling(R"((Vm6_(6|8) in_m6_\2 0) PWL\(0 ([0-9.e+-]+) ([0-9.e+-]+) \3 ([0-9.e+-]+) 0\))");
     swapped.text = std::regex_replace(deck.text, falling, "$1 PWL(0 0 $4 0 $5 $3)");
     REQUIRE(swapped.text != deck.text);
-    glitch = study::falling_glitch(scratch.run(swapped), vdd);
+    glitch = study::falling_glitch(run(pool, swapped), vdd);
     INFO("with the aggressors swapped " << error_pct(glitch, estimate) << " %");
     REQUIRE(std::abs(error_pct(glitch, estimate)) > study::rc_glitch_tolerance);
 }

@@ -1,12 +1,12 @@
 #include <cmath>
 #include <filesystem>
-#include <fstream>
 #include <functional>
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 
 #include "error.hpp"
+#include "scratch.hpp"
 #include "study/convergence.hpp"
 #include "wire/ladder.hpp"
 
@@ -17,11 +17,7 @@ namespace {
 
 std::filesystem::path scratch(const std::string& name, const std::string& text)
 {
-    auto folder = std::filesystem::temp_directory_path() / "haloop-test-convergence";
-    std::filesystem::create_directories(folder);
-    auto path = folder / name;
-    std::ofstream(path) << text;
-    return path;
+    return scratch_file("haloop-test-convergence", name, text);
 }
 
 study::Study sample()

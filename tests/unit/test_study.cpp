@@ -5,6 +5,7 @@
 #include <catch2/catch_test_macros.hpp>
 
 #include "error.hpp"
+#include "scratch.hpp"
 #include "study/cells.hpp"
 #include "study/reference.hpp"
 #include "study/setup.hpp"
@@ -18,11 +19,7 @@ namespace {
 
 std::filesystem::path scratch(const std::string& name, const std::string& text)
 {
-    auto folder = std::filesystem::temp_directory_path() / "haloop-test-study";
-    std::filesystem::create_directories(folder);
-    auto path = folder / name;
-    std::ofstream(path) << text;
-    return path;
+    return scratch_file("haloop-test-study", name, text);
 }
 
 spice::Result result(std::map<std::string, double> measures, bool ok = true)

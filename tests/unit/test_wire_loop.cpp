@@ -2,17 +2,16 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <cmath>
-#include <cstdlib>
 #include <filesystem>
 
 #include "bus/window.hpp"
 #include "error.hpp"
+#include "scratch.hpp"
 #include "wire/inductance.hpp"
 #include "wire/loop.hpp"
 
 using namespace haloop;
 using Catch::Matchers::ContainsSubstring;
-namespace fs = std::filesystem;
 
 namespace {
 
@@ -41,21 +40,6 @@ std::complex<double> mutual(double distance)
 {
     return {0, omega * wire::mutual_inductance(length, distance)};
 }
-
-struct Folder {
-    Folder()
-    {
-        auto pattern = (fs::temp_directory_path() / "haloop_loop_XXXXXX").string();
-        REQUIRE(mkdtemp(pattern.data()) != nullptr);
-        path = pattern;
-        settings.run_root = path / "runs";
-        settings.cache = path / "cache";
-        settings.progress = false;
-    }
-    ~Folder() { fs::remove_all(path); }
-    fs::path path;
-    spice::PoolSettings settings;
-};
 
 struct Bus {
     bus::Window window = bus::make_window(bus::Geometry{}, "m6");
@@ -128,7 +112,7 @@ TEST_CASE("loop deck holds the ladder's series elements and no capacitor")
 
 TEST_CASE("loop inductance of the ngspice AC run matches the reduction at 1000 um")
 {
-    Folder folder;
+    ScratchPool folder("haloop_loop");
     Bus bus;
     auto results = bus.compare(bus.ladder, folder.settings);
     REQUIRE(results.size() == 2);
@@ -142,7 +126,7 @@ TEST_CASE("loop inductance of the ngspice AC run matches the reduction at 1000 u
 
 TEST_CASE("loop check fails on a negated victim row and on doubled inductors")
 {
-    Folder folder;
+    ScratchPool folder("haloop_loop");
     Bus bus;
 
     // the victim alone is unchanged, the sign enters its loop impedance twice
@@ -167,7 +151,7 @@ TEST_CASE("loop check fails on a negated victim row and on doubled inductors")
 
 TEST_CASE("loop run without its measure or its frequency fails")
 {
-    Folder folder;
+    ScratchPool folder("haloop_loop");
     Bus bus;
     auto deck = wire::loop_deck(bus.window.conductors, bus.ladder, bus.victim, wire::Drive::victim_alone,
                                 wire::loop_frequency);
