@@ -77,8 +77,13 @@ const char* direction(Wave wave)
 
 std::string BusPoint::name() const
 {
-    return fmt::format("{}_{}_{}_{}_{}", layer, spice::number(length), pattern_name(pattern),
+    return prefix() + fmt::format("{}_{}_{}_{}_{}", layer, spice::number(length), pattern_name(pattern),
                        inductance ? "rlc" : "rc", wave_name(edge)) + variant();
+}
+
+std::string BusPoint::prefix() const
+{
+    return pair.empty() ? "" : pair + "_";
 }
 
 std::string BusPoint::variant() const

@@ -43,6 +43,7 @@ inline constexpr double ramp_start = 20;  // ps
 inline constexpr double default_step = 5;  // ps, the step of every deck but the convergence study's
 
 struct BusPoint {
+    std::string pair;          // the driver and receiver pair's flavour tag (r, l, sl), or empty
     std::string layer = "m6";  // the victim's layer
     double length = 1000;      // um
     Pattern pattern = Pattern::a;
@@ -54,7 +55,8 @@ struct BusPoint {
     double load = 2;           // receiver output load, fF
     double driver_resistance = 0;  // ohm, sets the stop time only
 
-    std::string name() const;     // m6_1000_a_rlc_rise, then the variant
+    std::string name() const;     // r_m6_1000_a_rlc_rise, then the variant
+    std::string prefix() const;   // r_, or empty where the point has no pair
     std::string variant() const;  // _n8 for a set section count, _t1ps for another step, else empty
 };
 

@@ -163,7 +163,8 @@ bool Function::evaluate(const std::map<std::string, bool>& inputs) const
     return value[root_];
 }
 
-Sensitisation sensitise(const Function& function, const std::string& pin)
+std::vector<Sensitisation> sensitisations(const Function& function, const std::string& pin,
+                                          const Function* condition)
 {
     const auto& pins = function.pins();
     if (std::find(pins.begin(), pins.end(), pin) == pins.end())
@@ -172,21 +173,43 @@ Sensitisation sensitise(const Function& function, const std::string& pin)
     for (const auto& other : pins)
         if (other != pin)
             side.push_back(other);
+    if (condition)
+        for (const auto& other : condition->pins()) {
+            if (other == pin)
+                throw Error(fmt::format("condition \"{}\" holds the switching pin {}", condition->text(), pin));
+            if (std::find(side.begin(), side.end(), other) == side.end())
+                throw Error(fmt::format("condition \"{}\" names {}, which is not an input of \"{}\"",
+                                        condition->text(), other, function.text()));
+        }
+
+    std::vector<Sensitisation> found;
     for (unsigned code = 0; code < (1u << side.size()); ++code) {
         std::map<std::string, bool> inputs;
         // the first side pin takes the highest bit, so counting order is the pins' order
         for (size_t k = 0; k < side.size(); ++k)
             inputs[side[k]] = (code >> (side.size() - 1 - k)) & 1u;
+        if (condition && !condition->evaluate(inputs))
+            continue;
         inputs[pin] = false;
         bool low = function.evaluate(inputs);
         inputs[pin] = true;
         bool high = function.evaluate(inputs);
         if (low != high) {
             inputs.erase(pin);
-            return {inputs, high == false};
+            found.push_back({inputs, high == false});
         }
     }
-    throw Error(fmt::format("no side values make \"{}\" follow pin {}", function.text(), pin));
+    if (found.empty() && condition)
+        throw Error(fmt::format("no side values under \"{}\" make \"{}\" follow pin {}", condition->text(),
+                                function.text(), pin));
+    if (found.empty())
+        throw Error(fmt::format("no side values make \"{}\" follow pin {}", function.text(), pin));
+    return found;
+}
+
+Sensitisation sensitise(const Function& function, const std::string& pin, const Function* condition)
+{
+    return sensitisations(function, pin, condition).front();
 }
 
 }  // namespace haloop::kit

@@ -30,11 +30,16 @@ private:
 };
 
 // the side-input values that make the output follow the switching pin, the first
-// such assignment in counting order (all side pins at 0 first)
+// such assignment in counting order (all side pins at 0 first); a timing group's when
+// condition, where given, must hold as well
 struct Sensitisation {
     std::map<std::string, bool> side;
     bool inverting = false;  // output falls when the pin rises
 };
-Sensitisation sensitise(const Function& function, const std::string& pin);
+Sensitisation sensitise(const Function& function, const std::string& pin, const Function* condition = nullptr);
+
+// every such assignment, in counting order
+std::vector<Sensitisation> sensitisations(const Function& function, const std::string& pin,
+                                          const Function* condition = nullptr);
 
 }  // namespace haloop::kit

@@ -39,6 +39,10 @@ bool run_corner(const Study& study, const Source& source, const BenchOptions& op
     auto settings = pool_settings(options.jobs);
     bool ok = true;
 
+    if (source.corner.name == "lowv")
+        out << fmt::format("# lower supply {:.2f} V, with the {} models and the {} Liberty header for thresholds and "
+                           "units\n", source.corner.vdd, source.corner.process, source.corner.process);
+
     std::vector<std::string> cells;
     if (study.cells)
         cells = study.cells->cells;
@@ -49,6 +53,10 @@ bool run_corner(const Study& study, const Source& source, const BenchOptions& op
                     cells.push_back(cell);
     for (const auto& cell : cells)
         out << "# " << liberty_note(source, cell) << "\n";
+    if (study.bus)
+        for (const auto& left : study.bus->leave_out)
+            out << fmt::format("# left out: pair {} pattern {} {} edge, every length and model: {}\n", left.pair,
+                               bus::pattern_name(left.pattern), bus::wave_name(left.edge), left.reason);
 
     if (study.cells) {
         auto plan = plan_cells(source, *study.cells);
@@ -61,8 +69,10 @@ bool run_corner(const Study& study, const Source& source, const BenchOptions& op
         if (ok) {
             auto summary = summarise_cells(plan, results);
             out << fmt::format("# greatest median: {} {}\n", summary.worst_median.group, summary.worst_median.quantity);
-            out << fmt::format("# worst point: {} {}, ngspice {:.4g} ps against the table's {:.4g} ps\n",
-                               summary.worst_point.point.name(), summary.worst_quantity,
+            out << fmt::format("# worst point: {}{} {}, ngspice {:.4g} ps against the table's {:.4g} ps\n",
+                               summary.worst_point.point.name(),
+                               summary.worst_point.state.empty() ? "" : " (slowest state " + summary.worst_point.state + ")",
+                               summary.worst_quantity,
                                summary.worst_quantity == "delay" ? summary.worst_point.delay : summary.worst_point.slew,
                                summary.worst_quantity == "delay" ? summary.worst_point.point.table_delay
                                                                  : summary.worst_point.point.table_slew);
@@ -70,6 +80,8 @@ bool run_corner(const Study& study, const Source& source, const BenchOptions& op
             double worst = summary.worst_quantity == "delay" ? summary.worst_point.delay_error
                                                              : summary.worst_point.slew_error;
             figures.push_back({"kit_worst_point_error_pct", std::abs(worst)});
+            for (const auto& [cell, group] : summary.cell_worst)
+                figures.push_back({fmt::format("kit_median_{}_pct", cell), group.median});
             for (const auto& group : summary.medians)
                 figures.push_back({fmt::format("kit_median_{}_{}_pct", group.group, group.quantity), group.median});
             for (const auto& [name, value] : figures) {

@@ -48,7 +48,7 @@ Figures read_reference(const std::filesystem::path& file)
 
 Figures reference_shifts(const Figures& reference, const Figures& fresh)
 {
-    static const std::regex row(R"(^(m[46])_([0-9.e+]+)_([abc])_(rc|rlc)_(rise|fall)_(\w+)_(ps|mv)$)");
+    static const std::regex row(R"(^(?:[a-z]+_)?(m[46])_([0-9.e+]+)_([abc])_(rc|rlc)_(rise|fall)_(\w+)_(ps|mv)$)");
     std::map<std::string, double> now(fresh.begin(), fresh.end());
     std::map<std::string, double> shifts;
     std::vector<std::string> order;

@@ -7,9 +7,23 @@
 #include <toml++/toml.hpp>
 
 #include "error.hpp"
+#include "kit/netlist.hpp"
+#include "text.hpp"
 #include "wire/ladder.hpp"
 
 namespace haloop::study {
+
+std::string pair_tag(const Pair& pair)
+{
+    auto driver = text::lower(kit::flavour(pair.driver));
+    auto receiver = text::lower(kit::flavour(pair.receiver));
+    return driver == receiver ? driver : driver + receiver;
+}
+
+bool LeaveOut::matches(const std::string& tag, const bus::BusPoint& point) const
+{
+    return tag == pair && point.pattern == pattern && point.edge == edge;
+}
 
 namespace {
 
@@ -64,7 +78,7 @@ double number(const toml::table& table, const std::string& key, double fallback,
 BusSweep read_bus(const toml::table& table, const std::string& where)
 {
     known_keys(table, {"pairs", "layers", "lengths_um", "patterns", "models", "edges", "ramp_2080_ps", "load_ff",
-                       "sections"}, where);
+                       "sections", "leave_out"}, where);
     BusSweep sweep;
     const auto* pairs = table["pairs"].as_array();
     if (!pairs || pairs->empty())
@@ -75,6 +89,11 @@ BusSweep read_bus(const toml::table& table, const std::string& where)
             throw Error(fmt::format("{}: pairs must be a list of [driver, receiver]", where));
         sweep.pairs.push_back({*(*pair)[0].value<std::string>(), *(*pair)[1].value<std::string>()});
     }
+    std::set<std::string> tags;
+    for (const auto& pair : sweep.pairs)
+        if (!tags.insert(pair_tag(pair)).second)
+            throw Error(fmt::format("{}: two pairs have the flavour tag {}, so their figures would share names", where,
+                                    pair_tag(pair)));
     for (const auto& layer : list<std::string>(table, "layers", where)) {
         if (layer != "m6" && layer != "m4")
             throw Error(fmt::format("{}: layers holds {}, not m6 or m4", where, layer));
@@ -95,6 +114,32 @@ BusSweep read_bus(const toml::table& table, const std::string& where)
     }
     for (const auto& text : list<std::string>(table, "edges", where))
         sweep.edges.push_back(bus::parse_edge(text));
+    if (table.contains("leave_out")) {
+        const auto* entries = table["leave_out"].as_array();
+        if (!entries || entries->empty())
+            throw Error(fmt::format("{}: leave_out must be a list of tables", where));
+        for (const auto& item : *entries) {
+            const auto* entry = item.as_table();
+            std::string inner = where + ".leave_out";
+            if (!entry)
+                throw Error(fmt::format("{}: each entry must be a table", inner));
+            known_keys(*entry, {"pair", "pattern", "edge", "reason"}, inner);
+            LeaveOut out;
+            out.pair = (*entry)["pair"].value_or(std::string());
+            if (!tags.count(out.pair))
+                throw Error(fmt::format("{}: pair '{}' is not the tag of a pair of the study", inner, out.pair));
+            out.pattern = bus::parse_pattern((*entry)["pattern"].value_or(std::string()));
+            out.edge = bus::parse_edge((*entry)["edge"].value_or(std::string()));
+            out.reason = (*entry)["reason"].value_or(std::string());
+            if (out.reason.empty())
+                throw Error(fmt::format("{}: every run left out needs a reason", inner));
+            if (std::find(sweep.patterns.begin(), sweep.patterns.end(), out.pattern) == sweep.patterns.end() ||
+                std::find(sweep.edges.begin(), sweep.edges.end(), out.edge) == sweep.edges.end())
+                throw Error(fmt::format("{}: {} {} {} is not a run of the sweep", inner, out.pair,
+                                        bus::pattern_name(out.pattern), bus::wave_name(out.edge)));
+            sweep.leave_out.push_back(out);
+        }
+    }
     sweep.ramp_2080 = number(table, "ramp_2080_ps", 48, 1, 1000, where);
     sweep.load = number(table, "load_ff", 2, 0, 1000, where);
     sweep.sections = static_cast<int>(number(table, "sections", 0, 1, 200, where));

@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "bus/netlist.hpp"
 #include "bus/pattern.hpp"
 
 namespace haloop::study {
@@ -14,8 +15,22 @@ struct Pair {
     std::string receiver;
 };
 
+// r for two R cells, rsl for an R driver and an SL receiver
+std::string pair_tag(const Pair& pair);
+
+// runs of a pair that the sweep leaves out, with the reason that the bench prints
+struct LeaveOut {
+    std::string pair;  // the pair's tag
+    bus::Pattern pattern = bus::Pattern::c;
+    bus::Wave edge = bus::Wave::rise;
+    std::string reason;
+
+    bool matches(const std::string& tag, const bus::BusPoint& point) const;
+};
+
 struct BusSweep {
     std::vector<Pair> pairs;
+    std::vector<LeaveOut> leave_out;
     std::vector<std::string> layers;
     std::vector<double> lengths;  // um
     std::vector<bus::Pattern> patterns;

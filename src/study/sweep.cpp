@@ -24,6 +24,10 @@ BusPlan plan_bus(const Source& source, const BusSweep& sweep, const std::vector<
             throw Error(fmt::format("{} and {} have different thresholds", pair.driver, pair.receiver));
         double resistance = driver_resistance(source, pair.driver);
         for (auto point : sweep_points(sweep)) {
+            point.pair = pair_tag(pair);
+            if (std::any_of(sweep.leave_out.begin(), sweep.leave_out.end(),
+                            [&](const LeaveOut& out) { return out.matches(point.pair, point); }))
+                continue;
             point.driver_resistance = resistance;
             std::vector<bus::BusPoint> points{point};
             for (const auto& refinement : refinements)
@@ -108,7 +112,7 @@ double figure(const Figures& figures, const std::string& name)
 
 std::string summary_name(const bus::BusPoint& point)
 {
-    return fmt::format("{}_{}_{}{}_{}", point.layer, spice::number(point.length), bus::wave_name(point.edge),
+    return point.prefix() + fmt::format("{}_{}_{}{}_{}", point.layer, spice::number(point.length), bus::wave_name(point.edge),
                        point.variant(), point.pattern == bus::Pattern::b ? "noise_ratio" : "pushout_ps");
 }
 
@@ -117,7 +121,7 @@ std::vector<Summary> summaries(const BusPlan& plan)
     std::vector<Summary> out;
     auto has = [&](const bus::BusPoint& point, bool inductance) {
         return std::any_of(plan.points.begin(), plan.points.end(), [&](const bus::BusPoint& other) {
-            return other.layer == point.layer && other.length == point.length && other.pattern == point.pattern &&
+            return other.pair == point.pair && other.layer == point.layer && other.length == point.length && other.pattern == point.pattern &&
                    other.edge == point.edge && other.sections == point.sections && other.step == point.step &&
                    other.inductance == inductance;
         });

@@ -3,6 +3,9 @@
 
 #include <catch2/catch_test_macros.hpp>
 
+#include <sstream>
+
+#include "bus/netlist.hpp"
 #include "bus/pattern.hpp"
 #include "bus/window.hpp"
 #include "error.hpp"
@@ -118,4 +121,72 @@ TEST_CASE("patterns and edges are read by name")
     REQUIRE(bus::parse_pattern("b") == bus::Pattern::b);
     REQUIRE_THROWS_AS(bus::parse_pattern("d"), Error);
     REQUIRE_THROWS_AS(bus::parse_edge("high"), Error);
+}
+
+namespace {
+
+// the wave that a stimulus line of the deck drives, from its PWL or DC value
+Wave stimulus_wave(const std::string& deck, const std::string& signal, double vdd)
+{
+    std::istringstream lines(deck);
+    std::string prefix = "V" + signal + " in_" + signal + " 0 ";
+    for (std::string line; std::getline(lines, line);) {
+        if (line.rfind(prefix, 0) != 0)
+            continue;
+        std::string value = line.substr(prefix.size());
+        if (value.rfind("PWL(0 0 ", 0) == 0)
+            return Wave::rise;
+        if (value.rfind("PWL(", 0) == 0)
+            return Wave::fall;
+        return std::stod(value) > vdd / 2 ? Wave::high : Wave::low;
+    }
+    FAIL("no stimulus for " << signal);
+    return Wave::low;
+}
+
+bus::CellUse fake_cell(const std::string& name, bool inverting)
+{
+    bus::CellUse cell;
+    cell.netlist.name = name;
+    cell.netlist.ports = {"VSS", "VDD", "A", "Y"};
+    cell.netlist.text = ".subckt " + name + " VSS VDD A Y\nR1 A Y 1k\n.ends\n";
+    cell.input = "A";
+    cell.output = "Y";
+    cell.inverting = inverting;
+    return cell;
+}
+
+}  // namespace
+
+TEST_CASE("an inverting driver gets the opposite input edge on every signal of every pattern")
+{
+    bus::Supply supply;
+    supply.header = ".temp 25";
+    supply.vdd = 0.7;
+    auto window = bus::make_window(bus::Geometry{}, "m6");
+    for (bool inverting : {true, false})
+        for (auto pattern : {bus::Pattern::a, bus::Pattern::b, bus::Pattern::c})
+            for (Wave edge : {Wave::rise, Wave::fall}) {
+                bus::BusPoint point;
+                point.pattern = pattern;
+                point.edge = edge;
+                point.length = 500;
+                auto deck = bus::bus_deck(bus::Geometry{}, point, fake_cell("DRV", inverting), fake_cell("RCV", false),
+                                          supply, bus::Thresholds{});
+                auto waves = bus::wire_waves(window, pattern, edge);
+                for (size_t k = 0; k < window.signals.size(); ++k) {
+                    INFO(bus::pattern_name(pattern) << " " << bus::wave_name(edge) << " signal " << k);
+                    Wave input = stimulus_wave(deck.text, bus::signal_name(window.signals[k]), supply.vdd);
+                    REQUIRE(input == (inverting ? bus::opposite(waves[k]) : waves[k]));
+                }
+                if (pattern != bus::Pattern::b) {
+                    // the delay starts on the input's own edge
+                    std::string trig = std::string(edge == Wave::rise ? (inverting ? "fall" : "rise")
+                                                                      : (inverting ? "rise" : "fall")) + "=1";
+                    REQUIRE(deck.text.find(".meas tran delay trig v(in_" +
+                                           bus::signal_name(window.signals[window.victim])) != std::string::npos);
+                    auto line = deck.text.substr(deck.text.find(".meas tran delay"));
+                    REQUIRE(line.substr(0, line.find('\n')).find(trig) != std::string::npos);
+                }
+            }
 }

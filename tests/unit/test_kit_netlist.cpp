@@ -128,6 +128,39 @@ TEST_CASE("kit the netlist reader refuses what it cannot copy", "[kit]") {
     REQUIRE_THROWS_AS(read_cell(sample, "NAND2xp5_nokit_R"), haloop::Error);
 }
 
+TEST_CASE("kit each flavour takes its own model names and no other", "[kit]") {
+    auto low = read_cell(sample, "INVx1_ASAP7_75t_L");
+    CHECK(devices(low.text).front() == "NM0 Y A VSS VSS nmos_lvt L=2e-08 nfin=3");
+    auto super = read_cell(sample, "INVx1_ASAP7_75t_SL");
+    CHECK(devices(super.text).back() == "NM1 Y A VDD VDD pmos_slvt L=2e-08 nfin=3");
+
+    REQUIRE_THROWS_MATCHES(read_cell(sample, "INVx2_ASAP7_75t_SL"), haloop::Error,
+                           MessageMatches(ContainsSubstring("nmos_lvt") && ContainsSubstring("_slvt")));
+    // nmos_slvt ends in lvt, but not in _lvt
+    REQUIRE_THROWS_MATCHES(read_cell(sample, "INVx2_ASAP7_75t_L"), haloop::Error,
+                           MessageMatches(ContainsSubstring("nmos_slvt") && ContainsSubstring("_lvt")));
+    REQUIRE_THROWS_MATCHES(read_cell(sample, "INVx3_ASAP7_75t_R"), haloop::Error,
+                           MessageMatches(ContainsSubstring("nmos_slvt") && ContainsSubstring("_rvt")));
+}
+
+TEST_CASE("kit the other four cells in their flavours' netlists", "[kit][pdk]") {
+    for (const auto& [cell, model] : std::vector<std::pair<std::string, std::string>>{
+             {"INVx8_ASAP7_75t_L", "nmos_lvt"},
+             {"XOR2xp5_ASAP7_75t_L", "nmos_lvt"},
+             {"BUFx4f_ASAP7_75t_SL", "nmos_slvt"},
+             {"AOI21xp5_ASAP7_75t_SL", "nmos_slvt"},
+         }) {
+        INFO(cell);
+        auto netlist = read_cell(kit_netlist(flavour(cell)), cell);
+        check_ready(netlist);
+        CHECK_THAT(netlist.text, ContainsSubstring(" " + model + " "));
+        // another flavour's file does not hold the cell
+        REQUIRE_THROWS_AS(read_cell(kit_netlist(flavour(cell) == "L" ? "SL" : "L"), cell), haloop::Error);
+    }
+    CHECK(read_cell(kit_netlist("SL"), "AOI21xp5_ASAP7_75t_SL").ports ==
+          std::vector<std::string>{"VSS", "VDD", "A2", "A1", "B", "Y"});
+}
+
 TEST_CASE("kit the first cells in the kit netlist", "[kit][pdk]") {
     auto file = kit_netlist("R");
     CHECK(file.filename() == "asap7sc7p5t_28_R.sp");

@@ -27,8 +27,10 @@ TEST_CASE("plan counts the runs of the default study and of the cells bench")
     REQUIRE(text.find("cached = ") != std::string::npos);
     REQUIRE(text.find("estimate_minutes = ") != std::string::npos);
 
-    // one arc of BUFx10 and two of NAND2xp5, each rising and falling at nine grid points
-    REQUIRE(plan("ci-cells.toml").find("runs = 54\n") != std::string::npos);
+    // at each of three corners, 17 runs of nine grid points, rising and falling: one arc of each driver, two
+    // of NAND2xp5, four conditional groups of XOR2xp5, and of AOI21xp5 one group from A1, one from A2, three
+    // conditional ones from B and B's default group in its three side states
+    REQUIRE(plan("ci-cells.toml").find("runs = 918\n") != std::string::npos);
 }
 
 TEST_CASE("plan refuses a corner of the made-up kit")

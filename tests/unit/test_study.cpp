@@ -6,6 +6,8 @@
 
 #include "error.hpp"
 #include "scratch.hpp"
+#include "kit/function.hpp"
+#include "kit/liberty.hpp"
 #include "study/cells.hpp"
 #include "study/reference.hpp"
 #include "study/setup.hpp"
@@ -41,7 +43,18 @@ study::CellPoint cell_point(const std::string& cell, bool rise, int i, double de
     point.slew_index = i;
     point.table_delay = delay;
     point.table_slew = slew;
+    point.runs = {static_cast<size_t>(i)};
+    point.states = {""};
     return point;
+}
+
+// one deck for each point's run, so that results line up with decks
+void add_decks(study::CellPlan& plan)
+{
+    size_t runs = 0;
+    for (const auto& point : plan.points)
+        runs += point.runs.size();
+    plan.decks.resize(runs);
 }
 
 }  // namespace
@@ -151,6 +164,7 @@ TEST_CASE("cell summary takes the greatest group median and the worst point")
         plan.points.push_back(cell_point("INV", rise, index++, 100, 50));
         results.push_back(result({{"delay", delay * 1e-12}, {"slew", 50e-12}}));
     }
+    add_decks(plan);
     auto summary = study::summarise_cells(plan, results);
     REQUIRE(summary.worst_median.median == Approx(20));
     REQUIRE(summary.worst_median.group == "INV_A_Y_rise");
@@ -191,6 +205,7 @@ TEST_CASE("cell errors are signed per cent of the kit's table and group medians 
         plan.points.push_back(cell_point("NAND2", false, index++, row.table_delay, row.table_slew));
         results.push_back(result({{"delay", row.delay * 1e-12}, {"slew", row.slew * 1e-12}}));
     }
+    add_decks(plan);
     auto summary = study::summarise_cells(plan, results);
     REQUIRE(summary.errors.size() == 3);
     REQUIRE(summary.errors[0].delay == Approx(55));
@@ -270,10 +285,11 @@ TEST_CASE("one wholly wrong arc is not hidden by the right ones")
     const char* cells[] = {"BUF", "NAND2", "AOI21", "XOR2", "INV", "XOR2X"};
     for (int group = 0; group < 6; ++group)
         for (int k = 0; k < 9; ++k) {
-            plan.points.push_back(cell_point(cells[group], true, k, 100, 100));
+            plan.points.push_back(cell_point(cells[group], true, group * 9 + k, 100, 100));
             double error = group == 5 ? 100 : 5 + k;
             results.push_back(result({{"delay", (100 + error) * 1e-12}, {"slew", (100 - error / 2) * 1e-12}}));
         }
+    add_decks(plan);
     auto summary = study::summarise_cells(plan, results);
     REQUIRE(summary.worst_median.group == "XOR2X_A_Y_rise");
     REQUIRE(summary.worst_median.quantity == "delay");
@@ -283,4 +299,156 @@ TEST_CASE("one wholly wrong arc is not hidden by the right ones")
     for (const auto& error : summary.errors)
         all.push_back(std::abs(error.delay_error));
     REQUIRE(study::median(all) < 15);
+}
+
+TEST_CASE("a group that several side states share takes the slowest, in either order")
+{
+    // the kit's default group of AOI21 from B: two states, the second slower, then the first
+    for (bool slow_first : {false, true}) {
+        study::CellPlan plan;
+        auto point = cell_point("AOI21", true, 0, 100, 50);
+        point.pin = "B";
+        point.runs = {0, 1};
+        point.states = {"when_nA1_nA2", "when_A1_nA2"};
+        plan.points.push_back(point);
+        add_decks(plan);
+        std::vector<spice::Result> results = {result({{"delay", 90e-12}, {"slew", 40e-12}}),
+                                              result({{"delay", 104e-12}, {"slew", 55e-12}})};
+        if (slow_first) {
+            std::swap(results[0], results[1]);
+            std::swap(plan.points[0].states[0], plan.points[0].states[1]);
+        }
+        auto summary = study::summarise_cells(plan, results);
+        REQUIRE(summary.errors.size() == 1);
+        REQUIRE(summary.errors[0].delay == Approx(104));
+        REQUIRE(summary.errors[0].slew == Approx(55));
+        REQUIRE(summary.errors[0].state == "when_A1_nA2");
+        REQUIRE(summary.errors[0].delay_error == Approx(4));
+        REQUIRE(summary.cell_worst.at("AOI21").median == Approx(10));
+
+        // a failed state fails the point, whichever it is
+        results[slow_first ? 1 : 0] = result({}, false);
+        REQUIRE_THROWS_AS(study::summarise_cells(plan, results), Error);
+    }
+
+    study::CellPlan broken;
+    broken.points.push_back(cell_point("AOI21", true, 3, 100, 50));
+    add_decks(broken);
+    REQUIRE_THROWS_AS(study::summarise_cells(broken, {result({{"delay", 1e-10}, {"slew", 5e-11}})}), Error);
+}
+
+TEST_CASE("a negative table delay keeps the error's sense, and a zero one is refused")
+{
+    // the kit's AOI21xp5 A2 fall at 320 ps and 0.36 fF is -1.147 ps
+    study::CellPlan plan;
+    plan.points.push_back(cell_point("AOI21", false, 0, -2, 80));
+    plan.points.push_back(cell_point("AOI21", false, 1, -2, 80));
+    add_decks(plan);
+    std::vector<spice::Result> results = {result({{"delay", 1e-12}, {"slew", 80e-12}}),
+                                          result({{"delay", -3e-12}, {"slew", 80e-12}})};
+    auto summary = study::summarise_cells(plan, results);
+    REQUIRE(summary.errors[0].delay_error == Approx(150));
+    REQUIRE(summary.errors[1].delay_error == Approx(-50));
+
+    plan.points[1].table_delay = 0;
+    REQUIRE_THROWS_AS(study::summarise_cells(plan, results), Error);
+}
+
+TEST_CASE("a timing group's side states must agree with its timing_sense")
+{
+    kit::TimingArc arc;
+    arc.related_pin = "A";
+    arc.timing_sense = "positive_unate";
+    REQUIRE_THROWS_AS(study::arc_sides("NAND2", kit::Function("!(A * B)"), arc), Error);
+    arc.timing_sense = "negative_unate";
+    REQUIRE(study::arc_sides("NAND2", kit::Function("!(A * B)"), arc).size() == 1);
+
+    // XOR2 from A: each conditional group has one sense, and a group with no condition has both
+    kit::Function xor2("(A * !B) + (!A * B)");
+    arc.when = "B";
+    REQUIRE(study::arc_sides("XOR2", xor2, arc).front().inverting);
+    arc.timing_sense = "positive_unate";
+    REQUIRE_THROWS_AS(study::arc_sides("XOR2", xor2, arc), Error);
+    arc.when = "!B";
+    REQUIRE_FALSE(study::arc_sides("XOR2", xor2, arc).front().inverting);
+    arc.when = "";
+    arc.timing_sense = "non_unate";
+    REQUIRE_THROWS_AS(study::arc_sides("XOR2", xor2, arc), Error);
+
+    REQUIRE(study::when_tag({{"A1", true}, {"A2", false}}) == "when_A1_nA2");
+    REQUIRE(study::when_tag({}) == "when");
+}
+
+TEST_CASE("pairs are tagged by flavour, and two pairs of one tag are refused")
+{
+    REQUIRE(study::pair_tag({"BUFx10_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"}) == "r");
+    REQUIRE(study::pair_tag({"INVx8_ASAP7_75t_L", "XOR2xp5_ASAP7_75t_L"}) == "l");
+    REQUIRE(study::pair_tag({"BUFx4f_ASAP7_75t_SL", "AOI21xp5_ASAP7_75t_SL"}) == "sl");
+    REQUIRE(study::pair_tag({"BUFx10_ASAP7_75t_R", "AOI21xp5_ASAP7_75t_SL"}) == "rsl");
+    REQUIRE_THROWS_AS(study::pair_tag({"BUFx10_nokit", "NAND2xp5_ASAP7_75t_R"}), Error);
+
+    bus::BusPoint point;
+    point.pair = "sl";
+    REQUIRE(point.name() == "sl_m6_1000_a_rc_rise");
+    REQUIRE(study::summary_name(point) == "sl_m6_1000_rise_pushout_ps");
+
+    std::string base = "name = \"pairs\"\ncorners = [\"tt\"]\n[bus]\nlayers = [\"m6\"]\nlengths_um = [1000]\n"
+                       "patterns = [\"a\"]\nmodels = [\"rc\"]\nedges = [\"rise\"]\n";
+    auto two = scratch("two.toml", base + "pairs = [[\"BUFx10_ASAP7_75t_R\", \"NAND2xp5_ASAP7_75t_R\"], "
+                                          "[\"INVx8_ASAP7_75t_L\", \"XOR2xp5_ASAP7_75t_L\"]]\n");
+    REQUIRE(study::read_study(two).bus->pairs.size() == 2);
+    auto same = scratch("same.toml", base + "pairs = [[\"BUFx10_ASAP7_75t_R\", \"NAND2xp5_ASAP7_75t_R\"], "
+                                           "[\"INVx4_ASAP7_75t_R\", \"NOR2xp33_ASAP7_75t_R\"]]\n");
+    REQUIRE_THROWS_AS(study::read_study(same), Error);
+}
+
+TEST_CASE("reference rows of a tagged pair keep the class's shift name")
+{
+    study::Figures reference = {{"r_m6_1000_a_rc_rise_delay_ps", 100}, {"r_m6_1000_b_rc_rise_glitch_mv", 50}};
+    study::Figures fresh = {{"r_m6_1000_a_rc_rise_delay_ps", 103}, {"r_m6_1000_b_rc_rise_glitch_mv", 50.5}};
+    auto shifts = study::reference_shifts(reference, fresh);
+    REQUIRE(study::figure(shifts, "m6_1000_rc_delay_shift_pct") == Approx(3));
+    REQUIRE(study::figure(shifts, "m6_1000_rc_glitch_shift_pct") == Approx(1));
+}
+
+TEST_CASE("lowv takes the TT card and Liberty header and the study's supply", "[pdk]")
+{
+    auto source = study::kit_source("lowv", 0.50);
+    REQUIRE(source.corner.process == "TT");
+    REQUIRE(source.supply.vdd == Approx(0.50));
+    REQUIRE(source.supply.header.find("7nm_TT.pm") != std::string::npos);
+    REQUIRE(source.supply.header.find("\n.param vdd=0.5") != std::string::npos);
+    REQUIRE(source.supply.header.find("\n.temp 25\n") != std::string::npos);
+
+    const auto& header = study::liberty(source, "NAND2xp5_ASAP7_75t_R").header;
+    REQUIRE(study::liberty_note(source, "NAND2xp5_ASAP7_75t_R").find("_TT_") != std::string::npos);
+    REQUIRE(header.nom_voltage == Approx(0.70));
+    REQUIRE(study::thresholds(header).input_rise == Approx(50));
+
+    REQUIRE_THROWS_AS(study::kit_source("lowv", std::nullopt), Error);
+    REQUIRE_THROWS_AS(study::kit_source("nokit", 0.50), Error);
+}
+
+TEST_CASE("a pair's runs are left out only with a reason, and only where the sweep has them", "[pdk]")
+{
+    std::string base = "name = \"left\"\ncorners = [\"tt\"]\n[bus]\nlayers = [\"m6\"]\nlengths_um = [1000]\n"
+                       "patterns = [\"a\", \"c\"]\nmodels = [\"rc\"]\nedges = [\"rise\"]\n"
+                       "pairs = [[\"BUFx10_ASAP7_75t_R\", \"NAND2xp5_ASAP7_75t_R\"], "
+                       "[\"BUFx4f_ASAP7_75t_SL\", \"AOI21xp5_ASAP7_75t_SL\"]]\n";
+    auto entry = [](const std::string& pair, const std::string& pattern, const std::string& reason) {
+        return "[[bus.leave_out]]\npair = \"" + pair + "\"\npattern = \"" + pattern + "\"\nedge = \"rise\"\n" +
+               (reason.empty() ? "" : "reason = \"" + reason + "\"\n");
+    };
+    auto study = study::read_study(scratch("left.toml", base + entry("sl", "c", "no convergence")));
+    REQUIRE(study.bus->leave_out.size() == 1);
+    auto plan = study::plan_bus(study::kit_source("tt", std::nullopt), *study.bus);
+    std::vector<std::string> names;
+    for (const auto& point : plan.points)
+        names.push_back(point.name());
+    REQUIRE(names == std::vector<std::string>{"r_m6_1000_a_rc_rise", "r_m6_1000_c_rc_rise", "sl_m6_1000_a_rc_rise"});
+
+    REQUIRE_THROWS_AS(study::read_study(scratch("noreason.toml", base + entry("sl", "c", ""))), Error);
+    REQUIRE_THROWS_AS(study::read_study(scratch("nopair.toml", base + entry("l", "c", "x"))), Error);
+    REQUIRE_THROWS_AS(study::read_study(scratch("nopattern.toml", base + entry("sl", "b", "x"))), Error);
+    REQUIRE_THROWS_AS(study::read_study(scratch("garbled.toml", base + entry("sl", "e", "x"))), Error);
 }

@@ -61,3 +61,31 @@ M0 Y A VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3
 M1 Y A VDD VDD pmos_rvt L=2e-08 W=8.1e-08 nfin=3
 x_PM_INVx2_ASAP7_75t_R%A vss A PM_INVx2_ASAP7_75t_R%A
 .ends
+
+* each flavour's own devices
+.subckt INVx1_ASAP7_75t_L VSS VDD A Y
+M0 Y A VSS VSS nmos_lvt L=2e-08 W=8.1e-08 nfin=3
+M1 Y A VDD VDD pmos_lvt L=2e-08 W=8.1e-08 nfin=3
+.ends
+
+.subckt INVx1_ASAP7_75t_SL VSS VDD A Y
+M0 Y A VSS VSS nmos_slvt L=2e-08 W=8.1e-08 nfin=3
+M1 Y A VDD VDD pmos_slvt L=2e-08 W=8.1e-08 nfin=3
+.ends
+
+* named as super-low-threshold cells but built from the low-threshold devices, and the other way round
+.subckt INVx2_ASAP7_75t_SL VSS VDD A Y
+M0 Y A VSS VSS nmos_lvt L=2e-08 W=8.1e-08 nfin=3
+M1 Y A VDD VDD pmos_lvt L=2e-08 W=8.1e-08 nfin=3
+.ends
+
+.subckt INVx2_ASAP7_75t_L VSS VDD A Y
+M0 Y A VSS VSS nmos_slvt L=2e-08 W=8.1e-08 nfin=3
+M1 Y A VDD VDD pmos_slvt L=2e-08 W=8.1e-08 nfin=3
+.ends
+
+* regular-threshold name, super-low-threshold devices
+.subckt INVx3_ASAP7_75t_R VSS VDD A Y
+M0 Y A VSS VSS nmos_slvt L=2e-08 W=8.1e-08 nfin=3
+M1 Y A VDD VDD pmos_slvt L=2e-08 W=8.1e-08 nfin=3
+.ends

@@ -10,7 +10,7 @@ On a fresh Debian machine with the ASAP7 kit in `$PDK_ROOT`, OpenROAD-flow-scrip
 
 and the tests with
 
-    ./setup.sh && ctest --test-dir build/cmake --output-on-failure && signoff run signoff/haloop.toml
+    ./setup.sh && ctest --test-dir build/cmake --output-on-failure && signoff run signoff/haloop.toml && signoff run signoff/haloop-corners.toml
 
 `setup.sh` installs the Debian packages that are missing (CMake, Eigen, toml++, CLI11, fmt, Catch2, OpenSSL, zlib, ccache) and builds Haloop in `build/cmake`, with its compiler cache in `build/ccache`.
 
@@ -19,7 +19,7 @@ and the tests with
 | tool | use |
 |---|---|
 | ngspice 45 with KLU | every simulation, with BSIM-CMG loaded from the kit's OSDI library |
-| signoff | the project's sign-off, run on signoff/haloop.toml |
+| signoff | the project's sign-off, run on signoff/haloop.toml (tt) and signoff/haloop-corners.toml (ff and ss) |
 
 Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the list of open items, signoff/pending, which also holds every part of the design not built yet. CI prints that list.
 
@@ -32,6 +32,6 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `haloop bench STUDY.toml` | runs the study at one corner (signoff's, under signoff) and prints each figure as `name = value` |
 | `haloop goals STUDY.toml BENCH` | prints the signoff rows that record every bus figure of a bench (signoff/haloop-bus.toml) |
 
-The convergence study (studies/convergence.toml, about 12 run-hours) is run outside CI. The three checks against an independent reference (loop inductance, RC delay and RC glitch) run in the unit tests, and `haloop bench studies/checks.toml` prints their figures.
+The convergence study (studies/convergence.toml, about 12 run-hours) and the lower-supply study (studies/lowv.toml, 0.50 V) are run outside CI. The three checks against an independent reference (loop inductance, RC delay and RC glitch) run in the unit tests, and `haloop bench studies/checks.toml` prints their figures.
 
 Runs go to build/runs, where each worker (`-j`, default 2) holds a folder of its own under a lock, so two processes can share a checkout. Successful runs are cached in build/cache. The reference manual is doc/manual.rst, and the design review table is doc/design_review.rst.
