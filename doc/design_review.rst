@@ -33,12 +33,12 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - Unit test "kit the first cells in the kit Liberty" reads 368.64 fF as the last load index. The comparison limit is not built, ``plan:sta:table_range`` and ``plan:liberty:haloop``.
    * - A signoff configuration runs all its benches at each of its corners. With four corners, each costing 4.5 to 4.9 times as much as tt, the benches needed 57 to 76 minutes without build and install, more than the 60 minutes that CI allows.
      - high
-     - signoff/haloop.toml holds tt alone, with the cells, bus and reference benches and the faults. ff and ss go to signoff/haloop-corners.toml with a thin sample, and lowv stays in studies until Haloop writes its own Liberty. The tt configuration is built with four of the five faults of the plan, and a fifth of its own for the cells bench. signoff/haloop-corners.toml is not built, and only its limits file exists.
-     - Signoff run of signoff/haloop.toml. The ff, ss and lowv parts are not built, ``plan:corner:ff``, ``plan:corner:ss`` and ``plan:corner:lowv``. A whole .ci/run of commit 11b23f8 on a clean clone, held to two cores with an empty HOME, took 12.3 minutes with build, unit tests and signoff run.
+     - signoff/haloop.toml holds tt alone, with the cells, bus and reference benches and the faults. signoff/haloop-corners.toml runs ff and ss with the cells bench of the six cells and a thin bus sample (the three pairs on m6 at 1000 um, patterns a, b and c, RC and RLC, rising edge). lowv stays in studies/lowv.toml until Haloop writes its own Liberty. The tt configuration is built with four of the five faults of the plan, and a fifth of its own for the cells bench. Built.
+     - Signoff runs of both configurations in CI. The STA rows of lowv are not built, ``plan:corner:lowv``. A whole .ci/run of commit 1a29fbd on a clean clone, held to two cores with an empty HOME, took 1252 s (20.9 minutes), of which the spec and faults of signoff/haloop.toml took 381 s and 162 s and the spec of signoff/haloop-corners.toml 526 s. Its corners run failed only because signoff read the quoted ngspice error in a reason that the bus bench printed, and the reason was reworded.
    * - The reference rows held tt values, so they failed at ff, ss and lowv. The kit has no Liberty at lowv, so every lowv run was refused for want of a header.
      - high
      - Reference rows appear only in the configuration whose corner is tt. The lowv corner uses the TT model card, reads thresholds and units from the TT header, and gets its supply from the study. Built.
-     - Unit test "kit lowv takes the TT header and the study's supply". Signoff run of signoff/haloop.toml for the reference rows. The run of both configurations waits for ``plan:corner:ff`` and ``plan:corner:ss``.
+     - Unit tests "kit lowv takes the TT header and the study's supply" and "lowv takes the TT card and Liberty header and the study's supply". Signoff runs of both configurations, the reference rows in signoff/haloop.toml alone. Run of studies/lowv.toml at 0.50 V.
    * - A sweep with linear drivers gave a noise ratio of 1.0018 at 50 um and 1.008 at 100 um, so the first length above 1 was always the start of the sweep. The window of Ismail, Friedman and Neves came out inverted, about 1160 um against 690 um.
      - high
      - The report gives the crossing of 1 and of 1 + u, with u measured. It says "at or below" and "none up to" in plain words and prints an inverted window as empty. u is measured as the largest change of the noise ratio under 2N, 4N and a 1 ps step, and came out at 0.00045 at tt and ss. The sweep and the threshold search are not built.
@@ -73,8 +73,8 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - Not built, ``plan:derate:ci_lengths``.
    * - One median over all cells hides a cell or an arc that is wholly wrong.
      - medium
-     - The cells bench takes the median of absolute error separately for each cell, arc, edge and quantity (delay or slew), prints the greatest as ``kit_median_error_pct`` and names its group. Built. The signoff run of signoff/haloop.toml at tt gave a greatest median of 5.26 % (NAND2xp5_ASAP7_75t_R, A to Y, fall delay) and a worst single point of 30.6 %.
-     - Signoff row ``kit_median`` of the cells bench, at most 25 %. Unit test "one wholly wrong arc is not hidden by the right ones". Fault ``arc_axes_swapped``, which reads one arc of NAND2xp5_ASAP7_75t_R with its table axes exchanged and raised the greatest median to 66.1 % in a run of the patched cells bench at tt.
+     - The cells bench takes the median of absolute error separately for each cell, arc, edge and quantity (delay or slew), prints the greatest as ``kit_median_error_pct`` and names its group, and prints the greatest of each cell. Built. In the CI signoff run of commit 1a29fbd the greatest median was 5.36 % at tt (AOI21xp5_ASAP7_75t_SL, B to Y without a condition, fall delay), and no cell passed 8.13 % at tt, ff or ss in the run of studies/ci-cells.toml at that commit.
+     - Signoff row ``kit_median`` of the cells bench, at most 25 %. Unit test "one wholly wrong arc is not hidden by the right ones". Fault ``arc_axes_swapped``, which reads the arcs from B of NAND2xp5_ASAP7_75t_R, AOI21xp5_ASAP7_75t_SL and XOR2xp5_ASAP7_75t_L with their table axes exchanged. It raised the greatest median to 84.7 % in the CI signoff run of commit 1a29fbd at tt.
    * - Two cells studies started at once in one checkout, each with ``-j 2``, both ran in build/runs/w0 and w1. A deck written by one process was simulated under the other's cache key, and 5 of 294 cache entries held another deck's figures. The worst point error read 159.4 % for NAND2xp5_ASAP7_75t_R, against 30.6 % when the studies ran one after the other, and neither process printed a warning.
      - high
      - Each worker holds an exclusive flock on its run folder and takes the first free one of w0 to w255. The ngspice child inherits the lock, so a folder stays held while an orphaned ngspice runs in it. Every log must echo its deck's title, which carries the cache key. The cache format was raised to 2, so no entry of format 1 is read again. Built.
@@ -91,3 +91,23 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - medium
      - None yet. The study was run outside CI, and the estimate is listed with its measured cost.
      - Run of studies/convergence.toml named in reports/convergence.md. Open, ``plan:plan:estimate``.
+   * - The kit's AOI21xp5_ASAP7_75t_SL has a timing group from B without a condition beside three with one. Held at the function's first side state (A1 = A2 = 0), that group's rise delay and slew missed the kit by medians of 23.4 % and 23.7 % at tt, because the kit's group matches the slower state A1 = 1, A2 = 0 there.
+     - medium
+     - A group that several side states share is run in each, and each point takes the state with the greatest delay, as a group must hold for the slowest. A group with a ``when`` condition takes the state that the condition allows. Built.
+     - Unit tests "a group that several side states share takes the slowest, in either order" and "a timing group's when condition picks its side values". Cells bench at tt, ff and ss.
+   * - The kit's table gives AOI21xp5_ASAP7_75t_SL from A2, falling, at 320 ps and 0.36 fF a delay of -1.15 ps at tt, and the cells bench stopped because it refused a table delay that was not positive.
+     - medium
+     - The error of a point is taken against the magnitude of the table's delay, so it keeps its sense, and only a delay of zero is refused. The point stays in its group's median.
+     - Unit test "a negative table delay keeps the error's sense, and a zero one is refused".
+   * - The figures of a bus point named no pair, so a study of three pairs gave three figures of each name.
+     - medium
+     - Each figure starts with the pair's flavour tag (r, l, sl), and a study with two pairs of one tag is refused. The reference shifts keep their names, which the locked rows use.
+     - Unit tests "pairs are tagged by flavour, and two pairs of one tag are refused" and "reference rows of a tagged pair keep the class's shift name".
+   * - Pattern c with a rising edge on the SL pair stops ngspice with "Timestep too small" at node n_m0_d of a held BUFx4f_ASAP7_75t_SL driver, with RC wires at tt, ff and ss, and the RLC run at ff crawled at steps near 1e-16 s until it was ended at 1147 s. The held drivers sit low only in this case. NAND2xp5_ASAP7_75t_R receivers behave alike, and XOR2xp5_ASAP7_75t_L receivers run.
+     - medium
+     - None found. Other values of reltol, gmin, rshunt, pivrel, vntol and xmu, and Gear integration, each failed at one corner or more. The thin sample and studies/lowv.toml leave the case out with its reason, which the benches print.
+     - Runs of studies/ci-corners-bus.toml at tt, ff and ss. Open, ``plan:bus:sl_pattern_c_rise``.
+   * - A run that ngspice neither finishes nor stops has no bound, because runs are bounded only by the iteration limits of ngspice and the stop time.
+     - medium
+     - None yet.
+     - The stalled run of the row above. Open, ``plan:spice:stall``.

@@ -128,7 +128,23 @@ Each signal has a driver and a receiver, and each receiver output drives a capac
 Cells and kit files
 -------------------
 
-The studies and benches use BUFx10_ASAP7_75t_R as the driver and NAND2xp5_ASAP7_75t_R as the receiver. The readers take any ASAP7 cell of the R, L or SL flavour, and the flavour is read from the suffix of the cell name.
+The study pairs its cells by threshold flavour, and each pair is tagged by its flavour in lower case. A pair of mixed flavours takes both tags (rsl), and two pairs of one tag in a study are refused because their figures would share names. The readers take any ASAP7 cell of the R, L or SL flavour, and the flavour is read from the suffix of the cell name.
+
+.. list-table:: Flavour pairs
+   :header-rows: 1
+
+   * - Tag
+     - Driver
+     - Receiver
+   * - r
+     - BUFx10_ASAP7_75t_R
+     - NAND2xp5_ASAP7_75t_R
+   * - l
+     - INVx8_ASAP7_75t_L (inverting)
+     - XOR2xp5_ASAP7_75t_L
+   * - sl
+     - BUFx4f_ASAP7_75t_SL
+     - AOI21xp5_ASAP7_75t_SL
 
 .. list-table:: Kit files
    :header-rows: 1
@@ -149,7 +165,7 @@ The studies and benches use BUFx10_ASAP7_75t_R as the driver and NAND2xp5_ASAP7_
      - $FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_GROUP_VT_PROCESS_nldm_DATE.lib.gz
      - thresholds, units, pin functions, max_capacitance and timing tables
 
-The netlist reader copies the subcircuit of the cell and each subcircuit that it calls (the PM\_ subcircuits) into the deck. ngspice binds an OSDI model only to an instance whose name starts with N, so the reader puts an N in front of each transistor name. BSIM-CMG sizes a device by nfin and rejects a W parameter, so W is removed. Comments and $ annotations are dropped and continuation lines are joined. A device whose model does not end in the suffix of the flavour (_rvt, _lvt or _slvt) is refused. The CDL files are not read.
+The netlist reader copies the subcircuit of the cell and each subcircuit that it calls (the PM\_ subcircuits) into the deck. ngspice binds an OSDI model only to an instance whose name starts with N, so the reader puts an N in front of each transistor name. BSIM-CMG sizes a device by nfin and rejects a W parameter, so W is removed. Comments and $ annotations are dropped and continuation lines are joined. A device whose model does not end in the suffix of the flavour (_rvt, _lvt or _slvt) is refused, so an L cell built from nmos_slvt is refused as well. The CDL files are not read.
 
 Liberty file names carry a date that differs from file to file, so the file is found by a pattern. VT is RVT, LVT or SLVT after the flavour, and PROCESS is the process of the corner. Of two dates of one group the newest is taken. Two files of one date, and a cell found in no group or in more than one, are refused with the file names. Haloop reads nom_voltage, nom_temperature, time_unit, capacitive_load_unit, the input and output thresholds, the slew thresholds and slew_derate_from_library (1 where absent). A missing header field is refused with its name. The driver and the receiver must share their input threshold, and each library must have equal slew thresholds for rise and fall. The libraries of the kit put the input and output thresholds at 50 % and the slew thresholds at 10 and 90 %, in units of 1 ps and 1 fF.
 
@@ -214,7 +230,7 @@ The bus and cell templates set ``.options klu`` and carry the header, the cell s
 
 The stop time of a bus deck is 20 ps plus the 0 to 100 % ramp plus five Elmore delays of the victim's path. The Elmore delay takes the wire capacitance at 0.38 fF/um (ground capacitance and both couplings at factor 2), the receiver output load, and a driver resistance equal to the steeper slope of the rise and fall delay tables of the driver between their two largest loads at the smallest input slew. A slow corner therefore gets a longer window. The stop time of a cell deck is 20 ps plus the ramp plus ten times the sum of the delay and slew in the table.
 
-All measures are taken on the victim, and the far end is the input pin of its receiver. Delays and slews use the last crossing at the far end and at the receiver output, because an RLC far end can ring through a threshold more than once. The run fails if a measure finds no crossing or if the log gives one measure two different values. A bus figure is named LAYER_LENGTH_PATTERN_MODEL_EDGE_QUANTITY_UNIT, with the length in um (for example m6_1000_a_rc_rise_delay_ps).
+All measures are taken on the victim, and the far end is the input pin of its receiver. Delays and slews use the last crossing at the far end and at the receiver output, because an RLC far end can ring through a threshold more than once. The run fails if a measure finds no crossing or if the log gives one measure two different values. A bus figure is named PAIR_LAYER_LENGTH_PATTERN_MODEL_EDGE_QUANTITY_UNIT, with the pair's tag and the length in um (for example r_m6_1000_a_rc_rise_delay_ps).
 
 .. list-table:: Bus figures as printed by the benches
    :header-rows: 1
@@ -247,16 +263,16 @@ All measures are taken on the victim, and the far end is the input pin of its re
      - b
      - largest excursion of the receiver output from its rail in the same window
      - mV
-   * - LAYER_LENGTH_EDGE_pushout_ps
+   * - PAIR_LAYER_LENGTH_EDGE_pushout_ps
      - a
      - RLC delay minus RC delay
      - ps
-   * - LAYER_LENGTH_EDGE_noise_ratio
+   * - PAIR_LAYER_LENGTH_EDGE_noise_ratio
      - b
      - RLC glitch over RC glitch
      - none
 
-Pushout and noise ratio are printed where both models ran for the same layer, length, pattern and edge. An RC glitch of zero stops the bench, because the ratio then has no value.
+Pushout and noise ratio are printed where both models ran for the same pair, layer, length, pattern and edge. An RC glitch of zero stops the bench, because the ratio then has no value.
 
 Pool and cache
 --------------
@@ -347,6 +363,22 @@ A study is a TOML file. An unknown key, a value of the wrong type or a value out
      - ``sections``
      - sections per conductor, 1 to 200
      - the letter's count
+   * - [[bus.leave_out]]
+     - ``pair``
+     - tag of a pair of the study
+     - required
+   * - [[bus.leave_out]]
+     - ``pattern``
+     - a, b or c, one of the sweep's
+     - required
+   * - [[bus.leave_out]]
+     - ``edge``
+     - rise or fall, one of the sweep's
+     - required
+   * - [[bus.leave_out]]
+     - ``reason``
+     - why the runs are left out, not empty
+     - required
    * - [cells]
      - ``cells``
      - cell names, not empty
@@ -406,7 +438,7 @@ A study is a TOML file. An unknown key, a value of the wrong type or a value out
 
 Each entry of [[convergence.refine]] sets either ``sections`` or ``step_ps``, so that every refined run differs from its bus run in one respect. A refined run is named after its bus run with ``_nK`` for K sections or ``_tSps`` for a step of S ps appended (for example m6_1000_a_rlc_rise_n8).
 
-Corner names are checked when a corner is used. A length below the shortest legal length of 20.2 um is refused when its ladder is built, and a grid position beyond a cell's table is refused when the cells are planned. Each list of [bus] is swept in full, so a study runs the product of its pairs, layers, lengths, patterns, models and edges at each corner.
+Corner names are checked when a corner is used. A length below the shortest legal length of 20.2 um is refused when its ladder is built, and a grid position beyond a cell's table is refused when the cells are planned. Each list of [bus] is swept in full, so a study runs the product of its pairs, layers, lengths, patterns, models and edges at each corner. An entry of [[bus.leave_out]] removes the runs of one pair with one pattern and edge, at every layer, length and model. ``haloop run`` and ``haloop bench`` print each entry with its reason on a comment line, and every entry in a study of the project has its row on signoff/pending. A reason must not quote an ngspice error message, because signoff takes such a line in a bench's output for a failed simulation and records none of the bench's figures.
 
 .. list-table:: Studies of the project
    :header-rows: 1
@@ -415,19 +447,25 @@ Corner names are checked when a corner is used. A length below the shortest lega
      - Contents
      - Runs at one corner
    * - studies/default.toml
-     - the first cells on m6 at 1500 um, patterns a, b and c, RC and RLC, both edges, tt
+     - the R pair on m6 at 1500 um, patterns a, b and c, RC and RLC, both edges, tt
      - 12
    * - studies/ci-bus.toml
      - the same at 500, 1000 and 1500 um
      - 36
    * - studies/ci-cells.toml
-     - the first cells at table positions 0, 3 and 6, tt
-     - 54
+     - the six cells at table positions 0, 3 and 6, tt, ff and ss
+     - 306
+   * - studies/ci-corners-bus.toml
+     - the three pairs on m6 at 1000 um, patterns a, b and c, RC and RLC, rising edge, ff, ss and tt, without the SL pair's pattern c
+     - 16
+   * - studies/lowv.toml
+     - the three pairs on m6 at 1000 and 1500 um, patterns a, b and c, RC and RLC, both edges, lowv at 0.50 V, without the SL pair's pattern c with a rising edge
+     - 68
    * - studies/ci-reference.toml
      - m6 at 1000 um, patterns a and b, RC and RLC, rising edge, against tests/cases/reference/tt.toml
      - 4
    * - studies/convergence.toml
-     - the first cells on m6 at 100, 1000 and 3000 um, patterns a and b, RC and RLC, rising edge, tt and ss, with 2N at every length, 4N at 100 and 1000 um and a 1 ps step at every length
+     - the R pair on m6 at 100, 1000 and 3000 um, patterns a and b, RC and RLC, rising edge, tt and ss, with 2N at every length, 4N at 100 and 1000 um and a 1 ps step at every length
      - 44
    * - studies/checks.toml
      - the three checks against an independent reference, m6 at 1000 um
@@ -452,7 +490,7 @@ Haloop is built in build/cmake by setup.sh, and the binary is build/cmake/bin/ha
      - ``runs``, ``cached`` and ``estimate_minutes``
    * - ``haloop bench STUDY``
      - runs the study at one corner, the one signoff gives under signoff and otherwise ``--corner`` or the first of the study
-     - the figures as ``name = value``, after comment lines starting with # that name the Liberty file of each cell and any older date passed over
+     - the figures as ``name = value``, after comment lines starting with # that name the Liberty file of each cell and any older date passed over, each run left out with its reason, and at lowv the supply and the process of the models and header
    * - ``haloop goals STUDY BENCH``
      - lists every bus figure that the study gives
      - a stretch [[spec]] row with no bound and a [[goal]] row for each figure
@@ -466,9 +504,27 @@ The exit status is 0 when all runs succeeded and 1 when any run failed. An error
 Signoff benches
 ---------------
 
-signoff/haloop.toml includes signoff/haloop.limits.toml, which is the part from the specification and is locked, and signoff/haloop-bus.toml, which ``haloop goals studies/ci-bus.toml bus`` writes. It adds the six cells of the library, the three benches, ``no_liberty`` with its reason and the planted faults. Its one corner is tt. signoff runs a bench only for a [[spec]] row, so every bus figure has a stretch row that gates nothing and a [[goal]] row that records it.
+signoff runs every bench at every corner of a configuration, so the corners are split between two configurations. The reference rows hold tt values and stay in the tt configuration, and so do the planted faults.
 
-CI runs .ci/run, which builds Haloop with setup.sh, prints signoff/pending, and fails when an accuracy gate stands on that list. It then runs the unit tests with ctest and ``signoff run signoff/haloop.toml``. Only SIGNOFF PASS is signed off.
+.. list-table:: Signoff configurations
+   :header-rows: 1
+
+   * - Configuration
+     - Includes
+     - Corners
+     - Benches
+   * - signoff/haloop.toml
+     - signoff/haloop.limits.toml (locked), signoff/haloop-bus.toml
+     - tt
+     - cells, bus, reference, and the planted faults
+   * - signoff/haloop-corners.toml
+     - signoff/haloop-corners.limits.toml (locked), signoff/haloop-corners-bus.toml
+     - ff, ss
+     - cells, and bus on the thin sample
+
+Each configuration lists the six cells of the library and ``no_liberty`` with its reason. signoff runs a bench only for a [[spec]] row, so every bus figure has a stretch row that gates nothing and a [[goal]] row that records it. ``haloop goals studies/ci-bus.toml bus`` writes signoff/haloop-bus.toml and ``haloop goals studies/ci-corners-bus.toml bus`` writes signoff/haloop-corners-bus.toml. lowv joins a configuration once Haloop writes its own Liberty there.
+
+CI runs .ci/run, which builds Haloop with setup.sh, prints signoff/pending, and fails when an accuracy gate stands on that list. It then runs the unit tests with ctest, ``signoff run signoff/haloop.toml`` and ``signoff run signoff/haloop-corners.toml``. Only SIGNOFF PASS is signed off.
 
 .. list-table:: Benches of signoff/haloop.toml
    :header-rows: 1
@@ -479,8 +535,8 @@ CI runs .ci/run, which builds Haloop with setup.sh, prints signoff/pending, and 
      - Prints
    * - cells
      - studies/ci-cells.toml
-     - 54
-     - ``kit_median_error_pct``, ``kit_worst_point_error_pct`` and one median per group
+     - 306
+     - ``kit_median_error_pct``, ``kit_worst_point_error_pct``, the greatest median of each cell and one median per group
    * - bus
      - studies/ci-bus.toml
      - 36
@@ -490,7 +546,7 @@ CI runs .ci/run, which builds Haloop with setup.sh, prints signoff/pending, and 
      - 4, the same decks as four bus runs, so they share cache entries
      - its bus figures and the four shift figures
 
-The cells bench runs each timing arc of BUFx10_ASAP7_75t_R and NAND2xp5_ASAP7_75t_R, rising and falling, at table positions 0, 3 and 6 of both axes (the corners, edges and centre of the 7 by 7 tables of the kit). Each cell drives a lumped capacitor of the table's load from a linear ramp whose slew between the slew thresholds equals the input slew of the table, scaled by slew_derate_from_library. Delay runs from the input at its threshold (first crossing) to the output at its threshold (last crossing), and slew runs between the slew thresholds of the output (last crossings). The error of each point is (ngspice - table) / table. The bench takes the median of absolute error for each group of cell, arc, edge and quantity, and prints two comment lines naming the group with the greatest median and the worst single point. A single median over all points would hide an arc that is wrong at every point, which the fault ``arc_axes_swapped`` plants.
+The cells bench runs each timing group of the six cells, rising and falling, at table positions 0, 3 and 6 of both axes (the corners, edges and centre of the 7 by 7 tables of the kit). A group with a ``when`` condition holds its side inputs at the first values, counting up from all zeros, that the condition allows and that let the related pin through. A group without one is run in every side state that the function allows, and each point takes the figures of the state with the greatest delay, because a group that several states share must hold for the slowest. Only the group of AOI21xp5_ASAP7_75t_SL from B has more than one such state (A1 and A2 at 00, 01 and 10), so the bench makes 306 runs. A side state that makes a group invert against its ``timing_sense``, or a group without a condition that inverts in some states and not in others, is refused. Each cell drives a lumped capacitor of the table's load from a linear ramp whose slew between the slew thresholds equals the input slew of the table, scaled by slew_derate_from_library. Delay runs from the input at its threshold (first crossing) to the output at its threshold (last crossing), and slew runs between the slew thresholds of the output (last crossings). The error of each point is (ngspice - table) / \|table\|. A slow input on a small load can give a negative delay in the kit's table (AOI21xp5_ASAP7_75t_SL from A2, falling, at 320 ps and 0.36 fF is -1.15 ps at tt), so the magnitude keeps the sense of the error, and a table delay of zero is refused. The bench takes the median of absolute error for each group of cell, arc, edge and quantity, and prints two comment lines naming the group with the greatest median and the worst single point. A single median over all points would hide an arc that is wrong at every point, which the fault ``arc_axes_swapped`` plants.
 
 .. list-table:: Figures of the cells and reference benches
    :header-rows: 1
@@ -504,8 +560,11 @@ The cells bench runs each timing arc of BUFx10_ASAP7_75t_R and NAND2xp5_ASAP7_75
    * - ``kit_worst_point_error_pct``
      - largest absolute error of a single point, delay or slew
      - %
+   * - ``kit_median_CELL_pct``
+     - greatest median over the groups of one cell
+     - %
    * - ``kit_median_CELL_PIN_OUTPUT_EDGE_QUANTITY_pct``
-     - median absolute error of one group (for example kit_median_BUFx10_ASAP7_75t_R_A_Y_fall_delay_pct)
+     - median absolute error of one group (for example kit_median_BUFx10_ASAP7_75t_R_A_Y_fall_delay_pct, or kit_median_XOR2xp5_ASAP7_75t_L_A_Y_when_nB_rise_delay_pct for the group under !B)
      - %
    * - ``LAYER_LENGTH_MODEL_delay_shift_pct``
      - largest \|fresh - reference\| / \|reference\| over the delay rows of patterns a and c
@@ -514,7 +573,7 @@ The cells bench runs each timing arc of BUFx10_ASAP7_75t_R and NAND2xp5_ASAP7_75
      - the same over the glitch rows of pattern b
      - %
 
-tests/cases/reference/tt.toml holds the reference results. Its first line says that ``haloop bench --write-reference`` wrote it from studies/ci-reference.toml, and its [figures] table holds the 12 bus figures of that sample. A row missing on either side fails the reference bench. Path, slew and receiver glitch rows are compared for presence only.
+A reference row of any pair counts toward the shift of its layer, length and model, so the shift names carry no pair. tests/cases/reference/tt.toml holds the reference results. Its first line says that ``haloop bench --write-reference`` wrote it from studies/ci-reference.toml, and its [figures] table holds the 12 bus figures of that sample. A row missing on either side fails the reference bench. Path, slew and receiver glitch rows are compared for presence only.
 
 .. list-table:: Gated rows
    :header-rows: 1
@@ -538,34 +597,160 @@ tests/cases/reference/tt.toml holds the reference results. Its first line says t
      - reference.m6_1000_rlc_glitch_shift_pct
      - at most 2 %
 
-The signoff run of signoff/haloop.toml at tt gave a greatest group median of 5.26 % (NAND2xp5_ASAP7_75t_R, A to Y, fall delay) and a worst single point of 30.6 %, in the same group at the largest input slew and smallest load. Every reference shift of that run was below 0.001 %. That run gave these figures for the m6 class at 1000 um with a rising edge.
+The greatest median of each cell below comes from ``haloop run studies/ci-cells.toml`` at commit 1a29fbd, with the kit's netlists and the Liberty files that the bench names. lowv has no kit table, so it has no median.
 
-.. list-table:: m6 at 1000 um, rising edge, signoff run of signoff/haloop.toml at tt
+.. list-table:: Greatest group median of each cell against the kit's tables, run of studies/ci-cells.toml at commit 1a29fbd
    :header-rows: 1
 
-   * - Figure
-     - Value
-   * - m6_1000_a_rc_rise_delay_ps
-     - 252.50
-   * - m6_1000_a_rlc_rise_delay_ps
-     - 252.93
-   * - m6_1000_b_rc_rise_glitch_mv
-     - 167.09
-   * - m6_1000_b_rlc_rise_glitch_mv
-     - 173.18
-   * - m6_1000_rise_pushout_ps
-     - 0.43
-   * - m6_1000_rise_noise_ratio
+   * - Cell
+     - tt
+     - ff
+     - ss
+   * - BUFx10_ASAP7_75t_R
+     - 3.64 %
+     - 2.48 %
+     - 5.92 %
+   * - INVx8_ASAP7_75t_L
+     - 2.86 %
+     - 3.17 %
+     - 5.30 %
+   * - BUFx4f_ASAP7_75t_SL
+     - 3.44 %
+     - 2.86 %
+     - 3.62 %
+   * - NAND2xp5_ASAP7_75t_R
+     - 5.26 %
+     - 3.11 %
+     - 8.13 %
+   * - AOI21xp5_ASAP7_75t_SL
+     - 5.36 %
+     - 4.76 %
+     - 5.58 %
+   * - XOR2xp5_ASAP7_75t_L
+     - 4.37 %
+     - 3.43 %
+     - 6.69 %
+
+The greatest group of tt and ff is the fall delay of AOI21xp5_ASAP7_75t_SL from B without a condition, which the kit characterises in a faster side state than the slowest. At ss it is the fall delay of NAND2xp5_ASAP7_75t_R from A. The worst single points are those where the table's delay is within a few ps of zero, at the largest input slew and smallest load (AOI21xp5_ASAP7_75t_SL from A2, falling, 2.91 ps against -1.15 ps at tt). No cell misses 25 %, so every cell stays in the study's pairs.
+
+The figures below for m6 at 1000 um with a rising edge come from ``haloop run studies/ci-corners-bus.toml`` (tt, ff and ss) and ``haloop run studies/lowv.toml`` (lowv at 0.50 V), both at commit 1a29fbd. The R pair's figures at tt equal those of tests/cases/reference/tt.toml.
+
+.. list-table:: m6 at 1000 um, rising edge, runs of studies/ci-corners-bus.toml and studies/lowv.toml at commit 1a29fbd
+   :header-rows: 1
+
+   * - Pair
+     - Corner
+     - RC delay
+     - RLC delay
+     - Pushout
+     - RC glitch
+     - RLC glitch
+     - Noise ratio
+   * - r
+     - tt
+     - 252.50 ps
+     - 252.93 ps
+     - 0.43 ps
+     - 167.09 mV
+     - 173.18 mV
      - 1.036
+   * - r
+     - ff
+     - 181.54 ps
+     - 182.23 ps
+     - 0.69 ps
+     - 187.69 mV
+     - 197.29 mV
+     - 1.051
+   * - r
+     - ss
+     - 387.56 ps
+     - 387.61 ps
+     - 0.06 ps
+     - 148.74 mV
+     - 151.97 mV
+     - 1.022
+   * - r
+     - lowv
+     - 485.29 ps
+     - 485.05 ps
+     - -0.24 ps
+     - 110.92 mV
+     - 112.95 mV
+     - 1.018
+   * - l
+     - tt
+     - 238.72 ps
+     - 239.17 ps
+     - 0.45 ps
+     - 166.03 mV
+     - 172.25 mV
+     - 1.037
+   * - l
+     - ff
+     - 177.53 ps
+     - 178.24 ps
+     - 0.70 ps
+     - 183.94 mV
+     - 193.27 mV
+     - 1.051
+   * - l
+     - ss
+     - 352.66 ps
+     - 352.79 ps
+     - 0.13 ps
+     - 151.24 mV
+     - 154.79 mV
+     - 1.023
+   * - l
+     - lowv
+     - 372.89 ps
+     - 372.89 ps
+     - 0.002 ps
+     - 118.88 mV
+     - 121.80 mV
+     - 1.025
+   * - sl
+     - tt
+     - 378.50 ps
+     - 378.63 ps
+     - 0.13 ps
+     - 157.64 mV
+     - 160.59 mV
+     - 1.019
+   * - sl
+     - ff
+     - 276.57 ps
+     - 277.01 ps
+     - 0.44 ps
+     - 173.96 mV
+     - 178.53 mV
+     - 1.026
+   * - sl
+     - ss
+     - 562.34 ps
+     - 562.08 ps
+     - -0.26 ps
+     - 146.18 mV
+     - 147.82 mV
+     - 1.011
+   * - sl
+     - lowv
+     - 524.52 ps
+     - 524.29 ps
+     - -0.23 ps
+     - 115.96 mV
+     - 117.49 mV
+     - 1.013
 
-At 1500 um the signoff run of signoff/haloop.toml at tt gave a pushout of 0.61 ps (rise) and 1.01 ps (fall) and a noise ratio of 1.048 (rise) and 1.056 (fall). The letter reports a pushout of 12 ps (9.6 %) and a noise ratio of 2.1 for its 1500 um bus (Section II).
+The delays are those of pattern a and the glitches those of pattern b. A negative pushout means that the RLC far end crossed 50 % earlier than the RC one. At 1500 um the R pair gave a pushout of 0.61 ps (rise) and 1.01 ps (fall) and a noise ratio of 1.048 (rise) and 1.056 (fall) at tt in the signoff run of signoff/haloop.toml, and -1.01 ps, -0.03 ps, 1.024 and 1.033 at lowv in the run above. The letter reports a pushout of 12 ps (9.6 %) and a noise ratio of 2.1 for its 1500 um bus (Section II).
 
-signoff/haloop-corners.limits.toml holds the ff and ss rows, and the configuration that runs them stands on signoff/pending.
+Pattern c with a rising edge on the SL pair does not run. ngspice stops with "Timestep too small" at node n_m0_d of a held BUFx4f_ASAP7_75t_SL driver, from the start of the RC run at tt and at a corner of the input ramp at ff and ss, while the RLC run at ff went on at steps near 1e-16 s until it was ended after 1147 s. The held drivers sit low only in this case. With NAND2xp5_ASAP7_75t_R receivers the runs behave alike, and with XOR2xp5_ASAP7_75t_L receivers they run. Other values of reltol, gmin, rshunt, pivrel, vntol and xmu, and Gear integration, each failed at one corner or more. studies/ci-corners-bus.toml and studies/lowv.toml leave the case out with that reason, and signoff/pending lists it as ``plan:bus:sl_pattern_c_rise``.
 
 Convergence study
 -----------------
 
-studies/convergence.toml runs the first cells with the m6 victim in patterns a and b, RC and RLC, rising edge, at tt and ss, each at 100, 1000 and 3000 um with the letter's count N. Beside each run it adds the same deck with 2N sections at all three lengths, with 4N at 100 and 1000 um, and with a 1 ps step in place of 5 ps at all three lengths. 4N is left out at 3000 um because an RLC run with 24 sections at that length already took 90 minutes. ``haloop run studies/convergence.toml`` writes reports/convergence.md, which names its commit, the ngspice version and the corners, and gives every change.
+studies/convergence.toml runs the R pair with the m6 victim in patterns a and b, RC and RLC, rising edge, at tt and ss, each at 100, 1000 and 3000 um with the letter's count N. Beside each run it adds the same deck with 2N sections at all three lengths, with 4N at 100 and 1000 um, and with a 1 ps step in place of 5 ps at all three lengths. 4N is left out at 3000 um because an RLC run with 24 sections at that length already took 90 minutes. ``haloop run studies/convergence.toml`` writes reports/convergence.md, which names its commit, the ngspice version and the corners, and gives every change.
 
 A change is (refined - base) / base. The wire model counts as converged at a length when every change of the far-end delay is within 1 % and every change of the far-end glitch within 2 %, at both corners and in both patterns and models. The count used at a length is the least count whose change to every finer count run there is within these limits, and a length where no count qualifies is reported as "none shown". The step is judged the same way. Path delays, slews and receiver glitches are reported without a limit. u is the largest change of the noise ratio under any refinement, in units of the ratio, and it is the numerical uncertainty that the threshold search will add to 1.
 
@@ -649,7 +834,7 @@ The charge-sharing estimate is the glitch of a floating victim. The 20 kohm hold
 Planted faults
 --------------
 
-Each fault is a patch under tests/faults whose first line says that it is a deliberate test bug. signoff applies it to a copy of the project, build folder included, and rebuilds Haloop there in a new CMake folder, because the copied CMake cache names the original folder. Compiles go through ccache, which keeps its cache in build/ccache and takes paths relative to the source root, so the copy recompiles only the files that the patch touches and deck.cpp, which carries the source path. In a copy of commit b897757 on two cores, the fault builds of ``coupling_to_ground`` and ``victim_mutual_sign`` took 26.5 s and 7.1 s, and the same build with ccache disabled took 78.8 s. signoff then expects the named row to fail. The last column gives the figure of that row in the signoff run of signoff/haloop.toml at tt, where no other run is named.
+Each fault is a patch under tests/faults whose first line says that it is a deliberate test bug. signoff applies it to a copy of the project, build folder included, and rebuilds Haloop there in a new CMake folder, because the copied CMake cache names the original folder. Compiles go through ccache, which keeps its cache in build/ccache and takes paths relative to the source root, so the copy recompiles only the files that the patch touches and deck.cpp, which carries the source path. In a copy of commit b897757 on two cores, the fault builds of ``coupling_to_ground`` and ``victim_mutual_sign`` took 26.5 s and 7.1 s, and the same build with ccache disabled took 78.8 s. signoff then expects the named row to fail. The last column gives the figure of that row in the signoff run of signoff/haloop.toml at tt that CI made on commit 1a29fbd.
 
 .. list-table:: Planted faults
    :header-rows: 1
@@ -681,8 +866,8 @@ Each fault is a patch under tests/faults whose first line says that it is a deli
      - 99.7 %
    * - ``arc_axes_swapped``
      - src/study/cells.cpp
-     - reads the tables of every arc from a pin named B with their axes exchanged, so that one arc of NAND2xp5_ASAP7_75t_R is wrong while the others stay right
+     - reads the tables of every arc from a pin named B with their axes exchanged, so that the arcs from B of NAND2xp5_ASAP7_75t_R, AOI21xp5_ASAP7_75t_SL and XOR2xp5_ASAP7_75t_L are wrong while the others stay right
      - ``kit_median``
-     - greatest median 66.1 %, against 25 % (a run of the patched cells bench at tt)
+     - greatest median 84.7 %, against 25 %
 
 Negating all mutual inductances instead of those of the victim makes the matrix indefinite, and the matrix check refuses it. The unit test "every mutual negated is refused, one conductor's row and column negated is accepted" covers that case. The fault that drops the derate lines stands on signoff/pending with the derated SDC.

@@ -168,6 +168,7 @@ TEST_CASE("cell summary takes the greatest group median and the worst point")
     auto summary = study::summarise_cells(plan, results);
     REQUIRE(summary.worst_median.median == Approx(20));
     REQUIRE(summary.worst_median.group == "INV_A_Y_rise");
+    REQUIRE(summary.cell_worst.at("INV").group == "INV_A_Y_rise");
     REQUIRE(summary.worst_point.delay_error == Approx(40));
     REQUIRE(summary.worst_quantity == "delay");
 
@@ -178,6 +179,8 @@ TEST_CASE("cell summary takes the greatest group median and the worst point")
     auto other = study::summarise_cells(swapped, results);
     REQUIRE(other.worst_median.group == "INV_A_Y_fall");
     REQUIRE(other.worst_median.median == Approx(20));
+    REQUIRE(other.cell_worst.at("INV").group == "INV_A_Y_fall");
+    REQUIRE(other.cell_worst.size() == 1);
 
     // a slow slew beats every delay
     results[0].measures["slew"] = 10e-12;
