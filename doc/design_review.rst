@@ -102,7 +102,7 @@ These are the failing cases found in the plan of Haloop by its design review, tw
    * - The figures of a bus point named no pair, so a study of three pairs gave three figures of each name.
      - medium
      - Each figure starts with the pair's flavour tag (r, l, sl), and a study with two pairs of one tag is refused. The reference shifts keep their names, which the locked rows use.
-     - Unit tests "pairs are tagged by flavour, and two pairs of one tag are refused" and "reference rows of a tagged pair keep the class's shift name".
+     - Unit tests "pairs are tagged by flavour, and two pairs of one tag are refused" and "reference rows of a tagged pair keep the class's shift name". The convergence tests name their figures with the tag, which caught the convergence study still reading untagged names.
    * - Pattern c with a rising edge on the SL pair stops ngspice with "Timestep too small" at node n_m0_d of a held BUFx4f_ASAP7_75t_SL driver, with RC wires at tt, ff and ss, and the RLC run at ff crawled at steps near 1e-16 s until it was ended at 1147 s. The held drivers sit low only in this case. NAND2xp5_ASAP7_75t_R receivers behave alike, and XOR2xp5_ASAP7_75t_L receivers run.
      - medium
      - None found. Other values of reltol, gmin, rshunt, pivrel, vntol and xmu, and Gear integration, each failed at one corner or more. The thin sample and studies/lowv.toml leave the case out with its reason, which the benches print.

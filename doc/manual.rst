@@ -436,7 +436,7 @@ A study is a TOML file. An unknown key, a value of the wrong type or a value out
      - frequency of the loop inductance check
      - 5
 
-Each entry of [[convergence.refine]] sets either ``sections`` or ``step_ps``, so that every refined run differs from its bus run in one respect. A refined run is named after its bus run with ``_nK`` for K sections or ``_tSps`` for a step of S ps appended (for example m6_1000_a_rlc_rise_n8).
+Each entry of [[convergence.refine]] sets either ``sections`` or ``step_ps``, so that every refined run differs from its bus run in one respect. A refined run is named after its bus run with ``_nK`` for K sections or ``_tSps`` for a step of S ps appended (for example r_m6_1000_a_rlc_rise_n8).
 
 Corner names are checked when a corner is used. A length below the shortest legal length of 20.2 um is refused when its ladder is built, and a grid position beyond a cell's table is refused when the cells are planned. Each list of [bus] is swept in full, so a study runs the product of its pairs, layers, lengths, patterns, models and edges at each corner. An entry of [[bus.leave_out]] removes the runs of one pair with one pattern and edge, at every layer, length and model. ``haloop run`` and ``haloop bench`` print each entry with its reason on a comment line, and every entry in a study of the project has its row on signoff/pending. A reason must not quote an ngspice error message, because signoff takes such a line in a bench's output for a failed simulation and records none of the bench's figures.
 

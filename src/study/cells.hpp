@@ -36,8 +36,6 @@ struct CellPlan {
     std::vector<spice::Deck> decks;
 };
 
-// a point's figures are those of its slowest side state, as STA takes a group that several states share
-
 CellPlan plan_cells(const Source& source, const CellSweep& sweep);
 
 // the side states of one timing group: those its when condition allows, or every one that the
@@ -73,7 +71,8 @@ struct CellSummary {
     std::string worst_quantity;
 };
 
-// refuses failed runs; every run must have both figures
+// a point takes the figures of its slowest side state, as a group that several states share must hold
+// for the slowest; refuses failed runs, and every run must have both figures
 CellSummary summarise_cells(const CellPlan& plan, const std::vector<spice::Result>& results);
 
 double median(std::vector<double> values);

@@ -20,9 +20,9 @@ std::string pair_tag(const Pair& pair)
     return driver == receiver ? driver : driver + receiver;
 }
 
-bool LeaveOut::matches(const std::string& tag, const bus::BusPoint& point) const
+bool LeaveOut::matches(const bus::BusPoint& point) const
 {
-    return tag == pair && point.pattern == pattern && point.edge == edge;
+    return point.pair == pair && point.pattern == pattern && point.edge == edge;
 }
 
 namespace {
@@ -75,6 +75,43 @@ double number(const toml::table& table, const std::string& key, double fallback,
     return *value;
 }
 
+// an array of tables, each holding only the given keys
+std::vector<const toml::table*> table_list(const toml::table& table, const std::string& key,
+                                           const std::set<std::string>& keys, const std::string& where)
+{
+    const auto* array = table[key].as_array();
+    if (!array || array->empty())
+        throw Error(fmt::format("{}: {} must be a list of tables", where, key));
+    std::vector<const toml::table*> out;
+    for (const auto& item : *array) {
+        const auto* entry = item.as_table();
+        if (!entry)
+            throw Error(fmt::format("{}: each entry of {} must be a table", where, key));
+        known_keys(*entry, keys, where + " " + key);
+        out.push_back(entry);
+    }
+    return out;
+}
+
+LeaveOut read_leave_out(const toml::table& entry, const BusSweep& sweep, const std::set<std::string>& tags,
+                        const std::string& where)
+{
+    LeaveOut out;
+    out.pair = entry["pair"].value_or(std::string());
+    if (!tags.count(out.pair))
+        throw Error(fmt::format("{}: pair '{}' is not the tag of a pair of the study", where, out.pair));
+    out.pattern = bus::parse_pattern(entry["pattern"].value_or(std::string()));
+    out.edge = bus::parse_edge(entry["edge"].value_or(std::string()));
+    out.reason = entry["reason"].value_or(std::string());
+    if (out.reason.empty())
+        throw Error(fmt::format("{}: every run left out needs a reason", where));
+    if (std::find(sweep.patterns.begin(), sweep.patterns.end(), out.pattern) == sweep.patterns.end() ||
+        std::find(sweep.edges.begin(), sweep.edges.end(), out.edge) == sweep.edges.end())
+        throw Error(fmt::format("{}: {} {} {} is not a run of the sweep", where, out.pair,
+                                bus::pattern_name(out.pattern), bus::wave_name(out.edge)));
+    return out;
+}
+
 BusSweep read_bus(const toml::table& table, const std::string& where)
 {
     known_keys(table, {"pairs", "layers", "lengths_um", "patterns", "models", "edges", "ramp_2080_ps", "load_ff",
@@ -114,32 +151,9 @@ BusSweep read_bus(const toml::table& table, const std::string& where)
     }
     for (const auto& text : list<std::string>(table, "edges", where))
         sweep.edges.push_back(bus::parse_edge(text));
-    if (table.contains("leave_out")) {
-        const auto* entries = table["leave_out"].as_array();
-        if (!entries || entries->empty())
-            throw Error(fmt::format("{}: leave_out must be a list of tables", where));
-        for (const auto& item : *entries) {
-            const auto* entry = item.as_table();
-            std::string inner = where + ".leave_out";
-            if (!entry)
-                throw Error(fmt::format("{}: each entry must be a table", inner));
-            known_keys(*entry, {"pair", "pattern", "edge", "reason"}, inner);
-            LeaveOut out;
-            out.pair = (*entry)["pair"].value_or(std::string());
-            if (!tags.count(out.pair))
-                throw Error(fmt::format("{}: pair '{}' is not the tag of a pair of the study", inner, out.pair));
-            out.pattern = bus::parse_pattern((*entry)["pattern"].value_or(std::string()));
-            out.edge = bus::parse_edge((*entry)["edge"].value_or(std::string()));
-            out.reason = (*entry)["reason"].value_or(std::string());
-            if (out.reason.empty())
-                throw Error(fmt::format("{}: every run left out needs a reason", inner));
-            if (std::find(sweep.patterns.begin(), sweep.patterns.end(), out.pattern) == sweep.patterns.end() ||
-                std::find(sweep.edges.begin(), sweep.edges.end(), out.edge) == sweep.edges.end())
-                throw Error(fmt::format("{}: {} {} {} is not a run of the sweep", inner, out.pair,
-                                        bus::pattern_name(out.pattern), bus::wave_name(out.edge)));
-            sweep.leave_out.push_back(out);
-        }
-    }
+    if (table.contains("leave_out"))
+        for (const auto* entry : table_list(table, "leave_out", {"pair", "pattern", "edge", "reason"}, where))
+            sweep.leave_out.push_back(read_leave_out(*entry, sweep, tags, where + " leave_out"));
     sweep.ramp_2080 = number(table, "ramp_2080_ps", 48, 1, 1000, where);
     sweep.load = number(table, "load_ff", 2, 0, 1000, where);
     sweep.sections = static_cast<int>(number(table, "sections", 0, 1, 200, where));
@@ -166,15 +180,8 @@ Convergence read_convergence(const toml::table& table, const BusSweep& bus, cons
     if (!report || report->empty())
         throw Error(fmt::format("{}: report must name the Markdown file the study writes", where));
     convergence.report = *report;
-    const auto* refine = table["refine"].as_array();
-    if (!refine || refine->empty())
-        throw Error(fmt::format("{}: refine must be a list of tables", where));
-    for (const auto& item : *refine) {
-        const auto* entry = item.as_table();
+    for (const auto* entry : table_list(table, "refine", {"sections", "step_ps", "lengths_um"}, where)) {
         std::string at = where + " refine";
-        if (!entry)
-            throw Error(fmt::format("{}: each entry must be a table", at));
-        known_keys(*entry, {"sections", "step_ps", "lengths_um"}, at);
         Refinement refinement;
         double sections = number(*entry, "sections", 1, 1, 16, at);
         refinement.factor = static_cast<int>(sections);

@@ -25,7 +25,7 @@ struct LeaveOut {
     bus::Wave edge = bus::Wave::rise;
     std::string reason;
 
-    bool matches(const std::string& tag, const bus::BusPoint& point) const;
+    bool matches(const bus::BusPoint& point) const;
 };
 
 struct BusSweep {

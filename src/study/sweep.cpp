@@ -23,11 +23,7 @@ BusPlan plan_bus(const Source& source, const BusSweep& sweep, const std::vector<
         if (thresholds(liberty(source, pair.receiver).header).input_rise != limits.input_rise)
             throw Error(fmt::format("{} and {} have different thresholds", pair.driver, pair.receiver));
         double resistance = driver_resistance(source, pair.driver);
-        for (auto point : sweep_points(sweep)) {
-            point.pair = pair_tag(pair);
-            if (std::any_of(sweep.leave_out.begin(), sweep.leave_out.end(),
-                            [&](const LeaveOut& out) { return out.matches(point.pair, point); }))
-                continue;
+        for (auto point : sweep_points(sweep, pair)) {
             point.driver_resistance = resistance;
             std::vector<bus::BusPoint> points{point};
             for (const auto& refinement : refinements)
@@ -46,12 +42,24 @@ BusPlan plan_bus(const Source& source, const BusSweep& sweep, const std::vector<
 std::vector<bus::BusPoint> sweep_points(const BusSweep& sweep)
 {
     std::vector<bus::BusPoint> points;
+    for (const auto& pair : sweep.pairs) {
+        auto more = sweep_points(sweep, pair);
+        points.insert(points.end(), more.begin(), more.end());
+    }
+    return points;
+}
+
+std::vector<bus::BusPoint> sweep_points(const BusSweep& sweep, const Pair& pair)
+{
+    std::vector<bus::BusPoint> points;
+    auto tag = pair_tag(pair);
     for (const auto& layer : sweep.layers)
         for (double length : sweep.lengths)
             for (auto pattern : sweep.patterns)
                 for (bool inductance : sweep.models)
                     for (auto edge : sweep.edges) {
                         bus::BusPoint point;
+                        point.pair = tag;
                         point.layer = layer;
                         point.length = length;
                         point.pattern = pattern;
@@ -60,7 +68,9 @@ std::vector<bus::BusPoint> sweep_points(const BusSweep& sweep)
                         point.sections = sweep.sections;
                         point.ramp = sweep.ramp_2080 / 0.6;
                         point.load = sweep.load;
-                        points.push_back(point);
+                        if (std::none_of(sweep.leave_out.begin(), sweep.leave_out.end(),
+                                         [&](const LeaveOut& out) { return out.matches(point); }))
+                            points.push_back(point);
                     }
     return points;
 }

@@ -21,7 +21,9 @@ struct BusPlan {
     double vdd = 0;
 };
 
-// the points of one pair in sweep order, with no driver resistance
+// the points of one pair in sweep order, tagged with the pair and without the runs left out, with no
+// driver resistance; and those of every pair, pair by pair
+std::vector<bus::BusPoint> sweep_points(const BusSweep& sweep, const Pair& pair);
 std::vector<bus::BusPoint> sweep_points(const BusSweep& sweep);
 
 // the point with the refinement's section count or step

@@ -54,6 +54,7 @@ study::CornerFigures figures(const study::Study& study, const Shift& shift)
             for (auto pattern : study.bus->patterns)
                 for (bool inductance : study.bus->models) {
                     bus::BusPoint point;
+                    point.pair = study::pair_tag(study.bus->pairs.front());
                     point.length = length;
                     point.pattern = pattern;
                     point.inductance = inductance;
@@ -192,7 +193,7 @@ TEST_CASE("a missing figure fails the convergence study")
     auto all = figures(study, [](auto&, auto&, auto&, int) { return 0.0; });
     auto& tt = all.front().second;
     tt.erase(std::remove_if(tt.begin(), tt.end(),
-                            [](const auto& entry) { return entry.first == "m6_1000_b_rlc_rise_n8_glitch_mv"; }),
+                            [](const auto& entry) { return entry.first == "r_m6_1000_b_rlc_rise_n8_glitch_mv"; }),
              tt.end());
     REQUIRE_THROWS_AS(study::converge(study, all), Error);
     REQUIRE_THROWS_AS(study::converge(study, {}), Error);
