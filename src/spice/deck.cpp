@@ -124,6 +124,11 @@ void check_template(const std::string& text, const std::string& name)
     }
 }
 
+std::filesystem::path source_file(const std::string& relative)
+{
+    return std::filesystem::path(HALOOP_SOURCE_DIR) / relative;
+}
+
 std::string read_template(const std::string& name)
 {
     if (name.empty() || name.find("..") != std::string::npos || name.front() == '/') {

@@ -25,6 +25,9 @@ std::string fill(const std::string& text, const std::map<std::string, std::strin
 // templates/NAME from the source tree
 std::string read_template(const std::string& name);
 
+// a file of the source tree this binary was built from, such as tcl/sta.tcl
+std::filesystem::path source_file(const std::string& relative);
+
 // refuses a template whose first line is not a title or that holds a .control block
 void check_template(const std::string& text, const std::string& name);
 

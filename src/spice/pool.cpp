@@ -315,41 +315,6 @@ Exit run_program(const std::vector<std::string>& arguments, const fs::path& fold
     return exit;
 }
 
-// an exclusive flock on runs/wK/lock; the kernel drops it when the holder ends, so a crash blocks nothing
-class RunFolder {
-public:
-    explicit RunFolder(const fs::path& root)
-    {
-        for (int index = 0; index < run_folder_limit; ++index) {
-            const auto candidate = root / ("w" + std::to_string(index));
-            fs::create_directories(candidate);
-            const auto lock_path = candidate / "lock";
-            const int file = open(lock_path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
-            if (file < 0) {
-                throw Error("cannot open " + lock_path.string() + ": " + std::strerror(errno));
-            }
-            if (flock(file, LOCK_EX | LOCK_NB) == 0) {
-                descriptor = file;
-                path = candidate;
-                return;
-            }
-            const int error = errno;
-            close(file);
-            if (error != EWOULDBLOCK && error != EINTR) {
-                throw Error("cannot lock " + lock_path.string() + ": " + std::strerror(error));
-            }
-        }
-        throw Error("every run folder w0 to w" + std::to_string(run_folder_limit - 1) + " under " + root.string() +
-                    " is held by another process");
-    }
-    RunFolder(const RunFolder&) = delete;
-    RunFolder& operator=(const RunFolder&) = delete;
-    ~RunFolder() { close(descriptor); }
-
-    fs::path path;
-    int descriptor = -1;
-};
-
 struct Group {
     std::string key;
     std::vector<std::size_t> members;
@@ -490,6 +455,63 @@ void store(const fs::path& cache, const std::string& key, const std::vector<std:
 }
 
 }  // namespace
+
+HeldFolder::HeldFolder(const fs::path& root)
+{
+    for (int index = 0; index < run_folder_limit; ++index) {
+        const auto candidate = root / ("w" + std::to_string(index));
+        fs::create_directories(candidate);
+        const auto lock_path = candidate / "lock";
+        const int file = open(lock_path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
+        if (file < 0) {
+            throw Error("cannot open " + lock_path.string() + ": " + std::strerror(errno));
+        }
+        if (flock(file, LOCK_EX | LOCK_NB) == 0) {
+            descriptor = file;
+            path = candidate;
+            return;
+        }
+        const int error = errno;
+        close(file);
+        if (error != EWOULDBLOCK && error != EINTR) {
+            throw Error("cannot lock " + lock_path.string() + ": " + std::strerror(error));
+        }
+    }
+    throw Error("every run folder w0 to w" + std::to_string(run_folder_limit - 1) + " under " + root.string() +
+                " is held by another process");
+}
+
+HeldFolder::~HeldFolder()
+{
+    close(descriptor);
+}
+
+int run_tool(const std::vector<std::string>& arguments, const fs::path& folder, const fs::path& log)
+{
+    if (arguments.empty()) {
+        throw Error("no program to run");
+    }
+    const auto program = find_program(arguments.front());
+    if (!program) {
+        throw Error(arguments.front() + " not found");
+    }
+    std::vector<char*> environment;
+    for (char** variable = environ; *variable != nullptr; ++variable) {
+        environment.push_back(*variable);
+    }
+    environment.push_back(nullptr);
+
+    auto command = arguments;
+    command.front() = *program;
+    const auto exit = run_program(command, folder, log, environment);
+    if (stop_signal.load() != 0) {
+        throw Stopped(stop_signal.load());
+    }
+    if (exit.error != 0) {
+        throw Error("cannot run " + *program + ": " + std::strerror(exit.error) + ", see " + log.string());
+    }
+    return exit.status;
+}
 
 Stopped::Stopped(int signal) : signal(signal), message("stopped by signal " + std::to_string(signal)) {}
 
@@ -642,7 +664,7 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
         }
     }
 
-    const auto run_group = [&](const Group& group, const RunFolder& folder) {
+    const auto run_group = [&](const Group& group, const HeldFolder& folder) {
         const auto& deck = decks[group.members.front()];
         const auto log = folder.path / log_name(deck.name);
         std::string reason;
@@ -724,10 +746,10 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
     // workers
     std::atomic<std::size_t> next{0};
     const auto work = [&]() {
-        std::unique_ptr<RunFolder> folder;
+        std::unique_ptr<HeldFolder> folder;
         std::string setup_error;
         try {
-            folder = std::make_unique<RunFolder>(batch.root);
+            folder = std::make_unique<HeldFolder>(batch.root);
             write_text(folder->path / ".spiceinit", batch.spiceinit);
         } catch (const std::exception& error) {
             setup_error = error.what();

@@ -41,6 +41,24 @@ private:
     std::string message;
 };
 
+// the first of root/w0 to root/w255 that no process holds, held by an exclusive flock on its file named lock
+// while this object lives; the kernel drops the lock when its holder ends, so a crash blocks nothing
+class HeldFolder {
+public:
+    explicit HeldFolder(const std::filesystem::path& root);
+    HeldFolder(const HeldFolder&) = delete;
+    HeldFolder& operator=(const HeldFolder&) = delete;
+    ~HeldFolder();
+
+    std::filesystem::path path;
+    int descriptor = -1;
+};
+
+// runs a program other than ngspice in folder with its output in log, and returns its wait status; the stop
+// signals end it as they end ngspice and then throw Stopped, and a program that can't be found or started throws
+int run_tool(const std::vector<std::string>& arguments, const std::filesystem::path& folder,
+             const std::filesystem::path& log);
+
 // SIGTERM and SIGINT kill the ngspice children of every pool and make run_all throw Stopped;
 // with no pool running they end the process as before, and one that is ignored stays ignored
 void stop_runs_on_signals();

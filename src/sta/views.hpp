@@ -1,0 +1,81 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "bus/netlist.hpp"
+#include "bus/pattern.hpp"
+#include "bus/window.hpp"
+#include "wire/ladder.hpp"
+
+namespace haloop::sta {
+
+inline constexpr const char* top_module = "bus";
+
+// instance names as the bus deck has them
+std::string driver_instance(const bus::Signal& signal);    // XDm6_7
+std::string receiver_instance(const bus::Signal& signal);  // XRm6_7
+
+// one driver and one receiver for each signal of the window; side inputs are tied as the deck ties them
+std::string verilog(const bus::Window& window, const bus::CellUse& driver, const bus::CellUse& receiver);
+
+// capacitance in fF, resistance in ohm; nodes are SPEF names (XDm6_7:Y, m6_7:3, XRm6_7:A)
+struct GroundCap {
+    std::string node;
+    double value = 0;
+};
+
+struct CouplingCap {
+    std::string node;
+    int other = -1;  // index of the other net
+    std::string other_node;
+    double value = 0;
+};
+
+struct Resistor {
+    std::string from, to;
+    double value = 0;
+};
+
+struct Net {
+    std::string name;  // m6_7
+    int signal = -1;   // index into the window's signals
+    std::string driver_pin, receiver_pin;
+    std::string driver_cell, receiver_cell;
+    std::vector<GroundCap> ground;
+    std::vector<CouplingCap> couplings;
+    std::vector<Resistor> resistors;
+
+    double total() const;  // ground plus coupling, fF
+};
+
+struct Parasitics {
+    std::vector<Net> nets;  // in the window's signal order
+
+    const Net& net(const std::string& name) const;
+};
+
+// the signal wires of an RC ladder; capacitance to power, ground and grid conductors, which are AC ground,
+// becomes ground capacitance, and pin capacitance is left to the Liberty
+Parasitics extract(const bus::Window& window, const wire::Ladder& ladder, const bus::CellUse& driver,
+                   const bus::CellUse& receiver);
+
+// Miller factor of a coupling: 0 for equal edges, 1 where a side is held, the opposite factor for opposite edges
+double switching_factor(bus::Wave first, bus::Wave second, double opposite);
+
+// every coupling grounded on both of its nets with the switching factor of the two wires' waves
+Parasitics decouple(const Parasitics& parasitics, const std::vector<bus::Wave>& waves, double opposite);
+
+// IEEE 1481 text; comments go into the header as // lines
+std::string spef(const Parasitics& parasitics, const std::vector<std::string>& comments);
+
+struct SdcSettings {
+    double input_slew = 64;  // ps, between the kit's slew thresholds
+    double load = 2;         // fF on every output
+    double period = 10000;   // ps, of the virtual clock
+};
+
+// the base SDC: a virtual clock, zero input and output delays, the input slew and the receivers' load
+std::string base_sdc(const SdcSettings& settings);
+
+}  // namespace haloop::sta

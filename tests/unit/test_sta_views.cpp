@@ -1,0 +1,162 @@
+#include <algorithm>
+#include <cmath>
+#include <set>
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+
+#include "bus/pattern.hpp"
+#include "bus/window.hpp"
+#include "error.hpp"
+#include "sta/views.hpp"
+#include "study/setup.hpp"
+#include "wire/ladder.hpp"
+
+using namespace haloop;
+using bus::Wave;
+using Catch::Approx;
+
+namespace {
+
+struct RPair {
+    study::Source source = study::kit_source("tt", std::nullopt);
+    bus::CellUse driver = study::driver_use(source, "BUFx10_ASAP7_75t_R");
+    bus::CellUse receiver = study::receiver_use(source, "NAND2xp5_ASAP7_75t_R");
+};
+
+sta::Parasitics parasitics(const bus::Window& window, const RPair& pair, double length)
+{
+    auto ladder = wire::build_ladder(window.conductors, window.couplings, length, wire::letter_sections(length), false);
+    return sta::extract(window, ladder, pair.driver, pair.receiver);
+}
+
+}  // namespace
+
+TEST_CASE("switching factor is 0 for equal edges, 1 beside a held wire and k for opposite edges")
+{
+    REQUIRE(sta::switching_factor(Wave::rise, Wave::rise, 2.6) == 0);
+    REQUIRE(sta::switching_factor(Wave::fall, Wave::fall, 2.6) == 0);
+    REQUIRE(sta::switching_factor(Wave::rise, Wave::fall, 2.6) == 2.6);
+    REQUIRE(sta::switching_factor(Wave::fall, Wave::rise, 2.2) == 2.2);
+    REQUIRE(sta::switching_factor(Wave::rise, Wave::low, 2.6) == 1);
+    REQUIRE(sta::switching_factor(Wave::high, Wave::fall, 2.6) == 1);
+    REQUIRE(sta::switching_factor(Wave::high, Wave::low, 2.6) == 1);
+}
+
+TEST_CASE("victim SPEF totals at 1000 um follow the letter's values by hand")
+{
+    RPair pair;
+    const double length = 1000;
+    auto window = bus::make_window(bus::Geometry{}, "m6");
+    auto plain = parasitics(window, pair, length);
+    const auto& victim = plain.net("m6_7");
+
+    // 0.10 fF/um to ground and 0.07 fF/um to each of the two signal neighbours
+    REQUIRE(victim.total() == Approx(0.24 * length).epsilon(1e-6));
+    REQUIRE(victim.couplings.size() == 2 * 5);
+    REQUIRE(victim.resistors.size() == 4);
+    double resistance = 0;
+    for (const auto& resistor : victim.resistors)
+        resistance += resistor.value;
+    REQUIRE(resistance == Approx(0.25 * length).epsilon(1e-6));
+
+    // pattern a rising: both neighbours fall, so each coupling counts k times
+    for (double k : {2.6, 1.0, 0.0}) {
+        auto waves = bus::wire_waves(window, bus::Pattern::a, Wave::rise);
+        auto decoupled = sta::decouple(plain, waves, k);
+        const auto& net = decoupled.net("m6_7");
+        REQUIRE(net.couplings.empty());
+        REQUIRE(net.total() == Approx((0.10 + 2 * 0.07 * k) * length).epsilon(1e-6));
+    }
+}
+
+TEST_CASE("each SPEF net sums to the ground and coupling capacitance of its ladder wire")
+{
+    RPair pair;
+    auto window = bus::make_window(bus::Geometry{}, "m4");
+    const double length = 700;
+    auto ladder = wire::build_ladder(window.conductors, window.couplings, length, wire::letter_sections(length), false);
+    auto plain = sta::extract(window, ladder, pair.driver, pair.receiver);
+    REQUIRE(plain.nets.size() == 30);
+    for (const auto& net : plain.nets) {
+        const auto& signal = window.signals[net.signal];
+        double sum = 0;
+        for (const auto& element : ladder.elements)
+            if (element.kind == wire::Element::capacitor &&
+                (element.conductor == signal.conductor || element.other == signal.conductor))
+                sum += element.value * 1e15;
+        REQUIRE(net.total() == Approx(sum).epsilon(1e-9));
+        // a wire beside a power or ground wire carries that coupling as ground capacitance
+        REQUIRE(net.total() == Approx(0.24 * length).epsilon(1e-6));
+    }
+}
+
+TEST_CASE("decoupled nets of pattern a ground equal edges at 0 and opposite edges at k")
+{
+    RPair pair;
+    auto window = bus::make_window(bus::Geometry{}, "m6");
+    const double length = 500;
+    auto plain = parasitics(window, pair, length);
+    auto waves = bus::wire_waves(window, bus::Pattern::a, Wave::fall);
+    auto decoupled = sta::decouple(plain, waves, 2.2);
+    auto adjacent = window.neighbours(window.victim);
+
+    // a neighbour of the victim switches against it and lies beside a supply wire on its other side
+    REQUIRE(adjacent.size() == 2);
+    for (int index : adjacent)
+        REQUIRE(decoupled.nets[index].total() == Approx((0.10 + 0.07 + 0.07 * 2.2) * length).epsilon(1e-6));
+    // m6_0 lies beside a power wire and beside m6_1, which switches with it
+    REQUIRE(decoupled.net("m6_0").total() == Approx((0.10 + 0.07) * length).epsilon(1e-6));
+    // every m4 wire switches with the victim's edge, so only ground and supply-side couplings stay
+    REQUIRE(decoupled.net("m4_1").total() == Approx(0.10 * length).epsilon(1e-6));
+    REQUIRE(decoupled.net("m4_0").total() == Approx(0.17 * length).epsilon(1e-6));
+}
+
+TEST_CASE("the SPEF names pins as instance:pin and carries its comments and units")
+{
+    RPair pair;
+    auto window = bus::make_window(bus::Geometry{}, "m6");
+    auto plain = parasitics(window, pair, 500);
+    auto text = sta::spef(plain, {"opposite-edge factor 2.6"});
+    REQUIRE(text.rfind("*SPEF \"IEEE 1481-1998\"\n", 0) == 0);
+    REQUIRE(text.find("*C_UNIT 1 FF\n") != std::string::npos);
+    REQUIRE(text.find("*R_UNIT 1 OHM\n") != std::string::npos);
+    REQUIRE(text.find("// opposite-edge factor 2.6\n") != std::string::npos);
+    REQUIRE(text.find("*D_NET m6_7 120\n") != std::string::npos);
+    REQUIRE(text.find("*I XDm6_7:Y O *D BUFx10_ASAP7_75t_R\n") != std::string::npos);
+    REQUIRE(text.find("*I XRm6_7:A I *D NAND2xp5_ASAP7_75t_R\n") != std::string::npos);
+    REQUIRE(text.find(" m6_7:1 m6_6:1 ") != std::string::npos);
+    REQUIRE(std::count(text.begin(), text.end(), '\n') > 30 * 10);
+}
+
+TEST_CASE("the Verilog ties side inputs as the deck does and names nets as the SPEF does")
+{
+    RPair pair;
+    auto window = bus::make_window(bus::Geometry{}, "m6");
+    auto text = sta::verilog(window, pair.driver, pair.receiver);
+    REQUIRE(text.find("module bus (in_m6_0, ") == 0);
+    REQUIRE(text.find("  BUFx10_ASAP7_75t_R XDm6_7 (.A(in_m6_7), .Y(m6_7));\n") != std::string::npos);
+    REQUIRE(text.find("  NAND2xp5_ASAP7_75t_R XRm6_7 (.A(m6_7), .B(1'b1), .Y(out_m6_7));\n") != std::string::npos);
+    REQUIRE(text.find("out_m4_14") != std::string::npos);
+    REQUIRE(text.find("endmodule") != std::string::npos);
+}
+
+TEST_CASE("an RLC ladder has no SPEF")
+{
+    RPair pair;
+    auto window = bus::make_window(bus::Geometry{}, "m6");
+    auto ladder = wire::build_ladder(window.conductors, window.couplings, 500, 2, true);
+    REQUIRE_THROWS_AS(sta::extract(window, ladder, pair.driver, pair.receiver), Error);
+}
+
+TEST_CASE("the base SDC gives the ramp's slew, the load and zero delays in ps and fF")
+{
+    auto text = sta::base_sdc({64, 2, 10000});
+    REQUIRE(text.rfind("set_units -time ps -capacitance fF\n", 0) == 0);
+    REQUIRE(text.find("create_clock -name vclk -period 10000\n") != std::string::npos);
+    REQUIRE(text.find("set_input_delay 0 -clock vclk [all_inputs]\n") != std::string::npos);
+    REQUIRE(text.find("set_output_delay 0 -clock vclk [all_outputs]\n") != std::string::npos);
+    REQUIRE(text.find("set_input_transition 64 [all_inputs]\n") != std::string::npos);
+    REQUIRE(text.find("set_load 2 [all_outputs]\n") != std::string::npos);
+    REQUIRE(text.find("derate") == std::string::npos);
+}
