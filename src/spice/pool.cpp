@@ -501,9 +501,10 @@ int run_tool(const std::vector<std::string>& arguments, const fs::path& folder, 
     }
     environment.push_back(nullptr);
 
+    // the child changes folder before it opens the log, so both paths must be absolute
     auto command = arguments;
     command.front() = *program;
-    const auto exit = run_program(command, folder, log, environment);
+    const auto exit = run_program(command, fs::absolute(folder), fs::absolute(log), environment);
     if (stop_signal.load() != 0) {
         throw Stopped(stop_signal.load());
     }

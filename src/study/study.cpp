@@ -217,6 +217,43 @@ CheckCase read_checks(const toml::table& table, const std::string& where)
     return check;
 }
 
+std::vector<double> lengths(const toml::table& table, const std::string& key, const std::string& where)
+{
+    auto values = list<double>(table, key, where);
+    for (double length : values)
+        if (!(length > 0 && length <= wire::longest_length))
+            throw Error(fmt::format("{}: {} holds {}, out of range (0, {}]", where, key, length, wire::longest_length));
+    return values;
+}
+
+StaSample read_sta(const toml::table& table, const std::string& where)
+{
+    known_keys(table, {"pair", "layer", "edges", "plain_lengths_um", "train_lengths_um", "check_lengths_um",
+                       "ramp_2080_ps", "load_ff"}, where);
+    StaSample sample;
+    auto pair = list<std::string>(table, "pair", where);
+    if (pair.size() != 2)
+        throw Error(fmt::format("{}: pair must be [driver, receiver]", where));
+    sample.pair = {pair[0], pair[1]};
+    sample.layer = table["layer"].value_or(sample.layer);
+    if (sample.layer != "m6" && sample.layer != "m4")
+        throw Error(fmt::format("{}: layer is {}, not m6 or m4", where, sample.layer));
+    for (const auto& text : list<std::string>(table, "edges", where))
+        sample.edges.push_back(bus::parse_edge(text));
+    sample.plain_lengths = lengths(table, "plain_lengths_um", where);
+    sample.train_lengths = lengths(table, "train_lengths_um", where);
+    sample.check_lengths = lengths(table, "check_lengths_um", where);
+    std::set<double> trained(sample.train_lengths.begin(), sample.train_lengths.end());
+    if (trained.size() != sample.train_lengths.size())
+        throw Error(fmt::format("{}: train_lengths_um holds a length twice", where));
+    for (double length : sample.check_lengths)
+        if (trained.count(length))
+            throw Error(fmt::format("{}: {} um is a training length, so it can't check the fit", where, length));
+    sample.ramp_2080 = number(table, "ramp_2080_ps", 48, 1, 1000, where);
+    sample.load = number(table, "load_ff", 2, 0, 1000, where);
+    return sample;
+}
+
 }  // namespace
 
 std::string Refinement::label() const
@@ -240,7 +277,7 @@ Study read_study(const std::filesystem::path& file)
         throw Error(fmt::format("{}: {}", file.string(), error.description()));
     }
     std::string where = file.string();
-    known_keys(root, {"name", "corners", "supply_v", "bus", "cells", "reference", "convergence", "checks"}, where);
+    known_keys(root, {"name", "corners", "supply_v", "bus", "cells", "reference", "convergence", "checks", "sta"}, where);
 
     Study study;
     study.file = file;
@@ -268,8 +305,19 @@ Study read_study(const std::filesystem::path& file)
     }
     if (const auto* table = root["checks"].as_table())
         study.checks = read_checks(*table, where + " [checks]");
-    if (!study.bus && !study.cells && !study.checks)
-        throw Error(fmt::format("{}: a study needs [bus], [cells] or [checks]", where));
+    if (root.contains("sta")) {
+        std::set<std::string> tags;
+        for (const auto* entry : table_list(root, "sta", {"pair", "layer", "edges", "plain_lengths_um",
+                                                          "train_lengths_um", "check_lengths_um", "ramp_2080_ps",
+                                                          "load_ff"}, where)) {
+            study.sta.push_back(read_sta(*entry, where + " [[sta]]"));
+            if (!tags.insert(pair_tag(study.sta.back().pair)).second)
+                throw Error(fmt::format("{}: two [[sta]] samples have the flavour tag {}, so their figures would share "
+                                        "names", where, pair_tag(study.sta.back().pair)));
+        }
+    }
+    if (!study.bus && !study.cells && !study.checks && study.sta.empty())
+        throw Error(fmt::format("{}: a study needs [bus], [cells], [checks] or [[sta]]", where));
     return study;
 }
 

@@ -73,6 +73,19 @@ struct CellSweep {
     std::vector<int> grid;        // table positions taken on both axes
 };
 
+// OpenSTA against ngspice on the RC bus: pattern c on the plain SPEF, pattern a on the decoupled SPEF of
+// each victim edge, whose opposite-edge factor is fitted at the training lengths and judged at the check lengths
+struct StaSample {
+    Pair pair;
+    std::string layer = "m6";
+    std::vector<bus::Wave> edges;
+    std::vector<double> plain_lengths;  // um
+    std::vector<double> train_lengths;
+    std::vector<double> check_lengths;
+    double ramp_2080 = 48;  // ps
+    double load = 2;        // fF
+};
+
 struct Study {
     std::string name;
     std::filesystem::path file;
@@ -82,6 +95,7 @@ struct Study {
     std::optional<CellSweep> cells;
     std::optional<Convergence> convergence;
     std::optional<CheckCase> checks;
+    std::vector<StaSample> sta;  // one sample a driver and receiver pair
     std::optional<std::filesystem::path> reference;
 };
 

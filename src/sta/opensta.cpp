@@ -1,0 +1,236 @@
+#include "sta/opensta.hpp"
+
+#include <cmath>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+#include <sys/wait.h>
+
+#include <nlohmann/json.hpp>
+
+#include "error.hpp"
+#include "spice/deck.hpp"
+#include "spice/pool.hpp"
+#include "sta/views.hpp"
+#include "text.hpp"
+
+namespace haloop::sta {
+
+namespace {
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+
+const json& section(const json& report, const std::string& name)
+{
+    if (!report.contains(name)) {
+        throw Error("the OpenSTA report has no " + name);
+    }
+    return report.at(name);
+}
+
+double number(const json& object, const std::string& name, const std::string& where)
+{
+    if (!object.is_object() || !object.contains(name)) {
+        throw Error(where + " has no " + name);
+    }
+    const auto& value = object.at(name);
+    if (!value.is_number() || !std::isfinite(value.get<double>())) {
+        throw Error(where + " gives " + name + " as " + value.dump() + ", not a finite number");
+    }
+    return value.get<double>();
+}
+
+std::string word(const json& object, const std::string& name, const std::string& where)
+{
+    if (!object.is_object() || !object.contains(name) || !object.at(name).is_string()) {
+        throw Error(where + " has no " + name);
+    }
+    return object.at(name).get<std::string>();
+}
+
+// a Tcl word with every character that Tcl would read specially escaped
+std::string tcl_word(const std::string& text)
+{
+    std::string word;
+    for (const char character : text) {
+        if (std::string("\\{}[]$\";# \t\n").find(character) != std::string::npos) {
+            word += '\\';
+        }
+        word += character;
+    }
+    return word.empty() ? "{}" : word;
+}
+
+std::string read_text(const fs::path& path)
+{
+    std::ifstream file(path, std::ios::binary);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+}  // namespace
+
+const StaPath& StaReport::path(bus::Wave edge) const
+{
+    for (const auto& candidate : paths) {
+        if (candidate.edge == edge) {
+            return candidate;
+        }
+    }
+    throw Error("the OpenSTA report has no " + bus::wave_name(edge) + " path");
+}
+
+StaReport parse_report(const std::string& text, const std::string& log)
+{
+    if (text::trim(text).empty()) {
+        throw Error("the OpenSTA report is empty");
+    }
+    json report;
+    try {
+        report = json::parse(text);
+    } catch (const json::exception& error) {
+        throw Error(std::string("the OpenSTA report is not valid JSON: ") + error.what());
+    }
+    if (!report.is_object()) {
+        throw Error("the OpenSTA report is not a JSON object");
+    }
+
+    StaReport result;
+
+    // paths
+    const auto& paths = section(report, "paths");
+    if (!paths.is_array()) {
+        throw Error("the OpenSTA report's paths are not a list");
+    }
+    for (const auto& entry : paths) {
+        const auto name = word(entry, "edge", "a path");
+        if (name != "rise" && name != "fall") {
+            throw Error("a path has the unknown edge " + name);
+        }
+        const auto where = "the " + name + " path";
+        StaPath path;
+        path.edge = bus::parse_edge(name);
+        path.path = number(entry, "path_ps", where);
+        path.stage = number(entry, "stage_ps", where);
+        path.wire = number(entry, "wire_ps", where);
+        path.far_slew = number(entry, "far_slew_ps", where);
+        for (const auto& other : result.paths) {
+            if (other.edge == path.edge) {
+                throw Error("the OpenSTA report has two " + name + " paths");
+            }
+        }
+        result.paths.push_back(path);
+    }
+    for (const auto edge : {bus::Wave::rise, bus::Wave::fall}) {
+        result.path(edge);
+    }
+
+    // violations
+    const auto& violations = section(report, "violations");
+    if (!violations.is_array()) {
+        throw Error("the OpenSTA report's violations are not a list");
+    }
+    std::map<std::string, long> listed{{"max_capacitance", 0}, {"max_slew", 0}};
+    for (const auto& entry : violations) {
+        Violation violation;
+        violation.check = word(entry, "check", "a violation");
+        if (listed.count(violation.check) == 0) {
+            throw Error("a violation has the unknown check \"" + violation.check + "\"");
+        }
+        violation.pin = word(entry, "pin", "a violation");
+        const auto where = "the " + violation.check + " violation on " + violation.pin;
+        violation.limit = number(entry, "limit", where);
+        violation.value = number(entry, "value", where);
+        ++listed[violation.check];
+        result.violations.push_back(violation);
+    }
+    const auto& counts = section(report, "violation_counts");
+    for (const auto& [check, count] : listed) {
+        if (!counts.is_object() || !counts.contains(check) || !counts.at(check).is_number_integer()) {
+            throw Error("the OpenSTA report has no " + check + " violation count");
+        }
+        const auto expected = counts.at(check).get<long>();
+        if (expected != count) {
+            throw Error("OpenSTA counts " + std::to_string(expected) + " " + check + " violations but lists " +
+                        std::to_string(count));
+        }
+    }
+
+    result.victim_wire_capacitance = number(report, "victim_wire_capacitance_ff", "the OpenSTA report");
+
+    // warnings
+    std::istringstream lines(log);
+    for (std::string line; std::getline(lines, line);) {
+        if (!line.empty() && line.back() == '\r') {
+            line.pop_back();
+        }
+        if (text::starts_with(line, "Warning") || text::starts_with(line, "Error")) {
+            result.warnings.push_back(line);
+        }
+    }
+    return result;
+}
+
+StaReport run_opensta(const StaRun& run, const fs::path& folder, const std::string& program)
+{
+    fs::create_directories(folder);
+    const auto log = folder / "sta.log";
+    const auto report = folder / "report.json";
+    fs::remove(report);
+
+    // run.tcl
+    std::string libraries;
+    for (const auto& file : run.liberty) {
+        libraries += " " + tcl_word(fs::absolute(file).string());
+    }
+    std::string text;
+    text += "set liberty_files [list" + libraries + "]\n";
+    text += "set verilog_file " + tcl_word(fs::absolute(run.verilog).string()) + "\n";
+    text += "set spef_file " + tcl_word(fs::absolute(run.spef).string()) + "\n";
+    text += "set sdc_file " + tcl_word(fs::absolute(run.sdc).string()) + "\n";
+    text += "set top_module " + tcl_word(top_module) + "\n";
+    text += "set victim_net " + tcl_word(run.victim) + "\n";
+    text += "set driver_pin " + tcl_word(run.driver_pin) + "\n";
+    text += "set receiver_pin " + tcl_word(run.receiver_pin) + "\n";
+    text += "set input_port " + tcl_word(run.input_port) + "\n";
+    text += "set output_port " + tcl_word(run.output_port) + "\n";
+    text += "set report_file " + tcl_word(fs::absolute(report).string()) + "\n";
+    text += "source " + tcl_word(spice::source_file("tcl/sta.tcl").string()) + "\n";
+    std::ofstream file(folder / "run.tcl", std::ios::binary | std::ios::trunc);
+    file << text;
+    file.close();
+    if (!file) {
+        throw Error("cannot write " + (folder / "run.tcl").string());
+    }
+
+    // run
+    const auto status = spice::run_tool({program, "-no_init", "-exit", "run.tcl"}, folder, log);
+    const auto see = ", see " + log.string();
+    if (WIFSIGNALED(status)) {
+        throw Error("OpenSTA was killed by signal " + std::to_string(WTERMSIG(status)) + see);
+    }
+    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
+        std::string first;
+        std::istringstream lines(read_text(log));
+        for (std::string line; std::getline(lines, line) && first.empty();) {
+            if (text::starts_with(line, "Error")) {
+                first = " (" + text::trim(line) + ")";
+            }
+        }
+        throw Error("OpenSTA exited with status " + std::to_string(WEXITSTATUS(status)) + first + see);
+    }
+    if (!fs::exists(report)) {
+        throw Error("OpenSTA wrote no report " + report.string() + see);
+    }
+
+    try {
+        return parse_report(read_text(report), read_text(log));
+    } catch (const Error& error) {
+        throw Error(error.what() + see);
+    }
+}
+
+}  // namespace haloop::sta
