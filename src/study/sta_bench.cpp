@@ -68,7 +68,7 @@ std::vector<bus::BusPoint> sta_points(const StaSample& sample)
         points.push_back(point);
     };
     for (double length : sample.plain_lengths)
-        for (auto edge : sample.edges)
+        for (auto edge : sample.plain_edges)
             add(length, bus::Pattern::c, edge);
     for (const auto* lengths : {&sample.train_lengths, &sample.check_lengths})
         for (double length : *lengths)
@@ -127,8 +127,9 @@ std::vector<std::string> sta_figure_names(const std::vector<StaSample>& samples)
 }
 
 StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::PoolSettings& settings,
-                   const fs::path& views_folder, const std::string& run_name, std::ostream& out)
+                   const fs::path& views_root, const std::string& run_name, std::ostream& out)
 {
+    auto views_folder = views_root / pair_tag(sample.pair);
     auto driver = driver_use(source, sample.pair.driver);
     auto receiver = receiver_use(source, sample.pair.receiver);
     const auto& header = liberty(source, sample.pair.driver).header;
@@ -137,6 +138,11 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
         throw Error(fmt::format("{} and {} have different thresholds", sample.pair.driver, sample.pair.receiver));
     double resistance = driver_resistance(source, sample.pair.driver);
     bus::Geometry geometry;
+
+    for (auto edge : sample.edges)
+        if (std::find(sample.plain_edges.begin(), sample.plain_edges.end(), edge) == sample.plain_edges.end())
+            out << fmt::format("# left out: pair {} pattern c {} edge, every length: {}\n", pair_tag(sample.pair),
+                               bus::wave_name(edge), sample.plain_reason);
 
     // ngspice RC runs
     auto points = sta_points(sample);
@@ -246,7 +252,7 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
         auto report = time(fmt::format("{}_{}_plain", prefix, spice::number(length)), view,
                            {"plain SPEF: every signal-to-signal coupling as a coupling capacitance",
                             "written by " + run_name}, true);
-        for (auto edge : sample.edges)
+        for (auto edge : sample.plain_edges)
             place(find(bus::Pattern::c, length, edge), report, view.net(victim_name).total() + pin);
     }
 

@@ -37,9 +37,9 @@ struct StaOutcome {
     Figures figures;       // the fitted factors, then the delays and slews of every timed path
 };
 
-// runs one sample at the source's corner and writes its views to views_folder; comment lines go to out
+// runs one sample at the source's corner and writes its views to views_root/TAG; comment lines go to out
 StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::PoolSettings& settings,
-                   const std::filesystem::path& views_folder, const std::string& run_name, std::ostream& out);
+                   const std::filesystem::path& views_root, const std::string& run_name, std::ostream& out);
 
 // the worst errors, counts and headroom over every sample, then each sample's figures
 Figures sta_figures(const std::vector<StaOutcome>& outcomes, std::ostream& out);

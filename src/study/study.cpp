@@ -228,8 +228,8 @@ std::vector<double> lengths(const toml::table& table, const std::string& key, co
 
 StaSample read_sta(const toml::table& table, const std::string& where)
 {
-    known_keys(table, {"pair", "layer", "edges", "plain_lengths_um", "train_lengths_um", "check_lengths_um",
-                       "ramp_2080_ps", "load_ff"}, where);
+    known_keys(table, {"pair", "layer", "edges", "plain_edges", "plain_reason", "plain_lengths_um", "train_lengths_um",
+                       "check_lengths_um", "ramp_2080_ps", "load_ff"}, where);
     StaSample sample;
     auto pair = list<std::string>(table, "pair", where);
     if (pair.size() != 2)
@@ -240,6 +240,21 @@ StaSample read_sta(const toml::table& table, const std::string& where)
         throw Error(fmt::format("{}: layer is {}, not m6 or m4", where, sample.layer));
     for (const auto& text : list<std::string>(table, "edges", where))
         sample.edges.push_back(bus::parse_edge(text));
+    sample.plain_edges = sample.edges;
+    if (table.contains("plain_edges")) {
+        sample.plain_edges.clear();
+        for (const auto& text : list<std::string>(table, "plain_edges", where)) {
+            auto edge = bus::parse_edge(text);
+            if (std::find(sample.edges.begin(), sample.edges.end(), edge) == sample.edges.end())
+                throw Error(fmt::format("{}: plain_edges holds {}, which edges does not", where, text));
+            sample.plain_edges.push_back(edge);
+        }
+        sample.plain_reason = table["plain_reason"].value_or(std::string());
+        if (sample.plain_reason.empty())
+            throw Error(fmt::format("{}: plain_edges leaves an edge out, and plain_reason must say why", where));
+    } else if (table.contains("plain_reason")) {
+        throw Error(fmt::format("{}: plain_reason explains plain_edges, and there is none", where));
+    }
     sample.plain_lengths = lengths(table, "plain_lengths_um", where);
     sample.train_lengths = lengths(table, "train_lengths_um", where);
     sample.check_lengths = lengths(table, "check_lengths_um", where);
@@ -307,9 +322,9 @@ Study read_study(const std::filesystem::path& file)
         study.checks = read_checks(*table, where + " [checks]");
     if (root.contains("sta")) {
         std::set<std::string> tags;
-        for (const auto* entry : table_list(root, "sta", {"pair", "layer", "edges", "plain_lengths_um",
-                                                          "train_lengths_um", "check_lengths_um", "ramp_2080_ps",
-                                                          "load_ff"}, where)) {
+        for (const auto* entry : table_list(root, "sta", {"pair", "layer", "edges", "plain_edges", "plain_reason",
+                                                          "plain_lengths_um", "train_lengths_um", "check_lengths_um",
+                                                          "ramp_2080_ps", "load_ff"}, where)) {
             study.sta.push_back(read_sta(*entry, where + " [[sta]]"));
             if (!tags.insert(pair_tag(study.sta.back().pair)).second)
                 throw Error(fmt::format("{}: two [[sta]] samples have the flavour tag {}, so their figures would share "

@@ -79,6 +79,8 @@ struct StaSample {
     Pair pair;
     std::string layer = "m6";
     std::vector<bus::Wave> edges;
+    std::vector<bus::Wave> plain_edges;  // of pattern c, the edges unless the study names fewer
+    std::string plain_reason;            // why pattern c runs fewer edges
     std::vector<double> plain_lengths;  // um
     std::vector<double> train_lengths;
     std::vector<double> check_lengths;

@@ -1,6 +1,10 @@
 #include <algorithm>
 #include <cmath>
+#include <fstream>
 #include <set>
+#include <sstream>
+
+#include <sys/wait.h>
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
@@ -8,6 +12,8 @@
 #include "bus/pattern.hpp"
 #include "bus/window.hpp"
 #include "error.hpp"
+#include "scratch.hpp"
+#include "spice/pool.hpp"
 #include "sta/views.hpp"
 #include "study/setup.hpp"
 #include "wire/ladder.hpp"
@@ -159,4 +165,25 @@ TEST_CASE("the base SDC gives the ramp's slew, the load and zero delays in ps an
     REQUIRE(text.find("set_input_transition 64 [all_inputs]\n") != std::string::npos);
     REQUIRE(text.find("set_load 2 [all_outputs]\n") != std::string::npos);
     REQUIRE(text.find("derate") == std::string::npos);
+}
+
+TEST_CASE("Yosys reads the Verilog against the kit's cells, 30 drivers and 30 receivers")
+{
+    RPair pair;
+    auto window = bus::make_window(bus::Geometry{}, "m6");
+    ScratchPool folder("haloop-test-yosys");
+    std::ofstream(folder.path / "bus.v") << sta::verilog(window, pair.driver, pair.receiver);
+    std::string script;
+    for (const auto* cell : {"BUFx10_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"})
+        script += "read_liberty -lib " + study::liberty(pair.source, cell).file.string() + "; ";
+    script += "read_verilog bus.v; hierarchy -check -top bus; stat";
+    int status = spice::run_tool({"yosys", "-p", script}, folder.path, folder.path / "yosys.log");
+    std::ifstream file(folder.path / "yosys.log");
+    std::stringstream log;
+    log << file.rdbuf();
+    INFO(log.str());
+    REQUIRE(WIFEXITED(status));
+    REQUIRE(WEXITSTATUS(status) == 0);
+    REQUIRE(log.str().find("30   BUFx10_ASAP7_75t_R") != std::string::npos);
+    REQUIRE(log.str().find("30   NAND2xp5_ASAP7_75t_R") != std::string::npos);
 }

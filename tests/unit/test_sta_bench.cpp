@@ -1,0 +1,142 @@
+#include <filesystem>
+#include <sstream>
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+
+#include "error.hpp"
+#include "scratch.hpp"
+#include "study/bench.hpp"
+#include "study/setup.hpp"
+#include "study/sta_bench.hpp"
+#include "study/study.hpp"
+
+using namespace haloop;
+using Catch::Approx;
+
+namespace {
+
+std::filesystem::path scratch(const std::string& name, const std::string& text)
+{
+    return scratch_file("haloop-test-sta-bench", name, text);
+}
+
+const char* sample_text = R"(name = "s"
+corners = ["tt"]
+
+[[sta]]
+pair = ["BUFx10_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]
+layer = "m6"
+edges = ["rise", "fall"]
+plain_lengths_um = [500, 900]
+train_lengths_um = [400, 575]
+check_lengths_um = [550]
+)";
+
+std::string with(const std::string& from, const std::string& to)
+{
+    std::string text = sample_text;
+    auto at = text.find(from);
+    REQUIRE(at != std::string::npos);
+    return text.replace(at, from.size(), to);
+}
+
+}  // namespace
+
+TEST_CASE("an sta sample reads its pair, edges and three kinds of length")
+{
+    auto study = study::read_study(scratch("good.toml", sample_text));
+    REQUIRE(study.sta.size() == 1);
+    const auto& sample = study.sta.front();
+    REQUIRE(sample.pair.driver == "BUFx10_ASAP7_75t_R");
+    REQUIRE(sample.edges.size() == 2);
+    REQUIRE(sample.train_lengths == std::vector<double>{400, 575});
+    REQUIRE(sample.ramp_2080 == 48);
+    REQUIRE(sample.load == 2);
+
+    auto points = study::sta_points(sample);
+    REQUIRE(points.size() == (2 + 2 + 1) * 2);
+    REQUIRE(points.front().name() == "r_m6_500_c_rc_rise");
+    REQUIRE(points.back().name() == "r_m6_550_a_rc_fall");
+    for (const auto& point : points) {
+        REQUIRE_FALSE(point.inductance);
+        REQUIRE(point.ramp == Approx(80));
+    }
+}
+
+TEST_CASE("an sta sample refuses a check length that trained, a bad pair and an unknown key")
+{
+    REQUIRE_THROWS_AS(study::read_study(scratch("check.toml", with("check_lengths_um = [550]",
+                                                                   "check_lengths_um = [575]"))), Error);
+    REQUIRE_THROWS_AS(study::read_study(scratch("twice.toml", with("[400, 575]", "[400, 400]"))), Error);
+    REQUIRE_THROWS_AS(study::read_study(scratch("pair.toml", with("\"NAND2xp5_ASAP7_75t_R\"]", "]"))), Error);
+    REQUIRE_THROWS_AS(study::read_study(scratch("key.toml", with("layer = \"m6\"", "layers = \"m6\""))), Error);
+    REQUIRE_THROWS_AS(study::read_study(scratch("layer.toml", with("layer = \"m6\"", "layer = \"m5\""))), Error);
+    REQUIRE_THROWS_AS(study::read_study(scratch("long.toml", with("[500, 900]", "[500, 5001]"))), Error);
+    REQUIRE_THROWS_AS(study::read_study(scratch("empty.toml", with("[500, 900]", "[]"))), Error);
+
+    std::string twice = sample_text;
+    twice += twice.substr(twice.find("[[sta]]"));
+    REQUIRE_THROWS_AS(study::read_study(scratch("tag.toml", twice)), Error);
+}
+
+TEST_CASE("the R pair's tables end at 368.64 fF and 320 ps, and the ramp gives 64 ps", "[pdk]")
+{
+    auto source = study::kit_source("tt", std::nullopt);
+    auto limits = study::table_limits(source, {"BUFx10_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"});
+    REQUIRE(limits.max_capacitance == Approx(368.64));
+    REQUIRE(limits.last_slew == Approx(320));
+    const auto& header = study::liberty(source, "BUFx10_ASAP7_75t_R").header;
+    REQUIRE(study::input_slew(header, 80) == Approx(64));
+    auto halved = header;
+    halved.slew_derate = 0.5;
+    REQUIRE(study::input_slew(halved, 80) == Approx(128));
+    halved.slew_derate = 0;
+    REQUIRE_THROWS_AS(study::input_slew(halved, 80), Error);
+}
+
+TEST_CASE("the sta figures take the worst error over every sample, in either order")
+{
+    study::StaOutcome first, second;
+    first.stages = {{"a", 103, 100}};
+    first.paths = {{"a", 96, 100}};
+    first.warnings = 1;
+    first.beyond = 2;
+    first.headroom = 30;
+    first.figures = {{"r_opposite_factor_rise", 2.6}};
+    second.stages = {{"b", 92, 100}};
+    second.paths = {{"b", 102, 100}};
+    second.headroom = 12;
+
+    for (const auto& outcomes : {std::vector<study::StaOutcome>{first, second},
+                                 std::vector<study::StaOutcome>{second, first}}) {
+        std::ostringstream out;
+        auto figures = study::sta_figures(outcomes, out);
+        REQUIRE(study::figure(figures, "worst_stage_error_pct") == Approx(8));
+        REQUIRE(study::figure(figures, "worst_path_error_pct") == Approx(4));
+        REQUIRE(study::figure(figures, "opensta_warnings") == 1);
+        REQUIRE(study::figure(figures, "paths_compared") == 2);
+        REQUIRE(study::figure(figures, "paths_beyond_table") == 2);
+        REQUIRE(study::figure(figures, "least_table_headroom_pct") == Approx(12));
+        REQUIRE(study::figure(figures, "r_opposite_factor_rise") == Approx(2.6));
+    }
+
+    // with nothing judged there is no worst error to print, and the bench fails on its own account
+    std::ostringstream out;
+    auto figures = study::sta_figures({study::StaOutcome{}}, out);
+    REQUIRE_THROWS_AS(study::figure(figures, "worst_path_error_pct"), Error);
+}
+
+TEST_CASE("the sta goals record every path figure and the fitted factors", "[pdk]")
+{
+    auto study = study::read_study(scratch("goals.toml", sample_text));
+    std::ostringstream out;
+    REQUIRE(study::write_goals(study, "sta", out) == 0);
+    auto text = out.str();
+    REQUIRE(text.find("name = \"sta_r_opposite_factor_fall\"\nfigure = \"sta.r_opposite_factor_fall\"\nstretch = "
+                      "true\n\n") != std::string::npos);
+    REQUIRE(text.find("name = \"sta_least_table_headroom\"\nfigure = \"sta.least_table_headroom_pct\"\nstretch = "
+                      "true\nunit = \"%\"\n") != std::string::npos);
+    REQUIRE(text.find("figure = \"sta.r_m6_550_a_rc_fall_spice_slew_ps\"") != std::string::npos);
+    REQUIRE(text.find("worst_path_error") == std::string::npos);
+}
