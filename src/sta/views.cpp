@@ -88,8 +88,13 @@ Parasitics extract(const bus::Window& window, const wire::Ladder& ladder, const 
         throw Error("a SPEF holds the RC ladder, and this ladder has inductance");
     int sections = ladder.sections;
 
+    // every node of a signal wire, as the deck names it, to its net and SPEF name; any other node is AC ground
     Parasitics parasitics;
-    std::map<int, int> net_of;  // conductor to net
+    struct Place {
+        int net = -1;
+        std::string name;
+    };
+    std::map<std::string, Place> places;
     for (size_t k = 0; k < window.signals.size(); ++k) {
         const auto& signal = window.signals[k];
         Net net;
@@ -99,42 +104,41 @@ Parasitics extract(const bus::Window& window, const wire::Ladder& ladder, const 
         net.receiver_pin = receiver_instance(signal) + ":" + receiver.input;
         net.driver_cell = driver.netlist.name;
         net.receiver_cell = receiver.netlist.name;
-        net_of[signal.conductor] = static_cast<int>(parasitics.nets.size());
+        for (int index = 0; index <= sections; ++index) {
+            auto name = index == 0 ? net.driver_pin
+                        : index == sections ? net.receiver_pin
+                                            : fmt::format("{}:{}", net.name, index);
+            places[wire::node(window.conductors.at(signal.conductor), index, sections)] = {static_cast<int>(k), name};
+        }
         parasitics.nets.push_back(net);
     }
-    auto node = [&](int net, int index) {
-        const auto& owner = parasitics.nets[net];
-        if (index == 0)
-            return owner.driver_pin;
-        if (index == sections)
-            return owner.receiver_pin;
-        return fmt::format("{}:{}", owner.name, index);
-    };
-    auto net_index = [&](int conductor) {
-        auto found = net_of.find(conductor);
-        return found == net_of.end() ? -1 : found->second;
+    auto place = [&](const std::string& node) {
+        auto found = places.find(node);
+        return found == places.end() ? Place{} : found->second;
     };
 
     for (const auto& element : ladder.elements) {
-        int first = net_index(element.conductor);
-        int second = element.other >= 0 ? net_index(element.other) : -1;
+        auto first = place(element.node_a), second = place(element.node_b);
         switch (element.kind) {
         case wire::Element::resistor:
-            if (first >= 0)
-                parasitics.nets[first].resistors.push_back(
-                    {node(first, element.section), node(first, element.section + 1), element.value});
+            if (first.net < 0 && second.net < 0)
+                break;
+            if (first.net != second.net)
+                throw Error(fmt::format("{} joins {} and {}, which are not nodes of one signal wire", element.name,
+                                        element.node_a, element.node_b));
+            parasitics.nets[first.net].resistors.push_back({first.name, second.name, element.value});
             break;
         case wire::Element::capacitor: {
             double femto = element.value * 1e15;
-            if (first >= 0 && second >= 0) {
-                parasitics.nets[first].couplings.push_back(
-                    {node(first, element.section), second, node(second, element.section), femto});
-                parasitics.nets[second].couplings.push_back(
-                    {node(second, element.section), first, node(first, element.section), femto});
-            } else if (first >= 0) {
-                parasitics.nets[first].ground.push_back({node(first, element.section), femto});
-            } else if (second >= 0) {
-                parasitics.nets[second].ground.push_back({node(second, element.section), femto});
+            if (first.net >= 0 && second.net >= 0) {
+                if (first.net == second.net)
+                    throw Error(fmt::format("{} lies across one signal wire", element.name));
+                parasitics.nets[first.net].couplings.push_back({first.name, second.net, second.name, femto});
+                parasitics.nets[second.net].couplings.push_back({second.name, first.net, first.name, femto});
+            } else if (first.net >= 0) {
+                parasitics.nets[first.net].ground.push_back({first.name, femto});
+            } else if (second.net >= 0) {
+                parasitics.nets[second.net].ground.push_back({second.name, femto});
             }
             break;
         }

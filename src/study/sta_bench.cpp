@@ -314,8 +314,18 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
             continue;
         auto name = entry.point.name();
         if (!entry.range.inside) {
-            for (const auto& reason : entry.range.reasons)
-                out << fmt::format("# beyond the table: {}: {}\n", name, reason);
+            // OpenSTA reports every net of the window, so only the victim's pins are named
+            size_t others = 0;
+            for (const auto& reason : entry.range.reasons) {
+                bool victim = reason.find(" at " + run.driver_pin + ":") != std::string::npos ||
+                              reason.find(" at " + run.receiver_pin + ":") != std::string::npos;
+                if (victim || reason.rfind("OpenSTA ", 0) != 0)
+                    out << fmt::format("# beyond the table: {}: {}\n", name, reason);
+                else
+                    ++others;
+            }
+            if (others > 0)
+                out << fmt::format("# beyond the table: {}: {} more OpenSTA violations on other nets\n", name, others);
             if (entry.role == Timed::train) {
                 std::cerr << fmt::format("{} trained the factor beyond the table\n", name);
                 ok = false;

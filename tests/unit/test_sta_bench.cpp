@@ -75,9 +75,31 @@ TEST_CASE("an sta sample refuses a check length that trained, a bad pair and an 
     REQUIRE_THROWS_AS(study::read_study(scratch("long.toml", with("[500, 900]", "[500, 5001]"))), Error);
     REQUIRE_THROWS_AS(study::read_study(scratch("empty.toml", with("[500, 900]", "[]"))), Error);
 
+    REQUIRE_THROWS_AS(study::read_study(scratch("plain.toml", with("layer = \"m6\"",
+                                                                   "layer = \"m6\"\nplain_edges = [\"fall\"]"))),
+                      Error);
+    REQUIRE_THROWS_AS(study::read_study(scratch("reason.toml", with("layer = \"m6\"",
+                                                                    "layer = \"m6\"\nplain_reason = \"why\""))),
+                      Error);
+    auto single = with("edges = [\"rise\", \"fall\"]", "edges = [\"fall\"]\nplain_edges = [\"rise\"]\nplain_reason = \"why\"");
+    REQUIRE_THROWS_AS(study::read_study(scratch("foreign.toml", single)), Error);
+
     std::string twice = sample_text;
     twice += twice.substr(twice.find("[[sta]]"));
     REQUIRE_THROWS_AS(study::read_study(scratch("tag.toml", twice)), Error);
+}
+
+TEST_CASE("pattern c may run fewer edges than pattern a, with a reason")
+{
+    auto study = study::read_study(scratch("fewer.toml", with("layer = \"m6\"", "layer = \"m6\"\nplain_edges = "
+                                                                                "[\"fall\"]\nplain_reason = \"why\"")));
+    const auto& sample = study.sta.front();
+    REQUIRE(sample.plain_edges == std::vector<bus::Wave>{bus::Wave::fall});
+    REQUIRE(sample.plain_reason == "why");
+    auto points = study::sta_points(sample);
+    REQUIRE(points.size() == 2 + (2 + 1) * 2);
+    REQUIRE(points.front().name() == "r_m6_500_c_rc_fall");
+    REQUIRE(points[1].name() == "r_m6_900_c_rc_fall");
 }
 
 TEST_CASE("the R pair's tables end at 368.64 fF and 320 ps, and the ramp gives 64 ps", "[pdk]")

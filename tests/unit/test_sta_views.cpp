@@ -187,3 +187,26 @@ TEST_CASE("Yosys reads the Verilog against the kit's cells, 30 drivers and 30 re
     REQUIRE(log.str().find("30   BUFx10_ASAP7_75t_R") != std::string::npos);
     REQUIRE(log.str().find("30   NAND2xp5_ASAP7_75t_R") != std::string::npos);
 }
+
+TEST_CASE("the SPEF follows the ladder's own nodes, and a resistor between two wires is refused")
+{
+    RPair pair;
+    auto window = bus::make_window(bus::Geometry{}, "m6");
+    auto ladder = wire::build_ladder(window.conductors, window.couplings, 500, 2, false);
+    auto coupling = std::find_if(ladder.elements.begin(), ladder.elements.end(), [&](const wire::Element& element) {
+        return element.kind == wire::Element::capacitor && element.node_a == "m6_6_1" && element.node_b == "m6_7_1";
+    });
+    REQUIRE(coupling != ladder.elements.end());
+    coupling->node_a = "0";
+    auto parasitics = sta::extract(window, ladder, pair.driver, pair.receiver);
+    REQUIRE(parasitics.net("m6_7").couplings.size() == 2 * 3 - 1);
+    REQUIRE(parasitics.net("m6_7").total() == Approx(0.24 * 500).epsilon(1e-6));
+    REQUIRE(parasitics.net("m6_6").total() == Approx(0.24 * 500 - 0.07 * 250).epsilon(1e-6));
+
+    auto resistor = std::find_if(ladder.elements.begin(), ladder.elements.end(), [&](const wire::Element& element) {
+        return element.kind == wire::Element::resistor && element.node_a == "m6_7_1";
+    });
+    REQUIRE(resistor != ladder.elements.end());
+    resistor->node_b = "m6_6_2";
+    REQUIRE_THROWS_AS(sta::extract(window, ladder, pair.driver, pair.receiver), Error);
+}
