@@ -1,7 +1,7 @@
 Design review
 =============
 
-These are the failing cases found in the plan of Haloop by its design review, two of them while its findings were being checked, and by a second review that read the plan and simulated nothing (the four rows after the section-count row). The rows after those are cases found by running the built tool. A part that is not built yet is named by its key in signoff/pending.
+These are the failing cases found in the plan of Haloop by its design review, two of them while its findings were being checked, and by a second review that read the plan and simulated nothing (the four rows after the section-count row). The rows after those are cases found by running the built tool, up to the three rows at the end, which come from a review of the plan's changes after the first landing by a reviewer who had no part in them, each checked against the kit's Liberty or an OpenSTA run before the plan was changed. A part that is not built yet is named by its key in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +29,8 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - Not built, ``plan:derate:fit``, ``plan:derate:unit_test`` and ``plan:fault:derate_dropped``.
    * - BUFx10_ASAP7_75t_R has a max_capacitance of 368.64 fF. The decoupled load is 380 fF at 1000 um and 570 fF at 1500 um, and OpenSTA silently extrapolates past the end of the table.
      - medium
-     - OpenSTA delays are compared with ngspice only at points where the OpenSTA report shows no electrical violation. A point past the table is still simulated and reported, and its STA rows stay on the pending list until a Liberty written by Haloop reaches that load. Not built.
-     - Unit test "kit the first cells in the kit Liberty" reads 368.64 fF as the last load index. The comparison limit is not built, ``plan:sta:table_range`` and ``plan:liberty:haloop``.
+     - OpenSTA delays are compared with ngspice only at points where the load is within the driver's max_capacitance, the ngspice far-end slew within the receiver's last slew index and the OpenSTA report free of violations. A point past the table is still simulated and reported, and its STA rows stay on the pending list until a Liberty written by Haloop reaches that load. Built. ``haloop run studies/sta.toml`` at commit 9087ad0 placed nine paths of the R pair beyond the tables, among them r_m6_1000_a_rc_rise at 470.60 fF.
+     - Unit tests "kit the first cells in the kit Liberty" (368.64 fF as the last load index), "a point just inside each table limit is compared and one just past it is not" and "a decoupled victim at 1500 um breaks the driver's max_capacitance". The points beyond the tables stand under ``plan:liberty:haloop``.
    * - A signoff configuration runs all its benches at each of its corners. With four corners, each costing 4.5 to 4.9 times as much as tt, the benches needed 57 to 76 minutes without build and install, more than the 60 minutes that CI allows.
      - high
      - signoff/haloop.toml holds tt alone, with the cells, bus and reference benches and the faults. signoff/haloop-corners.toml runs ff and ss with the cells bench of the six cells and a thin bus sample (the three pairs on m6 at 1000 um, patterns a, b and c, RC and RLC, rising edge). lowv stays in studies/lowv.toml until Haloop writes its own Liberty. The tt configuration is built with four of the five faults of the plan, and a fifth of its own for the cells bench. Built.
@@ -111,3 +111,15 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - medium
      - None yet.
      - The stalled run of the row above. Open, ``plan:spice:stall``.
+   * - A switching factor of 2 for couplings between opposite edges is too small. At 500 um pattern a adds 51.9 ps to the rising ngspice delay of pattern c, while a factor of 2 adds 70 fF, about 33 ps through the kit's 0.41 ps/fF and the wire. On a SPEF of the victim alone OpenSTA read the rising stage at 120.2 ps with factor 2 against 139.9 ps in ngspice (-14.1 %), past the 10 % bound, so the pattern a check would fail on every run and a fault on it could not be judged.
+     - high
+     - The opposite-edge factor k_E is fitted for each edge by least squares to the ngspice RC stage delays of pattern a at training lengths and judged at lengths that the fit never saw, and each edge gets a decoupled SPEF of its own. Built. In the run of studies/ci-sta.toml at commit 9087ad0 the R pair fitted 2.644 rising and 2.242 falling at tt, and its stage delays at 475 and 550 um met ngspice within 0.1 %.
+     - Unit tests "the factor fit recovers a known factor from synthetic delays", "decoupled nets of pattern a ground equal edges at 0 and opposite edges at k" and "victim SPEF totals at 1000 um follow the letter's values by hand". Signoff rows ``sta_stage_error`` and ``sta_path_error`` at tt, ff and ss. Fault ``opposite_coupling_factor_one``.
+   * - The CI budget left out the STA bench, faults that rebuild from an empty folder at 105 s each, and the sample of Haloop's own Liberty, whose lumped-load runs take 5 to 12 s at 368.64 fF. Recomputed, CI reached about 60 minutes, against the 60 that it has.
+     - high
+     - Faults rebuild through ccache and recompile only what their patch touches. The STA bench runs only RC decks, which the cache shares with other benches where their text is equal, and its OpenSTA runs take about 0.4 s each. The sample of Haloop's own Liberty is timed before it lands. Built for the STA bench.
+     - The whole .ci/run of each landing on a clean clone held to two cores, with its time in the closing note. The Liberty sample is not built, ``plan:liberty:haloop``.
+   * - The table range of the plan was wrong. The ngspice far-end slew of pattern a passes 320 ps near 845 um, not past 900 um. Every input pin of the kit's cells has a max_transition of 320 ps, so OpenSTA flags a slow edge from its own slew. BUFx4f_ASAP7_75t_SL has a max_capacitance of 184.32 fF, so the SL pair has no pattern a point inside its tables at 500 um or more.
+     - medium
+     - Both the ngspice slew filter and OpenSTA's electrical report apply, the lengths of each sample keep 10 % of headroom on load and slew, and each pair takes lengths from its own driver's limits. Built. OpenSTA reads the rising far end of pattern a about a third slower than ngspice at the fitted factor, so the plan's training length of 700 um lay beyond the table in OpenSTA (352 ps) and 575 um took its place. The SL pair runs 200 to 650 um, and the corners sample trains at 250 and 350 um, because at ss the rising far end passes 288 ps in OpenSTA near 375 um.
+     - Unit tests "a point just inside each table limit is compared and one just past it is not" and "headroom is the least of the three margins". The [[goal]] on ``spec.sta_least_table_headroom``, at least 10 %, in both configurations (10.6 % at tt, 56.4 % at ff and 15.2 % at ss in the runs at commit 9087ad0).

@@ -3,7 +3,7 @@ Haloop reference manual
 
 Haloop measures how far the RC and the RLC model of a coupled on-chip bus differ in far-end delay and glitch. The bus copies the two-layer structure of Qi et al., "Simulation of Interconnect Inductive Impact in the Presence of Process Variations in 90 nm and Beyond" (IEEE Electron Device Letters, 2006, Section II and Figs. 1 and 2), and uses the per-micron wire values given there. ASAP7 standard cells drive and receive each signal, and ngspice simulates them at transistor level with the BSIM-CMG models of the kit. All figures come from ngspice runs that Haloop writes and runs. A failed run is reported with its reason, and no default value takes its place.
 
-The SPEF and SDC views, the OpenSTA comparison, the net derate, the noise sweep, the threshold search and the report are not built yet, and signoff/pending lists them with the other open items.
+From the RC runs Haloop also writes a Verilog netlist, a SPEF and an SDC of the bus that OpenSTA reads, and holds OpenSTA's stage and path delays to ngspice. The net derate and its derated SDC, the noise sweep, the threshold search and the report are not built yet, and signoff/pending lists them with the other open items.
 
 Bus window
 ----------
@@ -303,10 +303,196 @@ An entry cannot show by its content which deck produced it, so a stale entry is 
    * - build/cache/XX/KEY.meas
      - measure lines of one successful run, XX being the first two hex digits of the key
 
+Views for OpenSTA
+-----------------
+
+Haloop writes the RC bus in the three views that a timing engineer loads into OpenSTA: a structural Verilog netlist, a SPEF and an SDC. The views come from the same window and ladder as the bus deck, so OpenSTA times the circuit that ngspice simulates, with the cells taken from their Liberty in place of their transistors.
+
+The Verilog module ``bus`` has the ports in_LAYER_SLOT and out_LAYER_SLOT for the 30 signals of the window (in_m6_0 to in_m4_14). Each signal has a driver instance XDLAYER_SLOT from its input port to the wire net LAYER_SLOT, and a receiver instance XRLAYER_SLOT from the wire net to its output port, named as in the deck. Side inputs of a receiver are tied to 1'b0 or 1'b1 at the levels that the deck holds them at (NAND2 B = 1, AOI21 A2 = 1 and B = 0, XOR2 B = 0), so that OpenSTA disables the arcs whose ``when`` condition those constants rule out.
+
+The SPEF follows IEEE 1481 with the units PS, FF and OHM. Each signal wire is one D_NET. Node 0 of the ladder is the driver's output pin (XDm6_7:Y), node N the receiver's input pin (XRm6_7:A), and the nodes between are m6_7:1 to m6_7:N-1. The nets are read from the elements of the RC ladder by their node names: a resistor between two nodes of one wire is a resistance of its net, and a resistor that joins two wires is refused. A capacitor between two signal wires is a coupling capacitance, listed on both nets. A capacitor from a signal wire to any other node (a grid strip, a power or ground wire, or a supply node) is a ground capacitance, because those conductors are not nets of the netlist and are AC ground. Pin capacitance is left out, because OpenSTA takes it from the Liberty. The total of each D_NET is the sum of its ground and coupling capacitance, 0.24 fF/um for every signal wire of the window, since each lies beside two signal or supply wires.
+
+OpenSTA grounds a coupling capacitance at its full value, so the plain SPEF times pattern c and cannot see the Miller effect of pattern a. For pattern a Haloop also writes a decoupled SPEF for each edge of the victim, in which every signal-to-signal coupling is grounded on both of its nets with a switching factor taken from the two wires' waves in pattern a.
+
+.. list-table:: Switching factors of the decoupled SPEF
+   :header-rows: 1
+
+   * - Waves of the two wires
+     - Factor
+   * - both rise or both fall
+     - 0
+   * - one of them held
+     - 1
+   * - one rises and the other falls
+     - k_E, fitted for the victim's edge E
+
+The victim therefore carries (0.10 + 2 x 0.07 k_E) fF/um. The header of each decoupled SPEF gives k_E, the training lengths that fitted it, and the study file, corner and commit of the run.
+
+The base SDC holds no derate.
+
+.. list-table:: Base SDC
+   :header-rows: 1
+
+   * - Line
+     - Value
+   * - ``set_units -time ps -capacitance fF``
+     - checked by OpenSTA against the library's units
+   * - ``create_clock -name vclk -period 10000``
+     - virtual clock
+   * - ``set_input_delay 0 -clock vclk [all_inputs]``
+     -
+   * - ``set_output_delay 0 -clock vclk [all_outputs]``
+     -
+   * - ``set_input_transition 64 [all_inputs]``
+     - the ramp's slew between the Liberty's slew thresholds, divided by slew_derate_from_library (64 ps for the 48 ps 20-80 % ramp and the kit's 10-90 % thresholds)
+   * - ``set_load 2 [all_outputs]``
+     - the receiver's output load, fF
+
+A study with [[sta]] writes its views to build/STUDY/CORNER/TAG: bus.v, base.sdc, TAG_LAYER_LENGTH_plain.spef for each pattern c length and TAG_LAYER_LENGTH_a_EDGE.spef for each pattern a length and edge.
+
+OpenSTA against ngspice
+-----------------------
+
+tcl/sta.tcl is the OpenSTA script. It reads the kit's Liberty files that the benches name for the pair (the newest date of each group), the Verilog, one SPEF and the base SDC, and takes the arnoldi delay calculator. The kit's SIMPLE libraries put timing groups on output pins, and OpenSTA warns about each with message 1212. That message is suppressed while a file whose name holds _SIMPLE_ is read and is restored after it. The script sets ``set_cmd_units -time ps -capacitance fF`` before it reads the SDC. For each far-end edge of the victim it writes, as JSON, the path delay from the input port to the output port through the far end with that edge, the stage delay from the input port to the receiver's input pin, the wire delay from the driver's output pin to the receiver's input pin, and the far-end slew. It also writes every max_capacitance and max_slew violation of the design that ``report_check_types -violators`` lists, with the two violation counts, and the wire capacitance of the victim net. OpenSTA 3.1 crashed on a pin's arrival property read before any timing search, so the script finds the paths first. Haloop refuses a report with an empty file, a missing section or path, a garbled or missing number, an unknown edge or check, or a list of violations that differs from the counts, and fails the run with the log named. Every line of the log that starts with Warning or Error is counted and printed on standard error.
+
+An [[sta]] sample names a driver and receiver pair, the victim's layer and edges, and three lists of lengths. The bench runs ngspice on the RC bus for pattern c at the plain lengths and for pattern a at the training and check lengths, at each edge. Pattern c is then timed with the plain SPEF, with nothing fitted. For pattern a the factor k_E of each edge is fitted so that OpenSTA's stage delays at the training lengths match the ngspice stage delays in least squares. The fit is Gauss-Newton with the slope of each delay taken as a secant through the last two factors. It starts from 2 and 3, ends when a step is below 0.0001, and refuses a factor outside 0 to 10 or a fit that has not settled after eight calls of OpenSTA per training length. Each call writes a decoupled SPEF at the trial factor for every training length. The decoupled SPEF of each training and check length is then written with the fitted factor and timed again. The training points are printed and not judged.
+
+A point is compared only where it lies inside the kit's tables. Its load on the driver, the SPEF total of the victim plus the receiver's input pin capacitance, must be within the driver's max_capacitance. Its ngspice far-end slew must be within the last input slew index of the receiver's tables from the switching pin, and OpenSTA's report must show no violation anywhere in the design. A value equal to its limit is inside. A point outside is printed with each limit it passed and counted in ``paths_beyond_table``, and a training point outside fails the bench, because its fit would rest on OpenSTA's extrapolation. OpenSTA reports each pin's slew at its worse edge, so a falling point whose rising slew passes the limit is left out as well. The headroom of a point is the least of 1 - value / limit over its load, its ngspice slew and its OpenSTA slew. The samples of the project keep 10 % on every point, and a [[goal]] of both configurations holds ``least_table_headroom_pct`` to at least 10, so that a small shift cannot move a point in or out unseen.
+
+The error of a compared path is (STA - ngspice) / ngspice, for the path delay and for the stage delay, and the worst of each is the greatest magnitude over every pattern and sample. The specification bounds both at 10 %, the bound for whole timed paths. A pattern of a sample with no compared path fails the bench.
+
+.. list-table:: Figures of the sta bench
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Unit
+   * - ``worst_path_error_pct``
+     - greatest \|STA - ngspice\| / ngspice of the path delay over the compared paths
+     - %
+   * - ``worst_stage_error_pct``
+     - the same for the stage delay
+     - %
+   * - ``opensta_warnings``
+     - warning and error lines of every OpenSTA run of the bench, the runs of the fit included
+     - none
+   * - ``paths_compared``
+     - compared paths of patterns a and c
+     - none
+   * - ``paths_beyond_table``
+     - paths of pattern c and check paths of pattern a outside the tables
+     - none
+   * - ``least_table_headroom_pct``
+     - least headroom over the paths inside the tables, training paths included
+     - %
+   * - ``TAG_opposite_factor_EDGE``
+     - the fitted k_E
+     - none
+   * - ``NAME_sta_stage_ps``, ``NAME_spice_stage_ps``
+     - stage delay in OpenSTA and in ngspice, for each run NAME (for example r_m6_550_a_rc_rise)
+     - ps
+   * - ``NAME_sta_path_ps``, ``NAME_spice_path_ps``
+     - path delay
+     - ps
+   * - ``NAME_sta_wire_ps``
+     - OpenSTA's wire delay
+     - ps
+   * - ``NAME_sta_slew_ps``, ``NAME_spice_slew_ps``
+     - far-end slew between the slew thresholds
+     - ps
+
+.. list-table:: Samples
+   :header-rows: 1
+
+   * - Study
+     - Pair and corners
+     - Pattern c
+     - Pattern a, training
+     - Pattern a, check
+   * - studies/ci-sta.toml
+     - R, tt
+     - 500, 600, 750 and 900 um
+     - 400 and 575 um
+     - 475 and 550 um
+   * - studies/ci-sta.toml
+     - L, tt
+     - 500, 600, 750 and 900 um
+     - 400 and 575 um
+     - 475 and 550 um
+   * - studies/ci-sta.toml
+     - SL, tt
+     - 300, 500 and 650 um, falling edge only
+     - 200 and 300 um
+     - 250 um
+   * - studies/ci-corners-sta.toml
+     - R, ff and ss
+     - 400, 500 and 600 um
+     - 250 and 350 um
+     - 300 um
+   * - studies/sta.toml, outside CI
+     - R, tt
+     - 1000, 1250 and 1500 um
+     - 400 and 575 um
+     - 700, 850 and 1000 um
+
+The plan trained the R pair at 400 and 700 um. At the fitted factor of 2.63 the rising far end of 700 um reads 352 ps in OpenSTA, against 263 ps in ngspice, so OpenSTA flags a max_slew violation on the receiver's input and the point lies beyond the table. 575 um took its place, where OpenSTA reads 286 ps, 10.6 % inside the limit. OpenSTA reads the far-end slew of pattern a 4 to 34 % slower than ngspice, because one grounded factor that matches the delay cannot also match the shape of an edge whose neighbours switch against it. The slew is reported and not judged. The SL pair's drivers end their tables at 184.32 fF, so its wires are shorter, and its pattern c rising edge is left out because ngspice does not run it (``plan:bus:sl_pattern_c_rise``). At ss the rising far end of pattern a passes 288 ps in OpenSTA near 375 um, so the corners sample trains at 250 and 350 um.
+
+The figures below come from ``haloop run studies/ci-sta.toml`` and ``haloop run studies/ci-corners-sta.toml`` at commit 9087ad0.
+
+.. list-table:: OpenSTA against ngspice on the RC bus, worst over the compared paths
+   :header-rows: 1
+
+   * - Pair
+     - Corner
+     - k_rise
+     - k_fall
+     - Compared
+     - Worst stage error
+     - Worst path error
+   * - R
+     - tt
+     - 2.644
+     - 2.242
+     - 12
+     - +3.40 % (900 um, c, fall)
+     - +3.63 % (750 um, c, fall)
+   * - L
+     - tt
+     - 2.483
+     - 2.068
+     - 12
+     - +8.48 % (500 um, c, rise)
+     - +6.61 % (750 um, c, fall)
+   * - SL
+     - tt
+     - 2.627
+     - 2.264
+     - 5
+     - +4.40 % (500 um, c, fall)
+     - +4.63 % (500 um, c, fall)
+   * - R
+     - ff
+     - 2.556
+     - 2.272
+     - 8
+     - +3.74 % (600 um, c, fall)
+     - +3.81 % (300 um, a, fall)
+   * - R
+     - ss
+     - 2.771
+     - 2.300
+     - 8
+     - +1.44 % (400 um, c, fall)
+     - +2.91 % (300 um, a, rise)
+
+At the check lengths of pattern a the stage delay agrees within 0.4 % at every corner, and the path delay reads 0.3 to 3.8 % slow. Pattern c reads the stage 1.0 to 8.5 % slow. The L pair reads slowest, 6.8 to 8.5 %, and the cause of its larger error has not been looked into. ``haloop run studies/sta.toml`` at the same commit compared pattern c at 1000 um within 3.6 % and placed nine paths beyond the tables, from r_m6_1250_c_rc_rise (ngspice far-end slew 367 ps) to r_m6_1000_a_rc_rise (load 470.6 fF against 368.64 fF). Those paths stand on signoff/pending under ``plan:liberty:haloop`` until Haloop writes a Liberty whose tables reach them.
+
+Unit tests hold the views, and OpenSTA's reading of them, against references of another kind. The victim's SPEF total at 1000 um is 0.24 fF/um times the length in the plain SPEF and (0.10 + 2 x 0.07 k) fF/um in the decoupled one, by hand. OpenSTA's report of the victim's wire capacitance equals the SPEF total within 0.1 %, which catches a unit slip. At 500 um OpenSTA's wire delay lies within 10 % of the Elmore delay R (C / 2 + Cl), 7.56 ps, and its far-end slew of each edge within 10 % of an ngspice run of pattern c. The rising and falling slews of that run differ by about a fifth, so a swapped edge misses as a factor of 2 would. Yosys reads the Verilog against the kit's cells and finds 30 drivers and 30 receivers.
+
 Study files
 -----------
 
-A study is a TOML file. An unknown key, a value of the wrong type or a value out of range is refused with the name of the key. A study needs a [bus], [cells] or [checks] table, and a [reference] or [convergence] table needs [bus].
+A study is a TOML file. An unknown key, a value of the wrong type or a value out of range is refused with the name of the key. A study needs a [bus], [cells] or [checks] table or an [[sta]] sample, and a [reference] or [convergence] table needs [bus].
 
 .. list-table:: Study file keys
    :header-rows: 1
@@ -435,6 +621,46 @@ A study is a TOML file. An unknown key, a value of the wrong type or a value out
      - ``frequency_ghz``
      - frequency of the loop inductance check
      - 5
+   * - [[sta]]
+     - ``pair``
+     - [driver, receiver], one sample for each flavour tag
+     - required
+   * - [[sta]]
+     - ``layer``
+     - victim layer, m6 or m4
+     - m6
+   * - [[sta]]
+     - ``edges``
+     - rise or fall, the victim's edges at the far end
+     - required
+   * - [[sta]]
+     - ``plain_edges``
+     - the edges of pattern c, a part of ``edges``
+     - ``edges``
+   * - [[sta]]
+     - ``plain_reason``
+     - why pattern c runs fewer edges, required with ``plain_edges``
+     - none
+   * - [[sta]]
+     - ``plain_lengths_um``
+     - lengths of pattern c on the plain SPEF
+     - required
+   * - [[sta]]
+     - ``train_lengths_um``
+     - lengths of pattern a that fit the opposite-edge factor, each once
+     - required
+   * - [[sta]]
+     - ``check_lengths_um``
+     - lengths of pattern a that judge it, none of them a training length
+     - required
+   * - [[sta]]
+     - ``ramp_2080_ps``
+     - input ramp from 20 to 80 %, 1 to 1000 ps
+     - 48
+   * - [[sta]]
+     - ``load_ff``
+     - receiver output load, 0 to 1000 fF
+     - 2
 
 Each entry of [[convergence.refine]] sets either ``sections`` or ``step_ps``, so that every refined run differs from its bus run in one respect. A refined run is named after its bus run with ``_nK`` for K sections or ``_tSps`` for a step of S ps appended (for example r_m6_1000_a_rlc_rise_n8).
 
@@ -470,6 +696,15 @@ Corner names are checked when a corner is used. A length below the shortest lega
    * - studies/checks.toml
      - the three checks against an independent reference, m6 at 1000 um
      - 4
+   * - studies/ci-sta.toml
+     - OpenSTA against ngspice, the R, L and SL pairs on m6, RC, tt (section "OpenSTA against ngspice")
+     - 41
+   * - studies/ci-corners-sta.toml
+     - the same for the R pair at ff and ss
+     - 12
+   * - studies/sta.toml
+     - the R pair on m6 past the kit's tables, tt, outside CI
+     - 16
 
 Commands
 --------
@@ -492,12 +727,12 @@ Haloop is built in build/cmake by setup.sh, and the binary is build/cmake/bin/ha
      - runs the study at one corner, the one signoff gives under signoff and otherwise ``--corner`` or the first of the study
      - the figures as ``name = value``, after comment lines starting with # that name the Liberty file of each cell and any older date passed over, each run left out with its reason, and at lowv the supply and the process of the models and header
    * - ``haloop goals STUDY BENCH``
-     - lists every bus figure that the study gives
+     - lists every bus figure and every sta figure but the worst errors and the warning count that the study gives
      - a stretch [[spec]] row with no bound and a [[goal]] row for each figure
 
 ``run``, ``plan`` and ``bench`` take ``-j N`` (1 to 64, default 2) and ``--corner C``. ``bench --write-reference`` writes the reference file of the study from the run instead of comparing with it. It leaves out pushout and noise ratio, and it is refused when a run failed. Figures are printed with six significant digits.
 
-``haloop run`` ends with the path of figures.csv and a line naming the stages that are not computed. A study with [convergence] also writes its report, but only when every run succeeded and every corner of the study ran, and the report names the commit (``git describe --always --dirty``), so ``haloop run`` fails outside a git checkout. The estimate of ``haloop plan`` charges 1.5 s for a cell run and 11 s (RC) or 22 s (RLC) for a bus run at 1000 um, scaled with length and divided by ``-j``. An RLC run with k times the letter's sections is charged k^1.3 times as much, and a run with a step of S ps (5 / S)^0.73 times as much, from planning runs at 1000 um (24 sections took about ten times as long as 4, and a 1 ps step 3.2 times as long as 5 ps). Its cached count is 0 when ngspice cannot be run.
+``haloop run`` ends with the path of figures.csv and a line naming the stages that are not computed. A study with [[sta]] also writes its views under build/NAME/CORNER, and ``haloop bench`` does the same. A study with [convergence] also writes its report, but only when every run succeeded and every corner of the study ran, and the report names the commit (``git describe --always --dirty``), so ``haloop run`` fails outside a git checkout. The estimate of ``haloop plan`` charges 1.5 s for a cell run and 11 s (RC) or 22 s (RLC) for a bus run at 1000 um, scaled with length and divided by ``-j``. An RLC run with k times the letter's sections is charged k^1.3 times as much, and a run with a step of S ps (5 / S)^0.73 times as much, from planning runs at 1000 um (24 sections took about ten times as long as 4, and a 1 ps step 3.2 times as long as 5 ps). Its cached count is 0 when ngspice cannot be run.
 
 The exit status is 0 when all runs succeeded and 1 when any run failed. An error that stops the command, such as a refused study file, a missing kit file or a matrix that is not positive definite, is printed as ``haloop: MESSAGE`` and gives status 2. After SIGTERM or SIGINT the command ends by that signal once its ngspice children have ended.
 
@@ -514,15 +749,15 @@ signoff runs every bench at every corner of a configuration, so the corners are 
      - Corners
      - Benches
    * - signoff/haloop.toml
-     - signoff/haloop.limits.toml (locked), signoff/haloop-bus.toml
+     - signoff/haloop.limits.toml and signoff/haloop-sta.limits.toml (locked), signoff/haloop-bus.toml, signoff/haloop-sta-paths.toml
      - tt
-     - cells, bus, reference, and the planted faults
+     - cells, bus, reference, sta, and the planted faults
    * - signoff/haloop-corners.toml
-     - signoff/haloop-corners.limits.toml (locked), signoff/haloop-corners-bus.toml
+     - signoff/haloop-corners.limits.toml and signoff/haloop-sta.limits.toml (locked), signoff/haloop-corners-bus.toml, signoff/haloop-corners-sta-paths.toml
      - ff, ss
-     - cells, and bus on the thin sample
+     - cells, bus on the thin sample, and sta on the R pair
 
-Each configuration lists the six cells of the library and ``no_liberty`` with its reason. signoff runs a bench only for a [[spec]] row, so every bus figure has a stretch row that gates nothing and a [[goal]] row that records it. ``haloop goals studies/ci-bus.toml bus`` writes signoff/haloop-bus.toml and ``haloop goals studies/ci-corners-bus.toml bus`` writes signoff/haloop-corners-bus.toml. lowv joins a configuration once Haloop writes its own Liberty there.
+Each configuration lists the six cells of the library and ``no_liberty`` with its reason. signoff runs a bench only for a [[spec]] row, so every bus figure has a stretch row that gates nothing and a [[goal]] row that records it. ``haloop goals studies/ci-bus.toml bus`` writes signoff/haloop-bus.toml and ``haloop goals studies/ci-corners-bus.toml bus`` writes signoff/haloop-corners-bus.toml. ``haloop goals studies/ci-sta.toml sta`` and ``haloop goals studies/ci-corners-sta.toml sta`` write signoff/haloop-sta-paths.toml and signoff/haloop-corners-sta-paths.toml in the same way. lowv joins a configuration once Haloop writes its own Liberty there.
 
 CI runs .ci/run, which builds Haloop with setup.sh, prints signoff/pending, and fails when an accuracy gate stands on that list. It then runs the unit tests with ctest, ``signoff run signoff/haloop.toml`` and ``signoff run signoff/haloop-corners.toml``. Only SIGNOFF PASS is signed off.
 
@@ -545,6 +780,10 @@ CI runs .ci/run, which builds Haloop with setup.sh, prints signoff/pending, and 
      - studies/ci-reference.toml
      - 4, the same decks as four bus runs, so they share cache entries
      - its bus figures and the four shift figures
+   * - sta
+     - studies/ci-sta.toml (studies/ci-corners-sta.toml at ff and ss)
+     - 41 RC runs and about 80 OpenSTA runs (12 and about 25 at each of ff and ss)
+     - the figures of section "OpenSTA against ngspice"
 
 The cells bench runs each timing group of the six cells, rising and falling, at table positions 0, 3 and 6 of both axes (the corners, edges and centre of the 7 by 7 tables of the kit). A group with a ``when`` condition holds its side inputs at the first values, counting up from all zeros, that the condition allows and that let the related pin through. A group without one is run in every side state that the function allows, and each point takes the figures of the state with the greatest delay, because a group that several states share must hold for the slowest. Only the group of AOI21xp5_ASAP7_75t_SL from B has more than one such state (A1 and A2 at 00, 01 and 10), so the bench makes 306 runs. A side state that makes a group invert against its ``timing_sense``, or a group without a condition that inverts in some states and not in others, is refused. Each cell drives a lumped capacitor of the table's load from a linear ramp whose slew between the slew thresholds equals the input slew of the table, scaled by slew_derate_from_library. Delay runs from the input at its threshold (first crossing) to the output at its threshold (last crossing), and slew runs between the slew thresholds of the output (last crossings). The error of each point is (ngspice - table) / \|table\|. A slow input on a small load can give a negative delay in the kit's table (AOI21xp5_ASAP7_75t_SL from A2, falling, at 320 ps and 0.36 fF is -1.15 ps at tt), so the magnitude keeps the sense of the error, and a table delay of zero is refused. The bench takes the median of absolute error for each group of cell, arc, edge and quantity, and prints two comment lines naming the group with the greatest median and the worst single point. A single median over all points would hide an arc that is wrong at every point, which the fault ``arc_axes_swapped`` plants.
 
@@ -596,6 +835,18 @@ A reference row of any pair counts toward the shift of its layer, length and mod
    * - ``m6_1000_rlc_glitch_shift``
      - reference.m6_1000_rlc_glitch_shift_pct
      - at most 2 %
+   * - ``sta_path_error``
+     - sta.worst_path_error_pct
+     - at most 10 %, also at ff and ss
+   * - ``sta_stage_error``
+     - sta.worst_stage_error_pct
+     - at most 10 %, also at ff and ss
+   * - ``sta_warnings``
+     - sta.opensta_warnings
+     - at most 0, also at ff and ss
+   * - [[goal]] ``spec.sta_least_table_headroom``
+     - sta.least_table_headroom_pct
+     - at least 10 %, the project's own, also at ff and ss
 
 The greatest median of each cell below comes from ``haloop run studies/ci-cells.toml`` at commit 1a29fbd, with the kit's netlists and the Liberty files that the bench names. lowv has no kit table, so it has no median.
 
@@ -864,6 +1115,11 @@ Each fault is a patch under tests/faults whose first line says that it is a deli
      - writes each coupling capacitance as two capacitors of the same value from its two conductors to ground
      - ``m6_1000_rc_glitch_shift``
      - 99.7 %
+   * - ``opposite_coupling_factor_one``
+     - src/study/sta_bench.cpp
+     - writes the opposite-edge couplings of each delivered decoupled SPEF with a factor of 1, while the fit itself runs as before
+     - ``sta_stage_error``
+     - worst stage error 36.9 %, against 10 %, in a signoff run of the faults at commit d8a6a51 with the R pair alone
    * - ``arc_axes_swapped``
      - src/study/cells.cpp
      - reads the tables of every arc from a pin named B with their axes exchanged, so that the arcs from B of NAND2xp5_ASAP7_75t_R, AOI21xp5_ASAP7_75t_SL and XOR2xp5_ASAP7_75t_L are wrong while the others stay right

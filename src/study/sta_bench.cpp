@@ -152,6 +152,7 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
         decks.push_back(bus::bus_deck(geometry, point, driver, receiver, source.supply, levels));
     }
     auto results = spice::run_all(decks, settings);
+    StaOutcome outcome;
     bool ok = true;
     for (const auto& result : results)
         if (!result.ok) {
@@ -223,7 +224,6 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
     run.input_port = "in_" + victim_name;
     run.output_port = "out_" + victim_name;
 
-    size_t warnings = 0;
     auto time = [&](const std::string& name, const sta::Parasitics& view, const std::vector<std::string>& comments,
                     bool deliver) {
         auto where = base / name;
@@ -236,7 +236,7 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
         auto report = sta::run_opensta(run, where);
         for (const auto& line : report.warnings)
             std::cerr << fmt::format("opensta {}: {}\n", name, line);
-        warnings += report.warnings.size();
+        outcome.warnings += report.warnings.size();
         return report;
     };
     auto place = [&](Timed& entry, const sta::StaReport& report, double load) {
@@ -257,7 +257,6 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
     }
 
     // pattern a on the decoupled SPEF of each edge, with its factor fitted at the training lengths
-    Figures factors;
     for (auto edge : sample.edges) {
         auto edge_name = bus::wave_name(edge);
         auto waves = bus::wire_waves(window, bus::Pattern::a, edge);
@@ -286,7 +285,7 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
         out << fmt::format("# opposite-edge factor {} = {:.4f}, fitted at {} in {} calls of OpenSTA per length, rms "
                            "{:.3f} ps\n", edge_name, fit.factor, lengths_text(sample.train_lengths), fit.evaluations,
                            fit.rms);
-        factors.push_back({fmt::format("{}_opposite_factor_{}", pair_tag(sample.pair), edge_name), fit.factor});
+        outcome.figures.push_back({fmt::format("{}_opposite_factor_{}", pair_tag(sample.pair), edge_name), fit.factor});
 
         std::vector<std::string> comments = {
             fmt::format("decoupled SPEF of pattern a, victim {} {} at the far end: each signal-to-signal coupling is "
@@ -305,9 +304,6 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
     }
 
     // comparison
-    std::vector<Comparison> stages, paths;
-    size_t beyond = 0;
-    double headroom = 100;
     std::map<bus::Pattern, int> judged;
     for (const auto& entry : timed) {
         if (!entry.timed)
@@ -330,19 +326,19 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
                 std::cerr << fmt::format("{} trained the factor beyond the table\n", name);
                 ok = false;
             } else {
-                ++beyond;
+                ++outcome.beyond;
             }
             continue;
         }
-        headroom = std::min(headroom, entry.range.headroom);
+        outcome.headroom = std::min(outcome.headroom, entry.range.headroom);
         Comparison stage{name, entry.path.stage, entry.spice_stage}, path{name, entry.path.path, entry.spice_path};
         out << fmt::format("# {}{}: stage {:.2f} ps against {:.2f} ps ({:+.2f} %), path {:.2f} ps against {:.2f} ps "
                            "({:+.2f} %)\n", name, entry.role == Timed::train ? " (training)" : "", stage.sta,
                            stage.spice, stage.error(), path.sta, path.spice, path.error());
         if (entry.role == Timed::train)
             continue;
-        stages.push_back(stage);
-        paths.push_back(path);
+        outcome.stages.push_back(stage);
+        outcome.paths.push_back(path);
         ++judged[entry.point.pattern];
     }
     for (auto pattern : {bus::Pattern::c, bus::Pattern::a})
@@ -352,14 +348,7 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
             ok = false;
         }
 
-    StaOutcome outcome;
     outcome.ok = ok;
-    outcome.stages = stages;
-    outcome.paths = paths;
-    outcome.warnings = warnings;
-    outcome.beyond = beyond;
-    outcome.headroom = headroom;
-    outcome.figures = factors;
     for (const auto& entry : timed) {
         if (!entry.timed)
             continue;

@@ -13,6 +13,7 @@
 #include "cases.hpp"
 #include "error.hpp"
 #include "scratch.hpp"
+#include "spice/pool.hpp"
 #include "sta/opensta.hpp"
 #include "sta/views.hpp"
 #include "study/setup.hpp"
@@ -218,4 +219,43 @@ TEST_CASE("a missing Liberty or SPEF fails the run and names its log")
     missing = run;
     missing.spef = scratch.path / "missing.spef";
     REQUIRE_THROWS_AS(sta::run_opensta(missing, scratch.path / "spef"), Error);
+}
+
+TEST_CASE("OpenSTA's wire delay meets Elmore and its far-end slews meet ngspice at 500 um, edge by edge")
+{
+    RPair pair;
+    ScratchPool scratch("haloop_sta_reference");
+    const double length = 500;
+    auto report = sta::run_opensta(pair.views(scratch.path / "views", pair.plain(length)), scratch.path / "run");
+
+    // a slow driver edge on a short wire: the 50 % delay nears R (C / 2 + Cl), here 125 ohm, 120 fF and the pin
+    double pin = study::liberty(pair.source, "NAND2xp5_ASAP7_75t_R").cells.at("NAND2xp5_ASAP7_75t_R").pins.at("A").capacitance;
+    double elmore = 0.25 * length * (0.24 * length / 2 + pin) * 1e-3;
+    REQUIRE(elmore == Approx(7.56).margin(0.05));
+    for (auto edge : {Wave::rise, Wave::fall})
+        REQUIRE(std::abs(report.path(edge).wire / elmore - 1) < 0.10);
+
+    // the same views as ngspice runs them, pattern c on the RC bus
+    bus::BusPoint point;
+    point.pair = "r";
+    point.length = length;
+    point.pattern = bus::Pattern::c;
+    point.driver_resistance = study::driver_resistance(pair.source, "BUFx10_ASAP7_75t_R");
+    auto levels = study::thresholds(study::liberty(pair.source, "BUFx10_ASAP7_75t_R").header);
+    std::vector<spice::Deck> decks;
+    for (auto edge : {Wave::rise, Wave::fall}) {
+        point.edge = edge;
+        decks.push_back(bus::bus_deck(bus::Geometry{}, point, pair.driver, pair.receiver, pair.source.supply, levels));
+    }
+    scratch.settings.osdi = study::osdi_library();
+    auto results = spice::run_all(decks, scratch.settings);
+    for (size_t k = 0; k < results.size(); ++k) {
+        INFO(results[k].reason);
+        REQUIRE(results[k].ok);
+        // the rising and falling slews differ by a fifth, so a swapped edge misses as a factor of 2 would
+        double slew = results[k].measures.at("slew1090") * 1e12;
+        REQUIRE(std::abs(report.path(k == 0 ? Wave::rise : Wave::fall).far_slew / slew - 1) < 0.10);
+    }
+    double rise = results[0].measures.at("slew1090"), fall = results[1].measures.at("slew1090");
+    REQUIRE(std::abs(rise / fall - 1) > 0.15);
 }
