@@ -114,7 +114,7 @@ These are the failing cases found in the plan of Haloop by its design review, tw
    * - A switching factor of 2 for couplings between opposite edges is too small. At 500 um pattern a adds 51.9 ps to the rising ngspice delay of pattern c, while a factor of 2 adds 70 fF, about 33 ps through the kit's 0.41 ps/fF and the wire. On a SPEF of the victim alone OpenSTA read the rising stage at 120.2 ps with factor 2 against 139.9 ps in ngspice (-14.1 %), past the 10 % bound, so the pattern a check would fail on every run and a fault on it could not be judged.
      - high
      - The opposite-edge factor k_E is fitted for each edge by least squares to the ngspice RC stage delays of pattern a at training lengths and judged at lengths that the fit never saw, and each edge gets a decoupled SPEF of its own. Built. In the run of studies/ci-sta.toml at commit 9087ad0 the R pair fitted 2.644 rising and 2.242 falling at tt, and its stage delays at 475 and 550 um met ngspice within 0.1 %.
-     - Unit tests "the factor fit recovers a known factor from synthetic delays", "decoupled nets of pattern a ground equal edges at 0 and opposite edges at k" and "victim SPEF totals at 1000 um follow the letter's values by hand". Signoff rows ``sta_stage_error`` and ``sta_path_error`` at tt, ff and ss. Fault ``opposite_coupling_factor_one``.
+     - Unit tests "the factor fit recovers a known factor from synthetic delays", "decoupled nets of pattern a ground equal edges at 0 and opposite edges at k" and "victim SPEF totals at 1000 um equal the letter's values per um times the length". Signoff rows ``sta_stage_error`` and ``sta_path_error`` at tt, ff and ss. Fault ``opposite_coupling_factor_one``.
    * - The CI budget left out the STA bench, faults that rebuild from an empty folder at 105 s each, and the sample of Haloop's own Liberty, whose lumped-load runs take 5 to 12 s at 368.64 fF. Recomputed, CI reached about 60 minutes, against the 60 that it has.
      - high
      - Faults rebuild through ccache and recompile only what their patch touches. The STA bench runs only RC decks, which the cache shares with other benches where their text is equal, and its OpenSTA runs take about 0.4 s each. The sample of Haloop's own Liberty is timed before it lands. Built for the STA bench.

@@ -487,7 +487,7 @@ The figures below come from ``haloop run studies/ci-sta.toml`` and ``haloop run 
 
 At the check lengths of pattern a the stage delay agrees within 0.4 % at every corner, and the path delay reads 0.3 to 3.8 % slow. Pattern c reads the stage 1.0 to 8.5 % slow. The L pair reads slowest, 6.8 to 8.5 %, and the cause of its larger error has not been looked into. ``haloop run studies/sta.toml`` at the same commit compared pattern c at 1000 um within 3.6 % and placed nine paths beyond the tables, from r_m6_1250_c_rc_rise (ngspice far-end slew 367 ps) to r_m6_1000_a_rc_rise (load 470.6 fF against 368.64 fF). Those paths stand on signoff/pending under ``plan:liberty:haloop`` until Haloop writes a Liberty whose tables reach them.
 
-Unit tests hold the views, and OpenSTA's reading of them, against references of another kind. The victim's SPEF total at 1000 um is 0.24 fF/um times the length in the plain SPEF and (0.10 + 2 x 0.07 k) fF/um in the decoupled one, by hand. OpenSTA's report of the victim's wire capacitance equals the SPEF total within 0.1 %, which catches a unit slip. At 500 um OpenSTA's wire delay lies within 10 % of the Elmore delay R (C / 2 + Cl), 7.56 ps, and its far-end slew of each edge within 10 % of an ngspice run of pattern c. The rising and falling slews of that run differ by about a fifth, so a swapped edge misses as a factor of 2 would. Yosys reads the Verilog against the kit's cells and finds 30 drivers and 30 receivers.
+Unit tests hold the views, and OpenSTA's reading of them, against references of another kind. The victim's SPEF total at 1000 um is 0.24 fF/um times the length in the plain SPEF and (0.10 + 2 x 0.07 k) fF/um in the decoupled one, as the letter's values give. OpenSTA's report of the victim's wire capacitance equals the SPEF total within 0.1 %, which catches a unit slip. At 500 um OpenSTA's wire delay lies within 10 % of the Elmore delay R (C / 2 + Cl), 7.56 ps, and its far-end slew of each edge within 10 % of an ngspice run of pattern c. The rising and falling slews of that run differ by about a fifth, so a swapped edge misses as a factor of 2 would. Yosys reads the Verilog against the kit's cells and finds 30 drivers and 30 receivers.
 
 Study files
 -----------

@@ -251,7 +251,7 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
         const auto& view = parasitics(length);
         auto report = time(fmt::format("{}_{}_plain", prefix, spice::number(length)), view,
                            {"plain SPEF: every signal-to-signal coupling as a coupling capacitance",
-                            "written by " + run_name}, true);
+                            "written by haloop from " + run_name}, true);
         for (auto edge : sample.plain_edges)
             place(find(bus::Pattern::c, length, edge), report, view.net(victim_name).total() + pin);
     }
@@ -293,7 +293,7 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
                         victim_name, edge_name == "rise" ? "rising" : "falling"),
             fmt::format("k = {:.6f}, fitted by least squares to the ngspice RC stage delays of pattern a at {}",
                         fit.factor, lengths_text(sample.train_lengths)),
-            "written by " + run_name};
+            "written by haloop from " + run_name};
         for (const auto* lengths : {&sample.train_lengths, &sample.check_lengths})
             for (double length : *lengths) {
                 auto delivered = sta::decouple(parasitics(length), waves, fit.factor);

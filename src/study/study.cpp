@@ -238,8 +238,12 @@ StaSample read_sta(const toml::table& table, const std::string& where)
     sample.layer = table["layer"].value_or(sample.layer);
     if (sample.layer != "m6" && sample.layer != "m4")
         throw Error(fmt::format("{}: layer is {}, not m6 or m4", where, sample.layer));
-    for (const auto& text : list<std::string>(table, "edges", where))
-        sample.edges.push_back(bus::parse_edge(text));
+    for (const auto& text : list<std::string>(table, "edges", where)) {
+        auto edge = bus::parse_edge(text);
+        if (std::find(sample.edges.begin(), sample.edges.end(), edge) != sample.edges.end())
+            throw Error(fmt::format("{}: edges holds {} twice", where, text));
+        sample.edges.push_back(edge);
+    }
     sample.plain_edges = sample.edges;
     if (table.contains("plain_edges")) {
         sample.plain_edges.clear();
@@ -258,9 +262,12 @@ StaSample read_sta(const toml::table& table, const std::string& where)
     sample.plain_lengths = lengths(table, "plain_lengths_um", where);
     sample.train_lengths = lengths(table, "train_lengths_um", where);
     sample.check_lengths = lengths(table, "check_lengths_um", where);
+    for (const auto& [key, values] : {std::pair{"plain_lengths_um", &sample.plain_lengths},
+                                      std::pair{"train_lengths_um", &sample.train_lengths},
+                                      std::pair{"check_lengths_um", &sample.check_lengths}})
+        if (std::set<double>(values->begin(), values->end()).size() != values->size())
+            throw Error(fmt::format("{}: {} holds a length twice", where, key));
     std::set<double> trained(sample.train_lengths.begin(), sample.train_lengths.end());
-    if (trained.size() != sample.train_lengths.size())
-        throw Error(fmt::format("{}: train_lengths_um holds a length twice", where));
     for (double length : sample.check_lengths)
         if (trained.count(length))
             throw Error(fmt::format("{}: {} um is a training length, so it can't check the fit", where, length));

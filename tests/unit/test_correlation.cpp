@@ -51,7 +51,7 @@ TEST_CASE("the factor fit recovers a known factor from synthetic delays")
         REQUIRE(fit.evaluations <= 8);
     }
 
-    // measured delays that no factor meets exactly: the least squares answer of the linear case by hand
+    // measured delays that no factor meets exactly: the closed-form least squares answer of the linear case
     auto linear = [](double k) { return std::vector<double>{10 * k, 20 * k}; };
     auto fit = study::fit_factor(linear, {25, 55});
     REQUIRE(fit.factor == Approx((10 * 25 + 20 * 55) / 500.0).margin(1e-6));

@@ -69,6 +69,9 @@ TEST_CASE("an sta sample refuses a check length that trained, a bad pair and an 
     REQUIRE_THROWS_AS(study::read_study(scratch("check.toml", with("check_lengths_um = [550]",
                                                                    "check_lengths_um = [575]"))), Error);
     REQUIRE_THROWS_AS(study::read_study(scratch("twice.toml", with("[400, 575]", "[400, 400]"))), Error);
+    REQUIRE_THROWS_AS(study::read_study(scratch("plain_twice.toml", with("[500, 900]", "[900, 900]"))), Error);
+    REQUIRE_THROWS_AS(study::read_study(scratch("edge_twice.toml", with("[\"rise\", \"fall\"]", "[\"rise\", \"rise\"]"))),
+                      Error);
     REQUIRE_THROWS_AS(study::read_study(scratch("pair.toml", with("\"NAND2xp5_ASAP7_75t_R\"]", "]"))), Error);
     REQUIRE_THROWS_AS(study::read_study(scratch("key.toml", with("layer = \"m6\"", "layers = \"m6\""))), Error);
     REQUIRE_THROWS_AS(study::read_study(scratch("layer.toml", with("layer = \"m6\"", "layer = \"m5\""))), Error);

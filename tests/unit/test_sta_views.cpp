@@ -49,7 +49,7 @@ TEST_CASE("switching factor is 0 for equal edges, 1 beside a held wire and k for
     REQUIRE(sta::switching_factor(Wave::high, Wave::low, 2.6) == 1);
 }
 
-TEST_CASE("victim SPEF totals at 1000 um follow the letter's values by hand")
+TEST_CASE("victim SPEF totals at 1000 um equal the letter's values per um times the length")
 {
     RPair pair;
     const double length = 1000;
