@@ -1119,7 +1119,7 @@ Each fault is a patch under tests/faults whose first line says that it is a deli
      - src/study/sta_bench.cpp
      - writes the opposite-edge couplings of each delivered decoupled SPEF with a factor of 1, while the fit itself runs as before
      - ``sta_stage_error``
-     - worst stage error 36.9 %, against 10 %, in a signoff run of the faults at commit d8a6a51 with the R pair alone
+     - worst stage error 40.9 %, against 10 %, in a signoff run of the faults at commit bac788c
    * - ``arc_axes_swapped``
      - src/study/cells.cpp
      - reads the tables of every arc from a pin named B with their axes exchanged, so that the arcs from B of NAND2xp5_ASAP7_75t_R, AOI21xp5_ASAP7_75t_SL and XOR2xp5_ASAP7_75t_L are wrong while the others stay right

@@ -77,6 +77,19 @@ std::vector<bus::BusPoint> sta_points(const StaSample& sample)
     return points;
 }
 
+double last_slew_index(const kit::Cell& cell, const std::string& input, const std::string& output)
+{
+    double last = 0;
+    for (const auto& arc : cell.pins.at(output).timing) {
+        if (arc.related_pin != input)
+            continue;
+        for (const auto* table : {&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition})
+            if (!table->index_1.empty())
+                last = last == 0 ? table->index_1.back() : std::min(last, table->index_1.back());
+    }
+    return last;
+}
+
 sta::TableLimits table_limits(const Source& source, const Pair& pair)
 {
     sta::TableLimits limits;
@@ -89,15 +102,7 @@ sta::TableLimits table_limits(const Source& source, const Pair& pair)
 
     auto receiver = receiver_use(source, pair.receiver);
     const auto& receiver_cell = liberty(source, pair.receiver).cells.at(pair.receiver);
-    double last = 0;
-    for (const auto& arc : receiver_cell.pins.at(receiver.output).timing) {
-        if (arc.related_pin != receiver.input)
-            continue;
-        for (const auto* table : {&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition})
-            if (!table->index_1.empty())
-                last = last == 0 ? table->index_1.back() : std::min(last, table->index_1.back());
-    }
-    limits.last_slew = last;
+    limits.last_slew = last_slew_index(receiver_cell, receiver.input, receiver.output);
     if (!(limits.max_capacitance > 0))
         throw Error(fmt::format("{} pin {} has no max_capacitance in its Liberty", pair.driver, driver.output));
     if (!(limits.last_slew > 0))

@@ -19,6 +19,9 @@ namespace haloop::study {
 // lengths, each edge
 std::vector<bus::BusPoint> sta_points(const StaSample& sample);
 
+// the least last input slew index over the tables of the arcs from input to output, 0 where there is none
+double last_slew_index(const kit::Cell& cell, const std::string& input, const std::string& output);
+
 // the driver's max_capacitance and the receiver's last input slew index in the kit's Liberty
 sta::TableLimits table_limits(const Source& source, const Pair& pair);
 

@@ -120,6 +120,27 @@ TEST_CASE("the R pair's tables end at 368.64 fF and 320 ps, and the ramp gives 6
     REQUIRE_THROWS_AS(study::input_slew(halved, 80), Error);
 }
 
+TEST_CASE("the last slew index is the least over the arc's tables, in either order")
+{
+    auto cell_with = [](double first, double second) {
+        kit::Cell cell;
+        kit::TimingArc arc;
+        arc.related_pin = "A";
+        arc.cell_rise.index_1 = {5, 80, first};
+        arc.cell_fall.index_1 = {5, 80, second};
+        arc.rise_transition.index_1 = {5, 80, 640};
+        kit::TimingArc other;
+        other.related_pin = "B";
+        other.cell_rise.index_1 = {5, 10};
+        cell.pins["Y"].timing = {other, arc};
+        return cell;
+    };
+    REQUIRE(study::last_slew_index(cell_with(320, 160), "A", "Y") == 160);
+    REQUIRE(study::last_slew_index(cell_with(160, 320), "A", "Y") == 160);
+    REQUIRE(study::last_slew_index(cell_with(160, 320), "B", "Y") == 10);
+    REQUIRE(study::last_slew_index(cell_with(160, 320), "C", "Y") == 0);
+}
+
 TEST_CASE("the sta figures take the worst error over every sample, in either order")
 {
     study::StaOutcome first, second;
