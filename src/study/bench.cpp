@@ -148,10 +148,11 @@ bool run_corner(const Study& study, const Source& source, const BenchOptions& op
     }
     if (!study.sta.empty()) {
         auto views = std::filesystem::path("build") / study.name / source.corner.name;
-        auto name = fmt::format("{} at corner {}, {}", study.file.generic_string(), source.corner.name, commit_name());
+        auto run_name = fmt::format("{} at corner {}, {}", study.file.generic_string(), source.corner.name,
+                                    commit_name());
         std::vector<StaOutcome> outcomes;
         for (const auto& sample : study.sta) {
-            outcomes.push_back(run_sta(sample, source, settings, views, name, out));
+            outcomes.push_back(run_sta(sample, source, settings, views, run_name, out));
             ok = outcomes.back().ok && ok;
         }
         for (const auto& [name, value] : sta_figures(outcomes, out)) {
@@ -220,7 +221,7 @@ int run_study(const Study& study, const BenchOptions& options, std::ostream& out
         out << fmt::format("# convergence report in {}\n", path.string());
     }
     if (study.sta.empty())
-        out << "# not computed: the SPEF and SDC views and OpenSTA against ngspice, which a study with [sta] computes "
+        out << "# not computed: the SPEF and SDC views and OpenSTA against ngspice, which a study with [[sta]] computes "
                "(studies/ci-sta.toml)\n";
     out << "# not computed: the report, the derate, the noise sweep and the threshold length are not built yet "
            "(signoff/pending)\n";
@@ -284,15 +285,10 @@ int plan_study(const Study& study, const BenchOptions& options, std::ostream& ou
             }
         }
         for (const auto& sample : study.sta) {
-            auto driver = driver_use(source, sample.pair.driver);
-            auto receiver = receiver_use(source, sample.pair.receiver);
-            auto levels = thresholds(liberty(source, sample.pair.driver).header);
-            double resistance = driver_resistance(source, sample.pair.driver);
-            for (auto point : sta_points(sample)) {
-                point.driver_resistance = resistance;
-                decks.push_back(bus::bus_deck(bus::Geometry{}, point, driver, receiver, source.supply, levels));
+            auto plan = plan_sta(source, sample);
+            decks.insert(decks.end(), plan.decks.begin(), plan.decks.end());
+            for (const auto& point : plan.points)
                 seconds += 11.0 * point.length / 1000;
-            }
         }
         runs += decks.size();
         cached += spice::cached_count(decks, settings);

@@ -77,6 +77,23 @@ std::vector<bus::BusPoint> sta_points(const StaSample& sample)
     return points;
 }
 
+StaPlan plan_sta(const Source& source, const StaSample& sample)
+{
+    auto driver = driver_use(source, sample.pair.driver);
+    auto receiver = receiver_use(source, sample.pair.receiver);
+    auto levels = thresholds(liberty(source, sample.pair.driver).header);
+    if (thresholds(liberty(source, sample.pair.receiver).header).input_rise != levels.input_rise)
+        throw Error(fmt::format("{} and {} have different thresholds", sample.pair.driver, sample.pair.receiver));
+    double resistance = driver_resistance(source, sample.pair.driver);
+    StaPlan plan;
+    plan.points = sta_points(sample);
+    for (auto& point : plan.points) {
+        point.driver_resistance = resistance;
+        plan.decks.push_back(bus::bus_deck(bus::Geometry{}, point, driver, receiver, source.supply, levels));
+    }
+    return plan;
+}
+
 double last_slew_index(const kit::Cell& cell, const std::string& input, const std::string& output)
 {
     double last = 0;
@@ -138,11 +155,6 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
     auto driver = driver_use(source, sample.pair.driver);
     auto receiver = receiver_use(source, sample.pair.receiver);
     const auto& header = liberty(source, sample.pair.driver).header;
-    auto levels = thresholds(header);
-    if (thresholds(liberty(source, sample.pair.receiver).header).input_rise != levels.input_rise)
-        throw Error(fmt::format("{} and {} have different thresholds", sample.pair.driver, sample.pair.receiver));
-    double resistance = driver_resistance(source, sample.pair.driver);
-    bus::Geometry geometry;
 
     for (auto edge : sample.edges)
         if (std::find(sample.plain_edges.begin(), sample.plain_edges.end(), edge) == sample.plain_edges.end())
@@ -150,12 +162,7 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
                                bus::wave_name(edge), sample.plain_reason);
 
     // ngspice RC runs
-    auto points = sta_points(sample);
-    std::vector<spice::Deck> decks;
-    for (auto& point : points) {
-        point.driver_resistance = resistance;
-        decks.push_back(bus::bus_deck(geometry, point, driver, receiver, source.supply, levels));
-    }
+    auto [points, decks] = plan_sta(source, sample);
     auto results = spice::run_all(decks, settings);
     StaOutcome outcome;
     bool ok = true;
@@ -187,7 +194,7 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
     };
 
     // views
-    auto window = bus::make_window(geometry, sample.layer);
+    auto window = bus::make_window(bus::Geometry{}, sample.layer);
     const auto& victim = window.signals[window.victim];
     std::map<double, sta::Parasitics> plain;
     auto parasitics = [&](double length) -> const sta::Parasitics& {

@@ -19,6 +19,13 @@ namespace haloop::study {
 // lengths, each edge
 std::vector<bus::BusPoint> sta_points(const StaSample& sample);
 
+// the decks of those runs, with the driver's resistance set for their stop times
+struct StaPlan {
+    std::vector<bus::BusPoint> points;
+    std::vector<spice::Deck> decks;
+};
+StaPlan plan_sta(const Source& source, const StaSample& sample);
+
 // the least last input slew index over the tables of the arcs from input to output, 0 where there is none
 double last_slew_index(const kit::Cell& cell, const std::string& input, const std::string& output);
 
