@@ -112,6 +112,28 @@ LeaveOut read_leave_out(const toml::table& entry, const BusSweep& sweep, const s
     return out;
 }
 
+std::vector<double> lengths(const toml::table& table, const std::string& key, const std::string& where)
+{
+    auto values = list<double>(table, key, where);
+    for (double length : values)
+        if (!(length > 0 && length <= wire::longest_length))
+            throw Error(fmt::format("{}: {} holds {}, out of range (0, {}]", where, key, length, wire::longest_length));
+    return values;
+}
+
+// edges, each at most once
+std::vector<bus::Wave> edges(const toml::table& table, const std::string& key, const std::string& where)
+{
+    std::vector<bus::Wave> values;
+    for (const auto& text : list<std::string>(table, key, where)) {
+        auto edge = bus::parse_edge(text);
+        if (std::find(values.begin(), values.end(), edge) != values.end())
+            throw Error(fmt::format("{}: {} holds {} twice", where, key, text));
+        values.push_back(edge);
+    }
+    return values;
+}
+
 BusSweep read_bus(const toml::table& table, const std::string& where)
 {
     known_keys(table, {"pairs", "layers", "lengths_um", "patterns", "models", "edges", "ramp_2080_ps", "load_ff",
@@ -136,12 +158,7 @@ BusSweep read_bus(const toml::table& table, const std::string& where)
             throw Error(fmt::format("{}: layers holds {}, not m6 or m4", where, layer));
         sweep.layers.push_back(layer);
     }
-    for (double length : list<double>(table, "lengths_um", where)) {
-        if (!(length > 0 && length <= wire::longest_length))
-            throw Error(fmt::format("{}: lengths_um holds {}, out of range (0, {}]", where, length,
-                                    wire::longest_length));
-        sweep.lengths.push_back(length);
-    }
+    sweep.lengths = lengths(table, "lengths_um", where);
     for (const auto& text : list<std::string>(table, "patterns", where))
         sweep.patterns.push_back(bus::parse_pattern(text));
     for (const auto& text : list<std::string>(table, "models", where)) {
@@ -217,15 +234,6 @@ CheckCase read_checks(const toml::table& table, const std::string& where)
     return check;
 }
 
-std::vector<double> lengths(const toml::table& table, const std::string& key, const std::string& where)
-{
-    auto values = list<double>(table, key, where);
-    for (double length : values)
-        if (!(length > 0 && length <= wire::longest_length))
-            throw Error(fmt::format("{}: {} holds {}, out of range (0, {}]", where, key, length, wire::longest_length));
-    return values;
-}
-
 StaSample read_sta(const toml::table& table, const std::string& where)
 {
     known_keys(table, {"pair", "layer", "edges", "plain_edges", "plain_reason", "plain_lengths_um", "train_lengths_um",
@@ -238,21 +246,14 @@ StaSample read_sta(const toml::table& table, const std::string& where)
     sample.layer = table["layer"].value_or(sample.layer);
     if (sample.layer != "m6" && sample.layer != "m4")
         throw Error(fmt::format("{}: layer is {}, not m6 or m4", where, sample.layer));
-    for (const auto& text : list<std::string>(table, "edges", where)) {
-        auto edge = bus::parse_edge(text);
-        if (std::find(sample.edges.begin(), sample.edges.end(), edge) != sample.edges.end())
-            throw Error(fmt::format("{}: edges holds {} twice", where, text));
-        sample.edges.push_back(edge);
-    }
+    sample.edges = edges(table, "edges", where);
     sample.plain_edges = sample.edges;
     if (table.contains("plain_edges")) {
-        sample.plain_edges.clear();
-        for (const auto& text : list<std::string>(table, "plain_edges", where)) {
-            auto edge = bus::parse_edge(text);
+        sample.plain_edges = edges(table, "plain_edges", where);
+        for (auto edge : sample.plain_edges)
             if (std::find(sample.edges.begin(), sample.edges.end(), edge) == sample.edges.end())
-                throw Error(fmt::format("{}: plain_edges holds {}, which edges does not", where, text));
-            sample.plain_edges.push_back(edge);
-        }
+                throw Error(fmt::format("{}: plain_edges holds {}, which edges does not", where,
+                                        bus::wave_name(edge)));
         sample.plain_reason = table["plain_reason"].value_or(std::string());
         if (sample.plain_reason.empty())
             throw Error(fmt::format("{}: plain_edges leaves an edge out, and plain_reason must say why", where));

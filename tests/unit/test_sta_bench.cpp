@@ -86,6 +86,10 @@ TEST_CASE("an sta sample refuses a check length that trained, a bad pair and an 
                       Error);
     auto single = with("edges = [\"rise\", \"fall\"]", "edges = [\"fall\"]\nplain_edges = [\"rise\"]\nplain_reason = \"why\"");
     REQUIRE_THROWS_AS(study::read_study(scratch("foreign.toml", single)), Error);
+    REQUIRE_THROWS_AS(study::read_study(scratch("plain_twice_edge.toml",
+                                                with("layer = \"m6\"", "layer = \"m6\"\nplain_edges = [\"fall\", "
+                                                                         "\"fall\"]\nplain_reason = \"why\""))),
+                      Error);
 
     std::string twice = sample_text;
     twice += twice.substr(twice.find("[[sta]]"));
