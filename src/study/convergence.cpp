@@ -32,17 +32,18 @@ struct Lookup {
 // the point at a multiple of its own section count and the 5 ps step
 bus::BusPoint at_count(const bus::BusPoint& point, int factor)
 {
-    return refined(point, Refinement{factor, bus::default_step, {}});
+    return refined(point, Refinement{factor, bus::default_step, {}, {}, {}});
 }
 
 // the change of a figure under each refinement, empty where the refinement does not run
 template <typename Value>
-std::vector<std::optional<double>> under_each(const std::vector<Refinement>& refinements, double length,
+std::vector<std::optional<double>> under_each(const std::vector<Refinement>& refinements,
+                                              const bus::BusPoint& point, const std::string& corner,
                                               const Value& value)
 {
     std::vector<std::optional<double>> changes;
     for (const auto& refinement : refinements)
-        changes.push_back(refinement.runs_at(length) ? std::optional<double>(value(refinement)) : std::nullopt);
+        changes.push_back(refinement.runs_at(point, corner) ? std::optional<double>(value(refinement)) : std::nullopt);
     return changes;
 }
 
@@ -76,6 +77,21 @@ std::string unit_of(const std::string& part)
     return fmt::format("{} ({})", name, unit);
 }
 
+// a refinement's column, with the edges and corners it is held to
+std::string heading(const Refinement& refinement)
+{
+    std::vector<std::string> where;
+    for (auto edge : refinement.edges)
+        where.push_back(bus::wave_name(edge));
+    where.insert(where.end(), refinement.corners.begin(), refinement.corners.end());
+    if (where.empty())
+        return refinement.label();
+    std::string text;
+    for (const auto& name : where)
+        text += (text.empty() ? "" : ", ") + name;
+    return fmt::format("{} ({})", refinement.label(), text);
+}
+
 }  // namespace
 
 ConvergenceResult converge(const Study& study, const CornerFigures& corners)
@@ -100,7 +116,7 @@ ConvergenceResult converge(const Study& study, const CornerFigures& corners)
         for (const auto& point : sweep_points(sweep))
             for (const auto& part : point_parts(point.pattern)) {
                 double value = lookup.at(point.name() + "_" + part);
-                auto changes = under_each(refinements, point.length, [&](const Refinement& refinement) {
+                auto changes = under_each(refinements, point, lookup.corner, [&](const Refinement& refinement) {
                     return change_pct(value, lookup.at(refined(point, refinement).name() + "_" + part));
                 });
                 result.changes.push_back({lookup.corner, point, part, value, changes});
@@ -115,7 +131,7 @@ ConvergenceResult converge(const Study& study, const CornerFigures& corners)
             if (!ratios || point.pattern != bus::Pattern::b || point.inductance)
                 continue;
             double ratio = lookup.at(summary_name(point));
-            auto changes = under_each(refinements, point.length, [&](const Refinement& refinement) {
+            auto changes = under_each(refinements, point, lookup.corner, [&](const Refinement& refinement) {
                 return lookup.at(summary_name(refined(point, refinement))) - ratio;
             });
             for (const auto& change : changes)
@@ -138,7 +154,13 @@ ConvergenceResult converge(const Study& study, const CornerFigures& corners)
     result.step_converged =
         result.step_delay_pct <= converged_delay_pct && result.step_glitch_pct <= converged_glitch_pct;
 
-    // the least section count whose change to every finer count run is within the limits
+    // the least section count whose change to every finer count run is within the limits; a refinement
+    // may run at some of a length's edges and corners only
+    auto ran = [&](int factor, const bus::BusPoint& point, const std::string& corner) {
+        return factor == 1 || std::any_of(refinements.begin(), refinements.end(), [&](const Refinement& refinement) {
+                   return refinement.factor == factor && refinement.runs_at(point, corner);
+               });
+    };
     for (double length : sweep.lengths) {
         int count = sweep.sections > 0 ? sweep.sections : wire::letter_sections(length);
         std::set<int> factors{1};
@@ -156,11 +178,13 @@ ConvergenceResult converge(const Study& study, const CornerFigures& corners)
             std::string miss;
             for (const auto& change : result.changes) {
                 auto bound = limit(change.part);
-                if (change.point.length != length || !bound)
+                if (change.point.length != length || !bound || !ran(factor, change.point, change.corner))
                     continue;
                 const auto& lookup = *by_corner.at(change.corner);
                 double base = lookup.at(at_count(change.point, factor).name() + "_" + change.part);
                 for (int other : finer) {
+                    if (!ran(other, change.point, change.corner))
+                        continue;
                     auto point = at_count(change.point, other);
                     double moved = change_pct(base, lookup.at(point.name() + "_" + change.part));
                     if (std::abs(moved) > *bound && miss.empty())
@@ -200,12 +224,13 @@ std::string convergence_report(const Study& study, const ConvergenceResult& resu
     std::string layers;
     for (const auto& layer : sweep.layers)
         layers += (layers.empty() ? "" : " and ") + layer;
-    out += fmt::format("The runs drive the {} victim from {} to {} on the {} edge. Each refinement changes one "
+    out += fmt::format("The runs drive the {} victim from {} to {} on the {} edge{}. Each refinement changes one "
                        "thing against the bus's own runs, which use N = max(2, ceil(l / 250 um)) sections and a "
-                       "5 ps step. A change is (refined - base) / base. The model counts as converged where the "
+                       "5 ps step. A change is (refined - base) / base, and an empty cell is a refinement that "
+                       "did not run at that length, edge and corner. The model counts as converged where the "
                        "far-end delay moves by at most {} % and the far-end glitch by at most {} %.\n\n",
-                       layers, sweep.pairs.front().driver,
-                       sweep.pairs.front().receiver, edges, converged_delay_pct, converged_glitch_pct);
+                       layers, sweep.pairs.front().driver, sweep.pairs.front().receiver, edges,
+                       sweep.edges.size() > 1 ? "s" : "", converged_delay_pct, converged_glitch_pct);
 
     out += "## Section count\n\n";
     out += "| length (um) | N | count used | reason |\n|---|---|---|---|\n";
@@ -228,7 +253,7 @@ std::string convergence_report(const Study& study, const ConvergenceResult& resu
     std::string head = "| corner | length (um) | edge | ratio |";
     std::string rule = "|---|---|---|---|";
     for (const auto& refinement : refinements) {
-        head += fmt::format(" {} |", refinement.label());
+        head += fmt::format(" {} |", heading(refinement));
         rule += "---|";
     }
     out += head + "\n" + rule + "\n";
@@ -241,19 +266,20 @@ std::string convergence_report(const Study& study, const ConvergenceResult& resu
     }
 
     out += "\n## Changes\n\n";
-    head = "| corner | length (um) | pattern | model | figure | base |";
-    rule = "|---|---|---|---|---|---|";
+    head = "| corner | length (um) | edge | pattern | model | figure | base |";
+    rule = "|---|---|---|---|---|---|---|";
     for (const auto& refinement : refinements) {
-        head += fmt::format(" {} |", refinement.label());
+        head += fmt::format(" {} |", heading(refinement));
         rule += "---|";
     }
     out += head + "\n" + rule + "\n";
     for (const auto& change : result.changes) {
-        out += fmt::format("| {} | {} | {} | {} | {} | {:.2f} |", change.corner, spice::number(change.point.length),
+        out += fmt::format("| {} | {} | {} | {} | {} | {} | {:.2f} |", change.corner,
+                           spice::number(change.point.length), bus::wave_name(change.point.edge),
                            bus::pattern_name(change.point.pattern), change.point.inductance ? "RLC" : "RC",
                            unit_of(change.part), change.value);
         for (const auto& moved : change.changes)
-            out += fmt::format(" {} |", signed_pct(moved));
+            out += moved ? fmt::format(" {} |", signed_pct(moved)) : " |";
         out += "\n";
     }
     return out;

@@ -189,7 +189,8 @@ CellSweep read_cells(const toml::table& table, const std::string& where)
     return sweep;
 }
 
-Convergence read_convergence(const toml::table& table, const BusSweep& bus, const std::string& where)
+Convergence read_convergence(const toml::table& table, const BusSweep& bus, const std::vector<std::string>& corners,
+                             const std::string& where)
 {
     known_keys(table, {"report", "refine"}, where);
     Convergence convergence;
@@ -197,7 +198,7 @@ Convergence read_convergence(const toml::table& table, const BusSweep& bus, cons
     if (!report || report->empty())
         throw Error(fmt::format("{}: report must name the Markdown file the study writes", where));
     convergence.report = *report;
-    for (const auto* entry : table_list(table, "refine", {"sections", "step_ps", "lengths_um"}, where)) {
+    for (const auto* entry : table_list(table, "refine", {"sections", "step_ps", "lengths_um", "edges", "corners"}, where)) {
         std::string at = where + " refine";
         Refinement refinement;
         double sections = number(*entry, "sections", 1, 1, 16, at);
@@ -213,6 +214,16 @@ Convergence read_convergence(const toml::table& table, const BusSweep& bus, cons
         for (double length : refinement.lengths)
             if (std::find(bus.lengths.begin(), bus.lengths.end(), length) == bus.lengths.end())
                 throw Error(fmt::format("{}: {} um is not one of the bus's lengths_um", at, length));
+        if (entry->contains("edges"))
+            refinement.edges = edges(*entry, "edges", at);
+        for (auto edge : refinement.edges)
+            if (std::find(bus.edges.begin(), bus.edges.end(), edge) == bus.edges.end())
+                throw Error(fmt::format("{}: the {} edge is not one of the bus's edges", at, bus::wave_name(edge)));
+        if (entry->contains("corners"))
+            refinement.corners = list<std::string>(*entry, "corners", at);
+        for (const auto& corner : refinement.corners)
+            if (std::find(corners.begin(), corners.end(), corner) == corners.end())
+                throw Error(fmt::format("{}: corner {} is not one of the study's corners", at, corner));
         convergence.refinements.push_back(refinement);
     }
     return convergence;
@@ -291,6 +302,13 @@ bool Refinement::runs_at(double length) const
     return std::find(lengths.begin(), lengths.end(), length) != lengths.end();
 }
 
+bool Refinement::runs_at(const bus::BusPoint& point, const std::string& corner) const
+{
+    return runs_at(point.length) &&
+           (edges.empty() || std::find(edges.begin(), edges.end(), point.edge) != edges.end()) &&
+           (corners.empty() || std::find(corners.begin(), corners.end(), corner) != corners.end());
+}
+
 Study read_study(const std::filesystem::path& file)
 {
     toml::table root;
@@ -324,7 +342,7 @@ Study read_study(const std::filesystem::path& file)
     if (const auto* table = root["convergence"].as_table()) {
         if (!study.bus)
             throw Error(fmt::format("{}: [convergence] refines the [bus] points, and there is none", where));
-        study.convergence = read_convergence(*table, *study.bus, where + " [convergence]");
+        study.convergence = read_convergence(*table, *study.bus, study.corners, where + " [convergence]");
     }
     if (const auto* table = root["checks"].as_table())
         study.checks = read_checks(*table, where + " [checks]");

@@ -47,9 +47,12 @@ struct Refinement {
     int factor = 1;
     double step = 5;  // ps
     std::vector<double> lengths;  // um, each one of the bus's lengths
+    std::vector<bus::Wave> edges;       // empty for every edge of the bus
+    std::vector<std::string> corners;   // empty for every corner of the study
 
     std::string label() const;  // 2N, or 1 ps
     bool runs_at(double length) const;
+    bool runs_at(const bus::BusPoint& point, const std::string& corner) const;
 };
 
 struct Convergence {

@@ -27,7 +27,7 @@ BusPlan plan_bus(const Source& source, const BusSweep& sweep, const std::vector<
             point.driver_resistance = resistance;
             std::vector<bus::BusPoint> points{point};
             for (const auto& refinement : refinements)
-                if (refinement.runs_at(point.length))
+                if (refinement.runs_at(point, source.corner.name))
                     points.push_back(refined(point, refinement));
             for (const auto& each : points) {
                 plan.points.push_back(each);

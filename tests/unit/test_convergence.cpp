@@ -36,7 +36,7 @@ study::Study sample()
     study.bus = bus;
     study::Convergence convergence;
     convergence.report = "reports/convergence.md";
-    convergence.refinements = {{2, 5, {100, 1000}}, {4, 5, {100}}, {1, 1, {100, 1000}}};
+    convergence.refinements = {{2, 5, {100, 1000}, {}, {}}, {4, 5, {100}, {}, {}}, {1, 1, {100, 1000}, {}, {}}};
     study.convergence = convergence;
     return study;
 }
@@ -52,17 +52,18 @@ study::CornerFigures figures(const study::Study& study, const Shift& shift)
         study::Figures figures;
         for (double length : study.bus->lengths)
             for (auto pattern : study.bus->patterns)
-                for (bool inductance : study.bus->models) {
+                for (bool inductance : study.bus->models)
+                  for (auto edge : study.bus->edges) {
                     bus::BusPoint point;
                     point.pair = study::pair_tag(study.bus->pairs.front());
                     point.length = length;
                     point.pattern = pattern;
                     point.inductance = inductance;
+                    point.edge = edge;
                     int count = wire::letter_sections(length);
                     std::vector<std::pair<bus::BusPoint, int>> runs{{point, 1}};
                     for (const auto& refinement : study.convergence->refinements) {
-                        if (std::find(refinement.lengths.begin(), refinement.lengths.end(), length) ==
-                            refinement.lengths.end())
+                        if (!refinement.runs_at(point, corner))
                             continue;
                         auto refined = point;
                         if (refinement.factor != 1)
@@ -81,17 +82,18 @@ study::CornerFigures figures(const study::Study& study, const Shift& shift)
                 }
         // noise ratios from the glitches, as bus_outcome forms them
         std::map<std::string, double> known(figures.begin(), figures.end());
-        for (const auto& [name, value] : std::vector<std::pair<std::string, double>>(figures)) {
-            auto at = name.find("_b_rc_rise");
-            if (at == std::string::npos || name.substr(name.size() - 10) != "_glitch_mv" ||
-                name.find("rxglitch") != std::string::npos)
-                continue;
-            std::string rlc = name;
-            rlc.replace(at, 10, "_b_rlc_rise");
-            std::string variant = name.substr(at + 10, name.size() - 10 - at - 10);
-            std::string stem = name.substr(0, at) + "_rise" + variant + "_noise_ratio";
-            figures.push_back({stem, known.at(rlc) / value});
-        }
+        for (const auto& [name, value] : std::vector<std::pair<std::string, double>>(figures))
+            for (std::string edge : {"rise", "fall"}) {
+                auto at = name.find("_b_rc_" + edge);
+                if (at == std::string::npos || name.substr(name.size() - 10) != "_glitch_mv" ||
+                    name.find("rxglitch") != std::string::npos)
+                    continue;
+                std::string rlc = name;
+                rlc.replace(at, 10, "_b_rlc_" + edge);
+                std::string variant = name.substr(at + 10, name.size() - 10 - at - 10);
+                std::string stem = name.substr(0, at) + "_" + edge + variant + "_noise_ratio";
+                figures.push_back({stem, known.at(rlc) / value});
+            }
         out.push_back({corner, figures});
     }
     return out;
@@ -106,6 +108,10 @@ TEST_CASE("convergence keeps the letter's count when every change is within the 
     REQUIRE(result.sections.size() == 2);
     REQUIRE(result.sections[0].chosen == 2);
     REQUIRE(result.sections[1].chosen == 4);
+    auto text = study::convergence_report(study, result, "abc123", "ngspice-45");
+    REQUIRE(text.find("on the rising and falling edges") != std::string::npos);
+    REQUIRE(text.find("| 2N (rise) | 2N (fall, tt) |") != std::string::npos);
+    REQUIRE(text.find("| ss | 1000 | fall | a | RC | delay (ps) | 100.00 | | |") != std::string::npos);
     REQUIRE(result.step_converged);
     REQUIRE(result.changes.size() == 2 * 2 * (4 + 2 + 4 + 2));
     REQUIRE(result.changes.front().changes[0] == Approx(0.5));
@@ -129,6 +135,10 @@ TEST_CASE("a change just past 1 % on delay or 2 % on glitch takes the next count
         REQUIRE(result.sections[0].chosen == 4);
         REQUIRE(result.sections[0].reason.find(name) != std::string::npos);
         REQUIRE(result.sections[1].chosen == 4);
+    auto text = study::convergence_report(study, result, "abc123", "ngspice-45");
+    REQUIRE(text.find("on the rising and falling edges") != std::string::npos);
+    REQUIRE(text.find("| 2N (rise) | 2N (fall, tt) |") != std::string::npos);
+    REQUIRE(text.find("| ss | 1000 | fall | a | RC | delay (ps) | 100.00 | | |") != std::string::npos);
 
         auto within = [&](const std::string& corner, const bus::BusPoint& point, const std::string& each, int factor) {
             return past(corner, point, each, factor) == 0 ? 0.0 : under;
@@ -207,7 +217,51 @@ TEST_CASE("the report names its run and the count it chose")
     REQUIRE(text.find("commit abc123 with ngspice-45 : Circuit level simulation program, corners tt, ss") !=
             std::string::npos);
     REQUIRE(text.find("| 1000 | 4 | 4 (N) |") != std::string::npos);
-    REQUIRE(text.find("| tt | 100 | a | RC | delay (ps) | 100.00 | +0.50 % | +0.50 % | +0.50 % |") != std::string::npos);
+    REQUIRE(text.find("| tt | 100 | rise | a | RC | delay (ps) | 100.00 | +0.50 % | +0.50 % | +0.50 % |") !=
+            std::string::npos);
+}
+
+TEST_CASE("a refinement named for one edge and corner runs there alone")
+{
+    auto study = sample();
+    study.bus->edges = {bus::Wave::rise, bus::Wave::fall};
+    study.convergence->refinements = {{2, 5, {100, 1000}, {bus::Wave::rise}, {}},
+                                      {2, 5, {1000}, {bus::Wave::fall}, {"tt"}}};
+    auto result = study::converge(study, figures(study, [](const std::string& corner, const bus::BusPoint& point,
+                                                          auto&, int) {
+        return point.edge == bus::Wave::fall ? (corner == "tt" ? 0.4 : 99.0) : 0.2;
+    }));
+    size_t fall_tt = 0, fall_ss = 0;
+    for (const auto& change : result.changes) {
+        if (change.point.edge != bus::Wave::fall)
+            continue;
+        bool second = change.changes[1].has_value();
+        REQUIRE(!change.changes[0]);
+        REQUIRE(second == (change.corner == "tt" && change.point.length == 1000));
+        if (second)
+            REQUIRE(*change.changes[1] == Approx(0.4));
+        (change.corner == "tt" ? fall_tt : fall_ss) += second;
+    }
+    REQUIRE(fall_tt > 0);
+    REQUIRE(fall_ss == 0);
+    REQUIRE(result.sections.size() == 2);
+    REQUIRE(result.sections[1].chosen == 4);
+    auto text = study::convergence_report(study, result, "abc123", "ngspice-45");
+    REQUIRE(text.find("on the rising and falling edges") != std::string::npos);
+    REQUIRE(text.find("| 2N (rise) | 2N (fall, tt) |") != std::string::npos);
+    REQUIRE(text.find("| ss | 1000 | fall | a | RC | delay (ps) | 100.00 | | |") != std::string::npos);
+
+    bus::BusPoint point;
+    point.length = 1000;
+    point.edge = bus::Wave::fall;
+    const auto& refinement = study.convergence->refinements[1];
+    REQUIRE(refinement.runs_at(point, "tt"));
+    REQUIRE(!refinement.runs_at(point, "ss"));
+    point.edge = bus::Wave::rise;
+    REQUIRE(!refinement.runs_at(point, "tt"));
+    point.edge = bus::Wave::fall;
+    point.length = 100;
+    REQUIRE(!refinement.runs_at(point, "tt"));
 }
 
 TEST_CASE("study files refuse a garbled convergence or checks table")
@@ -221,6 +275,11 @@ TEST_CASE("study files refuse a garbled convergence or checks table")
     REQUIRE(good.convergence->refinements.size() == 2);
     REQUIRE(good.convergence->refinements[0].label() == "2N");
     REQUIRE(good.convergence->refinements[1].label() == "1 ps");
+    auto named = study::read_study(scratch("named.toml", bus + "[convergence]\nreport = \"r.md\"\n"
+                                                             "[[convergence.refine]]\nsections = 2\nlengths_um = [100]\n"
+                                                             "edges = [\"rise\"]\ncorners = [\"tt\"]\n"));
+    REQUIRE(named.convergence->refinements[0].edges == std::vector<bus::Wave>{bus::Wave::rise});
+    REQUIRE(named.convergence->refinements[0].corners == std::vector<std::string>{"tt"});
 
     for (const auto& bad : {
              "[convergence]\nreport = \"r.md\"\n[[convergence.refine]]\nsections = 2\nlengths_um = [300]\n",
@@ -230,6 +289,8 @@ TEST_CASE("study files refuse a garbled convergence or checks table")
              "[convergence]\nreport = \"r.md\"\n[[convergence.refine]]\nsections = 2\nlengths_um = [100]\ncolour = 1\n",
              "[convergence]\n[[convergence.refine]]\nsections = 2\nlengths_um = [100]\n",
              "[convergence]\nreport = \"r.md\"\n",
+             "[convergence]\nreport = \"r.md\"\n[[convergence.refine]]\nsections = 2\nlengths_um = [100]\nedges = [\"fall\"]\n",
+             "[convergence]\nreport = \"r.md\"\n[[convergence.refine]]\nsections = 2\nlengths_um = [100]\ncorners = [\"ss\"]\n",
              "[checks]\nlayer = \"m5\"\n",
              "[checks]\nlength_um = -1\n",
              "[checks]\ncolour = 1\n",
