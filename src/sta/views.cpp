@@ -1,6 +1,10 @@
 #include "sta/views.hpp"
 
+#include <algorithm>
+#include <cmath>
 #include <map>
+#include <regex>
+#include <sstream>
 
 #include <fmt/format.h>
 
@@ -174,6 +178,17 @@ Parasitics decouple(const Parasitics& parasitics, const std::vector<bus::Wave>& 
     return out;
 }
 
+Parasitics ground_couplings(const Parasitics& parasitics, double factor)
+{
+    Parasitics out = parasitics;
+    for (auto& net : out.nets) {
+        for (const auto& cap : net.couplings)
+            net.ground.push_back({cap.node, cap.value * factor});
+        net.couplings.clear();
+    }
+    return out;
+}
+
 std::string spef(const Parasitics& parasitics, const std::vector<std::string>& comments)
 {
     std::string text = "*SPEF \"IEEE 1481-1998\"\n";
@@ -218,6 +233,82 @@ std::string base_sdc(const SdcSettings& settings)
     text += fmt::format("set_input_transition {} [all_inputs]\n", value(settings.input_slew));
     text += fmt::format("set_load {} [all_outputs]\n", value(settings.load));
     return text;
+}
+
+std::string derated_sdc(const std::string& base, const std::vector<std::string>& comments,
+                        const std::vector<NetDerate>& derates)
+{
+    std::string text = base;
+    if (!text.empty() && text.back() != '\n')
+        text += "\n";
+    text += "\n";
+    for (const auto& comment : comments)
+        text += "# " + comment + "\n";
+    for (const auto& derate : derates) {
+        if (derate.nets.empty())
+            throw Error(fmt::format("the {} derate names no net", bus::wave_name(derate.edge)));
+        if (!std::isfinite(derate.value) || derate.value <= 0)
+            throw Error(fmt::format("the {} derate is {}", bus::wave_name(derate.edge), derate.value));
+        text += "\n";
+        for (const auto& comment : derate.comments)
+            text += "# " + comment + "\n";
+        std::string nets;
+        for (const auto& net : derate.nets)
+            nets += (nets.empty() ? "" : " ") + net;
+        text += fmt::format("set_timing_derate -late -{} -net_delay {:.6f} [get_nets {{{}}}]\n",
+                            bus::wave_name(derate.edge), derate.value, nets);
+    }
+    return text;
+}
+
+std::vector<NetDerate> read_derates(const std::string& text, const std::vector<NetDerate>& expected)
+{
+    std::vector<NetDerate> found;
+    std::istringstream lines(text);
+    std::string line;
+    int number = 0;
+    while (std::getline(lines, line)) {
+        ++number;
+        auto first = line.find_first_not_of(" \t");
+        if (first == std::string::npos || line.compare(first, 17, "set_timing_derate") != 0)
+            continue;
+        std::smatch match;
+        static const std::regex form(R"(^\s*set_timing_derate -late -(rise|fall) -net_delay (\S+) \[get_nets \{([^{}]*)\}\]\s*$)");
+        if (!std::regex_match(line, match, form))
+            throw Error(fmt::format("SDC line {} is a set_timing_derate of another form: {}", number, line));
+        NetDerate derate;
+        derate.edge = bus::parse_edge(match[1]);
+        const std::string word = match[2];
+        size_t used = 0;
+        try {
+            derate.value = std::stod(word, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used != word.size() || !std::isfinite(derate.value) || derate.value <= 0)
+            throw Error(fmt::format("SDC line {} has the derate {}, not a positive number", number, word));
+        std::istringstream names(match[3].str());
+        for (std::string net; names >> net;)
+            derate.nets.push_back(net);
+        auto same = [&](const NetDerate& other) { return other.edge == derate.edge && other.nets == derate.nets; };
+        if (std::none_of(expected.begin(), expected.end(), same))
+            throw Error(fmt::format("SDC line {} derates a class that is not expected: {}", number, line));
+        if (std::any_of(found.begin(), found.end(), same))
+            throw Error(fmt::format("SDC line {} derates a class a second time", number));
+        found.push_back(derate);
+    }
+    std::vector<NetDerate> ordered;
+    for (const auto& want : expected) {
+        auto match = std::find_if(found.begin(), found.end(), [&](const NetDerate& derate) {
+            return derate.edge == want.edge && derate.nets == want.nets;
+        });
+        if (match == found.end())
+            throw Error(fmt::format("the SDC has no {} net derate of {}{}", bus::wave_name(want.edge),
+                                    want.nets.empty() ? "no net" : want.nets.front(),
+                                    want.nets.size() > 1 ? fmt::format(" and {} more nets", want.nets.size() - 1) : ""));
+        ordered.push_back(*match);
+    }
+    return ordered;
 }
 
 }  // namespace haloop::sta

@@ -66,6 +66,9 @@ double switching_factor(bus::Wave first, bus::Wave second, double opposite);
 // every coupling grounded on both of its nets with the switching factor of the two wires' waves
 Parasitics decouple(const Parasitics& parasitics, const std::vector<bus::Wave>& waves, double opposite);
 
+// every signal-to-signal coupling grounded on both of its nets with one factor, as the late SPEF has them
+Parasitics ground_couplings(const Parasitics& parasitics, double factor);
+
 // IEEE 1481 text; comments go into the header as // lines
 std::string spef(const Parasitics& parasitics, const std::vector<std::string>& comments);
 
@@ -77,5 +80,21 @@ struct SdcSettings {
 
 // the base SDC: a virtual clock, zero input and output delays, the input slew and the receivers' load
 std::string base_sdc(const SdcSettings& settings);
+
+// one wire class's late net derate, on the wire's edge at its load pins
+struct NetDerate {
+    bus::Wave edge = bus::Wave::rise;
+    double value = 1;
+    std::vector<std::string> nets;
+    std::vector<std::string> comments;  // # lines above the command
+};
+
+// the base SDC, the header comments, and one set_timing_derate -late -net_delay per derate with six decimals
+std::string derated_sdc(const std::string& base, const std::vector<std::string>& comments,
+                        const std::vector<NetDerate>& derates);
+
+// the derates of a derated SDC, one for each expected class (edge and nets) in its order; a garbled
+// set_timing_derate line, a missing class, a class given twice and a derate of no expected class throw
+std::vector<NetDerate> read_derates(const std::string& text, const std::vector<NetDerate>& expected);
 
 }  // namespace haloop::sta

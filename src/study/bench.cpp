@@ -14,6 +14,7 @@
 #include "study/cells.hpp"
 #include "study/checks.hpp"
 #include "study/convergence.hpp"
+#include "study/derate_bench.hpp"
 #include "study/reference.hpp"
 #include "study/setup.hpp"
 #include "study/sta_bench.hpp"
@@ -146,16 +147,27 @@ bool run_corner(const Study& study, const Source& source, const BenchOptions& op
             }
         }
     }
+    auto views = std::filesystem::path("build") / study.name / source.corner.name;
+    auto run_name = fmt::format("{} at corner {}, {}", study.file.generic_string(), source.corner.name,
+                                study.sta.empty() && study.derate.empty() ? "" : commit_name());
     if (!study.sta.empty()) {
-        auto views = std::filesystem::path("build") / study.name / source.corner.name;
-        auto run_name = fmt::format("{} at corner {}, {}", study.file.generic_string(), source.corner.name,
-                                    commit_name());
         std::vector<StaOutcome> outcomes;
         for (const auto& sample : study.sta) {
             outcomes.push_back(run_sta(sample, source, settings, views, run_name, out));
             ok = outcomes.back().ok && ok;
         }
         for (const auto& [name, value] : sta_figures(outcomes, out)) {
+            print(out, name, value);
+            collected.push_back({name, value});
+        }
+    }
+    if (!study.derate.empty()) {
+        std::vector<DerateOutcome> outcomes;
+        for (const auto& sample : study.derate) {
+            outcomes.push_back(run_derate(sample, source, settings, views, run_name, out));
+            ok = outcomes.back().ok && ok;
+        }
+        for (const auto& [name, value] : derate_figures(outcomes)) {
             print(out, name, value);
             collected.push_back({name, value});
         }
@@ -223,7 +235,10 @@ int run_study(const Study& study, const BenchOptions& options, std::ostream& out
     if (study.sta.empty())
         out << "# not computed: the SPEF and SDC views and OpenSTA against ngspice, which a study with [[sta]] computes "
                "(studies/ci-sta.toml)\n";
-    out << "# not computed: the report, the derate, the noise sweep and the threshold length are not built yet "
+    if (study.derate.empty())
+        out << "# not computed: the net derate of each wire class and the late SPEF, which a study with [[derate]] "
+               "computes (studies/ci-derate.toml)\n";
+    out << "# not computed: the report, the noise sweep and the threshold length are not built yet "
            "(signoff/pending)\n";
     return ok ? 0 : 1;
 }
@@ -289,6 +304,14 @@ int plan_study(const Study& study, const BenchOptions& options, std::ostream& ou
             decks.insert(decks.end(), plan.decks.begin(), plan.decks.end());
             for (const auto& point : plan.points)
                 seconds += 11.0 * point.length / 1000;
+        }
+        for (const auto& sample : study.derate) {
+            auto plan = plan_derate(source, sample);
+            decks.insert(decks.end(), plan.decks.begin(), plan.decks.end());
+            for (const auto& point : plan.points)
+                seconds += (point.inductance ? 22.0 : 11.0) * point.length / 1000 *
+                           std::pow(bus::default_step / point.step, 0.73) *
+                           (point.sections > 0 ? point.sections / double(wire::letter_sections(point.length)) : 1.0);
         }
         runs += decks.size();
         cached += spice::cached_count(decks, settings);

@@ -24,16 +24,6 @@ std::string environment(const char* name)
     return value;
 }
 
-std::string read_file(const std::filesystem::path& path)
-{
-    std::ifstream in(path, std::ios::binary);
-    if (!in)
-        throw Error(fmt::format("can't read {}", path.string()));
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
 const kit::Cell& liberty_cell(const Source& source, const std::string& name)
 {
     const auto& library = liberty(source, name);
@@ -44,6 +34,16 @@ const kit::Cell& liberty_cell(const Source& source, const std::string& name)
 }
 
 }  // namespace
+
+std::string read_file(const std::filesystem::path& path)
+{
+    std::ifstream in(path, std::ios::binary);
+    if (!in)
+        throw Error(fmt::format("can't read {}", path.string()));
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
 
 bool under_signoff()
 {

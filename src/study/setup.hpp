@@ -12,6 +12,9 @@
 
 namespace haloop::study {
 
+// a whole file, or an error naming it
+std::string read_file(const std::filesystem::path& path);
+
 // where the models, supply and cell netlists of a run come from: the kit, or
 // signoff's header and netlist
 struct Source {

@@ -24,6 +24,18 @@ namespace {
 const std::vector<std::string> path_parts = {"sta_stage_ps", "spice_stage_ps", "sta_path_ps", "spice_path_ps",
                                              "sta_wire_ps", "sta_slew_ps", "spice_slew_ps"};
 
+// one ngspice run beside its OpenSTA path
+struct Timed {
+    bus::BusPoint point;
+    double spice_stage = 0, spice_path = 0, spice_slew = 0;  // ps
+    bool timed = false;  // by OpenSTA
+    sta::StaPath path;
+    sta::RangeCheck range;
+    enum Role { plain, train, check } role = plain;
+};
+
+}  // namespace
+
 void write_file(const fs::path& path, const std::string& text)
 {
     std::ofstream file(path, std::ios::binary);
@@ -40,17 +52,16 @@ std::string lengths_text(const std::vector<double>& lengths)
     return text + " um";
 }
 
-// one ngspice run beside its OpenSTA path
-struct Timed {
-    bus::BusPoint point;
-    double spice_stage = 0, spice_path = 0, spice_slew = 0;  // ps
-    bool timed = false;  // by OpenSTA
-    sta::StaPath path;
-    sta::RangeCheck range;
-    enum Role { plain, train, check } role = plain;
-};
-
-}  // namespace
+std::vector<std::string> decoupled_comments(const std::string& victim, bus::Wave edge, double factor,
+                                            const std::vector<double>& lengths, const std::string& run_name)
+{
+    return {fmt::format("decoupled SPEF of pattern a, victim {} {} at the far end: each signal-to-signal coupling is "
+                        "grounded on both nets with 0 for equal edges, 1 beside a held wire and k for opposite edges",
+                        victim, edge == bus::Wave::rise ? "rising" : "falling"),
+            fmt::format("k = {:.6f}, fitted by least squares to the ngspice RC stage delays of pattern a at {}",
+                        factor, lengths_text(lengths)),
+            "written by haloop from " + run_name};
+}
 
 std::vector<bus::BusPoint> sta_points(const StaSample& sample)
 {
@@ -77,21 +88,9 @@ std::vector<bus::BusPoint> sta_points(const StaSample& sample)
     return points;
 }
 
-StaPlan plan_sta(const Source& source, const StaSample& sample)
+PairPlan plan_sta(const Source& source, const StaSample& sample)
 {
-    auto driver = driver_use(source, sample.pair.driver);
-    auto receiver = receiver_use(source, sample.pair.receiver);
-    auto levels = thresholds(liberty(source, sample.pair.driver).header);
-    if (thresholds(liberty(source, sample.pair.receiver).header).input_rise != levels.input_rise)
-        throw Error(fmt::format("{} and {} have different thresholds", sample.pair.driver, sample.pair.receiver));
-    double resistance = driver_resistance(source, sample.pair.driver);
-    StaPlan plan;
-    plan.points = sta_points(sample);
-    for (auto& point : plan.points) {
-        point.driver_resistance = resistance;
-        plan.decks.push_back(bus::bus_deck(bus::Geometry{}, point, driver, receiver, source.supply, levels));
-    }
-    return plan;
+    return plan_pair(source, sample.pair, sta_points(sample));
 }
 
 double last_slew_index(const kit::Cell& cell, const std::string& input, const std::string& output)
@@ -148,22 +147,121 @@ std::vector<std::string> sta_figure_names(const std::vector<StaSample>& samples)
     return names;
 }
 
+PairViews::PairViews(const Pair& pair, const std::string& layer, double ramp_2080, double load, const Source& source,
+                     const spice::PoolSettings& settings, const fs::path& views_folder, std::string run_name)
+    : window_(bus::make_window(bus::Geometry{}, layer)),
+      driver_(driver_use(source, pair.driver)),
+      receiver_(receiver_use(source, pair.receiver)),
+      limits_(table_limits(source, pair)),
+      prefix_(fmt::format("{}_{}", pair_tag(pair), layer)),
+      run_name_(std::move(run_name)),
+      views_folder_(views_folder),
+      folder_(settings.run_root)
+{
+    pin_ = liberty(source, pair.receiver).cells.at(pair.receiver).pins.at(receiver_.input).capacitance;
+    auto base = folder();
+    fs::remove_all(base);
+    fs::create_directories(base);
+    fs::create_directories(views_folder_);
+    auto verilog = sta::verilog(window_, driver_, receiver_);
+    const auto& header = liberty(source, pair.driver).header;
+    auto sdc = sta::base_sdc({input_slew(header, ramp_2080 / 0.6), load, 10000});
+    for (const auto& where : {base, views_folder_}) {
+        write_file(where / "bus.v", verilog);
+        write_file(where / "base.sdc", sdc);
+    }
+
+    for (const auto& cell : {pair.driver, pair.receiver}) {
+        auto file = liberty(source, cell).file;
+        if (std::find(run_.liberty.begin(), run_.liberty.end(), file) == run_.liberty.end())
+            run_.liberty.push_back(file);
+    }
+    const auto& victim = window_.signals[window_.victim];
+    run_.verilog = base / "bus.v";
+    run_.sdc = base / "base.sdc";
+    run_.victim = bus::signal_name(victim);
+    run_.driver_pin = sta::driver_instance(victim) + "/" + driver_.output;
+    run_.receiver_pin = sta::receiver_instance(victim) + "/" + receiver_.input;
+    run_.input_port = "in_" + run_.victim;
+    run_.output_port = "out_" + run_.victim;
+}
+
+const sta::Parasitics& PairViews::plain(double length)
+{
+    auto found = plain_.find(length);
+    if (found == plain_.end()) {
+        auto ladder = wire::build_ladder(window_.conductors, window_.couplings, length, wire::letter_sections(length),
+                                         false);
+        found = plain_.emplace(length, sta::extract(window_, ladder, driver_, receiver_)).first;
+    }
+    return found->second;
+}
+
+sta::StaReport PairViews::time(const std::string& name, const sta::Parasitics& view,
+                               const std::vector<std::string>& comments, bool deliver, const fs::path& sdc)
+{
+    auto where = folder() / name;
+    fs::create_directories(where);
+    auto text = sta::spef(view, comments);
+    write_file(where / "bus.spef", text);
+    if (deliver)
+        write_file(views_folder_ / (name + ".spef"), text);
+    auto run = run_;
+    run.spef = where / "bus.spef";
+    if (!sdc.empty())
+        run.sdc = sdc;
+    auto report = sta::run_opensta(run, where);
+    for (const auto& line : report.warnings)
+        std::cerr << fmt::format("opensta {}: {}\n", name, line);
+    warnings_ += report.warnings.size();
+    return report;
+}
+
+sta::Parasitics PairViews::decoupled(double length, bus::Wave edge, double factor)
+{
+    return sta::decouple(plain(length), bus::wire_waves(window_, bus::Pattern::a, edge), factor);
+}
+
+FactorFit PairViews::fit_opposite(bus::Wave edge, const std::vector<double>& lengths, const std::vector<double>& measured)
+{
+    int calls = 0;
+    auto model = [&](double factor) {
+        ++calls;
+        std::vector<double> delays;
+        for (double length : lengths) {
+            auto report = time(fmt::format("{}_{}_a_{}_fit{}", prefix_, spice::number(length), bus::wave_name(edge),
+                                           calls),
+                               decoupled(length, edge, factor), {"trial factor of the fit"}, false);
+            delays.push_back(report.path(edge).stage);
+        }
+        return delays;
+    };
+    return fit_factor(model, measured);
+}
+
+double PairViews::load(const sta::Parasitics& view) const
+{
+    return view.net(run_.victim).total() + pin_;
+}
+
+bool PairViews::about_victim(const std::string& reason) const
+{
+    return reason.find(" at " + run_.driver_pin + ":") != std::string::npos ||
+           reason.find(" at " + run_.receiver_pin + ":") != std::string::npos || reason.rfind("OpenSTA ", 0) != 0;
+}
+
 StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::PoolSettings& settings,
                    const fs::path& views_root, const std::string& run_name, std::ostream& out)
 {
-    auto views_folder = views_root / pair_tag(sample.pair);
-    auto driver = driver_use(source, sample.pair.driver);
-    auto receiver = receiver_use(source, sample.pair.receiver);
-    const auto& header = liberty(source, sample.pair.driver).header;
-
     for (auto edge : sample.edges)
         if (std::find(sample.plain_edges.begin(), sample.plain_edges.end(), edge) == sample.plain_edges.end())
             out << fmt::format("# left out: pair {} pattern c {} edge, every length: {}\n", pair_tag(sample.pair),
                                bus::wave_name(edge), sample.plain_reason);
 
     // ngspice RC runs
-    auto [points, decks] = plan_sta(source, sample);
-    auto results = spice::run_all(decks, settings);
+    auto plan = plan_sta(source, sample);
+    const auto& points = plan.points;
+    auto results = spice::run_all(plan.decks, settings);
     StaOutcome outcome;
     bool ok = true;
     for (const auto& result : results)
@@ -194,101 +292,34 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
     };
 
     // views
-    auto window = bus::make_window(bus::Geometry{}, sample.layer);
-    const auto& victim = window.signals[window.victim];
-    std::map<double, sta::Parasitics> plain;
-    auto parasitics = [&](double length) -> const sta::Parasitics& {
-        auto found = plain.find(length);
-        if (found == plain.end()) {
-            auto ladder = wire::build_ladder(window.conductors, window.couplings, length,
-                                             wire::letter_sections(length), false);
-            found = plain.emplace(length, sta::extract(window, ladder, driver, receiver)).first;
-        }
-        return found->second;
-    };
-    auto limits = table_limits(source, sample.pair);
-    double pin = liberty(source, sample.pair.receiver).cells.at(sample.pair.receiver).pins.at(receiver.input).capacitance;
-
-    spice::HeldFolder folder(settings.run_root);
-    auto base = folder.path / "sta";
-    fs::remove_all(base);
-    fs::create_directories(base);
-    fs::create_directories(views_folder);
-    auto verilog = sta::verilog(window, driver, receiver);
-    auto sdc = sta::base_sdc({input_slew(header, sample.ramp_2080 / 0.6), sample.load, 10000});
-    for (const auto& where : {base, views_folder}) {
-        write_file(where / "bus.v", verilog);
-        write_file(where / "base.sdc", sdc);
-    }
-
-    sta::StaRun run;
-    for (const auto& cell : {sample.pair.driver, sample.pair.receiver}) {
-        auto file = liberty(source, cell).file;
-        if (std::find(run.liberty.begin(), run.liberty.end(), file) == run.liberty.end())
-            run.liberty.push_back(file);
-    }
-    run.verilog = base / "bus.v";
-    run.sdc = base / "base.sdc";
-    auto victim_name = bus::signal_name(victim);
-    run.victim = victim_name;
-    run.driver_pin = sta::driver_instance(victim) + "/" + driver.output;
-    run.receiver_pin = sta::receiver_instance(victim) + "/" + receiver.input;
-    run.input_port = "in_" + victim_name;
-    run.output_port = "out_" + victim_name;
-
-    auto time = [&](const std::string& name, const sta::Parasitics& view, const std::vector<std::string>& comments,
-                    bool deliver) {
-        auto where = base / name;
-        fs::create_directories(where);
-        auto text = sta::spef(view, comments);
-        write_file(where / "bus.spef", text);
-        if (deliver)
-            write_file(views_folder / (name + ".spef"), text);
-        run.spef = where / "bus.spef";
-        auto report = sta::run_opensta(run, where);
-        for (const auto& line : report.warnings)
-            std::cerr << fmt::format("opensta {}: {}\n", name, line);
-        outcome.warnings += report.warnings.size();
-        return report;
-    };
+    PairViews views(sample.pair, sample.layer, sample.ramp_2080, sample.load, source, settings,
+                    views_root / pair_tag(sample.pair), run_name);
     auto place = [&](Timed& entry, const sta::StaReport& report, double load) {
         entry.timed = true;
         entry.path = report.path(entry.point.edge);
-        entry.range = sta::check_range({load, entry.spice_slew, entry.path.far_slew, report.violations}, limits);
+        entry.range = sta::check_range({load, entry.spice_slew, entry.path.far_slew, report.violations},
+                                       views.limits());
     };
-    auto prefix = fmt::format("{}_{}", pair_tag(sample.pair), sample.layer);
 
     // pattern c on the plain SPEF, nothing fitted
     for (double length : sample.plain_lengths) {
-        const auto& view = parasitics(length);
-        auto report = time(fmt::format("{}_{}_plain", prefix, spice::number(length)), view,
-                           {"plain SPEF: every signal-to-signal coupling as a coupling capacitance",
-                            "written by haloop from " + run_name}, true);
+        const auto& view = views.plain(length);
+        auto report = views.time(fmt::format("{}_{}_plain", views.prefix(), spice::number(length)), view,
+                                 {"plain SPEF: every signal-to-signal coupling as a coupling capacitance",
+                                  "written by haloop from " + run_name}, true);
         for (auto edge : sample.plain_edges)
-            place(find(bus::Pattern::c, length, edge), report, view.net(victim_name).total() + pin);
+            place(find(bus::Pattern::c, length, edge), report, views.load(view));
     }
 
     // pattern a on the decoupled SPEF of each edge, with its factor fitted at the training lengths
     for (auto edge : sample.edges) {
         auto edge_name = bus::wave_name(edge);
-        auto waves = bus::wire_waves(window, bus::Pattern::a, edge);
         std::vector<double> measured;
         for (double length : sample.train_lengths)
             measured.push_back(find(bus::Pattern::a, length, edge).spice_stage);
-        int calls = 0;
-        auto model = [&](double factor) {
-            ++calls;
-            std::vector<double> delays;
-            for (double length : sample.train_lengths) {
-                auto report = time(fmt::format("{}_{}_a_{}_fit{}", prefix, spice::number(length), edge_name, calls),
-                                   sta::decouple(parasitics(length), waves, factor), {"trial factor of the fit"}, false);
-                delays.push_back(report.path(edge).stage);
-            }
-            return delays;
-        };
         FactorFit fit;
         try {
-            fit = fit_factor(model, measured);
+            fit = views.fit_opposite(edge, sample.train_lengths, measured);
         } catch (const Error& error) {
             std::cerr << fmt::format("opposite-edge factor of the {} edge not fitted: {}\n", edge_name, error.what());
             ok = false;
@@ -299,19 +330,13 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
                            fit.rms);
         outcome.figures.push_back({fmt::format("{}_opposite_factor_{}", pair_tag(sample.pair), edge_name), fit.factor});
 
-        std::vector<std::string> comments = {
-            fmt::format("decoupled SPEF of pattern a, victim {} {} at the far end: each signal-to-signal coupling is "
-                        "grounded on both nets with 0 for equal edges, 1 beside a held wire and k for opposite edges",
-                        victim_name, edge_name == "rise" ? "rising" : "falling"),
-            fmt::format("k = {:.6f}, fitted by least squares to the ngspice RC stage delays of pattern a at {}",
-                        fit.factor, lengths_text(sample.train_lengths)),
-            "written by haloop from " + run_name};
+        auto comments = decoupled_comments(views.victim(), edge, fit.factor, sample.train_lengths, run_name);
         for (const auto* lengths : {&sample.train_lengths, &sample.check_lengths})
             for (double length : *lengths) {
-                auto delivered = sta::decouple(parasitics(length), waves, fit.factor);
-                auto report = time(fmt::format("{}_{}_a_{}", prefix, spice::number(length), edge_name), delivered,
-                                   comments, true);
-                place(find(bus::Pattern::a, length, edge), report, delivered.net(victim_name).total() + pin);
+                auto delivered = views.decoupled(length, edge, fit.factor);
+                auto report = views.time(fmt::format("{}_{}_a_{}", views.prefix(), spice::number(length), edge_name),
+                                         delivered, comments, true);
+                place(find(bus::Pattern::a, length, edge), report, views.load(delivered));
             }
     }
 
@@ -325,9 +350,7 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
             // OpenSTA reports every net of the window, so only the victim's pins are named
             size_t others = 0;
             for (const auto& reason : entry.range.reasons) {
-                bool victim = reason.find(" at " + run.driver_pin + ":") != std::string::npos ||
-                              reason.find(" at " + run.receiver_pin + ":") != std::string::npos;
-                if (victim || reason.rfind("OpenSTA ", 0) != 0)
+                if (views.about_victim(reason))
                     out << fmt::format("# beyond the table: {}: {}\n", name, reason);
                 else
                     ++others;
@@ -361,6 +384,7 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
         }
 
     outcome.ok = ok;
+    outcome.warnings = views.warnings();
     for (const auto& entry : timed) {
         if (!entry.timed)
             continue;

@@ -2,12 +2,15 @@
 
 #include <filesystem>
 #include <iosfwd>
+#include <map>
 #include <string>
 #include <vector>
 
 #include "bus/netlist.hpp"
 #include "spice/pool.hpp"
+#include "sta/opensta.hpp"
 #include "sta/range.hpp"
+#include "sta/views.hpp"
 #include "study/correlation.hpp"
 #include "study/setup.hpp"
 #include "study/study.hpp"
@@ -15,16 +18,22 @@
 
 namespace haloop::study {
 
+// a view or its header, written whole or refused
+void write_file(const std::filesystem::path& path, const std::string& text);
+
+// 400, 475 and 550 um
+std::string lengths_text(const std::vector<double>& lengths);
+
+// the header of a decoupled SPEF
+std::vector<std::string> decoupled_comments(const std::string& victim, bus::Wave edge, double factor,
+                                            const std::vector<double>& lengths, const std::string& run_name);
+
 // the ngspice RC runs of a sample: pattern c at the plain lengths, pattern a at the training and check
 // lengths, each edge
 std::vector<bus::BusPoint> sta_points(const StaSample& sample);
 
 // the decks of those runs, with the driver's resistance set for their stop times
-struct StaPlan {
-    std::vector<bus::BusPoint> points;
-    std::vector<spice::Deck> decks;
-};
-StaPlan plan_sta(const Source& source, const StaSample& sample);
+PairPlan plan_sta(const Source& source, const StaSample& sample);
 
 // the least last input slew index over the tables of the arcs from input to output, 0 where there is none
 double last_slew_index(const kit::Cell& cell, const std::string& input, const std::string& output);
@@ -37,6 +46,56 @@ double input_slew(const kit::Header& header, double ramp);
 
 // the figures that the bench prints besides the worst errors and the warning count, in order
 std::vector<std::string> sta_figure_names(const std::vector<StaSample>& samples);
+
+// the views of one pair's bus on one layer and the OpenSTA runs that read them, in a run folder held for
+// the object's life; make it after the ngspice runs, which take run folders of their own
+class PairViews {
+public:
+    PairViews(const Pair& pair, const std::string& layer, double ramp_2080, double load, const Source& source,
+              const spice::PoolSettings& settings, const std::filesystem::path& views_folder, std::string run_name);
+
+    // the RC ladder's parasitics at a length, every coupling kept
+    const sta::Parasitics& plain(double length);
+
+    // writes view as SPEF in a folder of its own and times it with sdc, the base SDC unless named; a
+    // delivered view is also written to the views folder as NAME.spef
+    sta::StaReport time(const std::string& name, const sta::Parasitics& view, const std::vector<std::string>& comments,
+                        bool deliver, const std::filesystem::path& sdc = {});
+
+    // k_E of an edge, fitted to the ngspice RC stage delays of pattern a at the lengths; throws when undecided
+    FactorFit fit_opposite(bus::Wave edge, const std::vector<double>& lengths, const std::vector<double>& measured);
+
+    // the decoupled SPEF of pattern a for an edge
+    sta::Parasitics decoupled(double length, bus::Wave edge, double factor);
+
+    // the victim's load on its driver: the view's total on the victim net and the receiver's pin
+    double load(const sta::Parasitics& view) const;
+
+    // whether a range reason names the victim's pins, or is not an OpenSTA violation
+    bool about_victim(const std::string& reason) const;
+
+    const std::string& prefix() const { return prefix_; }  // r_m6
+    const std::string& victim() const { return run_.victim; }
+    const std::string& run_name() const { return run_name_; }
+    const std::filesystem::path& views_folder() const { return views_folder_; }
+    const std::filesystem::path& base_sdc() const { return run_.sdc; }
+    const bus::Window& window() const { return window_; }
+    const sta::TableLimits& limits() const { return limits_; }
+    std::filesystem::path folder() const { return folder_.path / "sta"; }
+    size_t warnings() const { return warnings_; }
+
+private:
+    bus::Window window_;
+    bus::CellUse driver_, receiver_;
+    sta::TableLimits limits_;
+    double pin_ = 0;
+    std::string prefix_, run_name_;
+    std::filesystem::path views_folder_;
+    spice::HeldFolder folder_;
+    sta::StaRun run_;
+    std::map<double, sta::Parasitics> plain_;
+    size_t warnings_ = 0;
+};
 
 struct StaOutcome {
     bool ok = false;  // false when a run failed, a fit could not be made or a pattern has no compared path

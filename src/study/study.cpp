@@ -245,18 +245,67 @@ CheckCase read_checks(const toml::table& table, const std::string& where)
     return check;
 }
 
+Pair read_pair(const toml::table& table, const std::string& where)
+{
+    auto pair = list<std::string>(table, "pair", where);
+    if (pair.size() != 2)
+        throw Error(fmt::format("{}: pair must be [driver, receiver]", where));
+    return {pair[0], pair[1]};
+}
+
+std::string read_layer(const toml::table& table, const std::string& where)
+{
+    std::string layer = table["layer"].value_or(std::string("m6"));
+    if (layer != "m6" && layer != "m4")
+        throw Error(fmt::format("{}: layer is {}, not m6 or m4", where, layer));
+    return layer;
+}
+
+// training and check lengths, each at most once, and no length in both
+void read_fit_lengths(const toml::table& table, std::vector<double>& train, std::vector<double>& check,
+                      const std::string& where)
+{
+    train = lengths(table, "train_lengths_um", where);
+    check = lengths(table, "check_lengths_um", where);
+    for (const auto& [key, values] : {std::pair{"train_lengths_um", &train}, std::pair{"check_lengths_um", &check}})
+        if (std::set<double>(values->begin(), values->end()).size() != values->size())
+            throw Error(fmt::format("{}: {} holds a length twice", where, key));
+    std::set<double> trained(train.begin(), train.end());
+    for (double length : check)
+        if (trained.count(length))
+            throw Error(fmt::format("{}: {} um is a training length, so it can't check the fit", where, length));
+}
+
+const std::set<std::string> derate_keys = {"pair", "layer", "edges", "train_lengths_um", "check_lengths_um",
+                                              "ramp_2080_ps", "load_ff"};
+
+DerateSample read_derate(const toml::table& table, const std::string& where)
+{
+    known_keys(table, derate_keys, where);
+    DerateSample sample;
+    sample.pair = read_pair(table, where);
+    sample.layer = read_layer(table, where);
+    sample.edges = edges(table, "edges", where);
+    read_fit_lengths(table, sample.train_lengths, sample.check_lengths, where);
+    if (sample.train_lengths.size() < 2)
+        throw Error(fmt::format("{}: train_lengths_um needs two lengths or more, so that a class spans a range", where));
+    auto [shortest, longest] = std::minmax_element(sample.train_lengths.begin(), sample.train_lengths.end());
+    for (double length : sample.check_lengths)
+        if (length < *shortest || length > *longest)
+            throw Error(fmt::format("{}: {} um lies outside the training span {} to {} um, which is the class's range",
+                                    where, length, *shortest, *longest));
+    sample.ramp_2080 = number(table, "ramp_2080_ps", 48, 1, 1000, where);
+    sample.load = number(table, "load_ff", 2, 0, 1000, where);
+    return sample;
+}
+
 StaSample read_sta(const toml::table& table, const std::string& where)
 {
     known_keys(table, {"pair", "layer", "edges", "plain_edges", "plain_reason", "plain_lengths_um", "train_lengths_um",
                        "check_lengths_um", "ramp_2080_ps", "load_ff"}, where);
     StaSample sample;
-    auto pair = list<std::string>(table, "pair", where);
-    if (pair.size() != 2)
-        throw Error(fmt::format("{}: pair must be [driver, receiver]", where));
-    sample.pair = {pair[0], pair[1]};
-    sample.layer = table["layer"].value_or(sample.layer);
-    if (sample.layer != "m6" && sample.layer != "m4")
-        throw Error(fmt::format("{}: layer is {}, not m6 or m4", where, sample.layer));
+    sample.pair = read_pair(table, where);
+    sample.layer = read_layer(table, where);
     sample.edges = edges(table, "edges", where);
     sample.plain_edges = sample.edges;
     if (table.contains("plain_edges")) {
@@ -272,17 +321,10 @@ StaSample read_sta(const toml::table& table, const std::string& where)
         throw Error(fmt::format("{}: plain_reason explains plain_edges, and there is none", where));
     }
     sample.plain_lengths = lengths(table, "plain_lengths_um", where);
-    sample.train_lengths = lengths(table, "train_lengths_um", where);
-    sample.check_lengths = lengths(table, "check_lengths_um", where);
-    for (const auto& [key, values] : {std::pair{"plain_lengths_um", &sample.plain_lengths},
-                                      std::pair{"train_lengths_um", &sample.train_lengths},
-                                      std::pair{"check_lengths_um", &sample.check_lengths}})
-        if (std::set<double>(values->begin(), values->end()).size() != values->size())
-            throw Error(fmt::format("{}: {} holds a length twice", where, key));
-    std::set<double> trained(sample.train_lengths.begin(), sample.train_lengths.end());
-    for (double length : sample.check_lengths)
-        if (trained.count(length))
-            throw Error(fmt::format("{}: {} um is a training length, so it can't check the fit", where, length));
+    if (std::set<double>(sample.plain_lengths.begin(), sample.plain_lengths.end()).size() !=
+        sample.plain_lengths.size())
+        throw Error(fmt::format("{}: plain_lengths_um holds a length twice", where));
+    read_fit_lengths(table, sample.train_lengths, sample.check_lengths, where);
     sample.ramp_2080 = number(table, "ramp_2080_ps", 48, 1, 1000, where);
     sample.load = number(table, "load_ff", 2, 0, 1000, where);
     return sample;
@@ -318,7 +360,8 @@ Study read_study(const std::filesystem::path& file)
         throw Error(fmt::format("{}: {}", file.string(), error.description()));
     }
     std::string where = file.string();
-    known_keys(root, {"name", "corners", "supply_v", "bus", "cells", "reference", "convergence", "checks", "sta"}, where);
+    known_keys(root, {"name", "corners", "supply_v", "bus", "cells", "reference", "convergence", "checks", "sta",
+                      "derate"}, where);
 
     Study study;
     study.file = file;
@@ -357,8 +400,17 @@ Study read_study(const std::filesystem::path& file)
                                         "names", where, pair_tag(study.sta.back().pair)));
         }
     }
-    if (!study.bus && !study.cells && !study.checks && study.sta.empty())
-        throw Error(fmt::format("{}: a study needs [bus], [cells], [checks] or [[sta]]", where));
+    if (root.contains("derate")) {
+        std::set<std::string> tags;
+        for (const auto* entry : table_list(root, "derate", derate_keys, where)) {
+            study.derate.push_back(read_derate(*entry, where + " [[derate]]"));
+            if (!tags.insert(pair_tag(study.derate.back().pair)).second)
+                throw Error(fmt::format("{}: two [[derate]] samples have the flavour tag {}, so their figures would "
+                                        "share names", where, pair_tag(study.derate.back().pair)));
+        }
+    }
+    if (!study.bus && !study.cells && !study.checks && study.sta.empty() && study.derate.empty())
+        throw Error(fmt::format("{}: a study needs [bus], [cells], [checks], [[sta]] or [[derate]]", where));
     return study;
 }
 

@@ -91,6 +91,19 @@ struct StaSample {
     double load = 2;        // fF
 };
 
+// the late net derate of each edge's wire class (the layer, the pair's driver, the edge and the span of the
+// training lengths), fitted to the ngspice RLC pushout of pattern a and judged at the check lengths, which
+// lie inside that span; k_E of the decoupled SPEF is fitted at the training lengths as in [[sta]]
+struct DerateSample {
+    Pair pair;
+    std::string layer = "m6";
+    std::vector<bus::Wave> edges;
+    std::vector<double> train_lengths;  // um
+    std::vector<double> check_lengths;
+    double ramp_2080 = 48;  // ps
+    double load = 2;        // fF
+};
+
 struct Study {
     std::string name;
     std::filesystem::path file;
@@ -101,6 +114,7 @@ struct Study {
     std::optional<Convergence> convergence;
     std::optional<CheckCase> checks;
     std::vector<StaSample> sta;  // one sample a driver and receiver pair
+    std::vector<DerateSample> derate;
     std::optional<std::filesystem::path> reference;
 };
 

@@ -11,30 +11,40 @@
 
 namespace haloop::study {
 
+PairPlan plan_pair(const Source& source, const Pair& pair, std::vector<bus::BusPoint> points)
+{
+    auto driver = driver_use(source, pair.driver);
+    auto receiver = receiver_use(source, pair.receiver);
+    auto levels = thresholds(liberty(source, pair.driver).header);
+    if (thresholds(liberty(source, pair.receiver).header).input_rise != levels.input_rise)
+        throw Error(fmt::format("{} and {} have different thresholds", pair.driver, pair.receiver));
+    double resistance = driver_resistance(source, pair.driver);
+    PairPlan plan;
+    plan.points = std::move(points);
+    for (auto& point : plan.points) {
+        point.driver_resistance = resistance;
+        plan.decks.push_back(bus::bus_deck(bus::Geometry{}, point, driver, receiver, source.supply, levels));
+    }
+    plan.receiver_inverting = receiver.inverting;
+    return plan;
+}
+
 BusPlan plan_bus(const Source& source, const BusSweep& sweep, const std::vector<Refinement>& refinements)
 {
     BusPlan plan;
     plan.vdd = source.supply.vdd;
-    bus::Geometry geometry;
     for (const auto& pair : sweep.pairs) {
-        auto driver = driver_use(source, pair.driver);
-        auto receiver = receiver_use(source, pair.receiver);
-        auto limits = thresholds(liberty(source, pair.driver).header);
-        if (thresholds(liberty(source, pair.receiver).header).input_rise != limits.input_rise)
-            throw Error(fmt::format("{} and {} have different thresholds", pair.driver, pair.receiver));
-        double resistance = driver_resistance(source, pair.driver);
-        for (auto point : sweep_points(sweep, pair)) {
-            point.driver_resistance = resistance;
-            std::vector<bus::BusPoint> points{point};
+        std::vector<bus::BusPoint> points;
+        for (const auto& point : sweep_points(sweep, pair)) {
+            points.push_back(point);
             for (const auto& refinement : refinements)
                 if (refinement.runs_at(point, source.corner.name))
                     points.push_back(refined(point, refinement));
-            for (const auto& each : points) {
-                plan.points.push_back(each);
-                plan.decks.push_back(bus::bus_deck(geometry, each, driver, receiver, source.supply, limits));
-                plan.receiver_inverting.push_back(receiver.inverting);
-            }
         }
+        auto part = plan_pair(source, pair, std::move(points));
+        plan.points.insert(plan.points.end(), part.points.begin(), part.points.end());
+        plan.decks.insert(plan.decks.end(), part.decks.begin(), part.decks.end());
+        plan.receiver_inverting.insert(plan.receiver_inverting.end(), part.points.size(), part.receiver_inverting);
     }
     return plan;
 }

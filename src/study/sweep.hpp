@@ -29,6 +29,14 @@ std::vector<bus::BusPoint> sweep_points(const BusSweep& sweep);
 // the point with the refinement's section count or step
 bus::BusPoint refined(const bus::BusPoint& point, const Refinement& refinement);
 
+// the decks of bus points of one pair, with the driver's resistance set for their stop times
+struct PairPlan {
+    std::vector<bus::BusPoint> points;
+    std::vector<spice::Deck> decks;
+    bool receiver_inverting = false;
+};
+PairPlan plan_pair(const Source& source, const Pair& pair, std::vector<bus::BusPoint> points);
+
 // the sweep's points in order, each followed by its refined runs
 BusPlan plan_bus(const Source& source, const BusSweep& sweep, const std::vector<Refinement>& refinements = {});
 

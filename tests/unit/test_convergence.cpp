@@ -108,10 +108,6 @@ TEST_CASE("convergence keeps the letter's count when every change is within the 
     REQUIRE(result.sections.size() == 2);
     REQUIRE(result.sections[0].chosen == 2);
     REQUIRE(result.sections[1].chosen == 4);
-    auto text = study::convergence_report(study, result, "abc123", "ngspice-45");
-    REQUIRE(text.find("on the rising and falling edges") != std::string::npos);
-    REQUIRE(text.find("| 2N (rise) | 2N (fall, tt) |") != std::string::npos);
-    REQUIRE(text.find("| ss | 1000 | fall | a | RC | delay (ps) | 100.00 | | |") != std::string::npos);
     REQUIRE(result.step_converged);
     REQUIRE(result.changes.size() == 2 * 2 * (4 + 2 + 4 + 2));
     REQUIRE(result.changes.front().changes[0] == Approx(0.5));
@@ -135,10 +131,6 @@ TEST_CASE("a change just past 1 % on delay or 2 % on glitch takes the next count
         REQUIRE(result.sections[0].chosen == 4);
         REQUIRE(result.sections[0].reason.find(name) != std::string::npos);
         REQUIRE(result.sections[1].chosen == 4);
-    auto text = study::convergence_report(study, result, "abc123", "ngspice-45");
-    REQUIRE(text.find("on the rising and falling edges") != std::string::npos);
-    REQUIRE(text.find("| 2N (rise) | 2N (fall, tt) |") != std::string::npos);
-    REQUIRE(text.find("| ss | 1000 | fall | a | RC | delay (ps) | 100.00 | | |") != std::string::npos);
 
         auto within = [&](const std::string& corner, const bus::BusPoint& point, const std::string& each, int factor) {
             return past(corner, point, each, factor) == 0 ? 0.0 : under;

@@ -259,3 +259,25 @@ TEST_CASE("OpenSTA's wire delay meets Elmore and its far-end slews meet ngspice 
     double rise = results[0].measures.at("slew1090"), fall = results[1].measures.at("slew1090");
     REQUIRE(std::abs(rise / fall - 1) > 0.15);
 }
+
+TEST_CASE("a rising net derate of 1.1 lengthens the rising wire delay by a tenth and leaves the falling one")
+{
+    RPair pair;
+    ScratchPool scratch("haloop_sta");
+    auto view = pair.decoupled(500);
+    auto base = sta::run_opensta(pair.views(scratch.path / "base", view), scratch.path / "base");
+    std::vector<std::string> nets;
+    for (const auto& net : view.nets)
+        nets.push_back(net.name);
+    auto sdc = sta::derated_sdc(sta::base_sdc({64, 2, 10000}), {"a test derate"}, {{Wave::rise, 1.1, nets, {}}});
+    auto derated = sta::run_opensta(pair.views(scratch.path / "derated", view, sdc), scratch.path / "derated");
+    REQUIRE(derated.warnings.empty());
+
+    // the rising wire takes 1.1 times its delay, and the stage grows by the tenth alone
+    const auto& rise = base.path(Wave::rise);
+    REQUIRE(derated.path(Wave::rise).wire == Approx(1.1 * rise.wire).epsilon(1e-4));
+    REQUIRE(derated.path(Wave::rise).stage - rise.stage == Approx(0.1 * rise.wire).epsilon(1e-3));
+    REQUIRE(derated.path(Wave::rise).far_slew == Approx(rise.far_slew).epsilon(1e-6));
+    REQUIRE(derated.path(Wave::fall).stage == Approx(base.path(Wave::fall).stage).epsilon(1e-6));
+    REQUIRE(derated.path(Wave::fall).wire == Approx(base.path(Wave::fall).wire).epsilon(1e-6));
+}

@@ -210,3 +210,96 @@ TEST_CASE("the SPEF follows the ladder's own nodes, and a resistor between two w
     resistor->node_b = "m6_6_2";
     REQUIRE_THROWS_AS(sta::extract(window, ladder, pair.driver, pair.receiver), Error);
 }
+
+TEST_CASE("every net's late total is at least its decoupled total on either edge")
+{
+    RPair pair;
+    auto window = bus::make_window(bus::Geometry{}, "m6");
+    auto plain = parasitics(window, pair, 550);
+    const double rise = 2.6436, fall = 2.2419;
+    auto late = sta::ground_couplings(plain, std::max({2.0, rise, fall}));
+    for (const auto& [edge, factor] : {std::pair{Wave::rise, rise}, std::pair{Wave::fall, fall}}) {
+        auto decoupled = sta::decouple(plain, bus::wire_waves(window, bus::Pattern::a, edge), factor);
+        for (size_t k = 0; k < late.nets.size(); ++k) {
+            INFO(late.nets[k].name);
+            REQUIRE(late.nets[k].couplings.empty());
+            REQUIRE(late.nets[k].total() >= decoupled.nets[k].total() - 1e-9);
+        }
+    }
+
+    // the victim's coupling is 0.07 fF/um to each neighbour, grounded at 2.6436
+    const auto& victim = late.net("m6_7");
+    REQUIRE(victim.total() == Approx(plain.net("m6_7").total() + 1.6436 * 0.14 * 550).epsilon(0.02));
+}
+
+TEST_CASE("the derated SDC writes each derate with six decimals, and one below 1 as measured")
+{
+    auto base = sta::base_sdc({});
+    std::vector<sta::NetDerate> derates = {{Wave::rise, 1.00864, {"m6_6", "m6_7"}, {"class m6 rising"}},
+                                           {Wave::fall, 0.9876543, {"m6_6", "m6_7"}, {"class m6 falling, a speed-up"}}};
+    auto text = sta::derated_sdc(base, {"written by haloop"}, derates);
+    REQUIRE(text.rfind(base, 0) == 0);
+    REQUIRE(text.find("# written by haloop\n") != std::string::npos);
+    REQUIRE(text.find("set_timing_derate -late -rise -net_delay 1.008640 [get_nets {m6_6 m6_7}]\n") !=
+            std::string::npos);
+    REQUIRE(text.find("# class m6 falling, a speed-up\n"
+                      "set_timing_derate -late -fall -net_delay 0.987654 [get_nets {m6_6 m6_7}]\n") != std::string::npos);
+    REQUIRE(sta::derated_sdc(base, {"written by haloop"}, derates) == text);
+
+    auto read = sta::read_derates(text, derates);
+    REQUIRE(read.size() == 2);
+    REQUIRE(read[0].value == 1.00864);
+    REQUIRE(read[1].value == 0.987654);
+
+    derates[0].value = std::nan("");
+    REQUIRE_THROWS_AS(sta::derated_sdc(base, {}, derates), Error);
+    derates[0].value = 1.01;
+    derates[0].nets.clear();
+    REQUIRE_THROWS_AS(sta::derated_sdc(base, {}, derates), Error);
+}
+
+TEST_CASE("the validation's SDC reader refuses a missing derate, a garbled number and a missing class")
+{
+    auto base = sta::base_sdc({});
+    sta::NetDerate rise{Wave::rise, 1.01, {"m6_6", "m6_7"}, {}};
+    sta::NetDerate fall{Wave::fall, 1.002, {"m6_6", "m6_7"}, {}};
+    auto both = sta::derated_sdc(base, {}, {rise, fall});
+    REQUIRE(sta::read_derates(both, {fall, rise}).front().edge == Wave::fall);
+    REQUIRE(sta::read_derates(base, {}).empty());
+
+    // no derate where one is expected
+    REQUIRE_THROWS_AS(sta::read_derates(base, {rise}), Error);
+    // a missing class
+    REQUIRE_THROWS_AS(sta::read_derates(sta::derated_sdc(base, {}, {rise}), {rise, fall}), Error);
+    // a class on other nets, a class given twice and one not expected
+    sta::NetDerate other = rise;
+    other.nets = {"m6_7"};
+    REQUIRE_THROWS_AS(sta::read_derates(sta::derated_sdc(base, {}, {other}), {rise}), Error);
+    REQUIRE_THROWS_AS(sta::read_derates(sta::derated_sdc(base, {}, {rise, rise}), {rise}), Error);
+    REQUIRE_THROWS_AS(sta::read_derates(both, {rise}), Error);
+
+    // garbled numbers and another form of the command
+    for (const auto& [from, to] : {std::pair{"-net_delay 1.010000", "-net_delay 1.0x0000"},
+                                   std::pair{"-net_delay 1.010000", "-net_delay nan"},
+                                   std::pair{"-net_delay 1.010000", "-net_delay -1.010000"},
+                                   std::pair{"-net_delay 1.010000", "-net_delay"},
+                                   std::pair{"-late -rise", "-early -rise"},
+                                   std::pair{"-late -rise -net_delay", "-late -rise -cell_delay"}}) {
+        auto text = both;
+        auto at = text.find(from);
+        REQUIRE(at != std::string::npos);
+        text.replace(at, std::string(from).size(), to);
+        INFO(text);
+        REQUIRE_THROWS_AS(sta::read_derates(text, {rise, fall}), Error);
+    }
+}
+
+TEST_CASE("two writes in a row give byte-identical late SPEF and derated SDC")
+{
+    RPair pair;
+    auto window = bus::make_window(bus::Geometry{}, "m6");
+    auto first = sta::spef(sta::ground_couplings(parasitics(window, pair, 475), 2.6436), {"late"});
+    auto second = sta::spef(sta::ground_couplings(parasitics(window, pair, 475), 2.6436), {"late"});
+    REQUIRE(first == second);
+    REQUIRE(first.find("*CAP") != std::string::npos);
+}

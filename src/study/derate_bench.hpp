@@ -1,0 +1,44 @@
+#pragma once
+
+#include <filesystem>
+#include <iosfwd>
+#include <string>
+#include <vector>
+
+#include "bus/netlist.hpp"
+#include "bus/window.hpp"
+#include "spice/pool.hpp"
+#include "study/setup.hpp"
+#include "study/sta_bench.hpp"
+#include "study/study.hpp"
+#include "study/sweep.hpp"
+
+namespace haloop::study {
+
+// pattern a, RC and RLC, at the training and check lengths of each edge, then the 2N and 1 ps refinements of
+// both models at the training lengths, which give u
+std::vector<bus::BusPoint> derate_points(const DerateSample& sample);
+PairPlan plan_derate(const Source& source, const DerateSample& sample);
+
+// the nets of a wire class, the signal wires of its layer in the window
+std::vector<std::string> class_nets(const bus::Window& window, const std::string& layer);
+
+struct DerateOutcome {
+    bool ok = false;  // false when a run failed, a fit could not be made or a judged class has no unseen point
+    std::vector<double> stage_ratios;  // every unseen point inside the tables, derated SDC
+    std::vector<double> path_errors;   // per cent, signed
+    std::vector<double> gate_ratios;   // unseen points of resolved classes
+    size_t classes_judged = 0;
+    size_t late_optimistic = 0;
+    size_t warnings = 0;
+    Figures figures;
+};
+
+// runs one sample at the source's corner and writes its views to views_root/TAG; comment lines go to out
+DerateOutcome run_derate(const DerateSample& sample, const Source& source, const spice::PoolSettings& settings,
+                         const std::filesystem::path& views_root, const std::string& run_name, std::ostream& out);
+
+// the judged worsts and counts over every sample, then each sample's figures
+Figures derate_figures(const std::vector<DerateOutcome>& outcomes);
+
+}  // namespace haloop::study
