@@ -1,7 +1,7 @@
 Design review
 =============
 
-These are the failing cases found in the plan of Haloop by its design review, two of them while its findings were being checked, and by a second review that read the plan and simulated nothing (the four rows after the section-count row). The rows after those are cases found by running the built tool, up to the three rows at the end, which come from a review of the plan's changes after the first landing by a reviewer who had no part in them, each checked against the kit's Liberty or an OpenSTA run before the plan was changed. A part that is not built yet is named by its key in signoff/pending.
+These are the failing cases found in the plan of Haloop by its design review, two of them while its findings were being checked, and by a second review that read the plan and simulated nothing (the four rows after the section-count row). The rows after those are cases found by running the built tool, up to the last eight rows. Four of those come from a review of the plan's changes after the first landing by a reviewer who had no part in them, each checked against the kit's Liberty or an OpenSTA run before the plan was changed. The three after them come from a review of the changes after the six-cell landing, checked against signoff's rule that a crash is no catch and against OpenSTA runs, and the last was found by running the derate bench. A part that is not built yet is named by its key in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - Unit tests "the window holds 56 conductors and the victim sits between two signals", "ground capacitance ends on the nearest strip of the layer's own grid", "loop inductance of the ngspice AC run matches the reduction at 1000 um" and "loop check fails on a negated victim row and on doubled inductors".
    * - The SDC that carried the derate also fed the fit of that derate. Repeated runs gave 1.30, 1.23 and 1.244 before settling at 1.245, so the derate written to the committed SDC changed with the number of runs.
      - high
-     - Correlation and fit read a base SDC without derates. Only the validation pass reads the derated SDC. Not built.
-     - Not built, ``plan:views:sdc`` and ``plan:derate:fit``.
+     - Correlation and fit read a base SDC without derates. Only the validation pass reads the derated SDC. Built.
+     - Test ``derate_repeats`` of ctest, which runs the derate bench twice in a row and requires every SDC and SPEF of the two runs to be equal byte for byte.
    * - The derate was proven against the 10 % path bound alone. Taking the stage delays of the letter, 125 ps for RC and 137 ps for RLC, the path error was -8.8 % with a derate of 1.0 and +8.8 % with twice the fitted derate, so both were accepted.
      - high
-     - At unseen lengths the derated stage delay must also fall within 5 % or 2 ps of ngspice RLC. The report shows predicted beside measured pushout, and a planted "derate dropped" fault must be caught. Not built.
-     - Not built, ``plan:derate:fit``, ``plan:derate:unit_test`` and ``plan:fault:derate_dropped``.
+     - At unseen lengths the derated stage delay must also fall within 5 % or 2 ps of ngspice RLC. The bench prints the predicted beside the measured pushout, and a planted "derate dropped" fault must be caught. Built.
+     - Signoff rows ``derate_stage_error``, ``derate_path_error`` and ``derate_pushout_gate``. Unit test "a class's derate from its three delays at two lengths". Fault ``derate_dropped``.
    * - BUFx10_ASAP7_75t_R has a max_capacitance of 368.64 fF. The decoupled load is 380 fF at 1000 um and 570 fF at 1500 um, and OpenSTA silently extrapolates past the end of the table.
      - medium
      - OpenSTA delays are compared with ngspice only at points where the load is within the driver's max_capacitance, the ngspice far-end slew within the receiver's last slew index and the OpenSTA report free of violations. A point past the table is still simulated and reported, and its STA rows stay on the pending list until a Liberty written by Haloop reaches that load. Built. ``haloop run studies/sta.toml`` at commit 9087ad0 placed nine paths of the R pair beyond the tables, among them r_m6_1000_a_rc_rise at 470.60 fF.
@@ -61,16 +61,16 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - Unit tests "letter section count", "a change just past 1 % on delay or 2 % on glitch takes the next count" and "a count with no finer run is not shown converged". Run of studies/convergence.toml named in reports/convergence.md (commit a8a2f2a).
    * - The derate check passes with no derate, a doubled derate or one of the wrong sign. At 1000 um (L about 0.6 nH, R 250 ohm, C 0.38 pF) the wire is heavily damped and the pushout is a fraction of a ps, far inside the stage bound of 5 % or 2 ps and the path bound of 10 %. The signoff run of signoff/haloop.toml at tt measured a pattern a pushout of 0.05 to 1.01 ps between 500 and 1500 um.
      - high
-     - Both bounds stay. Derated minus base OpenSTA delay is also gated against the measured t_RLC - t_RC at unseen lengths, tightly enough to catch a factor of 2 or a wrong sign, and that gate catches the "derate dropped" fault. Not built.
-     - Not built, ``plan:derate:pushout_gate`` and ``plan:fault:derate_dropped``.
+     - Both bounds stay. Derated minus base OpenSTA delay is also gated against the measured t_RLC - t_RC at unseen lengths, to 25 % of the measured pushout plus u, and that gate catches the "derate dropped" fault. Built. At 475 and 550 um the rising class met the gate at ratios of 0.175 and 0.041.
+     - Signoff row ``derate_pushout_gate``. Unit test "the pushout gate holds the prediction to 25 % of the measured pushout plus u", with a dropped, a doubled and an inverted derate. Fault ``derate_dropped``, caught at a gate ratio of 3.18 in the signoff run of signoff/haloop.toml at commit 328e9aa.
    * - Neither SPEF gives safe late timing for the bus under the derated SDC. The decoupled SPEF grounds each coupling by the switching of the studied victim's pattern, so the middle signal of another group, whose neighbours switch with it, carries 0.10 fF/um instead of 0.38 fF/um. At 900 um it reads about 10 ps of wire Elmore delay instead of 38 ps, yet takes the same derate.
      - high
-     - The derated SDC is delivered with a late SPEF that grounds every signal-to-signal coupling at factor 2 on every net, and the SDC names that SPEF. Not built.
-     - Not built, ``plan:views:late_spef``.
+     - The derated SDC is delivered with a late SPEF that grounds every signal-to-signal coupling on both nets with one factor, not below 2 or the fitted k_E of either edge, and the SDC names that SPEF. Built. Its factor is 2.6514 for the R pair at tt.
+     - Signoff row ``derate_late_not_optimistic``. Unit test "every net's late total is at least its decoupled total on either edge".
    * - The bus lengths of CI leave no unseen length for the derate check. At 0.38 fF/um the decoupled loads at 500, 1000 and 1500 um are 190, 380 and 570 fF, and BUFx10_ASAP7_75t_R has a max_capacitance of 368.64 fF, so only 500 um lies inside the table.
      - high
-     - CI takes its derate lengths inside the table, 500 and 900 um for training and 700 um for validation. A class with no valid unseen length fails. Not built.
-     - Not built, ``plan:derate:ci_lengths``.
+     - CI takes its derate lengths inside the tables with a tenth of headroom, 400 and 575 um for training and 475 and 550 um for validation. The plan's 700 um reads a rising far-end slew of 352 ps in OpenSTA at the fitted k_E, past the 320 ps of the receiver's tables. A resolved class with no judged unseen length fails the bench. Built.
+     - Derate bench of signoff/haloop.toml and its row ``derate_classes_judged``.
    * - One median over all cells hides a cell or an arc that is wholly wrong.
      - medium
      - The cells bench takes the median of absolute error separately for each cell, arc, edge and quantity (delay or slew), prints the greatest as ``kit_median_error_pct`` and names its group, and prints the greatest of each cell. Built. In the CI signoff run of commit 1a29fbd the greatest median was 5.36 % at tt (AOI21xp5_ASAP7_75t_SL, B to Y without a condition, fall delay), and no cell passed 8.13 % at tt, ff or ss in the run of studies/ci-cells.toml at that commit.
@@ -123,3 +123,23 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - medium
      - Both the ngspice slew filter and OpenSTA's electrical report apply, the lengths of each sample keep 10 % of headroom on load and slew, and each pair takes lengths from its own driver's limits. Built. OpenSTA reads the rising far end of pattern a about a third slower than ngspice at the fitted factor, so the plan's training length of 700 um lay beyond the table in OpenSTA (352 ps) and 575 um took its place. The SL pair runs 200 to 650 um, and the corners sample trains at 250 and 350 um, because at ss the rising far end passes 288 ps in OpenSTA near 375 um.
      - Unit tests "a point just inside each table limit is compared and one just past it is not" and "headroom is the least of the three margins". The [[goal]] on ``spec.sta_least_table_headroom``, at least 10 %, in both configurations (10.6 % at tt, 56.4 % at ff and 15.2 % at ss in the runs at commit 9087ad0).
+   * - The own Liberty, lowv and the derate had no locked limits, so the project would have set its own 0.50 V corner and its own bounds.
+     - medium
+     - Locked files signoff/haloop-lib.limits.toml and signoff/haloop-derate.limits.toml are copied into the project unchanged at once, and each is included by its configuration in the change that builds its part. Built for the derate, which signoff/haloop.toml includes.
+     - signoff's lock check. signoff/haloop-lib.limits.toml waits for ``plan:liberty:haloop``.
+   * - A planted fault that deleted the derate lines made the validation's SDC reader refuse the derated SDC, as it must when a derate is expected. The bench then stops with an error, and signoff counts a crash as no catch, so the fault entry would fail CI.
+     - high
+     - The fault writes every derate as 1.000000. The file still reads, and only the predicted pushout vanishes.
+     - Fault ``derate_dropped`` on ``derate_pushout_gate``, caught at a ratio of 3.18 (550 um rising) in the signoff run of signoff/haloop.toml at commit 328e9aa. Unit test "the validation's SDC reader refuses a missing derate, a garbled number and a missing class".
+   * - The late SPEF grounds every coupling with a factor near 2.6, which reads the falling stage 8.6 to 8.9 % slow at 475 and 550 um, past the bound of 5 % or 2 ps, while the falling pushout is below 0.1 ps. Validating the derate on the late SPEF would fail, and leaving it unchecked would leave the delivered pair unproven.
+     - high
+     - The derate is validated on the pair that a user reads to time an edge, that edge's decoupled SPEF and the derated SDC. The late SPEF is checked on one side only: no stage or path at a check length may read faster than ngspice RLC, and its pessimism is printed.
+     - Signoff row ``derate_late_not_optimistic``. Unit test "every net's late total is at least its decoupled total on either edge".
+   * - A wire class that spanned both edges was judged by its least signed pushout. The falling pushout is 0.016 ps at 400 um, below 3u, so the only class of CI was unresolved and no class was judged. A class holding the -1.92 ps pushout of a 3000 um rising wire could never have been resolved, and a derate below 1 never written.
+     - medium
+     - Each edge is a class of its own, the rule takes the least pushout in magnitude, and u is taken at the class's own training lengths and corner. The rising class is judged in CI, and the falling one is listed as unresolved.
+     - Signoff row ``derate_classes_judged``. Unit tests "a class is resolved when its least training pushout in magnitude is at least 3u", with negative pushouts and values just either side of 3u, and "the derated SDC writes each derate with six decimals, and one below 1 as measured". Open, ``plan:derate:r_m6_fall``.
+   * - With the larger of 2 and either edge's k_E as its factor, the late SPEF and the derated SDC read the rising stage at 475 um 0.024 ps faster than ngspice RLC (134.614 ps against 134.638 ps), so the bound was not a bound. k_E matches the RC stage delays only in least squares, with a residual of 0.14 ps at the training lengths.
+     - high
+     - The late factor is the least one, not below 2 or either k_E, at which no stage or path at a training length reads faster than ngspice RLC with the derated SDC. It is found by stepping up from the larger of 2 and either k_E and bisecting to 0.001, in at most 16 calls of OpenSTA per length. For the R pair at tt it is 2.6514, and every check point then reads slower than ngspice RLC, the rising stage by 0.15 and 0.20 %.
+     - Signoff row ``derate_late_not_optimistic``. Unit tests "the late factor is the least at which no training point reads fast, found from the start upward" and "the late factor search refuses an undecided, unbounded or garbled slack".

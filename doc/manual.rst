@@ -328,7 +328,7 @@ OpenSTA grounds a coupling capacitance at its full value, so the plain SPEF time
 
 The victim therefore carries (0.10 + 2 x 0.07 k_E) fF/um. The header of each decoupled SPEF gives k_E, the training lengths that fitted it, and the study file, corner and commit of the run.
 
-The base SDC holds no derate.
+The base SDC holds no derate. The derated SDC and the late SPEF that a study with [[derate]] adds are described in section "Net derate of each wire class".
 
 .. list-table:: Base SDC
    :header-rows: 1
@@ -348,7 +348,7 @@ The base SDC holds no derate.
    * - ``set_load 2 [all_outputs]``
      - the receiver's output load, fF
 
-A study with [[sta]] writes its views to build/STUDY/CORNER/TAG: bus.v, base.sdc, TAG_LAYER_LENGTH_plain.spef for each pattern c length and TAG_LAYER_LENGTH_a_EDGE.spef for each pattern a length and edge.
+A study with [[sta]] writes its views to build/STUDY/CORNER/TAG: bus.v, base.sdc, TAG_LAYER_LENGTH_plain.spef for each pattern c length and TAG_LAYER_LENGTH_a_EDGE.spef for each pattern a length and edge. A study with [[derate]] writes bus.v, base.sdc, derated.sdc, the decoupled SPEFs of its lengths and TAG_LAYER_LENGTH_late.spef for each check length.
 
 OpenSTA against ngspice
 -----------------------
@@ -489,10 +489,176 @@ At the check lengths of pattern a the stage delay agrees within 0.4 % at every c
 
 Unit tests hold the views, and OpenSTA's reading of them, against references of another kind. The victim's SPEF total at 1000 um is 0.24 fF/um times the length in the plain SPEF and (0.10 + 2 x 0.07 k) fF/um in the decoupled one, as the letter's values give. OpenSTA's report of the victim's wire capacitance equals the SPEF total within 0.1 %, which catches a unit slip. At 500 um OpenSTA's wire delay lies within 10 % of the Elmore delay R (C / 2 + Cl), 7.56 ps, and its far-end slew of each edge within 10 % of an ngspice run of pattern c. The rising and falling slews of that run differ by about a fifth, so a swapped edge misses as a factor of 2 would. Yosys reads the Verilog against the kit's cells and finds 30 drivers and 30 receivers.
 
+Net derate of each wire class
+-----------------------------
+
+OpenSTA times the RC bus, so the inductance of the wires reaches it only through a late net derate in the SDC. A wire class is a bus layer, a driver cell, an edge at the far end and a range of lengths, and each class gets one derate on the wire delay of its nets. The two edges are classes of their own, because the pushout of the RLC bus over the RC bus differs by edge: 0.107 ps rising against 0.016 ps falling at 400 um on m6 with the R pair.
+
+The derate of a class is
+
+.. code-block:: text
+
+   d = 1 + (t_RLC - t_RC) / t_net
+
+where t_RLC and t_RC are the ngspice stage delays of pattern a, from the input port to the receiver's input pin, and t_net is OpenSTA's wire delay of that stage on the decoupled SPEF of the edge and the base SDC. Over the training lengths the fit is least squares, d - 1 = sum(t_net p) / sum(t_net^2), where p = t_RLC - t_RC is the measured pushout. The fit reads the base SDC only, so that a derate never feeds its own fit. The range of a class is the span of its training lengths, and its check lengths must lie inside that span. k_E of the decoupled SPEF is fitted at the same training lengths, as in section "OpenSTA against ngspice", so the check lengths are unseen by both fits.
+
+The pushout at these lengths is a fraction of a ps, so its numerical uncertainty u decides whether a class can be judged at all. u is the largest change of the pushout under 2N sections and under a 1 ps step, at the class's training lengths and corner, and the bench runs both refinements of both models there. A class whose least training pushout in magnitude is below 3u is unresolved. It is printed with its pushouts, left out of the derated SDC, and stands on signoff/pending by name. The rule takes the magnitude, because long rising wires have negative pushouts (-1.92 ps at 3000 um). A derate below 1 is written as measured, and the bench and the SDC comment call it a speed-up.
+
+.. list-table:: Files of a study with [[derate]], in build/STUDY/CORNER/TAG
+   :header-rows: 1
+
+   * - File
+     - Contents
+     - Read by
+   * - base.sdc
+     - the base SDC of section "Views for OpenSTA", without a derate
+     - the fits of k_E and of the derate
+   * - derated.sdc
+     - base.sdc, comment lines naming the study, corner and commit, then one ``set_timing_derate -late -rise`` or ``-fall`` ``-net_delay`` line for each resolved class, with six decimals, on the class's nets
+     - the validation, and a user with either SPEF below
+   * - TAG_LAYER_LENGTH_a_EDGE.spef
+     - the decoupled SPEF of the edge, with k_E in its header
+     - timing one edge with derated.sdc
+   * - TAG_LAYER_LENGTH_late.spef
+     - every signal-to-signal coupling grounded on both nets with the late factor, given in its header
+     - bounding the whole bus with derated.sdc
+
+A derate line reads ``set_timing_derate -late -rise -net_delay 1.009907 [get_nets {m6_0 m6_1 ... m6_14}]`` and names the 15 signal nets of the layer in the window. OpenSTA multiplies the interconnect delay of those nets at a rising load pin and leaves the slew as it is. A unit test derates the rising wires of a 500 um decoupled bus by 1.1 and finds the rising wire delay 1.1 times as long, the stage longer by a tenth of the base wire delay, and the falling path unchanged. The validation reads derated.sdc back, and refuses it when a resolved class has no line, a number is garbled or not positive, a class is given twice, a line derates no expected class, or a set_timing_derate line has another form.
+
+The late SPEF is a bound, not a model. Its factor is the least one, not below 2 or the fitted k_E of either edge, at which OpenSTA with the late SPEF and the derated SDC reads no stage or path at a training length faster than ngspice RLC. The search starts at the larger of 2 and either k_E, steps up by 0.05 in doubling steps until the least training slack is not negative, then bisects to 0.001 and keeps the end that meets it, in at most 16 calls of OpenSTA per training length. The plan took the starting factor itself. k_E matches the RC stage delays only in least squares, and at that factor OpenSTA read the rising stage at 475 um 0.024 ps faster than ngspice RLC.
+
+At each check length OpenSTA reads the decoupled SPEF of the edge and the derated SDC, the pair that a user reads to time that edge, and three figures are held against ngspice RLC.
+
+.. list-table:: Checks of the derate at the check lengths
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Bound
+   * - ``derate_stage_error``
+     - \|STA - RLC\| over the larger of 5 % of RLC and 2 ps, for the stage delay, worst over every edge
+     - at most 1
+   * - ``derate_path_error``
+     - \|STA - RLC\| / RLC for the path delay, worst over every edge
+     - at most 10 %
+   * - ``derate_pushout_gate``
+     - \|predicted - measured\| over (25 % of \|measured\| + u), where predicted is the derated minus the base OpenSTA stage delay and measured is t_RLC - t_RC, worst over the resolved classes
+     - at most 1
+   * - ``derate_classes_judged``
+     - resolved classes with a judged check length
+     - at least 1
+   * - ``derate_late_not_optimistic``
+     - points of every edge and check length at which OpenSTA with the late SPEF and the derated SDC reads the stage or the path faster than ngspice RLC
+     - at most 0
+   * - ``derate_warnings``
+     - warning and error lines of every OpenSTA run of the bench
+     - at most 0
+
+The stage and path rows take the check lengths of every edge, resolved or not, because an unresolved edge is timed with the same files and no derate. The pushout row is the one that sees a wrong derate. A derate that is dropped, doubled or inverted moves the stage by about the pushout, far inside 5 % or 2 ps, and misses the pushout gate by a ratio near 3. A point is judged only inside the kit's tables, by the rule of section "OpenSTA against ngspice". A training point outside the tables fails the bench, and so do a resolved class with no judged check length and a late point outside. The late SPEF is not held to 5 % or 2 ps, because one factor for every coupling reads the falling stage about 8.5 % slow. Each derated point is also printed with the base SDC, so that a derate that changes nothing shows.
+
+.. list-table:: Figures of the derate bench
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Unit
+   * - ``worst_stage_bound_ratio``, ``worst_path_error_pct``, ``worst_pushout_gate_ratio``
+     - the worsts of the table above, printed only when a point was judged, so that a row with nothing to judge fails as missing
+     - none, %, none
+   * - ``classes_judged``, ``late_optimistic_points``, ``opensta_warnings``
+     - counts
+     - none
+   * - ``TAG_opposite_factor_EDGE``
+     - the fitted k_E
+     - none
+   * - ``PREFIX_EDGE_derate``, ``PREFIX_EDGE_u_ps``, ``PREFIX_EDGE_least_pushout_ps``, ``PREFIX_EDGE_resolved``
+     - the class's fitted derate, u, least training pushout in magnitude, and 1 when resolved, for PREFIX such as r_m6
+     - none, ps, ps, none
+   * - ``PREFIX_late_factor``
+     - the factor of the late SPEF
+     - none
+   * - ``PREFIX_LENGTH_EDGE_pushout_ps``, ``PREFIX_LENGTH_EDGE_wire_ps``
+     - p and t_net at each training length
+     - ps
+   * - ``PREFIX_LENGTH_EDGE_measured_pushout_ps``, ``..._predicted_pushout_ps``
+     - the two pushouts at each check length
+     - ps
+   * - ``..._stage_bound_ratio``, ``..._base_stage_bound_ratio``, ``..._path_error_pct``, ``..._base_path_error_pct``
+     - the stage and path figures with the derated and with the base SDC
+     - none, %
+   * - ``..._late_stage_pessimism_pct``, ``..._late_path_pessimism_pct``
+     - (late - RLC) / RLC for the stage and the path
+     - %
+
+studies/ci-derate.toml holds the CI sample, the m6 class of the R pair at tt, both edges, trained at 400 and 575 um and checked at 475 and 550 um. The plan trained at 400 and 700 um and checked at 550 and 625 um. At the fitted k_E the rising far end of 700 um reads 352 ps in OpenSTA, past the receiver's last slew index of 320 ps, and 625 um lies past the 10 % margin, so the sample takes the lengths of the R pair in studies/ci-sta.toml. The bench makes 32 ngspice runs, of which the 8 RC runs at 5 ps share cache entries with the sta bench, and about 45 OpenSTA runs.
+
+The figures below come from ``haloop bench studies/ci-derate.toml`` at commit 328e9aa. The signoff run of signoff/haloop.toml at that commit recorded the same worst figures.
+
+.. list-table:: Wire classes of m6 driven by BUFx10_ASAP7_75t_R at tt
+   :header-rows: 1
+
+   * - Edge
+     - k_E
+     - Pushout and t_net at 400 um
+     - Pushout and t_net at 575 um
+     - u
+     - Derate
+     - Resolved
+   * - rise
+     - 2.6436
+     - 0.1071 ps over 9.878 ps
+     - 0.2004 ps over 20.674 ps
+     - 0.0119 ps
+     - 1.009907
+     - yes
+   * - fall
+     - 2.2419
+     - 0.0158 ps over 8.785 ps
+     - 0.0859 ps over 18.440 ps
+     - 0.0205 ps
+     - 1.004129, not written
+     - no, 0.0158 ps against 3u = 0.0615 ps (``plan:derate:r_m6_fall``)
+
+.. list-table:: Check lengths, decoupled SPEF of the edge with the derated SDC against ngspice RLC
+   :header-rows: 1
+
+   * - Point
+     - Pushout measured / predicted
+     - Gate ratio
+     - Stage bound ratio, derated / base
+     - Path error, derated / base
+     - Late SPEF, stage / path
+   * - 475 um rise
+     - 0.1475 / 0.1390 ps
+     - 0.175
+     - 0.0036 / 0.0243
+     - +1.53 / +1.45 %
+     - +0.15 / +1.68 %
+   * - 550 um rise
+     - 0.1846 / 0.1870 ps
+     - 0.041
+     - 0.0054 / 0.0194
+     - +1.43 / +1.34 %
+     - +0.20 / +1.59 %
+   * - 475 um fall
+     - 0.0292 / 0 ps
+     - not judged
+     - 0.0102 / 0.0102
+     - +3.47 / +3.47 %
+     - +8.55 / +11.09 %
+   * - 550 um fall
+     - 0.0763 / 0 ps
+     - not judged
+     - 0.0105 / 0.0105
+     - +3.06 / +3.06 %
+     - +8.90 / +11.19 %
+
+The late factor came out at 2.6514 against the starting 2.6436, with a least training slack of +0.019 ps, and the late SPEF read no point faster than ngspice RLC. The predicted pushout at 550 um rising agrees with the hand product of the derate and the base wire delay, (1.009907 - 1) x 18.873 ps = 0.1870 ps. The fault ``derate_dropped`` writes every derate as 1.000000, and the predicted pushout then vanishes, which the gate sees at a ratio of 3.18 at 550 um rising in the signoff run of signoff/haloop.toml at commit 328e9aa.
+
 Study files
 -----------
 
-A study is a TOML file. An unknown key, a value of the wrong type or a value out of range is refused with the name of the key. A study needs a [bus], [cells] or [checks] table or an [[sta]] sample, and a [reference] or [convergence] table needs [bus].
+A study is a TOML file. An unknown key, a value of the wrong type or a value out of range is refused with the name of the key. A study needs a [bus], [cells] or [checks] table or an [[sta]] or [[derate]] sample, and a [reference] or [convergence] table needs [bus].
 
 .. list-table:: Study file keys
    :header-rows: 1
@@ -593,6 +759,14 @@ A study is a TOML file. An unknown key, a value of the wrong type or a value out
      - ``lengths_um``
      - lengths of the [bus] at which the refined runs are added
      - required
+   * - [[convergence.refine]]
+     - ``edges``
+     - edges of the [bus] at which the refined runs are added
+     - every edge of the [bus]
+   * - [[convergence.refine]]
+     - ``corners``
+     - corners of the study at which the refined runs are added
+     - every corner of the study
    * - [checks]
      - ``layer``
      - victim layer, m6 or m4
@@ -661,8 +835,36 @@ A study is a TOML file. An unknown key, a value of the wrong type or a value out
      - ``load_ff``
      - receiver output load, 0 to 1000 fF
      - 2
+   * - [[derate]]
+     - ``pair``
+     - [driver, receiver], one sample for each flavour tag
+     - required
+   * - [[derate]]
+     - ``layer``
+     - victim layer, m6 or m4
+     - m6
+   * - [[derate]]
+     - ``edges``
+     - rise or fall, one wire class each
+     - required
+   * - [[derate]]
+     - ``train_lengths_um``
+     - two lengths or more that fit k_E and the derate, each once; their span is the class's range
+     - required
+   * - [[derate]]
+     - ``check_lengths_um``
+     - lengths inside that span that judge the derate, none of them a training length
+     - required
+   * - [[derate]]
+     - ``ramp_2080_ps``
+     - input ramp from 20 to 80 %, 1 to 1000 ps
+     - 48
+   * - [[derate]]
+     - ``load_ff``
+     - receiver output load, 0 to 1000 fF
+     - 2
 
-Each entry of [[convergence.refine]] sets either ``sections`` or ``step_ps``, so that every refined run differs from its bus run in one respect. A refined run is named after its bus run with ``_nK`` for K sections or ``_tSps`` for a step of S ps appended (for example r_m6_1000_a_rlc_rise_n8).
+Each entry of [[convergence.refine]] sets either ``sections`` or ``step_ps``, so that every refined run differs from its bus run in one respect. An entry that names ``edges`` or ``corners`` runs only there, and its column in the report is headed with them (for example 2N (fall, tt)). A refined run is named after its bus run with ``_nK`` for K sections or ``_tSps`` for a step of S ps appended (for example r_m6_1000_a_rlc_rise_n8).
 
 Corner names are checked when a corner is used. A length below the shortest legal length of 20.2 um is refused when its ladder is built, and a grid position beyond a cell's table is refused when the cells are planned. Each list of [bus] is swept in full, so a study runs the product of its pairs, layers, lengths, patterns, models and edges at each corner. An entry of [[bus.leave_out]] removes the runs of one pair with one pattern and edge, at every layer, length and model. ``haloop run`` and ``haloop bench`` print each entry with its reason on a comment line, and every entry in a study of the project has its row on signoff/pending. A reason must not quote an ngspice error message, because signoff takes such a line in a bench's output for a failed simulation and records none of the bench's figures.
 
@@ -691,8 +893,8 @@ Corner names are checked when a corner is used. A length below the shortest lega
      - m6 at 1000 um, patterns a and b, RC and RLC, rising edge, against tests/cases/reference/tt.toml
      - 4
    * - studies/convergence.toml
-     - the R pair on m6 at 100, 1000 and 3000 um, patterns a and b, RC and RLC, rising edge, tt and ss, with 2N at every length, 4N at 100 and 1000 um and a 1 ps step at every length
-     - 44
+     - the R pair on m6 at 100, 1000 and 3000 um, patterns a and b, RC and RLC, both edges, tt and ss. The rising edge has 2N at every length, 4N at 100 and 1000 um and a 1 ps step at every length, and the falling edge 2N and a 1 ps step at 100 and 1000 um at tt
+     - 72 at tt, 56 at ss
    * - studies/checks.toml
      - the three checks against an independent reference, m6 at 1000 um
      - 4
@@ -705,6 +907,9 @@ Corner names are checked when a corner is used. A length below the shortest lega
    * - studies/sta.toml
      - the R pair on m6 past the kit's tables, tt, outside CI
      - 16
+   * - studies/ci-derate.toml
+     - the net derate of the m6 class of the R pair, both edges, tt (section "Net derate of each wire class")
+     - 32
 
 Commands
 --------
@@ -732,7 +937,7 @@ Haloop is built in build/cmake by setup.sh, and the binary is build/cmake/bin/ha
 
 ``run``, ``plan`` and ``bench`` take ``-j N`` (1 to 64, default 2) and ``--corner C``. ``bench --write-reference`` writes the reference file of the study from the run instead of comparing with it. It leaves out pushout and noise ratio, and it is refused when a run failed. Figures are printed with six significant digits.
 
-``haloop run`` ends with the path of figures.csv and a line naming the stages that are not computed. A study with [[sta]] also writes its views under build/NAME/CORNER, and ``haloop bench`` does the same. A study with [convergence] also writes its report, but only when every run succeeded and every corner of the study ran, and the report names the commit (``git describe --always --dirty``), so ``haloop run`` fails outside a git checkout. The estimate of ``haloop plan`` charges 1.5 s for a cell run and 11 s (RC) or 22 s (RLC) for a bus run at 1000 um, scaled with length and divided by ``-j``. An RLC run with k times the letter's sections is charged k^1.3 times as much, and a run with a step of S ps (5 / S)^0.73 times as much, from planning runs at 1000 um (24 sections took about ten times as long as 4, and a 1 ps step 3.2 times as long as 5 ps). Its cached count is 0 when ngspice cannot be run.
+``haloop run`` ends with the path of figures.csv and a line naming the stages that are not computed. A study with [[sta]] or [[derate]] also writes its views under build/NAME/CORNER, and ``haloop bench`` does the same. A study with [convergence] also writes its report, but only when every run succeeded and every corner of the study ran, and the report names the commit (``git describe --always --dirty``), so ``haloop run`` fails outside a git checkout. The estimate of ``haloop plan`` charges 1.5 s for a cell run and 11 s (RC) or 22 s (RLC) for a bus run at 1000 um, scaled with length and divided by ``-j``. An RLC run with k times the letter's sections is charged k^1.3 times as much, and a run with a step of S ps (5 / S)^0.73 times as much, from planning runs at 1000 um (24 sections took about ten times as long as 4, and a 1 ps step 3.2 times as long as 5 ps). Its cached count is 0 when ngspice cannot be run.
 
 The exit status is 0 when all runs succeeded and 1 when any run failed. An error that stops the command, such as a refused study file, a missing kit file or a matrix that is not positive definite, is printed as ``haloop: MESSAGE`` and gives status 2. After SIGTERM or SIGINT the command ends by that signal once its ngspice children have ended.
 
@@ -749,9 +954,9 @@ signoff runs every bench at every corner of a configuration, so the corners are 
      - Corners
      - Benches
    * - signoff/haloop.toml
-     - signoff/haloop.limits.toml and signoff/haloop-sta.limits.toml (locked), signoff/haloop-bus.toml, signoff/haloop-sta-paths.toml
+     - signoff/haloop.limits.toml, signoff/haloop-sta.limits.toml and signoff/haloop-derate.limits.toml (locked), signoff/haloop-bus.toml, signoff/haloop-sta-paths.toml
      - tt
-     - cells, bus, reference, sta, and the planted faults
+     - cells, bus, reference, sta, derate, and the planted faults
    * - signoff/haloop-corners.toml
      - signoff/haloop-corners.limits.toml and signoff/haloop-sta.limits.toml (locked), signoff/haloop-corners-bus.toml, signoff/haloop-corners-sta-paths.toml
      - ff, ss
@@ -759,7 +964,7 @@ signoff runs every bench at every corner of a configuration, so the corners are 
 
 Each configuration lists the six cells of the library and ``no_liberty`` with its reason. signoff runs a bench only for a [[spec]] row, so every bus figure has a stretch row that gates nothing and a [[goal]] row that records it. ``haloop goals studies/ci-bus.toml bus`` writes signoff/haloop-bus.toml and ``haloop goals studies/ci-corners-bus.toml bus`` writes signoff/haloop-corners-bus.toml. ``haloop goals studies/ci-sta.toml sta`` and ``haloop goals studies/ci-corners-sta.toml sta`` write signoff/haloop-sta-paths.toml and signoff/haloop-corners-sta-paths.toml in the same way. lowv joins a configuration once Haloop writes its own Liberty there.
 
-CI runs .ci/run, which builds Haloop with setup.sh, prints signoff/pending, and fails when an accuracy gate stands on that list. It then runs the unit tests with ctest, ``signoff run signoff/haloop.toml`` and ``signoff run signoff/haloop-corners.toml``. Only SIGNOFF PASS is signed off.
+CI runs .ci/run, which builds Haloop with setup.sh, prints signoff/pending, and fails when an accuracy gate stands on that list. It then runs the unit tests with ctest, among them ``derate_repeats``, which runs the derate bench twice in a row and requires every SDC and SPEF of the two runs to be equal byte for byte, ``signoff run signoff/haloop.toml`` and ``signoff run signoff/haloop-corners.toml``. Only SIGNOFF PASS is signed off.
 
 .. list-table:: Benches of signoff/haloop.toml
    :header-rows: 1
@@ -784,6 +989,10 @@ CI runs .ci/run, which builds Haloop with setup.sh, prints signoff/pending, and 
      - studies/ci-sta.toml (studies/ci-corners-sta.toml at ff and ss)
      - 41 RC runs and about 80 OpenSTA runs (12 and about 25 at each of ff and ss)
      - the figures of section "OpenSTA against ngspice"
+   * - derate
+     - studies/ci-derate.toml
+     - 32 ngspice runs, 8 of them shared with the sta bench, and about 45 OpenSTA runs
+     - the figures of section "Net derate of each wire class"
 
 The cells bench runs each timing group of the six cells, rising and falling, at table positions 0, 3 and 6 of both axes (the corners, edges and centre of the 7 by 7 tables of the kit). A group with a ``when`` condition holds its side inputs at the first values, counting up from all zeros, that the condition allows and that let the related pin through. A group without one is run in every side state that the function allows, and each point takes the figures of the state with the greatest delay, because a group that several states share must hold for the slowest. Only the group of AOI21xp5_ASAP7_75t_SL from B has more than one such state (A1 and A2 at 00, 01 and 10), so the bench makes 306 runs. A side state that makes a group invert against its ``timing_sense``, or a group without a condition that inverts in some states and not in others, is refused. Each cell drives a lumped capacitor of the table's load from a linear ramp whose slew between the slew thresholds equals the input slew of the table, scaled by slew_derate_from_library. Delay runs from the input at its threshold (first crossing) to the output at its threshold (last crossing), and slew runs between the slew thresholds of the output (last crossings). The error of each point is (ngspice - table) / \|table\|. A slow input on a small load can give a negative delay in the kit's table (AOI21xp5_ASAP7_75t_SL from A2, falling, at 320 ps and 0.36 fF is -1.15 ps at tt), so the magnitude keeps the sense of the error, and a table delay of zero is refused. The bench takes the median of absolute error for each group of cell, arc, edge and quantity, and prints two comment lines naming the group with the greatest median and the worst single point. A single median over all points would hide an arc that is wrong at every point, which the fault ``arc_axes_swapped`` plants.
 
@@ -847,6 +1056,24 @@ A reference row of any pair counts toward the shift of its layer, length and mod
    * - [[goal]] ``spec.sta_least_table_headroom``
      - sta.least_table_headroom_pct
      - at least 10 %, the project's own, also at ff and ss
+   * - ``derate_stage_error``
+     - derate.worst_stage_bound_ratio
+     - at most 1
+   * - ``derate_path_error``
+     - derate.worst_path_error_pct
+     - at most 10 %
+   * - ``derate_pushout_gate``
+     - derate.worst_pushout_gate_ratio
+     - at most 1
+   * - ``derate_classes_judged``
+     - derate.classes_judged
+     - at least 1
+   * - ``derate_warnings``
+     - derate.opensta_warnings
+     - at most 0
+   * - ``derate_late_not_optimistic``
+     - derate.late_optimistic_points
+     - at most 0
 
 The greatest median of each cell below comes from ``haloop run studies/ci-cells.toml`` at commit 1a29fbd, with the kit's netlists and the Liberty files that the bench names. lowv has no kit table, so it has no median.
 
@@ -1120,6 +1347,11 @@ Each fault is a patch under tests/faults whose first line says that it is a deli
      - writes the opposite-edge couplings of each delivered decoupled SPEF with a factor of 1, while the fit itself runs as before
      - ``sta_stage_error``
      - worst stage error 40.9 %, against 10 %, in a signoff run of the faults at commit bac788c
+   * - ``derate_dropped``
+     - src/sta/views.cpp
+     - writes every derate of the derated SDC as 1.000000, so that the file still reads and only the pushout of the wire classes vanishes
+     - ``derate_pushout_gate``
+     - gate ratio 3.18, against 1, in the signoff run of signoff/haloop.toml at commit 328e9aa
    * - ``arc_axes_swapped``
      - src/study/cells.cpp
      - reads the tables of every arc from a pin named B with their axes exchanged, so that the arcs from B of NAND2xp5_ASAP7_75t_R, AOI21xp5_ASAP7_75t_SL and XOR2xp5_ASAP7_75t_L are wrong while the others stay right

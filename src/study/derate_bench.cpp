@@ -76,6 +76,12 @@ std::vector<bus::BusPoint> derate_points(const DerateSample& sample)
     return points;
 }
 
+std::string class_comment(const std::string& name, bus::Wave edge, const std::string& span, double u, double derate)
+{
+    return fmt::format("class {} {}, {}, u {:.4f} ps{}", name, edge_word(edge), span, u,
+                       derate < 1 ? ", a speed-up: the RLC far end arrives before the RC one" : "");
+}
+
 std::vector<std::string> class_nets(const bus::Window& window, const std::string& layer)
 {
     std::vector<std::string> nets;
@@ -224,8 +230,7 @@ DerateOutcome run_derate(const DerateSample& sample, const Source& source, const
     for (const auto& wire_class : classes)
         if (wire_class.resolved)
             derates.push_back({wire_class.edge, wire_class.derate, nets,
-                               {fmt::format("class {} {}, {}, u {:.4f} ps{}", class_name, edge_word(wire_class.edge),
-                                            span, wire_class.u, wire_class.derate < 1 ? ", a speed-up" : "")}});
+                               {class_comment(class_name, wire_class.edge, span, wire_class.u, wire_class.derate)}});
     std::vector<std::string> comments = {
         "derated SDC: the base SDC and the late net derate of each resolved wire class, fitted on the base SDC",
         "written by haloop from " + run_name,

@@ -20,6 +20,9 @@ namespace haloop::study {
 std::vector<bus::BusPoint> derate_points(const DerateSample& sample);
 PairPlan plan_derate(const Source& source, const DerateSample& sample);
 
+// the comment above a class's derate line, which calls a derate below 1 a speed-up
+std::string class_comment(const std::string& name, bus::Wave edge, const std::string& span, double u, double derate);
+
 // the nets of a wire class, the signal wires of its layer in the window
 std::vector<std::string> class_nets(const bus::Window& window, const std::string& layer);
 

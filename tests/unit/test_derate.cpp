@@ -7,6 +7,7 @@
 
 #include "error.hpp"
 #include "scratch.hpp"
+#include "sta/views.hpp"
 #include "study/derate.hpp"
 #include "study/derate_bench.hpp"
 #include "study/study.hpp"
@@ -281,4 +282,20 @@ TEST_CASE("a wire class derates the signal wires of its own layer only")
     REQUIRE(lower.size() == 15);
     REQUIRE(lower.front() == "m4_0");
     REQUIRE_THROWS_AS(study::class_nets(window, "m5"), Error);
+}
+
+TEST_CASE("a derate below 1 is written as measured and its comment calls it a speed-up")
+{
+    auto slower = study::class_comment("m6 driven by BUFx10_ASAP7_75t_R", bus::Wave::rise, "400 to 575 um", 0.0119,
+                                       1.009907);
+    REQUIRE(slower == "class m6 driven by BUFx10_ASAP7_75t_R rising, 400 to 575 um, u 0.0119 ps");
+    auto faster = study::class_comment("m6 driven by BUFx10_ASAP7_75t_R", bus::Wave::rise, "2500 to 3000 um", 0.05,
+                                       0.987654);
+    REQUIRE(faster.find("a speed-up") != std::string::npos);
+    REQUIRE(study::class_comment("m6", bus::Wave::fall, "400 to 575 um", 0.02, 1.0).find("speed-up") ==
+            std::string::npos);
+
+    auto text = sta::derated_sdc(sta::base_sdc({}), {}, {{bus::Wave::rise, 0.987654, {"m6_7"}, {faster}}});
+    REQUIRE(text.find("# " + faster + "\nset_timing_derate -late -rise -net_delay 0.987654 [get_nets {m6_7}]\n") !=
+            std::string::npos);
 }
