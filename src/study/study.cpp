@@ -198,7 +198,8 @@ Convergence read_convergence(const toml::table& table, const BusSweep& bus, cons
     if (!report || report->empty())
         throw Error(fmt::format("{}: report must name the Markdown file the study writes", where));
     convergence.report = *report;
-    for (const auto* entry : table_list(table, "refine", {"sections", "step_ps", "lengths_um", "edges", "corners"}, where)) {
+    for (const auto* entry :
+         table_list(table, "refine", {"sections", "step_ps", "lengths_um", "edges", "corners"}, where)) {
         std::string at = where + " refine";
         Refinement refinement;
         double sections = number(*entry, "sections", 1, 1, 16, at);
@@ -277,7 +278,7 @@ void read_fit_lengths(const toml::table& table, std::vector<double>& train, std:
 }
 
 const std::set<std::string> derate_keys = {"pair", "layer", "edges", "train_lengths_um", "check_lengths_um",
-                                              "ramp_2080_ps", "load_ff"};
+                                           "ramp_2080_ps", "load_ff"};
 
 DerateSample read_derate(const toml::table& table, const std::string& where)
 {
