@@ -41,8 +41,8 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - Unit tests "kit lowv takes the TT header and the study's supply" and "lowv takes the TT card and Liberty header and the study's supply". Signoff runs of both configurations, the reference rows in signoff/haloop.toml alone. Run of studies/lowv.toml at 0.50 V.
    * - A sweep with linear drivers gave a noise ratio of 1.0018 at 50 um and 1.008 at 100 um, so the first length above 1 was always the start of the sweep. The window of Ismail, Friedman and Neves came out inverted, about 1160 um against 690 um.
      - high
-     - The report gives the crossing of 1 and of 1 + u, with u measured. It says "at or below" and "none up to" in plain words and prints an inverted window as empty. u is measured as the largest change of the noise ratio under 2N, 4N and a 1 ps step, and came out at 0.00045 at tt and ss. The sweep and the threshold search are not built.
-     - Unit test "u is the largest move of the noise ratio, in either order and sign" and reports/convergence.md (commit a8a2f2a). The sweep and threshold are not built, ``plan:study:noise_sweep`` and ``plan:study:threshold``.
+     - The report gives the crossing of 1 and of 1 + u, with u measured. It says "at or below" and "none up to" in plain words and prints an inverted window as empty. u is measured as the largest change of the noise ratio under 2N, 4N and a 1 ps step. It came out at 0.00045 on the rising edge at tt and ss, and at 0.00126 once the falling edge was refined at tt (1 ps step at 100 um). The sweep and the threshold search are not built.
+     - Unit test "u is the largest move of the noise ratio, in either order and sign" and reports/convergence.md (commit 8af9858). The sweep and threshold are not built, ``plan:study:noise_sweep`` and ``plan:study:threshold``.
    * - The default study has one length, so it cannot give the derate, the noise curve or the threshold, while the plan promised a full report in 3 minutes. Sweeping one driver and receiver pair properly takes about 25 minutes.
      - medium
      - The default study produces only the figures that its points allow and names, for each stage it leaves out, the study that produces it. haloop plan prints the run count, the cached count and a time estimate. haloop plan is built, and haloop run ends with a line naming the stages it did not compute. The report is not built.
@@ -57,8 +57,8 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - Unit tests "spice template checks its title line and control block", "spice run folder holds the spiceinit and a clean environment" and "spice parse_measures refuses a measure printed twice with different values".
    * - Going from 6 to 48 sections shifted the far-end delay of a bus with linear drivers by 6 %. At 1000 um the bus with ASAP7 drivers and returns shifted by 0.6 % from 6 to 24 sections.
      - medium
-     - A convergence study tests the section count at the shortest and longest lengths and at the slow corner, and switches to the converged count wherever six sections fall short. Built. With the ASAP7 drivers and returns, 2N moved delay by at most 0.09 % and glitch by at most 0.14 %, 4N by at most 0.11 % and 0.21 %, and a 1 ps step by at most 0.09 % and 0.79 %, at tt and ss from 100 to 3000 um, so the letter's count and the 5 ps step are kept.
-     - Unit tests "letter section count", "a change just past 1 % on delay or 2 % on glitch takes the next count" and "a count with no finer run is not shown converged". Run of studies/convergence.toml named in reports/convergence.md (commit a8a2f2a).
+     - A convergence study tests the section count at the shortest and longest lengths and at the slow corner, and switches to the converged count wherever six sections fall short. Built. With the ASAP7 drivers and returns, 2N moved delay by at most 0.13 % and glitch by at most 0.14 %, 4N by at most 0.11 % and 0.21 %, and a 1 ps step by at most 0.09 % and 0.79 %, at tt and ss from 100 to 3000 um and on both edges at tt, so the letter's count and the 5 ps step are kept.
+     - Unit tests "letter section count", "a change just past 1 % on delay or 2 % on glitch takes the next count" and "a count with no finer run is not shown converged". Run of studies/convergence.toml named in reports/convergence.md (commit 8af9858).
    * - The derate check passes with no derate, a doubled derate or one of the wrong sign. At 1000 um (L about 0.6 nH, R 250 ohm, C 0.38 pF) the wire is heavily damped and the pushout is a fraction of a ps, far inside the stage bound of 5 % or 2 ps and the path bound of 10 %. The signoff run of signoff/haloop.toml at tt measured a pattern a pushout of 0.05 to 1.01 ps between 500 and 1500 um.
      - high
      - Both bounds stay. Derated minus base OpenSTA delay is also gated against the measured t_RLC - t_RC at unseen lengths, to 25 % of the measured pushout plus u, and that gate catches the "derate dropped" fault. Built. At 475 and 550 um the rising class met the gate at ratios of 0.175 and 0.041.
@@ -87,7 +87,7 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - medium
      - Each ngspice child leads a process group of its own. SIGTERM and SIGINT kill every group that a pool has running, the run is failed and not cached, the decks left are not run, and haloop ends by the same signal. Built.
      - Unit test "spice pool sent SIGTERM during a run ends its ngspice and caches nothing". The bench case repeated on commit 09944db with studies/ci-bus.toml: exit status 143, no ngspice left in the checkout's run folders, no cache entry.
-   * - ``haloop plan`` estimated 36 minutes at ``-j 2`` for studies/convergence.toml, which is 72 run-minutes, and its 88 runs took 712 run-minutes. The estimate charges an RLC run with k times the letter's sections k^1.3 times as much, while the runs at 1000 and 3000 um show an exponent near 2, and it scales the base cost with length alone, while a 3000 um RLC run with the letter's count took 530 to 790 s against the 66 s charged.
+   * - ``haloop plan`` estimated 36 minutes at ``-j 2`` for studies/convergence.toml, which is 72 run-minutes, and its 88 runs took 712 run-minutes. With the falling edge added it estimated 43.9 minutes (88 run-minutes) for 128 runs that took 689 run-minutes (commit 8af9858). The estimate charges an RLC run with k times the letter's sections k^1.3 times as much, while the runs at 1000 and 3000 um show an exponent near 2, and it scales the base cost with length alone, while a 3000 um RLC run with the letter's count took 530 to 790 s against the 66 s charged.
      - medium
      - None yet. The study was run outside CI, and the estimate is listed with its measured cost.
      - Run of studies/convergence.toml named in reports/convergence.md. Open, ``plan:plan:estimate``.

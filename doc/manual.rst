@@ -1228,29 +1228,35 @@ Pattern c with a rising edge on the SL pair does not run. ngspice stops with "Ti
 Convergence study
 -----------------
 
-studies/convergence.toml runs the R pair with the m6 victim in patterns a and b, RC and RLC, rising edge, at tt and ss, each at 100, 1000 and 3000 um with the letter's count N. Beside each run it adds the same deck with 2N sections at all three lengths, with 4N at 100 and 1000 um, and with a 1 ps step in place of 5 ps at all three lengths. 4N is left out at 3000 um because an RLC run with 24 sections at that length already took 90 minutes. ``haloop run studies/convergence.toml`` writes reports/convergence.md, which names its commit, the ngspice version and the corners, and gives every change.
+studies/convergence.toml runs the R pair with the m6 victim in patterns a and b, RC and RLC, both edges, at tt and ss, each at 100, 1000 and 3000 um with the letter's count N. Beside each rising run it adds the same deck with 2N sections at all three lengths, with 4N at 100 and 1000 um, and with a 1 ps step in place of 5 ps at all three lengths. 4N is left out at 3000 um because an RLC run with 24 sections at that length already took 74 to 103 minutes. The falling edge, whose pushout the net derate of each edge is fitted to, has 2N and the 1 ps step at 100 and 1000 um at tt. ``haloop run studies/convergence.toml`` writes reports/convergence.md, which names its commit, the ngspice version and the corners, and gives every change.
 
 A change is (refined - base) / base. The wire model counts as converged at a length when every change of the far-end delay is within 1 % and every change of the far-end glitch within 2 %, at both corners and in both patterns and models. The count used at a length is the least count whose change to every finer count run there is within these limits, and a length where no count qualifies is reported as "none shown". The step is judged the same way. Path delays, slews and receiver glitches are reported without a limit. u is the largest change of the noise ratio under any refinement, in units of the ratio, and it is the numerical uncertainty that the threshold search will add to 1.
 
-In the run that reports/convergence.md names (commit a8a2f2a, ngspice-45, tt and ss), every change stayed within the limits, so the letter's count is kept at every length and so is the 5 ps step. The largest changes of that run are listed below.
+In the run that reports/convergence.md names (commit 8af9858, ngspice-45, tt and ss), every change stayed within the limits, so the letter's count is kept at every length and so is the 5 ps step. The largest changes of that run are listed below. The rising figures repeat those of the earlier run at commit a8a2f2a to the last digit shown.
 
-.. list-table:: Largest changes, run of studies/convergence.toml at commit a8a2f2a
+.. list-table:: Largest changes, run of studies/convergence.toml at commit 8af9858
    :header-rows: 1
 
    * - Refinement
      - Far-end delay
      - Far-end glitch
-   * - 2N
+   * - 2N, rising
      - -0.09 % (tt, 1000 um, pattern a, RC)
      - -0.14 % (tt, 1000 um, RLC)
-   * - 4N
+   * - 4N, rising
      - -0.11 % (tt, 1000 um, pattern a, RC)
      - -0.21 % (tt, 1000 um, RLC)
-   * - 1 ps step
+   * - 1 ps step, rising
      - +0.09 % (ss, 100 um, pattern a, RC)
      - +0.79 % (tt, 100 um, RLC)
+   * - 2N, falling
+     - -0.13 % (tt, 1000 um, pattern a, RC and RLC)
+     - -0.14 % (tt, 1000 um, RLC)
+   * - 1 ps step, falling
+     - -0.06 % (tt, 100 um, pattern a, RC and RLC)
+     - +0.09 % (tt, 100 um, RLC)
 
-The noise ratio moved by at most 0.00045 (tt, 1000 um, 4N), so u = 0.00045. The receiver output glitch, which has no limit, moved by up to 1.72 % under the 1 ps step. The 88 runs took 11.9 run-hours on eight cores shared by up to ten runs. At 3000 um an RLC run took 530 to 790 s with N, 2590 to 3210 s with the 1 ps step and 5260 to 6680 s with 2N.
+The noise ratio moved by at most 0.00126, under the 1 ps step on the falling edge at 100 um at tt (1.01327 to 1.01453), so u = 0.00126. The rising edge alone gives 0.00045 (tt, 1000 um, 4N). The receiver output glitch, which has no limit, moved by up to 1.72 % under the 1 ps step. The 128 runs took 11.5 run-hours on six workers, in two processes of three, one for each corner, while other work shared the machine. At 3000 um an RLC run took 393 to 713 s with N, 2020 to 3137 s with the 1 ps step and 4446 to 6180 s with 2N.
 
 Independent checks
 ------------------
