@@ -148,8 +148,9 @@ bool run_corner(const Study& study, const Source& source, const BenchOptions& op
         }
     }
     auto views = std::filesystem::path("build") / study.name / source.corner.name;
-    auto run_name = fmt::format("{} at corner {}, {}", study.file.generic_string(), source.corner.name,
-                                study.sta.empty() && study.derate.empty() ? "" : commit_name());
+    std::string run_name;
+    if (!study.sta.empty() || !study.derate.empty())
+        run_name = fmt::format("{} at corner {}, {}", study.file.generic_string(), source.corner.name, commit_name());
     if (!study.sta.empty()) {
         std::vector<StaOutcome> outcomes;
         for (const auto& sample : study.sta) {

@@ -129,7 +129,7 @@ DerateOutcome run_derate(const DerateSample& sample, const Source& source, const
     DerateOutcome outcome;
     bool ok = true;
     PairViews views(sample.pair, sample.layer, sample.ramp_2080, sample.load, source, settings,
-                    views_root / pair_tag(sample.pair), run_name);
+                    views_root / pair_tag(sample.pair));
     const auto& prefix = views.prefix();
     auto point_name = [&](double length, bus::Wave edge) {
         return fmt::format("{}_{}_{}", prefix, spice::number(length), bus::wave_name(edge));

@@ -148,13 +148,12 @@ std::vector<std::string> sta_figure_names(const std::vector<StaSample>& samples)
 }
 
 PairViews::PairViews(const Pair& pair, const std::string& layer, double ramp_2080, double load, const Source& source,
-                     const spice::PoolSettings& settings, const fs::path& views_folder, std::string run_name)
+                     const spice::PoolSettings& settings, const fs::path& views_folder)
     : window_(bus::make_window(bus::Geometry{}, layer)),
       driver_(driver_use(source, pair.driver)),
       receiver_(receiver_use(source, pair.receiver)),
       limits_(table_limits(source, pair)),
       prefix_(fmt::format("{}_{}", pair_tag(pair), layer)),
-      run_name_(std::move(run_name)),
       views_folder_(views_folder),
       folder_(settings.run_root)
 {
@@ -293,7 +292,7 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
 
     // views
     PairViews views(sample.pair, sample.layer, sample.ramp_2080, sample.load, source, settings,
-                    views_root / pair_tag(sample.pair), run_name);
+                    views_root / pair_tag(sample.pair));
     auto place = [&](Timed& entry, const sta::StaReport& report, double load) {
         entry.timed = true;
         entry.path = report.path(entry.point.edge);

@@ -52,7 +52,7 @@ std::vector<std::string> sta_figure_names(const std::vector<StaSample>& samples)
 class PairViews {
 public:
     PairViews(const Pair& pair, const std::string& layer, double ramp_2080, double load, const Source& source,
-              const spice::PoolSettings& settings, const std::filesystem::path& views_folder, std::string run_name);
+              const spice::PoolSettings& settings, const std::filesystem::path& views_folder);
 
     // the RC ladder's parasitics at a length, every coupling kept
     const sta::Parasitics& plain(double length);
@@ -76,7 +76,6 @@ public:
 
     const std::string& prefix() const { return prefix_; }  // r_m6
     const std::string& victim() const { return run_.victim; }
-    const std::string& run_name() const { return run_name_; }
     const std::filesystem::path& views_folder() const { return views_folder_; }
     const std::filesystem::path& base_sdc() const { return run_.sdc; }
     const bus::Window& window() const { return window_; }
@@ -89,7 +88,7 @@ private:
     bus::CellUse driver_, receiver_;
     sta::TableLimits limits_;
     double pin_ = 0;
-    std::string prefix_, run_name_;
+    std::string prefix_;
     std::filesystem::path views_folder_;
     spice::HeldFolder folder_;
     sta::StaRun run_;
