@@ -188,6 +188,8 @@ spice::Deck bus_deck(const Geometry& geometry, const BusPoint& point, const Cell
     deck.name = point.name();
     deck.loads = supply.loads;
     deck.measures = bus_measures(point.pattern);
+    deck.facts = {{"length_um", point.length}, {"sections", double(sections)}, {"step_ps", point.step},
+                  {"stop_ps", stop}, {"rlc", point.inductance ? 1.0 : 0.0}};
     deck.text = spice::fill(spice::read_template("bus.sp"), {
         {"name", deck.name},
         {"header", supply.header},

@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <map>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace haloop::spice {
@@ -14,6 +15,7 @@ struct Deck {
     std::string text;
     std::vector<std::filesystem::path> loads;
     std::vector<std::string> measures;
+    std::vector<std::pair<std::string, double>> facts;  // what its run time depends on, as the pool records it
 };
 
 // fixed-precision number text, so equal inputs give equal decks

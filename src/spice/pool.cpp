@@ -411,6 +411,32 @@ fs::path entry_path(const fs::path& cache, const std::string& key)
 std::atomic<unsigned long> temporary_count{0};
 
 // written under a temporary name and renamed, so an interrupted write leaves no entry
+// appends one line in a single write, so that lines of several processes don't interleave
+void record_time(const fs::path& cache, const std::string& line)
+{
+    fs::create_directories(cache);
+    const auto path = cache / "times.csv";
+    const int created = open(path.c_str(), O_WRONLY | O_CREAT | O_EXCL | O_APPEND | O_CLOEXEC, 0644);
+    std::string text = line + "\n";
+    if (created >= 0) {
+        text = std::string(run_time_header) + "\n" + text;
+        close(created);
+    }
+    const int file = open(path.c_str(), O_WRONLY | O_APPEND | O_CLOEXEC);
+    if (file < 0) {
+        throw Error("cannot open " + path.string() + ": " + std::strerror(errno));
+    }
+    ssize_t count = 0;
+    do {
+        count = write(file, text.data(), text.size());
+    } while (count < 0 && errno == EINTR);
+    const int error = errno;
+    close(file);
+    if (count != static_cast<ssize_t>(text.size())) {
+        throw Error("cannot write " + path.string() + ": " + std::strerror(error));
+    }
+}
+
 void store(const fs::path& cache, const std::string& key, const std::vector<std::string>& lines)
 {
     const auto entry = entry_path(cache, key);
@@ -720,6 +746,14 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
         }
 
         const std::chrono::duration<double> seconds = std::chrono::steady_clock::now() - start;
+        if (reason.empty()) {
+            try {
+                record_time(settings.cache, run_time_line(deck, seconds.count(), settings.jobs));
+            } catch (const std::exception& error) {
+                std::lock_guard<std::mutex> lock(output);
+                std::cerr << "run time of " << deck.name << " not recorded: " << error.what() << "\n";
+            }
+        }
         for (const auto index : group.members) {
             auto& result = results[index];
             result.ok = reason.empty();
@@ -790,31 +824,51 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
     return results;
 }
 
-std::size_t cached_count(const std::vector<Deck>& decks, const PoolSettings& settings)
+std::string run_time_line(const Deck& deck, double seconds, int workers)
 {
+    std::string facts;
+    for (const auto& [key, value] : deck.facts) {
+        facts += (facts.empty() ? "" : " ") + key + "=" + number(value);
+    }
+    return deck.name + "," + number(seconds, 4) + "," + std::to_string(workers) + "," + facts;
+}
+
+std::string version_text(const std::string& line)
+{
+    return line.substr(std::min(line.find_first_not_of("* "), line.size()));
+}
+
+std::vector<bool> cached_flags(const std::vector<Deck>& decks, const PoolSettings& settings)
+{
+    std::vector<bool> flags(decks.size(), false);
     if (decks.empty()) {
-        return 0;
+        return flags;
     }
     const PoolGuard guard;
     const Batch batch(settings);
     if (!batch.failure.empty()) {
-        return 0;
+        return flags;
     }
 
-    std::size_t count = 0;
     std::map<fs::path, std::string> digests;
-    for (const auto& deck : decks) {
+    for (std::size_t index = 0; index < decks.size(); ++index) {
         try {
-            const auto text = read_text(entry_path(settings.cache, batch.key(deck, digests)));
+            const auto text = read_text(entry_path(settings.cache, batch.key(decks[index], digests)));
             if (text) {
-                parse_measures(*text, deck.measures);
-                ++count;
+                parse_measures(*text, decks[index].measures);
+                flags[index] = true;
             }
         } catch (const Error&) {
             continue;
         }
     }
-    return count;
+    return flags;
+}
+
+std::size_t cached_count(const std::vector<Deck>& decks, const PoolSettings& settings)
+{
+    const auto flags = cached_flags(decks, settings);
+    return static_cast<std::size_t>(std::count(flags.begin(), flags.end(), true));
 }
 
 }  // namespace haloop::spice

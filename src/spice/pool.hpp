@@ -64,14 +64,26 @@ int run_tool(const std::vector<std::string>& arguments, const std::filesystem::p
 void stop_runs_on_signals();
 
 // runs every deck, at most jobs at a time, and returns the results in deck order;
-// a failed run is reported, never cached and never given a value
+// a failed run is reported, never cached and never given a value. Each run that ends well
+// adds a line to the cache's times.csv (see run_time_line)
 std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& settings);
+
+// the line of times.csv for a run: its name, its wall time in seconds, the pool's worker count and the
+// deck's facts as key=value separated by spaces
+inline constexpr const char* run_time_header = "name,seconds,workers,facts";
+std::string run_time_line(const Deck& deck, double seconds, int workers);
 
 // how many of the decks run_all would take from the cache; none when ngspice cannot be run
 std::size_t cached_count(const std::vector<Deck>& decks, const PoolSettings& settings);
 
+// for each deck, whether run_all would take it from the cache
+std::vector<bool> cached_flags(const std::vector<Deck>& decks, const PoolSettings& settings);
+
 // the version line that ngspice -v prints, as the cache key holds it; throws when ngspice cannot be run
 std::string ngspice_version(const PoolSettings& settings);
+
+// that line without the asterisks that ngspice prints before it, as a report names the version
+std::string version_text(const std::string& line);
 
 // cache key of a deck: SHA-256 over the cache format, the deck text below its title line,
 // the bytes of each loaded file, the .spiceinit text and ngspice's version line

@@ -11,10 +11,13 @@
 #include <fmt/format.h>
 
 #include "error.hpp"
+#include "report/report.hpp"
 #include "study/cells.hpp"
 #include "study/checks.hpp"
 #include "study/convergence.hpp"
+#include "study/cost.hpp"
 #include "study/derate_bench.hpp"
+#include "study/noise_bench.hpp"
 #include "study/reference.hpp"
 #include "study/setup.hpp"
 #include "study/sta_bench.hpp"
@@ -24,6 +27,9 @@
 namespace haloop::study {
 
 namespace {
+
+// the pool's times.csv of the runs that the cost law is fitted to, copied from build/cache
+const char* run_times_file = "reports/run-times.csv";
 
 std::vector<Refinement> refinements(const Study& study)
 {
@@ -45,12 +51,14 @@ void print(std::ostream& out, const std::string& name, double value)
     out << fmt::format("{} = {:.6g}\n", name, value);
 }
 
-// runs one corner; figures are printed and appended to collected
+// runs one corner; figures are printed and appended to collected, and what the report draws goes to record
 bool run_corner(const Study& study, const Source& source, const BenchOptions& options, std::ostream& out,
-                Figures& collected)
+                Figures& collected, report::CornerRun& record)
 {
     auto settings = pool_settings(options.jobs);
     bool ok = true;
+    record.corner = source.corner.name;
+    record.vdd = source.supply.vdd;
 
     if (source.corner.name == "lowv")
         out << fmt::format("# lower supply {:.2f} V, with the {} models and the {} Liberty header for thresholds and "
@@ -81,6 +89,7 @@ bool run_corner(const Study& study, const Source& source, const BenchOptions& op
             }
         if (ok) {
             auto summary = summarise_cells(plan, results);
+            record.cells = summary;
             out << fmt::format("# greatest median: {} {}\n", summary.worst_median.group, summary.worst_median.quantity);
             out << fmt::format("# worst point: {}{} {}, ngspice {:.4g} ps against the table's {:.4g} ps\n",
                                summary.worst_point.point.name(),
@@ -128,6 +137,16 @@ bool run_corner(const Study& study, const Source& source, const BenchOptions& op
             print(out, name, value);
             collected.push_back({name, value});
         }
+        record.bus_points = plan.points;
+        record.bus_figures = outcome.figures;
+        if (study.noise && outcome.failures.empty()) {
+            record.noise = run_noise(study, source, settings, outcome.figures, out);
+            ok = record.noise->ok && ok;
+            for (const auto& [name, value] : record.noise->figures) {
+                print(out, name, value);
+                collected.push_back({name, value});
+            }
+        }
         if (study.reference) {
             if (options.write_reference) {
                 if (!ok)
@@ -161,6 +180,7 @@ bool run_corner(const Study& study, const Source& source, const BenchOptions& op
             print(out, name, value);
             collected.push_back({name, value});
         }
+        record.sta = outcomes;
     }
     if (!study.derate.empty()) {
         std::vector<DerateOutcome> outcomes;
@@ -172,6 +192,7 @@ bool run_corner(const Study& study, const Source& source, const BenchOptions& op
             print(out, name, value);
             collected.push_back({name, value});
         }
+        record.derate = outcomes;
     }
     return ok;
 }
@@ -193,7 +214,8 @@ int bench(const Study& study, const BenchOptions& options, std::ostream& out)
     Source source = under_signoff() ? signoff_source(study.supply)
                                     : kit_source(options.corner.value_or(study.corners.front()), study.supply);
     Figures figures;
-    return run_corner(study, source, options, out, figures) ? 0 : 1;
+    report::CornerRun record;
+    return run_corner(study, source, options, out, figures, record) ? 0 : 1;
 }
 
 int run_study(const Study& study, const BenchOptions& options, std::ostream& out)
@@ -204,12 +226,15 @@ int run_study(const Study& study, const BenchOptions& options, std::ostream& out
     table << "corner,figure,value\n";
     bool ok = true;
     CornerFigures corners;
+    report::ReportInput input;
+    input.study = &study;
     for (const auto& corner : study.corners) {
         if (options.corner && *options.corner != corner)
             continue;
         out << fmt::format("# corner {}\n", corner);
         Figures figures;
-        ok = run_corner(study, kit_source(corner, study.supply), options, out, figures) && ok;
+        input.corners.emplace_back();
+        ok = run_corner(study, kit_source(corner, study.supply), options, out, figures, input.corners.back()) && ok;
         for (const auto& [name, value] : figures)
             table << fmt::format("{},{},{:.6g}\n", corner, name, value);
         corners.push_back({corner, figures});
@@ -233,15 +258,23 @@ int run_study(const Study& study, const BenchOptions& options, std::ostream& out
             throw Error(fmt::format("can't write {}", path.string()));
         out << fmt::format("# convergence report in {}\n", path.string());
     }
-    if (study.sta.empty())
-        out << "# not computed: the SPEF and SDC views and OpenSTA against ngspice, which a study with [[sta]] computes "
-               "(studies/ci-sta.toml)\n";
-    if (study.derate.empty())
-        out << "# not computed: the net derate of each wire class and the late SPEF, which a study with [[derate]] "
-               "computes (studies/ci-derate.toml)\n";
-    out << "# not computed: the report, the noise sweep and the threshold length are not built yet "
-           "(signoff/pending)\n";
-    return ok ? 0 : 1;
+    if (!ok) {
+        out << "# no report is written, because a run failed\n";
+        return 1;
+    }
+    input.commit = commit_name();
+    input.ngspice = spice::version_text(spice::ngspice_version(pool_settings(options.jobs)));
+    auto markdown = folder / "report.md";
+    report::write_report(input, markdown);
+    out << fmt::format("# report in {}\n", markdown.string());
+    if (study.report && options.corner) {
+        out << fmt::format("# {} is written only when every corner runs, not for --corner {}\n",
+                           study.report->string(), *options.corner);
+    } else if (study.report) {
+        report::write_report(input, *study.report);
+        out << fmt::format("# report in {}\n", study.report->string());
+    }
+    return 0;
 }
 
 int write_goals(const Study& study, const std::string& bench_name, std::ostream& out)
@@ -276,49 +309,54 @@ int write_goals(const Study& study, const std::string& bench_name, std::ostream&
 int plan_study(const Study& study, const BenchOptions& options, std::ostream& out)
 {
     auto settings = pool_settings(options.jobs);
+    auto times = spice::source_file(run_times_file);
+    auto law = fit_cost(read_run_times(read_file(times), times.string()));
+    // a deck without bus facts is a cell on a lumped load or a check, 1.5 s in the planning runs
+    auto charge = [&](const spice::Deck& deck) {
+        std::map<std::string, double> facts(deck.facts.begin(), deck.facts.end());
+        if (!facts.count("stop_ps"))
+            return 1.5;
+        const auto& model = facts.at("rlc") != 0 ? law.rlc : law.rc;
+        return model.seconds(facts.at("stop_ps"), static_cast<int>(facts.at("sections")), facts.at("step_ps"));
+    };
+
     size_t runs = 0, cached = 0;
-    double seconds = 0;
+    double assumed = 0;
+    std::vector<double> seconds;
     for (const auto& corner : study.corners) {
         Source source = kit_source(corner, study.supply);
         std::vector<spice::Deck> decks;
-        if (study.cells) {
-            auto plan = plan_cells(source, *study.cells);
-            decks.insert(decks.end(), plan.decks.begin(), plan.decks.end());
-            seconds += 1.5 * plan.decks.size();
-        }
-        if (study.bus) {
-            auto plan = plan_bus(source, *study.bus, refinements(study));
-            decks.insert(decks.end(), plan.decks.begin(), plan.decks.end());
-            // planning runs: 11 s RC and 22 s RLC for a 1000 um bus, growing with the length; an RLC deck
-            // with six times the sections took ten times as long (exponent 1.3), and a 1 ps step 3.2 times
-            for (const auto& point : plan.points) {
-                double time = (point.inductance ? 22.0 : 11.0) * point.length / 1000;
-                if (point.sections > 0)
-                    time *= std::pow(point.sections / double(wire::letter_sections(point.length)),
-                                     point.inductance ? 1.3 : 1.0);
-                time *= std::pow(bus::default_step / point.step, 0.73);
-                seconds += time;
-            }
-        }
-        for (const auto& sample : study.sta) {
-            auto plan = plan_sta(source, sample);
-            decks.insert(decks.end(), plan.decks.begin(), plan.decks.end());
-            for (const auto& point : plan.points)
-                seconds += 11.0 * point.length / 1000;
-        }
-        for (const auto& sample : study.derate) {
-            auto plan = plan_derate(source, sample);
-            decks.insert(decks.end(), plan.decks.begin(), plan.decks.end());
-            for (const auto& point : plan.points)
-                seconds += (point.inductance ? 22.0 : 11.0) * point.length / 1000 *
-                           std::pow(bus::default_step / point.step, 0.73) *
-                           (point.sections > 0 ? point.sections / double(wire::letter_sections(point.length)) : 1.0);
-        }
+        auto add = [&](const std::vector<spice::Deck>& more) { decks.insert(decks.end(), more.begin(), more.end()); };
+        if (study.cells)
+            add(plan_cells(source, *study.cells).decks);
+        if (study.bus)
+            add(plan_bus(source, *study.bus, refinements(study)).decks);
+        for (const auto& sample : study.sta)
+            add(plan_sta(source, sample).decks);
+        for (const auto& sample : study.derate)
+            add(plan_derate(source, sample).decks);
         runs += decks.size();
-        cached += spice::cached_count(decks, settings);
+        auto hits = spice::cached_flags(decks, settings);
+        for (size_t k = 0; k < decks.size(); ++k) {
+            if (hits[k])
+                ++cached;
+            else
+                seconds.push_back(charge(decks[k]));
+        }
+        if (study.noise) {
+            auto bisection = assumed_bisection(source, *study.bus, *study.noise, charge);
+            assumed += bisection.runs;
+            seconds.insert(seconds.end(), bisection.seconds.begin(), bisection.seconds.end());
+        }
     }
-    out << fmt::format("runs = {}\ncached = {}\nestimate_minutes = {:.1f}\n", runs, cached,
-                       seconds / 60 / std::max(1, options.jobs));
+    double total = 0;
+    for (double time : seconds)
+        total += time;
+    out << fmt::format("runs = {}\ncached = {}\n", runs, cached);
+    if (study.noise)
+        out << fmt::format("bisection_runs_assumed = {:.1f}\n", assumed);
+    out << fmt::format("run_minutes = {:.1f}\nestimate_minutes = {:.1f}\n", total / 60,
+                       makespan(seconds, options.jobs) / 60);
     return 0;
 }
 

@@ -8,6 +8,8 @@
 
 #include "error.hpp"
 #include "kit/netlist.hpp"
+#include "study/noise.hpp"
+#include "study/setup.hpp"
 #include "text.hpp"
 #include "wire/ladder.hpp"
 
@@ -331,6 +333,35 @@ StaSample read_sta(const toml::table& table, const std::string& where)
     return sample;
 }
 
+NoiseSweep read_noise(const toml::table& table, const BusSweep& bus, const std::string& where)
+{
+    known_keys(table, {"levels", "uncertainty_report"}, where);
+    auto has = [](const auto& values, const auto& value) {
+        return std::find(values.begin(), values.end(), value) != values.end();
+    };
+    if (!has(bus.patterns, bus::Pattern::b) || !has(bus.models, false) || !has(bus.models, true))
+        throw Error(fmt::format("{}: the noise ratio needs pattern b with both models in [bus]", where));
+    if (std::set<double>(bus.lengths.begin(), bus.lengths.end()).size() < 2)
+        throw Error(fmt::format("{}: a threshold needs two lengths or more in [bus]", where));
+    if (std::set<double>(bus.lengths.begin(), bus.lengths.end()).size() != bus.lengths.size())
+        throw Error(fmt::format("{}: [bus] lengths_um holds a length twice", where));
+    NoiseSweep noise;
+    if (table.contains("levels"))
+        noise.levels = list<double>(table, "levels", where);
+    for (double level : noise.levels)
+        if (!(level > 1 && level < 10))
+            throw Error(fmt::format("{}: levels holds {}, out of range (1, 10); 1 and 1 + u are always searched",
+                                    where, level));
+    if (std::set<double>(noise.levels.begin(), noise.levels.end()).size() != noise.levels.size())
+        throw Error(fmt::format("{}: levels holds a level twice", where));
+    auto report = table["uncertainty_report"].value<std::string>();
+    if (!report || report->empty())
+        throw Error(fmt::format("{}: uncertainty_report must name the convergence report that gives u", where));
+    noise.uncertainty_report = *report;
+    noise.uncertainty = read_uncertainty(read_file(noise.uncertainty_report), noise.uncertainty_report.string());
+    return noise;
+}
+
 }  // namespace
 
 std::string Refinement::label() const
@@ -362,7 +393,7 @@ Study read_study(const std::filesystem::path& file)
     }
     std::string where = file.string();
     known_keys(root, {"name", "corners", "supply_v", "bus", "cells", "reference", "convergence", "checks", "sta",
-                      "derate"}, where);
+                      "derate", "noise", "report"}, where);
 
     Study study;
     study.file = file;
@@ -387,6 +418,17 @@ Study read_study(const std::filesystem::path& file)
         if (!study.bus)
             throw Error(fmt::format("{}: [convergence] refines the [bus] points, and there is none", where));
         study.convergence = read_convergence(*table, *study.bus, study.corners, where + " [convergence]");
+    }
+    if (const auto* table = root["noise"].as_table()) {
+        if (!study.bus)
+            throw Error(fmt::format("{}: [noise] searches the [bus] points, and there is none", where));
+        study.noise = read_noise(*table, *study.bus, where + " [noise]");
+    }
+    if (root.contains("report")) {
+        auto path = root["report"].value<std::string>();
+        if (!path || !text::ends_with(*path, ".md"))
+            throw Error(fmt::format("{}: report must name a Markdown file (.md)", where));
+        study.report = *path;
     }
     if (const auto* table = root["checks"].as_table())
         study.checks = read_checks(*table, where + " [checks]");

@@ -104,6 +104,13 @@ struct DerateSample {
     double load = 2;        // fF
 };
 
+// the threshold search on the bus's pattern b runs: the crossings of 1, of 1 + u and of each further level
+struct NoiseSweep {
+    std::vector<double> levels;
+    std::filesystem::path uncertainty_report;  // the convergence report that gives u
+    double uncertainty = 0;                    // u
+};
+
 struct Study {
     std::string name;
     std::filesystem::path file;
@@ -115,7 +122,9 @@ struct Study {
     std::optional<CheckCase> checks;
     std::vector<StaSample> sta;  // one sample a driver and receiver pair
     std::vector<DerateSample> derate;
+    std::optional<NoiseSweep> noise;
     std::optional<std::filesystem::path> reference;
+    std::optional<std::filesystem::path> report;  // a copy of the report outside build/, with its figures beside it
 };
 
 // a study file; an unknown key or a value out of range is refused naming the key

@@ -1,0 +1,597 @@
+#include "report/report.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sys/wait.h>
+
+#include <fmt/format.h>
+
+#include "error.hpp"
+#include "spice/pool.hpp"
+
+namespace haloop::report {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+// the RC and RLC runs of one base point of pattern a or b
+struct ModelPair {
+    std::string corner;
+    bus::BusPoint point;  // the RC run
+    double rc = 0, rlc = 0;  // delay ps or glitch mV
+
+    double error_pct() const { return (rc - rlc) / rlc * 100; }
+};
+
+std::vector<ModelPair> model_pairs(const ReportInput& input, bus::Pattern pattern)
+{
+    std::vector<ModelPair> out;
+    const auto& sweep = *input.study->bus;
+    std::string part = pattern == bus::Pattern::b ? "_glitch_mv" : "_delay_ps";
+    for (const auto& run : input.corners) {
+        std::map<std::string, double> known(run.bus_figures.begin(), run.bus_figures.end());
+        for (const auto& point : run.bus_points) {
+            if (point.pattern != pattern || point.inductance || point.sections != sweep.sections ||
+                point.step != bus::default_step)
+                continue;
+            auto rlc = point;
+            rlc.inductance = true;
+            auto rc_value = known.find(point.name() + part);
+            auto rlc_value = known.find(rlc.name() + part);
+            if (rc_value != known.end() && rlc_value != known.end())
+                out.push_back({run.corner, point, rc_value->second, rlc_value->second});
+        }
+    }
+    std::stable_sort(out.begin(), out.end(), [](const ModelPair& a, const ModelPair& b) {
+        return std::tie(a.corner, a.point.pair, a.point.layer, a.point.edge, a.point.length) <
+               std::tie(b.corner, b.point.pair, b.point.layer, b.point.edge, b.point.length);
+    });
+    return out;
+}
+
+std::string series_name(const ModelPair& pair)
+{
+    return fmt::format("{}_{}_{}_{}", pair.corner, pair.point.pair, pair.point.layer, bus::wave_name(pair.point.edge));
+}
+
+// tt r m6 1500 um fall
+std::string place(const ModelPair& pair)
+{
+    return fmt::format("{} {} {} {:g} um {}", pair.corner, pair.point.pair, pair.point.layer, pair.point.length,
+                       bus::wave_name(pair.point.edge));
+}
+
+std::string series_title(const std::string& corner, const std::string& pair, const std::string& layer,
+                         bus::Wave edge)
+{
+    return fmt::format("{} {} {} {}", corner, pair, layer, bus::wave_name(edge));
+}
+
+double nice_width(double span)
+{
+    double raw = span / 10;
+    double power = std::pow(10, std::floor(std::log10(raw)));
+    for (double factor : {1.0, 2.0, 5.0, 10.0})
+        if (factor * power >= raw)
+            return factor * power;
+    return 10 * power;
+}
+
+const char* svg_terminal = "set terminal svg size 720,420 font \"sans,12\" background rgb \"white\"\n";
+
+// a gnuplot script for lines against length, one CSV a series
+struct Plot {
+    std::string name;  // stem of the SVG
+    std::string xlabel, ylabel;
+    std::vector<std::pair<std::string, std::string>> series;   // CSV file, title, drawn with lines and points
+    std::vector<std::pair<std::string, std::string>> marks;    // CSV file, title, drawn with points alone
+    std::vector<std::pair<double, std::string>> levels;        // horizontal lines
+
+    std::string script() const
+    {
+        std::string text = svg_terminal;
+        text += fmt::format("set output \"{}.svg\"\nset datafile separator \",\"\nset key outside right\n"
+                            "set grid\nset xlabel \"{}\"\nset ylabel \"{}\"\n", name, xlabel, ylabel);
+        std::vector<std::string> parts;
+        for (const auto& [file, title] : series)
+            parts.push_back(fmt::format("\"{}\" using 1:2 skip 1 with linespoints title \"{}\"", file, title));
+        for (const auto& [file, title] : marks)
+            parts.push_back(fmt::format("\"{}\" using 1:2 skip 1 with points pt 7 ps 1.2 title \"{}\"", file, title));
+        for (const auto& [level, title] : levels)
+            parts.push_back(fmt::format("{:.6f} with lines dt 2 title \"{}\"", level, title));
+        text += "plot " + parts.front();
+        for (size_t k = 1; k < parts.size(); ++k)
+            text += ", \\\n     " + parts[k];
+        return text + "\n";
+    }
+};
+
+class Writer {
+public:
+    Writer(const ReportInput& input, std::string folder) : input_(input), folder_(std::move(folder)) {}
+
+    Report finish() { return std::move(report_); }
+
+    void line(const std::string& text = "") { report_.markdown += text + "\n"; }
+
+    void file(const std::string& name, const std::string& text) { report_.files.push_back({name, text}); }
+
+    void plot(const Plot& plot, const std::string& caption)
+    {
+        file(plot.name + ".gp", plot.script());
+        report_.scripts.push_back(plot.name + ".gp");
+        line(fmt::format("![{}]({}/{}.svg)", caption, folder_, plot.name));
+        line();
+    }
+
+    // a histogram figure of per cent errors, with its CSV and a table line of its spread
+    void histogram_figure(const std::string& name, const std::string& xlabel, const std::vector<double>& values,
+                          const std::string& caption)
+    {
+        std::string csv = "low_pct,high_pct,count\n";
+        for (const auto& bin : histogram(values))
+            csv += fmt::format("{:.6g},{:.6g},{}\n", bin.low, bin.high, bin.count);
+        file(name + ".csv", csv);
+        std::string text = svg_terminal;
+        text += fmt::format("set output \"{}.svg\"\nset datafile separator \",\"\nset style fill solid 0.5\n"
+                            "set grid\nset xlabel \"{}\"\nset ylabel \"points\"\nset yrange [0:*]\n"
+                            "plot \"{}.csv\" using (($1+$2)/2):3:($2-$1) skip 1 with boxes notitle\n",
+                            name, xlabel, name);
+        file(name + ".gp", text);
+        report_.scripts.push_back(name + ".gp");
+        line(fmt::format("![{}]({}/{}.svg)", caption, folder_, name));
+        line();
+    }
+
+    const ReportInput& input() const { return input_; }
+
+private:
+    const ReportInput& input_;
+    std::string folder_;
+    Report report_;
+};
+
+std::string spread(const std::vector<double>& values)
+{
+    auto [least, greatest] = std::minmax_element(values.begin(), values.end());
+    return fmt::format("{} points, from {:+.3f} % to {:+.3f} %, median {:+.3f} %", values.size(), *least, *greatest,
+                       study::median(values));
+}
+
+void write_header(Writer& writer)
+{
+    const auto& input = writer.input();
+    const auto& study = *input.study;
+    std::vector<std::string> corners;
+    for (const auto& run : input.corners)
+        corners.push_back(fmt::format("{} ({:.2f} V)", run.corner, run.vdd));
+    writer.line(fmt::format("# Study {}", study.name));
+    writer.line();
+    writer.line(fmt::format("Generated by `haloop run {}` at {} with {}, corners {}. Do not edit.",
+                            study.file.generic_string(), input.commit, input.ngspice, fmt::join(corners, ", ")));
+    writer.line();
+    if (!study.bus)
+        return;
+    const auto& sweep = *study.bus;
+    std::vector<std::string> pairs, lengths, patterns, edges;
+    for (const auto& pair : sweep.pairs)
+        pairs.push_back(fmt::format("{} to {} ({})", pair.driver, pair.receiver, study::pair_tag(pair)));
+    for (double length : sweep.lengths)
+        lengths.push_back(fmt::format("{:g}", length));
+    for (auto pattern : sweep.patterns)
+        patterns.push_back(bus::pattern_name(pattern));
+    for (auto edge : sweep.edges)
+        edges.push_back(bus::wave_name(edge));
+    std::string sections = sweep.sections > 0 ? fmt::format("{} sections", sweep.sections)
+                                              : "N = max(2, ceil(l / 250 um)) sections";
+    writer.line(fmt::format("The bus runs drive the {} victim from {} at {} um, patterns {}, edges {}, with {} and a "
+                            "{:g} ps step, a 20 to 80 % input ramp of {:g} ps and a {:g} fF load on each receiver.",
+                            fmt::join(sweep.layers, " and "), fmt::join(pairs, ", "), fmt::join(lengths, ", "),
+                            fmt::join(patterns, ", "), fmt::join(edges, " and "), sections, bus::default_step,
+                            sweep.ramp_2080, sweep.load));
+    writer.line();
+}
+
+// pushout or noise ratio against length, one series for each corner, pair, layer and edge
+void write_model_table(Writer& writer, const std::vector<ModelPair>& pairs, bool glitch)
+{
+    if (glitch) {
+        writer.line("| corner | pair | layer | edge | length (um) | RC glitch (mV) | RLC glitch (mV) | noise ratio |");
+        writer.line("|---|---|---|---|---|---|---|---|");
+    } else {
+        writer.line("| corner | pair | layer | edge | length (um) | RC delay (ps) | RLC delay (ps) | pushout (ps) | "
+                    "pushout (%) |");
+        writer.line("|---|---|---|---|---|---|---|---|---|");
+    }
+    for (const auto& pair : pairs) {
+        std::string start = fmt::format("| {} | {} | {} | {} | {:g} | {:.2f} | {:.2f} |", pair.corner, pair.point.pair,
+                                        pair.point.layer, bus::wave_name(pair.point.edge), pair.point.length, pair.rc,
+                                        pair.rlc);
+        if (glitch)
+            writer.line(fmt::format("{} {:.5f} |", start, pair.rlc / pair.rc));
+        else
+            writer.line(fmt::format("{} {:+.3f} | {:+.3f} |", start, pair.rlc - pair.rc,
+                                    (pair.rlc - pair.rc) / pair.rc * 100));
+    }
+    writer.line();
+}
+
+bool has_curve(const std::vector<ModelPair>& pairs)
+{
+    std::map<std::string, int> counts;
+    for (const auto& pair : pairs)
+        if (++counts[series_name(pair)] >= 2)
+            return true;
+    return false;
+}
+
+void write_pushout(Writer& writer, std::vector<std::string>& missing)
+{
+    auto pairs = model_pairs(writer.input(), bus::Pattern::a);
+    if (pairs.empty()) {
+        missing.push_back("the pushout (pattern a, RC and RLC), which studies/noise.toml computes");
+        return;
+    }
+    writer.line("## Pushout");
+    writer.line();
+    writer.line("The pushout is the RLC minus the RC far-end delay of pattern a, with both neighbours switching "
+                "against the victim.");
+    writer.line();
+    write_model_table(writer, pairs, false);
+    auto along = model_pairs(writer.input(), bus::Pattern::c);
+    if (!along.empty()) {
+        writer.line("Pattern c, with both neighbours switching with the victim, gives these delays.");
+        writer.line();
+        write_model_table(writer, along, false);
+    }
+    if (!has_curve(pairs)) {
+        missing.push_back("the pushout against length, which needs two lengths or more (studies/noise.toml)");
+        return;
+    }
+    Plot plot{"pushout", "length (um)", "pushout (ps)", {}, {}, {{0, "0"}}};
+    std::map<std::string, std::string> csv;
+    std::vector<std::string> order;
+    for (const auto& pair : pairs) {
+        auto name = "pushout_" + series_name(pair);
+        if (!csv.count(name)) {
+            order.push_back(name);
+            csv[name] = "length_um,pushout_ps\n";
+            plot.series.push_back({name + ".csv", series_title(pair.corner, pair.point.pair, pair.point.layer,
+                                                               pair.point.edge)});
+        }
+        csv[name] += fmt::format("{:g},{:.6g}\n", pair.point.length, pair.rlc - pair.rc);
+    }
+    for (const auto& name : order)
+        writer.file(name + ".csv", csv[name]);
+    writer.plot(plot, "pushout against length");
+}
+
+const study::NoiseOutcome* noise_of(const CornerRun& run)
+{
+    return run.noise && run.noise->ok ? &*run.noise : nullptr;
+}
+
+void write_noise_ratio(Writer& writer, std::vector<std::string>& missing)
+{
+    auto pairs = model_pairs(writer.input(), bus::Pattern::b);
+    if (pairs.empty()) {
+        missing.push_back("the noise ratio (pattern b, RC and RLC), which studies/noise.toml computes");
+        return;
+    }
+    writer.line("## Noise ratio");
+    writer.line();
+    writer.line("The noise ratio is the RLC over the RC far-end glitch of the quiet victim in pattern b.");
+    writer.line();
+    write_model_table(writer, pairs, true);
+
+    bool drawn = false;
+    for (const auto& run : writer.input().corners) {
+        const auto* noise = noise_of(run);
+        if (!noise)
+            continue;
+        std::set<std::pair<std::string, std::string>> plots;
+        for (const auto& curve : noise->curves)
+            plots.insert({curve.pair, curve.layer});
+        for (const auto& [pair, layer] : plots) {
+            Plot plot{fmt::format("noise_ratio_{}_{}_{}", run.corner, pair, layer), "length (um)", "noise ratio",
+                      {}, {}, {}};
+            for (const auto& curve : noise->curves) {
+                if (curve.pair != pair || curve.layer != layer)
+                    continue;
+                auto name = fmt::format("noise_ratio_{}_{}", run.corner, curve.prefix());
+                std::string csv = "length_um,noise_ratio\n";
+                for (const auto& point : curve.points)
+                    csv += fmt::format("{:g},{:.6f}\n", point.length, point.ratio);
+                writer.file(name + ".csv", csv);
+                plot.series.push_back({name + ".csv", series_title(run.corner, pair, layer, curve.edge)});
+                std::string marks = "length_um,level\n";
+                for (const auto& found : curve.thresholds)
+                    for (const auto& crossing : found.crossings)
+                        marks += fmt::format("{:.1f},{:.6f}\n", crossing.interpolated(found.level), found.level);
+                writer.file(name + "_crossings.csv", marks);
+                plot.marks.push_back({name + "_crossings.csv", fmt::format("crossings, {}", bus::wave_name(curve.edge))});
+            }
+            for (size_t level = 0; level < noise->levels.size(); ++level)
+                plot.levels.push_back({noise->levels[level], level == 1 ? fmt::format("1 + u ({:.5f})",
+                                                                                      noise->levels[level])
+                                                                        : fmt::format("{:g}", noise->levels[level])});
+            writer.plot(plot, fmt::format("noise ratio against length, {} {} {}", run.corner, pair, layer));
+            drawn = true;
+        }
+    }
+    if (!drawn)
+        missing.push_back("the noise ratio against length and its crossings, which studies/noise.toml computes");
+}
+
+void write_thresholds(Writer& writer, std::vector<std::string>& missing)
+{
+    const auto& input = writer.input();
+    bool any = std::any_of(input.corners.begin(), input.corners.end(),
+                           [](const CornerRun& run) { return noise_of(run) != nullptr; });
+    if (!any) {
+        missing.push_back("the noise sweep and the threshold length, which studies/noise.toml computes");
+        missing.push_back("the inductance window of Ismail, Friedman and Neves, which studies/noise.toml computes");
+        return;
+    }
+    const auto& first = *noise_of(*std::find_if(input.corners.begin(), input.corners.end(),
+                                                [](const CornerRun& run) { return noise_of(run) != nullptr; }));
+    writer.line("## Threshold length");
+    writer.line();
+    writer.line(fmt::format("Each threshold is the first length at which the noise ratio exceeds the level. A "
+                            "crossing between two lengths of the sweep is bisected with new RC and RLC runs until "
+                            "its bracket is at most {:g} um wide or {} steps are taken, and its length is "
+                            "interpolated linearly inside the last bracket. u = {:.5f} is the noise ratio's "
+                            "convergence uncertainty from {}.", study::bisection_width, study::bisection_steps,
+                            first.u, input.study->noise->uncertainty_report.generic_string()));
+    writer.line();
+    writer.line("| corner | pair | layer | edge | level | threshold | crossings | bisection steps |");
+    writer.line("|---|---|---|---|---|---|---|---|");
+    for (const auto& run : input.corners) {
+        const auto* noise = noise_of(run);
+        if (!noise)
+            continue;
+        for (const auto& curve : noise->curves)
+            for (size_t level = 0; level < curve.thresholds.size(); ++level) {
+                const auto& found = curve.thresholds[level];
+                std::vector<std::string> steps;
+                for (const auto& crossing : found.crossings)
+                    steps.push_back(std::to_string(crossing.steps));
+                std::string name = level == 1 ? fmt::format("1 + u = {:.5f}", found.level)
+                                              : fmt::format("{:g}", found.level);
+                writer.line(fmt::format("| {} | {} | {} | {} | {} | {} | {} | {} |", run.corner, curve.pair,
+                                        curve.layer, bus::wave_name(curve.edge), name, found.words(),
+                                        found.crossings.size(), steps.empty() ? "none" : fmt::format("{}", fmt::join(steps, ", "))));
+            }
+    }
+    writer.line();
+    writer.line("The window of Ismail, Friedman and Neves (Figures of merit to characterize the importance of on-chip "
+                "inductance, IEEE Transactions on VLSI Systems, 1999), tr / (2 sqrt(LC)) < l < (2 / R) sqrt(L / C), "
+                "takes L from the loop check of the victim alone at 5 GHz, C to ground and every neighbour, and tr the "
+                "10 to 90 % time of the input ramp. An inverted window is empty.");
+    writer.line();
+    writer.line("| layer | R (ohm/um) | L (pH/um) | C (fF/um) | tr (ps) | window |");
+    writer.line("|---|---|---|---|---|---|");
+    for (const auto& window : first.windows)
+        writer.line(fmt::format("| {} | {:.4g} | {:.4g} | {:.4g} | {:.4g} | {} |", window.layer, window.resistance,
+                                window.inductance * 1e12, window.capacitance * 1e15, window.rise_time * 1e12,
+                                window.window.words()));
+    writer.line();
+}
+
+void write_errors(Writer& writer, std::vector<std::string>& missing)
+{
+    const auto& input = writer.input();
+    auto delays = model_pairs(input, bus::Pattern::a);
+    auto glitches = model_pairs(input, bus::Pattern::b);
+    writer.line("## Errors");
+    writer.line();
+    writer.line("Each histogram counts the points of every corner. The RC model's error is (RC - RLC) / RLC.");
+    writer.line();
+    auto errors = [](const std::vector<ModelPair>& pairs) {
+        std::vector<double> values;
+        for (const auto& pair : pairs)
+            values.push_back(pair.error_pct());
+        return values;
+    };
+    if (!delays.empty()) {
+        auto values = errors(delays);
+        writer.line(fmt::format("RC against RLC in far-end delay, pattern a: {}.", spread(values)));
+        writer.line();
+        writer.histogram_figure("rc_delay_error", "RC delay error against RLC (%)", values, "RC delay error");
+    }
+    if (!glitches.empty()) {
+        auto values = errors(glitches);
+        writer.line(fmt::format("RC against RLC in far-end glitch, pattern b: {}.", spread(values)));
+        writer.line();
+        writer.histogram_figure("rc_glitch_error", "RC glitch error against RLC (%)", values, "RC glitch error");
+    }
+
+    std::vector<double> delay_errors, slew_errors;
+    for (const auto& run : input.corners)
+        if (run.cells)
+            for (const auto& error : run.cells->errors) {
+                delay_errors.push_back(error.delay_error);
+                slew_errors.push_back(error.slew_error);
+            }
+    if (delay_errors.empty()) {
+        missing.push_back("the cells' delay and slew against the kit's tables, which studies/ci-cells.toml computes");
+    } else {
+        writer.line(fmt::format("Cell delay against the kit's tables: {}.", spread(delay_errors)));
+        writer.line();
+        writer.histogram_figure("cell_delay_error", "cell delay error against the kit (%)", delay_errors,
+                                "cell delay error");
+        writer.line(fmt::format("Cell slew against the kit's tables: {}.", spread(slew_errors)));
+        writer.line();
+        writer.histogram_figure("cell_slew_error", "cell slew error against the kit (%)", slew_errors,
+                                "cell slew error");
+    }
+
+    std::vector<double> stages, paths;
+    for (const auto& run : input.corners)
+        for (const auto& outcome : run.sta) {
+            for (const auto& stage : outcome.stages)
+                stages.push_back(stage.error());
+            for (const auto& path : outcome.paths)
+                paths.push_back(path.error());
+        }
+    if (stages.empty()) {
+        missing.push_back("OpenSTA's stage and path delays against ngspice, which studies/ci-sta.toml computes");
+    } else {
+        writer.line(fmt::format("OpenSTA stage delay against ngspice: {}.", spread(stages)));
+        writer.line();
+        writer.histogram_figure("sta_stage_error", "OpenSTA stage error against ngspice (%)", stages,
+                                "OpenSTA stage error");
+        writer.line(fmt::format("OpenSTA path delay against ngspice: {}.", spread(paths)));
+        writer.line();
+        writer.histogram_figure("sta_path_error", "OpenSTA path error against ngspice (%)", paths,
+                                "OpenSTA path error");
+    }
+}
+
+void write_derate(Writer& writer, std::vector<std::string>& missing)
+{
+    const auto& input = writer.input();
+    bool any = false;
+    for (const auto& run : input.corners)
+        any = any || !run.derate.empty();
+    if (!any) {
+        missing.push_back("the net derate of each wire class and the late SPEF, which studies/ci-derate.toml "
+                          "computes");
+        return;
+    }
+    writer.line("## Net derate");
+    writer.line();
+    writer.line("| corner | figure | value |");
+    writer.line("|---|---|---|");
+    for (const auto& run : input.corners)
+        for (const auto& [name, value] : study::derate_figures(run.derate))
+            writer.line(fmt::format("| {} | {} | {:.6g} |", run.corner, name, value));
+    writer.line();
+}
+
+void write_letter(Writer& writer)
+{
+    auto delays = model_pairs(writer.input(), bus::Pattern::a);
+    auto glitches = model_pairs(writer.input(), bus::Pattern::b);
+    if (delays.empty() && glitches.empty())
+        return;
+    writer.line("## Beside the letter");
+    writer.line();
+    writer.line(fmt::format("The letter of Qi et al. gives a {:g} % pushout and a noise ratio of {:g} at 90 nm. They "
+                            "are printed beside this study's largest figures for comparison only, and are no pass "
+                            "mark.", letter_pushout_pct, letter_noise_ratio));
+    writer.line();
+    writer.line("| figure | the letter, 90 nm | this study | corner, pair, layer, length and edge |");
+    writer.line("|---|---|---|---|");
+    if (!delays.empty()) {
+        auto pushout = [](const ModelPair& pair) { return (pair.rlc - pair.rc) / pair.rc * 100; };
+        auto largest = std::max_element(delays.begin(), delays.end(), [&](const ModelPair& a, const ModelPair& b) {
+            return pushout(a) < pushout(b);
+        });
+        writer.line(fmt::format("| pushout | {:g} % | {:+.3f} % | {} |", letter_pushout_pct, pushout(*largest),
+                                place(*largest)));
+    }
+    if (!glitches.empty()) {
+        auto largest = std::max_element(glitches.begin(), glitches.end(), [](const ModelPair& a, const ModelPair& b) {
+            return a.rlc / a.rc < b.rlc / b.rc;
+        });
+        writer.line(fmt::format("| noise ratio | {:g} | {:.5f} | {} |", letter_noise_ratio,
+                                largest->rlc / largest->rc, place(*largest)));
+    }
+    writer.line();
+}
+
+void write_missing(Writer& writer, std::vector<std::string> missing)
+{
+    const auto& study = *writer.input().study;
+    if (!study.convergence)
+        missing.push_back("the convergence of the section count and step, which studies/convergence.toml computes "
+                          "(reports/convergence.md)");
+    missing.push_back("timing with Haloop's own Liberty, which is not built yet (plan:liberty:haloop in "
+                      "signoff/pending)");
+    writer.line("## Not computed");
+    writer.line();
+    writer.line("This study did not compute:");
+    writer.line();
+    for (const auto& entry : missing)
+        writer.line("- " + entry);
+}
+
+}  // namespace
+
+std::vector<Bin> histogram(const std::vector<double>& values)
+{
+    if (values.empty())
+        return {};
+    for (double value : values)
+        if (!std::isfinite(value))
+            throw Error(fmt::format("a histogram can't hold {}", value));
+    auto [least, greatest] = std::minmax_element(values.begin(), values.end());
+    double span = *greatest - *least;
+    double width = nice_width(span > 0 ? span : std::max(std::abs(*least), 1e-6) * 0.1);
+    double low = std::floor(*least / width) * width;
+    int count = std::max(1, static_cast<int>(std::floor((*greatest - low) / width)) + 1);
+    std::vector<Bin> bins;
+    for (int k = 0; k < count; ++k)
+        bins.push_back({low + k * width, low + (k + 1) * width, 0});
+    for (double value : values) {
+        int index = std::clamp(static_cast<int>(std::floor((value - low) / width)), 0, count - 1);
+        ++bins[index].count;
+    }
+    return bins;
+}
+
+Report make_report(const ReportInput& input, const std::string& figure_folder)
+{
+    if (!input.study)
+        throw Error("a report needs its study");
+    Writer writer(input, figure_folder);
+    std::vector<std::string> missing;
+    write_header(writer);
+    if (input.study->bus) {
+        write_pushout(writer, missing);
+        write_noise_ratio(writer, missing);
+    } else {
+        missing.push_back("the bus runs, the pushout and the noise ratio, which studies/noise.toml computes");
+    }
+    write_thresholds(writer, missing);
+    write_errors(writer, missing);
+    write_derate(writer, missing);
+    if (input.study->bus)
+        write_letter(writer);
+    write_missing(writer, missing);
+    return writer.finish();
+}
+
+void write_report(const ReportInput& input, const fs::path& markdown)
+{
+    auto stem = markdown.stem().string();
+    auto folder = markdown.parent_path() / stem;
+    auto report = make_report(input, stem);
+    fs::create_directories(folder);
+    for (const auto& entry : fs::directory_iterator(folder))
+        if (entry.is_regular_file())
+            fs::remove(entry.path());
+    auto write = [](const fs::path& path, const std::string& text) {
+        std::ofstream file(path, std::ios::binary);
+        file << text;
+        if (!file)
+            throw Error(fmt::format("can't write {}", path.string()));
+    };
+    for (const auto& file : report.files)
+        write(folder / file.name, file.text);
+    for (const auto& script : report.scripts) {
+        auto log = folder / (script + ".log");
+        int status = spice::run_tool({"gnuplot", script}, folder, log);
+        if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
+            throw Error(fmt::format("gnuplot failed on {}, see {}", (folder / script).string(), log.string()));
+        fs::remove(log);
+    }
+    write(markdown, report.markdown);
+}
+
+}  // namespace haloop::report

@@ -1,0 +1,67 @@
+#pragma once
+
+#include <filesystem>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "study/cells.hpp"
+#include "study/derate_bench.hpp"
+#include "study/noise_bench.hpp"
+#include "study/sta_bench.hpp"
+#include "study/study.hpp"
+#include "study/sweep.hpp"
+
+namespace haloop::report {
+
+// what the stages of one corner gave
+struct CornerRun {
+    std::string corner;
+    double vdd = 0;
+    std::vector<bus::BusPoint> bus_points;
+    study::Figures bus_figures;
+    std::optional<study::CellSummary> cells;
+    std::vector<study::StaOutcome> sta;
+    std::vector<study::DerateOutcome> derate;
+    std::optional<study::NoiseOutcome> noise;
+};
+
+struct ReportInput {
+    const study::Study* study = nullptr;
+    std::string commit;
+    std::string ngspice;  // the version line
+    std::vector<CornerRun> corners;
+};
+
+// the letter's 90 nm figures, printed beside the study's for comparison only
+inline constexpr double letter_pushout_pct = 9.6;
+inline constexpr double letter_noise_ratio = 2.1;
+
+struct Bin {
+    double low = 0, high = 0;
+    int count = 0;
+};
+
+// bins of a width of 1, 2 or 5 times a power of ten, about ten of them over the values' range; every value
+// lands in exactly one bin, and a non-finite value is refused
+std::vector<Bin> histogram(const std::vector<double>& values);
+
+struct ReportFile {
+    std::string name;  // inside the figure folder
+    std::string text;
+};
+
+struct Report {
+    std::string markdown;
+    std::vector<ReportFile> files;    // CSV and gnuplot scripts
+    std::vector<std::string> scripts; // the gnuplot scripts to run, each drawing one SVG
+};
+
+// the report's text with its figures in figure_folder, a folder name relative to the report
+Report make_report(const ReportInput& input, const std::string& figure_folder);
+
+// writes folder/STEM.md and its figures in folder/STEM/, each SVG drawn by gnuplot from the CSV beside it;
+// a gnuplot that is missing or fails throws
+void write_report(const ReportInput& input, const std::filesystem::path& markdown);
+
+}  // namespace haloop::report

@@ -1,0 +1,43 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace haloop::study {
+
+// one line of the pool's times.csv
+struct RunTime {
+    std::string name;
+    double seconds = 0;
+    int workers = 0;
+    std::map<std::string, double> facts;
+};
+
+// every line of a times.csv; a garbled line, a missing header or a run of no time is refused naming the line
+std::vector<RunTime> read_run_times(const std::string& text, const std::string& where);
+
+// the wall time of one bus run, t = scale (stop / 1 ns)^stop_power sections^section_power (5 ps / step)^step_power
+struct ModelCost {
+    double scale = 0;  // s
+    double stop_power = 0, section_power = 0, step_power = 0;
+    int runs = 0;         // runs it was fitted to
+    double spread = 0;    // the largest factor by which a fitted run's time lies off the law
+
+    double seconds(double stop_ps, int sections, double step_ps) const;
+};
+
+struct CostLaw {
+    ModelCost rc, rlc;
+    int workers = 0;  // the worker count of the runs it was fitted to
+};
+
+// least squares of ln t over the bus runs (those whose facts give stop_ps, sections, step_ps and rlc), for each
+// model apart; refused where a model has fewer than eight runs or its runs don't vary the stop time, the section
+// count and the step each, since the law could not tell their powers apart
+CostLaw fit_cost(const std::vector<RunTime>& runs);
+
+// the wall time of runs taken in order by workers, each as soon as it is free, as the pool takes them
+double makespan(const std::vector<double>& seconds, int workers);
+
+}  // namespace haloop::study

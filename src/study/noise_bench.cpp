@@ -1,0 +1,290 @@
+#include "study/noise_bench.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+#include <ostream>
+#include <set>
+#include <tuple>
+
+#include <fmt/format.h>
+
+#include "bus/window.hpp"
+#include "error.hpp"
+#include "study/checks.hpp"
+#include "wire/ladder.hpp"
+#include "wire/loop.hpp"
+
+namespace haloop::study {
+
+namespace {
+
+const Pair& pair_of(const BusSweep& sweep, const std::string& tag)
+{
+    for (const auto& pair : sweep.pairs)
+        if (pair_tag(pair) == tag)
+            return pair;
+    throw Error(fmt::format("no pair of the sweep has the tag {}", tag));
+}
+
+std::string ratio_name(const BusSweep& sweep, const std::string& pair, const std::string& layer, bus::Wave edge,
+                       double length)
+{
+    return summary_name(ratio_points(sweep, pair, layer, edge, length).front());
+}
+
+void insert_point(std::vector<RatioPoint>& points, RatioPoint point)
+{
+    auto at = std::lower_bound(points.begin(), points.end(), point.length,
+                               [](const RatioPoint& entry, double length) { return entry.length < length; });
+    if (at != points.end() && at->length == point.length)
+        return;
+    points.insert(at, point);
+}
+
+// a bracket still open, with the curve, level and crossing it belongs to
+struct OpenBracket {
+    size_t curve = 0, level = 0;
+    Bracket bracket;
+};
+
+// one round of bisection runs: every open bracket's next length, each pair, layer, edge and length run once
+std::map<std::tuple<size_t, double>, double> bisection_round(const BusSweep& sweep, const Source& source,
+                                                             const spice::PoolSettings& settings,
+                                                             const std::vector<NoiseCurve>& curves,
+                                                             const std::set<std::tuple<size_t, double>>& wanted,
+                                                             size_t& runs, std::vector<std::string>& failures)
+{
+    BusPlan plan;
+    plan.vdd = source.supply.vdd;
+    for (const auto& pair : sweep.pairs) {
+        std::vector<bus::BusPoint> points;
+        for (const auto& [curve, length] : wanted)
+            if (curves[curve].pair == pair_tag(pair))
+                for (const auto& point : ratio_points(sweep, curves[curve].pair, curves[curve].layer,
+                                                      curves[curve].edge, length))
+                    points.push_back(point);
+        if (points.empty())
+            continue;
+        auto part = plan_pair(source, pair, std::move(points));
+        plan.points.insert(plan.points.end(), part.points.begin(), part.points.end());
+        plan.decks.insert(plan.decks.end(), part.decks.begin(), part.decks.end());
+        plan.receiver_inverting.insert(plan.receiver_inverting.end(), part.points.size(), part.receiver_inverting);
+    }
+    runs += plan.decks.size();
+    auto outcome = bus_outcome(plan, spice::run_all(plan.decks, settings));
+    failures.insert(failures.end(), outcome.failures.begin(), outcome.failures.end());
+
+    std::map<std::tuple<size_t, double>, double> ratios;
+    for (const auto& [curve, length] : wanted) {
+        auto name = ratio_name(sweep, curves[curve].pair, curves[curve].layer, curves[curve].edge, length);
+        for (const auto& [key, value] : outcome.figures)
+            if (key == name)
+                ratios[{curve, length}] = value;
+    }
+    return ratios;
+}
+
+}  // namespace
+
+std::string NoiseCurve::prefix() const
+{
+    return fmt::format("{}_{}_{}", pair, layer, bus::wave_name(edge));
+}
+
+std::string level_tag(size_t index, double level)
+{
+    if (index == 1)
+        return "1_plus_u";
+    auto text = fmt::format("{:g}", level);
+    std::replace(text.begin(), text.end(), '.', '_');
+    return text;
+}
+
+std::vector<bus::BusPoint> ratio_points(const BusSweep& sweep, const std::string& pair, const std::string& layer,
+                                        bus::Wave edge, double length)
+{
+    auto one = sweep;
+    one.layers.assign(1, layer);
+    one.lengths.assign(1, length);
+    one.patterns.assign(1, bus::Pattern::b);
+    one.models = {false, true};
+    one.edges.assign(1, edge);
+    auto points = sweep_points(one, pair_of(sweep, pair));
+    if (points.size() != 2)
+        throw Error(fmt::format("{} {} {} at {} um is left out of the sweep, so it has no noise ratio", pair, layer,
+                                bus::wave_name(edge), length));
+    return points;
+}
+
+std::vector<NoiseCurve> noise_curves(const BusSweep& sweep, const Figures& bus_figures)
+{
+    auto lengths = sweep.lengths;
+    std::sort(lengths.begin(), lengths.end());
+    std::vector<NoiseCurve> curves;
+    for (const auto& pair : sweep.pairs)
+        for (const auto& layer : sweep.layers)
+            for (auto edge : sweep.edges) {
+                NoiseCurve curve;
+                curve.pair = pair_tag(pair);
+                curve.layer = layer;
+                curve.edge = edge;
+                for (double length : lengths)
+                    curve.sweep.push_back({length, figure(bus_figures,
+                                                          ratio_name(sweep, curve.pair, layer, edge, length))});
+                curve.points = curve.sweep;
+                curves.push_back(curve);
+            }
+    return curves;
+}
+
+AssumedBisection assumed_bisection(const Source& source, const BusSweep& sweep, const NoiseSweep& noise,
+                                   const std::function<double(const spice::Deck&)>& charge)
+{
+    auto lengths = sweep.lengths;
+    std::sort(lengths.begin(), lengths.end());
+    AssumedBisection out;
+    size_t levels = 2 + noise.levels.size();
+    size_t intervals = lengths.size() - 1;
+    for (const auto& pair : sweep.pairs)
+        for (const auto& layer : sweep.layers)
+            for (auto edge : sweep.edges) {
+                double seconds = 0, runs = 0;
+                for (size_t k = 0; k < intervals; ++k) {
+                    Bracket bracket{lengths[k], 0, lengths[k + 1], 1, true, 0};
+                    int steps = 0;
+                    while (auto length = next_length(bracket)) {
+                        bracket = narrowed(bracket, *length, 0, 0.5);
+                        ++steps;
+                    }
+                    if (steps == 0)
+                        continue;
+                    double middle = std::round((lengths[k] + lengths[k + 1]) / 2);
+                    auto plan = plan_pair(source, pair, ratio_points(sweep, pair_tag(pair), layer, edge, middle));
+                    for (const auto& deck : plan.decks)
+                        seconds += steps * charge(deck) / intervals;
+                    runs += steps * plan.decks.size() / double(intervals);
+                }
+                for (size_t level = 0; level < levels; ++level) {
+                    out.seconds.push_back(seconds);
+                    out.runs += runs;
+                }
+            }
+    return out;
+}
+
+LayerWindow layer_window(const std::string& layer, double ramp_2080, const spice::PoolSettings& settings)
+{
+    bus::Geometry geometry;
+    CheckCase check;
+    check.layer = layer;
+    auto wire = victim_wire(geometry, check);
+    auto window = bus::make_window(geometry, layer);
+    int victim = window.signals[window.victim].conductor;
+    auto ladder = wire::build_ladder(window.conductors, window.couplings, check.length,
+                                     wire::letter_sections(check.length), true);
+    auto loops = wire::compare_loop(window.conductors, ladder, check.length, victim, settings, check.frequency);
+    wire::check_loop(loops);
+
+    LayerWindow out;
+    out.layer = layer;
+    out.resistance = wire.resistance / check.length;
+    out.capacitance = (wire.ground + wire.coupling) * 1e-15 / check.length;
+    for (const auto& loop : loops)
+        if (loop.drive == wire::Drive::victim_alone)
+            out.inductance = loop.ac / check.length;
+    // the ramp runs linearly from 0 to 100 % in ramp_2080 / 0.6, so 10 to 90 % takes 0.8 of that
+    out.rise_time = ramp_2080 / 0.6 * 0.8 * 1e-12;
+    out.window = inductance_window(out.resistance, out.inductance, out.capacitance, out.rise_time);
+    return out;
+}
+
+NoiseOutcome run_noise(const Study& study, const Source& source, const spice::PoolSettings& settings,
+                       const Figures& bus_figures, std::ostream& out)
+{
+    const auto& sweep = *study.bus;
+    const auto& noise = *study.noise;
+    NoiseOutcome outcome;
+    outcome.u = noise.uncertainty;
+    outcome.levels = {1, 1 + noise.uncertainty};
+    outcome.levels.insert(outcome.levels.end(), noise.levels.begin(), noise.levels.end());
+    outcome.curves = noise_curves(sweep, bus_figures);
+
+    // every crossing of every level, bisected in rounds so that one round's runs share the workers
+    std::vector<OpenBracket> open;
+    for (size_t curve = 0; curve < outcome.curves.size(); ++curve)
+        for (size_t level = 0; level < outcome.levels.size(); ++level)
+            for (const auto& bracket : crossings(outcome.curves[curve].sweep, outcome.levels[level]))
+                open.push_back({curve, level, bracket});
+    std::vector<std::string> failures;
+    for (int round = 0; round < bisection_steps; ++round) {
+        std::set<std::tuple<size_t, double>> wanted;
+        for (const auto& entry : open)
+            if (auto length = next_length(entry.bracket))
+                wanted.insert({entry.curve, *length});
+        if (wanted.empty())
+            break;
+        auto ratios = bisection_round(sweep, source, settings, outcome.curves, wanted, outcome.bisection_runs,
+                                      failures);
+        if (!failures.empty())
+            break;
+        for (auto& entry : open) {
+            auto length = next_length(entry.bracket);
+            if (!length)
+                continue;
+            auto found = ratios.find({entry.curve, *length});
+            if (found == ratios.end())
+                throw Error(fmt::format("the bisection run of {} at {} um gave no noise ratio",
+                                        outcome.curves[entry.curve].prefix(), *length));
+            double ratio = found->second;
+            entry.bracket = narrowed(entry.bracket, *length, ratio, outcome.levels[entry.level]);
+            insert_point(outcome.curves[entry.curve].points, {*length, ratio});
+        }
+    }
+    for (const auto& failure : failures)
+        out << fmt::format("# noise bisection run failed: {}\n", failure);
+    if (!failures.empty())
+        return outcome;
+
+    for (size_t curve = 0; curve < outcome.curves.size(); ++curve) {
+        auto& entry = outcome.curves[curve];
+        for (size_t level = 0; level < outcome.levels.size(); ++level) {
+            std::vector<Bracket> refined;
+            for (const auto& bracket : open)
+                if (bracket.curve == curve && bracket.level == level)
+                    refined.push_back(bracket.bracket);
+            entry.thresholds.push_back(threshold(entry.sweep, outcome.levels[level], refined));
+            const auto& found = entry.thresholds.back();
+            auto tag = level_tag(level, outcome.levels[level]);
+            out << fmt::format("# noise threshold {} at {:.5f}: {}\n", entry.prefix(), outcome.levels[level],
+                               found.words());
+            if (found.crossings.empty())
+                continue;
+            // the first crossing, beside the linear interpolation between the sweep's own bracketing lengths
+            const auto& first = found.crossings.front();
+            auto unrefined = crossings(entry.sweep, outcome.levels[level]).front();
+            double length = first.interpolated(outcome.levels[level]);
+            Figures more{
+                {fmt::format("{}_crossing_{}_um", entry.prefix(), tag), length},
+                {fmt::format("{}_bracket_{}_um", entry.prefix(), tag), first.width()},
+                {fmt::format("{}_steps_{}", entry.prefix(), tag), double(first.steps)},
+                {fmt::format("{}_sweep_gap_{}_um", entry.prefix(), tag),
+                 std::abs(length - unrefined.interpolated(outcome.levels[level]))},
+            };
+            outcome.figures.insert(outcome.figures.end(), more.begin(), more.end());
+        }
+    }
+
+    for (const auto& layer : sweep.layers) {
+        outcome.windows.push_back(layer_window(layer, sweep.ramp_2080, settings));
+        const auto& window = outcome.windows.back();
+        out << fmt::format("# inductance window of the {} victim: {}\n", layer, window.window.words());
+        outcome.figures.push_back({fmt::format("{}_window_lower_um", layer), window.window.lower});
+        outcome.figures.push_back({fmt::format("{}_window_upper_um", layer), window.window.upper});
+    }
+    outcome.figures.push_back({"noise_bisection_runs", double(outcome.bisection_runs)});
+    outcome.ok = true;
+    return outcome;
+}
+
+}  // namespace haloop::study

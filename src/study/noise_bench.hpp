@@ -1,0 +1,75 @@
+#pragma once
+
+#include <functional>
+#include <iosfwd>
+#include <string>
+#include <vector>
+
+#include "spice/pool.hpp"
+#include "study/noise.hpp"
+#include "study/setup.hpp"
+#include "study/study.hpp"
+#include "study/sweep.hpp"
+
+namespace haloop::study {
+
+// the noise ratio of one pair, layer and edge at one corner against length
+struct NoiseCurve {
+    std::string pair;   // flavour tag
+    std::string layer;
+    bus::Wave edge = bus::Wave::rise;
+    std::vector<RatioPoint> sweep;       // at the sweep's lengths
+    std::vector<RatioPoint> points;      // the sweep's and every bisection run's, by length
+    std::vector<Threshold> thresholds;   // one for each level, in the order of NoiseOutcome::levels
+
+    std::string prefix() const;  // r_m6_rise
+};
+
+// the Ismail, Friedman and Neves window of a layer's victim, from its wire values and the loop check
+struct LayerWindow {
+    std::string layer;
+    double resistance = 0;   // ohm/um
+    double inductance = 0;   // H/um, the victim's loop inductance alone at 5 GHz
+    double capacitance = 0;  // F/um, to ground and every neighbour
+    double rise_time = 0;    // s, 10 to 90 % of the input ramp
+    InductanceWindow window;
+};
+
+struct NoiseOutcome {
+    bool ok = false;
+    double u = 0;
+    std::vector<double> levels;  // 1, 1 + u, then the study's
+    std::vector<NoiseCurve> curves;
+    std::vector<LayerWindow> windows;
+    size_t bisection_runs = 0;
+    Figures figures;
+};
+
+// 1, 1_plus_u, 1_05
+std::string level_tag(size_t index, double level);
+
+// the noise ratios of pattern b at the sweep's lengths, read from the bus figures of one corner
+std::vector<NoiseCurve> noise_curves(const BusSweep& sweep, const Figures& bus_figures);
+
+// the pattern b points, RC then RLC, of one pair, layer and edge at a length, as the sweep makes them
+std::vector<bus::BusPoint> ratio_points(const BusSweep& sweep, const std::string& pair, const std::string& layer,
+                                        bus::Wave edge, double length);
+
+// the plan's charge for the bisection runs, which only the sweep's ratios decide: every level of every curve is taken
+// to cross once, in each interval of the sweep alike, so each interval adds its steps of RC and RLC runs at its
+// middle length by its share; one time for each curve and level, and the runs that they average
+struct AssumedBisection {
+    std::vector<double> seconds;
+    double runs = 0;
+};
+AssumedBisection assumed_bisection(const Source& source, const BusSweep& sweep, const NoiseSweep& noise,
+                                   const std::function<double(const spice::Deck&)>& charge);
+
+LayerWindow layer_window(const std::string& layer, double ramp_2080, const spice::PoolSettings& settings);
+
+// the crossings of every level, refined by bisection runs of pattern b, and each layer's window; comment lines
+// go to out
+NoiseOutcome run_noise(const Study& study, const Source& source, const spice::PoolSettings& settings,
+                       const Figures& bus_figures, std::ostream& out);
+
+}  // namespace haloop::study

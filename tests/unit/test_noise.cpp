@@ -1,0 +1,330 @@
+#include <cmath>
+#include <functional>
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+
+#include "error.hpp"
+#include "report/report.hpp"
+#include "scratch.hpp"
+#include "study/noise.hpp"
+#include "study/noise_bench.hpp"
+#include "study/study.hpp"
+
+using namespace haloop;
+using namespace haloop::study;
+using Catch::Approx;
+
+namespace {
+
+// the crossing of one bracket found by bisection against a ratio law, as run_noise narrows it
+Bracket bisect(const std::function<double(double)>& ratio, double level, double shortest, double longest)
+{
+    auto found = crossings({{shortest, ratio(shortest)}, {longest, ratio(longest)}}, level);
+    REQUIRE(found.size() == 1);
+    auto bracket = found.front();
+    while (auto length = next_length(bracket))
+        bracket = narrowed(bracket, *length, ratio(*length), level);
+    return bracket;
+}
+
+std::string convergence_text(const std::string& line)
+{
+    return "# Convergence of the wire model\n\n## Noise ratio\n\n" + line + "\n\n| corner | length |\n";
+}
+
+}  // namespace
+
+TEST_CASE("crossings of a level between neighbouring lengths", "[noise]")
+{
+    std::vector<RatioPoint> once{{100, 1.0002}, {200, 1.004}, {500, 1.02}, {1000, 1.036}};
+    auto found = crossings(once, 1.01);
+    REQUIRE(found.size() == 1);
+    CHECK(found[0].short_length == 200);
+    CHECK(found[0].long_length == 500);
+    CHECK(found[0].upward);
+
+    // a ratio equal to the level does not exceed it
+    auto equal = crossings({{100, 1.0}, {200, 1.01}, {300, 1.02}}, 1.01);
+    REQUIRE(equal.size() == 1);
+    CHECK(equal[0].short_length == 200);
+
+    auto several = crossings({{100, 0.99}, {200, 1.02}, {300, 0.995}, {400, 1.03}}, 1.0);
+    REQUIRE(several.size() == 3);
+    CHECK(several[0].upward);
+    CHECK_FALSE(several[1].upward);
+    CHECK(several[2].upward);
+
+    CHECK(crossings({{100, 1.02}, {200, 1.03}}, 1.0).empty());
+    CHECK(crossings({{100, 0.98}, {200, 0.99}}, 1.0).empty());
+
+    CHECK_THROWS_AS(crossings({{200, 1.0}, {100, 1.1}}, 1.05), Error);
+    CHECK_THROWS_AS(crossings({{100, 1.0}, {100, 1.1}}, 1.05), Error);
+    CHECK_THROWS_AS(crossings({{100, 1.0}, {200, std::nan("")}}, 1.05), Error);
+}
+
+TEST_CASE("bisection stops at 25 um or seven steps", "[noise]")
+{
+    Bracket bracket{250, 1.008, 500, 1.02, true, 0};
+    REQUIRE(next_length(bracket).has_value());
+    CHECK(*next_length(bracket) == 375);
+
+    // just past the width it runs once more, and at the width it stops
+    CHECK(next_length({100, 1.0, 126, 1.1, true, 0}).has_value());
+    CHECK_FALSE(next_length({100, 1.0, 125, 1.1, true, 0}).has_value());
+
+    // seven steps end it whatever the width
+    CHECK(next_length({100, 1.0, 3000, 1.1, true, 6}).has_value());
+    CHECK_FALSE(next_length({100, 1.0, 3000, 1.1, true, 7}).has_value());
+}
+
+TEST_CASE("narrowing replaces the end on the run's side of a rising and a falling crossing", "[noise]")
+{
+    Bracket up{250, 1.008, 500, 1.02, true, 0};
+    auto above = narrowed(up, 375, 1.015, 1.01);
+    CHECK(above.short_length == 250);
+    CHECK(above.long_length == 375);
+    auto below = narrowed(up, 375, 1.009, 1.01);
+    CHECK(below.short_length == 375);
+    CHECK(below.long_length == 500);
+    CHECK(below.steps == 1);
+
+    Bracket down{250, 1.02, 500, 1.008, false, 0};
+    auto still_above = narrowed(down, 375, 1.015, 1.01);
+    CHECK(still_above.short_length == 375);
+    CHECK(still_above.long_length == 500);
+    auto fallen = narrowed(down, 375, 1.005, 1.01);
+    CHECK(fallen.short_length == 250);
+    CHECK(fallen.long_length == 375);
+
+    CHECK_THROWS_AS(narrowed(up, 250, 1.0, 1.01), Error);
+    CHECK_THROWS_AS(narrowed(up, 600, 1.0, 1.01), Error);
+    CHECK_THROWS_AS(narrowed(up, 300, std::nan(""), 1.01), Error);
+}
+
+TEST_CASE("bisection finds a known crossing within its bracket", "[noise]")
+{
+    // a law that is not linear, 1.008 at 250 um and 1.0141 at 500 um; its crossing of 1.01 is found by a fine scan
+    auto law = [](double length) { return 1 + 0.008 * std::sqrt(length / 250) * (1 + (length - 250) / 1000); };
+    double crossing = 0;
+    for (double length = 250; length <= 500; length += 0.01)
+        if (law(length) > 1.01) {
+            crossing = length;
+            break;
+        }
+    auto bracket = bisect(law, 1.01, 250, 500);
+    CHECK(bracket.width() <= bisection_width);
+    CHECK(bracket.steps == 4);
+    CHECK(bracket.short_length < crossing);
+    CHECK(bracket.long_length >= crossing);
+    CHECK(bracket.interpolated(1.01) == Approx(crossing).margin(2));
+
+    // the widest bracket of a sweep from 100 to 3000 um needs all seven steps
+    auto wide = bisect([](double length) { return 1 + length * 1e-5; }, 1.02, 100, 3000);
+    CHECK(wide.steps == 7);
+    CHECK(wide.width() <= bisection_width);
+    CHECK(wide.interpolated(1.02) == Approx(2000).margin(1e-6));
+}
+
+TEST_CASE("the four curve shapes are named as the report gives them", "[noise]")
+{
+    std::vector<RatioPoint> once{{100, 1.0002}, {500, 1.02}, {1000, 1.036}};
+    auto single = threshold(once, 1.01, {{250, 1.008, 275, 1.0104, true, 4}});
+    CHECK(single.shape == Shape::once);
+    CHECK(single.length().value() == Approx(250 + 0.002 / 0.0024 * 25));
+    CHECK(single.words() == "271 um (250 to 275 um)");
+
+    auto first = threshold(once, 1.0, {});
+    CHECK(first.shape == Shape::above_at_first);
+    CHECK(first.length().value() == 100);
+    CHECK(first.words() == "at or below 100 um");
+
+    auto none = threshold(once, 1.05, {});
+    CHECK(none.shape == Shape::never_above);
+    CHECK_FALSE(none.length().has_value());
+    CHECK(none.words() == "none up to 1000 um");
+
+    std::vector<RatioPoint> wavy{{100, 0.99}, {200, 1.02}, {300, 0.995}, {400, 1.03}};
+    auto many = threshold(wavy, 1.0,
+                          {{100, 0.99, 120, 1.002, true, 3}, {280, 1.001, 300, 0.995, false, 3},
+                           {300, 0.995, 320, 1.001, true, 3}});
+    CHECK(many.shape == Shape::several);
+    CHECK(many.length().value() == Approx(100 + 0.01 / 0.012 * 20));
+    CHECK(many.words() == "117 um (100 to 120 um), the first of 3 crossings; down at 283 um (280 to 300 um); "
+                          "up at 317 um (300 to 320 um)");
+
+    // a curve above at first that falls and rises again keeps every crossing
+    std::vector<RatioPoint> dip{{100, 1.02}, {200, 0.99}, {300, 1.03}};
+    auto dipped = threshold(dip, 1.0, {{100, 1.02, 200, 0.99, false, 0}, {200, 0.99, 300, 1.03, true, 0}});
+    CHECK(dipped.shape == Shape::above_at_first);
+    CHECK(dipped.length().value() == 100);
+    CHECK(dipped.words() == "at or below 100 um; down at 167 um (100 to 200 um); up at 225 um (200 to 300 um)");
+
+    CHECK_THROWS_AS(threshold(once, 1.01, {}), Error);
+    CHECK_THROWS_AS(threshold({{100, 1.0}}, 1.01, {}), Error);
+}
+
+TEST_CASE("u is read from the convergence report's line", "[noise]")
+{
+    CHECK(read_uncertainty(convergence_text("u = 0.00126 is the largest change of the noise ratio."), "c.md") ==
+          0.00126);
+    CHECK_THROWS_AS(read_uncertainty(convergence_text("the noise ratio moved little"), "c.md"), Error);
+    CHECK_THROWS_AS(read_uncertainty(convergence_text("u = is the largest change"), "c.md"), Error);
+    CHECK_THROWS_AS(read_uncertainty(convergence_text("u = 0.0x1 is the largest change"), "c.md"), Error);
+    CHECK_THROWS_AS(read_uncertainty(convergence_text("u = 1.5 is the largest change"), "c.md"), Error);
+    CHECK_THROWS_AS(read_uncertainty(convergence_text("u = 0.001 is one\nu = 0.002 is another"), "c.md"), Error);
+}
+
+TEST_CASE("the inductance window against hand values", "[noise]")
+{
+    // sqrt(1e-12 x 0.25e-15) = 1.5811e-14 s/um, so 64 ps / (2 x 1.5811e-14) = 2023.9 um;
+    // (2 / 0.25) sqrt(1e-12 / 0.25e-15) = 8 x 63.246 = 505.96 um
+    auto inverted = inductance_window(0.25, 1e-12, 0.25e-15, 64e-12);
+    CHECK(inverted.lower == Approx(2023.9).epsilon(1e-4));
+    CHECK(inverted.upper == Approx(505.96).epsilon(1e-4));
+    CHECK(inverted.empty());
+    CHECK(inverted.words() == "empty (2024 um above 506 um)");
+
+    // 10 ps / (2 x 1.5811e-14) = 316.23 um; (2 / 0.05) x 63.246 = 2529.8 um
+    auto open = inductance_window(0.05, 1e-12, 0.25e-15, 10e-12);
+    CHECK(open.lower == Approx(316.23).epsilon(1e-4));
+    CHECK(open.upper == Approx(2529.8).epsilon(1e-4));
+    CHECK_FALSE(open.empty());
+    CHECK(open.words() == "316 to 2530 um");
+
+    CHECK_THROWS_AS(inductance_window(0, 1e-12, 0.25e-15, 64e-12), Error);
+    CHECK_THROWS_AS(inductance_window(0.25, -1e-12, 0.25e-15, 64e-12), Error);
+    CHECK_THROWS_AS(inductance_window(0.25, 1e-12, std::nan(""), 64e-12), Error);
+}
+
+TEST_CASE("level tags name 1 + u apart from its value", "[noise]")
+{
+    CHECK(level_tag(0, 1) == "1");
+    CHECK(level_tag(1, 1.00126) == "1_plus_u");
+    CHECK(level_tag(2, 1.05) == "1_05");
+    CHECK(level_tag(2, 1.01) == "1_01");
+}
+
+TEST_CASE("the noise sweep's study keys", "[noise]")
+{
+    auto report = scratch_file("haloop_noise_study", "convergence.md",
+                               convergence_text("u = 0.00126 is the largest change"));
+    auto study_text = [&](const std::string& bus, const std::string& noise) {
+        return "name = \"n\"\ncorners = [\"tt\"]\n[bus]\npairs = [[\"BUFx10_ASAP7_75t_R\", \"NAND2xp5_ASAP7_75t_R\"]]\n"
+               "layers = [\"m6\"]\n" + bus + "\nmodels = [\"rc\", \"rlc\"]\nedges = [\"rise\"]\n[noise]\n" + noise;
+    };
+    std::string good_bus = "lengths_um = [250, 500]\npatterns = [\"b\"]";
+    std::string source = "uncertainty_report = \"" + report.string() + "\"\n";
+
+    auto study = read_study(scratch_file("haloop_noise_study", "good.toml",
+                                         study_text(good_bus, source + "levels = [1.01]")));
+    REQUIRE(study.noise.has_value());
+    CHECK(study.noise->uncertainty == 0.00126);
+    CHECK(study.noise->levels == std::vector<double>{1.01});
+
+    auto refused = [&](const std::string& bus, const std::string& noise) {
+        CHECK_THROWS_AS(read_study(scratch_file("haloop_noise_study", "bad.toml", study_text(bus, noise))), Error);
+    };
+    refused("lengths_um = [500]\npatterns = [\"b\"]", source);
+    refused("lengths_um = [250, 500]\npatterns = [\"a\"]", source);
+    refused("lengths_um = [250, 500, 250]\npatterns = [\"b\"]", source);
+    refused(good_bus, source + "levels = [1.0]");
+    refused(good_bus, source + "levels = [1.05, 1.05]");
+    refused(good_bus, source + "levels = [1.05]\nsteps = 3");
+    refused(good_bus, "levels = [1.05]");
+    refused(good_bus, "uncertainty_report = \"/nonexistent/convergence.md\"\n");
+    auto garbled = scratch_file("haloop_noise_study", "garbled.md", convergence_text("u = much is the change"));
+    refused(good_bus, "uncertainty_report = \"" + garbled.string() + "\"\n");
+}
+
+TEST_CASE("a histogram puts every value in one bin", "[noise]")
+{
+    auto bins = report::histogram({-0.4, 0.1, 0.15, 2.3, -0.4});
+    int total = 0;
+    for (const auto& bin : bins)
+        total += bin.count;
+    CHECK(total == 5);
+    CHECK(bins.front().low <= -0.4);
+    CHECK(bins.back().high > 2.3);
+    CHECK(bins.front().high - bins.front().low == Approx(0.5));
+
+    auto single = report::histogram({3.0, 3.0});
+    REQUIRE(single.size() == 1);
+    CHECK(single[0].count == 2);
+    CHECK(report::histogram({}).empty());
+    CHECK_THROWS_AS(report::histogram({1.0, std::nan("")}), Error);
+}
+
+TEST_CASE("the default study's report lists what it did not compute", "[noise]")
+{
+    auto study = read_study(std::string(HALOOP_SOURCE_DIR) + "/studies/default.toml");
+    report::ReportInput input;
+    input.study = &study;
+    input.commit = "commit 0123456789ab";
+    input.ngspice = "ngspice-45";
+    report::CornerRun run;
+    run.corner = "tt";
+    run.vdd = 0.7;
+    bus::BusPoint a;
+    a.pair = "r";
+    a.length = 1500;
+    a.pattern = bus::Pattern::a;
+    auto a_rlc = a;
+    a_rlc.inductance = true;
+    auto b = a;
+    b.pattern = bus::Pattern::b;
+    auto b_rlc = b;
+    b_rlc.inductance = true;
+    run.bus_points = {a, a_rlc, b, b_rlc};
+    run.bus_figures = {{a.name() + "_delay_ps", 400}, {a_rlc.name() + "_delay_ps", 401},
+                       {b.name() + "_glitch_mv", 180}, {b_rlc.name() + "_glitch_mv", 189}};
+    input.corners.push_back(run);
+
+    auto made = report::make_report(input, "report");
+    const auto& text = made.markdown;
+    CHECK(text.find("Generated by `haloop run") != std::string::npos);
+    CHECK(text.find("| tt | r | m6 | rise | 1500 | 400.00 | 401.00 | +1.000 | +0.250 |") != std::string::npos);
+    CHECK(text.find("| tt | r | m6 | rise | 1500 | 180.00 | 189.00 | 1.05000 |") != std::string::npos);
+    CHECK(text.find("| pushout | 9.6 % | +0.250 % |") != std::string::npos);
+    CHECK(text.find("| noise ratio | 2.1 | 1.05000 |") != std::string::npos);
+    CHECK(text.find("## Not computed") != std::string::npos);
+    for (const auto* stage : {"the noise sweep and the threshold length, which studies/noise.toml computes",
+                              "the net derate of each wire class and the late SPEF, which studies/ci-derate.toml",
+                              "OpenSTA's stage and path delays against ngspice, which studies/ci-sta.toml",
+                              "the inductance window of Ismail, Friedman and Neves, which studies/noise.toml"})
+        CHECK(text.find(stage) != std::string::npos);
+    CHECK(text.find("## Threshold length") == std::string::npos);
+    // the RC errors of one point each: -0.249 % in delay and -4.76 % in glitch
+    CHECK(text.find("RC against RLC in far-end delay, pattern a: 1 points, from -0.249 %") != std::string::npos);
+    CHECK(text.find("RC against RLC in far-end glitch, pattern b: 1 points, from -4.762 %") != std::string::npos);
+}
+
+TEST_CASE("the report's figures are drawn by gnuplot beside their CSV", "[noise]")
+{
+    auto study = read_study(std::string(HALOOP_SOURCE_DIR) + "/studies/default.toml");
+    report::ReportInput input;
+    input.study = &study;
+    input.commit = "commit 0123456789ab";
+    input.ngspice = "ngspice-45";
+    report::CornerRun run;
+    run.corner = "tt";
+    run.vdd = 0.7;
+    bus::BusPoint a;
+    a.pair = "r";
+    a.length = 1500;
+    auto a_rlc = a;
+    a_rlc.inductance = true;
+    run.bus_points = {a, a_rlc};
+    run.bus_figures = {{a.name() + "_delay_ps", 400}, {a_rlc.name() + "_delay_ps", 401}};
+    input.corners.push_back(run);
+
+    ScratchPool scratch("haloop_report");
+    auto markdown = scratch.path / "study.md";
+    report::write_report(input, markdown);
+    CHECK(std::filesystem::exists(markdown));
+    CHECK(std::filesystem::exists(scratch.path / "study" / "rc_delay_error.csv"));
+    CHECK(std::filesystem::exists(scratch.path / "study" / "rc_delay_error.gp"));
+    REQUIRE(std::filesystem::exists(scratch.path / "study" / "rc_delay_error.svg"));
+    CHECK(std::filesystem::file_size(scratch.path / "study" / "rc_delay_error.svg") > 1000);
+    CHECK_FALSE(std::filesystem::exists(scratch.path / "study" / "rc_delay_error.gp.log"));
+}
