@@ -287,6 +287,8 @@ A run fails when ngspice cannot be found or started, is killed by a signal, exit
 
 The cache key is the SHA-256 digest of the cache format, the deck text below its title line, the contents of each file that the deck loads (model card and OSDI library), the .spiceinit text and the version line of ngspice. The title line is written to the run folder with the key appended (``haloop bus m6_1000_a_rc_rise key 3f9c...``). ngspice echoes it as ``Circuit: ...`` in lower case, and a log that shows another title, or none, fails the run with both titles named. The key cannot be part of the text it hashes, which is why the title line is left out.
 
+Each run that ends well also adds a line to build/runs/times.csv with its name, its wall time in seconds, the worker count of its pool and the facts that its deck gives about its cost. A bus deck gives its length, section count, step, stop time and model (``length_um=3000 sections=12 step_ps=5 stop_ps=2071.3 rlc=1``), and other decks give none. The line is appended in a single write, so that the lines of several processes don't interleave. ``haloop plan`` fits its cost law to a copy of such a file (section "Commands").
+
 A successful run stores its measure lines under the key, and nothing else. The entry is written to a temporary file, flushed and renamed, so an interrupted run leaves no entry. Measures are parsed again on every read, and an entry that lacks an expected measure is run again. Decks of one batch that share a key are simulated once. A failed or stopped run is not cached.
 
 An entry cannot show by its content which deck produced it, so a stale entry is recognised by its key alone. The cache format is raised whenever older entries can no longer be trusted, and every entry written under an older format is then never looked up again. Format 2 was introduced because entries of format 1 were written while two processes could share a run folder, and a few of them hold another deck's figures. They stay on disk until build/cache is deleted.
@@ -302,6 +304,8 @@ An entry cannot show by its content which deck produced it, so a stale entry is 
      - output of ``ngspice -v``, written by each batch under a name of its own and renamed
    * - build/cache/XX/KEY.meas
      - measure lines of one successful run, XX being the first two hex digits of the key
+   * - build/runs/times.csv
+     - one line for each run that ended well: name, seconds, workers and the deck's facts
 
 Views for OpenSTA
 -----------------
@@ -658,7 +662,7 @@ The late factor came out at 2.6514 against the starting 2.6436, with a least tra
 Study files
 -----------
 
-A study is a TOML file. An unknown key, a value of the wrong type or a value out of range is refused with the name of the key. A study needs a [bus], [cells] or [checks] table or an [[sta]] or [[derate]] sample, and a [reference] or [convergence] table needs [bus].
+A study is a TOML file. An unknown key, a value of the wrong type or a value out of range is refused with the name of the key. A study needs a [bus], [cells] or [checks] table or an [[sta]] or [[derate]] sample, and a [reference], [convergence] or [noise] table needs [bus]. [noise] also needs pattern b with both models at two lengths or more, each length once.
 
 .. list-table:: Study file keys
    :header-rows: 1
@@ -863,6 +867,18 @@ A study is a TOML file. An unknown key, a value of the wrong type or a value out
      - ``load_ff``
      - receiver output load, 0 to 1000 fF
      - 2
+   * - top
+     - ``report``
+     - a Markdown file that ``haloop run`` writes besides build/NAME/report.md, with its figures in a folder of the same stem beside it
+     - none
+   * - [noise]
+     - ``uncertainty_report``
+     - the convergence report whose line ``u = ...`` gives u
+     - required
+   * - [noise]
+     - ``levels``
+     - further levels above 1 and below 10, each once, searched besides 1 and 1 + u
+     - none
 
 Each entry of [[convergence.refine]] sets either ``sections`` or ``step_ps``, so that every refined run differs from its bus run in one respect. An entry that names ``edges`` or ``corners`` runs only there, and its column in the report is headed with them (for example 2N (fall, tt)). A refined run is named after its bus run with ``_nK`` for K sections or ``_tSps`` for a step of S ps appended (for example r_m6_1000_a_rlc_rise_n8).
 

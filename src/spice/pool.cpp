@@ -412,10 +412,10 @@ std::atomic<unsigned long> temporary_count{0};
 
 // written under a temporary name and renamed, so an interrupted write leaves no entry
 // appends one line in a single write, so that lines of several processes don't interleave
-void record_time(const fs::path& cache, const std::string& line)
+void record_time(const fs::path& root, const std::string& line)
 {
-    fs::create_directories(cache);
-    const auto path = cache / "times.csv";
+    fs::create_directories(root);
+    const auto path = root / "times.csv";
     const int created = open(path.c_str(), O_WRONLY | O_CREAT | O_EXCL | O_APPEND | O_CLOEXEC, 0644);
     std::string text = line + "\n";
     if (created >= 0) {
@@ -748,7 +748,7 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
         const std::chrono::duration<double> seconds = std::chrono::steady_clock::now() - start;
         if (reason.empty()) {
             try {
-                record_time(settings.cache, run_time_line(deck, seconds.count(), settings.jobs));
+                record_time(settings.run_root, run_time_line(deck, seconds.count(), settings.jobs));
             } catch (const std::exception& error) {
                 std::lock_guard<std::mutex> lock(output);
                 std::cerr << "run time of " << deck.name << " not recorded: " << error.what() << "\n";

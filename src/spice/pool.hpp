@@ -65,7 +65,7 @@ void stop_runs_on_signals();
 
 // runs every deck, at most jobs at a time, and returns the results in deck order;
 // a failed run is reported, never cached and never given a value. Each run that ends well
-// adds a line to the cache's times.csv (see run_time_line)
+// adds a line to times.csv in the run root (see run_time_line)
 std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& settings);
 
 // the line of times.csv for a run: its name, its wall time in seconds, the pool's worker count and the

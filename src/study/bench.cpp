@@ -28,7 +28,7 @@ namespace haloop::study {
 
 namespace {
 
-// the pool's times.csv of the runs that the cost law is fitted to, copied from build/cache
+// the pool's times.csv of the runs that the cost law is fitted to, copied from build/runs
 const char* run_times_file = "reports/run-times.csv";
 
 std::vector<Refinement> refinements(const Study& study)

@@ -12,7 +12,7 @@ and the tests with
 
     ./setup.sh && ctest --test-dir build/cmake --output-on-failure && signoff run signoff/haloop.toml && signoff run signoff/haloop-corners.toml
 
-`setup.sh` installs the Debian packages that are missing (CMake, Eigen, toml++, CLI11, fmt, nlohmann-json, Catch2, OpenSSL, zlib, ccache) and builds Haloop in `build/cmake`, with its compiler cache in `build/ccache`.
+`setup.sh` installs the Debian packages that are missing (CMake, Eigen, toml++, CLI11, fmt, nlohmann-json, Catch2, OpenSSL, zlib, ccache, gnuplot-nox) and builds Haloop in `build/cmake`, with its compiler cache in `build/ccache`.
 
 ## Tools
 
@@ -21,6 +21,7 @@ and the tests with
 | ngspice 45 with KLU | every simulation, with BSIM-CMG loaded from the kit's OSDI library |
 | OpenSTA 3.1 (`sta`) | timing of the bus views with the kit's Liberty, by tcl/sta.tcl |
 | Yosys | reads the bus netlist in a unit test |
+| gnuplot | the SVG figures of each study's report, drawn from the CSV files beside them |
 | signoff | the project's sign-off, run on signoff/haloop.toml (tt) and signoff/haloop-corners.toml (ff and ss) |
 
 Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the list of open items, signoff/pending, which also holds every part of the design not built yet. CI prints that list.
@@ -29,11 +30,11 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 
 | command | does |
 |---|---|
-| `haloop run STUDY.toml` | runs the study at each of its corners and writes build/NAME/figures.csv, for a study with [[sta]] the views under build/NAME/CORNER, and for studies/convergence.toml also reports/convergence.md |
-| `haloop plan STUDY.toml` | prints the number of runs, how many are cached, and an estimate of the time |
+| `haloop run STUDY.toml` | runs the study at each of its corners and writes build/NAME/figures.csv and the report build/NAME/report.md with its gnuplot figures, for a study with [[sta]] or [[derate]] the views under build/NAME/CORNER, for studies/convergence.toml also reports/convergence.md, and for studies/noise.toml also reports/noise.md |
+| `haloop plan STUDY.toml` | prints the number of runs, how many are cached, and an estimate of the time from the cost law fitted to reports/run-times.csv |
 | `haloop bench STUDY.toml` | runs the study at one corner (signoff's, under signoff) and prints each figure as `name = value` |
 | `haloop goals STUDY.toml BENCH` | prints the signoff rows that record every bus and sta figure of a bench (signoff/haloop-bus.toml, signoff/haloop-sta-paths.toml) |
 
-The convergence study (studies/convergence.toml, about 12 run-hours), the lower-supply study (studies/lowv.toml, 0.50 V) and the study of wires past the kit's tables (studies/sta.toml) are run outside CI. The three checks against an independent reference (loop inductance, RC delay and RC glitch) run in the unit tests, and `haloop bench studies/checks.toml` prints their figures.
+The noise sweep (studies/noise.toml), the convergence study (studies/convergence.toml, about 12 run-hours), the lower-supply study (studies/lowv.toml, 0.50 V) and the study of wires past the kit's tables (studies/sta.toml) are run outside CI. The three checks against an independent reference (loop inductance, RC delay and RC glitch) run in the unit tests, and `haloop bench studies/checks.toml` prints their figures.
 
 Runs go to build/runs, where each worker (`-j`, default 2) holds a folder of its own under a lock, so two processes can share a checkout. Successful runs are cached in build/cache. The reference manual is doc/manual.rst, and the design review table is doc/design_review.rst.
