@@ -587,3 +587,23 @@ TEST_CASE("spice stop handler leaves an ignored signal ignored")
     CHECK(WIFEXITED(status));
     CHECK(WEXITSTATUS(status) == 0);
 }
+
+TEST_CASE("spice runs that end well leave their time in times.csv and failed or cached ones leave none")
+{
+    Scratch scratch;
+    const auto settings = fake_settings(scratch.folder);
+    auto deck = fake_deck("m6_1000_a_rlc_rise");
+    deck.facts = {{"sections", 4}, {"stop_ps", 950}, {"rlc", 1}};
+
+    REQUIRE(run_all({deck, fake_deck("killed", "* kill\n")}, settings).at(0).ok);
+    REQUIRE(run_all({deck}, settings).at(0).cached);
+    const auto text = read_text(settings.run_root / "times.csv");
+    std::istringstream lines(text);
+    std::string header, line, rest;
+    REQUIRE(std::getline(lines, header));
+    CHECK(header == run_time_header);
+    REQUIRE(std::getline(lines, line));
+    CHECK_THAT(line, ContainsSubstring("m6_1000_a_rlc_rise,"));
+    CHECK_THAT(line, ContainsSubstring(",2,sections=4 stop_ps=950 rlc=1"));
+    CHECK_FALSE(std::getline(lines, rest));
+}
