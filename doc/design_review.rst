@@ -41,12 +41,12 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - Unit tests "kit lowv takes the TT header and the study's supply" and "lowv takes the TT card and Liberty header and the study's supply". Signoff runs of both configurations, the reference rows in signoff/haloop.toml alone. Run of studies/lowv.toml at 0.50 V.
    * - A sweep with linear drivers gave a noise ratio of 1.0018 at 50 um and 1.008 at 100 um, so the first length above 1 was always the start of the sweep. The window of Ismail, Friedman and Neves came out inverted, about 1160 um against 690 um.
      - high
-     - The report gives the crossing of 1 and of 1 + u, with u measured. It says "at or below" and "none up to" in plain words and prints an inverted window as empty. u is measured as the largest change of the noise ratio under 2N, 4N and a 1 ps step. It came out at 0.00045 on the rising edge at tt and ss, and at 0.00126 once the falling edge was refined at tt (1 ps step at 100 um). The sweep and the threshold search are not built.
-     - Unit test "u is the largest move of the noise ratio, in either order and sign" and reports/convergence.md (commit 8af9858). The sweep and threshold are not built, ``plan:study:noise_sweep`` and ``plan:study:threshold``.
+     - The report gives the crossing of 1 and of 1 + u, with u measured. It says "at or below" and "none up to" in plain words and prints an inverted window as empty. u is measured as the largest change of the noise ratio under 2N, 4N and a 1 ps step. It came out at 0.00045 on the rising edge at tt and ss, and at 0.00126 once the falling edge was refined at tt (1 ps step at 100 um). Built. With the loop check's 0.570 pH/um the window of the m6 victim is empty, 2736 um above 390 um.
+     - Unit tests "u is the largest move of the noise ratio, in either order and sign", "the four curve shapes are named as the report gives them" and "the inductance window against hand values". reports/convergence.md (commit 8af9858) and reports/noise.md.
    * - The default study has one length, so it cannot give the derate, the noise curve or the threshold, while the plan promised a full report in 3 minutes. Sweeping one driver and receiver pair properly takes about 25 minutes.
      - medium
-     - The default study produces only the figures that its points allow and names, for each stage it leaves out, the study that produces it. haloop plan prints the run count, the cached count and a time estimate. haloop plan is built, and haloop run ends with a line naming the stages it did not compute. The report is not built.
-     - Unit test "plan counts the runs of the default study and of the cells bench". The report and its test are not built, ``plan:report:default_study``.
+     - The default study produces only the figures that its points allow and names, for each stage it leaves out, the study that produces it. haloop plan prints the run count, the cached count and a time estimate. Built. The report of the default study ends with a section that names the noise sweep, the threshold, the inductance window, the derate and the other stages it did not compute, each with its study file.
+     - Unit tests "plan counts the runs of the default study and of the cells bench" and "the default study's report lists what it did not compute".
    * - The kit ships the SIMPLE RVT FF Liberty under two dates, 211120 and 250407, and OpenSTA warns that the library already exists when it reads both.
      - medium
      - The newest date of each group is taken. Two files of one date, and a cell found in no group or in two, are refused. Each bench names the file it took and the older dates it passed over. Built.

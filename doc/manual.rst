@@ -659,6 +659,85 @@ The figures below come from ``haloop bench studies/ci-derate.toml`` at commit 32
 
 The late factor came out at 2.6514 against the starting 2.6436, with a least training slack of +0.019 ps, and the late SPEF read no point faster than ngspice RLC. The predicted pushout at 550 um rising agrees with the hand product of the derate and the base wire delay, (1.009907 - 1) x 18.873 ps = 0.1870 ps. The fault ``derate_dropped`` writes every derate as 1.000000, and the predicted pushout then vanishes, which the gate sees at a ratio of 3.18 at 550 um rising in the signoff run of signoff/haloop.toml at commit 328e9aa.
 
+Noise ratio and threshold length
+--------------------------------
+
+The noise ratio is the RLC over the RC far-end glitch of the quiet victim in pattern b. A study with [noise] reads it at every length of its [bus] for each pair, layer, corner and edge, and searches each curve for the first length at which the ratio exceeds 1, 1 + u and each level that the study lists. u is the noise ratio's convergence uncertainty, read from the line ``u = ...`` of the convergence report that ``uncertainty_report`` names. A ratio equal to a level does not exceed it. The sweep's runs take the letter's section count and the 5 ps step, which the convergence study kept (section "Convergence study").
+
+Every crossing of a level between two neighbouring lengths of the sweep is bisected. Each step runs pattern b, RC and RLC, at the middle of the bracket rounded to 1 um, and the new length takes the place of the end on its side of the level. Bisection stops once the bracket is at most 25 um wide or after seven steps, which take the widest bracket of a sweep from 100 to 3000 um below 25 um. All brackets of a corner are narrowed in rounds, so that the runs of one round share the workers, and a length that several levels of one curve need is run once. The length of a crossing is interpolated linearly between the ends of its last bracket. A run that fails stops the search, and no threshold of that corner is reported.
+
+.. list-table:: Shapes of a curve against a level
+   :header-rows: 1
+
+   * - Curve
+     - Reported threshold
+   * - crosses once inside the sweep
+     - the refined length with its last bracket, for example ``292 um (282 to 298 um)``
+   * - above the level at the first length
+     - ``at or below 100 um``, then any later crossing
+   * - never above the level
+     - ``none up to 3000 um``
+   * - crosses several times
+     - the first upward crossing as the threshold, then every crossing with its direction
+
+The window of Ismail, Friedman and Neves (Figures of merit to characterize the importance of on-chip inductance, IEEE Transactions on VLSI Systems, 1999), tr / (2 sqrt(LC)) < l < (2 / R) sqrt(L / C), is printed beside the threshold for each layer. L is the victim's loop inductance per um from the loop check of the victim alone at 5 GHz and 1000 um (section "Independent checks"), which is run and judged again for the purpose, C the victim's capacitance per um to ground and to every neighbour, R its resistance per um and tr the 10 to 90 % time of the input ramp, 0.8 of the ramp's 0 to 100 % time (64 ps for the 48 ps ramp from 20 to 80 %). A window whose lower bound exceeds its upper one is printed as empty with both bounds. For the m6 victim, R = 0.25 ohm/um, L = 0.570 pH/um and C = 0.24 fF/um give an empty window, 2736 um above 390 um. The plan's estimate of about 1200 um against 700 um took other values of L and tr.
+
+.. list-table:: Figures of a study with [noise], for each curve PAIR_LAYER_EDGE and level TAG (1, 1_plus_u, 1_05)
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Unit
+   * - ``PAIR_LAYER_EDGE_crossing_TAG_um``
+     - length of the first crossing, interpolated in its last bracket; printed only where the sweep crosses the level
+     - um
+   * - ``PAIR_LAYER_EDGE_bracket_TAG_um``
+     - width of that crossing's last bracket
+     - um
+   * - ``PAIR_LAYER_EDGE_steps_TAG``
+     - bisection steps of that crossing
+     - none
+   * - ``PAIR_LAYER_EDGE_sweep_gap_TAG_um``
+     - \|crossing - the linear interpolation between the sweep's two lengths that bracket it\|
+     - um
+   * - ``LAYER_window_lower_um``, ``LAYER_window_upper_um``
+     - bounds of the window of Ismail, Friedman and Neves
+     - um
+   * - ``noise_bisection_runs``
+     - ngspice runs of the bisection
+     - none
+
+A comment line names each threshold in words. studies/ci-noise.toml holds the CI sample, the R pair on m6 at tt, rising edge, at 250 and 500 um, with the level 1.01, whose crossing lies well clear of u on either side. The crossings of 1 and of 1 + u lie at or below 250 um there, and the ratio at 100 um (1.00018) lies within u of 1 + u, so neither is a CI case. At commit 3b9e0a5 the bench read the ratio at 1.00798 at 250 um and 1.02016 at 500 um, and bisected the crossing of 1.01 in four steps (375, 313, 282 and 298 um) to 291.6 um between 282 and 298 um. The straight line through the sweep's two ratios gives 291.5 um, a hand figure against which the row ``noise_sweep_gap`` holds the bisected crossing to 25 um.
+
+Study report
+------------
+
+``haloop run`` writes build/NAME/report.md and its figures in build/NAME/report/. A study with the top-level key ``report`` writes the same report to that Markdown file too, with its figures in a folder of the same stem beside it. Each figure is an SVG that gnuplot (Debian's gnuplot-nox) draws from a CSV file beside it, by a script ``NAME.gp`` beside both. A gnuplot that is missing or fails stops the command. No report is written when a run failed.
+
+.. list-table:: Sections of the report
+   :header-rows: 1
+
+   * - Section
+     - Contents
+   * - header
+     - the study file, the commit (``git describe --always --dirty``, or a tree that git does not name), the ngspice version, the corners with their supplies, and the bus's pairs, layers, lengths, patterns, edges, section count, step, ramp and load
+   * - Pushout
+     - RC and RLC delay of pattern a and their difference for every length, corner, pair, layer and edge, pattern c's delays alike, and the pushout against length where the study has two lengths or more
+   * - Noise ratio
+     - RC and RLC glitch of pattern b and their ratio, and for a study with [noise] a figure for each corner, pair and layer with the ratio of each edge against length (sweep and bisection runs), the levels as dashed lines and the crossings marked
+   * - Threshold length
+     - the threshold of each curve and level in words, with its crossings and steps, and the window of Ismail, Friedman and Neves for each layer
+   * - Errors
+     - histograms of the RC model's error against RLC, (RC - RLC) / RLC, in far-end delay (pattern a) and glitch (pattern b) over every point of every corner, of the cells' delay and slew against the kit's tables where the study runs cells, and of OpenSTA's stage and path delays against ngspice where it has [[sta]], each with its count, range and median
+   * - Net derate
+     - the derate figures of each corner, where the study has [[derate]]
+   * - Beside the letter
+     - the letter's 9.6 % pushout and noise ratio of 2.1 at 90 nm beside the study's largest pushout and noise ratio, for comparison only
+   * - Not computed
+     - every stage that the study did not compute, with the study file that computes it
+
+Histogram bins are 1, 2 or 5 times a power of ten wide, about ten over the range of the values. The report of studies/default.toml lists the noise sweep and the threshold, the inductance window and the pushout against length (studies/noise.toml), the cells against the kit's tables (studies/ci-cells.toml), OpenSTA against ngspice (studies/ci-sta.toml), the net derate (studies/ci-derate.toml), the convergence study (studies/convergence.toml) and timing with Haloop's own Liberty, which is not built yet.
+
 Study files
 -----------
 

@@ -328,3 +328,42 @@ TEST_CASE("the report's figures are drawn by gnuplot beside their CSV", "[noise]
     CHECK(std::filesystem::file_size(scratch.path / "study" / "rc_delay_error.svg") > 1000);
     CHECK_FALSE(std::filesystem::exists(scratch.path / "study" / "rc_delay_error.gp.log"));
 }
+
+TEST_CASE("the letter's table takes the study's largest pushout and noise ratio in either order", "[noise]")
+{
+    auto study = read_study(std::string(HALOOP_SOURCE_DIR) + "/studies/default.toml");
+    auto text_of = [&](const std::vector<double>& lengths) {
+        report::ReportInput input;
+        input.study = &study;
+        input.commit = "commit 0123456789ab";
+        input.ngspice = "ngspice-45";
+        report::CornerRun run;
+        run.corner = "tt";
+        run.vdd = 0.7;
+        for (double length : lengths) {
+            bus::BusPoint a;
+            a.pair = "r";
+            a.length = length;
+            auto a_rlc = a;
+            a_rlc.inductance = true;
+            auto b = a;
+            b.pattern = bus::Pattern::b;
+            auto b_rlc = b;
+            b_rlc.inductance = true;
+            run.bus_points.insert(run.bus_points.end(), {a, a_rlc, b, b_rlc});
+            // the longer wire has the larger pushout (2 % against 1 %) and the larger ratio (1.3 against 1.1)
+            double share = length > 1200 ? 0.02 : 0.01;
+            double ratio = length > 1200 ? 1.3 : 1.1;
+            run.bus_figures.insert(run.bus_figures.end(),
+                                   {{a.name() + "_delay_ps", 100}, {a_rlc.name() + "_delay_ps", 100 * (1 + share)},
+                                    {b.name() + "_glitch_mv", 100}, {b_rlc.name() + "_glitch_mv", 100 * ratio}});
+        }
+        input.corners.push_back(run);
+        return report::make_report(input, "report").markdown;
+    };
+    for (const auto& order : {std::vector<double>{1000, 1500}, std::vector<double>{1500, 1000}}) {
+        auto text = text_of(order);
+        CHECK(text.find("| pushout | 9.6 % | +2.000 % | tt r m6 1500 um rise |") != std::string::npos);
+        CHECK(text.find("| noise ratio | 2.1 | 1.30000 | tt r m6 1500 um rise |") != std::string::npos);
+    }
+}
