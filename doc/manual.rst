@@ -707,7 +707,7 @@ The window of Ismail, Friedman and Neves (Figures of merit to characterize the i
      - ngspice runs of the bisection
      - none
 
-A comment line names each threshold in words. studies/ci-noise.toml holds the CI sample, the R pair on m6 at tt, rising edge, at 250 and 500 um, with the level 1.01, whose crossing lies well clear of u on either side. The crossings of 1 and of 1 + u lie at or below 250 um there, and the ratio at 100 um (1.00018) lies within u of 1 + u, so neither is a CI case. At commit 3b9e0a5 the bench read the ratio at 1.00798 at 250 um and 1.02016 at 500 um, and bisected the crossing of 1.01 in four steps (375, 313, 282 and 298 um) to 291.6 um between 282 and 298 um. The straight line through the sweep's two ratios gives 291.5 um, a hand figure against which the row ``noise_sweep_gap`` holds the bisected crossing to 25 um.
+A comment line names each threshold in words. studies/ci-noise.toml holds the CI sample, the R pair on m6 at tt, rising edge, at 250 and 500 um, with the level 1.01, whose crossing lies well clear of u on either side. The crossings of 1 and of 1 + u lie at or below 250 um there, and the ratio at 100 um (1.00018) lies within u of 1 + u, so neither is a CI case. ``haloop bench studies/ci-noise.toml`` at commit b928e3c read the ratio at 1.00798 at 250 um and 1.02016 at 500 um, and bisected the crossing of 1.01 in four steps (375, 313, 282 and 298 um) to 291.55 um between 282 and 298 um, in eight runs. The straight line through the sweep's two ratios gives 291.54 um, a hand figure against which the row ``noise_sweep_gap`` holds the bisected crossing to 25 um (the gap was 0.018 um).
 
 Study report
 ------------
@@ -1005,6 +1005,12 @@ Corner names are checked when a corner is used. A length below the shortest lega
    * - studies/ci-derate.toml
      - the net derate of the m6 class of the R pair, both edges, tt (section "Net derate of each wire class")
      - 32
+   * - studies/ci-noise.toml
+     - the crossing of 1.01 by the noise ratio of the R pair on m6, rising edge, tt, bisected between 250 and 500 um (section "Noise ratio and threshold length")
+     - 4, and 8 bisection runs
+   * - studies/noise.toml
+     - the R pair on m6 at 100, 200, 300, 500, 750, 1000, 1500, 2000, 2500 and 3000 um, patterns a and b, RC and RLC, both edges, tt, with the levels 1, 1 + u and 1.05; writes reports/noise.md
+     - 80, and the bisection runs
 
 Commands
 --------
@@ -1051,7 +1057,7 @@ signoff runs every bench at every corner of a configuration, so the corners are 
    * - signoff/haloop.toml
      - signoff/haloop.limits.toml, signoff/haloop-sta.limits.toml and signoff/haloop-derate.limits.toml (locked), signoff/haloop-bus.toml, signoff/haloop-sta-paths.toml
      - tt
-     - cells, bus, reference, sta, derate, and the planted faults
+     - cells, bus, reference, sta, derate, noise, and the planted faults
    * - signoff/haloop-corners.toml
      - signoff/haloop-corners.limits.toml and signoff/haloop-sta.limits.toml (locked), signoff/haloop-corners-bus.toml, signoff/haloop-corners-sta-paths.toml
      - ff, ss
@@ -1088,6 +1094,10 @@ CI runs .ci/run, which builds Haloop with setup.sh, prints signoff/pending, and 
      - studies/ci-derate.toml
      - 32 ngspice runs, 8 of them shared with the sta bench, and about 45 OpenSTA runs
      - the figures of section "Net derate of each wire class"
+   * - noise
+     - studies/ci-noise.toml
+     - 4 bus runs, 8 bisection runs and the two AC runs of the loop check
+     - the bus figures and the figures of section "Noise ratio and threshold length"
 
 The cells bench runs each timing group of the six cells, rising and falling, at table positions 0, 3 and 6 of both axes (the corners, edges and centre of the 7 by 7 tables of the kit). A group with a ``when`` condition holds its side inputs at the first values, counting up from all zeros, that the condition allows and that let the related pin through. A group without one is run in every side state that the function allows, and each point takes the figures of the state with the greatest delay, because a group that several states share must hold for the slowest. Only the group of AOI21xp5_ASAP7_75t_SL from B has more than one such state (A1 and A2 at 00, 01 and 10), so the bench makes 306 runs. A side state that makes a group invert against its ``timing_sense``, or a group without a condition that inverts in some states and not in others, is refused. Each cell drives a lumped capacitor of the table's load from a linear ramp whose slew between the slew thresholds equals the input slew of the table, scaled by slew_derate_from_library. Delay runs from the input at its threshold (first crossing) to the output at its threshold (last crossing), and slew runs between the slew thresholds of the output (last crossings). The error of each point is (ngspice - table) / \|table\|. A slow input on a small load can give a negative delay in the kit's table (AOI21xp5_ASAP7_75t_SL from A2, falling, at 320 ps and 0.36 fF is -1.15 ps at tt), so the magnitude keeps the sense of the error, and a table delay of zero is refused. The bench takes the median of absolute error for each group of cell, arc, edge and quantity, and prints two comment lines naming the group with the greatest median and the worst single point. A single median over all points would hide an arc that is wrong at every point, which the fault ``arc_axes_swapped`` plants.
 
@@ -1169,6 +1179,15 @@ A reference row of any pair counts toward the shift of its layer, length and mod
    * - ``derate_late_not_optimistic``
      - derate.late_optimistic_points
      - at most 0
+   * - ``noise_bracket``
+     - noise.r_m6_rise_bracket_1_01_um
+     - at most 25 um, the project's own
+   * - ``noise_steps``
+     - noise.r_m6_rise_steps_1_01
+     - at most 7, the project's own
+   * - ``noise_sweep_gap``
+     - noise.r_m6_rise_sweep_gap_1_01_um
+     - at most 25 um, the project's own
 
 The greatest median of each cell below comes from ``haloop run studies/ci-cells.toml`` at commit 1a29fbd, with the kit's netlists and the Liberty files that the bench names. lowv has no kit table, so it has no median.
 
