@@ -143,3 +143,7 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - high
      - The late factor is the least one, not below 2 or either k_E, at which no stage or path at a training length reads faster than ngspice RLC with the derated SDC. It is found by stepping up from the larger of 2 and either k_E and bisecting to 0.001, in at most 16 calls of OpenSTA per length. For the R pair at tt it is 2.6514, and every check point then reads slower than ngspice RLC, the rising stage by 0.15 and 0.20 %.
      - Signoff row ``derate_late_not_optimistic``. Unit tests "the late factor is the least at which no training point reads fast, found from the start upward" and "the late factor search refuses an undecided, unbounded or garbled slack".
+   * - The CI case of the threshold search was the crossing of 1 + u. The rising ratio at 100 um is 1.0002 against a level of 1.00045, a margin smaller than u, so a change within the model's own uncertainty could turn its single crossing into "at or below 100 um".
+     - low
+     - CI bisects the crossing of 1.01 between 250 and 500 um, where the ratio rises from 1.008 to 1.020, more than 4u from the level at either end. 1 + u is reported and not used as a CI case. Built.
+     - Noise bench on studies/ci-noise.toml with the project's rows ``noise_bracket``, ``noise_steps`` and ``noise_sweep_gap``. At commit b928e3c the crossing came out at 291.55 um between 282 and 298 um after four steps, 0.018 um from the straight line through the ratios at 250 and 500 um.

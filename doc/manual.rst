@@ -709,6 +709,26 @@ The window of Ismail, Friedman and Neves (Figures of merit to characterize the i
 
 A comment line names each threshold in words. studies/ci-noise.toml holds the CI sample, the R pair on m6 at tt, rising edge, at 250 and 500 um, with the level 1.01, whose crossing lies well clear of u on either side. The crossings of 1 and of 1 + u lie at or below 250 um there, and the ratio at 100 um (1.00018) lies within u of 1 + u, so neither is a CI case. ``haloop bench studies/ci-noise.toml`` at commit b928e3c read the ratio at 1.00798 at 250 um and 1.02016 at 500 um, and bisected the crossing of 1.01 in four steps (375, 313, 282 and 298 um) to 291.55 um between 282 and 298 um, in eight runs. The straight line through the sweep's two ratios gives 291.54 um, a hand figure against which the row ``noise_sweep_gap`` holds the bisected crossing to 25 um (the gap was 0.018 um).
 
+``haloop run studies/noise.toml`` at commit f634b76 wrote reports/noise.md, with its figures in reports/noise/. It ran the 80 runs of the sweep and 24 bisection runs in 1137 s at ``-j 4`` on a machine whose other cores ran ngspice too. Its thresholds are these.
+
+.. list-table:: Threshold lengths of the m6 victim driven by BUFx10_ASAP7_75t_R at tt, run of studies/noise.toml at commit f634b76
+   :header-rows: 1
+
+   * - Edge
+     - 1
+     - 1 + u = 1.00126
+     - 1.05
+   * - rise
+     - at or below 100 um (1.00018)
+     - 119 um (100 to 125 um, two steps)
+     - 1626 um (1625 to 1641 um, five steps)
+   * - fall
+     - at or below 100 um (1.01327)
+     - at or below 100 um
+     - 1185 um (1173 to 1188 um, five steps)
+
+The rising ratio at 100 um lies within u of 1 + u, so the crossing of 1 + u at 119 um is no firmer than the model's own uncertainty. The glitch of the RC model lies 0.02 to 6.1 % below that of the RLC model over the 20 lengths and edges, while its far-end delay of pattern a lies within -0.37 and +0.23 % of RLC. The pushout peaks at 0.61 ps (1500 um) rising and 1.60 ps (2500 um) falling and turns negative on the rising edge between 2000 and 2500 um (-1.92 ps at 3000 um), where the RLC far end rises faster than the RC one. The largest noise ratio is 1.065 (3000 um, falling), against the letter's 2.1 at 90 nm, and the largest pushout 0.37 % against its 9.6 %.
+
 Study report
 ------------
 

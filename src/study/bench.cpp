@@ -322,7 +322,7 @@ int plan_study(const Study& study, const BenchOptions& options, std::ostream& ou
 
     size_t runs = 0, cached = 0;
     double assumed = 0;
-    std::vector<double> seconds;
+    std::vector<double> seconds, every;
     for (const auto& corner : study.corners) {
         Source source = kit_source(corner, study.supply);
         std::vector<spice::Deck> decks;
@@ -338,15 +338,17 @@ int plan_study(const Study& study, const BenchOptions& options, std::ostream& ou
         runs += decks.size();
         auto hits = spice::cached_flags(decks, settings);
         for (size_t k = 0; k < decks.size(); ++k) {
+            every.push_back(charge(decks[k]));
             if (hits[k])
                 ++cached;
             else
-                seconds.push_back(charge(decks[k]));
+                seconds.push_back(every.back());
         }
         if (study.noise) {
             auto bisection = assumed_bisection(source, *study.bus, *study.noise, charge);
             assumed += bisection.runs;
             seconds.insert(seconds.end(), bisection.seconds.begin(), bisection.seconds.end());
+            every.insert(every.end(), bisection.seconds.begin(), bisection.seconds.end());
         }
     }
     double total = 0;
@@ -355,8 +357,8 @@ int plan_study(const Study& study, const BenchOptions& options, std::ostream& ou
     out << fmt::format("runs = {}\ncached = {}\n", runs, cached);
     if (study.noise)
         out << fmt::format("bisection_runs_assumed = {:.1f}\n", assumed);
-    out << fmt::format("run_minutes = {:.1f}\nestimate_minutes = {:.1f}\n", total / 60,
-                       makespan(seconds, options.jobs) / 60);
+    out << fmt::format("run_minutes = {:.1f}\nestimate_minutes = {:.1f}\nempty_cache_estimate_minutes = {:.1f}\n",
+                       total / 60, makespan(seconds, options.jobs) / 60, makespan(every, options.jobs) / 60);
     return 0;
 }
 
