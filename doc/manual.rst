@@ -1058,7 +1058,42 @@ Haloop is built in build/cmake by setup.sh, and the binary is build/cmake/bin/ha
 
 ``run``, ``plan`` and ``bench`` take ``-j N`` (1 to 64, default 2) and ``--corner C``. ``bench --write-reference`` writes the reference file of the study from the run instead of comparing with it. It leaves out pushout and noise ratio, and it is refused when a run failed. Figures are printed with six significant digits.
 
-``haloop run`` ends with the path of figures.csv and a line naming the stages that are not computed. A study with [[sta]] or [[derate]] also writes its views under build/NAME/CORNER, and ``haloop bench`` does the same. A study with [convergence] also writes its report, but only when every run succeeded and every corner of the study ran, and the report names the commit (``git describe --always --dirty``), so ``haloop run`` fails outside a git checkout. The estimate of ``haloop plan`` charges 1.5 s for a cell run and 11 s (RC) or 22 s (RLC) for a bus run at 1000 um, scaled with length and divided by ``-j``. An RLC run with k times the letter's sections is charged k^1.3 times as much, and a run with a step of S ps (5 / S)^0.73 times as much, from planning runs at 1000 um (24 sections took about ten times as long as 4, and a 1 ps step 3.2 times as long as 5 ps). Its cached count is 0 when ngspice cannot be run.
+``haloop run`` ends with the path of figures.csv and a line naming the stages that are not computed. A study with [[sta]] or [[derate]] also writes its views under build/NAME/CORNER, and ``haloop bench`` does the same. A study with [convergence] also writes its report, but only when every run succeeded and every corner of the study ran, and the report names the commit (``git describe --always --dirty``), so ``haloop run`` fails outside a git checkout. ``haloop plan`` charges each bus run by a cost law fitted, each time it runs, to reports/run-times.csv, a copy of the pool's times.csv (section "Pool and cache"), and a run without bus facts (a cell on a lumped load or a check) 1.5 s. For each model apart the law is the least-squares fit of ln t to
+
+.. code-block:: text
+
+   t = a (stop / 1 ns)^p sections^q (5 ps / step)^r
+
+A model needs eight runs or more whose stop times, section counts and steps each vary, and the file's runs must share one worker count, or the plan is refused. ``estimate_minutes`` is the wall time of the runs that are not cached, taken in deck order by ``-j`` workers, each run as soon as a worker is free, as the pool takes them, and ``empty_cache_estimate_minutes`` the same for every run. A study with [noise] adds its bisection runs, which only the sweep's ratios decide. The plan takes each level of each curve to cross once, in each interval of the sweep alike, and charges each interval's bisection steps of RC and RLC runs at its middle length by its share.
+
+reports/run-times.csv holds the 106 runs of ``haloop run studies/noise.toml -j 4`` (80 sweep runs, 24 bisection runs and the two AC runs of the loop check) and 44 runs of ``haloop run studies/convergence.toml --corner tt -j 4`` at 100 and 1000 um and the RC runs at 3000 um, both at commit f634b76. The convergence run was stopped before its RLC runs at 3000 um with 2N sections or a 1 ps step, each of which took 34 to 103 minutes in the run that reports/convergence.md names. The fitted law is
+
+.. list-table:: Cost law fitted to reports/run-times.csv
+   :header-rows: 1
+
+   * - Model
+     - a
+     - p
+     - q
+     - r
+     - Runs
+     - Largest factor off the law
+   * - RC
+     - 7.887 s
+     - 0.430
+     - 0.260
+     - 0.741
+     - 76
+     - 1.97
+   * - RLC
+     - 2.609 s
+     - 0.286
+     - 1.516
+     - 0.619
+     - 72
+     - 2.59
+
+For studies/noise.toml at ``-j 4`` the plan estimates 19.0 minutes from an empty cache, against the 1137 s (18.95 minutes) that the run took. The law gives 52.0 run-minutes for the 106 runs made, which took 65.7, and the plan assumes 46.7 bisection runs where 24 were made, so the two errors largely cancel. The law misses single runs by up to a factor of 2.59. An RLC run at 3000 um with 12 sections took 414 to 452 s, while the law gives 174 s, and one at 2500 um with 10 sections took 90 to 94 s against 123 s. The step between them is the matrix factorisation (section "Cost of a long RLC run"), which no power law follows. For studies/convergence.toml the plan gives 41.2 minutes at ``-j 4`` from an empty cache, far below the 689 run-minutes of the run that reports/convergence.md names, because the law has no RLC run at 3000 um with 24 sections or a 1 ps step. That miss stands on signoff/pending as ``plan:plan:estimate_convergence``. Its cached count is 0 when ngspice cannot be run.
 
 The exit status is 0 when all runs succeeded and 1 when any run failed. An error that stops the command, such as a refused study file, a missing kit file or a matrix that is not positive definite, is printed as ``haloop: MESSAGE`` and gives status 2. After SIGTERM or SIGINT the command ends by that signal once its ngspice children have ended.
 

@@ -354,6 +354,10 @@ int plan_study(const Study& study, const BenchOptions& options, std::ostream& ou
     double total = 0;
     for (double time : seconds)
         total += time;
+    for (const auto& [name, model] : {std::pair{"RC", law.rc}, std::pair{"RLC", law.rlc}})
+        out << fmt::format("# {} run: {:.4g} s (stop / 1 ns)^{:.3f} sections^{:.3f} (5 ps / step)^{:.3f}, fitted to {} "
+                           "runs at -j {}, each within a factor of {:.2f}\n", name, model.scale, model.stop_power,
+                           model.section_power, model.step_power, model.runs, law.workers, model.spread);
     out << fmt::format("runs = {}\ncached = {}\n", runs, cached);
     if (study.noise)
         out << fmt::format("bisection_runs_assumed = {:.1f}\n", assumed);

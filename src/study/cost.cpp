@@ -82,14 +82,20 @@ std::vector<RunTime> read_run_times(const std::string& text, const std::string& 
 {
     std::istringstream lines(text);
     std::string line;
-    if (!std::getline(lines, line) || text::trim(line) != spice::run_time_header)
-        throw Error(fmt::format("{}: the first line must be \"{}\"", where, spice::run_time_header));
+    int number = 0;
+    bool header = false;
     std::vector<RunTime> runs;
-    int number = 1;
     while (std::getline(lines, line)) {
         ++number;
-        if (text::trim(line).empty())
+        if (text::trim(line).empty() || text::starts_with(line, "#"))
             continue;
+        if (!header) {
+            if (text::trim(line) != spice::run_time_header)
+                throw Error(fmt::format("{}: the first line that is not a comment must be \"{}\"", where,
+                                        spice::run_time_header));
+            header = true;
+            continue;
+        }
         auto at = fmt::format("{} line {}", where, number);
         std::vector<std::string> fields;
         std::istringstream parts(line);
@@ -116,6 +122,8 @@ std::vector<RunTime> read_run_times(const std::string& text, const std::string& 
         }
         runs.push_back(run);
     }
+    if (!header)
+        throw Error(fmt::format("{}: no line \"{}\"", where, spice::run_time_header));
     return runs;
 }
 

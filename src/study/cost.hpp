@@ -14,7 +14,8 @@ struct RunTime {
     std::map<std::string, double> facts;
 };
 
-// every line of a times.csv; a garbled line, a missing header or a run of no time is refused naming the line
+// every line of a times.csv, after comment lines starting with #; a garbled line, a missing header or a run of
+// no time is refused naming the line
 std::vector<RunTime> read_run_times(const std::string& text, const std::string& where);
 
 // the wall time of one bus run, t = scale (stop / 1 ns)^stop_power sections^section_power (5 ps / step)^step_power

@@ -48,12 +48,17 @@ TEST_CASE("the pool's run time line reads back", "[cost]")
     CHECK(runs[0].workers == 3);
     CHECK(runs[0].facts.at("stop_ps") == 1234.5);
     CHECK(runs[1].facts.empty());
+
+    auto commented = read_run_times("# written by the pool\n" + std::string(spice::run_time_header) + "\n" + line +
+                                    "\n", "t");
+    CHECK(commented.size() == 1);
 }
 
 TEST_CASE("a garbled times file is refused", "[cost]")
 {
     std::string header = std::string(spice::run_time_header) + "\n";
     CHECK_THROWS_AS(read_run_times("", "t"), Error);
+    CHECK_THROWS_AS(read_run_times("# comment only\n", "t"), Error);
     CHECK_THROWS_AS(read_run_times("a,1,2,\n", "t"), Error);
     CHECK_THROWS_AS(read_run_times(header + "a,fast,2,\n", "t"), Error);
     CHECK_THROWS_AS(read_run_times(header + "a,1.5s,2,\n", "t"), Error);

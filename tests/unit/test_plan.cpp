@@ -40,3 +40,12 @@ TEST_CASE("plan refuses a corner of the made-up kit")
     std::ostringstream out;
     REQUIRE_THROWS_AS(study::plan_study(study, study::BenchOptions{}, out), Error);
 }
+
+TEST_CASE("plan charges the noise sweep's bisection runs and prints its cost law")
+{
+    auto text = plan("noise.toml");
+    REQUIRE(text.find("runs = 80\n") != std::string::npos);
+    REQUIRE(text.find("bisection_runs_assumed = ") != std::string::npos);
+    REQUIRE(text.find("empty_cache_estimate_minutes = ") != std::string::npos);
+    REQUIRE(text.find("# RLC run: ") != std::string::npos);
+}
