@@ -184,6 +184,11 @@ spice::Deck bus_deck(const Geometry& geometry, const BusPoint& point, const Cell
         victim_driver->netlist.name != receiver.netlist.name)
         cells += victim_driver->netlist.text;
 
+    // the RC decks stay as they were, so that their cache entries hold
+    std::string wires = wire::spice_text(ladder);
+    if (point.inductance)
+        wires += wire::ordering_text(window.conductors, sections);
+
     spice::Deck deck;
     deck.name = point.name();
     deck.loads = supply.loads;
@@ -197,7 +202,7 @@ spice::Deck bus_deck(const Geometry& geometry, const BusPoint& point, const Cell
         {"vdd", volts(vdd)},
         {"stimulus", stimulus},
         {"instances", instances},
-        {"wires", wire::spice_text(ladder)},
+        {"wires", wires},
         {"step", spice::number(point.step) + "p"},
         {"stop", ps(stop)},
         {"measures", measures},

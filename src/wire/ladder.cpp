@@ -190,4 +190,16 @@ std::string spice_text(const Ladder& ladder)
     return text;
 }
 
+std::string ordering_text(const std::vector<Conductor>& conductors, int sections)
+{
+    std::string text;
+    for (int position = 1; position < sections; ++position)
+        for (size_t first = 0; first < conductors.size(); ++first)
+            for (size_t second = first + 1; second < conductors.size(); ++second)
+                text += fmt::format("CZ{}_{}_{} {} {} 0\n", position, first, second,
+                                    node(conductors[first], position, sections),
+                                    node(conductors[second], position, sections));
+    return text;
+}
+
 }  // namespace haloop::wire

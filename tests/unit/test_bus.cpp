@@ -1,9 +1,9 @@
 #include <algorithm>
 #include <cmath>
+#include <set>
+#include <sstream>
 
 #include <catch2/catch_test_macros.hpp>
-
-#include <sstream>
 
 #include "bus/netlist.hpp"
 #include "bus/pattern.hpp"
@@ -189,4 +189,36 @@ TEST_CASE("an inverting driver gets the opposite input edge on every signal of e
                     REQUIRE(line.substr(0, line.find('\n')).find(trig) != std::string::npos);
                 }
             }
+}
+
+TEST_CASE("an RLC deck joins every pair of conductors at each inner position by a zero capacitor and an RC deck has none")
+{
+    bus::Supply supply;
+    supply.header = ".temp 25";
+    supply.vdd = 0.7;
+    auto window = bus::make_window(bus::Geometry{}, "m6");
+    size_t pairs = window.conductors.size() * (window.conductors.size() - 1) / 2;
+    for (bool inductance : {false, true}) {
+        bus::BusPoint point;
+        point.pattern = bus::Pattern::b;
+        point.length = 3000;
+        point.inductance = inductance;
+        auto deck = bus::bus_deck(bus::Geometry{}, point, fake_cell("DRV", false), fake_cell("RCV", false), supply,
+                                  bus::Thresholds{});
+        std::istringstream lines(deck.text);
+        size_t zeros = 0, valued = 0;
+        std::set<std::string> positions;
+        for (std::string line; std::getline(lines, line);) {
+            if (line.rfind("CZ", 0) != 0)
+                continue;
+            ++zeros;
+            valued += line.substr(line.rfind(' ') + 1) != "0";
+            positions.insert(line.substr(2, line.find('_') - 2));
+        }
+        // twelve sections at 3000 um, so eleven inner positions
+        CHECK(zeros == (inductance ? 11 * pairs : 0));
+        CHECK(positions.size() == (inductance ? 11u : 0u));
+        CHECK(valued == 0);
+    }
+    CHECK(pairs == 1540);
 }

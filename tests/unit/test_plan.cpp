@@ -1,3 +1,4 @@
+#include <filesystem>
 #include <sstream>
 
 #include <catch2/catch_test_macros.hpp>
@@ -43,7 +44,17 @@ TEST_CASE("plan refuses a corner of the made-up kit")
 
 TEST_CASE("plan charges the noise sweep's bisection runs and prints its cost law")
 {
-    auto text = plan("noise.toml");
+    // the study names its convergence report from the project's root, as haloop runs there
+    auto before = std::filesystem::current_path();
+    std::filesystem::current_path(HALOOP_SOURCE_DIR);
+    std::string text;
+    try {
+        text = plan("noise.toml");
+    } catch (...) {
+        std::filesystem::current_path(before);
+        throw;
+    }
+    std::filesystem::current_path(before);
     REQUIRE(text.find("runs = 80\n") != std::string::npos);
     REQUIRE(text.find("bisection_runs_assumed = ") != std::string::npos);
     REQUIRE(text.find("empty_cache_estimate_minutes = ") != std::string::npos);
