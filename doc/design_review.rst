@@ -147,3 +147,7 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - low
      - CI bisects the crossing of 1.01 between 250 and 500 um, where the ratio rises from 1.008 to 1.020, more than 4u from the level at either end. 1 + u is reported and not used as a CI case. Built.
      - Noise bench on studies/ci-noise.toml with the project's rows ``noise_bracket``, ``noise_steps`` and ``noise_sweep_gap``. At commit b928e3c the crossing came out at 291.55 um between 282 and 298 um after four steps, 0.018 um from the straight line through the ratios at 250 and 500 um.
+   * - A 3000 um RLC run took 391 to 460 s against about 35 s for RC, so the long end of a length sweep cost most of its time, and the convergence runs with 24 sections took 74 to 103 minutes each. Both models take the same 934 time points there. The RLC run spent 91 % of its time factoring a matrix whose fill-in, 456,778 against 40,365 for RC, grew with the square of the section count, because KLU's ordering merged the dense mutual-inductance blocks of all sections into one.
+     - medium
+     - Every RLC deck gets a capacitor of value 0 between each pair of conductors at each inner node position. The matrix keeps its values and KLU orders each section on its own: at 3000 um the fill-in falls to 103,757 and the run to 64 to 68 s, at 1000 um from about 19 s to about 15 s. RC decks are written as before. Built.
+     - Unit test "an RLC deck joins every pair of conductors at each inner position by a zero capacitor and an RC deck has none". The twelve decks of patterns a and b at 1000, 2000 and 3000 um before and after (section "Cost of a long RLC run" of the manual), RUNROW

@@ -307,6 +307,63 @@ An entry cannot show by its content which deck produced it, so a stale entry is 
    * - build/runs/times.csv
      - one line for each run that ended well: name, seconds, workers and the deck's facts
 
+Cost of a long RLC run
+----------------------
+
+A bus run with ``.options acct`` prints where its time goes. At 3000 um and tt the RC and RLC decks of pattern b take the same 934 time points, 5 ps apart because the print step caps the internal step, with about 2.2 Newton iterations each and no rejected point. The RLC run spent 420 of its 460 s factoring the matrix. Each section holds a dense block of 56 x 56 mutual inductances, and KLU's ordering merged the blocks of all twelve sections into one, so the fill-in grew with the square of the section count (71,058 at 1000 um, 214,887 at 2000 um and 456,778 at 3000 um) and one factorisation took about 190 ms against about 1.6 ms for RC. Writing the lines of a deck in another order left the fill-in as it was.
+
+Every RLC deck therefore gets a capacitor of value 0 between each pair of conductors at each inner node position (CZ lines, 1540 a position). They add no value to the matrix and change only its structure, and KLU then orders each section's block on its own. RC decks are written as before, so their cache entries hold.
+
+.. list-table:: ngspice accounting, pattern b at tt, with ngspice 45 on this machine class while other cores ran ngspice
+   :header-rows: 1
+
+   * - Deck
+     - Time points
+     - Equations
+     - Fill-in
+     - Factor time
+     - Total time
+   * - RC, 1000 um
+     - 239
+     - 10,851
+     - 33,969
+     - 1.1 s
+     - 12.5 s
+   * - RLC, 1000 um
+     - 241
+     - 11,299
+     - 71,058
+     - 5.8 s
+     - 17.9 s
+   * - RLC, 1000 um, zero capacitors
+     - 241
+     - 11,299
+     - 52,237
+     - 2.8 s
+     - 13.1 s
+   * - RC, 3000 um
+     - 933
+     - 11,299
+     - 40,365
+     - 3.9 s
+     - 35.2 s
+   * - RLC, 3000 um
+     - 934
+     - 12,643
+     - 456,778
+     - 420.1 s
+     - 459.8 s
+   * - RLC, 3000 um, zero capacitors
+     - 934
+     - 12,643
+     - 103,757
+     - 25.6 s
+     - 66.7 s
+
+The RLC runs of patterns a and b took 18.7 and 19.7 s at 1000 um, 95.5 and 106.6 s at 2000 um and 460.0 and 416.8 s at 3000 um before the change, and 14.6 and 14.8 s, 30.5 and 34.8 s and 67.8 and 63.9 s after it, on a copy of the tree at commit 62e40fc. Every measure of the twelve decks of patterns a and b, RC and RLC, rising edge, at 1000, 2000 and 3000 um came out equal in every digit that ngspice prints, but the RLC path of pattern a at 1000 um (309.5558 ps against 309.5560 ps), and every figure of figures.csv was equal. RUNLINE
+
+Other changes were tried on the 3000 um RLC deck of pattern b and kept out. A ``.save`` of the two vectors that the measures read took 429 s, ``method=gear`` 415 s (and moved the receiver glitch by +0.50 %), ``.options noopiter`` 413 s, ``interp`` 443 s and ``tmax`` of 5 ps 445 s, against 417 to 460 s for the deck as it was. The SPARSE solver took 383 s with a fill-in of 174,128. With ``pivrel`` of 0.01 its fill-in did not change, and with 0.1 the operating point had not converged after 15 minutes.
+
 Views for OpenSTA
 -----------------
 

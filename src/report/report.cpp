@@ -110,6 +110,13 @@ struct Plot {
     }
 };
 
+std::string spread(const std::vector<double>& values)
+{
+    auto [least, greatest] = std::minmax_element(values.begin(), values.end());
+    return fmt::format("{} points, from {:+.3f} % to {:+.3f} %, median {:+.3f} %", values.size(), *least, *greatest,
+                       study::median(values));
+}
+
 class Writer {
 public:
     Writer(const ReportInput& input, std::string folder) : input_(input), folder_(std::move(folder)) {}
@@ -147,6 +154,14 @@ public:
         line();
     }
 
+    // a line of the values' spread and their histogram
+    void errors(const std::string& name, const std::string& what, const std::vector<double>& values)
+    {
+        line(fmt::format("{}: {}.", what, spread(values)));
+        line();
+        histogram_figure(name, what + " (%)", values, what);
+    }
+
     const ReportInput& input() const { return input_; }
 
 private:
@@ -155,12 +170,6 @@ private:
     Report report_;
 };
 
-std::string spread(const std::vector<double>& values)
-{
-    auto [least, greatest] = std::minmax_element(values.begin(), values.end());
-    return fmt::format("{} points, from {:+.3f} % to {:+.3f} %, median {:+.3f} %", values.size(), *least, *greatest,
-                       study::median(values));
-}
 
 void write_header(Writer& writer)
 {
@@ -397,18 +406,10 @@ void write_errors(Writer& writer, std::vector<std::string>& missing)
             values.push_back(pair.error_pct());
         return values;
     };
-    if (!delays.empty()) {
-        auto values = errors(delays);
-        writer.line(fmt::format("RC against RLC in far-end delay, pattern a: {}.", spread(values)));
-        writer.line();
-        writer.histogram_figure("rc_delay_error", "RC delay error against RLC (%)", values, "RC delay error");
-    }
-    if (!glitches.empty()) {
-        auto values = errors(glitches);
-        writer.line(fmt::format("RC against RLC in far-end glitch, pattern b: {}.", spread(values)));
-        writer.line();
-        writer.histogram_figure("rc_glitch_error", "RC glitch error against RLC (%)", values, "RC glitch error");
-    }
+    if (!delays.empty())
+        writer.errors("rc_delay_error", "RC against RLC in far-end delay, pattern a", errors(delays));
+    if (!glitches.empty())
+        writer.errors("rc_glitch_error", "RC against RLC in far-end glitch, pattern b", errors(glitches));
 
     std::vector<double> delay_errors, slew_errors;
     for (const auto& run : input.corners)
@@ -420,14 +421,8 @@ void write_errors(Writer& writer, std::vector<std::string>& missing)
     if (delay_errors.empty()) {
         missing.push_back("the cells' delay and slew against the kit's tables, which studies/ci-cells.toml computes");
     } else {
-        writer.line(fmt::format("Cell delay against the kit's tables: {}.", spread(delay_errors)));
-        writer.line();
-        writer.histogram_figure("cell_delay_error", "cell delay error against the kit (%)", delay_errors,
-                                "cell delay error");
-        writer.line(fmt::format("Cell slew against the kit's tables: {}.", spread(slew_errors)));
-        writer.line();
-        writer.histogram_figure("cell_slew_error", "cell slew error against the kit (%)", slew_errors,
-                                "cell slew error");
+        writer.errors("cell_delay_error", "Cell delay against the kit's tables", delay_errors);
+        writer.errors("cell_slew_error", "Cell slew against the kit's tables", slew_errors);
     }
 
     std::vector<double> stages, paths;
@@ -441,14 +436,8 @@ void write_errors(Writer& writer, std::vector<std::string>& missing)
     if (stages.empty()) {
         missing.push_back("OpenSTA's stage and path delays against ngspice, which studies/ci-sta.toml computes");
     } else {
-        writer.line(fmt::format("OpenSTA stage delay against ngspice: {}.", spread(stages)));
-        writer.line();
-        writer.histogram_figure("sta_stage_error", "OpenSTA stage error against ngspice (%)", stages,
-                                "OpenSTA stage error");
-        writer.line(fmt::format("OpenSTA path delay against ngspice: {}.", spread(paths)));
-        writer.line();
-        writer.histogram_figure("sta_path_error", "OpenSTA path error against ngspice (%)", paths,
-                                "OpenSTA path error");
+        writer.errors("sta_stage_error", "OpenSTA stage delay against ngspice", stages);
+        writer.errors("sta_path_error", "OpenSTA path delay against ngspice", paths);
     }
 }
 
