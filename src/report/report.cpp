@@ -394,36 +394,24 @@ void write_thresholds(Writer& writer, std::vector<std::string>& missing)
 void write_errors(Writer& writer, std::vector<std::string>& missing)
 {
     const auto& input = writer.input();
-    auto delays = model_pairs(input, bus::Pattern::a);
-    auto glitches = model_pairs(input, bus::Pattern::b);
-    writer.line("## Errors");
-    writer.line();
-    writer.line("Each histogram counts the points of every corner. The RC model's error is (RC - RLC) / RLC.");
-    writer.line();
     auto errors = [](const std::vector<ModelPair>& pairs) {
         std::vector<double> values;
         for (const auto& pair : pairs)
             values.push_back(pair.error_pct());
         return values;
     };
-    if (!delays.empty())
-        writer.errors("rc_delay_error", "RC against RLC in far-end delay, pattern a", errors(delays));
-    if (!glitches.empty())
-        writer.errors("rc_glitch_error", "RC against RLC in far-end glitch, pattern b", errors(glitches));
+    auto delays = errors(model_pairs(input, bus::Pattern::a));
+    auto glitches = errors(model_pairs(input, bus::Pattern::b));
 
-    std::vector<double> delay_errors, slew_errors;
+    std::vector<double> cell_delays, cell_slews;
     for (const auto& run : input.corners)
         if (run.cells)
             for (const auto& error : run.cells->errors) {
-                delay_errors.push_back(error.delay_error);
-                slew_errors.push_back(error.slew_error);
+                cell_delays.push_back(error.delay_error);
+                cell_slews.push_back(error.slew_error);
             }
-    if (delay_errors.empty()) {
+    if (cell_delays.empty())
         missing.push_back("the cells' delay and slew against the kit's tables, which studies/ci-cells.toml computes");
-    } else {
-        writer.errors("cell_delay_error", "Cell delay against the kit's tables", delay_errors);
-        writer.errors("cell_slew_error", "Cell slew against the kit's tables", slew_errors);
-    }
 
     std::vector<double> stages, paths;
     for (const auto& run : input.corners)
@@ -433,9 +421,24 @@ void write_errors(Writer& writer, std::vector<std::string>& missing)
             for (const auto& path : outcome.paths)
                 paths.push_back(path.error());
         }
-    if (stages.empty()) {
+    if (stages.empty())
         missing.push_back("OpenSTA's stage and path delays against ngspice, which studies/ci-sta.toml computes");
-    } else {
+
+    if (delays.empty() && glitches.empty() && cell_delays.empty() && stages.empty())
+        return;
+    writer.line("## Errors");
+    writer.line();
+    writer.line("Each histogram counts the points of every corner. The RC model's error is (RC - RLC) / RLC.");
+    writer.line();
+    if (!delays.empty())
+        writer.errors("rc_delay_error", "RC against RLC in far-end delay, pattern a", delays);
+    if (!glitches.empty())
+        writer.errors("rc_glitch_error", "RC against RLC in far-end glitch, pattern b", glitches);
+    if (!cell_delays.empty()) {
+        writer.errors("cell_delay_error", "Cell delay against the kit's tables", cell_delays);
+        writer.errors("cell_slew_error", "Cell slew against the kit's tables", cell_slews);
+    }
+    if (!stages.empty()) {
         writer.errors("sta_stage_error", "OpenSTA stage delay against ngspice", stages);
         writer.errors("sta_path_error", "OpenSTA path delay against ngspice", paths);
     }

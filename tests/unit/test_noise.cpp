@@ -343,3 +343,43 @@ TEST_CASE("the letter's table takes the study's largest pushout and noise ratio 
         CHECK(text.find("| noise ratio | 2.1 | 1.05000 | tt r m6 1500 um rise |") != std::string::npos);
     }
 }
+
+TEST_CASE("the report draws the cells' and OpenSTA's errors where the study has them", "[noise]")
+{
+    auto study = read_study(std::string(HALOOP_SOURCE_DIR) + "/studies/default.toml");
+    auto input = report_input(study, {{1500, 400, 180}});
+    auto& run = input.corners.front();
+    CellSummary cells;
+    CellError error;
+    error.delay_error = 3.5;
+    error.slew_error = -2.25;
+    cells.errors = {error};
+    run.cells = cells;
+    StaOutcome sta;
+    sta.stages = {{"r_m6_500_c_rc_rise", 110, 100}};
+    sta.paths = {{"r_m6_500_c_rc_rise", 95, 100}};
+    run.sta = {sta};
+
+    auto made = report::make_report(input, "report");
+    const auto& text = made.markdown;
+    CHECK(text.find("Cell delay against the kit's tables: 1 points, from +3.500 %") != std::string::npos);
+    CHECK(text.find("Cell slew against the kit's tables: 1 points, from -2.250 %") != std::string::npos);
+    CHECK(text.find("OpenSTA stage delay against ngspice: 1 points, from +10.000 %") != std::string::npos);
+    CHECK(text.find("OpenSTA path delay against ngspice: 1 points, from -5.000 %") != std::string::npos);
+    CHECK(text.find("which studies/ci-cells.toml computes") == std::string::npos);
+    CHECK(text.find("which studies/ci-sta.toml computes") == std::string::npos);
+    size_t scripts = 0;
+    for (const auto& file : made.files)
+        scripts += file.name.size() > 3 && file.name.substr(file.name.size() - 3) == ".gp";
+    CHECK(scripts == made.scripts.size());
+    CHECK(made.scripts.size() == 6);
+
+    auto checks = read_study(std::string(HALOOP_SOURCE_DIR) + "/studies/checks.toml");
+    report::ReportInput bare;
+    bare.study = &checks;
+    bare.corners.push_back({});
+    auto none = report::make_report(bare, "report").markdown;
+    CHECK(none.find("## Errors") == std::string::npos);
+    CHECK(none.find("the bus runs, the pushout and the noise ratio, which studies/noise.toml computes") !=
+          std::string::npos);
+}
