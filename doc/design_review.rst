@@ -89,8 +89,8 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - Unit test "spice pool sent SIGTERM during a run ends its ngspice and caches nothing". The bench case repeated on commit 09944db with studies/ci-bus.toml: exit status 143, no ngspice left in the checkout's run folders, no cache entry.
    * - ``haloop plan`` estimated 36 minutes at ``-j 2`` for studies/convergence.toml, which is 72 run-minutes, and its 88 runs took 712 run-minutes. With the falling edge added it estimated 43.9 minutes (88 run-minutes) for 128 runs that took 689 run-minutes (commit 8af9858). The estimate charges an RLC run with k times the letter's sections k^1.3 times as much, while the runs at 1000 and 3000 um show an exponent near 2, and it scales the base cost with length alone, while a 3000 um RLC run with the letter's count took 530 to 790 s against the 66 s charged.
      - medium
-     - The pool writes each run's wall time with its deck's stop time, section count, step and model to times.csv, and the plan fits a power law in those three for each model to a committed copy, reports/run-times.csv, and takes the runs in deck order on ``-j`` workers. Built. For studies/noise.toml at ``-j 4`` it estimates 19.0 minutes from an empty cache against the 18.95 minutes of the run at commit f634b76. The law misses single runs by up to a factor of 2.59, because the factorisation of the RLC matrix steps up between 10 and 12 sections, and it has no RLC run at 3000 um with 2N or a 1 ps step, so it gives 41.2 minutes for studies/convergence.toml.
-     - Unit tests "the cost law recovers the powers of lawful runs", "a cost law that can't be fitted is refused", "the makespan takes runs in order on the first free worker" and "spice runs that end well leave their time in times.csv and failed or cached ones leave none". Run of studies/noise.toml at commit f634b76 (reports/noise.md). Open for the convergence study, ``plan:plan:estimate_convergence``.
+     - The pool writes each run's wall time with its deck's stop time, section count, step and model to times.csv, and the plan fits a power law in those three for each model to a committed copy, reports/run-times.csv, and takes the runs in deck order on ``-j`` workers. Built. Fitted to the runs of both studies at commit f9d2f0c, with the zero capacitors of the last row, the law keeps every run within a factor of 1.86, and from an empty cache at ``-j 4`` the plan estimates 11.5 minutes for studies/noise.toml against 8.6 measured and 20.5 minutes for studies/convergence.toml against 27.7.
+     - Unit tests "the cost law recovers the powers of lawful runs", "a cost law that can't be fitted is refused", "the makespan takes runs in order on the first free worker" and "spice runs that end well leave their time in times.csv and failed or cached ones leave none". Runs of studies/noise.toml and studies/convergence.toml at commit f9d2f0c.
    * - The kit's AOI21xp5_ASAP7_75t_SL has a timing group from B without a condition beside three with one. Held at the function's first side state (A1 = A2 = 0), that group's rise delay and slew missed the kit by medians of 23.4 % and 23.7 % at tt, because the kit's group matches the slower state A1 = 1, A2 = 0 there.
      - medium
      - A group that several side states share is run in each, and each point takes the state with the greatest delay, as a group must hold for the slowest. A group with a ``when`` condition takes the state that the condition allows. Built.
@@ -150,4 +150,4 @@ These are the failing cases found in the plan of Haloop by its design review, tw
    * - A 3000 um RLC run took 391 to 460 s against about 35 s for RC, so the long end of a length sweep cost most of its time, and the convergence runs with 24 sections took 74 to 103 minutes each. Both models take the same 934 time points there. The RLC run spent 91 % of its time factoring a matrix whose fill-in, 456,778 against 40,365 for RC, grew with the square of the section count, because KLU's ordering merged the dense mutual-inductance blocks of all sections into one.
      - medium
      - Every RLC deck gets a capacitor of value 0 between each pair of conductors at each inner node position. The matrix keeps its values and KLU orders each section on its own: at 3000 um the fill-in falls to 103,757 and the run to 64 to 68 s, at 1000 um from about 19 s to about 15 s. RC decks are written as before. Built.
-     - Unit test "an RLC deck joins every pair of conductors at each inner position by a zero capacitor and an RC deck has none". The twelve decks of patterns a and b at 1000, 2000 and 3000 um before and after (section "Cost of a long RLC run" of the manual), RUNROW
+     - Unit test "an RLC deck joins every pair of conductors at each inner position by a zero capacitor and an RC deck has none". The twelve decks of patterns a and b at 1000, 2000 and 3000 um before and after (section "Cost of a long RLC run" of the manual), and the convergence study run again at commit f9d2f0c, whose report equals that of commit 8af9858 in every figure and whose 128 runs took 88.8 run-minutes against 689.

@@ -360,7 +360,7 @@ Every RLC deck therefore gets a capacitor of value 0 between each pair of conduc
      - 25.6 s
      - 66.7 s
 
-The RLC runs of patterns a and b took 18.7 and 19.7 s at 1000 um, 95.5 and 106.6 s at 2000 um and 460.0 and 416.8 s at 3000 um before the change, and 14.6 and 14.8 s, 30.5 and 34.8 s and 67.8 and 63.9 s after it, on a copy of the tree at commit 62e40fc. Every measure of the twelve decks of patterns a and b, RC and RLC, rising edge, at 1000, 2000 and 3000 um came out equal in every digit that ngspice prints, but the RLC path of pattern a at 1000 um (309.5558 ps against 309.5560 ps), and every figure of figures.csv was equal. RUNLINE
+The RLC runs of patterns a and b took 18.7 and 19.7 s at 1000 um, 95.5 and 106.6 s at 2000 um and 460.0 and 416.8 s at 3000 um before the change, and 14.6 and 14.8 s, 30.5 and 34.8 s and 67.8 and 63.9 s after it, on a copy of the tree at commit 62e40fc. Every measure of the twelve decks of patterns a and b, RC and RLC, rising edge, at 1000, 2000 and 3000 um came out equal in every digit that ngspice prints, but the RLC path of pattern a at 1000 um (309.5558 ps against 309.5560 ps), and every figure of figures.csv was equal. The convergence study run again at commit f9d2f0c wrote a report equal in every figure to the one of commit 8af9858 (section "Convergence study"), and the noise sweep run again at that commit moved no figure of reports/noise.md and no CSV value by more than 1 in its sixth digit. That sweep took 516 s at ``-j 4`` against 1137 s before the change.
 
 Other changes were tried on the 3000 um RLC deck of pattern b and kept out. A ``.save`` of the two vectors that the measures read took 429 s, ``method=gear`` 415 s (and moved the receiver glitch by +0.50 %), ``.options noopiter`` 413 s, ``interp`` 443 s and ``tmax`` of 5 ps 445 s, against 417 to 460 s for the deck as it was. The SPARSE solver took 383 s with a fill-in of 174,128. With ``pivrel`` of 0.01 its fill-in did not change, and with 0.1 the operating point had not converged after 15 minutes.
 
@@ -766,9 +766,9 @@ The window of Ismail, Friedman and Neves (Figures of merit to characterize the i
 
 A comment line names each threshold in words. studies/ci-noise.toml holds the CI sample, the R pair on m6 at tt, rising edge, at 250 and 500 um, with the level 1.01, whose crossing lies well clear of u on either side. The crossings of 1 and of 1 + u lie at or below 250 um there, and the ratio at 100 um (1.00018) lies within u of 1 + u, so neither is a CI case. ``haloop bench studies/ci-noise.toml`` at commit b928e3c read the ratio at 1.00798 at 250 um and 1.02016 at 500 um, and bisected the crossing of 1.01 in four steps (375, 313, 282 and 298 um) to 291.55 um between 282 and 298 um, in eight runs. The straight line through the sweep's two ratios gives 291.54 um, a hand figure against which the row ``noise_sweep_gap`` holds the bisected crossing to 25 um (the gap was 0.018 um).
 
-``haloop run studies/noise.toml`` at commit f634b76 wrote reports/noise.md, with its figures in reports/noise/. It ran the 80 runs of the sweep and 24 bisection runs in 1137 s at ``-j 4`` on a machine whose other cores ran ngspice too. Its thresholds are these.
+reports/noise.md, with its figures in reports/noise/, was written by ``haloop run studies/noise.toml`` from the cache of its run at commit f9d2f0c. That run made the 80 runs of the sweep, 24 bisection runs and the two runs of the loop check in 516 s at ``-j 4`` from an empty cache, while the convergence study ran on four other cores. A run at commit f634b76, before RLC decks got their zero capacitors, gave the same thresholds in 1137 s. They are these.
 
-.. list-table:: Threshold lengths of the m6 victim driven by BUFx10_ASAP7_75t_R at tt, run of studies/noise.toml at commit f634b76
+.. list-table:: Threshold lengths of the m6 victim driven by BUFx10_ASAP7_75t_R at tt, run of studies/noise.toml at commit f9d2f0c
    :header-rows: 1
 
    * - Edge
@@ -1123,7 +1123,7 @@ Haloop is built in build/cmake by setup.sh, and the binary is build/cmake/bin/ha
 
 A model needs eight runs or more whose stop times, section counts and steps each vary, and the file's runs must share one worker count, or the plan is refused. ``estimate_minutes`` is the wall time of the runs that are not cached, taken in deck order by ``-j`` workers, each run as soon as a worker is free, as the pool takes them, and ``empty_cache_estimate_minutes`` the same for every run. A study with [noise] adds its bisection runs, which only the sweep's ratios decide. The plan takes each level of each curve to cross once, in each interval of the sweep alike, and charges each interval's bisection steps of RC and RLC runs at its middle length by its share.
 
-reports/run-times.csv holds the 106 runs of ``haloop run studies/noise.toml -j 4`` (80 sweep runs, 24 bisection runs and the two AC runs of the loop check) and 44 runs of ``haloop run studies/convergence.toml --corner tt -j 4`` at 100 and 1000 um and the RC runs at 3000 um, both at commit f634b76. The convergence run was stopped before its RLC runs at 3000 um with 2N sections or a 1 ps step, each of which took 34 to 103 minutes in the run that reports/convergence.md names. The fitted law is
+reports/run-times.csv holds the 106 runs of ``haloop run studies/noise.toml -j 4`` (80 sweep runs, 24 bisection runs and the two AC runs of the loop check) and the 128 runs of ``haloop run studies/convergence.toml -j 4``, each from an empty cache at commit f9d2f0c, the two at once on four cores each. The fitted law is
 
 .. list-table:: Cost law fitted to reports/run-times.csv
    :header-rows: 1
@@ -1136,21 +1136,37 @@ reports/run-times.csv holds the 106 runs of ``haloop run studies/noise.toml -j 4
      - Runs
      - Largest factor off the law
    * - RC
-     - 7.887 s
-     - 0.430
-     - 0.260
-     - 0.741
-     - 76
-     - 1.97
+     - 9.289 s
+     - 0.421
+     - 0.213
+     - 0.761
+     - 116
+     - 1.86
    * - RLC
-     - 2.609 s
-     - 0.286
-     - 1.516
-     - 0.619
-     - 72
-     - 2.59
+     - 7.315 s
+     - 0.391
+     - 0.599
+     - 0.734
+     - 116
+     - 1.85
 
-For studies/noise.toml at ``-j 4`` the plan estimates 19.0 minutes from an empty cache, against the 1137 s (18.95 minutes) that the run took. The law gives 52.0 run-minutes for the 106 runs made, which took 65.7, and the plan assumes 46.7 bisection runs where 24 were made, so the two errors largely cancel. The law misses single runs by up to a factor of 2.59. An RLC run at 3000 um with 12 sections took 414 to 452 s, while the law gives 174 s, and one at 2500 um with 10 sections took 90 to 94 s against 123 s. The step between them is the matrix factorisation (section "Cost of a long RLC run"), which no power law follows. For studies/convergence.toml the plan gives 41.2 minutes at ``-j 4`` from an empty cache, far below the 689 run-minutes of the run that reports/convergence.md names, because the law has no RLC run at 3000 um with 24 sections or a 1 ps step. That miss stands on signoff/pending as ``plan:plan:estimate_convergence``. Its cached count is 0 when ngspice cannot be run.
+.. list-table:: Estimates from an empty cache at ``-j 4`` against the runs at commit f9d2f0c
+   :header-rows: 1
+
+   * - Study
+     - Estimate
+     - Measured
+     - Ratio
+   * - studies/noise.toml
+     - 11.5 minutes
+     - 516 s (8.6 minutes)
+     - 1.34
+   * - studies/convergence.toml
+     - 20.5 minutes
+     - 1662 s (27.7 minutes)
+     - 0.74
+
+The plan assumes 46.7 bisection runs for studies/noise.toml, where the sweep's ratios called for 24, so most of its excess over the measured time is the bisection's. Fitted to the runs of commit f634b76, before RLC decks had their zero capacitors, the law estimated 19.0 minutes for the noise sweep against the 18.95 that it took, but it missed single RLC runs by up to a factor of 2.59 and gave 41.2 minutes for the convergence study, which had taken 689 run-minutes. Its cached count is 0 when ngspice cannot be run.
 
 The exit status is 0 when all runs succeeded and 1 when any run failed. An error that stops the command, such as a refused study file, a missing kit file or a matrix that is not positive definite, is printed as ``haloop: MESSAGE`` and gives status 2. After SIGTERM or SIGINT the command ends by that signal once its ngspice children have ended.
 
@@ -1454,11 +1470,11 @@ Pattern c with a rising edge on the SL pair does not run. ngspice stops with "Ti
 Convergence study
 -----------------
 
-studies/convergence.toml runs the R pair with the m6 victim in patterns a and b, RC and RLC, both edges, at tt and ss, each at 100, 1000 and 3000 um with the letter's count N. Beside each rising run it adds the same deck with 2N sections at all three lengths, with 4N at 100 and 1000 um, and with a 1 ps step in place of 5 ps at all three lengths. 4N is left out at 3000 um because an RLC run with 24 sections at that length already took 74 to 103 minutes. The falling edge, whose pushout the net derate of each edge is fitted to, has 2N and the 1 ps step at 100 and 1000 um at tt. ``haloop run studies/convergence.toml`` writes reports/convergence.md, which names its commit, the ngspice version and the corners, and gives every change.
+studies/convergence.toml runs the R pair with the m6 victim in patterns a and b, RC and RLC, both edges, at tt and ss, each at 100, 1000 and 3000 um with the letter's count N. Beside each rising run it adds the same deck with 2N sections at all three lengths, with 4N at 100 and 1000 um, and with a 1 ps step in place of 5 ps at all three lengths. 4N is left out at 3000 um because an RLC run with 24 sections at that length took 74 to 103 minutes before RLC decks got their zero capacitors (section "Cost of a long RLC run"). It now takes about 1.5 to 2.5 minutes, and 4N there has not been run. The falling edge, whose pushout the net derate of each edge is fitted to, has 2N and the 1 ps step at 100 and 1000 um at tt. ``haloop run studies/convergence.toml`` writes reports/convergence.md, which names its commit, the ngspice version and the corners, and gives every change.
 
 A change is (refined - base) / base. The wire model counts as converged at a length when every change of the far-end delay is within 1 % and every change of the far-end glitch within 2 %, at both corners and in both patterns and models. The count used at a length is the least count whose change to every finer count run there is within these limits, and a length where no count qualifies is reported as "none shown". The step is judged the same way. Path delays, slews and receiver glitches are reported without a limit. u is the largest change of the noise ratio under any refinement, in units of the ratio, and it is the numerical uncertainty that the threshold search will add to 1.
 
-In the run that reports/convergence.md names (commit 8af9858, ngspice-45, tt and ss), every change stayed within the limits, so the letter's count is kept at every length and so is the 5 ps step. The largest changes of that run are listed below. The rising figures repeat those of the earlier run at commit a8a2f2a to the last digit shown.
+In the run at commit 8af9858 (ngspice-45, tt and ss), every change stayed within the limits, so the letter's count is kept at every length and so is the 5 ps step. The largest changes of that run are listed below. The rising figures repeat those of the earlier run at commit a8a2f2a to the last digit shown.
 
 .. list-table:: Largest changes, run of studies/convergence.toml at commit 8af9858
    :header-rows: 1
@@ -1483,6 +1499,8 @@ In the run that reports/convergence.md names (commit 8af9858, ngspice-45, tt and
      - +0.09 % (tt, 100 um, RLC)
 
 The noise ratio moved by at most 0.00126, under the 1 ps step on the falling edge at 100 um at tt (1.01327 to 1.01453), so u = 0.00126. The rising edge alone gives 0.00045 (tt, 1000 um, 4N). The receiver output glitch, which has no limit, moved by up to 1.72 % under the 1 ps step. The 128 runs took 11.5 run-hours on six workers, in two processes of three, one for each corner, while other work shared the machine. At 3000 um an RLC run took 393 to 713 s with N, 2020 to 3137 s with the 1 ps step and 4446 to 6180 s with 2N.
+
+The study was run again at commit f9d2f0c, with the zero capacitors in every RLC deck, from an empty cache at ``-j 4`` while the noise sweep ran on four other cores. The report that it wrote, reports/convergence.md, equals the one of commit 8af9858 in every line but the commit. The 128 runs took 1662 s (88.8 run-minutes), and at 3000 um an RLC run took 52 to 95 s with N, 258 to 393 s with the 1 ps step and 86 to 150 s with 2N.
 
 Independent checks
 ------------------

@@ -35,6 +35,6 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `haloop bench STUDY.toml` | runs the study at one corner (signoff's, under signoff) and prints each figure as `name = value` |
 | `haloop goals STUDY.toml BENCH` | prints the signoff rows that record every bus and sta figure of a bench (signoff/haloop-bus.toml, signoff/haloop-sta-paths.toml) |
 
-The noise sweep (studies/noise.toml), the convergence study (studies/convergence.toml, about 12 run-hours), the lower-supply study (studies/lowv.toml, 0.50 V) and the study of wires past the kit's tables (studies/sta.toml) are run outside CI. The three checks against an independent reference (loop inductance, RC delay and RC glitch) run in the unit tests, and `haloop bench studies/checks.toml` prints their figures.
+The noise sweep (studies/noise.toml), the convergence study (studies/convergence.toml, about 90 run-minutes), the lower-supply study (studies/lowv.toml, 0.50 V) and the study of wires past the kit's tables (studies/sta.toml) are run outside CI. The three checks against an independent reference (loop inductance, RC delay and RC glitch) run in the unit tests, and `haloop bench studies/checks.toml` prints their figures.
 
 Runs go to build/runs, where each worker (`-j`, default 2) holds a folder of its own under a lock, so two processes can share a checkout. Successful runs are cached in build/cache. The reference manual is doc/manual.rst, and the design review table is doc/design_review.rst.
