@@ -766,7 +766,7 @@ The window of Ismail, Friedman and Neves (Figures of merit to characterize the i
 
 A comment line names each threshold in words. studies/ci-noise.toml holds the CI sample, the R pair on m6 at tt, rising edge, at 250 and 500 um, with the level 1.01, whose crossing lies well clear of u on either side. The crossings of 1 and of 1 + u lie at or below 250 um there, and the ratio at 100 um (1.00018) lies within u of 1 + u, so neither is a CI case. ``haloop bench studies/ci-noise.toml`` at commit b928e3c read the ratio at 1.00798 at 250 um and 1.02016 at 500 um, and bisected the crossing of 1.01 in four steps (375, 313, 282 and 298 um) to 291.55 um between 282 and 298 um, in eight runs. The straight line through the sweep's two ratios gives 291.54 um, a hand figure against which the row ``noise_sweep_gap`` holds the bisected crossing to 25 um (the gap was 0.018 um).
 
-reports/noise.md, with its figures in reports/noise/, was written by ``haloop run studies/noise.toml`` from the cache of its run at commit f9d2f0c. That run made the 80 runs of the sweep, 24 bisection runs and the two runs of the loop check in 516 s at ``-j 4`` from an empty cache, while the convergence study ran on four other cores. A run at commit f634b76, before RLC decks got their zero capacitors, gave the same thresholds in 1137 s. They are these.
+reports/noise.md, with its figures in reports/noise/, was written at commit 8056cd6 by ``haloop run studies/noise.toml`` from the cache of its run at commit f9d2f0c, whose decks are the same. That run made the 80 runs of the sweep, 24 bisection runs and the two runs of the loop check in 516 s at ``-j 4`` from an empty cache, while the convergence study ran on four other cores. A run at commit f634b76, before RLC decks got their zero capacitors, gave the same thresholds in 1137 s. They are these.
 
 .. list-table:: Threshold lengths of the m6 victim driven by BUFx10_ASAP7_75t_R at tt, run of studies/noise.toml at commit f9d2f0c
    :header-rows: 1
