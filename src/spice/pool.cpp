@@ -410,7 +410,6 @@ fs::path entry_path(const fs::path& cache, const std::string& key)
 
 std::atomic<unsigned long> temporary_count{0};
 
-// written under a temporary name and renamed, so an interrupted write leaves no entry
 // appends one line in a single write, so that lines of several processes don't interleave
 void record_time(const fs::path& root, const std::string& line)
 {
@@ -437,6 +436,7 @@ void record_time(const fs::path& root, const std::string& line)
     }
 }
 
+// written under a temporary name and renamed, so an interrupted write leaves no entry
 void store(const fs::path& cache, const std::string& key, const std::vector<std::string>& lines)
 {
     const auto entry = entry_path(cache, key);

@@ -98,6 +98,22 @@ TEST_CASE("a cost law that can't be fitted is refused", "[cost]")
             one_step.push_back(run);
     CHECK_THROWS_AS(fit_cost(one_step), Error);
 
+    // eight runs of each model fit, seven don't; every term varies in both sets
+    std::vector<RunTime> eight, seven;
+    for (const auto& model : {0.0, 1.0}) {
+        int taken = 0;
+        for (const auto& run : runs)
+            if (run.facts.at("rlc") == model && taken < 8 &&
+                (taken < 6 || run.facts.at("stop_ps") != 500)) {
+                eight.push_back(run);
+                if (taken < 7)
+                    seven.push_back(run);
+                ++taken;
+            }
+    }
+    CHECK_NOTHROW(fit_cost(eight));
+    CHECK_THROWS_AS(fit_cost(seven), Error);
+
     auto mixed = runs;
     mixed.back().workers = 6;
     CHECK_THROWS_AS(fit_cost(mixed), Error);

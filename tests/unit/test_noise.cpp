@@ -261,6 +261,9 @@ TEST_CASE("the noise sweep's study keys", "[noise]")
     refused("lengths_um = [250, 500]\npatterns = [\"a\"]", source);
     refused("lengths_um = [250, 500, 250]\npatterns = [\"b\"]", source);
     refused(good_bus, source + "levels = [1.0]");
+    refused(good_bus, source + "levels = [10.0]");
+    CHECK_NOTHROW(read_study(scratch_file("haloop_noise_study", "edge.toml",
+                                          study_text(good_bus, source + "levels = [1.0001, 9.99]"))));
     refused(good_bus, source + "levels = [1.05, 1.05]");
     refused(good_bus, source + "levels = [1.05]\nsteps = 3");
     refused(good_bus, "levels = [1.05]");
