@@ -317,11 +317,14 @@ void write_noise_ratio(Writer& writer, std::vector<std::string>& missing)
                     csv += fmt::format("{:g},{:.6f}\n", point.length, point.ratio);
                 writer.file(name + ".csv", csv);
                 plot.series.push_back({name + ".csv", series_title(run.corner, pair, layer, curve.edge)});
-                std::string marks = "length_um,level\n";
+                // a curve that crosses no level gets no marks, so that gnuplot reads no empty file
+                std::string marks;
                 for (const auto& found : curve.thresholds)
                     for (const auto& crossing : found.crossings)
                         marks += fmt::format("{:.1f},{:.6f}\n", crossing.interpolated(found.level), found.level);
-                writer.file(name + "_crossings.csv", marks);
+                if (marks.empty())
+                    continue;
+                writer.file(name + "_crossings.csv", "length_um,level\n" + marks);
                 plot.marks.push_back({name + "_crossings.csv", fmt::format("crossings, {}", bus::wave_name(curve.edge))});
             }
             for (size_t level = 0; level < noise->levels.size(); ++level)

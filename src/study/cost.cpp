@@ -49,6 +49,10 @@ ModelCost fit_model(const std::vector<const RunTime*>& runs, const std::string& 
     Eigen::VectorXd times(runs.size());
     for (std::size_t k = 0; k < runs.size(); ++k) {
         const auto& facts = runs[k]->facts;
+        for (const auto* key : {"stop_ps", "sections", "step_ps"})
+            if (!(facts.at(key) > 0))
+                throw Error(fmt::format("run {} of times.csv has {} = {}, and the law takes its logarithm",
+                                        runs[k]->name, key, facts.at(key)));
         terms(k, 0) = 1;
         terms(k, 1) = std::log(facts.at("stop_ps") / 1000);
         terms(k, 2) = std::log(facts.at("sections"));

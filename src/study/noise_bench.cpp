@@ -66,10 +66,7 @@ std::map<std::tuple<size_t, double>, double> bisection_round(const BusSweep& swe
                     points.push_back(point);
         if (points.empty())
             continue;
-        auto part = plan_pair(source, pair, std::move(points));
-        plan.points.insert(plan.points.end(), part.points.begin(), part.points.end());
-        plan.decks.insert(plan.decks.end(), part.decks.begin(), part.decks.end());
-        plan.receiver_inverting.insert(plan.receiver_inverting.end(), part.points.size(), part.receiver_inverting);
+        append(plan, plan_pair(source, pair, std::move(points)));
     }
     runs += plan.decks.size();
     auto outcome = bus_outcome(plan, spice::run_all(plan.decks, settings));

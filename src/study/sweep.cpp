@@ -41,12 +41,16 @@ BusPlan plan_bus(const Source& source, const BusSweep& sweep, const std::vector<
                 if (refinement.runs_at(point, source.corner.name))
                     points.push_back(refined(point, refinement));
         }
-        auto part = plan_pair(source, pair, std::move(points));
-        plan.points.insert(plan.points.end(), part.points.begin(), part.points.end());
-        plan.decks.insert(plan.decks.end(), part.decks.begin(), part.decks.end());
-        plan.receiver_inverting.insert(plan.receiver_inverting.end(), part.points.size(), part.receiver_inverting);
+        append(plan, plan_pair(source, pair, std::move(points)));
     }
     return plan;
+}
+
+void append(BusPlan& plan, const PairPlan& part)
+{
+    plan.points.insert(plan.points.end(), part.points.begin(), part.points.end());
+    plan.decks.insert(plan.decks.end(), part.decks.begin(), part.decks.end());
+    plan.receiver_inverting.insert(plan.receiver_inverting.end(), part.points.size(), part.receiver_inverting);
 }
 
 std::vector<bus::BusPoint> sweep_points(const BusSweep& sweep)

@@ -37,6 +37,9 @@ struct PairPlan {
 };
 PairPlan plan_pair(const Source& source, const Pair& pair, std::vector<bus::BusPoint> points);
 
+// adds one pair's points and decks to a plan of several pairs
+void append(BusPlan& plan, const PairPlan& part);
+
 // the sweep's points in order, each followed by its refined runs
 BusPlan plan_bus(const Source& source, const BusSweep& sweep, const std::vector<Refinement>& refinements = {});
 

@@ -114,6 +114,10 @@ TEST_CASE("a cost law that can't be fitted is refused", "[cost]")
     CHECK_NOTHROW(fit_cost(eight));
     CHECK_THROWS_AS(fit_cost(seven), Error);
 
+    auto no_stop = runs;
+    no_stop.back().facts["stop_ps"] = 0;
+    CHECK_THROWS_AS(fit_cost(no_stop), Error);
+
     auto mixed = runs;
     mixed.back().workers = 6;
     CHECK_THROWS_AS(fit_cost(mixed), Error);
