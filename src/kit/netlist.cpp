@@ -2,12 +2,17 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <map>
+#include <optional>
 #include <sstream>
 #include <string_view>
 #include <unordered_map>
 #include <unordered_set>
+#include <utility>
+#include <vector>
 
 #include <fmt/format.h>
 
@@ -24,6 +29,9 @@ using text::starts_with;
 using text::ends_with;
 
 constexpr std::size_t wrap_width = 100;
+
+// ohm; the kit's smallest real resistor is 30.9 mohm, and its extraction shorts are 10 uohm
+constexpr double short_resistance = 1e-3;
 
 struct Line {
     std::vector<std::string> tokens;
@@ -169,6 +177,48 @@ void append(std::string& text, const std::vector<std::string>& tokens) {
     text += '\n';
 }
 
+// a plain number with an optional SPICE scale factor (1e-05, 10m, 2.5k), or nothing
+std::optional<double> spice_value(const std::string& token) {
+    const char* start = token.c_str();
+    char* end = nullptr;
+    double value = std::strtod(start, &end);
+    if (end == start || !std::isfinite(value)) return std::nullopt;
+
+    auto rest = lower(std::string_view(end));
+    static const std::vector<std::pair<std::string, double>> scales = {
+        {"meg", 1e6}, {"t", 1e12}, {"g", 1e9}, {"k", 1e3}, {"m", 1e-3},
+        {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}};
+    for (const auto& [suffix, scale] : scales) {
+        if (starts_with(rest, suffix)) {
+            value *= scale;
+            rest.erase(0, suffix.size());
+            break;
+        }
+    }
+    bool unit = std::all_of(rest.begin(), rest.end(), [](char c) { return std::isalpha(static_cast<unsigned char>(c)); });
+    return unit ? std::optional<double>(value) : std::nullopt;
+}
+
+// nodes joined by shorts, so that a loop of shorts is caught before ngspice sees it
+class Shorts {
+public:
+    bool join(const std::string& first, const std::string& second) {
+        auto a = root(lower(first));
+        auto b = root(lower(second));
+        if (a == b) return false;
+        parent[a] = b;
+        return true;
+    }
+
+private:
+    std::string root(std::string node) {
+        while (parent.count(node) && parent[node] != node) node = parent[node];
+        return node;
+    }
+
+    std::map<std::string, std::string> parent;
+};
+
 std::string model_suffix(const std::string& flavour) {
     if (flavour == "R") return "_rvt";
     if (flavour == "L") return "_lvt";
@@ -235,9 +285,38 @@ CellNetlist read_cell(const std::filesystem::path& file, const std::string& cell
         header.insert(header.end(), circuit->header.begin(), circuit->header.end());
         append(result.text, header);
 
+        std::unordered_set<std::string> names;
+        for (const auto& line : circuit->body) names.insert(lower(line.tokens.front()));
+        Shorts shorts;
+
         for (const auto& line : circuit->body) {
             auto tokens = line.tokens;
             auto kind = std::tolower(static_cast<unsigned char>(tokens.front().front()));
+            if (kind == 'r') {
+                if (tokens.size() < 4)
+                    throw Error(fmt::format("{}:{}: resistor {} of {} has no value", file.string(), line.number,
+                                            tokens.front(), circuit->name));
+                auto value = spice_value(tokens[3]);
+                if (!value)
+                    throw Error(fmt::format("{}:{}: resistor {} of {} has the value '{}', which is not a number",
+                                            file.string(), line.number, tokens.front(), circuit->name, tokens[3]));
+                if (*value < short_resistance) {
+                    // the extractor's 10 uohm links put 1e5 S between two nodes, and near the supply a
+                    // voltage's last bit across them is more current than ngspice's abstol, so Newton
+                    // fails; a zero-volt source is the same short with a well-scaled row
+                    auto source = "V" + tokens.front();
+                    if (names.count(lower(source)))
+                        throw Error(fmt::format("{}:{}: resistor {} of {} would become {}, which {} already holds",
+                                                file.string(), line.number, tokens.front(), circuit->name, source,
+                                                circuit->name));
+                    if (!shorts.join(tokens[1], tokens[2]))
+                        throw Error(fmt::format("{}:{}: resistor {} of {} closes a loop of resistors below {} ohm "
+                                                "between {} and {}", file.string(), line.number, tokens.front(),
+                                                circuit->name, short_resistance, tokens[1], tokens[2]));
+                    append(result.text, {source, tokens[1], tokens[2], "0"});
+                    continue;
+                }
+            }
             if (kind == 'm' || kind == 'n') {
                 // ngspice binds OSDI models only to N instances, and BSIM-CMG takes nfin
                 // and refuses W

@@ -181,3 +181,66 @@ TEST_CASE("kit the first cells in the kit netlist", "[kit][pdk]") {
 
     REQUIRE_THROWS_AS(read_cell(kit_netlist("L"), "BUFx10_ASAP7_75t_R"), haloop::Error);
 }
+
+namespace {
+
+// a buffer whose internal net holds links of the given values, as the kit's extraction writes them
+CellNetlist links(const std::vector<std::string>& resistors) {
+    std::string text = ".subckt LINKx1_ASAP7_75t_R VSS VDD A Y\n"
+                       "M0 Y A VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3\n";
+    for (const auto& line : resistors) text += line + " $l=1.36e-08 $X=0.108\n";
+    text += ".ends\n";
+    auto file = scratch_file("links.sp");
+    std::ofstream(file) << text;
+    auto cell = read_cell(file, "LINKx1_ASAP7_75t_R");
+    std::filesystem::remove_all(file.parent_path());
+    return cell;
+}
+
+std::vector<std::string> elements(const CellNetlist& cell, char kind) {
+    std::vector<std::string> result;
+    for (const auto& line : lines(cell.text))
+        if (!line.empty() && std::tolower(static_cast<unsigned char>(line[0])) == kind) result.push_back(line);
+    return result;
+}
+
+}  // namespace
+
+TEST_CASE("kit resistors below 1 mohm are written as zero-volt sources", "[kit]") {
+    auto cell = links({"r72 7 19 1e-05", "r73 6 17 0.00099", "r74 6 7 0.001", "r1 19 7 0.555556",
+                       "r2 8 9 0.5m", "r3 9 10 1m", "r4 10 11 10uohm", "r5 11 12 0.0308642"});
+    CHECK(elements(cell, 'v') == std::vector<std::string>{"Vr72 7 19 0", "Vr73 6 17 0", "Vr2 8 9 0",
+                                                          "Vr4 10 11 0"});
+    CHECK(elements(cell, 'r') == std::vector<std::string>{"r74 6 7 0.001", "r1 19 7 0.555556", "r3 9 10 1m",
+                                                          "r5 11 12 0.0308642"});
+}
+
+TEST_CASE("kit a loop of shorts, a taken source name and a garbled value are refused", "[kit]") {
+    REQUIRE_THROWS_MATCHES(links({"r1 6 7 1e-05", "r2 7 6 1e-05"}), haloop::Error,
+                           MessageMatches(ContainsSubstring("r2") && ContainsSubstring("loop")));
+    REQUIRE_THROWS_MATCHES(links({"r1 6 7 1e-05", "r2 7 8 1e-05", "r3 8 6 1e-05"}), haloop::Error,
+                           MessageMatches(ContainsSubstring("r3") && ContainsSubstring("loop")));
+    REQUIRE_THROWS_MATCHES(links({"r1 6 6 1e-05"}), haloop::Error, MessageMatches(ContainsSubstring("loop")));
+    REQUIRE_THROWS_MATCHES(links({"Vr1 6 8 0", "r1 6 7 1e-05"}), haloop::Error,
+                           MessageMatches(ContainsSubstring("Vr1")));
+    REQUIRE_THROWS_MATCHES(links({"r1 6 7 abc"}), haloop::Error,
+                           MessageMatches(ContainsSubstring("r1") && ContainsSubstring("'abc'")));
+    REQUIRE_THROWS_MATCHES(links({"r1 6 7 1e-05x2"}), haloop::Error, MessageMatches(ContainsSubstring("'1e-05x2'")));
+    REQUIRE_THROWS_MATCHES(links({"r1 6 7"}), haloop::Error, MessageMatches(ContainsSubstring("no value")));
+
+    // a short and a real resistor in parallel, as in the kit, close no loop of shorts
+    CHECK(elements(links({"r1 6 7 1e-05", "r2 7 6 0.555556"}), 'v').size() == 1);
+}
+
+TEST_CASE("kit only BUFx4f of the study cells holds extraction shorts", "[kit][pdk]") {
+    for (const auto& cell : {"BUFx4f_ASAP7_75t_SL", "BUFx4f_ASAP7_75t_R"}) {
+        INFO(cell);
+        auto netlist = read_cell(kit_netlist(flavour(cell)), cell);
+        CHECK(elements(netlist, 'v') == std::vector<std::string>{"Vr72 7 19 0", "Vr73 6 17 0"});
+    }
+    for (const auto& cell : {"BUFx10_ASAP7_75t_R", "INVx8_ASAP7_75t_L", "NAND2xp5_ASAP7_75t_R",
+                             "AOI21xp5_ASAP7_75t_SL", "XOR2xp5_ASAP7_75t_L"}) {
+        INFO(cell);
+        CHECK(elements(read_cell(kit_netlist(flavour(cell)), cell), 'v').empty());
+    }
+}
