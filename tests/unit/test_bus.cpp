@@ -3,6 +3,7 @@
 #include <set>
 #include <sstream>
 
+#include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 
 #include "bus/netlist.hpp"
@@ -221,4 +222,16 @@ TEST_CASE("an RLC deck joins every pair of conductors at each inner position by 
         CHECK(valued == 0);
     }
     CHECK(pairs == 1540);
+}
+
+TEST_CASE("stop time is the ramp and five Elmore delays of a long wire")
+{
+    bus::BusPoint point;
+    point.length = 3000;
+    point.driver_resistance = 50;
+    point.load = 2;
+    point.ramp = 80;
+
+    // 20 + 80 + 5 x (50 x (1140 + 2) + 750 x 1140 / 2 + 750 x 2) x 1e-3 = 100 + 5 x 486.1 ps
+    REQUIRE(bus::stop_time(bus::Geometry{}, point) == Catch::Approx(2530.5).epsilon(1e-9));
 }

@@ -1,3 +1,5 @@
+#include <vector>
+
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 
@@ -48,6 +50,30 @@ TEST_CASE("window lengths are refused outside the legal range")
     } catch (const Error& error) {
         REQUIRE(std::string(error.what()).find("shortest legal length") != std::string::npos);
     }
+}
+
+TEST_CASE("the shortest legal length takes the widest pair when that pair holds the first conductor")
+{
+    auto bar = [](const char* name, double x, double y) {
+        wire::Conductor conductor;
+        conductor.name = name;
+        conductor.x = x;
+        conductor.y = y;
+        conductor.width = 0.3;
+        conductor.thickness = 0.33;
+        conductor.resistance = 0.25;
+        return conductor;
+    };
+
+    // pairs 3 um, 10 um and 8.54 um apart, the widest being the first and the third
+    std::vector<wire::Conductor> conductors = {bar("a", 0, 0), bar("b", 3, 0), bar("c", 6, 8)};
+
+    // hand value e d / 2 with d = 10 um: 2.718281828459045 x 10 / 2
+    double limit = wire::shortest_length(conductors);
+    REQUIRE(limit == Catch::Approx(13.591409142295225).epsilon(1e-9));
+
+    REQUIRE_THROWS_AS(wire::build_ladder(conductors, {}, 13.591409142295225 * 0.999, 2, false), Error);
+    REQUIRE_NOTHROW(wire::build_ladder(conductors, {}, 13.591409142295225 * 1.001, 2, true));
 }
 
 namespace {
