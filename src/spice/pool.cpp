@@ -20,7 +20,6 @@
 #include <openssl/evp.h>
 #include <signal.h>
 #include <spawn.h>
-#include <sys/file.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -44,9 +43,6 @@ namespace fs = std::filesystem;
 // raised whenever an older entry can no longer be trusted; entries of format 1 were
 // written while two processes could share a run folder, so any of them may hold another deck's figures
 constexpr const char* cache_format = "2";
-
-// a count, not a time: a pool takes the first of these run folders that no process holds
-constexpr int run_folder_limit = 256;
 
 // ngspice children of every pool in this process, read by the signal handler
 constexpr int child_slot_count = 256;
@@ -481,36 +477,6 @@ void store(const fs::path& cache, const std::string& key, const std::vector<std:
 }
 
 }  // namespace
-
-HeldFolder::HeldFolder(const fs::path& root)
-{
-    for (int index = 0; index < run_folder_limit; ++index) {
-        const auto candidate = root / ("w" + std::to_string(index));
-        fs::create_directories(candidate);
-        const auto lock_path = candidate / "lock";
-        const int file = open(lock_path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
-        if (file < 0) {
-            throw Error("cannot open " + lock_path.string() + ": " + std::strerror(errno));
-        }
-        if (flock(file, LOCK_EX | LOCK_NB) == 0) {
-            descriptor = file;
-            path = candidate;
-            return;
-        }
-        const int error = errno;
-        close(file);
-        if (error != EWOULDBLOCK && error != EINTR) {
-            throw Error("cannot lock " + lock_path.string() + ": " + std::strerror(error));
-        }
-    }
-    throw Error("every run folder w0 to w" + std::to_string(run_folder_limit - 1) + " under " + root.string() +
-                " is held by another process");
-}
-
-HeldFolder::~HeldFolder()
-{
-    close(descriptor);
-}
 
 int run_tool(const std::vector<std::string>& arguments, const fs::path& folder, const fs::path& log)
 {
