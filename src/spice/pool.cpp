@@ -5,7 +5,6 @@
 #include <cctype>
 #include <cerrno>
 #include <chrono>
-#include <cstdint>
 #include <cstdlib>
 #include <cstring>
 #include <iostream>
@@ -23,11 +22,10 @@
 
 #include "error.hpp"
 #include "text.hpp"
+#include "spice/batch.hpp"
 #include "spice/cache.hpp"
 #include "spice/child.hpp"
 #include "spice/measure.hpp"
-
-extern char** environ;
 
 namespace haloop::spice {
 
@@ -58,88 +56,6 @@ struct Group {
     std::vector<std::string> measures;  // union over the members
 };
 
-// what every run of a batch shares: the run folder setup, the child environment, ngspice and its version
-class Batch {
-public:
-    explicit Batch(const PoolSettings& settings) : root(fs::absolute(settings.run_root))
-    {
-        fs::create_directories(root);
-        version_log = root / "ngspice-version.log";
-        spiceinit = "set num_threads=1\n";
-        if (!settings.osdi.empty()) {
-            osdi = fs::absolute(settings.osdi);
-            spiceinit += "osdi " + osdi.string() + "\n";
-        }
-
-        // child environment
-        for (char** variable = environ; *variable != nullptr; ++variable) {
-            const std::string text = *variable;
-            if (text.rfind("OMP_NUM_THREADS=", 0) != 0 && text.rfind("SPICE_USERINIT_DIR=", 0) != 0) {
-                variables.push_back(text);
-            }
-        }
-        variables.push_back("OMP_NUM_THREADS=1");
-        for (auto& variable : variables) {
-            environment.push_back(variable.data());
-        }
-        environment.push_back(nullptr);
-
-        // ngspice and its version
-        const auto see = ", see " + version_log.string();
-        const auto found = find_program(settings.ngspice);
-        if (!found) {
-            const auto reason = "ngspice (" + settings.ngspice + ") not found";
-            write_text(version_log, reason + "\n");
-            failure = reason + see;
-            return;
-        }
-        program = *found;
-        // two processes may start together, so each writes its own file and renames it
-        const auto own_log = root / ("ngspice-version.log." + std::to_string(getpid()) + "." +
-                                     std::to_string(reinterpret_cast<std::uintptr_t>(this)));
-        const auto exit = run_program({program, "-v"}, root, own_log, environment);
-        const auto printed = read_text(own_log).value_or("");
-        std::error_code ignored;
-        fs::rename(own_log, version_log, ignored);
-        if (exit.error != 0) {
-            failure = "cannot start " + program + ": " + std::strerror(exit.error) + see;
-            return;
-        }
-        std::istringstream text(printed);
-        for (std::string line; std::getline(text, line);) {
-            if (line.find("ngspice") != std::string::npos) {
-                version = line;
-                break;
-            }
-        }
-        if (version.empty()) {
-            failure = program + " -v printed no version line" + see;
-        }
-    }
-    Batch(const Batch&) = delete;
-    Batch& operator=(const Batch&) = delete;
-
-    std::string key(const Deck& deck, std::map<fs::path, std::string>& digests) const
-    {
-        if (osdi.empty()) {
-            return deck_key(deck, spiceinit, version, digests);
-        }
-        auto loaded = deck;
-        loaded.loads.push_back(osdi);
-        return deck_key(loaded, spiceinit, version, digests);
-    }
-
-    fs::path root;
-    fs::path osdi;
-    fs::path version_log;
-    std::string spiceinit;
-    std::vector<std::string> variables;
-    std::vector<char*> environment;  // points into variables
-    std::string program;
-    std::string version;
-    std::string failure;  // why ngspice cannot be used, empty when it can
-};
-
 // appends one line in a single write, so that lines of several processes don't interleave
 void record_time(const fs::path& root, const std::string& line)
 {
@@ -167,15 +83,6 @@ void record_time(const fs::path& root, const std::string& line)
 }
 
 }  // namespace
-
-std::string ngspice_version(const PoolSettings& settings)
-{
-    Batch batch(settings);
-    if (!batch.failure.empty()) {
-        throw Error(batch.failure);
-    }
-    return batch.version;
-}
 
 std::string log_title(const std::string& log)
 {
@@ -427,11 +334,6 @@ std::string run_time_line(const Deck& deck, double seconds, int workers)
         facts += (facts.empty() ? "" : " ") + key + "=" + number(value);
     }
     return deck.name + "," + number(seconds, 4) + "," + std::to_string(workers) + "," + facts;
-}
-
-std::string version_text(const std::string& line)
-{
-    return line.substr(std::min(line.find_first_not_of("* "), line.size()));
 }
 
 std::vector<bool> cached_flags(const std::vector<Deck>& decks, const PoolSettings& settings)
