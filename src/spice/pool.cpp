@@ -5,7 +5,6 @@
 #include <cctype>
 #include <cerrno>
 #include <chrono>
-#include <cstdlib>
 #include <cstring>
 #include <iostream>
 #include <memory>
@@ -82,57 +81,75 @@ void record_time(const fs::path& root, const std::string& line)
     }
 }
 
-}  // namespace
-
-std::string log_title(const std::string& log)
+// why a run failed, judged from its exit and its log in this order; empty when both are sound
+std::string judge_log(const Exit& exit, const std::string& text, const std::string& title, const std::string& program,
+                      const std::string& see)
 {
-    std::istringstream lines(log);
-    for (std::string line; std::getline(lines, line);) {
-        const auto text = trim(line);
-        if (text::starts_with(text, "Circuit:")) {
-            return trim(text.substr(8));
-        }
+    const auto errors = error_lines(text);
+    const auto shown = log_title(text);
+
+    std::string reason;
+    if (caught_stop_signal() != 0) {
+        reason = "stopped by signal " + std::to_string(caught_stop_signal()) + see;
+    } else if (exit.error != 0) {
+        reason = "cannot run " + program + ": " + std::strerror(exit.error) + see;
+    } else if (WIFSIGNALED(exit.status)) {
+        reason = "ngspice was killed by signal " + std::to_string(WTERMSIG(exit.status)) + see;
+    } else if (!errors.empty()) {
+        reason = "ngspice printed an error (" + errors.front() + ")" + see;
+    } else if (!WIFEXITED(exit.status) || WEXITSTATUS(exit.status) != 0) {
+        reason = "ngspice exited with status " + std::to_string(WEXITSTATUS(exit.status)) + see;
+    } else if (shown.empty()) {
+        reason = "the log shows no deck title" + see;
+    } else if (lower(shown) != lower(title)) {  // ngspice prints the title in lower case
+        reason = "the log shows the title \"" + shown + "\", not this deck's \"" + title + "\"" + see;
     }
-    return "";
+    return reason;
 }
 
-std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& settings)
-{
-    if (settings.jobs < 1) {
-        throw Error("jobs must be at least 1, not " + std::to_string(settings.jobs));
+// one call of run_all: its decks, their results and the progress lines
+class Pool {
+public:
+    Pool(const std::vector<Deck>& decks, const PoolSettings& settings, const Batch& batch,
+         std::vector<Result>& results)
+        : decks(decks), settings(settings), batch(batch), results(results)
+    {
     }
 
-    std::vector<Result> results(decks.size());
-    for (std::size_t index = 0; index < decks.size(); ++index) {
-        results[index].name = decks[index].name;
-    }
-    if (decks.empty()) {
-        return results;
-    }
-    const PoolGuard guard;
+    void report(std::size_t index, const std::string& text);
+    std::vector<Group> group_by_key();
+    std::vector<const Group*> take_cache_hits(const std::vector<Group>& groups);
+    void run_pending(const std::vector<const Group*>& pending);
+
+private:
+    void run_worker(const std::vector<const Group*>& pending, std::atomic<std::size_t>& next);
+    void run_group(const Group& group, const HeldFolder& folder);
+    std::string run_deck(const Group& group, const HeldFolder& folder, const fs::path& log);
+    std::string take_measures(const Group& group, const std::string& text, const std::string& see);
+    void fail_group(const Group& group, const std::string& reason, const std::string& status);
+
+    const std::vector<Deck>& decks;
+    const PoolSettings& settings;
+    const Batch& batch;
+    std::vector<Result>& results;
 
     // progress
     std::mutex output;
     std::size_t finished = 0;
-    const auto report = [&](std::size_t index, const std::string& text) {
-        std::lock_guard<std::mutex> lock(output);
-        ++finished;
-        if (settings.progress) {
-            std::cerr << fmt::format("[{}/{}] {} {}\n", finished, decks.size(), decks[index].name, text);
-        }
-    };
+};
 
-    const Batch batch(settings);
-    if (!batch.failure.empty()) {
-        for (std::size_t index = 0; index < decks.size(); ++index) {
-            results[index].reason = batch.failure;
-            results[index].log = batch.version_log;
-            report(index, "failed");
-        }
-        return results;
+void Pool::report(std::size_t index, const std::string& text)
+{
+    std::lock_guard<std::mutex> lock(output);
+    ++finished;
+    if (settings.progress) {
+        std::cerr << fmt::format("[{}/{}] {} {}\n", finished, decks.size(), decks[index].name, text);
     }
+}
 
-    // keys, with equal keys in one group
+// keys, with equal keys in one group
+std::vector<Group> Pool::group_by_key()
+{
     std::vector<Group> groups;
     std::map<std::string, std::size_t> group_of_key;
     std::map<fs::path, std::string> digests;
@@ -162,8 +179,12 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
             }
         }
     }
+    return groups;
+}
 
-    // cache hits (an entry that lacks a measure is run again)
+// cache hits (an entry that lacks a measure is run again)
+std::vector<const Group*> Pool::take_cache_hits(const std::vector<Group>& groups)
+{
     std::vector<const Group*> pending;
     for (const auto& group : groups) {
         const auto entry = entry_path(settings.cache, group.key);
@@ -193,116 +214,14 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
             pending.push_back(&group);
         }
     }
+    return pending;
+}
 
-    const auto run_group = [&](const Group& group, const HeldFolder& folder) {
-        const auto& deck = decks[group.members.front()];
-        const auto log = folder.path / log_name(deck.name);
-        std::string reason;
-        const auto start = std::chrono::steady_clock::now();
-
-        try {
-            const auto text_written = titled_text(deck, group.key);
-            const auto title = trim(text_written.substr(0, text_written.find('\n')));
-            write_text(folder.path / "deck.sp", text_written);
-            const auto exit =
-                run_program({batch.program, "-b", "deck.sp"}, folder.path, log, batch.environment, folder.descriptor);
-            const auto text = read_text(log).value_or("");
-            const auto errors = error_lines(text);
-            const auto shown = log_title(text);
-            const auto see = ", see " + log.string();
-
-            if (caught_stop_signal() != 0) {
-                reason = "stopped by signal " + std::to_string(caught_stop_signal()) + see;
-            } else if (exit.error != 0) {
-                reason = "cannot run " + batch.program + ": " + std::strerror(exit.error) + see;
-            } else if (WIFSIGNALED(exit.status)) {
-                reason = "ngspice was killed by signal " + std::to_string(WTERMSIG(exit.status)) + see;
-            } else if (!errors.empty()) {
-                reason = "ngspice printed an error (" + errors.front() + ")" + see;
-            } else if (!WIFEXITED(exit.status) || WEXITSTATUS(exit.status) != 0) {
-                reason = "ngspice exited with status " + std::to_string(WEXITSTATUS(exit.status)) + see;
-            } else if (shown.empty()) {
-                reason = "the log shows no deck title" + see;
-            } else if (lower(shown) != lower(title)) {  // ngspice prints the title in lower case
-                reason = "the log shows the title \"" + shown + "\", not this deck's \"" + title + "\"" + see;
-            } else {
-                std::vector<std::string> lines;
-                try {
-                    parse_measures(text, group.measures, lines);
-                    for (const auto index : group.members) {
-                        results[index].measures = parse_measures(text, decks[index].measures);
-                    }
-                } catch (const Error& error) {
-                    reason = error.what() + see;
-                }
-                if (reason.empty() && caught_stop_signal() == 0) {
-                    try {
-                        store(settings.cache, group.key, lines);
-                    } catch (const std::exception& error) {
-                        std::lock_guard<std::mutex> lock(output);
-                        std::cerr << "cache entry for " << deck.name << " not written: " << error.what() << "\n";
-                    }
-                }
-            }
-        } catch (const std::exception& error) {
-            reason = error.what();
-        }
-
-        const std::chrono::duration<double> seconds = std::chrono::steady_clock::now() - start;
-        if (reason.empty()) {
-            try {
-                record_time(settings.run_root, run_time_line(deck, seconds.count(), settings.jobs));
-            } catch (const std::exception& error) {
-                std::lock_guard<std::mutex> lock(output);
-                std::cerr << "run time of " << deck.name << " not recorded: " << error.what() << "\n";
-            }
-        }
-        for (const auto index : group.members) {
-            auto& result = results[index];
-            result.ok = reason.empty();
-            result.cached = false;
-            result.reason = reason;
-            result.log = log;
-            if (!result.ok) {
-                result.measures.clear();
-            }
-            auto text = fmt::format("{:.1f} s", seconds.count());
-            if (index != group.members.front()) {
-                text += ", same run as " + deck.name;
-            }
-            report(index, result.ok ? text : text + ", failed");
-        }
-    };
-
-    const auto fail_group = [&](const Group& group, const std::string& reason, const std::string& status) {
-        for (const auto member : group.members) {
-            results[member].reason = reason;
-            report(member, status);
-        }
-    };
-
-    // workers
+// workers
+void Pool::run_pending(const std::vector<const Group*>& pending)
+{
     std::atomic<std::size_t> next{0};
-    const auto work = [&]() {
-        std::unique_ptr<HeldFolder> folder;
-        std::string setup_error;
-        try {
-            folder = std::make_unique<HeldFolder>(batch.root);
-            write_text(folder->path / ".spiceinit", batch.spiceinit);
-        } catch (const std::exception& error) {
-            setup_error = error.what();
-        }
-
-        for (auto index = next++; index < pending.size(); index = next++) {
-            if (const int signal = caught_stop_signal(); signal != 0) {
-                fail_group(*pending[index], "not run, stopped by signal " + std::to_string(signal), "not run");
-            } else if (setup_error.empty()) {
-                run_group(*pending[index], *folder);
-            } else {
-                fail_group(*pending[index], "cannot set up a run folder: " + setup_error, "failed");
-            }
-        }
-    };
+    const auto work = [&]() { run_worker(pending, next); };
 
     const auto count = std::min<std::size_t>(static_cast<std::size_t>(settings.jobs), pending.size());
     std::vector<std::thread> threads;
@@ -321,6 +240,162 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
     if (threads.empty() && count > 0) {
         work();
     }
+}
+
+void Pool::run_worker(const std::vector<const Group*>& pending, std::atomic<std::size_t>& next)
+{
+    std::unique_ptr<HeldFolder> folder;
+    std::string setup_error;
+    try {
+        folder = std::make_unique<HeldFolder>(batch.root);
+        write_text(folder->path / ".spiceinit", batch.spiceinit);
+    } catch (const std::exception& error) {
+        setup_error = error.what();
+    }
+
+    for (auto index = next++; index < pending.size(); index = next++) {
+        if (const int signal = caught_stop_signal(); signal != 0) {
+            fail_group(*pending[index], "not run, stopped by signal " + std::to_string(signal), "not run");
+        } else if (setup_error.empty()) {
+            run_group(*pending[index], *folder);
+        } else {
+            fail_group(*pending[index], "cannot set up a run folder: " + setup_error, "failed");
+        }
+    }
+}
+
+void Pool::run_group(const Group& group, const HeldFolder& folder)
+{
+    const auto& deck = decks[group.members.front()];
+    const auto log = folder.path / log_name(deck.name);
+    const auto start = std::chrono::steady_clock::now();
+    const auto reason = run_deck(group, folder, log);
+
+    const std::chrono::duration<double> seconds = std::chrono::steady_clock::now() - start;
+    if (reason.empty()) {
+        try {
+            record_time(settings.run_root, run_time_line(deck, seconds.count(), settings.jobs));
+        } catch (const std::exception& error) {
+            std::lock_guard<std::mutex> lock(output);
+            std::cerr << "run time of " << deck.name << " not recorded: " << error.what() << "\n";
+        }
+    }
+    for (const auto index : group.members) {
+        auto& result = results[index];
+        result.ok = reason.empty();
+        result.cached = false;
+        result.reason = reason;
+        result.log = log;
+        if (!result.ok) {
+            result.measures.clear();
+        }
+        auto text = fmt::format("{:.1f} s", seconds.count());
+        if (index != group.members.front()) {
+            text += ", same run as " + deck.name;
+        }
+        report(index, result.ok ? text : text + ", failed");
+    }
+}
+
+// the reason the run failed, empty when it ended well
+std::string Pool::run_deck(const Group& group, const HeldFolder& folder, const fs::path& log)
+{
+    const auto& deck = decks[group.members.front()];
+    try {
+        const auto text_written = titled_text(deck, group.key);
+        const auto title = trim(text_written.substr(0, text_written.find('\n')));
+        write_text(folder.path / "deck.sp", text_written);
+        const auto exit =
+            run_program({batch.program, "-b", "deck.sp"}, folder.path, log, batch.environment, folder.descriptor);
+        const auto text = read_text(log).value_or("");
+        const auto see = ", see " + log.string();
+
+        const auto reason = judge_log(exit, text, title, batch.program, see);
+        if (!reason.empty()) {
+            return reason;
+        }
+        return take_measures(group, text, see);
+    } catch (const std::exception& error) {
+        return error.what();
+    }
+}
+
+// the measures of every member, and the cache entry unless a stop came; the reason they failed, else empty
+std::string Pool::take_measures(const Group& group, const std::string& text, const std::string& see)
+{
+    std::vector<std::string> lines;
+    try {
+        parse_measures(text, group.measures, lines);
+        for (const auto index : group.members) {
+            results[index].measures = parse_measures(text, decks[index].measures);
+        }
+    } catch (const Error& error) {
+        return error.what() + see;
+    }
+
+    if (caught_stop_signal() == 0) {
+        try {
+            store(settings.cache, group.key, lines);
+        } catch (const std::exception& error) {
+            std::lock_guard<std::mutex> lock(output);
+            const auto& deck = decks[group.members.front()];
+            std::cerr << "cache entry for " << deck.name << " not written: " << error.what() << "\n";
+        }
+    }
+    return "";
+}
+
+void Pool::fail_group(const Group& group, const std::string& reason, const std::string& status)
+{
+    for (const auto member : group.members) {
+        results[member].reason = reason;
+        report(member, status);
+    }
+}
+
+}  // namespace
+
+std::string log_title(const std::string& log)
+{
+    std::istringstream lines(log);
+    for (std::string line; std::getline(lines, line);) {
+        const auto text = trim(line);
+        if (text::starts_with(text, "Circuit:")) {
+            return trim(text.substr(8));
+        }
+    }
+    return "";
+}
+
+std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& settings)
+{
+    if (settings.jobs < 1) {
+        throw Error("jobs must be at least 1, not " + std::to_string(settings.jobs));
+    }
+
+    std::vector<Result> results(decks.size());
+    for (std::size_t index = 0; index < decks.size(); ++index) {
+        results[index].name = decks[index].name;
+    }
+    if (decks.empty()) {
+        return results;
+    }
+    const PoolGuard guard;
+
+    const Batch batch(settings);
+    Pool pool(decks, settings, batch, results);
+    if (!batch.failure.empty()) {
+        for (std::size_t index = 0; index < decks.size(); ++index) {
+            results[index].reason = batch.failure;
+            results[index].log = batch.version_log;
+            pool.report(index, "failed");
+        }
+        return results;
+    }
+
+    const auto groups = pool.group_by_key();
+    const auto pending = pool.take_cache_hits(groups);
+    pool.run_pending(pending);
     if (const int signal = caught_stop_signal(); signal != 0) {
         throw Stopped(signal);
     }
