@@ -50,6 +50,18 @@ void on_stop_signal(int signal)
     }
 }
 
+// the first free slot, now holding child; none when every slot is taken
+std::atomic<pid_t>* claim_slot(pid_t child)
+{
+    for (auto& candidate : child_slots) {
+        pid_t free = 0;
+        if (candidate.compare_exchange_strong(free, child)) {
+            return &candidate;
+        }
+    }
+    return nullptr;
+}
+
 }  // namespace
 
 int caught_stop_signal()
@@ -132,14 +144,7 @@ Exit run_program(const std::vector<std::string>& arguments, const fs::path& fold
     }
 
     // the handler sets the stop before it reads the slots, so either it sees this child or this thread sees the stop
-    std::atomic<pid_t>* slot = nullptr;
-    for (auto& candidate : child_slots) {
-        pid_t free = 0;
-        if (candidate.compare_exchange_strong(free, child)) {
-            slot = &candidate;
-            break;
-        }
-    }
+    std::atomic<pid_t>* const slot = claim_slot(child);
     if (slot == nullptr || stop_signal.load() != 0) {
         kill(-child, SIGKILL);
     }
