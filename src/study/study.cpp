@@ -64,6 +64,15 @@ std::vector<T> list(const toml::table& table, const std::string& key, const std:
     return out;
 }
 
+// every value at most once
+template <typename T>
+void once(const std::vector<T>& values, const std::string& key, const std::string& where)
+{
+    for (auto value = values.begin(); value != values.end(); ++value)
+        if (std::find(values.begin(), value, *value) != value)
+            throw Error(fmt::format("{}: {} holds {} twice", where, key, *value));
+}
+
 double number(const toml::table& table, const std::string& key, double fallback, double low, double high,
               const std::string& where)
 {
@@ -120,19 +129,17 @@ std::vector<double> lengths(const toml::table& table, const std::string& key, co
     for (double length : values)
         if (!(length > 0 && length <= wire::longest_length))
             throw Error(fmt::format("{}: {} holds {}, out of range (0, {}]", where, key, length, wire::longest_length));
+    once(values, key, where);
     return values;
 }
 
-// edges, each at most once
 std::vector<bus::Wave> edges(const toml::table& table, const std::string& key, const std::string& where)
 {
+    auto texts = list<std::string>(table, key, where);
+    once(texts, key, where);
     std::vector<bus::Wave> values;
-    for (const auto& text : list<std::string>(table, key, where)) {
-        auto edge = bus::parse_edge(text);
-        if (std::find(values.begin(), values.end(), edge) != values.end())
-            throw Error(fmt::format("{}: {} holds {} twice", where, key, text));
-        values.push_back(edge);
-    }
+    for (const auto& text : texts)
+        values.push_back(bus::parse_edge(text));
     return values;
 }
 
@@ -144,35 +151,46 @@ BusSweep read_bus(const toml::table& table, const std::string& where)
     const auto* pairs = table["pairs"].as_array();
     if (!pairs || pairs->empty())
         throw Error(fmt::format("{}: pairs must be a list of [driver, receiver]", where));
+    std::vector<std::string> shown;
     for (const auto& item : *pairs) {
         const auto* pair = item.as_array();
         if (!pair || pair->size() != 2 || !(*pair)[0].is_string() || !(*pair)[1].is_string())
             throw Error(fmt::format("{}: pairs must be a list of [driver, receiver]", where));
         sweep.pairs.push_back({*(*pair)[0].value<std::string>(), *(*pair)[1].value<std::string>()});
+        shown.push_back(fmt::format("[{}, {}]", sweep.pairs.back().driver, sweep.pairs.back().receiver));
     }
+    once(shown, "pairs", where);
     std::set<std::string> tags;
     for (const auto& pair : sweep.pairs)
         if (!tags.insert(pair_tag(pair)).second)
             throw Error(fmt::format("{}: two pairs have the flavour tag {}, so their figures would share names", where,
                                     pair_tag(pair)));
-    for (const auto& layer : list<std::string>(table, "layers", where)) {
+    sweep.layers = list<std::string>(table, "layers", where);
+    for (const auto& layer : sweep.layers)
         if (layer != "m6" && layer != "m4")
             throw Error(fmt::format("{}: layers holds {}, not m6 or m4", where, layer));
-        sweep.layers.push_back(layer);
-    }
+    once(sweep.layers, "layers", where);
     sweep.lengths = lengths(table, "lengths_um", where);
-    for (const auto& text : list<std::string>(table, "patterns", where))
+    auto patterns = list<std::string>(table, "patterns", where);
+    for (const auto& text : patterns)
         sweep.patterns.push_back(bus::parse_pattern(text));
-    for (const auto& text : list<std::string>(table, "models", where)) {
+    once(patterns, "patterns", where);
+    auto models = list<std::string>(table, "models", where);
+    for (const auto& text : models) {
         if (text != "rc" && text != "rlc")
             throw Error(fmt::format("{}: models holds {}, not rc or rlc", where, text));
         sweep.models.push_back(text == "rlc");
     }
-    for (const auto& text : list<std::string>(table, "edges", where))
-        sweep.edges.push_back(bus::parse_edge(text));
-    if (table.contains("leave_out"))
-        for (const auto* entry : table_list(table, "leave_out", {"pair", "pattern", "edge", "reason"}, where))
-            sweep.leave_out.push_back(read_leave_out(*entry, sweep, tags, where + " leave_out"));
+    once(models, "models", where);
+    sweep.edges = edges(table, "edges", where);
+    if (table.contains("leave_out")) {
+        std::vector<std::string> left;
+        for (const auto* entry : table_list(table, "leave_out", {"pair", "pattern", "edge", "reason"}, where)) {
+            const auto& out = sweep.leave_out.emplace_back(read_leave_out(*entry, sweep, tags, where + " leave_out"));
+            left.push_back(fmt::format("{} {} {}", out.pair, bus::pattern_name(out.pattern), bus::wave_name(out.edge)));
+        }
+        once(left, "leave_out", where);
+    }
     sweep.ramp_2080 = number(table, "ramp_2080_ps", 48, 1, 1000, where);
     sweep.load = number(table, "load_ff", 2, 0, 1000, where);
     sweep.sections = static_cast<int>(number(table, "sections", 0, 1, 200, where));
@@ -184,10 +202,12 @@ CellSweep read_cells(const toml::table& table, const std::string& where)
     known_keys(table, {"cells", "grid"}, where);
     CellSweep sweep;
     sweep.cells = list<std::string>(table, "cells", where);
+    once(sweep.cells, "cells", where);
     sweep.grid = list<int>(table, "grid", where);
     for (int position : sweep.grid)
         if (position < 0)
             throw Error(fmt::format("{}: grid holds {}, a table position is 0 or more", where, position));
+    once(sweep.grid, "grid", where);
     return sweep;
 }
 
@@ -214,6 +234,7 @@ Convergence read_convergence(const toml::table& table, const BusSweep& bus, cons
         if (refinement.factor != 1 && refinement.step != 5)
             throw Error(fmt::format("{}: an entry sets either sections or step_ps, so each change is seen alone", at));
         refinement.lengths = list<double>(*entry, "lengths_um", at);
+        once(refinement.lengths, "lengths_um", at);
         for (double length : refinement.lengths)
             if (std::find(bus.lengths.begin(), bus.lengths.end(), length) == bus.lengths.end())
                 throw Error(fmt::format("{}: {} um is not one of the bus's lengths_um", at, length));
@@ -222,8 +243,10 @@ Convergence read_convergence(const toml::table& table, const BusSweep& bus, cons
         for (auto edge : refinement.edges)
             if (std::find(bus.edges.begin(), bus.edges.end(), edge) == bus.edges.end())
                 throw Error(fmt::format("{}: the {} edge is not one of the bus's edges", at, bus::wave_name(edge)));
-        if (entry->contains("corners"))
+        if (entry->contains("corners")) {
             refinement.corners = list<std::string>(*entry, "corners", at);
+            once(refinement.corners, "corners", at);
+        }
         for (const auto& corner : refinement.corners)
             if (std::find(corners.begin(), corners.end(), corner) == corners.end())
                 throw Error(fmt::format("{}: corner {} is not one of the study's corners", at, corner));
@@ -264,15 +287,12 @@ std::string read_layer(const toml::table& table, const std::string& where)
     return layer;
 }
 
-// training and check lengths, each at most once, and no length in both
+// training and check lengths, no length in both
 void read_fit_lengths(const toml::table& table, std::vector<double>& train, std::vector<double>& check,
                       const std::string& where)
 {
     train = lengths(table, "train_lengths_um", where);
     check = lengths(table, "check_lengths_um", where);
-    for (const auto& [key, values] : {std::pair{"train_lengths_um", &train}, std::pair{"check_lengths_um", &check}})
-        if (std::set<double>(values->begin(), values->end()).size() != values->size())
-            throw Error(fmt::format("{}: {} holds a length twice", where, key));
     std::set<double> trained(train.begin(), train.end());
     for (double length : check)
         if (trained.count(length))
@@ -324,9 +344,6 @@ StaSample read_sta(const toml::table& table, const std::string& where)
         throw Error(fmt::format("{}: plain_reason explains plain_edges, and there is none", where));
     }
     sample.plain_lengths = lengths(table, "plain_lengths_um", where);
-    if (std::set<double>(sample.plain_lengths.begin(), sample.plain_lengths.end()).size() !=
-        sample.plain_lengths.size())
-        throw Error(fmt::format("{}: plain_lengths_um holds a length twice", where));
     read_fit_lengths(table, sample.train_lengths, sample.check_lengths, where);
     sample.ramp_2080 = number(table, "ramp_2080_ps", 48, 1, 1000, where);
     sample.load = number(table, "load_ff", 2, 0, 1000, where);
@@ -341,10 +358,8 @@ NoiseSweep read_noise(const toml::table& table, const BusSweep& bus, const std::
     };
     if (!has(bus.patterns, bus::Pattern::b) || !has(bus.models, false) || !has(bus.models, true))
         throw Error(fmt::format("{}: the noise ratio needs pattern b with both models in [bus]", where));
-    if (std::set<double>(bus.lengths.begin(), bus.lengths.end()).size() < 2)
+    if (bus.lengths.size() < 2)
         throw Error(fmt::format("{}: a threshold needs two lengths or more in [bus]", where));
-    if (std::set<double>(bus.lengths.begin(), bus.lengths.end()).size() != bus.lengths.size())
-        throw Error(fmt::format("{}: [bus] lengths_um holds a length twice", where));
     NoiseSweep noise;
     if (table.contains("levels"))
         noise.levels = list<double>(table, "levels", where);
@@ -352,8 +367,7 @@ NoiseSweep read_noise(const toml::table& table, const BusSweep& bus, const std::
         if (!(level > 1 && level < 10))
             throw Error(fmt::format("{}: levels holds {}, out of range (1, 10); 1 and 1 + u are always searched",
                                     where, level));
-    if (std::set<double>(noise.levels.begin(), noise.levels.end()).size() != noise.levels.size())
-        throw Error(fmt::format("{}: levels holds a level twice", where));
+    once(noise.levels, "levels", where);
     auto report = table["uncertainty_report"].value<std::string>();
     if (!report || report->empty())
         throw Error(fmt::format("{}: uncertainty_report must name the convergence report that gives u", where));
@@ -399,6 +413,7 @@ Study read_study(const std::filesystem::path& file)
     study.file = file;
     study.name = root["name"].value_or(file.stem().string());
     study.corners = list<std::string>(root, "corners", where);
+    once(study.corners, "corners", where);
     if (root.contains("supply_v"))
         study.supply = number(root, "supply_v", 0, 0.3, 1.0, where);
     if (const auto* table = root["bus"].as_table())
