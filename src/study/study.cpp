@@ -376,6 +376,16 @@ NoiseSweep read_noise(const toml::table& table, const BusSweep& bus, const std::
     return noise;
 }
 
+// the study's folder under build/
+bool plain_name(const std::string& name)
+{
+    auto allowed = [](char c) {
+        return (c >= 'a' && c <= 'z') || (c >= 'A' && c <= 'Z') || (c >= '0' && c <= '9') || c == '-' || c == '_' ||
+               c == '.';
+    };
+    return !name.empty() && name.front() != '.' && std::all_of(name.begin(), name.end(), allowed);
+}
+
 }  // namespace
 
 std::string Refinement::label() const
@@ -411,7 +421,16 @@ Study read_study(const std::filesystem::path& file)
 
     Study study;
     study.file = file;
-    study.name = root["name"].value_or(file.stem().string());
+    study.name = file.stem().string();
+    if (root.contains("name")) {
+        auto name = root["name"].value<std::string>();
+        if (!name)
+            throw Error(fmt::format("{}: name must be a string", where));
+        study.name = *name;
+    }
+    if (!plain_name(study.name))
+        throw Error(fmt::format("{}: name '{}' must be a plain file name of letters, digits, '-', '_' and '.' that "
+                                "does not start with a dot", where, study.name));
     study.corners = list<std::string>(root, "corners", where);
     once(study.corners, "corners", where);
     if (root.contains("supply_v"))
