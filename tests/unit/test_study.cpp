@@ -1,8 +1,10 @@
+#include <array>
 #include <filesystem>
 #include <fstream>
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include "error.hpp"
 #include "scratch.hpp"
@@ -16,6 +18,7 @@
 
 using namespace haloop;
 using Catch::Approx;
+using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
@@ -78,6 +81,48 @@ TEST_CASE("study files refuse unknown keys and values out of range")
                       Error);
     REQUIRE_THROWS_AS(study::read_study(scratch("garbled.toml", "corners = [\"tt\"\n")), Error);
     REQUIRE_THROWS_AS(study::read_study(scratch("empty.toml", "corners = [\"tt\"]\n")), Error);
+}
+
+TEST_CASE("a study name is a plain file name")
+{
+    auto named = [](const std::string& name) {
+        return study::read_study(scratch("named.toml", "name = \"" + name + "\"\ncorners = [\"tt\"]\n[cells]\n"
+                                                       "cells = [\"INVx8_ASAP7_75t_L\"]\ngrid = [0]\n"));
+    };
+    REQUIRE(named("ci-bus_2.x").name == "ci-bus_2.x");
+    for (const std::string name : {"../../x", "reports/x", ".x", "..", "", "two words"})
+        REQUIRE_THROWS_WITH(named(name), ContainsSubstring("name '" + name + "' must be a plain file name"));
+}
+
+TEST_CASE("a value listed twice is refused naming its list, and two values are taken in either order")
+{
+    const std::string r = "[\"BUFx10_ASAP7_75t_R\", \"NAND2xp5_ASAP7_75t_R\"]";
+    const std::string l = "[\"INVx8_ASAP7_75t_L\", \"XOR2xp5_ASAP7_75t_L\"]";
+    const std::vector<std::array<std::string, 3>> lists = {
+        {"corners", "\"tt\"", "\"ss\""},   {"pairs", r, l},
+        {"layers", "\"m6\"", "\"m4\""},    {"lengths_um", "1000", "500"},
+        {"patterns", "\"a\"", "\"b\""},    {"models", "\"rc\"", "\"rlc\""},
+        {"edges", "\"rise\"", "\"fall\""},
+    };
+    auto with = [&](const std::string& key, const std::string& values) {
+        std::string text = "corners = [" + (key == "corners" ? values : "\"tt\"") + "]\n[bus]\n";
+        for (const auto& list : lists)
+            if (list[0] != "corners")
+                text += list[0] + " = [" + (list[0] == key ? values : list[1]) + "]\n";
+        return scratch("listed.toml", text);
+    };
+    for (const auto& [key, first, second] : lists) {
+        REQUIRE_NOTHROW(study::read_study(with(key, first + ", " + second)));
+        REQUIRE_NOTHROW(study::read_study(with(key, second + ", " + first)));
+        REQUIRE_THROWS_WITH(study::read_study(with(key, first + ", " + first)),
+                            ContainsSubstring(": " + key + " holds ") && ContainsSubstring(" twice"));
+    }
+
+    // lengths compare as numbers, and a pair repeats only with both its cells
+    REQUIRE_THROWS_WITH(study::read_study(with("lengths_um", "1000, 1000.0")),
+                        ContainsSubstring("[bus]: lengths_um holds 1000 twice"));
+    REQUIRE(study::read_study(with("pairs", r + ", [\"BUFx10_ASAP7_75t_R\", \"AOI21xp5_ASAP7_75t_SL\"]"))
+                .bus->pairs.size() == 2);
 }
 
 TEST_CASE("signoff's header gives model card, temperature and supply")
