@@ -498,5 +498,5 @@ TEST_CASE("a pair's runs are left out only with a reason, and only where the swe
     REQUIRE_THROWS_AS(study::read_study(scratch("noreason.toml", base + entry("sl", "c", ""))), Error);
     REQUIRE_THROWS_AS(study::read_study(scratch("nopair.toml", base + entry("l", "c", "x"))), Error);
     REQUIRE_THROWS_AS(study::read_study(scratch("nopattern.toml", base + entry("sl", "b", "x"))), Error);
-    REQUIRE_THROWS_AS(study::read_study(scratch("garbled.toml", base + entry("sl", "e", "x"))), Error);
+    REQUIRE_THROWS_AS(study::read_study(scratch("badpattern.toml", base + entry("sl", "e", "x"))), Error);
 }
