@@ -252,6 +252,21 @@ Convergence read_convergence(const toml::table& table, const BusSweep& bus, cons
                 throw Error(fmt::format("{}: corner {} is not one of the study's corners", at, corner));
         convergence.refinements.push_back(refinement);
     }
+
+    // one refined run from two entries
+    std::vector<std::string> runs;
+    for (const auto& refinement : convergence.refinements)
+        for (double length : refinement.lengths)
+            for (auto edge : bus.edges)
+                for (const auto& corner : corners) {
+                    bus::BusPoint point;
+                    point.length = length;
+                    point.edge = edge;
+                    if (refinement.runs_at(point, corner))
+                        runs.push_back(fmt::format("{} at {} um {} {}", refinement.label(), length,
+                                                   bus::wave_name(edge), corner));
+                }
+    once(runs, "refine", where);
     return convergence;
 }
 

@@ -125,6 +125,30 @@ TEST_CASE("a value listed twice is refused naming its list, and two values are t
                 .bus->pairs.size() == 2);
 }
 
+TEST_CASE("one run left out twice, or refined twice by two entries, is refused")
+{
+    std::string base = "corners = [\"tt\", \"ss\"]\n[bus]\n"
+                       "pairs = [[\"BUFx10_ASAP7_75t_R\", \"NAND2xp5_ASAP7_75t_R\"]]\nlayers = [\"m6\"]\n"
+                       "lengths_um = [100, 1000]\npatterns = [\"a\", \"c\"]\nmodels = [\"rc\"]\n"
+                       "edges = [\"rise\", \"fall\"]\n";
+    std::string left = "[[bus.leave_out]]\npair = \"r\"\npattern = \"c\"\nedge = \"rise\"\nreason = \"x\"\n";
+    REQUIRE_THROWS_WITH(study::read_study(scratch("left-twice.toml", base + left + left)),
+                        ContainsSubstring("leave_out holds r c rise twice"));
+
+    auto refine = [](const std::string& lengths, const std::string& more) {
+        return "[[convergence.refine]]\nsections = 2\nlengths_um = [" + lengths + "]\n" + more;
+    };
+    std::string convergence = base + "[convergence]\nreport = \"refined.md\"\n";
+    REQUIRE(study::read_study(scratch("refined-apart.toml", convergence + refine("100", "") + refine("1000", "")))
+                .convergence->refinements.size() == 2);
+    REQUIRE(study::read_study(scratch("refined-edges.toml", convergence + refine("1000", "edges = [\"rise\"]\n") +
+                                                                refine("1000", "edges = [\"fall\"]\n")))
+                .convergence->refinements.size() == 2);
+    REQUIRE_THROWS_WITH(study::read_study(scratch("refined-twice.toml", convergence + refine("100, 1000", "") +
+                                                                            refine("1000", "corners = [\"ss\"]\n"))),
+                        ContainsSubstring("refine holds 2N at 1000 um rise ss twice"));
+}
+
 TEST_CASE("signoff's header gives model card, temperature and supply")
 {
     auto supply = study::read_header("* tt\n.include /kit/7nm_TT.pm\n.option seed=1\n.temp 25\n.param vdd=0.7\n");
