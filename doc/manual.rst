@@ -818,7 +818,9 @@ Histogram bins are 1, 2 or 5 times a power of ten wide, about ten over the range
 Study files
 -----------
 
-A study is a TOML file. An unknown key, a value of the wrong type or a value out of range is refused with the name of the key. A study needs a [bus], [cells] or [checks] table or an [[sta]] or [[derate]] sample, and a [reference], [convergence] or [noise] table needs [bus]. [noise] also needs pattern b with both models at two lengths or more, each length once.
+A study is a TOML file. An unknown key, a value of the wrong type or a value out of range is refused with the name of the key. A study needs a [bus], [cells] or [checks] table or an [[sta]] or [[derate]] sample, and a [reference], [convergence] or [noise] table needs [bus]. [noise] also needs pattern b with both models at two lengths or more.
+
+The study's name becomes a folder under build/, so it must be a plain file name. It may hold letters, digits, ``-``, ``_`` and ``.`` and must not start with a dot, and any other name (for example one with a slash or a space, an empty one or ``..``) is refused. A value given twice in any list of the file is refused with the name of the list (for example ``[bus]: lengths_um holds 1000 twice``). Lengths are compared as numbers, so 1000 and 1000.0 are the same length, and a pair is given twice only when both its driver and its receiver repeat. Two entries of [[bus.leave_out]] for one run, and two entries of [[convergence.refine]] that add the same refined run, are refused in the same way.
 
 .. list-table:: Study file keys
    :header-rows: 1
@@ -829,7 +831,7 @@ A study is a TOML file. An unknown key, a value of the wrong type or a value out
      - Default
    * - top
      - ``name``
-     - name of the study and of its folder under build/
+     - name of the study and of its folder under build/, a plain file name
      - file name without .toml
    * - top
      - ``corners``
@@ -981,7 +983,7 @@ A study is a TOML file. An unknown key, a value of the wrong type or a value out
      - required
    * - [[sta]]
      - ``train_lengths_um``
-     - lengths of pattern a that fit the opposite-edge factor, each once
+     - lengths of pattern a that fit the opposite-edge factor
      - required
    * - [[sta]]
      - ``check_lengths_um``
@@ -1009,7 +1011,7 @@ A study is a TOML file. An unknown key, a value of the wrong type or a value out
      - required
    * - [[derate]]
      - ``train_lengths_um``
-     - two lengths or more that fit k_E and the derate, each once; their span is the class's range
+     - two lengths or more that fit k_E and the derate, whose span is the class's range
      - required
    * - [[derate]]
      - ``check_lengths_um``
@@ -1033,7 +1035,7 @@ A study is a TOML file. An unknown key, a value of the wrong type or a value out
      - required
    * - [noise]
      - ``levels``
-     - further levels above 1 and below 10, each once, searched besides 1 and 1 + u
+     - further levels above 1 and below 10, searched besides 1 and 1 + u
      - none
 
 Each entry of [[convergence.refine]] sets either ``sections`` or ``step_ps``, so that every refined run differs from its bus run in one respect. An entry that names ``edges`` or ``corners`` runs only there, and its column in the report is headed with them (for example 2N (fall, tt)). A refined run is named after its bus run with ``_nK`` for K sections or ``_tSps`` for a step of S ps appended (for example r_m6_1000_a_rlc_rise_n8).
