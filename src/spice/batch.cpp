@@ -18,7 +18,8 @@ namespace haloop::spice {
 
 namespace fs = std::filesystem;
 
-Batch::Batch(const PoolSettings& settings) : root(fs::absolute(settings.run_root))
+Batch::Batch(const PoolSettings& settings)
+    : root(fs::absolute(settings.run_root)), point_limit(settings.point_limit)
 {
     fs::create_directories(root);
     version_log = root / "ngspice-version.log";
@@ -83,13 +84,13 @@ void Batch::find_ngspice(const PoolSettings& settings)
     }
 }
 
+// the key hashes the deck as it runs, so a cached run holds for the bound it ran under
 std::string Batch::key(const Deck& deck, std::map<fs::path, std::string>& digests) const
 {
-    if (osdi.empty()) {
-        return deck_key(deck, spiceinit, version, digests);
+    auto loaded = bounded_deck(deck, point_limit);
+    if (!osdi.empty()) {
+        loaded.loads.push_back(osdi);
     }
-    auto loaded = deck;
-    loaded.loads.push_back(osdi);
     return deck_key(loaded, spiceinit, version, digests);
 }
 

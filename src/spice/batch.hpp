@@ -19,6 +19,7 @@ public:
     std::string key(const Deck& deck, std::map<std::filesystem::path, std::string>& digests) const;
 
     std::filesystem::path root;
+    int point_limit = 0;
     std::filesystem::path osdi;
     std::filesystem::path version_log;
     std::string spiceinit;

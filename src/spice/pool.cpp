@@ -9,6 +9,7 @@
 #include <iostream>
 #include <memory>
 #include <mutex>
+#include <optional>
 #include <sstream>
 #include <system_error>
 #include <thread>
@@ -81,9 +82,22 @@ void record_time(const fs::path& root, const std::string& line)
     }
 }
 
+// ngspice's words when a "stop after" of the bounded deck pauses the run
+constexpr const char* bound_message = "condition met: stop";
+
+std::string bound_reason(const std::string& text, int limit, const std::string& see)
+{
+    std::string reached = "a time the log does not give";
+    try {
+        reached = number(parse_measures(text, {"reached"}).at("reached") * 1e12, 4) + " ps";
+    } catch (const Error&) {
+    }
+    return fmt::format("the run passed its bound of {} time points, at {} of simulated time{}", limit, reached, see);
+}
+
 // why a run failed, judged from its exit and its log in this order; empty when both are sound
 std::string judge_log(const Exit& exit, const std::string& text, const std::string& title, const std::string& program,
-                      const std::string& see)
+                      int limit, const std::string& see)
 {
     const auto errors = error_lines(text);
     const auto shown = log_title(text);
@@ -93,6 +107,8 @@ std::string judge_log(const Exit& exit, const std::string& text, const std::stri
         reason = "stopped by signal " + std::to_string(caught_stop_signal()) + see;
     } else if (exit.error != 0) {
         reason = "cannot run " + program + ": " + std::strerror(exit.error) + see;
+    } else if (text.find(bound_message) != std::string::npos) {
+        reason = bound_reason(text, limit, see);
     } else if (WIFSIGNALED(exit.status)) {
         reason = "ngspice was killed by signal " + std::to_string(WTERMSIG(exit.status)) + see;
     } else if (!errors.empty()) {
@@ -124,7 +140,8 @@ public:
 private:
     void run_worker(const std::vector<const Group*>& pending, std::atomic<std::size_t>& next);
     void run_group(const Group& group, const HeldFolder& folder);
-    std::string run_deck(const Group& group, const HeldFolder& folder, const fs::path& log);
+    std::string run_deck(const Group& group, const HeldFolder& folder, const fs::path& log,
+                         std::optional<int>& points);
     std::string take_measures(const Group& group, const std::string& text, const std::string& see);
     void fail_group(const Group& group, const std::string& reason, const std::string& status);
 
@@ -269,12 +286,13 @@ void Pool::run_group(const Group& group, const HeldFolder& folder)
     const auto& deck = decks[group.members.front()];
     const auto log = folder.path / log_name(deck.name);
     const auto start = std::chrono::steady_clock::now();
-    const auto reason = run_deck(group, folder, log);
+    std::optional<int> points;
+    const auto reason = run_deck(group, folder, log, points);
 
     const std::chrono::duration<double> seconds = std::chrono::steady_clock::now() - start;
     if (reason.empty()) {
         try {
-            record_time(settings.run_root, run_time_line(deck, seconds.count(), settings.jobs));
+            record_time(settings.run_root, run_time_line(deck, seconds.count(), settings.jobs, points));
         } catch (const std::exception& error) {
             std::lock_guard<std::mutex> lock(output);
             std::cerr << "run time of " << deck.name << " not recorded: " << error.what() << "\n";
@@ -298,11 +316,12 @@ void Pool::run_group(const Group& group, const HeldFolder& folder)
 }
 
 // the reason the run failed, empty when it ended well
-std::string Pool::run_deck(const Group& group, const HeldFolder& folder, const fs::path& log)
+std::string Pool::run_deck(const Group& group, const HeldFolder& folder, const fs::path& log,
+                           std::optional<int>& points)
 {
     const auto& deck = decks[group.members.front()];
     try {
-        const auto text_written = titled_text(deck, group.key);
+        const auto text_written = titled_text(bounded_deck(deck, settings.point_limit), group.key);
         const auto title = trim(text_written.substr(0, text_written.find('\n')));
         write_text(folder.path / "deck.sp", text_written);
         const auto exit =
@@ -310,10 +329,11 @@ std::string Pool::run_deck(const Group& group, const HeldFolder& folder, const f
         const auto text = read_text(log).value_or("");
         const auto see = ", see " + log.string();
 
-        const auto reason = judge_log(exit, text, title, batch.program, see);
+        const auto reason = judge_log(exit, text, title, batch.program, settings.point_limit, see);
         if (!reason.empty()) {
             return reason;
         }
+        points = point_count(text);
         return take_measures(group, text, see);
     } catch (const std::exception& error) {
         return error.what();
@@ -402,13 +422,76 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
     return results;
 }
 
-std::string run_time_line(const Deck& deck, double seconds, int workers)
+std::string run_time_line(const Deck& deck, double seconds, int workers, std::optional<int> points)
 {
     std::string facts;
     for (const auto& [key, value] : deck.facts) {
         facts += (facts.empty() ? "" : " ") + key + "=" + number(value);
     }
+    if (points) {
+        facts += (facts.empty() ? "" : " ") + std::string("points=") + std::to_string(*points);
+    }
     return deck.name + "," + number(seconds, 4) + "," + std::to_string(workers) + "," + facts;
+}
+
+Deck bounded_deck(const Deck& deck, int limit)
+{
+    if (limit < 1) {
+        throw Error("a run's bound must be at least 1 time point, not " + std::to_string(limit));
+    }
+    std::vector<std::string> lines;
+    std::istringstream stream(deck.text);
+    for (std::string line; std::getline(stream, line);) {
+        lines.push_back(line);
+    }
+    const auto keyword = [](const std::string& line) {
+        std::istringstream words(line);
+        std::string word;
+        words >> word;
+        return lower(word);
+    };
+    const auto is = [&](const char* word) { return [&, word](const std::string& line) { return keyword(line) == word; }; };
+
+    std::vector<std::string> block;
+    if (std::any_of(lines.begin(), lines.end(), is(".tran"))) {
+        block.push_back(".meas tran reached max time");
+    }
+    block.insert(block.end(), {".control", "stop after " + std::to_string(static_cast<long long>(limit) + 1), ".endc"});
+
+    // before the last .end, or last where there is none
+    const auto end = std::find_if(lines.rbegin(), lines.rend(), is(".end"));
+    lines.insert(end == lines.rend() ? lines.end() : std::prev(end.base()), block.begin(), block.end());
+
+    auto bounded = deck;
+    bounded.text.clear();
+    for (const auto& line : lines) {
+        bounded.text += line + "\n";
+    }
+    return bounded;
+}
+
+std::optional<int> point_count(const std::string& log)
+{
+    std::istringstream lines(log);
+    for (std::string line; std::getline(lines, line);) {
+        const auto text = trim(line);
+        if (!text::starts_with(text, "No. of Data Rows")) {
+            continue;
+        }
+        const auto colon = text.find(':');
+        std::size_t used = 0;
+        int count = -1;
+        try {
+            count = std::stoi(text.substr(colon + 1), &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (colon == std::string::npos || used == 0 || trim(text.substr(colon + 1 + used)) != "" || count < 0) {
+            throw Error("ngspice printed a row count that can't be read: " + text);
+        }
+        return count;
+    }
+    return std::nullopt;
 }
 
 std::vector<bool> cached_flags(const std::vector<Deck>& decks, const PoolSettings& settings)

@@ -21,8 +21,13 @@ struct Result {
     std::map<std::string, double> measures;
 };
 
+// the most time points that a run may take: ten times the most that a run of the CI sample or of the
+// convergence study took (reference manual, "Pool and cache")
+inline constexpr int default_point_limit = 1000000;
+
 struct PoolSettings {
     int jobs = 2;
+    int point_limit = default_point_limit;  // a count, never a time
     std::filesystem::path run_root = "build/runs";  // each worker locks the first free run_root/wK
     std::filesystem::path cache = "build/cache";
     std::string ngspice = "ngspice";
@@ -69,9 +74,17 @@ void stop_runs_on_signals();
 std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& settings);
 
 // the line of times.csv for a run: its name, its wall time in seconds, the pool's worker count and the
-// deck's facts as key=value separated by spaces
+// deck's facts as key=value separated by spaces, with the run's time points last where they are known
 inline constexpr const char* run_time_header = "name,seconds,workers,facts";
-std::string run_time_line(const Deck& deck, double seconds, int workers);
+std::string run_time_line(const Deck& deck, double seconds, int workers, std::optional<int> points = std::nullopt);
+
+// the deck as its run folder holds it: before its .end line a transient deck gains the measure "reached",
+// its last time point, and every deck a .control block that holds only "stop after" one point past the
+// limit, so that ngspice pauses a run there. The block has no run command, so batch mode simulates once
+Deck bounded_deck(const Deck& deck, int limit);
+
+// the time points of a run that ended, from ngspice's "No. of Data Rows" line; none where the log has none
+std::optional<int> point_count(const std::string& log);
 
 // how many of the decks run_all would take from the cache; none when ngspice cannot be run
 std::size_t cached_count(const std::vector<Deck>& decks, const PoolSettings& settings);

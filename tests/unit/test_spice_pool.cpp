@@ -607,3 +607,58 @@ TEST_CASE("spice runs that end well leave their time in times.csv and failed or 
     CHECK_THAT(line, ContainsSubstring(",2,sections=4 stop_ps=950 rlc=1"));
     CHECK_FALSE(std::getline(lines, rest));
 }
+
+TEST_CASE("spice bounded deck stops one point past the limit, before its .end")
+{
+    const Deck transient{"rc", "haloop bus rc\nr1 a 0 1k\n.TRAN 5p 1n\n.meas tran delay max v(a)\n.end\n", {}, {"delay"},
+                         {}};
+    CHECK(bounded_deck(transient, 100000).text ==
+          "haloop bus rc\nr1 a 0 1k\n.TRAN 5p 1n\n.meas tran delay max v(a)\n"
+          ".meas tran reached max time\n.control\nstop after 100001\n.endc\n.end\n");
+
+    // an AC deck gains no transient measure, and a deck with no .end gains the block last
+    const Deck sweep{"ac", "haloop loop ac\n.ac lin 3 1e9 3e9\n.end\n", {}, {}, {}};
+    CHECK(bounded_deck(sweep, 5).text == "haloop loop ac\n.ac lin 3 1e9 3e9\n.control\nstop after 6\n.endc\n.end\n");
+    const Deck open{"open", "haloop open\nr1 a 0 1k\n", {}, {}, {}};
+    CHECK(bounded_deck(open, 1).text == "haloop open\nr1 a 0 1k\n.control\nstop after 2\n.endc\n");
+
+    CHECK_THROWS_WITH(bounded_deck(transient, 0), ContainsSubstring("at least 1"));
+    CHECK_THROWS_WITH(bounded_deck(transient, -5), ContainsSubstring("-5"));
+}
+
+TEST_CASE("spice point count is read from the row line of a run that ended")
+{
+    CHECK(point_count("Doing analysis\nNo. of Data Rows : 934\n  Measurements\n") == 934);
+    CHECK_FALSE(point_count("1 : condition met: stop  after 62\nrun simulation interrupted\n").has_value());
+    CHECK_THROWS_WITH(point_count("No. of Data Rows : many\n"), ContainsSubstring("many"));
+    CHECK_THROWS_WITH(point_count("No. of Data Rows : 93x\n"), ContainsSubstring("93x"));
+    CHECK_THROWS_WITH(point_count("No. of Data Rows 934\n"), ContainsSubstring("934"));
+}
+
+TEST_CASE("spice a run time line names the run's time points last")
+{
+    Deck deck = fake_deck("m6_1000_a_rc_rise");
+    deck.facts = {{"length_um", 1000}};
+    CHECK(run_time_line(deck, 1.5, 2, 934) == "m6_1000_a_rc_rise,1.5,2,length_um=1000 points=934");
+    CHECK(run_time_line(deck, 1.5, 2) == "m6_1000_a_rc_rise,1.5,2,length_um=1000");
+    deck.facts.clear();
+    CHECK(run_time_line(deck, 1.5, 2, 7) == "m6_1000_a_rc_rise,1.5,2,points=7");
+}
+
+TEST_CASE("spice a log that shows the bound's stop fails with the bound and the time reached")
+{
+    Scratch scratch;
+    auto settings = fake_settings(scratch.folder);
+    settings.point_limit = 4;
+    const auto results = run_all({fake_deck("bounded", "* print 1 : condition met: stop  after 5\n"
+                                                       "* print reached             =  1.234500e-10 at= 1.2345e-10\n")},
+                                 settings);
+    CHECK_FALSE(results.at(0).ok);
+    CHECK_THAT(results.at(0).reason, ContainsSubstring("bound of 4 time points, at 123.5 ps"));
+    CHECK(cache_entries(settings.cache) == 0);
+    CHECK_FALSE(fs::exists(settings.run_root / "times.csv"));
+
+    // with no time in the log the reason says so, and still fails
+    const auto unknown = run_all({fake_deck("unknown", "* print 1 : condition met: stop  after 5\n")}, settings);
+    CHECK_THAT(unknown.at(0).reason, ContainsSubstring("a time the log does not give"));
+}
