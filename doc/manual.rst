@@ -820,7 +820,7 @@ Study files
 
 A study is a TOML file. An unknown key, a value of the wrong type or a value out of range is refused with the name of the key. A study needs a [bus], [cells] or [checks] table or an [[sta]] or [[derate]] sample, and a [reference], [convergence] or [noise] table needs [bus]. [noise] also needs pattern b with both models at two lengths or more.
 
-The study's name becomes a folder under build/, so it must be a plain file name. It may hold letters, digits, ``-``, ``_`` and ``.`` and must not start with a dot, and any other name (for example one with a slash or a space, an empty one or ``..``) is refused. A value given twice in any list of the file is refused with the name of the list (for example ``[bus]: lengths_um holds 1000 twice``). Lengths are compared as numbers, so 1000 and 1000.0 are the same length, and a pair is given twice only when both its driver and its receiver repeat. Two entries of [[bus.leave_out]] for one run, and two entries of [[convergence.refine]] that add the same refined run, are refused in the same way.
+The study's name becomes a folder under build/, so it must be a plain file name. It may hold letters, digits, ``-``, ``_`` and ``.`` and must not start with a dot, and any other name (for example one with a slash or a space, an empty one or ``..``) is refused. A value given twice in any list of the file is refused with the name of the list (for example ``[bus]: lengths_um holds 1000 twice``). Lengths are compared as numbers, so 1000 and 1000.0 are the same length, and a pair is given twice only when both its driver and its receiver repeat. Two entries of [[bus.leave_out]] for one run, and two entries of [[convergence.refine]] that add the same refined run, are refused in the same way. A report that the study writes (the top-level ``report`` and that of [convergence]) must be a relative path with no ``..``, so that it lies inside the checkout.
 
 .. list-table:: Study file keys
    :header-rows: 1

@@ -211,6 +211,16 @@ CellSweep read_cells(const toml::table& table, const std::string& where)
     return sweep;
 }
 
+// a report that the study writes stays inside the checkout it runs in
+void check_inside(const std::string& path, const std::string& key, const std::string& where)
+{
+    std::filesystem::path written(path);
+    bool climbs = std::any_of(written.begin(), written.end(), [](const auto& part) { return part == ".."; });
+    if (written.is_absolute() || climbs)
+        throw Error(fmt::format("{}: {} '{}' must be a path inside the checkout, with no '..' and not absolute",
+                                where, key, path));
+}
+
 Convergence read_convergence(const toml::table& table, const BusSweep& bus, const std::vector<std::string>& corners,
                              const std::string& where)
 {
@@ -219,6 +229,7 @@ Convergence read_convergence(const toml::table& table, const BusSweep& bus, cons
     auto report = table["report"].value<std::string>();
     if (!report || report->empty())
         throw Error(fmt::format("{}: report must name the Markdown file the study writes", where));
+    check_inside(*report, "report", where);
     convergence.report = *report;
     for (const auto* entry :
          table_list(table, "refine", {"sections", "step_ps", "lengths_um", "edges", "corners"}, where)) {
@@ -477,6 +488,7 @@ Study read_study(const std::filesystem::path& file)
         auto path = root["report"].value<std::string>();
         if (!path || !text::ends_with(*path, ".md"))
             throw Error(fmt::format("{}: report must name a Markdown file (.md)", where));
+        check_inside(*path, "report", where);
         study.report = *path;
     }
     if (const auto* table = root["checks"].as_table())

@@ -281,6 +281,7 @@ TEST_CASE("study files refuse a garbled convergence or checks table")
              "[convergence]\nreport = \"r.md\"\n[[convergence.refine]]\nsections = 2\nlengths_um = [100]\ncolour = 1\n",
              "[convergence]\n[[convergence.refine]]\nsections = 2\nlengths_um = [100]\n",
              "[convergence]\nreport = \"r.md\"\n",
+             "[convergence]\nreport = \"../r.md\"\n[[convergence.refine]]\nsections = 2\nlengths_um = [100]\n",
              "[convergence]\nreport = \"r.md\"\n[[convergence.refine]]\nsections = 2\nlengths_um = [100]\nedges = [\"fall\"]\n",
              "[convergence]\nreport = \"r.md\"\n[[convergence.refine]]\nsections = 2\nlengths_um = [100]\ncorners = [\"ss\"]\n",
              "[checks]\nlayer = \"m5\"\n",

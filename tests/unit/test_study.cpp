@@ -94,6 +94,18 @@ TEST_CASE("a study name is a plain file name")
         REQUIRE_THROWS_WITH(named(name), ContainsSubstring("name '" + name + "' must be a plain file name"));
 }
 
+TEST_CASE("a report the study writes lies inside the checkout")
+{
+    auto reported = [](const std::string& path) {
+        return study::read_study(scratch("reported.toml", "name = \"reported\"\ncorners = [\"tt\"]\nreport = \"" +
+                                                              path + "\"\n[cells]\ncells = [\"INVx8_ASAP7_75t_L\"]\n"
+                                                              "grid = [0]\n"));
+    };
+    REQUIRE(reported("reports/cells.md").report->string() == "reports/cells.md");
+    for (const std::string path : {"../cells.md", "reports/../../cells.md", "/cells.md"})
+        REQUIRE_THROWS_WITH(reported(path), ContainsSubstring("report '" + path + "' must be a path inside"));
+}
+
 TEST_CASE("a value listed twice is refused naming its list, and two values are taken in either order")
 {
     const std::string r = "[\"BUFx10_ASAP7_75t_R\", \"NAND2xp5_ASAP7_75t_R\"]";
