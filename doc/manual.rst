@@ -167,6 +167,8 @@ The study pairs its cells by threshold flavour, and each pair is tagged by its f
 
 The netlist reader copies the subcircuit of the cell and each subcircuit that it calls (the PM\_ subcircuits) into the deck. ngspice binds an OSDI model only to an instance whose name starts with N, so the reader puts an N in front of each transistor name. BSIM-CMG sizes a device by nfin and rejects a W parameter, so W is removed. Comments and $ annotations are dropped and continuation lines are joined. A device whose model does not end in the suffix of the flavour (_rvt, _lvt or _slvt) is refused, so an L cell built from nmos_slvt is refused as well. The CDL files are not read.
 
+A resistor below 1 mohm is written as a zero-volt source of the same name with a V in front (``r72 7 19 1e-05`` becomes ``Vr72 7 19 0``). The kit's extraction joins some diffusion nodes by 10 uohm resistors, two of them in the first stage of BUFx4f (r72 and r73 of its PM\_ subcircuit of the internal net), and its smallest real resistor is 30.9 mohm. A 10 uohm resistor is 1e5 S in the matrix, and with its nodes near the supply one unit in the last place of a node voltage (1.1e-16 V at 0.7 V) is 1.1e-11 A through it, eleven times ngspice's current tolerance abstol of 1e-12 A, so Newton's iteration can fail to converge at a quiescent point. The source is the same short with a row of unit entries. A loop of such shorts would make the matrix singular, so the reader refuses one, as it refuses a resistor value that is not a number. Of the six study cells only BUFx4f holds such resistors, so the decks of the other pairs are unchanged.
+
 Liberty file names carry a date that differs from file to file, so the file is found by a pattern. VT is RVT, LVT or SLVT after the flavour, and PROCESS is the process of the corner. Of two dates of one group the newest is taken. Two files of one date, and a cell found in no group or in more than one, are refused with the file names. Haloop reads nom_voltage, nom_temperature, time_unit, capacitive_load_unit, the input and output thresholds, the slew thresholds and slew_derate_from_library (1 where absent). A missing header field is refused with its name. The driver and the receiver must share their input threshold, and each library must have equal slew thresholds for rise and fall. The libraries of the kit put the input and output thresholds at 50 % and the slew thresholds at 10 and 90 %, in units of 1 ps and 1 fF.
 
 .. list-table:: Corners
