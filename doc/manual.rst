@@ -285,11 +285,13 @@ A run folder is held by an exclusive flock on its file named lock. A worker take
 
 Each ngspice child leads a process group of its own. On SIGTERM or SIGINT haloop kills the groups of all its running children (a signal that its parent set to be ignored, as a shell does for a background job, stays ignored), starts no further run, writes no cache entry for a run that was under way, and ends by the same signal (exit status 143 for SIGTERM, 130 for SIGINT). The decks left are reported as "not run".
 
-A run fails when ngspice cannot be found or started, is killed by a signal, exits with a non-zero status or prints an error line (for example "Timestep too small" or "simulation(s) aborted"). It also fails when the log does not echo the deck's title, or when an expected measure is missing, reported as failed, not a finite number, or printed twice with different values. The reason names the log. There is no wall-clock limit on a run. The fixed stop time and the iteration limits of ngspice bound it.
+A run fails when ngspice cannot be found or started, is killed by a signal, exits with a non-zero status or prints an error line (for example "Timestep too small" or "simulation(s) aborted"). It also fails when the log does not echo the deck's title, or when an expected measure is missing, reported as failed, not a finite number, or printed twice with different values. The reason names the log. There is no wall-clock limit on a run.
+
+Every run is bounded by a count of its time points instead. The pool writes a deck to its run folder with a few lines before its .end line: a transient deck gains the measure ``reached``, the last time that the run stored, and every deck gains a .control block that holds only ``stop after N+1``, where N is the bound. ngspice counts the points that it stores and pauses the run at that count. The block holds no ``run`` command, so batch mode simulates the circuit once, prints its measures and ends. A log that shows ngspice's "condition met: stop" fails the run with the bound and the simulated time that it reached, and nothing of the run is cached. A run that ends within its bound records its count, ngspice's "No. of Data Rows", as ``points=`` in times.csv. The bound is 97,840 points, ten times the most that a run of the CI sample or of the convergence study took. That is 9,784 points, for the arc from A of INVx8_ASAP7_75t_L rising at the last slew and load of the cells bench at ss, which runs at a 1 ps step. The most for a bus deck was 6,002 points, at 3000 um with the 1 ps step of the convergence study. The counts were read from the logs of ``haloop run`` on every CI study and on studies/convergence.toml at commit 42701ad. The lines are part of the text that the cache key hashes, so a cached run holds for the bound that it ran under. The templates hold no .control block, and a template that holds one is refused.
 
 The cache key is the SHA-256 digest of the cache format, the deck text below its title line, the contents of each file that the deck loads (model card and OSDI library), the .spiceinit text and the version line of ngspice. The title line is written to the run folder with the key appended (``haloop bus m6_1000_a_rc_rise key 3f9c...``). ngspice echoes it as ``Circuit: ...`` in lower case, and a log that shows another title, or none, fails the run with both titles named. The key cannot be part of the text it hashes, which is why the title line is left out.
 
-Each run that ends well also adds a line to build/runs/times.csv with its name, its wall time in seconds, the worker count of its pool and the facts that its deck gives about its cost. A bus deck gives its length, section count, step, stop time and model (``length_um=3000 sections=12 step_ps=5 stop_ps=2071.3 rlc=1``), and other decks give none. The line is appended in a single write, so that the lines of several processes don't interleave. ``haloop plan`` fits its cost law to a copy of such a file (section "Commands").
+Each run that ends well also adds a line to build/runs/times.csv with its name, its wall time in seconds, the worker count of its pool and the facts that its deck gives about its cost, followed by its count of time points. A bus deck gives its length, section count, step, stop time and model (``length_um=3000 sections=12 step_ps=5 stop_ps=2071.3 rlc=1 points=934``), and other decks give only the count. The line is appended in a single write, so that the lines of several processes don't interleave. ``haloop plan`` fits its cost law to a copy of such a file (section "Commands").
 
 A successful run stores its measure lines under the key, and nothing else. The entry is written to a temporary file, flushed and renamed, so an interrupted run leaves no entry. Measures are parsed again on every read, and an entry that lacks an expected measure is run again. Decks of one batch that share a key are simulated once. A failed or stopped run is not cached.
 
@@ -1469,7 +1471,33 @@ The figures below for m6 at 1000 um with a rising edge come from ``haloop run st
 
 The delays are those of pattern a and the glitches those of pattern b. A negative pushout means that the RLC far end crossed 50 % earlier than the RC one. At 1500 um the R pair gave a pushout of 0.61 ps (rise) and 1.01 ps (fall) and a noise ratio of 1.048 (rise) and 1.056 (fall) at tt in the signoff run of signoff/haloop.toml, and -1.01 ps, -0.03 ps, 1.024 and 1.033 at lowv in the run above. The letter reports a pushout of 12 ps (9.6 %) and a noise ratio of 2.1 for its 1500 um bus (Section II).
 
-Pattern c with a rising edge on the SL pair does not run. ngspice stops with "Timestep too small" at node n_m0_d of a held BUFx4f_ASAP7_75t_SL driver, from the start of the RC run at tt and at a corner of the input ramp at ff and ss, while the RLC run at ff went on at steps near 1e-16 s until it was ended after 1147 s. The held drivers sit low only in this case. With NAND2xp5_ASAP7_75t_R receivers the runs behave alike, and with XOR2xp5_ASAP7_75t_L receivers they run. Other values of reltol, gmin, rshunt, pivrel, vntol and xmu, and Gear integration, each failed at one corner or more. studies/ci-corners-bus.toml and studies/lowv.toml leave the case out with that reason, and signoff/pending lists it as ``plan:bus:sl_pattern_c_rise``.
+Pattern c with a rising edge on the SL pair used to stop ngspice with "Timestep too small" at node n_m0_d of a held BUFx4f_ASAP7_75t_SL driver, at t = 0.1125 ps of the RC run at tt and at a corner of the input ramp at ff and ss, while RLC runs at tt and ff went on at steps near 1e-16 s until they were ended. The node is a drain of the driver's first stage, whose diffusion nodes the kit's extraction joins by two 10 uohm resistors. The held drivers sit low only in this case, which puts that internal net at the supply (section "Cells and kit files" gives the arithmetic). The same RC deck ran with the two resistors at 1e-4 or 1e-2 ohm, or with abstol raised from 1e-12 to 1e-10 A, and the earlier tries of reltol, gmin, rshunt, pivrel, vntol, xmu and Gear integration each failed at one corner or more. Since the reader writes such resistors as zero-volt sources, all six runs at 1000 um (tt, ff and ss, RC and RLC) end, and so do those of studies/lowv.toml at 1000 and 1500 um.
+
+.. list-table:: SL pair, m6, 1000 um, pattern c, rising edge, RC / RLC
+   :header-rows: 1
+
+   * - Corner
+     - Delay (ps)
+     - Path (ps)
+     - Slew 10 to 90 % (ps)
+   * - tt
+     - 196.310 / 196.296
+     - 233.967 / 233.941
+     - 465.130 / 464.460
+   * - ff
+     - 147.025 / 147.001
+     - 174.863 / 174.819
+     - 357.148 / 356.422
+   * - ss
+     - 284.282 / 284.282
+     - 341.171 / 341.161
+     - 677.221 / 676.742
+   * - lowv
+     - 267.860 / 267.839
+     - 331.632 / 331.599
+     - 615.957 / 615.457
+
+The decks of the R pair are byte for byte those of the old reader. The twelve runs of its patterns a, b and c at 1000 um, both edges, RC and RLC, at tt, which hold the reference sample, gave every measure equal to the last digit that ngspice prints. Of the SL pair's decks that ran before, at tt, ff and ss and patterns a, b and c at 1000 um, no figure moved by more than 0.0021 %. That largest move is the RLC delay of pattern c rising at ss, which ran before at that corner alone (284.276 to 284.282 ps). The falling pushout at tt, a difference of two delays, moved from 0.152 to 0.149 ps. These runs were made at commit 3a81168 and with the reader before it.
 
 Convergence study
 -----------------

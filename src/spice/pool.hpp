@@ -23,7 +23,7 @@ struct Result {
 
 // the most time points that a run may take: ten times the most that a run of the CI sample or of the
 // convergence study took (reference manual, "Pool and cache")
-inline constexpr int default_point_limit = 1000000;
+inline constexpr int default_point_limit = 97840;
 
 struct PoolSettings {
     int jobs = 2;
