@@ -1,7 +1,7 @@
 Design review
 =============
 
-These are the failing cases found in the plan of Haloop by its design review, two of them while its findings were being checked, and by a second review that read the plan and simulated nothing (the four rows after the section-count row). The rows after those are cases found by running the built tool, up to the last ten rows. Four of those come from a review of the plan's changes after the first landing by a reviewer who had no part in them, each checked against the kit's Liberty or an OpenSTA run before the plan was changed. The three after them come from a review of the changes after the six-cell landing, checked against signoff's rule that a crash is no catch and against OpenSTA runs. The next was found by running the derate bench, the one after it is the last finding of that third review, built with the noise sweep, and the last was found by measuring where a long RLC run spends its time. A part that is not built yet is named by its key in signoff/pending.
+These are the failing cases found in the plan of Haloop by its design review, two of them while its findings were being checked, and by a second review that read the plan and simulated nothing (the four rows after the section-count row). The rows after those are cases found by running the built tool, up to the last ten rows. Four of those come from a review of the plan's changes after the first landing by a reviewer who had no part in them, each checked against the kit's Liberty or an OpenSTA run before the plan was changed. The three after them come from a review of the changes after the six-cell landing, checked against signoff's rule that a crash is no catch and against OpenSTA runs. The next was found by running the derate bench, the one after it is the last finding of that third review, built with the noise sweep, and the last was found by measuring where a long RLC run spends its time. The row of the SL pair's pattern c, the stalled run and the three rows after them come from a review of the six-cell landing that ran the tool as a new user would and drew one-line mutants at random. A part that is not built yet is named by its key in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -103,14 +103,26 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - medium
      - Each figure starts with the pair's flavour tag (r, l, sl), and a study with two pairs of one tag is refused. The reference shifts keep their names, which the locked rows use.
      - Unit tests "pairs are tagged by flavour, and two pairs of one tag are refused" and "reference rows of a tagged pair keep the class's shift name". The convergence tests name their figures with the tag, which caught the convergence study still reading untagged names.
-   * - Pattern c with a rising edge on the SL pair stops ngspice with "Timestep too small" at node n_m0_d of a held BUFx4f_ASAP7_75t_SL driver, with RC wires at tt, ff and ss, and the RLC run at ff crawled at steps near 1e-16 s until it was ended at 1147 s. The held drivers sit low only in this case. NAND2xp5_ASAP7_75t_R receivers behave alike, and XOR2xp5_ASAP7_75t_L receivers run.
+   * - Pattern c with a rising edge on the SL pair stops ngspice with "Timestep too small" at node n_m0_d of a held BUFx4f_ASAP7_75t_SL driver, with RC wires at tt, ff and ss, and the RLC runs at tt and ff crawled at steps near 1e-16 s until they were ended. The held drivers sit low only in this case. NAND2xp5_ASAP7_75t_R receivers behave alike, and XOR2xp5_ASAP7_75t_L receivers run.
      - medium
-     - None found. Other values of reltol, gmin, rshunt, pivrel, vntol and xmu, and Gear integration, each failed at one corner or more. The thin sample and studies/lowv.toml leave the case out with its reason, which the benches print.
-     - Runs of studies/ci-corners-bus.toml at tt, ff and ss. Open, ``plan:bus:sl_pattern_c_rise``.
+     - The kit's extraction joins two diffusion nodes of the first stage of BUFx4f by 10 uohm resistors, 1e5 S in the matrix. With the held drivers low their net sits at the supply, where one unit in the last place of a node voltage (1.1e-16 V at 0.7 V) is 1.1e-11 A through either resistor, eleven times abstol, and Newton fails at a quiescent point. The same deck ran with the resistors at 1e-4 ohm or with abstol at 1e-10 A. The cell reader writes every resistor below 1 mohm as a zero-volt source, and refuses a loop of them. Built. All six runs at 1000 um end (tt RC delay 196.31 ps). The R pair's decks are unchanged byte for byte, and no figure of the SL pair's other decks at 1000 um moved by more than 0.0021 %.
+     - Unit tests "kit resistors below 1 mohm are written as zero-volt sources", "kit a loop of shorts, a taken source name and a garbled value are refused" and "kit only BUFx4f of the study cells holds extraction shorts". The SL runs of pattern c rising in studies/ci-corners-bus.toml (signoff/haloop-corners.toml at ff and ss) and in studies/ci-sta.toml at 300, 500 and 625 um (signoff/haloop.toml).
    * - A run that ngspice neither finishes nor stops has no bound, because runs are bounded only by the iteration limits of ngspice and the stop time.
      - medium
-     - None yet.
-     - The stalled run of the row above. Open, ``plan:spice:stall``.
+     - Every run is bounded by the count of time points that ngspice stores. The pool adds to each deck a .control block that holds only ``stop after`` one point past the bound, and a transient deck gains a measure of the last time reached. The bound is 97,840 points, ten times the 9,784 of the longest run of the CI sample and the convergence study. A run past it fails naming the bound and the time it reached, and is not cached. Built. The bound ends a crawl like the one of the row above only after hours, because that crawl stored fewer than 5,000 points in its first 11 minutes.
+     - Unit tests "spice a run just inside its bound of time points passes and one just past it fails" (an RC deck of 62 points under bounds of 62, 61 and 20), "spice bounded deck stops one point past the limit, before its .end" and "spice a log that shows the bound's stop fails with the bound and the time reached".
+   * - A study named "../../../tmp/x" wrote its figures.csv outside the checkout, and a study that listed one corner twice was accepted without a word.
+     - low
+     - A study name must be a plain file name of letters, digits, ``-``, ``_`` and ``.`` that does not start with a dot. A value given twice in any list of a study file is refused with the list's name, and so are two refine entries that add one run. A report that a study writes must be a relative path with no ``..``. Built.
+     - Unit tests "a study name is a plain file name", "a value listed twice is refused naming its list, and two values are taken in either order", "one run left out twice, or refined twice by two entries, is refused" and "a report the study writes lies inside the checkout".
+   * - Two of ten one-line mutants drawn at random survived the unit tests and the reference and cells benches. In shortest_length the inner loop started at ``i - 1``, which skips the pairs of the first conductor with the third and later. In stop_time the wire term of the Elmore estimate was divided by 4 instead of 2.
+     - low
+     - A test for each, held to a hand value. Built.
+     - Unit tests "the shortest legal length takes the widest pair when that pair holds the first conductor" (13.5914 um from e d / 2 at d = 10 um, where the mutant gives 11.6125 um) and "stop time is the ramp and five Elmore delays of a long wire" (2530.5 ps, where the mutant gives 1461.75 ps). Each failed on its mutant in a scratch copy.
+   * - src/spice/pool.cpp held 865 lines, and its run_all was one function of 222 lines that held the run folders and their locks, the child processes and signals, the cache and the run loop.
+     - low
+     - The pool is split by concern into folder.cpp (run folders and locks), child.cpp (child processes and stop signals), cache.cpp (key and entries), batch.cpp (what the runs of a batch share) and pool.cpp (the run loop in named steps). The longest function is run_program, 57 lines. Built.
+     - Every pool test passed unchanged after each step of the split. The four decks of the reference sample printed the same measure lines, digit for digit, before the split and after it with the bound of the row above.
    * - A switching factor of 2 for couplings between opposite edges is too small. At 500 um pattern a adds 51.9 ps to the rising ngspice delay of pattern c, while a factor of 2 adds 70 fF, about 33 ps through the kit's 0.41 ps/fF and the wire. On a SPEF of the victim alone OpenSTA read the rising stage at 120.2 ps with factor 2 against 139.9 ps in ngspice (-14.1 %), past the 10 % bound, so the pattern a check would fail on every run and a fault on it could not be judged.
      - high
      - The opposite-edge factor k_E is fitted for each edge by least squares to the ngspice RC stage delays of pattern a at training lengths and judged at lengths that the fit never saw, and each edge gets a decoupled SPEF of its own. Built. In the run of studies/ci-sta.toml at commit 9087ad0 the R pair fitted 2.644 rising and 2.242 falling at tt, and its stage delays at 475 and 550 um met ngspice within 0.1 %.
