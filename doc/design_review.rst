@@ -109,7 +109,7 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - Unit tests "kit resistors below 1 mohm are written as zero-volt sources", "kit a loop of shorts, a taken source name and a garbled value are refused" and "kit only BUFx4f of the study cells holds extraction shorts". The SL runs of pattern c rising in studies/ci-corners-bus.toml (signoff/haloop-corners.toml at ff and ss) and in studies/ci-sta.toml at 300, 500 and 625 um (signoff/haloop.toml).
    * - A run that ngspice neither finishes nor stops has no bound, because runs are bounded only by the iteration limits of ngspice and the stop time.
      - medium
-     - Every run is bounded by the count of time points that ngspice stores. The pool adds to each deck a .control block that holds only ``stop after`` one point past the bound, and a transient deck gains a measure of the last time reached. The bound is 97,840 points, ten times the 9,784 of the longest run of the CI sample and the convergence study. A run past it fails naming the bound and the time it reached, and is not cached. Built. The bound ends a crawl like the one of the row above only after hours, because that crawl stored fewer than 5,000 points in its first 11 minutes.
+     - Every run is bounded by the count of time points that ngspice stores. The pool adds to each deck a .control block that holds only ``stop after`` one point past the bound, and a transient deck gains a measure of the last time reached. The bound is 97,840 points, ten times the 9,784 of the longest run of the CI sample and the convergence study. A run past it fails naming the bound and the time it reached, and is not cached. Built. The bound ends a crawl like those of the row above only after hours. The RLC deck at ff of the old reader, run with a bound of 5,000 points, stopped after 1,972 s at 31.7 ps of simulated time, so 97,840 points would take about 10 hours.
      - Unit tests "spice a run just inside its bound of time points passes and one just past it fails" (an RC deck of 62 points under bounds of 62, 61 and 20), "spice bounded deck stops one point past the limit, before its .end" and "spice a log that shows the bound's stop fails with the bound and the time reached".
    * - A study named "../../../tmp/x" wrote its figures.csv outside the checkout, and a study that listed one corner twice was accepted without a word.
      - low

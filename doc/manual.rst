@@ -287,7 +287,7 @@ Each ngspice child leads a process group of its own. On SIGTERM or SIGINT haloop
 
 A run fails when ngspice cannot be found or started, is killed by a signal, exits with a non-zero status or prints an error line (for example "Timestep too small" or "simulation(s) aborted"). It also fails when the log does not echo the deck's title, or when an expected measure is missing, reported as failed, not a finite number, or printed twice with different values. The reason names the log. There is no wall-clock limit on a run.
 
-Every run is bounded by a count of its time points instead. The pool writes a deck to its run folder with a few lines before its .end line: a transient deck gains the measure ``reached``, the last time that the run stored, and every deck gains a .control block that holds only ``stop after N+1``, where N is the bound. ngspice counts the points that it stores and pauses the run at that count. The block holds no ``run`` command, so batch mode simulates the circuit once, prints its measures and ends. A log that shows ngspice's "condition met: stop" fails the run with the bound and the simulated time that it reached, and nothing of the run is cached. A run that ends within its bound records its count, ngspice's "No. of Data Rows", as ``points=`` in times.csv. The bound is 97,840 points, ten times the most that a run of the CI sample or of the convergence study took. That is 9,784 points, for the arc from A of INVx8_ASAP7_75t_L rising at the last slew and load of the cells bench at ss, which runs at a 1 ps step. The most for a bus deck was 6,002 points, at 3000 um with the 1 ps step of the convergence study. The counts were read from the logs of ``haloop run`` on every CI study and on studies/convergence.toml at commit 42701ad. The lines are part of the text that the cache key hashes, so a cached run holds for the bound that it ran under. The templates hold no .control block, and a template that holds one is refused.
+Every run is bounded by a count of its time points instead. The pool writes a deck to its run folder with a few lines before its .end line: a transient deck gains the measure ``reached``, the last time that the run stored, and every deck gains a .control block that holds only ``stop after N+1``, where N is the bound. ngspice counts the points that it stores and pauses the run at that count. The block holds no ``run`` command, so batch mode simulates the circuit once, prints its measures and ends. A log that shows ngspice's "condition met: stop" fails the run with the bound and the simulated time that it reached, and nothing of the run is cached. A run that ends within its bound records its count, ngspice's "No. of Data Rows", as ``points=`` in times.csv. The bound is 97,840 points, ten times the most that a run of the CI sample or of the convergence study took. That is 9,784 points, for the arc from A of INVx8_ASAP7_75t_L rising at the last slew and load of the cells bench at ss, which runs at a 1 ps step. The most for a bus deck was 6,002 points, at 3000 um with the 1 ps step of the convergence study. The counts were read from the logs of ``haloop run`` on every CI study and on studies/convergence.toml at commit 42701ad. The lines are part of the text that the cache key hashes, so a cached run holds for the bound that it ran under. The bound is a count and stops a crawl only slowly. The RLC run of the SL pair's pattern c rising at ff, made with the cell reader before its zero-volt sources and a bound of 5,000 points, stopped after 1,972 s at 31.7 ps of simulated time, so the bound of 97,840 points would have ended it after about 10 hours (``plan:spice:crawl_time``). The templates hold no .control block, and a template that holds one is refused.
 
 The cache key is the SHA-256 digest of the cache format, the deck text below its title line, the contents of each file that the deck loads (model card and OSDI library), the .spiceinit text and the version line of ngspice. The title line is written to the run folder with the key appended (``haloop bus m6_1000_a_rc_rise key 3f9c...``). ngspice echoes it as ``Circuit: ...`` in lower case, and a log that shows another title, or none, fails the run with both titles named. The key cannot be part of the text it hashes, which is why the title line is left out.
 
