@@ -439,34 +439,32 @@ Deck bounded_deck(const Deck& deck, int limit)
     if (limit < 1) {
         throw Error("a run's bound must be at least 1 time point, not " + std::to_string(limit));
     }
-    std::vector<std::string> lines;
-    std::istringstream stream(deck.text);
-    for (std::string line; std::getline(stream, line);) {
-        lines.push_back(line);
-    }
-    const auto keyword = [](const std::string& line) {
-        std::istringstream words(line);
+
+    // where the last .end line starts, and whether the deck runs a transient
+    const auto& text = deck.text;
+    std::size_t end = text.size();
+    bool transient = false;
+    for (std::size_t start = 0; start < text.size();) {
+        const auto stop = std::min(text.find('\n', start), text.size());
+        std::istringstream words(text.substr(start, stop - start));
         std::string word;
         words >> word;
-        return lower(word);
-    };
-    const auto is = [&](const char* word) { return [&, word](const std::string& line) { return keyword(line) == word; }; };
-
-    std::vector<std::string> block;
-    if (std::any_of(lines.begin(), lines.end(), is(".tran"))) {
-        block.push_back(".meas tran reached max time");
+        word = lower(word);
+        transient = transient || word == ".tran";
+        if (word == ".end") {
+            end = start;
+        }
+        start = stop + 1;
     }
-    block.insert(block.end(), {".control", "stop after " + std::to_string(static_cast<long long>(limit) + 1), ".endc"});
 
-    // before the last .end, or last where there is none
-    const auto end = std::find_if(lines.rbegin(), lines.rend(), is(".end"));
-    lines.insert(end == lines.rend() ? lines.end() : std::prev(end.base()), block.begin(), block.end());
+    std::string block = end == text.size() && !text.empty() && text.back() != '\n' ? "\n" : "";
+    if (transient) {
+        block += ".meas tran reached max time\n";
+    }
+    block += ".control\nstop after " + std::to_string(static_cast<long long>(limit) + 1) + "\n.endc\n";
 
     auto bounded = deck;
-    bounded.text.clear();
-    for (const auto& line : lines) {
-        bounded.text += line + "\n";
-    }
+    bounded.text.insert(end, block);
     return bounded;
 }
 

@@ -621,6 +621,8 @@ TEST_CASE("spice bounded deck stops one point past the limit, before its .end")
     CHECK(bounded_deck(sweep, 5).text == "haloop loop ac\n.ac lin 3 1e9 3e9\n.control\nstop after 6\n.endc\n.end\n");
     const Deck open{"open", "haloop open\nr1 a 0 1k\n", {}, {}, {}};
     CHECK(bounded_deck(open, 1).text == "haloop open\nr1 a 0 1k\n.control\nstop after 2\n.endc\n");
+    const Deck unended{"unended", "haloop unended\nr1 a 0 1k", {}, {}, {}};
+    CHECK(bounded_deck(unended, 1).text == "haloop unended\nr1 a 0 1k\n.control\nstop after 2\n.endc\n");
 
     CHECK_THROWS_WITH(bounded_deck(transient, 0), ContainsSubstring("at least 1"));
     CHECK_THROWS_WITH(bounded_deck(transient, -5), ContainsSubstring("-5"));
