@@ -2,7 +2,7 @@
 # installs Haloop's Debian packages where any is missing, and builds it in build/cmake
 set -e
 
-packages="cmake g++ pkg-config libeigen3-dev libtomlplusplus-dev libcli11-dev libfmt-dev nlohmann-json3-dev catch2 libssl-dev zlib1g-dev ccache gnuplot-nox"
+packages="cmake g++ pkg-config libeigen3-dev libtomlplusplus-dev libcli11-dev libfmt-dev nlohmann-json3-dev catch2 libssl-dev zlib1g-dev ccache gnuplot-nox python3"
 missing=""
 for package in $packages; do
     dpkg-query -W -f='${Status}' "$package" 2>/dev/null | grep -q "install ok installed" || missing="$missing $package"
