@@ -60,6 +60,21 @@ Wave opposite(Wave wave)
     return wave;
 }
 
+std::string pattern_meaning(Pattern pattern)
+{
+    switch (pattern) {
+    case Pattern::a:
+        return "the victim switching, its two adjacent signals switching against the victim's edge and every other "
+               "signal switching with it";
+    case Pattern::b:
+        return "the victim held at its final level, its two adjacent signals switching against the victim's edge and "
+               "every other signal switching with it";
+    case Pattern::c:
+        return "the victim switching and every other signal held at its initial level";
+    }
+    throw Error("unknown pattern");
+}
+
 Wave initial_level(Wave wave)
 {
     switch (wave) {

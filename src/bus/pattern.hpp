@@ -13,6 +13,9 @@ enum class Pattern { a, b, c };
 
 Pattern parse_pattern(const std::string& text);
 std::string pattern_name(Pattern pattern);
+
+// what the pattern does to each signal, in the words of the report
+std::string pattern_meaning(Pattern pattern);
 Wave parse_edge(const std::string& text);  // rise or fall
 std::string wave_name(Wave wave);
 

@@ -247,13 +247,13 @@ void write_pushout(Writer& writer, std::vector<std::string>& missing)
     }
     writer.line("## Pushout");
     writer.line();
-    writer.line("The pushout is the RLC minus the RC far-end delay of pattern a, with both neighbours switching "
-                "against the victim.");
+    writer.line(fmt::format("The pushout is the RLC minus the RC far-end delay of pattern a, {}.",
+                            bus::pattern_meaning(bus::Pattern::a)));
     writer.line();
     write_model_table(writer, pairs, false);
     auto along = model_pairs(writer.input(), bus::Pattern::c);
     if (!along.empty()) {
-        writer.line("Pattern c, with both neighbours switching with the victim, gives these delays.");
+        writer.line(fmt::format("Pattern c, {}, gives these delays.", bus::pattern_meaning(bus::Pattern::c)));
         writer.line();
         write_model_table(writer, along, false);
     }
@@ -293,7 +293,8 @@ void write_noise_ratio(Writer& writer, std::vector<std::string>& missing)
     }
     writer.line("## Noise ratio");
     writer.line();
-    writer.line("The noise ratio is the RLC over the RC far-end glitch of the quiet victim in pattern b.");
+    writer.line(fmt::format("The noise ratio is the RLC over the RC far-end glitch of pattern b, {}.",
+                            bus::pattern_meaning(bus::Pattern::b)));
     writer.line();
     write_model_table(writer, pairs, true);
 

@@ -108,6 +108,55 @@ TEST_CASE("pattern c holds every other signal at its initial level")
         REQUIRE(waves[k] == (static_cast<int>(k) == window.victim ? Wave::fall : Wave::high));
 }
 
+namespace {
+
+// the report's words for what a wave does against the victim's edge
+std::string wave_words(Wave wave, Wave edge)
+{
+    if (wave == edge)
+        return "switching with it";
+    if (wave == bus::opposite(edge))
+        return "switching against the victim's edge";
+    if (wave == bus::initial_level(edge))
+        return "held at its initial level";
+    return "held at its final level";
+}
+
+// the sentence that the waves the bus builder writes call for
+std::string waves_meaning(const bus::Window& window, const std::vector<Wave>& waves, Wave edge)
+{
+    auto adjacent = window.neighbours(window.victim);
+    std::set<std::string> near, far;
+    for (size_t k = 0; k < waves.size(); ++k) {
+        int index = static_cast<int>(k);
+        if (index == window.victim)
+            continue;
+        bool is_adjacent = std::find(adjacent.begin(), adjacent.end(), index) != adjacent.end();
+        (is_adjacent ? near : far).insert(wave_words(waves[k], edge));
+    }
+    REQUIRE(near.size() == 1);
+    REQUIRE(far.size() == 1);
+    std::string victim = waves[window.victim] == edge ? "the victim switching"
+                                                      : "the victim " + wave_words(waves[window.victim], edge);
+    if (*near.begin() == *far.begin())
+        return victim + " and every other signal " + *far.begin();
+    return victim + ", its two adjacent signals " + *near.begin() + " and every other signal " + *far.begin();
+}
+
+}  // namespace
+
+TEST_CASE("the report's words for each pattern are what the bus builder writes")
+{
+    for (const char* layer : {"m4", "m6"})
+        for (auto pattern : {bus::Pattern::a, bus::Pattern::b, bus::Pattern::c})
+            for (Wave edge : {Wave::rise, Wave::fall}) {
+                auto window = bus::make_window(bus::Geometry{}, layer);
+                INFO(layer << " pattern " << bus::pattern_name(pattern) << " " << bus::wave_name(edge));
+                CHECK(bus::pattern_meaning(pattern) ==
+                      waves_meaning(window, bus::wire_waves(window, pattern, edge), edge));
+            }
+}
+
 TEST_CASE("an inverting driver flips the input edge")
 {
     REQUIRE(bus::input_wave(Wave::rise, false) == Wave::rise);

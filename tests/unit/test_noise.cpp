@@ -313,6 +313,32 @@ TEST_CASE("the default study's report lists what it did not compute", "[noise]")
     CHECK(text.find("RC against RLC in far-end glitch, pattern b: 1 points, from -4.762 %") != std::string::npos);
 }
 
+TEST_CASE("the report says what patterns a, b and c do to each signal", "[noise]")
+{
+    auto study = read_study(std::string(HALOOP_SOURCE_DIR) + "/studies/default.toml");
+    auto input = report_input(study, {{1000, 250, 170}});
+    auto& run = input.corners.front();
+    bus::BusPoint c;
+    c.pair = "r";
+    c.length = 1000;
+    c.pattern = bus::Pattern::c;
+    auto c_rlc = c;
+    c_rlc.inductance = true;
+    run.bus_points.insert(run.bus_points.end(), {c, c_rlc});
+    run.bus_figures.insert(run.bus_figures.end(), {{c.name() + "_delay_ps", 190}, {c_rlc.name() + "_delay_ps", 189}});
+    const auto text = report::make_report(input, "report").markdown;
+
+    CHECK(text.find("far-end delay of pattern a, the victim switching, its two adjacent signals switching against "
+                    "the victim's edge and every other signal switching with it.") != std::string::npos);
+    CHECK(text.find("far-end glitch of pattern b, the victim held at its final level, its two adjacent signals "
+                    "switching against the victim's edge and every other signal switching with it.") !=
+          std::string::npos);
+    CHECK(text.find("Pattern c, the victim switching and every other signal held at its initial level, gives these "
+                    "delays.") != std::string::npos);
+    CHECK(text.find("| tt | r | m6 | rise | 1000 | 190.00 | 189.00 | -1.000 |") != std::string::npos);
+    CHECK(text.find("both neighbours switching with the victim") == std::string::npos);
+}
+
 TEST_CASE("the report's figures are drawn by gnuplot beside their CSV", "[noise]")
 {
     auto study = read_study(std::string(HALOOP_SOURCE_DIR) + "/studies/default.toml");
