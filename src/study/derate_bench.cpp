@@ -82,6 +82,19 @@ std::string class_comment(const std::string& name, bus::Wave edge, const std::st
                        derate < 1 ? ", a speed-up: the RLC far end arrives before the RC one" : "");
 }
 
+std::string class_line(const std::string& name, bus::Wave edge, const std::string& span, double derate, double u,
+                       const std::vector<double>& pushouts, const std::vector<double>& wires)
+{
+    if (pushouts.empty() || pushouts.size() != wires.size())
+        throw Error(fmt::format("class {} has {} training pushouts against {} wire delays", name, pushouts.size(),
+                                wires.size()));
+    std::string training;
+    for (size_t k = 0; k < pushouts.size(); ++k)
+        training += fmt::format("{}{:+.4f} ps over {:.3f} ps", k == 0 ? "" : ", ", pushouts[k], wires[k]);
+    return fmt::format("class {} {}, {}: derate {:.6f}, u {:.4f} ps, pushout over wire delay {}", name,
+                       edge_word(edge), span, derate, u, training);
+}
+
 std::vector<std::string> class_nets(const bus::Window& window, const std::string& layer)
 {
     std::vector<std::string> nets;
@@ -206,11 +219,7 @@ DerateOutcome run_derate(const DerateSample& sample, const Source& source, const
         for (double pushout : pushouts)
             least = std::min(least, std::abs(pushout));
 
-        std::string training;
-        for (size_t k = 0; k < pushouts.size(); ++k)
-            training += fmt::format("{}{:+.4f} ps over {:.3f} ps", k == 0 ? "" : ", ", pushouts[k], wires[k]);
-        out << fmt::format("# class {} {}, {}: derate {:.6f}, u {:.4f} ps, pushout over wire delay {}\n", class_name,
-                           edge_word(edge), span, wire_class.derate, wire_class.u, training);
+        out << "# " << class_line(class_name, edge, span, wire_class.derate, wire_class.u, pushouts, wires) << "\n";
         if (!wire_class.resolved)
             out << fmt::format("# unresolved: class {} {}: its least training pushout {:.4f} ps is below 3u = "
                                "{:.4f} ps, so it is left out of the derated SDC\n", class_name, edge_word(edge), least,

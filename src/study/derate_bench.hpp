@@ -23,6 +23,11 @@ PairPlan plan_derate(const Source& source, const DerateSample& sample);
 // the comment above a class's derate line, which calls a derate below 1 a speed-up
 std::string class_comment(const std::string& name, bus::Wave edge, const std::string& span, double u, double derate);
 
+// the comment line of a class's fit, each training pushout beside its wire delay, without its leading "# "; the
+// two lists must match and hold at least one length
+std::string class_line(const std::string& name, bus::Wave edge, const std::string& span, double derate, double u,
+                       const std::vector<double>& pushouts, const std::vector<double>& wires);
+
 // the nets of a wire class, the signal wires of its layer in the window
 std::vector<std::string> class_nets(const bus::Window& window, const std::string& layer);
 

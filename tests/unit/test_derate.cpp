@@ -299,3 +299,19 @@ TEST_CASE("a derate below 1 is written as measured and its comment calls it a sp
     REQUIRE(text.find("# " + faster + "\nset_timing_derate -late -rise -net_delay 0.987654 [get_nets {m6_7}]\n") !=
             std::string::npos);
 }
+
+TEST_CASE("a class's line gives each training pushout beside its own wire delay and no more")
+{
+    auto line = study::class_line("m6 driven by BUFx10_ASAP7_75t_R", bus::Wave::rise, "400 to 575 um", 1.00864, 0.03,
+                                  {0.12, 0.18}, {15, 20});
+    REQUIRE(line == "class m6 driven by BUFx10_ASAP7_75t_R rising, 400 to 575 um: derate 1.008640, u 0.0300 ps, "
+                    "pushout over wire delay +0.1200 ps over 15.000 ps, +0.1800 ps over 20.000 ps");
+    REQUIRE(study::class_line("m4 driven by BUFx10_ASAP7_75t_R", bus::Wave::fall, "2500 to 3000 um", 0.987654, 0.05,
+                              {-1.5}, {60}) ==
+            "class m4 driven by BUFx10_ASAP7_75t_R falling, 2500 to 3000 um: derate 0.987654, u 0.0500 ps, pushout "
+            "over wire delay -1.5000 ps over 60.000 ps");
+
+    REQUIRE_THROWS_AS(study::class_line("m6", bus::Wave::rise, "400 to 575 um", 1, 0.03, {0.12}, {15, 20}), Error);
+    REQUIRE_THROWS_AS(study::class_line("m6", bus::Wave::rise, "400 to 575 um", 1, 0.03, {0.12, 0.18}, {15}), Error);
+    REQUIRE_THROWS_AS(study::class_line("m6", bus::Wave::rise, "400 to 575 um", 1, 0.03, {}, {}), Error);
+}
