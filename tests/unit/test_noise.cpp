@@ -10,6 +10,7 @@
 #include "scratch.hpp"
 #include "study/noise.hpp"
 #include "study/noise_bench.hpp"
+#include "study/setup.hpp"
 #include "study/study.hpp"
 
 using namespace haloop;
@@ -411,4 +412,30 @@ TEST_CASE("the report draws the cells' and OpenSTA's errors where the study has 
     CHECK(none.find("## Errors") == std::string::npos);
     CHECK(none.find("the bus runs, the pushout and the noise ratio, which studies/noise.toml computes") !=
           std::string::npos);
+}
+
+TEST_CASE("the plan shares each interval's bisection steps: (3 + 5) steps x 2 runs / 2 intervals = 8 runs a level",
+          "[noise][pdk]")
+{
+    BusSweep sweep;
+    sweep.pairs = {{"BUFx10_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"}};
+    sweep.layers = {"m6"};
+    sweep.lengths = {1100, 100, 300};
+    sweep.patterns = {bus::Pattern::b};
+    sweep.models = {false, true};
+    sweep.edges = {bus::Wave::rise};
+    NoiseSweep noise;
+    noise.levels = {1.05};
+    size_t charged = 0;
+    auto bisection = assumed_bisection(kit_source("tt", std::nullopt), sweep, noise, [&](const spice::Deck&) {
+        ++charged;
+        return 2.0;
+    });
+
+    // 100 to 300 um narrows at 200, 250 and 275 um, 300 to 1100 um at 700, 900, 1000, 1050 and 1075 um
+    CHECK(charged == 4);
+    CHECK(bisection.runs == Approx(3 * 8.0));
+    REQUIRE(bisection.seconds.size() == 3);
+    for (double seconds : bisection.seconds)
+        CHECK(seconds == Approx(8 * 2.0));
 }
