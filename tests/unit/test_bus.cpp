@@ -284,3 +284,31 @@ TEST_CASE("stop time is the ramp and five Elmore delays of a long wire")
     // 20 + 80 + 5 x (50 x (1140 + 2) + 750 x 1140 / 2 + 750 x 2) x 1e-3 = 100 + 5 x 486.1 ps
     REQUIRE(bus::stop_time(bus::Geometry{}, point) == Catch::Approx(2530.5).epsilon(1e-9));
 }
+
+TEST_CASE("the path measure ends where the receiver's output crosses half of the supply")
+{
+    bus::Supply supply;
+    supply.header = ".temp 25";
+    supply.vdd = 0.7;
+    for (bool inverting : {false, true})
+        for (auto pattern : {bus::Pattern::a, bus::Pattern::c})
+            for (Wave edge : {Wave::rise, Wave::fall}) {
+                bus::BusPoint point;
+                point.pattern = pattern;
+                point.edge = edge;
+                point.length = 500;
+                auto deck = bus::bus_deck(bus::Geometry{}, point, fake_cell("DRV", false), fake_cell("RCV", inverting),
+                                          supply, bus::Thresholds{});
+                auto at = deck.text.find(".meas tran path ");
+                REQUIRE(at != std::string::npos);
+                auto line = deck.text.substr(at, deck.text.find('\n', at) - at);
+                INFO(line);
+                auto target = line.find(" targ v(out_");
+                REQUIRE(target != std::string::npos);
+                auto value = line.find(" val=", target);
+                REQUIRE(value != std::string::npos);
+                REQUIRE(std::stod(line.substr(value + 5)) == Catch::Approx(0.35).epsilon(1e-12));
+                auto output = (edge == Wave::rise) != inverting ? " rise=LAST" : " fall=LAST";
+                REQUIRE(line.substr(line.find(' ', value + 1)) == output);
+            }
+}
