@@ -24,16 +24,6 @@ namespace {
 const std::vector<std::string> path_parts = {"sta_stage_ps", "spice_stage_ps", "sta_path_ps", "spice_path_ps",
                                              "sta_wire_ps", "sta_slew_ps", "spice_slew_ps"};
 
-// one ngspice run beside its OpenSTA path
-struct Timed {
-    bus::BusPoint point;
-    double spice_stage = 0, spice_path = 0, spice_slew = 0;  // ps
-    bool timed = false;  // by OpenSTA
-    sta::StaPath path;
-    sta::RangeCheck range;
-    enum Role { plain, train, check } role = plain;
-};
-
 }  // namespace
 
 void write_file(const fs::path& path, const std::string& text)
@@ -249,6 +239,54 @@ bool PairViews::about_victim(const std::string& reason) const
            reason.find(" at " + run_.receiver_pin + ":") != std::string::npos || reason.rfind("OpenSTA ", 0) != 0;
 }
 
+bool judge_paths(const std::vector<TimedPath>& timed, const std::function<bool(const std::string&)>& about_victim,
+                 StaOutcome& outcome, std::ostream& out)
+{
+    bool ok = true;
+    std::map<bus::Pattern, int> judged;
+    for (const auto& entry : timed) {
+        if (!entry.timed)
+            continue;
+        auto name = entry.point.name();
+        if (!entry.range.inside) {
+            // OpenSTA reports every net of the window, so only the victim's pins are named
+            size_t others = 0;
+            for (const auto& reason : entry.range.reasons) {
+                if (about_victim(reason))
+                    out << fmt::format("# beyond the table: {}: {}\n", name, reason);
+                else
+                    ++others;
+            }
+            if (others > 0)
+                out << fmt::format("# beyond the table: {}: {} more OpenSTA violations on other nets\n", name, others);
+            if (entry.role == TimedPath::train) {
+                std::cerr << fmt::format("{} trained the factor beyond the table\n", name);
+                ok = false;
+            } else {
+                ++outcome.beyond;
+            }
+            continue;
+        }
+        outcome.headroom = std::min(outcome.headroom, entry.range.headroom);
+        Comparison stage{name, entry.path.stage, entry.spice_stage}, path{name, entry.path.path, entry.spice_path};
+        out << fmt::format("# {}{}: stage {:.2f} ps against {:.2f} ps ({:+.2f} %), path {:.2f} ps against {:.2f} ps "
+                           "({:+.2f} %)\n", name, entry.role == TimedPath::train ? " (training)" : "", stage.sta,
+                           stage.spice, stage.error(), path.sta, path.spice, path.error());
+        if (entry.role == TimedPath::train)
+            continue;
+        outcome.stages.push_back(stage);
+        outcome.paths.push_back(path);
+        ++judged[entry.point.pattern];
+    }
+    for (auto pattern : {bus::Pattern::c, bus::Pattern::a})
+        if (judged[pattern] == 0) {
+            std::cerr << fmt::format("pattern {} has no path inside the table that OpenSTA and ngspice both timed\n",
+                                     bus::pattern_name(pattern));
+            ok = false;
+        }
+    return ok;
+}
+
 StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::PoolSettings& settings,
                    const fs::path& views_root, const std::string& run_name, std::ostream& out)
 {
@@ -271,19 +309,19 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
     if (!ok)
         return {};
 
-    std::vector<Timed> timed;
+    std::vector<TimedPath> timed;
     for (size_t k = 0; k < points.size(); ++k) {
-        Timed entry;
+        TimedPath entry;
         entry.point = points[k];
         entry.spice_stage = results[k].measures.at("delay") * 1e12;
         entry.spice_path = results[k].measures.at("path") * 1e12;
         entry.spice_slew = results[k].measures.at("slew1090") * 1e12;
         bool trained = std::find(sample.train_lengths.begin(), sample.train_lengths.end(), entry.point.length) !=
                        sample.train_lengths.end();
-        entry.role = entry.point.pattern == bus::Pattern::c ? Timed::plain : trained ? Timed::train : Timed::check;
+        entry.role = entry.point.pattern == bus::Pattern::c ? TimedPath::plain : trained ? TimedPath::train : TimedPath::check;
         timed.push_back(entry);
     }
-    auto find = [&](bus::Pattern pattern, double length, bus::Wave edge) -> Timed& {
+    auto find = [&](bus::Pattern pattern, double length, bus::Wave edge) -> TimedPath& {
         for (auto& entry : timed)
             if (entry.point.pattern == pattern && entry.point.length == length && entry.point.edge == edge)
                 return entry;
@@ -293,7 +331,7 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
     // views
     PairViews views(sample.pair, sample.layer, sample.ramp_2080, sample.load, source, settings,
                     views_root / pair_tag(sample.pair));
-    auto place = [&](Timed& entry, const sta::StaReport& report, double load) {
+    auto place = [&](TimedPath& entry, const sta::StaReport& report, double load) {
         entry.timed = true;
         entry.path = report.path(entry.point.edge);
         entry.range = sta::check_range({load, entry.spice_slew, entry.path.far_slew, report.violations},
@@ -340,47 +378,8 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
     }
 
     // comparison
-    std::map<bus::Pattern, int> judged;
-    for (const auto& entry : timed) {
-        if (!entry.timed)
-            continue;
-        auto name = entry.point.name();
-        if (!entry.range.inside) {
-            // OpenSTA reports every net of the window, so only the victim's pins are named
-            size_t others = 0;
-            for (const auto& reason : entry.range.reasons) {
-                if (views.about_victim(reason))
-                    out << fmt::format("# beyond the table: {}: {}\n", name, reason);
-                else
-                    ++others;
-            }
-            if (others > 0)
-                out << fmt::format("# beyond the table: {}: {} more OpenSTA violations on other nets\n", name, others);
-            if (entry.role == Timed::train) {
-                std::cerr << fmt::format("{} trained the factor beyond the table\n", name);
-                ok = false;
-            } else {
-                ++outcome.beyond;
-            }
-            continue;
-        }
-        outcome.headroom = std::min(outcome.headroom, entry.range.headroom);
-        Comparison stage{name, entry.path.stage, entry.spice_stage}, path{name, entry.path.path, entry.spice_path};
-        out << fmt::format("# {}{}: stage {:.2f} ps against {:.2f} ps ({:+.2f} %), path {:.2f} ps against {:.2f} ps "
-                           "({:+.2f} %)\n", name, entry.role == Timed::train ? " (training)" : "", stage.sta,
-                           stage.spice, stage.error(), path.sta, path.spice, path.error());
-        if (entry.role == Timed::train)
-            continue;
-        outcome.stages.push_back(stage);
-        outcome.paths.push_back(path);
-        ++judged[entry.point.pattern];
-    }
-    for (auto pattern : {bus::Pattern::c, bus::Pattern::a})
-        if (judged[pattern] == 0) {
-            std::cerr << fmt::format("pattern {} has no path inside the table that OpenSTA and ngspice both timed\n",
-                                     bus::pattern_name(pattern));
-            ok = false;
-        }
+    if (!judge_paths(timed, [&](const std::string& reason) { return views.about_victim(reason); }, outcome, out))
+        ok = false;
 
     outcome.ok = ok;
     outcome.warnings = views.warnings();

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <functional>
 #include <iosfwd>
 #include <map>
 #include <string>
@@ -104,6 +105,21 @@ struct StaOutcome {
     double headroom = 100; // least over the paths inside the table, per cent
     Figures figures;       // the fitted factors, then the delays and slews of every timed path
 };
+
+// one ngspice run beside its OpenSTA path
+struct TimedPath {
+    bus::BusPoint point;
+    double spice_stage = 0, spice_path = 0, spice_slew = 0;  // ps
+    bool timed = false;  // by OpenSTA
+    sta::StaPath path;
+    sta::RangeCheck range;
+    enum Role { plain, train, check } role = plain;
+};
+
+// compares every timed path inside the tables into outcome and counts the others beyond them; false when a
+// training path lies beyond the tables or pattern a or c has no judged path
+bool judge_paths(const std::vector<TimedPath>& timed, const std::function<bool(const std::string&)>& about_victim,
+                 StaOutcome& outcome, std::ostream& out);
 
 // runs one sample at the source's corner and writes its views to views_root/TAG; comment lines go to out
 StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::PoolSettings& settings,

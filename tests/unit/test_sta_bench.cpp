@@ -190,3 +190,51 @@ TEST_CASE("the sta goals record every path figure and the fitted factors", "[pdk
     REQUIRE(text.find("figure = \"sta.r_m6_550_a_rc_fall_spice_slew_ps\"") != std::string::npos);
     REQUIRE(text.find("worst_path_error") == std::string::npos);
 }
+
+TEST_CASE("the sta bench fails a sample in which a pattern has no path inside the tables")
+{
+    auto timed = [](bus::Pattern pattern, double length, study::TimedPath::Role role, bool inside) {
+        study::TimedPath entry;
+        entry.point.pair = "r";
+        entry.point.layer = "m6";
+        entry.point.length = length;
+        entry.point.pattern = pattern;
+        entry.point.edge = bus::Wave::rise;
+        entry.spice_stage = 100;
+        entry.spice_path = 150;
+        entry.timed = true;
+        entry.path.stage = 103;
+        entry.path.path = 148;
+        entry.range.inside = inside;
+        entry.range.headroom = inside ? 40 : 0;
+        if (!inside)
+            entry.range.reasons = {"load 400 fF beyond max_capacitance 368.64 fF"};
+        entry.role = role;
+        return entry;
+    };
+    auto any_pin = [](const std::string&) { return true; };
+    std::vector<study::TimedPath> sample = {timed(bus::Pattern::c, 500, study::TimedPath::plain, true),
+                                            timed(bus::Pattern::a, 400, study::TimedPath::train, true),
+                                            timed(bus::Pattern::a, 550, study::TimedPath::check, true)};
+
+    study::StaOutcome whole;
+    std::ostringstream out;
+    REQUIRE(study::judge_paths(sample, any_pin, whole, out));
+    REQUIRE(whole.stages.size() == 2);
+    REQUIRE(whole.beyond == 0);
+
+    // pattern a's one unseen length beyond the tables, its training length judged by no one
+    sample.back() = timed(bus::Pattern::a, 550, study::TimedPath::check, false);
+    study::StaOutcome beyond;
+    REQUIRE_FALSE(study::judge_paths(sample, any_pin, beyond, out));
+    REQUIRE(beyond.stages.size() == 1);
+    REQUIRE(beyond.beyond == 1);
+    REQUIRE(out.str().find("# beyond the table: r_m6_550_a_rc_rise: load 400 fF") != std::string::npos);
+
+    // pattern c never timed
+    sample.back() = timed(bus::Pattern::a, 550, study::TimedPath::check, true);
+    sample.front().timed = false;
+    study::StaOutcome untimed;
+    REQUIRE_FALSE(study::judge_paths(sample, any_pin, untimed, out));
+    REQUIRE(untimed.stages.size() == 1);
+}
