@@ -79,3 +79,12 @@ TEST_CASE("spice error_lines leaves failed measures to parse_measures")
     CHECK(error_lines("Error: Could not find include file /x/model.pm\n").size() == 1);
     CHECK(error_lines("Too few parameters for subcircuit type \"buf\"\n").size() == 1);
 }
+
+TEST_CASE("spice parse_measures reads a value with a leading plus and refuses a bare sign")
+{
+    CHECK(parse_measures("delay = +1.5e-10\n", {"delay"}).at("delay") == 1.5e-10);
+    CHECK(parse_measures("delay = +5.822985e-11 targ= 1.182298e-10\n", {"delay"}).at("delay") == 5.822985e-11);
+    CHECK_THROWS_WITH(parse_measures("delay = +\n", {"delay"}), ContainsSubstring("no valid value"));
+    CHECK_THROWS_AS(parse_measures("delay = ++1.5e-10\n", {"delay"}), haloop::Error);
+    CHECK_THROWS_AS(parse_measures("delay = +-1.5e-10\n", {"delay"}), haloop::Error);
+}
