@@ -80,9 +80,8 @@ std::optional<double> read_number(std::string text)
     if (!text.empty() && text.front() == '+') {
         text.erase(0, 1);
         // from_chars takes a minus, which must not follow the plus
-        if (!text.empty() && text.front() == '-') {
+        if (!text.empty() && text.front() == '-')
             return std::nullopt;
-        }
     }
     double value = 0;
     const auto end = text.data() + text.size();

@@ -318,7 +318,9 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
         entry.spice_slew = results[k].measures.at("slew1090") * 1e12;
         bool trained = std::find(sample.train_lengths.begin(), sample.train_lengths.end(), entry.point.length) !=
                        sample.train_lengths.end();
-        entry.role = entry.point.pattern == bus::Pattern::c ? TimedPath::plain : trained ? TimedPath::train : TimedPath::check;
+        entry.role = entry.point.pattern == bus::Pattern::c ? TimedPath::plain
+                     : trained                                 ? TimedPath::train
+                                                               : TimedPath::check;
         timed.push_back(entry);
     }
     auto find = [&](bus::Pattern pattern, double length, bus::Wave edge) -> TimedPath& {
