@@ -421,9 +421,10 @@ TEST_CASE("the plan shares each interval's bisection steps: (3 + 5) steps x 2 ru
     sweep.pairs = {{"BUFx10_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"}};
     sweep.layers = {"m6"};
     sweep.lengths = {1100, 100, 300};
-    sweep.patterns = {bus::Pattern::b};
+    // push_back, because gcc 12 warns falsely on a vector assigned from a one-element list of enums
+    sweep.patterns.push_back(bus::Pattern::b);
     sweep.models = {false, true};
-    sweep.edges = {bus::Wave::rise};
+    sweep.edges.push_back(bus::Wave::rise);
     NoiseSweep noise;
     noise.levels = {1.05};
     size_t charged = 0;
