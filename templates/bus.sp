@@ -18,6 +18,6 @@ Vsupply vdd 0 {{vdd}}
 * wires
 {{wires}}
 
-.tran {{step}} {{stop}} 0 {{step}}
+.tran {{step}} {{stop}}
 {{measures}}
 .end
