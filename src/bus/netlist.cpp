@@ -105,6 +105,12 @@ double stop_time(const Geometry& geometry, const BusPoint& point)
     return ramp_start + point.ramp + 5 * elmore * 1e-3;
 }
 
+std::string step_limit_sentence(double step)
+{
+    return fmt::format("ngspice steps by at most the smaller of the {:g} ps step and a fiftieth of a run's window, "
+                       "so a run whose window is shorter than {:g} ps steps more finely.", step, 50 * step);
+}
+
 std::vector<std::string> bus_measures(Pattern pattern)
 {
     if (pattern == Pattern::b)

@@ -50,7 +50,7 @@ struct BusPoint {
     bool inductance = false;
     Wave edge = Wave::rise;    // at the victim's far end
     int sections = 0;          // 0 takes the letter's count
-    double step = default_step;  // transient print step, which also caps the internal step, ps
+    double step = default_step;  // transient print step, ps; ngspice's largest step is the smaller of it and stop / 50
     double ramp = 80;          // input 0 to 100 %, ps
     double load = 2;           // receiver output load, fF
     double driver_resistance = 0;  // ohm, sets the stop time only
@@ -62,6 +62,9 @@ struct BusPoint {
 
 // stop time: five Elmore delays of the victim's path plus the ramp, ps
 double stop_time(const Geometry& geometry, const BusPoint& point);
+
+// the reports' sentence on ngspice's largest internal step, which the .tran line leaves to its default
+std::string step_limit_sentence(double step);
 
 // every signal gets the driver, or the victim its own where victim_driver is given
 spice::Deck bus_deck(const Geometry& geometry, const BusPoint& point, const CellUse& driver,

@@ -198,10 +198,10 @@ void write_header(Writer& writer)
     std::string sections = sweep.sections > 0 ? fmt::format("{} sections", sweep.sections)
                                               : "N = max(2, ceil(l / 250 um)) sections";
     writer.line(fmt::format("The bus runs drive the {} victim from {} at {} um, patterns {}, edges {}, with {} and a "
-                            "{:g} ps step, a 20 to 80 % input ramp of {:g} ps and a {:g} fF load on each receiver.",
+                            "{:g} ps step, a 20 to 80 % input ramp of {:g} ps and a {:g} fF load on each receiver. {}",
                             fmt::join(sweep.layers, " and "), fmt::join(pairs, ", "), fmt::join(lengths, ", "),
                             fmt::join(patterns, ", "), fmt::join(edges, " and "), sections, bus::default_step,
-                            sweep.ramp_2080, sweep.load));
+                            sweep.ramp_2080, sweep.load, bus::step_limit_sentence(bus::default_step)));
     writer.line();
 }
 

@@ -225,11 +225,12 @@ std::string convergence_report(const Study& study, const ConvergenceResult& resu
         layers += (layers.empty() ? "" : " and ") + layer;
     out += fmt::format("The runs drive the {} victim from {} to {} on the {} edge{}. Each refinement changes one "
                        "thing against the bus's own runs, which use N = max(2, ceil(l / 250 um)) sections and a "
-                       "5 ps step. A change is (refined - base) / base, and an empty cell is a refinement that "
+                       "5 ps step. {} A change is (refined - base) / base, and an empty cell is a refinement that "
                        "did not run at that length, edge and corner. The model counts as converged where the "
                        "far-end delay moves by at most {} % and the far-end glitch by at most {} %.\n\n",
                        layers, sweep.pairs.front().driver, sweep.pairs.front().receiver, edges,
-                       sweep.edges.size() > 1 ? "s" : "", converged_delay_pct, converged_glitch_pct);
+                       sweep.edges.size() > 1 ? "s" : "", bus::step_limit_sentence(bus::default_step),
+                       converged_delay_pct, converged_glitch_pct);
 
     out += "## Section count\n\n";
     out += "| length (um) | N | count used | reason |\n|---|---|---|---|\n";

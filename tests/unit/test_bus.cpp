@@ -1,9 +1,11 @@
 #include <algorithm>
 #include <cmath>
+#include <iterator>
 #include <set>
 #include <sstream>
 
 #include <catch2/catch_approx.hpp>
+#include <fmt/format.h>
 #include <catch2/catch_test_macros.hpp>
 
 #include "bus/netlist.hpp"
@@ -311,4 +313,29 @@ TEST_CASE("the path measure ends where the receiver's output crosses half of the
                 auto output = (edge == Wave::rise) != inverting ? " rise=LAST" : " fall=LAST";
                 REQUIRE(line.substr(line.find(' ', value + 1)) == output);
             }
+}
+
+TEST_CASE("a bus deck's .tran line leaves the largest step to ngspice, as the reports say")
+{
+    bus::Supply supply;
+    supply.header = ".temp 25";
+    supply.vdd = 0.7;
+    for (double step : {5.0, 1.0}) {
+        bus::BusPoint point;
+        point.length = 100;
+        point.step = step;
+        point.driver_resistance = 1000;
+        auto deck = bus::bus_deck(bus::Geometry{}, point, fake_cell("DRV", false), fake_cell("RCV", false), supply,
+                                  bus::Thresholds{});
+        auto at = deck.text.find("\n.tran ");
+        REQUIRE(at != std::string::npos);
+        auto line = deck.text.substr(at + 1, deck.text.find('\n', at + 1) - at - 1);
+        std::istringstream fields(line);
+        std::vector<std::string> words{std::istream_iterator<std::string>(fields), {}};
+        REQUIRE(words.size() == 3);
+        CHECK(words[1] == fmt::format("{:g}p", step));
+    }
+    CHECK(bus::step_limit_sentence(5) == "ngspice steps by at most the smaller of the 5 ps step and a fiftieth of a "
+                                         "run's window, so a run whose window is shorter than 250 ps steps more "
+                                         "finely.");
 }

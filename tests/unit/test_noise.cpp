@@ -338,6 +338,8 @@ TEST_CASE("the report says what patterns a, b and c do to each signal", "[noise]
                     "delays.") != std::string::npos);
     CHECK(text.find("| tt | r | m6 | rise | 1000 | 190.00 | 189.00 | -1.000 |") != std::string::npos);
     CHECK(text.find("both neighbours switching with the victim") == std::string::npos);
+    CHECK(text.find(" fF load on each receiver. ngspice steps by at most the smaller of the 5 ps step") !=
+          std::string::npos);
 }
 
 TEST_CASE("the report's figures are drawn by gnuplot beside their CSV", "[noise]")
