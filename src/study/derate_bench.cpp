@@ -114,6 +114,10 @@ PairPlan plan_derate(const Source& source, const DerateSample& sample)
 DerateOutcome run_derate(const DerateSample& sample, const Source& source, const spice::PoolSettings& settings,
                          const fs::path& views_root, const std::string& run_name, std::ostream& out)
 {
+    if (sample.train_lengths.empty() || sample.check_lengths.empty())
+        throw Error(fmt::format("a derate sample needs training and check lengths, and has {} and {}",
+                                sample.train_lengths.size(), sample.check_lengths.size()));
+
     // ngspice runs
     auto plan = plan_derate(source, sample);
     auto results = spice::run_all(plan.decks, settings);

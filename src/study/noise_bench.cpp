@@ -139,6 +139,9 @@ AssumedBisection assumed_bisection(const Source& source, const BusSweep& sweep, 
                                    const std::function<double(const spice::Deck&)>& charge)
 {
     auto lengths = sweep.lengths;
+    if (lengths.size() < 2)
+        throw Error(fmt::format("a noise sweep needs two lengths or more to bisect between, and has {}",
+                                lengths.size()));
     std::sort(lengths.begin(), lengths.end());
     AssumedBisection out;
     size_t levels = 2 + noise.levels.size();

@@ -1,6 +1,7 @@
 #include <cmath>
 #include <limits>
 #include <map>
+#include <sstream>
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
@@ -10,6 +11,7 @@
 #include "sta/views.hpp"
 #include "study/derate.hpp"
 #include "study/derate_bench.hpp"
+#include "study/setup.hpp"
 #include "study/study.hpp"
 
 using namespace haloop;
@@ -314,4 +316,19 @@ TEST_CASE("a class's line gives each training pushout beside its own wire delay 
     REQUIRE_THROWS_AS(study::class_line("m6", bus::Wave::rise, "400 to 575 um", 1, 0.03, {0.12}, {15, 20}), Error);
     REQUIRE_THROWS_AS(study::class_line("m6", bus::Wave::rise, "400 to 575 um", 1, 0.03, {0.12, 0.18}, {15}), Error);
     REQUIRE_THROWS_AS(study::class_line("m6", bus::Wave::rise, "400 to 575 um", 1, 0.03, {}, {}), Error);
+}
+
+TEST_CASE("the derate bench refuses a sample without training or check lengths before it runs", "[pdk]")
+{
+    study::DerateSample sample;
+    sample.pair = {"BUFx10_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"};
+    sample.edges = {bus::Wave::rise};
+    auto source = study::kit_source("tt", std::nullopt);
+    std::ostringstream out;
+    sample.check_lengths = {475};
+    CHECK_THROWS_AS(study::run_derate(sample, source, {}, "nokit", "none", out), Error);
+    sample.train_lengths = {400, 575};
+    sample.check_lengths.clear();
+    CHECK_THROWS_AS(study::run_derate(sample, source, {}, "nokit", "none", out), Error);
+    CHECK(out.str().empty());
 }

@@ -442,3 +442,25 @@ TEST_CASE("the plan shares each interval's bisection steps: (3 + 5) steps x 2 ru
     for (double seconds : bisection.seconds)
         CHECK(seconds == Approx(8 * 2.0));
 }
+
+TEST_CASE("the plan's bisection estimate refuses a sweep of one length", "[noise][pdk]")
+{
+    BusSweep sweep;
+    sweep.pairs = {{"BUFx10_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"}};
+    sweep.layers = {"m6"};
+    sweep.lengths = {300};
+    sweep.patterns.push_back(bus::Pattern::b);
+    sweep.models = {false, true};
+    sweep.edges.push_back(bus::Wave::rise);
+    NoiseSweep noise;
+    noise.levels = {1.05};
+    size_t charged = 0;
+    auto charge = [&](const spice::Deck&) {
+        ++charged;
+        return 2.0;
+    };
+    CHECK_THROWS_AS(assumed_bisection(kit_source("tt", std::nullopt), sweep, noise, charge), Error);
+    sweep.lengths.clear();
+    CHECK_THROWS_AS(assumed_bisection(kit_source("tt", std::nullopt), sweep, noise, charge), Error);
+    CHECK(charged == 0);
+}
