@@ -163,3 +163,23 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - medium
      - Every RLC deck gets a capacitor of value 0 between each pair of conductors at each inner node position. The matrix keeps its values and KLU orders each section on its own: at 3000 um the fill-in falls to 103,757 and the run to 64 to 68 s, at 1000 um from about 19 s to about 15 s. RC decks are written as before. Built.
      - Unit test "an RLC deck joins every pair of conductors at each inner position by a zero capacitor and an RC deck has none". The twelve decks of patterns a and b at 1000, 2000 and 3000 um before and after (section "Cost of a long RLC run" of the manual), and the convergence study run again at commit f9d2f0c, whose report equals that of commit 8af9858 in every figure and whose 128 runs took 88.8 run-minutes against 689.
+   * - .ci/run refused a pending row only when its key held one of five words (kit_median, correlation, unseen, timed_path, accuracy). A row keyed ``haloop:spec:sta_path_error`` or ``haloop-lib:arcs:...`` holds none of them, so signoff would have ended in SIGNOFF OPEN with exit 0 and CI would have passed with a locked accuracy row open.
+     - high
+     - The script .ci/pending_guard refuses every row whose key names a check that signoff runs or a [[spec]] row of a locked limits file, with or without a ``*``, and CI prints the row. ``plan:`` rows and rows that name a cell or corner left out of a written library (``NAME:liberty:CELL/CORNER/present``) pass. Built.
+     - Ctest ``pending_guard``: a locked row by exact key (``haloop:spec:sta_path_error``), the same behind a ``*`` (``*:derate_classes_judged``, ``haloop-lib:kit_*``), the checks arcs and reference, a ``plan:`` row, a left-out cell's and corner's ``present`` rows, a ``present`` row at the unknown corner nokit, a garbled row, a key listed twice, a missing pending file and a missing or garbled limits file. Each run of .ci/run on the project's own list.
+   * - Five one-line mutants of a random draw survived the unit tests: the derate bench's class line read one past the end of its vectors, the noise plan's bisection estimate took one interval fewer, the path measure ended at 25 % of the supply, the sta bench passed a pattern with no judged path, and the measure reader dropped the digit after a leading plus.
+     - medium
+     - A test for each, shown to fail with its mutant applied to a scratch copy. The class line and the judging of the sta paths were moved into functions that a test can call. The measure reader now also refuses a minus after a leading plus, which it had read as a negative number.
+     - Unit tests "a class's line gives each training pushout beside its own wire delay and no more", "the plan shares each interval's bisection steps: (3 + 5) steps x 2 runs / 2 intervals = 8 runs a level", "the path measure ends where the receiver's output crosses half of the supply", "the sta bench fails a sample in which a pattern has no path inside the tables" and "spice parse_measures reads a value with a leading plus and refuses a bare sign".
+   * - The study report called pattern c "both neighbours switching with the victim", while pattern c holds every signal but the victim at its initial level, so every report with pattern c misled its reader.
+     - medium
+     - The report names each pattern by one text per pattern, which says what it does to the victim, to its two adjacent signals and to the others. Built.
+     - Unit tests "the report's words for each pattern are what the bus builder writes", which derives the words from the waves of both layers and both edges, and "the report says what patterns a, b and c do to each signal".
+   * - ngspice limits its step to the smaller of the .tran step and STOP / 50, so a bus deck whose window is below 250 ps (100 um and the bisection runs below 200 um on m6) steps more finely than 5 ps, and the manual and the reports said that every run takes a 5 ps step. The 100 um runs of the noise sweep, made again with an explicit 5 ps limit at commit 72489b4, moved the glitch by up to -1.06 % and the falling noise ratio by +0.0040, three times u.
+     - low
+     - The decks keep ngspice's default limit, and the manual and both reports state it. Writing the limit into the .tran line was tried and kept out, because the noise study's 150 um run of pattern b rising then stopped with "Timestep too small" at 107.5 ps. That deck also stops under the default limit in a 300 ps window, so the hazard follows the step history (``plan:deck:step_history``).
+     - Unit test "a bus deck's .tran line leaves the largest step to ngspice, as the reports say". reports/noise.md and reports/convergence.md written again at commit edcbeaa, every figure equal to the reports before. The sweep with and without the explicit limit is compared in the manual (section "Decks and measures").
+   * - The architecture's lower-supply timing, the full library's slew reach and the process variation study with its capacitance table, CI bench and planted fault had no row on signoff/pending.
+     - low
+     - Each part stands on the list under ``plan:`` with what it is and the issue that builds it.
+     - .ci/run prints the list on every run.

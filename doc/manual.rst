@@ -228,6 +228,8 @@ Decks are filled from four templates.
      - .ac lin 3 F/2 3F/2
      - the loop inductance check
 
+The .tran line gives no largest internal step, so ngspice takes the smaller of STEP and a fiftieth of STOP. A bus run whose window is shorter than 250 ps therefore steps more finely than 5 ps. Of the R pair's runs on m6 at tt only those at 100 um (a window of 185 ps) and the noise study's bisection runs below 200 um are such runs. The bus and convergence reports state the rule. A largest step written into the line (``.tran 5p STOP 0 5p``) would make the step independent of the window. The sweep of studies/noise.toml was run with it at commit 72489b4 and without it at commit edcbeaa. Every figure at 200 um and longer was equal. At 100 um the explicit limit moved delay by at most +0.04 %, path delay +0.06 %, the glitch -1.06 %, the receiver's glitch +1.17 % and the slews up to +1.05 %, and the falling noise ratio from 1.01327 to 1.01730, three times u. The default limit is therefore the finer and the better converged one at the shortest lengths. The explicit limit was also kept out because the noise study's bisection run at 150 um, pattern b rising, RC and RLC, then stopped with "Timestep too small" at 107.5 ps on node xdm6_0.n_m0_d, the first stage of a driver whose input ramp had ended at 100 ps. The same deck ran with a largest step of 4 ps, 2.5 ps or the default 4.54 ps, and with a 5 ps limit under ``xmu`` of 0.49 or Gear integration, which move every figure. With a 5 ps limit it stopped in the same way under a limit of 4.99 ps, ``itl4`` of 100, ``gmin`` of 1e-15, ``rshunt`` of 1e12, ``abstol`` of 1e-13, ``reltol`` of 5e-4, ``trtol`` of 1, ``bypass`` of 0 and the SPARSE solver. Under the default limit it ran in a window of 250 ps and stopped in one of 300 ps. The failure follows the step history and not the largest step alone, so the decks of today can meet it at another length (``plan:deck:step_history``).
+
 The bus and cell templates set ``.options klu`` and carry the header, the cell subcircuits and the supply source. A field is written as {{name}}, and a field without a value or a value without a field is an error. A template that does not start with a title line, or that holds a .control block, is refused, because a ``run`` in a .control block would simulate the circuit a second time in batch mode with another step history. Numbers are written with six significant digits in a format that ignores the locale, so equal inputs give equal decks.
 
 The stop time of a bus deck is 20 ps plus the 0 to 100 % ramp plus five Elmore delays of the victim's path. The Elmore delay takes the wire capacitance at 0.38 fF/um (ground capacitance and both couplings at factor 2), the receiver output load, and a driver resistance equal to the steeper slope of the rise and fall delay tables of the driver between their two largest loads at the smallest input slew. A slow corner therefore gets a longer window. The stop time of a cell deck is 20 ps plus the ramp plus ten times the sum of the delay and slew in the table.
@@ -500,7 +502,7 @@ The error of a compared path is (STA - ngspice) / ngspice, for the path delay an
      - 400 and 575 um
      - 700, 850 and 1000 um
 
-The plan trained the R pair at 400 and 700 um. At the fitted factor of 2.63 the rising far end of 700 um reads 352 ps in OpenSTA, against 263 ps in ngspice, so OpenSTA flags a max_slew violation on the receiver's input and the point lies beyond the table. 575 um took its place, where OpenSTA reads 286 ps, 10.6 % inside the limit. OpenSTA reads the far-end slew of pattern a 4 to 34 % slower than ngspice, because one grounded factor that matches the delay cannot also match the shape of an edge whose neighbours switch against it. The slew is reported and not judged. The SL pair's drivers end their tables at 184.32 fF, so its wires are shorter, and its pattern c rising edge is left out because ngspice does not run it (``plan:bus:sl_pattern_c_rise``). At ss the rising far end of pattern a passes 288 ps in OpenSTA near 375 um, so the corners sample trains at 250 and 350 um.
+The plan trained the R pair at 400 and 700 um. At the fitted factor of 2.63 the rising far end of 700 um reads 352 ps in OpenSTA, against 263 ps in ngspice, so OpenSTA flags a max_slew violation on the receiver's input and the point lies beyond the table. 575 um took its place, where OpenSTA reads 286 ps, 10.6 % inside the limit. OpenSTA reads the far-end slew of pattern a 4 to 34 % slower than ngspice, because one grounded factor that matches the delay cannot also match the shape of an edge whose neighbours switch against it. The slew is reported and not judged. The SL pair's drivers end their tables at 184.32 fF, so its wires are shorter. At ss the rising far end of pattern a passes 288 ps in OpenSTA near 375 um, so the corners sample trains at 250 and 350 um.
 
 The figures below come from ``haloop run studies/ci-sta.toml`` and ``haloop run studies/ci-corners-sta.toml`` at commit 9087ad0.
 
@@ -801,9 +803,9 @@ Study report
    * - Section
      - Contents
    * - header
-     - the study file, the commit (``git describe --always --dirty``, or a tree that git does not name), the ngspice version, the corners with their supplies, and the bus's pairs, layers, lengths, patterns, edges, section count, step, ramp and load
+     - the study file, the commit (``git describe --always --dirty``, or a tree that git does not name), the ngspice version, the corners with their supplies, and the bus's pairs, layers, lengths, patterns, edges, section count, step, ramp and load, with ngspice's largest step
    * - Pushout
-     - RC and RLC delay of pattern a and their difference for every length, corner, pair, layer and edge, pattern c's delays alike, and the pushout against length where the study has two lengths or more
+     - RC and RLC delay of pattern a and their difference for every length, corner, pair, layer and edge, pattern c's delays alike, and the pushout against length where the study has two lengths or more. Each pattern is named with what it does to the victim, its two adjacent signals and the others, in words that a unit test holds to the waves of the bus builder
    * - Noise ratio
      - RC and RLC glitch of pattern b and their ratio, and for a study with [noise] a figure for each corner, pair and layer with the ratio of each edge against length (sweep and bisection runs), the levels as dashed lines and the crossings marked
    * - Threshold length
@@ -1199,7 +1201,7 @@ signoff runs every bench at every corner of a configuration, so the corners are 
 
 Each configuration lists the six cells of the library and ``no_liberty`` with its reason. signoff runs a bench only for a [[spec]] row, so every bus figure has a stretch row that gates nothing and a [[goal]] row that records it. ``haloop goals studies/ci-bus.toml bus`` writes signoff/haloop-bus.toml and ``haloop goals studies/ci-corners-bus.toml bus`` writes signoff/haloop-corners-bus.toml. ``haloop goals studies/ci-sta.toml sta`` and ``haloop goals studies/ci-corners-sta.toml sta`` write signoff/haloop-sta-paths.toml and signoff/haloop-corners-sta-paths.toml in the same way. lowv joins a configuration once Haloop writes its own Liberty there.
 
-CI runs .ci/run, which builds Haloop with setup.sh, prints signoff/pending, and fails when an accuracy gate stands on that list. It then runs the unit tests with ctest, among them ``derate_repeats``, which runs the derate bench twice in a row and requires every SDC and SPEF of the two runs to be equal byte for byte, ``signoff run signoff/haloop.toml`` and ``signoff run signoff/haloop-corners.toml``. Only SIGNOFF PASS is signed off.
+CI runs .ci/run, which builds Haloop with setup.sh and prints signoff/pending. The script .ci/pending_guard then refuses every row of that list whose key names a check that signoff runs (each name that ``signoff help checks`` prints, among them arcs, liberty and reference) or a [[spec]] row of a locked limits file (every signoff/*.limits.toml), at any corner and with or without a ``*``, and CI prints the refused row and fails. A row under ``plan:`` is the project's own and passes. So does a row ``NAME:liberty:CELL/CORNER/present`` or ``NAME:liberty:CORNER/present`` at a corner of a locked file, because such a row names a cell or corner left out of a written library, which is absent from it and not failing in it. A row without a reason, a key that is not NAME:CHECK or NAME:CHECK:ITEM, a key listed twice, a missing or unreadable file and a ``signoff help checks`` that fails or lists nothing all fail the guard. The ctest ``pending_guard`` holds each of these cases. CI then runs the unit tests with ctest, among them ``derate_repeats``, which runs the derate bench twice in a row and requires every SDC and SPEF of the two runs to be equal byte for byte, ``signoff run signoff/haloop.toml`` and ``signoff run signoff/haloop-corners.toml``. Only SIGNOFF PASS is signed off.
 
 .. list-table:: Benches of signoff/haloop.toml
    :header-rows: 1
