@@ -6,6 +6,7 @@
 #include <limits>
 #include <map>
 #include <ostream>
+#include <sstream>
 
 #include <fmt/format.h>
 
@@ -111,30 +112,13 @@ PairPlan plan_derate(const Source& source, const DerateSample& sample)
     return plan_pair(source, sample.pair, derate_points(sample));
 }
 
-DerateOutcome run_derate(const DerateSample& sample, const Source& source, const spice::PoolSettings& settings,
-                         const fs::path& views_root, const std::string& run_name, std::ostream& out)
-{
-    if (sample.train_lengths.empty() || sample.check_lengths.empty())
-        throw Error(fmt::format("a derate sample needs training and check lengths, and has {} and {}",
-                                sample.train_lengths.size(), sample.check_lengths.size()));
+namespace {
 
-    // ngspice runs
-    auto plan = plan_derate(source, sample);
-    auto results = spice::run_all(plan.decks, settings);
-    std::map<std::string, Measured> measured;
-    bool failed = false;
-    for (size_t k = 0; k < results.size(); ++k) {
-        if (!results[k].ok) {
-            std::cerr << fmt::format("run failed: {}: {}\n", results[k].name, results[k].reason);
-            failed = true;
-            continue;
-        }
-        const auto& values = results[k].measures;
-        measured[plan.points[k].name()] = {values.at("delay") * 1e12, values.at("path") * 1e12,
-                                           values.at("slew1090") * 1e12};
-    }
-    if (failed)
-        return {};
+// the fit, the views and their validation from one set of ngspice figures
+DerateOutcome derate_pass(const DerateSample& sample, const Source& source, const spice::PoolSettings& settings,
+                          const fs::path& views_root, const std::string& run_name,
+                          const std::map<std::string, Measured>& measured, std::ostream& out)
+{
     auto spice_at = [&](double length, bool inductance, bus::Wave edge, const Refinement* refinement = nullptr) {
         auto point = derate_point(sample, length, inductance, edge);
         return measured.at((refinement ? refined(point, *refinement) : point).name());
@@ -374,6 +358,102 @@ DerateOutcome run_derate(const DerateSample& sample, const Source& source, const
 
     outcome.warnings = views.warnings();
     outcome.ok = ok;
+    return outcome;
+}
+
+std::map<std::string, std::string> written_views(const fs::path& folder)
+{
+    std::map<std::string, std::string> views;
+    if (!fs::is_directory(folder))
+        return views;
+    for (const auto& entry : fs::recursive_directory_iterator(folder)) {
+        auto extension = entry.path().extension();
+        if (entry.is_regular_file() && (extension == ".sdc" || extension == ".spef"))
+            views[fs::relative(entry.path(), folder).generic_string()] = read_file(entry.path());
+    }
+    return views;
+}
+
+}  // namespace
+
+std::vector<std::string> differing_views(const std::map<std::string, std::string>& first,
+                                         const std::map<std::string, std::string>& second)
+{
+    std::vector<std::string> names;
+    for (const auto& [name, text] : first) {
+        auto other = second.find(name);
+        if (other == second.end())
+            names.push_back(name + " (first pass only)");
+        else if (other->second != text)
+            names.push_back(name);
+    }
+    for (const auto& [name, text] : second)
+        if (!first.count(name))
+            names.push_back(name + " (second pass only)");
+    return names;
+}
+
+std::vector<std::string> differing_figures(const Figures& first, const Figures& second)
+{
+    std::vector<std::string> names;
+    for (size_t k = 0; k < std::max(first.size(), second.size()); ++k) {
+        if (k >= first.size() || k >= second.size()) {
+            names.push_back((k < first.size() ? first : second)[k].first + " (one pass only)");
+        } else if (first[k].first != second[k].first) {
+            names.push_back(first[k].first + " against " + second[k].first);
+        } else if (!(first[k].second == second[k].second)) {
+            names.push_back(fmt::format("{} ({:.9g} against {:.9g})", first[k].first, first[k].second,
+                                        second[k].second));
+        }
+    }
+    return names;
+}
+
+DerateOutcome run_derate(const DerateSample& sample, const Source& source, const spice::PoolSettings& settings,
+                         const fs::path& views_root, const std::string& run_name, std::ostream& out)
+{
+    if (sample.train_lengths.empty() || sample.check_lengths.empty())
+        throw Error(fmt::format("a derate sample needs training and check lengths, and has {} and {}",
+                                sample.train_lengths.size(), sample.check_lengths.size()));
+
+    // ngspice runs
+    auto plan = plan_derate(source, sample);
+    auto results = spice::run_all(plan.decks, settings);
+    std::map<std::string, Measured> measured;
+    bool failed = false;
+    for (size_t k = 0; k < results.size(); ++k) {
+        if (!results[k].ok) {
+            std::cerr << fmt::format("run failed: {}: {}\n", results[k].name, results[k].reason);
+            failed = true;
+            continue;
+        }
+        const auto& values = results[k].measures;
+        measured[plan.points[k].name()] = {values.at("delay") * 1e12, values.at("path") * 1e12,
+                                           values.at("slew1090") * 1e12};
+    }
+    if (failed)
+        return {};
+
+    // a second pass from the same runs must write the same views and figures, so that no derate feeds its own fit
+    auto folder = views_root / pair_tag(sample.pair);
+    auto outcome = derate_pass(sample, source, settings, views_root, run_name, measured, out);
+    auto first = written_views(folder);
+    std::ostringstream discarded;
+    auto again = derate_pass(sample, source, settings, views_root, run_name, measured, discarded);
+    auto files = differing_views(first, written_views(folder));
+    auto figures = differing_figures(outcome.figures, again.figures);
+    if (first.empty()) {
+        std::cerr << fmt::format("the derate bench wrote no SDC or SPEF in {}\n", folder.generic_string());
+        outcome.ok = false;
+    } else if (!files.empty() || !figures.empty()) {
+        files.insert(files.end(), figures.begin(), figures.end());
+        std::cerr << fmt::format("a second pass from the same ngspice runs wrote other views or figures, so a derate "
+                                 "feeds its own fit: {}\n", fmt::join(files, ", "));
+        outcome.ok = false;
+    } else {
+        out << fmt::format("# a second pass from the same ngspice runs wrote the same {} views and {} figures\n",
+                           first.size(), outcome.figures.size());
+    }
     return outcome;
 }
 

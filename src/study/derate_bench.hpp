@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <iosfwd>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -27,6 +28,11 @@ std::string class_comment(const std::string& name, bus::Wave edge, const std::st
 // two lists must match and hold at least one length
 std::string class_line(const std::string& name, bus::Wave edge, const std::string& span, double derate, double u,
                        const std::vector<double>& pushouts, const std::vector<double>& wires);
+
+// the views (by path) and figures that two passes of the bench wrote differently, or that one pass alone wrote
+std::vector<std::string> differing_views(const std::map<std::string, std::string>& first,
+                                         const std::map<std::string, std::string>& second);
+std::vector<std::string> differing_figures(const Figures& first, const Figures& second);
 
 // the nets of a wire class, the signal wires of its layer in the window
 std::vector<std::string> class_nets(const bus::Window& window, const std::string& layer);

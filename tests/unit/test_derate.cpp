@@ -332,3 +332,41 @@ TEST_CASE("the derate bench refuses a sample without training or check lengths b
     CHECK_THROWS_AS(study::run_derate(sample, source, {}, "nokit", "none", out), Error);
     CHECK(out.str().empty());
 }
+
+TEST_CASE("two passes of the derate bench differ where a view or a figure differs, or where one pass alone wrote it")
+{
+    std::map<std::string, std::string> first{{"r/derated.sdc", "set_timing_derate -late 1.245"},
+                                             {"r/r_m6_475_late.spef", "*D_NET m6_7 0.1"}};
+    CHECK(study::differing_views(first, first).empty());
+
+    auto fed = first;
+    fed["r/derated.sdc"] = "set_timing_derate -late 1.246";
+    CHECK(study::differing_views(first, fed) == std::vector<std::string>{"r/derated.sdc"});
+    CHECK(study::differing_views(fed, first) == std::vector<std::string>{"r/derated.sdc"});
+
+    auto fewer = first;
+    fewer.erase("r/r_m6_475_late.spef");
+    CHECK(study::differing_views(first, fewer) == std::vector<std::string>{"r/r_m6_475_late.spef (first pass only)"});
+    CHECK(study::differing_views(fewer, first) ==
+          std::vector<std::string>{"r/r_m6_475_late.spef (second pass only)"});
+
+    study::Figures figures{{"r_m6_rise_derate", 1.245}, {"r_m6_late_factor", 2.6514}};
+    CHECK(study::differing_figures(figures, figures).empty());
+    auto moved = figures;
+    moved[0].second = 1.2450001;
+    CHECK(study::differing_figures(figures, moved) ==
+          std::vector<std::string>{"r_m6_rise_derate (1.245 against 1.2450001)"});
+    CHECK(study::differing_figures(moved, figures) ==
+          std::vector<std::string>{"r_m6_rise_derate (1.2450001 against 1.245)"});
+    auto shorter = figures;
+    shorter.pop_back();
+    CHECK(study::differing_figures(figures, shorter) == std::vector<std::string>{"r_m6_late_factor (one pass only)"});
+    CHECK(study::differing_figures(shorter, figures) == std::vector<std::string>{"r_m6_late_factor (one pass only)"});
+    auto renamed = figures;
+    renamed[1].first = "r_m6_fall_derate";
+    CHECK(study::differing_figures(figures, renamed) ==
+          std::vector<std::string>{"r_m6_late_factor against r_m6_fall_derate"});
+    auto garbled = figures;
+    garbled[0].second = std::nan("");
+    CHECK(study::differing_figures(garbled, garbled).size() == 1);
+}
