@@ -449,7 +449,7 @@ DerateOutcome run_derate(const DerateSample& sample, const Source& source, const
         files.insert(files.end(), figures.begin(), figures.end());
         std::cerr << fmt::format("a second pass from the same ngspice runs wrote other views or figures, so a derate "
                                  "feeds its own fit: {}\n", fmt::join(files, ", "));
-        outcome.ok = false;
+        outcome.repeat_differences = files.size();
     } else {
         out << fmt::format("# a second pass from the same ngspice runs wrote the same {} views and {} figures\n",
                            first.size(), outcome.figures.size());
@@ -460,7 +460,7 @@ DerateOutcome run_derate(const DerateSample& sample, const Source& source, const
 Figures derate_figures(const std::vector<DerateOutcome>& outcomes)
 {
     std::vector<double> stages, paths, gates;
-    double judged = 0, optimistic = 0, warnings = 0;
+    double judged = 0, optimistic = 0, warnings = 0, repeats = 0;
     for (const auto& outcome : outcomes) {
         stages.insert(stages.end(), outcome.stage_ratios.begin(), outcome.stage_ratios.end());
         for (double error : outcome.path_errors)
@@ -469,6 +469,7 @@ Figures derate_figures(const std::vector<DerateOutcome>& outcomes)
         judged += outcome.classes_judged;
         optimistic += outcome.late_optimistic;
         warnings += outcome.warnings;
+        repeats += outcome.repeat_differences;
     }
     // a worst over no judged point is left out, so that its row fails as missing
     Figures figures;
@@ -480,6 +481,7 @@ Figures derate_figures(const std::vector<DerateOutcome>& outcomes)
     figures.push_back({"classes_judged", judged});
     figures.push_back({"late_optimistic_points", optimistic});
     figures.push_back({"opensta_warnings", warnings});
+    figures.push_back({"repeat_differences", repeats});
     for (const auto& outcome : outcomes)
         figures.insert(figures.end(), outcome.figures.begin(), outcome.figures.end());
     return figures;

@@ -45,6 +45,7 @@ struct DerateOutcome {
     size_t classes_judged = 0;
     size_t late_optimistic = 0;
     size_t warnings = 0;
+    size_t repeat_differences = 0;  // views and figures that a second pass from the same runs wrote otherwise
     Figures figures;
 };
 

@@ -155,6 +155,7 @@ TEST_CASE("the derate bench's worsts take the greatest over every sample, in eit
     second.classes_judged = 1;
     second.late_optimistic = 2;
     second.warnings = 1;
+    first.repeat_differences = 3;
     for (const auto& outcomes : {std::vector<study::DerateOutcome>{first, second},
                                  std::vector<study::DerateOutcome>{second, first}}) {
         auto figures = study::derate_figures(outcomes);
@@ -165,6 +166,7 @@ TEST_CASE("the derate bench's worsts take the greatest over every sample, in eit
         REQUIRE(values.at("classes_judged") == 2);
         REQUIRE(values.at("late_optimistic_points") == 2);
         REQUIRE(values.at("opensta_warnings") == 1);
+        REQUIRE(values.at("repeat_differences") == 3);
     }
 }
 
@@ -177,6 +179,7 @@ TEST_CASE("a sample with no judged class prints no worst gate, so that its row f
     std::map<std::string, double> values(figures.begin(), figures.end());
     REQUIRE(values.count("worst_pushout_gate_ratio") == 0);
     REQUIRE(values.at("classes_judged") == 0);
+    REQUIRE(values.at("repeat_differences") == 0);
 }
 
 TEST_CASE("the derate sample runs both models at every length and refines the training lengths")
