@@ -9,6 +9,7 @@
 
 #include <fcntl.h>
 #include <openssl/evp.h>
+#include <sys/file.h>
 #include <unistd.h>
 
 #include "error.hpp"
@@ -144,6 +145,29 @@ std::string titled_text(const Deck& deck, const std::string& key)
 fs::path entry_path(const fs::path& cache, const std::string& key)
 {
     return cache / key.substr(0, 2) / (key + ".meas");
+}
+
+KeyLock::KeyLock(const fs::path& cache, const std::string& key)
+{
+    const auto folder = cache / "locks";
+    fs::create_directories(folder);
+    const auto path = folder / (key + ".lock");
+    descriptor = open(path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
+    if (descriptor < 0) {
+        throw Error("can't open the lock " + path.string() + ": " + std::strerror(errno));
+    }
+    while (flock(descriptor, LOCK_EX) != 0) {
+        if (errno != EINTR) {
+            const int code = errno;
+            close(descriptor);
+            throw Error("can't lock " + path.string() + ": " + std::strerror(code));
+        }
+    }
+}
+
+KeyLock::~KeyLock()
+{
+    close(descriptor);
 }
 
 void store(const fs::path& cache, const std::string& key, const std::vector<std::string>& lines)

@@ -21,6 +21,19 @@ void store(const std::filesystem::path& cache, const std::string& key, const std
 
 std::optional<std::string> read_text(const std::filesystem::path& path);
 
+// an exclusive lock on one key in the cache's locks folder, held while its deck runs, so that another process
+// that needs the same deck waits for the entry instead of running it too; the constructor blocks
+class KeyLock {
+public:
+    KeyLock(const std::filesystem::path& cache, const std::string& key);
+    KeyLock(const KeyLock&) = delete;
+    KeyLock& operator=(const KeyLock&) = delete;
+    ~KeyLock();
+
+private:
+    int descriptor = -1;
+};
+
 void write_text(const std::filesystem::path& path, const std::string& text);
 
 }  // namespace haloop::spice

@@ -138,6 +138,7 @@ public:
     void run_pending(const std::vector<const Group*>& pending);
 
 private:
+    bool take_entry(const Group& group);
     void run_worker(const std::vector<const Group*>& pending, std::atomic<std::size_t>& next);
     void run_group(const Group& group, const HeldFolder& folder);
     std::string run_deck(const Group& group, const HeldFolder& folder, const fs::path& log,
@@ -199,31 +200,36 @@ std::vector<Group> Pool::group_by_key()
     return groups;
 }
 
-// cache hits (an entry that lacks a measure is run again)
+// a cache hit fills the group's results (an entry that lacks a measure is run again)
+bool Pool::take_entry(const Group& group)
+{
+    const auto entry = entry_path(settings.cache, group.key);
+    const auto text = read_text(entry);
+    if (!text) {
+        return false;
+    }
+    try {
+        parse_measures(*text, group.measures);
+        for (const auto index : group.members) {
+            results[index].measures = parse_measures(*text, decks[index].measures);
+            results[index].ok = true;
+            results[index].cached = true;
+            results[index].log = entry;
+        }
+        return true;
+    } catch (const Error&) {
+        for (const auto index : group.members) {
+            results[index] = Result{decks[index].name, false, false, "", {}, group.key, {}};
+        }
+        return false;
+    }
+}
+
 std::vector<const Group*> Pool::take_cache_hits(const std::vector<Group>& groups)
 {
     std::vector<const Group*> pending;
     for (const auto& group : groups) {
-        const auto entry = entry_path(settings.cache, group.key);
-        const auto text = read_text(entry);
-        bool hit = false;
-        if (text) {
-            try {
-                parse_measures(*text, group.measures);
-                for (const auto index : group.members) {
-                    results[index].measures = parse_measures(*text, decks[index].measures);
-                    results[index].ok = true;
-                    results[index].cached = true;
-                    results[index].log = entry;
-                }
-                hit = true;
-            } catch (const Error&) {
-                for (const auto index : group.members) {
-                    results[index] = Result{decks[index].name, false, false, "", {}, group.key, {}};
-                }
-            }
-        }
-        if (hit) {
+        if (take_entry(group)) {
             for (const auto index : group.members) {
                 report(index, "cached");
             }
@@ -283,6 +289,21 @@ void Pool::run_worker(const std::vector<const Group*>& pending, std::atomic<std:
 
 void Pool::run_group(const Group& group, const HeldFolder& folder)
 {
+    // another process may have run the deck since the pool looked, or be running it now
+    std::optional<KeyLock> held;
+    try {
+        held.emplace(settings.cache, group.key);
+    } catch (const std::exception& error) {
+        fail_group(group, error.what(), "failed");
+        return;
+    }
+    if (take_entry(group)) {
+        for (const auto index : group.members) {
+            report(index, "cached by another process");
+        }
+        return;
+    }
+
     const auto& deck = decks[group.members.front()];
     const auto log = folder.path / log_name(deck.name);
     const auto start = std::chrono::steady_clock::now();

@@ -101,12 +101,13 @@ int run_count(const fs::path& folder)
     return count;
 }
 
+// entries only, not the lock files of the keys that ran
 int cache_entries(const fs::path& cache)
 {
     int count = 0;
     if (fs::exists(cache)) {
         for (const auto& entry : fs::recursive_directory_iterator(cache)) {
-            count += entry.is_regular_file() ? 1 : 0;
+            count += entry.is_regular_file() && entry.path().parent_path().filename() != "locks" ? 1 : 0;
         }
     }
     return count;
@@ -496,6 +497,78 @@ TEST_CASE("spice two pools started at once in one folder each get their own deck
     }
     CHECK(run_count(scratch.folder) == pools * decks_per_pool);
     CHECK(cache_entries(settings.cache) == pools * decks_per_pool);
+}
+
+TEST_CASE("spice two pools started at once on the same decks run each deck once")
+{
+    Scratch scratch;
+    auto settings = fake_settings(scratch.folder);
+    settings.jobs = 2;
+    constexpr int pools = 2;
+    constexpr int decks_per_pool = 6;
+
+    // the same decks in both pools, each slow enough that the pools meet on it
+    std::vector<Deck> decks;
+    for (int index = 0; index < decks_per_pool; ++index) {
+        std::ostringstream text;
+        text << "shared deck " << index << "\n* sleep 0.2\n* print delay = " << (index + 1)
+             << "e-12 targ= 1e-10 trig= 5e-11\n.end\n";
+        decks.push_back(Deck{"shared_" + std::to_string(index), text.str(), {}, {"delay"}});
+    }
+
+    int gate[2];
+    REQUIRE(pipe(gate) == 0);
+    std::vector<pid_t> children;
+    for (int pool = 0; pool < pools; ++pool) {
+        const pid_t child = fork();
+        REQUIRE(child >= 0);
+        if (child == 0) {
+            close(gate[1]);
+            char byte;
+            while (read(gate[0], &byte, 1) > 0) {
+            }
+            int code = 0;
+            try {
+                std::ofstream out(scratch.folder / ("pool" + std::to_string(pool) + ".txt"));
+                for (const auto& result : run_all(decks, settings)) {
+                    out << result.name << " " << result.ok << " " << result.cached << " "
+                        << (result.ok ? result.measures.at("delay") : 0.0) << "\n";
+                }
+            } catch (...) {
+                code = 1;
+            }
+            _exit(code);
+        }
+        children.push_back(child);
+    }
+    close(gate[0]);
+    close(gate[1]);
+    for (const auto child : children) {
+        int status = 0;
+        REQUIRE(waitpid(child, &status, 0) == child);
+        REQUIRE(WIFEXITED(status));
+        REQUIRE(WEXITSTATUS(status) == 0);
+    }
+
+    int cached = 0;
+    for (int pool = 0; pool < pools; ++pool) {
+        std::ifstream in(scratch.folder / ("pool" + std::to_string(pool) + ".txt"));
+        int count = 0, ok = 0, from_cache = 0;
+        std::string name;
+        double delay = 0;
+        while (in >> name >> ok >> from_cache >> delay) {
+            INFO(name);
+            CHECK(name == "shared_" + std::to_string(count));
+            CHECK(ok == 1);
+            CHECK(delay == Catch::Approx((count + 1) * 1e-12).epsilon(1e-6));
+            cached += from_cache;
+            ++count;
+        }
+        CHECK(count == decks_per_pool);
+    }
+    CHECK(run_count(scratch.folder) == decks_per_pool);
+    CHECK(cached == decks_per_pool);
+    CHECK(cache_entries(settings.cache) == decks_per_pool);
 }
 
 TEST_CASE("spice pool sent SIGTERM during a run ends its ngspice and caches nothing")
