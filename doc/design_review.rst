@@ -1,7 +1,7 @@
 Design review
 =============
 
-These are the failing cases found in the plan of Haloop by its design review, two of them while its findings were being checked, and by a second review that read the plan and simulated nothing (the four rows after the section-count row). The rows after those are cases found by running the built tool, up to the last ten rows. Four of those come from a review of the plan's changes after the first landing by a reviewer who had no part in them, each checked against the kit's Liberty or an OpenSTA run before the plan was changed. The three after them come from a review of the changes after the six-cell landing, checked against signoff's rule that a crash is no catch and against OpenSTA runs. The next was found by running the derate bench, the one after it is the last finding of that third review, built with the noise sweep, and the last was found by measuring where a long RLC run spends its time. The row of the SL pair's pattern c, the stalled run and the three rows after them come from a review of the six-cell landing that ran the tool as a new user would and drew one-line mutants at random. A part that is not built yet is named by its key in signoff/pending.
+These are the failing cases found in the plan of Haloop by its design review, two of them while its findings were being checked, and by a second review that read the plan and simulated nothing (the four rows after the section-count row). The rows after those are cases found by running the built tool, up to the last ten rows. Four of those come from a review of the plan's changes after the first landing by a reviewer who had no part in them, each checked against the kit's Liberty or an OpenSTA run before the plan was changed. The three after them come from a review of the changes after the six-cell landing, checked against signoff's rule that a crash is no catch and against OpenSTA runs. The next was found by running the derate bench, the one after it is the last finding of that third review, built with the noise sweep, and the last was found by measuring where a long RLC run spends its time. The row of the SL pair's pattern c, the stalled run and the three rows after them come from a review of the six-cell landing that ran the tool as a new user would and drew one-line mutants at random. The last eight rows come from a review of the views, derate and noise landings that drew one-line mutants at random and ran the tool as a new user would, and from the runs made to answer it. A part that is not built yet is named by its key in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -183,3 +183,11 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - low
      - Each part stands on the list under ``plan:`` with what it is and the issue that builds it.
      - .ci/run prints the list on every run.
+   * - The ctest ``derate_repeats`` took 273 of the 324 s of unit tests, because it made the derate bench's 32 ngspice runs again before signoff made them a third time. Its decks could not come from signoff's cache, because signoff's header and cell netlist give every deck other text.
+     - medium
+     - The derate bench makes its fit, views and validation twice from one set of ngspice runs, and counts the views and figures that the second pass writes otherwise. The ctest is gone, and the unit tests make no bus run.
+     - Signoff row ``derate_repeat`` (0 in CI). Fault ``derate_feeds_fit``, which makes the fit read the views' derated SDC, caught with 30 differences in a copy of commit c218dd1. Unit test "two passes of the derate bench differ where a view or a figure differs, or where one pass alone wrote it".
+   * - After signoff's bus bench, ``haloop plan studies/ci-bus.toml`` found 20 of its 36 runs cached, though no deck under signoff equals a plain one. A run of .ci/run with every deck recorded showed that the 20 were plain runs of studies/default.toml and studies/convergence.toml. It also showed the sta and derate benches, which signoff runs at once, each running the same 8 RC decks, because each pool looks in the cache only when its batch starts.
+     - low
+     - The manual says which decks signoff's benches share and why none is shared with a plain run. A worker holds a lock on its deck's key while it runs the deck and looks for the entry again under the lock, so a deck that two processes need runs once.
+     - Unit test "spice two pools started at once on the same decks run each deck once" (12 runs against 6 without the lock).

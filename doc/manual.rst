@@ -297,6 +297,10 @@ Each run that ends well also adds a line to build/runs/times.csv with its name, 
 
 A successful run stores its measure lines under the key, and nothing else. The entry is written to a temporary file, flushed and renamed, so an interrupted run leaves no entry. Measures are parsed again on every read, and an entry that lacks an expected measure is run again. Decks of one batch that share a key are simulated once. A failed or stopped run is not cached.
 
+A pool looks in the cache when its batch starts, and signoff runs the benches of a configuration at once, so two processes can need one deck at the same time. A worker therefore takes an exclusive lock on the deck's key (build/cache/locks/KEY.lock) before it runs the deck, and looks for the entry again under the lock. A process that needs a deck that another is running waits for that run and reads its entry, and the progress line says "cached by another process". The lock file is opened close-on-exec, so ngspice does not hold it, and the kernel releases the lock when a process ends. A run that fails stores no entry, so a process that waited for it runs the deck again. In the run of .ci/run at commit 72489b4, before the lock, the sta and derate benches of signoff/haloop.toml both ran the 8 RC decks of pattern a at 400, 475, 550 and 575 um, which cost 135 s of ngspice. No other deck text ran twice in that run, apart from a unit test that runs a failing deck twice to show that it is not cached.
+
+Decks under signoff are not shared with plain runs. signoff's header adds a line with the corner's name (``* tt``) and ``.option seed=1``, and its cell netlist writes the length parameter of each transistor in lower case (``l=2e-08``) where the kit's netlist has ``L=``, so every deck under signoff differs from the plain one in those lines and has a key of its own. These lines are signoff's own text, and Haloop writes them as they come. The benches of one configuration share the header and netlist, so they share decks with each other. In the same CI run the bus bench found four decks that the reference bench had run (1000 um, patterns a and b, rising) and two of the sta bench (500 um, pattern c), and the sta and derate benches share the 8 RC decks above. Plain studies share decks with each other: of the 36 decks of studies/ci-bus.toml, 12 are runs of studies/default.toml (1500 um) and 8 of studies/convergence.toml (1000 um, patterns a and b). These are the 20 that a plain ``haloop plan studies/ci-bus.toml`` once found cached after signoff's bus bench had run, and signoff's bench had added none of them.
+
 An entry cannot show by its content which deck produced it, so a stale entry is recognised by its key alone. The cache format is raised whenever older entries can no longer be trusted, and every entry written under an older format is then never looked up again. Format 2 was introduced because entries of format 1 were written while two processes could share a run folder, and a few of them hold another deck's figures. They stay on disk until build/cache is deleted.
 
 .. list-table:: Files of the pool
@@ -567,7 +571,7 @@ The derate of a class is
 
    d = 1 + (t_RLC - t_RC) / t_net
 
-where t_RLC and t_RC are the ngspice stage delays of pattern a, from the input port to the receiver's input pin, and t_net is OpenSTA's wire delay of that stage on the decoupled SPEF of the edge and the base SDC. Over the training lengths the fit is least squares, d - 1 = sum(t_net p) / sum(t_net^2), where p = t_RLC - t_RC is the measured pushout. The fit reads the base SDC only, so that a derate never feeds its own fit. The range of a class is the span of its training lengths, and its check lengths must lie inside that span. k_E of the decoupled SPEF is fitted at the same training lengths, as in section "OpenSTA against ngspice", so the check lengths are unseen by both fits.
+where t_RLC and t_RC are the ngspice stage delays of pattern a, from the input port to the receiver's input pin, and t_net is OpenSTA's wire delay of that stage on the decoupled SPEF of the edge and the base SDC. Over the training lengths the fit is least squares, d - 1 = sum(t_net p) / sum(t_net^2), where p = t_RLC - t_RC is the measured pushout. The fit reads the base SDC only, so that a derate never feeds its own fit. The bench holds to that by making its fit, its views and their validation twice from the same ngspice runs. The second pass writes the same files into the views folder, and every derated SDC, every SPEF and every figure that it writes otherwise is counted in ``repeat_differences``, which the row ``derate_repeat`` of signoff/haloop.toml holds to 0. The second pass costs OpenSTA's runs alone, about 20 s for the CI sample. The planted fault ``derate_feeds_fit`` times every SPEF that is given no SDC with the views' derated SDC where one exists, as the bench once did. In a copy of commit c218dd1 with the fault applied, starting from the derated SDC of a clean run, the first pass fitted k_E of the rising edge at 2.63838 and the second at 2.63842, and 30 views and figures differed. The range of a class is the span of its training lengths, and its check lengths must lie inside that span. k_E of the decoupled SPEF is fitted at the same training lengths, as in section "OpenSTA against ngspice", so the check lengths are unseen by both fits.
 
 The pushout at these lengths is a fraction of a ps, so its numerical uncertainty u decides whether a class can be judged at all. u is the largest change of the pushout under 2N sections and under a 1 ps step, at the class's training lengths and corner, and the bench runs both refinements of both models there. A class whose least training pushout in magnitude is below 3u is unresolved. It is printed with its pushouts, left out of the derated SDC, and stands on signoff/pending by name. The rule takes the magnitude, because long rising wires have negative pushouts (-1.92 ps at 3000 um). A derate below 1 is written as measured, and the bench and the SDC comment call it a speed-up.
 
@@ -1201,7 +1205,7 @@ signoff runs every bench at every corner of a configuration, so the corners are 
 
 Each configuration lists the six cells of the library and ``no_liberty`` with its reason. signoff runs a bench only for a [[spec]] row, so every bus figure has a stretch row that gates nothing and a [[goal]] row that records it. ``haloop goals studies/ci-bus.toml bus`` writes signoff/haloop-bus.toml and ``haloop goals studies/ci-corners-bus.toml bus`` writes signoff/haloop-corners-bus.toml. ``haloop goals studies/ci-sta.toml sta`` and ``haloop goals studies/ci-corners-sta.toml sta`` write signoff/haloop-sta-paths.toml and signoff/haloop-corners-sta-paths.toml in the same way. lowv joins a configuration once Haloop writes its own Liberty there.
 
-CI runs .ci/run, which builds Haloop with setup.sh and prints signoff/pending. The script .ci/pending_guard then refuses every row of that list whose key names a check that signoff runs (each name that ``signoff help checks`` prints, among them arcs, liberty and reference) or a [[spec]] row of a locked limits file (every signoff/*.limits.toml), at any corner and with or without a ``*``, and CI prints the refused row and fails. A row under ``plan:`` is the project's own and passes. So does a row ``NAME:liberty:CELL/CORNER/present`` or ``NAME:liberty:CORNER/present`` at a corner of a locked file, because such a row names a cell or corner left out of a written library, which is absent from it and not failing in it. A row without a reason, a key that is not NAME:CHECK or NAME:CHECK:ITEM, a key listed twice, a missing or unreadable file and a ``signoff help checks`` that fails or lists nothing all fail the guard. The ctest ``pending_guard`` holds each of these cases. CI then runs the unit tests with ctest, among them ``derate_repeats``, which runs the derate bench twice in a row and requires every SDC and SPEF of the two runs to be equal byte for byte, ``signoff run signoff/haloop.toml`` and ``signoff run signoff/haloop-corners.toml``. Only SIGNOFF PASS is signed off.
+CI runs .ci/run, which builds Haloop with setup.sh and prints signoff/pending. The script .ci/pending_guard then refuses every row of that list whose key names a check that signoff runs (each name that ``signoff help checks`` prints, among them arcs, liberty and reference) or a [[spec]] row of a locked limits file (every signoff/*.limits.toml), at any corner and with or without a ``*``, and CI prints the refused row and fails. A row under ``plan:`` is the project's own and passes. So does a row ``NAME:liberty:CELL/CORNER/present`` or ``NAME:liberty:CORNER/present`` at a corner of a locked file, because such a row names a cell or corner left out of a written library, which is absent from it and not failing in it. A row without a reason, a key that is not NAME:CHECK or NAME:CHECK:ITEM, a key listed twice, a missing or unreadable file and a ``signoff help checks`` that fails or lists nothing all fail the guard. The ctest ``pending_guard`` holds each of these cases. CI then runs the unit tests with ctest, which make no ngspice run of a bus deck, ``signoff run signoff/haloop.toml`` and ``signoff run signoff/haloop-corners.toml``. Only SIGNOFF PASS is signed off.
 
 .. list-table:: Benches of signoff/haloop.toml
    :header-rows: 1
