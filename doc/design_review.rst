@@ -1,7 +1,7 @@
 Design review
 =============
 
-These are the failing cases found in the plan of Haloop by its design review, two of them while its findings were being checked, and by a second review that read the plan and simulated nothing (the four rows after the section-count row). The rows after those are cases found by running the built tool, up to the last ten rows. Four of those come from a review of the plan's changes after the first landing by a reviewer who had no part in them, each checked against the kit's Liberty or an OpenSTA run before the plan was changed. The three after them come from a review of the changes after the six-cell landing, checked against signoff's rule that a crash is no catch and against OpenSTA runs. The next was found by running the derate bench, the one after it is the last finding of that third review, built with the noise sweep, and the last was found by measuring where a long RLC run spends its time. The row of the SL pair's pattern c, the stalled run and the three rows after them come from a review of the six-cell landing that ran the tool as a new user would and drew one-line mutants at random. The last eight rows come from a review of the views, derate and noise landings that drew one-line mutants at random and ran the tool as a new user would, and from the runs made to answer it. A part that is not built yet is named by its key in signoff/pending.
+These are the failing cases found in the plan of Haloop by its design review, two of them while its findings were being checked, and by a second review that read the plan and simulated nothing (the four rows after the section-count row). The rows after those are cases found by running the built tool, up to the last ten rows. Four of those come from a review of the plan's changes after the first landing by a reviewer who had no part in them, each checked against the kit's Liberty or an OpenSTA run before the plan was changed. The three after them come from a review of the changes after the six-cell landing, checked against signoff's rule that a crash is no catch and against OpenSTA runs. The next was found by running the derate bench, the one after it is the last finding of that third review, built with the noise sweep, and the last was found by measuring where a long RLC run spends its time. The row of the SL pair's pattern c, the stalled run and the three rows after them come from a review of the six-cell landing that ran the tool as a new user would and drew one-line mutants at random. The last seven rows come from a review of the views, derate and noise landings that drew one-line mutants at random and ran the tool as a new user would, and from the runs made to answer it. A part that is not built yet is named by its key in signoff/pending.
 
 .. list-table::
    :header-rows: 1
