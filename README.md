@@ -12,7 +12,7 @@ and the tests with
 
     ./setup.sh && ctest --test-dir build/cmake --output-on-failure && signoff run signoff/haloop.toml && signoff run signoff/haloop-corners.toml
 
-`setup.sh` installs the Debian packages that are missing (CMake, Eigen, toml++, CLI11, fmt, nlohmann-json, Catch2, OpenSSL, zlib, ccache, gnuplot-nox) and builds Haloop in `build/cmake`, with its compiler cache in `build/ccache`.
+`setup.sh` installs the Debian packages that are missing (CMake, Eigen, toml++, CLI11, fmt, nlohmann-json, Catch2, OpenSSL, zlib, ccache, gnuplot-nox, Python 3) and builds Haloop in `build/cmake`, with its compiler cache in `build/ccache`.
 
 ## Tools
 
@@ -23,6 +23,7 @@ and the tests with
 | Yosys | reads the bus netlist in a unit test |
 | gnuplot | the SVG figures of each study's report, drawn from the CSV files beside them |
 | signoff | the project's sign-off, run on signoff/haloop.toml (tt) and signoff/haloop-corners.toml (ff and ss) |
+| Python 3.11 or later | .ci/pending_guard, which refuses a row of signoff/pending that names a signoff check or a locked [[spec]] row, and its tests |
 
 Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the list of open items, signoff/pending, which also holds every part of the design not built yet. CI prints that list.
 
