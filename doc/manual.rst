@@ -1205,7 +1205,7 @@ signoff runs every bench at every corner of a configuration, so the corners are 
 
 Each configuration lists the six cells of the library and ``no_liberty`` with its reason. signoff runs a bench only for a [[spec]] row, so every bus figure has a stretch row that gates nothing and a [[goal]] row that records it. ``haloop goals studies/ci-bus.toml bus`` writes signoff/haloop-bus.toml and ``haloop goals studies/ci-corners-bus.toml bus`` writes signoff/haloop-corners-bus.toml. ``haloop goals studies/ci-sta.toml sta`` and ``haloop goals studies/ci-corners-sta.toml sta`` write signoff/haloop-sta-paths.toml and signoff/haloop-corners-sta-paths.toml in the same way. lowv joins a configuration once Haloop writes its own Liberty there.
 
-CI runs .ci/run, which builds Haloop with setup.sh and prints signoff/pending. The script .ci/pending_guard then refuses every row of that list whose key names a check that signoff runs (each name that ``signoff help checks`` prints, among them arcs, liberty and reference) or a [[spec]] row of a locked limits file (every signoff/*.limits.toml), at any corner and with or without a ``*``, and CI prints the refused row and fails. A row under ``plan:`` is the project's own and passes. So does a row ``NAME:liberty:CELL/CORNER/present`` or ``NAME:liberty:CORNER/present`` at a corner of a locked file, because such a row names a cell or corner left out of a written library, which is absent from it and not failing in it. A row without a reason, a key that is not NAME:CHECK or NAME:CHECK:ITEM, a key listed twice, a missing or unreadable file and a ``signoff help checks`` that fails or lists nothing all fail the guard. The ctest ``pending_guard`` holds each of these cases. CI then runs the unit tests with ctest, which make no ngspice run of a bus deck, ``signoff run signoff/haloop.toml`` and ``signoff run signoff/haloop-corners.toml``. Only SIGNOFF PASS is signed off.
+CI runs .ci/run, which builds Haloop with setup.sh and prints signoff/pending. The script .ci/pending_guard then refuses every row of that list whose key names a check that signoff runs (each name that ``signoff help checks`` prints, among them arcs, liberty and reference) or a [[spec]] row of a locked limits file (every signoff/*.limits.toml), at any corner and with or without a ``*``, and CI prints the refused row and fails. A row under ``plan:`` is the project's own and passes. So does a row ``NAME:liberty:CELL/CORNER/present`` or ``NAME:liberty:CORNER/present`` at a corner of a locked file, because such a row names a cell or corner left out of a written library, which is absent from it and not failing in it. A row without a reason, a key that is not NAME:CHECK or NAME:CHECK:ITEM, a key listed twice, a missing or unreadable file and a ``signoff help checks`` that fails or lists nothing all fail the guard. The ctest ``pending_guard`` holds each of these cases. CI then runs the unit tests with ctest, whose ngspice runs are the checks' linear decks, the loop decks, small decks of the pool's tests and the two pattern c runs at 500 um of the OpenSTA slew test. Of these only the two loop decks of the victim alone and all in phase are also run by the noise bench, with the same text below the title and another cache key, because the test's pool loads no OSDI library and so writes another .spiceinit. CI then runs ``signoff run signoff/haloop.toml`` and ``signoff run signoff/haloop-corners.toml``. Only SIGNOFF PASS is signed off.
 
 .. list-table:: Benches of signoff/haloop.toml
    :header-rows: 1
