@@ -66,6 +66,20 @@ report::ReportInput report_input(const Study& study, const std::vector<std::tupl
     return input;
 }
 
+// pattern b of the R pair on m6, RC and RLC, rising, at the given lengths
+BusSweep rising_sweep(const std::vector<double>& lengths)
+{
+    BusSweep sweep;
+    sweep.pairs = {{"BUFx10_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"}};
+    sweep.layers = {"m6"};
+    sweep.lengths = lengths;
+    // push_back, because gcc 12 warns falsely on a vector assigned from a one-element list of enums
+    sweep.patterns.push_back(bus::Pattern::b);
+    sweep.models = {false, true};
+    sweep.edges.push_back(bus::Wave::rise);
+    return sweep;
+}
+
 }  // namespace
 
 TEST_CASE("crossings of a level between neighbouring lengths", "[noise]")
@@ -419,14 +433,7 @@ TEST_CASE("the report draws the cells' and OpenSTA's errors where the study has 
 TEST_CASE("the plan shares each interval's bisection steps: (3 + 5) steps x 2 runs / 2 intervals = 8 runs a level",
           "[noise][pdk]")
 {
-    BusSweep sweep;
-    sweep.pairs = {{"BUFx10_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"}};
-    sweep.layers = {"m6"};
-    sweep.lengths = {1100, 100, 300};
-    // push_back, because gcc 12 warns falsely on a vector assigned from a one-element list of enums
-    sweep.patterns.push_back(bus::Pattern::b);
-    sweep.models = {false, true};
-    sweep.edges.push_back(bus::Wave::rise);
+    auto sweep = rising_sweep({1100, 100, 300});
     NoiseSweep noise;
     noise.levels = {1.05};
     size_t charged = 0;
@@ -445,13 +452,7 @@ TEST_CASE("the plan shares each interval's bisection steps: (3 + 5) steps x 2 ru
 
 TEST_CASE("the plan's bisection estimate refuses a sweep of one length", "[noise][pdk]")
 {
-    BusSweep sweep;
-    sweep.pairs = {{"BUFx10_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"}};
-    sweep.layers = {"m6"};
-    sweep.lengths = {300};
-    sweep.patterns.push_back(bus::Pattern::b);
-    sweep.models = {false, true};
-    sweep.edges.push_back(bus::Wave::rise);
+    auto sweep = rising_sweep({300});
     NoiseSweep noise;
     noise.levels = {1.05};
     size_t charged = 0;

@@ -426,26 +426,17 @@ TEST_CASE("spice a held run folder is not entered, and a released one is taken a
     CHECK(released.at(0).log == settings.run_root / "w0" / "released.log");
 }
 
-TEST_CASE("spice two pools started at once in one folder each get their own decks' figures")
+namespace {
+
+// each list of decks runs in a child process of its own, all released at once; each child writes a line
+// "name ok cached delay" for every result to poolN.txt in the folder
+void run_pools_at_once(const std::vector<std::vector<Deck>>& pools, const PoolSettings& settings,
+                       const fs::path& folder)
 {
-    Scratch scratch;
-    auto settings = fake_settings(scratch.folder);
-    settings.jobs = 2;
-    constexpr int pools = 2;
-    constexpr int decks_per_pool = 24;
-
-    // every deck prints a delay of its own, and sleeps so that the pools overlap
-    const auto deck_of = [](int pool, int index) {
-        std::ostringstream text;
-        text << "pool " << pool << " deck " << index << "\n* sleep 0.02\n* print delay = " << (100 * pool + index + 1)
-             << "e-12 targ= 1e-10 trig= 5e-11\n.end\n";
-        return Deck{pool_deck_name(pool, index), text.str(), {}, {"delay"}};
-    };
-
     int gate[2];
     REQUIRE(pipe(gate) == 0);
     std::vector<pid_t> children;
-    for (int pool = 0; pool < pools; ++pool) {
+    for (std::size_t pool = 0; pool < pools.size(); ++pool) {
         const pid_t child = fork();
         REQUIRE(child >= 0);
         if (child == 0) {
@@ -455,14 +446,10 @@ TEST_CASE("spice two pools started at once in one folder each get their own deck
             }
             int code = 0;
             try {
-                std::vector<Deck> decks;
-                for (int index = 0; index < decks_per_pool; ++index) {
-                    decks.push_back(deck_of(pool, index));
-                }
-                std::ofstream out(scratch.folder / ("pool" + std::to_string(pool) + ".txt"));
-                for (const auto& result : run_all(decks, settings)) {
-                    out << result.name << " " << result.ok << " " << (result.ok ? result.measures.at("delay") : 0.0)
-                        << "\n";
+                std::ofstream out(folder / ("pool" + std::to_string(pool) + ".txt"));
+                for (const auto& result : run_all(pools[pool], settings)) {
+                    out << result.name << " " << result.ok << " " << result.cached << " "
+                        << (result.ok ? result.measures.at("delay") : 0.0) << "\n";
                 }
             } catch (...) {
                 code = 1;
@@ -479,14 +466,41 @@ TEST_CASE("spice two pools started at once in one folder each get their own deck
         REQUIRE(WIFEXITED(status));
         REQUIRE(WEXITSTATUS(status) == 0);
     }
+}
+
+}  // namespace
+
+TEST_CASE("spice two pools started at once in one folder each get their own decks' figures")
+{
+    Scratch scratch;
+    auto settings = fake_settings(scratch.folder);
+    settings.jobs = 2;
+    constexpr int pools = 2;
+    constexpr int decks_per_pool = 24;
+
+    // every deck prints a delay of its own, and sleeps so that the pools overlap
+    const auto deck_of = [](int pool, int index) {
+        std::ostringstream text;
+        text << "pool " << pool << " deck " << index << "\n* sleep 0.02\n* print delay = " << (100 * pool + index + 1)
+             << "e-12 targ= 1e-10 trig= 5e-11\n.end\n";
+        return Deck{pool_deck_name(pool, index), text.str(), {}, {"delay"}};
+    };
+
+    std::vector<std::vector<Deck>> decks(pools);
+    for (int pool = 0; pool < pools; ++pool) {
+        for (int index = 0; index < decks_per_pool; ++index) {
+            decks[pool].push_back(deck_of(pool, index));
+        }
+    }
+    run_pools_at_once(decks, settings, scratch.folder);
 
     for (int pool = 0; pool < pools; ++pool) {
         std::ifstream in(scratch.folder / ("pool" + std::to_string(pool) + ".txt"));
         int count = 0;
         std::string name;
-        int ok = 0;
+        int ok = 0, cached = 0;
         double delay = 0;
-        while (in >> name >> ok >> delay) {
+        while (in >> name >> ok >> cached >> delay) {
             INFO(name);
             CHECK(name == pool_deck_name(pool, count));
             CHECK(ok == 1);
@@ -516,39 +530,7 @@ TEST_CASE("spice two pools started at once on the same decks run each deck once"
         decks.push_back(Deck{"shared_" + std::to_string(index), text.str(), {}, {"delay"}});
     }
 
-    int gate[2];
-    REQUIRE(pipe(gate) == 0);
-    std::vector<pid_t> children;
-    for (int pool = 0; pool < pools; ++pool) {
-        const pid_t child = fork();
-        REQUIRE(child >= 0);
-        if (child == 0) {
-            close(gate[1]);
-            char byte;
-            while (read(gate[0], &byte, 1) > 0) {
-            }
-            int code = 0;
-            try {
-                std::ofstream out(scratch.folder / ("pool" + std::to_string(pool) + ".txt"));
-                for (const auto& result : run_all(decks, settings)) {
-                    out << result.name << " " << result.ok << " " << result.cached << " "
-                        << (result.ok ? result.measures.at("delay") : 0.0) << "\n";
-                }
-            } catch (...) {
-                code = 1;
-            }
-            _exit(code);
-        }
-        children.push_back(child);
-    }
-    close(gate[0]);
-    close(gate[1]);
-    for (const auto child : children) {
-        int status = 0;
-        REQUIRE(waitpid(child, &status, 0) == child);
-        REQUIRE(WIFEXITED(status));
-        REQUIRE(WEXITSTATUS(status) == 0);
-    }
+    run_pools_at_once(std::vector<std::vector<Deck>>(pools, decks), settings, scratch.folder);
 
     int cached = 0;
     for (int pool = 0; pool < pools; ++pool) {
