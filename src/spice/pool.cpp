@@ -297,6 +297,10 @@ void Pool::run_group(const Group& group, const HeldFolder& folder)
         fail_group(group, error.what(), "failed");
         return;
     }
+    if (const int signal = caught_stop_signal(); signal != 0) {
+        fail_group(group, "not run, stopped by signal " + std::to_string(signal), "not run");
+        return;
+    }
     if (take_entry(group)) {
         for (const auto index : group.members) {
             report(index, "cached by another process");

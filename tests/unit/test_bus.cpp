@@ -208,13 +208,21 @@ bus::CellUse fake_cell(const std::string& name, bool inverting)
     return cell;
 }
 
-}  // namespace
-
-TEST_CASE("an inverting driver gets the opposite input edge on every signal of every pattern")
+// a bus deck of fake cells at 0.70 V
+haloop::spice::Deck fake_deck(const bus::BusPoint& point, bool driver_inverting = false,
+                              bool receiver_inverting = false)
 {
     bus::Supply supply;
     supply.header = ".temp 25";
     supply.vdd = 0.7;
+    return bus::bus_deck(bus::Geometry{}, point, fake_cell("DRV", driver_inverting),
+                         fake_cell("RCV", receiver_inverting), supply, bus::Thresholds{});
+}
+
+}  // namespace
+
+TEST_CASE("an inverting driver gets the opposite input edge on every signal of every pattern")
+{
     auto window = bus::make_window(bus::Geometry{}, "m6");
     for (bool inverting : {true, false})
         for (auto pattern : {bus::Pattern::a, bus::Pattern::b, bus::Pattern::c})
@@ -223,12 +231,11 @@ TEST_CASE("an inverting driver gets the opposite input edge on every signal of e
                 point.pattern = pattern;
                 point.edge = edge;
                 point.length = 500;
-                auto deck = bus::bus_deck(bus::Geometry{}, point, fake_cell("DRV", inverting), fake_cell("RCV", false),
-                                          supply, bus::Thresholds{});
+                auto deck = fake_deck(point, inverting, false);
                 auto waves = bus::wire_waves(window, pattern, edge);
                 for (size_t k = 0; k < window.signals.size(); ++k) {
                     INFO(bus::pattern_name(pattern) << " " << bus::wave_name(edge) << " signal " << k);
-                    Wave input = stimulus_wave(deck.text, bus::signal_name(window.signals[k]), supply.vdd);
+                    Wave input = stimulus_wave(deck.text, bus::signal_name(window.signals[k]), 0.7);
                     REQUIRE(input == (inverting ? bus::opposite(waves[k]) : waves[k]));
                 }
                 if (pattern != bus::Pattern::b) {
@@ -245,9 +252,6 @@ TEST_CASE("an inverting driver gets the opposite input edge on every signal of e
 
 TEST_CASE("an RLC deck joins every pair of conductors at each inner position by a zero capacitor and an RC deck has none")
 {
-    bus::Supply supply;
-    supply.header = ".temp 25";
-    supply.vdd = 0.7;
     auto window = bus::make_window(bus::Geometry{}, "m6");
     size_t pairs = window.conductors.size() * (window.conductors.size() - 1) / 2;
     for (bool inductance : {false, true}) {
@@ -255,8 +259,7 @@ TEST_CASE("an RLC deck joins every pair of conductors at each inner position by 
         point.pattern = bus::Pattern::b;
         point.length = 3000;
         point.inductance = inductance;
-        auto deck = bus::bus_deck(bus::Geometry{}, point, fake_cell("DRV", false), fake_cell("RCV", false), supply,
-                                  bus::Thresholds{});
+        auto deck = fake_deck(point);
         std::istringstream lines(deck.text);
         size_t zeros = 0, valued = 0;
         std::set<std::string> positions;
@@ -289,9 +292,6 @@ TEST_CASE("stop time is the ramp and five Elmore delays of a long wire")
 
 TEST_CASE("the path measure ends where the receiver's output crosses half of the supply")
 {
-    bus::Supply supply;
-    supply.header = ".temp 25";
-    supply.vdd = 0.7;
     for (bool inverting : {false, true})
         for (auto pattern : {bus::Pattern::a, bus::Pattern::c})
             for (Wave edge : {Wave::rise, Wave::fall}) {
@@ -299,8 +299,7 @@ TEST_CASE("the path measure ends where the receiver's output crosses half of the
                 point.pattern = pattern;
                 point.edge = edge;
                 point.length = 500;
-                auto deck = bus::bus_deck(bus::Geometry{}, point, fake_cell("DRV", false), fake_cell("RCV", inverting),
-                                          supply, bus::Thresholds{});
+                auto deck = fake_deck(point, false, inverting);
                 auto at = deck.text.find(".meas tran path ");
                 REQUIRE(at != std::string::npos);
                 auto line = deck.text.substr(at, deck.text.find('\n', at) - at);
@@ -317,16 +316,12 @@ TEST_CASE("the path measure ends where the receiver's output crosses half of the
 
 TEST_CASE("a bus deck's .tran line leaves the largest step to ngspice, as the reports say")
 {
-    bus::Supply supply;
-    supply.header = ".temp 25";
-    supply.vdd = 0.7;
     for (double step : {5.0, 1.0}) {
         bus::BusPoint point;
         point.length = 100;
         point.step = step;
         point.driver_resistance = 1000;
-        auto deck = bus::bus_deck(bus::Geometry{}, point, fake_cell("DRV", false), fake_cell("RCV", false), supply,
-                                  bus::Thresholds{});
+        auto deck = fake_deck(point);
         auto at = deck.text.find("\n.tran ");
         REQUIRE(at != std::string::npos);
         auto line = deck.text.substr(at + 1, deck.text.find('\n', at + 1) - at - 1);
