@@ -499,7 +499,9 @@ TimingArc read_timing(const Group& group, const std::map<std::string, Template>&
     TimingArc arc;
     arc.related_pin = word(group, "related_pin");
     arc.timing_sense = word(group, "timing_sense");
+    arc.timing_type = word(group, "timing_type");
     arc.when = word(group, "when");
+    arc.sdf_cond = word(group, "sdf_cond");
     for (const auto& table : group.groups) {
         if (table.type == "cell_rise") arc.cell_rise = read_table(table, templates, context);
         if (table.type == "cell_fall") arc.cell_fall = read_table(table, templates, context);
@@ -513,7 +515,11 @@ Cell read_cell_group(const Group& group, const std::map<std::string, Template>& 
                      const std::filesystem::path& file) {
     Cell cell;
     cell.name = clean(group.names.front());
+    if (auto* attribute = group.attribute("area"))
+        cell.area = number(*attribute, Context{file, fmt::format("cell {}", cell.name)});
     for (const auto& member : group.groups) {
+        if (member.type == "pg_pin" && !member.names.empty())
+            cell.pg_pins.push_back({clean(member.names.front()), word(member, "pg_type"), word(member, "voltage_name")});
         if (member.type != "pin") continue;
         for (auto name : member.names) {
             Pin pin;
@@ -521,6 +527,9 @@ Cell read_cell_group(const Group& group, const std::map<std::string, Template>& 
             Context context{file, fmt::format("cell {} pin {}", cell.name, pin.name)};
             pin.direction = word(member, "direction");
             pin.function = word(member, "function");
+            pin.related_power_pin = word(member, "related_power_pin");
+            pin.related_ground_pin = word(member, "related_ground_pin");
+            cell.pin_order.push_back(pin.name);
             if (auto* attribute = member.attribute("capacitance")) pin.capacitance = number(*attribute, context);
             if (auto* attribute = member.attribute("max_capacitance"))
                 pin.max_capacitance = number(*attribute, context);

@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -20,7 +21,9 @@ struct Table {
 struct TimingArc {
     std::string related_pin;
     std::string timing_sense;  // positive_unate, negative_unate, non_unate
+    std::string timing_type;   // empty where the group gives none (combinational)
     std::string when;
+    std::string sdf_cond;
     Table cell_rise, cell_fall, rise_transition, fall_transition;
 };
 
@@ -30,11 +33,21 @@ struct Pin {
     std::string function;
     double capacitance = 0;      // library capacitance unit
     double max_capacitance = 0;  // 0 where the pin has none
+    std::string related_power_pin, related_ground_pin;
     std::vector<TimingArc> timing;
+};
+
+struct PgPin {
+    std::string name;
+    std::string pg_type;       // primary_power, primary_ground
+    std::string voltage_name;
 };
 
 struct Cell {
     std::string name;
+    std::optional<double> area;  // um2, where the cell group gives one
+    std::vector<PgPin> pg_pins;
+    std::vector<std::string> pin_order;  // as the file lists them
     std::map<std::string, Pin> pins;
 };
 
