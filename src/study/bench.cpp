@@ -211,8 +211,10 @@ spice::PoolSettings pool_settings(int jobs)
 
 int bench(const Study& study, const BenchOptions& options, std::ostream& out)
 {
-    Source source = under_signoff() ? signoff_source(study.supply)
-                                    : kit_source(options.corner.value_or(study.corners.front()), study.supply);
+    const char* given = std::getenv("SIGNOFF_CORNER");
+    std::string corner = under_signoff() && given ? given : options.corner.value_or(study.corners.front());
+    Source source = under_signoff() ? signoff_source(study.supply_for(corner))
+                                    : kit_source(corner, study.supply_for(corner));
     Figures figures;
     report::CornerRun record;
     return run_corner(study, source, options, out, figures, record) ? 0 : 1;
@@ -234,7 +236,7 @@ int run_study(const Study& study, const BenchOptions& options, std::ostream& out
         out << fmt::format("# corner {}\n", corner);
         Figures figures;
         input.corners.emplace_back();
-        ok = run_corner(study, kit_source(corner, study.supply), options, out, figures, input.corners.back()) && ok;
+        ok = run_corner(study, kit_source(corner, study.supply_for(corner)), options, out, figures, input.corners.back()) && ok;
         for (const auto& [name, value] : figures)
             table << fmt::format("{},{},{:.6g}\n", corner, name, value);
         corners.push_back({corner, figures});
@@ -281,7 +283,7 @@ int write_goals(const Study& study, const std::string& bench_name, std::ostream&
 {
     std::vector<std::string> names;
     if (study.bus) {
-        auto plan = plan_bus(kit_source(study.corners.front(), study.supply), *study.bus);
+        auto plan = plan_bus(kit_source(study.corners.front(), study.supply_for(study.corners.front())), *study.bus);
         names = figure_names(plan);
     }
     if (!study.sta.empty()) {
@@ -324,7 +326,7 @@ int plan_study(const Study& study, const BenchOptions& options, std::ostream& ou
     double assumed = 0;
     std::vector<double> seconds, every;
     for (const auto& corner : study.corners) {
-        Source source = kit_source(corner, study.supply);
+        Source source = kit_source(corner, study.supply_for(corner));
         std::vector<spice::Deck> decks;
         auto add = [&](const std::vector<spice::Deck>& more) { decks.insert(decks.end(), more.begin(), more.end()); };
         if (study.cells)

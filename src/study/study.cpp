@@ -412,6 +412,46 @@ bool plain_name(const std::string& name)
     return !name.empty() && name.front() != '.' && std::all_of(name.begin(), name.end(), allowed);
 }
 
+LibertySweep read_liberty_sweep(const toml::table& table, const std::string& where)
+{
+    known_keys(table, {"cell", "slew_to_ps", "driver_load_to_ff"}, where);
+    LibertySweep sweep;
+    sweep.slew_to = number(table, "slew_to_ps", sweep.slew_to, 320, 20480, where);
+    sweep.driver_load_to = number(table, "driver_load_to_ff", sweep.driver_load_to, 10, 20000, where);
+    std::set<std::string> names;
+    for (const auto* entry : table_list(table, "cell", {"name", "driver", "added_slew_ps", "added_load_ff"}, where)) {
+        LibertyCell cell;
+        auto name = (*entry)["name"].value<std::string>();
+        if (!name || name->empty())
+            throw Error(fmt::format("{} [[cell]]: name must name a kit cell", where));
+        cell.name = *name;
+        if (!names.insert(cell.name).second)
+            throw Error(fmt::format("{}: {} is listed twice", where, cell.name));
+        if (entry->contains("driver")) {
+            auto driver = (*entry)["driver"].value<bool>();
+            if (!driver)
+                throw Error(fmt::format("{} [[cell]] {}: driver must be true or false", where, cell.name));
+            cell.driver = *driver;
+        }
+        for (auto [key, values] : {std::pair{"added_slew_ps", &cell.added_slews}, std::pair{"added_load_ff", &cell.added_loads}}) {
+            if (!entry->contains(key))
+                continue;
+            const auto* array = (*entry)[key].as_array();
+            if (!array)
+                throw Error(fmt::format("{} [[cell]] {}: {} must be a list of numbers", where, cell.name, key));
+            for (const auto& item : *array) {
+                auto value = item.value<double>();
+                if (!value || !(*value > 0))
+                    throw Error(fmt::format("{} [[cell]] {}: {} must hold positive numbers", where, cell.name, key));
+                values->push_back(*value);
+            }
+            once(*values, key, where + " [[cell]] " + cell.name);
+        }
+        sweep.cells.push_back(cell);
+    }
+    return sweep;
+}
+
 }  // namespace
 
 std::string Refinement::label() const
@@ -433,6 +473,14 @@ bool Refinement::runs_at(const bus::BusPoint& point, const std::string& corner) 
            (corners.empty() || std::find(corners.begin(), corners.end(), corner) != corners.end());
 }
 
+std::optional<double> Study::supply_for(const std::string& corner) const
+{
+    auto found = corner_supply.find(corner);
+    if (found != corner_supply.end())
+        return found->second;
+    return supply;
+}
+
 Study read_study(const std::filesystem::path& file)
 {
     toml::table root;
@@ -443,7 +491,7 @@ Study read_study(const std::filesystem::path& file)
     }
     std::string where = file.string();
     known_keys(root, {"name", "corners", "supply_v", "bus", "cells", "reference", "convergence", "checks", "sta",
-                      "derate", "noise", "report"}, where);
+                      "derate", "noise", "report", "liberty"}, where);
 
     Study study;
     study.file = file;
@@ -459,8 +507,19 @@ Study read_study(const std::filesystem::path& file)
                                 "does not start with a dot", where, study.name));
     study.corners = list<std::string>(root, "corners", where);
     once(study.corners, "corners", where);
-    if (root.contains("supply_v"))
+    if (const auto* table = root["supply_v"].as_table()) {
+        for (const auto& [key, value] : *table) {
+            std::string corner(key.str());
+            if (std::find(study.corners.begin(), study.corners.end(), corner) == study.corners.end())
+                throw Error(fmt::format("{}: supply_v names corner {}, which the study does not run", where, corner));
+            study.corner_supply[corner] = number(*table, corner, 0, 0.3, 1.0, where + " supply_v");
+        }
+    } else if (root.contains("supply_v")) {
+        if (study.corners.size() > 1)
+            throw Error(fmt::format("{}: a study of several corners gives supply_v by corner, as "
+                                    "supply_v = {{lowv = 0.50}}", where));
         study.supply = number(root, "supply_v", 0, 0.3, 1.0, where);
+    }
     if (const auto* table = root["bus"].as_table())
         study.bus = read_bus(*table, where + " [bus]");
     if (const auto* table = root["cells"].as_table())
@@ -513,8 +572,10 @@ Study read_study(const std::filesystem::path& file)
                                         "share names", where, pair_tag(study.derate.back().pair)));
         }
     }
-    if (!study.bus && !study.cells && !study.checks && study.sta.empty() && study.derate.empty())
-        throw Error(fmt::format("{}: a study needs [bus], [cells], [checks], [[sta]] or [[derate]]", where));
+    if (const auto* table = root["liberty"].as_table())
+        study.liberty = read_liberty_sweep(*table, where + " [liberty]");
+    if (!study.bus && !study.cells && !study.checks && study.sta.empty() && study.derate.empty() && !study.liberty)
+        throw Error(fmt::format("{}: a study needs [bus], [cells], [checks], [[sta]], [[derate]] or [liberty]", where));
     return study;
 }
 

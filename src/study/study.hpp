@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <optional>
 #include <string>
 #include <vector>
@@ -111,11 +112,31 @@ struct NoiseSweep {
     double uncertainty = 0;                    // u
 };
 
+// Haloop's own Liberty of the study's cells: each cell's grid is the kit's indices, the slew index doubled up to
+// slew_to and a driver's load index up to driver_load_to, with the points added by the midpoint rule
+struct LibertyCell {
+    std::string name;
+    bool driver = false;
+    std::vector<double> added_slews;  // ps
+    std::vector<double> added_loads;  // fF
+};
+
+struct LibertySweep {
+    std::vector<LibertyCell> cells;
+    double slew_to = 1280;         // ps
+    double driver_load_to = 1500;  // fF
+};
+
 struct Study {
     std::string name;
     std::filesystem::path file;
     std::vector<std::string> corners;
-    std::optional<double> supply;  // V, for lowv
+    std::optional<double> supply;                 // V, the scalar form, for a study of one corner
+    std::map<std::string, double> corner_supply;  // V, the table form, by corner
+
+    // the supply that a corner takes from the study, if any
+    std::optional<double> supply_for(const std::string& corner) const;
+
     std::optional<BusSweep> bus;
     std::optional<CellSweep> cells;
     std::optional<Convergence> convergence;
@@ -123,6 +144,7 @@ struct Study {
     std::vector<StaSample> sta;  // one sample a driver and receiver pair
     std::vector<DerateSample> derate;
     std::optional<NoiseSweep> noise;
+    std::optional<LibertySweep> liberty;
     std::optional<std::filesystem::path> reference;
     std::optional<std::filesystem::path> report;  // a copy of the report outside build/, with its figures beside it
 };

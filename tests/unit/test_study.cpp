@@ -536,3 +536,46 @@ TEST_CASE("a pair's runs are left out only with a reason, and only where the swe
     REQUIRE_THROWS_AS(study::read_study(scratch("nopattern.toml", base + entry("sl", "b", "x"))), Error);
     REQUIRE_THROWS_AS(study::read_study(scratch("badpattern.toml", base + entry("sl", "e", "x"))), Error);
 }
+
+TEST_CASE("a supply is given by corner, and a scalar one serves a study of one corner")
+{
+    const std::string liberty = "[liberty]\n[[liberty.cell]]\nname = \"BUFx10_ASAP7_75t_R\"\ndriver = true\n";
+    auto both = study::read_study(scratch("both.toml", "corners = [\"tt\", \"lowv\"]\nsupply_v = {lowv = 0.5}\n" + liberty));
+    CHECK(both.supply_for("lowv") == 0.5);
+    CHECK_FALSE(both.supply_for("tt"));
+    auto one = study::read_study(scratch("one.toml", "corners = [\"lowv\"]\nsupply_v = 0.45\n" + liberty));
+    CHECK(one.supply_for("lowv") == 0.45);
+
+    CHECK_THROWS_WITH(study::read_study(scratch("scalar.toml", "corners = [\"tt\", \"lowv\"]\nsupply_v = 0.5\n" + liberty)),
+                      ContainsSubstring("gives supply_v by corner"));
+    CHECK_THROWS_WITH(study::read_study(scratch("stranger.toml", "corners = [\"tt\"]\nsupply_v = {lowv = 0.5}\n" + liberty)),
+                      ContainsSubstring("supply_v names corner lowv, which the study does not run"));
+    CHECK_THROWS_WITH(study::read_study(scratch("low.toml", "corners = [\"lowv\"]\nsupply_v = {lowv = 0.2}\n" + liberty)),
+                      ContainsSubstring("out of range"));
+}
+
+TEST_CASE("the liberty section gives each cell, its role and its added points")
+{
+    auto read = [](const std::string& name, const std::string& cells) {
+        return study::read_study(scratch(name, "corners = [\"tt\"]\n[liberty]\nslew_to_ps = 640\n" + cells));
+    };
+    auto good = read("lib.toml", "[[liberty.cell]]\nname = \"BUFx10_ASAP7_75t_R\"\ndriver = true\nadded_load_ff = [17.28]\n"
+                                 "[[liberty.cell]]\nname = \"NAND2xp5_ASAP7_75t_R\"\nadded_slew_ps = [15, 30]\n");
+    REQUIRE(good.liberty->cells.size() == 2);
+    CHECK(good.liberty->slew_to == 640);
+    CHECK(good.liberty->driver_load_to == 1500);
+    CHECK(good.liberty->cells[0].driver);
+    CHECK(good.liberty->cells[0].added_loads == std::vector<double>{17.28});
+    CHECK_FALSE(good.liberty->cells[1].driver);
+    CHECK(good.liberty->cells[1].added_slews == std::vector<double>{15, 30});
+
+    CHECK_THROWS_WITH(read("twice.toml", "[[liberty.cell]]\nname = \"A\"\n[[liberty.cell]]\nname = \"A\"\n"),
+                      ContainsSubstring("A is listed twice"));
+    CHECK_THROWS_WITH(read("point.toml", "[[liberty.cell]]\nname = \"A\"\nadded_slew_ps = [15, 15]\n"),
+                      ContainsSubstring("holds 15 twice"));
+    CHECK_THROWS_WITH(read("negative.toml", "[[liberty.cell]]\nname = \"A\"\nadded_load_ff = [-1]\n"),
+                      ContainsSubstring("positive numbers"));
+    CHECK_THROWS_WITH(read("key.toml", "[[liberty.cell]]\nname = \"A\"\nwhen = \"B\"\n"), ContainsSubstring("unknown key when"));
+    CHECK_THROWS_WITH(read("role.toml", "[[liberty.cell]]\nname = \"A\"\ndriver = \"yes\"\n"),
+                      ContainsSubstring("driver must be true or false"));
+}
