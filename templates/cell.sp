@@ -1,7 +1,7 @@
 haloop cell {{name}}
 * written by haloop from templates/cell.sp
 {{header}}
-.options klu
+.options {{options}}
 
 * cell
 {{cells}}
@@ -14,6 +14,6 @@ Vsupply vdd 0 {{vdd}}
 {{instance}}
 Cload out 0 {{load}}
 
-.tran 1p {{stop}}
+.tran {{step}} {{stop}}
 {{measures}}
 .end

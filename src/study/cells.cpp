@@ -168,6 +168,8 @@ CellPlan plan_cells(const Source& source, const CellSweep& sweep)
                                     {"stimulus", stimulus},
                                     {"instance", instance},
                                     {"load", spice::number(point.load * capacitance * 1e-15)},
+                                    {"options", "klu"},
+                                    {"step", "1p"},
                                     {"stop", spice::number(stop * 1e-12)},
                                     {"measures", measures},
                                 });
