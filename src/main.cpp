@@ -5,6 +5,7 @@
 #include <fmt/format.h>
 
 #include "error.hpp"
+#include "lib/characterise.hpp"
 #include "spice/pool.hpp"
 #include "study/bench.hpp"
 #include "study/study.hpp"
@@ -24,6 +25,13 @@ int main(int argc, char** argv)
         command->add_option("-j", options.jobs, "ngspice runs at a time")->check(CLI::Range(1, 64));
         command->add_option("--corner", options.corner, "corner, where signoff does not give one");
     }
+    haloop::lib::CharacteriseOptions characterise_options;
+    auto* characterise = app.add_subcommand("characterise", "characterise the study's cells and write Haloop's own Liberty");
+    characterise->add_option("study", file, "study file")->required()->check(CLI::ExistingFile);
+    characterise->add_option("-j", characterise_options.jobs, "ngspice runs at a time")->check(CLI::Range(1, 64));
+    characterise->add_option("--corner", characterise_options.corner, "one corner of the study");
+    characterise->add_flag("--refine", characterise_options.refine,
+                           "run the probes between grid points and print the points the midpoint rule adds");
     std::string bench_name;
     auto* goals = app.add_subcommand("goals", "print signoff rows that record every bus figure of a bench");
     goals->add_option("study", file, "study file")->required()->check(CLI::ExistingFile);
@@ -38,6 +46,8 @@ int main(int argc, char** argv)
         auto study = haloop::study::read_study(file);
         if (run->parsed())
             return haloop::study::run_study(study, options, std::cout);
+        if (characterise->parsed())
+            return haloop::lib::characterise(study, characterise_options, std::cout);
         if (goals->parsed())
             return haloop::study::write_goals(study, bench_name, std::cout);
         if (plan->parsed())

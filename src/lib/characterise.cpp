@@ -1,0 +1,594 @@
+#include "lib/characterise.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <ostream>
+#include <set>
+
+#include <fmt/format.h>
+#include <fmt/ranges.h>
+
+#include "error.hpp"
+#include "bus/netlist.hpp"
+#include "lib/grid.hpp"
+#include "study/bench.hpp"
+#include "study/cells.hpp"
+
+namespace haloop::lib {
+
+namespace {
+
+constexpr double start_ps = 10;
+// a half window is the input ramp and twice the kit's delay and slew at the point; the doubling rule catches
+// the rest, and the estimate only sets how often it must
+constexpr double estimate_factor = 2;
+constexpr double least_window_ps = 30;
+// the largest time step is a share of the output slew, so that the threshold crossings are interpolated over
+// short steps; at 5 ps a 22 ps slew was measured 1 ps long
+constexpr double steps_per_slew = 25;
+constexpr double least_step_ps = 0.1, most_step_ps = 10;
+// the old window, ten times the kit's delay and slew, for the run that gives lowv its ratio to tt
+constexpr double generous_factor = 10;
+// gear integration and the tolerances of signoff's own runs: a NAND2 stack node at the start of a ramp stopped
+// both the default method and plain gear with "Timestep too small" at 0.50 V
+constexpr const char* options = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15";
+
+double ramp_of(const kit::Header& header, double slew)
+{
+    double span = (header.slew_upper_rise - header.slew_lower_rise) / 100;
+    return slew * header.slew_derate / span;
+}
+
+std::string number_tag(double value)
+{
+    auto text = fmt::format("{:g}", value);
+    std::replace(text.begin(), text.end(), '.', 'p');
+    return text;
+}
+
+// the kit's delay and slew of an arc at a point, the larger edge's, at the kit's own corner
+struct Estimate {
+    double time = 0;  // ps, delay and slew
+    double slew = 0;  // ps, the faster output edge's
+};
+
+Estimate kit_estimate(const kit::TimingArc& arc, double slew, double load)
+{
+    Estimate out;
+    double rise = std::max(arc.cell_rise.at(slew, load), 0.0) + arc.rise_transition.at(slew, load);
+    double fall = std::max(arc.cell_fall.at(slew, load), 0.0) + arc.fall_transition.at(slew, load);
+    out.time = std::max(rise, fall);
+    out.slew = std::min(arc.rise_transition.at(slew, load), arc.fall_transition.at(slew, load));
+    return out;
+}
+
+ArcRun plan_run(const CellSetup& cell, const kit::TimingArc& estimate_arc, double slew, double load, double ratio,
+                double factor)
+{
+    auto estimate = kit_estimate(estimate_arc, slew, load);
+    ArcRun run;
+    run.slew = slew;
+    run.load = load;
+    run.window = std::max(ramp_of(cell.header, slew) + factor * ratio * estimate.time, least_window_ps);
+    run.step = std::clamp(ratio * estimate.slew / steps_per_slew, least_step_ps, most_step_ps);
+    return run;
+}
+
+std::string when_text(const std::vector<std::string>& inputs, unsigned state)
+{
+    std::string out;
+    for (size_t k = 0; k < inputs.size(); ++k)
+        out += fmt::format("{}{}{}", out.empty() ? "" : " * ", state >> k & 1 ? "" : "!", inputs[k]);
+    return out;
+}
+
+// one run of the plan: a cell, an arc and its side state at one point
+struct Point {
+    size_t cell = 0, arc = 0, state = 0;
+    double slew = 0, load = 0;
+    std::string name;
+    ArcRun run;
+};
+
+std::string point_name(const CellSetup& cell, const ArcPlan& arc, size_t state, double slew, double load)
+{
+    std::string when = arc.states.size() > 1 ? "_" + study::when_tag(arc.states[state].side) : "";
+    return fmt::format("{}_{}_{}{}_s{}_l{}", cell.name, arc.kit.related_pin, arc.output, when, number_tag(slew),
+                       number_tag(load));
+}
+
+// every point through the window rule; the figures of each, in order
+std::vector<ArcFigures> run_points(const study::Source& source, const std::vector<CellSetup>& cells,
+                                   std::vector<Point>& points, const spice::PoolSettings& settings,
+                                   std::map<int, int>& reruns)
+{
+    std::vector<std::string> names;
+    std::vector<double> estimates;
+    for (const auto& point : points) {
+        names.push_back(point.name);
+        estimates.push_back(point.run.window);
+    }
+    std::vector<ArcFigures> figures(points.size());
+    auto round = [&](const std::vector<size_t>& open, const std::vector<double>& windows) {
+        std::vector<spice::Deck> decks;
+        for (size_t at = 0; at < open.size(); ++at) {
+            auto& point = points[open[at]];
+            point.run.window = windows[at];
+            const auto& cell = cells[point.cell];
+            decks.push_back(arc_deck(source, cell, cell.arcs[point.arc], point.state, point.run));
+        }
+        auto results = spice::run_all(decks, settings);
+        std::vector<Attempt> attempts;
+        for (size_t at = 0; at < open.size(); ++at) {
+            const auto& point = points[open[at]];
+            const auto& arc = cells[point.cell].arcs[point.arc];
+            attempts.push_back(judge(results[at], arc.inverting, source.supply.vdd, &figures[open[at]]));
+        }
+        return attempts;
+    };
+    auto windows = settle(names, estimates, round);
+    for (size_t k = 0; k < points.size(); ++k) {
+        points[k].run.window = windows.windows[k];
+        ++reruns[windows.runs[k] - 1];
+    }
+    return figures;
+}
+
+struct Leak {
+    size_t cell = 0;
+    unsigned state = 0;
+};
+
+spice::Deck leakage_deck(const study::Source& source, const CellSetup& cell, unsigned state)
+{
+    double vdd = source.supply.vdd;
+    bus::CellUse use;
+    use.netlist = cell.netlist;
+    use.input = cell.inputs.front();
+    use.output = cell.arcs.front().output;
+    for (size_t k = 1; k < cell.inputs.size(); ++k)
+        use.side[cell.inputs[k]] = state >> k & 1;
+    double level = state & 1 ? vdd : 0;
+
+    spice::Deck deck;
+    deck.name = fmt::format("{}_leakage_{}", cell.name, study::when_tag([&] {
+        std::map<std::string, bool> side;
+        for (size_t k = 0; k < cell.inputs.size(); ++k)
+            side[cell.inputs[k]] = state >> k & 1;
+        return side;
+    }()).substr(5));
+    deck.loads = source.supply.loads;
+    deck.measures = {"isupply", "iinput"};
+    deck.text = spice::fill(spice::read_template("cell.sp"), {
+        {"name", deck.name},
+        {"header", source.supply.header},
+        {"cells", cell.netlist.text},
+        {"vdd", spice::number(vdd)},
+        {"stimulus", fmt::format("Vin in 0 {}", spice::number(level))},
+        {"instance", bus::instance_line("Xcell", use, "in", "out")},
+        {"load", spice::number(1e-15)},
+        {"options", options},
+        {"step", "1p"},
+        {"stop", "2e-11"},
+        {"measures", ".meas tran isupply find i(Vsupply) at=2e-11\n.meas tran iinput find i(Vin) at=2e-11\n"},
+    });
+    return deck;
+}
+
+// nW drawn from every source in the state
+double leakage_power(const spice::Result& result, double vdd, unsigned state)
+{
+    if (!result.ok)
+        throw Error(fmt::format("leakage run {} failed: {}", result.name, result.reason));
+    double input = state & 1 ? vdd : 0;
+    double watts = -(vdd * result.measures.at("isupply") + input * result.measures.at("iinput"));
+    if (!(watts > 0))
+        throw Error(fmt::format("leakage run {} gives {} W, which is no leakage", result.name, watts));
+    return watts * 1e9;
+}
+
+double ratio_to_tt(const study::Source& source, const std::vector<CellSetup>& cells,
+                   const spice::PoolSettings& settings, std::ostream& out)
+{
+    auto tt = study::kit_source("tt", std::nullopt);
+    const auto& cell = cells.front();
+    const auto& arc = cell.arcs.front();
+    double slew = cell.slews[cell.slews.size() / 2], load = cell.loads[cell.loads.size() / 2];
+    auto run = plan_run(cell, arc.kit, slew, load, 1, generous_factor);
+    std::vector<spice::Deck> decks;
+    for (const study::Source* given : std::initializer_list<const study::Source*>{&tt, &source}) {
+        auto setup = cell;
+        setup.netlist = study::cell_netlist(*given, cell.name);
+        decks.push_back(arc_deck(*given, setup, arc, 0, run));
+    }
+    auto results = spice::run_all(decks, settings);
+    double sums[2] = {0, 0};
+    for (int k = 0; k < 2; ++k) {
+        ArcFigures figures;
+        double vdd = k == 0 ? tt.supply.vdd : source.supply.vdd;
+        auto attempt = judge(results[k], arc.inverting, vdd, &figures);
+        if (attempt.outcome != Outcome::settled)
+            throw Error(fmt::format("the run that scales the window estimates to {} has not settled in ten times the "
+                                    "kit's delay and slew: {}", source.corner.name, attempt.reason));
+        sums[k] = figures.first.delay + figures.first.slew + figures.second.delay + figures.second.slew;
+    }
+    double ratio = sums[1] / sums[0];
+    out << fmt::format("# window estimates at {} are tt's times {:.3f}, the ratio of delay and slew of {} at {:g} ps "
+                       "and {:g} fF\n", source.corner.name, ratio, cell.name, slew, load);
+    return ratio;
+}
+
+}  // namespace
+
+KitShape kit_shape(const kit::Cell& cell, const std::string& where)
+{
+    if (!cell.area)
+        throw Error(fmt::format("{}: the cell gives no area, which Haloop's Liberty takes from the kit", where));
+    if (cell.pg_pins.empty())
+        throw Error(fmt::format("{}: the cell gives no pg_pin", where));
+
+    KitShape shape;
+    const kit::Table* index = nullptr;
+    for (const auto& name : cell.pin_order) {
+        const auto& pin = cell.pins.at(name);
+        if (pin.direction.empty())
+            throw Error(fmt::format("{}: pin {} gives no direction", where, name));
+        if (pin.direction == "input")
+            shape.inputs.push_back(name);
+        if (pin.direction != "output")
+            continue;
+        if (pin.function.empty())
+            throw Error(fmt::format("{}: output {} gives no function", where, name));
+        kit::Function function(pin.function);
+        for (const auto& arc : pin.timing) {
+            if (arc.related_pin.empty() || arc.timing_sense.empty())
+                throw Error(fmt::format("{}: a timing group of {} gives no related_pin or timing_sense", where, name));
+            for (const auto* table : {&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition}) {
+                if (table->values.empty())
+                    throw Error(fmt::format("{}: the group from {} to {} lacks a delay or slew table", where,
+                                            arc.related_pin, name));
+                if (!index)
+                    index = table;
+                else if (table->index_1 != index->index_1 || table->index_2 != index->index_2)
+                    throw Error(fmt::format("{}: the tables of {} do not share one grid", where, name));
+            }
+            ArcPlan plan;
+            plan.output = name;
+            plan.kit = arc;
+            plan.states = study::arc_sides(cell.name, function, arc);
+            plan.inverting = plan.states.front().inverting;
+            shape.arcs.push_back(plan);
+        }
+    }
+    if (shape.arcs.empty() || shape.inputs.empty())
+        throw Error(fmt::format("{}: the cell has no timing group or no input", where));
+    shape.index = *index;
+    return shape;
+}
+
+CellSetup cell_setup(const study::Source& source, const study::LibertySweep& sweep, const study::LibertyCell& entry)
+{
+    const auto& library = study::liberty(source, entry.name);
+    auto found = library.cells.find(entry.name);
+    if (found == library.cells.end())
+        throw Error(fmt::format("{} holds no cell {}", library.file.string(), entry.name));
+    CellSetup cell;
+    cell.name = entry.name;
+    cell.kit = found->second;
+    cell.header = library.header;
+    auto shape = kit_shape(cell.kit, fmt::format("{} in {}", entry.name, library.file.filename().string()));
+    cell.inputs = shape.inputs;
+    cell.arcs = shape.arcs;
+    cell.netlist = study::cell_netlist(source, entry.name);
+    cell.slews = merge(extend(shape.index.index_1, sweep.slew_to), entry.added_slews);
+    cell.loads = merge(entry.driver ? extend(shape.index.index_2, sweep.driver_load_to) : shape.index.index_2,
+                       entry.added_loads);
+    return cell;
+}
+
+spice::Deck arc_deck(const study::Source& source, const CellSetup& cell, const ArcPlan& arc, size_t state,
+                     const ArcRun& run)
+{
+    double vdd = source.supply.vdd;
+    const auto& header = cell.header;
+    double ramp = ramp_of(header, run.slew);
+    if (!(run.window > ramp))
+        throw Error(fmt::format("{}: a window of {:g} ps is no longer than the input ramp", cell.name, run.window));
+    double first = start_ps, second = first + run.window, stop = second + run.window;
+    auto ps = [](double time) { return spice::number(time * 1e-12); };
+    auto volts = [&](double percent) { return spice::number(percent / 100 * vdd); };
+
+    bus::CellUse use{cell.netlist, arc.kit.related_pin, arc.output, arc.states.at(state).side, arc.inverting};
+    std::string stimulus = fmt::format("Vin in 0 PWL(0 0 {} 0 {} {} {} {} {} 0)", ps(first), ps(first + ramp),
+                                       spice::number(vdd), ps(second), spice::number(vdd), ps(second + ramp));
+
+    std::string measures;
+    for (int half = 1; half <= 2; ++half) {
+        bool input_rise = half == 1;
+        bool output_rise = input_rise != arc.inverting;
+        const char* in = input_rise ? "rise" : "fall";
+        const char* edge = output_rise ? "rise" : "fall";
+        double from = half == 1 ? first : second, to = half == 1 ? second : stop;
+        std::string delay = half == 1 ? "" : " td=" + ps(second);
+        double low = output_rise ? header.slew_lower_rise : header.slew_upper_fall;
+        double high = output_rise ? header.slew_upper_rise : header.slew_lower_fall;
+        measures += fmt::format(".meas tran d{0} trig v(in) val={1} {2}=1{3} targ v(out) val={4} {5}=1{3}\n", half,
+                                volts(input_rise ? header.input_threshold_rise : header.input_threshold_fall), in,
+                                delay, volts(output_rise ? header.output_threshold_rise : header.output_threshold_fall),
+                                edge);
+        measures += fmt::format(".meas tran s{0} trig v(out) val={1} {2}=1{3} targ v(out) val={4} {2}=1{3}\n", half,
+                                volts(low), edge, delay, volts(high));
+        measures += fmt::format(".meas tran v{} find v(out) at={}\n", half, ps(to));
+        measures += fmt::format(".meas tran i{} find i(Vsupply) at={}\n", half, ps(to));
+        measures += fmt::format(".meas tran hi{} max i(Vsupply) from={} to={}\n", half, ps(from), ps(to));
+        measures += fmt::format(".meas tran lo{} min i(Vsupply) from={} to={}\n", half, ps(from), ps(to));
+        measures += fmt::format(".meas tran q{} integ i(Vin) from={} to={}\n", half, ps(from), ps(to));
+    }
+
+    spice::Deck deck;
+    deck.name = point_name(cell, arc, state, run.slew, run.load);
+    deck.loads = source.supply.loads;
+    deck.measures = {"d1", "s1", "v1", "i1", "hi1", "lo1", "q1", "d2", "s2", "v2", "i2", "hi2", "lo2", "q2"};
+    deck.facts = {{"slew_ps", run.slew}, {"load_ff", run.load}, {"window_ps", run.window}, {"step_ps", run.step}};
+    deck.text = spice::fill(spice::read_template("cell.sp"), {
+        {"name", deck.name},
+        {"header", source.supply.header},
+        {"cells", cell.netlist.text},
+        {"vdd", spice::number(vdd)},
+        {"stimulus", stimulus},
+        {"instance", bus::instance_line("Xcell", use, "in", "out")},
+        {"load", spice::number(run.load * 1e-15)},
+        {"options", options},
+        {"step", ps(run.step)},
+        {"stop", ps(stop + run.step)},
+        {"measures", measures},
+    });
+    return deck;
+}
+
+Attempt judge(const spice::Result& result, bool inverting, double vdd, ArcFigures* figures)
+{
+    if (!result.ok) {
+        bool crossing = result.reason.rfind("measure ", 0) == 0 && result.reason.find(" failed") != std::string::npos;
+        return {crossing ? Outcome::unsettled : Outcome::failed, result.reason};
+    }
+    ArcFigures found;
+    std::string reason;
+    for (int half = 1; half <= 2; ++half) {
+        auto measure = [&](const char* name) { return result.measures.at(fmt::format("{}{}", name, half)); };
+        Half& side = half == 1 ? found.first : found.second;
+        bool output_rise = (half == 1) != inverting;
+        side.delay = measure("d") * 1e12;
+        side.slew = measure("s") * 1e12;
+        side.charge = std::abs(measure("q")) * 1e15;
+        side.end = {measure("v"), output_rise ? vdd : 0, std::abs(measure("i")),
+                    std::max(std::abs(measure("hi")), std::abs(measure("lo")))};
+        if (!settled(side.end, vdd))
+            reason += fmt::format("{}half {} ends with the output at {:.4g} V against {:g} V and the supply current "
+                                  "at {:.3g} of its peak", reason.empty() ? "" : "; ", half, side.end.output,
+                                  side.end.rail, side.end.current / side.end.peak);
+    }
+    if (figures)
+        *figures = found;
+    return {reason.empty() ? Outcome::settled : Outcome::unsettled, reason};
+}
+
+Entry slowest(const std::vector<ArcFigures>& states, bool output_rise, bool inverting)
+{
+    if (states.empty())
+        throw Error("a table entry needs at least one side state");
+    Entry out;
+    for (size_t k = 0; k < states.size(); ++k) {
+        const Half& half = output_rise != inverting ? states[k].first : states[k].second;
+        if (k == 0 || half.delay > out.delay)
+            out = {half.delay, half.slew, k};
+    }
+    return out;
+}
+
+int characterise(const study::Study& study, const CharacteriseOptions& options, std::ostream& out)
+{
+    if (!study.liberty)
+        throw Error(fmt::format("{} has no [liberty] to characterise", study.file.string()));
+    auto settings = study::pool_settings(options.jobs);
+    bool refined = true;
+
+    for (const auto& corner : study.corners) {
+        if (options.corner && *options.corner != corner)
+            continue;
+        auto began = std::chrono::steady_clock::now();
+        auto source = study::kit_source(corner, study.supply_for(corner));
+        std::vector<CellSetup> cells;
+        for (const auto& entry : study.liberty->cells)
+            cells.push_back(cell_setup(source, *study.liberty, entry));
+
+        // lowv has no kit table of its own: its estimates are tt's, scaled by one measured run
+        double ratio = 1;
+        if (corner == "lowv")
+            ratio = ratio_to_tt(source, cells, settings, out);
+
+        std::vector<Point> points;
+        struct Place {
+            size_t point = 0;
+            int i = -1, j = -1;  // grid position, or -1 with the probe's index in probe
+            int probe = -1;
+        };
+        std::vector<Place> places;
+        std::vector<std::vector<Probe>> cell_probes(cells.size());
+        for (size_t c = 0; c < cells.size(); ++c) {
+            const auto& cell = cells[c];
+            if (options.refine)
+                cell_probes[c] = probes(cell.slews, cell.loads);
+            for (size_t a = 0; a < cell.arcs.size(); ++a) {
+                const auto& arc = cell.arcs[a];
+                for (size_t s = 0; s < arc.states.size(); ++s) {
+                    auto add = [&](double slew, double load, int i, int j, int probe) {
+                        Point point{c, a, s, slew, load, point_name(cell, arc, s, slew, load),
+                                    plan_run(cell, arc.kit, slew, load, ratio, estimate_factor)};
+                        places.push_back({points.size(), i, j, probe});
+                        points.push_back(point);
+                    };
+                    for (size_t i = 0; i < cell.slews.size(); ++i)
+                        for (size_t j = 0; j < cell.loads.size(); ++j)
+                            add(cell.slews[i], cell.loads[j], static_cast<int>(i), static_cast<int>(j), -1);
+                    for (size_t p = 0; p < cell_probes[c].size(); ++p)
+                        add(cell_probes[c][p].slew, cell_probes[c][p].load, -1, -1, static_cast<int>(p));
+                }
+            }
+        }
+        out << fmt::format("# corner {}: {} arc runs for {} cells\n", corner, points.size(), cells.size());
+        std::map<int, int> reruns;
+        auto figures = run_points(source, cells, points, settings, reruns);
+        for (const auto& [extra, count] : reruns)
+            out << fmt::format("# {} points settled in {} run{}\n", count, extra + 1, extra ? "s" : "");
+
+        std::vector<Leak> leaks;
+        std::vector<spice::Deck> decks;
+        for (size_t c = 0; c < cells.size(); ++c) {
+            for (unsigned state = 0; state < 1u << cells[c].inputs.size(); ++state) {
+                leaks.push_back({c, state});
+                decks.push_back(leakage_deck(source, cells[c], state));
+            }
+        }
+        auto leak_results = spice::run_all(decks, settings);
+
+        // tables: each entry from the slowest side state at its grid point
+        Library library;
+        library.name = fmt::format("haloop_asap7_{}", corner);
+        library.generator = fmt::format("written by haloop characterise {} from its own ngspice runs at {}, {:g} V, "
+                                        "{:g} C; no table is copied from the kit", study.file.generic_string(), corner,
+                                        source.corner.vdd, source.corner.temp);
+        library.vdd = source.corner.vdd;
+        library.temperature = source.corner.temp;
+        library.thresholds = cells.front().header;
+        std::vector<Miss> found_misses;
+        for (size_t c = 0; c < cells.size(); ++c) {
+            const auto& setup = cells[c];
+            Cell cell;
+            cell.name = setup.name;
+            cell.area = *setup.kit.area;
+            cell.pg_pins = setup.kit.pg_pins;
+            for (size_t k = 0; k < leaks.size(); ++k)
+                if (leaks[k].cell == c)
+                    cell.leakage.push_back({when_text(setup.inputs, leaks[k].state),
+                                            leakage_power(leak_results[k], source.supply.vdd, leaks[k].state)});
+            for (const auto& name : setup.kit.pin_order) {
+                const auto& kit_pin = setup.kit.pins.at(name);
+                Pin pin;
+                pin.name = name;
+                pin.direction = kit_pin.direction;
+                pin.function = kit_pin.function;
+                pin.related_power_pin = kit_pin.related_power_pin;
+                pin.related_ground_pin = kit_pin.related_ground_pin;
+                if (pin.direction == "input") {
+                    pin.max_transition = setup.slews.back();
+                    for (size_t k = 0; k < points.size(); ++k) {
+                        const auto& point = points[k];
+                        if (point.cell == c && setup.arcs[point.arc].kit.related_pin == name && point.state == 0 &&
+                            places[k].i == 0 && places[k].j == 0) {
+                            pin.rise_capacitance = figures[k].first.charge / source.supply.vdd;
+                            pin.fall_capacitance = figures[k].second.charge / source.supply.vdd;
+                            break;
+                        }
+                    }
+                } else if (pin.direction == "output") {
+                    pin.max_capacitance = setup.loads.back();
+                }
+                for (size_t a = 0; a < setup.arcs.size(); ++a) {
+                    const auto& plan = setup.arcs[a];
+                    if (plan.output != name)
+                        continue;
+                    Arc arc;
+                    arc.related_pin = plan.kit.related_pin;
+                    arc.timing_sense = plan.kit.timing_sense;
+                    arc.timing_type = plan.kit.timing_type;
+                    arc.when = plan.kit.when;
+                    arc.sdf_cond = plan.kit.sdf_cond;
+                    Table empty{setup.slews, setup.loads,
+                                std::vector<std::vector<double>>(setup.slews.size(),
+                                                                 std::vector<double>(setup.loads.size()))};
+                    arc.cell_rise = arc.cell_fall = arc.rise_transition = arc.fall_transition = empty;
+                    std::map<std::pair<int, int>, std::vector<ArcFigures>> grid;
+                    std::map<int, std::vector<ArcFigures>> between;
+                    for (size_t k = 0; k < points.size(); ++k) {
+                        if (points[k].cell != c || points[k].arc != a)
+                            continue;
+                        if (places[k].probe >= 0)
+                            between[places[k].probe].push_back(figures[k]);
+                        else
+                            grid[{places[k].i, places[k].j}].push_back(figures[k]);
+                    }
+                    for (const auto& [at, states] : grid) {
+                        for (bool rise : {true, false}) {
+                            auto entry = slowest(states, rise, plan.inverting);
+                            (rise ? arc.cell_rise : arc.cell_fall).values[at.first][at.second] = entry.delay;
+                            (rise ? arc.rise_transition : arc.fall_transition).values[at.first][at.second] = entry.slew;
+                        }
+                    }
+                    if (options.refine) {
+                        for (bool rise : {true, false}) {
+                            std::vector<double> delays, slews;
+                            for (const auto& [probe, states] : between) {
+                                auto entry = slowest(states, rise, plan.inverting);
+                                delays.push_back(entry.delay);
+                                slews.push_back(entry.slew);
+                            }
+                            std::string label = fmt::format("{} {} to {}", setup.name, arc.related_pin, name);
+                            for (auto [table, values, kind] :
+                                 {std::tuple{&(rise ? arc.cell_rise : arc.cell_fall), &delays, rise ? "cell_rise" : "cell_fall"},
+                                  std::tuple{&(rise ? arc.rise_transition : arc.fall_transition), &slews,
+                                             rise ? "rise_transition" : "fall_transition"}}) {
+                                auto more = misses(*table, fmt::format("{} of {}", kind, label), cell_probes[c], *values);
+                                found_misses.insert(found_misses.end(), more.begin(), more.end());
+                            }
+                        }
+                    }
+                    pin.timing.push_back(arc);
+                }
+                cell.pins.push_back(pin);
+            }
+            library.cells.push_back(cell);
+        }
+
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - began).count();
+        if (options.refine) {
+            out << fmt::format("# corner {}: {} misses of the midpoint rule\n", corner, found_misses.size());
+            for (const auto& miss : found_misses)
+                out << fmt::format("miss {} at the {}: table {:.4g} ps, ngspice {:.4g} ps ({:+.2f} %)\n", miss.table,
+                                   probe_name(miss.probe), miss.interpolated, miss.measured, miss.error_percent());
+            for (size_t c = 0; c < cells.size(); ++c) {
+                std::vector<Miss> own;
+                for (const auto& miss : found_misses)
+                    if (miss.table.find(" " + cells[c].name + " ") != std::string::npos)
+                        own.push_back(miss);
+                auto added = added_points(own);
+                if (added.slews.empty() && added.loads.empty())
+                    continue;
+                refined = false;
+                out << fmt::format("add {}: slew_ps {}, load_ff {}\n", cells[c].name,
+                                   fmt::join(added.slews, ", "), fmt::join(added.loads, ", "));
+            }
+            out << fmt::format("# corner {} probed in {:.0f} s\n", corner, seconds);
+            continue;
+        }
+
+        auto folder = std::filesystem::path("build/lib") / corner;
+        std::filesystem::create_directories(folder);
+        auto path = folder / fmt::format("haloop_asap7_{}.lib", corner);
+        auto text = write_liberty(library);
+        std::ofstream file(path);
+        file << text;
+        if (!file)
+            throw Error(fmt::format("can't write {}", path.string()));
+        out << fmt::format("# {} written in {:.0f} s\n", path.string(), seconds);
+    }
+    if (options.refine)
+        out << (refined ? "# the grid needs no point added\n" : "# the grid needs the points above\n");
+    return options.refine && !refined ? 1 : 0;
+}
+
+}  // namespace haloop::lib

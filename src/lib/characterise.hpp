@@ -1,0 +1,90 @@
+#pragma once
+
+#include <iosfwd>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "kit/function.hpp"
+#include "kit/liberty.hpp"
+#include "kit/netlist.hpp"
+#include "lib/window.hpp"
+#include "lib/writer.hpp"
+#include "spice/deck.hpp"
+#include "spice/pool.hpp"
+#include "study/setup.hpp"
+#include "study/study.hpp"
+
+namespace haloop::lib {
+
+struct CharacteriseOptions {
+    int jobs = 2;
+    bool refine = false;               // run the probes between grid points and print the points they call for
+    std::optional<std::string> corner;
+};
+
+// writes build/lib/CORNER/haloop_asap7_CORNER.lib for each corner of the study; with refine, prints the misses
+// of the midpoint rule and the added points instead
+int characterise(const study::Study& study, const CharacteriseOptions& options, std::ostream& out);
+
+// one timing group of the kit and the side states that its when allows
+struct ArcPlan {
+    std::string output;
+    kit::TimingArc kit;
+    std::vector<kit::Sensitisation> states;
+    bool inverting = false;
+};
+
+struct CellSetup {
+    std::string name;
+    kit::Cell kit;
+    kit::Header header;
+    kit::CellNetlist netlist;
+    std::vector<double> slews, loads;  // ps, fF
+    std::vector<std::string> inputs;
+    std::vector<ArcPlan> arcs;
+};
+
+// the inputs, timing groups and shared grid of a kit cell; a kit attribute that the Liberty needs and lacks is
+// refused naming the cell
+struct KitShape {
+    std::vector<std::string> inputs;
+    std::vector<ArcPlan> arcs;
+    kit::Table index;  // the grid that every table of the cell shares
+};
+KitShape kit_shape(const kit::Cell& cell, const std::string& where);
+
+// the kit's attributes and grid of a cell, with the study's extension and added points
+CellSetup cell_setup(const study::Source& source, const study::LibertySweep& sweep, const study::LibertyCell& cell);
+
+// both edges of one arc in one side state: the input rises and then falls, each edge given a half window
+struct ArcRun {
+    double slew = 0, load = 0;  // ps, fF
+    double window = 0;          // ps, each half, from the start of its input ramp
+    double step = 0;            // ps, the largest time step
+};
+spice::Deck arc_deck(const study::Source& source, const CellSetup& cell, const ArcPlan& arc, size_t state,
+                     const ArcRun& run);
+
+// the figures of each half: the first output edge follows the rising input, the second the falling one
+struct Half {
+    double delay = 0, slew = 0;  // ps
+    double charge = 0;           // fC, drawn by the switching input during its edge and settling
+    HalfEnd end;
+};
+struct ArcFigures {
+    Half first, second;
+};
+
+// a run that failed in ngspice fails; one whose output never crossed a threshold within its window, or whose halves
+// have not settled, is unsettled
+Attempt judge(const spice::Result& result, bool inverting, double vdd, ArcFigures* figures = nullptr);
+
+// the table entry of an output edge at a point: the slowest side state's delay and that state's slew
+struct Entry {
+    double delay = 0, slew = 0;  // ps
+    size_t state = 0;
+};
+Entry slowest(const std::vector<ArcFigures>& states, bool output_rise, bool inverting);
+
+}  // namespace haloop::lib

@@ -1,0 +1,62 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "kit/liberty.hpp"
+
+namespace haloop::lib {
+
+// a table over input slew (index_1, ps) and load (index_2, fF)
+using Table = kit::Table;
+
+struct Arc {
+    std::string related_pin;
+    std::string timing_sense;
+    std::string timing_type;  // empty for combinational
+    std::string when, sdf_cond;
+    Table cell_rise, cell_fall, rise_transition, fall_transition;
+};
+
+struct Pin {
+    std::string name;
+    std::string direction;
+    std::string function;
+    std::string related_power_pin, related_ground_pin;
+    double rise_capacitance = 0, fall_capacitance = 0;  // fF, inputs
+    double max_transition = 0;                          // ps, inputs
+    double max_capacitance = 0;                         // fF, outputs
+    std::vector<Arc> timing;
+};
+
+struct Leakage {
+    std::string when;
+    double power = 0;  // nW
+};
+
+struct Cell {
+    std::string name;
+    double area = 0;  // um2
+    std::vector<kit::PgPin> pg_pins;
+    std::vector<Leakage> leakage;
+    std::vector<Pin> pins;
+};
+
+struct Library {
+    std::string name;       // haloop_asap7_tt
+    std::string generator;  // the command that wrote it, for the first line
+    double vdd = 0;         // V
+    double temperature = 0; // C
+    double process = 1;
+    kit::Header thresholds; // the kit's percentages and slew derate
+    std::vector<Cell> cells;
+};
+
+// the Liberty text; a table that is not rectangular or holds a value that is not a finite number, a slew that is
+// not positive, or a pin without its attributes is refused naming the cell, pin and table
+std::string write_liberty(const Library& library);
+
+// the mean of the leakage states, as cell_leakage_power
+double mean_leakage(const Cell& cell);
+
+}  // namespace haloop::lib

@@ -1,0 +1,364 @@
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_exception.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include "cases.hpp"
+#include "error.hpp"
+#include "lib/characterise.hpp"
+#include "lib/grid.hpp"
+#include "lib/window.hpp"
+#include "lib/writer.hpp"
+
+using Catch::Approx;
+using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::MessageMatches;
+using namespace haloop;
+
+namespace {
+
+const std::filesystem::path kit_cell = std::filesystem::path(HALOOP_TEST_CASES) / "liberty" / "kit_cell.lib";
+
+// four corners that all differ: 10 and 20 at 5 ps, 30 and 70 at 25 ps, over loads of 1 and 3 fF
+kit::Table corners_table()
+{
+    return {{5, 25}, {1, 3}, {{10, 20}, {30, 70}}};
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to)
+{
+    auto at = text.find(from);
+    REQUIRE(at != std::string::npos);
+    return text.replace(at, from.size(), to);
+}
+
+std::filesystem::path written(const std::string& name, const std::string& text)
+{
+    auto path = std::filesystem::temp_directory_path() / ("haloop_test_lib_" + name);
+    std::ofstream(path) << text;
+    return path;
+}
+
+spice::Result settled_result(double vdd, bool inverting)
+{
+    spice::Result result;
+    result.ok = true;
+    double first = inverting ? 0 : vdd, second = inverting ? vdd : 0;
+    result.measures = {{"d1", 20e-12}, {"s1", 30e-12}, {"v1", first}, {"i1", -1e-9}, {"hi1", 1e-6}, {"lo1", -4e-4},
+                       {"q1", 1e-15},  {"d2", 25e-12}, {"s2", 35e-12}, {"v2", second}, {"i2", 1e-9}, {"hi2", 2e-4},
+                       {"lo2", -1e-6}, {"q2", -0.9e-15}};
+    return result;
+}
+
+}  // namespace
+
+TEST_CASE("lib bilinear interpolation off the grid and in the last interval, against hand values", "[lib]")
+{
+    auto table = corners_table();
+    // 10 ps is a quarter of the slew axis, 1.5 fF a quarter of the load axis:
+    // 10 + 0.25 (20 - 10) + 0.25 (30 - 10) + 0.0625 (70 - 30 - 20 + 10) = 10 + 2.5 + 5 + 1.875
+    CHECK(table.at(10, 1.5) == Approx(19.375));
+    // with more points the last interval is the one that is read: 40 and 5 fF lie past the third entries
+    kit::Table wide{{5, 25, 45}, {1, 3, 7}, {{10, 20, 25}, {30, 70, 80}, {40, 90, 130}}};
+    // slew 35 is half of 25 to 45 and load 5 half of 3 to 7: the mean of 70, 80, 90 and 130
+    CHECK(wide.at(35, 5) == Approx(92.5));
+    // the last interval of the slew axis alone, at the first load
+    CHECK(wide.at(40, 1) == Approx(37.5));
+    // the last interval of the load axis alone, at the first slew
+    CHECK(wide.at(5, 6) == Approx(23.75));
+}
+
+TEST_CASE("lib the midpoint rule allows 5 per cent or 2 ps", "[lib]")
+{
+    CHECK(lib::agrees(104.99, 100));
+    CHECK_FALSE(lib::agrees(105.01, 100));
+    CHECK(lib::agrees(95.01, 100));
+    CHECK_FALSE(lib::agrees(94.99, 100));
+    CHECK(lib::agrees(21.99, 20));
+    CHECK_FALSE(lib::agrees(22.01, 20));
+    CHECK(lib::agrees(18.01, 20));
+    CHECK_FALSE(lib::agrees(17.99, 20));
+}
+
+TEST_CASE("lib misses name the probe and the table, and the points they add", "[lib]")
+{
+    auto table = corners_table();
+    auto points = lib::probes(table.index_1, table.index_2);
+    REQUIRE(points.size() == 5);
+    std::vector<double> measured;
+    for (const auto& probe : points)
+        measured.push_back(table.at(probe.slew, probe.load));
+
+    SECTION("values on the bilinear surface miss nowhere")
+    {
+        CHECK(lib::misses(table, "cell_rise", points, measured).empty());
+        CHECK(lib::added_points({}).slews.empty());
+    }
+    SECTION("a centre whose edges pass adds both axes")
+    {
+        size_t centre = 0;
+        while (points[centre].kind != lib::ProbeKind::centre)
+            ++centre;
+        measured[centre] *= 1.08;
+        auto found = lib::misses(table, "cell_rise", points, measured);
+        REQUIRE(found.size() == 1);
+        CHECK(found[0].error_percent() == Approx(100 * (1 / 1.08 - 1)));
+        auto added = lib::added_points(found);
+        CHECK(added.slews == std::vector<double>{15});
+        CHECK(added.loads == std::vector<double>{2});
+    }
+    SECTION("a load edge adds its load only, and then the centre beside it adds nothing")
+    {
+        for (size_t k = 0; k < points.size(); ++k)
+            if (points[k].kind != lib::ProbeKind::slew_edge)
+                measured[k] += 3;
+        auto found = lib::misses(table, "cell_rise", points, measured);
+        REQUIRE(found.size() == 3);
+        auto added = lib::added_points(found);
+        CHECK(added.slews.empty());
+        CHECK(added.loads == std::vector<double>{2});
+    }
+    SECTION("a value that is not a number is refused")
+    {
+        measured[0] = std::nan("");
+        CHECK_THROWS_WITH(lib::misses(table, "cell_rise", points, measured), ContainsSubstring("not a number"));
+    }
+}
+
+TEST_CASE("lib index extension and added points", "[lib]")
+{
+    CHECK(lib::extend({5, 10, 20, 40, 80, 160, 320}, 1280) ==
+          std::vector<double>{5, 10, 20, 40, 80, 160, 320, 640, 1280});
+    CHECK(lib::extend({5.76, 368.64}, 1500) == std::vector<double>{5.76, 368.64, 737.28, 1474.56});
+    CHECK(lib::extend({5.76, 368.64}, 1474) == std::vector<double>{5.76, 368.64, 737.28});
+    CHECK(lib::merge({5, 10, 20}, {15, 7.5}) == std::vector<double>{5, 7.5, 10, 15, 20});
+    CHECK_THROWS_WITH(lib::merge({5, 10, 20}, {10}), ContainsSubstring("already in the index"));
+    CHECK_THROWS_WITH(lib::merge({5, 10, 20}, {25}), ContainsSubstring("outside"));
+}
+
+TEST_CASE("lib the slowest side state gives the entry, in either order", "[lib]")
+{
+    lib::ArcFigures fast, slow;
+    fast.first = {20, 30, 0, {}};
+    fast.second = {26, 33, 0, {}};
+    slow.first = {24, 28, 0, {}};
+    slow.second = {25, 40, 0, {}};
+    // non-inverting: the rising output is the first half
+    auto rise = lib::slowest({fast, slow}, true, false);
+    CHECK(rise.delay == 24);
+    CHECK(rise.slew == 28);
+    CHECK(rise.state == 1);
+    CHECK(lib::slowest({slow, fast}, true, false).state == 0);
+    // the falling output is the second half, where the other state is the slower
+    auto fall = lib::slowest({fast, slow}, false, false);
+    CHECK(fall.delay == 26);
+    CHECK(fall.slew == 33);
+    CHECK(lib::slowest({slow, fast}, false, false).delay == 26);
+    // inverting: the rising output follows the falling input
+    CHECK(lib::slowest({fast, slow}, true, true).delay == 26);
+    CHECK_THROWS(lib::slowest({}, true, false));
+}
+
+TEST_CASE("lib a run is settled only within 1 per cent of the rail and of the peak current", "[lib]")
+{
+    double vdd = 0.7;
+    CHECK(lib::settled({0.694, 0.7, 0.9e-6, 1e-4}, vdd));
+    CHECK_FALSE(lib::settled({0.692, 0.7, 1e-6, 1e-4}, vdd));
+    CHECK_FALSE(lib::settled({0.7, 0.7, 1.1e-6, 1e-4}, vdd));
+    CHECK(lib::settled({0.006, 0, 0.9e-6, 1e-4}, vdd));
+    CHECK_FALSE(lib::settled({0.008, 0, 0.9e-6, 1e-4}, vdd));
+    CHECK_THROWS(lib::settled({std::nan(""), 0, 1e-6, 1e-4}, vdd));
+
+    SECTION("a result that settles in both halves")
+    {
+        lib::ArcFigures figures;
+        auto attempt = lib::judge(settled_result(vdd, false), false, vdd, &figures);
+        CHECK(attempt.outcome == lib::Outcome::settled);
+        CHECK(figures.first.delay == Approx(20));
+        CHECK(figures.second.slew == Approx(35));
+        CHECK(figures.second.charge == Approx(0.9));
+        CHECK(figures.first.end.peak == Approx(4e-4));
+    }
+    SECTION("an output past 90 but short of 99 per cent is not settled")
+    {
+        auto result = settled_result(vdd, false);
+        result.measures["v1"] = 0.95 * vdd;
+        auto attempt = lib::judge(result, false, vdd);
+        CHECK(attempt.outcome == lib::Outcome::unsettled);
+        CHECK_THAT(attempt.reason, ContainsSubstring("half 1"));
+    }
+    SECTION("the rails follow the sense: an inverting arc ends its first half low")
+    {
+        CHECK(lib::judge(settled_result(vdd, true), true, vdd).outcome == lib::Outcome::settled);
+        CHECK(lib::judge(settled_result(vdd, true), false, vdd).outcome == lib::Outcome::unsettled);
+    }
+    SECTION("a threshold never crossed is unsettled, and an ngspice error is a failure")
+    {
+        spice::Result result;
+        result.reason = "measure d2 failed: Error: measure  d2  trig : out of interval";
+        CHECK(lib::judge(result, false, vdd).outcome == lib::Outcome::unsettled);
+        result.reason = "ngspice printed an error (doAnalyses: TRAN:  Timestep too small)";
+        CHECK(lib::judge(result, false, vdd).outcome == lib::Outcome::failed);
+    }
+}
+
+TEST_CASE("lib the window doubles until the run settles, three times at most", "[lib]")
+{
+    // point k settles once its window reaches need[k]
+    auto rounds = [](std::vector<double> need, std::vector<std::vector<size_t>>& seen) {
+        return [need, &seen](const std::vector<size_t>& open, const std::vector<double>& windows) {
+            seen.push_back(open);
+            std::vector<lib::Attempt> out;
+            for (size_t at = 0; at < open.size(); ++at)
+                out.push_back({windows[at] >= need[open[at]] ? lib::Outcome::settled : lib::Outcome::unsettled,
+                               "short"});
+            return out;
+        };
+    };
+    std::vector<std::vector<size_t>> seen;
+
+    SECTION("one point settles in its first window, another only in its second")
+    {
+        auto windows = lib::settle({"a", "b"}, {100, 100}, rounds({100, 150}, seen));
+        CHECK(windows.windows == std::vector<double>{100, 200});
+        CHECK(windows.runs == std::vector<int>{1, 2});
+        CHECK(seen == std::vector<std::vector<size_t>>{{0, 1}, {1}});
+    }
+    SECTION("the third doubling is the last that can settle")
+    {
+        auto windows = lib::settle({"a"}, {100}, rounds({800}, seen));
+        CHECK(windows.windows == std::vector<double>{800});
+        CHECK(windows.runs == std::vector<int>{4});
+    }
+    SECTION("a run that never settles fails after the third doubling, naming its point")
+    {
+        CHECK_THROWS_WITH(lib::settle({"a", "NAND2_A_Y_s5_l1"}, {100, 100}, rounds({100, 801}, seen)),
+                          ContainsSubstring("NAND2_A_Y_s5_l1: not settled in a window of 800 ps"));
+        CHECK(seen.size() == 4);
+    }
+    SECTION("a failed run is an error at once")
+    {
+        auto failing = [](const std::vector<size_t>& open, const std::vector<double>&) {
+            return std::vector<lib::Attempt>(open.size(), {lib::Outcome::failed, "Timestep too small"});
+        };
+        CHECK_THROWS_WITH(lib::settle({"a"}, {100}, failing), ContainsSubstring("a: the run failed: Timestep too small"));
+    }
+    SECTION("an estimate that is not a positive time is refused")
+    {
+        CHECK_THROWS(lib::settle({"a"}, {0}, rounds({1}, seen)));
+    }
+}
+
+TEST_CASE("lib the kit's attributes of a cell, and one missing", "[lib]")
+{
+    auto library = kit::read_liberty(kit_cell, {"NAND2x1_TEST"});
+    auto shape = lib::kit_shape(library.cells.at("NAND2x1_TEST"), "NAND2x1_TEST");
+    CHECK(shape.inputs == std::vector<std::string>{"A", "B"});
+    REQUIRE(shape.arcs.size() == 2);
+    CHECK(shape.arcs[0].kit.related_pin == "A");
+    CHECK(shape.arcs[0].inverting);
+    CHECK(shape.arcs[0].states.size() == 1);
+    CHECK(shape.index.index_2 == std::vector<double>{1, 2});
+
+    auto text = study::read_file(kit_cell);
+    SECTION("no area")
+    {
+        auto path = written("noarea.lib", replaced(text, "    area : 0.08748;\n", ""));
+        auto other = kit::read_liberty(path, {"NAND2x1_TEST"});
+        CHECK_THROWS_WITH(lib::kit_shape(other.cells.at("NAND2x1_TEST"), "NAND2x1_TEST"),
+                          ContainsSubstring("NAND2x1_TEST: the cell gives no area"));
+    }
+    SECTION("no timing_sense")
+    {
+        auto path = written("nosense.lib", replaced(text, "        timing_sense : negative_unate;\n", ""));
+        auto other = kit::read_liberty(path, {"NAND2x1_TEST"});
+        CHECK_THROWS_WITH(lib::kit_shape(other.cells.at("NAND2x1_TEST"), "NAND2x1_TEST"),
+                          ContainsSubstring("gives no related_pin or timing_sense"));
+    }
+    SECTION("a garbled table value")
+    {
+        auto path = written("garbled.lib", replaced(text, "\"10, 11\"", "\"10, 1.1.1\""));
+        CHECK_THROWS_WITH(kit::read_liberty(path, {"NAND2x1_TEST"}), ContainsSubstring("'1.1.1' in values is not a number"));
+    }
+}
+
+namespace {
+
+lib::Library small_library()
+{
+    lib::Library library;
+    library.name = "haloop_asap7_test";
+    library.generator = "written by lib::write_liberty from small_library() of tests/unit/test_lib.cpp, as the expected text of its unit test";
+    library.vdd = 0.5;
+    library.temperature = 25;
+    library.thresholds.input_threshold_rise = library.thresholds.input_threshold_fall = 50;
+    library.thresholds.output_threshold_rise = library.thresholds.output_threshold_fall = 50;
+    library.thresholds.slew_lower_rise = library.thresholds.slew_lower_fall = 10;
+    library.thresholds.slew_upper_rise = library.thresholds.slew_upper_fall = 90;
+    lib::Cell cell;
+    cell.name = "INVx1_TEST";
+    cell.area = 0.04374;
+    cell.pg_pins = {{"VDD", "primary_power", "VDD"}, {"VSS", "primary_ground", "VSS"}};
+    cell.leakage = {{"!A", 0.5}, {"A", 0.25}};
+    lib::Pin output;
+    output.name = "Y";
+    output.direction = "output";
+    output.function = "(!A)";
+    output.max_capacitance = 2;
+    lib::Arc arc;
+    arc.related_pin = "A";
+    arc.timing_sense = "negative_unate";
+    arc.cell_rise = {{5, 10}, {1, 2}, {{10, 11}, {12, 14.5}}};
+    arc.rise_transition = {{5, 10}, {1, 2}, {{5, 6}, {7, 8}}};
+    arc.cell_fall = {{5, 10}, {1, 2}, {{9, 10}, {11, 13}}};
+    arc.fall_transition = {{5, 10}, {1, 2}, {{4, 5}, {6, 7}}};
+    output.timing.push_back(arc);
+    lib::Pin input;
+    input.name = "A";
+    input.direction = "input";
+    input.rise_capacitance = 0.5;
+    input.fall_capacitance = 0.25;
+    input.max_transition = 10;
+    cell.pins = {output, input};
+    library.cells.push_back(cell);
+    return library;
+}
+
+}  // namespace
+
+TEST_CASE("lib the Liberty writer on a small table, against the committed text", "[lib]")
+{
+    auto library = small_library();
+    CHECK(lib::write_liberty(library) == read_case("liberty/expected.lib"));
+    CHECK(lib::mean_leakage(library.cells[0]) == Approx(0.375));
+
+    SECTION("a value that is not a number")
+    {
+        library.cells[0].pins[0].timing[0].cell_rise.values[1][0] = std::nan("");
+        CHECK_THROWS_WITH(lib::write_liberty(library), ContainsSubstring("INVx1_TEST pin Y from A cell_rise"));
+    }
+    SECTION("a slew that is not positive")
+    {
+        library.cells[0].pins[0].timing[0].fall_transition.values[0][0] = 0;
+        CHECK_THROWS_WITH(lib::write_liberty(library), ContainsSubstring("fall_transition: the table holds a slew of 0"));
+    }
+    SECTION("a row short of the load index")
+    {
+        library.cells[0].pins[0].timing[0].cell_fall.values[0].pop_back();
+        CHECK_THROWS_WITH(lib::write_liberty(library), ContainsSubstring("a row holds 1 values for 2 loads"));
+    }
+    SECTION("an input without capacitance")
+    {
+        library.cells[0].pins[1].fall_capacitance = 0;
+        CHECK_THROWS_WITH(lib::write_liberty(library), ContainsSubstring("INVx1_TEST pin A: capacitance 0 fF"));
+    }
+    SECTION("a cell without area")
+    {
+        library.cells[0].area = 0;
+        CHECK_THROWS_WITH(lib::write_liberty(library), ContainsSubstring("INVx1_TEST has no area"));
+    }
+}
