@@ -1647,3 +1647,97 @@ Each fault is a patch under tests/faults whose first line says that it is a deli
      - greatest median 84.7 %, against 25 %
 
 Negating all mutual inductances instead of those of the victim makes the matrix indefinite, and the matrix check refuses it. The unit test "every mutual negated is refused, one conductor's row and column negated is accepted" covers that case. The fault that drops the derate lines stands on signoff/pending with the derated SDC.
+
+Mapping a design on Haloop's Liberty
+------------------------------------
+
+Every Liberty that Haloop writes (build/lib/CORNER/haloop_asap7_CORNER.lib) must serve a synthesis flow as well as OpenSTA. The mapping check shows this on a small design. Yosys maps the design with ``dfflibmap`` and ``abc -liberty`` on the Liberty, and OpenSTA reads the mapped netlist back with the same Liberty and times it with ``report_checks``, with no warning from either tool. CI runs the check on lib/samples/haloop_asap7_tt_sample.lib through ctest.
+
+The design is the module ``bus4`` in tests/cases/mapping/bus4.v, a four-bit bus. Each bit is driven by an instance of BUFx10_ASAP7_75t_R (driver0 to driver3), which Yosys reads from the Liberty as a black box and keeps by name. The receivers are written as logic, sense = ~(bus & enable), which ABC maps onto NAND2xp5_ASAP7_75t_R. The design holds no flip-flop, because the library has none. ``dfflibmap`` still runs, lists every internal flip-flop type as unmapped and leaves the design as it is.
+
+.. list-table:: Ports of bus4
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Use
+   * - ``data``
+     - input
+     - 4
+     - inputs of the drivers
+   * - ``enable``
+     - input
+     - 1
+     - second input of every receiver
+   * - ``sense``
+     - output
+     - 4
+     - outputs of the receivers
+
+``tests/mapping/check_mapping.sh LIB...`` runs the check on each Liberty given. Yosys runs tcl/mapping_yosys.tcl, which reads the Liberty with ``read_liberty -lib`` and then the design, runs ``synth -top bus4``, ``dfflibmap -liberty``, ``abc -liberty`` and ``opt_clean``, and writes build/mapping/NAME/bus4.v, where NAME is the Liberty's file name without .lib. OpenSTA (``sta``) then runs tcl/mapping.tcl, which reads the same Liberty and the netlist, links ``bus4``, sets the constraints below and reports the worst path. The logs yosys.log and sta.log are kept beside the netlist. Each Liberty takes about half a second, and each tool is stopped after 60 s.
+
+.. list-table:: Constraints of the mapping check
+   :header-rows: 1
+
+   * - Command
+     - Use
+   * - ``set_cmd_units -time ps -capacitance fF``
+     - values and report in ps and fF, whatever units the Liberty uses
+   * - ``create_clock -name virtual -period 500``
+     - virtual clock
+   * - ``set_input_delay 50 -clock virtual [all_inputs]``
+     -
+   * - ``set_output_delay 50 -clock virtual [all_outputs]``
+     -
+   * - ``set_input_transition 20 [all_inputs]``
+     -
+   * - ``set_load 1 [all_outputs]``
+     -
+
+For a Liberty that passes, the runner prints one line with the count of each cell in the mapped netlist and the data arrival of the worst path, which includes the input delay of 50 ps. A Liberty fails in the cases below. The runner prints the reason on the Liberty's line, goes on to the next Liberty and exits with status 1 if any failed.
+
+.. list-table:: Failures of the mapping check
+   :header-rows: 1
+
+   * - Case
+     - Reason printed
+   * - the file does not exist
+     - ``missing Liberty``
+   * - Yosys exits with an error, or is stopped
+     - ``yosys:`` and the first error line of its log
+   * - Yosys or ABC prints a warning
+     - ``yosys:`` and the warning
+   * - the netlist holds no BUFx10_ASAP7_75t_R or no NAND2xp5_ASAP7_75t_R
+     - ``mapped netlist has no`` and the cell
+   * - OpenSTA exits with an error, or is stopped
+     - ``sta:`` and the first error line of its log
+   * - OpenSTA prints a line that starts with Warning or Error
+     - ``sta:`` and the line
+   * - OpenSTA reports no path
+     - ``sta reported no path``
+
+ABC's ``scorr`` prints ``ABC: Warning: The network is combinational`` for any design without flip-flops, in the ABC pass of ``synth`` and in the mapping alike. That note alone is let through. ABC's ``read_lib`` refuses a library of fewer than three cell classes (groups of cells with one function) with ``Library with only 2 cell classes cannot be used.``, and the mapping stops there. A Liberty that holds BUFx10_ASAP7_75t_R and NAND2xp5_ASAP7_75t_R alone therefore fails the check, and a sample for the check must hold a cell of a third function, such as INVx8_ASAP7_75t_L of the full library.
+
+ctest runs four tests of the check. The good Liberty is the CMake cache variable ``HALOOP_MAPPING_LIBERTY``, lib/samples/haloop_asap7_tt_sample.lib unless it is set otherwise with ``-DHALOOP_MAPPING_LIBERTY=FILE``. The faulty copies are written in the folder mapping of the CMake build folder at test time. Each test demands the runner's exit status and its reason, so a failure for another reason fails the test. mapping_garbled and mapping_no_nand2 need mapping_good as a CTest fixture. Where the good Liberty fails they are reported as not run, which ctest counts as failed, so a missing tool or sample never lets them pass.
+
+.. list-table:: Tests of the mapping check
+   :header-rows: 1
+
+   * - Test
+     - Liberty
+     - Expected
+   * - mapping_good
+     - the good Liberty
+     - status 0 and the line with the worst data arrival
+   * - mapping_missing
+     - a file that does not exist
+     - ``missing Liberty``
+   * - mapping_garbled
+     - a copy that ends at the opening line of the first ``cell_rise`` group
+     - ``yosys: ERROR``
+   * - mapping_no_nand2
+     - a copy in which NAND2xp5_ASAP7_75t_R is renamed NAND2xp5_renamed
+     - ``mapped netlist has no NAND2xp5_ASAP7_75t_R``
+
+The NAND2 cell of mapping_no_nand2 is renamed rather than dropped, because ABC stops with an error on a library without a NAND2 function, and the netlist check would never be reached. On a copy of the kit's cells of the full library without NAND2xp5_ASAP7_75t_R, ABC's ``&nf`` mapper failed an assertion.
