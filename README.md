@@ -19,8 +19,8 @@ and the tests with
 | tool | use |
 |---|---|
 | ngspice 45 with KLU | every simulation, with BSIM-CMG loaded from the kit's OSDI library |
-| OpenSTA 3.1 (`sta`) | timing of the bus views with the kit's Liberty, by tcl/sta.tcl |
-| Yosys | reads the bus netlist in a unit test |
+| OpenSTA 3.1 (`sta`) | timing of the bus views with the kit's Liberty, by tcl/sta.tcl, and of the mapping check's netlist, by tcl/mapping.tcl |
+| Yosys | reads the bus netlist in a unit test, and maps the design of the mapping check (tests/mapping/check_mapping.sh) on Haloop's Liberty |
 | gnuplot | the SVG figures of each study's report, drawn from the CSV files beside them |
 | signoff | the project's sign-off, run on signoff/haloop.toml (tt) and signoff/haloop-corners.toml (ff and ss) |
 | Python 3.11 or later | .ci/pending_guard, which refuses a row of signoff/pending that names a signoff check or a locked [[spec]] row, and its tests |
