@@ -362,3 +362,32 @@ TEST_CASE("lib the Liberty writer on a small table, against the committed text",
         CHECK_THROWS_WITH(lib::write_liberty(library), ContainsSubstring("INVx1_TEST has no area"));
     }
 }
+
+TEST_CASE("lib the committed samples give max_capacitance as the last load and max_transition as the last slew", "[lib]")
+{
+    for (const char* corner : {"tt", "lowv"}) {
+        auto path = std::filesystem::path(HALOOP_SOURCE_DIR) / "lib" / "samples" /
+                    (std::string("haloop_asap7_") + corner + "_sample.lib");
+        auto library = kit::read_liberty(path, {"BUFx10_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "INVx8_ASAP7_75t_L"});
+        for (const auto& [name, cell] : library.cells) {
+            const auto& output = cell.pins.at("Y");
+            REQUIRE_FALSE(output.timing.empty());
+            const auto& table = output.timing.front().cell_rise;
+            CHECK(output.max_capacitance == table.index_2.back());
+            CHECK(table.index_1.back() == 1280);
+        }
+        CHECK(library.cells.at("BUFx10_ASAP7_75t_R").pins.at("Y").max_capacitance == Approx(1474.56));
+        CHECK(library.cells.at("NAND2xp5_ASAP7_75t_R").pins.at("Y").max_capacitance == Approx(23.04));
+
+        // every input pin states the last slew index
+        auto text = study::read_file(path);
+        size_t inputs = 0, limits = 0;
+        for (size_t at = text.find("direction : input;"); at != std::string::npos; at = text.find("direction : input;", at + 1))
+            ++inputs;
+        for (size_t at = text.find("  max_transition : 1280;"); at != std::string::npos;
+             at = text.find("  max_transition : 1280;", at + 1))
+            ++limits;
+        CHECK(inputs == 4);
+        CHECK(limits == inputs);
+    }
+}
