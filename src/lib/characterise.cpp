@@ -569,7 +569,7 @@ int characterise(const study::Study& study, const CharacteriseOptions& options, 
                 if (added.slews.empty() && added.loads.empty())
                     continue;
                 refined = false;
-                out << fmt::format("add {}: slew_ps {}, load_ff {}\n", cells[c].name,
+                out << fmt::format("add {}: added_slew_ps = [{}], added_load_ff = [{}]\n", cells[c].name,
                                    fmt::join(added.slews, ", "), fmt::join(added.loads, ", "));
             }
             out << fmt::format("# corner {} probed in {:.0f} s\n", corner, seconds);

@@ -272,6 +272,22 @@ TEST_CASE("lib the kit's attributes of a cell, and one missing", "[lib]")
         CHECK_THROWS_WITH(lib::kit_shape(other.cells.at("NAND2x1_TEST"), "NAND2x1_TEST"),
                           ContainsSubstring("NAND2x1_TEST: the cell gives no area"));
     }
+    SECTION("no pg_pin")
+    {
+        auto text_without = replaced(replaced(text, "    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }\n", ""),
+                                     "    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }\n", "");
+        auto other = kit::read_liberty(written("nopg.lib", text_without), {"NAND2x1_TEST"});
+        CHECK_THROWS_WITH(lib::kit_shape(other.cells.at("NAND2x1_TEST"), "NAND2x1_TEST"),
+                          ContainsSubstring("the cell gives no pg_pin"));
+    }
+    SECTION("tables on two grids")
+    {
+        auto path = written("grids.lib", replaced(text, "        fall_transition (delay_template_2x2) {\n",
+                                                  "        fall_transition (delay_template_2x2) {\n          index_2 (\"1, 3\");\n"));
+        auto other = kit::read_liberty(path, {"NAND2x1_TEST"});
+        CHECK_THROWS_WITH(lib::kit_shape(other.cells.at("NAND2x1_TEST"), "NAND2x1_TEST"),
+                          ContainsSubstring("the tables of Y do not share one grid"));
+    }
     SECTION("no timing_sense")
     {
         auto path = written("nosense.lib", replaced(text, "        timing_sense : negative_unate;\n", ""));
