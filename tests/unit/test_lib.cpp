@@ -265,41 +265,24 @@ TEST_CASE("lib the kit's attributes of a cell, and one missing", "[lib]")
     CHECK(shape.index.index_2 == std::vector<double>{1, 2});
 
     auto text = study::read_file(kit_cell);
-    SECTION("no area")
-    {
-        auto path = written("noarea.lib", replaced(text, "    area : 0.08748;\n", ""));
-        auto other = kit::read_liberty(path, {"NAND2x1_TEST"});
-        CHECK_THROWS_WITH(lib::kit_shape(other.cells.at("NAND2x1_TEST"), "NAND2x1_TEST"),
-                          ContainsSubstring("NAND2x1_TEST: the cell gives no area"));
-    }
-    SECTION("no pg_pin")
-    {
-        auto text_without = replaced(replaced(text, "    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }\n", ""),
-                                     "    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }\n", "");
-        auto other = kit::read_liberty(written("nopg.lib", text_without), {"NAND2x1_TEST"});
-        CHECK_THROWS_WITH(lib::kit_shape(other.cells.at("NAND2x1_TEST"), "NAND2x1_TEST"),
-                          ContainsSubstring("the cell gives no pg_pin"));
-    }
-    SECTION("tables on two grids")
-    {
-        auto path = written("grids.lib", replaced(text, "        fall_transition (delay_template_2x2) {\n",
-                                                  "        fall_transition (delay_template_2x2) {\n          index_2 (\"1, 3\");\n"));
-        auto other = kit::read_liberty(path, {"NAND2x1_TEST"});
-        CHECK_THROWS_WITH(lib::kit_shape(other.cells.at("NAND2x1_TEST"), "NAND2x1_TEST"),
-                          ContainsSubstring("the tables of Y do not share one grid"));
-    }
-    SECTION("no timing_sense")
-    {
-        auto path = written("nosense.lib", replaced(text, "        timing_sense : negative_unate;\n", ""));
-        auto other = kit::read_liberty(path, {"NAND2x1_TEST"});
-        CHECK_THROWS_WITH(lib::kit_shape(other.cells.at("NAND2x1_TEST"), "NAND2x1_TEST"),
-                          ContainsSubstring("gives no related_pin or timing_sense"));
-    }
-    SECTION("a garbled table value")
-    {
-        auto path = written("garbled.lib", replaced(text, "\"10, 11\"", "\"10, 1.1.1\""));
-        CHECK_THROWS_WITH(kit::read_liberty(path, {"NAND2x1_TEST"}), ContainsSubstring("'1.1.1' in values is not a number"));
-    }
+    auto shape_of = [](const std::string& name, const std::string& changed) {
+        auto other = kit::read_liberty(written(name, changed), {"NAND2x1_TEST"});
+        return lib::kit_shape(other.cells.at("NAND2x1_TEST"), "NAND2x1_TEST");
+    };
+    const std::string vdd = "    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }\n";
+    const std::string vss = "    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }\n";
+    const std::string fall = "        fall_transition (delay_template_2x2) {\n";
+
+    CHECK_THROWS_WITH(shape_of("noarea.lib", replaced(text, "    area : 0.08748;\n", "")),
+                      ContainsSubstring("NAND2x1_TEST: the cell gives no area"));
+    CHECK_THROWS_WITH(shape_of("nopg.lib", replaced(replaced(text, vdd, ""), vss, "")),
+                      ContainsSubstring("the cell gives no pg_pin"));
+    CHECK_THROWS_WITH(shape_of("grids.lib", replaced(text, fall, fall + "          index_2 (\"1, 3\");\n")),
+                      ContainsSubstring("the tables of Y do not share one grid"));
+    CHECK_THROWS_WITH(shape_of("nosense.lib", replaced(text, "        timing_sense : negative_unate;\n", "")),
+                      ContainsSubstring("gives no related_pin or timing_sense"));
+    auto garbled = written("garbled.lib", replaced(text, "\"10, 11\"", "\"10, 1.1.1\""));
+    CHECK_THROWS_WITH(kit::read_liberty(garbled, {"NAND2x1_TEST"}), ContainsSubstring("'1.1.1' in values is not a number"));
 }
 
 namespace {
