@@ -1,7 +1,7 @@
 Design review
 =============
 
-These are the failing cases found in the plan of Haloop by its design review, two of them while its findings were being checked, and by a second review that read the plan and simulated nothing (the four rows after the section-count row). The rows after those are cases found by running the built tool, up to the last ten rows. Four of those come from a review of the plan's changes after the first landing by a reviewer who had no part in them, each checked against the kit's Liberty or an OpenSTA run before the plan was changed. The three after them come from a review of the changes after the six-cell landing, checked against signoff's rule that a crash is no catch and against OpenSTA runs. The next was found by running the derate bench, the one after it is the last finding of that third review, built with the noise sweep, and the last was found by measuring where a long RLC run spends its time. The row of the SL pair's pattern c, the stalled run and the three rows after them come from a review of the six-cell landing that ran the tool as a new user would and drew one-line mutants at random. The last seven rows come from a review of the views, derate and noise landings that drew one-line mutants at random and ran the tool as a new user would, and from the runs made to answer it. A part that is not built yet is named by its key in signoff/pending.
+These are the failing cases found in the plan of Haloop by its design review, two of them while its findings were being checked, and by a second review that read the plan and simulated nothing (the four rows after the section-count row). The rows after those are cases found by running the built tool, up to the last ten rows. Four of those come from a review of the plan's changes after the first landing by a reviewer who had no part in them, each checked against the kit's Liberty or an OpenSTA run before the plan was changed. The three after them come from a review of the changes after the six-cell landing, checked against signoff's rule that a crash is no catch and against OpenSTA runs. The next was found by running the derate bench, the one after it is a finding of that third review built with the noise sweep, the next was found by measuring where a long RLC run spends its time, and the two after it are the cases of that third review on the sample of Haloop's own Liberty, built with it. The row of the SL pair's pattern c, the stalled run and the three rows after them come from a review of the six-cell landing that ran the tool as a new user would and drew one-line mutants at random. The last seven rows come from a review of the views, derate and noise landings that drew one-line mutants at random and ran the tool as a new user would, and from the runs made to answer it. A part that is not built yet is named by its key in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -129,16 +129,16 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - Unit tests "the factor fit recovers a known factor from synthetic delays", "decoupled nets of pattern a ground equal edges at 0 and opposite edges at k" and "victim SPEF totals at 1000 um equal the letter's values per um times the length". Signoff rows ``sta_stage_error`` and ``sta_path_error`` at tt, ff and ss. Fault ``opposite_coupling_factor_one``.
    * - The CI budget left out the STA bench, faults that rebuild from an empty folder at 105 s each, and the sample of Haloop's own Liberty, whose lumped-load runs take 5 to 12 s at 368.64 fF. Recomputed, CI reached about 60 minutes, against the 60 that it has.
      - high
-     - Faults rebuild through ccache and recompile only what their patch touches. The STA bench runs only RC decks, which the cache shares with other benches where their text is equal, and its OpenSTA runs take about 0.4 s each. The sample of Haloop's own Liberty is timed before it lands. Built for the STA bench.
-     - The whole .ci/run of each landing on a clean clone held to two cores, with its time in the closing note. On commit 2461f44, with an empty HOME and the derate bench, it took 2360 s (39.3 minutes), of which the unit tests took 358 s (303 s of them the two derate runs of ``derate_repeats``), the spec and faults of signoff/haloop.toml 875 s and 244 s, and the spec of signoff/haloop-corners.toml 618 s, while the convergence study ran on the other six cores. On commit d388f3c, with the noise bench and the zero capacitors in RLC decks, it took 1698 s (28.3 minutes): the unit tests 238 s (183 s of them ``derate_repeats``), the spec and faults of signoff/haloop.toml 643 s and 153 s, and the spec of signoff/haloop-corners.toml 461 s. The Liberty sample is not built, ``plan:liberty:haloop``.
+     - Faults rebuild through ccache and recompile only what their patch touches. The STA bench runs only RC decks, which the cache shares with other benches where their text is equal, and its OpenSTA runs take about 0.4 s each. The sample of Haloop's own Liberty is timed before it lands. Built for the STA bench. Built for the Liberty sample: a run ends once the output has settled, from an estimate of twice the kit's delay and slew, and one run gives both edges of an arc, so the run of BUFx10_ASAP7_75t_R at 320 ps and 368.64 fF takes 0.56 s for both edges against 5.33 s and 2.49 s for the two edges of the cells bench's window.
+     - The whole .ci/run of each landing on a clean clone held to two cores, with its time in the closing note. On commit 2461f44, with an empty HOME and the derate bench, it took 2360 s (39.3 minutes), of which the unit tests took 358 s (303 s of them the two derate runs of ``derate_repeats``), the spec and faults of signoff/haloop.toml 875 s and 244 s, and the spec of signoff/haloop-corners.toml 618 s, while the convergence study ran on the other six cores. On commit d388f3c, with the noise bench and the zero capacitors in RLC decks, it took 1698 s (28.3 minutes): the unit tests 238 s (183 s of them ``derate_repeats``), the spec and faults of signoff/haloop.toml 643 s and 153 s, and the spec of signoff/haloop-corners.toml 461 s. On commit LANDING, with the sample of Haloop's own Liberty, it took CI_TIME.
    * - The table range of the plan was wrong. The ngspice far-end slew of pattern a passes 320 ps near 845 um, not past 900 um. Every input pin of the kit's cells has a max_transition of 320 ps, so OpenSTA flags a slow edge from its own slew. BUFx4f_ASAP7_75t_SL has a max_capacitance of 184.32 fF, so the SL pair has no pattern a point inside its tables at 500 um or more.
      - medium
      - Both the ngspice slew filter and OpenSTA's electrical report apply, the lengths of each sample keep 10 % of headroom on load and slew, and each pair takes lengths from its own driver's limits. Built. OpenSTA reads the rising far end of pattern a about a third slower than ngspice at the fitted factor, so the plan's training length of 700 um lay beyond the table in OpenSTA (352 ps) and 575 um took its place. The SL pair runs 200 to 650 um, and the corners sample trains at 250 and 350 um, because at ss the rising far end passes 288 ps in OpenSTA near 375 um.
-     - Unit tests "a point just inside each table limit is compared and one just past it is not" and "headroom is the least of the three margins". The [[goal]] on ``spec.sta_least_table_headroom``, at least 10 %, in both configurations (10.6 % at tt, 56.4 % at ff and 15.2 % at ss in the runs at commit 9087ad0).
+     - Unit tests "a point just inside each table limit is compared and one just past it is not" and "headroom is the least of the three margins". The [[goal]] on ``spec.sta_least_table_headroom``, at least 10 %, in both configurations (10.6 % at tt, 56.4 % at ff and 15.2 % at ss in the runs at commit 9087ad0). Unit test "lib the committed samples give max_capacitance as the last load and max_transition as the last slew" for the Liberty half, in which Haloop's own Liberty states max_capacitance of each output as its last load index and max_transition of each input as its last slew index (1280 ps in the CI sample), so that OpenSTA flags a slower edge or a heavier load on that file too.
    * - The own Liberty, lowv and the derate had no locked limits, so the project would have set its own 0.50 V corner and its own bounds.
      - medium
-     - Locked files signoff/haloop-lib.limits.toml and signoff/haloop-derate.limits.toml are copied into the project unchanged at once, and each is included by its configuration in the change that builds its part. Built for the derate, which signoff/haloop.toml includes.
-     - signoff's lock check. signoff/haloop-lib.limits.toml waits for ``plan:liberty:haloop``.
+     - Locked files signoff/haloop-lib.limits.toml and signoff/haloop-derate.limits.toml are copied into the project unchanged at once, and each is included by its configuration in the change that builds its part. Built for the derate, which signoff/haloop.toml includes, and for Haloop's own Liberty, which signoff/haloop-lib.toml includes.
+     - signoff's lock check. signoff/haloop-lib.toml includes signoff/haloop-lib.limits.toml.
    * - A planted fault that deleted the derate lines made the validation's SDC reader refuse the derated SDC, as it must when a derate is expected. The bench then stops with an error, and signoff counts a crash as no catch, so the fault entry would fail CI.
      - high
      - The fault writes every derate as 1.000000. The file still reads, and only the predicted pushout vanishes.
@@ -163,6 +163,14 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - medium
      - Every RLC deck gets a capacitor of value 0 between each pair of conductors at each inner node position. The matrix keeps its values and KLU orders each section on its own: at 3000 um the fill-in falls to 103,757 and the run to 64 to 68 s, at 1000 um from about 19 s to about 15 s. RC decks are written as before. Built.
      - Unit test "an RLC deck joins every pair of conductors at each inner position by a zero capacitor and an RC deck has none". The twelve decks of patterns a and b at 1000, 2000 and 3000 um before and after (section "Cost of a long RLC run" of the manual), and the convergence study run again at commit f9d2f0c, whose report equals that of commit 8af9858 in every figure and whose 128 runs took 88.8 run-minutes against 689.
+   * - The midpoint rule of the Liberty sample needs about 84 more runs for each arc and edge on a 7 x 7 grid, so the R pair at two corners needs about 1,600 runs, not 640, and CI would pass 45 minutes. Edge midpoints alone also miss the centre of a grid cell, where the errors of both axes add.
+     - medium
+     - The refinement (``haloop characterise --refine``) runs outside CI and probes every edge midpoint and every cell centre. Its added points are frozen in the study files, so CI characterises a fixed grid. Built. The refinement of studies/ci-lib.toml at commit 551620d ran 1020 arc runs at each corner in 164 s with six workers and found no miss, so the CI sample is the kit's grid extended to 1280 ps and 1474.56 fF: 288 arc runs and 8 leakage runs a corner.
+     - Unit tests "lib misses name the probe and the table, and the points they add" and "lib the midpoint rule allows 5 per cent or 2 ps". signoff's arcs check between grid points on signoff/haloop-lib.toml, worst 2.93 % at tt and 2.74 % at lowv in the run on the tree of commit 9e32c4f. The timed .ci/run in the closing note.
+   * - The window rule of the Liberty sample accepted a run as soon as the output passed its last slew threshold (90 %). The last 10 % of C V^2, 18 fJ at 368.64 fF and 0.70 V, would then be missing from the supply charge, more than a buffer's own internal energy.
+     - medium
+     - A run is accepted once, in both halves of its window, the output lies within 1 % of the supply from its final rail and the supply current has stopped moving (by at most 1 % of its peak over the last tenth of the window, since it settles on the leakage). Otherwise the window doubles, at most three times, and then the run fails naming its point. A run whose output has not yet crossed a threshold doubles in the same way. Built.
+     - Unit tests "lib a run is settled only within 1 per cent of the rail and of the peak current" (a run past 90 % and short of 99 %) and "lib the window doubles until the run settles, three times at most" (a run that settles in its second window, one that settles at the third doubling, and one that never settles and fails).
    * - .ci/run refused a pending row only when its key held one of five words (kit_median, correlation, unseen, timed_path, accuracy). A row keyed ``haloop:spec:sta_path_error`` or ``haloop-lib:arcs:...`` holds none of them, so signoff would have ended in SIGNOFF OPEN with exit 0 and CI would have passed with a locked accuracy row open.
      - high
      - The script .ci/pending_guard refuses every row whose key names a check that signoff runs or a [[spec]] row of a locked limits file, with or without a ``*``, and CI prints the row. ``plan:`` rows and rows that name a cell or corner left out of a written library (``NAME:liberty:CELL/CORNER/present``) pass. Built.

@@ -828,7 +828,7 @@ Histogram bins are 1, 2 or 5 times a power of ten wide, about ten over the range
 Study files
 -----------
 
-A study is a TOML file. An unknown key, a value of the wrong type or a value out of range is refused with the name of the key. A study needs a [bus], [cells] or [checks] table or an [[sta]] or [[derate]] sample, and a [reference], [convergence] or [noise] table needs [bus]. [noise] also needs pattern b with both models at two lengths or more.
+A study is a TOML file. An unknown key, a value of the wrong type or a value out of range is refused with the name of the key. A study needs a [bus], [cells], [checks] or [liberty] table or an [[sta]] or [[derate]] sample, and a [reference], [convergence] or [noise] table needs [bus]. [noise] also needs pattern b with both models at two lengths or more.
 
 The study's name becomes a folder under build/, so it must be a plain file name. It may hold letters, digits, ``-``, ``_`` and ``.`` and must not start with a dot, and any other name (for example one with a slash or a space, an empty one or ``..``) is refused. A value given twice in any list of the file is refused with the name of the list (for example ``[bus]: lengths_um holds 1000 twice``). Lengths are compared as numbers, so 1000 and 1000.0 are the same length, and a pair is given twice only when both its driver and its receiver repeat. Two entries of [[bus.leave_out]] for one run, and two entries of [[convergence.refine]] that add the same refined run, are refused in the same way. A report that the study writes (the top-level ``report`` and that of [convergence]) must be a relative path with no ``..``, so that it lies inside the checkout.
 
@@ -849,7 +849,7 @@ The study's name becomes a folder under build/, so it must be a plain file name.
      - required
    * - top
      - ``supply_v``
-     - supply for lowv, 0.3 to 1.0 V
+     - supply for lowv, 0.3 to 1.0 V, either a number for a study of one corner or a table by corner (``supply_v = {lowv = 0.50}``), whose corners the study must run
      - none
    * - [bus]
      - ``pairs``
@@ -1047,6 +1047,26 @@ The study's name becomes a folder under build/, so it must be a plain file name.
      - ``levels``
      - further levels above 1 and below 10, searched besides 1 and 1 + u
      - none
+   * - [liberty]
+     - ``slew_to_ps``
+     - the slew index is doubled from the kit's last entry up to this, 320 to 20480 ps
+     - 1280
+   * - [liberty]
+     - ``driver_load_to_ff``
+     - a driver's load index is doubled from the kit's last entry up to this, 10 to 20000 fF
+     - 1500
+   * - [[liberty.cell]]
+     - ``name``
+     - a kit cell, at most once
+     - required
+   * - [[liberty.cell]]
+     - ``driver``
+     - true for a bus driver, whose load index is extended
+     - false
+   * - [[liberty.cell]]
+     - ``added_slew_ps``, ``added_load_ff``
+     - points that the midpoint rule adds, each inside the index and not already in it
+     - none
 
 Each entry of [[convergence.refine]] sets either ``sections`` or ``step_ps``, so that every refined run differs from its bus run in one respect. An entry that names ``edges`` or ``corners`` runs only there, and its column in the report is headed with them (for example 2N (fall, tt)). A refined run is named after its bus run with ``_nK`` for K sections or ``_tSps`` for a step of S ps appended (for example r_m6_1000_a_rlc_rise_n8).
 
@@ -1100,6 +1120,12 @@ Corner names are checked when a corner is used. A length below the shortest lega
    * - studies/noise.toml
      - the R pair on m6 at 100, 200, 300, 500, 750, 1000, 1500, 2000, 2500 and 3000 um, patterns a and b, RC and RLC, both edges, tt, with the levels 1, 1 + u and 1.05; writes reports/noise.md
      - 80, and the bisection runs
+   * - studies/ci-lib.toml
+     - Haloop's own Liberty of BUFx10_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R and INVx8_ASAP7_75t_L at tt and lowv (section "Haloop's own Liberty")
+     - 288 arc runs and 8 leakage runs, and 2 runs for the lowv window ratio
+   * - studies/lib.toml
+     - Haloop's own Liberty of the six study cells at tt, ff, ss and lowv, outside CI
+     - ADDED_LIB
 
 Commands
 --------
@@ -1121,6 +1147,9 @@ Haloop is built in build/cmake by setup.sh, and the binary is build/cmake/bin/ha
    * - ``haloop bench STUDY``
      - runs the study at one corner, the one signoff gives under signoff and otherwise ``--corner`` or the first of the study
      - the figures as ``name = value``, after comment lines starting with # that name the Liberty file of each cell and any older date passed over, each run left out with its reason, and at lowv the supply and the process of the models and header
+   * - ``haloop characterise STUDY``
+     - characterises the cells of the study's [liberty] at each of its corners, or at ``--corner`` alone; with ``--refine`` it also runs the edge midpoints and cell centres of each grid and writes no Liberty
+     - build/lib/CORNER/haloop_asap7_CORNER.lib, and comment lines with the run counts, the runs each point took to settle and the lowv window ratio; with ``--refine`` a line for each miss and for the points each cell needs, and status 1 while any is needed
    * - ``haloop goals STUDY BENCH``
      - lists every bus figure and every sta figure but the worst errors and the warning count that the study gives
      - a stretch [[spec]] row with no bound and a [[goal]] row for each figure
@@ -1202,10 +1231,14 @@ signoff runs every bench at every corner of a configuration, so the corners are 
      - signoff/haloop-corners.limits.toml and signoff/haloop-sta.limits.toml (locked), signoff/haloop-corners-bus.toml, signoff/haloop-corners-sta-paths.toml
      - ff, ss
      - cells, bus on the thin sample, and sta on the R pair
+   * - signoff/haloop-lib.toml
+     - signoff/haloop-lib.limits.toml (locked)
+     - tt, lowv
+     - no bench; the lib of each corner, written by ``haloop characterise studies/ci-lib.toml``, its committed sample as [[rebuilt]], and the planted fault ``liberty_rise_fall_swapped``
 
-Each configuration lists the six cells of the library and ``no_liberty`` with its reason. signoff runs a bench only for a [[spec]] row, so every bus figure has a stretch row that gates nothing and a [[goal]] row that records it. ``haloop goals studies/ci-bus.toml bus`` writes signoff/haloop-bus.toml and ``haloop goals studies/ci-corners-bus.toml bus`` writes signoff/haloop-corners-bus.toml. ``haloop goals studies/ci-sta.toml sta`` and ``haloop goals studies/ci-corners-sta.toml sta`` write signoff/haloop-sta-paths.toml and signoff/haloop-corners-sta-paths.toml in the same way. lowv joins a configuration once Haloop writes its own Liberty there.
+signoff/haloop.toml and signoff/haloop-corners.toml list the six cells of the library and ``no_liberty`` with its reason, and signoff/haloop-lib.toml lists the three cells of the Liberty sample. signoff runs a bench only for a [[spec]] row, so every bus figure has a stretch row that gates nothing and a [[goal]] row that records it. ``haloop goals studies/ci-bus.toml bus`` writes signoff/haloop-bus.toml and ``haloop goals studies/ci-corners-bus.toml bus`` writes signoff/haloop-corners-bus.toml. ``haloop goals studies/ci-sta.toml sta`` and ``haloop goals studies/ci-corners-sta.toml sta`` write signoff/haloop-sta-paths.toml and signoff/haloop-corners-sta-paths.toml in the same way. lowv is judged in signoff/haloop-lib.toml, on Haloop's own Liberty.
 
-CI runs .ci/run, which builds Haloop with setup.sh and prints signoff/pending. The script .ci/pending_guard then refuses every row of that list whose key names a check that signoff runs (each name that ``signoff help checks`` prints, among them arcs, liberty and reference) or a [[spec]] row of a locked limits file (every signoff/*.limits.toml), at any corner and with or without a ``*``, and CI prints the refused row and fails. A row under ``plan:`` is the project's own and passes. So does a row ``NAME:liberty:CELL/CORNER/present`` or ``NAME:liberty:CORNER/present`` at a corner of a locked file, because such a row names a cell or corner left out of a written library, which is absent from it and not failing in it. A row without a reason, a key that is not NAME:CHECK or NAME:CHECK:ITEM, a key listed twice, a missing or unreadable file and a ``signoff help checks`` that fails or lists nothing all fail the guard. The ctest ``pending_guard`` holds each of these cases. CI then runs the unit tests with ctest, whose ngspice runs are the checks' linear decks, the loop decks, small decks of the pool's tests and the two pattern c runs at 500 um of the OpenSTA slew test. Of these only the two loop decks of the victim alone and all in phase are also run by the noise bench, with the same text below the title and another cache key, because the test's pool loads no OSDI library and so writes another .spiceinit. CI then runs ``signoff run signoff/haloop.toml`` and ``signoff run signoff/haloop-corners.toml``. Only SIGNOFF PASS is signed off.
+CI runs .ci/run, which builds Haloop with setup.sh and prints signoff/pending. The script .ci/pending_guard then refuses every row of that list whose key names a check that signoff runs (each name that ``signoff help checks`` prints, among them arcs, liberty and reference) or a [[spec]] row of a locked limits file (every signoff/*.limits.toml), at any corner and with or without a ``*``, and CI prints the refused row and fails. A row under ``plan:`` is the project's own and passes. So does a row ``NAME:liberty:CELL/CORNER/present`` or ``NAME:liberty:CORNER/present`` at a corner of a locked file, because such a row names a cell or corner left out of a written library, which is absent from it and not failing in it. A row without a reason, a key that is not NAME:CHECK or NAME:CHECK:ITEM, a key listed twice, a missing or unreadable file and a ``signoff help checks`` that fails or lists nothing all fail the guard. The ctest ``pending_guard`` holds each of these cases. CI then runs the unit tests with ctest, whose ngspice runs are the checks' linear decks, the loop decks, small decks of the pool's tests and the two pattern c runs at 500 um of the OpenSTA slew test. Of these only the two loop decks of the victim alone and all in phase are also run by the noise bench, with the same text below the title and another cache key, because the test's pool loads no OSDI library and so writes another .spiceinit. CI then characterises the Liberty sample with ``haloop characterise studies/ci-lib.toml``, runs the mapping check on both files it writes, and runs ``signoff run signoff/haloop.toml``, ``signoff run signoff/haloop-corners.toml`` and ``signoff run signoff/haloop-lib.toml``. Only SIGNOFF PASS is signed off.
 
 .. list-table:: Benches of signoff/haloop.toml
    :header-rows: 1
@@ -1640,6 +1673,11 @@ Each fault is a patch under tests/faults whose first line says that it is a deli
      - writes every derate of the derated SDC as 1.000000, so that the file still reads and only the pushout of the wire classes vanishes
      - ``derate_pushout_gate``
      - gate ratio 3.18, against 1, in the signoff run of signoff/haloop.toml at commit 328e9aa
+   * - ``liberty_rise_fall_swapped``
+     - src/lib/writer.cpp
+     - writes each arc's cell_fall table under cell_rise and the reverse, in Haloop's own Liberty; it is a fault of signoff/haloop-lib.toml
+     - signoff's arcs check
+     - BUFx10_ASAP7_75t_R falling delay at 640 ps and 1475 fF, +14.0 % against 5 %, in the signoff run of signoff/haloop-lib.toml on the tree of commit 9e32c4f
    * - ``arc_axes_swapped``
      - src/study/cells.cpp
      - reads the tables of every arc from a pin named B with their axes exchanged, so that the arcs from B of NAND2xp5_ASAP7_75t_R, AOI21xp5_ASAP7_75t_SL and XOR2xp5_ASAP7_75t_L are wrong while the others stay right
@@ -1648,10 +1686,103 @@ Each fault is a patch under tests/faults whose first line says that it is a deli
 
 Negating all mutual inductances instead of those of the victim makes the matrix indefinite, and the matrix check refuses it. The unit test "every mutual negated is refused, one conductor's row and column negated is accepted" covers that case. The fault that drops the derate lines stands on signoff/pending with the derated SDC.
 
+Haloop's own Liberty
+--------------------
+
+The kit's tables end at each driver's max_capacitance (368.64 fF for BUFx10_ASAP7_75t_R) and at a 320 ps input slew, and the kit ships no Liberty at 0.50 V. ``haloop characterise STUDY`` therefore characterises the cells of the study's [liberty] in ngspice at each corner of the study and writes NLDM Liberty, build/lib/CORNER/haloop_asap7_CORNER.lib, one library per corner. studies/ci-lib.toml is the CI sample: BUFx10_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R and INVx8_ASAP7_75t_L at tt and lowv (0.50 V with TT models). INVx8_ASAP7_75t_L is in the sample because ABC refuses a library of fewer than three cell functions, and the mapping check needs a library that ABC reads (section "Mapping a design on Haloop's Liberty"). studies/lib.toml holds the six study cells at tt, ff, ss and lowv and is run outside CI. Each run writes over the files of its corners, so the file of a corner is that of the study characterised last.
+
+Areas, pg_pin groups, pin directions, functions, related supply pins, ``when`` conditions, timing_sense and timing_type are attributes, and are taken from the kit's Liberty of the corner's process (TT for lowv). A cell whose kit group lacks its area, a pg_pin, a direction, a function, a related_pin or timing_sense, or whose tables do not share one grid, is refused with its name. Every table value comes from Haloop's own runs, and none is copied from the kit.
+
+.. list-table:: Library header
+   :header-rows: 1
+
+   * - Attribute
+     - Value
+   * - units
+     - 1ps, 1V, 1mA, 1kohm, 1nW (leakage), 1 ff (capacitive load)
+   * - thresholds
+     - the kit's: 50 % for delay, 10 and 90 % for slew, slew_derate_from_library 1
+   * - nom_process, nom_voltage, nom_temperature
+     - 1 and the corner's supply and temperature, with one operating_conditions group of the same values as the default
+   * - voltage_map
+     - VDD at the corner's supply, VSS at 0
+   * - default_max_transition
+     - the last slew index
+   * - lu_table_template
+     - one for each grid, named by its size (delay_template_9x9); every table also states its indices
+
+Each grid starts from the kit's own indices of the cell. The slew index is doubled from 320 ps up to ``slew_to_ps`` (1280 ps), and the load index of a driver is doubled from its last entry up to ``driver_load_to_ff`` (1474.56 fF for BUFx10_ASAP7_75t_R and INVx8_ASAP7_75t_L, below the 1.5 pF of the study files). Points that the midpoint rule adds are merged in from ``added_slew_ps`` and ``added_load_ff``. max_capacitance of an output is the last load index and max_transition of an input the last slew index, so OpenSTA flags a slower edge or a heavier load.
+
+Tables
+~~~~~~
+
+Each run drives the cell on a lumped load with a straight input ramp of slew / 0.8 (10 to 90 %), the waveform that signoff uses when a library states no driver waveform. The input first rises and then falls, so one run gives both output edges of an arc. The side inputs are held at the levels that the timing group's ``when`` allows, one run for each allowed side state, and each table entry takes the slowest state's delay and that state's slew, as signoff demands. cell_rise, cell_fall, rise_transition and fall_transition are written for every timing group of the kit. The deck is templates/cell.sp with gear integration and the tolerances of signoff's own runs (reltol 1e-3, chgtol 1e-16, trtol 0.15). With ngspice's default method, and with plain gear, a NAND2xp5_ASAP7_75t_R stack node stopped the run with "Timestep too small" at the start of the input ramp at 0.50 V. The largest time step is 1/25 of the kit's faster output slew at the point, between 0.1 and 10 ps, because a 5 ps step measured a 22 ps slew 1 ps long.
+
+.. list-table:: Measures of an arc run, for each half of the window
+   :header-rows: 1
+
+   * - Measure
+     - Definition
+   * - ``d1``, ``d2``
+     - input 50 % to output 50 %, of the first output edge in each half
+   * - ``s1``, ``s2``
+     - output 10 % to 90 % (rising) or 90 % to 10 % (falling)
+   * - ``v1``, ``v2``
+     - output voltage at the end of the half
+   * - ``i1``, ``i2``, ``j1``, ``j2``, ``hi1``, ``lo1``, ``hi2``, ``lo2``
+     - supply current at the end of the half and a tenth of the window before it, and its largest and least value in the half
+   * - ``q1``, ``q2``
+     - charge that the switching input's source delivers in the half
+
+Pin capacitance is the charge over the swing, rise_capacitance from the rising half and fall_capacitance from the falling half of the run at the first grid point of the first arc from that pin, and capacitance is their mean. leakage_power is written for every state of the inputs with its ``when``, from the power that every source delivers in a DC state, and cell_leakage_power is the mean of the states. Internal power is not written, because signoff compares energy only where a library states it (``plan:liberty:internal_power``).
+
+Run window
+~~~~~~~~~~
+
+Each half of a run lasts a window from the start of its input ramp. The estimate is the ramp plus twice the kit's delay and slew at the point, the larger edge's, where the kit's table is extrapolated past its last index. A run is accepted once, in both halves, the output lies within 1 % of the supply from its final rail and the supply current has stopped moving, changing by at most 1 % of its peak in that half over the last tenth of the window. The current settles on the leakage rather than on zero, and at ss the leakage of INVx8_ASAP7_75t_L stayed above 1 % of the peak of its falling edge in every window, so a rule of 1 % of the peak alone failed that cell. Passing the 90 % threshold is not enough, because the last 10 % of C V^2 (18 fJ at 368.64 fF and 0.70 V) would then be missing from the supply charge. A run that has not settled, or whose output has not crossed a threshold, runs again with its window doubled, at most three times, and a run still not settled after the third doubling fails with its point named. A run that ngspice stops fails at once. lowv has no kit table of its own, so its estimates are those of tt times the ratio of delay plus slew, both edges, of one run of BUFx10_ASAP7_75t_R at 80 ps and 92.16 fF at lowv and at tt, each with a window of ten times the kit's delay and slew. That ratio was 1.788.
+
+In the run of ``haloop characterise studies/ci-lib.toml`` at commit 9e32c4f every one of the 288 arc runs of each corner settled in its first window. The run of BUFx10_ASAP7_75t_R at 320 ps and 368.64 fF took 0.56 s for both edges with six workers, where the cells bench's window of ten times the kit's delay and slew with a 1 ps step took 5.33 s for the rising and 2.49 s for the falling edge with two workers. The whole sample, 576 arc runs and 16 leakage runs, took TBD s from an empty cache with two workers.
+
+Midpoint rule
+~~~~~~~~~~~~~
+
+``haloop characterise STUDY --refine`` also runs every edge midpoint and every cell centre of each grid and compares each with the bilinear interpolation of the table there, the same interpolation that OpenSTA uses. An entry misses where the two differ by more than 5 % of the ngspice value or 2 ps, whichever is more, the bound of signoff's arcs check. A missed edge midpoint adds that midpoint to its own axis, and a missed centre whose four edges pass adds its midpoint to both axes, because at the centre the errors of both axes add. The command prints every miss and the points to add, writes no Liberty and exits with status 1 while any point is called for. The added points are copied into the study file, so that CI characterises a fixed grid.
+
+In the run of ``haloop characterise studies/ci-lib.toml --refine`` at commit 551620d (1020 runs at each corner, 164 s with six workers), no probe missed at tt or at lowv, so the sample adds no point to the kit's indices and their extension.
+
+Sign-off of the library
+~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff/haloop-lib.toml includes the locked signoff/haloop-lib.limits.toml, adds the ``lib`` of tt and lowv, lists the three cells, and names each committed sample, lib/samples/haloop_asap7_CORNER_sample.lib, as [[rebuilt]] against the fresh build. .ci/run characterises the sample afresh, runs the mapping check on both files and runs the whole configuration. signoff reads both files with OpenSTA and Yosys, simulates each arc at a grid point, between grid points and at the sharpest bend, compares pin capacitance and leakage, and compares the tt tables with the kit's. lowv carries the locked ``unlike_kit``.
+
+.. list-table:: The signoff run of signoff/haloop-lib.toml on the tree of commit 9e32c4f
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - lowv
+   * - median error against the kit's tables (784 entries)
+     - 2.45 %
+     - not compared (unlike_kit)
+   * - worst delay or slew error at a grid point (16 items)
+     - 1.01 %, BUFx10_ASAP7_75t_R rising slew at 26.6 ps
+     - 1.11 %, BUFx10_ASAP7_75t_R rising slew at 668.5 ps
+   * - worst delay or slew error between grid points (16 items)
+     - 2.93 %, NAND2xp5_ASAP7_75t_R A to Y rising delay, 364.3 ps in the table against 375.3 ps
+     - 2.74 %, INVx8_ASAP7_75t_L rising delay, 37.9 ps against 39.0 ps
+   * - pin capacitance against charge over swing
+     - within 1.3 % where the output switches
+     - within 2 % where the output switches
+   * - leakage against all sources in ngspice
+     - within 1.5 %
+     - within 1.6 %
+
+The planted fault ``liberty_rise_fall_swapped`` (tests/faults/liberty_rise_fall_swapped.patch) writes each arc's cell_fall table under cell_rise and the reverse. In that run signoff's arcs check caught it at BUFx10_ASAP7_75t_R at tt, falling delay at 640 ps and 1475 fF, where the table gave 726.6 ps against 637.2 ps in ngspice (+14.0 %, 31.9 ps allowed).
+
 Mapping a design on Haloop's Liberty
 ------------------------------------
 
-Every Liberty that Haloop writes (build/lib/CORNER/haloop_asap7_CORNER.lib) must serve a synthesis flow as well as OpenSTA. The mapping check shows this on a small design. Yosys maps the design with ``dfflibmap`` and ``abc -liberty`` on the Liberty, and OpenSTA reads the mapped netlist back with the same Liberty and times it with ``report_checks``, with no warning from either tool. CI runs the check on lib/samples/haloop_asap7_tt_sample.lib through ctest.
+Every Liberty that Haloop writes (build/lib/CORNER/haloop_asap7_CORNER.lib) must serve a synthesis flow as well as OpenSTA. The mapping check shows this on a small design. Yosys maps the design with ``dfflibmap`` and ``abc -liberty`` on the Liberty, and OpenSTA reads the mapped netlist back with the same Liberty and times it with ``report_checks``, with no warning from either tool. .ci/run runs the check on the two files that it has just characterised, and ctest runs its tests on lib/samples/haloop_asap7_tt_sample.lib.
 
 The design is the module ``bus4`` in tests/cases/mapping/bus4.v, a four-bit bus. Each bit is driven by an instance of BUFx10_ASAP7_75t_R (driver0 to driver3), which Yosys reads from the Liberty as a black box and keeps by name. The receivers are written as logic, sense = ~(bus & enable), which ABC maps onto NAND2xp5_ASAP7_75t_R. The design holds no flip-flop, because the library has none. ``dfflibmap`` still runs, lists every internal flip-flop type as unmapped and leaves the design as it is.
 
@@ -1717,7 +1848,7 @@ For a Liberty that passes, the runner prints one line with the count of each cel
    * - OpenSTA reports no path
      - ``sta reported no path``
 
-ABC's ``scorr`` prints ``ABC: Warning: The network is combinational`` for any design without flip-flops, in the ABC pass of ``synth`` and in the mapping alike. That note alone is let through. ABC's ``read_lib`` refuses a library of fewer than three cell classes (groups of cells with one function) with ``Library with only 2 cell classes cannot be used.``, and the mapping stops there. A Liberty that holds BUFx10_ASAP7_75t_R and NAND2xp5_ASAP7_75t_R alone therefore fails the check, and a sample for the check must hold a cell of a third function, such as INVx8_ASAP7_75t_L of the full library.
+ABC's ``scorr`` prints ``ABC: Warning: The network is combinational`` for any design without flip-flops, in the ABC pass of ``synth`` and in the mapping alike. That note alone is let through. ABC's ``read_lib`` refuses a library of fewer than three cell classes (groups of cells with one function) with ``Library with only 2 cell classes cannot be used.``, and the mapping stops there. A Liberty that holds BUFx10_ASAP7_75t_R and NAND2xp5_ASAP7_75t_R alone therefore fails the check, and the CI sample holds INVx8_ASAP7_75t_L as a third function for that reason.
 
 ctest runs four tests of the check. The good Liberty is the CMake cache variable ``HALOOP_MAPPING_LIBERTY``, lib/samples/haloop_asap7_tt_sample.lib unless it is set otherwise with ``-DHALOOP_MAPPING_LIBERTY=FILE``. The faulty copies are written in the folder mapping of the CMake build folder at test time. Each test demands the runner's exit status and its reason, so a failure for another reason fails the test. mapping_garbled and mapping_no_nand2 need mapping_good as a CTest fixture. Where the good Liberty fails they are reported as not run, which ctest counts as failed, so a missing tool or sample never lets them pass.
 

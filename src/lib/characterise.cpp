@@ -324,6 +324,7 @@ spice::Deck arc_deck(const study::Source& source, const CellSetup& cell, const A
                                 volts(low), edge, delay, volts(high));
         measures += fmt::format(".meas tran v{} find v(out) at={}\n", half, ps(to));
         measures += fmt::format(".meas tran i{} find i(Vsupply) at={}\n", half, ps(to));
+        measures += fmt::format(".meas tran j{} find i(Vsupply) at={}\n", half, ps(to - settle_tail * run.window));
         measures += fmt::format(".meas tran hi{} max i(Vsupply) from={} to={}\n", half, ps(from), ps(to));
         measures += fmt::format(".meas tran lo{} min i(Vsupply) from={} to={}\n", half, ps(from), ps(to));
         measures += fmt::format(".meas tran q{} integ i(Vin) from={} to={}\n", half, ps(from), ps(to));
@@ -332,7 +333,7 @@ spice::Deck arc_deck(const study::Source& source, const CellSetup& cell, const A
     spice::Deck deck;
     deck.name = point_name(cell, arc, state, run.slew, run.load);
     deck.loads = source.supply.loads;
-    deck.measures = {"d1", "s1", "v1", "i1", "hi1", "lo1", "q1", "d2", "s2", "v2", "i2", "hi2", "lo2", "q2"};
+    deck.measures = {"d1", "s1", "v1", "i1", "j1", "hi1", "lo1", "q1", "d2", "s2", "v2", "i2", "j2", "hi2", "lo2", "q2"};
     deck.facts = {{"slew_ps", run.slew}, {"load_ff", run.load}, {"window_ps", run.window}, {"step_ps", run.step}};
     deck.text = spice::fill(spice::read_template("cell.sp"), {
         {"name", deck.name},
@@ -365,12 +366,13 @@ Attempt judge(const spice::Result& result, bool inverting, double vdd, ArcFigure
         side.delay = measure("d") * 1e12;
         side.slew = measure("s") * 1e12;
         side.charge = std::abs(measure("q")) * 1e15;
-        side.end = {measure("v"), output_rise ? vdd : 0, std::abs(measure("i")),
+        side.end = {measure("v"), output_rise ? vdd : 0, measure("i"), measure("j"),
                     std::max(std::abs(measure("hi")), std::abs(measure("lo")))};
         if (!settled(side.end, vdd))
             reason += fmt::format("{}half {} ends with the output at {:.4g} V against {:g} V and the supply current "
-                                  "at {:.3g} of its peak", reason.empty() ? "" : "; ", half, side.end.output,
-                                  side.end.rail, side.end.current / side.end.peak);
+                                  "moving by {:.3g} of its peak in the last tenth", reason.empty() ? "" : "; ", half,
+                                  side.end.output, side.end.rail,
+                                  std::abs(side.end.current - side.end.earlier) / side.end.peak);
     }
     if (figures)
         *figures = found;

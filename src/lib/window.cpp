@@ -10,10 +10,11 @@ namespace haloop::lib {
 
 bool settled(const HalfEnd& end, double vdd)
 {
-    if (!std::isfinite(end.output) || !std::isfinite(end.current) || !std::isfinite(end.peak) || !(vdd > 0))
+    if (!std::isfinite(end.output) || !std::isfinite(end.current) || !std::isfinite(end.earlier) ||
+        !std::isfinite(end.peak) || !(vdd > 0))
         throw Error("the end of a half window holds a value that is not a number");
     return std::abs(end.output - end.rail) <= settle_share * vdd &&
-           std::abs(end.current) <= settle_share * std::abs(end.peak);
+           std::abs(end.current - end.earlier) <= settle_share * std::abs(end.peak);
 }
 
 Windows settle(const std::vector<std::string>& names, const std::vector<double>& estimates, const Round& run)

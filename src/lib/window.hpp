@@ -6,15 +6,19 @@
 
 namespace haloop::lib {
 
-// the end of one edge's half of a run: the output against the rail it moves to, and the supply current
-// against its peak in that half
+// the end of one edge's half of a run: the output against the rail it moves to, and the supply current at the end
+// and a tenth of the window before it, against its peak in that half
 struct HalfEnd {
-    double output = 0, rail = 0;       // V
-    double current = 0, peak = 0;      // A, magnitudes
+    double output = 0, rail = 0;      // V
+    double current = 0, earlier = 0;  // A
+    double peak = 0;                  // A, magnitude
 };
 
-// the output lies within 1 % of the supply of its rail, and the supply current has fallen to 1 % of its peak
+// the output lies within 1 % of the supply of its rail, and the supply current has stopped moving: over the last
+// tenth of the window it changed by at most 1 % of its peak. The current settles on the leakage, not on zero, and
+// at ss the leakage of INVx8_ASAP7_75t_L stayed above 1 % of the peak of its falling edge in every window
 inline constexpr double settle_share = 0.01;
+inline constexpr double settle_tail = 0.1;
 bool settled(const HalfEnd& end, double vdd);
 
 // a run at one window: it ended with every half settled, ended before some half settled (or before its output

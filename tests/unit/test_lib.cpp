@@ -48,9 +48,10 @@ spice::Result settled_result(double vdd, bool inverting)
     spice::Result result;
     result.ok = true;
     double first = inverting ? 0 : vdd, second = inverting ? vdd : 0;
-    result.measures = {{"d1", 20e-12}, {"s1", 30e-12}, {"v1", first}, {"i1", -1e-9}, {"hi1", 1e-6}, {"lo1", -4e-4},
-                       {"q1", 1e-15},  {"d2", 25e-12}, {"s2", 35e-12}, {"v2", second}, {"i2", 1e-9}, {"hi2", 2e-4},
-                       {"lo2", -1e-6}, {"q2", -0.9e-15}};
+    result.measures = {{"d1", 20e-12},  {"s1", 30e-12}, {"v1", first},  {"i1", -1e-9},  {"j1", -2e-9},
+                       {"hi1", 1e-6},   {"lo1", -4e-4}, {"q1", 1e-15},  {"d2", 25e-12}, {"s2", 35e-12},
+                       {"v2", second},  {"i2", 1e-9},   {"j2", 1.5e-9}, {"hi2", 2e-4},  {"lo2", -1e-6},
+                       {"q2", -0.9e-15}};
     return result;
 }
 
@@ -166,12 +167,15 @@ TEST_CASE("lib the slowest side state gives the entry, in either order", "[lib]"
 TEST_CASE("lib a run is settled only within 1 per cent of the rail and of the peak current", "[lib]")
 {
     double vdd = 0.7;
-    CHECK(lib::settled({0.694, 0.7, 0.9e-6, 1e-4}, vdd));
-    CHECK_FALSE(lib::settled({0.692, 0.7, 1e-6, 1e-4}, vdd));
-    CHECK_FALSE(lib::settled({0.7, 0.7, 1.1e-6, 1e-4}, vdd));
-    CHECK(lib::settled({0.006, 0, 0.9e-6, 1e-4}, vdd));
-    CHECK_FALSE(lib::settled({0.008, 0, 0.9e-6, 1e-4}, vdd));
-    CHECK_THROWS(lib::settled({std::nan(""), 0, 1e-6, 1e-4}, vdd));
+    CHECK(lib::settled({0.694, 0.7, 2e-6, 1.1e-6, 1e-4}, vdd));
+    CHECK_FALSE(lib::settled({0.692, 0.7, 2e-6, 2e-6, 1e-4}, vdd));
+    // the current may settle on a leakage above 1 % of the peak, but not still be moving by more than that
+    CHECK(lib::settled({0.7, 0.7, -5e-6, -5.9e-6, 1e-4}, vdd));
+    CHECK_FALSE(lib::settled({0.7, 0.7, -5e-6, -6.1e-6, 1e-4}, vdd));
+    CHECK_FALSE(lib::settled({0.7, 0.7, -6.1e-6, -5e-6, 1e-4}, vdd));
+    CHECK(lib::settled({0.006, 0, 0, 0, 1e-4}, vdd));
+    CHECK_FALSE(lib::settled({0.008, 0, 0, 0, 1e-4}, vdd));
+    CHECK_THROWS(lib::settled({std::nan(""), 0, 1e-6, 1e-6, 1e-4}, vdd));
 
     SECTION("a result that settles in both halves")
     {
@@ -190,6 +194,14 @@ TEST_CASE("lib a run is settled only within 1 per cent of the rail and of the pe
         auto attempt = lib::judge(result, false, vdd);
         CHECK(attempt.outcome == lib::Outcome::unsettled);
         CHECK_THAT(attempt.reason, ContainsSubstring("half 1"));
+    }
+    SECTION("a supply current still falling in the last tenth of the window is not settled")
+    {
+        auto result = settled_result(vdd, false);
+        result.measures["j1"] = -5e-6;
+        auto attempt = lib::judge(result, false, vdd);
+        CHECK(attempt.outcome == lib::Outcome::unsettled);
+        CHECK_THAT(attempt.reason, ContainsSubstring("moving by 0.0125 of its peak"));
     }
     SECTION("the rails follow the sense: an inverting arc ends its first half low")
     {
