@@ -86,10 +86,11 @@ std::string when_text(const std::vector<std::string>& inputs, unsigned state)
     return out;
 }
 
-// one run of the plan: a cell, an arc and its side state at one point
+// one run of the plan: a cell, an arc and its side state at a grid point or at a probe between grid points
 struct Point {
     size_t cell = 0, arc = 0, state = 0;
-    double slew = 0, load = 0;
+    int i = -1, j = -1;  // grid position, or -1 for a probe
+    int probe = -1;      // index among the cell's probes
     std::string name;
     ArcRun run;
 };
@@ -146,21 +147,19 @@ struct Leak {
 spice::Deck leakage_deck(const study::Source& source, const CellSetup& cell, unsigned state)
 {
     double vdd = source.supply.vdd;
+    std::map<std::string, bool> levels;
+    for (size_t k = 0; k < cell.inputs.size(); ++k)
+        levels[cell.inputs[k]] = state >> k & 1;
     bus::CellUse use;
     use.netlist = cell.netlist;
     use.input = cell.inputs.front();
     use.output = cell.arcs.front().output;
-    for (size_t k = 1; k < cell.inputs.size(); ++k)
-        use.side[cell.inputs[k]] = state >> k & 1;
-    double level = state & 1 ? vdd : 0;
+    use.side = levels;
+    use.side.erase(use.input);
+    double level = levels.at(use.input) ? vdd : 0;
 
     spice::Deck deck;
-    deck.name = fmt::format("{}_leakage_{}", cell.name, study::when_tag([&] {
-        std::map<std::string, bool> side;
-        for (size_t k = 0; k < cell.inputs.size(); ++k)
-            side[cell.inputs[k]] = state >> k & 1;
-        return side;
-    }()).substr(5));
+    deck.name = fmt::format("{}_leakage_{}", cell.name, study::when_tag(levels).substr(5));
     deck.loads = source.supply.loads;
     deck.measures = {"isupply", "iinput"};
     deck.text = spice::fill(spice::read_template("cell.sp"), {
@@ -220,6 +219,101 @@ double ratio_to_tt(const study::Source& source, const std::vector<CellSetup>& ce
     out << fmt::format("# window estimates at {} are tt's times {:.3f}, the ratio of delay and slew of {} at {:g} ps "
                        "and {:g} fF\n", source.corner.name, ratio, cell.name, slew, load);
     return ratio;
+}
+
+// an arc's tables from its grid points, and in refine mode the misses of its probes
+Arc assemble_arc(const CellSetup& setup, size_t c, size_t a, const std::vector<Point>& points,
+                 const std::vector<ArcFigures>& figures, const std::vector<Probe>& between, std::vector<Miss>& found)
+{
+    const auto& plan = setup.arcs[a];
+    Arc arc;
+    arc.related_pin = plan.kit.related_pin;
+    arc.timing_sense = plan.kit.timing_sense;
+    arc.timing_type = plan.kit.timing_type;
+    arc.when = plan.kit.when;
+    arc.sdf_cond = plan.kit.sdf_cond;
+    Table empty{setup.slews, setup.loads,
+                std::vector<std::vector<double>>(setup.slews.size(), std::vector<double>(setup.loads.size()))};
+    arc.cell_rise = arc.cell_fall = arc.rise_transition = arc.fall_transition = empty;
+
+    std::map<std::pair<int, int>, std::vector<ArcFigures>> grid;
+    std::map<int, std::vector<ArcFigures>> probed;
+    for (size_t k = 0; k < points.size(); ++k) {
+        if (points[k].cell != c || points[k].arc != a)
+            continue;
+        if (points[k].probe >= 0)
+            probed[points[k].probe].push_back(figures[k]);
+        else
+            grid[{points[k].i, points[k].j}].push_back(figures[k]);
+    }
+    for (const auto& [at, states] : grid) {
+        for (bool rise : {true, false}) {
+            auto entry = slowest(states, rise, plan.inverting);
+            (rise ? arc.cell_rise : arc.cell_fall).values[at.first][at.second] = entry.delay;
+            (rise ? arc.rise_transition : arc.fall_transition).values[at.first][at.second] = entry.slew;
+        }
+    }
+    if (probed.empty())
+        return arc;
+
+    std::string label = fmt::format("{} {} to {}", setup.name, arc.related_pin, plan.output);
+    for (bool rise : {true, false}) {
+        std::vector<double> delays, slews;
+        for (const auto& [probe, states] : probed) {
+            auto entry = slowest(states, rise, plan.inverting);
+            delays.push_back(entry.delay);
+            slews.push_back(entry.slew);
+        }
+        const char* delay = rise ? "cell_rise" : "cell_fall";
+        const char* slew = rise ? "rise_transition" : "fall_transition";
+        auto more = misses(rise ? arc.cell_rise : arc.cell_fall, fmt::format("{} of {}", delay, label), between, delays);
+        found.insert(found.end(), more.begin(), more.end());
+        more = misses(rise ? arc.rise_transition : arc.fall_transition, fmt::format("{} of {}", slew, label), between,
+                      slews);
+        found.insert(found.end(), more.begin(), more.end());
+    }
+    return arc;
+}
+
+// a cell of the library: the kit's attributes, the leakage of each input state, the capacitance of each input from
+// its first arc's run at the first grid point, and the tables
+Cell assemble_cell(const CellSetup& setup, size_t c, double vdd, const std::vector<Point>& points,
+                   const std::vector<ArcFigures>& figures, const std::vector<Leakage>& leakage,
+                   const std::vector<Probe>& between, std::vector<Miss>& found)
+{
+    Cell cell;
+    cell.name = setup.name;
+    cell.area = *setup.kit.area;
+    cell.pg_pins = setup.kit.pg_pins;
+    cell.leakage = leakage;
+    for (const auto& name : setup.kit.pin_order) {
+        const auto& kit_pin = setup.kit.pins.at(name);
+        Pin pin;
+        pin.name = name;
+        pin.direction = kit_pin.direction;
+        pin.function = kit_pin.function;
+        pin.related_power_pin = kit_pin.related_power_pin;
+        pin.related_ground_pin = kit_pin.related_ground_pin;
+        if (pin.direction == "input") {
+            pin.max_transition = setup.slews.back();
+            for (size_t k = 0; k < points.size(); ++k) {
+                const auto& point = points[k];
+                if (point.cell == c && setup.arcs[point.arc].kit.related_pin == name && point.state == 0 &&
+                    point.i == 0 && point.j == 0) {
+                    pin.rise_capacitance = figures[k].first.charge / vdd;
+                    pin.fall_capacitance = figures[k].second.charge / vdd;
+                    break;
+                }
+            }
+        } else if (pin.direction == "output") {
+            pin.max_capacitance = setup.loads.back();
+        }
+        for (size_t a = 0; a < setup.arcs.size(); ++a)
+            if (setup.arcs[a].output == name)
+                pin.timing.push_back(assemble_arc(setup, c, a, points, figures, between, found));
+        cell.pins.push_back(pin);
+    }
+    return cell;
 }
 
 }  // namespace
@@ -414,12 +508,6 @@ int characterise(const study::Study& study, const CharacteriseOptions& options, 
             ratio = ratio_to_tt(source, cells, settings, out);
 
         std::vector<Point> points;
-        struct Place {
-            size_t point = 0;
-            int i = -1, j = -1;  // grid position, or -1 with the probe's index in probe
-            int probe = -1;
-        };
-        std::vector<Place> places;
         std::vector<std::vector<Probe>> cell_probes(cells.size());
         for (size_t c = 0; c < cells.size(); ++c) {
             const auto& cell = cells[c];
@@ -429,10 +517,8 @@ int characterise(const study::Study& study, const CharacteriseOptions& options, 
                 const auto& arc = cell.arcs[a];
                 for (size_t s = 0; s < arc.states.size(); ++s) {
                     auto add = [&](double slew, double load, int i, int j, int probe) {
-                        Point point{c, a, s, slew, load, point_name(cell, arc, s, slew, load),
-                                    plan_run(cell, arc.kit, slew, load, ratio, estimate_factor)};
-                        places.push_back({points.size(), i, j, probe});
-                        points.push_back(point);
+                        points.push_back({c, a, s, i, j, probe, point_name(cell, arc, s, slew, load),
+                                          plan_run(cell, arc.kit, slew, load, ratio, estimate_factor)});
                     };
                     for (size_t i = 0; i < cell.slews.size(); ++i)
                         for (size_t j = 0; j < cell.loads.size(); ++j)
@@ -458,7 +544,6 @@ int characterise(const study::Study& study, const CharacteriseOptions& options, 
         }
         auto leak_results = spice::run_all(decks, settings);
 
-        // tables: each entry from the slowest side state at its grid point
         Library library;
         library.name = fmt::format("haloop_asap7_{}", corner);
         library.generator = fmt::format("written by haloop characterise {} from its own ngspice runs at {}, {:g} V, "
@@ -469,91 +554,13 @@ int characterise(const study::Study& study, const CharacteriseOptions& options, 
         library.thresholds = cells.front().header;
         std::vector<Miss> found_misses;
         for (size_t c = 0; c < cells.size(); ++c) {
-            const auto& setup = cells[c];
-            Cell cell;
-            cell.name = setup.name;
-            cell.area = *setup.kit.area;
-            cell.pg_pins = setup.kit.pg_pins;
+            std::vector<Leakage> leakage;
             for (size_t k = 0; k < leaks.size(); ++k)
                 if (leaks[k].cell == c)
-                    cell.leakage.push_back({when_text(setup.inputs, leaks[k].state),
-                                            leakage_power(leak_results[k], source.supply.vdd, leaks[k].state)});
-            for (const auto& name : setup.kit.pin_order) {
-                const auto& kit_pin = setup.kit.pins.at(name);
-                Pin pin;
-                pin.name = name;
-                pin.direction = kit_pin.direction;
-                pin.function = kit_pin.function;
-                pin.related_power_pin = kit_pin.related_power_pin;
-                pin.related_ground_pin = kit_pin.related_ground_pin;
-                if (pin.direction == "input") {
-                    pin.max_transition = setup.slews.back();
-                    for (size_t k = 0; k < points.size(); ++k) {
-                        const auto& point = points[k];
-                        if (point.cell == c && setup.arcs[point.arc].kit.related_pin == name && point.state == 0 &&
-                            places[k].i == 0 && places[k].j == 0) {
-                            pin.rise_capacitance = figures[k].first.charge / source.supply.vdd;
-                            pin.fall_capacitance = figures[k].second.charge / source.supply.vdd;
-                            break;
-                        }
-                    }
-                } else if (pin.direction == "output") {
-                    pin.max_capacitance = setup.loads.back();
-                }
-                for (size_t a = 0; a < setup.arcs.size(); ++a) {
-                    const auto& plan = setup.arcs[a];
-                    if (plan.output != name)
-                        continue;
-                    Arc arc;
-                    arc.related_pin = plan.kit.related_pin;
-                    arc.timing_sense = plan.kit.timing_sense;
-                    arc.timing_type = plan.kit.timing_type;
-                    arc.when = plan.kit.when;
-                    arc.sdf_cond = plan.kit.sdf_cond;
-                    Table empty{setup.slews, setup.loads,
-                                std::vector<std::vector<double>>(setup.slews.size(),
-                                                                 std::vector<double>(setup.loads.size()))};
-                    arc.cell_rise = arc.cell_fall = arc.rise_transition = arc.fall_transition = empty;
-                    std::map<std::pair<int, int>, std::vector<ArcFigures>> grid;
-                    std::map<int, std::vector<ArcFigures>> between;
-                    for (size_t k = 0; k < points.size(); ++k) {
-                        if (points[k].cell != c || points[k].arc != a)
-                            continue;
-                        if (places[k].probe >= 0)
-                            between[places[k].probe].push_back(figures[k]);
-                        else
-                            grid[{places[k].i, places[k].j}].push_back(figures[k]);
-                    }
-                    for (const auto& [at, states] : grid) {
-                        for (bool rise : {true, false}) {
-                            auto entry = slowest(states, rise, plan.inverting);
-                            (rise ? arc.cell_rise : arc.cell_fall).values[at.first][at.second] = entry.delay;
-                            (rise ? arc.rise_transition : arc.fall_transition).values[at.first][at.second] = entry.slew;
-                        }
-                    }
-                    if (options.refine) {
-                        for (bool rise : {true, false}) {
-                            std::vector<double> delays, slews;
-                            for (const auto& [probe, states] : between) {
-                                auto entry = slowest(states, rise, plan.inverting);
-                                delays.push_back(entry.delay);
-                                slews.push_back(entry.slew);
-                            }
-                            std::string label = fmt::format("{} {} to {}", setup.name, arc.related_pin, name);
-                            for (auto [table, values, kind] :
-                                 {std::tuple{&(rise ? arc.cell_rise : arc.cell_fall), &delays, rise ? "cell_rise" : "cell_fall"},
-                                  std::tuple{&(rise ? arc.rise_transition : arc.fall_transition), &slews,
-                                             rise ? "rise_transition" : "fall_transition"}}) {
-                                auto more = misses(*table, fmt::format("{} of {}", kind, label), cell_probes[c], *values);
-                                found_misses.insert(found_misses.end(), more.begin(), more.end());
-                            }
-                        }
-                    }
-                    pin.timing.push_back(arc);
-                }
-                cell.pins.push_back(pin);
-            }
-            library.cells.push_back(cell);
+                    leakage.push_back({when_text(cells[c].inputs, leaks[k].state),
+                                       leakage_power(leak_results[k], source.supply.vdd, leaks[k].state)});
+            library.cells.push_back(assemble_cell(cells[c], c, source.supply.vdd, points, figures, leakage,
+                                                  cell_probes[c], found_misses));
         }
 
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - began).count();
