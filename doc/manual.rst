@@ -1826,7 +1826,7 @@ The design is the module ``bus4`` in tests/cases/mapping/bus4.v, a four-bit bus.
    * - ``set_load 1 [all_outputs]``
      -
 
-For a Liberty that passes, the runner prints one line with the count of each cell in the mapped netlist and the data arrival of the worst path, which includes the input delay of 50 ps. A Liberty fails in the cases below. The runner prints the reason on the Liberty's line, goes on to the next Liberty and exits with status 1 if any failed.
+For a Liberty that passes, the runner prints one line with the count of each cell in the mapped netlist and the data arrival of the worst path, which includes the input delay of 50 ps. On the files that ``haloop characterise studies/ci-lib.toml`` wrote at commit 9e32c4f the worst data arrival is 86.829 ps at tt and 123.411 ps at lowv. A run of the same check on a run-time file built from the kit's own TT tables of these cells gave 87.060 ps, 0.27 % more than Haloop's file at tt, which is a second model of the same path. A Liberty fails in the cases below. The runner prints the reason on the Liberty's line, goes on to the next Liberty and exits with status 1 if any failed.
 
 .. list-table:: Failures of the mapping check
    :header-rows: 1
