@@ -32,12 +32,14 @@ std::vector<double> extend(const std::vector<double>& index, double limit)
 
 std::vector<double> merge(std::vector<double> index, const std::vector<double>& added)
 {
+    if (index.empty())
+        throw Error("points can't be added to an empty index");
+    double first = index.front(), last = index.back();
     for (double value : added) {
         if (!(value > 0) || !std::isfinite(value))
             throw Error(fmt::format("an added index point must be positive, not {}", value));
-        if (value <= index.front() || value >= index.back())
-            throw Error(fmt::format("the added index point {} lies outside {} to {}", value, index.front(),
-                                    index.back()));
+        if (value <= first || value >= last)
+            throw Error(fmt::format("the added index point {} lies outside {} to {}", value, first, last));
         bool known = std::any_of(index.begin(), index.end(),
                                  [&](double old) { return std::abs(old - value) <= 1e-9 * old; });
         if (known)

@@ -137,6 +137,8 @@ TEST_CASE("lib index extension and added points", "[lib]")
     CHECK(lib::extend({5.76, 368.64}, 1500) == std::vector<double>{5.76, 368.64, 737.28, 1474.56});
     CHECK(lib::extend({5.76, 368.64}, 1474) == std::vector<double>{5.76, 368.64, 737.28});
     CHECK(lib::merge({5, 10, 20}, {15, 7.5}) == std::vector<double>{5, 7.5, 10, 15, 20});
+    CHECK(lib::merge({5, 10, 20}, {7.5, 15}) == std::vector<double>{5, 7.5, 10, 15, 20});
+    CHECK_THROWS_WITH(lib::merge({5, 10, 20}, {7.5, 7.5}), ContainsSubstring("already in the index"));
     CHECK_THROWS_WITH(lib::merge({5, 10, 20}, {10}), ContainsSubstring("already in the index"));
     CHECK_THROWS_WITH(lib::merge({5, 10, 20}, {25}), ContainsSubstring("outside"));
 }
