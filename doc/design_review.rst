@@ -165,7 +165,7 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - Unit test "an RLC deck joins every pair of conductors at each inner position by a zero capacitor and an RC deck has none". The twelve decks of patterns a and b at 1000, 2000 and 3000 um before and after (section "Cost of a long RLC run" of the manual), and the convergence study run again at commit f9d2f0c, whose report equals that of commit 8af9858 in every figure and whose 128 runs took 88.8 run-minutes against 689.
    * - The midpoint rule of the Liberty sample needs about 84 more runs for each arc and edge on a 7 x 7 grid, so the R pair at two corners needs about 1,600 runs, not 640, and CI would pass 45 minutes. Edge midpoints alone also miss the centre of a grid cell, where the errors of both axes add.
      - medium
-     - The refinement (``haloop characterise --refine``) runs outside CI and probes every edge midpoint and every cell centre. Its added points are frozen in the study files, so CI characterises a fixed grid. Built. The refinement of studies/ci-lib.toml at commit 551620d ran 1020 arc runs at each corner in 164 s with six workers and found no miss, so the CI sample is the kit's grid extended to 1280 ps and 1474.56 fF: 288 arc runs and 8 leakage runs a corner.
+     - The refinement (``haloop characterise --refine``) runs outside CI and probes every edge midpoint and every cell centre. Its added points are frozen in the study files, so CI characterises a fixed grid. Built. The refinement of studies/ci-lib.toml at commits 551620d and 2c750cc ran 1020 arc runs at each corner (164 s with six workers) and found no miss, so the CI sample is the kit's grid extended to 1280 ps and 1474.56 fF: 288 arc runs and 8 leakage runs a corner.
      - Unit tests "lib misses name the probe and the table, and the points they add" and "lib the midpoint rule allows 5 per cent or 2 ps". signoff's arcs check between grid points on signoff/haloop-lib.toml, worst 2.93 % at tt and 2.74 % at lowv in the run on the tree of commit 9e32c4f. The timed .ci/run in the closing note.
    * - The window rule of the Liberty sample accepted a run as soon as the output passed its last slew threshold (90 %). The last 10 % of C V^2, 18 fJ at 368.64 fF and 0.70 V, would then be missing from the supply charge, more than a buffer's own internal energy.
      - medium

@@ -1748,7 +1748,7 @@ Midpoint rule
 
 ``haloop characterise STUDY --refine`` also runs every edge midpoint and every cell centre of each grid and compares each with the bilinear interpolation of the table there, the same interpolation that OpenSTA uses. An entry misses where the two differ by more than 5 % of the ngspice value or 2 ps, whichever is more, the bound of signoff's arcs check. A missed edge midpoint adds that midpoint to its own axis, and a missed centre whose four edges pass adds its midpoint to both axes, because at the centre the errors of both axes add. The command prints every miss and the points to add, writes no Liberty and exits with status 1 while any point is called for. The added points are copied into the study file, so that CI characterises a fixed grid.
 
-In the run of ``haloop characterise studies/ci-lib.toml --refine`` at commit 551620d (1020 runs at each corner, 164 s with six workers), no probe missed at tt or at lowv, so the sample adds no point to the kit's indices and their extension. The refinement of studies/lib.toml at commit 2c750cc (3995 arc runs at each corner, 7.1 minutes with seven workers) missed at three probes, all of AOI21xp5_ASAP7_75t_SL: the falling slew from B at 120 ps and 0.36 fF (-6.67 % at tt, -5.76 % at ss) and at the centre beside it, and the falling delay from A2 at the centre at 960 ps and 8.64 fF at ff (37.28 ps in the table against 39.29 ps, -5.11 %). The points 120 and 960 ps and 8.64 fF were added to that cell, and a second refinement at commit 9b6586a found no miss at any corner. The written files hold 1334 arc runs a corner.
+In the run of ``haloop characterise studies/ci-lib.toml --refine`` at commit 551620d (1020 runs at each corner, 164 s with six workers), and again at commit 2c750cc with today's settle rule (89 s with seven workers), no probe missed at tt or at lowv, so the sample adds no point to the kit's indices and their extension. The refinement of studies/lib.toml at commit 2c750cc (3995 arc runs at each corner, 7.1 minutes with seven workers) missed at three probes, all of AOI21xp5_ASAP7_75t_SL: the falling slew from B at 120 ps and 0.36 fF (-6.67 % at tt, -5.76 % at ss) and at the centre beside it, and the falling delay from A2 at the centre at 960 ps and 8.64 fF at ff (37.28 ps in the table against 39.29 ps, -5.11 %). The points 120 and 960 ps and 8.64 fF were added to that cell, and a second refinement at commit 9b6586a found no miss at any corner. The written files hold 1334 arc runs a corner.
 
 Sign-off of the library
 ~~~~~~~~~~~~~~~~~~~~~~~
