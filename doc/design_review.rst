@@ -129,7 +129,7 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - Unit tests "the factor fit recovers a known factor from synthetic delays", "decoupled nets of pattern a ground equal edges at 0 and opposite edges at k" and "victim SPEF totals at 1000 um equal the letter's values per um times the length". Signoff rows ``sta_stage_error`` and ``sta_path_error`` at tt, ff and ss. Fault ``opposite_coupling_factor_one``.
    * - The CI budget left out the STA bench, faults that rebuild from an empty folder at 105 s each, and the sample of Haloop's own Liberty, whose lumped-load runs take 5 to 12 s at 368.64 fF. Recomputed, CI reached about 60 minutes, against the 60 that it has.
      - high
-     - Faults rebuild through ccache and recompile only what their patch touches. The STA bench runs only RC decks, which the cache shares with other benches where their text is equal, and its OpenSTA runs take about 0.4 s each. The sample of Haloop's own Liberty is timed before it lands. Built for the STA bench. Built for the Liberty sample: a run ends once the output has settled, from an estimate of twice the kit's delay and slew, and one run gives both edges of an arc, so the run of BUFx10_ASAP7_75t_R at 320 ps and 368.64 fF takes 0.56 s for both edges against 5.33 s and 2.49 s for the two edges of the cells bench's window.
+     - Faults rebuild through ccache and recompile only what their patch touches. The STA bench runs only RC decks, which the cache shares with other benches where their text is equal, and its OpenSTA runs take about 0.4 s each. The sample of Haloop's own Liberty is timed before it lands. Built for the STA bench. Built for the Liberty sample: a run ends once the output has settled, from an estimate of twice the kit's delay and slew, and one run gives both edges of an arc, so the run of BUFx10_ASAP7_75t_R at 320 ps and 368.64 fF took 0.48 s for both edges in the CI run of commit 9847110 against 5.33 s and 2.49 s for the two edges of the cells bench's window, and the whole sample 92 s.
      - The whole .ci/run of each landing on a clean clone held to two cores, with its time in the closing note. On commit 2461f44, with an empty HOME and the derate bench, it took 2360 s (39.3 minutes), of which the unit tests took 358 s (303 s of them the two derate runs of ``derate_repeats``), the spec and faults of signoff/haloop.toml 875 s and 244 s, and the spec of signoff/haloop-corners.toml 618 s, while the convergence study ran on the other six cores. On commit d388f3c, with the noise bench and the zero capacitors in RLC decks, it took 1698 s (28.3 minutes): the unit tests 238 s (183 s of them ``derate_repeats``), the spec and faults of signoff/haloop.toml 643 s and 153 s, and the spec of signoff/haloop-corners.toml 461 s. On commit LANDING, with the sample of Haloop's own Liberty, it took CI_TIME.
    * - The table range of the plan was wrong. The ngspice far-end slew of pattern a passes 320 ps near 845 um, not past 900 um. Every input pin of the kit's cells has a max_transition of 320 ps, so OpenSTA flags a slow edge from its own slew. BUFx4f_ASAP7_75t_SL has a max_capacitance of 184.32 fF, so the SL pair has no pattern a point inside its tables at 500 um or more.
      - medium

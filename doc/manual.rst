@@ -1741,7 +1741,7 @@ Run window
 
 Each half of a run lasts a window from the start of its input ramp. The estimate is the ramp plus twice the kit's delay and slew at the point, the larger edge's, where the kit's table is extrapolated past its last index. A run is accepted once, in both halves, the output lies within 1 % of the supply from its final rail and the supply current has stopped moving, changing by at most 1 % of its peak in that half over the last tenth of the window. The current settles on the leakage rather than on zero, and at ss the leakage of INVx8_ASAP7_75t_L stayed above 1 % of the peak of its falling edge in every window, so a rule of 1 % of the peak alone failed that cell. Passing the 90 % threshold is not enough, because the last 10 % of C V^2 (18 fJ at 368.64 fF and 0.70 V) would then be missing from the supply charge. A run that has not settled, or whose output has not crossed a threshold, runs again with its window doubled, at most three times, and a run still not settled after the third doubling fails with its point named. A run that ngspice stops fails at once. lowv has no kit table of its own, so its estimates are those of tt times the ratio of delay plus slew, both edges, of one run of BUFx10_ASAP7_75t_R at 80 ps and 92.16 fF at lowv and at tt, each with a window of ten times the kit's delay and slew. That ratio was 1.788.
 
-In the run of ``haloop characterise studies/ci-lib.toml`` at commit 9e32c4f every one of the 288 arc runs of each corner settled in its first window. The run of BUFx10_ASAP7_75t_R at 320 ps and 368.64 fF took 0.56 s for both edges with six workers, where the cells bench's window of ten times the kit's delay and slew with a 1 ps step took 5.33 s for the rising and 2.49 s for the falling edge with two workers. The whole sample, 576 arc runs and 16 leakage runs, took TBD s from an empty cache with two workers.
+In the CI run of commit 9847110, on two cores from an empty cache, every one of the 288 arc runs of each corner settled in its first window. The run of BUFx10_ASAP7_75t_R at 320 ps and 368.64 fF took 0.48 s for both edges at tt with two workers, where the cells bench's window of ten times the kit's delay and slew with a 1 ps step took 5.33 s for the rising and 2.49 s for the falling edge, also with two workers. The whole sample, 576 arc runs, 16 leakage runs and the 2 runs of the lowv ratio, took 92 s (44 s at tt and 48 s at lowv), and its 578 transient runs 176 s of ngspice time.
 
 Midpoint rule
 ~~~~~~~~~~~~~
