@@ -130,7 +130,7 @@ These are the failing cases found in the plan of Haloop by its design review, tw
    * - The CI budget left out the STA bench, faults that rebuild from an empty folder at 105 s each, and the sample of Haloop's own Liberty, whose lumped-load runs take 5 to 12 s at 368.64 fF. Recomputed, CI reached about 60 minutes, against the 60 that it has.
      - high
      - Faults rebuild through ccache and recompile only what their patch touches. The STA bench runs only RC decks, which the cache shares with other benches where their text is equal, and its OpenSTA runs take about 0.4 s each. The sample of Haloop's own Liberty is timed before it lands. Built for the STA bench. Built for the Liberty sample: a run ends once the output has settled, from an estimate of twice the kit's delay and slew, and one run gives both edges of an arc, so the run of BUFx10_ASAP7_75t_R at 320 ps and 368.64 fF took 0.48 s for both edges in the CI run of commit 9847110 against 5.33 s and 2.49 s for the two edges of the cells bench's window, and the whole sample 92 s.
-     - The whole .ci/run of each landing on a clean clone held to two cores, with its time in the closing note. On commit 2461f44, with an empty HOME and the derate bench, it took 2360 s (39.3 minutes), of which the unit tests took 358 s (303 s of them the two derate runs of ``derate_repeats``), the spec and faults of signoff/haloop.toml 875 s and 244 s, and the spec of signoff/haloop-corners.toml 618 s, while the convergence study ran on the other six cores. On commit d388f3c, with the noise bench and the zero capacitors in RLC decks, it took 1698 s (28.3 minutes): the unit tests 238 s (183 s of them ``derate_repeats``), the spec and faults of signoff/haloop.toml 643 s and 153 s, and the spec of signoff/haloop-corners.toml 461 s. On commit LANDING, with the sample of Haloop's own Liberty, it took CI_TIME.
+     - The whole .ci/run of each landing on a clean clone held to two cores, with its time in the closing note. On commit 2461f44, with an empty HOME and the derate bench, it took 2360 s (39.3 minutes), of which the unit tests took 358 s (303 s of them the two derate runs of ``derate_repeats``), the spec and faults of signoff/haloop.toml 875 s and 244 s, and the spec of signoff/haloop-corners.toml 618 s, while the convergence study ran on the other six cores. On commit d388f3c, with the noise bench and the zero capacitors in RLC decks, it took 1698 s (28.3 minutes): the unit tests 238 s (183 s of them ``derate_repeats``), the spec and faults of signoff/haloop.toml 643 s and 153 s, and the spec of signoff/haloop-corners.toml 461 s. On commit 9847110, with the sample of Haloop's own Liberty, it took 2070 s (34.5 minutes): the unit tests 76 s, the characterisation of the sample 92 s, the spec and faults of signoff/haloop.toml 770 s and 213 s, the spec of signoff/haloop-corners.toml 598 s, and the checks of signoff/haloop-lib.toml 34 s, its fault 21 s of them.
    * - The table range of the plan was wrong. The ngspice far-end slew of pattern a passes 320 ps near 845 um, not past 900 um. Every input pin of the kit's cells has a max_transition of 320 ps, so OpenSTA flags a slow edge from its own slew. BUFx4f_ASAP7_75t_SL has a max_capacitance of 184.32 fF, so the SL pair has no pattern a point inside its tables at 500 um or more.
      - medium
      - Both the ngspice slew filter and OpenSTA's electrical report apply, the lengths of each sample keep 10 % of headroom on load and slew, and each pair takes lengths from its own driver's limits. Built. OpenSTA reads the rising far end of pattern a about a third slower than ngspice at the fitted factor, so the plan's training length of 700 um lay beyond the table in OpenSTA (352 ps) and 575 um took its place. The SL pair runs 200 to 650 um, and the corners sample trains at 250 and 350 um, because at ss the rising far end passes 288 ps in OpenSTA near 375 um.
