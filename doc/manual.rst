@@ -1154,7 +1154,7 @@ Haloop is built in build/cmake by setup.sh, and the binary is build/cmake/bin/ha
      - lists every bus figure and every sta figure but the worst errors and the warning count that the study gives
      - a stretch [[spec]] row with no bound and a [[goal]] row for each figure
 
-``run``, ``plan`` and ``bench`` take ``-j N`` (1 to 64, default 2) and ``--corner C``. ``bench --write-reference`` writes the reference file of the study from the run instead of comparing with it. It leaves out pushout and noise ratio, and it is refused when a run failed. Figures are printed with six significant digits.
+``run``, ``plan`` and ``bench`` take ``-j N`` (1 to 64, default 2) and ``--corner C``. They refuse a study that holds only [liberty] and name ``haloop characterise``, which takes ``-j N``, ``--corner C`` and ``--refine``. ``bench --write-reference`` writes the reference file of the study from the run instead of comparing with it. It leaves out pushout and noise ratio, and it is refused when a run failed. Figures are printed with six significant digits.
 
 ``haloop run`` ends with the paths of figures.csv and of the report, whose last section names the stages that the study did not compute (section "Study report"). A study with [[sta]] or [[derate]] also writes its views under build/NAME/CORNER, and ``haloop bench`` does the same. A study with [convergence] also writes its report, but only when every run succeeded and every corner of the study ran, and the report names the commit (``git describe --always --dirty``), so ``haloop run`` fails outside a git checkout. ``haloop plan`` charges each bus run by a cost law fitted, each time it runs, to reports/run-times.csv, a copy of the pool's times.csv (section "Pool and cache"), and a run without bus facts (a cell on a lumped load or a check) 1.5 s. For each model apart the law is the least-squares fit of ln t to
 

@@ -197,6 +197,14 @@ bool run_corner(const Study& study, const Source& source, const BenchOptions& op
     return ok;
 }
 
+// a study of Haloop's own Liberty alone has nothing that run, plan or bench could do
+void refuse_liberty_only(const Study& study)
+{
+    if (study.liberty && !study.bus && !study.cells && !study.checks && study.sta.empty() && study.derate.empty())
+        throw Error(fmt::format("{} holds only [liberty], which `haloop characterise {}` characterises",
+                                study.file.string(), study.file.string()));
+}
+
 }  // namespace
 
 spice::PoolSettings pool_settings(int jobs)
@@ -211,6 +219,7 @@ spice::PoolSettings pool_settings(int jobs)
 
 int bench(const Study& study, const BenchOptions& options, std::ostream& out)
 {
+    refuse_liberty_only(study);
     const char* given = std::getenv("SIGNOFF_CORNER");
     std::string corner = under_signoff() && given ? given : options.corner.value_or(study.corners.front());
     Source source = under_signoff() ? signoff_source(study.supply_for(corner))
@@ -222,6 +231,7 @@ int bench(const Study& study, const BenchOptions& options, std::ostream& out)
 
 int run_study(const Study& study, const BenchOptions& options, std::ostream& out)
 {
+    refuse_liberty_only(study);
     auto folder = std::filesystem::path("build") / study.name;
     std::filesystem::create_directories(folder);
     std::ofstream table(folder / "figures.csv");
@@ -310,6 +320,7 @@ int write_goals(const Study& study, const std::string& bench_name, std::ostream&
 
 int plan_study(const Study& study, const BenchOptions& options, std::ostream& out)
 {
+    refuse_liberty_only(study);
     auto settings = pool_settings(options.jobs);
     auto times = spice::source_file(run_times_file);
     auto law = fit_cost(read_run_times(read_file(times), times.string()));

@@ -1,6 +1,7 @@
 #include <array>
 #include <filesystem>
 #include <fstream>
+#include <sstream>
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
@@ -10,6 +11,7 @@
 #include "scratch.hpp"
 #include "kit/function.hpp"
 #include "kit/liberty.hpp"
+#include "study/bench.hpp"
 #include "study/cells.hpp"
 #include "study/reference.hpp"
 #include "study/setup.hpp"
@@ -578,4 +580,14 @@ TEST_CASE("the liberty section gives each cell, its role and its added points")
     CHECK_THROWS_WITH(read("key.toml", "[[liberty.cell]]\nname = \"A\"\nwhen = \"B\"\n"), ContainsSubstring("unknown key when"));
     CHECK_THROWS_WITH(read("role.toml", "[[liberty.cell]]\nname = \"A\"\ndriver = \"yes\"\n"),
                       ContainsSubstring("driver must be true or false"));
+}
+
+TEST_CASE("run, plan and bench refuse a study of Haloop's own Liberty alone")
+{
+    auto only = study::read_study(scratch("only.toml", "corners = [\"tt\"]\n[liberty]\n[[liberty.cell]]\n"
+                                                       "name = \"BUFx10_ASAP7_75t_R\"\n"));
+    std::ostringstream out;
+    CHECK_THROWS_WITH(study::plan_study(only, {}, out), ContainsSubstring("holds only [liberty], which `haloop characterise"));
+    CHECK_THROWS_WITH(study::run_study(only, {}, out), ContainsSubstring("holds only [liberty]"));
+    CHECK_THROWS_WITH(study::bench(only, {}, out), ContainsSubstring("holds only [liberty]"));
 }
