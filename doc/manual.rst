@@ -1777,6 +1777,8 @@ signoff/haloop-lib.toml includes the locked signoff/haloop-lib.limits.toml, adds
      - within 1.5 %
      - within 1.6 %
 
+The full library of studies/lib.toml is judged outside CI at tt and lowv by a configuration that holds the corners of signoff/haloop-lib.toml and lists the six cells, without [[rebuilt]] or fault, run with ``--only liberty,logic,arcs,reference``. On the files that ``haloop characterise studies/lib.toml`` wrote at commit 9b6586a, OpenSTA and Yosys read both files, the 299 items of the arcs check passed, and the median error against the kit's tables at tt was 2.08 % over 3300 entries, NAND2xp5_ASAP7_75t_R furthest at 2.86 %. The worst entries were those of the CI sample between grid points, and at a grid point the falling delay of AOI21xp5_ASAP7_75t_SL from A2 at tt, -1.99 ps in the table against -2.15 ps (7.3 %, inside the 2 ps bound). ff and ss of the full library are written but not judged by signoff, because no locked limits file holds those corners of the library (``plan:liberty:ff_ss``).
+
 The planted fault ``liberty_rise_fall_swapped`` (tests/faults/liberty_rise_fall_swapped.patch) writes each arc's cell_fall table under cell_rise and the reverse. In that run signoff's arcs check caught it at BUFx10_ASAP7_75t_R at tt, falling delay at 640 ps and 1475 fF, where the table gave 726.6 ps against 637.2 ps in ngspice (+14.0 %, 31.9 ps allowed).
 
 Mapping a design on Haloop's Liberty
