@@ -552,7 +552,7 @@ int characterise(const study::Study& study, const CharacteriseOptions& options, 
         library.vdd = source.corner.vdd;
         library.temperature = source.corner.temp;
         library.thresholds = cells.front().header;
-        std::vector<Miss> found_misses;
+        std::vector<std::vector<Miss>> cell_misses(cells.size());
         for (size_t c = 0; c < cells.size(); ++c) {
             std::vector<Leakage> leakage;
             for (size_t k = 0; k < leaks.size(); ++k)
@@ -560,21 +560,22 @@ int characterise(const study::Study& study, const CharacteriseOptions& options, 
                     leakage.push_back({when_text(cells[c].inputs, leaks[k].state),
                                        leakage_power(leak_results[k], source.supply.vdd, leaks[k].state)});
             library.cells.push_back(assemble_cell(cells[c], c, source.supply.vdd, points, figures, leakage,
-                                                  cell_probes[c], found_misses));
+                                                  cell_probes[c], cell_misses[c]));
         }
 
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - began).count();
         if (options.refine) {
-            out << fmt::format("# corner {}: {} misses of the midpoint rule\n", corner, found_misses.size());
-            for (const auto& miss : found_misses)
-                out << fmt::format("miss {} at the {}: table {:.4g} ps, ngspice {:.4g} ps ({:+.2f} %)\n", miss.table,
-                                   probe_name(miss.probe), miss.interpolated, miss.measured, miss.error_percent());
+            size_t count = 0;
+            for (const auto& found : cell_misses)
+                count += found.size();
+            out << fmt::format("# corner {}: {} misses of the midpoint rule\n", corner, count);
+            for (const auto& found : cell_misses)
+                for (const auto& miss : found)
+                    out << fmt::format("miss {} at the {}: table {:.4g} ps, ngspice {:.4g} ps ({:+.2f} %)\n",
+                                       miss.table, probe_name(miss.probe), miss.interpolated, miss.measured,
+                                       miss.error_percent());
             for (size_t c = 0; c < cells.size(); ++c) {
-                std::vector<Miss> own;
-                for (const auto& miss : found_misses)
-                    if (miss.table.find(" " + cells[c].name + " ") != std::string::npos)
-                        own.push_back(miss);
-                auto added = added_points(own);
+                auto added = added_points(cell_misses[c]);
                 if (added.slews.empty() && added.loads.empty())
                     continue;
                 refined = false;
