@@ -38,6 +38,8 @@ int main(int argc, char** argv)
     goals->add_option("bench", bench_name, "the bench's name in the signoff configuration")->required();
     bench->add_flag("--write-reference", options.write_reference,
                     "write the study's reference file from this run");
+    bench->add_option("--only", options.only, "one section of the study, sta or derate, for a bench of its own")
+        ->check(CLI::IsMember({"sta", "derate"}));
 
     CLI11_PARSE(app, argc, argv);
 

@@ -43,4 +43,12 @@ Corner corner(const std::string& name, std::optional<double> supply) {
     throw Error(fmt::format("unknown corner '{}' (known: tt, ff, ss, lowv)", name));
 }
 
+bool kit_tables(const std::string& name)
+{
+    for (const auto& entry : corners)
+        if (entry.name == name)
+            return entry.vdd > 0;
+    throw Error(fmt::format("unknown corner '{}' (known: tt, ff, ss, lowv)", name));
+}
+
 }  // namespace haloop::kit

@@ -15,4 +15,7 @@ struct Corner {
 // the corner table; lowv takes the TT header and needs the study's supply
 Corner corner(const std::string& name, std::optional<double> supply = std::nullopt);
 
+// whether the kit ships a Liberty at the corner's supply: tt, ff and ss have one, lowv has none
+bool kit_tables(const std::string& name);
+
 }  // namespace haloop::kit

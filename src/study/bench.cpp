@@ -167,12 +167,36 @@ bool run_corner(const Study& study, const Source& source, const BenchOptions& op
         }
     }
     auto views = std::filesystem::path("build") / study.name / source.corner.name;
+    std::vector<StaSample> sta_blocks;
+    for (const auto& sample : study.sta)
+        if (sample.runs_at(source.corner.name))
+            sta_blocks.push_back(sample);
+    std::vector<DerateSample> derate_blocks;
+    for (const auto& sample : study.derate)
+        if (sample.runs_at(source.corner.name))
+            derate_blocks.push_back(sample);
     std::string run_name;
-    if (!study.sta.empty() || !study.derate.empty())
+    if (!sta_blocks.empty() || !derate_blocks.empty())
         run_name = fmt::format("{} at corner {}, {}", study.file.generic_string(), source.corner.name, commit_name());
-    if (!study.sta.empty()) {
+    auto none_at = [&](const std::string& kind) {
+        std::cerr << fmt::format("no {} block of {} runs at corner {}\n", kind, study.file.string(),
+                                 source.corner.name);
+        ok = false;
+    };
+    if (!study.sta.empty() && sta_blocks.empty())
+        none_at("[[sta]]");
+    if (!study.derate.empty() && derate_blocks.empty())
+        none_at("[[derate]]");
+    auto tell = [&](const std::string& kind, const Pair& pair, LibertyFrom from) {
+        auto limits = table_limits(source, from, pair);
+        out << fmt::format("# {} {} reads {}: max_capacitance {:.2f} fF of {}, last slew index {:.2f} ps of {}\n", kind,
+                           pair_tag(pair), timing_liberty(source, from, pair.driver).file.generic_string(),
+                           limits.max_capacitance, pair.driver, limits.last_slew, pair.receiver);
+    };
+    if (!sta_blocks.empty()) {
         std::vector<StaOutcome> outcomes;
-        for (const auto& sample : study.sta) {
+        for (const auto& sample : sta_blocks) {
+            tell("[[sta]]", sample.pair, sample.liberty);
             outcomes.push_back(run_sta(sample, source, settings, views, run_name, out));
             ok = outcomes.back().ok && ok;
         }
@@ -182,9 +206,10 @@ bool run_corner(const Study& study, const Source& source, const BenchOptions& op
         }
         record.sta = outcomes;
     }
-    if (!study.derate.empty()) {
+    if (!derate_blocks.empty()) {
         std::vector<DerateOutcome> outcomes;
-        for (const auto& sample : study.derate) {
+        for (const auto& sample : derate_blocks) {
+            tell("[[derate]]", sample.pair, sample.liberty);
             outcomes.push_back(run_derate(sample, source, settings, views, run_name, out));
             ok = outcomes.back().ok && ok;
         }
@@ -203,6 +228,28 @@ void refuse_liberty_only(const Study& study)
     if (study.liberty && !study.bus && !study.cells && !study.checks && study.sta.empty() && study.derate.empty())
         throw Error(fmt::format("{} holds only [liberty], which `haloop characterise {}` characterises",
                                 study.file.string(), study.file.string()));
+}
+
+// the study with one section alone, sta or derate, so that a study holding both serves two benches whose figures
+// would otherwise share names
+Study only_section(const Study& study, const std::string& section)
+{
+    Study alone;
+    alone.name = study.name;
+    alone.file = study.file;
+    alone.corners = study.corners;
+    alone.supply = study.supply;
+    alone.corner_supply = study.corner_supply;
+    if (section == "sta")
+        alone.sta = study.sta;
+    else if (section == "derate")
+        alone.derate = study.derate;
+    else
+        throw Error(fmt::format("--only {} names no section; it takes sta or derate", section));
+    if (alone.sta.empty() && alone.derate.empty())
+        throw Error(fmt::format("{}: --only {} names a section that the study does not hold", study.file.string(),
+                                section));
+    return alone;
 }
 
 }  // namespace
@@ -231,6 +278,8 @@ int bench(const Study& study, const BenchOptions& options, std::ostream& out)
                                     : kit_source(corner, study.supply_for(corner));
     Figures figures;
     report::CornerRun record;
+    if (options.only)
+        return run_corner(only_section(study, *options.only), source, options, out, figures, record) ? 0 : 1;
     return run_corner(study, source, options, out, figures, record) ? 0 : 1;
 }
 
@@ -355,9 +404,11 @@ int plan_study(const Study& study, const BenchOptions& options, std::ostream& ou
         if (study.bus)
             add(plan_bus(source, *study.bus, refinements(study)).decks);
         for (const auto& sample : study.sta)
-            add(plan_sta(source, sample).decks);
+            if (sample.runs_at(corner))
+                add(plan_sta(source, sample).decks);
         for (const auto& sample : study.derate)
-            add(plan_derate(source, sample).decks);
+            if (sample.runs_at(corner))
+                add(plan_derate(source, sample).decks);
         runs += decks.size();
         auto hits = spice::cached_flags(decks, settings);
         for (size_t k = 0; k < decks.size(); ++k) {

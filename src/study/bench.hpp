@@ -14,6 +14,7 @@ struct BenchOptions {
     int jobs = 2;
     bool write_reference = false;
     std::optional<std::string> corner;  // default: signoff's, else the study's first
+    std::optional<std::string> only;    // sta or derate: that section alone, whose figures a bench of its own prints
 };
 
 // runs what the study holds at one corner and prints each figure as "name = value";

@@ -129,7 +129,7 @@ DerateOutcome derate_pass(const DerateSample& sample, const Source& source, cons
 
     DerateOutcome outcome;
     bool ok = true;
-    PairViews views(sample.pair, sample.layer, sample.ramp_2080, sample.load, source, settings,
+    PairViews views(sample.pair, sample.layer, sample.ramp_2080, sample.load, source, sample.liberty, settings,
                     views_root / pair_tag(sample.pair));
     const auto& prefix = views.prefix();
     auto point_name = [&](double length, bus::Wave edge) {

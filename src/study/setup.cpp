@@ -153,6 +153,54 @@ std::string liberty_note(const Source& source, const std::string& cell)
     return note;
 }
 
+std::filesystem::path haloop_liberty_file(const std::string& corner)
+{
+    return std::filesystem::path("build/lib") / corner / fmt::format("haloop_asap7_{}.lib", corner);
+}
+
+const kit::Library& timing_liberty(const Source& source, LibertyFrom from, const std::string& cell)
+{
+    if (from == LibertyFrom::kit) {
+        if (!kit::kit_tables(source.corner.name))
+            throw Error(fmt::format("corner {} has no Liberty in the kit; a block at it reads Haloop's own",
+                                    source.corner.name));
+        return liberty(source, cell);
+    }
+    struct Read {
+        std::filesystem::file_time_type written;
+        kit::Library library;
+    };
+    static std::mutex lock;
+    static std::map<std::string, Read> libraries;
+    auto file = haloop_liberty_file(source.corner.name);
+    std::error_code error;
+    auto written = std::filesystem::last_write_time(file, error);
+    if (error)
+        throw Error(fmt::format("Haloop's Liberty of corner {}, {}, is missing; `haloop characterise STUDY --corner {}` "
+                                "writes it from a study whose [liberty] holds {} (studies/ci-lib.toml, studies/lib.toml)",
+                                source.corner.name, file.string(), source.corner.name, cell));
+    std::lock_guard<std::mutex> guard(lock);
+    auto key = file.string() + "|" + cell;
+    auto found = libraries.find(key);
+    if (found == libraries.end() || found->second.written != written) {
+        Read read{written, kit::read_liberty(file, {})};
+        auto wanted = fmt::format("haloop_asap7_{}", source.corner.name);
+        if (read.library.header.library != wanted)
+            throw Error(fmt::format("{} holds library {}, not {}", file.string(), read.library.header.library, wanted));
+        if (std::abs(read.library.header.nom_voltage - source.corner.vdd) > 1e-6)
+            throw Error(fmt::format("{} is characterised at {} V, and corner {} runs at {} V", file.string(),
+                                    read.library.header.nom_voltage, source.corner.name, source.corner.vdd));
+        try {
+            read.library = kit::read_liberty(file, {cell});
+        } catch (const Error&) {
+            throw Error(fmt::format("{} holds no cell {}; `haloop characterise STUDY --corner {}` writes it from a "
+                                    "study whose [liberty] holds the cell", file.string(), cell, source.corner.name));
+        }
+        found = libraries.insert_or_assign(key, std::move(read)).first;
+    }
+    return found->second.library;
+}
+
 kit::CellNetlist cell_netlist(const Source& source, const std::string& cell)
 {
     auto file = source.netlist ? *source.netlist : kit::kit_netlist(kit::flavour(cell));

@@ -9,6 +9,7 @@
 #include "kit/corner.hpp"
 #include "kit/liberty.hpp"
 #include "kit/netlist.hpp"
+#include "study/study.hpp"
 
 namespace haloop::study {
 
@@ -38,6 +39,14 @@ const kit::Library& liberty(const Source& source, const std::string& cell);
 
 // the file taken for a cell, and the older dates passed over
 std::string liberty_note(const Source& source, const std::string& cell);
+
+// Haloop's own Liberty of a corner, where haloop characterise writes it
+std::filesystem::path haloop_liberty_file(const std::string& corner);
+
+// the Liberty that OpenSTA reads for a cell of a [[sta]] or [[derate]] block: the kit's at the source's corner, or
+// Haloop's own of the corner, which must exist, hold the cell and be characterised at the source's supply; Haloop's
+// file is read again when it changes
+const kit::Library& timing_liberty(const Source& source, LibertyFrom from, const std::string& cell);
 
 kit::CellNetlist cell_netlist(const Source& source, const std::string& cell);
 

@@ -96,18 +96,18 @@ double last_slew_index(const kit::Cell& cell, const std::string& input, const st
     return last;
 }
 
-sta::TableLimits table_limits(const Source& source, const Pair& pair)
+sta::TableLimits table_limits(const Source& source, LibertyFrom from, const Pair& pair)
 {
     sta::TableLimits limits;
     limits.driver = pair.driver;
     limits.receiver = pair.receiver;
 
     auto driver = driver_use(source, pair.driver);
-    const auto& driver_cell = liberty(source, pair.driver).cells.at(pair.driver);
+    const auto& driver_cell = timing_liberty(source, from, pair.driver).cells.at(pair.driver);
     limits.max_capacitance = driver_cell.pins.at(driver.output).max_capacitance;
 
     auto receiver = receiver_use(source, pair.receiver);
-    const auto& receiver_cell = liberty(source, pair.receiver).cells.at(pair.receiver);
+    const auto& receiver_cell = timing_liberty(source, from, pair.receiver).cells.at(pair.receiver);
     limits.last_slew = last_slew_index(receiver_cell, receiver.input, receiver.output);
     if (!(limits.max_capacitance > 0))
         throw Error(fmt::format("{} pin {} has no max_capacitance in its Liberty", pair.driver, driver.output));
@@ -138,22 +138,22 @@ std::vector<std::string> sta_figure_names(const std::vector<StaSample>& samples)
 }
 
 PairViews::PairViews(const Pair& pair, const std::string& layer, double ramp_2080, double load, const Source& source,
-                     const spice::PoolSettings& settings, const fs::path& views_folder)
+                     LibertyFrom from, const spice::PoolSettings& settings, const fs::path& views_folder)
     : window_(bus::make_window(bus::Geometry{}, layer)),
       driver_(driver_use(source, pair.driver)),
       receiver_(receiver_use(source, pair.receiver)),
-      limits_(table_limits(source, pair)),
+      limits_(table_limits(source, from, pair)),
       prefix_(fmt::format("{}_{}", pair_tag(pair), layer)),
       views_folder_(views_folder),
       folder_(settings.run_root)
 {
-    pin_ = liberty(source, pair.receiver).cells.at(pair.receiver).pins.at(receiver_.input).capacitance;
+    pin_ = timing_liberty(source, from, pair.receiver).cells.at(pair.receiver).pins.at(receiver_.input).capacitance;
     auto base = folder();
     fs::remove_all(base);
     fs::create_directories(base);
     fs::create_directories(views_folder_);
     auto verilog = sta::verilog(window_, driver_, receiver_);
-    const auto& header = liberty(source, pair.driver).header;
+    const auto& header = timing_liberty(source, from, pair.driver).header;
     auto sdc = sta::base_sdc({input_slew(header, ramp_2080 / 0.6), load, 10000});
     for (const auto& where : {base, views_folder_}) {
         write_file(where / "bus.v", verilog);
@@ -161,7 +161,7 @@ PairViews::PairViews(const Pair& pair, const std::string& layer, double ramp_208
     }
 
     for (const auto& cell : {pair.driver, pair.receiver}) {
-        auto file = liberty(source, cell).file;
+        auto file = timing_liberty(source, from, cell).file;
         if (std::find(run_.liberty.begin(), run_.liberty.end(), file) == run_.liberty.end())
             run_.liberty.push_back(file);
     }
@@ -331,7 +331,7 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
     };
 
     // views
-    PairViews views(sample.pair, sample.layer, sample.ramp_2080, sample.load, source, settings,
+    PairViews views(sample.pair, sample.layer, sample.ramp_2080, sample.load, source, sample.liberty, settings,
                     views_root / pair_tag(sample.pair));
     auto place = [&](TimedPath& entry, const sta::StaReport& report, double load) {
         entry.timed = true;

@@ -39,8 +39,8 @@ PairPlan plan_sta(const Source& source, const StaSample& sample);
 // the least last input slew index over the tables of the arcs from input to output, 0 where there is none
 double last_slew_index(const kit::Cell& cell, const std::string& input, const std::string& output);
 
-// the driver's max_capacitance and the receiver's last input slew index in the kit's Liberty
-sta::TableLimits table_limits(const Source& source, const Pair& pair);
+// the driver's max_capacitance and the receiver's last input slew index in the Liberty that the block reads
+sta::TableLimits table_limits(const Source& source, LibertyFrom from, const Pair& pair);
 
 // the set_input_transition of the study's ramp, in the library's terms
 double input_slew(const kit::Header& header, double ramp);
@@ -53,7 +53,7 @@ std::vector<std::string> sta_figure_names(const std::vector<StaSample>& samples)
 class PairViews {
 public:
     PairViews(const Pair& pair, const std::string& layer, double ramp_2080, double load, const Source& source,
-              const spice::PoolSettings& settings, const std::filesystem::path& views_folder);
+              LibertyFrom from, const spice::PoolSettings& settings, const std::filesystem::path& views_folder);
 
     // the RC ladder's parasitics at a length, every coupling kept
     const sta::Parasitics& plain(double length);

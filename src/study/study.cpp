@@ -329,9 +329,60 @@ void read_fit_lengths(const toml::table& table, std::vector<double>& train, std:
 }
 
 const std::set<std::string> derate_keys = {"pair", "layer", "edges", "train_lengths_um", "check_lengths_um",
-                                           "ramp_2080_ps", "load_ff"};
+                                           "ramp_2080_ps", "load_ff", "liberty", "corners"};
 
-DerateSample read_derate(const toml::table& table, const std::string& where)
+const std::set<std::string> sta_keys = {"pair", "layer", "edges", "plain_edges", "plain_reason", "plain_lengths_um",
+                                        "train_lengths_um", "check_lengths_um", "ramp_2080_ps", "load_ff", "liberty",
+                                        "corners"};
+
+// the corners a block runs at, each one of the study's, and the Liberty it reads there; a corner without the kit's
+// Liberty (lowv) must read Haloop's own
+void read_block_liberty(const toml::table& table, const std::vector<std::string>& study_corners, LibertyFrom& from,
+                        std::vector<std::string>& corners, const std::string& where)
+{
+    if (table.contains("corners")) {
+        corners = list<std::string>(table, "corners", where);
+        if (corners.empty())
+            throw Error(fmt::format("{}: corners is empty; leave it out for every corner of the study", where));
+        once(corners, "corners", where);
+        for (const auto& corner : corners)
+            if (std::find(study_corners.begin(), study_corners.end(), corner) == study_corners.end())
+                throw Error(fmt::format("{}: corners holds {}, which the study does not run ({})", where, corner,
+                                        fmt::join(study_corners, ", ")));
+    }
+    std::string name = "kit";
+    if (table.contains("liberty")) {
+        auto value = table["liberty"].value<std::string>();
+        if (!value || (*value != "kit" && *value != "haloop"))
+            throw Error(fmt::format("{}: liberty must be \"kit\" or \"haloop\"", where));
+        name = *value;
+    }
+    from = name == "haloop" ? LibertyFrom::haloop : LibertyFrom::kit;
+    if (from == LibertyFrom::kit)
+        for (const auto& corner : corners.empty() ? study_corners : corners)
+            if (!kit::kit_tables(corner))
+                throw Error(fmt::format("{}: corner {} has no Liberty in the kit, so the block must read Haloop's own "
+                                        "(liberty = \"haloop\")", where, corner));
+}
+
+// two blocks of one flavour tag may not run at one corner, because their figures would share names
+template <typename Block>
+void check_tags(const std::vector<Block>& blocks, const std::vector<std::string>& study_corners,
+                const std::string& kind, const std::string& where)
+{
+    for (size_t i = 0; i < blocks.size(); ++i)
+        for (size_t j = 0; j < i; ++j) {
+            if (pair_tag(blocks[i].pair) != pair_tag(blocks[j].pair))
+                continue;
+            for (const auto& corner : study_corners)
+                if (blocks[i].runs_at(corner) && blocks[j].runs_at(corner))
+                    throw Error(fmt::format("{}: two {} samples have the flavour tag {} at corner {}, so their figures "
+                                            "would share names", where, kind, pair_tag(blocks[i].pair), corner));
+        }
+}
+
+DerateSample read_derate(const toml::table& table, const std::vector<std::string>& study_corners,
+                         const std::string& where)
 {
     known_keys(table, derate_keys, where);
     DerateSample sample;
@@ -348,13 +399,13 @@ DerateSample read_derate(const toml::table& table, const std::string& where)
                                     where, length, *shortest, *longest));
     sample.ramp_2080 = number(table, "ramp_2080_ps", 48, 1, 1000, where);
     sample.load = number(table, "load_ff", 2, 0, 1000, where);
+    read_block_liberty(table, study_corners, sample.liberty, sample.corners, where);
     return sample;
 }
 
-StaSample read_sta(const toml::table& table, const std::string& where)
+StaSample read_sta(const toml::table& table, const std::vector<std::string>& study_corners, const std::string& where)
 {
-    known_keys(table, {"pair", "layer", "edges", "plain_edges", "plain_reason", "plain_lengths_um", "train_lengths_um",
-                       "check_lengths_um", "ramp_2080_ps", "load_ff"}, where);
+    known_keys(table, sta_keys, where);
     StaSample sample;
     sample.pair = read_pair(table, where);
     sample.layer = read_layer(table, where);
@@ -376,6 +427,7 @@ StaSample read_sta(const toml::table& table, const std::string& where)
     read_fit_lengths(table, sample.train_lengths, sample.check_lengths, where);
     sample.ramp_2080 = number(table, "ramp_2080_ps", 48, 1, 1000, where);
     sample.load = number(table, "load_ff", 2, 0, 1000, where);
+    read_block_liberty(table, study_corners, sample.liberty, sample.corners, where);
     return sample;
 }
 
@@ -493,6 +545,21 @@ void check_corner(const Study& study, const std::optional<std::string>& corner)
                                 fmt::join(study.corners, ", ")));
 }
 
+std::string liberty_name(LibertyFrom from)
+{
+    return from == LibertyFrom::haloop ? "haloop" : "kit";
+}
+
+bool StaSample::runs_at(const std::string& corner) const
+{
+    return corners.empty() || std::find(corners.begin(), corners.end(), corner) != corners.end();
+}
+
+bool DerateSample::runs_at(const std::string& corner) const
+{
+    return corners.empty() || std::find(corners.begin(), corners.end(), corner) != corners.end();
+}
+
 std::optional<double> Study::supply_for(const std::string& corner) const
 {
     auto found = corner_supply.find(corner);
@@ -582,24 +649,14 @@ Study read_study(const std::filesystem::path& file)
     if (const auto* table = root["checks"].as_table())
         study.checks = read_checks(*table, where + " [checks]");
     if (root.contains("sta")) {
-        std::set<std::string> tags;
-        for (const auto* entry : table_list(root, "sta", {"pair", "layer", "edges", "plain_edges", "plain_reason",
-                                                          "plain_lengths_um", "train_lengths_um", "check_lengths_um",
-                                                          "ramp_2080_ps", "load_ff"}, where)) {
-            study.sta.push_back(read_sta(*entry, where + " [[sta]]"));
-            if (!tags.insert(pair_tag(study.sta.back().pair)).second)
-                throw Error(fmt::format("{}: two [[sta]] samples have the flavour tag {}, so their figures would share "
-                                        "names", where, pair_tag(study.sta.back().pair)));
-        }
+        for (const auto* entry : table_list(root, "sta", sta_keys, where))
+            study.sta.push_back(read_sta(*entry, study.corners, where + " [[sta]]"));
+        check_tags(study.sta, study.corners, "[[sta]]", where);
     }
     if (root.contains("derate")) {
-        std::set<std::string> tags;
-        for (const auto* entry : table_list(root, "derate", derate_keys, where)) {
-            study.derate.push_back(read_derate(*entry, where + " [[derate]]"));
-            if (!tags.insert(pair_tag(study.derate.back().pair)).second)
-                throw Error(fmt::format("{}: two [[derate]] samples have the flavour tag {}, so their figures would "
-                                        "share names", where, pair_tag(study.derate.back().pair)));
-        }
+        for (const auto* entry : table_list(root, "derate", derate_keys, where))
+            study.derate.push_back(read_derate(*entry, study.corners, where + " [[derate]]"));
+        check_tags(study.derate, study.corners, "[[derate]]", where);
     }
     if (const auto* table = root["liberty"].as_table())
         study.liberty = read_liberty_sweep(*table, file, where + " [liberty]");

@@ -77,6 +77,12 @@ struct CellSweep {
     std::vector<int> grid;        // table positions taken on both axes
 };
 
+// the Liberty that OpenSTA reads for a [[sta]] or [[derate]] block: the kit's at the corner, or Haloop's own that
+// haloop characterise wrote for the corner
+enum class LibertyFrom { kit, haloop };
+
+std::string liberty_name(LibertyFrom from);
+
 // OpenSTA against ngspice on the RC bus: pattern c on the plain SPEF, pattern a on the decoupled SPEF of
 // each victim edge, whose opposite-edge factor is fitted at the training lengths and judged at the check lengths
 struct StaSample {
@@ -90,6 +96,10 @@ struct StaSample {
     std::vector<double> check_lengths;
     double ramp_2080 = 48;  // ps
     double load = 2;        // fF
+    LibertyFrom liberty = LibertyFrom::kit;
+    std::vector<std::string> corners;  // empty for every corner of the study
+
+    bool runs_at(const std::string& corner) const;
 };
 
 // the late net derate of each edge's wire class (the layer, the pair's driver, the edge and the span of the
@@ -103,6 +113,10 @@ struct DerateSample {
     std::vector<double> check_lengths;
     double ramp_2080 = 48;  // ps
     double load = 2;        // fF
+    LibertyFrom liberty = LibertyFrom::kit;
+    std::vector<std::string> corners;  // empty for every corner of the study
+
+    bool runs_at(const std::string& corner) const;
 };
 
 // the threshold search on the bus's pattern b runs: the crossings of 1, of 1 + u and of each further level

@@ -112,7 +112,7 @@ TEST_CASE("pattern c may run fewer edges than pattern a, with a reason")
 TEST_CASE("the R pair's tables end at 368.64 fF and 320 ps, and the ramp gives 64 ps", "[pdk]")
 {
     auto source = study::kit_source("tt", std::nullopt);
-    auto limits = study::table_limits(source, {"BUFx10_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"});
+    auto limits = study::table_limits(source, study::LibertyFrom::kit, {"BUFx10_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"});
     REQUIRE(limits.max_capacitance == Approx(368.64));
     REQUIRE(limits.last_slew == Approx(320));
     const auto& header = study::liberty(source, "BUFx10_ASAP7_75t_R").header;
