@@ -55,6 +55,21 @@ void print(std::ostream& out, const std::string& name, double value)
 bool run_corner(const Study& study, const Source& source, const BenchOptions& options, std::ostream& out,
                 Figures& collected, report::CornerRun& record)
 {
+    // the blocks that run at this corner, and their Liberty read before any run, so that a missing or foreign file
+    // is refused with nothing run or printed
+    std::vector<StaSample> sta_blocks;
+    for (const auto& sample : study.sta)
+        if (sample.runs_at(source.corner.name)) {
+            table_limits(source, sample.liberty, sample.pair);
+            sta_blocks.push_back(sample);
+        }
+    std::vector<DerateSample> derate_blocks;
+    for (const auto& sample : study.derate)
+        if (sample.runs_at(source.corner.name)) {
+            table_limits(source, sample.liberty, sample.pair);
+            derate_blocks.push_back(sample);
+        }
+
     auto settings = pool_settings(options.jobs);
     bool ok = true;
     record.corner = source.corner.name;
@@ -167,14 +182,6 @@ bool run_corner(const Study& study, const Source& source, const BenchOptions& op
         }
     }
     auto views = std::filesystem::path("build") / study.name / source.corner.name;
-    std::vector<StaSample> sta_blocks;
-    for (const auto& sample : study.sta)
-        if (sample.runs_at(source.corner.name))
-            sta_blocks.push_back(sample);
-    std::vector<DerateSample> derate_blocks;
-    for (const auto& sample : study.derate)
-        if (sample.runs_at(source.corner.name))
-            derate_blocks.push_back(sample);
     std::string run_name;
     if (!sta_blocks.empty() || !derate_blocks.empty())
         run_name = fmt::format("{} at corner {}, {}", study.file.generic_string(), source.corner.name, commit_name());

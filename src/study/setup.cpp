@@ -106,7 +106,21 @@ Source signoff_source(std::optional<double> supply)
 {
     Source source;
     source.signoff = true;
-    source.corner = kit::corner(environment("SIGNOFF_CORNER"), supply);
+    auto corner = environment("SIGNOFF_CORNER");
+    auto given = environment("SIGNOFF_VDD");
+    double vdd = 0;
+    try {
+        size_t used = 0;
+        vdd = std::stod(given, &used);
+        if (used != given.size())
+            throw std::invalid_argument(given);
+    } catch (const std::logic_error&) {
+        throw Error(fmt::format("$SIGNOFF_VDD is '{}', not a voltage", given));
+    }
+    if (supply && std::abs(*supply - vdd) > 1e-9)
+        throw Error(fmt::format("the study's supply of corner {} is {} V, and signoff's $SIGNOFF_VDD is {} V", corner,
+                                *supply, vdd));
+    source.corner = kit::corner(corner, supply ? supply : std::optional<double>(vdd));
     source.supply = read_header(read_file(environment("SIGNOFF_HEADER")));
     source.netlist = environment("SIGNOFF_NETLIST");
     if (std::abs(source.supply.vdd - source.corner.vdd) > 1e-9)
@@ -180,7 +194,7 @@ const kit::Library& timing_liberty(const Source& source, LibertyFrom from, const
                                 "writes it from a study whose [liberty] holds {} (studies/ci-lib.toml, studies/lib.toml)",
                                 source.corner.name, file.string(), source.corner.name, cell));
     std::lock_guard<std::mutex> guard(lock);
-    auto key = file.string() + "|" + cell;
+    auto key = std::filesystem::absolute(file).string() + "|" + cell;
     auto found = libraries.find(key);
     if (found == libraries.end() || found->second.written != written) {
         Read read{written, kit::read_liberty(file, {})};

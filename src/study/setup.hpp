@@ -27,7 +27,8 @@ struct Source {
 
 Source kit_source(const std::string& corner, std::optional<double> supply);
 
-// $SIGNOFF_CORNER, $SIGNOFF_HEADER and $SIGNOFF_NETLIST
+// $SIGNOFF_CORNER, $SIGNOFF_VDD, $SIGNOFF_HEADER and $SIGNOFF_NETLIST; a supply that the study gives must be
+// $SIGNOFF_VDD, and the header's vdd the corner's
 Source signoff_source(std::optional<double> supply);
 bool under_signoff();
 

@@ -342,8 +342,6 @@ void read_block_liberty(const toml::table& table, const std::vector<std::string>
 {
     if (table.contains("corners")) {
         corners = list<std::string>(table, "corners", where);
-        if (corners.empty())
-            throw Error(fmt::format("{}: corners is empty; leave it out for every corner of the study", where));
         once(corners, "corners", where);
         for (const auto& corner : corners)
             if (std::find(study_corners.begin(), study_corners.end(), corner) == study_corners.end())

@@ -182,15 +182,16 @@ TEST_CASE("signoff's header supply may differ from the corner's by 1e-9 V and no
 {
     // lowv takes any positive supply, so the two values can sit exactly 1e-9 V apart: 2e-9 is twice 1e-9 in binary
     struct Environment {
-        Environment(const std::string& header)
+        Environment(const std::string& header, const std::string& vdd)
         {
             setenv("SIGNOFF_CORNER", "lowv", 1);
+            setenv("SIGNOFF_VDD", vdd.c_str(), 1);
             setenv("SIGNOFF_HEADER", header.c_str(), 1);
             setenv("SIGNOFF_NETLIST", "cells.sp", 1);
         }
         ~Environment()
         {
-            for (const char* name : {"SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"})
+            for (const char* name : {"SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"})
                 unsetenv(name);
         }
     };
@@ -199,15 +200,15 @@ TEST_CASE("signoff's header supply may differ from the corner's by 1e-9 V and no
     };
     REQUIRE(2e-9 - 1e-9 == 1e-9);
     {
-        Environment at_limit(header("2e-9"));
+        Environment at_limit(header("2e-9"), "1e-9");
         CHECK(study::signoff_source(1e-9).supply.vdd == 2e-9);
     }
     {
-        Environment past_limit(header("2.5e-9"));
+        Environment past_limit(header("2.5e-9"), "1e-9");
         CHECK_THROWS_WITH(study::signoff_source(1e-9), ContainsSubstring("signoff's header sets vdd = 2.5e-09 V"));
     }
     {
-        Environment below(header("0.4999"));
+        Environment below(header("0.4999"), "0.5");
         CHECK_THROWS_WITH(study::signoff_source(0.5), ContainsSubstring("and corner lowv is 0.5 V"));
     }
 }
