@@ -13,6 +13,7 @@
 #include "cases.hpp"
 #include "error.hpp"
 #include "scratch.hpp"
+#include "kit/liberty.hpp"
 #include "spice/pool.hpp"
 #include "sta/opensta.hpp"
 #include "sta/views.hpp"
@@ -280,4 +281,45 @@ TEST_CASE("a rising net derate of 1.1 lengthens the rising wire delay by a tenth
     REQUIRE(derated.path(Wave::rise).far_slew == Approx(rise.far_slew).epsilon(1e-6));
     REQUIRE(derated.path(Wave::fall).stage == Approx(base.path(Wave::fall).stage).epsilon(1e-6));
     REQUIRE(derated.path(Wave::fall).wire == Approx(base.path(Wave::fall).wire).epsilon(1e-6));
+}
+
+TEST_CASE("at lowv on Haloop's Liberty, OpenSTA's wire delay meets the Elmore delay of the SPEF at 500 um")
+{
+    // the views of the R pair at 0.50 V, timed with the committed lowv sample of Haloop's Liberty, which holds both cells
+    study::Source source = study::kit_source("lowv", 0.50);
+    auto driver = study::driver_use(source, "BUFx10_ASAP7_75t_R");
+    auto receiver = study::receiver_use(source, "NAND2xp5_ASAP7_75t_R");
+    auto window = bus::make_window(bus::Geometry{}, "m6");
+    auto file = fs::path(HALOOP_SOURCE_DIR) / "lib/samples/haloop_asap7_lowv_sample.lib";
+    auto library = kit::read_liberty(file, {"BUFx10_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"});
+    REQUIRE(library.header.nom_voltage == Approx(0.50));
+
+    const double length = 500;
+    auto ladder = wire::build_ladder(window.conductors, window.couplings, length, wire::letter_sections(length), false);
+    auto parasitics = sta::extract(window, ladder, driver, receiver);
+    ScratchPool scratch("haloop_sta_lowv");
+    sta::StaRun run;
+    run.liberty = {file};
+    run.verilog = scratch.path / "bus.v";
+    run.spef = scratch.path / "bus.spef";
+    run.sdc = scratch.path / "bus.sdc";
+    std::ofstream(run.verilog) << sta::verilog(window, driver, receiver);
+    std::ofstream(run.spef) << sta::spef(parasitics, {});
+    std::ofstream(run.sdc) << sta::base_sdc({64, 2, 10000});
+    auto report = sta::run_opensta(run, scratch.path / "run");
+    REQUIRE(report.warnings.empty());
+
+    // R (C / 2 + Cl) of the wire, 125 ohm and 120 fF at 500 um, with the receiver's pin of the lowv file; the
+    // driver's edge at 0.50 V is slower than at 0.70 V, so the 50 % wire delay nears Elmore at least as closely
+    double pin = library.cells.at("NAND2xp5_ASAP7_75t_R").pins.at("A").capacitance;
+    double elmore = 0.25 * length * (0.24 * length / 2 + pin) * 1e-3;
+    REQUIRE(elmore == Approx(7.56).margin(0.05));
+    for (auto edge : {Wave::rise, Wave::fall}) {
+        INFO(bus::wave_name(edge));
+        REQUIRE(std::abs(report.path(edge).wire / elmore - 1) < 0.10);
+    }
+    // the lowv stage is slower than tt's by the drive ratio's order, so the file read is the lowv one
+    RPair tt;
+    auto fast = sta::run_opensta(tt.views(scratch.path / "tt", tt.plain(length)), scratch.path / "tt_run");
+    REQUIRE(report.path(Wave::rise).stage > 1.4 * fast.path(Wave::rise).stage);
 }
