@@ -240,28 +240,40 @@ std::string convergence_report(const Study& study, const ConvergenceResult& resu
         std::string reason = choice.chosen == choice.count ? "every refinement within the limits" : choice.reason;
         out += fmt::format("| {} | {} | {} | {} |\n", spice::number(choice.length), choice.count, used, reason);
     }
-    out += fmt::format("\nThe 5 ps step moves delay by at most {:.2f} % and glitch by at most {:.2f} % against "
-                       "the shorter step, so it is {}.\n\n",
-                       result.step_delay_pct, result.step_glitch_pct,
-                       result.step_converged ? "kept" : "not converged");
+    bool glitches = std::find(sweep.patterns.begin(), sweep.patterns.end(), bus::Pattern::b) != sweep.patterns.end();
+    if (glitches)
+        out += fmt::format("\nThe 5 ps step moves delay by at most {:.2f} % and glitch by at most {:.2f} % against "
+                           "the shorter step, so it is {}.\n\n",
+                           result.step_delay_pct, result.step_glitch_pct,
+                           result.step_converged ? "kept" : "not converged");
+    else
+        out += fmt::format("\nThe 5 ps step moves delay by at most {:.2f} % against the shorter step, so it is {}. "
+                           "The study runs no pattern b, so no glitch was measured.\n\n",
+                           result.step_delay_pct, result.step_converged ? "kept" : "not converged");
 
     out += "## Noise ratio\n\n";
-    out += fmt::format("u = {:.5f} is the largest change of the noise ratio (RLC over RC glitch, pattern b) "
-                       "under any refinement.\n\n",
-                       result.u);
-    std::string head = "| corner | length (um) | edge | ratio |";
-    std::string rule = "|---|---|---|---|";
-    for (const auto& refinement : refinements) {
-        head += fmt::format(" {} |", heading(refinement));
-        rule += "---|";
-    }
-    out += head + "\n" + rule + "\n";
-    for (const auto& ratio : result.ratios) {
-        out += fmt::format("| {} | {} | {} | {:.5f} |", ratio.corner, spice::number(ratio.length),
-                           bus::wave_name(ratio.edge), ratio.ratio);
-        for (const auto& change : ratio.changes)
-            out += change ? fmt::format(" {:+.5f} |", *change) : " |";
-        out += "\n";
+    std::string head, rule;
+    if (!glitches) {
+        // no line starts with "u = ", so a noise study that names this report is refused for want of u
+        out += "The study runs no pattern b, so the noise ratio and its uncertainty u are not measured.\n";
+    } else {
+        out += fmt::format("u = {:.5f} is the largest change of the noise ratio (RLC over RC glitch, pattern b) "
+                           "under any refinement.\n\n",
+                           result.u);
+        head = "| corner | length (um) | edge | ratio |";
+        rule = "|---|---|---|---|";
+        for (const auto& refinement : refinements) {
+            head += fmt::format(" {} |", heading(refinement));
+            rule += "---|";
+        }
+        out += head + "\n" + rule + "\n";
+        for (const auto& ratio : result.ratios) {
+            out += fmt::format("| {} | {} | {} | {:.5f} |", ratio.corner, spice::number(ratio.length),
+                               bus::wave_name(ratio.edge), ratio.ratio);
+            for (const auto& change : ratio.changes)
+                out += change ? fmt::format(" {:+.5f} |", *change) : " |";
+            out += "\n";
+        }
     }
 
     out += "\n## Changes\n\n";

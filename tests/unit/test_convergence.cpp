@@ -4,14 +4,17 @@
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include "error.hpp"
 #include "report/report.hpp"
 #include "scratch.hpp"
 #include "study/convergence.hpp"
+#include "study/noise.hpp"
 #include "wire/ladder.hpp"
 
 using namespace haloop;
+using Catch::Matchers::ContainsSubstring;
 using Catch::Approx;
 
 namespace {
@@ -300,4 +303,26 @@ TEST_CASE("study files refuse a garbled convergence or checks table")
     auto checks = study::read_study(scratch("checks.toml", "corners = [\"tt\"]\n[checks]\nfrequency_ghz = 2\n"));
     REQUIRE(checks.checks->frequency == Approx(2e9));
     REQUIRE(checks.checks->length == 1000);
+}
+
+TEST_CASE("a study without pattern b reports no u and no glitch step, and a noise study can't read u from it")
+{
+    auto study = sample();
+    study.bus->patterns = {bus::Pattern::a};
+    auto result = study::converge(study, figures(study, [](auto&, auto&, auto&, int) { return 0.5; }));
+    auto text = study::convergence_report(study, result, "abc123", report::ngspice_name("ngspice-45"));
+    REQUIRE(text.find("The study runs no pattern b, so the noise ratio and its uncertainty u are not measured.") !=
+            std::string::npos);
+    REQUIRE(text.find("The study runs no pattern b, so no glitch was measured.") != std::string::npos);
+    REQUIRE(text.find("\nu = ") == std::string::npos);
+    REQUIRE(text.find("and glitch by at most") == std::string::npos);
+    REQUIRE_THROWS_WITH(study::read_uncertainty(text, "lowv-sweep"), ContainsSubstring("no line gives u"));
+
+    // with pattern b the report gives u as before
+    auto full = sample();
+    auto with_b = study::convergence_report(full, study::converge(full, figures(full, [](auto&, auto&, auto&, int) {
+                                                                        return 0.5;
+                                                                    })),
+                                            "abc123", report::ngspice_name("ngspice-45"));
+    REQUIRE(with_b.find("\nu = ") != std::string::npos);
 }
