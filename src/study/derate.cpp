@@ -65,7 +65,18 @@ bool resolved(const std::vector<double>& pushouts, double u)
         finite(pushout, "a pushout");
         least = std::min(least, std::abs(pushout));
     }
-    return least >= resolution_multiple * u;
+    return least >= resolution_multiple * u && !sign_change(pushouts);
+}
+
+bool sign_change(const std::vector<double>& pushouts)
+{
+    bool rising = false, falling = false;
+    for (double pushout : pushouts) {
+        finite(pushout, "a pushout");
+        rising = rising || pushout > 0;
+        falling = falling || pushout < 0;
+    }
+    return rising && falling;
 }
 
 double stage_bound_ratio(double sta, double spice)

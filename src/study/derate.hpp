@@ -13,9 +13,12 @@ double fit_derate(const std::vector<double>& wire, const std::vector<double>& pu
 // u, the largest move of a pushout under any refinement, from pairs of base and refined pushouts
 double pushout_uncertainty(const std::vector<std::pair<double, double>>& base_and_refined);
 
-// the smallest training pushout in magnitude must be at least 3u
+// the smallest training pushout in magnitude must be at least 3u, and every training pushout of one sign
 inline constexpr double resolution_multiple = 3;
 bool resolved(const std::vector<double>& pushouts, double u);
+
+// whether the training pushouts hold a positive and a negative value, so that one derate can't fit the class
+bool sign_change(const std::vector<double>& pushouts);
 
 // |STA - ngspice| over the larger of 5 % of the ngspice delay and 2 ps
 inline constexpr double stage_bound_fraction = 0.05;

@@ -54,6 +54,15 @@ bus::BusPoint derate_point(const DerateSample& sample, double length, bool induc
     return point;
 }
 
+// +0.0218 and -0.0324 ps
+std::string signed_list(const std::vector<double>& pushouts)
+{
+    std::string text;
+    for (size_t k = 0; k < pushouts.size(); ++k)
+        text += fmt::format("{}{:+.4f}", k == 0 ? "" : k + 1 == pushouts.size() ? " and " : ", ", pushouts[k]);
+    return text + " ps";
+}
+
 std::string edge_word(bus::Wave edge)
 {
     return edge == bus::Wave::rise ? "rising" : "falling";
@@ -208,7 +217,11 @@ DerateOutcome derate_pass(const DerateSample& sample, const Source& source, cons
             least = std::min(least, std::abs(pushout));
 
         out << "# " << class_line(class_name, edge, span, wire_class.derate, wire_class.u, pushouts, wires) << "\n";
-        if (!wire_class.resolved)
+        if (sign_change(pushouts))
+            out << fmt::format("# sign change: class {} {}: its training pushouts {} differ in sign, so no one derate "
+                               "fits it and it is left out of the derated SDC\n", class_name, edge_word(edge),
+                               signed_list(pushouts));
+        else if (!wire_class.resolved)
             out << fmt::format("# unresolved: class {} {}: its least training pushout {:.4f} ps is below 3u = "
                                "{:.4f} ps, so it is left out of the derated SDC\n", class_name, edge_word(edge), least,
                                resolution_multiple * wire_class.u);

@@ -373,3 +373,22 @@ TEST_CASE("two passes of the derate bench differ where a view or a figure differ
     garbled[0].second = std::nan("");
     CHECK(study::differing_figures(garbled, garbled).size() == 1);
 }
+
+TEST_CASE("a class whose training pushouts differ in sign is not resolved, in either order")
+{
+    const double u = 0.0058;
+    // the lowv rising class of the R pair at 500 and 700 um (studies/lowv-sweep.toml)
+    REQUIRE(study::sign_change({0.0218, -0.0324}));
+    REQUIRE(study::sign_change({-0.0324, 0.0218}));
+    REQUIRE(!study::resolved({0.0218, -0.0324}, u));
+    REQUIRE(!study::resolved({-0.0324, 0.0218}, u));
+    REQUIRE(study::sign_change({0.2, 0.3, -0.2}));
+    // one sign, or a zero beside one sign, is no change; the zero leaves the class unresolved by 3u
+    REQUIRE(!study::sign_change({0.0348, 0.0652}));
+    REQUIRE(!study::sign_change({-0.1514, -0.4072}));
+    REQUIRE(!study::sign_change({0.0, 0.2}));
+    REQUIRE(!study::resolved({0.0, 0.2}, u));
+    REQUIRE(study::resolved({0.0348, 0.0652}, u));
+    REQUIRE(study::resolved({-0.1514, -0.4072}, u));
+    REQUIRE_THROWS_AS(study::sign_change({0.2, std::numeric_limits<double>::quiet_NaN()}), Error);
+}
