@@ -388,9 +388,11 @@ CellSetup cell_setup(const study::Source& source, const study::LibertySweep& swe
     cell.arcs = shape.arcs;
     cell.netlist = study::cell_netlist(source, entry.name);
     auto where = fmt::format("{} [liberty] [[cell]] {}:", sweep.file.string(), entry.name);
-    cell.slews = merge(extend(shape.index.index_1, sweep.slew_to), entry.added_slews, where + " added_slew_ps");
-    cell.loads = merge(entry.driver ? extend(shape.index.index_2, sweep.driver_load_to) : shape.index.index_2,
-                       entry.added_loads, where + " added_load_ff");
+    const auto& corner = source.corner.name;
+    cell.slews = merge(extend(shape.index.index_1, sweep.slew_to_for(corner)), entry.added_slews,
+                       where + " added_slew_ps");
+    auto loads = entry.driver ? extend(shape.index.index_2, sweep.driver_load_to_for(corner)) : shape.index.index_2;
+    cell.loads = merge(loads, entry.added_loads, where + " added_load_ff");
     return cell;
 }
 

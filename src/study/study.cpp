@@ -415,13 +415,38 @@ bool plain_name(const std::string& name)
     return !name.empty() && name.front() != '.' && std::all_of(name.begin(), name.end(), allowed);
 }
 
-LibertySweep read_liberty_sweep(const toml::table& table, const std::filesystem::path& file, const std::string& where)
+// one number for every corner, or a table that gives each corner of the study and no other
+std::map<std::string, double> by_corner(const toml::table& table, const std::string& key, double fallback, double low,
+                                        double high, const std::vector<std::string>& corners, const std::string& where)
+{
+    std::map<std::string, double> out;
+    const auto* values = table[key].as_table();
+    if (!values) {
+        double value = number(table, key, fallback, low, high, where);
+        for (const auto& corner : corners)
+            out[corner] = value;
+        return out;
+    }
+    for (const auto& [name, value] : *values) {
+        std::string corner(name.str());
+        if (std::find(corners.begin(), corners.end(), corner) == corners.end())
+            throw Error(fmt::format("{}: {} names corner {}, which the study does not run", where, key, corner));
+        out[corner] = number(*values, corner, 0, low, high, where + " " + key);
+    }
+    for (const auto& corner : corners)
+        if (!out.count(corner))
+            throw Error(fmt::format("{}: {} gives no value for corner {}, which the study runs", where, key, corner));
+    return out;
+}
+
+LibertySweep read_liberty_sweep(const toml::table& table, const std::filesystem::path& file,
+                                const std::vector<std::string>& corners, const std::string& where)
 {
     known_keys(table, {"cell", "slew_to_ps", "driver_load_to_ff"}, where);
     LibertySweep sweep;
     sweep.file = file;
-    sweep.slew_to = number(table, "slew_to_ps", sweep.slew_to, 320, 20480, where);
-    sweep.driver_load_to = number(table, "driver_load_to_ff", sweep.driver_load_to, 10, 20000, where);
+    sweep.slew_to = by_corner(table, "slew_to_ps", 1280, 320, 20480, corners, where);
+    sweep.driver_load_to = by_corner(table, "driver_load_to_ff", 1500, 10, 20000, corners, where);
     std::set<std::string> names;
     for (const auto* entry : table_list(table, "cell", {"name", "driver", "added_slew_ps", "added_load_ff"}, where)) {
         LibertyCell cell;
@@ -484,6 +509,29 @@ bool Refinement::runs_at(const bus::BusPoint& point, const std::string& corner) 
     return runs_at(point.length) &&
            (edges.empty() || std::find(edges.begin(), edges.end(), point.edge) != edges.end()) &&
            (corners.empty() || std::find(corners.begin(), corners.end(), corner) != corners.end());
+}
+
+namespace {
+
+double corner_value(const std::map<std::string, double>& values, const std::string& corner, const std::string& key,
+                    const std::filesystem::path& file)
+{
+    auto found = values.find(corner);
+    if (found == values.end())
+        throw Error(fmt::format("{} [liberty]: {} gives no value for corner {}", file.string(), key, corner));
+    return found->second;
+}
+
+}  // namespace
+
+double LibertySweep::slew_to_for(const std::string& corner) const
+{
+    return corner_value(slew_to, corner, "slew_to_ps", file);
+}
+
+double LibertySweep::driver_load_to_for(const std::string& corner) const
+{
+    return corner_value(driver_load_to, corner, "driver_load_to_ff", file);
 }
 
 void check_corner(const Study& study, const std::optional<std::string>& corner)
@@ -602,7 +650,7 @@ Study read_study(const std::filesystem::path& file)
         }
     }
     if (const auto* table = root["liberty"].as_table())
-        study.liberty = read_liberty_sweep(*table, file, where + " [liberty]");
+        study.liberty = read_liberty_sweep(*table, file, study.corners, where + " [liberty]");
     if (!study.bus && !study.cells && !study.checks && study.sta.empty() && study.derate.empty() && !study.liberty)
         throw Error(fmt::format("{}: a study needs [bus], [cells], [checks], [[sta]], [[derate]] or [liberty]", where));
     return study;

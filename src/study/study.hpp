@@ -113,7 +113,8 @@ struct NoiseSweep {
 };
 
 // Haloop's own Liberty of the study's cells: each cell's grid is the kit's indices, the slew index doubled up to
-// slew_to and a driver's load index up to driver_load_to, with the points added by the midpoint rule
+// the corner's slew_to and a driver's load index up to the corner's driver_load_to, with the points added by the
+// midpoint rule
 struct LibertyCell {
     std::string name;
     bool driver = false;
@@ -124,8 +125,12 @@ struct LibertyCell {
 struct LibertySweep {
     std::filesystem::path file;  // the study file, which messages name
     std::vector<LibertyCell> cells;
-    double slew_to = 1280;         // ps
-    double driver_load_to = 1500;  // fF
+    std::map<std::string, double> slew_to;         // ps, by corner
+    std::map<std::string, double> driver_load_to;  // fF, by corner
+
+    // the limits of a corner; a corner that the study does not run is refused
+    double slew_to_for(const std::string& corner) const;
+    double driver_load_to_for(const std::string& corner) const;
 };
 
 struct Study {

@@ -552,6 +552,46 @@ TEST_CASE("lib characterise refuses a bad corner or added point before its first
     }
 }
 
+TEST_CASE("lib each corner's grid extends the kit's indices by doublings up to its own limits", "[lib][pdk]")
+{
+    auto study = sample_study("reach.toml", "[liberty]\nslew_to_ps = {tt = 2560, lowv = 5120}\n"
+                                            "driver_load_to_ff = {tt = 1500, lowv = 3000}\n"
+                                            "[[liberty.cell]]\nname = \"BUFx10_ASAP7_75t_R\"\ndriver = true\n"
+                                            "[[liberty.cell]]\nname = \"NAND2xp5_ASAP7_75t_R\"\n");
+    auto setups = lib::corner_setups(study, {});
+    REQUIRE(setups.size() == 2);
+    const std::vector<double> kit_slews = {5, 10, 20, 40, 80, 160, 320};
+    const std::vector<double> kit_loads = {5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64};
+    const std::vector<double> small_loads = {0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04};
+    auto with = [](std::vector<double> index, const std::vector<double>& more) {
+        index.insert(index.end(), more.begin(), more.end());
+        return index;
+    };
+
+    const auto& tt = setups[0];
+    REQUIRE(tt.corner == "tt");
+    REQUIRE(tt.cells.size() == 2);
+    for (const auto& cell : tt.cells)
+        CHECK(cell.slews == with(kit_slews, {640, 1280, 2560}));
+    CHECK(tt.cells[0].loads == with(kit_loads, {737.28, 1474.56}));
+    CHECK(tt.cells[1].loads == small_loads);
+
+    const auto& lowv = setups[1];
+    REQUIRE(lowv.corner == "lowv");
+    REQUIRE(lowv.cells.size() == 2);
+    for (const auto& cell : lowv.cells)
+        CHECK(cell.slews == with(kit_slews, {640, 1280, 2560, 5120}));
+    CHECK(lowv.cells[0].loads == with(kit_loads, {737.28, 1474.56, 2949.12}));
+    CHECK(lowv.cells[1].loads == small_loads);
+
+    // --corner keeps only that corner's grid
+    lib::CharacteriseOptions options;
+    options.corner = "lowv";
+    auto alone = lib::corner_setups(study, options);
+    REQUIRE(alone.size() == 1);
+    CHECK(alone[0].cells[0].slews.back() == 5120);
+}
+
 TEST_CASE("lib the committed samples give max_capacitance as the transition reach and max_transition as the last slew", "[lib]")
 {
     // hand values from the samples' own tables: in each the rising transition at the 1280 ps input slew is the

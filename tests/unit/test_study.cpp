@@ -2,6 +2,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <sstream>
 
 #include <catch2/catch_approx.hpp>
@@ -661,8 +662,8 @@ TEST_CASE("the liberty section gives each cell, its role and its added points")
     auto good = read("lib.toml", "[[liberty.cell]]\nname = \"BUFx10_ASAP7_75t_R\"\ndriver = true\nadded_load_ff = [17.28]\n"
                                  "[[liberty.cell]]\nname = \"NAND2xp5_ASAP7_75t_R\"\nadded_slew_ps = [15, 30]\n");
     REQUIRE(good.liberty->cells.size() == 2);
-    CHECK(good.liberty->slew_to == 640);
-    CHECK(good.liberty->driver_load_to == 1500);
+    CHECK(good.liberty->slew_to_for("tt") == 640);
+    CHECK(good.liberty->driver_load_to_for("tt") == 1500);
     CHECK(good.liberty->cells[0].driver);
     CHECK(good.liberty->cells[0].added_loads == std::vector<double>{17.28});
     CHECK_FALSE(good.liberty->cells[1].driver);
@@ -677,6 +678,83 @@ TEST_CASE("the liberty section gives each cell, its role and its added points")
     CHECK_THROWS_WITH(read("key.toml", "[[liberty.cell]]\nname = \"A\"\nwhen = \"B\"\n"), ContainsSubstring("unknown key when"));
     CHECK_THROWS_WITH(read("role.toml", "[[liberty.cell]]\nname = \"A\"\ndriver = \"yes\"\n"),
                       ContainsSubstring("driver must be true or false"));
+}
+
+TEST_CASE("the liberty limits take one number for every corner or a table by corner")
+{
+    const std::string head = "corners = [\"tt\", \"lowv\"]\nsupply_v = {lowv = 0.50}\n[liberty]\n";
+    const std::string cell = "[[liberty.cell]]\nname = \"BUFx10_ASAP7_75t_R\"\ndriver = true\n";
+    auto read = [&](const std::string& name, const std::string& limits) {
+        return study::read_study(scratch(name, head + limits + cell));
+    };
+    auto refused = [&](const std::string& name, const std::string& limits) {
+        try {
+            read(name, limits);
+        } catch (const Error& error) {
+            return std::string(error.what());
+        }
+        return std::string("no refusal");
+    };
+    auto where = [](const std::string& name) {
+        return (std::filesystem::temp_directory_path() / "haloop-test-study" / name).string() + " [liberty]";
+    };
+    using ByCorner = std::map<std::string, double>;
+
+    // scalar form and defaults
+    auto scalar = read("scalar.toml", "slew_to_ps = 640\ndriver_load_to_ff = 700\n");
+    CHECK(scalar.liberty->slew_to == ByCorner{{"tt", 640}, {"lowv", 640}});
+    CHECK(scalar.liberty->driver_load_to == ByCorner{{"tt", 700}, {"lowv", 700}});
+    auto defaults = read("defaults.toml", "");
+    CHECK(defaults.liberty->slew_to == ByCorner{{"tt", 1280}, {"lowv", 1280}});
+    CHECK(defaults.liberty->driver_load_to == ByCorner{{"tt", 1500}, {"lowv", 1500}});
+
+    // table form, each corner its own value
+    auto table = read("table.toml", "slew_to_ps = {tt = 2560, lowv = 5120}\n"
+                                    "driver_load_to_ff = {lowv = 3000, tt = 1500}\n");
+    CHECK(table.liberty->slew_to_for("tt") == 2560);
+    CHECK(table.liberty->slew_to_for("lowv") == 5120);
+    CHECK(table.liberty->driver_load_to_for("tt") == 1500);
+    CHECK(table.liberty->driver_load_to_for("lowv") == 3000);
+    CHECK_THROWS_WITH(table.liberty->slew_to_for("ss"),
+                      where("table.toml") + ": slew_to_ps gives no value for corner ss");
+    CHECK_THROWS_WITH(table.liberty->driver_load_to_for("ss"),
+                      where("table.toml") + ": driver_load_to_ff gives no value for corner ss");
+
+    // a corner missing or foreign
+    CHECK(refused("missing.toml", "slew_to_ps = {tt = 2560}\n") ==
+          where("missing.toml") + ": slew_to_ps gives no value for corner lowv, which the study runs");
+    CHECK(refused("empty.toml", "driver_load_to_ff = {}\n") ==
+          where("empty.toml") + ": driver_load_to_ff gives no value for corner tt, which the study runs");
+    CHECK(refused("foreign.toml", "slew_to_ps = {tt = 2560, lowv = 5120, ss = 5120}\n") ==
+          where("foreign.toml") + ": slew_to_ps names corner ss, which the study does not run");
+    CHECK(refused("stranger.toml", "driver_load_to_ff = {tt = 1500, lowv = 3000, nokit = 3000}\n") ==
+          where("stranger.toml") + ": driver_load_to_ff names corner nokit, which the study does not run");
+
+    // garbled values
+    CHECK(refused("text.toml", "slew_to_ps = {tt = \"2560\", lowv = 5120}\n") ==
+          where("text.toml") + " slew_to_ps: tt must be a number");
+    CHECK(refused("list.toml", "slew_to_ps = [2560, 5120]\n") == where("list.toml") + ": slew_to_ps must be a number");
+
+    // each limit holds, and a value just past it is refused, in both forms
+    CHECK(refused("limits.toml", "slew_to_ps = {tt = 320, lowv = 20480}\n"
+                                 "driver_load_to_ff = {tt = 10, lowv = 20000}\n") == "no refusal");
+    CHECK(refused("limits_scalar.toml", "slew_to_ps = 20480\ndriver_load_to_ff = 10\n") == "no refusal");
+    CHECK(refused("slew_low.toml", "slew_to_ps = {tt = 319.9, lowv = 5120}\n") ==
+          where("slew_low.toml") + " slew_to_ps: tt = 319.9 is out of range [320, 20480]");
+    CHECK(refused("slew_high.toml", "slew_to_ps = {tt = 2560, lowv = 20480.1}\n") ==
+          where("slew_high.toml") + " slew_to_ps: lowv = 20480.1 is out of range [320, 20480]");
+    CHECK(refused("load_low.toml", "driver_load_to_ff = {tt = 9.9, lowv = 3000}\n") ==
+          where("load_low.toml") + " driver_load_to_ff: tt = 9.9 is out of range [10, 20000]");
+    CHECK(refused("load_high.toml", "driver_load_to_ff = {tt = 1500, lowv = 20000.1}\n") ==
+          where("load_high.toml") + " driver_load_to_ff: lowv = 20000.1 is out of range [10, 20000]");
+    CHECK(refused("scalar_slew_low.toml", "slew_to_ps = 319.9\n") ==
+          where("scalar_slew_low.toml") + ": slew_to_ps = 319.9 is out of range [320, 20480]");
+    CHECK(refused("scalar_slew_high.toml", "slew_to_ps = 20480.1\n") ==
+          where("scalar_slew_high.toml") + ": slew_to_ps = 20480.1 is out of range [320, 20480]");
+    CHECK(refused("scalar_load_low.toml", "driver_load_to_ff = 9.9\n") ==
+          where("scalar_load_low.toml") + ": driver_load_to_ff = 9.9 is out of range [10, 20000]");
+    CHECK(refused("scalar_load_high.toml", "driver_load_to_ff = 20000.1\n") ==
+          where("scalar_load_high.toml") + ": driver_load_to_ff = 20000.1 is out of range [10, 20000]");
 }
 
 TEST_CASE("run, plan and bench refuse a study of Haloop's own Liberty alone")
