@@ -1049,11 +1049,11 @@ The study's name becomes a folder under build/, so it must be a plain file name.
      - none
    * - [liberty]
      - ``slew_to_ps``
-     - the slew index is doubled from the kit's last entry up to this, 320 to 20480 ps
+     - the slew index is doubled from the kit's last entry up to this, 320 to 20480 ps, as one number or as a table by corner
      - 1280
    * - [liberty]
      - ``driver_load_to_ff``
-     - a driver's load index is doubled from the kit's last entry up to this, 10 to 20000 fF
+     - a driver's load index is doubled from the kit's last entry up to this, 10 to 20000 fF, as one number or as a table by corner
      - 1500
    * - [[liberty.cell]]
      - ``name``
@@ -1718,7 +1718,11 @@ Areas, pg_pin groups, pin directions, functions, related supply pins, ``when`` c
    * - lu_table_template
      - one for each grid, named by its size (delay_template_9x9); every table also states its indices
 
-Each grid starts from the kit's own indices of the cell. The slew index is doubled from 320 ps up to ``slew_to_ps`` (1280 ps), and the load index of a driver is doubled from its last entry up to ``driver_load_to_ff`` (1474.56 fF for BUFx10_ASAP7_75t_R and INVx8_ASAP7_75t_L, below the 1.5 pF of the study files). Points that the midpoint rule adds are merged in from ``added_slew_ps`` and ``added_load_ff``. Each list must rise and hold every point once, as a finite positive number inside the extended index and on none of its entries, and any other list is refused naming the file, the cell and the key. max_transition of an input is the last slew index, so OpenSTA flags a slower edge.
+Each grid starts from the kit's own indices of the cell. The slew index is doubled from 320 ps up to ``slew_to_ps``, and the load index of a driver is doubled from its last entry up to ``driver_load_to_ff``. Each key takes one number for every corner or a table by corner (``slew_to_ps = {tt = 2560, lowv = 5120}``). A table must give every corner of the study and no other, and a missing corner, a corner that the study does not run and a value out of range are refused naming the key and the corner.
+
+studies/ci-lib.toml gives 1280 ps and 1.5 pF at both of its corners, so its slew index ends at 1280 ps and the load index of BUFx10_ASAP7_75t_R and INVx8_ASAP7_75t_L at 1474.56 fF. studies/lib.toml extends the slew index until it covers the far-end slew that OpenSTA reads at 3000 um, where the last length band of the wire classes ends. There ngspice gives the rising far end of pattern a 1438 ps at tt and 1892 ps at ss (report "Convergence of the wire model", ``haloop run studies/convergence.toml`` at commit e557362), and OpenSTA reads the far-end slew of pattern a up to 34 % slower (section "OpenSTA against ngspice"). With the tenth of headroom of the table-range rule the index therefore ends at 2560 ps at tt and ff and at 5120 ps at ss. No committed run gives the far end at 3000 um at lowv, and lowv ends at 5120 ps as ss does, because its driver is 1.788 times slower than at tt (section "Run window"). max_capacitance is the transition reach at the last slew index (below), which for BUFx10_ASAP7_75t_R at tt is already 1298.71 fF with a last slew of 1280 ps, so the drivers' load index of studies/lib.toml is doubled once more, to 2949.12 fF (``driver_load_to_ff = 3000``), so that at the longer slews max_capacitance is set by the transition reach and not cut at 1474.56 fF.
+
+Points that the midpoint rule adds are merged in from ``added_slew_ps`` and ``added_load_ff``. Each list must rise and hold every point once, as a finite positive number inside the extended index and on none of its entries, and any other list is refused naming the file, the cell and the key. max_transition of an input is the last slew index, so OpenSTA flags a slower edge.
 
 max_capacitance of an output is the largest load at which no rise_transition or fall_transition entry of the pin, at any arc and any input slew of the index, exceeds the library's max_transition. Along each slew's row the writer finds the first load where the row passes max_transition, interpolates linearly between it and the load before it, and takes the least of these loads over all rows. A heavier load would give an output edge slower than any input of the library accepts, so OpenSTA flags it. Where no entry passes max_transition, max_capacitance is the last load index. An output whose entry at the first load already passes it has no legal load and is refused with the cell and pin named. The rule reads only the written tables and adds no run.
 
