@@ -20,6 +20,25 @@
 
 namespace haloop::lib {
 
+Estimate kit_estimate(const kit::TimingArc& arc, double slew, double load)
+{
+    Estimate out;
+    double rise_slew = arc.rise_transition.at(slew, load), fall_slew = arc.fall_transition.at(slew, load);
+    double rise = std::max(arc.cell_rise.at(slew, load), 0.0) + rise_slew;
+    double fall = std::max(arc.cell_fall.at(slew, load), 0.0) + fall_slew;
+    out.time = std::max(rise, fall);
+    if (!(rise_slew > 0) && !(fall_slew > 0))
+        throw Error(fmt::format("the kit's tables extrapolated to {:g} ps and {:g} fF give no output slew above zero, "
+                                "so they set no time step", slew, load));
+    if (!(rise_slew > 0))
+        out.slew = fall_slew;
+    else if (!(fall_slew > 0))
+        out.slew = rise_slew;
+    else
+        out.slew = std::min(rise_slew, fall_slew);
+    return out;
+}
+
 void check_bus_ratio(const std::string& cell, double vdd, double slew, double load, double ratio)
 {
     bool same_point = cell == lowv_ratio_cell && std::abs(vdd - study::lowv_ratio_supply) < 1e-9 &&
@@ -60,26 +79,15 @@ std::string number_tag(double value)
     return text;
 }
 
-// the kit's delay and slew of an arc at a point, the larger edge's, at the kit's own corner
-struct Estimate {
-    double time = 0;  // ps, delay and slew
-    double slew = 0;  // ps, the faster output edge's
-};
-
-Estimate kit_estimate(const kit::TimingArc& arc, double slew, double load)
-{
-    Estimate out;
-    double rise = std::max(arc.cell_rise.at(slew, load), 0.0) + arc.rise_transition.at(slew, load);
-    double fall = std::max(arc.cell_fall.at(slew, load), 0.0) + arc.fall_transition.at(slew, load);
-    out.time = std::max(rise, fall);
-    out.slew = std::min(arc.rise_transition.at(slew, load), arc.fall_transition.at(slew, load));
-    return out;
-}
-
 ArcRun plan_run(const CellSetup& cell, const kit::TimingArc& estimate_arc, double slew, double load, double ratio,
                 double factor)
 {
-    auto estimate = kit_estimate(estimate_arc, slew, load);
+    Estimate estimate;
+    try {
+        estimate = kit_estimate(estimate_arc, slew, load);
+    } catch (const Error& error) {
+        throw Error(fmt::format("{} from {}: {}", cell.name, estimate_arc.related_pin, error.what()));
+    }
     ArcRun run;
     run.slew = slew;
     run.load = load;

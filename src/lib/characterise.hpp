@@ -66,6 +66,14 @@ struct CornerSetup {
 };
 std::vector<CornerSetup> corner_setups(const study::Study& study, const CharacteriseOptions& options);
 
+// the kit's delay and slew of an arc at a point, at the kit's own corner; far past the kit's tables the bilinear
+// extrapolation can give an edge a slew below zero, and that edge then sets no time step
+struct Estimate {
+    double time = 0;  // ps, delay and slew, the larger edge's
+    double slew = 0;  // ps, the faster output edge's
+};
+Estimate kit_estimate(const kit::TimingArc& arc, double slew, double load);
+
 // the bus window at lowv takes its drive ratio from this run of the characteriser (study::lowv_drive_ratio); where a
 // run measures that very point, a ratio more than 0.0005 away from it is refused, because the windows would then rest
 // on a figure that the models no longer give

@@ -135,6 +135,45 @@ TEST_CASE("lib misses name the probe and the table, and the points they add", "[
     }
 }
 
+TEST_CASE("lib the kit's estimate leaves out an edge whose extrapolated slew is not above zero", "[lib]")
+{
+    // over slews of 5 and 25 ps and loads of 1 and 3 fF; the bent table extrapolates to -90 ps at 105 ps and 11 fF,
+    // the flat one to 110 ps
+    const kit::Table bent = {{5, 25}, {1, 3}, {{10, 20}, {30, 30}}};
+    const kit::Table flat = {{5, 25}, {1, 3}, {{10, 20}, {20, 30}}};
+    const kit::Table delay = {{5, 25}, {1, 3}, {{1, 1}, {1, 1}}};
+    auto arc = [&](const kit::Table& rise, const kit::Table& fall) {
+        kit::TimingArc out;
+        out.related_pin = "A";
+        out.cell_rise = delay;
+        out.cell_fall = delay;
+        out.rise_transition = rise;
+        out.fall_transition = fall;
+        return out;
+    };
+
+    // inside the table the faster edge, in either order
+    CHECK(lib::kit_estimate(arc(bent, flat), 25, 1).slew == Approx(20));
+    CHECK(lib::kit_estimate(arc(flat, bent), 25, 1).slew == Approx(20));
+    CHECK(lib::kit_estimate(arc(bent, flat), 25, 1).time == Approx(31));
+
+    // far past it the edge below zero is left out, in either order
+    CHECK(bent.at(105, 11) == Approx(-90));
+    CHECK(lib::kit_estimate(arc(bent, flat), 105, 11).slew == Approx(110));
+    CHECK(lib::kit_estimate(arc(flat, bent), 105, 11).slew == Approx(110));
+    CHECK(lib::kit_estimate(arc(bent, flat), 105, 11).time == Approx(111));
+
+    // an edge at zero is left out, and one just above it is kept
+    const kit::Table touching = {{5, 25}, {1, 3}, {{0, 20}, {0, 30}}};
+    const kit::Table above = {{5, 25}, {1, 3}, {{0.01, 20}, {0.01, 30}}};
+    CHECK(lib::kit_estimate(arc(touching, flat), 5, 1).slew == Approx(10));
+    CHECK(lib::kit_estimate(arc(above, flat), 5, 1).slew == Approx(0.01));
+    CHECK_THROWS_WITH(lib::kit_estimate(arc(bent, bent), 105, 11),
+                      "the kit's tables extrapolated to 105 ps and 11 fF give no output slew above zero, so they set "
+                      "no time step");
+    CHECK_THROWS_WITH(lib::kit_estimate(arc(touching, touching), 5, 1), ContainsSubstring("no output slew above zero"));
+}
+
 TEST_CASE("lib index extension and added points", "[lib]")
 {
     CHECK(lib::extend({5, 10, 20, 40, 80, 160, 320}, 1280) ==
