@@ -1128,7 +1128,7 @@ Corner names are checked when a corner is used. A length below the shortest lega
      - 288 arc runs and 8 leakage runs, and 2 runs for the lowv window ratio
    * - studies/lib.toml
      - Haloop's own Liberty of the six study cells at tt, ff, ss and lowv, outside CI
-     - 1334 arc runs and 22 leakage runs, and 2 runs for the lowv window ratio
+     - 1498 arc runs at tt and ff and 1635 at lowv, 22 leakage runs a corner, and 2 runs for the lowv window ratio
 
 Commands
 --------
@@ -1720,7 +1720,7 @@ Areas, pg_pin groups, pin directions, functions, related supply pins, ``when`` c
 
 Each grid starts from the kit's own indices of the cell. The slew index is doubled from 320 ps up to ``slew_to_ps``, and the load index of a driver is doubled from its last entry up to ``driver_load_to_ff``. Each key takes one number for every corner or a table by corner (``slew_to_ps = {tt = 2560, lowv = 5120}``). A table must give every corner of the study and no other, and a missing corner, a corner that the study does not run and a value out of range are refused naming the key and the corner.
 
-studies/ci-lib.toml gives 1280 ps and 1.5 pF at both of its corners, so its slew index ends at 1280 ps and the load index of BUFx10_ASAP7_75t_R and INVx8_ASAP7_75t_L at 1474.56 fF. studies/lib.toml extends the slew index until it covers the far-end slew that OpenSTA reads at 3000 um, where the last length band of the wire classes ends. There ngspice gives the rising far end of pattern a 1438 ps at tt and 1892 ps at ss (report "Convergence of the wire model", ``haloop run studies/convergence.toml`` at commit e557362), and OpenSTA reads the far-end slew of pattern a up to 34 % slower (section "OpenSTA against ngspice"). With the tenth of headroom of the table-range rule the index therefore ends at 2560 ps at tt and ff and at 5120 ps at ss. No committed run gives the far end at 3000 um at lowv, and lowv ends at 5120 ps as ss does, because its driver is 1.788 times slower than at tt (section "Run window"). max_capacitance is the transition reach at the last slew index (below), which for BUFx10_ASAP7_75t_R at tt is already 1298.71 fF with a last slew of 1280 ps, so the drivers' load index of studies/lib.toml is doubled once more, to 2949.12 fF (``driver_load_to_ff = 3000``), so that at the longer slews max_capacitance is set by the transition reach and not cut at 1474.56 fF.
+studies/ci-lib.toml gives 1280 ps and 1.5 pF at both of its corners, so its slew index ends at 1280 ps and the load index of BUFx10_ASAP7_75t_R and INVx8_ASAP7_75t_L at 1474.56 fF. studies/lib.toml extends the slew index until it covers the far-end slew that OpenSTA reads at 3000 um, where the last length band of the wire classes ends. There ngspice gives the rising far end of pattern a 1438 ps at tt and 1892 ps at ss (report "Convergence of the wire model", ``haloop run studies/convergence.toml`` at commit e557362), and OpenSTA reads the far-end slew of pattern a up to 34 % slower (section "OpenSTA against ngspice"). With the tenth of headroom of the table-range rule the index therefore ends at 2560 ps at tt and ff and at 5120 ps at ss. No committed run gives the far end at 3000 um at lowv, and lowv ends at 5120 ps as ss does, because its driver is 1.788 times slower than at tt (section "Run window"). max_capacitance is the transition reach at the last slew index (below), which for BUFx10_ASAP7_75t_R at tt is already 1298.71 fF with a last slew of 1280 ps, so the drivers' load index of studies/lib.toml is doubled once more, to 2949.12 fF (``driver_load_to_ff = 3000``). That is about twice the load of a 3000 um wire at 0.38 fF/um. Where the transition reach passes it, max_capacitance is the last load index.
 
 Points that the midpoint rule adds are merged in from ``added_slew_ps`` and ``added_load_ff``. Each list must rise and hold every point once, as a finite positive number inside the extended index and on none of its entries, and any other list is refused naming the file, the cell and the key. max_transition of an input is the last slew index, so OpenSTA flags a slower edge.
 
@@ -1747,7 +1747,7 @@ In each driver the rising transition at the 1280 ps input slew passes max_transi
 Tables
 ~~~~~~
 
-Each run drives the cell on a lumped load with a straight input ramp of slew / 0.8 (10 to 90 %), the waveform that signoff uses when a library states no driver waveform. The input first rises and then falls, so one run gives both output edges of an arc. The side inputs are held at the levels that the timing group's ``when`` allows, one run for each allowed side state, and each table entry takes the slowest state's delay and that state's slew, as signoff demands. cell_rise, cell_fall, rise_transition and fall_transition are written for every timing group of the kit. The deck is templates/cell.sp with gear integration and the tolerances of signoff's own runs (reltol 1e-3, chgtol 1e-16, trtol 0.15). With ngspice's default method, and with plain gear, a NAND2xp5_ASAP7_75t_R stack node stopped the run with "Timestep too small" at the start of the input ramp at 0.50 V. The largest time step is 1/25 of the kit's faster output slew at the point, between 0.1 and 10 ps, because a 5 ps step measured a 22 ps slew 1 ps long. Far past the kit's tables the bilinear extrapolation can give an edge a slew below zero, and that edge is then left out of the step. The kit's TT table gives INVx8_ASAP7_75t_L a rising slew of -595.31 ps at 5120 ps and 2949.12 fF, and with the step at its 0.1 ps floor the run of that point at lowv passed the bound of 97,840 time points at 9.8 ns of its 90 ns run (``haloop characterise studies/lib.toml -j 2 --corner lowv`` at commit 5eed198). A point where no edge's slew is above zero is refused with the cell and pin named.
+Each run drives the cell on a lumped load with a straight input ramp of slew / 0.8 (10 to 90 %), the waveform that signoff uses when a library states no driver waveform. The input first rises and then falls, so one run gives both output edges of an arc. The side inputs are held at the levels that the timing group's ``when`` allows, one run for each allowed side state, and each table entry takes the slowest state's delay and that state's slew, as signoff demands. cell_rise, cell_fall, rise_transition and fall_transition are written for every timing group of the kit. The deck is templates/cell.sp with gear integration and the tolerances of signoff's own runs (reltol 1e-3, chgtol 1e-16, trtol 0.15). With ngspice's default method, and with plain gear, a NAND2xp5_ASAP7_75t_R stack node stopped the run with "Timestep too small" at the start of the input ramp at 0.50 V. The largest time step is 1/25 of the kit's faster output slew at the point, between 0.1 and 10 ps, because a 5 ps step measured a 22 ps slew 1 ps long. Far past the kit's tables the bilinear extrapolation can give an edge a slew below zero, and that edge is then left out of the step. The kit's TT table gives INVx8_ASAP7_75t_L a rising slew of -595.31 ps at 5120 ps and 2949.12 fF, and with the step at its 0.1 ps floor the run of that point at lowv passed the bound of 97,840 time points at 9.8 ns of its 90 ns run (``haloop characterise studies/lib.toml -j 2 --corner lowv`` at commit 5eed198). A point where no edge's slew is above zero is refused with the cell and pin named. The kit's SS table gives INVx8_ASAP7_75t_L -674.3 ps rising and -97.0 ps falling at 5120 ps and 2949.12 fF, so ``haloop characterise studies/lib.toml --corner ss`` is refused at commit 486030e before any run, and the full library has no ss file.
 
 .. list-table:: Measures of an arc run, for each half of the window
    :header-rows: 1
@@ -1770,7 +1770,7 @@ Pin capacitance is the charge over the swing, rise_capacitance from the rising h
 Run window
 ~~~~~~~~~~
 
-Each half of a run lasts a window from the start of its input ramp. The estimate is the ramp plus twice the kit's delay and slew at the point, the larger edge's, where the kit's table is extrapolated past its last index. A run is accepted once, in both halves, the output lies within 1 % of the supply from its final rail and the supply current has stopped moving, changing by at most 1 % of its peak in that half over the last tenth of the window. The current settles on the leakage rather than on zero, and at ss the leakage of INVx8_ASAP7_75t_L stayed above 1 % of the peak of its falling edge in every window, so a rule of 1 % of the peak alone failed that cell. Passing the 90 % threshold is not enough, because the last 10 % of C V^2 (18 fJ at 368.64 fF and 0.70 V) would then be missing from the supply charge. A run that has not settled, or whose output has not crossed a threshold, runs again with its window doubled, at most three times, and a run still not settled after the third doubling fails with its point named. A run that ngspice stops fails at once. lowv has no kit table of its own, so its estimates are those of tt times the ratio of delay plus slew, both edges, of one run of BUFx10_ASAP7_75t_R at 80 ps and 92.16 fF at lowv and at tt, each with a window of ten times the kit's delay and slew. The command prints the ratio on a comment line (``# window estimates at lowv are tt's times ...``), and ``haloop characterise studies/ci-lib.toml -j 2`` at commit ba17581, run from an empty cache, gave 1.788.
+Each half of a run lasts a window from the start of its input ramp. The estimate is the ramp plus twice the kit's delay and slew at the point, the larger edge's, where the kit's table is extrapolated past its last index. A run is accepted once, in both halves, the output lies within 1 % of the supply from its final rail and the supply current has stopped moving, changing by at most 1 % of its peak in that half over the last tenth of the window. The current settles on the leakage rather than on zero, and at ss the leakage of INVx8_ASAP7_75t_L stayed above 1 % of the peak of its falling edge in every window, so a rule of 1 % of the peak alone failed that cell. Passing the 90 % threshold is not enough, because the last 10 % of C V^2 (18 fJ at 368.64 fF and 0.70 V) would then be missing from the supply charge. A run that has not settled, or whose output has not crossed a threshold, runs again with its window doubled, at most three times, and a run still not settled after the third doubling fails with its point named. A run that ngspice stops fails at once. lowv has no kit table of its own, so its estimates are those of tt times the ratio of delay plus slew, both edges, of one run of the study's first cell at the middle point of its grid at lowv and at tt, each with a window of ten times the kit's delay and slew. The command prints the ratio on a comment line (``# window estimates at lowv are tt's times ...``). In studies/ci-lib.toml that point is BUFx10_ASAP7_75t_R at 80 ps and 92.16 fF, and ``haloop characterise studies/ci-lib.toml -j 2`` at commit ba17581, run from an empty cache, gave 1.788. The longer index of studies/lib.toml moves the middle to 160 ps and 184.32 fF, where ``haloop characterise studies/lib.toml -j 2 --corner lowv`` at commit 486030e gave 1.805. The check of the bus window's 1.788 runs only where the ratio run measures 80 ps and 92.16 fF, so it is made by the CI sample and not by the full library.
 
 In the CI run of commit 9847110, on two cores from an empty cache, every one of the 288 arc runs of each corner settled in its first window. The run of BUFx10_ASAP7_75t_R at 320 ps and 368.64 fF took 0.48 s for both edges at tt with two workers, where the cells bench's window of ten times the kit's delay and slew with a 1 ps step took 5.33 s for the rising and 2.49 s for the falling edge, also with two workers. The whole sample, 576 arc runs, 16 leakage runs and the 2 runs of the lowv ratio, took 92 s (44 s at tt and 48 s at lowv), and its 578 transient runs 176 s of ngspice time.
 
@@ -1779,7 +1779,7 @@ Midpoint rule
 
 ``haloop characterise STUDY --refine`` also runs every edge midpoint and every cell centre of each grid and compares each with the bilinear interpolation of the table there, the same interpolation that OpenSTA uses. An entry misses where the two differ by more than 5 % of the ngspice value or 2 ps, whichever is more, the bound of signoff's arcs check. A missed edge midpoint adds that midpoint to its own axis, and a missed centre whose four edges pass adds its midpoint to both axes, because at the centre the errors of both axes add. The command prints every miss and the points to add, writes no Liberty and exits with status 1 while any point is called for. The added points are copied into the study file, so that CI characterises a fixed grid.
 
-In the run of ``haloop characterise studies/ci-lib.toml --refine`` at commit 551620d (1020 runs at each corner, 164 s with six workers), and again at commit 2c750cc with today's settle rule (89 s with seven workers), no probe missed at tt or at lowv, so the sample adds no point to the kit's indices and their extension. The refinement of studies/lib.toml at commit 2c750cc (3995 arc runs at each corner, 7.1 minutes with seven workers) missed at three probes, all of AOI21xp5_ASAP7_75t_SL: the falling slew from B at 120 ps and 0.36 fF (-6.67 % at tt, -5.76 % at ss) and at the centre beside it, and the falling delay from A2 at the centre at 960 ps and 8.64 fF at ff (37.28 ps in the table against 39.29 ps, -5.11 %). The points 120 and 960 ps and 8.64 fF were added to that cell, and a second refinement at commit 9b6586a found no miss at any corner. The written files hold 1334 arc runs a corner.
+In the run of ``haloop characterise studies/ci-lib.toml --refine`` at commit 551620d (1020 runs at each corner, 164 s with six workers), and again at commit 2c750cc with today's settle rule (89 s with seven workers), no probe missed at tt or at lowv, so the sample adds no point to the kit's indices and their extension. The refinement of studies/lib.toml at commit 2c750cc (3995 arc runs at each corner, 7.1 minutes with seven workers) missed at three probes, all of AOI21xp5_ASAP7_75t_SL: the falling slew from B at 120 ps and 0.36 fF (-6.67 % at tt, -5.76 % at ss) and at the centre beside it, and the falling delay from A2 at the centre at 960 ps and 8.64 fF at ff (37.28 ps in the table against 39.29 ps, -5.11 %). The points 120 and 960 ps and 8.64 fF were added to that cell, and a second refinement at commit 9b6586a found no miss at any corner. The written files held 1334 arc runs a corner. The index of studies/lib.toml has since been extended to 2560 ps at tt and ff, 5120 ps at ss and lowv and 2949.12 fF for the drivers, and the grid cells past 1280 ps and 1474.56 fF have not been refined.
 
 Sign-off of the library
 ~~~~~~~~~~~~~~~~~~~~~~~
