@@ -135,6 +135,45 @@ TEST_CASE("lib misses name the probe and the table, and the points they add", "[
     }
 }
 
+TEST_CASE("lib the kit's estimate leaves out an edge whose extrapolated slew is not above zero", "[lib]")
+{
+    // over slews of 5 and 25 ps and loads of 1 and 3 fF; the bent table extrapolates to -90 ps at 105 ps and 11 fF,
+    // the flat one to 110 ps
+    const kit::Table bent = {{5, 25}, {1, 3}, {{10, 20}, {30, 30}}};
+    const kit::Table flat = {{5, 25}, {1, 3}, {{10, 20}, {20, 30}}};
+    const kit::Table delay = {{5, 25}, {1, 3}, {{1, 1}, {1, 1}}};
+    auto arc = [&](const kit::Table& rise, const kit::Table& fall) {
+        kit::TimingArc out;
+        out.related_pin = "A";
+        out.cell_rise = delay;
+        out.cell_fall = delay;
+        out.rise_transition = rise;
+        out.fall_transition = fall;
+        return out;
+    };
+
+    // inside the table the faster edge, in either order
+    CHECK(lib::kit_estimate(arc(bent, flat), 25, 1).slew == Approx(20));
+    CHECK(lib::kit_estimate(arc(flat, bent), 25, 1).slew == Approx(20));
+    CHECK(lib::kit_estimate(arc(bent, flat), 25, 1).time == Approx(31));
+
+    // far past it the edge below zero is left out, in either order
+    CHECK(bent.at(105, 11) == Approx(-90));
+    CHECK(lib::kit_estimate(arc(bent, flat), 105, 11).slew == Approx(110));
+    CHECK(lib::kit_estimate(arc(flat, bent), 105, 11).slew == Approx(110));
+    CHECK(lib::kit_estimate(arc(bent, flat), 105, 11).time == Approx(111));
+
+    // an edge at zero is left out, and one just above it is kept
+    const kit::Table touching = {{5, 25}, {1, 3}, {{0, 20}, {0, 30}}};
+    const kit::Table above = {{5, 25}, {1, 3}, {{0.01, 20}, {0.01, 30}}};
+    CHECK(lib::kit_estimate(arc(touching, flat), 5, 1).slew == Approx(10));
+    CHECK(lib::kit_estimate(arc(above, flat), 5, 1).slew == Approx(0.01));
+    CHECK_THROWS_WITH(lib::kit_estimate(arc(bent, bent), 105, 11),
+                      "the kit's tables extrapolated to 105 ps and 11 fF give no output slew above zero, so they set "
+                      "no time step");
+    CHECK_THROWS_WITH(lib::kit_estimate(arc(touching, touching), 5, 1), ContainsSubstring("no output slew above zero"));
+}
+
 TEST_CASE("lib index extension and added points", "[lib]")
 {
     CHECK(lib::extend({5, 10, 20, 40, 80, 160, 320}, 1280) ==
@@ -550,6 +589,46 @@ TEST_CASE("lib characterise refuses a bad corner or added point before its first
         auto stranger = sample_study("stranger.toml", sample_cells + "[[liberty.cell]]\nname = \"NAND2xp5_nokit_R\"\n");
         CHECK_THAT(characterise_refusal(stranger, options), ContainsSubstring("NAND2xp5_nokit_R"));
     }
+}
+
+TEST_CASE("lib each corner's grid extends the kit's indices by doublings up to its own limits", "[lib][pdk]")
+{
+    auto study = sample_study("reach.toml", "[liberty]\nslew_to_ps = {tt = 2560, lowv = 5120}\n"
+                                            "driver_load_to_ff = {tt = 1500, lowv = 3000}\n"
+                                            "[[liberty.cell]]\nname = \"BUFx10_ASAP7_75t_R\"\ndriver = true\n"
+                                            "[[liberty.cell]]\nname = \"NAND2xp5_ASAP7_75t_R\"\n");
+    auto setups = lib::corner_setups(study, {});
+    REQUIRE(setups.size() == 2);
+    const std::vector<double> kit_slews = {5, 10, 20, 40, 80, 160, 320};
+    const std::vector<double> kit_loads = {5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64};
+    const std::vector<double> small_loads = {0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04};
+    auto with = [](std::vector<double> index, const std::vector<double>& more) {
+        index.insert(index.end(), more.begin(), more.end());
+        return index;
+    };
+
+    const auto& tt = setups[0];
+    REQUIRE(tt.corner == "tt");
+    REQUIRE(tt.cells.size() == 2);
+    for (const auto& cell : tt.cells)
+        CHECK(cell.slews == with(kit_slews, {640, 1280, 2560}));
+    CHECK(tt.cells[0].loads == with(kit_loads, {737.28, 1474.56}));
+    CHECK(tt.cells[1].loads == small_loads);
+
+    const auto& lowv = setups[1];
+    REQUIRE(lowv.corner == "lowv");
+    REQUIRE(lowv.cells.size() == 2);
+    for (const auto& cell : lowv.cells)
+        CHECK(cell.slews == with(kit_slews, {640, 1280, 2560, 5120}));
+    CHECK(lowv.cells[0].loads == with(kit_loads, {737.28, 1474.56, 2949.12}));
+    CHECK(lowv.cells[1].loads == small_loads);
+
+    // --corner keeps only that corner's grid
+    lib::CharacteriseOptions options;
+    options.corner = "lowv";
+    auto alone = lib::corner_setups(study, options);
+    REQUIRE(alone.size() == 1);
+    CHECK(alone[0].cells[0].slews.back() == 5120);
 }
 
 TEST_CASE("lib the committed samples give max_capacitance as the transition reach and max_transition as the last slew", "[lib]")
