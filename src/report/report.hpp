@@ -60,7 +60,8 @@ struct Report {
     std::vector<std::string> scripts; // the gnuplot scripts to run, each drawing one SVG
 };
 
-// the report's text with its figures in figure_folder, a folder name relative to the report
+// the report's text with its figures in figure_folder, a folder name relative to the report; a corner whose vdd
+// is not a positive voltage is refused
 Report make_report(const ReportInput& input, const std::string& figure_folder);
 
 // writes folder/STEM.md and its figures in folder/STEM/, each SVG drawn by gnuplot from the CSV beside it;
