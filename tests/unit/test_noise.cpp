@@ -2,8 +2,10 @@
 #include <fstream>
 #include <functional>
 #include <iterator>
+#include <map>
 #include <regex>
 #include <set>
+#include <sstream>
 #include <tuple>
 
 #include <catch2/catch_approx.hpp>
@@ -68,6 +70,95 @@ report::ReportInput report_input(const Study& study, const std::vector<std::tupl
     }
     input.corners.push_back(run);
     return input;
+}
+
+// a report input of a study without bus runs, with a tt corner at 0.70 V
+report::ReportInput bare_input(const Study& study)
+{
+    report::ReportInput input;
+    input.study = &study;
+    input.ngspice = "** ngspice-45 : Circuit level simulation program";
+    report::CornerRun run;
+    run.corner = "tt";
+    run.vdd = 0.7;
+    input.corners.push_back(run);
+    return input;
+}
+
+// the default study with its noise sweep's levels and, where lowv is given, lowv at 0.50 V beside tt
+Study supply_study(bool lowv)
+{
+    auto study = read_study(std::string(HALOOP_SOURCE_DIR) + "/studies/default.toml");
+    study.noise = NoiseSweep{{1.05}, "reports/convergence.md", 0.00126};
+    if (lowv) {
+        study.corners = {"tt", "lowv"};
+        study.corner_supply["lowv"] = 0.5;
+    }
+    return study;
+}
+
+// a noise curve of the R pair on m6, rising, above 1 and 1 + u at 1000 um and reaching 1.05 at 1500 um without
+// passing it, the m6 window, and a derate sample
+void add_noise_and_derate(report::CornerRun& run)
+{
+    NoiseOutcome noise;
+    noise.ok = true;
+    noise.u = 0.00126;
+    noise.levels = {1, 1.00126, 1.05};
+    NoiseCurve curve;
+    curve.pair = "r";
+    curve.layer = "m6";
+    curve.sweep = {{1000, 1.04}, {1500, 1.05}};
+    curve.points = curve.sweep;
+    for (double level : noise.levels)
+        curve.thresholds.push_back(threshold(curve.points, level, {}));
+    noise.curves = {curve};
+    LayerWindow window;
+    window.layer = "m6";
+    window.resistance = 0.25;
+    window.inductance = 0.57e-12;
+    window.capacitance = 0.24e-15;
+    window.rise_time = 64e-12;
+    window.window = inductance_window(window.resistance, window.inductance, window.capacitance, window.rise_time);
+    noise.windows = {window};
+    run.noise = noise;
+    run.derate = {DerateOutcome{}};
+}
+
+// tt at 0.70 V and, for a study with lowv, lowv at 0.50 V with the larger pushout and noise ratio, so that the
+// letter's table names lowv
+report::ReportInput supply_input(const Study& study)
+{
+    auto input = report_input(study, {{1000, 250, 170}, {1500, 400, 180}});
+    add_noise_and_derate(input.corners.front());
+    if (study.corners.size() == 2) {
+        auto lowv = report_input(study, {{1000, 100, 150}, {1500, 200, 160}}).corners.front();
+        lowv.corner = "lowv";
+        lowv.vdd = 0.5;
+        for (auto& [name, value] : lowv.bus_figures)
+            if (name.find("_b_rlc_") != std::string::npos)
+                value *= 1.06 / 1.05;
+        add_noise_and_derate(lowv);
+        input.corners.push_back(lowv);
+    }
+    return input;
+}
+
+// the rows of each Markdown table under its header line
+std::map<std::string, std::vector<std::string>> tables(const std::string& text)
+{
+    std::map<std::string, std::vector<std::string>> found;
+    std::string header;
+    std::istringstream lines(text);
+    for (std::string line; std::getline(lines, line);) {
+        if (line.rfind("|", 0) != 0)
+            header.clear();
+        else if (header.empty())
+            header = line;
+        else if (line.rfind("|---", 0) != 0)
+            found[header].push_back(line);
+    }
+    return found;
 }
 
 // pattern b of the R pair on m6, RC and RLC, rising, at the given lengths
@@ -487,11 +578,7 @@ TEST_CASE("every pending key and file that a report names exists", "[noise]")
     auto study = read_study(std::string(HALOOP_SOURCE_DIR) + "/studies/default.toml");
     check(report::make_report(report_input(study, {{1500, 400, 180}}), "report").markdown);
     auto checks = read_study(std::string(HALOOP_SOURCE_DIR) + "/studies/checks.toml");
-    report::ReportInput bare;
-    bare.study = &checks;
-    bare.ngspice = "** ngspice-45 : Circuit level simulation program";
-    bare.corners.push_back({});
-    check(report::make_report(bare, "report").markdown);
+    check(report::make_report(bare_input(checks), "report").markdown);
 }
 
 TEST_CASE("the letter's table takes the study's largest pushout and noise ratio in either order", "[noise]")
@@ -543,14 +630,107 @@ TEST_CASE("the report draws the cells' and OpenSTA's errors where the study has 
     CHECK(made.scripts.size() == 6);
 
     auto checks = read_study(std::string(HALOOP_SOURCE_DIR) + "/studies/checks.toml");
-    report::ReportInput bare;
-    bare.study = &checks;
-    bare.ngspice = "** ngspice-45 : Circuit level simulation program";
-    bare.corners.push_back({});
-    auto none = report::make_report(bare, "report").markdown;
+    auto none = report::make_report(bare_input(checks), "report").markdown;
     CHECK(none.find("## Errors") == std::string::npos);
     CHECK(none.find("the bus runs, the pushout and the noise ratio, which studies/noise.toml computes") !=
           std::string::npos);
+}
+
+TEST_CASE("a report of tt and lowv names each supply in its title and in every table and figure", "[noise]")
+{
+    auto study = supply_study(true);
+    auto made = report::make_report(supply_input(study), "report");
+    const auto& text = made.markdown;
+    CHECK(text.rfind("# Study default at 0.70 V (tt) and 0.50 V (lowv)\n", 0) == 0);
+    CHECK(text.find("corners tt (0.70 V), lowv (0.50 V). Do not edit.") != std::string::npos);
+    CHECK(text.find("| lowv (0.50 V) | r | m6 | rise | 1500 | 200.00 | 201.00 | +1.000 | +0.500 |") !=
+          std::string::npos);
+    CHECK(text.find("| tt (0.70 V) | r | m6 | rise | 1500 | 180.00 | 189.00 | 1.05000 |") != std::string::npos);
+    CHECK(text.find("| lowv (0.50 V) | r | m6 | rise | 1.05 | none up to 1500 um | 0 | none |") !=
+          std::string::npos);
+    CHECK(text.find("| lowv (0.50 V) | classes_judged | 0 |") != std::string::npos);
+    CHECK(text.find("| pushout | 9.6 % | +1.000 % | lowv (0.50 V) r m6 1000 um rise |") != std::string::npos);
+    CHECK(text.find("| noise ratio | 2.1 | 1.06000 | lowv (0.50 V) r m6 1000 um rise |") != std::string::npos);
+
+    // the pushout, noise ratio, threshold, derate and letter tables; the window holds no corner
+    auto found = tables(text);
+    size_t judged = 0;
+    for (const auto& [header, rows] : found) {
+        INFO(header);
+        if (header.rfind("| layer |", 0) == 0)
+            continue;
+        ++judged;
+        size_t lowv = 0;
+        for (const auto& row : rows) {
+            INFO(row);
+            bool tt = row.find("tt (0.70 V)") != std::string::npos;
+            bool low = row.find("lowv (0.50 V)") != std::string::npos;
+            CHECK(tt != low);
+            lowv += low;
+        }
+        CHECK(lowv > 0);
+    }
+    CHECK(judged == 5);
+    CHECK(text.find("| tt |") == std::string::npos);
+    CHECK(text.find("| lowv |") == std::string::npos);
+
+    CHECK(text.find("![noise ratio against length, lowv (0.50 V) r m6](report/noise_ratio_lowv_r_m6.svg)") !=
+          std::string::npos);
+    std::map<std::string, std::string> scripts;
+    for (const auto& file : made.files)
+        scripts[file.name] = file.text;
+    REQUIRE(scripts.count("pushout.gp") == 1);
+    CHECK(scripts["pushout.gp"].find("title \"lowv (0.50 V) r m6 rise\"") != std::string::npos);
+    CHECK(scripts["pushout.gp"].find("title \"tt (0.70 V) r m6 rise\"") != std::string::npos);
+    REQUIRE(scripts.count("noise_ratio_lowv_r_m6.gp") == 1);
+    CHECK(scripts["noise_ratio_lowv_r_m6.gp"].find("title \"lowv (0.50 V) r m6 rise\"") != std::string::npos);
+    REQUIRE(scripts.count("noise_ratio_tt_r_m6.gp") == 1);
+    CHECK(scripts["noise_ratio_tt_r_m6.gp"].find("title \"tt (0.70 V) r m6 rise\"") != std::string::npos);
+    CHECK(scripts.count("pushout_lowv_r_m6_rise.csv") == 1);
+}
+
+TEST_CASE("a report of tt alone keeps its title and names the corner alone in its tables", "[noise]")
+{
+    auto study = supply_study(false);
+    auto made = report::make_report(supply_input(study), "report");
+    const auto& text = made.markdown;
+    CHECK(text.rfind("# Study default\n", 0) == 0);
+    CHECK(text.find("corners tt (0.70 V). Do not edit.") != std::string::npos);
+    CHECK(text.find("(0.70 V)") == text.rfind("(0.70 V)"));
+    CHECK(text.find("| tt | r | m6 | rise | 1500 | 400.00 | 401.00 | +1.000 | +0.250 |") != std::string::npos);
+    CHECK(text.find("| tt | r | m6 | rise | 1500 | 180.00 | 189.00 | 1.05000 |") != std::string::npos);
+    CHECK(text.find("| tt | r | m6 | rise | 1.05 | none up to 1500 um | 0 | none |") != std::string::npos);
+    CHECK(text.find("| tt | classes_judged | 0 |") != std::string::npos);
+    CHECK(text.find("| pushout | 9.6 % | +0.400 % | tt r m6 1000 um rise |") != std::string::npos);
+    CHECK(text.find("![noise ratio against length, tt r m6](report/noise_ratio_tt_r_m6.svg)") != std::string::npos);
+    for (const auto& file : made.files)
+        if (file.name == "pushout.gp" || file.name == "noise_ratio_tt_r_m6.gp") {
+            INFO(file.name);
+            CHECK(file.text.find("title \"tt r m6 rise\"") != std::string::npos);
+        }
+}
+
+TEST_CASE("a report refuses a corner without a supply", "[noise]")
+{
+    auto study = supply_study(true);
+    for (double vdd : {0.0, -0.0, -0.5, std::nan(""), HUGE_VAL}) {
+        INFO(vdd);
+        auto input = supply_input(study);
+        input.corners.back().vdd = vdd;
+        CHECK_THROWS_AS(report::make_report(input, "report"), Error);
+        ScratchPool scratch("haloop_report_supply");
+        CHECK_THROWS_AS(report::write_report(input, scratch.path / "study.md"), Error);
+        CHECK_FALSE(std::filesystem::exists(scratch.path / "study.md"));
+        CHECK_FALSE(std::filesystem::exists(scratch.path / "study"));
+    }
+
+    // tt alone is refused alike, and the least supply that prints is taken
+    auto alone = supply_study(false);
+    auto input = supply_input(alone);
+    input.corners.front().vdd = 0;
+    CHECK_THROWS_AS(report::make_report(input, "report"), Error);
+    input.corners.front().vdd = 0.01;
+    CHECK(report::make_report(input, "report").markdown.find("corners tt (0.01 V).") != std::string::npos);
 }
 
 TEST_CASE("the plan shares each interval's bisection steps: (3 + 5) steps x 2 runs / 2 intervals = 8 runs a level",
