@@ -776,6 +776,8 @@ The window of Ismail, Friedman and Neves (Figures of merit to characterize the i
 
 A comment line names each threshold in words. studies/ci-noise.toml holds the CI sample, the R pair on m6 at tt, rising edge, at 250 and 500 um, with the level 1.01, whose crossing lies well clear of u on either side. The crossings of 1 and of 1 + u lie at or below 250 um there, and the ratio at 100 um (1.00018) lies within u of 1 + u, so neither is a CI case. ``haloop bench studies/ci-noise.toml`` at commit b928e3c read the ratio at 1.00798 at 250 um and 1.02016 at 500 um, and bisected the crossing of 1.01 in four steps (375, 313, 282 and 298 um) to 291.55 um between 282 and 298 um, in eight runs. The bench also computes the crossing on the straight line through the sweep's two ratios, 291.54 um, and the row ``noise_sweep_gap`` holds the bisected crossing within 25 um of it (the gap was 0.018 um).
 
+studies/noise.toml runs lowv, 0.50 V with the TT models, beside tt, so its report names both supplies in its title (``# Study noise at 0.70 V (tt) and 0.50 V (lowv)``) and each corner with its supply in every table and figure (section "Study report"). The study has not been run with lowv yet, so the runs and thresholds below are those of tt alone.
+
 reports/noise.md, with its figures in reports/noise/, was written at commit 8056cd6 by ``haloop run studies/noise.toml`` from the cache of its run at commit f9d2f0c, whose decks are the same. It was written again at commit edcbeaa from an empty cache, with the sentences on ngspice's largest step and on the patterns, and every figure, CSV and SVG file is as before. It was run again at commit 62a1b2c from an empty cache at ``-j 2`` (628 s, 24 of its sweep runs taken from the convergence run just before) and written at commit e557362 from that cache, and again at commit 2d1e298, with a first comment line in every CSV and gnuplot file, the version named as ngspice 45 and the list of what the study did not compute brought up to date. Every figure and SVG file is as before. The run at commit edcbeaa made the 80 runs of the sweep, 24 bisection runs and the two runs of the loop check in 516 s at ``-j 4`` from an empty cache, while the convergence study ran on four other cores. A run at commit f634b76, before RLC decks got their zero capacitors, gave the same thresholds in 1137 s. They are these.
 
 .. list-table:: Threshold lengths of the m6 victim driven by BUFx10_ASAP7_75t_R at tt, run of studies/noise.toml at commit f9d2f0c
@@ -800,6 +802,8 @@ Study report
 ------------
 
 ``haloop run`` writes build/NAME/report.md and its figures in build/NAME/report/. A study with the top-level key ``report`` writes the same report to that Markdown file too, with its figures in a folder of the same stem beside it. Each figure is an SVG that gnuplot (Debian's gnuplot-nox) draws from a CSV file beside it, by a script ``NAME.gp`` beside both. A gnuplot that is missing or fails stops the command. No report is written when a run failed.
+
+A study that gives a corner its supply (``supply_v``, as lowv needs) names the supply of every corner that ran in the report's title, as in ``# Study noise at 0.70 V (tt) and 0.50 V (lowv)``. Every table with a corner, the letter's table and the legend of every figure drawn by corner then print the corner with its supply, as in ``lowv (0.50 V)``. The report of a study without such a corner keeps the title ``# Study NAME`` and the bare corner names, and gives the supplies in its header alone. The supply is the one that the corner's runs used. A corner whose supply is zero, negative, infinite or not a number is refused, and no report is written.
 
 .. list-table:: Sections of the report
    :header-rows: 1
@@ -1121,7 +1125,7 @@ Corner names are checked when a corner is used. A length below the shortest lega
      - the crossing of 1.01 by the noise ratio of the R pair on m6, rising edge, tt, bisected between 250 and 500 um (section "Noise ratio and threshold length")
      - 4, and 8 bisection runs
    * - studies/noise.toml
-     - the R pair on m6 at 100, 200, 300, 500, 750, 1000, 1500, 2000, 2500 and 3000 um, patterns a and b, RC and RLC, both edges, tt, with the levels 1, 1 + u and 1.05; writes reports/noise.md
+     - the R pair on m6 at 100, 200, 300, 500, 750, 1000, 1500, 2000, 2500 and 3000 um, patterns a and b, RC and RLC, both edges, tt and lowv at 0.50 V, with the levels 1, 1 + u and 1.05; writes reports/noise.md
      - 80, and the bisection runs
    * - studies/ci-lib.toml
      - Haloop's own Liberty of BUFx10_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R and INVx8_ASAP7_75t_L at tt and lowv (section "Haloop's own Liberty")
