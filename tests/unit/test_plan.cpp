@@ -55,7 +55,7 @@ TEST_CASE("plan charges the noise sweep's bisection runs and prints its cost law
         throw;
     }
     std::filesystem::current_path(before);
-    REQUIRE(text.find("runs = 80\n") != std::string::npos);
+    REQUIRE(text.find("runs = 160\n") != std::string::npos);
     REQUIRE(text.find("bisection_runs_assumed = ") != std::string::npos);
     REQUIRE(text.find("empty_cache_estimate_minutes = ") != std::string::npos);
     REQUIRE(text.find("# RLC run: ") != std::string::npos);
