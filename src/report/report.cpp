@@ -551,12 +551,18 @@ void write_missing(Writer& writer, std::vector<std::string> missing)
     missing.push_back("Haloop's own Liberty, which `haloop characterise` writes (studies/ci-lib.toml for the CI "
                       "sample, studies/lib.toml for the six study cells) and signoff/haloop-lib.toml judges at tt "
                       "and lowv");
-    missing.push_back("OpenSTA's timing with Haloop's own Liberty at lowv and past the kit's tables, which no study "
-                      "computes yet, because the sta and derate benches do not read that Liberty "
-                      "(plan:corner:lowv and plan:sta:past_kit_tables in signoff/pending)");
-    missing.push_back("the pushout, noise thresholds and derate of every wire class, length band and corner, the noise "
-                      "sweep at lowv and the derate at lowv, which no study computes yet (plan:study:classes, "
-                      "plan:lowv:noise and plan:lowv:derate in signoff/pending)");
+    bool reads_haloop = std::any_of(study.sta.begin(), study.sta.end(), [](const study::StaSample& sample) {
+        return sample.liberty == study::LibertyFrom::haloop;
+    });
+    if (!reads_haloop)
+        missing.push_back("OpenSTA's timing with Haloop's own Liberty at lowv and past the kit's tables, which "
+                          "studies/ci-lib-sta.toml computes for the R pair at tt and lowv and studies/sta.toml "
+                          "computes with the full library of studies/lib.toml up to 3000 um at tt");
+    bool lowv_noise = study.noise && std::find(study.corners.begin(), study.corners.end(), "lowv") != study.corners.end();
+    if (!lowv_noise)
+        missing.push_back("the noise sweep at lowv, which studies/noise.toml computes beside tt (reports/noise.md)");
+    missing.push_back("the pushout, noise thresholds and derate of every wire class, length band and corner, which no "
+                      "study computes yet (plan:study:classes in signoff/pending)");
     writer.line("## Not computed");
     writer.line();
     writer.line("This study did not compute:");

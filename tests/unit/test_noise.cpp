@@ -436,9 +436,12 @@ TEST_CASE("the default study's report lists what it did not compute", "[noise]")
                               "m6 wire class of BUFx10_ASAP7_75t_R at tt",
                               "Haloop's own Liberty, which `haloop characterise` writes (studies/ci-lib.toml",
                               "signoff/haloop-lib.toml judges at tt and lowv",
-                              "OpenSTA's timing with Haloop's own Liberty at lowv and past the kit's tables, which no "
-                              "study computes yet, because the sta and derate benches do not read that Liberty "
-                              "(plan:corner:lowv and plan:sta:past_kit_tables in signoff/pending)",
+                              "OpenSTA's timing with Haloop's own Liberty at lowv and past the kit's tables, which "
+                              "studies/ci-lib-sta.toml computes for the R pair at tt and lowv and studies/sta.toml "
+                              "computes with the full library of studies/lib.toml up to 3000 um at tt",
+                              "the noise sweep at lowv, which studies/noise.toml computes beside tt",
+                              "the pushout, noise thresholds and derate of every wire class, length band and corner, "
+                              "which no study computes yet (plan:study:classes in signoff/pending)",
                               "OpenSTA's stage and path delays against ngspice, which studies/ci-sta.toml",
                               "the inductance window of Ismail, Friedman and Neves, which studies/noise.toml"})
         CHECK(text.find(stage) != std::string::npos);
