@@ -273,3 +273,15 @@ TEST_CASE("Haloop's Liberty of another supply, another library or without the ce
         CHECK_THROWS_AS(study::table_limits(study::kit_source("lowv", 0.50), study::LibertyFrom::haloop, pair), Error);
     }
 }
+
+TEST_CASE("bench --only refuses a section that the study does not hold, before any run", "[pdk]")
+{
+    auto study = study::read_study(scratch("only.toml", "corners = [\"tt\"]\n" + sta_block("")));
+    study::BenchOptions options;
+    options.only = "derate";
+    auto message = refused_before_any_run("haloop_only", [&](std::ostream& out) { study::bench(study, options, out); });
+    CHECK_THAT(message, ContainsSubstring("--only derate names a section that the study does not hold"));
+    options.only = "cells";
+    message = refused_before_any_run("haloop_only_cells", [&](std::ostream& out) { study::bench(study, options, out); });
+    CHECK_THAT(message, ContainsSubstring("--only cells names no section; it takes sta or derate"));
+}
