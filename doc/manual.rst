@@ -1824,6 +1824,373 @@ In that run at commit ba17581, OpenSTA and Yosys read both files, the logic chec
 
 The planted fault ``liberty_rise_fall_swapped`` (tests/faults/liberty_rise_fall_swapped.patch) writes each arc's cell_fall table under cell_rise and the reverse. In that run signoff's arcs check caught it at BUFx10_ASAP7_75t_R at tt, falling delay at 640 ps and 1475 fF, where the table gave 726.6 ps against 637.2 ps in ngspice (+14.0 %, 31.9 ps allowed).
 
+Timing at the lower supply and past the kit's tables
+----------------------------------------------------
+
+The kit has no Liberty at 0.50 V, and its tables end at 368.64 fF and 320 ps, so OpenSTA can be compared with ngspice at lowv, and on the R pair's longer wires at tt, only on Haloop's own Liberty. A [[sta]] or [[derate]] block therefore names the Liberty that OpenSTA reads and the corners at which the block runs.
+
+.. list-table:: Liberty keys of a [[sta]] or [[derate]] block
+   :header-rows: 1
+
+   * - Key
+     - Value
+     - Default
+   * - ``liberty``
+     - ``"kit"`` for the kit's files of the corner, ``"haloop"`` for Haloop's own file of the corner
+     - ``"kit"``
+   * - ``corners``
+     - the corners at which the block runs, each of them one of the study's
+     - every corner of the study
+
+A block that runs at lowv must read Haloop's file, and one that would read the kit there is refused:
+
+.. code-block:: text
+
+   corner lowv has no Liberty in the kit, so the block must read Haloop's own (liberty = "haloop")
+
+A corner that the study does not run, an empty list and a Liberty other than ``"kit"`` or ``"haloop"`` are refused as well, and so are two blocks of one kind and one flavour tag that run at the same corner, because their figures would share names. A block of the R pair on the kit's files at tt can therefore stand beside one on Haloop's file at lowv.
+
+Haloop's file
+~~~~~~~~~~~~~
+
+A block with ``liberty = "haloop"`` reads build/lib/CORNER/haloop_asap7_CORNER.lib, the file that ``haloop characterise`` writes for the corner (section "Haloop's own Liberty"), for its driver and its receiver. The bench reads the file of every such block before its first run, so a bad file costs no simulation. A missing file is refused with the command that writes it:
+
+.. code-block:: text
+
+   Haloop's Liberty of corner lowv, build/lib/lowv/haloop_asap7_lowv.lib, is missing; `haloop characterise STUDY --corner lowv` writes it from a study whose [liberty] holds CELL (studies/ci-lib.toml, studies/lib.toml)
+
+A file whose library has another name, a file characterised at another supply than the corner's (``is characterised at 0.5 V, and corner lowv runs at 0.55 V``) and a file that lacks the driver or the receiver are refused too. Each ``haloop characterise`` writes over the files of its corners, so a study that needs the full library must be run after ``haloop characterise studies/lib.toml`` and not after the CI sample.
+
+The table-range rule of section "OpenSTA against ngspice" applies unchanged, with the limits of Haloop's file: the driver's max_capacitance as the file states it, which is the transition reach of section "Haloop's own Liberty", and the last slew index of the receiver. The file writes max_transition of every input as its last slew index, so OpenSTA flags a slower edge from its own slew, as it does at the kit's 320 ps. Before its runs the bench prints the file and limits of each block on a comment line:
+
+.. code-block:: text
+
+   # [[sta]] r reads build/lib/tt/haloop_asap7_tt.lib: max_capacitance 1298.71 fF of BUFx10_ASAP7_75t_R, last slew index 1280.00 ps of NAND2xp5_ASAP7_75t_R
+
+``haloop bench STUDY --only sta`` runs the study's [[sta]] blocks alone, and ``--only derate`` its [[derate]] blocks. studies/ci-lib-sta.toml holds both kinds, and signoff runs it as two benches, whose figures would otherwise share names. Any other section, and a section that the study does not hold, is refused.
+
+Supply under signoff
+~~~~~~~~~~~~~~~~~~~~
+
+A study that lists tt and lowv gives lowv alone its supply (``supply_v = {lowv = 0.50}``), and tt still refuses any supply but its 0.70 V (section "Cells and kit files"). Under signoff the supply of the corner is $SIGNOFF_VDD, and a study whose supply of that corner differs from it by more than 1e-9 V is refused with both values:
+
+.. code-block:: text
+
+   the study's supply of corner lowv is 0.5 V, and signoff's $SIGNOFF_VDD is 0.55 V
+
+A missing or garbled $SIGNOFF_VDD is refused as well, so no bench runs at a supply that signoff did not set.
+
+Pushout sweep at lowv
+~~~~~~~~~~~~~~~~~~~~~
+
+At 0.50 V the pushout of the R pair is a few hundredths of a ps on short wires and changes sign with length, so the training lengths of the lowv derate were chosen from a sweep. studies/lowv-sweep.toml runs the R pair's m6 victim in pattern a, RC and RLC, both edges, from 300 to 1500 um at lowv, with 2N sections and a 1 ps step at every length, so that u is known wherever a class might train. The pushout is the RLC less the RC stage delay to the far end, and u is the largest move of the pushout under 2N sections and under the 1 ps step.
+
+.. list-table:: Pushout of the R pair on m6 at lowv, pattern a, ``haloop run studies/lowv-sweep.toml`` at commit ba771a5
+   :header-rows: 1
+
+   * - Length
+     - Edge
+     - RC delay
+     - RLC delay
+     - Pushout
+     - u
+   * - 300 um
+     - rise
+     - 184.61 ps
+     - 184.63 ps
+     - +0.025 ps
+     - 0.003 ps
+   * - 300 um
+     - fall
+     - 150.99 ps
+     - 150.99 ps
+     - +0.000 ps
+     - 0.005 ps
+   * - 500 um
+     - rise
+     - 269.75 ps
+     - 269.77 ps
+     - +0.022 ps
+     - 0.006 ps
+   * - 500 um
+     - fall
+     - 202.28 ps
+     - 202.31 ps
+     - +0.035 ps
+     - 0.006 ps
+   * - 700 um
+     - rise
+     - 355.18 ps
+     - 355.14 ps
+     - -0.033 ps
+     - 0.003 ps
+   * - 700 um
+     - fall
+     - 254.35 ps
+     - 254.41 ps
+     - +0.065 ps
+     - 0.002 ps
+   * - 900 um
+     - rise
+     - 441.60 ps
+     - 441.45 ps
+     - -0.151 ps
+     - 0.003 ps
+   * - 900 um
+     - fall
+     - 307.81 ps
+     - 307.91 ps
+     - +0.096 ps
+     - 0.006 ps
+   * - 1000 um
+     - rise
+     - 485.29 ps
+     - 485.05 ps
+     - -0.237 ps
+     - 0.003 ps
+   * - 1000 um
+     - fall
+     - 335.19 ps
+     - 335.29 ps
+     - +0.098 ps
+     - 0.002 ps
+   * - 1150 um
+     - rise
+     - 551.20 ps
+     - 550.79 ps
+     - -0.407 ps
+     - 0.001 ps
+   * - 1150 um
+     - fall
+     - 376.80 ps
+     - 376.90 ps
+     - +0.098 ps
+     - 0.006 ps
+   * - 1300 um
+     - rise
+     - 617.79 ps
+     - 617.16 ps
+     - -0.630 ps
+     - 0.001 ps
+   * - 1300 um
+     - fall
+     - 419.34 ps
+     - 419.41 ps
+     - +0.067 ps
+     - 0.006 ps
+   * - 1500 um
+     - rise
+     - 707.76 ps
+     - 706.75 ps
+     - -1.013 ps
+     - 0.002 ps
+   * - 1500 um
+     - fall
+     - 477.65 ps
+     - 477.62 ps
+     - -0.026 ps
+     - 0.007 ps
+
+The rising pushout changes sign between 500 and 700 um. The falling one is positive from 500 to 1300 um and negative at 1500 um. At 1000 um the rising delays and the pushout of -0.237 ps agree with the -0.24 ps of studies/lowv.toml (section "Signoff benches"). The study has no pattern b, so its convergence report gives neither u of the noise ratio nor a glitch step (section "Convergence study").
+
+CI sample on Haloop's Liberty
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+studies/ci-lib-sta.toml times the R pair's m6 victim on the CI sample of Haloop's Liberty (studies/ci-lib.toml), with one [[sta]] and one [[derate]] block at each of its corners. signoff/haloop-lib.toml runs its [[sta]] blocks as the sta bench and its [[derate]] blocks as the derate bench (section "Signoff benches"). ``haloop plan studies/ci-lib-sta.toml`` at commit 5f2a7b6 counts 46 ngspice runs at tt and 19 at lowv.
+
+.. list-table:: Blocks of studies/ci-lib-sta.toml
+   :header-rows: 1
+
+   * - Block
+     - Corner
+     - Edges
+     - Pattern c
+     - Pattern a, training
+     - Pattern a, check
+   * - [[sta]]
+     - tt
+     - rise, fall
+     - 1250 and 1500 um
+     - 1000 and 1500 um
+     - 700, 850, 1250, 1750 and 1900 um
+   * - [[derate]]
+     - tt
+     - rise, fall
+     -
+     - 1000 and 1500 um
+     - 1250 um
+   * - [[sta]]
+     - lowv
+     - rise
+     - 200 and 300 um
+     - 200 and 300 um
+     - 250 um
+   * - [[derate]]
+     - lowv
+     - rise
+     -
+     - 200 and 300 um
+     - 250 um
+
+At tt the sample holds the nine paths that the kit's tables could not serve in studies/sta.toml (section "OpenSTA against ngspice"): pattern c at 1250 and 1500 um and pattern a at 850 and 1000 um, both edges, and pattern a at 700 um rising. It goes on to 1900 um, where OpenSTA reads the rising far end of pattern a at about 1115 ps against the last slew index of 1280 ps. 2000 um was tried first. Its rising far end read 1191.63 ps in OpenSTA, inside the index but with 6.9 % of headroom, short of the tenth that the samples keep, so 1900 um took its place.
+
+.. list-table:: sta bench on Haloop's CI sample, ``haloop bench studies/ci-lib-sta.toml --corner C --only sta`` at commit 8875b22
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - lowv
+   * - worst path error
+     - 7.13 % (r_m6_1500_c_rc_fall)
+     - 8.88 % (r_m6_250_a_rc_rise)
+   * - worst stage error
+     - 6.07 % (r_m6_1500_c_rc_fall)
+     - 2.45 %
+   * - paths compared
+     - 14, none beyond the tables
+     - 3
+   * - OpenSTA warnings
+     - 0
+     - 0
+   * - least table headroom
+     - 12.90 % (rising far end of 1900 um)
+     - 79.1 %
+   * - k_E
+     - 2.4966 rising, 2.1442 falling
+     - 2.6179 rising
+
+The nine paths past the kit's tables read the stage within -1.19 and +6.07 % of ngspice and the path within +2.89 and +7.13 %.
+
+.. list-table:: derate bench on Haloop's CI sample, ``haloop bench studies/ci-lib-sta.toml --corner C --only derate`` at commit 8875b22
+   :header-rows: 1
+
+   * - Figure
+     - tt, rise
+     - tt, fall
+     - lowv, rise
+   * - training lengths
+     - 1000 and 1500 um
+     - 1000 and 1500 um
+     - 200 and 300 um
+   * - training pushouts
+     - +0.4317 and +0.6095 ps over wire delays of 61.805 and 144.098 ps
+     - +0.4204 and +1.0131 ps
+     - +0.0108 and +0.0256 ps over wire delays of 2.381 and 5.370 ps
+   * - u
+     - 0.0106 ps
+     - 0.0185 ps
+     - 0.0034 ps
+   * - derate
+     - 1.004658
+     - 1.007695
+     - 1.004730
+   * - check length
+     - 1250 um
+     - 1250 um
+     - 250 um
+   * - stage bound ratio
+     - 0.0740
+     - 0.0592
+     - 0.0803
+   * - path error
+     - +3.36 %
+     - +3.62 %
+     - +8.90 %
+   * - pushout predicted / measured
+     - +0.4582 / +0.5483 ps
+     - +0.6875 / +0.7092 ps
+     - +0.0176 / +0.0204 ps
+   * - pushout gate ratio
+     - 0.610
+     - 0.111
+     - 0.328
+
+Both classes of tt are resolved and judged, with no late optimistic point, no OpenSTA warning and no repeat difference. On the kit's tables the falling class trained at 400 and 575 um stays unresolved (``plan:derate:r_m6_fall``, section "Net derate of each wire class"). At lowv the rising class is resolved by lowv's own u, 3u being 0.0102 ps against the least pushout of 0.0108 ps, and judged, with no late optimistic point and no warning.
+
+Reach of the lowv sample
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lowv sample ends at 300 um and times the rising edge alone, because longer wires and the falling edge miss. Each miss stands on signoff/pending.
+
+OpenSTA on Haloop's lowv file reads the rising path of pattern a, on the decoupled SPEF, 7 to 12 % slower than ngspice, while the stage agrees within 1 % and pattern c's rising path within 2 %. The error therefore comes from the receiver's delay on the far-end waveform of pattern a, not from the Liberty. OpenSTA's far-end slew of pattern a is about a third slower than ngspice's at both supplies (at tt and 1000 um rising, 512 ps against 381 ps, and the calculators dmp_ceff_elmore, dmp_ceff_two_pole, ccs_ceff and prima gave 484 to 512 ps), and at 0.50 V the delay of NAND2xp5_ASAP7_75t_R grows faster with its input slew. The wire itself reads right: at lowv and 500 um OpenSTA's wire delay meets the Elmore delay of the SPEF, 7.56 ps, within 2.8 % rising and 3.7 % falling, while the stage reads 169.9 ps rising against 89.5 ps at tt (unit test "at lowv on Haloop's Liberty, OpenSTA's wire delay meets the Elmore delay of the SPEF at 500 um"). The path passes 10 % from 400 um on (``plan:lowv:sta_rise_path``).
+
+.. list-table:: Rising path of pattern a at lowv on Haloop's file, OpenSTA against ngspice
+   :header-rows: 1
+
+   * - Length
+     - k_E trained at
+     - Path error
+   * - 200 um
+     - 200 and 300 um
+     - +7.12 %
+   * - 300 um
+     - 200 and 300 um
+     - +9.83 %
+   * - 400 um
+     - 300 and 500 um
+     - +10.54 %
+   * - 500 um
+     - 300 and 500 um
+     - +11.18 %
+   * - 600 um
+     - 500 and 700 um
+     - +11.21 %
+   * - 700 um
+     - 500 and 700 um
+     - +12.15 %
+   * - 900 um
+     - 900 and 1150 um
+     - +10.24 %
+   * - 1000 um
+     - 900 and 1150 um
+     - +10.60 %
+   * - 1150 um
+     - 900 and 1150 um
+     - +11.35 %
+
+Pattern c's stage at lowv reads +7.26 % rising and +9.15 % falling at 700 um, and +10.19 % and +13.48 % at 1150 um, so pattern c is held to 200 and 300 um as well (``plan:lowv:plain_stage``). The falling edge's opposite-edge factor did not settle within 8 calls of OpenSTA at 200 and 300 um, its last step being 0.000435. It fits at 500 and 700 um (1.8823) and at 900 and 1150 um (1.7755), where the paths miss, so the falling edge has no lowv sample (``plan:lowv:fall_factor``).
+
+The derate was planned near 900 and 1150 um, where the sweep above resolves both edges. Trained there and checked at 1000 um it gave a rising derate of 0.995317, a speed-up written as measured, and a falling derate of 1.001825, with stage bound ratios of 0.071 and 0.070 and pushout gate ratios of 0.597 and 0.401, but it read the rising path +10.70 % from ngspice RLC, the miss above. At 500 and 700 um the rising pushouts, +0.0218 and -0.0324 ps, differ in sign, and such a class is not resolved (section "Net derate of each wire class"). The lowv derate therefore trains at 200 and 300 um on the rising edge.
+
+Reach of the full library
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI sample's index ends at 1280 ps and 1474.56 fF, which at tt serves the R pair to 1900 um with 12.90 % of headroom. The full library of studies/lib.toml sets the limits by corner, ``slew_to_ps = {tt = 2560, ff = 2560, ss = 5120, lowv = 5120}``, and doubles the drivers' load index to 2949.12 fF (``driver_load_to_ff = 3000``), for the reasons given in section "Haloop's own Liberty". ``haloop characterise studies/lib.toml -j 2 --corner C`` on the tree of commit 486030e made 1498 arc runs in 242 s at tt, 1498 in 200 s at ff and 1635 at lowv.
+
+.. list-table:: max_capacitance of the drivers in the full library, ``haloop characterise studies/lib.toml`` on the tree of commit 486030e
+   :header-rows: 1
+
+   * - Cell
+     - tt
+     - lowv
+   * - BUFx10_ASAP7_75t_R
+     - 2601.1 fF
+     - 2854.94 fF
+   * - INVx8_ASAP7_75t_L
+     - 2220.08 fF
+     - 2949.12 fF, the last load index
+   * - BUFx4f_ASAP7_75t_SL
+     - 1464.35 fF
+     - 2164.72 fF
+
+ss is refused before any run:
+
+.. code-block:: text
+
+   INVx8_ASAP7_75t_L from A: the kit's tables extrapolated to 5120 ps and 2949.12 fF give no output slew above zero, so they set no time step
+
+The kit's SS table gives -674.3 ps rising and -97.0 ps falling there, so the full library has no ss file (``plan:liberty:ss_full``). The midpoint rule has not probed the grid cells past 1280 ps and 1474.56 fF, because ``--refine`` has not been run on the extended index (``plan:liberty:full_refine``).
+
+The full library's timing of studies/sta.toml
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+studies/sta.toml times the R pair's m6 victim at tt on the full library, outside CI. It runs pattern c at 1000, 1250, 1500, 2000, 2500 and 3000 um, and pattern a trained at 400 and 575 um, as the kit's CI sample is, and checked at 700, 850, 1000, 1500, 2000, 2500 and 3000 um. Its derate block trains the class from 2500 to 3000 um at both ends and checks it at 2750 um, where the rising pushout is negative, so that the speed-up classes are judged on a file whose tables reach them.
+
+Noise at the lower supply
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+studies/noise.toml runs lowv at 0.50 V beside tt, and its report names each corner's supply in its title, tables and figures (section "Study report"). u comes from reports/convergence.md, whose study runs lowv as well (section "Convergence study").
+
 Mapping a design on Haloop's Liberty
 ------------------------------------
 
