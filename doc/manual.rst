@@ -1011,6 +1011,14 @@ The study's name becomes a folder under build/, so it must be a plain file name.
      - ``load_ff``
      - receiver output load, 0 to 1000 fF
      - 2
+   * - [[sta]]
+     - ``liberty``
+     - the Liberty that OpenSTA reads, ``"kit"`` or ``"haloop"`` (Haloop's own file of the corner); a block that runs at lowv must name ``"haloop"``
+     - ``"kit"``
+   * - [[sta]]
+     - ``corners``
+     - corners of the study at which the block runs, not empty
+     - every corner of the study
    * - [[derate]]
      - ``pair``
      - [driver, receiver], one sample for each flavour tag
@@ -1039,6 +1047,14 @@ The study's name becomes a folder under build/, so it must be a plain file name.
      - ``load_ff``
      - receiver output load, 0 to 1000 fF
      - 2
+   * - [[derate]]
+     - ``liberty``
+     - the Liberty that OpenSTA reads, ``"kit"`` or ``"haloop"`` (Haloop's own file of the corner); a block that runs at lowv must name ``"haloop"``
+     - ``"kit"``
+   * - [[derate]]
+     - ``corners``
+     - corners of the study at which the block runs, not empty
+     - every corner of the study
    * - top
      - ``report``
      - a Markdown file that ``haloop run`` writes besides build/NAME/report.md, with its figures in a folder of the same stem beside it
@@ -1100,12 +1116,15 @@ Corner names are checked when a corner is used. A length below the shortest lega
    * - studies/lowv-short.toml
      - the three pairs on m6 at 100 and 200 um, patterns a, b and c, RC and RLC, both edges, lowv at 0.50 V, where the bus window must cover the receiver's switching
      - 72
+   * - studies/lowv-sweep.toml
+     - the R pair on m6 at 300 to 1500 um, pattern a, RC and RLC, both edges, with 2N and a 1 ps step at every length, lowv at 0.50 V (section "Timing at the lower supply and past the kit's tables")
+     - 96
    * - studies/ci-reference.toml
      - m6 at 1000 um, patterns a and b, RC and RLC, rising edge, against tests/cases/reference/tt.toml
      - 4
    * - studies/convergence.toml
-     - the R pair on m6 at 100, 1000 and 3000 um, patterns a and b, RC and RLC, both edges, tt and ss. The rising edge has 2N at every length, 4N at 100 and 1000 um and a 1 ps step at every length, and the falling edge 2N and a 1 ps step at 100 and 1000 um at tt
-     - 72 at tt, 56 at ss
+     - the R pair on m6 at 100, 1000 and 3000 um, patterns a and b, RC and RLC, both edges, tt, ss and lowv at 0.50 V. The rising edge has 2N at every length, 4N at 100 and 1000 um and a 1 ps step at every length, and the falling edge 2N and a 1 ps step at 100 and 1000 um at tt and lowv
+     - 72 at tt and lowv, 56 at ss
    * - studies/checks.toml
      - the three checks against an independent reference, m6 at 1000 um
      - 4
@@ -1116,8 +1135,8 @@ Corner names are checked when a corner is used. A length below the shortest lega
      - the same for the R pair at ff and ss
      - 12
    * - studies/sta.toml
-     - the R pair on m6 past the kit's tables, tt, outside CI
-     - 16
+     - the R pair on m6 up to 3000 um on the full library of studies/lib.toml, and the derate of its 2500 to 3000 um classes, tt, outside CI
+     - 58
    * - studies/ci-derate.toml
      - the net derate of the m6 class of the R pair, both edges, tt (section "Net derate of each wire class")
      - 32
@@ -1130,9 +1149,14 @@ Corner names are checked when a corner is used. A length below the shortest lega
    * - studies/ci-lib.toml
      - Haloop's own Liberty of BUFx10_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R and INVx8_ASAP7_75t_L at tt and lowv (section "Haloop's own Liberty")
      - 288 arc runs and 8 leakage runs, and 2 runs for the lowv window ratio
+   * - studies/ci-lib-sta.toml
+     - OpenSTA and the net derate of the R pair on m6 on that Liberty, tt and lowv at 0.50 V (section "Timing at the lower supply and past the kit's tables")
+     - 46 at tt, 19 at lowv
    * - studies/lib.toml
-     - Haloop's own Liberty of the six study cells at tt, ff, ss and lowv, outside CI
+     - Haloop's own Liberty of the six study cells at tt, ff, ss and lowv, outside CI; its characterisation at ss is refused before any run (section "Tables")
      - 1498 arc runs at tt and ff and 1635 at lowv, 22 leakage runs a corner, and 2 runs for the lowv window ratio
+
+The counts of studies/lowv-sweep.toml, studies/ci-lib-sta.toml and studies/sta.toml, and that of studies/convergence.toml at lowv, are those of ``haloop plan STUDY --corner C`` at commit 5f2a7b6.
 
 Commands
 --------
@@ -1146,14 +1170,14 @@ Haloop is built in build/cmake by setup.sh, and the binary is build/cmake/bin/ha
      - Action
      - Output
    * - ``haloop run STUDY``
-     - runs the study at each of its corners, or at ``--corner`` alone, with the kit's files
+     - runs the study at each of its corners, or at ``--corner`` alone, with the kit's files, or with Haloop's own Liberty for a [[sta]] or [[derate]] block that names it
      - the figures as ``name = value`` after a ``# corner C`` line, and build/NAME/figures.csv with the columns corner, figure and value
    * - ``haloop plan STUDY``
      - counts the runs of all corners of the study and looks them up in the cache
      - ``runs``, ``cached`` and ``estimate_minutes``
    * - ``haloop bench STUDY``
-     - runs the study at one corner, the one signoff gives under signoff and otherwise ``--corner`` or the first of the study
-     - the figures as ``name = value``, after comment lines starting with # that name the Liberty file of each cell and any older date passed over, each run left out with its reason, and at lowv the supply and the process of the models and header
+     - runs the study at one corner, the one signoff gives under signoff and otherwise ``--corner`` or the first of the study, and with ``--only sta`` or ``--only derate`` only the study's [[sta]] or [[derate]] blocks
+     - the figures as ``name = value``, after comment lines starting with # that name the Liberty file of each cell and any older date passed over, the Liberty file and table limits of each [[sta]] and [[derate]] block, each run left out with its reason, and at lowv the supply and the process of the models and header
    * - ``haloop characterise STUDY``
      - characterises the cells of the study's [liberty] at each of its corners, or at ``--corner`` alone; with ``--refine`` it also runs the edge midpoints and cell centres of each grid and writes no Liberty
      - build/lib/CORNER/haloop_asap7_CORNER.lib, and comment lines with the run counts, the runs each point took to settle and the lowv window ratio; with ``--refine`` a line for each miss and for the points each cell needs, and status 1 while any is needed
@@ -1161,7 +1185,7 @@ Haloop is built in build/cmake by setup.sh, and the binary is build/cmake/bin/ha
      - lists every bus figure and every sta figure but the worst errors and the warning count that the study gives
      - a stretch [[spec]] row with no bound and a [[goal]] row for each figure
 
-``run``, ``plan`` and ``bench`` take ``-j N`` (1 to 64, default 2) and ``--corner C``. They refuse a study that holds only [liberty] and name ``haloop characterise``, which takes ``-j N``, ``--corner C`` and ``--refine``. ``bench --write-reference`` writes the reference file of the study from the run instead of comparing with it. It leaves out pushout and noise ratio, and it is refused when a run failed. Figures are printed with six significant digits.
+``run``, ``plan`` and ``bench`` take ``-j N`` (1 to 64, default 2) and ``--corner C``, and ``bench`` also takes ``--only sta`` or ``--only derate`` (section "Timing at the lower supply and past the kit's tables"). They refuse a study that holds only [liberty] and name ``haloop characterise``, which takes ``-j N``, ``--corner C`` and ``--refine``. ``bench --write-reference`` writes the reference file of the study from the run instead of comparing with it. It leaves out pushout and noise ratio, and it is refused when a run failed. Figures are printed with six significant digits.
 
 ``haloop run`` ends with the paths of figures.csv and of the report, whose last section names the stages that the study did not compute (section "Study report"). A study with [[sta]] or [[derate]] also writes its views under build/NAME/CORNER, and ``haloop bench`` does the same. A study with [convergence] also writes its report, but only when every run succeeded and every corner of the study ran, and the report names the commit (``git describe --always --dirty``), so ``haloop run`` fails outside a git checkout. ``haloop plan`` charges each bus run by a cost law fitted, each time it runs, to reports/run-times.csv, a copy of the pool's times.csv (section "Pool and cache"), and a run without bus facts (a cell on a lumped load or a check) 1.5 s. For each model apart the law is the least-squares fit of ln t to
 
