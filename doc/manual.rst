@@ -573,7 +573,7 @@ The derate of a class is
 
 where t_RLC and t_RC are the ngspice stage delays of pattern a, from the input port to the receiver's input pin, and t_net is OpenSTA's wire delay of that stage on the decoupled SPEF of the edge and the base SDC. Over the training lengths the fit is least squares, d - 1 = sum(t_net p) / sum(t_net^2), where p = t_RLC - t_RC is the measured pushout. The fit reads the base SDC only, so that a derate never feeds its own fit. The bench holds to that by making its fit, its views and their validation twice from the same ngspice runs. The second pass writes the same files into the views folder, and every derated SDC, every SPEF and every figure that it writes otherwise is counted in ``repeat_differences``, which the row ``derate_repeat`` of signoff/haloop.toml holds to 0. The second pass costs OpenSTA's runs alone, about 20 s for the CI sample. The planted fault ``derate_feeds_fit`` times every SPEF that is given no SDC with the views' derated SDC where one exists, so that a derated SDC written before, by an earlier run or by the first pass, feeds the fits of k_E and of the derate. In a copy of commit c218dd1 with the fault applied, starting from the derated SDC of a clean run, the first pass fitted k_E of the rising edge at 2.63838 and the second at 2.63842, and 30 views and figures differed. The range of a class is the span of its training lengths, and its check lengths must lie inside that span. k_E of the decoupled SPEF is fitted at the same training lengths, as in section "OpenSTA against ngspice", so the check lengths are unseen by both fits.
 
-The pushout at these lengths is a fraction of a ps, so its numerical uncertainty u decides whether a class can be judged at all. u is the largest change of the pushout under 2N sections and under a 1 ps step, at the class's training lengths and corner, and the bench runs both refinements of both models there. A class whose least training pushout in magnitude is below 3u is unresolved. It is printed with its pushouts, left out of the derated SDC, and stands on signoff/pending by name. The rule takes the magnitude, because long rising wires have negative pushouts (-1.92 ps at 3000 um). A derate below 1 is written as measured, and the bench and the SDC comment call it a speed-up.
+The pushout at these lengths is a fraction of a ps, so its numerical uncertainty u decides whether a class can be judged at all. u is the largest change of the pushout under 2N sections and under a 1 ps step, at the class's training lengths and corner, and the bench runs both refinements of both models there. A class whose least training pushout in magnitude is below 3u is unresolved. It is printed with its pushouts, left out of the derated SDC, and stands on signoff/pending by name. The rule takes the magnitude, because long rising wires have negative pushouts (-1.92 ps at 3000 um). A class whose training pushouts differ in sign is not resolved either, however large they are, because no one derate fits a slow-down at one end of its range and a speed-up at the other. The bench prints it on a line ``# sign change: ...`` with its pushouts and leaves it out of the derated SDC. The lowv rising class at 500 and 700 um (+0.0218 and -0.0324 ps) is such a class (section "Timing at the lower supply and past the kit's tables"). A derate below 1 is written as measured, and the bench and the SDC comment call it a speed-up.
 
 .. list-table:: Files of a study with [[derate]], in build/STUDY/CORNER/TAG
    :header-rows: 1
@@ -625,7 +625,7 @@ At each check length OpenSTA reads the decoupled SPEF of the edge and the derate
      - warning and error lines of every OpenSTA run of the bench
      - at most 0
 
-The stage and path rows take the check lengths of every edge, resolved or not, because an unresolved edge is timed with the same files and no derate. The pushout row is the one that sees a wrong derate. A derate that is dropped, doubled or inverted moves the stage by about the pushout, far inside 5 % or 2 ps, and misses the pushout gate by a ratio near 3. A point is judged only inside the kit's tables, by the rule of section "OpenSTA against ngspice". A training point outside the tables fails the bench, and so do a resolved class with no judged check length and a late point outside. The late SPEF is not held to 5 % or 2 ps, because one factor for every coupling reads the falling stage about 8.5 % slow. Each derated point is also printed with the base SDC, so that a derate that changes nothing shows.
+The stage and path rows take the check lengths of every edge, resolved or not, because an unresolved edge is timed with the same files and no derate. The pushout row is the one that sees a wrong derate. A derate that is dropped, doubled or inverted moves the stage by about the pushout, far inside 5 % or 2 ps, and misses the pushout gate by a ratio near 3. A point is judged only inside the tables of the Liberty that the block reads, by the rule of section "OpenSTA against ngspice". A training point outside the tables fails the bench, and so do a resolved class with no judged check length and a late point outside. The late SPEF is not held to 5 % or 2 ps, because one factor for every coupling reads the falling stage about 8.5 % slow. Each derated point is also printed with the base SDC, so that a derate that changes nothing shows.
 
 .. list-table:: Figures of the derate bench
    :header-rows: 1
@@ -661,7 +661,7 @@ The stage and path rows take the check lengths of every edge, resolved or not, b
      - (late - RLC) / RLC for the stage and the path
      - %
 
-studies/ci-derate.toml holds the CI sample, the m6 class of the R pair at tt, both edges, trained at 400 and 575 um and checked at 475 and 550 um. The plan trained at 400 and 700 um and checked at 550 and 625 um. At the fitted k_E the rising far end of 700 um reads 352 ps in OpenSTA, past the receiver's last slew index of 320 ps, and 625 um lies past the 10 % margin, so the sample takes the lengths of the R pair in studies/ci-sta.toml. The bench makes 32 ngspice runs, of which the 8 RC runs at 5 ps share cache entries with the sta bench, and about 45 OpenSTA runs.
+studies/ci-derate.toml holds the CI sample, the m6 class of the R pair at tt, both edges, trained at 400 and 575 um and checked at 475 and 550 um. The plan trained at 400 and 700 um and checked at 550 and 625 um. At the fitted k_E the rising far end of 700 um reads 352 ps in OpenSTA, past the receiver's last slew index of 320 ps, and 625 um lies past the 10 % margin, so the sample takes the lengths of the R pair in studies/ci-sta.toml. The bench makes 32 ngspice runs, of which the 8 RC runs at 5 ps share cache entries with the sta bench, and about 45 OpenSTA runs. signoff/haloop-lib.toml judges the same class on Haloop's own Liberty at 1000 to 1500 um at tt and at 200 to 300 um at lowv (section "Timing at the lower supply and past the kit's tables").
 
 The figures below come from ``haloop bench studies/ci-derate.toml`` at commit 328e9aa. The signoff run of signoff/haloop.toml at that commit recorded the same worst figures.
 
@@ -1245,7 +1245,7 @@ The exit status is 0 when all runs succeeded and 1 when any run failed. An error
 Signoff benches
 ---------------
 
-signoff runs every bench at every corner of a configuration, so the corners are split between two configurations. The reference rows hold tt values and stay in the tt configuration, and so do the planted faults.
+signoff runs every bench at every corner of a configuration, so the corners are split between configurations. The reference rows hold tt values and stay in the tt configuration, and so do the planted faults of the bus model, its views and the derate. The two faults of Haloop's own Liberty and of the timing on it belong to signoff/haloop-lib.toml.
 
 .. list-table:: Signoff configurations
    :header-rows: 1
@@ -1263,15 +1263,15 @@ signoff runs every bench at every corner of a configuration, so the corners are 
      - ff, ss
      - cells, bus on the thin sample, and sta on the R pair
    * - signoff/haloop-lib.toml
-     - signoff/haloop-lib.limits.toml (locked)
+     - signoff/haloop-lib.limits.toml, signoff/haloop-sta.limits.toml and signoff/haloop-derate.limits.toml (locked)
      - tt, lowv
-     - no bench; the lib of each corner, written by ``haloop characterise studies/ci-lib.toml``, its committed sample as [[rebuilt]], and the planted fault ``liberty_rise_fall_swapped``
+     - sta and derate on studies/ci-lib-sta.toml; the lib of each corner, written by ``haloop characterise studies/ci-lib.toml``, its committed sample as [[rebuilt]], and the planted faults ``liberty_rise_fall_swapped`` and ``opensta_reads_tt_liberty``
    * - signoff/haloop-lib-full.toml, outside CI
      - signoff/haloop-lib.limits.toml (locked)
      - tt, lowv
      - no bench; the lib of each corner, written by ``haloop characterise studies/lib.toml``, with the six cells (section "Haloop's own Liberty")
 
-signoff/haloop.toml and signoff/haloop-corners.toml list the six cells of the library and ``no_liberty``. Its reason says that these configurations judge the bus model by the [[spec]] rows of their own benches and that Haloop's own Liberty is judged by signoff/haloop-lib.toml, which lists the three cells of the Liberty sample. signoff runs a bench only for a [[spec]] row, so every bus figure has a stretch row that gates nothing and a [[goal]] row that records it. ``haloop goals studies/ci-bus.toml bus`` writes signoff/haloop-bus.toml and ``haloop goals studies/ci-corners-bus.toml bus`` writes signoff/haloop-corners-bus.toml. ``haloop goals studies/ci-sta.toml sta`` and ``haloop goals studies/ci-corners-sta.toml sta`` write signoff/haloop-sta-paths.toml and signoff/haloop-corners-sta-paths.toml in the same way. lowv is judged in signoff/haloop-lib.toml, on Haloop's own Liberty.
+signoff/haloop.toml and signoff/haloop-corners.toml list the six cells of the library and ``no_liberty``. Its reason says that these configurations judge the bus model by the [[spec]] rows of their own benches and that Haloop's own Liberty is judged by signoff/haloop-lib.toml, which lists the three cells of the Liberty sample. signoff runs a bench only for a [[spec]] row, so every bus figure has a stretch row that gates nothing and a [[goal]] row that records it. ``haloop goals studies/ci-bus.toml bus`` writes signoff/haloop-bus.toml and ``haloop goals studies/ci-corners-bus.toml bus`` writes signoff/haloop-corners-bus.toml. ``haloop goals studies/ci-sta.toml sta`` and ``haloop goals studies/ci-corners-sta.toml sta`` write signoff/haloop-sta-paths.toml and signoff/haloop-corners-sta-paths.toml in the same way. lowv is judged in signoff/haloop-lib.toml, by the checks of Haloop's own Liberty and by the sta and derate benches that read it.
 
 CI runs .ci/run, which builds Haloop with setup.sh and prints signoff/pending. The script .ci/pending_guard then refuses every row of that list whose key names a check that signoff runs (each name that ``signoff help checks`` prints, among them arcs, liberty and reference) or a [[spec]] row of a locked limits file (every signoff/*.limits.toml), at any corner and with or without a ``*``, and CI prints the refused row and fails. A row under ``plan:`` is the project's own and passes. So does a row ``NAME:liberty:CELL/CORNER/present`` or ``NAME:liberty:CORNER/present`` at a corner of a locked file, because such a row names a cell or corner left out of a written library, which is absent from it and not failing in it. A row without a reason, a key that is not NAME:CHECK or NAME:CHECK:ITEM, a key listed twice, a missing or unreadable file and a ``signoff help checks`` that fails or lists nothing all fail the guard. The ctest ``pending_guard`` holds each of these cases. CI then runs the unit tests with ctest, whose ngspice runs are the checks' linear decks, the loop decks, small decks of the pool's tests, the two pattern c runs at 500 um of the OpenSTA slew test and the eight pattern a runs of the R pair at lowv, 100 and 200 um, of the lowv window test. Of these only the two loop decks of the victim alone and all in phase are also run by the noise bench, with the same text below the title and another cache key, because the test's pool loads no OSDI library and so writes another .spiceinit. CI then characterises the Liberty sample with ``haloop characterise studies/ci-lib.toml``, runs the mapping check on both files it writes, and runs ``signoff run signoff/haloop.toml``, ``signoff run signoff/haloop-corners.toml`` and ``signoff run signoff/haloop-lib.toml``. Only SIGNOFF PASS is signed off.
 
@@ -1396,6 +1396,23 @@ A reference row of any pair counts toward the shift of its layer, length and mod
    * - ``noise_sweep_gap``
      - noise.r_m6_rise_sweep_gap_1_01_um
      - at most 25 um, the project's own
+
+signoff/haloop-lib.toml runs the sta and derate benches on Haloop's own Liberty at tt and lowv, and holds them at both corners to the locked rows of signoff/haloop-sta.limits.toml and signoff/haloop-derate.limits.toml, which are not narrowed to one corner. The lengths and figures of both benches are given in section "Timing at the lower supply and past the kit's tables".
+
+.. list-table:: Benches of signoff/haloop-lib.toml
+   :header-rows: 1
+
+   * - Bench
+     - Command
+     - Prints
+   * - sta
+     - ``haloop bench studies/ci-lib-sta.toml --only sta``
+     - the figures of section "OpenSTA against ngspice"
+   * - derate
+     - ``haloop bench studies/ci-lib-sta.toml --only derate``
+     - the figures of section "Net derate of each wire class"
+
+The configuration adds the stretch row ``sta_least_table_headroom`` on sta.least_table_headroom_pct, with a [[goal]] of at least 10 %, so that its lengths keep a tenth of headroom on the last load and slew index of Haloop's file at each corner. Its fault ``opensta_reads_tt_liberty`` is aimed at ``sta_stage_error`` (section "Planted faults").
 
 The greatest median of each cell below comes from ``haloop run studies/ci-cells.toml`` at commit 1a29fbd, with the kit's netlists and the Liberty files that the bench names. lowv has no kit table, so it has no median.
 
@@ -1713,13 +1730,18 @@ Each fault is a patch under tests/faults whose first line says that it is a deli
      - writes each arc's cell_fall table under cell_rise and the reverse, in Haloop's own Liberty; it is a fault of signoff/haloop-lib.toml
      - signoff's arcs check
      - BUFx10_ASAP7_75t_R falling delay at 640 ps and 1475 fF, +14.0 % against 5 %, in the signoff run of signoff/haloop-lib.toml on the tree of commit 9e32c4f
+   * - ``opensta_reads_tt_liberty``
+     - src/study/sta_bench.cpp
+     - hands OpenSTA Haloop's tt file at every corner for a block that reads Haloop's Liberty, while the table range still comes from the file of the run's own corner, so the lowv paths are timed with the tables of 0.70 V; it is a fault of signoff/haloop-lib.toml
+     - ``sta_stage_error``
+     -
    * - ``arc_axes_swapped``
      - src/study/cells.cpp
      - reads the tables of every arc from a pin named B with their axes exchanged, so that the arcs from B of NAND2xp5_ASAP7_75t_R, AOI21xp5_ASAP7_75t_SL and XOR2xp5_ASAP7_75t_L are wrong while the others stay right
      - ``kit_median``
      - greatest median 84.7 %, against 25 %
 
-Negating all mutual inductances instead of those of the victim makes the matrix indefinite, and the matrix check refuses it. The unit test "every mutual negated is refused, one conductor's row and column negated is accepted" covers that case. The fault ``derate_dropped`` writes every derate as 1.000000 rather than dropping the lines, because the validation refuses a derated SDC that lacks a resolved class, and signoff counts a bench that stops as no catch. It runs with the other faults of signoff/haloop.toml.
+Negating all mutual inductances instead of those of the victim makes the matrix indefinite, and the matrix check refuses it. The unit test "every mutual negated is refused, one conductor's row and column negated is accepted" covers that case. The fault ``derate_dropped`` writes every derate as 1.000000 rather than dropping the lines, because the validation refuses a derated SDC that lacks a resolved class, and signoff counts a bench that stops as no catch. It runs with the other faults of signoff/haloop.toml. The fault ``opensta_reads_tt_liberty`` changes nothing at tt, where Haloop's tt file is the right one, so its catch rests on the sta bench at lowv.
 
 Haloop's own Liberty
 --------------------
