@@ -3,7 +3,7 @@ Haloop reference manual
 
 Haloop measures how far the RC and the RLC model of a coupled on-chip bus differ in far-end delay and glitch. The bus copies the two-layer structure of Qi et al., "Simulation of Interconnect Inductive Impact in the Presence of Process Variations in 90 nm and Beyond" (IEEE Electron Device Letters, 2006, Section II and Figs. 1 and 2), and uses the per-micron wire values given there. ASAP7 standard cells drive and receive each signal, and ngspice simulates them at transistor level with the BSIM-CMG models of the kit. All figures come from ngspice runs that Haloop writes and runs. A failed run is reported with its reason, and no default value takes its place.
 
-From the RC runs Haloop also writes a Verilog netlist, a SPEF and an SDC of the bus that OpenSTA reads, and holds OpenSTA's stage and path delays to ngspice. It fits a net derate for each wire class into a derated SDC, sweeps the noise ratio against length and bisects the lengths at which it crosses its levels, and writes a report of each study with gnuplot figures. It also characterises the study cells in ngspice and writes its own NLDM Liberty, whose tables reach past the kit's and down to 0.50 V. The sta and derate benches do not read that Liberty yet, and the process variation study is not built. signoff/pending lists these with the other open items.
+From the RC runs Haloop also writes a Verilog netlist, a SPEF and an SDC of the bus that OpenSTA reads, and holds OpenSTA's stage and path delays to ngspice. It fits a net derate for each wire class into a derated SDC, sweeps the noise ratio against length and bisects the lengths at which it crosses its levels, and writes a report of each study with gnuplot figures. It also characterises the study cells in ngspice and writes its own NLDM Liberty, whose tables reach past the kit's and down to 0.50 V, and the sta and derate benches read that Liberty to time the bus at 0.50 V and past the kit's tables. The process variation study is not built, and signoff/pending lists it with the other open items.
 
 Bus window
 ----------
@@ -195,9 +195,9 @@ Liberty file names carry a date that differs from file to file, so the file is f
      - ``supply_v`` of the study
      - 25 C
 
-A corner other than lowv refuses a study supply that differs from the one in the table, because the Liberty tables of the kit are characterised at that supply. lowv refuses a study without ``supply_v``.
+A corner other than lowv refuses a study supply that differs from the one in the table, because the Liberty tables of the kit are characterised at that supply. lowv refuses a study without ``supply_v``. Under signoff the supply of the corner is $SIGNOFF_VDD, and a study supply that differs from it is refused (section "Timing at the lower supply and past the kit's tables").
 
-Outside signoff, Haloop writes the deck header itself as an .include of the model card, a .temp line and a .param vdd line. Under signoff (when $SIGNOFF_HEADER is set) the corner comes from $SIGNOFF_CORNER, the header text from $SIGNOFF_HEADER and the cell subcircuits from $SIGNOFF_NETLIST, so that signoff knows which circuit the figures belong to. That header must load a model card and set .temp and .param vdd, and its vdd must equal the supply of the corner. The Liberty is always taken from $FLOW_HOME. Because the header and subcircuit text go into the deck itself, neither the deck nor its cache key depends on where signoff runs.
+Outside signoff, Haloop writes the deck header itself as an .include of the model card, a .temp line and a .param vdd line. Under signoff (when $SIGNOFF_HEADER is set) the corner comes from $SIGNOFF_CORNER, the header text from $SIGNOFF_HEADER and the cell subcircuits from $SIGNOFF_NETLIST, so that signoff knows which circuit the figures belong to. That header must load a model card and set .temp and .param vdd, and its vdd must equal the supply of the corner. The kit's Liberty is always taken from $FLOW_HOME, and Haloop's own from build/lib. Because the header and subcircuit text go into the deck itself, neither the deck nor its cache key depends on where signoff runs.
 
 Decks and measures
 ------------------
@@ -424,11 +424,11 @@ A study with [[sta]] writes its views to build/STUDY/CORNER/TAG: bus.v, base.sdc
 OpenSTA against ngspice
 -----------------------
 
-tcl/sta.tcl is the OpenSTA script. It reads the kit's Liberty files that the benches name for the pair (the newest date of each group), the Verilog, one SPEF and the base SDC, and takes the arnoldi delay calculator. The kit's SIMPLE libraries put timing groups on output pins, and OpenSTA warns about each with message 1212. That message is suppressed while a file whose name holds _SIMPLE_ is read and is restored after it. The script sets ``set_cmd_units -time ps -capacitance fF`` before it reads the SDC. For each far-end edge of the victim it writes, as JSON, the path delay from the input port to the output port through the far end with that edge, the stage delay from the input port to the receiver's input pin, the wire delay from the driver's output pin to the receiver's input pin, and the far-end slew. It also writes every max_capacitance and max_slew violation of the design that ``report_check_types -violators`` lists, with the two violation counts, and the wire capacitance of the victim net. OpenSTA 3.1 crashed on a pin's arrival property read before any timing search, so the script finds the paths first. Haloop refuses a report with an empty file, a missing section or path, a garbled or missing number, an unknown edge or check, or a list of violations that differs from the counts, and fails the run with the log named. Every line of the log that starts with Warning or Error is counted and printed on standard error.
+tcl/sta.tcl is the OpenSTA script. It reads the Liberty files that the bench names for the pair, the kit's (the newest date of each group) or Haloop's own (section "Timing at the lower supply and past the kit's tables"), the Verilog, one SPEF and the base SDC, and takes the arnoldi delay calculator. The kit's SIMPLE libraries put timing groups on output pins, and OpenSTA warns about each with message 1212. That message is suppressed while a file whose name holds _SIMPLE_ is read and is restored after it. The script sets ``set_cmd_units -time ps -capacitance fF`` before it reads the SDC. For each far-end edge of the victim it writes, as JSON, the path delay from the input port to the output port through the far end with that edge, the stage delay from the input port to the receiver's input pin, the wire delay from the driver's output pin to the receiver's input pin, and the far-end slew. It also writes every max_capacitance and max_slew violation of the design that ``report_check_types -violators`` lists, with the two violation counts, and the wire capacitance of the victim net. OpenSTA 3.1 crashed on a pin's arrival property read before any timing search, so the script finds the paths first. Haloop refuses a report with an empty file, a missing section or path, a garbled or missing number, an unknown edge or check, or a list of violations that differs from the counts, and fails the run with the log named. Every line of the log that starts with Warning or Error is counted and printed on standard error.
 
 An [[sta]] sample names a driver and receiver pair, the victim's layer and edges, and three lists of lengths. The bench runs ngspice on the RC bus for pattern c at the plain lengths and for pattern a at the training and check lengths, at each edge. Pattern c is then timed with the plain SPEF, with nothing fitted. For pattern a the factor k_E of each edge is fitted so that OpenSTA's stage delays at the training lengths match the ngspice stage delays in least squares. The fit is Gauss-Newton with the slope of each delay taken as a secant through the last two factors. It starts from 2 and 3, ends when a step is below 0.0001, and refuses a factor outside 0 to 10 or a fit that has not settled after eight calls of OpenSTA per training length. Each call writes a decoupled SPEF at the trial factor for every training length. The decoupled SPEF of each training and check length is then written with the fitted factor and timed again. The training points are printed and not judged.
 
-A point is compared only where it lies inside the kit's tables. Its load on the driver, the SPEF total of the victim plus the receiver's input pin capacitance, must be within the driver's max_capacitance. Its ngspice far-end slew must be within the last input slew index of the receiver's tables from the switching pin, and OpenSTA's report must show no violation anywhere in the design. A value equal to its limit is inside. A point outside is printed with each limit it passed and counted in ``paths_beyond_table``, and a training point outside fails the bench, because its fit would rest on OpenSTA's extrapolation. OpenSTA reports each pin's slew at its worse edge, so a falling point whose rising slew passes the limit is left out as well. The headroom of a point is the least of 1 - value / limit over its load, its ngspice slew and its OpenSTA slew. The samples of the project keep 10 % on every point, and a [[goal]] of both configurations holds ``least_table_headroom_pct`` to at least 10, so that a small shift cannot move a point in or out unseen.
+A point is compared only where it lies inside the tables of the Liberty that OpenSTA reads. Its load on the driver, the SPEF total of the victim plus the receiver's input pin capacitance, must be within the driver's max_capacitance. Its ngspice far-end slew must be within the last input slew index of the receiver's tables from the switching pin, and OpenSTA's report must show no violation anywhere in the design. A value equal to its limit is inside. A point outside is printed with each limit it passed and counted in ``paths_beyond_table``, and a training point outside fails the bench, because its fit would rest on OpenSTA's extrapolation. OpenSTA reports each pin's slew at its worse edge, so a falling point whose rising slew passes the limit is left out as well. The headroom of a point is the least of 1 - value / limit over its load, its ngspice slew and its OpenSTA slew. The samples of the project keep 10 % on every point, and a [[goal]] of both configurations holds ``least_table_headroom_pct`` to at least 10, so that a small shift cannot move a point in or out unseen.
 
 The error of a compared path is (STA - ngspice) / ngspice, for the path delay and for the stage delay, and the worst of each is the greatest magnitude over every pattern and sample. The specification bounds both at 10 %, the bound for whole timed paths. A pattern of a sample with no compared path fails the bench.
 
@@ -500,11 +500,21 @@ The error of a compared path is (STA - ngspice) / ngspice, for the path delay an
      - 400, 500 and 600 um
      - 250 and 350 um
      - 300 um
-   * - studies/sta.toml, outside CI
+   * - studies/ci-lib-sta.toml, on Haloop's CI sample
      - R, tt
-     - 1000, 1250 and 1500 um
+     - 1250 and 1500 um
+     - 1000 and 1500 um
+     - 700, 850, 1250, 1750 and 1900 um
+   * - studies/ci-lib-sta.toml, on Haloop's CI sample
+     - R, lowv, rising edge
+     - 200 and 300 um
+     - 200 and 300 um
+     - 250 um
+   * - studies/sta.toml, on Haloop's full library, outside CI
+     - R, tt
+     - 1000, 1250, 1500, 2000, 2500 and 3000 um
      - 400 and 575 um
-     - 700, 850 and 1000 um
+     - 700, 850, 1000, 1500, 2000, 2500 and 3000 um
 
 The plan trained the R pair at 400 and 700 um. At the fitted factor of 2.63 the rising far end of 700 um reads 352 ps in OpenSTA, against 263 ps in ngspice, so OpenSTA flags a max_slew violation on the receiver's input and the point lies beyond the table. 575 um took its place, where OpenSTA reads 286 ps, 10.6 % inside the limit. OpenSTA reads the far-end slew of pattern a 4 to 34 % slower than ngspice, because one grounded factor that matches the delay cannot also match the shape of an edge whose neighbours switch against it. The slew is reported and not judged. The SL pair's drivers end their tables at 184.32 fF, so its wires are shorter, and its last pattern c length is 625 um, because the rising far end of 650 um kept less than the 10 % margin on the receiver's 320 ps. At ss the rising far end of pattern a passes 288 ps in OpenSTA near 375 um, so the corners sample trains at 250 and 350 um.
 
@@ -556,7 +566,7 @@ The figures below come from ``haloop run studies/ci-sta.toml`` and ``haloop run 
      - +1.44 % (400 um, c, fall)
      - +2.91 % (300 um, a, rise)
 
-At the check lengths of pattern a the stage delay agrees within 0.4 % at every corner, and the path delay reads 0.3 to 3.8 % slow. Pattern c reads the stage 1.0 to 8.5 % slow. The L pair reads slowest, 6.8 to 8.5 %, and the cause of its larger error has not been looked into. ``haloop run studies/sta.toml`` at the same commit compared pattern c at 1000 um within 3.6 % and placed nine paths beyond the tables, from r_m6_1250_c_rc_rise (ngspice far-end slew 367 ps) to r_m6_1000_a_rc_rise (load 470.6 fF against 368.64 fF). The tables of Haloop's own Liberty reach them (1280 ps and 1474.56 fF in the CI sample, section "Haloop's own Liberty"), but the sta bench reads only the kit's files, so those paths stand on signoff/pending under ``plan:sta:past_kit_tables``.
+At the check lengths of pattern a the stage delay agrees within 0.4 % at every corner, and the path delay reads 0.3 to 3.8 % slow. Pattern c reads the stage 1.0 to 8.5 % slow. The L pair reads slowest, 6.8 to 8.5 %, and the cause of its larger error has not been looked into. ``haloop run studies/sta.toml`` at the same commit, when that study read the kit's files, compared pattern c at 1000 um within 3.6 % and placed nine paths beyond the tables, from r_m6_1250_c_rc_rise (ngspice far-end slew 367 ps) to r_m6_1000_a_rc_rise (load 470.6 fF against 368.64 fF). The sta bench of signoff/haloop-lib.toml compares those nine paths on the CI sample of Haloop's own Liberty, whose tables end at 1280 ps and 1474.56 fF. In ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 8875b22 they read the stage within -1.19 and +6.07 % of ngspice and the path within +2.89 and +7.13 % (section "Timing at the lower supply and past the kit's tables").
 
 Unit tests hold the views, and OpenSTA's reading of them, against references of another kind. The victim's SPEF total at 1000 um is 0.24 fF/um times the length in the plain SPEF and (0.10 + 2 x 0.07 k) fF/um in the decoupled one, as the letter's values give. OpenSTA's report of the victim's wire capacitance equals the SPEF total within 0.1 %, which catches a unit slip. At 500 um OpenSTA's wire delay lies within 10 % of the Elmore delay R (C / 2 + Cl), 7.56 ps, and its far-end slew of each edge within 10 % of an ngspice run of pattern c. The rising and falling slews of that run differ by about a fifth, so a swapped edge misses as a factor of 2 would. Yosys reads the Verilog against the kit's cells and finds 30 drivers and 30 receivers.
 
@@ -661,7 +671,7 @@ The stage and path rows take the check lengths of every edge, resolved or not, b
      - (late - RLC) / RLC for the stage and the path
      - %
 
-studies/ci-derate.toml holds the CI sample, the m6 class of the R pair at tt, both edges, trained at 400 and 575 um and checked at 475 and 550 um. The plan trained at 400 and 700 um and checked at 550 and 625 um. At the fitted k_E the rising far end of 700 um reads 352 ps in OpenSTA, past the receiver's last slew index of 320 ps, and 625 um lies past the 10 % margin, so the sample takes the lengths of the R pair in studies/ci-sta.toml. The bench makes 32 ngspice runs, of which the 8 RC runs at 5 ps share cache entries with the sta bench, and about 45 OpenSTA runs. signoff/haloop-lib.toml judges the same class on Haloop's own Liberty at 1000 to 1500 um at tt and at 200 to 300 um at lowv (section "Timing at the lower supply and past the kit's tables").
+studies/ci-derate.toml holds the CI sample, the m6 class of the R pair at tt, both edges, trained at 400 and 575 um and checked at 475 and 550 um. The plan trained at 400 and 700 um and checked at 550 and 625 um. At the fitted k_E the rising far end of 700 um reads 352 ps in OpenSTA, past the receiver's last slew index of 320 ps, and 625 um lies past the 10 % margin, so the sample takes the lengths of the R pair in studies/ci-sta.toml. The bench makes 32 ngspice runs, of which the 8 RC runs at 5 ps share cache entries with the sta bench, and about 45 OpenSTA runs. signoff/haloop-lib.toml judges the m6 classes of the R pair on Haloop's own Liberty, at 1000 to 1500 um at tt and at 200 to 300 um at lowv (section "Timing at the lower supply and past the kit's tables").
 
 The figures below come from ``haloop bench studies/ci-derate.toml`` at commit 328e9aa. The signoff run of signoff/haloop.toml at that commit recorded the same worst figures.
 
@@ -827,7 +837,7 @@ A study that gives a corner its supply (``supply_v``, as lowv needs) names the s
    * - Not computed
      - every stage that the study did not compute, with the study file that computes it
 
-Histogram bins are 1, 2 or 5 times a power of ten wide, about ten over the range of the values. The report of studies/default.toml lists the noise sweep and the threshold, the inductance window and the pushout against length (studies/noise.toml), the cells against the kit's tables (studies/ci-cells.toml), OpenSTA against ngspice (studies/ci-sta.toml), the net derate (studies/ci-derate.toml), the convergence study (studies/convergence.toml) and timing with Haloop's own Liberty. That Liberty is written by ``haloop characterise``, but the sta and derate benches do not read it yet, so OpenSTA is not compared with ngspice at lowv (``plan:corner:lowv``) or past the kit's tables (``plan:sta:past_kit_tables``).
+Histogram bins are 1, 2 or 5 times a power of ten wide, about ten over the range of the values. The report of studies/default.toml lists the noise sweep and the threshold, the inductance window and the pushout against length (studies/noise.toml), the cells against the kit's tables (studies/ci-cells.toml), OpenSTA against ngspice (studies/ci-sta.toml), the net derate (studies/ci-derate.toml), the convergence study (studies/convergence.toml), Haloop's own Liberty (studies/ci-lib.toml and studies/lib.toml), OpenSTA on that Liberty at lowv and past the kit's tables (studies/ci-lib-sta.toml and studies/sta.toml), the noise sweep at lowv (studies/noise.toml) and the wire classes, which no study computes yet (``plan:study:classes``). A study with a [[sta]] block on Haloop's Liberty leaves out the line of that timing, and a study with [noise] at lowv the line of the lowv sweep.
 
 Study files
 -----------
