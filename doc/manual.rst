@@ -1603,9 +1603,9 @@ The decks of the R pair are byte for byte those of the old reader. The twelve ru
 Convergence study
 -----------------
 
-studies/convergence.toml runs the R pair with the m6 victim in patterns a and b, RC and RLC, both edges, at tt and ss, each at 100, 1000 and 3000 um with the letter's count N. Beside each rising run it adds the same deck with 2N sections at all three lengths, with 4N at 100 and 1000 um, and with a 1 ps step in place of 5 ps at all three lengths. 4N is left out at 3000 um because an RLC run with 24 sections at that length took 74 to 103 minutes before RLC decks got their zero capacitors (section "Cost of a long RLC run"). It now takes about 1.5 to 2.5 minutes, and 4N there has not been run. The falling edge, whose pushout the net derate of each edge is fitted to, has 2N and the 1 ps step at 100 and 1000 um at tt. ``haloop run studies/convergence.toml`` writes reports/convergence.md, which names its commit, the ngspice version and the corners, and gives every change.
+studies/convergence.toml runs the R pair with the m6 victim in patterns a and b, RC and RLC, both edges, at tt, ss and lowv (0.50 V), each at 100, 1000 and 3000 um with the letter's count N. Beside each rising run it adds the same deck with 2N sections at all three lengths, with 4N at 100 and 1000 um, and with a 1 ps step in place of 5 ps at all three lengths. 4N is left out at 3000 um because an RLC run with 24 sections at that length took 74 to 103 minutes before RLC decks got their zero capacitors (section "Cost of a long RLC run"). It now takes about 1.5 to 2.5 minutes, and 4N there has not been run. The falling edge, whose pushout the net derate of each edge is fitted to, has 2N and the 1 ps step at 100 and 1000 um at tt and lowv. ``haloop run studies/convergence.toml`` writes reports/convergence.md, which names its commit, the ngspice version and the corners, and gives every change.
 
-A change is (refined - base) / base. The wire model counts as converged at a length when every change of the far-end delay is within 1 % and every change of the far-end glitch within 2 %, at both corners and in both patterns and models. The count used at a length is the least count whose change to every finer count run there is within these limits, and a length where no count qualifies is reported as "none shown". The step is judged the same way. Path delays, slews and receiver glitches are reported without a limit. u is the largest change of the noise ratio under any refinement, in units of the ratio, and it is the numerical uncertainty that the threshold search will add to 1.
+A change is (refined - base) / base. The wire model counts as converged at a length when every change of the far-end delay is within 1 % and every change of the far-end glitch within 2 %, at both corners and in both patterns and models. The count used at a length is the least count whose change to every finer count run there is within these limits, and a length where no count qualifies is reported as "none shown". The step is judged the same way. Path delays, slews and receiver glitches are reported without a limit. u is the largest change of the noise ratio under any refinement, in units of the ratio, and it is the numerical uncertainty that the threshold search will add to 1. A study without pattern b, such as studies/lowv-sweep.toml, measures no glitch, so its report says that the noise ratio, its u and the glitch step were not measured and gives no line ``u = ...``, and a noise study that names that report is refused. The report of such a study used to print ``u = 0.00000`` (unit test "a study without pattern b reports no u and no glitch step, and a noise study can't read u from it").
 
 In the run at commit 8af9858 (ngspice-45, tt and ss), every change stayed within the limits, so the letter's count is kept at every length and so is the 5 ps step. The largest changes of that run are listed below. The rising figures repeat those of the earlier run at commit a8a2f2a to the last digit shown.
 
@@ -1634,6 +1634,8 @@ In the run at commit 8af9858 (ngspice-45, tt and ss), every change stayed within
 The noise ratio moved by at most 0.00126, under the 1 ps step on the falling edge at 100 um at tt (1.01327 to 1.01453), so u = 0.00126. The rising edge alone gives 0.00045 (tt, 1000 um, 4N). The receiver output glitch, which has no limit, moved by up to 1.72 % under the 1 ps step. The 128 runs took 11.5 run-hours on six workers, in two processes of three, one for each corner, while other work shared the machine. At 3000 um an RLC run took 393 to 713 s with N, 2020 to 3137 s with the 1 ps step and 4446 to 6180 s with 2N.
 
 The study was run again at commit f9d2f0c, with the zero capacitors in every RLC deck, from an empty cache at ``-j 4`` while the noise sweep ran on four other cores. The report that it wrote, reports/convergence.md, equals the one of commit 8af9858 in every line but the commit. It was written again at commit edcbeaa from an empty cache, with the sentence on ngspice's largest step, and every figure is as before. It was run again at commit 62a1b2c from an empty cache at ``-j 2`` in 2933 s, while other runs loaded the machine, and written at commit e557362, with the version named as ngspice 45, and every figure is as before. At commit edcbeaa the 128 runs took 1662 s (88.8 run-minutes), and at 3000 um an RLC run took 52 to 95 s with N, 258 to 393 s with the 1 ps step and 86 to 150 s with 2N.
+
+lowv joined the study at commit 23eb070, and ``haloop run studies/convergence.toml`` at that commit wrote reports/convergence.md again. u stays 0.00126, and the noise ratio at lowv moves by at most 0.00019 under 2N, 4N and the 1 ps step.
 
 Independent checks
 ------------------
@@ -1807,7 +1809,7 @@ In each driver the rising transition at the 1280 ps input slew passes max_transi
 Tables
 ~~~~~~
 
-Each run drives the cell on a lumped load with a straight input ramp of slew / 0.8 (10 to 90 %), the waveform that signoff uses when a library states no driver waveform. The input first rises and then falls, so one run gives both output edges of an arc. The side inputs are held at the levels that the timing group's ``when`` allows, one run for each allowed side state, and each table entry takes the slowest state's delay and that state's slew, as signoff demands. cell_rise, cell_fall, rise_transition and fall_transition are written for every timing group of the kit. The deck is templates/cell.sp with gear integration and the tolerances of signoff's own runs (reltol 1e-3, chgtol 1e-16, trtol 0.15). With ngspice's default method, and with plain gear, a NAND2xp5_ASAP7_75t_R stack node stopped the run with "Timestep too small" at the start of the input ramp at 0.50 V. The largest time step is 1/25 of the kit's faster output slew at the point, between 0.1 and 10 ps, because a 5 ps step measured a 22 ps slew 1 ps long. Far past the kit's tables the bilinear extrapolation can give an edge a slew below zero, and that edge is then left out of the step. The kit's TT table gives INVx8_ASAP7_75t_L a rising slew of -595.31 ps at 5120 ps and 2949.12 fF, and with the step at its 0.1 ps floor the run of that point at lowv passed the bound of 97,840 time points at 9.8 ns of its 90 ns run (``haloop characterise studies/lib.toml -j 2 --corner lowv`` at commit 5eed198). A point where no edge's slew is above zero is refused with the cell and pin named. The kit's SS table gives INVx8_ASAP7_75t_L -674.3 ps rising and -97.0 ps falling at 5120 ps and 2949.12 fF, so ``haloop characterise studies/lib.toml --corner ss`` is refused at commit 486030e before any run, and the full library has no ss file.
+Each run drives the cell on a lumped load with a straight input ramp of slew / 0.8 (10 to 90 %), the waveform that signoff uses when a library states no driver waveform. The input first rises and then falls, so one run gives both output edges of an arc. The side inputs are held at the levels that the timing group's ``when`` allows, one run for each allowed side state, and each table entry takes the slowest state's delay and that state's slew, as signoff demands. cell_rise, cell_fall, rise_transition and fall_transition are written for every timing group of the kit. The deck is templates/cell.sp with gear integration and the tolerances of signoff's own runs (reltol 1e-3, chgtol 1e-16, trtol 0.15). With ngspice's default method, and with plain gear, a NAND2xp5_ASAP7_75t_R stack node stopped the run with "Timestep too small" at the start of the input ramp at 0.50 V. The largest time step is 1/25 of the kit's faster output slew at the point, between 0.1 and 10 ps, because a 5 ps step measured a 22 ps slew 1 ps long. Far past the kit's tables the bilinear extrapolation can give an edge a slew below zero, and that edge is then left out of the step. The kit's TT table gives INVx8_ASAP7_75t_L a rising slew of -595.31 ps at 5120 ps and 2949.12 fF, and with the step at its 0.1 ps floor the run of that point at lowv passed the bound of 97,840 time points at 9.8 ns of its 90 ns run (``haloop characterise studies/lib.toml -j 2 --corner lowv`` at commit 5eed198). A point where no edge's slew is above zero is refused with the cell and pin named. The kit's SS table gives INVx8_ASAP7_75t_L -674.3 ps rising and -97.0 ps falling at 5120 ps and 2949.12 fF, so ``haloop characterise studies/lib.toml --corner ss`` is refused at commit 486030e before any run, and the full library has no ss file (``plan:liberty:ss_full``).
 
 .. list-table:: Measures of an arc run, for each half of the window
    :header-rows: 1
@@ -1839,12 +1841,12 @@ Midpoint rule
 
 ``haloop characterise STUDY --refine`` also runs every edge midpoint and every cell centre of each grid and compares each with the bilinear interpolation of the table there, the same interpolation that OpenSTA uses. An entry misses where the two differ by more than 5 % of the ngspice value or 2 ps, whichever is more, the bound of signoff's arcs check. A missed edge midpoint adds that midpoint to its own axis, and a missed centre whose four edges pass adds its midpoint to both axes, because at the centre the errors of both axes add. The command prints every miss and the points to add, writes no Liberty and exits with status 1 while any point is called for. The added points are copied into the study file, so that CI characterises a fixed grid.
 
-In the run of ``haloop characterise studies/ci-lib.toml --refine`` at commit 551620d (1020 runs at each corner, 164 s with six workers), and again at commit 2c750cc with today's settle rule (89 s with seven workers), no probe missed at tt or at lowv, so the sample adds no point to the kit's indices and their extension. The refinement of studies/lib.toml at commit 2c750cc (3995 arc runs at each corner, 7.1 minutes with seven workers) missed at three probes, all of AOI21xp5_ASAP7_75t_SL: the falling slew from B at 120 ps and 0.36 fF (-6.67 % at tt, -5.76 % at ss) and at the centre beside it, and the falling delay from A2 at the centre at 960 ps and 8.64 fF at ff (37.28 ps in the table against 39.29 ps, -5.11 %). The points 120 and 960 ps and 8.64 fF were added to that cell, and a second refinement at commit 9b6586a found no miss at any corner. The written files held 1334 arc runs a corner. The index of studies/lib.toml has since been extended to 2560 ps at tt and ff, 5120 ps at ss and lowv and 2949.12 fF for the drivers, and the grid cells past 1280 ps and 1474.56 fF have not been refined.
+In the run of ``haloop characterise studies/ci-lib.toml --refine`` at commit 551620d (1020 runs at each corner, 164 s with six workers), and again at commit 2c750cc with today's settle rule (89 s with seven workers), no probe missed at tt or at lowv, so the sample adds no point to the kit's indices and their extension. The refinement of studies/lib.toml at commit 2c750cc (3995 arc runs at each corner, 7.1 minutes with seven workers) missed at three probes, all of AOI21xp5_ASAP7_75t_SL: the falling slew from B at 120 ps and 0.36 fF (-6.67 % at tt, -5.76 % at ss) and at the centre beside it, and the falling delay from A2 at the centre at 960 ps and 8.64 fF at ff (37.28 ps in the table against 39.29 ps, -5.11 %). The points 120 and 960 ps and 8.64 fF were added to that cell, and a second refinement at commit 9b6586a found no miss at any corner. The written files held 1334 arc runs a corner. The index of studies/lib.toml has since been extended to 2560 ps at tt and ff, 5120 ps at ss and lowv and 2949.12 fF for the drivers, and the grid cells past 1280 ps and 1474.56 fF have not been refined (``plan:liberty:full_refine``).
 
 Sign-off of the library
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/haloop-lib.toml includes the locked signoff/haloop-lib.limits.toml, adds the ``lib`` of tt and lowv, lists the three cells, and names each committed sample, lib/samples/haloop_asap7_CORNER_sample.lib, as [[rebuilt]] against the fresh build. .ci/run characterises the sample afresh, runs the mapping check on both files and runs the whole configuration. signoff reads both files with OpenSTA and Yosys, simulates each arc at a grid point, between grid points and at the sharpest bend, compares pin capacitance and leakage, and compares the tt tables with the kit's. lowv carries the locked ``unlike_kit``.
+signoff/haloop-lib.toml includes the locked signoff/haloop-lib.limits.toml, adds the ``lib`` of tt and lowv, lists the three cells, and names each committed sample, lib/samples/haloop_asap7_CORNER_sample.lib, as [[rebuilt]] against the fresh build. .ci/run characterises the sample afresh, runs the mapping check on both files and runs the whole configuration. signoff reads both files with OpenSTA and Yosys, simulates each arc at a grid point, between grid points and at the sharpest bend, compares pin capacitance and leakage, and compares the tt tables with the kit's. lowv carries the locked ``unlike_kit``. The configuration also includes the locked signoff/haloop-sta.limits.toml and signoff/haloop-derate.limits.toml and runs the sta and derate benches on both files (section "Timing at the lower supply and past the kit's tables").
 
 .. list-table:: The signoff run of signoff/haloop-lib.toml on the tree of commit 9e32c4f
    :header-rows: 1
@@ -1876,7 +1878,7 @@ The full library of studies/lib.toml is judged outside CI at tt and lowv by sign
    build/cmake/bin/haloop characterise studies/lib.toml -j 2 --corner lowv
    signoff run signoff/haloop-lib-full.toml --only liberty,logic,arcs,reference
 
-In that run at commit ba17581, OpenSTA and Yosys read both files, the logic check passed, the 299 items of the arcs check passed, and the median error against the kit's tables at tt was 2.08 % over 3300 entries, NAND2xp5_ASAP7_75t_R furthest at 2.86 %. Of the entries with one side state, the worst were those of the CI sample between grid points (NAND2xp5_ASAP7_75t_R from A, rising delay at tt, 364.3 ps in the table against 375.3 ps, 2.93 %), and at a grid point the falling delay of AOI21xp5_ASAP7_75t_SL from A2 at tt, -1.99 ps in the table against -2.15 ps (7.3 %, inside the 2 ps bound). The files of that run give max_capacitance as the last load index, because they were written before the rule above, which changes no table and no figure of these checks. ff and ss of the full library are written but not judged by signoff, because no locked limits file holds those corners of the library (``plan:liberty:ff_ss``).
+In that run at commit ba17581, OpenSTA and Yosys read both files, the logic check passed, the 299 items of the arcs check passed, and the median error against the kit's tables at tt was 2.08 % over 3300 entries, NAND2xp5_ASAP7_75t_R furthest at 2.86 %. Of the entries with one side state, the worst were those of the CI sample between grid points (NAND2xp5_ASAP7_75t_R from A, rising delay at tt, 364.3 ps in the table against 375.3 ps, 2.93 %), and at a grid point the falling delay of AOI21xp5_ASAP7_75t_SL from A2 at tt, -1.99 ps in the table against -2.15 ps (7.3 %, inside the 2 ps bound). The files of that run give max_capacitance as the last load index, because they were written before the rule above, which changes no table and no figure of these checks. ff of the full library is written and ss is refused (section "Tables"), and neither is judged by signoff, because no locked limits file holds those corners of the library (``plan:liberty:ff_ss``).
 
 The planted fault ``liberty_rise_fall_swapped`` (tests/faults/liberty_rise_fall_swapped.patch) writes each arc's cell_fall table under cell_rise and the reverse. In that run signoff's arcs check caught it at BUFx10_ASAP7_75t_R at tt, falling delay at 640 ps and 1475 fF, where the table gave 726.6 ps against 637.2 ps in ngspice (+14.0 %, 31.9 ps allowed).
 
