@@ -19,10 +19,10 @@ and the tests with
 | tool | use |
 |---|---|
 | ngspice 45 with KLU | every simulation, with BSIM-CMG loaded from the kit's OSDI library |
-| OpenSTA 3.1 (`sta`) | timing of the bus views with the kit's Liberty, by tcl/sta.tcl, and of the mapping check's netlist, by tcl/mapping.tcl |
+| OpenSTA 3.1 (`sta`) | timing of the bus views with the kit's Liberty or Haloop's own, by tcl/sta.tcl, and of the mapping check's netlist, by tcl/mapping.tcl |
 | Yosys | reads the bus netlist in a unit test, and maps the design of the mapping check (tests/mapping/check_mapping.sh) on Haloop's Liberty |
 | gnuplot | the SVG figures of each study's report, drawn from the CSV files beside them |
-| signoff | the project's sign-off, run on signoff/haloop.toml (tt), signoff/haloop-corners.toml (ff and ss) and signoff/haloop-lib.toml (Haloop's own Liberty at tt and lowv) |
+| signoff | the project's sign-off, run on signoff/haloop.toml (tt), signoff/haloop-corners.toml (ff and ss) and signoff/haloop-lib.toml (Haloop's own Liberty at tt and lowv, and the sta and derate benches on it) |
 | Python 3.11 or later | .ci/pending_guard, which refuses a row of signoff/pending that names a signoff check or a locked [[spec]] row, tests/mapping/kit_liberty.py, which writes a Liberty of the kit's own TT tables of the mapping check's cells under build/, and their tests |
 
 Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the list of open items, signoff/pending, which also holds every part of the design not built yet. CI prints that list.
@@ -33,10 +33,10 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 |---|---|
 | `haloop run STUDY.toml` | runs the study at each of its corners and writes build/NAME/figures.csv and the report build/NAME/report.md with its gnuplot figures, for a study with [[sta]] or [[derate]] the views under build/NAME/CORNER, for studies/convergence.toml also reports/convergence.md, and for studies/noise.toml also reports/noise.md |
 | `haloop plan STUDY.toml` | prints the number of runs, how many are cached, and an estimate of the time from the cost law fitted to reports/run-times.csv |
-| `haloop bench STUDY.toml` | runs the study at one corner (signoff's, under signoff) and prints each figure as `name = value` |
+| `haloop bench STUDY.toml` | runs the study at one corner (signoff's, under signoff) and prints each figure as `name = value`; with `--only sta` or `--only derate` it runs only the study's [[sta]] or [[derate]] blocks |
 | `haloop characterise STUDY.toml` | characterises the cells of the study's [liberty] at each of its corners in ngspice and writes Haloop's own Liberty, build/lib/CORNER/haloop_asap7_CORNER.lib; with `--refine` it also runs the midpoints and centres of the grid and prints the points that the midpoint rule adds, and writes no file |
 | `haloop goals STUDY.toml BENCH` | prints the signoff rows that record every bus and sta figure of a bench (signoff/haloop-bus.toml, signoff/haloop-sta-paths.toml) |
 
-The noise sweep (studies/noise.toml), the convergence study (studies/convergence.toml, about 90 run-minutes), the lower-supply study (studies/lowv.toml, 0.50 V) and the study of wires past the kit's tables (studies/sta.toml) are run outside CI. The three checks against an independent reference (loop inductance, RC delay and RC glitch) run in the unit tests, and `haloop bench studies/checks.toml` prints their figures.
+The noise sweep (studies/noise.toml), the convergence study (studies/convergence.toml, about 90 run-minutes), the lower-supply study (studies/lowv.toml, 0.50 V), the pushout sweep at the lower supply (studies/lowv-sweep.toml) and the study of wires past the kit's tables on Haloop's full library (studies/sta.toml) are run outside CI. The three checks against an independent reference (loop inductance, RC delay and RC glitch) run in the unit tests, and `haloop bench studies/checks.toml` prints their figures.
 
 Runs go to build/runs, where each worker (`-j`, default 2) holds a folder of its own under a lock, so two processes can share a checkout. Successful runs are cached in build/cache. The reference manual is doc/manual.rst, and the design review table is doc/design_review.rst.
