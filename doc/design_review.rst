@@ -29,12 +29,12 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - Signoff rows ``derate_stage_error``, ``derate_path_error`` and ``derate_pushout_gate``. Unit test "a class's derate from its three delays at two lengths". Fault ``derate_dropped``.
    * - BUFx10_ASAP7_75t_R has a max_capacitance of 368.64 fF. The decoupled load is 380 fF at 1000 um and 570 fF at 1500 um, and OpenSTA silently extrapolates past the end of the table.
      - medium
-     - OpenSTA delays are compared with ngspice only at points where the load is within the driver's max_capacitance, the ngspice far-end slew within the receiver's last slew index and the OpenSTA report free of violations. A point past the table is still simulated and reported, and its STA rows stay on the pending list until the sta bench reads Haloop's own Liberty, whose tables reach that load. Built. ``haloop run studies/sta.toml`` at commit 9087ad0 placed nine paths of the R pair beyond the tables, among them r_m6_1000_a_rc_rise at 470.60 fF.
-     - Unit tests "kit the first cells in the kit Liberty" (368.64 fF as the last load index), "a point just inside each table limit is compared and one just past it is not" and "a decoupled victim at 1500 um breaks the driver's max_capacitance". The points beyond the tables stand under ``plan:sta:past_kit_tables``.
+     - OpenSTA delays are compared with ngspice only at points where the load is within the driver's max_capacitance, the ngspice far-end slew within the receiver's last slew index and the OpenSTA report free of violations. A point past the kit's table is still simulated and reported, and the sta bench of signoff/haloop-lib.toml compares it on Haloop's own Liberty, whose tables reach that load. Built. ``haloop run studies/sta.toml`` at commit 9087ad0 placed nine paths of the R pair beyond the tables, among them r_m6_1000_a_rc_rise at 470.60 fF.
+     - Unit tests "kit the first cells in the kit Liberty" (368.64 fF as the last load index), "a point just inside each table limit is compared and one just past it is not" and "a decoupled victim at 1500 um breaks the driver's max_capacitance". The nine paths beyond the kit's tables, compared on the CI sample of Haloop's Liberty, read the stage within -1.19 and +6.07 % of ngspice and the path within +2.89 and +7.13 % (``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 8875b22).
    * - A signoff configuration runs all its benches at each of its corners. With four corners, each costing 4.5 to 4.9 times as much as tt, the benches needed 57 to 76 minutes without build and install, more than the 60 minutes that CI allows.
      - high
-     - signoff/haloop.toml holds tt alone, with the cells, bus and reference benches and the faults. signoff/haloop-corners.toml runs ff and ss with the cells bench of the six cells and a thin bus sample (the three pairs on m6 at 1000 um, patterns a, b and c, RC and RLC, rising edge). lowv stays in studies/lowv.toml for its ngspice figures, and Haloop's own Liberty at 0.50 V is judged in signoff/haloop-lib.toml. The tt configuration is built with four of the five faults of the plan, and a fifth of its own for the cells bench. Built.
-     - Signoff runs of both configurations in CI. The STA rows of lowv are not built, because the sta and derate benches do not read Haloop's own Liberty yet (``plan:corner:lowv``). A whole .ci/run of commit 1a29fbd on a clean clone, held to two cores with an empty HOME, took 1252 s (20.9 minutes), of which the spec and faults of signoff/haloop.toml took 381 s and 162 s and the spec of signoff/haloop-corners.toml 526 s. Its corners run failed only because signoff read the quoted ngspice error in a reason that the bus bench printed, and the reason was reworded.
+     - signoff/haloop.toml holds tt alone, with the cells, bus and reference benches and the faults. signoff/haloop-corners.toml runs ff and ss with the cells bench of the six cells and a thin bus sample (the three pairs on m6 at 1000 um, patterns a, b and c, RC and RLC, rising edge). lowv stays in studies/lowv.toml for its ngspice figures, and Haloop's own Liberty at 0.50 V, with the sta and derate benches that read it, is judged in signoff/haloop-lib.toml. The tt configuration is built with four of the five faults of the plan, and a fifth of its own for the cells bench. Built.
+     - Signoff runs of both configurations in CI. The sta and derate rows of lowv are judged in signoff/haloop-lib.toml on Haloop's own Liberty, on the rising edge at 200 to 300 um: worst path error 8.88 % and derate pushout gate 0.328 in ``haloop bench studies/ci-lib-sta.toml --corner lowv`` with ``--only sta`` and ``--only derate`` at commit 8875b22. A whole .ci/run of commit 1a29fbd on a clean clone, held to two cores with an empty HOME, took 1252 s (20.9 minutes), of which the spec and faults of signoff/haloop.toml took 381 s and 162 s and the spec of signoff/haloop-corners.toml 526 s. Its corners run failed only because signoff read the quoted ngspice error in a reason that the bus bench printed, and the reason was reworded.
    * - The reference rows held tt values, so they failed at ff, ss and lowv. The kit has no Liberty at lowv, so every lowv run was refused for want of a header.
      - high
      - Reference rows appear only in the configuration whose corner is tt. The lowv corner uses the TT model card, reads thresholds and units from the TT header, and gets its supply from the study. Built.
