@@ -2170,7 +2170,7 @@ Reach of the lowv sample
 
 The lowv sample ends at 300 um and times the rising edge alone, because longer wires and the falling edge miss. Each miss stands on signoff/pending.
 
-OpenSTA on Haloop's lowv file reads the rising path of pattern a, on the decoupled SPEF, 7 to 12 % slower than ngspice, while the stage agrees within 1 % and pattern c's rising path within 2 %. The error therefore comes from the receiver's delay on the far-end waveform of pattern a, not from the Liberty. OpenSTA's far-end slew of pattern a is about a third slower than ngspice's at both supplies (at tt and 1000 um rising, 512 ps against 381 ps, and the calculators dmp_ceff_elmore, dmp_ceff_two_pole, ccs_ceff and prima gave 484 to 512 ps), and at 0.50 V the delay of NAND2xp5_ASAP7_75t_R grows faster with its input slew. The wire itself reads right: at lowv and 500 um OpenSTA's wire delay meets the Elmore delay of the SPEF, 7.56 ps, within 2.8 % rising and 3.7 % falling, while the stage reads 169.9 ps rising against 89.5 ps at tt (unit test "at lowv on Haloop's Liberty, OpenSTA's wire delay meets the Elmore delay of the SPEF at 500 um"). The path passes 10 % from 400 um on (``plan:lowv:sta_rise_path``).
+OpenSTA on Haloop's lowv file reads the rising path of pattern a, on the decoupled SPEF, 7 to 12 % slower than ngspice, while its stage agrees within 1 % and pattern c's rising path within 2 %. The error therefore comes from the receiver's delay on the far-end waveform of pattern a, not from the Liberty. OpenSTA's far-end slew of pattern a is about a third slower than ngspice's at both supplies (at tt and 1000 um rising, 512 ps against 381 ps, and the calculators dmp_ceff_elmore, dmp_ceff_two_pole, ccs_ceff and prima gave 484 to 512 ps), and at 0.50 V the delay of NAND2xp5_ASAP7_75t_R grows faster with its input slew. The wire itself reads right. At lowv and 500 um OpenSTA's wire delay meets the Elmore delay of the SPEF, 7.56 ps, within 2.8 % rising and 3.7 % falling, while the stage reads 169.9 ps rising against 89.5 ps at tt (unit test "at lowv on Haloop's Liberty, OpenSTA's wire delay meets the Elmore delay of the SPEF at 500 um"). The path passes 10 % from 400 um on (``plan:lowv:sta_rise_path``).
 
 .. list-table:: Rising path of pattern a at lowv on Haloop's file, OpenSTA against ngspice
    :header-rows: 1
@@ -2231,7 +2231,7 @@ The CI sample's index ends at 1280 ps and 1474.56 fF, which at tt serves the R p
      - 1464.35 fF
      - 2164.72 fF
 
-ss is refused before any run:
+The characterisation at ss is refused before any run:
 
 .. code-block:: text
 
