@@ -1605,7 +1605,7 @@ Convergence study
 
 studies/convergence.toml runs the R pair with the m6 victim in patterns a and b, RC and RLC, both edges, at tt, ss and lowv (0.50 V), each at 100, 1000 and 3000 um with the letter's count N. Beside each rising run it adds the same deck with 2N sections at all three lengths, with 4N at 100 and 1000 um, and with a 1 ps step in place of 5 ps at all three lengths. 4N is left out at 3000 um because an RLC run with 24 sections at that length took 74 to 103 minutes before RLC decks got their zero capacitors (section "Cost of a long RLC run"). It now takes about 1.5 to 2.5 minutes, and 4N there has not been run. The falling edge, whose pushout the net derate of each edge is fitted to, has 2N and the 1 ps step at 100 and 1000 um at tt and lowv. ``haloop run studies/convergence.toml`` writes reports/convergence.md, which names its commit, the ngspice version and the corners, and gives every change.
 
-A change is (refined - base) / base. The wire model counts as converged at a length when every change of the far-end delay is within 1 % and every change of the far-end glitch within 2 %, at both corners and in both patterns and models. The count used at a length is the least count whose change to every finer count run there is within these limits, and a length where no count qualifies is reported as "none shown". The step is judged the same way. Path delays, slews and receiver glitches are reported without a limit. u is the largest change of the noise ratio under any refinement, in units of the ratio, and it is the numerical uncertainty that the threshold search will add to 1. A study without pattern b, such as studies/lowv-sweep.toml, measures no glitch, so its report says that the noise ratio, its u and the glitch step were not measured and gives no line ``u = ...``, and a noise study that names that report is refused. The report of such a study used to print ``u = 0.00000`` (unit test "a study without pattern b reports no u and no glitch step, and a noise study can't read u from it").
+A change is (refined - base) / base. The wire model counts as converged at a length when every change of the far-end delay is within 1 % and every change of the far-end glitch within 2 %, at every corner of the study and in both patterns and models. The count used at a length is the least count whose change to every finer count run there is within these limits, and a length where no count qualifies is reported as "none shown". The step is judged the same way. Path delays, slews and receiver glitches are reported without a limit. u is the largest change of the noise ratio under any refinement, in units of the ratio, and it is the numerical uncertainty that the threshold search will add to 1. A study without pattern b, such as studies/lowv-sweep.toml, measures no glitch, so its report says that the noise ratio, its u and the glitch step were not measured and gives no line ``u = ...``, and a noise study that names that report is refused. The report of such a study used to print ``u = 0.00000`` (unit test "a study without pattern b reports no u and no glitch step, and a noise study can't read u from it").
 
 In the run at commit 8af9858 (ngspice-45, tt and ss), every change stayed within the limits, so the letter's count is kept at every length and so is the 5 ps step. The largest changes of that run are listed below. The rising figures repeat those of the earlier run at commit a8a2f2a to the last digit shown.
 
