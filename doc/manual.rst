@@ -3,7 +3,7 @@ Haloop reference manual
 
 Haloop measures how far the RC and the RLC model of a coupled on-chip bus differ in far-end delay and glitch. The bus copies the two-layer structure of Qi et al., "Simulation of Interconnect Inductive Impact in the Presence of Process Variations in 90 nm and Beyond" (IEEE Electron Device Letters, 2006, Section II and Figs. 1 and 2), and uses the per-micron wire values given there. ASAP7 standard cells drive and receive each signal, and ngspice simulates them at transistor level with the BSIM-CMG models of the kit. All figures come from ngspice runs that Haloop writes and runs. A failed run is reported with its reason, and no default value takes its place.
 
-From the RC runs Haloop also writes a Verilog netlist, a SPEF and an SDC of the bus that OpenSTA reads, and holds OpenSTA's stage and path delays to ngspice. It fits a net derate for each wire class into a derated SDC, sweeps the noise ratio against length and bisects the lengths at which it crosses its levels, and writes a report of each study with gnuplot figures. It also characterises the study cells in ngspice and writes its own NLDM Liberty, whose tables reach past the kit's and down to 0.50 V. The sta and derate benches do not read that Liberty yet, and the process variation study is not built. signoff/pending lists these with the other open items.
+From the RC runs Haloop also writes a Verilog netlist, a SPEF and an SDC of the bus that OpenSTA reads, and holds OpenSTA's stage and path delays to ngspice. It fits a net derate for each wire class into a derated SDC, sweeps the noise ratio against length and bisects the lengths at which it crosses its levels, and writes a report of each study with gnuplot figures. It also characterises the study cells in ngspice and writes its own NLDM Liberty, whose tables reach past the kit's and down to 0.50 V, and the sta and derate benches read that Liberty to time the bus at 0.50 V and past the kit's tables. The process variation study is not built, and signoff/pending lists it with the other open items.
 
 Bus window
 ----------
@@ -195,9 +195,9 @@ Liberty file names carry a date that differs from file to file, so the file is f
      - ``supply_v`` of the study
      - 25 C
 
-A corner other than lowv refuses a study supply that differs from the one in the table, because the Liberty tables of the kit are characterised at that supply. lowv refuses a study without ``supply_v``.
+A corner other than lowv refuses a study supply that differs from the one in the table, because the Liberty tables of the kit are characterised at that supply. lowv refuses a study without ``supply_v``. Under signoff the supply of the corner is $SIGNOFF_VDD, and a study supply that differs from it is refused (section "Timing at the lower supply and past the kit's tables").
 
-Outside signoff, Haloop writes the deck header itself as an .include of the model card, a .temp line and a .param vdd line. Under signoff (when $SIGNOFF_HEADER is set) the corner comes from $SIGNOFF_CORNER, the header text from $SIGNOFF_HEADER and the cell subcircuits from $SIGNOFF_NETLIST, so that signoff knows which circuit the figures belong to. That header must load a model card and set .temp and .param vdd, and its vdd must equal the supply of the corner. The Liberty is always taken from $FLOW_HOME. Because the header and subcircuit text go into the deck itself, neither the deck nor its cache key depends on where signoff runs.
+Outside signoff, Haloop writes the deck header itself as an .include of the model card, a .temp line and a .param vdd line. Under signoff (when $SIGNOFF_HEADER is set) the corner comes from $SIGNOFF_CORNER, the header text from $SIGNOFF_HEADER and the cell subcircuits from $SIGNOFF_NETLIST, so that signoff knows which circuit the figures belong to. That header must load a model card and set .temp and .param vdd, and its vdd must equal the supply of the corner. The kit's Liberty is always taken from $FLOW_HOME, and Haloop's own from build/lib. Because the header and subcircuit text go into the deck itself, neither the deck nor its cache key depends on where signoff runs.
 
 Decks and measures
 ------------------
@@ -424,11 +424,11 @@ A study with [[sta]] writes its views to build/STUDY/CORNER/TAG: bus.v, base.sdc
 OpenSTA against ngspice
 -----------------------
 
-tcl/sta.tcl is the OpenSTA script. It reads the kit's Liberty files that the benches name for the pair (the newest date of each group), the Verilog, one SPEF and the base SDC, and takes the arnoldi delay calculator. The kit's SIMPLE libraries put timing groups on output pins, and OpenSTA warns about each with message 1212. That message is suppressed while a file whose name holds _SIMPLE_ is read and is restored after it. The script sets ``set_cmd_units -time ps -capacitance fF`` before it reads the SDC. For each far-end edge of the victim it writes, as JSON, the path delay from the input port to the output port through the far end with that edge, the stage delay from the input port to the receiver's input pin, the wire delay from the driver's output pin to the receiver's input pin, and the far-end slew. It also writes every max_capacitance and max_slew violation of the design that ``report_check_types -violators`` lists, with the two violation counts, and the wire capacitance of the victim net. OpenSTA 3.1 crashed on a pin's arrival property read before any timing search, so the script finds the paths first. Haloop refuses a report with an empty file, a missing section or path, a garbled or missing number, an unknown edge or check, or a list of violations that differs from the counts, and fails the run with the log named. Every line of the log that starts with Warning or Error is counted and printed on standard error.
+tcl/sta.tcl is the OpenSTA script. It reads the Liberty files that the bench names for the pair, the kit's (the newest date of each group) or Haloop's own (section "Timing at the lower supply and past the kit's tables"), the Verilog, one SPEF and the base SDC, and takes the arnoldi delay calculator. The kit's SIMPLE libraries put timing groups on output pins, and OpenSTA warns about each with message 1212. That message is suppressed while a file whose name holds _SIMPLE_ is read and is restored after it. The script sets ``set_cmd_units -time ps -capacitance fF`` before it reads the SDC. For each far-end edge of the victim it writes, as JSON, the path delay from the input port to the output port through the far end with that edge, the stage delay from the input port to the receiver's input pin, the wire delay from the driver's output pin to the receiver's input pin, and the far-end slew. It also writes every max_capacitance and max_slew violation of the design that ``report_check_types -violators`` lists, with the two violation counts, and the wire capacitance of the victim net. OpenSTA 3.1 crashed on a pin's arrival property read before any timing search, so the script finds the paths first. Haloop refuses a report with an empty file, a missing section or path, a garbled or missing number, an unknown edge or check, or a list of violations that differs from the counts, and fails the run with the log named. Every line of the log that starts with Warning or Error is counted and printed on standard error.
 
 An [[sta]] sample names a driver and receiver pair, the victim's layer and edges, and three lists of lengths. The bench runs ngspice on the RC bus for pattern c at the plain lengths and for pattern a at the training and check lengths, at each edge. Pattern c is then timed with the plain SPEF, with nothing fitted. For pattern a the factor k_E of each edge is fitted so that OpenSTA's stage delays at the training lengths match the ngspice stage delays in least squares. The fit is Gauss-Newton with the slope of each delay taken as a secant through the last two factors. It starts from 2 and 3, ends when a step is below 0.0001, and refuses a factor outside 0 to 10 or a fit that has not settled after eight calls of OpenSTA per training length. Each call writes a decoupled SPEF at the trial factor for every training length. The decoupled SPEF of each training and check length is then written with the fitted factor and timed again. The training points are printed and not judged.
 
-A point is compared only where it lies inside the kit's tables. Its load on the driver, the SPEF total of the victim plus the receiver's input pin capacitance, must be within the driver's max_capacitance. Its ngspice far-end slew must be within the last input slew index of the receiver's tables from the switching pin, and OpenSTA's report must show no violation anywhere in the design. A value equal to its limit is inside. A point outside is printed with each limit it passed and counted in ``paths_beyond_table``, and a training point outside fails the bench, because its fit would rest on OpenSTA's extrapolation. OpenSTA reports each pin's slew at its worse edge, so a falling point whose rising slew passes the limit is left out as well. The headroom of a point is the least of 1 - value / limit over its load, its ngspice slew and its OpenSTA slew. The samples of the project keep 10 % on every point, and a [[goal]] of both configurations holds ``least_table_headroom_pct`` to at least 10, so that a small shift cannot move a point in or out unseen.
+A point is compared only where it lies inside the tables of the Liberty that OpenSTA reads. Its load on the driver, the SPEF total of the victim plus the receiver's input pin capacitance, must be within the driver's max_capacitance. Its ngspice far-end slew must be within the last input slew index of the receiver's tables from the switching pin, and OpenSTA's report must show no violation anywhere in the design. A value equal to its limit is inside. A point outside is printed with each limit it passed and counted in ``paths_beyond_table``, and a training point outside fails the bench, because its fit would rest on OpenSTA's extrapolation. OpenSTA reports each pin's slew at its worse edge, so a falling point whose rising slew passes the limit is left out as well. The headroom of a point is the least of 1 - value / limit over its load, its ngspice slew and its OpenSTA slew. The samples of the project keep 10 % on every point, and a [[goal]] of both configurations holds ``least_table_headroom_pct`` to at least 10, so that a small shift cannot move a point in or out unseen.
 
 The error of a compared path is (STA - ngspice) / ngspice, for the path delay and for the stage delay, and the worst of each is the greatest magnitude over every pattern and sample. The specification bounds both at 10 %, the bound for whole timed paths. A pattern of a sample with no compared path fails the bench.
 
@@ -500,11 +500,21 @@ The error of a compared path is (STA - ngspice) / ngspice, for the path delay an
      - 400, 500 and 600 um
      - 250 and 350 um
      - 300 um
-   * - studies/sta.toml, outside CI
+   * - studies/ci-lib-sta.toml, on Haloop's CI sample
      - R, tt
-     - 1000, 1250 and 1500 um
+     - 1250 and 1500 um
+     - 1000 and 1500 um
+     - 700, 850, 1250, 1750 and 1900 um
+   * - studies/ci-lib-sta.toml, on Haloop's CI sample
+     - R, lowv, rising edge
+     - 200 and 300 um
+     - 200 and 300 um
+     - 250 um
+   * - studies/sta.toml, on Haloop's full library, outside CI
+     - R, tt
+     - 1000, 1250, 1500, 2000, 2500 and 3000 um
      - 400 and 575 um
-     - 700, 850 and 1000 um
+     - 700, 850, 1000, 1500, 2000, 2500 and 3000 um
 
 The plan trained the R pair at 400 and 700 um. At the fitted factor of 2.63 the rising far end of 700 um reads 352 ps in OpenSTA, against 263 ps in ngspice, so OpenSTA flags a max_slew violation on the receiver's input and the point lies beyond the table. 575 um took its place, where OpenSTA reads 286 ps, 10.6 % inside the limit. OpenSTA reads the far-end slew of pattern a 4 to 34 % slower than ngspice, because one grounded factor that matches the delay cannot also match the shape of an edge whose neighbours switch against it. The slew is reported and not judged. The SL pair's drivers end their tables at 184.32 fF, so its wires are shorter, and its last pattern c length is 625 um, because the rising far end of 650 um kept less than the 10 % margin on the receiver's 320 ps. At ss the rising far end of pattern a passes 288 ps in OpenSTA near 375 um, so the corners sample trains at 250 and 350 um.
 
@@ -556,7 +566,7 @@ The figures below come from ``haloop run studies/ci-sta.toml`` and ``haloop run 
      - +1.44 % (400 um, c, fall)
      - +2.91 % (300 um, a, rise)
 
-At the check lengths of pattern a the stage delay agrees within 0.4 % at every corner, and the path delay reads 0.3 to 3.8 % slow. Pattern c reads the stage 1.0 to 8.5 % slow. The L pair reads slowest, 6.8 to 8.5 %, and the cause of its larger error has not been looked into. ``haloop run studies/sta.toml`` at the same commit compared pattern c at 1000 um within 3.6 % and placed nine paths beyond the tables, from r_m6_1250_c_rc_rise (ngspice far-end slew 367 ps) to r_m6_1000_a_rc_rise (load 470.6 fF against 368.64 fF). The tables of Haloop's own Liberty reach them (1280 ps and 1474.56 fF in the CI sample, section "Haloop's own Liberty"), but the sta bench reads only the kit's files, so those paths stand on signoff/pending under ``plan:sta:past_kit_tables``.
+At the check lengths of pattern a the stage delay agrees within 0.4 % at every corner, and the path delay reads 0.3 to 3.8 % slow. Pattern c reads the stage 1.0 to 8.5 % slow. The L pair reads slowest, 6.8 to 8.5 %, and the cause of its larger error has not been looked into. ``haloop run studies/sta.toml`` at the same commit, when that study read the kit's files, compared pattern c at 1000 um within 3.6 % and placed nine paths beyond the tables, from r_m6_1250_c_rc_rise (ngspice far-end slew 367 ps) to r_m6_1000_a_rc_rise (load 470.6 fF against 368.64 fF). The sta bench of signoff/haloop-lib.toml compares those nine paths on the CI sample of Haloop's own Liberty, whose tables end at 1280 ps and 1474.56 fF. In ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 8875b22 they read the stage within -1.19 and +6.07 % of ngspice and the path within +2.89 and +7.13 % (section "Timing at the lower supply and past the kit's tables").
 
 Unit tests hold the views, and OpenSTA's reading of them, against references of another kind. The victim's SPEF total at 1000 um is 0.24 fF/um times the length in the plain SPEF and (0.10 + 2 x 0.07 k) fF/um in the decoupled one, as the letter's values give. OpenSTA's report of the victim's wire capacitance equals the SPEF total within 0.1 %, which catches a unit slip. At 500 um OpenSTA's wire delay lies within 10 % of the Elmore delay R (C / 2 + Cl), 7.56 ps, and its far-end slew of each edge within 10 % of an ngspice run of pattern c. The rising and falling slews of that run differ by about a fifth, so a swapped edge misses as a factor of 2 would. Yosys reads the Verilog against the kit's cells and finds 30 drivers and 30 receivers.
 
@@ -573,7 +583,7 @@ The derate of a class is
 
 where t_RLC and t_RC are the ngspice stage delays of pattern a, from the input port to the receiver's input pin, and t_net is OpenSTA's wire delay of that stage on the decoupled SPEF of the edge and the base SDC. Over the training lengths the fit is least squares, d - 1 = sum(t_net p) / sum(t_net^2), where p = t_RLC - t_RC is the measured pushout. The fit reads the base SDC only, so that a derate never feeds its own fit. The bench holds to that by making its fit, its views and their validation twice from the same ngspice runs. The second pass writes the same files into the views folder, and every derated SDC, every SPEF and every figure that it writes otherwise is counted in ``repeat_differences``, which the row ``derate_repeat`` of signoff/haloop.toml holds to 0. The second pass costs OpenSTA's runs alone, about 20 s for the CI sample. The planted fault ``derate_feeds_fit`` times every SPEF that is given no SDC with the views' derated SDC where one exists, so that a derated SDC written before, by an earlier run or by the first pass, feeds the fits of k_E and of the derate. In a copy of commit c218dd1 with the fault applied, starting from the derated SDC of a clean run, the first pass fitted k_E of the rising edge at 2.63838 and the second at 2.63842, and 30 views and figures differed. The range of a class is the span of its training lengths, and its check lengths must lie inside that span. k_E of the decoupled SPEF is fitted at the same training lengths, as in section "OpenSTA against ngspice", so the check lengths are unseen by both fits.
 
-The pushout at these lengths is a fraction of a ps, so its numerical uncertainty u decides whether a class can be judged at all. u is the largest change of the pushout under 2N sections and under a 1 ps step, at the class's training lengths and corner, and the bench runs both refinements of both models there. A class whose least training pushout in magnitude is below 3u is unresolved. It is printed with its pushouts, left out of the derated SDC, and stands on signoff/pending by name. The rule takes the magnitude, because long rising wires have negative pushouts (-1.92 ps at 3000 um). A derate below 1 is written as measured, and the bench and the SDC comment call it a speed-up.
+The pushout at these lengths is a fraction of a ps, so its numerical uncertainty u decides whether a class can be judged at all. u is the largest change of the pushout under 2N sections and under a 1 ps step, at the class's training lengths and corner, and the bench runs both refinements of both models there. A class whose least training pushout in magnitude is below 3u is unresolved. It is printed with its pushouts, left out of the derated SDC, and stands on signoff/pending by name. The rule takes the magnitude, because long rising wires have negative pushouts (-1.92 ps at 3000 um). A class whose training pushouts differ in sign is not resolved either, however large they are, because no one derate fits a slow-down at one end of its range and a speed-up at the other. The bench prints it on a line ``# sign change: ...`` with its pushouts and leaves it out of the derated SDC. The lowv rising class at 500 and 700 um (+0.0218 and -0.0324 ps) is such a class (section "Timing at the lower supply and past the kit's tables"). A derate below 1 is written as measured, and the bench and the SDC comment call it a speed-up.
 
 .. list-table:: Files of a study with [[derate]], in build/STUDY/CORNER/TAG
    :header-rows: 1
@@ -625,7 +635,7 @@ At each check length OpenSTA reads the decoupled SPEF of the edge and the derate
      - warning and error lines of every OpenSTA run of the bench
      - at most 0
 
-The stage and path rows take the check lengths of every edge, resolved or not, because an unresolved edge is timed with the same files and no derate. The pushout row is the one that sees a wrong derate. A derate that is dropped, doubled or inverted moves the stage by about the pushout, far inside 5 % or 2 ps, and misses the pushout gate by a ratio near 3. A point is judged only inside the kit's tables, by the rule of section "OpenSTA against ngspice". A training point outside the tables fails the bench, and so do a resolved class with no judged check length and a late point outside. The late SPEF is not held to 5 % or 2 ps, because one factor for every coupling reads the falling stage about 8.5 % slow. Each derated point is also printed with the base SDC, so that a derate that changes nothing shows.
+The stage and path rows take the check lengths of every edge, resolved or not, because an unresolved edge is timed with the same files and no derate. The pushout row is the one that sees a wrong derate. A derate that is dropped, doubled or inverted moves the stage by about the pushout, far inside 5 % or 2 ps, and misses the pushout gate by a ratio near 3. A point is judged only inside the tables of the Liberty that the block reads, by the rule of section "OpenSTA against ngspice". A training point outside the tables fails the bench, and so do a resolved class with no judged check length and a late point outside. The late SPEF is not held to 5 % or 2 ps, because one factor for every coupling reads the falling stage about 8.5 % slow. Each derated point is also printed with the base SDC, so that a derate that changes nothing shows.
 
 .. list-table:: Figures of the derate bench
    :header-rows: 1
@@ -661,7 +671,7 @@ The stage and path rows take the check lengths of every edge, resolved or not, b
      - (late - RLC) / RLC for the stage and the path
      - %
 
-studies/ci-derate.toml holds the CI sample, the m6 class of the R pair at tt, both edges, trained at 400 and 575 um and checked at 475 and 550 um. The plan trained at 400 and 700 um and checked at 550 and 625 um. At the fitted k_E the rising far end of 700 um reads 352 ps in OpenSTA, past the receiver's last slew index of 320 ps, and 625 um lies past the 10 % margin, so the sample takes the lengths of the R pair in studies/ci-sta.toml. The bench makes 32 ngspice runs, of which the 8 RC runs at 5 ps share cache entries with the sta bench, and about 45 OpenSTA runs.
+studies/ci-derate.toml holds the CI sample, the m6 class of the R pair at tt, both edges, trained at 400 and 575 um and checked at 475 and 550 um. The plan trained at 400 and 700 um and checked at 550 and 625 um. At the fitted k_E the rising far end of 700 um reads 352 ps in OpenSTA, past the receiver's last slew index of 320 ps, and 625 um lies past the 10 % margin, so the sample takes the lengths of the R pair in studies/ci-sta.toml. The bench makes 32 ngspice runs, of which the 8 RC runs at 5 ps share cache entries with the sta bench, and about 45 OpenSTA runs. signoff/haloop-lib.toml judges the m6 classes of the R pair on Haloop's own Liberty, at 1000 to 1500 um at tt and at 200 to 300 um at lowv (section "Timing at the lower supply and past the kit's tables").
 
 The figures below come from ``haloop bench studies/ci-derate.toml`` at commit 328e9aa. The signoff run of signoff/haloop.toml at that commit recorded the same worst figures.
 
@@ -827,7 +837,7 @@ A study that gives a corner its supply (``supply_v``, as lowv needs) names the s
    * - Not computed
      - every stage that the study did not compute, with the study file that computes it
 
-Histogram bins are 1, 2 or 5 times a power of ten wide, about ten over the range of the values. The report of studies/default.toml lists the noise sweep and the threshold, the inductance window and the pushout against length (studies/noise.toml), the cells against the kit's tables (studies/ci-cells.toml), OpenSTA against ngspice (studies/ci-sta.toml), the net derate (studies/ci-derate.toml), the convergence study (studies/convergence.toml) and timing with Haloop's own Liberty. That Liberty is written by ``haloop characterise``, but the sta and derate benches do not read it yet, so OpenSTA is not compared with ngspice at lowv (``plan:corner:lowv``) or past the kit's tables (``plan:sta:past_kit_tables``).
+Histogram bins are 1, 2 or 5 times a power of ten wide, about ten over the range of the values. The report of studies/default.toml lists the noise sweep and the threshold, the inductance window and the pushout against length (studies/noise.toml), the cells against the kit's tables (studies/ci-cells.toml), OpenSTA against ngspice (studies/ci-sta.toml), the net derate (studies/ci-derate.toml), the convergence study (studies/convergence.toml), Haloop's own Liberty (studies/ci-lib.toml and studies/lib.toml), OpenSTA on that Liberty at lowv and past the kit's tables (studies/ci-lib-sta.toml and studies/sta.toml), the noise sweep at lowv (studies/noise.toml) and the wire classes, which no study computes yet (``plan:study:classes``). A study with a [[sta]] block on Haloop's Liberty leaves out the line of that timing, and a study with [noise] at lowv the line of the lowv sweep.
 
 Study files
 -----------
@@ -1011,6 +1021,14 @@ The study's name becomes a folder under build/, so it must be a plain file name.
      - ``load_ff``
      - receiver output load, 0 to 1000 fF
      - 2
+   * - [[sta]]
+     - ``liberty``
+     - the Liberty that OpenSTA reads, ``"kit"`` or ``"haloop"`` (Haloop's own file of the corner); a block that runs at lowv must name ``"haloop"``
+     - ``"kit"``
+   * - [[sta]]
+     - ``corners``
+     - corners of the study at which the block runs, not empty
+     - every corner of the study
    * - [[derate]]
      - ``pair``
      - [driver, receiver], one sample for each flavour tag
@@ -1039,6 +1057,14 @@ The study's name becomes a folder under build/, so it must be a plain file name.
      - ``load_ff``
      - receiver output load, 0 to 1000 fF
      - 2
+   * - [[derate]]
+     - ``liberty``
+     - the Liberty that OpenSTA reads, ``"kit"`` or ``"haloop"`` (Haloop's own file of the corner); a block that runs at lowv must name ``"haloop"``
+     - ``"kit"``
+   * - [[derate]]
+     - ``corners``
+     - corners of the study at which the block runs, not empty
+     - every corner of the study
    * - top
      - ``report``
      - a Markdown file that ``haloop run`` writes besides build/NAME/report.md, with its figures in a folder of the same stem beside it
@@ -1100,12 +1126,15 @@ Corner names are checked when a corner is used. A length below the shortest lega
    * - studies/lowv-short.toml
      - the three pairs on m6 at 100 and 200 um, patterns a, b and c, RC and RLC, both edges, lowv at 0.50 V, where the bus window must cover the receiver's switching
      - 72
+   * - studies/lowv-sweep.toml
+     - the R pair on m6 at 300 to 1500 um, pattern a, RC and RLC, both edges, with 2N and a 1 ps step at every length, lowv at 0.50 V (section "Timing at the lower supply and past the kit's tables")
+     - 96
    * - studies/ci-reference.toml
      - m6 at 1000 um, patterns a and b, RC and RLC, rising edge, against tests/cases/reference/tt.toml
      - 4
    * - studies/convergence.toml
-     - the R pair on m6 at 100, 1000 and 3000 um, patterns a and b, RC and RLC, both edges, tt and ss. The rising edge has 2N at every length, 4N at 100 and 1000 um and a 1 ps step at every length, and the falling edge 2N and a 1 ps step at 100 and 1000 um at tt
-     - 72 at tt, 56 at ss
+     - the R pair on m6 at 100, 1000 and 3000 um, patterns a and b, RC and RLC, both edges, tt, ss and lowv at 0.50 V. The rising edge has 2N at every length, 4N at 100 and 1000 um and a 1 ps step at every length, and the falling edge 2N and a 1 ps step at 100 and 1000 um at tt and lowv
+     - 72 at tt and lowv, 56 at ss
    * - studies/checks.toml
      - the three checks against an independent reference, m6 at 1000 um
      - 4
@@ -1116,8 +1145,8 @@ Corner names are checked when a corner is used. A length below the shortest lega
      - the same for the R pair at ff and ss
      - 12
    * - studies/sta.toml
-     - the R pair on m6 past the kit's tables, tt, outside CI
-     - 16
+     - the R pair on m6 up to 3000 um on the full library of studies/lib.toml, and the derate of its 2500 to 3000 um classes, tt, outside CI
+     - 58
    * - studies/ci-derate.toml
      - the net derate of the m6 class of the R pair, both edges, tt (section "Net derate of each wire class")
      - 32
@@ -1130,9 +1159,14 @@ Corner names are checked when a corner is used. A length below the shortest lega
    * - studies/ci-lib.toml
      - Haloop's own Liberty of BUFx10_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R and INVx8_ASAP7_75t_L at tt and lowv (section "Haloop's own Liberty")
      - 288 arc runs and 8 leakage runs, and 2 runs for the lowv window ratio
+   * - studies/ci-lib-sta.toml
+     - OpenSTA and the net derate of the R pair on m6 on that Liberty, tt and lowv at 0.50 V (section "Timing at the lower supply and past the kit's tables")
+     - 46 at tt, 19 at lowv
    * - studies/lib.toml
-     - Haloop's own Liberty of the six study cells at tt, ff, ss and lowv, outside CI
+     - Haloop's own Liberty of the six study cells at tt, ff, ss and lowv, outside CI; its characterisation at ss is refused before any run (section "Tables")
      - 1498 arc runs at tt and ff and 1635 at lowv, 22 leakage runs a corner, and 2 runs for the lowv window ratio
+
+The counts of studies/lowv-sweep.toml, studies/ci-lib-sta.toml and studies/sta.toml, and that of studies/convergence.toml at lowv, are those of ``haloop plan STUDY --corner C`` at commit 5f2a7b6.
 
 Commands
 --------
@@ -1146,14 +1180,14 @@ Haloop is built in build/cmake by setup.sh, and the binary is build/cmake/bin/ha
      - Action
      - Output
    * - ``haloop run STUDY``
-     - runs the study at each of its corners, or at ``--corner`` alone, with the kit's files
+     - runs the study at each of its corners, or at ``--corner`` alone, with the kit's files, or with Haloop's own Liberty for a [[sta]] or [[derate]] block that names it
      - the figures as ``name = value`` after a ``# corner C`` line, and build/NAME/figures.csv with the columns corner, figure and value
    * - ``haloop plan STUDY``
      - counts the runs of all corners of the study and looks them up in the cache
      - ``runs``, ``cached`` and ``estimate_minutes``
    * - ``haloop bench STUDY``
-     - runs the study at one corner, the one signoff gives under signoff and otherwise ``--corner`` or the first of the study
-     - the figures as ``name = value``, after comment lines starting with # that name the Liberty file of each cell and any older date passed over, each run left out with its reason, and at lowv the supply and the process of the models and header
+     - runs the study at one corner, the one signoff gives under signoff and otherwise ``--corner`` or the first of the study, and with ``--only sta`` or ``--only derate`` only the study's [[sta]] or [[derate]] blocks
+     - the figures as ``name = value``, after comment lines starting with # that name the Liberty file of each cell and any older date passed over, the Liberty file and table limits of each [[sta]] and [[derate]] block, each run left out with its reason, and at lowv the supply and the process of the models and header
    * - ``haloop characterise STUDY``
      - characterises the cells of the study's [liberty] at each of its corners, or at ``--corner`` alone; with ``--refine`` it also runs the edge midpoints and cell centres of each grid and writes no Liberty
      - build/lib/CORNER/haloop_asap7_CORNER.lib, and comment lines with the run counts, the runs each point took to settle and the lowv window ratio; with ``--refine`` a line for each miss and for the points each cell needs, and status 1 while any is needed
@@ -1161,7 +1195,7 @@ Haloop is built in build/cmake by setup.sh, and the binary is build/cmake/bin/ha
      - lists every bus figure and every sta figure but the worst errors and the warning count that the study gives
      - a stretch [[spec]] row with no bound and a [[goal]] row for each figure
 
-``run``, ``plan`` and ``bench`` take ``-j N`` (1 to 64, default 2) and ``--corner C``. They refuse a study that holds only [liberty] and name ``haloop characterise``, which takes ``-j N``, ``--corner C`` and ``--refine``. ``bench --write-reference`` writes the reference file of the study from the run instead of comparing with it. It leaves out pushout and noise ratio, and it is refused when a run failed. Figures are printed with six significant digits.
+``run``, ``plan`` and ``bench`` take ``-j N`` (1 to 64, default 2) and ``--corner C``, and ``bench`` also takes ``--only sta`` or ``--only derate`` (section "Timing at the lower supply and past the kit's tables"). They refuse a study that holds only [liberty] and name ``haloop characterise``, which takes ``-j N``, ``--corner C`` and ``--refine``. ``bench --write-reference`` writes the reference file of the study from the run instead of comparing with it. It leaves out pushout and noise ratio, and it is refused when a run failed. Figures are printed with six significant digits.
 
 ``haloop run`` ends with the paths of figures.csv and of the report, whose last section names the stages that the study did not compute (section "Study report"). A study with [[sta]] or [[derate]] also writes its views under build/NAME/CORNER, and ``haloop bench`` does the same. A study with [convergence] also writes its report, but only when every run succeeded and every corner of the study ran, and the report names the commit (``git describe --always --dirty``), so ``haloop run`` fails outside a git checkout. ``haloop plan`` charges each bus run by a cost law fitted, each time it runs, to reports/run-times.csv, a copy of the pool's times.csv (section "Pool and cache"), and a run without bus facts (a cell on a lumped load or a check) 1.5 s. For each model apart the law is the least-squares fit of ln t to
 
@@ -1221,7 +1255,7 @@ The exit status is 0 when all runs succeeded and 1 when any run failed. An error
 Signoff benches
 ---------------
 
-signoff runs every bench at every corner of a configuration, so the corners are split between two configurations. The reference rows hold tt values and stay in the tt configuration, and so do the planted faults.
+signoff runs every bench at every corner of a configuration, so the corners are split between configurations. The reference rows hold tt values and stay in the tt configuration, and so do the planted faults of the bus model, its views and the derate. The two faults of Haloop's own Liberty and of the timing on it belong to signoff/haloop-lib.toml.
 
 .. list-table:: Signoff configurations
    :header-rows: 1
@@ -1239,15 +1273,15 @@ signoff runs every bench at every corner of a configuration, so the corners are 
      - ff, ss
      - cells, bus on the thin sample, and sta on the R pair
    * - signoff/haloop-lib.toml
-     - signoff/haloop-lib.limits.toml (locked)
+     - signoff/haloop-lib.limits.toml, signoff/haloop-sta.limits.toml and signoff/haloop-derate.limits.toml (locked)
      - tt, lowv
-     - no bench; the lib of each corner, written by ``haloop characterise studies/ci-lib.toml``, its committed sample as [[rebuilt]], and the planted fault ``liberty_rise_fall_swapped``
+     - sta and derate on studies/ci-lib-sta.toml; the lib of each corner, written by ``haloop characterise studies/ci-lib.toml``, its committed sample as [[rebuilt]], and the planted faults ``liberty_rise_fall_swapped`` and ``opensta_reads_tt_liberty``
    * - signoff/haloop-lib-full.toml, outside CI
      - signoff/haloop-lib.limits.toml (locked)
      - tt, lowv
      - no bench; the lib of each corner, written by ``haloop characterise studies/lib.toml``, with the six cells (section "Haloop's own Liberty")
 
-signoff/haloop.toml and signoff/haloop-corners.toml list the six cells of the library and ``no_liberty``. Its reason says that these configurations judge the bus model by the [[spec]] rows of their own benches and that Haloop's own Liberty is judged by signoff/haloop-lib.toml, which lists the three cells of the Liberty sample. signoff runs a bench only for a [[spec]] row, so every bus figure has a stretch row that gates nothing and a [[goal]] row that records it. ``haloop goals studies/ci-bus.toml bus`` writes signoff/haloop-bus.toml and ``haloop goals studies/ci-corners-bus.toml bus`` writes signoff/haloop-corners-bus.toml. ``haloop goals studies/ci-sta.toml sta`` and ``haloop goals studies/ci-corners-sta.toml sta`` write signoff/haloop-sta-paths.toml and signoff/haloop-corners-sta-paths.toml in the same way. lowv is judged in signoff/haloop-lib.toml, on Haloop's own Liberty.
+signoff/haloop.toml and signoff/haloop-corners.toml list the six cells of the library and ``no_liberty``. Its reason says that these configurations judge the bus model by the [[spec]] rows of their own benches and that Haloop's own Liberty is judged by signoff/haloop-lib.toml, which lists the three cells of the Liberty sample. signoff runs a bench only for a [[spec]] row, so every bus figure has a stretch row that gates nothing and a [[goal]] row that records it. ``haloop goals studies/ci-bus.toml bus`` writes signoff/haloop-bus.toml and ``haloop goals studies/ci-corners-bus.toml bus`` writes signoff/haloop-corners-bus.toml. ``haloop goals studies/ci-sta.toml sta`` and ``haloop goals studies/ci-corners-sta.toml sta`` write signoff/haloop-sta-paths.toml and signoff/haloop-corners-sta-paths.toml in the same way. lowv is judged in signoff/haloop-lib.toml, by the checks of Haloop's own Liberty and by the sta and derate benches that read it.
 
 CI runs .ci/run, which builds Haloop with setup.sh and prints signoff/pending. The script .ci/pending_guard then refuses every row of that list whose key names a check that signoff runs (each name that ``signoff help checks`` prints, among them arcs, liberty and reference) or a [[spec]] row of a locked limits file (every signoff/*.limits.toml), at any corner and with or without a ``*``, and CI prints the refused row and fails. A row under ``plan:`` is the project's own and passes. So does a row ``NAME:liberty:CELL/CORNER/present`` or ``NAME:liberty:CORNER/present`` at a corner of a locked file, because such a row names a cell or corner left out of a written library, which is absent from it and not failing in it. A row without a reason, a key that is not NAME:CHECK or NAME:CHECK:ITEM, a key listed twice, a missing or unreadable file and a ``signoff help checks`` that fails or lists nothing all fail the guard. The ctest ``pending_guard`` holds each of these cases. CI then runs the unit tests with ctest, whose ngspice runs are the checks' linear decks, the loop decks, small decks of the pool's tests, the two pattern c runs at 500 um of the OpenSTA slew test and the eight pattern a runs of the R pair at lowv, 100 and 200 um, of the lowv window test. Of these only the two loop decks of the victim alone and all in phase are also run by the noise bench, with the same text below the title and another cache key, because the test's pool loads no OSDI library and so writes another .spiceinit. CI then characterises the Liberty sample with ``haloop characterise studies/ci-lib.toml``, runs the mapping check on both files it writes, and runs ``signoff run signoff/haloop.toml``, ``signoff run signoff/haloop-corners.toml`` and ``signoff run signoff/haloop-lib.toml``. Only SIGNOFF PASS is signed off.
 
@@ -1372,6 +1406,23 @@ A reference row of any pair counts toward the shift of its layer, length and mod
    * - ``noise_sweep_gap``
      - noise.r_m6_rise_sweep_gap_1_01_um
      - at most 25 um, the project's own
+
+signoff/haloop-lib.toml runs the sta and derate benches on Haloop's own Liberty at tt and lowv, and holds them at both corners to the locked rows of signoff/haloop-sta.limits.toml and signoff/haloop-derate.limits.toml, which are not narrowed to one corner. The lengths and figures of both benches are given in section "Timing at the lower supply and past the kit's tables".
+
+.. list-table:: Benches of signoff/haloop-lib.toml
+   :header-rows: 1
+
+   * - Bench
+     - Command
+     - Prints
+   * - sta
+     - ``haloop bench studies/ci-lib-sta.toml --only sta``
+     - the figures of section "OpenSTA against ngspice"
+   * - derate
+     - ``haloop bench studies/ci-lib-sta.toml --only derate``
+     - the figures of section "Net derate of each wire class"
+
+The configuration adds the stretch row ``sta_least_table_headroom`` on sta.least_table_headroom_pct, with a [[goal]] of at least 10 %, so that its lengths keep a tenth of headroom on the last load and slew index of Haloop's file at each corner. Its fault ``opensta_reads_tt_liberty`` is aimed at ``sta_stage_error`` (section "Planted faults").
 
 The greatest median of each cell below comes from ``haloop run studies/ci-cells.toml`` at commit 1a29fbd, with the kit's netlists and the Liberty files that the bench names. lowv has no kit table, so it has no median.
 
@@ -1552,9 +1603,9 @@ The decks of the R pair are byte for byte those of the old reader. The twelve ru
 Convergence study
 -----------------
 
-studies/convergence.toml runs the R pair with the m6 victim in patterns a and b, RC and RLC, both edges, at tt and ss, each at 100, 1000 and 3000 um with the letter's count N. Beside each rising run it adds the same deck with 2N sections at all three lengths, with 4N at 100 and 1000 um, and with a 1 ps step in place of 5 ps at all three lengths. 4N is left out at 3000 um because an RLC run with 24 sections at that length took 74 to 103 minutes before RLC decks got their zero capacitors (section "Cost of a long RLC run"). It now takes about 1.5 to 2.5 minutes, and 4N there has not been run. The falling edge, whose pushout the net derate of each edge is fitted to, has 2N and the 1 ps step at 100 and 1000 um at tt. ``haloop run studies/convergence.toml`` writes reports/convergence.md, which names its commit, the ngspice version and the corners, and gives every change.
+studies/convergence.toml runs the R pair with the m6 victim in patterns a and b, RC and RLC, both edges, at tt, ss and lowv (0.50 V), each at 100, 1000 and 3000 um with the letter's count N. Beside each rising run it adds the same deck with 2N sections at all three lengths, with 4N at 100 and 1000 um, and with a 1 ps step in place of 5 ps at all three lengths. 4N is left out at 3000 um because an RLC run with 24 sections at that length took 74 to 103 minutes before RLC decks got their zero capacitors (section "Cost of a long RLC run"). It now takes about 1.5 to 2.5 minutes, and 4N there has not been run. The falling edge, whose pushout the net derate of each edge is fitted to, has 2N and the 1 ps step at 100 and 1000 um at tt and lowv. ``haloop run studies/convergence.toml`` writes reports/convergence.md, which names its commit, the ngspice version and the corners, and gives every change.
 
-A change is (refined - base) / base. The wire model counts as converged at a length when every change of the far-end delay is within 1 % and every change of the far-end glitch within 2 %, at both corners and in both patterns and models. The count used at a length is the least count whose change to every finer count run there is within these limits, and a length where no count qualifies is reported as "none shown". The step is judged the same way. Path delays, slews and receiver glitches are reported without a limit. u is the largest change of the noise ratio under any refinement, in units of the ratio, and it is the numerical uncertainty that the threshold search will add to 1.
+A change is (refined - base) / base. The wire model counts as converged at a length when every change of the far-end delay is within 1 % and every change of the far-end glitch within 2 %, at every corner of the study and in both patterns and models. The count used at a length is the least count whose change to every finer count run there is within these limits, and a length where no count qualifies is reported as "none shown". The step is judged the same way. Path delays, slews and receiver glitches are reported without a limit. u is the largest change of the noise ratio under any refinement, in units of the ratio, and it is the numerical uncertainty that the threshold search will add to 1. A study without pattern b, such as studies/lowv-sweep.toml, measures no glitch, so its report says that the noise ratio, its u and the glitch step were not measured and gives no line ``u = ...``, and a noise study that names that report is refused. The report of such a study used to print ``u = 0.00000`` (unit test "a study without pattern b reports no u and no glitch step, and a noise study can't read u from it").
 
 In the run at commit 8af9858 (ngspice-45, tt and ss), every change stayed within the limits, so the letter's count is kept at every length and so is the 5 ps step. The largest changes of that run are listed below. The rising figures repeat those of the earlier run at commit a8a2f2a to the last digit shown.
 
@@ -1583,6 +1634,8 @@ In the run at commit 8af9858 (ngspice-45, tt and ss), every change stayed within
 The noise ratio moved by at most 0.00126, under the 1 ps step on the falling edge at 100 um at tt (1.01327 to 1.01453), so u = 0.00126. The rising edge alone gives 0.00045 (tt, 1000 um, 4N). The receiver output glitch, which has no limit, moved by up to 1.72 % under the 1 ps step. The 128 runs took 11.5 run-hours on six workers, in two processes of three, one for each corner, while other work shared the machine. At 3000 um an RLC run took 393 to 713 s with N, 2020 to 3137 s with the 1 ps step and 4446 to 6180 s with 2N.
 
 The study was run again at commit f9d2f0c, with the zero capacitors in every RLC deck, from an empty cache at ``-j 4`` while the noise sweep ran on four other cores. The report that it wrote, reports/convergence.md, equals the one of commit 8af9858 in every line but the commit. It was written again at commit edcbeaa from an empty cache, with the sentence on ngspice's largest step, and every figure is as before. It was run again at commit 62a1b2c from an empty cache at ``-j 2`` in 2933 s, while other runs loaded the machine, and written at commit e557362, with the version named as ngspice 45, and every figure is as before. At commit edcbeaa the 128 runs took 1662 s (88.8 run-minutes), and at 3000 um an RLC run took 52 to 95 s with N, 258 to 393 s with the 1 ps step and 86 to 150 s with 2N.
+
+lowv joined the study at commit 23eb070, and ``haloop run studies/convergence.toml`` at that commit wrote reports/convergence.md again. u stays 0.00126, and the noise ratio at lowv moves by at most 0.00019 under 2N, 4N and the 1 ps step.
 
 Independent checks
 ------------------
@@ -1689,13 +1742,18 @@ Each fault is a patch under tests/faults whose first line says that it is a deli
      - writes each arc's cell_fall table under cell_rise and the reverse, in Haloop's own Liberty; it is a fault of signoff/haloop-lib.toml
      - signoff's arcs check
      - BUFx10_ASAP7_75t_R falling delay at 640 ps and 1475 fF, +14.0 % against 5 %, in the signoff run of signoff/haloop-lib.toml on the tree of commit 9e32c4f
+   * - ``opensta_reads_tt_liberty``
+     - src/study/sta_bench.cpp
+     - hands OpenSTA Haloop's tt file at every corner for a block that reads Haloop's Liberty, while the table range still comes from the file of the run's own corner, so the lowv paths are timed with the tables of 0.70 V; it is a fault of signoff/haloop-lib.toml
+     - ``sta_stage_error``
+     -
    * - ``arc_axes_swapped``
      - src/study/cells.cpp
      - reads the tables of every arc from a pin named B with their axes exchanged, so that the arcs from B of NAND2xp5_ASAP7_75t_R, AOI21xp5_ASAP7_75t_SL and XOR2xp5_ASAP7_75t_L are wrong while the others stay right
      - ``kit_median``
      - greatest median 84.7 %, against 25 %
 
-Negating all mutual inductances instead of those of the victim makes the matrix indefinite, and the matrix check refuses it. The unit test "every mutual negated is refused, one conductor's row and column negated is accepted" covers that case. The fault ``derate_dropped`` writes every derate as 1.000000 rather than dropping the lines, because the validation refuses a derated SDC that lacks a resolved class, and signoff counts a bench that stops as no catch. It runs with the other faults of signoff/haloop.toml.
+Negating all mutual inductances instead of those of the victim makes the matrix indefinite, and the matrix check refuses it. The unit test "every mutual negated is refused, one conductor's row and column negated is accepted" covers that case. The fault ``derate_dropped`` writes every derate as 1.000000 rather than dropping the lines, because the validation refuses a derated SDC that lacks a resolved class, and signoff counts a bench that stops as no catch. It runs with the other faults of signoff/haloop.toml. The fault ``opensta_reads_tt_liberty`` changes nothing at tt, where Haloop's tt file is the right one, so its catch rests on the sta bench at lowv.
 
 Haloop's own Liberty
 --------------------
@@ -1751,7 +1809,7 @@ In each driver the rising transition at the 1280 ps input slew passes max_transi
 Tables
 ~~~~~~
 
-Each run drives the cell on a lumped load with a straight input ramp of slew / 0.8 (10 to 90 %), the waveform that signoff uses when a library states no driver waveform. The input first rises and then falls, so one run gives both output edges of an arc. The side inputs are held at the levels that the timing group's ``when`` allows, one run for each allowed side state, and each table entry takes the slowest state's delay and that state's slew, as signoff demands. cell_rise, cell_fall, rise_transition and fall_transition are written for every timing group of the kit. The deck is templates/cell.sp with gear integration and the tolerances of signoff's own runs (reltol 1e-3, chgtol 1e-16, trtol 0.15). With ngspice's default method, and with plain gear, a NAND2xp5_ASAP7_75t_R stack node stopped the run with "Timestep too small" at the start of the input ramp at 0.50 V. The largest time step is 1/25 of the kit's faster output slew at the point, between 0.1 and 10 ps, because a 5 ps step measured a 22 ps slew 1 ps long. Far past the kit's tables the bilinear extrapolation can give an edge a slew below zero, and that edge is then left out of the step. The kit's TT table gives INVx8_ASAP7_75t_L a rising slew of -595.31 ps at 5120 ps and 2949.12 fF, and with the step at its 0.1 ps floor the run of that point at lowv passed the bound of 97,840 time points at 9.8 ns of its 90 ns run (``haloop characterise studies/lib.toml -j 2 --corner lowv`` at commit 5eed198). A point where no edge's slew is above zero is refused with the cell and pin named. The kit's SS table gives INVx8_ASAP7_75t_L -674.3 ps rising and -97.0 ps falling at 5120 ps and 2949.12 fF, so ``haloop characterise studies/lib.toml --corner ss`` is refused at commit 486030e before any run, and the full library has no ss file.
+Each run drives the cell on a lumped load with a straight input ramp of slew / 0.8 (10 to 90 %), the waveform that signoff uses when a library states no driver waveform. The input first rises and then falls, so one run gives both output edges of an arc. The side inputs are held at the levels that the timing group's ``when`` allows, one run for each allowed side state, and each table entry takes the slowest state's delay and that state's slew, as signoff demands. cell_rise, cell_fall, rise_transition and fall_transition are written for every timing group of the kit. The deck is templates/cell.sp with gear integration and the tolerances of signoff's own runs (reltol 1e-3, chgtol 1e-16, trtol 0.15). With ngspice's default method, and with plain gear, a NAND2xp5_ASAP7_75t_R stack node stopped the run with "Timestep too small" at the start of the input ramp at 0.50 V. The largest time step is 1/25 of the kit's faster output slew at the point, between 0.1 and 10 ps, because a 5 ps step measured a 22 ps slew 1 ps long. Far past the kit's tables the bilinear extrapolation can give an edge a slew below zero, and that edge is then left out of the step. The kit's TT table gives INVx8_ASAP7_75t_L a rising slew of -595.31 ps at 5120 ps and 2949.12 fF, and with the step at its 0.1 ps floor the run of that point at lowv passed the bound of 97,840 time points at 9.8 ns of its 90 ns run (``haloop characterise studies/lib.toml -j 2 --corner lowv`` at commit 5eed198). A point where no edge's slew is above zero is refused with the cell and pin named. The kit's SS table gives INVx8_ASAP7_75t_L -674.3 ps rising and -97.0 ps falling at 5120 ps and 2949.12 fF, so ``haloop characterise studies/lib.toml --corner ss`` is refused at commit 486030e before any run, and the full library has no ss file (``plan:liberty:ss_full``).
 
 .. list-table:: Measures of an arc run, for each half of the window
    :header-rows: 1
@@ -1783,12 +1841,12 @@ Midpoint rule
 
 ``haloop characterise STUDY --refine`` also runs every edge midpoint and every cell centre of each grid and compares each with the bilinear interpolation of the table there, the same interpolation that OpenSTA uses. An entry misses where the two differ by more than 5 % of the ngspice value or 2 ps, whichever is more, the bound of signoff's arcs check. A missed edge midpoint adds that midpoint to its own axis, and a missed centre whose four edges pass adds its midpoint to both axes, because at the centre the errors of both axes add. The command prints every miss and the points to add, writes no Liberty and exits with status 1 while any point is called for. The added points are copied into the study file, so that CI characterises a fixed grid.
 
-In the run of ``haloop characterise studies/ci-lib.toml --refine`` at commit 551620d (1020 runs at each corner, 164 s with six workers), and again at commit 2c750cc with today's settle rule (89 s with seven workers), no probe missed at tt or at lowv, so the sample adds no point to the kit's indices and their extension. The refinement of studies/lib.toml at commit 2c750cc (3995 arc runs at each corner, 7.1 minutes with seven workers) missed at three probes, all of AOI21xp5_ASAP7_75t_SL: the falling slew from B at 120 ps and 0.36 fF (-6.67 % at tt, -5.76 % at ss) and at the centre beside it, and the falling delay from A2 at the centre at 960 ps and 8.64 fF at ff (37.28 ps in the table against 39.29 ps, -5.11 %). The points 120 and 960 ps and 8.64 fF were added to that cell, and a second refinement at commit 9b6586a found no miss at any corner. The written files held 1334 arc runs a corner. The index of studies/lib.toml has since been extended to 2560 ps at tt and ff, 5120 ps at ss and lowv and 2949.12 fF for the drivers, and the grid cells past 1280 ps and 1474.56 fF have not been refined.
+In the run of ``haloop characterise studies/ci-lib.toml --refine`` at commit 551620d (1020 runs at each corner, 164 s with six workers), and again at commit 2c750cc with today's settle rule (89 s with seven workers), no probe missed at tt or at lowv, so the sample adds no point to the kit's indices and their extension. The refinement of studies/lib.toml at commit 2c750cc (3995 arc runs at each corner, 7.1 minutes with seven workers) missed at three probes, all of AOI21xp5_ASAP7_75t_SL: the falling slew from B at 120 ps and 0.36 fF (-6.67 % at tt, -5.76 % at ss) and at the centre beside it, and the falling delay from A2 at the centre at 960 ps and 8.64 fF at ff (37.28 ps in the table against 39.29 ps, -5.11 %). The points 120 and 960 ps and 8.64 fF were added to that cell, and a second refinement at commit 9b6586a found no miss at any corner. The written files held 1334 arc runs a corner. The index of studies/lib.toml has since been extended to 2560 ps at tt and ff, 5120 ps at ss and lowv and 2949.12 fF for the drivers, and the grid cells past 1280 ps and 1474.56 fF have not been refined (``plan:liberty:full_refine``).
 
 Sign-off of the library
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/haloop-lib.toml includes the locked signoff/haloop-lib.limits.toml, adds the ``lib`` of tt and lowv, lists the three cells, and names each committed sample, lib/samples/haloop_asap7_CORNER_sample.lib, as [[rebuilt]] against the fresh build. .ci/run characterises the sample afresh, runs the mapping check on both files and runs the whole configuration. signoff reads both files with OpenSTA and Yosys, simulates each arc at a grid point, between grid points and at the sharpest bend, compares pin capacitance and leakage, and compares the tt tables with the kit's. lowv carries the locked ``unlike_kit``.
+signoff/haloop-lib.toml includes the locked signoff/haloop-lib.limits.toml, adds the ``lib`` of tt and lowv, lists the three cells, and names each committed sample, lib/samples/haloop_asap7_CORNER_sample.lib, as [[rebuilt]] against the fresh build. .ci/run characterises the sample afresh, runs the mapping check on both files and runs the whole configuration. signoff reads both files with OpenSTA and Yosys, simulates each arc at a grid point, between grid points and at the sharpest bend, compares pin capacitance and leakage, and compares the tt tables with the kit's. lowv carries the locked ``unlike_kit``. The configuration also includes the locked signoff/haloop-sta.limits.toml and signoff/haloop-derate.limits.toml and runs the sta and derate benches on both files (section "Timing at the lower supply and past the kit's tables").
 
 .. list-table:: The signoff run of signoff/haloop-lib.toml on the tree of commit 9e32c4f
    :header-rows: 1
@@ -1820,9 +1878,376 @@ The full library of studies/lib.toml is judged outside CI at tt and lowv by sign
    build/cmake/bin/haloop characterise studies/lib.toml -j 2 --corner lowv
    signoff run signoff/haloop-lib-full.toml --only liberty,logic,arcs,reference
 
-In that run at commit ba17581, OpenSTA and Yosys read both files, the logic check passed, the 299 items of the arcs check passed, and the median error against the kit's tables at tt was 2.08 % over 3300 entries, NAND2xp5_ASAP7_75t_R furthest at 2.86 %. Of the entries with one side state, the worst were those of the CI sample between grid points (NAND2xp5_ASAP7_75t_R from A, rising delay at tt, 364.3 ps in the table against 375.3 ps, 2.93 %), and at a grid point the falling delay of AOI21xp5_ASAP7_75t_SL from A2 at tt, -1.99 ps in the table against -2.15 ps (7.3 %, inside the 2 ps bound). The files of that run give max_capacitance as the last load index, because they were written before the rule above, which changes no table and no figure of these checks. ff and ss of the full library are written but not judged by signoff, because no locked limits file holds those corners of the library (``plan:liberty:ff_ss``).
+In that run at commit ba17581, OpenSTA and Yosys read both files, the logic check passed, the 299 items of the arcs check passed, and the median error against the kit's tables at tt was 2.08 % over 3300 entries, NAND2xp5_ASAP7_75t_R furthest at 2.86 %. Of the entries with one side state, the worst were those of the CI sample between grid points (NAND2xp5_ASAP7_75t_R from A, rising delay at tt, 364.3 ps in the table against 375.3 ps, 2.93 %), and at a grid point the falling delay of AOI21xp5_ASAP7_75t_SL from A2 at tt, -1.99 ps in the table against -2.15 ps (7.3 %, inside the 2 ps bound). The files of that run give max_capacitance as the last load index, because they were written before the rule above, which changes no table and no figure of these checks. ff of the full library is written and ss is refused (section "Tables"), and neither is judged by signoff, because no locked limits file holds those corners of the library (``plan:liberty:ff_ss``).
 
 The planted fault ``liberty_rise_fall_swapped`` (tests/faults/liberty_rise_fall_swapped.patch) writes each arc's cell_fall table under cell_rise and the reverse. In that run signoff's arcs check caught it at BUFx10_ASAP7_75t_R at tt, falling delay at 640 ps and 1475 fF, where the table gave 726.6 ps against 637.2 ps in ngspice (+14.0 %, 31.9 ps allowed).
+
+Timing at the lower supply and past the kit's tables
+----------------------------------------------------
+
+The kit has no Liberty at 0.50 V, and its tables end at 368.64 fF and 320 ps, so OpenSTA can be compared with ngspice at lowv, and on the R pair's longer wires at tt, only on Haloop's own Liberty. A [[sta]] or [[derate]] block therefore names the Liberty that OpenSTA reads and the corners at which the block runs.
+
+.. list-table:: Liberty keys of a [[sta]] or [[derate]] block
+   :header-rows: 1
+
+   * - Key
+     - Value
+     - Default
+   * - ``liberty``
+     - ``"kit"`` for the kit's files of the corner, ``"haloop"`` for Haloop's own file of the corner
+     - ``"kit"``
+   * - ``corners``
+     - the corners at which the block runs, each of them one of the study's
+     - every corner of the study
+
+A block that runs at lowv must read Haloop's file, and one that would read the kit there is refused:
+
+.. code-block:: text
+
+   corner lowv has no Liberty in the kit, so the block must read Haloop's own (liberty = "haloop")
+
+A corner that the study does not run, an empty list and a Liberty other than ``"kit"`` or ``"haloop"`` are refused as well, and so are two blocks of one kind and one flavour tag that run at the same corner, because their figures would share names. A block of the R pair on the kit's files at tt can therefore stand beside one on Haloop's file at lowv.
+
+Haloop's file
+~~~~~~~~~~~~~
+
+A block with ``liberty = "haloop"`` reads build/lib/CORNER/haloop_asap7_CORNER.lib, the file that ``haloop characterise`` writes for the corner (section "Haloop's own Liberty"), for its driver and its receiver. The bench reads the file of every such block before its first run, so a bad file costs no simulation. A missing file is refused with the command that writes it:
+
+.. code-block:: text
+
+   Haloop's Liberty of corner lowv, build/lib/lowv/haloop_asap7_lowv.lib, is missing; `haloop characterise STUDY --corner lowv` writes it from a study whose [liberty] holds CELL (studies/ci-lib.toml, studies/lib.toml)
+
+A file whose library has another name, a file characterised at another supply than the corner's (``is characterised at 0.5 V, and corner lowv runs at 0.55 V``) and a file that lacks the driver or the receiver are refused too. Each ``haloop characterise`` writes over the files of its corners, so a study that needs the full library must be run after ``haloop characterise studies/lib.toml`` and not after the CI sample.
+
+The table-range rule of section "OpenSTA against ngspice" applies unchanged, with the limits of Haloop's file: the driver's max_capacitance as the file states it, which is the transition reach of section "Haloop's own Liberty", and the last slew index of the receiver. The file writes max_transition of every input as its last slew index, so OpenSTA flags a slower edge from its own slew, as it does at the kit's 320 ps. Before its runs the bench prints the file and limits of each block on a comment line:
+
+.. code-block:: text
+
+   # [[sta]] r reads build/lib/tt/haloop_asap7_tt.lib: max_capacitance 1298.71 fF of BUFx10_ASAP7_75t_R, last slew index 1280.00 ps of NAND2xp5_ASAP7_75t_R
+
+``haloop bench STUDY --only sta`` runs the study's [[sta]] blocks alone, and ``--only derate`` its [[derate]] blocks. studies/ci-lib-sta.toml holds both kinds, and signoff runs it as two benches, whose figures would otherwise share names. Any other section, and a section that the study does not hold, is refused.
+
+Supply under signoff
+~~~~~~~~~~~~~~~~~~~~
+
+A study that lists tt and lowv gives lowv alone its supply (``supply_v = {lowv = 0.50}``), and tt still refuses any supply but its 0.70 V (section "Cells and kit files"). Under signoff the supply of the corner is $SIGNOFF_VDD, and a study whose supply of that corner differs from it by more than 1e-9 V is refused with both values:
+
+.. code-block:: text
+
+   the study's supply of corner lowv is 0.5 V, and signoff's $SIGNOFF_VDD is 0.55 V
+
+A missing or garbled $SIGNOFF_VDD is refused as well, so no bench runs at a supply that signoff did not set.
+
+Pushout sweep at lowv
+~~~~~~~~~~~~~~~~~~~~~
+
+At 0.50 V the pushout of the R pair is a few hundredths of a ps on short wires and changes sign with length, so the training lengths of the lowv derate were chosen from a sweep. studies/lowv-sweep.toml runs the R pair's m6 victim in pattern a, RC and RLC, both edges, from 300 to 1500 um at lowv, with 2N sections and a 1 ps step at every length, so that u is known wherever a class might train. The pushout is the RLC less the RC stage delay to the far end, and u is the largest move of the pushout under 2N sections and under the 1 ps step.
+
+.. list-table:: Pushout of the R pair on m6 at lowv, pattern a, ``haloop run studies/lowv-sweep.toml`` at commit ba771a5
+   :header-rows: 1
+
+   * - Length
+     - Edge
+     - RC delay
+     - RLC delay
+     - Pushout
+     - u
+   * - 300 um
+     - rise
+     - 184.61 ps
+     - 184.63 ps
+     - +0.025 ps
+     - 0.003 ps
+   * - 300 um
+     - fall
+     - 150.99 ps
+     - 150.99 ps
+     - +0.000 ps
+     - 0.005 ps
+   * - 500 um
+     - rise
+     - 269.75 ps
+     - 269.77 ps
+     - +0.022 ps
+     - 0.006 ps
+   * - 500 um
+     - fall
+     - 202.28 ps
+     - 202.31 ps
+     - +0.035 ps
+     - 0.006 ps
+   * - 700 um
+     - rise
+     - 355.18 ps
+     - 355.14 ps
+     - -0.033 ps
+     - 0.003 ps
+   * - 700 um
+     - fall
+     - 254.35 ps
+     - 254.41 ps
+     - +0.065 ps
+     - 0.002 ps
+   * - 900 um
+     - rise
+     - 441.60 ps
+     - 441.45 ps
+     - -0.151 ps
+     - 0.003 ps
+   * - 900 um
+     - fall
+     - 307.81 ps
+     - 307.91 ps
+     - +0.096 ps
+     - 0.006 ps
+   * - 1000 um
+     - rise
+     - 485.29 ps
+     - 485.05 ps
+     - -0.237 ps
+     - 0.003 ps
+   * - 1000 um
+     - fall
+     - 335.19 ps
+     - 335.29 ps
+     - +0.098 ps
+     - 0.002 ps
+   * - 1150 um
+     - rise
+     - 551.20 ps
+     - 550.79 ps
+     - -0.407 ps
+     - 0.001 ps
+   * - 1150 um
+     - fall
+     - 376.80 ps
+     - 376.90 ps
+     - +0.098 ps
+     - 0.006 ps
+   * - 1300 um
+     - rise
+     - 617.79 ps
+     - 617.16 ps
+     - -0.630 ps
+     - 0.001 ps
+   * - 1300 um
+     - fall
+     - 419.34 ps
+     - 419.41 ps
+     - +0.067 ps
+     - 0.006 ps
+   * - 1500 um
+     - rise
+     - 707.76 ps
+     - 706.75 ps
+     - -1.013 ps
+     - 0.002 ps
+   * - 1500 um
+     - fall
+     - 477.65 ps
+     - 477.62 ps
+     - -0.026 ps
+     - 0.007 ps
+
+The rising pushout changes sign between 500 and 700 um. The falling one is positive from 500 to 1300 um and negative at 1500 um. At 1000 um the rising delays and the pushout of -0.237 ps agree with the -0.24 ps of studies/lowv.toml (section "Signoff benches"). The study has no pattern b, so its convergence report gives neither u of the noise ratio nor a glitch step (section "Convergence study").
+
+CI sample on Haloop's Liberty
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+studies/ci-lib-sta.toml times the R pair's m6 victim on the CI sample of Haloop's Liberty (studies/ci-lib.toml), with one [[sta]] and one [[derate]] block at each of its corners. signoff/haloop-lib.toml runs its [[sta]] blocks as the sta bench and its [[derate]] blocks as the derate bench (section "Signoff benches"). ``haloop plan studies/ci-lib-sta.toml`` at commit 5f2a7b6 counts 46 ngspice runs at tt and 19 at lowv.
+
+.. list-table:: Blocks of studies/ci-lib-sta.toml
+   :header-rows: 1
+
+   * - Block
+     - Corner
+     - Edges
+     - Pattern c
+     - Pattern a, training
+     - Pattern a, check
+   * - [[sta]]
+     - tt
+     - rise, fall
+     - 1250 and 1500 um
+     - 1000 and 1500 um
+     - 700, 850, 1250, 1750 and 1900 um
+   * - [[derate]]
+     - tt
+     - rise, fall
+     -
+     - 1000 and 1500 um
+     - 1250 um
+   * - [[sta]]
+     - lowv
+     - rise
+     - 200 and 300 um
+     - 200 and 300 um
+     - 250 um
+   * - [[derate]]
+     - lowv
+     - rise
+     -
+     - 200 and 300 um
+     - 250 um
+
+At tt the sample holds the nine paths that the kit's tables could not serve in studies/sta.toml (section "OpenSTA against ngspice"): pattern c at 1250 and 1500 um and pattern a at 850 and 1000 um, both edges, and pattern a at 700 um rising. It goes on to 1900 um, where OpenSTA reads the rising far end of pattern a at about 1115 ps against the last slew index of 1280 ps. 2000 um was tried first. Its rising far end read 1191.63 ps in OpenSTA, inside the index but with 6.9 % of headroom, short of the tenth that the samples keep, so 1900 um took its place.
+
+.. list-table:: sta bench on Haloop's CI sample, ``haloop bench studies/ci-lib-sta.toml --corner C --only sta`` at commit 8875b22
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - lowv
+   * - worst path error
+     - 7.13 % (r_m6_1500_c_rc_fall)
+     - 8.88 % (r_m6_250_a_rc_rise)
+   * - worst stage error
+     - 6.07 % (r_m6_1500_c_rc_fall)
+     - 2.45 %
+   * - paths compared
+     - 14, none beyond the tables
+     - 3
+   * - OpenSTA warnings
+     - 0
+     - 0
+   * - least table headroom
+     - 12.90 % (rising far end of 1900 um)
+     - 79.1 %
+   * - k_E
+     - 2.4966 rising, 2.1442 falling
+     - 2.6179 rising
+
+The nine paths past the kit's tables read the stage within -1.19 and +6.07 % of ngspice and the path within +2.89 and +7.13 %.
+
+.. list-table:: derate bench on Haloop's CI sample, ``haloop bench studies/ci-lib-sta.toml --corner C --only derate`` at commit 8875b22
+   :header-rows: 1
+
+   * - Figure
+     - tt, rise
+     - tt, fall
+     - lowv, rise
+   * - training lengths
+     - 1000 and 1500 um
+     - 1000 and 1500 um
+     - 200 and 300 um
+   * - training pushouts
+     - +0.4317 and +0.6095 ps over wire delays of 61.805 and 144.098 ps
+     - +0.4204 and +1.0131 ps
+     - +0.0108 and +0.0256 ps over wire delays of 2.381 and 5.370 ps
+   * - u
+     - 0.0106 ps
+     - 0.0185 ps
+     - 0.0034 ps
+   * - derate
+     - 1.004658
+     - 1.007695
+     - 1.004730
+   * - check length
+     - 1250 um
+     - 1250 um
+     - 250 um
+   * - stage bound ratio
+     - 0.0740
+     - 0.0592
+     - 0.0803
+   * - path error
+     - +3.36 %
+     - +3.62 %
+     - +8.90 %
+   * - pushout predicted / measured
+     - +0.4582 / +0.5483 ps
+     - +0.6875 / +0.7092 ps
+     - +0.0176 / +0.0204 ps
+   * - pushout gate ratio
+     - 0.610
+     - 0.111
+     - 0.328
+
+Both classes of tt are resolved and judged, with no late optimistic point, no OpenSTA warning and no repeat difference. On the kit's tables the falling class trained at 400 and 575 um stays unresolved (``plan:derate:r_m6_fall``, section "Net derate of each wire class"). At lowv the rising class is resolved by lowv's own u, 3u being 0.0102 ps against the least pushout of 0.0108 ps, and judged, with no late optimistic point and no warning.
+
+Reach of the lowv sample
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lowv sample ends at 300 um and times the rising edge alone, because longer wires and the falling edge miss. Each miss stands on signoff/pending.
+
+OpenSTA on Haloop's lowv file reads the rising path of pattern a, on the decoupled SPEF, 7 to 12 % slower than ngspice, while its stage agrees within 1 % and pattern c's rising path within 2 %. The error therefore comes from the receiver's delay on the far-end waveform of pattern a, not from the Liberty. OpenSTA's far-end slew of pattern a is about a third slower than ngspice's at both supplies (at tt and 1000 um rising, 512 ps against 381 ps, and the calculators dmp_ceff_elmore, dmp_ceff_two_pole, ccs_ceff and prima gave 484 to 512 ps), and at 0.50 V the delay of NAND2xp5_ASAP7_75t_R grows faster with its input slew. The wire itself reads right. At lowv and 500 um OpenSTA's wire delay meets the Elmore delay of the SPEF, 7.56 ps, within 2.8 % rising and 3.7 % falling, while the stage reads 169.9 ps rising against 89.5 ps at tt (unit test "at lowv on Haloop's Liberty, OpenSTA's wire delay meets the Elmore delay of the SPEF at 500 um"). The path passes 10 % from 400 um on (``plan:lowv:sta_rise_path``).
+
+.. list-table:: Rising path of pattern a at lowv on Haloop's file, OpenSTA against ngspice
+   :header-rows: 1
+
+   * - Length
+     - k_E trained at
+     - Path error
+   * - 200 um
+     - 200 and 300 um
+     - +7.12 %
+   * - 300 um
+     - 200 and 300 um
+     - +9.83 %
+   * - 400 um
+     - 300 and 500 um
+     - +10.54 %
+   * - 500 um
+     - 300 and 500 um
+     - +11.18 %
+   * - 600 um
+     - 500 and 700 um
+     - +11.21 %
+   * - 700 um
+     - 500 and 700 um
+     - +12.15 %
+   * - 900 um
+     - 900 and 1150 um
+     - +10.24 %
+   * - 1000 um
+     - 900 and 1150 um
+     - +10.60 %
+   * - 1150 um
+     - 900 and 1150 um
+     - +11.35 %
+
+Pattern c's stage at lowv reads +7.26 % rising and +9.15 % falling at 700 um, and +10.19 % and +13.48 % at 1150 um, so pattern c is held to 200 and 300 um as well (``plan:lowv:plain_stage``). The falling edge's opposite-edge factor did not settle within 8 calls of OpenSTA at 200 and 300 um, its last step being 0.000435. It fits at 500 and 700 um (1.8823) and at 900 and 1150 um (1.7755), where the paths miss, so the falling edge has no lowv sample (``plan:lowv:fall_factor``).
+
+The derate was planned near 900 and 1150 um, where the sweep above resolves both edges. Trained there and checked at 1000 um it gave a rising derate of 0.995317, a speed-up written as measured, and a falling derate of 1.001825, with stage bound ratios of 0.071 and 0.070 and pushout gate ratios of 0.597 and 0.401, but it read the rising path +10.70 % from ngspice RLC, the miss above. At 500 and 700 um the rising pushouts, +0.0218 and -0.0324 ps, differ in sign, and such a class is not resolved (section "Net derate of each wire class"). The lowv derate therefore trains at 200 and 300 um on the rising edge.
+
+Reach of the full library
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI sample's index ends at 1280 ps and 1474.56 fF, which at tt serves the R pair to 1900 um with 12.90 % of headroom. The full library of studies/lib.toml sets the limits by corner, ``slew_to_ps = {tt = 2560, ff = 2560, ss = 5120, lowv = 5120}``, and doubles the drivers' load index to 2949.12 fF (``driver_load_to_ff = 3000``), for the reasons given in section "Haloop's own Liberty". ``haloop characterise studies/lib.toml -j 2 --corner C`` on the tree of commit 486030e made 1498 arc runs in 242 s at tt, 1498 in 200 s at ff and 1635 at lowv.
+
+.. list-table:: max_capacitance of the drivers in the full library, ``haloop characterise studies/lib.toml`` on the tree of commit 486030e
+   :header-rows: 1
+
+   * - Cell
+     - tt
+     - lowv
+   * - BUFx10_ASAP7_75t_R
+     - 2601.1 fF
+     - 2854.94 fF
+   * - INVx8_ASAP7_75t_L
+     - 2220.08 fF
+     - 2949.12 fF, the last load index
+   * - BUFx4f_ASAP7_75t_SL
+     - 1464.35 fF
+     - 2164.72 fF
+
+The characterisation at ss is refused before any run:
+
+.. code-block:: text
+
+   INVx8_ASAP7_75t_L from A: the kit's tables extrapolated to 5120 ps and 2949.12 fF give no output slew above zero, so they set no time step
+
+The kit's SS table gives -674.3 ps rising and -97.0 ps falling there, so the full library has no ss file (``plan:liberty:ss_full``). The midpoint rule has not probed the grid cells past 1280 ps and 1474.56 fF, because ``--refine`` has not been run on the extended index (``plan:liberty:full_refine``).
+
+The full library's timing of studies/sta.toml
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+studies/sta.toml times the R pair's m6 victim at tt on the full library, outside CI. It runs pattern c at 1000, 1250, 1500, 2000, 2500 and 3000 um, and pattern a trained at 400 and 575 um, as the kit's CI sample is, and checked at 700, 850, 1000, 1500, 2000, 2500 and 3000 um. Its derate block trains the class from 2500 to 3000 um at both ends and checks it at 2750 um, where the rising pushout is negative, so that the speed-up classes are judged on a file whose tables reach them.
+
+Noise at the lower supply
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+studies/noise.toml runs lowv at 0.50 V beside tt, and its report names each corner's supply in its title, tables and figures (section "Study report"). u comes from reports/convergence.md, whose study runs lowv as well (section "Convergence study").
 
 Mapping a design on Haloop's Liberty
 ------------------------------------
