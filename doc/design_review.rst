@@ -225,25 +225,25 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - Unit tests "lib max_capacitance is the load where the first transition entry passes max_transition" (off the grid in the first and the last load interval, no entry past the bound, the bound exactly at and just below the first load's entry, and the worst from either edge and either arc in both orders), "lib the writer states the transition reach as max_capacitance" and "lib the committed samples give max_capacitance as the transition reach and max_transition as the last slew". The committed samples, written again by ``haloop characterise studies/ci-lib.toml`` at commit 81c67c5 and held to the fresh build by signoff's [[rebuilt]].
    * - At lowv the lengths inside the tables' slew range, below about 300 um, give pushouts of a few hundredths of a ps, below the 3u of 0.0615 ps measured at tt, so the locked row ``derate_classes_judged`` would fail at lowv. A pending row ``haloop-lib:spec:derate_classes_judged`` would not have been refused, because .ci/run looked for five words that the key does not hold, so signoff would have ended in SIGNOFF OPEN with exit 0 and CI would have passed with a locked row open.
      - high
-     - .ci/pending_guard fails CI on any pending row that names a [[spec]] row of a locked limits file, at any corner, and the locked rows hold at tt and lowv alike. The lowv derate was to train where a lowv pushout sweep resolves a class inside Haloop's tables, near 900 and 1150 um. The sweep resolved both edges there (rising -0.151 and -0.407 ps, falling +0.096 and +0.098 ps, u at most 0.006 ps), and a derate trained there met the pushout gate at 1000 um (0.597 rising, 0.401 falling), but OpenSTA read the rising path +10.70 % from ngspice RLC, past the 10 % row. The lowv derate therefore trains at 200 and 300 um on the rising edge, where lowv's own u of 0.0034 ps resolves the class (pushouts of +0.0108 and +0.0256 ps against 3u = 0.0102 ps). Built.
-     - Ctest ``pending_guard`` of .ci/pending_guard (tests/pending/test_guard.py), among whose cases is a locked row behind a ``*`` (``*:derate_classes_judged``). ``haloop run studies/lowv-sweep.toml`` at commit ba771a5 (reference manual, section "Timing at the lower supply and past the kit's tables"). Row ``derate_classes_judged`` at 1 at lowv in ``haloop bench studies/ci-lib-sta.toml --corner lowv --only derate`` at commit 8875b22.
+     - .ci/pending_guard fails CI on any pending row that names a [[spec]] row of a locked limits file, at any corner, and the locked rows hold at tt and lowv alike. The lowv derate was to train where a lowv pushout sweep resolves a class inside Haloop's tables, near 900 and 1150 um. The sweep resolved both edges there (rising -0.151 and -0.407 ps, falling +0.096 and +0.098 ps, u at most 0.006 ps), and a derate trained there met the pushout gate at 1000 um (0.597 rising, 0.401 falling), but OpenSTA read the rising path +10.70 % from ngspice RLC, past the 10 % row. The lowv derate of CI therefore judges the falling class there, which meets every row, and the rising class stands on signoff/pending with its path error (``plan:lowv:sta_rise_path``). Built.
+     - Ctest ``pending_guard`` of .ci/pending_guard (tests/pending/test_guard.py), among whose cases is a locked row behind a ``*`` (``*:derate_classes_judged``). ``haloop run studies/lowv-sweep.toml`` at commit ba771a5 (reference manual, section "Timing at the lower supply and past the kit's tables"). Row ``derate_classes_judged`` at 1 at lowv in ``haloop bench studies/ci-lib-sta.toml --corner lowv --only derate`` at commit da55b08 (falling class, derate 1.001825, pushout gate 0.401, path +0.62 %). ``haloop run studies/lowv-sta.toml`` at commit c7bf83f for the rising class.
    * - One study could not list tt and lowv. With ``supply_v = 0.50`` the tt run was refused for a supply other than its fixed 0.70 V, and without it lowv was refused for want of one, so the sta and derate benches of signoff/haloop-lib.toml would have failed at one of their corners, and studies/noise.toml could not run both.
      - medium
      - A study gives its supply by corner (``supply_v = {lowv = 0.50}``), and tt still refuses another. Under signoff the supply of a corner is $SIGNOFF_VDD. A study supply that differs from it by more than 1e-9 V is refused with both values, and a missing or garbled $SIGNOFF_VDD is refused. Built.
      - Unit tests "one study lists tt and lowv with a supply for lowv alone, and tt refuses another supply" and "under signoff the study's lowv supply must be $SIGNOFF_VDD, to 1e-9 V, and is refused with both values". signoff/haloop-lib.toml runs both benches at tt and lowv from the one study studies/ci-lib-sta.toml, which ran at both corners in ``haloop bench studies/ci-lib-sta.toml --corner tt`` and ``--corner lowv`` at commit 8875b22.
    * - The slew index of the CI sample, 1280 ps, ends before the wires that it is to serve. The ngspice rising far end of pattern a is 1438 ps at 3000 um at tt and 1892 ps at ss, and OpenSTA reads it about a third slower, so the rising speed-up classes of 2500 and 3000 um (-0.344 and -1.92 ps) would be dropped by the table-range rule or timed by extrapolation.
      - medium
-     - The reach of the CI sample is stated. At tt it times the R pair to 1900 um, whose rising far end keeps 12.90 % of headroom, while 2000 um kept 6.9 %. At lowv it ends at 300 um, for the reasons of the row on OpenSTA's rising path at lowv below. The table-range rule reads the limits of Haloop's own file, which writes max_transition of every input as its last slew index. The full library doubles the slew index to 2560 ps at tt and ff and to 5120 ps at ss and lowv, and the drivers' load index to 2949.12 fF, and the speed-up classes are judged only on it, by studies/sta.toml. Its characterisation at ss is refused, because the kit's SS table extrapolated there gives no output slew above zero (``plan:liberty:ss_full``), and its grid past 1280 ps and 1474.56 fF is not refined (``plan:liberty:full_refine``). Built.
+     - The reach of the CI sample is stated. At tt it times the R pair to 1900 um, whose rising far end keeps 12.90 % of headroom, while 2000 um kept 6.9 %. At lowv it judges OpenSTA at 500 and 700 um, with the factor trained at 900 and 1150 um, for the reasons of the row on OpenSTA's rising path at lowv below. The table-range rule reads the limits of Haloop's own file, which writes max_transition of every input as its last slew index. The full library doubles the slew index to 2560 ps at tt and ff and to 5120 ps at ss and lowv, and the drivers' load index to 2949.12 fF, and the speed-up classes are judged only on it, by studies/sta.toml. Its characterisation at ss is refused, because the kit's SS table extrapolated there gives no output slew above zero (``plan:liberty:ss_full``), and its grid past 1280 ps and 1474.56 fF is not refined (``plan:liberty:full_refine``). Built.
      - Unit tests "the table range on Haloop's own file ends at its max_capacitance and last slew index" and "Haloop's Liberty of another supply, another library or without the cell is refused". Least headroom of 12.90 % in ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 8875b22. ``haloop run studies/sta.toml`` on the full library of studies/lib.toml.
-   * - OpenSTA on Haloop's lowv file read the rising path of pattern a 7 to 12 % slower than ngspice (+7.12 % at 200 um, +10.54 % at 400 um, +12.15 % at 700 um and +11.35 % at 1150 um), while its stage agreed within 1 %, so the lowv sample planned to about 1150 um missed the 10 % path row from 400 um on. Pattern c's stage read +7.26 % rising and +9.15 % falling at 700 um and +10.19 % and +13.48 % at 1150 um, and the falling edge's opposite-edge factor did not settle within 8 calls at 200 and 300 um.
+   * - OpenSTA on Haloop's lowv file read the rising path of pattern a slower than ngspice by more than 10 % from 900 um on (+10.24 % at 900 um, +10.60 % at 1000 um and +11.35 % at 1150 um, with the factor trained at 900 and 1150 um), while its stage agreed within 1 %, so the lowv sample planned to about 1150 um missed the 10 % path row. Pattern c's stage read +10.19 % rising and +13.48 % falling at 1150 um. Trained at 200 and 300 um instead, the falling edge's opposite-edge factor did not settle within 8 calls of OpenSTA.
      - medium
-     - The error comes from the receiver's delay on the far-end waveform of pattern a and not from the Liberty. OpenSTA reads that far-end slew about a third slower than ngspice at both supplies (512 ps against 381 ps at tt, 1000 um rising, and 484 to 512 ps with four other delay calculators), and at 0.50 V the delay of NAND2xp5_ASAP7_75t_R grows faster with its input slew. The lowv sample ends at 300 um and times the rising edge alone, and the misses stand on signoff/pending (``plan:lowv:sta_rise_path``, ``plan:lowv:plain_stage`` and ``plan:lowv:fall_factor``).
-     - ``haloop bench studies/ci-lib-sta.toml --corner lowv --only sta`` at commit 8875b22, with a worst path error of 8.88 % (r_m6_250_a_rc_rise) and a worst stage error of 2.45 % over 3 paths. Unit test "at lowv on Haloop's Liberty, OpenSTA's wire delay meets the Elmore delay of the SPEF at 500 um" (within 2.8 % rising and 3.7 % falling of 7.56 ps).
+     - The error comes from the receiver's delay on the far-end waveform of pattern a and not from the Liberty. OpenSTA reads that far-end slew about a third slower than ngspice at both supplies (512 ps against 381 ps at tt, 1000 um rising, and 484 to 507 ps with three other delay calculators), and at 0.50 V the delay of NAND2xp5_ASAP7_75t_R grows faster with its input slew. The lowv sample trains the factor at 900 and 1150 um and judges OpenSTA at 500 and 700 um, and the misses stand on signoff/pending (``plan:lowv:sta_rise_path``, ``plan:lowv:plain_stage`` and ``plan:lowv:fall_factor``).
+     - ``haloop bench studies/ci-lib-sta.toml --corner lowv --only sta`` at commit da55b08, with a worst path error of 9.64 % (r_m6_700_a_rc_rise) and a worst stage error of 9.15 % (r_m6_700_c_rc_fall) over 8 paths. ``haloop run studies/lowv-sta.toml`` at commit c7bf83f and ``haloop run studies/lowv-short-sta.toml`` at commit da55b08 for the misses. Unit test "at lowv on Haloop's Liberty, OpenSTA's wire delay meets the Elmore delay of the SPEF at 500 um" (within 2.8 % rising and 3.7 % falling of 7.56 ps).
    * - The convergence report printed ``u = 0.00000`` for a study without pattern b, such as the lowv pushout sweep, which measures no glitch, so it gave a u that no run had measured.
      - low
      - The report of a study without pattern b says that the noise ratio, its u and the glitch step were not measured and gives no line of u, so a noise study that names it is refused. Built.
      - Unit test "a study without pattern b reports no u and no glitch step, and a noise study can't read u from it".
-   * - A derate class whose training pushouts were +0.0218 and -0.0324 ps, the lowv rising class at 500 and 700 um, was called resolved, because both exceed 3u in magnitude, and its pushout gate failed at 1.219.
+   * - A derate class whose training pushouts were +0.0218 and -0.0324 ps, the lowv rising class at 500 and 700 um, was called resolved, because both exceed 3u in magnitude, and its pushout gate failed at 1.219 at 600 um, in a run of ``haloop bench --corner lowv --only derate`` with the binary of commit 02dd12e on a lowv block trained at 500 and 700 um that was not committed.
      - medium
      - A class whose training pushouts differ in sign is not resolved, whatever their size, because no one derate fits a slow-down at one end of its range and a speed-up at the other. The bench prints it as a sign change and leaves it out of the derated SDC. Built.
      - Unit test "a class whose training pushouts differ in sign is not resolved, in either order".

@@ -506,10 +506,10 @@ The error of a compared path is (STA - ngspice) / ngspice, for the path delay an
      - 1000 and 1500 um
      - 700, 850, 1250, 1750 and 1900 um
    * - studies/ci-lib-sta.toml, on Haloop's CI sample
-     - R, lowv, rising edge
-     - 200 and 300 um
-     - 200 and 300 um
-     - 250 um
+     - R, lowv
+     - 500 and 700 um
+     - 900 and 1150 um
+     - 500 and 700 um
    * - studies/sta.toml, on Haloop's full library, outside CI
      - R, tt
      - 1000, 1250, 1500, 2000, 2500 and 3000 um
@@ -1275,7 +1275,7 @@ signoff runs every bench at every corner of a configuration, so the corners are 
    * - signoff/haloop-lib.toml
      - signoff/haloop-lib.limits.toml, signoff/haloop-sta.limits.toml and signoff/haloop-derate.limits.toml (locked)
      - tt, lowv
-     - sta and derate on studies/ci-lib-sta.toml; the lib of each corner, written by ``haloop characterise studies/ci-lib.toml``, its committed sample as [[rebuilt]], and the planted faults ``liberty_rise_fall_swapped`` and ``opensta_reads_tt_liberty``
+     - sta and derate on studies/ci-lib-sta.toml; the lib of each corner, written by ``haloop characterise studies/ci-lib.toml``, its committed sample as [[rebuilt]], and the planted faults ``liberty_rise_fall_swapped`` and ``plain_view_tt_liberty``
    * - signoff/haloop-lib-full.toml, outside CI
      - signoff/haloop-lib.limits.toml (locked)
      - tt, lowv
@@ -1422,7 +1422,7 @@ signoff/haloop-lib.toml runs the sta and derate benches on Haloop's own Liberty 
      - ``haloop bench studies/ci-lib-sta.toml --only derate``
      - the figures of section "Net derate of each wire class"
 
-The configuration adds the stretch row ``sta_least_table_headroom`` on sta.least_table_headroom_pct, with a [[goal]] of at least 10 %, so that its lengths keep a tenth of headroom on the last load and slew index of Haloop's file at each corner. Its fault ``opensta_reads_tt_liberty`` is aimed at ``sta_stage_error`` (section "Planted faults").
+The configuration adds the stretch row ``sta_least_table_headroom`` on sta.least_table_headroom_pct, with a [[goal]] of at least 10 %, so that its lengths keep a tenth of headroom on the last load and slew index of Haloop's file at each corner. Its fault ``plain_view_tt_liberty`` is aimed at ``sta_stage_error`` (section "Planted faults").
 
 The greatest median of each cell below comes from ``haloop run studies/ci-cells.toml`` at commit 1a29fbd, with the kit's netlists and the Liberty files that the bench names. lowv has no kit table, so it has no median.
 
@@ -1742,18 +1742,18 @@ Each fault is a patch under tests/faults whose first line says that it is a deli
      - writes each arc's cell_fall table under cell_rise and the reverse, in Haloop's own Liberty; it is a fault of signoff/haloop-lib.toml
      - signoff's arcs check
      - BUFx10_ASAP7_75t_R falling delay at 640 ps and 1475 fF, +14.0 % against 5 %, in the signoff run of signoff/haloop-lib.toml on the tree of commit 9e32c4f
-   * - ``opensta_reads_tt_liberty``
+   * - ``plain_view_tt_liberty``
      - src/study/sta_bench.cpp
-     - hands OpenSTA Haloop's tt file at every corner for a block that reads Haloop's Liberty, while the table range still comes from the file of the run's own corner, so the lowv paths are timed with the tables of 0.70 V; it is a fault of signoff/haloop-lib.toml
+     - times the plain SPEF of pattern c with Haloop's tt file at every corner, while pattern a and the table range read the file of the run's own corner, so the lowv paths of pattern c are timed with the tables of 0.70 V; it is a fault of signoff/haloop-lib.toml
      - ``sta_stage_error``
-     -
+     - worst stage error 43.22 % against 10 % at lowv (r_m6_700_c_rc_rise, 114.58 ps against 201.81 ps), and tt unchanged, in ``haloop bench studies/ci-lib-sta.toml --only sta`` at each corner on the patched tree of commit da55b08
    * - ``arc_axes_swapped``
      - src/study/cells.cpp
      - reads the tables of every arc from a pin named B with their axes exchanged, so that the arcs from B of NAND2xp5_ASAP7_75t_R, AOI21xp5_ASAP7_75t_SL and XOR2xp5_ASAP7_75t_L are wrong while the others stay right
      - ``kit_median``
      - greatest median 84.7 %, against 25 %
 
-Negating all mutual inductances instead of those of the victim makes the matrix indefinite, and the matrix check refuses it. The unit test "every mutual negated is refused, one conductor's row and column negated is accepted" covers that case. The fault ``derate_dropped`` writes every derate as 1.000000 rather than dropping the lines, because the validation refuses a derated SDC that lacks a resolved class, and signoff counts a bench that stops as no catch. It runs with the other faults of signoff/haloop.toml. The fault ``opensta_reads_tt_liberty`` changes nothing at tt, where Haloop's tt file is the right one, so its catch rests on the sta bench at lowv.
+Negating all mutual inductances instead of those of the victim makes the matrix indefinite, and the matrix check refuses it. The unit test "every mutual negated is refused, one conductor's row and column negated is accepted" covers that case. The fault ``derate_dropped`` writes every derate as 1.000000 rather than dropping the lines, because the validation refuses a derated SDC that lacks a resolved class, and signoff counts a bench that stops as no catch. It runs with the other faults of signoff/haloop.toml. The fault ``plain_view_tt_liberty`` changes nothing at tt, where Haloop's tt file is the right one, so its catch rests on the sta bench at lowv. It leaves pattern a on the right file, because a lowv factor fitted against the tables of 0.70 V does not settle, and the bench would stop, which signoff counts as no catch.
 
 Haloop's own Liberty
 --------------------
@@ -2054,7 +2054,7 @@ The rising pushout changes sign between 500 and 700 um. The falling one is posit
 CI sample on Haloop's Liberty
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-studies/ci-lib-sta.toml times the R pair's m6 victim on the CI sample of Haloop's Liberty (studies/ci-lib.toml), with one [[sta]] and one [[derate]] block at each of its corners. signoff/haloop-lib.toml runs its [[sta]] blocks as the sta bench and its [[derate]] blocks as the derate bench (section "Signoff benches"). ``haloop plan studies/ci-lib-sta.toml`` at commit 5f2a7b6 counts 46 ngspice runs at tt and 19 at lowv.
+studies/ci-lib-sta.toml times the R pair's m6 victim on the CI sample of Haloop's Liberty (studies/ci-lib.toml), with one [[sta]] and one [[derate]] block at each of its corners. signoff/haloop-lib.toml runs its [[sta]] blocks as the sta bench and its [[derate]] blocks as the derate bench (section "Signoff benches").
 
 .. list-table:: Blocks of studies/ci-lib-sta.toml
    :header-rows: 1
@@ -2079,20 +2079,20 @@ studies/ci-lib-sta.toml times the R pair's m6 victim on the CI sample of Haloop'
      - 1250 um
    * - [[sta]]
      - lowv
-     - rise
-     - 200 and 300 um
-     - 200 and 300 um
-     - 250 um
+     - rise, fall
+     - 500 and 700 um
+     - 900 and 1150 um
+     - 500 and 700 um
    * - [[derate]]
      - lowv
-     - rise
+     - fall
      -
-     - 200 and 300 um
-     - 250 um
+     - 900 and 1150 um
+     - 1000 um
 
-At tt the sample holds the nine paths that the kit's tables could not serve in studies/sta.toml (section "OpenSTA against ngspice"): pattern c at 1250 and 1500 um and pattern a at 850 and 1000 um, both edges, and pattern a at 700 um rising. It goes on to 1900 um, where OpenSTA reads the rising far end of pattern a at about 1115 ps against the last slew index of 1280 ps. 2000 um was tried first. Its rising far end read 1191.63 ps in OpenSTA, inside the index but with 6.9 % of headroom, short of the tenth that the samples keep, so 1900 um took its place.
+At tt the sample holds the nine paths that the kit's tables could not serve in studies/sta.toml (section "OpenSTA against ngspice"): pattern c at 1250 and 1500 um and pattern a at 850 and 1000 um, both edges, and pattern a at 700 um rising. It goes on to 1900 um, where OpenSTA reads the rising far end of pattern a at about 1115 ps against the last slew index of 1280 ps. 2000 um was tried first, in ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 02dd12e. Its rising far end read 1191.63 ps in OpenSTA, inside the index but with 6.9 % of headroom, short of the tenth that the samples keep, so 1900 um took its place. At lowv the factor is trained at 900 and 1150 um, where both edges' factors settle, and OpenSTA is judged at 500 and 700 um, because it misses from 900 um on (section "Reach of the lowv sample").
 
-.. list-table:: sta bench on Haloop's CI sample, ``haloop bench studies/ci-lib-sta.toml --corner C --only sta`` at commit 8875b22
+.. list-table:: sta bench on Haloop's CI sample, ``haloop bench studies/ci-lib-sta.toml --corner C --only sta``, tt at commit 8875b22 and lowv at commit da55b08
    :header-rows: 1
 
    * - Figure
@@ -2100,115 +2100,115 @@ At tt the sample holds the nine paths that the kit's tables could not serve in s
      - lowv
    * - worst path error
      - 7.13 % (r_m6_1500_c_rc_fall)
-     - 8.88 % (r_m6_250_a_rc_rise)
+     - 9.64 % (r_m6_700_a_rc_rise)
    * - worst stage error
      - 6.07 % (r_m6_1500_c_rc_fall)
-     - 2.45 %
+     - 9.15 % (r_m6_700_c_rc_fall)
    * - paths compared
      - 14, none beyond the tables
-     - 3
+     - 8, none beyond the tables
    * - OpenSTA warnings
      - 0
      - 0
    * - least table headroom
      - 12.90 % (rising far end of 1900 um)
-     - 79.1 %
+     - 19.16 %
    * - k_E
      - 2.4966 rising, 2.1442 falling
-     - 2.6179 rising
+     - 2.4623 rising, 1.7755 falling
 
-The nine paths past the kit's tables read the stage within -1.19 and +6.07 % of ngspice and the path within +2.89 and +7.13 %.
+The nine paths past the kit's tables read the stage within -1.19 and +6.07 % of ngspice and the path within +2.89 and +7.13 %. At lowv pattern a reads the stage 2.0 to 3.7 % fast at 500 and 700 um, and the path +8.09 % (500 um) and +9.64 % (700 um) slow rising and 3.46 and 1.60 % fast falling. Pattern c reads the stage 5.66 to 9.15 % slow and the path 2.19 to 4.81 % slow.
 
-.. list-table:: derate bench on Haloop's CI sample, ``haloop bench studies/ci-lib-sta.toml --corner C --only derate`` at commit 8875b22
+.. list-table:: derate bench on Haloop's CI sample, ``haloop bench studies/ci-lib-sta.toml --corner C --only derate``, tt at commit 8875b22 and lowv at commit da55b08
    :header-rows: 1
 
    * - Figure
      - tt, rise
      - tt, fall
-     - lowv, rise
+     - lowv, fall
    * - training lengths
      - 1000 and 1500 um
      - 1000 and 1500 um
-     - 200 and 300 um
+     - 900 and 1150 um
    * - training pushouts
      - +0.4317 and +0.6095 ps over wire delays of 61.805 and 144.098 ps
      - +0.4204 and +1.0131 ps
-     - +0.0108 and +0.0256 ps over wire delays of 2.381 and 5.370 ps
+     - +0.0960 and +0.0971 ps over wire delays of 37.594 and 62.281 ps
    * - u
      - 0.0106 ps
      - 0.0185 ps
-     - 0.0034 ps
+     - 0.0060 ps
    * - derate
      - 1.004658
      - 1.007695
-     - 1.004730
+     - 1.001825
    * - check length
      - 1250 um
      - 1250 um
-     - 250 um
+     - 1000 um
    * - stage bound ratio
      - 0.0740
      - 0.0592
-     - 0.0803
+     - 0.0699
    * - path error
      - +3.36 %
      - +3.62 %
-     - +8.90 %
+     - +0.62 %
    * - pushout predicted / measured
      - +0.4582 / +0.5483 ps
      - +0.6875 / +0.7092 ps
-     - +0.0176 / +0.0204 ps
+     - +0.0852 / +0.0974 ps
    * - pushout gate ratio
      - 0.610
      - 0.111
-     - 0.328
+     - 0.401
 
-Both classes of tt are resolved and judged, with no late optimistic point, no OpenSTA warning and no repeat difference. On the kit's tables the falling class trained at 400 and 575 um stays unresolved (``plan:derate:r_m6_fall``, section "Net derate of each wire class"). At lowv the rising class is resolved by lowv's own u, 3u being 0.0102 ps against the least pushout of 0.0108 ps, and judged, with no late optimistic point and no warning.
+Both classes of tt are resolved and judged, with no late optimistic point, no OpenSTA warning and no repeat difference. On the kit's tables the falling class trained at 400 and 575 um stays unresolved (``plan:derate:r_m6_fall``, section "Net derate of each wire class"). At lowv the falling class is resolved, 3u being 0.018 ps against the least pushout of 0.0960 ps, and judged, with no late optimistic point and no warning. The lowv rising class, trained at the same lengths, is left out of the sample because its path misses (below).
 
 Reach of the lowv sample
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The lowv sample ends at 300 um and times the rising edge alone, because longer wires and the falling edge miss. Each miss stands on signoff/pending.
+``haloop run studies/lowv-sta.toml`` at commit c7bf83f times the R pair's m6 victim at lowv on the CI sample's lowv file with the factor trained at 900 and 1150 um, pattern c from 200 to 1150 um and pattern a from 200 to 1150 um, and trains the derate of both edges there, checked at 1000 um. Its misses stand on signoff/pending, and the CI sample at lowv ends at 700 um.
 
-OpenSTA on Haloop's lowv file reads the rising path of pattern a, on the decoupled SPEF, 7 to 12 % slower than ngspice, while its stage agrees within 1 % and pattern c's rising path within 2 %. The error therefore comes from the receiver's delay on the far-end waveform of pattern a, not from the Liberty. OpenSTA's far-end slew of pattern a is about a third slower than ngspice's at both supplies (at tt and 1000 um rising, 512 ps against 381 ps, and the calculators dmp_ceff_elmore, dmp_ceff_two_pole, ccs_ceff and prima gave 484 to 512 ps), and at 0.50 V the delay of NAND2xp5_ASAP7_75t_R grows faster with its input slew. The wire itself reads right. At lowv and 500 um OpenSTA's wire delay meets the Elmore delay of the SPEF, 7.56 ps, within 2.8 % rising and 3.7 % falling, while the stage reads 169.9 ps rising against 89.5 ps at tt (unit test "at lowv on Haloop's Liberty, OpenSTA's wire delay meets the Elmore delay of the SPEF at 500 um"). The path passes 10 % from 400 um on (``plan:lowv:sta_rise_path``).
+OpenSTA on Haloop's lowv file reads the rising path of pattern a, on the decoupled SPEF, slower than ngspice by more than 10 % from 900 um on, while its stage agrees within 1 % there and pattern c's rising path within 8 %. The error therefore comes from the receiver's delay on the far-end waveform of pattern a, not from the Liberty. OpenSTA's far-end slew of pattern a is about a third slower than ngspice's at both supplies (at tt and 1000 um rising, 512 ps against 381 ps in ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 8875b22, and the calculators dmp_ceff_two_pole, ccs_ceff and prima, tried on that run's view in place of the default dmp_ceff_elmore, gave 484 to 507 ps), and at 0.50 V the delay of NAND2xp5_ASAP7_75t_R grows faster with its input slew. The wire itself reads right. At lowv and 500 um OpenSTA's wire delay meets the Elmore delay of the SPEF, 7.56 ps, within 2.8 % rising and 3.7 % falling, while the stage reads 169.9 ps rising against 89.5 ps at tt (unit test "at lowv on Haloop's Liberty, OpenSTA's wire delay meets the Elmore delay of the SPEF at 500 um") (``plan:lowv:sta_rise_path``).
 
-.. list-table:: Rising path of pattern a at lowv on Haloop's file, OpenSTA against ngspice
+.. list-table:: Rising edge of pattern a at lowv on Haloop's file, k_E trained at 900 and 1150 um, ``haloop run studies/lowv-sta.toml`` at commit c7bf83f
    :header-rows: 1
 
    * - Length
-     - k_E trained at
+     - Stage error
      - Path error
    * - 200 um
-     - 200 and 300 um
-     - +7.12 %
+     - -3.07 %
+     - +4.42 %
    * - 300 um
-     - 200 and 300 um
-     - +9.83 %
+     - -2.87 %
+     - +6.50 %
    * - 400 um
-     - 300 and 500 um
-     - +10.54 %
+     - -3.04 %
+     - +7.69 %
    * - 500 um
-     - 300 and 500 um
-     - +11.18 %
+     - -2.87 %
+     - +8.09 %
    * - 600 um
-     - 500 and 700 um
-     - +11.21 %
+     - -2.48 %
+     - +8.81 %
    * - 700 um
-     - 500 and 700 um
-     - +12.15 %
-   * - 900 um
-     - 900 and 1150 um
+     - -2.02 %
+     - +9.64 %
+   * - 900 um, training
+     - -0.93 %
      - +10.24 %
    * - 1000 um
-     - 900 and 1150 um
+     - -0.35 %
      - +10.60 %
-   * - 1150 um
-     - 900 and 1150 um
+   * - 1150 um, training
+     - +0.57 %
      - +11.35 %
 
-Pattern c's stage at lowv reads +7.26 % rising and +9.15 % falling at 700 um, and +10.19 % and +13.48 % at 1150 um, so pattern c is held to 200 and 300 um as well (``plan:lowv:plain_stage``). The falling edge's opposite-edge factor did not settle within 8 calls of OpenSTA at 200 and 300 um, its last step being 0.000435. It fits at 500 and 700 um (1.8823) and at 900 and 1150 um (1.7755), where the paths miss, so the falling edge has no lowv sample (``plan:lowv:fall_factor``).
+The falling path of pattern a stays within 5.76 % at every length. Pattern c's stage reads +7.26 % rising and +9.15 % falling at 700 um, and +10.19 % and +13.48 % at 1150 um (``plan:lowv:plain_stage``). The derate trained at 900 and 1150 um and checked at 1000 um gave a rising derate of 0.995317, a speed-up written as measured, and a falling derate of 1.001825, with stage bound ratios of 0.071 and 0.070 and pushout gate ratios of 0.597 and 0.401, but it read the rising path +10.70 % from ngspice RLC, the miss above, so the CI derate at lowv judges the falling class alone.
 
-The derate was planned near 900 and 1150 um, where the sweep above resolves both edges. Trained there and checked at 1000 um it gave a rising derate of 0.995317, a speed-up written as measured, and a falling derate of 1.001825, with stage bound ratios of 0.071 and 0.070 and pushout gate ratios of 0.597 and 0.401, but it read the rising path +10.70 % from ngspice RLC, the miss above. At 500 and 700 um the rising pushouts, +0.0218 and -0.0324 ps, differ in sign, and such a class is not resolved (section "Net derate of each wire class"). The lowv derate therefore trains at 200 and 300 um on the rising edge.
+Trained at the short lengths, the factor behaves otherwise. ``haloop run studies/lowv-short-sta.toml`` at commit da55b08 trains it at 200 and 300 um: the rising path then reads +8.88 % at 250 um, and the rising class's derate, 1.004730, is resolved by lowv's own u (3u = 0.0102 ps against the least pushout of 0.0108 ps) and judged at 250 um with a pushout gate ratio of 0.328 and a path error of +8.90 %. The falling edge's opposite-edge factor does not settle there within 8 calls of OpenSTA, its last step being 0.000435, and the run exits non-zero (``plan:lowv:fall_factor``). Between 500 and 700 um the rising pushouts of the sweep, +0.022 and -0.033 ps, differ in sign, and such a class is not resolved (section "Net derate of each wire class").
 
 Reach of the full library
 ~~~~~~~~~~~~~~~~~~~~~~~~~
