@@ -2244,10 +2244,68 @@ The full library's timing of studies/sta.toml
 
 studies/sta.toml times the R pair's m6 victim at tt on the full library, outside CI. It runs pattern c at 1000, 1250, 1500, 2000, 2500 and 3000 um, and pattern a trained at 400 and 575 um, as the kit's CI sample is, and checked at 700, 850, 1000, 1500, 2000, 2500 and 3000 um. Its derate block trains the class from 2500 to 3000 um at both ends and checks it at 2750 um, where the rising pushout is negative, so that the speed-up classes are judged on a file whose tables reach them.
 
+``haloop run studies/sta.toml`` at commit f23a0e0, on the full library that ``haloop characterise studies/lib.toml --corner tt`` wrote on the tree of commit 486030e, compared all 26 paths inside the tables, none beyond them, with the least headroom 17.95 % and no OpenSTA warning. k_E came to 2.5497 rising and 2.1610 falling. Pattern a reads the stage within -0.21 and +7.79 % and the path within +3.27 and +8.37 % of ngspice up to 3000 um. Pattern c reads both within 10 % up to 2000 um, and falling past it misses: the path +10.04 % at 2500 um, and the stage +10.23 % and the path +11.10 % at 3000 um (``plan:sta:full_plain_fall``).
+
+.. list-table:: Speed-up and falling classes of 2500 to 3000 um at tt on the full library, ``haloop run studies/sta.toml`` at commit f23a0e0
+   :header-rows: 1
+
+   * - Figure
+     - rise
+     - fall
+   * - training pushouts
+     - -0.3437 and -1.9185 ps over wire delays of 394.627 and 567.546 ps
+     - +1.6016 and +0.8517 ps over wire delays of 359.903 and 510.173 ps
+   * - u
+     - 0.0066 ps
+     - 0.0244 ps
+   * - derate
+     - 0.997437, a speed-up
+     - 1.002593
+   * - stage bound ratio at 2750 um
+     - 0.0433
+     - 0.0217
+   * - path error at 2750 um
+     - +1.29 %
+     - +3.64 %
+   * - pushout predicted / measured
+     - -1.2251 / -1.0195 ps
+     - +1.1218 / +1.3445 ps
+   * - pushout gate ratio
+     - 0.786
+     - 0.618
+
+Both classes are resolved and judged, with no late optimistic point and no warning. The rising class's derate is below 1 and is written as measured. Its late SPEF reads the stage 1.00 % and the path 2.41 % slow against ngspice RLC at 2750 um, so the speed-up does not make the late view optimistic.
+
 Noise at the lower supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-studies/noise.toml runs lowv at 0.50 V beside tt, and its report names each corner's supply in its title, tables and figures (section "Study report"). u comes from reports/convergence.md, whose study runs lowv as well (section "Convergence study").
+studies/noise.toml runs lowv at 0.50 V beside tt, and its report names each corner's supply in its title, tables and figures (section "Study report"). u comes from reports/convergence.md, whose study runs lowv as well (section "Convergence study"); at lowv the noise ratio moved by at most 0.00019 under 2N, 4N and a 1 ps step, so u stays 0.00126.
+
+.. list-table:: Threshold lengths of the R pair's m6 victim, ``haloop run studies/noise.toml`` at commit 1127e3e (reports/noise.md)
+   :header-rows: 1
+
+   * - Level
+     - tt (0.70 V), rise
+     - tt (0.70 V), fall
+     - lowv (0.50 V), rise
+     - lowv (0.50 V), fall
+   * - 1
+     - at or below 100 um
+     - at or below 100 um
+     - at or below 100 um
+     - at or below 100 um
+   * - 1 + u = 1.00126
+     - 119 um
+     - at or below 100 um
+     - 131 um
+     - at or below 100 um
+   * - 1.05
+     - 1626 um
+     - 1185 um
+     - none up to 3000 um
+     - none up to 3000 um
+
+At 0.50 V the driver is slower against the same wire, so inductance moves the glitch less: the lowv noise ratio of pattern b reaches 1.0314 rising and 1.0291 falling at 3000 um (reports/noise.md), against 1.0626 and 1.0651 at tt.
 
 Mapping a design on Haloop's Liberty
 ------------------------------------
