@@ -617,9 +617,9 @@ int characterise(const study::Study& study, const CharacteriseOptions& options, 
             continue;
         }
 
-        auto folder = std::filesystem::path("build/lib") / corner;
-        std::filesystem::create_directories(folder);
-        auto path = folder / fmt::format("haloop_asap7_{}.lib", corner);
+        // the file that a [[sta]] or [[derate]] block with liberty = "haloop" reads
+        auto path = study::haloop_liberty_file(corner);
+        std::filesystem::create_directories(path.parent_path());
         auto text = write_liberty(library);
         std::ofstream file(path);
         file << text;
