@@ -233,7 +233,7 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - Unit tests "one study lists tt and lowv with a supply for lowv alone, and tt refuses another supply" and "under signoff the study's lowv supply must be $SIGNOFF_VDD, to 1e-9 V, and is refused with both values". signoff/haloop-lib.toml runs both benches at tt and lowv from the one study studies/ci-lib-sta.toml, which ran at both corners in ``haloop bench studies/ci-lib-sta.toml --corner tt`` and ``--corner lowv`` at commit 8875b22.
    * - The slew index of the CI sample, 1280 ps, ends before the wires that it is to serve. The ngspice rising far end of pattern a is 1438 ps at 3000 um at tt and 1892 ps at ss, and OpenSTA reads it about a third slower, so the rising speed-up classes of 2500 and 3000 um (-0.344 and -1.92 ps) would be dropped by the table-range rule or timed by extrapolation.
      - medium
-     - The reach of the CI sample is stated. At tt it times the R pair to 1900 um, whose rising far end keeps 12.90 % of headroom, while 2000 um kept 6.9 %. At lowv it judges OpenSTA at 500 and 700 um, with the factor trained at 900 and 1150 um, for the reasons of the row on OpenSTA's rising path at lowv below. The table-range rule reads the limits of Haloop's own file, which writes max_transition of every input as its last slew index. The full library doubles the slew index to 2560 ps at tt and ff and to 5120 ps at ss and lowv, and the drivers' load index to 2949.12 fF, and the speed-up classes are judged only on it, by studies/sta.toml. Its characterisation at ss is refused, because the kit's SS table extrapolated there gives no output slew above zero (``plan:liberty:ss_full``), and its grid past 1280 ps and 1474.56 fF is not refined (``plan:liberty:full_refine``). Built.
+     - The reach of the CI sample is stated. At tt it times the R pair to 1900 um, whose rising far end keeps 12.90 % of headroom, while 2000 um kept 6.9 %. At lowv it judges OpenSTA at 500 and 700 um, with the factor trained at 900 and 1150 um, for the reasons of the row on OpenSTA's rising path at lowv below. The table-range rule reads the limits of Haloop's own file, which writes max_transition of every input as its last slew index. The full library doubles the slew index to 2560 ps at tt and ff and to 5120 ps at ss and lowv, and the drivers' load index to 2949.12 fF, and the speed-up classes are judged only on it, by studies/sta.toml. At ss its load index stops at 1474.56 fF, because the kit's SS table extrapolated to 2949.12 fF and 5120 ps gives no output slew above zero to size a run's step, and 1474.56 fF still holds the decoupled load of 3000 um. Its grid past 1280 ps and 1474.56 fF is not refined (``plan:liberty:full_refine``). Built.
      - Unit tests "the table range on Haloop's own file ends at its max_capacitance and last slew index" and "Haloop's Liberty of another supply, another library or without the cell is refused". Least headroom of 12.90 % in ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 8875b22. ``haloop run studies/sta.toml`` on the full library of studies/lib.toml.
    * - OpenSTA on Haloop's lowv file read the rising path of pattern a slower than ngspice by more than 10 % from 900 um on (+10.24 % at 900 um, +10.60 % at 1000 um and +11.35 % at 1150 um, with the factor trained at 900 and 1150 um), while its stage agreed within 1 %, so the lowv sample planned to about 1150 um missed the 10 % path row. Pattern c's stage read +10.19 % rising and +13.48 % falling at 1150 um. Trained at 200 and 300 um instead, the falling edge's opposite-edge factor did not settle within 8 calls of OpenSTA.
      - medium

@@ -1163,7 +1163,7 @@ Corner names are checked when a corner is used. A length below the shortest lega
      - OpenSTA and the net derate of the R pair on m6 on that Liberty, tt and lowv at 0.50 V (section "Timing at the lower supply and past the kit's tables")
      - 46 at tt, 19 at lowv
    * - studies/lib.toml
-     - Haloop's own Liberty of the six study cells at tt, ff, ss and lowv, outside CI; its characterisation at ss is refused before any run (section "Tables")
+     - Haloop's own Liberty of the six study cells at tt, ff, ss and lowv, outside CI; the ss load index stops at 1474.56 fF (section "Timing at the lower supply and past the kit's tables")
      - 1498 arc runs at tt and ff and 1635 at lowv, 22 leakage runs a corner, and 2 runs for the lowv window ratio
 
 The counts of studies/lowv-sweep.toml, studies/ci-lib-sta.toml and studies/sta.toml, and that of studies/convergence.toml at lowv, are those of ``haloop plan STUDY --corner C`` at commit 5f2a7b6.
@@ -2213,7 +2213,7 @@ Trained at the short lengths, the factor behaves otherwise. ``haloop run studies
 Reach of the full library
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The CI sample's index ends at 1280 ps and 1474.56 fF, which at tt serves the R pair to 1900 um with 12.90 % of headroom. The full library of studies/lib.toml sets the limits by corner, ``slew_to_ps = {tt = 2560, ff = 2560, ss = 5120, lowv = 5120}``, and doubles the drivers' load index to 2949.12 fF (``driver_load_to_ff = 3000``), for the reasons given in section "Haloop's own Liberty". ``haloop characterise studies/lib.toml -j 2 --corner C`` on the tree of commit 486030e made 1498 arc runs in 242 s at tt, 1498 in 200 s at ff and 1635 at lowv.
+The CI sample's index ends at 1280 ps and 1474.56 fF, which at tt serves the R pair to 1900 um with 12.90 % of headroom. The full library of studies/lib.toml sets the limits by corner, ``slew_to_ps = {tt = 2560, ff = 2560, ss = 5120, lowv = 5120}``, and doubles the drivers' load index to 2949.12 fF at tt, ff and lowv (``driver_load_to_ff = {tt = 3000, ff = 3000, ss = 1500, lowv = 3000}``), for the reasons given in section "Haloop's own Liberty". ``haloop characterise studies/lib.toml -j 2 --corner C`` on the tree of commit 486030e made 1498 arc runs in 242 s at tt, 1498 in 200 s at ff and 1635 at lowv, and ``haloop characterise studies/lib.toml -j 4 --corner ss`` at commit f23a0e0 with the ss load index below made 1602 in 107 s, five of them taken from the cache of a start that was stopped.
 
 .. list-table:: max_capacitance of the drivers in the full library, ``haloop characterise studies/lib.toml`` on the tree of commit 486030e
    :header-rows: 1
@@ -2231,13 +2231,13 @@ The CI sample's index ends at 1280 ps and 1474.56 fF, which at tt serves the R p
      - 1464.35 fF
      - 2164.72 fF
 
-The characterisation at ss is refused before any run:
+With the load index at 2949.12 fF the characterisation at ss was refused before any run:
 
 .. code-block:: text
 
    INVx8_ASAP7_75t_L from A: the kit's tables extrapolated to 5120 ps and 2949.12 fF give no output slew above zero, so they set no time step
 
-The kit's SS table gives -674.3 ps rising and -97.0 ps falling there, so the full library has no ss file (``plan:liberty:ss_full``). The midpoint rule has not probed the grid cells past 1280 ps and 1474.56 fF, because ``--refine`` has not been run on the extended index (``plan:liberty:full_refine``).
+The kit's SS table gives -674.3 ps rising and -97.0 ps falling there. The ss load index therefore stops at 1474.56 fF, the CI sample's, and every ss driver's max_capacitance is that last load index. It holds the decoupled load of 3000 um, about 1350 fF, so the ss file reaches every length that a study times. The midpoint rule has not probed the grid cells past 1280 ps and 1474.56 fF, because ``--refine`` has not been run on the extended index (``plan:liberty:full_refine``).
 
 The full library's timing of studies/sta.toml
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
