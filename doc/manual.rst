@@ -1809,7 +1809,7 @@ In each driver the rising transition at the 1280 ps input slew passes max_transi
 Tables
 ~~~~~~
 
-Each run drives the cell on a lumped load with a straight input ramp of slew / 0.8 (10 to 90 %), the waveform that signoff uses when a library states no driver waveform. The input first rises and then falls, so one run gives both output edges of an arc. The side inputs are held at the levels that the timing group's ``when`` allows, one run for each allowed side state, and each table entry takes the slowest state's delay and that state's slew, as signoff demands. cell_rise, cell_fall, rise_transition and fall_transition are written for every timing group of the kit. The deck is templates/cell.sp with gear integration and the tolerances of signoff's own runs (reltol 1e-3, chgtol 1e-16, trtol 0.15). With ngspice's default method, and with plain gear, a NAND2xp5_ASAP7_75t_R stack node stopped the run with "Timestep too small" at the start of the input ramp at 0.50 V. The largest time step is 1/25 of the kit's faster output slew at the point, between 0.1 and 10 ps, because a 5 ps step measured a 22 ps slew 1 ps long. Far past the kit's tables the bilinear extrapolation can give an edge a slew below zero, and that edge is then left out of the step. The kit's TT table gives INVx8_ASAP7_75t_L a rising slew of -595.31 ps at 5120 ps and 2949.12 fF, and with the step at its 0.1 ps floor the run of that point at lowv passed the bound of 97,840 time points at 9.8 ns of its 90 ns run (``haloop characterise studies/lib.toml -j 2 --corner lowv`` at commit 5eed198). A point where no edge's slew is above zero is refused with the cell and pin named. The kit's SS table gives INVx8_ASAP7_75t_L -674.3 ps rising and -97.0 ps falling at 5120 ps and 2949.12 fF, so ``haloop characterise studies/lib.toml --corner ss`` is refused at commit 486030e before any run, and the full library has no ss file (``plan:liberty:ss_full``).
+Each run drives the cell on a lumped load with a straight input ramp of slew / 0.8 (10 to 90 %), the waveform that signoff uses when a library states no driver waveform. The input first rises and then falls, so one run gives both output edges of an arc. The side inputs are held at the levels that the timing group's ``when`` allows, one run for each allowed side state, and each table entry takes the slowest state's delay and that state's slew, as signoff demands. cell_rise, cell_fall, rise_transition and fall_transition are written for every timing group of the kit. The deck is templates/cell.sp with gear integration and the tolerances of signoff's own runs (reltol 1e-3, chgtol 1e-16, trtol 0.15). With ngspice's default method, and with plain gear, a NAND2xp5_ASAP7_75t_R stack node stopped the run with "Timestep too small" at the start of the input ramp at 0.50 V. The largest time step is 1/25 of the kit's faster output slew at the point, between 0.1 and 10 ps, because a 5 ps step measured a 22 ps slew 1 ps long. Far past the kit's tables the bilinear extrapolation can give an edge a slew below zero, and that edge is then left out of the step. The kit's TT table gives INVx8_ASAP7_75t_L a rising slew of -595.31 ps at 5120 ps and 2949.12 fF, and with the step at its 0.1 ps floor the run of that point at lowv passed the bound of 97,840 time points at 9.8 ns of its 90 ns run (``haloop characterise studies/lib.toml -j 2 --corner lowv`` at commit 5eed198). A point where no edge's slew is above zero is refused with the cell and pin named. The kit's SS table gives INVx8_ASAP7_75t_L -674.3 ps rising and -97.0 ps falling at 5120 ps and 2949.12 fF, so ``haloop characterise studies/lib.toml --corner ss`` with the load index at 2949.12 fF was refused at commit 486030e before any run. studies/lib.toml therefore ends the ss load index at 1474.56 fF (section "Timing at the lower supply and past the kit's tables").
 
 .. list-table:: Measures of an arc run, for each half of the window
    :header-rows: 1
