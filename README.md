@@ -37,6 +37,6 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `haloop characterise STUDY.toml` | characterises the cells of the study's [liberty] at each of its corners in ngspice and writes Haloop's own Liberty, build/lib/CORNER/haloop_asap7_CORNER.lib; with `--refine` it also runs the midpoints and centres of the grid and prints the points that the midpoint rule adds, and writes no file |
 | `haloop goals STUDY.toml BENCH` | prints the signoff rows that record every bus and sta figure of a bench (signoff/haloop-bus.toml, signoff/haloop-sta-paths.toml) |
 
-The noise sweep (studies/noise.toml), the convergence study (studies/convergence.toml, about 90 run-minutes), the lower-supply study (studies/lowv.toml, 0.50 V), the pushout sweep at the lower supply (studies/lowv-sweep.toml) and the study of wires past the kit's tables on Haloop's full library (studies/sta.toml) are run outside CI. The three checks against an independent reference (loop inductance, RC delay and RC glitch) run in the unit tests, and `haloop bench studies/checks.toml` prints their figures.
+The noise sweep (studies/noise.toml), the convergence study (studies/convergence.toml, about 90 run-minutes), the lower-supply study (studies/lowv.toml, 0.50 V), the pushout sweep at the lower supply (studies/lowv-sweep.toml), OpenSTA at the lower supply past the CI sample (studies/lowv-sta.toml and studies/lowv-short-sta.toml, on the CI sample of Haloop's Liberty) and the study of wires past the kit's tables on Haloop's full library (studies/sta.toml) are run outside CI. The three checks against an independent reference (loop inductance, RC delay and RC glitch) run in the unit tests, and `haloop bench studies/checks.toml` prints their figures.
 
 Runs go to build/runs, where each worker (`-j`, default 2) holds a folder of its own under a lock, so two processes can share a checkout. Successful runs are cached in build/cache. The reference manual is doc/manual.rst, and the design review table is doc/design_review.rst.
