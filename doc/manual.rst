@@ -1155,18 +1155,21 @@ Corner names are checked when a corner is used. A length below the shortest lega
      - 4, and 8 bisection runs
    * - studies/noise.toml
      - the R pair on m6 at 100, 200, 300, 500, 750, 1000, 1500, 2000, 2500 and 3000 um, patterns a and b, RC and RLC, both edges, tt and lowv at 0.50 V, with the levels 1, 1 + u and 1.05; writes reports/noise.md
-     - 80, and the bisection runs
+     - 160 (80 a corner), and the bisection runs
    * - studies/ci-lib.toml
      - Haloop's own Liberty of BUFx10_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R and INVx8_ASAP7_75t_L at tt and lowv (section "Haloop's own Liberty")
      - 288 arc runs and 8 leakage runs, and 2 runs for the lowv window ratio
    * - studies/ci-lib-sta.toml
      - OpenSTA and the net derate of the R pair on m6 on that Liberty, tt and lowv at 0.50 V (section "Timing at the lower supply and past the kit's tables")
-     - 46 at tt, 19 at lowv
+     - 46 at tt, 26 at lowv
+   * - studies/lowv-sta.toml and studies/lowv-short-sta.toml
+     - OpenSTA and the net derate of the R pair on m6 on the CI sample's lowv file past the CI sample and at 200 to 300 um, outside CI (section "Timing at the lower supply and past the kit's tables")
+     - 56 and 24
    * - studies/lib.toml
      - Haloop's own Liberty of the six study cells at tt, ff, ss and lowv, outside CI; the ss load index stops at 1474.56 fF (section "Timing at the lower supply and past the kit's tables")
-     - 1498 arc runs at tt and ff and 1635 at lowv, 22 leakage runs a corner, and 2 runs for the lowv window ratio
+     - 1498 arc runs at tt and ff, 1602 at ss and 1635 at lowv, 22 leakage runs a corner, and 2 runs for the lowv window ratio
 
-The counts of studies/lowv-sweep.toml, studies/ci-lib-sta.toml and studies/sta.toml, and that of studies/convergence.toml at lowv, are those of ``haloop plan STUDY --corner C`` at commit 5f2a7b6.
+The counts of studies/lowv-sweep.toml, studies/sta.toml and studies/convergence.toml at lowv are those of ``haloop plan STUDY --corner C`` at commit 5f2a7b6, and those of studies/ci-lib-sta.toml, studies/lowv-sta.toml and studies/lowv-short-sta.toml at commit 0af6a90.
 
 Commands
 --------
