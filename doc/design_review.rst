@@ -30,11 +30,11 @@ These are the failing cases found in the plan of Haloop by its design review, tw
    * - BUFx10_ASAP7_75t_R has a max_capacitance of 368.64 fF. The decoupled load is 380 fF at 1000 um and 570 fF at 1500 um, and OpenSTA silently extrapolates past the end of the table.
      - medium
      - OpenSTA delays are compared with ngspice only at points where the load is within the driver's max_capacitance, the ngspice far-end slew within the receiver's last slew index and the OpenSTA report free of violations. A point past the kit's table is still simulated and reported, and the sta bench of signoff/haloop-lib.toml compares it on Haloop's own Liberty, whose tables reach that load. Built. ``haloop run studies/sta.toml`` at commit 9087ad0 placed nine paths of the R pair beyond the tables, among them r_m6_1000_a_rc_rise at 470.60 fF.
-     - Unit tests "kit the first cells in the kit Liberty" (368.64 fF as the last load index), "a point just inside each table limit is compared and one just past it is not" and "a decoupled victim at 1500 um breaks the driver's max_capacitance". The nine paths beyond the kit's tables, compared on the CI sample of Haloop's Liberty, read the stage within -1.19 and +6.07 % of ngspice and the path within +2.89 and +7.13 % (``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 8875b22).
+     - Unit tests "kit the first cells in the kit Liberty" (368.64 fF as the last load index), "a point just inside each table limit is compared and one just past it is not" and "a decoupled victim at 1500 um breaks the driver's max_capacitance". The paths beyond the kit's tables, compared on the CI sample of Haloop's Liberty, read the stage within -0.27 and +6.07 % of ngspice and the path within +3.36 and +7.13 % (eight judged paths, 1000 um of pattern a training the factor; ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 3e85f1a).
    * - A signoff configuration runs all its benches at each of its corners. With four corners, each costing 4.5 to 4.9 times as much as tt, the benches needed 57 to 76 minutes without build and install, more than the 60 minutes that CI allows.
      - high
      - signoff/haloop.toml holds tt alone, with the cells, bus and reference benches and the faults. signoff/haloop-corners.toml runs ff and ss with the cells bench of the six cells and a thin bus sample (the three pairs on m6 at 1000 um, patterns a, b and c, RC and RLC, rising edge). lowv stays in studies/lowv.toml for its ngspice figures, and Haloop's own Liberty at 0.50 V, with the sta and derate benches that read it, is judged in signoff/haloop-lib.toml. The tt configuration is built with four of the five faults of the plan, and a fifth of its own for the cells bench. Built.
-     - Signoff runs of both configurations in CI. The sta and derate rows of lowv are judged in signoff/haloop-lib.toml on Haloop's own Liberty, on the rising edge at 200 to 300 um: worst path error 8.88 % and derate pushout gate 0.328 in ``haloop bench studies/ci-lib-sta.toml --corner lowv`` with ``--only sta`` and ``--only derate`` at commit 8875b22. A whole .ci/run of commit 1a29fbd on a clean clone, held to two cores with an empty HOME, took 1252 s (20.9 minutes), of which the spec and faults of signoff/haloop.toml took 381 s and 162 s and the spec of signoff/haloop-corners.toml 526 s. Its corners run failed only because signoff read the quoted ngspice error in a reason that the bus bench printed, and the reason was reworded.
+     - Signoff runs of both configurations in CI. The sta and derate rows of lowv are judged in signoff/haloop-lib.toml on Haloop's own Liberty, OpenSTA at 500 and 700 um and the falling derate class at 900 to 1150 um: worst path error 9.64 %, worst stage error 9.15 % and derate pushout gate 0.401 in ``haloop bench studies/ci-lib-sta.toml --corner lowv`` with ``--only sta`` and ``--only derate`` at commit da55b08. A whole .ci/run of commit 1a29fbd on a clean clone, held to two cores with an empty HOME, took 1252 s (20.9 minutes), of which the spec and faults of signoff/haloop.toml took 381 s and 162 s and the spec of signoff/haloop-corners.toml 526 s. Its corners run failed only because signoff read the quoted ngspice error in a reason that the bus bench printed, and the reason was reworded.
    * - The reference rows held tt values, so they failed at ff, ss and lowv. The kit has no Liberty at lowv, so every lowv run was refused for want of a header.
      - high
      - Reference rows appear only in the configuration whose corner is tt. The lowv corner uses the TT model card, reads thresholds and units from the TT header, and gets its supply from the study. Built.
@@ -230,11 +230,11 @@ These are the failing cases found in the plan of Haloop by its design review, tw
    * - One study could not list tt and lowv. With ``supply_v = 0.50`` the tt run was refused for a supply other than its fixed 0.70 V, and without it lowv was refused for want of one, so the sta and derate benches of signoff/haloop-lib.toml would have failed at one of their corners, and studies/noise.toml could not run both.
      - medium
      - A study gives its supply by corner (``supply_v = {lowv = 0.50}``), and tt still refuses another. Under signoff the supply of a corner is $SIGNOFF_VDD. A study supply that differs from it by more than 1e-9 V is refused with both values, and a missing or garbled $SIGNOFF_VDD is refused. Built.
-     - Unit tests "one study lists tt and lowv with a supply for lowv alone, and tt refuses another supply" and "under signoff the study's lowv supply must be $SIGNOFF_VDD, to 1e-9 V, and is refused with both values". signoff/haloop-lib.toml runs both benches at tt and lowv from the one study studies/ci-lib-sta.toml, which ran at both corners in ``haloop bench studies/ci-lib-sta.toml --corner tt`` and ``--corner lowv`` at commit 8875b22.
+     - Unit tests "one study lists tt and lowv with a supply for lowv alone, and tt refuses another supply" and "under signoff the study's lowv supply must be $SIGNOFF_VDD, to 1e-9 V, and is refused with both values". signoff/haloop-lib.toml runs both benches at tt and lowv from the one study studies/ci-lib-sta.toml, which ran at both corners in ``haloop bench studies/ci-lib-sta.toml --corner tt`` at commit 3e85f1a and ``--corner lowv`` at commit da55b08.
    * - The slew index of the CI sample, 1280 ps, ends before the wires that it is to serve. The ngspice rising far end of pattern a is 1438 ps at 3000 um at tt and 1892 ps at ss, and OpenSTA reads it about a third slower, so the rising speed-up classes of 2500 and 3000 um (-0.344 and -1.92 ps) would be dropped by the table-range rule or timed by extrapolation.
      - medium
-     - The reach of the CI sample is stated. At tt it times the R pair to 1900 um, whose rising far end keeps 12.90 % of headroom, while 2000 um kept 6.9 %. At lowv it judges OpenSTA at 500 and 700 um, with the factor trained at 900 and 1150 um, for the reasons of the row on OpenSTA's rising path at lowv below. The table-range rule reads the limits of Haloop's own file, which writes max_transition of every input as its last slew index. The full library doubles the slew index to 2560 ps at tt and ff and to 5120 ps at ss and lowv, and the drivers' load index to 2949.12 fF, and the speed-up classes are judged only on it, by studies/sta.toml. At ss its load index stops at 1474.56 fF, because the kit's SS table extrapolated to 2949.12 fF and 5120 ps gives no output slew above zero to size a run's step, and 1474.56 fF still holds the decoupled load of 3000 um. Its grid past 1280 ps and 1474.56 fF is not refined (``plan:liberty:full_refine``). Built.
-     - Unit tests "the table range on Haloop's own file ends at its max_capacitance and last slew index" and "Haloop's Liberty of another supply, another library or without the cell is refused". Least headroom of 12.90 % in ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 8875b22. ``haloop run studies/sta.toml`` on the full library of studies/lib.toml.
+     - The reach of the CI sample is stated. At tt it times the R pair to 1900 um, with 11.88 % of headroom, while 2000 um kept 6.9 %. At lowv it judges OpenSTA at 500 and 700 um, with the factor trained at 900 and 1150 um, for the reasons of the row on OpenSTA's rising path at lowv below. The table-range rule reads the limits of Haloop's own file, which writes max_transition of every input as its last slew index. The full library doubles the slew index to 2560 ps at tt and ff and to 5120 ps at ss and lowv, and the drivers' load index to 2949.12 fF, and the speed-up classes are judged only on it, by studies/sta.toml. At ss its load index stops at 1474.56 fF, because the kit's SS table extrapolated to 2949.12 fF and 5120 ps gives no output slew above zero to size a run's step, and 1474.56 fF still holds the decoupled load of 3000 um. Its grid past 1280 ps and 1474.56 fF is not refined (``plan:liberty:full_refine``). Built.
+     - Unit tests "the table range on Haloop's own file ends at its max_capacitance and last slew index" and "Haloop's Liberty of another supply, another library or without the cell is refused". Least headroom of 11.88 % in ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 3e85f1a. ``haloop run studies/sta.toml`` on the full library of studies/lib.toml.
    * - OpenSTA on Haloop's lowv file read the rising path of pattern a slower than ngspice by more than 10 % from 900 um on (+10.24 % at 900 um, +10.60 % at 1000 um and +11.35 % at 1150 um, with the factor trained at 900 and 1150 um), while its stage agreed within 1 %, so the lowv sample planned to about 1150 um missed the 10 % path row. Pattern c's stage read +10.19 % rising and +13.48 % falling at 1150 um. Trained at 200 and 300 um instead, the falling edge's opposite-edge factor did not settle within 8 calls of OpenSTA.
      - medium
      - The error comes from the receiver's delay on the far-end waveform of pattern a and not from the Liberty. OpenSTA reads that far-end slew about a third slower than ngspice at both supplies (512 ps against 381 ps at tt, 1000 um rising, and 484 to 507 ps with three other delay calculators), and at 0.50 V the delay of NAND2xp5_ASAP7_75t_R grows faster with its input slew. The lowv sample trains the factor at 900 and 1150 um and judges OpenSTA at 500 and 700 um, and the misses stand on signoff/pending (``plan:lowv:sta_rise_path``, ``plan:lowv:plain_stage`` and ``plan:lowv:fall_factor``).
