@@ -30,7 +30,7 @@ These are the failing cases found in the plan of Haloop by its design review, tw
    * - BUFx10_ASAP7_75t_R has a max_capacitance of 368.64 fF. The decoupled load is 380 fF at 1000 um and 570 fF at 1500 um, and OpenSTA silently extrapolates past the end of the table.
      - medium
      - OpenSTA delays are compared with ngspice only at points where the load is within the driver's max_capacitance, the ngspice far-end slew within the receiver's last slew index and the OpenSTA report free of violations. A point past the kit's table is still simulated and reported, and the sta bench of signoff/haloop-lib.toml compares it on Haloop's own Liberty, whose tables reach that load. Built. ``haloop run studies/sta.toml`` at commit 9087ad0 placed nine paths of the R pair beyond the tables, among them r_m6_1000_a_rc_rise at 470.60 fF.
-     - Unit tests "kit the first cells in the kit Liberty" (368.64 fF as the last load index), "a point just inside each table limit is compared and one just past it is not" and "a decoupled victim at 1500 um breaks the driver's max_capacitance". The paths beyond the kit's tables, compared on the CI sample of Haloop's Liberty, read the stage within -0.27 and +6.07 % of ngspice and the path within +3.36 and +7.13 % (eight judged paths, 1000 um of pattern a training the factor; ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 3e85f1a).
+     - Unit tests "kit the first cells in the kit Liberty" (368.64 fF as the last load index), "a point just inside each table limit is compared and one just past it is not" and "a decoupled victim at 1500 um breaks the driver's max_capacitance". The paths beyond the kit's tables, compared on the CI sample of Haloop's Liberty, read the stage within -0.27 and +6.07 % of ngspice and the path within +3.85 and +7.13 % (seven judged paths, 1000 um of pattern a training the factor; ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 3e85f1a).
    * - A signoff configuration runs all its benches at each of its corners. With four corners, each costing 4.5 to 4.9 times as much as tt, the benches needed 57 to 76 minutes without build and install, more than the 60 minutes that CI allows.
      - high
      - signoff/haloop.toml holds tt alone, with the cells, bus and reference benches and the faults. signoff/haloop-corners.toml runs ff and ss with the cells bench of the six cells and a thin bus sample (the three pairs on m6 at 1000 um, patterns a, b and c, RC and RLC, rising edge). lowv stays in studies/lowv.toml for its ngspice figures, and Haloop's own Liberty at 0.50 V, with the sta and derate benches that read it, is judged in signoff/haloop-lib.toml. The tt configuration is built with four of the five faults of the plan, and a fifth of its own for the cells bench. Built.

@@ -566,7 +566,7 @@ The figures below come from ``haloop run studies/ci-sta.toml`` and ``haloop run 
      - +1.44 % (400 um, c, fall)
      - +2.91 % (300 um, a, rise)
 
-At the check lengths of pattern a the stage delay agrees within 0.4 % at every corner, and the path delay reads 0.3 to 3.8 % slow. Pattern c reads the stage 1.0 to 8.5 % slow. The L pair reads slowest, 6.8 to 8.5 %, and the cause of its larger error has not been looked into. ``haloop run studies/sta.toml`` at the same commit, when that study read the kit's files, compared pattern c at 1000 um within 3.6 % and placed nine paths beyond the tables, from r_m6_1250_c_rc_rise (ngspice far-end slew 367 ps) to r_m6_1000_a_rc_rise (load 470.6 fF against 368.64 fF). The sta bench of signoff/haloop-lib.toml compares those nine paths on the CI sample of Haloop's own Liberty, whose tables end at 1280 ps and 1474.56 fF. In ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 3e85f1a the eight judged ones read the stage within -0.27 and +6.07 % of ngspice and the path within +3.36 and +7.13 %, and 1000 um of pattern a trains the factor (section "Timing at the lower supply and past the kit's tables").
+At the check lengths of pattern a the stage delay agrees within 0.4 % at every corner, and the path delay reads 0.3 to 3.8 % slow. Pattern c reads the stage 1.0 to 8.5 % slow. The L pair reads slowest, 6.8 to 8.5 %, and the cause of its larger error has not been looked into. ``haloop run studies/sta.toml`` at the same commit, when that study read the kit's files, compared pattern c at 1000 um within 3.6 % and placed nine paths beyond the tables, from r_m6_1250_c_rc_rise (ngspice far-end slew 367 ps) to r_m6_1000_a_rc_rise (load 470.6 fF against 368.64 fF). The sta bench of signoff/haloop-lib.toml compares those nine paths on the CI sample of Haloop's own Liberty, whose tables end at 1280 ps and 1474.56 fF. In ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 3e85f1a the seven judged ones read the stage within -0.27 and +6.07 % of ngspice and the path within +3.85 and +7.13 %, and 1000 um of pattern a trains the factor (section "Timing at the lower supply and past the kit's tables").
 
 Unit tests hold the views, and OpenSTA's reading of them, against references of another kind. The victim's SPEF total at 1000 um is 0.24 fF/um times the length in the plain SPEF and (0.10 + 2 x 0.07 k) fF/um in the decoupled one, as the letter's values give. OpenSTA's report of the victim's wire capacitance equals the SPEF total within 0.1 %, which catches a unit slip. At 500 um OpenSTA's wire delay lies within 10 % of the Elmore delay R (C / 2 + Cl), 7.56 ps, and its far-end slew of each edge within 10 % of an ngspice run of pattern c. The rising and falling slews of that run differ by about a fifth, so a swapped edge misses as a factor of 2 would. Yosys reads the Verilog against the kit's cells and finds 30 drivers and 30 receivers.
 
@@ -2120,7 +2120,7 @@ At tt the sample holds the nine paths that the kit's tables could not serve in s
      - 2.5342 rising, 2.1647 falling
      - 2.4623 rising, 1.7755 falling
 
-The eight judged paths past the kit's tables, with 1000 um pattern a as a training path, read the stage within -0.27 and +6.07 % of ngspice and the path within +3.36 and +7.13 %, and pattern a reads the stage within +2.86 % and the path within +5.20 % up to 1900 um. At lowv pattern a reads the stage 2.0 to 3.7 % fast at 500 and 700 um, and the path +8.09 % (500 um) and +9.64 % (700 um) slow rising and 3.46 and 1.60 % fast falling. Pattern c reads the stage 5.66 to 9.15 % slow and the path 2.19 to 4.81 % slow.
+The seven judged paths past the kit's tables, with 1000 um of pattern a as a training path, read the stage within -0.27 and +6.07 % of ngspice and the path within +3.85 and +7.13 %, and pattern a reads the stage within +2.86 % and the path within +5.20 % up to 1900 um. At lowv pattern a reads the stage 2.0 to 3.7 % fast at 500 and 700 um, and the path +8.09 % (500 um) and +9.64 % (700 um) slow rising and 3.46 and 1.60 % fast falling. Pattern c reads the stage 5.66 to 9.15 % slow and the path 2.19 to 4.81 % slow.
 
 .. list-table:: derate bench on Haloop's CI sample, ``haloop bench studies/ci-lib-sta.toml --corner C --only derate``, tt at commit 3e85f1a and lowv at commit da55b08
    :header-rows: 1
