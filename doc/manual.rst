@@ -503,8 +503,8 @@ The error of a compared path is (STA - ngspice) / ngspice, for the path delay an
    * - studies/ci-lib-sta.toml, on Haloop's CI sample
      - R, tt
      - 1250 and 1500 um
-     - 1000 and 1500 um
-     - 700, 850, 1250, 1750 and 1900 um
+     - 575 and 1000 um
+     - 700, 850 and 1900 um
    * - studies/ci-lib-sta.toml, on Haloop's CI sample
      - R, lowv
      - 500 and 700 um
@@ -566,7 +566,7 @@ The figures below come from ``haloop run studies/ci-sta.toml`` and ``haloop run 
      - +1.44 % (400 um, c, fall)
      - +2.91 % (300 um, a, rise)
 
-At the check lengths of pattern a the stage delay agrees within 0.4 % at every corner, and the path delay reads 0.3 to 3.8 % slow. Pattern c reads the stage 1.0 to 8.5 % slow. The L pair reads slowest, 6.8 to 8.5 %, and the cause of its larger error has not been looked into. ``haloop run studies/sta.toml`` at the same commit, when that study read the kit's files, compared pattern c at 1000 um within 3.6 % and placed nine paths beyond the tables, from r_m6_1250_c_rc_rise (ngspice far-end slew 367 ps) to r_m6_1000_a_rc_rise (load 470.6 fF against 368.64 fF). The sta bench of signoff/haloop-lib.toml compares those nine paths on the CI sample of Haloop's own Liberty, whose tables end at 1280 ps and 1474.56 fF. In ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 3e85f1a the seven judged ones read the stage within -0.27 and +6.07 % of ngspice and the path within +3.85 and +7.13 %, and 1000 um of pattern a trains the factor (section "Timing at the lower supply and past the kit's tables").
+At the check lengths of pattern a the stage delay agrees within 0.4 % at every corner, and the path delay reads 0.3 to 3.8 % slow. Pattern c reads the stage 1.0 to 8.5 % slow. The L pair reads slowest, 6.8 to 8.5 %, and the cause of its larger error has not been looked into. ``haloop run studies/sta.toml`` at the same commit, when that study read the kit's files, compared pattern c at 1000 um within 3.6 % and placed nine paths beyond the tables, from r_m6_1250_c_rc_rise (ngspice far-end slew 367 ps) to r_m6_1000_a_rc_rise (load 470.6 fF against 368.64 fF). The sta bench of signoff/haloop-lib.toml compares those nine paths on the CI sample of Haloop's own Liberty, whose tables end at 1280 ps and 1474.56 fF. In ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 8e05f49 the seven judged ones read the stage within -0.27 and +6.07 % of ngspice and the path within +3.85 and +7.13 %, and 1000 um of pattern a trains the factor (section "Timing at the lower supply and past the kit's tables").
 
 Unit tests hold the views, and OpenSTA's reading of them, against references of another kind. The victim's SPEF total at 1000 um is 0.24 fF/um times the length in the plain SPEF and (0.10 + 2 x 0.07 k) fF/um in the decoupled one, as the letter's values give. OpenSTA's report of the victim's wire capacitance equals the SPEF total within 0.1 %, which catches a unit slip. At 500 um OpenSTA's wire delay lies within 10 % of the Elmore delay R (C / 2 + Cl), 7.56 ps, and its far-end slew of each edge within 10 % of an ngspice run of pattern c. The rising and falling slews of that run differ by about a fifth, so a swapped edge misses as a factor of 2 would. Yosys reads the Verilog against the kit's cells and finds 30 drivers and 30 receivers.
 
@@ -1161,7 +1161,7 @@ Corner names are checked when a corner is used. A length below the shortest lega
      - 288 arc runs and 8 leakage runs, and 2 runs for the lowv window ratio
    * - studies/ci-lib-sta.toml
      - OpenSTA and the net derate of the R pair on m6 on that Liberty, tt and lowv at 0.50 V (section "Timing at the lower supply and past the kit's tables")
-     - 48 at tt, 26 at lowv
+     - 42 at tt, 26 at lowv
    * - studies/lowv-sta.toml and studies/lowv-short-sta.toml
      - OpenSTA and the net derate of the R pair on m6 on the CI sample's lowv file past the CI sample and at 200 to 300 um, outside CI (section "Timing at the lower supply and past the kit's tables")
      - 56 and 24
@@ -1169,7 +1169,7 @@ Corner names are checked when a corner is used. A length below the shortest lega
      - Haloop's own Liberty of the six study cells at tt, ff, ss and lowv, outside CI; the ss load index stops at 1474.56 fF (section "Timing at the lower supply and past the kit's tables")
      - 1498 arc runs at tt and ff, 1602 at ss and 1635 at lowv, 22 leakage runs a corner, and 2 runs for the lowv window ratio
 
-The counts of studies/lowv-sweep.toml, studies/sta.toml and studies/convergence.toml at lowv are those of ``haloop plan STUDY --corner C`` at commit 5f2a7b6, and those of studies/ci-lib-sta.toml (at commit 3e85f1a), studies/lowv-sta.toml and studies/lowv-short-sta.toml at commit 0af6a90.
+The counts of studies/lowv-sweep.toml, studies/sta.toml and studies/convergence.toml at lowv are those of ``haloop plan STUDY --corner C`` at commit 5f2a7b6, and those of studies/ci-lib-sta.toml (at commit 8e05f49), studies/lowv-sta.toml and studies/lowv-short-sta.toml at commit 0af6a90.
 
 Commands
 --------
@@ -2073,7 +2073,7 @@ studies/ci-lib-sta.toml times the R pair's m6 victim on the CI sample of Haloop'
      - rise, fall
      - 1250 and 1500 um
      - 575 and 1000 um
-     - 700, 850, 1250, 1500, 1750 and 1900 um
+     - 700, 850 and 1900 um
    * - [[derate]]
      - tt
      - rise, fall
@@ -2090,12 +2090,12 @@ studies/ci-lib-sta.toml times the R pair's m6 victim on the CI sample of Haloop'
      - lowv
      - fall
      -
-     - 900 and 1150 um
-     - 1000 um
+     - 500 and 700 um
+     - 600 um
 
 At tt the sample holds the nine paths that the kit's tables could not serve in studies/sta.toml (section "OpenSTA against ngspice"): pattern c at 1250 and 1500 um and pattern a at 850 and 1000 um, both edges, and pattern a at 700 um rising, with 1000 um as a training length. It goes on to 1900 um, where OpenSTA reads the rising far end of pattern a with 11.88 % of headroom on the last slew index of 1280 ps. 2000 um was tried first, in ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 02dd12e. Its rising far end read 1191.63 ps in OpenSTA, inside the index but with 6.9 % of headroom, short of the tenth that the samples keep, so 1900 um took its place. At lowv the factor is trained at 900 and 1150 um, where both edges' factors settle, and OpenSTA is judged at 500 and 700 um, because it misses from 900 um on (section "Reach of the lowv sample").
 
-.. list-table:: sta bench on Haloop's CI sample, ``haloop bench studies/ci-lib-sta.toml --corner C --only sta``, tt at commit 3e85f1a and lowv at commit da55b08
+.. list-table:: sta bench on Haloop's CI sample, ``haloop bench studies/ci-lib-sta.toml --corner C --only sta``, tt at commit 8e05f49 and lowv at commit da55b08
    :header-rows: 1
 
    * - Figure
@@ -2108,7 +2108,7 @@ At tt the sample holds the nine paths that the kit's tables could not serve in s
      - 6.07 % (r_m6_1500_c_rc_fall)
      - 9.15 % (r_m6_700_c_rc_fall)
    * - paths compared
-     - 16, none beyond the tables
+     - 10, none beyond the tables
      - 8, none beyond the tables
    * - OpenSTA warnings
      - 0
@@ -2120,9 +2120,9 @@ At tt the sample holds the nine paths that the kit's tables could not serve in s
      - 2.5342 rising, 2.1647 falling
      - 2.4623 rising, 1.7755 falling
 
-The seven judged paths past the kit's tables, with 1000 um of pattern a as a training path, read the stage within -0.27 and +6.07 % of ngspice and the path within +3.85 and +7.13 %, and pattern a reads the stage within +2.86 % and the path within +5.20 % up to 1900 um. At lowv pattern a reads the stage 2.0 to 3.7 % fast at 500 and 700 um, and the path +8.09 % (500 um) and +9.64 % (700 um) slow rising and 3.46 and 1.60 % fast falling. Pattern c reads the stage 5.66 to 9.15 % slow and the path 2.19 to 4.81 % slow.
+The seven judged paths past the kit's tables, with 1000 um of pattern a as a training path, read the stage within -0.27 and +6.07 % of ngspice and the path within +3.85 and +7.13 %, and pattern a reads the stage within +2.86 % and the path within +5.20 % at 1900 um. The sample checked pattern a at 1250, 1500 and 1750 um as well before it was cut to keep .ci/run under 45 minutes; those six paths read the stage within +2.30 % and the path within +4.95 % (``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 3e85f1a). At lowv pattern a reads the stage 2.0 to 3.7 % fast at 500 and 700 um, and the path +8.09 % (500 um) and +9.64 % (700 um) slow rising and 3.46 and 1.60 % fast falling. Pattern c reads the stage 5.66 to 9.15 % slow and the path 2.19 to 4.81 % slow.
 
-.. list-table:: derate bench on Haloop's CI sample, ``haloop bench studies/ci-lib-sta.toml --corner C --only derate``, tt at commit 3e85f1a and lowv at commit da55b08
+.. list-table:: derate bench on Haloop's CI sample, ``haloop bench studies/ci-lib-sta.toml --corner C --only derate``, tt at commit 3e85f1a and lowv at commit 8e05f49
    :header-rows: 1
 
    * - Figure
@@ -2132,41 +2132,41 @@ The seven judged paths past the kit's tables, with 1000 um of pattern a as a tra
    * - training lengths
      - 575 and 1000 um
      - 575 and 1000 um
-     - 900 and 1150 um
+     - 500 and 700 um
    * - training pushouts
      - +0.2004 and +0.4317 ps over wire delays of 19.973 and 62.528 ps
      - +0.0859 and +0.4204 ps over wire delays of 17.902 and 56.384 ps
-     - +0.0960 and +0.0971 ps over wire delays of 37.594 and 62.281 ps
+     - +0.0348 and +0.0652 ps over wire delays of 11.843 and 23.450 ps
    * - u
      - 0.0119 ps
      - 0.0205 ps
-     - 0.0060 ps
+     - 0.0058 ps
    * - derate
      - 1.007194
      - 1.007213
-     - 1.001825
+     - 1.002813
    * - check length
      - 850 um
      - 850 um
-     - 1000 um
+     - 600 um
    * - stage bound ratio
      - 0.0307
      - 0.0214
-     - 0.0699
+     - 0.0419
    * - path error
      - +3.97 %
      - +4.05 %
-     - +0.62 %
+     - +0.76 %
    * - pushout predicted / measured
      - +0.3210 / +0.3522 ps
      - +0.2896 / +0.2833 ps
-     - +0.0852 / +0.0974 ps
+     - +0.0482 / +0.0515 ps
    * - pushout gate ratio
      - 0.312
      - 0.069
-     - 0.401
+     - 0.179
 
-Both classes of tt are resolved and judged, with no late optimistic point, no OpenSTA warning and no repeat difference. The falling class, whose pushout of 0.0158 ps at 400 um leaves it unresolved at the kit's lengths (``plan:derate:r_m6_fall``, section "Net derate of each wire class"), resolves between 575 and 1000 um, 3u being 0.0615 ps against 0.0859 ps. The tt sample first trained the derate at 1000 and 1500 um, where both classes were judged too (derates 1.004658 and 1.007695, pushout gate ratios 0.610 and 0.111 at 1250 um, ``haloop bench studies/ci-lib-sta.toml --corner tt --only derate`` at commit 8875b22); 575 and 1000 um take a third of its ngspice time, because the 1 ps runs of 1500 um were the longest of the bench. At the kit's own lengths, 400 and 575 um, the derate on Haloop's file leaves one late point optimistic: the late SPEF reads the rising stage of 550 um 0.01 % faster than ngspice RLC (``haloop run studies/lib-derate-short.toml`` at commit 3e85f1a, ``plan:lib:late_550_rise``). At lowv the falling class is resolved, 3u being 0.018 ps against the least pushout of 0.0960 ps, and judged, with no late optimistic point and no warning. The lowv rising class, trained at the same lengths, is left out of the sample because its path misses (below).
+Both classes of tt are resolved and judged, with no late optimistic point, no OpenSTA warning and no repeat difference. The falling class, whose pushout of 0.0158 ps at 400 um leaves it unresolved at the kit's lengths (``plan:derate:r_m6_fall``, section "Net derate of each wire class"), resolves between 575 and 1000 um, 3u being 0.0615 ps against 0.0859 ps. The tt sample first trained the derate at 1000 and 1500 um, where both classes were judged too (derates 1.004658 and 1.007695, pushout gate ratios 0.610 and 0.111 at 1250 um, ``haloop bench studies/ci-lib-sta.toml --corner tt --only derate`` at commit 8875b22); 575 and 1000 um take a third of its ngspice time, because the 1 ps runs of 1500 um were the longest of the bench. At the kit's own lengths, 400 and 575 um, the derate on Haloop's file leaves one late point optimistic: the late SPEF reads the rising stage of 550 um 0.01 % faster than ngspice RLC (``haloop run studies/lib-derate-short.toml`` at commit 3e85f1a, ``plan:lib:late_550_rise``). At lowv the falling class is resolved, 3u being 0.0174 ps against the least pushout of 0.0348 ps, and judged, with no late optimistic point and no warning. The lowv rising class changes sign between 500 and 700 um, and trained at 900 and 1150 um its path misses (below), so it is left out of the sample. The lowv derate first trained the falling class at 900 and 1150 um, checked at 1000 um (derate 1.001825, pushout gate ratio 0.401, path +0.62 %, at commit da55b08); 500 and 700 um keep .ci/run under 45 minutes.
 
 Reach of the lowv sample
 ~~~~~~~~~~~~~~~~~~~~~~~~
