@@ -30,11 +30,11 @@ These are the failing cases found in the plan of Haloop by its design review, tw
    * - BUFx10_ASAP7_75t_R has a max_capacitance of 368.64 fF. The decoupled load is 380 fF at 1000 um and 570 fF at 1500 um, and OpenSTA silently extrapolates past the end of the table.
      - medium
      - OpenSTA delays are compared with ngspice only at points where the load is within the driver's max_capacitance, the ngspice far-end slew within the receiver's last slew index and the OpenSTA report free of violations. A point past the kit's table is still simulated and reported, and the sta bench of signoff/haloop-lib.toml compares it on Haloop's own Liberty, whose tables reach that load. Built. ``haloop run studies/sta.toml`` at commit 9087ad0 placed nine paths of the R pair beyond the tables, among them r_m6_1000_a_rc_rise at 470.60 fF.
-     - Unit tests "kit the first cells in the kit Liberty" (368.64 fF as the last load index), "a point just inside each table limit is compared and one just past it is not" and "a decoupled victim at 1500 um breaks the driver's max_capacitance". The paths beyond the kit's tables, compared on the CI sample of Haloop's Liberty, read the stage within -0.27 and +6.07 % of ngspice and the path within +3.85 and +7.13 % (seven judged paths, 1000 um of pattern a training the factor; ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 8e05f49).
+     - Unit tests "kit the first cells in the kit Liberty" (368.64 fF as the last load index), "a point just inside each table limit is compared and one just past it is not" and "a decoupled victim at 1500 um breaks the driver's max_capacitance". The paths beyond the kit's tables, compared on the CI sample of Haloop's Liberty, read the stage within -0.27 and +6.07 % of ngspice and the path within +3.85 and +7.13 % (seven judged paths, 1000 um of pattern a training the factor; ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 0ed254b).
    * - A signoff configuration runs all its benches at each of its corners. With four corners, each costing 4.5 to 4.9 times as much as tt, the benches needed 57 to 76 minutes without build and install, more than the 60 minutes that CI allows.
      - high
      - signoff/haloop.toml holds tt alone, with the cells, bus and reference benches and the faults. signoff/haloop-corners.toml runs ff and ss with the cells bench of the six cells and a thin bus sample (the three pairs on m6 at 1000 um, patterns a, b and c, RC and RLC, rising edge). lowv stays in studies/lowv.toml for its ngspice figures, and Haloop's own Liberty at 0.50 V, with the sta and derate benches that read it, is judged in signoff/haloop-lib.toml. The tt configuration is built with four of the five faults of the plan, and a fifth of its own for the cells bench. Built.
-     - Signoff runs of both configurations in CI. The sta and derate rows of lowv are judged in signoff/haloop-lib.toml on Haloop's own Liberty, OpenSTA at 500 and 700 um and the falling derate class at 500 to 700 um: worst path error 9.64 % and worst stage error 9.15 % in ``haloop bench studies/ci-lib-sta.toml --corner lowv --only sta`` at commit da55b08, and derate pushout gate 0.179 with ``--only derate`` at commit 8e05f49. A whole .ci/run of commit 1a29fbd on a clean clone, held to two cores with an empty HOME, took 1252 s (20.9 minutes), of which the spec and faults of signoff/haloop.toml took 381 s and 162 s and the spec of signoff/haloop-corners.toml 526 s. Its corners run failed only because signoff read the quoted ngspice error in a reason that the bus bench printed, and the reason was reworded.
+     - Signoff runs of both configurations in CI. The sta and derate rows of lowv are judged in signoff/haloop-lib.toml on Haloop's own Liberty, OpenSTA at 500 and 700 um and the falling derate class at 500 to 700 um: worst path error 9.64 % and worst stage error 9.15 % in ``haloop bench studies/ci-lib-sta.toml --corner lowv --only sta`` at commit da55b08, and derate pushout gate 0.179 with ``--only derate`` at commit 0ed254b. A whole .ci/run of commit 1a29fbd on a clean clone, held to two cores with an empty HOME, took 1252 s (20.9 minutes), of which the spec and faults of signoff/haloop.toml took 381 s and 162 s and the spec of signoff/haloop-corners.toml 526 s. Its corners run failed only because signoff read the quoted ngspice error in a reason that the bus bench printed, and the reason was reworded.
    * - The reference rows held tt values, so they failed at ff, ss and lowv. The kit has no Liberty at lowv, so every lowv run was refused for want of a header.
      - high
      - Reference rows appear only in the configuration whose corner is tt. The lowv corner uses the TT model card, reads thresholds and units from the TT header, and gets its supply from the study. Built.
@@ -226,7 +226,7 @@ These are the failing cases found in the plan of Haloop by its design review, tw
    * - At lowv the lengths inside the tables' slew range, below about 300 um, give pushouts of a few hundredths of a ps, below the 3u of 0.0615 ps measured at tt, so the locked row ``derate_classes_judged`` would fail at lowv. A pending row ``haloop-lib:spec:derate_classes_judged`` would not have been refused, because .ci/run looked for five words that the key does not hold, so signoff would have ended in SIGNOFF OPEN with exit 0 and CI would have passed with a locked row open.
      - high
      - .ci/pending_guard fails CI on any pending row that names a [[spec]] row of a locked limits file, at any corner, and the locked rows hold at tt and lowv alike. The lowv derate was to train where a lowv pushout sweep resolves a class inside Haloop's tables, near 900 and 1150 um. The sweep resolved both edges there (rising -0.151 and -0.407 ps, falling +0.096 and +0.098 ps, u at most 0.006 ps), and a derate trained there met the pushout gate at 1000 um (0.597 rising, 0.401 falling), but OpenSTA read the rising path +10.70 % from ngspice RLC, past the 10 % row. The falling class met every row there. The lowv derate of CI judges it at 500 and 700 um, checked at 600 um, which keeps .ci/run under 45 minutes, and the rising class stands on signoff/pending with its path error (``plan:lowv:sta_rise_path``). Built.
-     - Ctest ``pending_guard`` of .ci/pending_guard (tests/pending/test_guard.py), among whose cases is a locked row behind a ``*`` (``*:derate_classes_judged``). ``haloop run studies/lowv-sweep.toml`` at commit ba771a5 (reference manual, section "Timing at the lower supply and past the kit's tables"). Row ``derate_classes_judged`` at 1 at lowv in ``haloop bench studies/ci-lib-sta.toml --corner lowv --only derate`` at commit da55b08 (falling class at 500 to 700 um, derate 1.002813, pushout gate 0.179, path +0.76 %, at commit 8e05f49; at 900 to 1150 um 1.001825, 0.401 and +0.62 % at commit da55b08). ``haloop run studies/lowv-sta.toml`` at commit c7bf83f for the rising class.
+     - Ctest ``pending_guard`` of .ci/pending_guard (tests/pending/test_guard.py), among whose cases is a locked row behind a ``*`` (``*:derate_classes_judged``). ``haloop run studies/lowv-sweep.toml`` at commit ba771a5 (reference manual, section "Timing at the lower supply and past the kit's tables"). Row ``derate_classes_judged`` at 1 at lowv in ``haloop bench studies/ci-lib-sta.toml --corner lowv --only derate`` at commit da55b08 (falling class at 500 to 700 um, derate 1.002813, pushout gate 0.179, path +0.76 %, at commit 0ed254b; at 900 to 1150 um 1.001825, 0.401 and +0.62 % at commit da55b08). ``haloop run studies/lowv-sta.toml`` at commit c7bf83f for the rising class.
    * - One study could not list tt and lowv. With ``supply_v = 0.50`` the tt run was refused for a supply other than its fixed 0.70 V, and without it lowv was refused for want of one, so the sta and derate benches of signoff/haloop-lib.toml would have failed at one of their corners, and studies/noise.toml could not run both.
      - medium
      - A study gives its supply by corner (``supply_v = {lowv = 0.50}``), and tt still refuses another. Under signoff the supply of a corner is $SIGNOFF_VDD. A study supply that differs from it by more than 1e-9 V is refused with both values, and a missing or garbled $SIGNOFF_VDD is refused. Built.

@@ -566,7 +566,7 @@ The figures below come from ``haloop run studies/ci-sta.toml`` and ``haloop run 
      - +1.44 % (400 um, c, fall)
      - +2.91 % (300 um, a, rise)
 
-At the check lengths of pattern a the stage delay agrees within 0.4 % at every corner, and the path delay reads 0.3 to 3.8 % slow. Pattern c reads the stage 1.0 to 8.5 % slow. The L pair reads slowest, 6.8 to 8.5 %, and the cause of its larger error has not been looked into. ``haloop run studies/sta.toml`` at the same commit, when that study read the kit's files, compared pattern c at 1000 um within 3.6 % and placed nine paths beyond the tables, from r_m6_1250_c_rc_rise (ngspice far-end slew 367 ps) to r_m6_1000_a_rc_rise (load 470.6 fF against 368.64 fF). The sta bench of signoff/haloop-lib.toml compares those nine paths on the CI sample of Haloop's own Liberty, whose tables end at 1280 ps and 1474.56 fF. In ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 8e05f49 the seven judged ones read the stage within -0.27 and +6.07 % of ngspice and the path within +3.85 and +7.13 %, and 1000 um of pattern a trains the factor (section "Timing at the lower supply and past the kit's tables").
+At the check lengths of pattern a the stage delay agrees within 0.4 % at every corner, and the path delay reads 0.3 to 3.8 % slow. Pattern c reads the stage 1.0 to 8.5 % slow. The L pair reads slowest, 6.8 to 8.5 %, and the cause of its larger error has not been looked into. ``haloop run studies/sta.toml`` at the same commit, when that study read the kit's files, compared pattern c at 1000 um within 3.6 % and placed nine paths beyond the tables, from r_m6_1250_c_rc_rise (ngspice far-end slew 367 ps) to r_m6_1000_a_rc_rise (load 470.6 fF against 368.64 fF). The sta bench of signoff/haloop-lib.toml compares those nine paths on the CI sample of Haloop's own Liberty, whose tables end at 1280 ps and 1474.56 fF. In ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 0ed254b the seven judged ones read the stage within -0.27 and +6.07 % of ngspice and the path within +3.85 and +7.13 %, and 1000 um of pattern a trains the factor (section "Timing at the lower supply and past the kit's tables").
 
 Unit tests hold the views, and OpenSTA's reading of them, against references of another kind. The victim's SPEF total at 1000 um is 0.24 fF/um times the length in the plain SPEF and (0.10 + 2 x 0.07 k) fF/um in the decoupled one, as the letter's values give. OpenSTA's report of the victim's wire capacitance equals the SPEF total within 0.1 %, which catches a unit slip. At 500 um OpenSTA's wire delay lies within 10 % of the Elmore delay R (C / 2 + Cl), 7.56 ps, and its far-end slew of each edge within 10 % of an ngspice run of pattern c. The rising and falling slews of that run differ by about a fifth, so a swapped edge misses as a factor of 2 would. Yosys reads the Verilog against the kit's cells and finds 30 drivers and 30 receivers.
 
@@ -1169,7 +1169,7 @@ Corner names are checked when a corner is used. A length below the shortest lega
      - Haloop's own Liberty of the six study cells at tt, ff, ss and lowv, outside CI; the ss load index stops at 1474.56 fF (section "Timing at the lower supply and past the kit's tables")
      - 1498 arc runs at tt and ff, 1602 at ss and 1635 at lowv, 22 leakage runs a corner, and 2 runs for the lowv window ratio
 
-The counts of studies/lowv-sweep.toml, studies/sta.toml and studies/convergence.toml at lowv are those of ``haloop plan STUDY --corner C`` at commit 5f2a7b6, and those of studies/ci-lib-sta.toml (at commit 8e05f49), studies/lowv-sta.toml and studies/lowv-short-sta.toml at commit 0af6a90.
+The counts of studies/lowv-sweep.toml, studies/sta.toml and studies/convergence.toml at lowv are those of ``haloop plan STUDY --corner C`` at commit 5f2a7b6, and those of studies/ci-lib-sta.toml (at commit 0ed254b), studies/lowv-sta.toml and studies/lowv-short-sta.toml at commit 0af6a90.
 
 Commands
 --------
@@ -2095,7 +2095,7 @@ studies/ci-lib-sta.toml times the R pair's m6 victim on the CI sample of Haloop'
 
 At tt the sample holds the nine paths that the kit's tables could not serve in studies/sta.toml (section "OpenSTA against ngspice"): pattern c at 1250 and 1500 um and pattern a at 850 and 1000 um, both edges, and pattern a at 700 um rising, with 1000 um as a training length. It goes on to 1900 um, where OpenSTA reads the rising far end of pattern a with 11.88 % of headroom on the last slew index of 1280 ps. 2000 um was tried first, in ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 02dd12e. Its rising far end read 1191.63 ps in OpenSTA, inside the index but with 6.9 % of headroom, short of the tenth that the samples keep, so 1900 um took its place. At lowv the factor is trained at 900 and 1150 um, where both edges' factors settle, and OpenSTA is judged at 500 and 700 um, because it misses from 900 um on (section "Reach of the lowv sample").
 
-.. list-table:: sta bench on Haloop's CI sample, ``haloop bench studies/ci-lib-sta.toml --corner C --only sta``, tt at commit 8e05f49 and lowv at commit da55b08
+.. list-table:: sta bench on Haloop's CI sample, ``haloop bench studies/ci-lib-sta.toml --corner C --only sta``, tt at commit 0ed254b and lowv at commit da55b08
    :header-rows: 1
 
    * - Figure
@@ -2122,7 +2122,7 @@ At tt the sample holds the nine paths that the kit's tables could not serve in s
 
 The seven judged paths past the kit's tables, with 1000 um of pattern a as a training path, read the stage within -0.27 and +6.07 % of ngspice and the path within +3.85 and +7.13 %, and pattern a reads the stage within +2.86 % and the path within +5.20 % at 1900 um. The sample checked pattern a at 1250, 1500 and 1750 um as well before it was cut to keep .ci/run under 45 minutes; those six paths read the stage within +2.30 % and the path within +4.95 % (``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 3e85f1a). At lowv pattern a reads the stage 2.0 to 3.7 % fast at 500 and 700 um, and the path +8.09 % (500 um) and +9.64 % (700 um) slow rising and 3.46 and 1.60 % fast falling. Pattern c reads the stage 5.66 to 9.15 % slow and the path 2.19 to 4.81 % slow.
 
-.. list-table:: derate bench on Haloop's CI sample, ``haloop bench studies/ci-lib-sta.toml --corner C --only derate``, tt at commit 3e85f1a and lowv at commit 8e05f49
+.. list-table:: derate bench on Haloop's CI sample, ``haloop bench studies/ci-lib-sta.toml --corner C --only derate``, tt at commit 3e85f1a and lowv at commit 0ed254b
    :header-rows: 1
 
    * - Figure
