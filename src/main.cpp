@@ -1,14 +1,93 @@
 #include <csignal>
+#include <filesystem>
+#include <fstream>
 #include <iostream>
 
 #include <CLI/CLI.hpp>
 #include <fmt/format.h>
 
+#include "bench/bench.hpp"
+#include "bench/convergence.hpp"
 #include "error.hpp"
 #include "lib/characterise.hpp"
+#include "report/report.hpp"
 #include "spice/pool.hpp"
-#include "study/bench.hpp"
+#include "study/files.hpp"
+#include "study/plan.hpp"
+#include "study/source.hpp"
 #include "study/study.hpp"
+
+namespace haloop::study {
+
+namespace {
+
+// every corner of the study; figures go to build/NAME/figures.csv as well
+int run_study(const Study& study, const BenchOptions& options, std::ostream& out)
+{
+    refuse_liberty_only(study);
+    check_corner(study, options.corner);
+    auto folder = std::filesystem::path("build") / study.name;
+    std::filesystem::create_directories(folder);
+    std::ofstream table(folder / "figures.csv");
+    table << "corner,figure,value\n";
+    bool ok = true;
+    CornerFigures corners;
+    report::ReportInput input;
+    input.study = &study;
+    for (const auto& corner : study.corners) {
+        if (options.corner && *options.corner != corner)
+            continue;
+        out << fmt::format("# corner {}\n", corner);
+        Figures figures;
+        input.corners.emplace_back();
+        ok = run_corner(study, kit_source(corner, study.supply_for(corner)), options, out, figures, input.corners.back()) && ok;
+        for (const auto& [name, value] : figures)
+            table << fmt::format("{},{},{:.6g}\n", corner, name, value);
+        corners.push_back({corner, figures});
+    }
+    out << fmt::format("# figures in {}\n", (folder / "figures.csv").string());
+    // the commit is taken before the convergence report makes the tree dirty
+    input.commit = commit_name();
+    if (study.convergence && options.corner) {
+        out << fmt::format("# {} is written only when every corner runs, not for --corner {}\n",
+                           study.convergence->report.string(), *options.corner);
+    } else if (study.convergence) {
+        if (!ok)
+            throw Error(fmt::format("a run failed, so {} is not written", study.convergence->report.string()));
+        auto result = converge(study, corners);
+        auto text = convergence_report(study, result, source_commit(),
+                                       report::ngspice_name(spice::ngspice_version(spice::pool_settings(options.jobs, osdi_library()))));
+        const auto& path = study.convergence->report;
+        if (path.has_parent_path())
+            std::filesystem::create_directories(path.parent_path());
+        std::ofstream report(path);
+        report << text;
+        if (!report)
+            throw Error(fmt::format("can't write {}", path.string()));
+        out << fmt::format("# convergence report in {}\n", path.string());
+    }
+    if (!ok) {
+        out << "# no report is written, because a run failed\n";
+        return 1;
+    }
+    input.ngspice = spice::ngspice_version(spice::pool_settings(options.jobs, osdi_library()));
+    auto markdown = folder / "report.md";
+    report::write_report(input, markdown);
+    out << fmt::format("# report in {}\n", markdown.string());
+    if (study.report && options.corner) {
+        out << fmt::format("# {} is written only when every corner runs, not for --corner {}\n",
+                           study.report->string(), *options.corner);
+    } else if (study.report) {
+        report::write_report(input, *study.report);
+        out << fmt::format("# report in {}\n", study.report->string());
+    }
+    return 0;
+}
+
+
+}  // namespace
+
+}  // namespace haloop::study
 
 int main(int argc, char** argv)
 {

@@ -2,10 +2,12 @@
 
 #include <algorithm>
 #include <cctype>
+#include <optional>
 
 #include <fmt/format.h>
 
 #include "error.hpp"
+#include "kit/liberty.hpp"
 
 namespace haloop::kit {
 
@@ -210,6 +212,35 @@ std::vector<Sensitisation> sensitisations(const Function& function, const std::s
 Sensitisation sensitise(const Function& function, const std::string& pin, const Function* condition)
 {
     return sensitisations(function, pin, condition).front();
+}
+
+std::string when_tag(const std::map<std::string, bool>& side)
+{
+    std::string tag = "when";
+    for (const auto& [pin, high] : side)
+        tag += fmt::format("_{}{}", high ? "" : "n", pin);
+    return tag;
+}
+
+std::vector<Sensitisation> arc_sides(const std::string& cell, const Function& function,
+                                          const TimingArc& arc)
+{
+    std::optional<Function> condition;
+    if (!arc.when.empty())
+        condition.emplace(arc.when);
+    auto states = sensitisations(function, arc.related_pin, condition ? &*condition : nullptr);
+    bool positive = arc.timing_sense == "positive_unate";
+    bool negative = arc.timing_sense == "negative_unate";
+    for (const auto& state : states) {
+        if ((positive && state.inverting) || (negative && !state.inverting))
+            throw Error(fmt::format("{}: the group from {}{} is {}, but side values {} make it {}", cell,
+                                    arc.related_pin, arc.when.empty() ? "" : " when " + arc.when, arc.timing_sense,
+                                    when_tag(state.side), state.inverting ? "inverting" : "non-inverting"));
+        if (state.inverting != states.front().inverting)
+            throw Error(fmt::format("{}: the group from {}{} is inverting in some side states and not in others",
+                                    cell, arc.related_pin, arc.when.empty() ? "" : " when " + arc.when));
+    }
+    return states;
 }
 
 }  // namespace haloop::kit

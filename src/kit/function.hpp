@@ -42,4 +42,13 @@ Sensitisation sensitise(const Function& function, const std::string& pin, const 
 std::vector<Sensitisation> sensitisations(const Function& function, const std::string& pin,
                                           const Function* condition = nullptr);
 
+struct TimingArc;
+
+// the side states of one timing group: those its when condition allows, or every one that the function allows for a
+// group without one; refused where a state contradicts the group's timing_sense
+std::vector<Sensitisation> arc_sides(const std::string& cell, const Function& function, const TimingArc& arc);
+
+// when_A1_nA2 for A1 high and A2 low
+std::string when_tag(const std::map<std::string, bool>& side);
+
 }  // namespace haloop::kit

@@ -15,8 +15,7 @@
 #include "error.hpp"
 #include "bus/netlist.hpp"
 #include "lib/grid.hpp"
-#include "study/bench.hpp"
-#include "study/cells.hpp"
+#include "kit/function.hpp"
 
 namespace haloop::lib {
 
@@ -115,7 +114,7 @@ struct Point {
 
 std::string point_name(const CellSetup& cell, const ArcPlan& arc, size_t state, double slew, double load)
 {
-    std::string when = arc.states.size() > 1 ? "_" + study::when_tag(arc.states[state].side) : "";
+    std::string when = arc.states.size() > 1 ? "_" + kit::when_tag(arc.states[state].side) : "";
     return fmt::format("{}_{}_{}{}_s{}_l{}", cell.name, arc.kit.related_pin, arc.output, when, number_tag(slew),
                        number_tag(load));
 }
@@ -177,7 +176,7 @@ spice::Deck leakage_deck(const study::Source& source, const CellSetup& cell, uns
     double level = levels.at(use.input) ? vdd : 0;
 
     spice::Deck deck;
-    deck.name = fmt::format("{}_leakage_{}", cell.name, study::when_tag(levels).substr(5));
+    deck.name = fmt::format("{}_leakage_{}", cell.name, kit::when_tag(levels).substr(5));
     deck.loads = source.supply.loads;
     deck.measures = {"isupply", "iinput"};
     deck.text = spice::fill(spice::read_template("cell.sp"), {
@@ -370,7 +369,7 @@ KitShape kit_shape(const kit::Cell& cell, const std::string& where)
             ArcPlan plan;
             plan.output = name;
             plan.kit = arc;
-            plan.states = study::arc_sides(cell.name, function, arc);
+            plan.states = kit::arc_sides(cell.name, function, arc);
             plan.inverting = plan.states.front().inverting;
             shape.arcs.push_back(plan);
         }
@@ -527,7 +526,7 @@ std::vector<CornerSetup> corner_setups(const study::Study& study, const Characte
 int characterise(const study::Study& study, const CharacteriseOptions& options, std::ostream& out)
 {
     auto setups = corner_setups(study, options);
-    auto settings = study::pool_settings(options.jobs);
+    auto settings = spice::pool_settings(options.jobs, study::osdi_library());
     bool refined = true;
 
     for (const auto& [corner, source, cells] : setups) {

@@ -12,7 +12,7 @@
 #include "lib/writer.hpp"
 #include "spice/deck.hpp"
 #include "spice/pool.hpp"
-#include "study/setup.hpp"
+#include "study/source.hpp"
 #include "study/study.hpp"
 
 namespace haloop::lib {

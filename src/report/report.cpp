@@ -10,6 +10,7 @@
 
 #include <fmt/format.h>
 
+#include "analysis/median.hpp"
 #include "error.hpp"
 #include "spice/pool.hpp"
 

@@ -5,26 +5,13 @@
 #include <string>
 #include <vector>
 
-#include "study/cells.hpp"
-#include "study/derate_bench.hpp"
-#include "study/noise_bench.hpp"
-#include "study/sta_bench.hpp"
+#include "bench/bench.hpp"
 #include "study/study.hpp"
 #include "study/sweep.hpp"
 
 namespace haloop::report {
 
-// what the stages of one corner gave
-struct CornerRun {
-    std::string corner;
-    double vdd = 0;
-    std::vector<bus::BusPoint> bus_points;
-    study::Figures bus_figures;
-    std::optional<study::CellSummary> cells;
-    std::vector<study::StaOutcome> sta;
-    std::vector<study::DerateOutcome> derate;
-    std::optional<study::NoiseOutcome> noise;
-};
+using CornerRun = study::CornerRun;
 
 struct ReportInput {
     const study::Study* study = nullptr;

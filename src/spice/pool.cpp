@@ -5,6 +5,7 @@
 #include <cctype>
 #include <cerrno>
 #include <chrono>
+#include <cstdlib>
 #include <cstring>
 #include <iostream>
 #include <memory>
@@ -548,6 +549,16 @@ std::size_t cached_count(const std::vector<Deck>& decks, const PoolSettings& set
 {
     const auto flags = cached_flags(decks, settings);
     return static_cast<std::size_t>(std::count(flags.begin(), flags.end(), true));
+}
+
+PoolSettings pool_settings(int jobs, const std::filesystem::path& osdi)
+{
+    PoolSettings settings;
+    settings.jobs = jobs;
+    if (const char* folder = std::getenv("SIGNOFF_DIR"); folder && *folder)
+        settings.run_root = std::filesystem::path(folder) / "runs";
+    settings.osdi = osdi;
+    return settings;
 }
 
 }  // namespace haloop::spice

@@ -35,6 +35,9 @@ struct PoolSettings {
     bool progress = true;
 };
 
+// the settings of a run of haloop: run folders under $SIGNOFF_DIR/runs when signoff gives that folder
+PoolSettings pool_settings(int jobs, const std::filesystem::path& osdi);
+
 // thrown by run_all after SIGTERM or SIGINT, once every ngspice child has ended
 class Stopped : public std::exception {
 public:

@@ -2,17 +2,19 @@
 
 #include <algorithm>
 #include <cmath>
+#include <optional>
 #include <set>
+#include <sstream>
 
 #include <fmt/format.h>
 #include <fmt/ranges.h>
 #include <toml++/toml.hpp>
 
 #include "error.hpp"
+#include "study/files.hpp"
 #include "kit/corner.hpp"
 #include "kit/netlist.hpp"
-#include "study/noise.hpp"
-#include "study/setup.hpp"
+#include "study/source.hpp"
 #include "text.hpp"
 #include "wire/ladder.hpp"
 
@@ -709,6 +711,28 @@ Study read_study(const std::filesystem::path& file)
     if (!study.bus && !study.cells && !study.checks && study.sta.empty() && study.derate.empty() && !study.liberty)
         throw Error(fmt::format("{}: a study needs [bus], [cells], [checks], [[sta]], [[derate]] or [liberty]", where));
     return study;
+}
+
+double read_uncertainty(const std::string& report_text, const std::string& where)
+{
+    std::istringstream lines(report_text);
+    std::string line;
+    std::optional<double> found;
+    while (std::getline(lines, line)) {
+        if (!text::starts_with(line, "u = "))
+            continue;
+        if (found)
+            throw Error(fmt::format("{}: u is given twice", where));
+        std::istringstream value(line.substr(4));
+        double u = 0;
+        std::string rest;
+        if (!(value >> u) || !(value >> rest) || rest != "is" || !std::isfinite(u) || !(u > 0 && u < 1))
+            throw Error(fmt::format("{}: can't read u from \"{}\"", where, line));
+        found = u;
+    }
+    if (!found)
+        throw Error(fmt::format("{}: no line gives u, the noise ratio's convergence uncertainty", where));
+    return *found;
 }
 
 }  // namespace haloop::study

@@ -173,6 +173,9 @@ struct Study {
 // table lacks or whose supply is missing or differs from its fixed one is refused naming the file
 Study read_study(const std::filesystem::path& file);
 
+// u, the noise ratio's convergence uncertainty, from the convergence report's line "u = 0.00126 is ..."
+double read_uncertainty(const std::string& report_text, const std::string& where);
+
 // --corner, where given, must name one of the study's own corners
 void check_corner(const Study& study, const std::optional<std::string>& corner);
 

@@ -7,12 +7,11 @@
 
 #include "bus/netlist.hpp"
 #include "spice/pool.hpp"
-#include "study/setup.hpp"
+#include "study/figures.hpp"
+#include "study/source.hpp"
 #include "study/study.hpp"
 
 namespace haloop::study {
-
-using Figures = std::vector<std::pair<std::string, double>>;
 
 struct BusPlan {
     std::vector<bus::BusPoint> points;
@@ -46,14 +45,6 @@ BusPlan plan_bus(const Source& source, const BusSweep& sweep, const std::vector<
 // the figures of one run: delay, path and slews for patterns a and c, glitches for b
 std::vector<std::string> point_parts(bus::Pattern pattern);
 
-// far-end and receiver-output figures of one run, in ps and mV
-Figures point_figures(const bus::BusPoint& point, const spice::Result& result, double vdd, bool receiver_inverting);
-
-struct BusOutcome {
-    Figures figures;                   // every point, then pushout and noise ratio
-    std::vector<std::string> failures; // runs that failed, with their reasons
-};
-
 // the pushout (pattern a) or noise ratio (pattern b) figure that the point's RC and RLC runs give
 std::string summary_name(const bus::BusPoint& point);
 
@@ -67,9 +58,5 @@ std::vector<Summary> summaries(const BusPlan& plan);
 
 // every figure the plan's runs give, in the order they are printed
 std::vector<std::string> figure_names(const BusPlan& plan);
-
-BusOutcome bus_outcome(const BusPlan& plan, const std::vector<spice::Result>& results);
-
-double figure(const Figures& figures, const std::string& name);
 
 }  // namespace haloop::study

@@ -8,7 +8,7 @@
 
 #include "error.hpp"
 #include "scratch.hpp"
-#include "study/setup.hpp"
+#include "study/source.hpp"
 #include "study/sweep.hpp"
 
 using namespace haloop;

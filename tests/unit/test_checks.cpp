@@ -7,7 +7,7 @@
 
 #include "error.hpp"
 #include "scratch.hpp"
-#include "study/checks.hpp"
+#include "bench/checks.hpp"
 
 using namespace haloop;
 using Catch::Approx;

@@ -9,9 +9,10 @@
 #include "error.hpp"
 #include "report/report.hpp"
 #include "scratch.hpp"
-#include "study/convergence.hpp"
-#include "study/noise.hpp"
+#include "bench/convergence.hpp"
+#include "analysis/crossing.hpp"
 #include "wire/ladder.hpp"
+#include "bench/bus.hpp"
 
 using namespace haloop;
 using Catch::Matchers::ContainsSubstring;

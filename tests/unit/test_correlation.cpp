@@ -7,7 +7,7 @@
 
 #include "error.hpp"
 #include "sta/range.hpp"
-#include "study/correlation.hpp"
+#include "analysis/correlation.hpp"
 
 using namespace haloop;
 using Catch::Approx;

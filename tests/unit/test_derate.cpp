@@ -9,10 +9,11 @@
 #include "error.hpp"
 #include "scratch.hpp"
 #include "sta/views.hpp"
-#include "study/derate.hpp"
-#include "study/derate_bench.hpp"
-#include "study/setup.hpp"
+#include "analysis/derate_fit.hpp"
+#include "bench/derate.hpp"
+#include "study/source.hpp"
 #include "study/study.hpp"
+#include "study/runs.hpp"
 
 using namespace haloop;
 using Catch::Approx;

@@ -18,6 +18,7 @@
 #include "lib/grid.hpp"
 #include "lib/window.hpp"
 #include "lib/writer.hpp"
+#include "study/files.hpp"
 
 using Catch::Approx;
 using Catch::Matchers::ContainsSubstring;

@@ -14,10 +14,11 @@
 #include "error.hpp"
 #include "report/report.hpp"
 #include "scratch.hpp"
-#include "study/noise.hpp"
-#include "study/noise_bench.hpp"
-#include "study/setup.hpp"
+#include "analysis/crossing.hpp"
+#include "bench/noise.hpp"
+#include "study/source.hpp"
 #include "study/study.hpp"
+#include "study/runs.hpp"
 
 using namespace haloop;
 using namespace haloop::study;

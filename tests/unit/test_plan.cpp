@@ -4,8 +4,9 @@
 #include <catch2/catch_test_macros.hpp>
 
 #include "error.hpp"
-#include "study/bench.hpp"
+#include "bench/bench.hpp"
 #include "study/study.hpp"
+#include "study/plan.hpp"
 
 using namespace haloop;
 

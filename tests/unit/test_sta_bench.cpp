@@ -6,10 +6,12 @@
 
 #include "error.hpp"
 #include "scratch.hpp"
-#include "study/bench.hpp"
-#include "study/setup.hpp"
-#include "study/sta_bench.hpp"
+#include "bench/bench.hpp"
+#include "study/source.hpp"
+#include "bench/sta.hpp"
 #include "study/study.hpp"
+#include "study/plan.hpp"
+#include "study/runs.hpp"
 
 using namespace haloop;
 using Catch::Approx;

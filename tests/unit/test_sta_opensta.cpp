@@ -17,7 +17,7 @@
 #include "spice/pool.hpp"
 #include "sta/opensta.hpp"
 #include "sta/views.hpp"
-#include "study/setup.hpp"
+#include "study/source.hpp"
 #include "wire/ladder.hpp"
 
 using namespace haloop;

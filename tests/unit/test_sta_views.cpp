@@ -15,7 +15,7 @@
 #include "scratch.hpp"
 #include "spice/pool.hpp"
 #include "sta/views.hpp"
-#include "study/setup.hpp"
+#include "study/source.hpp"
 #include "wire/ladder.hpp"
 
 using namespace haloop;

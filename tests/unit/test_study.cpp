@@ -14,12 +14,16 @@
 #include "scratch.hpp"
 #include "kit/function.hpp"
 #include "kit/liberty.hpp"
-#include "study/bench.hpp"
-#include "study/cells.hpp"
-#include "study/reference.hpp"
-#include "study/setup.hpp"
+#include "bench/bench.hpp"
+#include "bench/cells.hpp"
+#include "bench/reference.hpp"
+#include "study/source.hpp"
 #include "study/study.hpp"
 #include "study/sweep.hpp"
+#include "study/plan.hpp"
+#include "analysis/median.hpp"
+#include "bench/bus.hpp"
+#include "study/runs.hpp"
 
 using namespace haloop;
 using Catch::Approx;
@@ -483,24 +487,24 @@ TEST_CASE("a timing group's side states must agree with its timing_sense")
     kit::TimingArc arc;
     arc.related_pin = "A";
     arc.timing_sense = "positive_unate";
-    REQUIRE_THROWS_AS(study::arc_sides("NAND2", kit::Function("!(A * B)"), arc), Error);
+    REQUIRE_THROWS_AS(kit::arc_sides("NAND2", kit::Function("!(A * B)"), arc), Error);
     arc.timing_sense = "negative_unate";
-    REQUIRE(study::arc_sides("NAND2", kit::Function("!(A * B)"), arc).size() == 1);
+    REQUIRE(kit::arc_sides("NAND2", kit::Function("!(A * B)"), arc).size() == 1);
 
     // XOR2 from A: each conditional group has one sense, and a group with no condition has both
     kit::Function xor2("(A * !B) + (!A * B)");
     arc.when = "B";
-    REQUIRE(study::arc_sides("XOR2", xor2, arc).front().inverting);
+    REQUIRE(kit::arc_sides("XOR2", xor2, arc).front().inverting);
     arc.timing_sense = "positive_unate";
-    REQUIRE_THROWS_AS(study::arc_sides("XOR2", xor2, arc), Error);
+    REQUIRE_THROWS_AS(kit::arc_sides("XOR2", xor2, arc), Error);
     arc.when = "!B";
-    REQUIRE_FALSE(study::arc_sides("XOR2", xor2, arc).front().inverting);
+    REQUIRE_FALSE(kit::arc_sides("XOR2", xor2, arc).front().inverting);
     arc.when = "";
     arc.timing_sense = "non_unate";
-    REQUIRE_THROWS_AS(study::arc_sides("XOR2", xor2, arc), Error);
+    REQUIRE_THROWS_AS(kit::arc_sides("XOR2", xor2, arc), Error);
 
-    REQUIRE(study::when_tag({{"A1", true}, {"A2", false}}) == "when_A1_nA2");
-    REQUIRE(study::when_tag({}) == "when");
+    REQUIRE(kit::when_tag({{"A1", true}, {"A2", false}}) == "when_A1_nA2");
+    REQUIRE(kit::when_tag({}) == "when");
 }
 
 TEST_CASE("pairs are tagged by flavour, and two pairs of one tag are refused")
@@ -758,17 +762,16 @@ TEST_CASE("the liberty limits take one number for every corner or a table by cor
           where("scalar_load_high.toml") + ": driver_load_to_ff = 20000.1 is out of range [10, 20000]");
 }
 
-TEST_CASE("run, plan and bench refuse a study of Haloop's own Liberty alone")
+TEST_CASE("plan and bench refuse a study of Haloop's own Liberty alone")
 {
     auto only = study::read_study(scratch("only.toml", "corners = [\"tt\"]\n[liberty]\n[[liberty.cell]]\n"
                                                        "name = \"BUFx10_ASAP7_75t_R\"\n"));
     std::ostringstream out;
     CHECK_THROWS_WITH(study::plan_study(only, {}, out), ContainsSubstring("holds only [liberty], which `haloop characterise"));
-    CHECK_THROWS_WITH(study::run_study(only, {}, out), ContainsSubstring("holds only [liberty]"));
     CHECK_THROWS_WITH(study::bench(only, {}, out), ContainsSubstring("holds only [liberty]"));
 }
 
-TEST_CASE("run, plan and bench refuse a --corner that is not one of the study's corners", "[pdk]")
+TEST_CASE("plan and bench refuse a --corner that is not one of the study's corners", "[pdk]")
 {
     auto path = std::filesystem::path(HALOOP_SOURCE_DIR) / "studies" / "default.toml";
     auto study = study::read_study(path);
@@ -782,14 +785,11 @@ TEST_CASE("run, plan and bench refuse a --corner that is not one of the study's 
                                   study::plan_study(study, options, out);
                               }));
         refusals.emplace_back(corner, refused_before_any_run("haloop-test-study-corner", [&](std::ostream& out) {
-                                  study::run_study(study, options, out);
-                              }));
-        refusals.emplace_back(corner, refused_before_any_run("haloop-test-study-corner", [&](std::ostream& out) {
                                   study::bench(study, options, out);
                               }));
     }
 
-    REQUIRE(refusals.size() == 9);
+    REQUIRE(refusals.size() == 6);
     for (const auto& [corner, caught] : refusals)
         CHECK(caught == fmt::format("{}: --corner {} is not one of the study's corners (tt)", path.string(), corner));
 }

@@ -11,10 +11,11 @@
 #include "error.hpp"
 #include "scratch.hpp"
 #include "sta/range.hpp"
-#include "study/bench.hpp"
-#include "study/setup.hpp"
-#include "study/sta_bench.hpp"
+#include "bench/bench.hpp"
+#include "study/source.hpp"
+#include "bench/sta.hpp"
 #include "study/study.hpp"
+#include "study/files.hpp"
 
 using namespace haloop;
 using Catch::Approx;

@@ -1,22 +1,18 @@
-#include "study/cells.hpp"
+#include "study/runs.hpp"
 
-#include <algorithm>
-#include <cmath>
 #include <map>
-#include <optional>
 #include <set>
 
 #include <fmt/format.h>
 
 #include "error.hpp"
-#include "bus/netlist.hpp"
 #include "kit/function.hpp"
 
 namespace haloop::study {
 
 namespace {
 
-constexpr double start = 20;  // ps
+constexpr double cell_start = 20;  // ps
 
 }  // namespace
 
@@ -28,44 +24,6 @@ std::string CellPoint::name() const
 std::string CellPoint::group() const
 {
     return fmt::format("{}_{}_{}{}_{}", cell, pin, output, when.empty() ? "" : "_" + when, rise ? "rise" : "fall");
-}
-
-std::string when_tag(const std::map<std::string, bool>& side)
-{
-    std::string tag = "when";
-    for (const auto& [pin, high] : side)
-        tag += fmt::format("_{}{}", high ? "" : "n", pin);
-    return tag;
-}
-
-std::vector<kit::Sensitisation> arc_sides(const std::string& cell, const kit::Function& function,
-                                          const kit::TimingArc& arc)
-{
-    std::optional<kit::Function> condition;
-    if (!arc.when.empty())
-        condition.emplace(arc.when);
-    auto states = kit::sensitisations(function, arc.related_pin, condition ? &*condition : nullptr);
-    bool positive = arc.timing_sense == "positive_unate";
-    bool negative = arc.timing_sense == "negative_unate";
-    for (const auto& state : states) {
-        if ((positive && state.inverting) || (negative && !state.inverting))
-            throw Error(fmt::format("{}: the group from {}{} is {}, but side values {} make it {}", cell,
-                                    arc.related_pin, arc.when.empty() ? "" : " when " + arc.when, arc.timing_sense,
-                                    when_tag(state.side), state.inverting ? "inverting" : "non-inverting"));
-        if (state.inverting != states.front().inverting)
-            throw Error(fmt::format("{}: the group from {}{} is inverting in some side states and not in others",
-                                    cell, arc.related_pin, arc.when.empty() ? "" : " when " + arc.when));
-    }
-    return states;
-}
-
-double median(std::vector<double> values)
-{
-    if (values.empty())
-        throw Error("median of no values");
-    std::sort(values.begin(), values.end());
-    size_t n = values.size();
-    return n % 2 ? values[n / 2] : (values[n / 2 - 1] + values[n / 2]) / 2;
 }
 
 CellPlan plan_cells(const Source& source, const CellSweep& sweep)
@@ -90,7 +48,7 @@ CellPlan plan_cells(const Source& source, const CellSweep& sweep)
                 if (!seen.insert({arc.related_pin, arc.when}).second)
                     throw Error(fmt::format("{} has two timing groups from {} to {}{}", name, arc.related_pin, output,
                                             arc.when.empty() ? "" : " when " + arc.when));
-                auto states = arc_sides(name, function, arc);
+                auto states = kit::arc_sides(name, function, arc);
                 bool inverting = states.front().inverting;
                 std::string when;
                 if (!arc.when.empty()) {
@@ -100,7 +58,7 @@ CellPlan plan_cells(const Source& source, const CellSweep& sweep)
                         for (const auto& [side, level] : state.side)
                             if (common.count(side) && common[side] != level)
                                 common.erase(side);
-                    when = when_tag(common);
+                    when = kit::when_tag(common);
                 }
                 for (bool rise : {true, false}) {
                     const auto& delays = rise ? arc.cell_rise : arc.cell_fall;
@@ -127,16 +85,16 @@ CellPlan plan_cells(const Source& source, const CellSweep& sweep)
 
                             double ramp = point.slew * time * header.slew_derate / slew_span;
                             // the window is sized from the kit's own figures, ten times over
-                            double stop = start + ramp + 10 * (point.table_delay + point.table_slew) * time;
+                            double stop = cell_start + ramp + 10 * (point.table_delay + point.table_slew) * time;
 
                             std::string stimulus;
                             if (input_rise)
-                                stimulus = fmt::format("Vin in 0 PWL(0 0 {} 0 {} {})", spice::number(start * 1e-12),
-                                                       spice::number((start + ramp) * 1e-12), spice::number(vdd));
+                                stimulus = fmt::format("Vin in 0 PWL(0 0 {} 0 {} {})", spice::number(cell_start * 1e-12),
+                                                       spice::number((cell_start + ramp) * 1e-12), spice::number(vdd));
                             else
                                 stimulus = fmt::format("Vin in 0 PWL(0 {} {} {} {} 0)", spice::number(vdd),
-                                                       spice::number(start * 1e-12), spice::number(vdd),
-                                                       spice::number((start + ramp) * 1e-12));
+                                                       spice::number(cell_start * 1e-12), spice::number(vdd),
+                                                       spice::number((cell_start + ramp) * 1e-12));
 
                             const char* in_edge = input_rise ? "rise" : "fall";
                             const char* out_edge = rise ? "rise" : "fall";
@@ -154,7 +112,7 @@ CellPlan plan_cells(const Source& source, const CellSweep& sweep)
                             for (const auto& state : states) {
                                 bus::CellUse use{netlist, arc.related_pin, output, state.side, inverting};
                                 std::string instance = bus::instance_line("Xcell", use, "in", "out");
-                                std::string tag = when_tag(state.side);
+                                std::string tag = kit::when_tag(state.side);
 
                                 spice::Deck deck;
                                 deck.name = point.name() + (states.size() > 1 ? "_" + tag : "");
@@ -185,70 +143,6 @@ CellPlan plan_cells(const Source& source, const CellSweep& sweep)
         }
     }
     return plan;
-}
-
-CellSummary summarise_cells(const CellPlan& plan, const std::vector<spice::Result>& results)
-{
-    if (results.size() != plan.decks.size())
-        throw Error("cell results do not match the plan");
-    CellSummary summary;
-    std::map<std::pair<std::string, std::string>, std::vector<double>> groups;
-    std::map<std::string, std::string> group_cell;
-    double worst = -1;
-    for (const auto& point : plan.points) {
-        if (point.runs.empty() || point.runs.size() != point.states.size())
-            throw Error(fmt::format("cell point {} has no runs, or runs and states that differ", point.name()));
-        CellError error;
-        error.point = point;
-        bool first = true;
-        for (size_t k = 0; k < point.runs.size(); ++k) {
-            if (point.runs[k] >= results.size())
-                throw Error(fmt::format("cell point {} names run {} of {}", point.name(), point.runs[k], results.size()));
-            const auto& result = results[point.runs[k]];
-            if (!result.ok)
-                throw Error(fmt::format("cell run {} failed: {}", result.name.empty() ? point.name() : result.name,
-                                        result.reason));
-            double delay = result.measures.at("delay") * 1e12;
-            if (first || delay > error.delay) {
-                error.delay = delay;
-                error.slew = result.measures.at("slew") * 1e12;
-                error.state = point.runs.size() > 1 ? point.states[k] : "";
-                first = false;
-            }
-        }
-        // a slow input on a small load can give a negative table delay (AOI21xp5 A2 at 320 ps and
-        // 0.36 fF), so the error is taken against the delay's magnitude and keeps its sense
-        if (!(std::abs(point.table_delay) > 0) || !(point.table_slew > 0))
-            throw Error(fmt::format("the kit's table at {} has a zero delay or a slew that is not positive",
-                                    point.name()));
-        error.delay_error = (error.delay - point.table_delay) / std::abs(point.table_delay) * 100;
-        error.slew_error = (error.slew - point.table_slew) / point.table_slew * 100;
-        group_cell[point.group()] = point.cell;
-        groups[{point.group(), "delay"}].push_back(std::abs(error.delay_error));
-        groups[{point.group(), "slew"}].push_back(std::abs(error.slew_error));
-        for (auto [quantity, value] : {std::pair{"delay", error.delay_error}, std::pair{"slew", error.slew_error}}) {
-            if (std::abs(value) > worst) {
-                worst = std::abs(value);
-                summary.worst_point = error;
-                summary.worst_quantity = quantity;
-            }
-        }
-        summary.errors.push_back(error);
-    }
-    if (summary.errors.empty())
-        throw Error("no cell point was run");
-    summary.worst_median.median = -1;
-    for (const auto& [key, values] : groups) {
-        GroupMedian group{key.first, key.second, median(values), static_cast<int>(values.size())};
-        if (group.median > summary.worst_median.median)
-            summary.worst_median = group;
-        const auto& cell = group_cell.at(key.first);
-        auto found = summary.cell_worst.find(cell);
-        if (found == summary.cell_worst.end() || group.median > found->second.median)
-            summary.cell_worst[cell] = group;
-        summary.medians.push_back(group);
-    }
-    return summary;
 }
 
 }  // namespace haloop::study

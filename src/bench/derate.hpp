@@ -9,17 +9,12 @@
 #include "bus/netlist.hpp"
 #include "bus/window.hpp"
 #include "spice/pool.hpp"
-#include "study/setup.hpp"
-#include "study/sta_bench.hpp"
+#include "study/source.hpp"
+#include "bench/sta.hpp"
 #include "study/study.hpp"
 #include "study/sweep.hpp"
 
 namespace haloop::study {
-
-// pattern a, RC and RLC, at the training and check lengths of each edge, then the 2N and 1 ps refinements of
-// both models at the training lengths, which give u
-std::vector<bus::BusPoint> derate_points(const DerateSample& sample);
-PairPlan plan_derate(const Source& source, const DerateSample& sample);
 
 // the comment above a class's derate line, which calls a derate below 1 a speed-up
 std::string class_comment(const std::string& name, bus::Wave edge, const std::string& span, double u, double derate);

@@ -1,4 +1,4 @@
-#include "study/checks.hpp"
+#include "bench/checks.hpp"
 
 #include <algorithm>
 #include <cmath>

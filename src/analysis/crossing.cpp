@@ -1,4 +1,4 @@
-#include "study/noise.hpp"
+#include "analysis/crossing.hpp"
 
 #include <cmath>
 #include <sstream>
@@ -9,11 +9,6 @@
 #include "text.hpp"
 
 namespace haloop::study {
-
-double Bracket::interpolated(double level) const
-{
-    return short_length + (level - short_ratio) * (long_length - short_length) / (long_ratio - short_ratio);
-}
 
 std::vector<Bracket> crossings(const std::vector<RatioPoint>& curve, double level)
 {
@@ -32,37 +27,6 @@ std::vector<Bracket> crossings(const std::vector<RatioPoint>& curve, double leve
         if (before != after)
             out.push_back({curve[k - 1].length, curve[k - 1].ratio, curve[k].length, curve[k].ratio, after, 0});
     }
-    return out;
-}
-
-std::optional<double> next_length(const Bracket& bracket, double width, int steps)
-{
-    if (bracket.width() <= width || bracket.steps >= steps)
-        return std::nullopt;
-    double middle = std::round((bracket.short_length + bracket.long_length) / 2);
-    if (!(middle > bracket.short_length && middle < bracket.long_length))
-        return std::nullopt;
-    return middle;
-}
-
-Bracket narrowed(const Bracket& bracket, double length, double ratio, double level)
-{
-    if (!(length > bracket.short_length && length < bracket.long_length))
-        throw Error(fmt::format("{} um lies outside the bracket {} to {} um", length, bracket.short_length,
-                                bracket.long_length));
-    if (!std::isfinite(ratio))
-        throw Error(fmt::format("the noise ratio at {} um is {}", length, ratio));
-    auto out = bracket;
-    bool above = ratio > level;
-    // the end whose side of the level the new run shares is the one it replaces
-    if (above == (bracket.long_ratio > level)) {
-        out.long_length = length;
-        out.long_ratio = ratio;
-    } else {
-        out.short_length = length;
-        out.short_ratio = ratio;
-    }
-    ++out.steps;
     return out;
 }
 
@@ -129,28 +93,6 @@ std::string Threshold::words() const
     for (size_t k = shape == Shape::several ? 1 : 0; k < crossings.size(); ++k)
         text += fmt::format("; {} at {}", crossings[k].upward ? "up" : "down", crossing_words(crossings[k], level));
     return text;
-}
-
-double read_uncertainty(const std::string& report_text, const std::string& where)
-{
-    std::istringstream lines(report_text);
-    std::string line;
-    std::optional<double> found;
-    while (std::getline(lines, line)) {
-        if (!text::starts_with(line, "u = "))
-            continue;
-        if (found)
-            throw Error(fmt::format("{}: u is given twice", where));
-        std::istringstream value(line.substr(4));
-        double u = 0;
-        std::string rest;
-        if (!(value >> u) || !(value >> rest) || rest != "is" || !std::isfinite(u) || !(u > 0 && u < 1))
-            throw Error(fmt::format("{}: can't read u from \"{}\"", where, line));
-        found = u;
-    }
-    if (!found)
-        throw Error(fmt::format("{}: no line gives u, the noise ratio's convergence uncertainty", where));
-    return *found;
 }
 
 std::string InductanceWindow::words() const

@@ -1,4 +1,4 @@
-#include "study/setup.hpp"
+#include "study/source.hpp"
 
 #include <cstdlib>
 #include <fstream>
@@ -9,6 +9,7 @@
 #include <fmt/format.h>
 
 #include "error.hpp"
+#include "study/files.hpp"
 #include "kit/function.hpp"
 #include "spice/deck.hpp"
 
@@ -34,16 +35,6 @@ const kit::Cell& liberty_cell(const Source& source, const std::string& name)
 }
 
 }  // namespace
-
-std::string read_file(const std::filesystem::path& path)
-{
-    std::ifstream in(path, std::ios::binary);
-    if (!in)
-        throw Error(fmt::format("can't read {}", path.string()));
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 bool under_signoff()
 {

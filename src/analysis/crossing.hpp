@@ -4,6 +4,8 @@
 #include <string>
 #include <vector>
 
+#include "study/bisection.hpp"
+
 namespace haloop::study {
 
 // the noise ratio (RLC over RC glitch of pattern b) at one length
@@ -12,33 +14,9 @@ struct RatioPoint {
     double ratio = 0;
 };
 
-// two lengths with the level between their ratios; upward when the longer one is above the level. A ratio above
-// the level is one that exceeds it, so a ratio equal to the level counts as below
-struct Bracket {
-    double short_length = 0, short_ratio = 0;
-    double long_length = 0, long_ratio = 0;
-    bool upward = true;
-    int steps = 0;  // bisection steps taken
-
-    double width() const { return long_length - short_length; }
-    // the level's length by linear interpolation between the two ends
-    double interpolated(double level) const;
-};
-
 // every crossing of the level between neighbouring points of a curve; the lengths must rise strictly and every
 // ratio must be finite
 std::vector<Bracket> crossings(const std::vector<RatioPoint>& curve, double level);
-
-// the next length to run inside a bracket, rounded to 1 um; none when the bracket is no wider than width, or
-// when steps have been taken, or when no whole length lies strictly inside it
-inline constexpr double bisection_width = 25;  // um
-inline constexpr int bisection_steps = 7;
-std::optional<double> next_length(const Bracket& bracket, double width = bisection_width,
-                                  int steps = bisection_steps);
-
-// the bracket with the run at length, which must lie strictly inside it, taking the place of the end on its side
-// of the level
-Bracket narrowed(const Bracket& bracket, double length, double ratio, double level);
 
 enum class Shape { once, above_at_first, never_above, several };
 
@@ -57,9 +35,6 @@ struct Threshold {
 };
 
 Threshold threshold(const std::vector<RatioPoint>& curve, double level, const std::vector<Bracket>& refined);
-
-// u, the noise ratio's convergence uncertainty, from the convergence report's line "u = 0.00126 is ..."
-double read_uncertainty(const std::string& report_text, const std::string& where);
 
 // the window of Ismail, Friedman and Neves, tr / (2 sqrt(LC)) < l < (2 / R) sqrt(L / C), um
 struct InductanceWindow {

@@ -57,7 +57,4 @@ ConvergenceResult converge(const Study& study, const CornerFigures& corners);
 std::string convergence_report(const Study& study, const ConvergenceResult& result, const std::string& commit,
                                const std::string& ngspice);
 
-// git describe of the working tree, with -dirty when it holds changes; throws when git cannot say
-std::string source_commit();
-
 }  // namespace haloop::study

@@ -6,8 +6,8 @@
 #include <vector>
 
 #include "spice/pool.hpp"
-#include "study/noise.hpp"
-#include "study/setup.hpp"
+#include "analysis/crossing.hpp"
+#include "study/source.hpp"
 #include "study/study.hpp"
 #include "study/sweep.hpp"
 
@@ -54,20 +54,6 @@ std::string level_tag(size_t index, double level);
 
 // the noise ratios of pattern b at the sweep's lengths, read from the bus figures of one corner
 std::vector<NoiseCurve> noise_curves(const BusSweep& sweep, const Figures& bus_figures);
-
-// the pattern b points, RC then RLC, of one pair, layer and edge at a length, as the sweep makes them
-std::vector<bus::BusPoint> ratio_points(const BusSweep& sweep, const std::string& pair, const std::string& layer,
-                                        bus::Wave edge, double length);
-
-// the plan's charge for the bisection runs, which only the sweep's ratios decide: every level of every curve is taken
-// to cross once, in each interval of the sweep alike, so each interval adds its steps of RC and RLC runs at its
-// middle length by its share; one time for each curve and level, and the runs that they average
-struct AssumedBisection {
-    std::vector<double> seconds;
-    double runs = 0;
-};
-AssumedBisection assumed_bisection(const Source& source, const BusSweep& sweep, const NoiseSweep& noise,
-                                   const std::function<double(const spice::Deck&)>& charge);
 
 LayerWindow layer_window(const std::string& layer, double ramp_2080, const spice::PoolSettings& settings);
 

@@ -1,4 +1,4 @@
-#include "study/convergence.hpp"
+#include "bench/convergence.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -294,22 +294,6 @@ std::string convergence_report(const Study& study, const ConvergenceResult& resu
         out += "\n";
     }
     return out;
-}
-
-std::string source_commit()
-{
-    std::FILE* pipe = popen("git describe --always --dirty --abbrev=12 2>/dev/null", "r");
-    if (!pipe)
-        throw Error("cannot run git to name the commit of the report");
-    std::string text;
-    char buffer[256];
-    while (std::fgets(buffer, sizeof buffer, pipe))
-        text += buffer;
-    int status = pclose(pipe);
-    text = text::trim(text);
-    if (status != 0 || text.empty())
-        throw Error("git cannot name the commit of the report, so it is not written");
-    return text;
 }
 
 }  // namespace haloop::study

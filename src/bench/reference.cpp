@@ -1,4 +1,4 @@
-#include "study/reference.hpp"
+#include "bench/reference.hpp"
 
 #include <cmath>
 #include <fstream>

@@ -13,9 +13,6 @@
 
 namespace haloop::study {
 
-// a whole file, or an error naming it
-std::string read_file(const std::filesystem::path& path);
-
 // where the models, supply and cell netlists of a run come from: the kit, or
 // signoff's header and netlist
 struct Source {
@@ -71,6 +68,7 @@ double supply_drive_ratio(const kit::Corner& corner);
 // sets stop times only
 double driver_resistance(const Source& source, const std::string& cell);
 
+// the BSIM-CMG model library that ngspice loads, in the kit
 std::filesystem::path osdi_library();
 
 }  // namespace haloop::study

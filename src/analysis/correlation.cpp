@@ -1,4 +1,4 @@
-#include "study/correlation.hpp"
+#include "analysis/correlation.hpp"
 
 #include <cmath>
 

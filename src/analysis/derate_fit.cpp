@@ -1,4 +1,4 @@
-#include "study/derate.hpp"
+#include "analysis/derate_fit.hpp"
 
 #include <algorithm>
 #include <cmath>

@@ -1,4 +1,4 @@
-#include "study/derate_bench.hpp"
+#include "bench/derate.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -11,19 +11,18 @@
 #include <fmt/format.h>
 
 #include "error.hpp"
+#include "study/runs.hpp"
+#include "study/files.hpp"
 #include "sta/range.hpp"
 #include "sta/views.hpp"
-#include "study/correlation.hpp"
-#include "study/derate.hpp"
+#include "analysis/correlation.hpp"
+#include "analysis/derate_fit.hpp"
 
 namespace haloop::study {
 
 namespace fs = std::filesystem;
 
 namespace {
-
-const Refinement finer_sections{2, bus::default_step, {}, {}, {}};
-const Refinement shorter_step{1, 1, {}, {}, {}};
 
 // ngspice stage, path and far-end slew, ps
 struct Measured {
@@ -40,20 +39,6 @@ struct WireClass {
     bool resolved = false;
 };
 
-bus::BusPoint derate_point(const DerateSample& sample, double length, bool inductance, bus::Wave edge)
-{
-    bus::BusPoint point;
-    point.pair = pair_tag(sample.pair);
-    point.layer = sample.layer;
-    point.length = length;
-    point.pattern = bus::Pattern::a;
-    point.inductance = inductance;
-    point.edge = edge;
-    point.ramp = sample.ramp_2080 / 0.6;
-    point.load = sample.load;
-    return point;
-}
-
 // +0.0218 and -0.0324 ps
 std::string signed_list(const std::vector<double>& pushouts)
 {
@@ -69,22 +54,6 @@ std::string edge_word(bus::Wave edge)
 }
 
 }  // namespace
-
-std::vector<bus::BusPoint> derate_points(const DerateSample& sample)
-{
-    std::vector<bus::BusPoint> points;
-    for (auto edge : sample.edges)
-        for (const auto* lengths : {&sample.train_lengths, &sample.check_lengths})
-            for (double length : *lengths)
-                for (bool inductance : {false, true})
-                    points.push_back(derate_point(sample, length, inductance, edge));
-    for (auto edge : sample.edges)
-        for (double length : sample.train_lengths)
-            for (const auto* refinement : {&finer_sections, &shorter_step})
-                for (bool inductance : {false, true})
-                    points.push_back(refined(derate_point(sample, length, inductance, edge), *refinement));
-    return points;
-}
 
 std::string class_comment(const std::string& name, bus::Wave edge, const std::string& span, double u, double derate)
 {
@@ -114,11 +83,6 @@ std::vector<std::string> class_nets(const bus::Window& window, const std::string
     if (nets.empty())
         throw Error(fmt::format("the window has no signal on {}", layer));
     return nets;
-}
-
-PairPlan plan_derate(const Source& source, const DerateSample& sample)
-{
-    return plan_pair(source, sample.pair, derate_points(sample));
 }
 
 namespace {
@@ -204,7 +168,7 @@ DerateOutcome derate_pass(const DerateSample& sample, const Source& source, cons
         for (double length : sample.train_lengths) {
             wires.push_back(wire_class.base.at(length).wire);
             pushouts.push_back(pushout_at(length, edge));
-            for (const auto* refinement : {&finer_sections, &shorter_step})
+            for (const auto* refinement : {&derate_finer_sections, &derate_shorter_step})
                 moves.push_back({pushouts.back(), pushout_at(length, edge, refinement)});
             figure(point_name(length, edge) + "_pushout_ps", pushouts.back());
             figure(point_name(length, edge) + "_wire_ps", wires.back());

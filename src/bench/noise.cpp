@@ -1,4 +1,4 @@
-#include "study/noise_bench.hpp"
+#include "bench/noise.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -11,21 +11,15 @@
 
 #include "bus/window.hpp"
 #include "error.hpp"
-#include "study/checks.hpp"
+#include "study/runs.hpp"
+#include "bench/bus.hpp"
+#include "bench/checks.hpp"
 #include "wire/ladder.hpp"
 #include "wire/loop.hpp"
 
 namespace haloop::study {
 
 namespace {
-
-const Pair& pair_of(const BusSweep& sweep, const std::string& tag)
-{
-    for (const auto& pair : sweep.pairs)
-        if (pair_tag(pair) == tag)
-            return pair;
-    throw Error(fmt::format("no pair of the sweep has the tag {}", tag));
-}
 
 std::string ratio_name(const BusSweep& sweep, const std::string& pair, const std::string& layer, bus::Wave edge,
                        double length)
@@ -98,22 +92,6 @@ std::string level_tag(size_t index, double level)
     return text;
 }
 
-std::vector<bus::BusPoint> ratio_points(const BusSweep& sweep, const std::string& pair, const std::string& layer,
-                                        bus::Wave edge, double length)
-{
-    auto one = sweep;
-    one.layers.assign(1, layer);
-    one.lengths.assign(1, length);
-    one.patterns.assign(1, bus::Pattern::b);
-    one.models = {false, true};
-    one.edges.assign(1, edge);
-    auto points = sweep_points(one, pair_of(sweep, pair));
-    if (points.size() != 2)
-        throw Error(fmt::format("{} {} {} at {} um is left out of the sweep, so it has no noise ratio", pair, layer,
-                                bus::wave_name(edge), length));
-    return points;
-}
-
 std::vector<NoiseCurve> noise_curves(const BusSweep& sweep, const Figures& bus_figures)
 {
     auto lengths = sweep.lengths;
@@ -133,44 +111,6 @@ std::vector<NoiseCurve> noise_curves(const BusSweep& sweep, const Figures& bus_f
                 curves.push_back(curve);
             }
     return curves;
-}
-
-AssumedBisection assumed_bisection(const Source& source, const BusSweep& sweep, const NoiseSweep& noise,
-                                   const std::function<double(const spice::Deck&)>& charge)
-{
-    auto lengths = sweep.lengths;
-    if (lengths.size() < 2)
-        throw Error(fmt::format("a noise sweep needs two lengths or more to bisect between, and has {}",
-                                lengths.size()));
-    std::sort(lengths.begin(), lengths.end());
-    AssumedBisection out;
-    size_t levels = 2 + noise.levels.size();
-    size_t intervals = lengths.size() - 1;
-    for (const auto& pair : sweep.pairs)
-        for (const auto& layer : sweep.layers)
-            for (auto edge : sweep.edges) {
-                double seconds = 0, runs = 0;
-                for (size_t k = 0; k < intervals; ++k) {
-                    Bracket bracket{lengths[k], 0, lengths[k + 1], 1, true, 0};
-                    int steps = 0;
-                    while (auto length = next_length(bracket)) {
-                        bracket = narrowed(bracket, *length, 0, 0.5);
-                        ++steps;
-                    }
-                    if (steps == 0)
-                        continue;
-                    double middle = std::round((lengths[k] + lengths[k + 1]) / 2);
-                    auto plan = plan_pair(source, pair, ratio_points(sweep, pair_tag(pair), layer, edge, middle));
-                    for (const auto& deck : plan.decks)
-                        seconds += steps * charge(deck) / intervals;
-                    runs += steps * plan.decks.size() / double(intervals);
-                }
-                for (size_t level = 0; level < levels; ++level) {
-                    out.seconds.push_back(seconds);
-                    out.runs += runs;
-                }
-            }
-    return out;
 }
 
 LayerWindow layer_window(const std::string& layer, double ramp_2080, const spice::PoolSettings& settings)

@@ -1,40 +1,26 @@
 #pragma once
 
 #include <filesystem>
-#include <functional>
-#include <iosfwd>
 #include <map>
 #include <string>
 #include <vector>
 
+#include "analysis/correlation.hpp"
 #include "bus/netlist.hpp"
+#include "bus/window.hpp"
+#include "kit/liberty.hpp"
 #include "spice/pool.hpp"
 #include "sta/opensta.hpp"
 #include "sta/range.hpp"
 #include "sta/views.hpp"
-#include "study/correlation.hpp"
-#include "study/setup.hpp"
+#include "study/source.hpp"
 #include "study/study.hpp"
-#include "study/sweep.hpp"
 
 namespace haloop::study {
-
-// a view or its header, written whole or refused
-void write_file(const std::filesystem::path& path, const std::string& text);
-
-// 400, 475 and 550 um
-std::string lengths_text(const std::vector<double>& lengths);
 
 // the header of a decoupled SPEF
 std::vector<std::string> decoupled_comments(const std::string& victim, bus::Wave edge, double factor,
                                             const std::vector<double>& lengths, const std::string& run_name);
-
-// the ngspice RC runs of a sample: pattern c at the plain lengths, pattern a at the training and check
-// lengths, each edge
-std::vector<bus::BusPoint> sta_points(const StaSample& sample);
-
-// the decks of those runs, with the driver's resistance set for their stop times
-PairPlan plan_sta(const Source& source, const StaSample& sample);
 
 // the least last input slew index over the tables of the arcs from input to output, 0 where there is none
 double last_slew_index(const kit::Cell& cell, const std::string& input, const std::string& output);
@@ -44,9 +30,6 @@ sta::TableLimits table_limits(const Source& source, LibertyFrom from, const Pair
 
 // the set_input_transition of the study's ramp, in the library's terms
 double input_slew(const kit::Header& header, double ramp);
-
-// the figures that the bench prints besides the worst errors and the warning count, in order
-std::vector<std::string> sta_figure_names(const std::vector<StaSample>& samples);
 
 // the views of one pair's bus on one layer and the OpenSTA runs that read them, in a run folder held for
 // the object's life; make it after the ngspice runs, which take run folders of their own
@@ -96,36 +79,5 @@ private:
     std::map<double, sta::Parasitics> plain_;
     size_t warnings_ = 0;
 };
-
-struct StaOutcome {
-    bool ok = false;  // false when a run failed, a fit could not be made or a pattern has no compared path
-    std::vector<Comparison> stages, paths;  // judged paths only
-    size_t warnings = 0;
-    size_t beyond = 0;     // paths beyond the table, not judged
-    double headroom = 100; // least over the paths inside the table, per cent
-    Figures figures;       // the fitted factors, then the delays and slews of every timed path
-};
-
-// one ngspice run beside its OpenSTA path
-struct TimedPath {
-    bus::BusPoint point;
-    double spice_stage = 0, spice_path = 0, spice_slew = 0;  // ps
-    bool timed = false;  // by OpenSTA
-    sta::StaPath path;
-    sta::RangeCheck range;
-    enum Role { plain, train, check } role = plain;
-};
-
-// compares every timed path inside the tables into outcome and counts the others beyond them; false when a
-// training path lies beyond the tables or pattern a or c has no judged path
-bool judge_paths(const std::vector<TimedPath>& timed, const std::function<bool(const std::string&)>& about_victim,
-                 StaOutcome& outcome, std::ostream& out);
-
-// runs one sample at the source's corner and writes its views to views_root/TAG; comment lines go to out
-StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::PoolSettings& settings,
-                   const std::filesystem::path& views_root, const std::string& run_name, std::ostream& out);
-
-// the worst errors, counts and headroom over every sample, then each sample's figures
-Figures sta_figures(const std::vector<StaOutcome>& outcomes, std::ostream& out);
 
 }  // namespace haloop::study

@@ -1,0 +1,10 @@
+#pragma once
+
+#include <vector>
+
+namespace haloop::study {
+
+// the middle value, or the mean of the two middle ones; no values throws
+double median(std::vector<double> values);
+
+}  // namespace haloop::study

@@ -1,0 +1,40 @@
+#pragma once
+
+#include <iosfwd>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "bench/cells.hpp"
+#include "bench/derate.hpp"
+#include "bench/noise.hpp"
+#include "bench/sta.hpp"
+#include "study/figures.hpp"
+#include "study/plan.hpp"
+#include "study/source.hpp"
+#include "study/study.hpp"
+
+namespace haloop::study {
+
+// what the sections of one corner gave, for the report
+struct CornerRun {
+    std::string corner;
+    double vdd = 0;
+    std::vector<bus::BusPoint> bus_points;
+    Figures bus_figures;
+    std::optional<CellSummary> cells;
+    std::vector<StaOutcome> sta;
+    std::vector<DerateOutcome> derate;
+    std::optional<NoiseOutcome> noise;
+};
+
+// runs one corner; figures are printed and appended to collected, and what the report draws goes to record; false
+// when any run failed
+bool run_corner(const Study& study, const Source& source, const BenchOptions& options, std::ostream& out,
+                Figures& collected, CornerRun& record);
+
+// runs what the study holds at one corner and prints each figure as "name = value";
+// returns the exit status, non-zero when any run failed
+int bench(const Study& study, const BenchOptions& options, std::ostream& out);
+
+}  // namespace haloop::study

@@ -1,0 +1,209 @@
+#include "bench/sta.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <ostream>
+
+#include <fmt/format.h>
+
+#include "error.hpp"
+#include "study/runs.hpp"
+#include "study/files.hpp"
+#include "sta/opensta.hpp"
+#include "sta/views.hpp"
+#include "analysis/correlation.hpp"
+#include "wire/ladder.hpp"
+
+namespace haloop::study {
+
+namespace fs = std::filesystem;
+
+bool judge_paths(const std::vector<TimedPath>& timed, const std::function<bool(const std::string&)>& about_victim,
+                 StaOutcome& outcome, std::ostream& out)
+{
+    bool ok = true;
+    std::map<bus::Pattern, int> judged;
+    for (const auto& entry : timed) {
+        if (!entry.timed)
+            continue;
+        auto name = entry.point.name();
+        if (!entry.range.inside) {
+            // OpenSTA reports every net of the window, so only the victim's pins are named
+            size_t others = 0;
+            for (const auto& reason : entry.range.reasons) {
+                if (about_victim(reason))
+                    out << fmt::format("# beyond the table: {}: {}\n", name, reason);
+                else
+                    ++others;
+            }
+            if (others > 0)
+                out << fmt::format("# beyond the table: {}: {} more OpenSTA violations on other nets\n", name, others);
+            if (entry.role == TimedPath::train) {
+                std::cerr << fmt::format("{} trained the factor beyond the table\n", name);
+                ok = false;
+            } else {
+                ++outcome.beyond;
+            }
+            continue;
+        }
+        outcome.headroom = std::min(outcome.headroom, entry.range.headroom);
+        Comparison stage{name, entry.path.stage, entry.spice_stage}, path{name, entry.path.path, entry.spice_path};
+        out << fmt::format("# {}{}: stage {:.2f} ps against {:.2f} ps ({:+.2f} %), path {:.2f} ps against {:.2f} ps "
+                           "({:+.2f} %)\n", name, entry.role == TimedPath::train ? " (training)" : "", stage.sta,
+                           stage.spice, stage.error(), path.sta, path.spice, path.error());
+        if (entry.role == TimedPath::train)
+            continue;
+        outcome.stages.push_back(stage);
+        outcome.paths.push_back(path);
+        ++judged[entry.point.pattern];
+    }
+    for (auto pattern : {bus::Pattern::c, bus::Pattern::a})
+        if (judged[pattern] == 0) {
+            std::cerr << fmt::format("pattern {} has no path inside the table that OpenSTA and ngspice both timed\n",
+                                     bus::pattern_name(pattern));
+            ok = false;
+        }
+    return ok;
+}
+
+StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::PoolSettings& settings,
+                   const fs::path& views_root, const std::string& run_name, std::ostream& out)
+{
+    for (auto edge : sample.edges)
+        if (std::find(sample.plain_edges.begin(), sample.plain_edges.end(), edge) == sample.plain_edges.end())
+            out << fmt::format("# left out: pair {} pattern c {} edge, every length: {}\n", pair_tag(sample.pair),
+                               bus::wave_name(edge), sample.plain_reason);
+
+    // ngspice RC runs
+    auto plan = plan_sta(source, sample);
+    const auto& points = plan.points;
+    auto results = spice::run_all(plan.decks, settings);
+    StaOutcome outcome;
+    bool ok = true;
+    for (const auto& result : results)
+        if (!result.ok) {
+            std::cerr << fmt::format("run failed: {}: {}\n", result.name, result.reason);
+            ok = false;
+        }
+    if (!ok)
+        return {};
+
+    std::vector<TimedPath> timed;
+    for (size_t k = 0; k < points.size(); ++k) {
+        TimedPath entry;
+        entry.point = points[k];
+        entry.spice_stage = results[k].measures.at("delay") * 1e12;
+        entry.spice_path = results[k].measures.at("path") * 1e12;
+        entry.spice_slew = results[k].measures.at("slew1090") * 1e12;
+        bool trained = std::find(sample.train_lengths.begin(), sample.train_lengths.end(), entry.point.length) !=
+                       sample.train_lengths.end();
+        entry.role = entry.point.pattern == bus::Pattern::c ? TimedPath::plain
+                     : trained                                 ? TimedPath::train
+                                                               : TimedPath::check;
+        timed.push_back(entry);
+    }
+    auto find = [&](bus::Pattern pattern, double length, bus::Wave edge) -> TimedPath& {
+        for (auto& entry : timed)
+            if (entry.point.pattern == pattern && entry.point.length == length && entry.point.edge == edge)
+                return entry;
+        throw Error(fmt::format("no ngspice run of pattern {} at {} um", bus::pattern_name(pattern), length));
+    };
+
+    // views
+    PairViews views(sample.pair, sample.layer, sample.ramp_2080, sample.load, source, sample.liberty, settings,
+                    views_root / pair_tag(sample.pair));
+    auto place = [&](TimedPath& entry, const sta::StaReport& report, double load) {
+        entry.timed = true;
+        entry.path = report.path(entry.point.edge);
+        entry.range = sta::check_range({load, entry.spice_slew, entry.path.far_slew, report.violations},
+                                       views.limits());
+    };
+
+    // pattern c on the plain SPEF, nothing fitted
+    for (double length : sample.plain_lengths) {
+        const auto& view = views.plain(length);
+        auto report = views.time(fmt::format("{}_{}_plain", views.prefix(), spice::number(length)), view,
+                                 {"plain SPEF: every signal-to-signal coupling as a coupling capacitance",
+                                  "written by haloop from " + run_name}, true);
+        for (auto edge : sample.plain_edges)
+            place(find(bus::Pattern::c, length, edge), report, views.load(view));
+    }
+
+    // pattern a on the decoupled SPEF of each edge, with its factor fitted at the training lengths
+    for (auto edge : sample.edges) {
+        auto edge_name = bus::wave_name(edge);
+        std::vector<double> measured;
+        for (double length : sample.train_lengths)
+            measured.push_back(find(bus::Pattern::a, length, edge).spice_stage);
+        FactorFit fit;
+        try {
+            fit = views.fit_opposite(edge, sample.train_lengths, measured);
+        } catch (const Error& error) {
+            std::cerr << fmt::format("opposite-edge factor of the {} edge not fitted: {}\n", edge_name, error.what());
+            ok = false;
+            continue;
+        }
+        out << fmt::format("# opposite-edge factor {} = {:.4f}, fitted at {} in {} calls of OpenSTA per length, rms "
+                           "{:.3f} ps\n", edge_name, fit.factor, lengths_text(sample.train_lengths), fit.evaluations,
+                           fit.rms);
+        outcome.figures.push_back({fmt::format("{}_opposite_factor_{}", pair_tag(sample.pair), edge_name), fit.factor});
+
+        auto comments = decoupled_comments(views.victim(), edge, fit.factor, sample.train_lengths, run_name);
+        for (const auto* lengths : {&sample.train_lengths, &sample.check_lengths})
+            for (double length : *lengths) {
+                auto delivered = views.decoupled(length, edge, fit.factor);
+                auto report = views.time(fmt::format("{}_{}_a_{}", views.prefix(), spice::number(length), edge_name),
+                                         delivered, comments, true);
+                place(find(bus::Pattern::a, length, edge), report, views.load(delivered));
+            }
+    }
+
+    // comparison
+    if (!judge_paths(timed, [&](const std::string& reason) { return views.about_victim(reason); }, outcome, out))
+        ok = false;
+
+    outcome.ok = ok;
+    outcome.warnings = views.warnings();
+    for (const auto& entry : timed) {
+        if (!entry.timed)
+            continue;
+        std::vector<double> values = {entry.path.stage, entry.spice_stage, entry.path.path, entry.spice_path,
+                                      entry.path.wire, entry.path.far_slew, entry.spice_slew};
+        for (size_t k = 0; k < sta_path_parts.size(); ++k)
+            outcome.figures.push_back({entry.point.name() + "_" + sta_path_parts[k], values[k]});
+    }
+    return outcome;
+}
+
+Figures sta_figures(const std::vector<StaOutcome>& outcomes, std::ostream& out)
+{
+    std::vector<Comparison> stages, paths;
+    double warnings = 0, beyond = 0, headroom = 100;
+    for (const auto& outcome : outcomes) {
+        stages.insert(stages.end(), outcome.stages.begin(), outcome.stages.end());
+        paths.insert(paths.end(), outcome.paths.begin(), outcome.paths.end());
+        warnings += outcome.warnings;
+        beyond += outcome.beyond;
+        headroom = std::min(headroom, outcome.headroom);
+    }
+    Figures figures;
+    if (!stages.empty()) {
+        const auto& path = worst(paths);
+        const auto& stage = worst(stages);
+        out << fmt::format("# worst path {} and worst stage {}\n", path.name, stage.name);
+        figures.push_back({"worst_path_error_pct", std::abs(path.error())});
+        figures.push_back({"worst_stage_error_pct", std::abs(stage.error())});
+    }
+    figures.push_back({"opensta_warnings", warnings});
+    figures.push_back({"paths_compared", static_cast<double>(stages.size())});
+    figures.push_back({"paths_beyond_table", beyond});
+    figures.push_back({"least_table_headroom_pct", headroom});
+    for (const auto& outcome : outcomes)
+        figures.insert(figures.end(), outcome.figures.begin(), outcome.figures.end());
+    return figures;
+}
+
+}  // namespace haloop::study
