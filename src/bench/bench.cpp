@@ -3,29 +3,24 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdlib>
-#include <fstream>
 #include <iostream>
-#include <map>
 #include <ostream>
 
 #include <fmt/format.h>
 
-#include "error.hpp"
-#include "study/runs.hpp"
-#include "study/plan.hpp"
-#include "study/files.hpp"
 #include "bench/bus.hpp"
 #include "bench/cells.hpp"
 #include "bench/checks.hpp"
-#include "bench/convergence.hpp"
-#include "study/cost.hpp"
 #include "bench/derate.hpp"
 #include "bench/noise.hpp"
 #include "bench/reference.hpp"
-#include "study/source.hpp"
 #include "bench/sta.hpp"
+#include "error.hpp"
+#include "study/files.hpp"
+#include "study/plan.hpp"
+#include "study/runs.hpp"
+#include "study/source.hpp"
 #include "study/sweep.hpp"
-#include "wire/ladder.hpp"
 
 namespace haloop::study {
 
@@ -58,184 +53,252 @@ Study only_section(const Study& study, const std::string& section)
     return alone;
 }
 
+// one corner's runs, a section at a time
+class CornerBench {
+public:
+    CornerBench(const Study& study, const Source& source, const BenchOptions& options, std::ostream& out,
+                Figures& collected, CornerRun& record)
+        : study_(study), source_(source), options_(options), out_(out), collected_(collected), record_(record)
+    {
+    }
+
+    bool run();
+
+private:
+    void select_blocks();
+    void notes();
+    void cells();
+    void checks();
+    void bus();
+    void noise(const Figures& bus_figures);
+    void reference(const Figures& bus_figures);
+    void blocks_missing();
+    void tell(const std::string& kind, const Pair& pair, LibertyFrom from);
+    void sta();
+    void derate();
+    void keep(const Figures& figures);
+
+    const Study& study_;
+    const Source& source_;
+    const BenchOptions& options_;
+    std::ostream& out_;
+    Figures& collected_;
+    CornerRun& record_;
+    spice::PoolSettings settings_;
+    std::vector<StaSample> sta_blocks_;
+    std::vector<DerateSample> derate_blocks_;
+    std::filesystem::path views_;
+    std::string run_name_;
+    bool ok_ = true;
+};
+
+bool CornerBench::run()
+{
+    select_blocks();
+    settings_ = spice::pool_settings(options_.jobs, osdi_library());
+    record_.corner = source_.corner.name;
+    record_.vdd = source_.supply.vdd;
+    notes();
+    if (study_.cells)
+        cells();
+    if (study_.checks)
+        checks();
+    if (study_.bus)
+        bus();
+
+    views_ = std::filesystem::path("build") / study_.name / source_.corner.name;
+    if (!sta_blocks_.empty() || !derate_blocks_.empty())
+        run_name_ = fmt::format("{} at corner {}, {}", study_.file.generic_string(), source_.corner.name,
+                                commit_name());
+    blocks_missing();
+    if (!sta_blocks_.empty())
+        sta();
+    if (!derate_blocks_.empty())
+        derate();
+    return ok_;
+}
+
+// a missing or foreign Liberty of a block is refused here, before any run or printed line
+void CornerBench::select_blocks()
+{
+    for (const auto& sample : study_.sta)
+        if (sample.runs_at(source_.corner.name)) {
+            table_limits(source_, sample.liberty, sample.pair);
+            sta_blocks_.push_back(sample);
+        }
+    for (const auto& sample : study_.derate)
+        if (sample.runs_at(source_.corner.name)) {
+            table_limits(source_, sample.liberty, sample.pair);
+            derate_blocks_.push_back(sample);
+        }
+}
+
+void CornerBench::notes()
+{
+    if (source_.corner.name == "lowv")
+        out_ << fmt::format("# lower supply {:.2f} V, with the {} models and the {} Liberty header for thresholds and "
+                            "units\n", source_.corner.vdd, source_.corner.process, source_.corner.process);
+
+    std::vector<std::string> names;
+    if (study_.cells)
+        names = study_.cells->cells;
+    if (study_.bus)
+        for (const auto& pair : study_.bus->pairs)
+            for (const auto& cell : {pair.driver, pair.receiver})
+                if (std::find(names.begin(), names.end(), cell) == names.end())
+                    names.push_back(cell);
+    for (const auto& cell : names)
+        out_ << "# " << liberty_note(source_, cell) << "\n";
+
+    if (study_.bus)
+        for (const auto& left : study_.bus->leave_out)
+            out_ << fmt::format("# left out: pair {} pattern {} {} edge, every length and model: {}\n", left.pair,
+                                bus::pattern_name(left.pattern), bus::wave_name(left.edge), left.reason);
+}
+
+void CornerBench::keep(const Figures& figures)
+{
+    for (const auto& [name, value] : figures) {
+        print(out_, name, value);
+        collected_.push_back({name, value});
+    }
+}
+
+void CornerBench::cells()
+{
+    auto plan = plan_cells(source_, *study_.cells);
+    auto results = spice::run_all(plan.decks, settings_);
+    for (const auto& result : results)
+        if (!result.ok) {
+            std::cerr << fmt::format("run {} failed: {}\n", result.name, result.reason);
+            ok_ = false;
+        }
+    if (!ok_)
+        return;
+
+    auto summary = summarise_cells(plan, results);
+    record_.cells = summary;
+    const auto& worst = summary.worst_point;
+    bool delay = summary.worst_quantity == "delay";
+    out_ << fmt::format("# greatest median: {} {}\n", summary.worst_median.group, summary.worst_median.quantity);
+    out_ << fmt::format("# worst point: {}{} {}, ngspice {:.4g} ps against the table's {:.4g} ps\n",
+                        worst.point.name(), worst.state.empty() ? "" : " (slowest state " + worst.state + ")",
+                        summary.worst_quantity, delay ? worst.delay : worst.slew,
+                        delay ? worst.point.table_delay : worst.point.table_slew);
+
+    Figures figures{{"kit_median_error_pct", summary.worst_median.median}};
+    figures.push_back({"kit_worst_point_error_pct", std::abs(delay ? worst.delay_error : worst.slew_error)});
+    for (const auto& [cell, group] : summary.cell_worst)
+        figures.push_back({fmt::format("kit_median_{}_pct", cell), group.median});
+    for (const auto& group : summary.medians)
+        figures.push_back({fmt::format("kit_median_{}_{}_pct", group.group, group.quantity), group.median});
+    keep(figures);
+}
+
+void CornerBench::checks()
+{
+    auto figures = run_checks(bus::Geometry{}, *study_.checks, source_.supply.vdd, settings_);
+    keep(figures);
+    for (const auto& miss : check_misses(figures)) {
+        std::cerr << "check missed: " << miss << "\n";
+        ok_ = false;
+    }
+}
+
+void CornerBench::bus()
+{
+    auto plan = plan_bus(source_, *study_.bus, refinements(study_));
+    auto outcome = bus_outcome(plan, spice::run_all(plan.decks, settings_));
+    for (const auto& failure : outcome.failures) {
+        std::cerr << "run failed: " << failure << "\n";
+        ok_ = false;
+    }
+    keep(outcome.figures);
+    record_.bus_points = plan.points;
+    record_.bus_figures = outcome.figures;
+
+    if (study_.noise && outcome.failures.empty())
+        noise(outcome.figures);
+    if (study_.reference)
+        reference(outcome.figures);
+}
+
+void CornerBench::noise(const Figures& bus_figures)
+{
+    record_.noise = run_noise(study_, source_, settings_, bus_figures, out_);
+    ok_ = record_.noise->ok && ok_;
+    keep(record_.noise->figures);
+}
+
+void CornerBench::reference(const Figures& bus_figures)
+{
+    if (!options_.write_reference) {
+        if (ok_)
+            keep(reference_shifts(read_reference(*study_.reference), bus_figures));
+        return;
+    }
+
+    if (!ok_)
+        throw Error("a run failed, so no reference is written");
+    Figures rows;
+    for (const auto& entry : bus_figures)
+        if (entry.first.find("pushout") == std::string::npos && entry.first.find("noise_ratio") == std::string::npos)
+            rows.push_back(entry);
+    write_reference(*study_.reference, study_.file, rows);
+    std::cerr << "wrote " << study_.reference->string() << "\n";
+}
+
+void CornerBench::blocks_missing()
+{
+    auto none_at = [&](const std::string& kind) {
+        std::cerr << fmt::format("no {} block of {} runs at corner {}\n", kind, study_.file.string(),
+                                 source_.corner.name);
+        ok_ = false;
+    };
+    if (!study_.sta.empty() && sta_blocks_.empty())
+        none_at("[[sta]]");
+    if (!study_.derate.empty() && derate_blocks_.empty())
+        none_at("[[derate]]");
+}
+
+void CornerBench::tell(const std::string& kind, const Pair& pair, LibertyFrom from)
+{
+    auto limits = table_limits(source_, from, pair);
+    out_ << fmt::format("# {} {} reads {}: max_capacitance {:.2f} fF of {}, last slew index {:.2f} ps of {}\n", kind,
+                        pair_tag(pair), timing_liberty(source_, from, pair.driver).file.generic_string(),
+                        limits.max_capacitance, pair.driver, limits.last_slew, pair.receiver);
+}
+
+void CornerBench::sta()
+{
+    std::vector<StaOutcome> outcomes;
+    for (const auto& sample : sta_blocks_) {
+        tell("[[sta]]", sample.pair, sample.liberty);
+        outcomes.push_back(run_sta(sample, source_, settings_, views_, run_name_, out_));
+        ok_ = outcomes.back().ok && ok_;
+    }
+    keep(sta_figures(outcomes, out_));
+    record_.sta = outcomes;
+}
+
+void CornerBench::derate()
+{
+    std::vector<DerateOutcome> outcomes;
+    for (const auto& sample : derate_blocks_) {
+        tell("[[derate]]", sample.pair, sample.liberty);
+        outcomes.push_back(run_derate(sample, source_, settings_, views_, run_name_, out_));
+        ok_ = outcomes.back().ok && ok_;
+    }
+    keep(derate_figures(outcomes));
+    record_.derate = outcomes;
+}
+
 }  // namespace
 
-// runs one corner; figures are printed and appended to collected, and what the report draws goes to record
 bool run_corner(const Study& study, const Source& source, const BenchOptions& options, std::ostream& out,
                 Figures& collected, CornerRun& record)
 {
-    // the blocks that run at this corner, and their Liberty read before any run, so that a missing or foreign file
-    // is refused with nothing run or printed
-    std::vector<StaSample> sta_blocks;
-    for (const auto& sample : study.sta)
-        if (sample.runs_at(source.corner.name)) {
-            table_limits(source, sample.liberty, sample.pair);
-            sta_blocks.push_back(sample);
-        }
-    std::vector<DerateSample> derate_blocks;
-    for (const auto& sample : study.derate)
-        if (sample.runs_at(source.corner.name)) {
-            table_limits(source, sample.liberty, sample.pair);
-            derate_blocks.push_back(sample);
-        }
-
-    auto settings = spice::pool_settings(options.jobs, osdi_library());
-    bool ok = true;
-    record.corner = source.corner.name;
-    record.vdd = source.supply.vdd;
-
-    if (source.corner.name == "lowv")
-        out << fmt::format("# lower supply {:.2f} V, with the {} models and the {} Liberty header for thresholds and "
-                           "units\n", source.corner.vdd, source.corner.process, source.corner.process);
-
-    std::vector<std::string> cells;
-    if (study.cells)
-        cells = study.cells->cells;
-    if (study.bus)
-        for (const auto& pair : study.bus->pairs)
-            for (const auto& cell : {pair.driver, pair.receiver})
-                if (std::find(cells.begin(), cells.end(), cell) == cells.end())
-                    cells.push_back(cell);
-    for (const auto& cell : cells)
-        out << "# " << liberty_note(source, cell) << "\n";
-    if (study.bus)
-        for (const auto& left : study.bus->leave_out)
-            out << fmt::format("# left out: pair {} pattern {} {} edge, every length and model: {}\n", left.pair,
-                               bus::pattern_name(left.pattern), bus::wave_name(left.edge), left.reason);
-
-    if (study.cells) {
-        auto plan = plan_cells(source, *study.cells);
-        auto results = spice::run_all(plan.decks, settings);
-        for (const auto& result : results)
-            if (!result.ok) {
-                std::cerr << fmt::format("run {} failed: {}\n", result.name, result.reason);
-                ok = false;
-            }
-        if (ok) {
-            auto summary = summarise_cells(plan, results);
-            record.cells = summary;
-            out << fmt::format("# greatest median: {} {}\n", summary.worst_median.group, summary.worst_median.quantity);
-            out << fmt::format("# worst point: {}{} {}, ngspice {:.4g} ps against the table's {:.4g} ps\n",
-                               summary.worst_point.point.name(),
-                               summary.worst_point.state.empty() ? "" : " (slowest state " + summary.worst_point.state + ")",
-                               summary.worst_quantity,
-                               summary.worst_quantity == "delay" ? summary.worst_point.delay : summary.worst_point.slew,
-                               summary.worst_quantity == "delay" ? summary.worst_point.point.table_delay
-                                                                 : summary.worst_point.point.table_slew);
-            Figures figures{{"kit_median_error_pct", summary.worst_median.median}};
-            double worst = summary.worst_quantity == "delay" ? summary.worst_point.delay_error
-                                                             : summary.worst_point.slew_error;
-            figures.push_back({"kit_worst_point_error_pct", std::abs(worst)});
-            for (const auto& [cell, group] : summary.cell_worst)
-                figures.push_back({fmt::format("kit_median_{}_pct", cell), group.median});
-            for (const auto& group : summary.medians)
-                figures.push_back({fmt::format("kit_median_{}_{}_pct", group.group, group.quantity), group.median});
-            for (const auto& [name, value] : figures) {
-                print(out, name, value);
-                collected.push_back({name, value});
-            }
-        }
-    }
-
-    if (study.checks) {
-        auto figures = run_checks(bus::Geometry{}, *study.checks, source.supply.vdd, settings);
-        for (const auto& [name, value] : figures) {
-            print(out, name, value);
-            collected.push_back({name, value});
-        }
-        for (const auto& miss : check_misses(figures)) {
-            std::cerr << "check missed: " << miss << "\n";
-            ok = false;
-        }
-    }
-
-    if (study.bus) {
-        auto plan = plan_bus(source, *study.bus, refinements(study));
-        auto results = spice::run_all(plan.decks, settings);
-        auto outcome = bus_outcome(plan, results);
-        for (const auto& failure : outcome.failures) {
-            std::cerr << "run failed: " << failure << "\n";
-            ok = false;
-        }
-        for (const auto& [name, value] : outcome.figures) {
-            print(out, name, value);
-            collected.push_back({name, value});
-        }
-        record.bus_points = plan.points;
-        record.bus_figures = outcome.figures;
-        if (study.noise && outcome.failures.empty()) {
-            record.noise = run_noise(study, source, settings, outcome.figures, out);
-            ok = record.noise->ok && ok;
-            for (const auto& [name, value] : record.noise->figures) {
-                print(out, name, value);
-                collected.push_back({name, value});
-            }
-        }
-        if (study.reference) {
-            if (options.write_reference) {
-                if (!ok)
-                    throw Error("a run failed, so no reference is written");
-                Figures rows;
-                for (const auto& entry : outcome.figures)
-                    if (entry.first.find("pushout") == std::string::npos &&
-                        entry.first.find("noise_ratio") == std::string::npos)
-                        rows.push_back(entry);
-                write_reference(*study.reference, study.file, rows);
-                std::cerr << "wrote " << study.reference->string() << "\n";
-            } else if (ok) {
-                for (const auto& [name, value] : reference_shifts(read_reference(*study.reference), outcome.figures)) {
-                    print(out, name, value);
-                    collected.push_back({name, value});
-                }
-            }
-        }
-    }
-    auto views = std::filesystem::path("build") / study.name / source.corner.name;
-    std::string run_name;
-    if (!sta_blocks.empty() || !derate_blocks.empty())
-        run_name = fmt::format("{} at corner {}, {}", study.file.generic_string(), source.corner.name, commit_name());
-    auto none_at = [&](const std::string& kind) {
-        std::cerr << fmt::format("no {} block of {} runs at corner {}\n", kind, study.file.string(),
-                                 source.corner.name);
-        ok = false;
-    };
-    if (!study.sta.empty() && sta_blocks.empty())
-        none_at("[[sta]]");
-    if (!study.derate.empty() && derate_blocks.empty())
-        none_at("[[derate]]");
-    auto tell = [&](const std::string& kind, const Pair& pair, LibertyFrom from) {
-        auto limits = table_limits(source, from, pair);
-        out << fmt::format("# {} {} reads {}: max_capacitance {:.2f} fF of {}, last slew index {:.2f} ps of {}\n", kind,
-                           pair_tag(pair), timing_liberty(source, from, pair.driver).file.generic_string(),
-                           limits.max_capacitance, pair.driver, limits.last_slew, pair.receiver);
-    };
-    if (!sta_blocks.empty()) {
-        std::vector<StaOutcome> outcomes;
-        for (const auto& sample : sta_blocks) {
-            tell("[[sta]]", sample.pair, sample.liberty);
-            outcomes.push_back(run_sta(sample, source, settings, views, run_name, out));
-            ok = outcomes.back().ok && ok;
-        }
-        for (const auto& [name, value] : sta_figures(outcomes, out)) {
-            print(out, name, value);
-            collected.push_back({name, value});
-        }
-        record.sta = outcomes;
-    }
-    if (!derate_blocks.empty()) {
-        std::vector<DerateOutcome> outcomes;
-        for (const auto& sample : derate_blocks) {
-            tell("[[derate]]", sample.pair, sample.liberty);
-            outcomes.push_back(run_derate(sample, source, settings, views, run_name, out));
-            ok = outcomes.back().ok && ok;
-        }
-        for (const auto& [name, value] : derate_figures(outcomes)) {
-            print(out, name, value);
-            collected.push_back({name, value});
-        }
-        record.derate = outcomes;
-    }
-    return ok;
+    return CornerBench(study, source, options, out, collected, record).run();
 }
 
 int bench(const Study& study, const BenchOptions& options, std::ostream& out)
