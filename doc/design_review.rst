@@ -1,7 +1,7 @@
 Design review
 =============
 
-These are the failing cases found in the plan of Haloop by its design review, two of them while its findings were being checked, and by a second review that read the plan and simulated nothing (the four rows after the section-count row). The rows after those are cases found by running the built tool, up to the last ten rows. Four of those come from a review of the plan's changes after the first landing by a reviewer who had no part in them, each checked against the kit's Liberty or an OpenSTA run before the plan was changed. The three after them come from a review of the changes after the six-cell landing, checked against signoff's rule that a crash is no catch and against OpenSTA runs. The next was found by running the derate bench, the one after it is a finding of that third review built with the noise sweep, the next was found by measuring where a long RLC run spends its time, and the two after it are the cases of that third review on the sample of Haloop's own Liberty, built with it. The row of the SL pair's pattern c, the stalled run and the three rows after them come from a review of the six-cell landing that ran the tool as a new user would and drew one-line mutants at random. The seven rows after those come from a review of the views, derate and noise landings that drew one-line mutants at random and ran the tool as a new user would, and from the runs made to answer it. The six rows after those come from a review of the landings up to Haloop's own Liberty that ran the tool as a new user would and ran CI without a locale, and from the runs made to answer it. The three rows after them come from a review of the plan's changes for timing at the lower supply and past the kit's tables, by a reviewer who had no part in them and worked each case with the project's measured figures. Each finding was checked before the plan was changed, the first against .ci/run and its pending keys and the second by running ``haloop plan`` on a study that lists tt with a supply. The last three rows were found while that part was built. A part that is not built yet is named by its key in signoff/pending.
+These are the failing cases found in the plan of Haloop by its design review, two of them while its findings were being checked, and by a second review that read the plan and simulated nothing (the four rows after the section-count row). The rows after those are cases found by running the built tool, up to the last ten rows. Four of those come from a review of the plan's changes after the first landing by a reviewer who had no part in them, each checked against the kit's Liberty or an OpenSTA run before the plan was changed. The three after them come from a review of the changes after the six-cell landing, checked against signoff's rule that a crash is no catch and against OpenSTA runs. The next was found by running the derate bench, the one after it is a finding of that third review built with the noise sweep, the next was found by measuring where a long RLC run spends its time, and the two after it are the cases of that third review on the sample of Haloop's own Liberty, built with it. The row of the SL pair's pattern c, the stalled run and the three rows after them come from a review of the six-cell landing that ran the tool as a new user would and drew one-line mutants at random. The seven rows after those come from a review of the views, derate and noise landings that drew one-line mutants at random and ran the tool as a new user would, and from the runs made to answer it. The six rows after those come from a review of the landings up to Haloop's own Liberty that ran the tool as a new user would and ran CI without a locale, and from the runs made to answer it. The three rows after them come from a review of the plan's changes for timing at the lower supply and past the kit's tables, by a reviewer who had no part in them and worked each case with the project's measured figures. Each finding was checked before the plan was changed, the first against .ci/run and its pending keys and the second by running ``haloop plan`` on a study that lists tt with a supply. The three rows after them were found while that part was built. The next row is a case of the plan's source layout, found by reading the include lines of the tree against it, and built with the split of the study folder, and the last row was found during that split. A part that is not built yet is named by its key in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,11 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - medium
      - A class whose training pushouts differ in sign is not resolved, whatever their size, because no one derate fits a slow-down at one end of its range and a speed-up at the other. The bench prints it as a sign change and leaves it out of the derated SDC. Built.
      - Unit test "a class whose training pushouts differ in sign is not resolved, in either order".
+   * - The layering study, bench, analysis, report could not hold. The benches call the opposite-factor fit, the derate fit and the crossing search between their rounds, ``haloop plan`` needed the run lists that the benches held, the bench called the report while the report included the benches, and src/lib included the bench headers for the side states of a cell function and the pool settings.
+     - medium
+     - The order is study, analysis, bench, report. The run lists of every section and the bisection rule are in src/study, run_study is in src/main.cpp, the result record of a corner is a bench type that the report reads, pool_settings is in src/spice, and arc_sides and when_tag are in src/kit. Built.
+     - The include lines of every folder, read from the tree of the split (the closing note of that change lists them), with no folder including a later one.
+   * - With run_study in src/main.cpp, the unit tests that held ``haloop run`` to refuse a study of Haloop's own Liberty alone and a --corner that is not the study's could no longer call it, and would have been dropped.
+     - low
+     - The two refusals of ``haloop run`` are tested on the command itself, in an empty folder with no ngspice on the path. Built.
+     - Ctest ``cli_run_refusals`` (tests/cli/test_run_refusals.sh), which demands exit status 2, the one message, no output and an empty folder for the study of tests/cases/cli/only-liberty.toml and for studies/default.toml with --corner nokit, ff and lowv.

@@ -2405,3 +2405,36 @@ ctest runs four tests of the check, and 28 tests of tests/mapping/kit_liberty.py
 The NAND2 cell of mapping_no_nand2 is renamed rather than dropped, because ABC stops with an error on a library without a NAND2 function, and the netlist check would never be reached. On a copy of the kit's cells of the full library without NAND2xp5_ASAP7_75t_R, ABC's ``&nf`` mapper failed an assertion.
 
 The tests mapping_kit_liberty_* run tests/mapping/kit_liberty.py. mapping_kit_liberty_good runs it on the kit in $FLOW_HOME and demands that each copied cell equals its group in the kit file but for the added default lines, that every pin and cell keeps the defaults of its own kit file, and that OpenSTA reads the output without a warning. The other 27 run it without FLOW_HOME, on outputs outside build/, and on fake kits, which are copies of the three kit files under build/kit_liberty/CASE/ with one file missing, truncated, given another date or tag, or altered in a cell, a header group, a header attribute or a default. A case that must be refused demands the script's status 1 and its message, and no output file. A fake kit that must be accepted demands the file of the right date, or that every cell keeps its defaults and that OpenSTA reads the output. The tests that read or copy the kit fail where FLOW_HOME is not set.
+
+Source folders
+--------------
+
+Haloop's sources are layered, and a folder includes only the folders above it in the table. src/lib, the characteriser, uses src/study, src/spice, src/kit and src/bus and no folder below src/study. src/main.cpp holds the commands and the loop over a study's corners that ends in the report, so it is the one file that sees every folder.
+
+.. list-table:: Source folders
+   :header-rows: 1
+
+   * - Folder
+     - Contents
+   * - src/kit
+     - kit netlist reader, Liberty header and table reader, corner table, cell functions and the side states of their timing groups
+   * - src/spice
+     - deck writer, cell stimulus and measures, thread pool and its settings, cache, ngspice runner, measure parser
+   * - src/wire
+     - inductance formulas, matrix checks, multiple-pi ladder, loop inductance
+   * - src/bus
+     - geometry, window, switching patterns, bus deck
+   * - src/sta
+     - Verilog, SPEF and SDC writers, table range, OpenSTA runner and report parser
+   * - src/study
+     - study file reader, the source of a run's models and netlists, bus sweeps, the run list of every section, bisection rule, run plan, cost law, file helpers
+   * - src/lib
+     - characteriser, window rule, grid refinement and Liberty writer
+   * - src/analysis
+     - fits and statistics on figures: opposite-edge factor, net derate and late factor, threshold crossings and the inductance window, medians
+   * - src/bench
+     - one corner's runs of each study section (cells, checks, bus, reference, convergence, sta, derate, noise) and the views that the sta and derate benches share
+   * - src/report
+     - the study report and its gnuplot scripts
+
+The run lists of every section are in src/study, so ``haloop plan`` counts and prices runs without a bench. The fits in src/analysis take figures and no bench type, so the benches call the opposite-factor fit, the derate fit and the crossing search between their rounds. The report reads the result types of the benches.
