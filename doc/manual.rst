@@ -2409,7 +2409,7 @@ The tests mapping_kit_liberty_* run tests/mapping/kit_liberty.py. mapping_kit_li
 Source folders
 --------------
 
-Haloop's sources are layered, and a folder includes only the folders above it in the table. src/lib, the characteriser, uses src/study, src/spice, src/kit and src/bus and no folder below src/study. src/main.cpp holds the commands and the loop over a study's corners that ends in the report, so it is the one file that sees every folder.
+Haloop's sources are layered, and a folder includes only the folders above it in the table. src/lib, the characteriser, uses src/study, src/spice, src/kit and src/bus, and no bench. src/main.cpp holds the commands and the loop over a study's corners that ends in the report, so it is the one file that sees every folder.
 
 .. list-table:: Source folders
    :header-rows: 1
