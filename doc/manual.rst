@@ -2427,7 +2427,7 @@ Haloop's sources are layered, and a folder includes only the folders above it in
    * - src/sta
      - Verilog, SPEF and SDC writers, table range, OpenSTA runner and report parser
    * - src/study
-     - study file reader, the source of a run's models and netlists, bus sweeps, the run list of every section, bisection rule, run plan, cost law, file helpers
+     - study file reader, the source of a run's models and netlists, bus sweeps, the run list of every section, bisection rule, run plan, cost law, whole-file reads and writes
    * - src/lib
      - characteriser, window rule, grid refinement and Liberty writer
    * - src/analysis
