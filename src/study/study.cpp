@@ -34,6 +34,8 @@ bool LeaveOut::matches(const bus::BusPoint& point) const
 
 namespace {
 
+// values
+
 void known_keys(const toml::table& table, const std::set<std::string>& keys, const std::string& where)
 {
     for (const auto& [key, value] : table)
@@ -69,13 +71,18 @@ std::vector<T> list(const toml::table& table, const std::string& key, const std:
     return out;
 }
 
-// every value at most once
 template <typename T>
 void once(const std::vector<T>& values, const std::string& key, const std::string& where)
 {
     for (auto value = values.begin(); value != values.end(); ++value)
         if (std::find(values.begin(), value, *value) != value)
             throw Error(fmt::format("{}: {} holds {} twice", where, key, *value));
+}
+
+template <typename T>
+bool holds(const std::vector<T>& values, const T& value)
+{
+    return std::find(values.begin(), values.end(), value) != values.end();
 }
 
 double number(const toml::table& table, const std::string& key, double fallback, double low, double high,
@@ -91,7 +98,7 @@ double number(const toml::table& table, const std::string& key, double fallback,
     return *value;
 }
 
-// an array of tables, each holding only the given keys
+// every entry must be a table holding only the given keys
 std::vector<const toml::table*> table_list(const toml::table& table, const std::string& key,
                                            const std::set<std::string>& keys, const std::string& where)
 {
@@ -106,25 +113,6 @@ std::vector<const toml::table*> table_list(const toml::table& table, const std::
         known_keys(*entry, keys, where + " " + key);
         out.push_back(entry);
     }
-    return out;
-}
-
-LeaveOut read_leave_out(const toml::table& entry, const BusSweep& sweep, const std::set<std::string>& tags,
-                        const std::string& where)
-{
-    LeaveOut out;
-    out.pair = entry["pair"].value_or(std::string());
-    if (!tags.count(out.pair))
-        throw Error(fmt::format("{}: pair '{}' is not the tag of a pair of the study", where, out.pair));
-    out.pattern = bus::parse_pattern(entry["pattern"].value_or(std::string()));
-    out.edge = bus::parse_edge(entry["edge"].value_or(std::string()));
-    out.reason = entry["reason"].value_or(std::string());
-    if (out.reason.empty())
-        throw Error(fmt::format("{}: every run left out needs a reason", where));
-    if (std::find(sweep.patterns.begin(), sweep.patterns.end(), out.pattern) == sweep.patterns.end() ||
-        std::find(sweep.edges.begin(), sweep.edges.end(), out.edge) == sweep.edges.end())
-        throw Error(fmt::format("{}: {} {} {} is not a run of the sweep", where, out.pair,
-                                bus::pattern_name(out.pattern), bus::wave_name(out.edge)));
     return out;
 }
 
@@ -148,11 +136,58 @@ std::vector<bus::Wave> edges(const toml::table& table, const std::string& key, c
     return values;
 }
 
-BusSweep read_bus(const toml::table& table, const std::string& where)
+bool known_layer(const std::string& layer)
 {
-    known_keys(table, {"pairs", "layers", "lengths_um", "patterns", "models", "edges", "ramp_2080_ps", "load_ff",
-                       "sections", "leave_out"}, where);
-    BusSweep sweep;
+    return layer == "m6" || layer == "m4";
+}
+
+std::string read_layer(const toml::table& table, const std::string& where)
+{
+    std::string layer = table["layer"].value_or(std::string("m6"));
+    if (!known_layer(layer))
+        throw Error(fmt::format("{}: layer is {}, not m6 or m4", where, layer));
+    return layer;
+}
+
+// one number for every corner, or a table that gives each corner of the study and no other
+std::map<std::string, double> by_corner(const toml::table& table, const std::string& key, double fallback, double low,
+                                        double high, const std::vector<std::string>& corners, const std::string& where)
+{
+    std::map<std::string, double> out;
+    const auto* values = table[key].as_table();
+    if (!values) {
+        double value = number(table, key, fallback, low, high, where);
+        for (const auto& corner : corners)
+            out[corner] = value;
+        return out;
+    }
+    for (const auto& [name, value] : *values) {
+        std::string corner(name.str());
+        if (!holds(corners, corner))
+            throw Error(fmt::format("{}: {} names corner {}, which the study does not run", where, key, corner));
+        out[corner] = number(*values, corner, 0, low, high, where + " " + key);
+    }
+    for (const auto& corner : corners)
+        if (!out.count(corner))
+            throw Error(fmt::format("{}: {} gives no value for corner {}, which the study runs", where, key, corner));
+    return out;
+}
+
+// a report that the study writes must stay inside the checkout it runs in
+void check_inside(const std::string& path, const std::string& key, const std::string& where)
+{
+    std::filesystem::path written(path);
+    bool climbs = std::any_of(written.begin(), written.end(), [](const auto& part) { return part == ".."; });
+    if (written.is_absolute() || climbs)
+        throw Error(fmt::format("{}: {} '{}' must be a path inside the checkout, with no '..' and not absolute",
+                                where, key, path));
+}
+
+// bus
+
+// the pairs and their flavour tags, which must differ because the figures are named by them
+std::set<std::string> read_pairs(const toml::table& table, BusSweep& sweep, const std::string& where)
+{
     const auto* pairs = table["pairs"].as_array();
     if (!pairs || pairs->empty())
         throw Error(fmt::format("{}: pairs must be a list of [driver, receiver]", where));
@@ -165,21 +200,30 @@ BusSweep read_bus(const toml::table& table, const std::string& where)
         shown.push_back(fmt::format("[{}, {}]", sweep.pairs.back().driver, sweep.pairs.back().receiver));
     }
     once(shown, "pairs", where);
+
     std::set<std::string> tags;
     for (const auto& pair : sweep.pairs)
         if (!tags.insert(pair_tag(pair)).second)
             throw Error(fmt::format("{}: two pairs have the flavour tag {}, so their figures would share names", where,
                                     pair_tag(pair)));
+    return tags;
+}
+
+void read_axes(const toml::table& table, BusSweep& sweep, const std::string& where)
+{
     sweep.layers = list<std::string>(table, "layers", where);
     for (const auto& layer : sweep.layers)
-        if (layer != "m6" && layer != "m4")
+        if (!known_layer(layer))
             throw Error(fmt::format("{}: layers holds {}, not m6 or m4", where, layer));
     once(sweep.layers, "layers", where);
+
     sweep.lengths = lengths(table, "lengths_um", where);
+
     auto patterns = list<std::string>(table, "patterns", where);
     for (const auto& text : patterns)
         sweep.patterns.push_back(bus::parse_pattern(text));
     once(patterns, "patterns", where);
+
     auto models = list<std::string>(table, "models", where);
     for (const auto& text : models) {
         if (text != "rc" && text != "rlc")
@@ -187,24 +231,56 @@ BusSweep read_bus(const toml::table& table, const std::string& where)
         sweep.models.push_back(text == "rlc");
     }
     once(models, "models", where);
+
     sweep.edges = edges(table, "edges", where);
-    if (table.contains("leave_out")) {
-        std::vector<std::string> left;
-        for (const auto* entry : table_list(table, "leave_out", {"pair", "pattern", "edge", "reason"}, where)) {
-            const auto& out = sweep.leave_out.emplace_back(read_leave_out(*entry, sweep, tags, where + " leave_out"));
-            left.push_back(fmt::format("{} {} {}", out.pair, bus::pattern_name(out.pattern), bus::wave_name(out.edge)));
-        }
-        once(left, "leave_out", where);
+}
+
+LeaveOut read_leave_out(const toml::table& entry, const BusSweep& sweep, const std::set<std::string>& tags,
+                        const std::string& where)
+{
+    LeaveOut out;
+    out.pair = entry["pair"].value_or(std::string());
+    if (!tags.count(out.pair))
+        throw Error(fmt::format("{}: pair '{}' is not the tag of a pair of the study", where, out.pair));
+    out.pattern = bus::parse_pattern(entry["pattern"].value_or(std::string()));
+    out.edge = bus::parse_edge(entry["edge"].value_or(std::string()));
+    out.reason = entry["reason"].value_or(std::string());
+    if (out.reason.empty())
+        throw Error(fmt::format("{}: every run left out needs a reason", where));
+    if (!holds(sweep.patterns, out.pattern) || !holds(sweep.edges, out.edge))
+        throw Error(fmt::format("{}: {} {} {} is not a run of the sweep", where, out.pair,
+                                bus::pattern_name(out.pattern), bus::wave_name(out.edge)));
+    return out;
+}
+
+void read_leave_outs(const toml::table& table, BusSweep& sweep, const std::set<std::string>& tags,
+                     const std::string& where)
+{
+    std::vector<std::string> left;
+    for (const auto* entry : table_list(table, "leave_out", {"pair", "pattern", "edge", "reason"}, where)) {
+        const auto& out = sweep.leave_out.emplace_back(read_leave_out(*entry, sweep, tags, where + " leave_out"));
+        left.push_back(fmt::format("{} {} {}", out.pair, bus::pattern_name(out.pattern), bus::wave_name(out.edge)));
     }
+    once(left, "leave_out", where);
+}
+
+void read_bus(const toml::table& table, Study& study, const std::string& where)
+{
+    BusSweep sweep;
+    auto tags = read_pairs(table, sweep, where);
+    read_axes(table, sweep, where);
+    if (table.contains("leave_out"))
+        read_leave_outs(table, sweep, tags, where);
     sweep.ramp_2080 = number(table, "ramp_2080_ps", 48, 1, 1000, where);
     sweep.load = number(table, "load_ff", 2, 0, 1000, where);
     sweep.sections = static_cast<int>(number(table, "sections", 0, 1, 200, where));
-    return sweep;
+    study.bus = sweep;
 }
 
-CellSweep read_cells(const toml::table& table, const std::string& where)
+// cells and checks
+
+void read_cells(const toml::table& table, Study& study, const std::string& where)
 {
-    known_keys(table, {"cells", "grid"}, where);
     CellSweep sweep;
     sweep.cells = list<std::string>(table, "cells", where);
     once(sweep.cells, "cells", where);
@@ -213,63 +289,82 @@ CellSweep read_cells(const toml::table& table, const std::string& where)
         if (position < 0)
             throw Error(fmt::format("{}: grid holds {}, a table position is 0 or more", where, position));
     once(sweep.grid, "grid", where);
-    return sweep;
+    study.cells = sweep;
 }
 
-// a report that the study writes stays inside the checkout it runs in
-void check_inside(const std::string& path, const std::string& key, const std::string& where)
+void read_checks(const toml::table& table, Study& study, const std::string& where)
 {
-    std::filesystem::path written(path);
-    bool climbs = std::any_of(written.begin(), written.end(), [](const auto& part) { return part == ".."; });
-    if (written.is_absolute() || climbs)
-        throw Error(fmt::format("{}: {} '{}' must be a path inside the checkout, with no '..' and not absolute",
-                                where, key, path));
+    CheckCase check;
+    check.layer = read_layer(table, where);
+    check.length = number(table, "length_um", check.length, 1, wire::longest_length, where);
+    check.driver = number(table, "driver_ohm", check.driver, 1, 1e5, where);
+    check.load = number(table, "load_ff", check.load, 0, 1000, where);
+    check.holder = number(table, "holder_ohm", check.holder, 1, 1e7, where);
+    check.pin = number(table, "pin_ff", check.pin, 0, 100, where);
+    check.frequency = number(table, "frequency_ghz", check.frequency * 1e-9, 0.01, 100, where) * 1e9;
+    study.checks = check;
 }
 
-Convergence read_convergence(const toml::table& table, const BusSweep& bus, const std::vector<std::string>& corners,
-                             const std::string& where)
+void read_reference(const toml::table& table, Study& study, const std::string& where)
 {
-    known_keys(table, {"report", "refine"}, where);
-    Convergence convergence;
-    auto report = table["report"].value<std::string>();
-    if (!report || report->empty())
-        throw Error(fmt::format("{}: report must name the Markdown file the study writes", where));
-    check_inside(*report, "report", where);
-    convergence.report = *report;
-    for (const auto* entry :
-         table_list(table, "refine", {"sections", "step_ps", "lengths_um", "edges", "corners"}, where)) {
-        std::string at = where + " refine";
-        Refinement refinement;
-        double sections = number(*entry, "sections", 1, 1, 16, at);
-        refinement.factor = static_cast<int>(sections);
-        if (refinement.factor != sections)
-            throw Error(fmt::format("{}: sections must be a whole number", at));
-        refinement.step = number(*entry, "step_ps", 5, 0.1, 5, at);
-        if (refinement.factor == 1 && refinement.step == 5)
-            throw Error(fmt::format("{}: an entry must set more sections or a shorter step", at));
-        if (refinement.factor != 1 && refinement.step != 5)
-            throw Error(fmt::format("{}: an entry sets either sections or step_ps, so each change is seen alone", at));
-        refinement.lengths = list<double>(*entry, "lengths_um", at);
-        once(refinement.lengths, "lengths_um", at);
-        for (double length : refinement.lengths)
-            if (std::find(bus.lengths.begin(), bus.lengths.end(), length) == bus.lengths.end())
-                throw Error(fmt::format("{}: {} um is not one of the bus's lengths_um", at, length));
-        if (entry->contains("edges"))
-            refinement.edges = edges(*entry, "edges", at);
-        for (auto edge : refinement.edges)
-            if (std::find(bus.edges.begin(), bus.edges.end(), edge) == bus.edges.end())
-                throw Error(fmt::format("{}: the {} edge is not one of the bus's edges", at, bus::wave_name(edge)));
-        if (entry->contains("corners")) {
-            refinement.corners = list<std::string>(*entry, "corners", at);
-            once(refinement.corners, "corners", at);
-        }
-        for (const auto& corner : refinement.corners)
-            if (std::find(corners.begin(), corners.end(), corner) == corners.end())
-                throw Error(fmt::format("{}: corner {} is not one of the study's corners", at, corner));
-        convergence.refinements.push_back(refinement);
+    auto path = table["file"].value<std::string>();
+    if (!path)
+        throw Error(fmt::format("{}: file must name the reference results", where));
+    study.reference = *path;
+}
+
+// the root's report key
+void read_report(const toml::table& root, Study& study, const std::string& where)
+{
+    auto path = root["report"].value<std::string>();
+    if (!path || !text::ends_with(*path, ".md"))
+        throw Error(fmt::format("{}: report must name a Markdown file (.md)", where));
+    check_inside(*path, "report", where);
+    study.report = *path;
+}
+
+// convergence
+
+Refinement read_refinement(const toml::table& entry, const BusSweep& bus, const std::vector<std::string>& corners,
+                           const std::string& where)
+{
+    Refinement refinement;
+    double sections = number(entry, "sections", 1, 1, 16, where);
+    refinement.factor = static_cast<int>(sections);
+    if (refinement.factor != sections)
+        throw Error(fmt::format("{}: sections must be a whole number", where));
+    refinement.step = number(entry, "step_ps", 5, 0.1, 5, where);
+    if (refinement.factor == 1 && refinement.step == 5)
+        throw Error(fmt::format("{}: an entry must set more sections or a shorter step", where));
+    if (refinement.factor != 1 && refinement.step != 5)
+        throw Error(fmt::format("{}: an entry sets either sections or step_ps, so each change is seen alone", where));
+
+    refinement.lengths = list<double>(entry, "lengths_um", where);
+    once(refinement.lengths, "lengths_um", where);
+    for (double length : refinement.lengths)
+        if (!holds(bus.lengths, length))
+            throw Error(fmt::format("{}: {} um is not one of the bus's lengths_um", where, length));
+
+    if (entry.contains("edges"))
+        refinement.edges = edges(entry, "edges", where);
+    for (auto edge : refinement.edges)
+        if (!holds(bus.edges, edge))
+            throw Error(fmt::format("{}: the {} edge is not one of the bus's edges", where, bus::wave_name(edge)));
+
+    if (entry.contains("corners")) {
+        refinement.corners = list<std::string>(entry, "corners", where);
+        once(refinement.corners, "corners", where);
     }
+    for (const auto& corner : refinement.corners)
+        if (!holds(corners, corner))
+            throw Error(fmt::format("{}: corner {} is not one of the study's corners", where, corner));
+    return refinement;
+}
 
-    // one refined run from two entries
+// two entries that refine one run alike would run it twice
+void check_refined_once(const Convergence& convergence, const BusSweep& bus, const std::vector<std::string>& corners,
+                        const std::string& where)
+{
     std::vector<std::string> runs;
     for (const auto& refinement : convergence.refinements)
         for (double length : refinement.lengths)
@@ -283,23 +378,32 @@ Convergence read_convergence(const toml::table& table, const BusSweep& bus, cons
                                                    bus::wave_name(edge), corner));
                 }
     once(runs, "refine", where);
-    return convergence;
 }
 
-CheckCase read_checks(const toml::table& table, const std::string& where)
+void read_convergence(const toml::table& table, Study& study, const std::string& where)
 {
-    known_keys(table, {"layer", "length_um", "driver_ohm", "load_ff", "holder_ohm", "pin_ff", "frequency_ghz"}, where);
-    CheckCase check;
-    check.layer = table["layer"].value_or(check.layer);
-    if (check.layer != "m6" && check.layer != "m4")
-        throw Error(fmt::format("{}: layer is {}, not m6 or m4", where, check.layer));
-    check.length = number(table, "length_um", check.length, 1, wire::longest_length, where);
-    check.driver = number(table, "driver_ohm", check.driver, 1, 1e5, where);
-    check.load = number(table, "load_ff", check.load, 0, 1000, where);
-    check.holder = number(table, "holder_ohm", check.holder, 1, 1e7, where);
-    check.pin = number(table, "pin_ff", check.pin, 0, 100, where);
-    check.frequency = number(table, "frequency_ghz", check.frequency * 1e-9, 0.01, 100, where) * 1e9;
-    return check;
+    Convergence convergence;
+    auto report = table["report"].value<std::string>();
+    if (!report || report->empty())
+        throw Error(fmt::format("{}: report must name the Markdown file the study writes", where));
+    check_inside(*report, "report", where);
+    convergence.report = *report;
+    for (const auto* entry :
+         table_list(table, "refine", {"sections", "step_ps", "lengths_um", "edges", "corners"}, where))
+        convergence.refinements.push_back(read_refinement(*entry, *study.bus, study.corners, where + " refine"));
+    check_refined_once(convergence, *study.bus, study.corners, where);
+    study.convergence = convergence;
+}
+
+// sta and derate
+
+const std::set<std::string> sample_keys = {"pair", "layer", "edges", "train_lengths_um", "check_lengths_um",
+                                           "ramp_2080_ps", "load_ff", "liberty", "corners"};
+
+std::set<std::string> with(std::set<std::string> keys, std::initializer_list<std::string> more)
+{
+    keys.insert(more);
+    return keys;
 }
 
 Pair read_pair(const toml::table& table, const std::string& where)
@@ -310,15 +414,7 @@ Pair read_pair(const toml::table& table, const std::string& where)
     return {pair[0], pair[1]};
 }
 
-std::string read_layer(const toml::table& table, const std::string& where)
-{
-    std::string layer = table["layer"].value_or(std::string("m6"));
-    if (layer != "m6" && layer != "m4")
-        throw Error(fmt::format("{}: layer is {}, not m6 or m4", where, layer));
-    return layer;
-}
-
-// training and check lengths, no length in both
+// a length may train or check the fit, not both
 void read_fit_lengths(const toml::table& table, std::vector<double>& train, std::vector<double>& check,
                       const std::string& where)
 {
@@ -330,15 +426,7 @@ void read_fit_lengths(const toml::table& table, std::vector<double>& train, std:
             throw Error(fmt::format("{}: {} um is a training length, so it can't check the fit", where, length));
 }
 
-const std::set<std::string> derate_keys = {"pair", "layer", "edges", "train_lengths_um", "check_lengths_um",
-                                           "ramp_2080_ps", "load_ff", "liberty", "corners"};
-
-const std::set<std::string> sta_keys = {"pair", "layer", "edges", "plain_edges", "plain_reason", "plain_lengths_um",
-                                        "train_lengths_um", "check_lengths_um", "ramp_2080_ps", "load_ff", "liberty",
-                                        "corners"};
-
-// the corners a block runs at, each one of the study's, and the Liberty it reads there; a corner without the kit's
-// Liberty (lowv) must read Haloop's own
+// a corner without the kit's Liberty (lowv) must read Haloop's own
 void read_block_liberty(const toml::table& table, const std::vector<std::string>& study_corners, LibertyFrom& from,
                         std::vector<std::string>& corners, const std::string& where)
 {
@@ -346,10 +434,11 @@ void read_block_liberty(const toml::table& table, const std::vector<std::string>
         corners = list<std::string>(table, "corners", where);
         once(corners, "corners", where);
         for (const auto& corner : corners)
-            if (std::find(study_corners.begin(), study_corners.end(), corner) == study_corners.end())
+            if (!holds(study_corners, corner))
                 throw Error(fmt::format("{}: corners holds {}, which the study does not run ({})", where, corner,
                                         fmt::join(study_corners, ", ")));
     }
+
     std::string name = "kit";
     if (table.contains("liberty")) {
         auto value = table["liberty"].value<std::string>();
@@ -365,7 +454,7 @@ void read_block_liberty(const toml::table& table, const std::vector<std::string>
                                         "(liberty = \"haloop\")", where, corner));
 }
 
-// two blocks of one flavour tag may not run at one corner, because their figures would share names
+// two blocks of one flavour tag must not run at one corner, because their figures would share names
 template <typename Block>
 void check_tags(const std::vector<Block>& blocks, const std::vector<std::string>& study_corners,
                 const std::string& kind, const std::string& where)
@@ -384,11 +473,11 @@ void check_tags(const std::vector<Block>& blocks, const std::vector<std::string>
 DerateSample read_derate(const toml::table& table, const std::vector<std::string>& study_corners,
                          const std::string& where)
 {
-    known_keys(table, derate_keys, where);
     DerateSample sample;
     sample.pair = read_pair(table, where);
     sample.layer = read_layer(table, where);
     sample.edges = edges(table, "edges", where);
+
     read_fit_lengths(table, sample.train_lengths, sample.check_lengths, where);
     if (sample.train_lengths.size() < 2)
         throw Error(fmt::format("{}: train_lengths_um needs two lengths or more, so that a class spans a range", where));
@@ -397,6 +486,7 @@ DerateSample read_derate(const toml::table& table, const std::vector<std::string
         if (length < *shortest || length > *longest)
             throw Error(fmt::format("{}: {} um lies outside the training span {} to {} um, which is the class's range",
                                     where, length, *shortest, *longest));
+
     sample.ramp_2080 = number(table, "ramp_2080_ps", 48, 1, 1000, where);
     sample.load = number(table, "load_ff", 2, 0, 1000, where);
     read_block_liberty(table, study_corners, sample.liberty, sample.corners, where);
@@ -405,16 +495,16 @@ DerateSample read_derate(const toml::table& table, const std::vector<std::string
 
 StaSample read_sta(const toml::table& table, const std::vector<std::string>& study_corners, const std::string& where)
 {
-    known_keys(table, sta_keys, where);
     StaSample sample;
     sample.pair = read_pair(table, where);
     sample.layer = read_layer(table, where);
     sample.edges = edges(table, "edges", where);
+
     sample.plain_edges = sample.edges;
     if (table.contains("plain_edges")) {
         sample.plain_edges = edges(table, "plain_edges", where);
         for (auto edge : sample.plain_edges)
-            if (std::find(sample.edges.begin(), sample.edges.end(), edge) == sample.edges.end())
+            if (!holds(sample.edges, edge))
                 throw Error(fmt::format("{}: plain_edges holds {}, which edges does not", where,
                                         bus::wave_name(edge)));
         sample.plain_reason = table["plain_reason"].value_or(std::string());
@@ -423,6 +513,7 @@ StaSample read_sta(const toml::table& table, const std::vector<std::string>& stu
     } else if (table.contains("plain_reason")) {
         throw Error(fmt::format("{}: plain_reason explains plain_edges, and there is none", where));
     }
+
     sample.plain_lengths = lengths(table, "plain_lengths_um", where);
     read_fit_lengths(table, sample.train_lengths, sample.check_lengths, where);
     sample.ramp_2080 = number(table, "ramp_2080_ps", 48, 1, 1000, where);
@@ -431,16 +522,30 @@ StaSample read_sta(const toml::table& table, const std::vector<std::string>& stu
     return sample;
 }
 
-NoiseSweep read_noise(const toml::table& table, const BusSweep& bus, const std::string& where)
+void read_sta_samples(const toml::table& root, Study& study, const std::string& where)
 {
-    known_keys(table, {"levels", "uncertainty_report"}, where);
-    auto has = [](const auto& values, const auto& value) {
-        return std::find(values.begin(), values.end(), value) != values.end();
-    };
-    if (!has(bus.patterns, bus::Pattern::b) || !has(bus.models, false) || !has(bus.models, true))
+    for (const auto& entry : *root["sta"].as_array())
+        study.sta.push_back(read_sta(*entry.as_table(), study.corners, where + " [[sta]]"));
+    check_tags(study.sta, study.corners, "[[sta]]", where);
+}
+
+void read_derate_samples(const toml::table& root, Study& study, const std::string& where)
+{
+    for (const auto& entry : *root["derate"].as_array())
+        study.derate.push_back(read_derate(*entry.as_table(), study.corners, where + " [[derate]]"));
+    check_tags(study.derate, study.corners, "[[derate]]", where);
+}
+
+// noise
+
+void read_noise(const toml::table& table, Study& study, const std::string& where)
+{
+    const auto& bus = *study.bus;
+    if (!holds(bus.patterns, bus::Pattern::b) || !holds(bus.models, false) || !holds(bus.models, true))
         throw Error(fmt::format("{}: the noise ratio needs pattern b with both models in [bus]", where));
     if (bus.lengths.size() < 2)
         throw Error(fmt::format("{}: a threshold needs two lengths or more in [bus]", where));
+
     NoiseSweep noise;
     if (table.contains("levels"))
         noise.levels = list<double>(table, "levels", where);
@@ -449,12 +554,152 @@ NoiseSweep read_noise(const toml::table& table, const BusSweep& bus, const std::
             throw Error(fmt::format("{}: levels holds {}, out of range (1, 10); 1 and 1 + u are always searched",
                                     where, level));
     once(noise.levels, "levels", where);
+
     auto report = table["uncertainty_report"].value<std::string>();
     if (!report || report->empty())
         throw Error(fmt::format("{}: uncertainty_report must name the convergence report that gives u", where));
     noise.uncertainty_report = *report;
     noise.uncertainty = read_uncertainty(read_file(noise.uncertainty_report), noise.uncertainty_report.string());
-    return noise;
+    study.noise = noise;
+}
+
+// liberty
+
+// the points that a cell adds to a kit index, listed as the rising index will hold them
+std::vector<double> read_added(const toml::table& entry, const std::string& key, const std::string& where)
+{
+    std::vector<double> values;
+    if (!entry.contains(key))
+        return values;
+    const auto* array = entry[key].as_array();
+    if (!array)
+        throw Error(fmt::format("{}: {} must be a list of numbers", where, key));
+    for (const auto& item : *array) {
+        auto value = item.value<double>();
+        if (!value)
+            throw Error(fmt::format("{}: {} must hold positive numbers", where, key));
+        if (!(*value > 0) || !std::isfinite(*value))
+            throw Error(fmt::format("{}: {} must hold positive numbers, not {}", where, key, *value));
+        values.push_back(*value);
+    }
+    once(values, key, where);
+    for (size_t k = 1; k < values.size(); ++k)
+        if (values[k] < values[k - 1])
+            throw Error(fmt::format("{}: {} must rise, and {} follows {}", where, key, values[k], values[k - 1]));
+    return values;
+}
+
+LibertyCell read_liberty_cell(const toml::table& entry, std::set<std::string>& names, const std::string& where)
+{
+    LibertyCell cell;
+    auto name = entry["name"].value<std::string>();
+    if (!name || name->empty())
+        throw Error(fmt::format("{} [[cell]]: name must name a kit cell", where));
+    cell.name = *name;
+    if (!names.insert(cell.name).second)
+        throw Error(fmt::format("{}: {} is listed twice", where, cell.name));
+
+    auto at = where + " [[cell]] " + cell.name;
+    if (entry.contains("driver")) {
+        auto driver = entry["driver"].value<bool>();
+        if (!driver)
+            throw Error(fmt::format("{}: driver must be true or false", at));
+        cell.driver = *driver;
+    }
+    cell.added_slews = read_added(entry, "added_slew_ps", at);
+    cell.added_loads = read_added(entry, "added_load_ff", at);
+    return cell;
+}
+
+void read_liberty(const toml::table& table, Study& study, const std::string& where)
+{
+    LibertySweep sweep;
+    sweep.file = study.file;
+    sweep.slew_to = by_corner(table, "slew_to_ps", 1280, 320, 20480, study.corners, where);
+    sweep.driver_load_to = by_corner(table, "driver_load_to_ff", 1500, 10, 20000, study.corners, where);
+    std::set<std::string> names;
+    for (const auto* entry : table_list(table, "cell", {"name", "driver", "added_slew_ps", "added_load_ff"}, where))
+        sweep.cells.push_back(read_liberty_cell(*entry, names, where));
+    study.liberty = sweep;
+}
+
+// sections
+
+// how a section sits in the study file
+enum class Form {
+    table,   // [bus]
+    tables,  // [[sta]]
+    value,   // report = "..."
+};
+
+// reads a section into the study, given its table, or the root for a value or an array of tables
+using SectionReader = void (*)(const toml::table& table, Study& study, const std::string& where);
+
+struct Section {
+    const char* key;
+    Form form;
+    std::set<std::string> keys;  // of its table, or of each table in its array
+    const char* bus_use;         // the verb of "[noise] searches the [bus] points", null where [bus] is not needed
+    bool reads_bus;              // the reader reads [bus], so [bus] is asked for ahead of the keys, not after the reader
+    SectionReader read;
+};
+
+// in the order they are read, which sets the order of refusals
+const std::vector<Section> sections = {
+    {"bus", Form::table,
+     {"pairs", "layers", "lengths_um", "patterns", "models", "edges", "ramp_2080_ps", "load_ff", "sections",
+      "leave_out"},
+     nullptr, false, read_bus},
+    {"cells", Form::table, {"cells", "grid"}, nullptr, false, read_cells},
+    {"reference", Form::table, {"file"}, "compares", false, read_reference},
+    {"convergence", Form::table, {"report", "refine"}, "refines", true, read_convergence},
+    {"noise", Form::table, {"levels", "uncertainty_report"}, "searches", true, read_noise},
+    {"report", Form::value, {}, nullptr, false, read_report},
+    {"checks", Form::table,
+     {"layer", "length_um", "driver_ohm", "load_ff", "holder_ohm", "pin_ff", "frequency_ghz"}, nullptr, false,
+     read_checks},
+    {"sta", Form::tables, with(sample_keys, {"plain_edges", "plain_reason", "plain_lengths_um"}), nullptr, false,
+     read_sta_samples},
+    {"derate", Form::tables, sample_keys, nullptr, false, read_derate_samples},
+    {"liberty", Form::table, {"cell", "slew_to_ps", "driver_load_to_ff"}, nullptr, false, read_liberty},
+};
+
+// a key that is not a table leaves a table section out, as a missing one does
+void read_section(const toml::table& root, const Section& section, Study& study, const std::string& where)
+{
+    const auto* node = root.get(section.key);
+    if (!node || (section.form == Form::table && !node->is_table()))
+        return;
+    auto ask_bus = [&] {
+        if (section.bus_use && !study.bus)
+            throw Error(fmt::format("{}: [{}] {} the [bus] points, and there is none", where, section.key,
+                                    section.bus_use));
+    };
+
+    if (section.reads_bus)
+        ask_bus();
+    if (section.form == Form::table) {
+        auto at = fmt::format("{} [{}]", where, section.key);
+        known_keys(*node->as_table(), section.keys, at);
+        section.read(*node->as_table(), study, at);
+    } else {
+        if (section.form == Form::tables)
+            table_list(root, section.key, section.keys, where);
+        section.read(root, study, where);
+    }
+    if (!section.reads_bus)
+        ask_bus();
+}
+
+// name, corners and supply
+
+toml::table parse_study(const std::filesystem::path& file)
+{
+    try {
+        return toml::parse_file(file.string());
+    } catch (const toml::parse_error& error) {
+        throw Error(fmt::format("{}: {}", file.string(), error.description()));
+    }
 }
 
 // the study's folder under build/
@@ -467,79 +712,64 @@ bool plain_name(const std::string& name)
     return !name.empty() && name.front() != '.' && std::all_of(name.begin(), name.end(), allowed);
 }
 
-// one number for every corner, or a table that gives each corner of the study and no other
-std::map<std::string, double> by_corner(const toml::table& table, const std::string& key, double fallback, double low,
-                                        double high, const std::vector<std::string>& corners, const std::string& where)
+void read_name(const toml::table& root, Study& study, const std::string& where)
 {
-    std::map<std::string, double> out;
-    const auto* values = table[key].as_table();
-    if (!values) {
-        double value = number(table, key, fallback, low, high, where);
-        for (const auto& corner : corners)
-            out[corner] = value;
-        return out;
+    study.name = study.file.stem().string();
+    if (root.contains("name")) {
+        auto name = root["name"].value<std::string>();
+        if (!name)
+            throw Error(fmt::format("{}: name must be a string", where));
+        study.name = *name;
     }
-    for (const auto& [name, value] : *values) {
-        std::string corner(name.str());
-        if (std::find(corners.begin(), corners.end(), corner) == corners.end())
-            throw Error(fmt::format("{}: {} names corner {}, which the study does not run", where, key, corner));
-        out[corner] = number(*values, corner, 0, low, high, where + " " + key);
-    }
-    for (const auto& corner : corners)
-        if (!out.count(corner))
-            throw Error(fmt::format("{}: {} gives no value for corner {}, which the study runs", where, key, corner));
-    return out;
+    if (!plain_name(study.name))
+        throw Error(fmt::format("{}: name '{}' must be a plain file name of letters, digits, '-', '_' and '.' that "
+                                "does not start with a dot", where, study.name));
 }
 
-LibertySweep read_liberty_sweep(const toml::table& table, const std::filesystem::path& file,
-                                const std::vector<std::string>& corners, const std::string& where)
+void read_supply(const toml::table& root, Study& study, const std::string& where)
 {
-    known_keys(table, {"cell", "slew_to_ps", "driver_load_to_ff"}, where);
-    LibertySweep sweep;
-    sweep.file = file;
-    sweep.slew_to = by_corner(table, "slew_to_ps", 1280, 320, 20480, corners, where);
-    sweep.driver_load_to = by_corner(table, "driver_load_to_ff", 1500, 10, 20000, corners, where);
-    std::set<std::string> names;
-    for (const auto* entry : table_list(table, "cell", {"name", "driver", "added_slew_ps", "added_load_ff"}, where)) {
-        LibertyCell cell;
-        auto name = (*entry)["name"].value<std::string>();
-        if (!name || name->empty())
-            throw Error(fmt::format("{} [[cell]]: name must name a kit cell", where));
-        cell.name = *name;
-        if (!names.insert(cell.name).second)
-            throw Error(fmt::format("{}: {} is listed twice", where, cell.name));
-        if (entry->contains("driver")) {
-            auto driver = (*entry)["driver"].value<bool>();
-            if (!driver)
-                throw Error(fmt::format("{} [[cell]] {}: driver must be true or false", where, cell.name));
-            cell.driver = *driver;
+    if (const auto* table = root["supply_v"].as_table()) {
+        for (const auto& [key, value] : *table) {
+            std::string corner(key.str());
+            if (!holds(study.corners, corner))
+                throw Error(fmt::format("{}: supply_v names corner {}, which the study does not run", where, corner));
+            study.corner_supply[corner] = number(*table, corner, 0, 0.3, 1.0, where + " supply_v");
         }
-        for (auto [key, values] : {std::pair{"added_slew_ps", &cell.added_slews}, std::pair{"added_load_ff", &cell.added_loads}}) {
-            if (!entry->contains(key))
-                continue;
-            const auto* array = (*entry)[key].as_array();
-            if (!array)
-                throw Error(fmt::format("{} [[cell]] {}: {} must be a list of numbers", where, cell.name, key));
-            for (const auto& item : *array) {
-                auto value = item.value<double>();
-                if (!value)
-                    throw Error(fmt::format("{} [[cell]] {}: {} must hold positive numbers", where, cell.name, key));
-                if (!(*value > 0) || !std::isfinite(*value))
-                    throw Error(fmt::format("{} [[cell]] {}: {} must hold positive numbers, not {}", where, cell.name,
-                                            key, *value));
-                values->push_back(*value);
-            }
-            once(*values, key, where + " [[cell]] " + cell.name);
-
-            // a Liberty index rises, and the study lists its points as the index will hold them
-            for (size_t k = 1; k < values->size(); ++k)
-                if ((*values)[k] < (*values)[k - 1])
-                    throw Error(fmt::format("{} [[cell]] {}: {} must rise, and {} follows {}", where, cell.name, key,
-                                            (*values)[k], (*values)[k - 1]));
-        }
-        sweep.cells.push_back(cell);
+    } else if (root.contains("supply_v")) {
+        if (study.corners.size() > 1)
+            throw Error(fmt::format("{}: a study of several corners gives supply_v by corner, as "
+                                    "supply_v = {{lowv = 0.50}}", where));
+        study.supply = number(root, "supply_v", 0, 0.3, 1.0, where);
     }
-    return sweep;
+}
+
+// every corner and its supply are checked before any run, so that a refused study has run and written nothing
+void check_corners(const Study& study, const std::string& where)
+{
+    for (const auto& corner : study.corners) {
+        try {
+            kit::corner(corner, study.supply_for(corner));
+        } catch (const Error& error) {
+            throw Error(fmt::format("{}: {}", where, error.what()));
+        }
+    }
+}
+
+std::set<std::string> root_keys()
+{
+    std::set<std::string> keys = {"name", "corners", "supply_v"};
+    for (const auto& section : sections)
+        keys.insert(section.key);
+    return keys;
+}
+
+double corner_value(const std::map<std::string, double>& values, const std::string& corner, const std::string& key,
+                    const std::filesystem::path& file)
+{
+    auto found = values.find(corner);
+    if (found == values.end())
+        throw Error(fmt::format("{} [liberty]: {} gives no value for corner {}", file.string(), key, corner));
+    return found->second;
 }
 
 }  // namespace
@@ -553,28 +783,14 @@ std::string Refinement::label() const
 
 bool Refinement::runs_at(double length) const
 {
-    return std::find(lengths.begin(), lengths.end(), length) != lengths.end();
+    return holds(lengths, length);
 }
 
 bool Refinement::runs_at(const bus::BusPoint& point, const std::string& corner) const
 {
-    return runs_at(point.length) &&
-           (edges.empty() || std::find(edges.begin(), edges.end(), point.edge) != edges.end()) &&
-           (corners.empty() || std::find(corners.begin(), corners.end(), corner) != corners.end());
+    return runs_at(point.length) && (edges.empty() || holds(edges, point.edge)) &&
+           (corners.empty() || holds(corners, corner));
 }
-
-namespace {
-
-double corner_value(const std::map<std::string, double>& values, const std::string& corner, const std::string& key,
-                    const std::filesystem::path& file)
-{
-    auto found = values.find(corner);
-    if (found == values.end())
-        throw Error(fmt::format("{} [liberty]: {} gives no value for corner {}", file.string(), key, corner));
-    return found->second;
-}
-
-}  // namespace
 
 double LibertySweep::slew_to_for(const std::string& corner) const
 {
@@ -588,7 +804,7 @@ double LibertySweep::driver_load_to_for(const std::string& corner) const
 
 void check_corner(const Study& study, const std::optional<std::string>& corner)
 {
-    if (corner && std::find(study.corners.begin(), study.corners.end(), *corner) == study.corners.end())
+    if (corner && !holds(study.corners, *corner))
         throw Error(fmt::format("{}: --corner {} is not one of the study's corners ({})", study.file.string(), *corner,
                                 fmt::join(study.corners, ", ")));
 }
@@ -600,12 +816,12 @@ std::string liberty_name(LibertyFrom from)
 
 bool StaSample::runs_at(const std::string& corner) const
 {
-    return corners.empty() || std::find(corners.begin(), corners.end(), corner) != corners.end();
+    return corners.empty() || holds(corners, corner);
 }
 
 bool DerateSample::runs_at(const std::string& corner) const
 {
-    return corners.empty() || std::find(corners.begin(), corners.end(), corner) != corners.end();
+    return corners.empty() || holds(corners, corner);
 }
 
 std::optional<double> Study::supply_for(const std::string& corner) const
@@ -618,96 +834,20 @@ std::optional<double> Study::supply_for(const std::string& corner) const
 
 Study read_study(const std::filesystem::path& file)
 {
-    toml::table root;
-    try {
-        root = toml::parse_file(file.string());
-    } catch (const toml::parse_error& error) {
-        throw Error(fmt::format("{}: {}", file.string(), error.description()));
-    }
+    auto root = parse_study(file);
     std::string where = file.string();
-    known_keys(root, {"name", "corners", "supply_v", "bus", "cells", "reference", "convergence", "checks", "sta",
-                      "derate", "noise", "report", "liberty"}, where);
+    known_keys(root, root_keys(), where);
 
     Study study;
     study.file = file;
-    study.name = file.stem().string();
-    if (root.contains("name")) {
-        auto name = root["name"].value<std::string>();
-        if (!name)
-            throw Error(fmt::format("{}: name must be a string", where));
-        study.name = *name;
-    }
-    if (!plain_name(study.name))
-        throw Error(fmt::format("{}: name '{}' must be a plain file name of letters, digits, '-', '_' and '.' that "
-                                "does not start with a dot", where, study.name));
+    read_name(root, study, where);
     study.corners = list<std::string>(root, "corners", where);
     once(study.corners, "corners", where);
-    if (const auto* table = root["supply_v"].as_table()) {
-        for (const auto& [key, value] : *table) {
-            std::string corner(key.str());
-            if (std::find(study.corners.begin(), study.corners.end(), corner) == study.corners.end())
-                throw Error(fmt::format("{}: supply_v names corner {}, which the study does not run", where, corner));
-            study.corner_supply[corner] = number(*table, corner, 0, 0.3, 1.0, where + " supply_v");
-        }
-    } else if (root.contains("supply_v")) {
-        if (study.corners.size() > 1)
-            throw Error(fmt::format("{}: a study of several corners gives supply_v by corner, as "
-                                    "supply_v = {{lowv = 0.50}}", where));
-        study.supply = number(root, "supply_v", 0, 0.3, 1.0, where);
-    }
+    read_supply(root, study, where);
+    check_corners(study, where);
 
-    // every corner and its supply before any run, so that a refused study has run and written nothing
-    for (const auto& corner : study.corners) {
-        try {
-            kit::corner(corner, study.supply_for(corner));
-        } catch (const Error& error) {
-            throw Error(fmt::format("{}: {}", where, error.what()));
-        }
-    }
-    if (const auto* table = root["bus"].as_table())
-        study.bus = read_bus(*table, where + " [bus]");
-    if (const auto* table = root["cells"].as_table())
-        study.cells = read_cells(*table, where + " [cells]");
-    if (const auto* table = root["reference"].as_table()) {
-        known_keys(*table, {"file"}, where + " [reference]");
-        auto path = (*table)["file"].value<std::string>();
-        if (!path)
-            throw Error(fmt::format("{} [reference]: file must name the reference results", where));
-        if (!study.bus)
-            throw Error(fmt::format("{}: [reference] compares the [bus] points, and there is none", where));
-        study.reference = *path;
-    }
-    if (const auto* table = root["convergence"].as_table()) {
-        if (!study.bus)
-            throw Error(fmt::format("{}: [convergence] refines the [bus] points, and there is none", where));
-        study.convergence = read_convergence(*table, *study.bus, study.corners, where + " [convergence]");
-    }
-    if (const auto* table = root["noise"].as_table()) {
-        if (!study.bus)
-            throw Error(fmt::format("{}: [noise] searches the [bus] points, and there is none", where));
-        study.noise = read_noise(*table, *study.bus, where + " [noise]");
-    }
-    if (root.contains("report")) {
-        auto path = root["report"].value<std::string>();
-        if (!path || !text::ends_with(*path, ".md"))
-            throw Error(fmt::format("{}: report must name a Markdown file (.md)", where));
-        check_inside(*path, "report", where);
-        study.report = *path;
-    }
-    if (const auto* table = root["checks"].as_table())
-        study.checks = read_checks(*table, where + " [checks]");
-    if (root.contains("sta")) {
-        for (const auto* entry : table_list(root, "sta", sta_keys, where))
-            study.sta.push_back(read_sta(*entry, study.corners, where + " [[sta]]"));
-        check_tags(study.sta, study.corners, "[[sta]]", where);
-    }
-    if (root.contains("derate")) {
-        for (const auto* entry : table_list(root, "derate", derate_keys, where))
-            study.derate.push_back(read_derate(*entry, study.corners, where + " [[derate]]"));
-        check_tags(study.derate, study.corners, "[[derate]]", where);
-    }
-    if (const auto* table = root["liberty"].as_table())
-        study.liberty = read_liberty_sweep(*table, file, study.corners, where + " [liberty]");
+    for (const auto& section : sections)
+        read_section(root, section, study, where);
     if (!study.bus && !study.cells && !study.checks && study.sta.empty() && study.derate.empty() && !study.liberty)
         throw Error(fmt::format("{}: a study needs [bus], [cells], [checks], [[sta]], [[derate]] or [liberty]", where));
     return study;
