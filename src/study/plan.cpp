@@ -20,6 +20,55 @@ namespace {
 // the pool's times.csv of the runs that the cost law is fitted to, copied from build/runs
 const char* run_times_file = "reports/run-times.csv";
 
+// a deck without bus facts is a cell on a lumped load or a check, which took 1.5 s in the planning runs
+double charge(const CostLaw& law, const spice::Deck& deck)
+{
+    std::map<std::string, double> facts(deck.facts.begin(), deck.facts.end());
+    if (!facts.count("stop_ps"))
+        return 1.5;
+    const auto& model = facts.at("rlc") != 0 ? law.rlc : law.rc;
+    return model.seconds(facts.at("stop_ps"), static_cast<int>(facts.at("sections")), facts.at("step_ps"));
+}
+
+std::vector<spice::Deck> corner_decks(const Study& study, const Source& source)
+{
+    std::vector<spice::Deck> decks;
+    auto add = [&](const std::vector<spice::Deck>& more) { decks.insert(decks.end(), more.begin(), more.end()); };
+    if (study.cells)
+        add(plan_cells(source, *study.cells).decks);
+    if (study.bus)
+        add(plan_bus(source, *study.bus, refinements(study)).decks);
+    for (const auto& sample : study.sta)
+        if (sample.runs_at(source.corner.name))
+            add(plan_sta(source, sample).decks);
+    for (const auto& sample : study.derate)
+        if (sample.runs_at(source.corner.name))
+            add(plan_derate(source, sample).decks);
+    return decks;
+}
+
+struct Tally {
+    size_t runs = 0, cached = 0;
+    double assumed = 0;                  // bisection runs
+    std::vector<double> seconds, every;  // of the runs to do, and of every run
+};
+
+void print_plan(const CostLaw& law, const Tally& tally, bool noise, int jobs, std::ostream& out)
+{
+    double total = 0;
+    for (double time : tally.seconds)
+        total += time;
+    for (const auto& [name, model] : {std::pair{"RC", law.rc}, std::pair{"RLC", law.rlc}})
+        out << fmt::format("# {} run: {:.4g} s (stop / 1 ns)^{:.3f} sections^{:.3f} (5 ps / step)^{:.3f}, fitted to {} "
+                           "runs at -j {}, each within a factor of {:.2f}\n", name, model.scale, model.stop_power,
+                           model.section_power, model.step_power, model.runs, law.workers, model.spread);
+    out << fmt::format("runs = {}\ncached = {}\n", tally.runs, tally.cached);
+    if (noise)
+        out << fmt::format("bisection_runs_assumed = {:.1f}\n", tally.assumed);
+    out << fmt::format("run_minutes = {:.1f}\nestimate_minutes = {:.1f}\nempty_cache_estimate_minutes = {:.1f}\n",
+                       total / 60, makespan(tally.seconds, jobs) / 60, makespan(tally.every, jobs) / 60);
+}
+
 }  // namespace
 
 std::vector<Refinement> refinements(const Study& study)
@@ -70,62 +119,32 @@ int plan_study(const Study& study, const BenchOptions& options, std::ostream& ou
     auto settings = spice::pool_settings(options.jobs, osdi_library());
     auto times = spice::source_file(run_times_file);
     auto law = fit_cost(read_run_times(read_file(times), times.string()));
-    // a deck without bus facts is a cell on a lumped load or a check, 1.5 s in the planning runs
-    auto charge = [&](const spice::Deck& deck) {
-        std::map<std::string, double> facts(deck.facts.begin(), deck.facts.end());
-        if (!facts.count("stop_ps"))
-            return 1.5;
-        const auto& model = facts.at("rlc") != 0 ? law.rlc : law.rc;
-        return model.seconds(facts.at("stop_ps"), static_cast<int>(facts.at("sections")), facts.at("step_ps"));
-    };
+    auto cost = [&](const spice::Deck& deck) { return charge(law, deck); };
 
-    size_t runs = 0, cached = 0;
-    double assumed = 0;
-    std::vector<double> seconds, every;
+    Tally tally;
     for (const auto& corner : study.corners) {
         if (options.corner && *options.corner != corner)
             continue;
         Source source = kit_source(corner, study.supply_for(corner));
-        std::vector<spice::Deck> decks;
-        auto add = [&](const std::vector<spice::Deck>& more) { decks.insert(decks.end(), more.begin(), more.end()); };
-        if (study.cells)
-            add(plan_cells(source, *study.cells).decks);
-        if (study.bus)
-            add(plan_bus(source, *study.bus, refinements(study)).decks);
-        for (const auto& sample : study.sta)
-            if (sample.runs_at(corner))
-                add(plan_sta(source, sample).decks);
-        for (const auto& sample : study.derate)
-            if (sample.runs_at(corner))
-                add(plan_derate(source, sample).decks);
-        runs += decks.size();
+        auto decks = corner_decks(study, source);
+        tally.runs += decks.size();
         auto hits = spice::cached_flags(decks, settings);
         for (size_t k = 0; k < decks.size(); ++k) {
-            every.push_back(charge(decks[k]));
+            tally.every.push_back(cost(decks[k]));
             if (hits[k])
-                ++cached;
+                ++tally.cached;
             else
-                seconds.push_back(every.back());
+                tally.seconds.push_back(tally.every.back());
         }
+
         if (study.noise) {
-            auto bisection = assumed_bisection(source, *study.bus, *study.noise, charge);
-            assumed += bisection.runs;
-            seconds.insert(seconds.end(), bisection.seconds.begin(), bisection.seconds.end());
-            every.insert(every.end(), bisection.seconds.begin(), bisection.seconds.end());
+            auto bisection = assumed_bisection(source, *study.bus, *study.noise, cost);
+            tally.assumed += bisection.runs;
+            tally.seconds.insert(tally.seconds.end(), bisection.seconds.begin(), bisection.seconds.end());
+            tally.every.insert(tally.every.end(), bisection.seconds.begin(), bisection.seconds.end());
         }
     }
-    double total = 0;
-    for (double time : seconds)
-        total += time;
-    for (const auto& [name, model] : {std::pair{"RC", law.rc}, std::pair{"RLC", law.rlc}})
-        out << fmt::format("# {} run: {:.4g} s (stop / 1 ns)^{:.3f} sections^{:.3f} (5 ps / step)^{:.3f}, fitted to {} "
-                           "runs at -j {}, each within a factor of {:.2f}\n", name, model.scale, model.stop_power,
-                           model.section_power, model.step_power, model.runs, law.workers, model.spread);
-    out << fmt::format("runs = {}\ncached = {}\n", runs, cached);
-    if (study.noise)
-        out << fmt::format("bisection_runs_assumed = {:.1f}\n", assumed);
-    out << fmt::format("run_minutes = {:.1f}\nestimate_minutes = {:.1f}\nempty_cache_estimate_minutes = {:.1f}\n",
-                       total / 60, makespan(seconds, options.jobs) / 60, makespan(every, options.jobs) / 60);
+    print_plan(law, tally, study.noise.has_value(), options.jobs, out);
     return 0;
 }
 
