@@ -4,7 +4,7 @@
 
 namespace haloop::study {
 
-// two lengths with the level between their ratios; upward when the longer one is above the level. A ratio above
+// two lengths with the level between their ratios, upward when the longer one is above the level. A ratio above
 // the level is one that exceeds it, so a ratio equal to the level counts as below
 struct Bracket {
     double short_length = 0, short_ratio = 0;
@@ -17,8 +17,8 @@ struct Bracket {
     double interpolated(double level) const;
 };
 
-// the next length to run inside a bracket, rounded to 1 um; none when the bracket is no wider than width, or
-// when steps have been taken, or when no whole length lies strictly inside it
+// the next length to run inside a bracket, rounded to 1 um. There is none when the bracket is no wider than width,
+// when steps have been taken or when no whole length lies strictly inside it
 inline constexpr double bisection_width = 25;  // um
 inline constexpr int bisection_steps = 7;
 std::optional<double> next_length(const Bracket& bracket, double width = bisection_width,

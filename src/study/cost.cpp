@@ -45,6 +45,8 @@ ModelCost fit_model(const std::vector<const RunTime*>& runs, const std::string& 
     if (static_cast<int>(runs.size()) < least_runs)
         throw Error(fmt::format("the {} cost law needs {} runs or more, and times.csv has {}", model, least_runs,
                                 runs.size()));
+
+    // terms of ln t
     Eigen::MatrixXd terms(runs.size(), 4);
     Eigen::VectorXd times(runs.size());
     for (std::size_t k = 0; k < runs.size(); ++k) {
@@ -59,11 +61,15 @@ ModelCost fit_model(const std::vector<const RunTime*>& runs, const std::string& 
         terms(k, 3) = std::log(5 / facts.at("step_ps"));
         times(k) = std::log(runs[k]->seconds);
     }
+
+    // factors that never vary
     const char* names[] = {"", "stop time", "section count", "step"};
     for (int column = 1; column < 4; ++column)
         if (terms.col(column).maxCoeff() - terms.col(column).minCoeff() < 1e-9)
             throw Error(fmt::format("the {} runs of times.csv all share one {}, so its power can't be fitted", model,
                                     names[column]));
+
+    // fit and spread
     Eigen::ColPivHouseholderQR<Eigen::MatrixXd> solver(terms);
     if (solver.rank() < 4)
         throw Error(fmt::format("the {} runs of times.csv can't tell the stop time, section count and step apart",
@@ -100,6 +106,8 @@ std::vector<RunTime> read_run_times(const std::string& text, const std::string& 
             header = true;
             continue;
         }
+
+        // name, seconds, workers and facts
         auto at = fmt::format("{} line {}", where, number);
         std::vector<std::string> fields;
         std::istringstream parts(line);
@@ -116,6 +124,7 @@ std::vector<RunTime> read_run_times(const std::string& text, const std::string& 
         run.workers = static_cast<int>(parse_number(fields[2], at));
         if (!(run.seconds > 0) || run.workers < 1)
             throw Error(fmt::format("{}: a run takes some time on one worker or more", at));
+
         std::istringstream facts(fields[3]);
         std::string fact;
         while (facts >> fact) {

@@ -14,7 +14,7 @@ struct RunTime {
     std::map<std::string, double> facts;
 };
 
-// every line of a times.csv, after comment lines starting with #; a garbled line, a missing header or a run of
+// every run of a times.csv, past the comment lines that start with #. A garbled line, a missing header or a run of
 // no time is refused naming the line
 std::vector<RunTime> read_run_times(const std::string& text, const std::string& where);
 
@@ -33,9 +33,9 @@ struct CostLaw {
     int workers = 0;  // the worker count of the runs it was fitted to
 };
 
-// least squares of ln t over the bus runs (those whose facts give stop_ps, sections, step_ps and rlc), for each
-// model apart; refused where a model has fewer than eight runs or its runs don't vary the stop time, the section
-// count and the step each, since the law could not tell their powers apart
+// least squares of ln t over the bus runs (those whose facts give stop_ps, sections, step_ps and rlc), each model
+// apart. A model of fewer than eight runs is refused, and so is one whose runs hold the stop time, the section count
+// or the step fixed, since the law could not tell their powers apart
 CostLaw fit_cost(const std::vector<RunTime>& runs);
 
 // the wall time of runs taken in order by workers, each as soon as it is free, as the pool takes them

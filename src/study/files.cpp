@@ -54,7 +54,7 @@ std::string source_commit()
     return text;
 }
 
-// the commit in a view's header comment; a tree that git can't name is said to be so, because the comment checks nothing
+// a tree that git can't name is said to be so and not refused, because the comment checks nothing
 std::string commit_name()
 {
     try {

@@ -132,12 +132,14 @@ AssumedBisection assumed_bisection(const Source& source, const BusSweep& sweep, 
         throw Error(fmt::format("a noise sweep needs two lengths or more to bisect between, and has {}",
                                 lengths.size()));
     std::sort(lengths.begin(), lengths.end());
+
     AssumedBisection out;
     size_t levels = 2 + noise.levels.size();
     size_t intervals = lengths.size() - 1;
     for (const auto& pair : sweep.pairs)
         for (const auto& layer : sweep.layers)
             for (auto edge : sweep.edges) {
+                // steps of each interval
                 double seconds = 0, runs = 0;
                 for (size_t k = 0; k < intervals; ++k) {
                     Bracket bracket{lengths[k], 0, lengths[k + 1], 1, true, 0};
@@ -154,6 +156,8 @@ AssumedBisection assumed_bisection(const Source& source, const BusSweep& sweep, 
                         seconds += steps * charge(deck) / intervals;
                     runs += steps * plan.decks.size() / double(intervals);
                 }
+
+                // every level alike
                 for (size_t level = 0; level < levels; ++level) {
                     out.seconds.push_back(seconds);
                     out.runs += runs;

@@ -73,9 +73,9 @@ PairPlan plan_derate(const Source& source, const DerateSample& sample);
 std::vector<bus::BusPoint> ratio_points(const BusSweep& sweep, const std::string& pair, const std::string& layer,
                                         bus::Wave edge, double length);
 
-// the plan's charge for the bisection runs, which only the sweep's ratios decide: every level of every curve is taken
-// to cross once, in each interval of the sweep alike, so each interval adds its steps of RC and RLC runs at its
-// middle length by its share; one time for each curve and level, and the runs that they average
+// the plan's charge for the bisection runs, which only the sweep's ratios decide. Every level of every curve is taken
+// to cross once, alike in each interval of the sweep, so each interval adds its steps of RC and RLC runs at its
+// middle length by its share. It gives one time for each curve and level, and the runs that they average
 struct AssumedBisection {
     std::vector<double> seconds;
     double runs = 0;

@@ -70,6 +70,7 @@ bus::Supply read_header(const std::string& text)
         }
         supply.header += line + "\n";
     }
+
     if (!vdd)
         throw Error("the header sets no .param vdd");
     if (!temp)
@@ -98,6 +99,8 @@ Source signoff_source(std::optional<double> supply)
     Source source;
     source.signoff = true;
     auto corner = environment("SIGNOFF_CORNER");
+
+    // signoff's supply
     auto given = environment("SIGNOFF_VDD");
     double vdd = 0;
     try {
@@ -111,6 +114,8 @@ Source signoff_source(std::optional<double> supply)
     if (supply && std::abs(*supply - vdd) > 1e-9)
         throw Error(fmt::format("the study's supply of corner {} is {} V, and signoff's $SIGNOFF_VDD is {} V", corner,
                                 *supply, vdd));
+
+    // corner, header and netlist
     source.corner = kit::corner(corner, supply ? supply : std::optional<double>(vdd));
     source.supply = read_header(read_file(environment("SIGNOFF_HEADER")));
     source.netlist = environment("SIGNOFF_NETLIST");
@@ -171,6 +176,8 @@ const kit::Library& timing_liberty(const Source& source, LibertyFrom from, const
                                     source.corner.name));
         return liberty(source, cell);
     }
+
+    // Haloop's file, which must exist
     struct Read {
         std::filesystem::file_time_type written;
         kit::Library library;
@@ -184,6 +191,8 @@ const kit::Library& timing_liberty(const Source& source, LibertyFrom from, const
         throw Error(fmt::format("Haloop's Liberty of corner {}, {}, is missing; `haloop characterise STUDY --corner {}` "
                                 "writes it from a study whose [liberty] holds {} (studies/ci-lib.toml, studies/lib.toml)",
                                 source.corner.name, file.string(), source.corner.name, cell));
+
+    // read again when written since
     std::lock_guard<std::mutex> guard(lock);
     auto key = std::filesystem::absolute(file).string() + "|" + cell;
     auto found = libraries.find(key);
@@ -243,11 +252,13 @@ bus::CellUse cell_use(const Source& source, const std::string& name, bool single
             use.output = pin;
         }
     }
+
     if (use.output.empty() || inputs.empty())
         throw Error(fmt::format("{} has no input or no output in its Liberty", name));
     if (single_input && inputs.size() != 1)
         throw Error(fmt::format("driver {} must have one input, it has {}", name, inputs.size()));
     use.input = inputs.front();
+
     kit::Function function(cell.pins.at(use.output).function);
     auto sensitised = kit::sensitise(function, use.input);
     use.side = sensitised.side;

@@ -13,8 +13,7 @@
 
 namespace haloop::study {
 
-// where the models, supply and cell netlists of a run come from: the kit, or
-// signoff's header and netlist
+// where the models, supply and cell netlists of a run come from, the kit or signoff's header and netlist
 struct Source {
     kit::Corner corner;
     bus::Supply supply;
@@ -24,15 +23,15 @@ struct Source {
 
 Source kit_source(const std::string& corner, std::optional<double> supply);
 
-// $SIGNOFF_CORNER, $SIGNOFF_VDD, $SIGNOFF_HEADER and $SIGNOFF_NETLIST; a supply that the study gives must be
-// $SIGNOFF_VDD, and the header's vdd the corner's
+// the source that $SIGNOFF_CORNER, $SIGNOFF_VDD, $SIGNOFF_HEADER and $SIGNOFF_NETLIST give. A supply that the study
+// gives must equal $SIGNOFF_VDD, and the header's vdd must be the corner's
 Source signoff_source(std::optional<double> supply);
 bool under_signoff();
 
-// the header text that signoff gives: model card, .temp and .param vdd
+// the supply of a header text, refused where it lacks a model card, .temp or .param vdd
 bus::Supply read_header(const std::string& text);
 
-// a cell's Liberty at the source's corner; files are read once
+// a cell's Liberty at the source's corner, each file read once
 const kit::Library& liberty(const Source& source, const std::string& cell);
 
 // the file taken for a cell, and the older dates passed over
@@ -41,9 +40,9 @@ std::string liberty_note(const Source& source, const std::string& cell);
 // Haloop's own Liberty of a corner, where haloop characterise writes it
 std::filesystem::path haloop_liberty_file(const std::string& corner);
 
-// the Liberty that OpenSTA reads for a cell of a [[sta]] or [[derate]] block: the kit's at the source's corner, or
-// Haloop's own of the corner, which must exist, hold the cell and be characterised at the source's supply; Haloop's
-// file is read again when it changes
+// the Liberty that OpenSTA reads for a cell of a [[sta]] or [[derate]] block, the kit's at the source's corner or
+// Haloop's own of the corner. Haloop's file must exist, hold the cell and be characterised at the source's supply,
+// and it is read again when it changes
 const kit::Library& timing_liberty(const Source& source, LibertyFrom from, const std::string& cell);
 
 kit::CellNetlist cell_netlist(const Source& source, const std::string& cell);
@@ -60,12 +59,12 @@ bus::CellUse receiver_use(const Source& source, const std::string& cell);
 inline constexpr double lowv_drive_ratio = 1.788;
 inline constexpr double lowv_ratio_supply = 0.50;  // V
 
-// how much more slowly the corner's supply drives than the kit's tables of its process; below 0.50 V at lowv it is
-// not measured and is refused
+// how much more slowly the corner's supply drives than the kit's tables of its process. Below 0.50 V at lowv the
+// ratio is not measured, so it is refused
 double supply_drive_ratio(const kit::Corner& corner);
 
-// the driver's output resistance at the corner's own supply, from its delay tables' slope at the largest loads;
-// sets stop times only
+// the driver's output resistance at the corner's supply, from the slope of its delay tables at the largest loads.
+// It sets stop times only
 double driver_resistance(const Source& source, const std::string& cell);
 
 // the BSIM-CMG model library that ngspice loads, in the kit

@@ -42,8 +42,8 @@ struct BusSweep {
     int sections = 0;             // 0 takes the letter's count
 };
 
-// runs of the convergence study beside the bus points: a section count a whole number of times
-// the bus's, or another step, at some of its lengths
+// a convergence run beside the bus points, with a whole multiple of the bus's section count or a shorter step, at
+// some of the bus's lengths
 struct Refinement {
     int factor = 1;
     double step = 5;  // ps
@@ -77,13 +77,13 @@ struct CellSweep {
     std::vector<int> grid;        // table positions taken on both axes
 };
 
-// the Liberty that OpenSTA reads for a [[sta]] or [[derate]] block: the kit's at the corner, or Haloop's own that
-// haloop characterise wrote for the corner
+// the Liberty that OpenSTA reads for a [[sta]] or [[derate]] block, the kit's at the corner or the one that haloop
+// characterise wrote for it
 enum class LibertyFrom { kit, haloop };
 
 std::string liberty_name(LibertyFrom from);
 
-// OpenSTA against ngspice on the RC bus: pattern c on the plain SPEF, pattern a on the decoupled SPEF of
+// OpenSTA against ngspice on the RC bus. Pattern c is timed on the plain SPEF and pattern a on the decoupled SPEF of
 // each victim edge, whose opposite-edge factor is fitted at the training lengths and judged at the check lengths
 struct StaSample {
     Pair pair;
@@ -103,8 +103,8 @@ struct StaSample {
 };
 
 // the late net derate of each edge's wire class (the layer, the pair's driver, the edge and the span of the
-// training lengths), fitted to the ngspice RLC pushout of pattern a and judged at the check lengths, which
-// lie inside that span; k_E of the decoupled SPEF is fitted at the training lengths as in [[sta]]
+// training lengths), fitted to the ngspice RLC pushout of pattern a and judged at the check lengths inside that
+// span. k_E of the decoupled SPEF is fitted at the training lengths as in [[sta]]
 struct DerateSample {
     Pair pair;
     std::string layer = "m6";
@@ -126,9 +126,8 @@ struct NoiseSweep {
     double uncertainty = 0;                    // u
 };
 
-// Haloop's own Liberty of the study's cells: each cell's grid is the kit's indices, the slew index doubled up to
-// the corner's slew_to and a driver's load index up to the corner's driver_load_to, with the points added by the
-// midpoint rule
+// a cell of Haloop's own Liberty. Its grid is the kit's indices with the slew index doubled up to the corner's
+// slew_to, a driver's load index doubled up to the corner's driver_load_to, and the midpoint rule's points added
 struct LibertyCell {
     std::string name;
     bool driver = false;
@@ -142,7 +141,7 @@ struct LibertySweep {
     std::map<std::string, double> slew_to;         // ps, by corner
     std::map<std::string, double> driver_load_to;  // fF, by corner
 
-    // the limits of a corner; a corner that the study does not run is refused
+    // a corner's limits, refused for a corner that the study does not run
     double slew_to_for(const std::string& corner) const;
     double driver_load_to_for(const std::string& corner) const;
 };
@@ -161,7 +160,7 @@ struct Study {
     std::optional<CellSweep> cells;
     std::optional<Convergence> convergence;
     std::optional<CheckCase> checks;
-    std::vector<StaSample> sta;  // one sample a driver and receiver pair
+    std::vector<StaSample> sta;  // each of one driver and receiver pair
     std::vector<DerateSample> derate;
     std::optional<NoiseSweep> noise;
     std::optional<LibertySweep> liberty;
@@ -169,14 +168,14 @@ struct Study {
     std::optional<std::filesystem::path> report;  // a copy of the report outside build/, with its figures beside it
 };
 
-// a study file; an unknown key or a value out of range is refused naming the key, and a corner that the kit
-// table lacks or whose supply is missing or differs from its fixed one is refused naming the file
+// a study file, refused naming the key for an unknown key or a value out of range, and naming the file for a
+// corner that the kit table lacks or whose supply is missing or differs from its fixed one
 Study read_study(const std::filesystem::path& file);
 
 // u, the noise ratio's convergence uncertainty, from the convergence report's line "u = 0.00126 is ..."
 double read_uncertainty(const std::string& report_text, const std::string& where);
 
-// --corner, where given, must name one of the study's own corners
+// refuses a --corner that is not one of the study's corners
 void check_corner(const Study& study, const std::optional<std::string>& corner);
 
 }  // namespace haloop::study

@@ -20,8 +20,8 @@ struct BusPlan {
     double vdd = 0;
 };
 
-// the points of one pair in sweep order, tagged with the pair and without the runs left out, with no
-// driver resistance; and those of every pair, pair by pair
+// the points of one pair in sweep order, tagged with the pair, without the runs left out and with no driver
+// resistance. Without a pair, those of every pair, pair by pair
 std::vector<bus::BusPoint> sweep_points(const BusSweep& sweep, const Pair& pair);
 std::vector<bus::BusPoint> sweep_points(const BusSweep& sweep);
 
