@@ -5,6 +5,7 @@
 #include <iostream>
 #include <limits>
 #include <map>
+#include <optional>
 #include <ostream>
 #include <sstream>
 
@@ -23,11 +24,6 @@ namespace haloop::study {
 namespace fs = std::filesystem;
 
 namespace {
-
-// ngspice stage, path and far-end slew, ps
-struct Measured {
-    double stage = 0, path = 0, slew = 0;
-};
 
 // one edge's wire class
 struct WireClass {
@@ -88,199 +84,285 @@ std::vector<std::string> class_nets(const bus::Window& window, const std::string
 namespace {
 
 // the fit, the views and their validation from one set of ngspice figures
-DerateOutcome derate_pass(const DerateSample& sample, const Source& source, const spice::PoolSettings& settings,
-                          const fs::path& views_root, const std::string& run_name,
-                          const std::map<std::string, Measured>& measured, std::ostream& out)
+class DeratePass {
+public:
+    DeratePass(const DerateSample& sample, const Source& source, const spice::PoolSettings& settings,
+               const fs::path& views_root, const std::string& run_name, const std::map<std::string, Measured>& measured,
+               std::ostream& out);
+
+    DerateOutcome run();
+
+private:
+    void time_classes();
+    void fit_classes();
+    void write_sdc();
+    void judge_unseen();
+    std::optional<LateFit> fit_late_factor();
+    void judge_late(const LateFit& late);
+
+    void fit_class(WireClass& wire_class);
+    bool judge_unseen_length(const WireClass& wire_class, double length);
+    Measured spice_at(double length, bool inductance, bus::Wave edge, const Refinement* refinement = nullptr) const;
+    double pushout_at(double length, bus::Wave edge, const Refinement* refinement = nullptr) const;
+    std::string point_name(double length, bus::Wave edge) const;
+    void figure(const std::string& name, double value) { outcome_.figures.push_back({name, value}); }
+    bool inside(const std::string& name, double load, double spice_slew, const sta::StaPath& path,
+                const sta::StaReport& report);
+
+    const DerateSample& sample_;
+    const std::string& run_name_;
+    const std::map<std::string, Measured>& measured_;
+    std::ostream& out_;
+    DerateOutcome outcome_;
+    bool ok_ = true;
+    PairViews views_;
+    std::vector<std::string> nets_;
+    std::string class_name_, span_;
+    std::vector<WireClass> classes_;
+    fs::path derated_;
+};
+
+std::string train_span(const std::vector<double>& lengths)
 {
-    auto spice_at = [&](double length, bool inductance, bus::Wave edge, const Refinement* refinement = nullptr) {
-        auto point = derate_point(sample, length, inductance, edge);
-        return measured.at((refinement ? refined(point, *refinement) : point).name());
-    };
-    auto pushout_at = [&](double length, bus::Wave edge, const Refinement* refinement = nullptr) {
-        return spice_at(length, true, edge, refinement).stage - spice_at(length, false, edge, refinement).stage;
-    };
+    auto [shortest, longest] = std::minmax_element(lengths.begin(), lengths.end());
+    return fmt::format("{} to {} um", spice::number(*shortest), spice::number(*longest));
+}
 
-    DerateOutcome outcome;
-    bool ok = true;
-    PairViews views(sample.pair, sample.layer, sample.ramp_2080, sample.load, source, sample.liberty, settings,
-                    views_root / pair_tag(sample.pair));
-    const auto& prefix = views.prefix();
-    auto point_name = [&](double length, bus::Wave edge) {
-        return fmt::format("{}_{}_{}", prefix, spice::number(length), bus::wave_name(edge));
-    };
-    auto figure = [&](const std::string& name, double value) { outcome.figures.push_back({name, value}); };
-    auto inside = [&](const std::string& name, const sta::Parasitics& view, double spice_slew,
-                      const sta::StaPath& path, const sta::StaReport& report) {
-        auto range = sta::check_range({views.load(view), spice_slew, path.far_slew, report.violations},
-                                      views.limits());
-        for (const auto& reason : range.reasons)
-            if (views.about_victim(reason))
-                out << fmt::format("# beyond the table: {}: {}\n", name, reason);
-        return range.inside;
-    };
-    auto nets = class_nets(views.window(), sample.layer);
-    auto [shortest, longest] = std::minmax_element(sample.train_lengths.begin(), sample.train_lengths.end());
-    auto class_name = fmt::format("{} driven by {}", sample.layer, sample.pair.driver);
-    auto span = fmt::format("{} to {} um", spice::number(*shortest), spice::number(*longest));
+DeratePass::DeratePass(const DerateSample& sample, const Source& source, const spice::PoolSettings& settings,
+                       const fs::path& views_root, const std::string& run_name,
+                       const std::map<std::string, Measured>& measured, std::ostream& out)
+    : sample_(sample),
+      run_name_(run_name),
+      measured_(measured),
+      out_(out),
+      views_(sample.pair, sample.layer, sample.ramp_2080, sample.load, source, sample.liberty, settings,
+             views_root / pair_tag(sample.pair)),
+      nets_(class_nets(views_.window(), sample.layer)),
+      class_name_(fmt::format("{} driven by {}", sample.layer, sample.pair.driver)),
+      span_(train_span(sample.train_lengths)),
+      derated_(views_.folder() / "derated.sdc")
+{
+}
 
-    // k_E of each edge, and the decoupled SPEF on the base SDC at every length
-    std::vector<WireClass> classes;
-    for (auto edge : sample.edges) {
+DerateOutcome DeratePass::run()
+{
+    time_classes();
+    fit_classes();
+    write_sdc();
+    judge_unseen();
+    auto late = fit_late_factor();
+    if (!late) {
+        outcome_.warnings = views_.warnings();
+        return outcome_;
+    }
+    judge_late(*late);
+    outcome_.warnings = views_.warnings();
+    outcome_.ok = ok_;
+    return outcome_;
+}
+
+Measured DeratePass::spice_at(double length, bool inductance, bus::Wave edge, const Refinement* refinement) const
+{
+    auto point = derate_point(sample_, length, inductance, edge);
+    return measured_.at((refinement ? refined(point, *refinement) : point).name());
+}
+
+double DeratePass::pushout_at(double length, bus::Wave edge, const Refinement* refinement) const
+{
+    return spice_at(length, true, edge, refinement).stage - spice_at(length, false, edge, refinement).stage;
+}
+
+std::string DeratePass::point_name(double length, bus::Wave edge) const
+{
+    return fmt::format("{}_{}_{}", views_.prefix(), spice::number(length), bus::wave_name(edge));
+}
+
+bool DeratePass::inside(const std::string& name, double load, double spice_slew, const sta::StaPath& path,
+                        const sta::StaReport& report)
+{
+    auto range = views_.range(load, spice_slew, path, report);
+    for (const auto& reason : range.reasons)
+        if (views_.about_victim(reason))
+            out_ << fmt::format("# beyond the table: {}: {}\n", name, reason);
+    return range.inside;
+}
+
+// k_E of each edge, then its decoupled SPEF on the base SDC at every length
+void DeratePass::time_classes()
+{
+    for (auto edge : sample_.edges) {
         auto edge_name = bus::wave_name(edge);
         std::vector<double> stages;
-        for (double length : sample.train_lengths)
+        for (double length : sample_.train_lengths)
             stages.push_back(spice_at(length, false, edge).stage);
-        WireClass wire_class;
-        wire_class.edge = edge;
-        try {
-            wire_class.factor = views.fit_opposite(edge, sample.train_lengths, stages).factor;
-        } catch (const Error& error) {
-            std::cerr << fmt::format("opposite-edge factor of the {} edge not fitted: {}\n", edge_name, error.what());
-            ok = false;
+        auto fit = views_.fit_opposite(edge, sample_.train_lengths, stages);
+        if (!fit) {
+            ok_ = false;
             continue;
         }
-        out << fmt::format("# opposite-edge factor {} = {:.4f}, fitted at {}\n", edge_name, wire_class.factor,
-                           lengths_text(sample.train_lengths));
-        figure(fmt::format("{}_opposite_factor_{}", pair_tag(sample.pair), edge_name), wire_class.factor);
+        WireClass wire_class;
+        wire_class.edge = edge;
+        wire_class.factor = fit->factor;
+        out_ << fmt::format("# opposite-edge factor {} = {:.4f}, fitted at {}\n", edge_name, wire_class.factor,
+                            lengths_text(sample_.train_lengths));
+        figure(fmt::format("{}_opposite_factor_{}", pair_tag(sample_.pair), edge_name), wire_class.factor);
 
-        auto comments = decoupled_comments(views.victim(), edge, wire_class.factor, sample.train_lengths, run_name);
-        for (const auto* lengths : {&sample.train_lengths, &sample.check_lengths})
-            for (double length : *lengths) {
-                auto view = views.decoupled(length, edge, wire_class.factor);
-                auto name = fmt::format("{}_{}_a_{}", prefix, spice::number(length), edge_name);
-                auto report = views.time(name, view, comments, true);
-                auto path = report.path(edge);
-                wire_class.base[length] = path;
-                bool trained = lengths == &sample.train_lengths;
-                if (trained && !inside(name, view, spice_at(length, true, edge).slew, path, report)) {
-                    std::cerr << fmt::format("{} trained the fit beyond the table\n", name);
-                    ok = false;
-                }
+        for (const auto& timing : views_.time_decoupled(edge, wire_class.factor, sample_.train_lengths,
+                                                        sample_.check_lengths, run_name_)) {
+            auto path = timing.report.path(edge);
+            wire_class.base[timing.length] = path;
+            if (timing.trained &&
+                !inside(timing.name, timing.load, spice_at(timing.length, true, edge).slew, path, timing.report)) {
+                std::cerr << fmt::format("{} trained the fit beyond the table\n", timing.name);
+                ok_ = false;
             }
-        classes.push_back(wire_class);
-    }
-
-    // the derate of each class, fitted on the base SDC alone
-    for (auto& wire_class : classes) {
-        auto edge = wire_class.edge;
-        std::vector<double> wires, pushouts;
-        std::vector<std::pair<double, double>> moves;
-        for (double length : sample.train_lengths) {
-            wires.push_back(wire_class.base.at(length).wire);
-            pushouts.push_back(pushout_at(length, edge));
-            for (const auto* refinement : {&derate_finer_sections, &derate_shorter_step})
-                moves.push_back({pushouts.back(), pushout_at(length, edge, refinement)});
-            figure(point_name(length, edge) + "_pushout_ps", pushouts.back());
-            figure(point_name(length, edge) + "_wire_ps", wires.back());
         }
-        wire_class.derate = fit_derate(wires, pushouts);
-        wire_class.u = pushout_uncertainty(moves);
-        wire_class.resolved = resolved(pushouts, wire_class.u);
-        double least = std::abs(pushouts.front());
-        for (double pushout : pushouts)
-            least = std::min(least, std::abs(pushout));
-
-        out << "# " << class_line(class_name, edge, span, wire_class.derate, wire_class.u, pushouts, wires) << "\n";
-        if (sign_change(pushouts))
-            out << fmt::format("# sign change: class {} {}: its training pushouts {} differ in sign, so no one derate "
-                               "fits it and it is left out of the derated SDC\n", class_name, edge_word(edge),
-                               signed_list(pushouts));
-        else if (!wire_class.resolved)
-            out << fmt::format("# unresolved: class {} {}: its least training pushout {:.4f} ps is below 3u = "
-                               "{:.4f} ps, so it is left out of the derated SDC\n", class_name, edge_word(edge), least,
-                               resolution_multiple * wire_class.u);
-        else if (wire_class.derate < 1)
-            out << fmt::format("# speed-up: class {} {} has a derate of {:.6f}, below 1, written as measured\n",
-                               class_name, edge_word(edge), wire_class.derate);
-        auto stem = fmt::format("{}_{}", prefix, bus::wave_name(edge));
-        figure(stem + "_derate", wire_class.derate);
-        figure(stem + "_u_ps", wire_class.u);
-        figure(stem + "_least_pushout_ps", least);
-        figure(stem + "_resolved", wire_class.resolved ? 1 : 0);
+        classes_.push_back(wire_class);
     }
+}
 
-    // the derated SDC
+// the derate of each class, fitted on the base SDC alone
+void DeratePass::fit_classes()
+{
+    for (auto& wire_class : classes_)
+        fit_class(wire_class);
+}
+
+void DeratePass::fit_class(WireClass& wire_class)
+{
+    auto edge = wire_class.edge;
+    std::vector<double> wires, pushouts;
+    std::vector<std::pair<double, double>> moves;
+    for (double length : sample_.train_lengths) {
+        wires.push_back(wire_class.base.at(length).wire);
+        pushouts.push_back(pushout_at(length, edge));
+        for (const auto* refinement : {&derate_finer_sections, &derate_shorter_step})
+            moves.push_back({pushouts.back(), pushout_at(length, edge, refinement)});
+        figure(point_name(length, edge) + "_pushout_ps", pushouts.back());
+        figure(point_name(length, edge) + "_wire_ps", wires.back());
+    }
+    wire_class.derate = fit_derate(wires, pushouts);
+    wire_class.u = pushout_uncertainty(moves);
+    wire_class.resolved = resolved(pushouts, wire_class.u);
+    double least = std::abs(pushouts.front());
+    for (double pushout : pushouts)
+        least = std::min(least, std::abs(pushout));
+
+    out_ << "# " << class_line(class_name_, edge, span_, wire_class.derate, wire_class.u, pushouts, wires) << "\n";
+    if (sign_change(pushouts))
+        out_ << fmt::format("# sign change: class {} {}: its training pushouts {} differ in sign, so no one derate "
+                            "fits it and it is left out of the derated SDC\n", class_name_, edge_word(edge),
+                            signed_list(pushouts));
+    else if (!wire_class.resolved)
+        out_ << fmt::format("# unresolved: class {} {}: its least training pushout {:.4f} ps is below 3u = "
+                            "{:.4f} ps, so it is left out of the derated SDC\n", class_name_, edge_word(edge), least,
+                            resolution_multiple * wire_class.u);
+    else if (wire_class.derate < 1)
+        out_ << fmt::format("# speed-up: class {} {} has a derate of {:.6f}, below 1, written as measured\n",
+                            class_name_, edge_word(edge), wire_class.derate);
+
+    auto stem = fmt::format("{}_{}", views_.prefix(), bus::wave_name(edge));
+    figure(stem + "_derate", wire_class.derate);
+    figure(stem + "_u_ps", wire_class.u);
+    figure(stem + "_least_pushout_ps", least);
+    figure(stem + "_resolved", wire_class.resolved ? 1 : 0);
+}
+
+// the base SDC and the derate of each resolved class, in the run folder and the views folder
+void DeratePass::write_sdc()
+{
     std::vector<sta::NetDerate> derates;
-    for (const auto& wire_class : classes)
+    for (const auto& wire_class : classes_)
         if (wire_class.resolved)
-            derates.push_back({wire_class.edge, wire_class.derate, nets,
-                               {class_comment(class_name, wire_class.edge, span, wire_class.u, wire_class.derate)}});
+            derates.push_back({wire_class.edge, wire_class.derate, nets_,
+                               {class_comment(class_name_, wire_class.edge, span_, wire_class.u, wire_class.derate)}});
+    const auto& prefix = views_.prefix();
     std::vector<std::string> comments = {
         "derated SDC: the base SDC and the late net derate of each resolved wire class, fitted on the base SDC",
-        "written by haloop from " + run_name,
+        "written by haloop from " + run_name_,
         fmt::format("time an edge with its decoupled SPEF ({}_LENGTH_a_EDGE.spef), or bound the whole bus with the "
                     "late SPEF {}_LENGTH_late.spef, whose header gives its factor", prefix, prefix)};
-    auto sdc = sta::derated_sdc(read_file(views.base_sdc()), comments, derates);
-    auto derated = views.folder() / "derated.sdc";
-    write_file(derated, sdc);
-    write_file(views.views_folder() / "derated.sdc", sdc);
-    for (const auto& derate : sta::read_derates(read_file(derated), derates))
-        out << fmt::format("# derated SDC: {} derate {:.6f}\n", bus::wave_name(derate.edge), derate.value);
+    auto sdc = sta::derated_sdc(read_file(views_.base_sdc()), comments, derates);
+    write_file(derated_, sdc);
+    write_file(views_.views_folder() / "derated.sdc", sdc);
+    for (const auto& derate : sta::read_derates(read_file(derated_), derates))
+        out_ << fmt::format("# derated SDC: {} derate {:.6f}\n", bus::wave_name(derate.edge), derate.value);
+}
 
-    // each edge's decoupled SPEF with the derated SDC at the unseen lengths
-    for (const auto& wire_class : classes) {
-        auto edge = wire_class.edge;
+// each edge's decoupled SPEF with the derated SDC at the unseen lengths
+void DeratePass::judge_unseen()
+{
+    for (const auto& wire_class : classes_) {
         size_t judged = 0;
-        for (double length : sample.check_lengths) {
-            auto name = fmt::format("{}_{}_a_{}_derated", prefix, spice::number(length), bus::wave_name(edge));
-            auto view = views.decoupled(length, edge, wire_class.factor);
-            auto report = views.time(name, view, {"the decoupled SPEF, timed with the derated SDC"}, false, derated);
-            auto path = report.path(edge);
-            const auto& base = wire_class.base.at(length);
-            auto rlc = spice_at(length, true, edge);
-            double measured_pushout = pushout_at(length, edge);
-            double predicted = path.stage - base.stage;
-            double ratio = stage_bound_ratio(path.stage, rlc.stage);
-            double base_ratio = stage_bound_ratio(base.stage, rlc.stage);
-            double error = Comparison{name, path.path, rlc.path}.error();
-            double base_error = Comparison{name, base.path, rlc.path}.error();
-            auto at = point_name(length, edge);
-            figure(at + "_measured_pushout_ps", measured_pushout);
-            figure(at + "_predicted_pushout_ps", predicted);
-            figure(at + "_stage_bound_ratio", ratio);
-            figure(at + "_base_stage_bound_ratio", base_ratio);
-            figure(at + "_path_error_pct", error);
-            figure(at + "_base_path_error_pct", base_error);
-
-            if (!inside(name, view, rlc.slew, path, report))
-                continue;
-            std::string gate;
-            if (wire_class.resolved) {
-                double gate_ratio = pushout_gate_ratio(predicted, measured_pushout, wire_class.u);
-                outcome.gate_ratios.push_back(gate_ratio);
-                gate = fmt::format(", gate {:.3f}", gate_ratio);
-                ++judged;
-            }
-            outcome.stage_ratios.push_back(ratio);
-            outcome.path_errors.push_back(error);
-            out << fmt::format("# {}: stage {:.3f} ps against ngspice RLC {:.3f} ps (bound ratio {:.4f}, base SDC "
-                               "{:.4f}), path {:+.3f} % (base SDC {:+.3f} %), pushout predicted {:+.4f} ps against "
-                               "measured {:+.4f} ps{}\n", at, path.stage, rlc.stage, ratio, base_ratio, error,
-                               base_error, predicted, measured_pushout, gate);
-        }
+        for (double length : sample_.check_lengths)
+            judged += judge_unseen_length(wire_class, length);
         if (wire_class.resolved && judged == 0) {
-            std::cerr << fmt::format("class {} {} has no unseen length inside the tables\n", class_name,
-                                     edge_word(edge));
-            ok = false;
+            std::cerr << fmt::format("class {} {} has no unseen length inside the tables\n", class_name_,
+                                     edge_word(wire_class.edge));
+            ok_ = false;
         } else if (wire_class.resolved) {
-            ++outcome.classes_judged;
+            ++outcome_.classes_judged;
         }
     }
+}
 
-    // the late SPEF's factor, the least not below 2 or either edge's k_E at which no training stage or path
-    // reads faster than ngspice RLC with the derated SDC; k_E alone matched the RC stages only in least squares
+// true where a resolved class's point lies inside the tables and is judged
+bool DeratePass::judge_unseen_length(const WireClass& wire_class, double length)
+{
+    auto edge = wire_class.edge;
+    auto name = fmt::format("{}_{}_a_{}_derated", views_.prefix(), spice::number(length), bus::wave_name(edge));
+    auto view = views_.decoupled(length, edge, wire_class.factor);
+    auto report = views_.time(name, view, {"the decoupled SPEF, timed with the derated SDC"}, false, derated_);
+    auto path = report.path(edge);
+    const auto& base = wire_class.base.at(length);
+    auto rlc = spice_at(length, true, edge);
+    double measured_pushout = pushout_at(length, edge);
+    double predicted = path.stage - base.stage;
+    double ratio = stage_bound_ratio(path.stage, rlc.stage);
+    double base_ratio = stage_bound_ratio(base.stage, rlc.stage);
+    double error = Comparison{name, path.path, rlc.path}.error();
+    double base_error = Comparison{name, base.path, rlc.path}.error();
+    auto at = point_name(length, edge);
+    figure(at + "_measured_pushout_ps", measured_pushout);
+    figure(at + "_predicted_pushout_ps", predicted);
+    figure(at + "_stage_bound_ratio", ratio);
+    figure(at + "_base_stage_bound_ratio", base_ratio);
+    figure(at + "_path_error_pct", error);
+    figure(at + "_base_path_error_pct", base_error);
+
+    if (!inside(name, views_.load(view), rlc.slew, path, report))
+        return false;
+    std::string gate;
+    if (wire_class.resolved) {
+        double gate_ratio = pushout_gate_ratio(predicted, measured_pushout, wire_class.u);
+        outcome_.gate_ratios.push_back(gate_ratio);
+        gate = fmt::format(", gate {:.3f}", gate_ratio);
+    }
+    outcome_.stage_ratios.push_back(ratio);
+    outcome_.path_errors.push_back(error);
+    out_ << fmt::format("# {}: stage {:.3f} ps against ngspice RLC {:.3f} ps (bound ratio {:.4f}, base SDC "
+                        "{:.4f}), path {:+.3f} % (base SDC {:+.3f} %), pushout predicted {:+.4f} ps against "
+                        "measured {:+.4f} ps{}\n", at, path.stage, rlc.stage, ratio, base_ratio, error,
+                        base_error, predicted, measured_pushout, gate);
+    return wire_class.resolved;
+}
+
+// the late SPEF's factor: the least, not below 2 or either edge's k_E, at which no training stage or path reads
+// faster than ngspice RLC with the derated SDC. k_E alone matched the RC stages only in least squares.
+std::optional<LateFit> DeratePass::fit_late_factor()
+{
     double start = 2;
-    for (const auto& wire_class : classes)
+    for (const auto& wire_class : classes_)
         start = std::max(start, wire_class.factor);
     int calls = 0;
     auto slack = [&](double factor) {
         ++calls;
         double least = std::numeric_limits<double>::infinity();
-        for (double length : sample.train_lengths) {
-            auto report = views.time(fmt::format("{}_{}_late_fit{}", prefix, spice::number(length), calls),
-                                     sta::ground_couplings(views.plain(length), factor), {"trial factor of the late SPEF"},
-                                     false, derated);
-            for (const auto& wire_class : classes) {
+        for (double length : sample_.train_lengths) {
+            auto report = views_.time(fmt::format("{}_{}_late_fit{}", views_.prefix(), spice::number(length), calls),
+                                      sta::ground_couplings(views_.plain(length), factor),
+                                      {"trial factor of the late SPEF"}, false, derated_);
+            for (const auto& wire_class : classes_) {
                 auto path = report.path(wire_class.edge);
                 auto rlc = spice_at(length, true, wire_class.edge);
                 least = std::min({least, path.stage - rlc.stage, path.path - rlc.path});
@@ -288,30 +370,35 @@ DerateOutcome derate_pass(const DerateSample& sample, const Source& source, cons
         }
         return least;
     };
+
     LateFit late;
     try {
         late = fit_late(slack, start);
     } catch (const Error& error) {
         std::cerr << fmt::format("late factor not fitted: {}\n", error.what());
-        outcome.warnings = views.warnings();
-        return outcome;
+        return std::nullopt;
     }
-    out << fmt::format("# late factor {:.4f}, from {:.4f} in {} calls of OpenSTA per length, least training slack "
-                       "{:+.4f} ps\n", late.factor, start, late.evaluations, late.slack);
-    figure(prefix + "_late_factor", late.factor);
+    out_ << fmt::format("# late factor {:.4f}, from {:.4f} in {} calls of OpenSTA per length, least training slack "
+                        "{:+.4f} ps\n", late.factor, start, late.evaluations, late.slack);
+    figure(views_.prefix() + "_late_factor", late.factor);
+    return late;
+}
 
-    // the late SPEF with the derated SDC, a bound that must read no stage or path faster than ngspice RLC
-    for (double length : sample.check_lengths) {
-        auto name = fmt::format("{}_{}_late", prefix, spice::number(length));
-        auto view = sta::ground_couplings(views.plain(length), late.factor);
-        auto report = views.time(
+// the late SPEF with the derated SDC at the unseen lengths, a bound that must read no stage or path faster than
+// ngspice RLC
+void DeratePass::judge_late(const LateFit& late)
+{
+    for (double length : sample_.check_lengths) {
+        auto name = fmt::format("{}_{}_late", views_.prefix(), spice::number(length));
+        auto view = sta::ground_couplings(views_.plain(length), late.factor);
+        auto report = views_.time(
             name, view,
             {fmt::format("late SPEF: every signal-to-signal coupling grounded on both nets with {:.6f}, the least "
                          "factor not below 2 or the fitted k_E of either edge at which no stage or path at {} reads "
-                         "faster than ngspice RLC with the derated SDC", late.factor, lengths_text(sample.train_lengths)),
-             "a bound for timing the whole bus with the derated SDC, not a model", "written by haloop from " + run_name},
-            true, derated);
-        for (const auto& wire_class : classes) {
+                         "faster than ngspice RLC with the derated SDC", late.factor, lengths_text(sample_.train_lengths)),
+             "a bound for timing the whole bus with the derated SDC, not a model", "written by haloop from " + run_name_},
+            true, derated_);
+        for (const auto& wire_class : classes_) {
             auto edge = wire_class.edge;
             auto path = report.path(edge);
             auto rlc = spice_at(length, true, edge);
@@ -320,22 +407,25 @@ DerateOutcome derate_pass(const DerateSample& sample, const Source& source, cons
             double whole = (path.path - rlc.path) / rlc.path * 100;
             figure(at + "_late_stage_pessimism_pct", stage);
             figure(at + "_late_path_pessimism_pct", whole);
-            if (!inside(name, view, rlc.slew, path, report)) {
+            if (!inside(name, views_.load(view), rlc.slew, path, report)) {
                 std::cerr << fmt::format("{} {} lies beyond the table, so the late bound is not judged there\n", name,
                                          bus::wave_name(edge));
-                ok = false;
+                ok_ = false;
                 continue;
             }
             bool optimistic = path.stage < rlc.stage || path.path < rlc.path;
-            outcome.late_optimistic += optimistic;
-            out << fmt::format("# {} late: stage {:+.2f} % and path {:+.2f} % against ngspice RLC{}\n", at, stage,
-                               whole, optimistic ? ", optimistic" : "");
+            outcome_.late_optimistic += optimistic;
+            out_ << fmt::format("# {} late: stage {:+.2f} % and path {:+.2f} % against ngspice RLC{}\n", at, stage,
+                                whole, optimistic ? ", optimistic" : "");
         }
     }
+}
 
-    outcome.warnings = views.warnings();
-    outcome.ok = ok;
-    return outcome;
+DerateOutcome derate_pass(const DerateSample& sample, const Source& source, const spice::PoolSettings& settings,
+                          const fs::path& views_root, const std::string& run_name,
+                          const std::map<std::string, Measured>& measured, std::ostream& out)
+{
+    return DeratePass(sample, source, settings, views_root, run_name, measured, out).run();
 }
 
 std::map<std::string, std::string> written_views(const fs::path& folder)
@@ -396,20 +486,11 @@ DerateOutcome run_derate(const DerateSample& sample, const Source& source, const
     // ngspice runs
     auto plan = plan_derate(source, sample);
     auto results = spice::run_all(plan.decks, settings);
-    std::map<std::string, Measured> measured;
-    bool failed = false;
-    for (size_t k = 0; k < results.size(); ++k) {
-        if (!results[k].ok) {
-            std::cerr << fmt::format("run failed: {}: {}\n", results[k].name, results[k].reason);
-            failed = true;
-            continue;
-        }
-        const auto& values = results[k].measures;
-        measured[plan.points[k].name()] = {values.at("delay") * 1e12, values.at("path") * 1e12,
-                                           values.at("slew1090") * 1e12};
-    }
-    if (failed)
+    if (!all_ran(results))
         return {};
+    std::map<std::string, Measured> measured;
+    for (size_t k = 0; k < results.size(); ++k)
+        measured[plan.points[k].name()] = read_measured(results[k]);
 
     // a second pass from the same runs must write the same views and figures, so that no derate feeds its own fit
     auto folder = views_root / pair_tag(sample.pair);

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <iostream>
+#include <utility>
 
 #include <fmt/format.h>
 
@@ -12,6 +13,23 @@
 namespace haloop::study {
 
 namespace fs = std::filesystem;
+
+Measured read_measured(const spice::Result& result)
+{
+    const auto& values = result.measures;
+    return {values.at("delay") * 1e12, values.at("path") * 1e12, values.at("slew1090") * 1e12};
+}
+
+bool all_ran(const std::vector<spice::Result>& results)
+{
+    bool ok = true;
+    for (const auto& result : results)
+        if (!result.ok) {
+            std::cerr << fmt::format("run failed: {}: {}\n", result.name, result.reason);
+            ok = false;
+        }
+    return ok;
+}
 
 std::vector<std::string> decoupled_comments(const std::string& victim, bus::Wave edge, double factor,
                                             const std::vector<double>& lengths, const std::string& run_name)
@@ -139,7 +157,8 @@ sta::Parasitics PairViews::decoupled(double length, bus::Wave edge, double facto
     return sta::decouple(plain(length), bus::wire_waves(window_, bus::Pattern::a, edge), factor);
 }
 
-FactorFit PairViews::fit_opposite(bus::Wave edge, const std::vector<double>& lengths, const std::vector<double>& measured)
+std::optional<FactorFit> PairViews::fit_opposite(bus::Wave edge, const std::vector<double>& lengths,
+                                                 const std::vector<double>& measured)
 {
     int calls = 0;
     auto model = [&](double factor) {
@@ -153,12 +172,45 @@ FactorFit PairViews::fit_opposite(bus::Wave edge, const std::vector<double>& len
         }
         return delays;
     };
-    return fit_factor(model, measured);
+    try {
+        return fit_factor(model, measured);
+    } catch (const Error& error) {
+        std::cerr << fmt::format("opposite-edge factor of the {} edge not fitted: {}\n", bus::wave_name(edge),
+                                 error.what());
+        return std::nullopt;
+    }
+}
+
+std::vector<DecoupledTiming> PairViews::time_decoupled(bus::Wave edge, double factor,
+                                                       const std::vector<double>& train_lengths,
+                                                       const std::vector<double>& check_lengths,
+                                                       const std::string& run_name)
+{
+    std::vector<DecoupledTiming> timings;
+    auto comments = decoupled_comments(victim(), edge, factor, train_lengths, run_name);
+    for (const auto* lengths : {&train_lengths, &check_lengths})
+        for (double length : *lengths) {
+            DecoupledTiming timing;
+            timing.length = length;
+            timing.trained = lengths == &train_lengths;
+            timing.name = fmt::format("{}_{}_a_{}", prefix_, spice::number(length), bus::wave_name(edge));
+            auto view = decoupled(length, edge, factor);
+            timing.load = load(view);
+            timing.report = time(timing.name, view, comments, true);
+            timings.push_back(std::move(timing));
+        }
+    return timings;
 }
 
 double PairViews::load(const sta::Parasitics& view) const
 {
     return view.net(run_.victim).total() + pin_;
+}
+
+sta::RangeCheck PairViews::range(double load, double spice_slew, const sta::StaPath& path,
+                                 const sta::StaReport& report) const
+{
+    return sta::check_range({load, spice_slew, path.far_slew, report.violations}, limits_);
 }
 
 bool PairViews::about_victim(const std::string& reason) const

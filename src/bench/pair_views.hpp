@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -18,6 +19,17 @@
 
 namespace haloop::study {
 
+// ngspice's stage, path and far-end slew of one run, ps
+struct Measured {
+    double stage = 0, path = 0, slew = 0;
+};
+
+// the measures delay, path and slew1090 of a run that ended well
+Measured read_measured(const spice::Result& result);
+
+// true when every run ended well, otherwise false after naming each failed run on stderr
+bool all_ran(const std::vector<spice::Result>& results);
+
 // the header of a decoupled SPEF
 std::vector<std::string> decoupled_comments(const std::string& victim, bus::Wave edge, double factor,
                                             const std::vector<double>& lengths, const std::string& run_name);
@@ -30,6 +42,15 @@ sta::TableLimits table_limits(const Source& source, LibertyFrom from, const Pair
 
 // the set_input_transition of the study's ramp, in the library's terms
 double input_slew(const kit::Header& header, double ramp);
+
+// one length's decoupled SPEF of pattern a, delivered and timed on the base SDC
+struct DecoupledTiming {
+    double length = 0;     // um
+    bool trained = false;  // a training length of the factor
+    std::string name;      // r_m6_400_a_rise
+    double load = 0;       // fF, the victim's load on its driver
+    sta::StaReport report;
+};
 
 // the views of one pair's bus on one layer and the OpenSTA runs that read them, in a run folder held for
 // the object's life; make it after the ngspice runs, which take run folders of their own
@@ -46,14 +67,25 @@ public:
     sta::StaReport time(const std::string& name, const sta::Parasitics& view, const std::vector<std::string>& comments,
                         bool deliver, const std::filesystem::path& sdc = {});
 
-    // k_E of an edge, fitted to the ngspice RC stage delays of pattern a at the lengths; throws when undecided
-    FactorFit fit_opposite(bus::Wave edge, const std::vector<double>& lengths, const std::vector<double>& measured);
+    // k_E of an edge, fitted to the ngspice RC stage delays of pattern a at the lengths; nothing when the fit
+    // is undecided, after the reason on stderr
+    std::optional<FactorFit> fit_opposite(bus::Wave edge, const std::vector<double>& lengths,
+                                          const std::vector<double>& measured);
 
     // the decoupled SPEF of pattern a for an edge
     sta::Parasitics decoupled(double length, bus::Wave edge, double factor);
 
+    // the decoupled SPEF of an edge at the training lengths, then at the check lengths, each delivered as
+    // PREFIX_LENGTH_a_EDGE.spef with a header that names factor as fitted at the training lengths
+    std::vector<DecoupledTiming> time_decoupled(bus::Wave edge, double factor, const std::vector<double>& train_lengths,
+                                                const std::vector<double>& check_lengths, const std::string& run_name);
+
     // the victim's load on its driver: the view's total on the victim net and the receiver's pin
     double load(const sta::Parasitics& view) const;
+
+    // the place of one timed path in the tables, by its load, ngspice's far-end slew and the report
+    sta::RangeCheck range(double load, double spice_slew, const sta::StaPath& path,
+                          const sta::StaReport& report) const;
 
     // whether a range reason names the victim's pins, or is not an OpenSTA violation
     bool about_victim(const std::string& reason) const;

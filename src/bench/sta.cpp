@@ -2,20 +2,16 @@
 
 #include <algorithm>
 #include <cmath>
-#include <fstream>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <ostream>
 
 #include <fmt/format.h>
 
 #include "error.hpp"
-#include "study/runs.hpp"
 #include "study/files.hpp"
-#include "sta/opensta.hpp"
-#include "sta/views.hpp"
-#include "analysis/correlation.hpp"
-#include "wire/ladder.hpp"
+#include "study/runs.hpp"
 
 namespace haloop::study {
 
@@ -31,7 +27,7 @@ bool judge_paths(const std::vector<TimedPath>& timed, const std::function<bool(c
             continue;
         auto name = entry.point.name();
         if (!entry.range.inside) {
-            // OpenSTA reports every net of the window, so only the victim's pins are named
+            // name only the victim's pins, because OpenSTA reports every net of the window
             size_t others = 0;
             for (const auto& reason : entry.range.reasons) {
                 if (about_victim(reason))
@@ -69,35 +65,33 @@ bool judge_paths(const std::vector<TimedPath>& timed, const std::function<bool(c
     return ok;
 }
 
-StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::PoolSettings& settings,
-                   const fs::path& views_root, const std::string& run_name, std::ostream& out)
+namespace {
+
+void print_left_out(const StaSample& sample, std::ostream& out)
 {
     for (auto edge : sample.edges)
         if (std::find(sample.plain_edges.begin(), sample.plain_edges.end(), edge) == sample.plain_edges.end())
             out << fmt::format("# left out: pair {} pattern c {} edge, every length: {}\n", pair_tag(sample.pair),
                                bus::wave_name(edge), sample.plain_reason);
+}
 
-    // ngspice RC runs
+// every ngspice RC run of the sample with its role, or nothing when a run failed
+std::optional<std::vector<TimedPath>> spice_paths(const StaSample& sample, const Source& source,
+                                                  const spice::PoolSettings& settings)
+{
     auto plan = plan_sta(source, sample);
-    const auto& points = plan.points;
     auto results = spice::run_all(plan.decks, settings);
-    StaOutcome outcome;
-    bool ok = true;
-    for (const auto& result : results)
-        if (!result.ok) {
-            std::cerr << fmt::format("run failed: {}: {}\n", result.name, result.reason);
-            ok = false;
-        }
-    if (!ok)
-        return {};
+    if (!all_ran(results))
+        return std::nullopt;
 
     std::vector<TimedPath> timed;
-    for (size_t k = 0; k < points.size(); ++k) {
+    for (size_t k = 0; k < plan.points.size(); ++k) {
         TimedPath entry;
-        entry.point = points[k];
-        entry.spice_stage = results[k].measures.at("delay") * 1e12;
-        entry.spice_path = results[k].measures.at("path") * 1e12;
-        entry.spice_slew = results[k].measures.at("slew1090") * 1e12;
+        entry.point = plan.points[k];
+        auto measured = read_measured(results[k]);
+        entry.spice_stage = measured.stage;
+        entry.spice_path = measured.path;
+        entry.spice_slew = measured.slew;
         bool trained = std::find(sample.train_lengths.begin(), sample.train_lengths.end(), entry.point.length) !=
                        sample.train_lengths.end();
         entry.role = entry.point.pattern == bus::Pattern::c ? TimedPath::plain
@@ -105,76 +99,98 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
                                                                : TimedPath::check;
         timed.push_back(entry);
     }
-    auto find = [&](bus::Pattern pattern, double length, bus::Wave edge) -> TimedPath& {
-        for (auto& entry : timed)
-            if (entry.point.pattern == pattern && entry.point.length == length && entry.point.edge == edge)
-                return entry;
-        throw Error(fmt::format("no ngspice run of pattern {} at {} um", bus::pattern_name(pattern), length));
-    };
+    return timed;
+}
 
-    // views
-    PairViews views(sample.pair, sample.layer, sample.ramp_2080, sample.load, source, sample.liberty, settings,
-                    views_root / pair_tag(sample.pair));
-    auto place = [&](TimedPath& entry, const sta::StaReport& report, double load) {
-        entry.timed = true;
-        entry.path = report.path(entry.point.edge);
-        entry.range = sta::check_range({load, entry.spice_slew, entry.path.far_slew, report.violations},
-                                       views.limits());
-    };
+TimedPath& find_path(std::vector<TimedPath>& timed, bus::Pattern pattern, double length, bus::Wave edge)
+{
+    for (auto& entry : timed)
+        if (entry.point.pattern == pattern && entry.point.length == length && entry.point.edge == edge)
+            return entry;
+    throw Error(fmt::format("no ngspice run of pattern {} at {} um", bus::pattern_name(pattern), length));
+}
 
-    // pattern c on the plain SPEF, nothing fitted
+void place(TimedPath& entry, const sta::StaReport& report, double load, const PairViews& views)
+{
+    entry.timed = true;
+    entry.path = report.path(entry.point.edge);
+    entry.range = views.range(load, entry.spice_slew, entry.path, report);
+}
+
+void time_plain(const StaSample& sample, const std::string& run_name, PairViews& views, std::vector<TimedPath>& timed)
+{
     for (double length : sample.plain_lengths) {
         const auto& view = views.plain(length);
         auto report = views.time(fmt::format("{}_{}_plain", views.prefix(), spice::number(length)), view,
                                  {"plain SPEF: every signal-to-signal coupling as a coupling capacitance",
                                   "written by haloop from " + run_name}, true);
         for (auto edge : sample.plain_edges)
-            place(find(bus::Pattern::c, length, edge), report, views.load(view));
+            place(find_path(timed, bus::Pattern::c, length, edge), report, views.load(view), views);
     }
+}
 
-    // pattern a on the decoupled SPEF of each edge, with its factor fitted at the training lengths
+// false when the factor of an edge could not be fitted
+bool time_opposite(const StaSample& sample, const std::string& run_name, PairViews& views,
+                   std::vector<TimedPath>& timed, StaOutcome& outcome, std::ostream& out)
+{
+    bool ok = true;
     for (auto edge : sample.edges) {
         auto edge_name = bus::wave_name(edge);
         std::vector<double> measured;
         for (double length : sample.train_lengths)
-            measured.push_back(find(bus::Pattern::a, length, edge).spice_stage);
-        FactorFit fit;
-        try {
-            fit = views.fit_opposite(edge, sample.train_lengths, measured);
-        } catch (const Error& error) {
-            std::cerr << fmt::format("opposite-edge factor of the {} edge not fitted: {}\n", edge_name, error.what());
+            measured.push_back(find_path(timed, bus::Pattern::a, length, edge).spice_stage);
+        auto fit = views.fit_opposite(edge, sample.train_lengths, measured);
+        if (!fit) {
             ok = false;
             continue;
         }
         out << fmt::format("# opposite-edge factor {} = {:.4f}, fitted at {} in {} calls of OpenSTA per length, rms "
-                           "{:.3f} ps\n", edge_name, fit.factor, lengths_text(sample.train_lengths), fit.evaluations,
-                           fit.rms);
-        outcome.figures.push_back({fmt::format("{}_opposite_factor_{}", pair_tag(sample.pair), edge_name), fit.factor});
+                           "{:.3f} ps\n", edge_name, fit->factor, lengths_text(sample.train_lengths), fit->evaluations,
+                           fit->rms);
+        outcome.figures.push_back({fmt::format("{}_opposite_factor_{}", pair_tag(sample.pair), edge_name), fit->factor});
 
-        auto comments = decoupled_comments(views.victim(), edge, fit.factor, sample.train_lengths, run_name);
-        for (const auto* lengths : {&sample.train_lengths, &sample.check_lengths})
-            for (double length : *lengths) {
-                auto delivered = views.decoupled(length, edge, fit.factor);
-                auto report = views.time(fmt::format("{}_{}_a_{}", views.prefix(), spice::number(length), edge_name),
-                                         delivered, comments, true);
-                place(find(bus::Pattern::a, length, edge), report, views.load(delivered));
-            }
+        for (const auto& timing :
+             views.time_decoupled(edge, fit->factor, sample.train_lengths, sample.check_lengths, run_name))
+            place(find_path(timed, bus::Pattern::a, timing.length, edge), timing.report, timing.load, views);
     }
+    return ok;
+}
 
-    // comparison
-    if (!judge_paths(timed, [&](const std::string& reason) { return views.about_victim(reason); }, outcome, out))
-        ok = false;
-
-    outcome.ok = ok;
-    outcome.warnings = views.warnings();
+void add_path_figures(const std::vector<TimedPath>& timed, Figures& figures)
+{
     for (const auto& entry : timed) {
         if (!entry.timed)
             continue;
         std::vector<double> values = {entry.path.stage, entry.spice_stage, entry.path.path, entry.spice_path,
                                       entry.path.wire, entry.path.far_slew, entry.spice_slew};
         for (size_t k = 0; k < sta_path_parts.size(); ++k)
-            outcome.figures.push_back({entry.point.name() + "_" + sta_path_parts[k], values[k]});
+            figures.push_back({entry.point.name() + "_" + sta_path_parts[k], values[k]});
     }
+}
+
+}  // namespace
+
+StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::PoolSettings& settings,
+                   const fs::path& views_root, const std::string& run_name, std::ostream& out)
+{
+    print_left_out(sample, out);
+    auto timed = spice_paths(sample, source, settings);
+    if (!timed)
+        return {};
+
+    // views
+    StaOutcome outcome;
+    PairViews views(sample.pair, sample.layer, sample.ramp_2080, sample.load, source, sample.liberty, settings,
+                    views_root / pair_tag(sample.pair));
+    time_plain(sample, run_name, views, *timed);
+    bool ok = time_opposite(sample, run_name, views, *timed, outcome, out);
+
+    // comparison
+    if (!judge_paths(*timed, [&](const std::string& reason) { return views.about_victim(reason); }, outcome, out))
+        ok = false;
+    outcome.ok = ok;
+    outcome.warnings = views.warnings();
+    add_path_figures(*timed, outcome.figures);
     return outcome;
 }
 
