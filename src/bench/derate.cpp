@@ -150,6 +150,8 @@ DerateOutcome DeratePass::run()
     fit_classes();
     write_sdc();
     judge_unseen();
+
+    // an unfitted late factor ends the pass with ok left false
     auto late = fit_late_factor();
     if (!late) {
         outcome_.warnings = views_.warnings();
@@ -187,10 +189,11 @@ bool DeratePass::inside(const std::string& name, double load, double spice_slew,
     return range.inside;
 }
 
-// k_E of each edge, then its decoupled SPEF on the base SDC at every length
+// class timing on the base SDC
 void DeratePass::time_classes()
 {
     for (auto edge : sample_.edges) {
+        // opposite-edge factor
         auto edge_name = bus::wave_name(edge);
         std::vector<double> stages;
         for (double length : sample_.train_lengths)
@@ -207,6 +210,7 @@ void DeratePass::time_classes()
                             lengths_text(sample_.train_lengths));
         figure(fmt::format("{}_opposite_factor_{}", pair_tag(sample_.pair), edge_name), wire_class.factor);
 
+        // decoupled views
         for (const auto& timing : views_.time_decoupled(edge, wire_class.factor, sample_.train_lengths,
                                                         sample_.check_lengths, run_name_)) {
             auto path = timing.report.path(edge);
@@ -221,7 +225,7 @@ void DeratePass::time_classes()
     }
 }
 
-// the derate of each class, fitted on the base SDC alone
+// class derates, base SDC alone
 void DeratePass::fit_classes()
 {
     for (auto& wire_class : classes_)
@@ -230,6 +234,7 @@ void DeratePass::fit_classes()
 
 void DeratePass::fit_class(WireClass& wire_class)
 {
+    // training pushouts
     auto edge = wire_class.edge;
     std::vector<double> wires, pushouts;
     std::vector<std::pair<double, double>> moves;
@@ -241,6 +246,8 @@ void DeratePass::fit_class(WireClass& wire_class)
         figure(point_name(length, edge) + "_pushout_ps", pushouts.back());
         figure(point_name(length, edge) + "_wire_ps", wires.back());
     }
+
+    // derate and resolution
     wire_class.derate = fit_derate(wires, pushouts);
     wire_class.u = pushout_uncertainty(moves);
     wire_class.resolved = resolved(pushouts, wire_class.u);
@@ -248,6 +255,7 @@ void DeratePass::fit_class(WireClass& wire_class)
     for (double pushout : pushouts)
         least = std::min(least, std::abs(pushout));
 
+    // class notes
     out_ << "# " << class_line(class_name_, edge, span_, wire_class.derate, wire_class.u, pushouts, wires) << "\n";
     if (sign_change(pushouts))
         out_ << fmt::format("# sign change: class {} {}: its training pushouts {} differ in sign, so no one derate "
@@ -261,6 +269,7 @@ void DeratePass::fit_class(WireClass& wire_class)
         out_ << fmt::format("# speed-up: class {} {} has a derate of {:.6f}, below 1, written as measured\n",
                             class_name_, edge_word(edge), wire_class.derate);
 
+    // class figures
     auto stem = fmt::format("{}_{}", views_.prefix(), bus::wave_name(edge));
     figure(stem + "_derate", wire_class.derate);
     figure(stem + "_u_ps", wire_class.u);
@@ -268,14 +277,17 @@ void DeratePass::fit_class(WireClass& wire_class)
     figure(stem + "_resolved", wire_class.resolved ? 1 : 0);
 }
 
-// the base SDC and the derate of each resolved class, in the run folder and the views folder
+// derated SDC, both folders
 void DeratePass::write_sdc()
 {
+    // resolved classes only
     std::vector<sta::NetDerate> derates;
     for (const auto& wire_class : classes_)
         if (wire_class.resolved)
             derates.push_back({wire_class.edge, wire_class.derate, nets_,
                                {class_comment(class_name_, wire_class.edge, span_, wire_class.u, wire_class.derate)}});
+
+    // header and file
     const auto& prefix = views_.prefix();
     std::vector<std::string> comments = {
         "derated SDC: the base SDC and the late net derate of each resolved wire class, fitted on the base SDC",
@@ -285,11 +297,13 @@ void DeratePass::write_sdc()
     auto sdc = sta::derated_sdc(read_file(views_.base_sdc()), comments, derates);
     write_file(derated_, sdc);
     write_file(views_.views_folder() / "derated.sdc", sdc);
+
+    // derates as read back
     for (const auto& derate : sta::read_derates(read_file(derated_), derates))
         out_ << fmt::format("# derated SDC: {} derate {:.6f}\n", bus::wave_name(derate.edge), derate.value);
 }
 
-// each edge's decoupled SPEF with the derated SDC at the unseen lengths
+// unseen lengths, derated SDC
 void DeratePass::judge_unseen()
 {
     for (const auto& wire_class : classes_) {
@@ -309,6 +323,7 @@ void DeratePass::judge_unseen()
 // true where a resolved class's point lies inside the tables and is judged
 bool DeratePass::judge_unseen_length(const WireClass& wire_class, double length)
 {
+    // derated timing
     auto edge = wire_class.edge;
     auto name = fmt::format("{}_{}_a_{}_derated", views_.prefix(), spice::number(length), bus::wave_name(edge));
     auto view = views_.decoupled(length, edge, wire_class.factor);
@@ -322,6 +337,8 @@ bool DeratePass::judge_unseen_length(const WireClass& wire_class, double length)
     double base_ratio = stage_bound_ratio(base.stage, rlc.stage);
     double error = Comparison{name, path.path, rlc.path}.error();
     double base_error = Comparison{name, base.path, rlc.path}.error();
+
+    // point figures
     auto at = point_name(length, edge);
     figure(at + "_measured_pushout_ps", measured_pushout);
     figure(at + "_predicted_pushout_ps", predicted);
@@ -330,6 +347,7 @@ bool DeratePass::judge_unseen_length(const WireClass& wire_class, double length)
     figure(at + "_path_error_pct", error);
     figure(at + "_base_path_error_pct", base_error);
 
+    // judged inside the tables
     if (!inside(name, views_.load(view), rlc.slew, path, report))
         return false;
     std::string gate;
@@ -347,13 +365,16 @@ bool DeratePass::judge_unseen_length(const WireClass& wire_class, double length)
     return wire_class.resolved;
 }
 
-// the late SPEF's factor: the least, not below 2 or either edge's k_E, at which no training stage or path reads
-// faster than ngspice RLC with the derated SDC. k_E alone matched the RC stages only in least squares.
+// Start the late factor at 2 or the larger k_E, and take the least factor at which no training stage or path
+// reads faster than ngspice RLC with the derated SDC. k_E alone is no bound, because it matched the RC stages
+// only in least squares.
 std::optional<LateFit> DeratePass::fit_late_factor()
 {
     double start = 2;
     for (const auto& wire_class : classes_)
         start = std::max(start, wire_class.factor);
+
+    // least training slack
     int calls = 0;
     auto slack = [&](double factor) {
         ++calls;
@@ -371,6 +392,7 @@ std::optional<LateFit> DeratePass::fit_late_factor()
         return least;
     };
 
+    // fit
     LateFit late;
     try {
         late = fit_late(slack, start);
@@ -384,20 +406,20 @@ std::optional<LateFit> DeratePass::fit_late_factor()
     return late;
 }
 
-// the late SPEF with the derated SDC at the unseen lengths, a bound that must read no stage or path faster than
-// ngspice RLC
+// late bound, unseen lengths
 void DeratePass::judge_late(const LateFit& late)
 {
+    std::vector<std::string> comments = {
+        fmt::format("late SPEF: every signal-to-signal coupling grounded on both nets with {:.6f}, the least factor "
+                    "not below 2 or the fitted k_E of either edge at which no stage or path at {} reads faster than "
+                    "ngspice RLC with the derated SDC", late.factor, lengths_text(sample_.train_lengths)),
+        "a bound for timing the whole bus with the derated SDC, not a model", "written by haloop from " + run_name_};
     for (double length : sample_.check_lengths) {
         auto name = fmt::format("{}_{}_late", views_.prefix(), spice::number(length));
         auto view = sta::ground_couplings(views_.plain(length), late.factor);
-        auto report = views_.time(
-            name, view,
-            {fmt::format("late SPEF: every signal-to-signal coupling grounded on both nets with {:.6f}, the least "
-                         "factor not below 2 or the fitted k_E of either edge at which no stage or path at {} reads "
-                         "faster than ngspice RLC with the derated SDC", late.factor, lengths_text(sample_.train_lengths)),
-             "a bound for timing the whole bus with the derated SDC, not a model", "written by haloop from " + run_name_},
-            true, derated_);
+        auto report = views_.time(name, view, comments, true, derated_);
+
+        // pessimism of each edge
         for (const auto& wire_class : classes_) {
             auto edge = wire_class.edge;
             auto path = report.path(edge);
@@ -492,7 +514,8 @@ DerateOutcome run_derate(const DerateSample& sample, const Source& source, const
     for (size_t k = 0; k < results.size(); ++k)
         measured[plan.points[k].name()] = read_measured(results[k]);
 
-    // a second pass from the same runs must write the same views and figures, so that no derate feeds its own fit
+    // Make the pass twice from the same runs and compare what each wrote. A second pass that writes other views
+    // or figures means that a derate fed its own fit.
     auto folder = views_root / pair_tag(sample.pair);
     auto outcome = derate_pass(sample, source, settings, views_root, run_name, measured, out);
     auto first = written_views(folder);
@@ -529,7 +552,7 @@ Figures derate_figures(const std::vector<DerateOutcome>& outcomes)
         warnings += outcome.warnings;
         repeats += outcome.repeat_differences;
     }
-    // a worst over no judged point is left out, so that its row fails as missing
+    // Leave out a worst over no judged point, so that its signoff row fails as missing.
     Figures figures;
     for (const auto& [name, values] : {std::pair{"worst_stage_bound_ratio", &stages},
                                        std::pair{"worst_path_error_pct", &paths},

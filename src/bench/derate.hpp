@@ -19,8 +19,8 @@ namespace haloop::study {
 // the comment above a class's derate line, which calls a derate below 1 a speed-up
 std::string class_comment(const std::string& name, bus::Wave edge, const std::string& span, double u, double derate);
 
-// the comment line of a class's fit, each training pushout beside its wire delay, without its leading "# "; the
-// two lists must match and hold at least one length
+// the comment line of a class's fit, each training pushout beside its wire delay, without its leading "# "
+// refused unless both lists hold the same number of lengths, at least one
 std::string class_line(const std::string& name, bus::Wave edge, const std::string& span, double derate, double u,
                        const std::vector<double>& pushouts, const std::vector<double>& wires);
 
@@ -30,6 +30,7 @@ std::vector<std::string> differing_views(const std::map<std::string, std::string
 std::vector<std::string> differing_figures(const Figures& first, const Figures& second);
 
 // the nets of a wire class, the signal wires of its layer in the window
+// refused for a layer with none
 std::vector<std::string> class_nets(const bus::Window& window, const std::string& layer);
 
 struct DerateOutcome {
@@ -44,7 +45,7 @@ struct DerateOutcome {
     Figures figures;
 };
 
-// runs one sample at the source's corner and writes its views to views_root/TAG; comment lines go to out
+// runs one sample at the source's corner, with its views in views_root/TAG and its comment lines on out
 DerateOutcome run_derate(const DerateSample& sample, const Source& source, const spice::PoolSettings& settings,
                          const std::filesystem::path& views_root, const std::string& run_name, std::ostream& out);
 

@@ -94,23 +94,31 @@ PairViews::PairViews(const Pair& pair, const std::string& layer, double ramp_208
       folder_(settings.run_root)
 {
     pin_ = timing_liberty(source, from, pair.receiver).cells.at(pair.receiver).pins.at(receiver_.input).capacitance;
+
+    // netlist and base SDC
     auto base = folder();
     fs::remove_all(base);
     fs::create_directories(base);
     fs::create_directories(views_folder_);
     auto verilog = sta::verilog(window_, driver_, receiver_);
     const auto& header = timing_liberty(source, from, pair.driver).header;
+
+    // The study gives the 20 to 80 % time of its ramp, and input_slew scales the whole ramp to the library's
+    // thresholds.
     auto sdc = sta::base_sdc({input_slew(header, ramp_2080 / 0.6), load, 10000});
     for (const auto& where : {base, views_folder_}) {
         write_file(where / "bus.v", verilog);
         write_file(where / "base.sdc", sdc);
     }
 
+    // each Liberty file once
     for (const auto& cell : {pair.driver, pair.receiver}) {
         auto file = timing_liberty(source, from, cell).file;
         if (std::find(run_.liberty.begin(), run_.liberty.end(), file) == run_.liberty.end())
             run_.liberty.push_back(file);
     }
+
+    // victim's pins and ports
     const auto& victim = window_.signals[window_.victim];
     run_.verilog = base / "bus.v";
     run_.sdc = base / "base.sdc";

@@ -27,7 +27,7 @@ struct Measured {
 // the measures delay, path and slew1090 of a run that ended well
 Measured read_measured(const spice::Result& result);
 
-// true when every run ended well, otherwise false after naming each failed run on stderr
+// whether every run ended well, each failed run named on stderr
 bool all_ran(const std::vector<spice::Result>& results);
 
 // the header of a decoupled SPEF
@@ -52,8 +52,8 @@ struct DecoupledTiming {
     sta::StaReport report;
 };
 
-// the views of one pair's bus on one layer and the OpenSTA runs that read them, in a run folder held for
-// the object's life; make it after the ngspice runs, which take run folders of their own
+// the views of one pair's bus on one layer and the OpenSTA runs that read them, in a run folder held for the
+// object's life. Make it after the ngspice runs, because they take run folders of their own.
 class PairViews {
 public:
     PairViews(const Pair& pair, const std::string& layer, double ramp_2080, double load, const Source& source,
@@ -62,13 +62,13 @@ public:
     // the RC ladder's parasitics at a length, every coupling kept
     const sta::Parasitics& plain(double length);
 
-    // writes view as SPEF in a folder of its own and times it with sdc, the base SDC unless named; a
-    // delivered view is also written to the views folder as NAME.spef
+    // writes view as SPEF in a folder of its own and times it with sdc, the base SDC unless named
+    // a delivered view is also written to the views folder as NAME.spef
     sta::StaReport time(const std::string& name, const sta::Parasitics& view, const std::vector<std::string>& comments,
                         bool deliver, const std::filesystem::path& sdc = {});
 
-    // k_E of an edge, fitted to the ngspice RC stage delays of pattern a at the lengths; nothing when the fit
-    // is undecided, after the reason on stderr
+    // k_E of an edge, fitted to the ngspice RC stage delays of pattern a at the lengths, or nothing after the
+    // reason on stderr when the fit is undecided
     std::optional<FactorFit> fit_opposite(bus::Wave edge, const std::vector<double>& lengths,
                                           const std::vector<double>& measured);
 

@@ -130,11 +130,12 @@ void time_plain(const StaSample& sample, const std::string& run_name, PairViews&
 }
 
 // false when the factor of an edge could not be fitted
-bool time_opposite(const StaSample& sample, const std::string& run_name, PairViews& views,
-                   std::vector<TimedPath>& timed, StaOutcome& outcome, std::ostream& out)
+bool time_decoupled_edges(const StaSample& sample, const std::string& run_name, PairViews& views,
+                          std::vector<TimedPath>& timed, StaOutcome& outcome, std::ostream& out)
 {
     bool ok = true;
     for (auto edge : sample.edges) {
+        // opposite-edge factor
         auto edge_name = bus::wave_name(edge);
         std::vector<double> measured;
         for (double length : sample.train_lengths)
@@ -147,8 +148,10 @@ bool time_opposite(const StaSample& sample, const std::string& run_name, PairVie
         out << fmt::format("# opposite-edge factor {} = {:.4f}, fitted at {} in {} calls of OpenSTA per length, rms "
                            "{:.3f} ps\n", edge_name, fit->factor, lengths_text(sample.train_lengths), fit->evaluations,
                            fit->rms);
-        outcome.figures.push_back({fmt::format("{}_opposite_factor_{}", pair_tag(sample.pair), edge_name), fit->factor});
+        outcome.figures.push_back(
+            {fmt::format("{}_opposite_factor_{}", pair_tag(sample.pair), edge_name), fit->factor});
 
+        // decoupled views
         for (const auto& timing :
              views.time_decoupled(edge, fit->factor, sample.train_lengths, sample.check_lengths, run_name))
             place(find_path(timed, bus::Pattern::a, timing.length, edge), timing.report, timing.load, views);
@@ -183,7 +186,7 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
     PairViews views(sample.pair, sample.layer, sample.ramp_2080, sample.load, source, sample.liberty, settings,
                     views_root / pair_tag(sample.pair));
     time_plain(sample, run_name, views, *timed);
-    bool ok = time_opposite(sample, run_name, views, *timed, outcome, out);
+    bool ok = time_decoupled_edges(sample, run_name, views, *timed, outcome, out);
 
     // comparison
     if (!judge_paths(*timed, [&](const std::string& reason) { return views.about_victim(reason); }, outcome, out))

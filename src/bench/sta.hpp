@@ -39,12 +39,12 @@ struct TimedPath {
     enum Role { plain, train, check } role = plain;
 };
 
-// compares every timed path inside the tables into outcome and counts the others beyond them; false when a
-// training path lies beyond the tables or pattern a or c has no judged path
+// adds each timed path inside the tables to outcome and counts those beyond them
+// false when a training path lies beyond the tables, or pattern a or c has no judged path
 bool judge_paths(const std::vector<TimedPath>& timed, const std::function<bool(const std::string&)>& about_victim,
                  StaOutcome& outcome, std::ostream& out);
 
-// runs one sample at the source's corner and writes its views to views_root/TAG; comment lines go to out
+// runs one sample at the source's corner, with its views in views_root/TAG and its comment lines on out
 StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::PoolSettings& settings,
                    const std::filesystem::path& views_root, const std::string& run_name, std::ostream& out);
 
