@@ -11,13 +11,14 @@
 
 #include <fmt/format.h>
 
-#include "error.hpp"
-#include "study/runs.hpp"
-#include "study/files.hpp"
-#include "sta/range.hpp"
-#include "sta/views.hpp"
 #include "analysis/correlation.hpp"
 #include "analysis/derate_fit.hpp"
+#include "bench/pair_views.hpp"
+#include "error.hpp"
+#include "sta/range.hpp"
+#include "sta/views.hpp"
+#include "study/files.hpp"
+#include "study/runs.hpp"
 
 namespace haloop::study {
 

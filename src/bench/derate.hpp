@@ -9,8 +9,8 @@
 #include "bus/netlist.hpp"
 #include "bus/window.hpp"
 #include "spice/pool.hpp"
+#include "study/figures.hpp"
 #include "study/source.hpp"
-#include "bench/sta.hpp"
 #include "study/study.hpp"
 #include "study/sweep.hpp"
 

@@ -7,13 +7,13 @@
 #include <string>
 #include <vector>
 
+#include "analysis/correlation.hpp"
 #include "bench/pair_views.hpp"
 #include "bus/netlist.hpp"
 #include "spice/pool.hpp"
 #include "sta/opensta.hpp"
 #include "sta/range.hpp"
 #include "sta/views.hpp"
-#include "analysis/correlation.hpp"
 #include "study/source.hpp"
 #include "study/study.hpp"
 #include "study/sweep.hpp"
