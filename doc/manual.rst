@@ -1731,7 +1731,7 @@ Each fault is a patch under tests/faults whose first line says that it is a deli
      - ``m6_1000_rc_glitch_shift``
      - 99.7 %
    * - ``opposite_coupling_factor_one``
-     - src/study/sta_bench.cpp
+     - src/bench/sta.cpp
      - writes the opposite-edge couplings of each delivered decoupled SPEF with a factor of 1, while the fit itself runs as before
      - ``sta_stage_error``
      - worst stage error 40.9 %, against 10 %, in a signoff run of the faults at commit bac788c
@@ -1746,7 +1746,7 @@ Each fault is a patch under tests/faults whose first line says that it is a deli
      - signoff's arcs check
      - BUFx10_ASAP7_75t_R falling delay at 640 ps and 1475 fF, +14.0 % against 5 %, in the signoff run of signoff/haloop-lib.toml on the tree of commit 9e32c4f
    * - ``plain_view_tt_liberty``
-     - src/study/sta_bench.cpp
+     - src/bench/pair_views.cpp
      - times the plain SPEF of pattern c with Haloop's tt file at every corner, while pattern a and the table range read the file of the run's own corner, so the lowv paths of pattern c are timed with the tables of 0.70 V; it is a fault of signoff/haloop-lib.toml
      - ``sta_stage_error``
      - worst stage error 43.22 % against 10 % at lowv (r_m6_700_c_rc_rise, 114.58 ps against 201.81 ps), and tt unchanged, in ``haloop bench studies/ci-lib-sta.toml --only sta`` at each corner on the patched tree of commit da55b08
