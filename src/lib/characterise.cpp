@@ -16,6 +16,7 @@
 #include "bus/netlist.hpp"
 #include "lib/grid.hpp"
 #include "kit/function.hpp"
+#include "spice/stimulus.hpp"
 
 namespace haloop::lib {
 
@@ -51,19 +52,24 @@ void check_bus_ratio(const std::string& cell, double vdd, double slew, double lo
 namespace {
 
 constexpr double start_ps = 10;
-// a half window is the input ramp and twice the kit's delay and slew at the point; the doubling rule catches
-// the rest, and the estimate only sets how often it must
+
+// A half window is estimated as the input ramp plus twice the kit's delay and slew at the point. The doubling rule
+// catches a short estimate, which then costs only a rerun.
 constexpr double estimate_factor = 2;
 constexpr double least_window_ps = 30;
-// the largest time step is a share of the output slew, so that the threshold crossings are interpolated over
-// short steps; at 5 ps a 22 ps slew was measured 1 ps long
+
+// The largest time step is a 25th of the output slew, so that threshold crossings are interpolated over short
+// steps. With 5 ps steps a 22 ps slew was measured 1 ps long.
 constexpr double steps_per_slew = 25;
 constexpr double least_step_ps = 0.1, most_step_ps = 10;
-// the old window, ten times the kit's delay and slew, for the run that gives lowv its ratio to tt
+
+// the lowv ratio run keeps the old window of ten times the kit's delay and slew
 constexpr double generous_factor = 10;
-// gear integration and the tolerances of signoff's own runs: a NAND2 stack node at the start of a ramp stopped
-// both the default method and plain gear with "Timestep too small" at 0.50 V
+
+// Gear integration and the tolerances of signoff's own runs are used. A NAND2 stack node at the start of a ramp
+// stopped both the default method and plain gear with "Timestep too small" at 0.50 V.
 constexpr const char* options = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15";
+
 
 double ramp_of(const kit::Header& header, double slew)
 {
@@ -103,7 +109,7 @@ std::string when_text(const std::vector<std::string>& inputs, unsigned state)
     return out;
 }
 
-// one run of the plan: a cell, an arc and its side state at a grid point or at a probe between grid points
+// one arc run: a cell, arc and side state at a grid point or at a probe between grid points
 struct Point {
     size_t cell = 0, arc = 0, state = 0;
     int i = -1, j = -1;  // grid position, or -1 for a probe
@@ -112,6 +118,7 @@ struct Point {
     ArcRun run;
 };
 
+
 std::string point_name(const CellSetup& cell, const ArcPlan& arc, size_t state, double slew, double load)
 {
     std::string when = arc.states.size() > 1 ? "_" + kit::when_tag(arc.states[state].side) : "";
@@ -119,7 +126,34 @@ std::string point_name(const CellSetup& cell, const ArcPlan& arc, size_t state, 
                        number_tag(load));
 }
 
-// every point through the window rule; the figures of each, in order
+// every arc run of a corner: each arc and side state of each cell at the grid points, then at the probes
+std::vector<Point> plan_points(const std::vector<CellSetup>& cells, bool refine, double ratio,
+                               std::vector<std::vector<Probe>>& cell_probes)
+{
+    std::vector<Point> points;
+    for (size_t c = 0; c < cells.size(); ++c) {
+        const auto& cell = cells[c];
+        if (refine)
+            cell_probes[c] = probes(cell.slews, cell.loads);
+        for (size_t a = 0; a < cell.arcs.size(); ++a) {
+            const auto& arc = cell.arcs[a];
+            for (size_t s = 0; s < arc.states.size(); ++s) {
+                auto add = [&](double slew, double load, int i, int j, int probe) {
+                    points.push_back({c, a, s, i, j, probe, point_name(cell, arc, s, slew, load),
+                                      plan_run(cell, arc.kit, slew, load, ratio, estimate_factor)});
+                };
+                for (size_t i = 0; i < cell.slews.size(); ++i)
+                    for (size_t j = 0; j < cell.loads.size(); ++j)
+                        add(cell.slews[i], cell.loads[j], static_cast<int>(i), static_cast<int>(j), -1);
+                for (size_t p = 0; p < cell_probes[c].size(); ++p)
+                    add(cell_probes[c][p].slew, cell_probes[c][p].load, -1, -1, static_cast<int>(p));
+            }
+        }
+    }
+    return points;
+}
+
+// runs every point through the window rule and gives the figures of each, in order
 std::vector<ArcFigures> run_points(const study::Source& source, const std::vector<CellSetup>& cells,
                                    std::vector<Point>& points, const spice::PoolSettings& settings,
                                    std::map<int, int>& reruns)
@@ -159,6 +193,12 @@ std::vector<ArcFigures> run_points(const study::Source& source, const std::vecto
 struct Leak {
     size_t cell = 0;
     unsigned state = 0;
+};
+
+// every input state of every cell, run in one batch
+struct LeakageRuns {
+    std::vector<Leak> leaks;
+    std::vector<spice::Result> results;
 };
 
 spice::Deck leakage_deck(const study::Source& source, const CellSetup& cell, unsigned state)
@@ -205,6 +245,31 @@ double leakage_power(const spice::Result& result, double vdd, unsigned state)
     if (!(watts > 0))
         throw Error(fmt::format("leakage run {} gives {} W, which is no leakage", result.name, watts));
     return watts * 1e9;
+}
+
+LeakageRuns run_leakage(const study::Source& source, const std::vector<CellSetup>& cells,
+                        const spice::PoolSettings& settings)
+{
+    LeakageRuns runs;
+    std::vector<spice::Deck> decks;
+    for (size_t c = 0; c < cells.size(); ++c) {
+        for (unsigned state = 0; state < 1u << cells[c].inputs.size(); ++state) {
+            runs.leaks.push_back({c, state});
+            decks.push_back(leakage_deck(source, cells[c], state));
+        }
+    }
+    runs.results = spice::run_all(decks, settings);
+    return runs;
+}
+
+std::vector<Leakage> cell_leakage(const LeakageRuns& runs, const CellSetup& cell, size_t c, double vdd)
+{
+    std::vector<Leakage> leakage;
+    for (size_t k = 0; k < runs.leaks.size(); ++k)
+        if (runs.leaks[k].cell == c)
+            leakage.push_back({when_text(cell.inputs, runs.leaks[k].state),
+                               leakage_power(runs.results[k], vdd, runs.leaks[k].state)});
+    return leakage;
 }
 
 double ratio_to_tt(const study::Source& source, const std::vector<CellSetup>& cells,
@@ -332,7 +397,75 @@ Cell assemble_cell(const CellSetup& setup, size_t c, double vdd, const std::vect
     return cell;
 }
 
+Library corner_library(const study::Study& study, const std::string& corner, const study::Source& source,
+                       const std::vector<CellSetup>& cells)
+{
+    Library library;
+    library.name = fmt::format("haloop_asap7_{}", corner);
+    library.generator = fmt::format("written by haloop characterise {} from its own ngspice runs at {}, {:g} V, "
+                                    "{:g} C; no table is copied from the kit", study.file.generic_string(), corner,
+                                    source.corner.vdd, source.corner.temp);
+    library.vdd = source.corner.vdd;
+    library.temperature = source.corner.temp;
+    library.thresholds = cells.front().header;
+    return library;
+}
+
+// prints the misses of the midpoint rule and the points that they call for; false where a cell needs a point
+bool report_misses(const std::string& corner, const std::vector<CellSetup>& cells,
+                   const std::vector<std::vector<Miss>>& cell_misses, double seconds, std::ostream& out)
+{
+    size_t count = 0;
+    for (const auto& found : cell_misses)
+        count += found.size();
+    out << fmt::format("# corner {}: {} misses of the midpoint rule\n", corner, count);
+    for (const auto& found : cell_misses)
+        for (const auto& miss : found)
+            out << fmt::format("miss {} at the {}: table {:.4g} ps, ngspice {:.4g} ps ({:+.2f} %)\n", miss.table,
+                               probe_name(miss.probe), miss.interpolated, miss.measured, miss.error_percent());
+
+    bool refined = true;
+    for (size_t c = 0; c < cells.size(); ++c) {
+        auto added = added_points(cell_misses[c]);
+        if (added.slews.empty() && added.loads.empty())
+            continue;
+        refined = false;
+        out << fmt::format("add {}: added_slew_ps = [{}], added_load_ff = [{}]\n", cells[c].name,
+                           fmt::join(added.slews, ", "), fmt::join(added.loads, ", "));
+    }
+    out << fmt::format("# corner {} probed in {:.0f} s\n", corner, seconds);
+    return refined;
+}
+
+// the file that a [[sta]] or [[derate]] block with liberty = "haloop" reads
+void write_library(const std::string& corner, const Library& library, double seconds, std::ostream& out)
+{
+    auto path = study::haloop_liberty_file(corner);
+    std::filesystem::create_directories(path.parent_path());
+    auto text = write_liberty(library);
+    std::ofstream file(path);
+    file << text;
+    if (!file)
+        throw Error(fmt::format("can't write {}", path.string()));
+    out << fmt::format("# {} written in {:.0f} s\n", path.string(), seconds);
+}
+
+// the settling figures of one half, over its window from the start of its ramp
+std::string settle_measures(int half, double from, double to, double window)
+{
+    auto ps = [](double time) { return spice::number(time * 1e-12); };
+    std::string text;
+    text += fmt::format(".meas tran v{} find v(out) at={}\n", half, ps(to));
+    text += fmt::format(".meas tran i{} find i(Vsupply) at={}\n", half, ps(to));
+    text += fmt::format(".meas tran j{} find i(Vsupply) at={}\n", half, ps(to - settle_tail * window));
+    text += fmt::format(".meas tran hi{} max i(Vsupply) from={} to={}\n", half, ps(from), ps(to));
+    text += fmt::format(".meas tran lo{} min i(Vsupply) from={} to={}\n", half, ps(from), ps(to));
+    text += fmt::format(".meas tran q{} integ i(Vin) from={} to={}\n", half, ps(from), ps(to));
+    return text;
+}
+
 }  // namespace
+
 
 KitShape kit_shape(const kit::Cell& cell, const std::string& where)
 {
@@ -407,41 +540,22 @@ spice::Deck arc_deck(const study::Source& source, const CellSetup& cell, const A
                      const ArcRun& run)
 {
     double vdd = source.supply.vdd;
-    const auto& header = cell.header;
-    double ramp = ramp_of(header, run.slew);
+    double ramp = ramp_of(cell.header, run.slew);
     if (!(run.window > ramp))
         throw Error(fmt::format("{}: a window of {:g} ps is no longer than the input ramp", cell.name, run.window));
     double first = start_ps, second = first + run.window, stop = second + run.window;
     auto ps = [](double time) { return spice::number(time * 1e-12); };
-    auto volts = [&](double percent) { return spice::number(percent / 100 * vdd); };
-
     bus::CellUse use{cell.netlist, arc.kit.related_pin, arc.output, arc.states.at(state).side, arc.inverting};
-    std::string stimulus = fmt::format("Vin in 0 PWL(0 0 {} 0 {} {} {} {} {} 0)", ps(first), ps(first + ramp),
-                                       spice::number(vdd), ps(second), spice::number(vdd), ps(second + ramp));
 
-    std::string measures;
-    for (int half = 1; half <= 2; ++half) {
-        bool input_rise = half == 1;
-        bool output_rise = input_rise != arc.inverting;
-        const char* in = input_rise ? "rise" : "fall";
-        const char* edge = output_rise ? "rise" : "fall";
-        double from = half == 1 ? first : second, to = half == 1 ? second : stop;
-        std::string delay = half == 1 ? "" : " td=" + ps(second);
-        double low = output_rise ? header.slew_lower_rise : header.slew_upper_fall;
-        double high = output_rise ? header.slew_upper_rise : header.slew_lower_fall;
-        measures += fmt::format(".meas tran d{0} trig v(in) val={1} {2}=1{3} targ v(out) val={4} {5}=1{3}\n", half,
-                                volts(input_rise ? header.input_threshold_rise : header.input_threshold_fall), in,
-                                delay, volts(output_rise ? header.output_threshold_rise : header.output_threshold_fall),
-                                edge);
-        measures += fmt::format(".meas tran s{0} trig v(out) val={1} {2}=1{3} targ v(out) val={4} {2}=1{3}\n", half,
-                                volts(low), edge, delay, volts(high));
-        measures += fmt::format(".meas tran v{} find v(out) at={}\n", half, ps(to));
-        measures += fmt::format(".meas tran i{} find i(Vsupply) at={}\n", half, ps(to));
-        measures += fmt::format(".meas tran j{} find i(Vsupply) at={}\n", half, ps(to - settle_tail * run.window));
-        measures += fmt::format(".meas tran hi{} max i(Vsupply) from={} to={}\n", half, ps(from), ps(to));
-        measures += fmt::format(".meas tran lo{} min i(Vsupply) from={} to={}\n", half, ps(from), ps(to));
-        measures += fmt::format(".meas tran q{} integ i(Vin) from={} to={}\n", half, ps(from), ps(to));
-    }
+    // the input rises, then falls one window later, and the falling half's measures start at its ramp
+    std::vector<spice::CellEdge> edges = {
+        {first, ramp, true, !arc.inverting, "d1", "s1", std::nullopt},
+        {second, ramp, false, arc.inverting, "d2", "s2", second},
+    };
+    std::string measures = spice::edge_measures(edges[0], spice::Crossing::first, cell.header, vdd) +
+                           settle_measures(1, first, second, run.window) +
+                           spice::edge_measures(edges[1], spice::Crossing::first, cell.header, vdd) +
+                           settle_measures(2, second, stop, run.window);
 
     spice::Deck deck;
     deck.name = point_name(cell, arc, state, run.slew, run.load);
@@ -453,7 +567,7 @@ spice::Deck arc_deck(const study::Source& source, const CellSetup& cell, const A
         {"header", source.supply.header},
         {"cells", cell.netlist.text},
         {"vdd", spice::number(vdd)},
-        {"stimulus", stimulus},
+        {"stimulus", spice::cell_source(edges, vdd)},
         {"instance", bus::instance_line("Xcell", use, "in", "out")},
         {"load", spice::number(run.load * 1e-15)},
         {"options", options},
@@ -463,6 +577,7 @@ spice::Deck arc_deck(const study::Source& source, const CellSetup& cell, const A
     });
     return deck;
 }
+
 
 Attempt judge(const spice::Result& result, bool inverting, double vdd, ArcFigures* figures)
 {
@@ -532,99 +647,38 @@ int characterise(const study::Study& study, const CharacteriseOptions& options, 
     for (const auto& [corner, source, cells] : setups) {
         auto began = std::chrono::steady_clock::now();
 
-        // lowv has no kit table of its own: its estimates are tt's, scaled by one measured run
+        // lowv has no kit table of its own, so its estimates are tt's scaled by one measured run
         double ratio = 1;
         if (corner == "lowv")
             ratio = ratio_to_tt(source, cells, settings, out);
 
-        std::vector<Point> points;
+        // arc runs
         std::vector<std::vector<Probe>> cell_probes(cells.size());
-        for (size_t c = 0; c < cells.size(); ++c) {
-            const auto& cell = cells[c];
-            if (options.refine)
-                cell_probes[c] = probes(cell.slews, cell.loads);
-            for (size_t a = 0; a < cell.arcs.size(); ++a) {
-                const auto& arc = cell.arcs[a];
-                for (size_t s = 0; s < arc.states.size(); ++s) {
-                    auto add = [&](double slew, double load, int i, int j, int probe) {
-                        points.push_back({c, a, s, i, j, probe, point_name(cell, arc, s, slew, load),
-                                          plan_run(cell, arc.kit, slew, load, ratio, estimate_factor)});
-                    };
-                    for (size_t i = 0; i < cell.slews.size(); ++i)
-                        for (size_t j = 0; j < cell.loads.size(); ++j)
-                            add(cell.slews[i], cell.loads[j], static_cast<int>(i), static_cast<int>(j), -1);
-                    for (size_t p = 0; p < cell_probes[c].size(); ++p)
-                        add(cell_probes[c][p].slew, cell_probes[c][p].load, -1, -1, static_cast<int>(p));
-                }
-            }
-        }
+        auto points = plan_points(cells, options.refine, ratio, cell_probes);
         out << fmt::format("# corner {}: {} arc runs for {} cells\n", corner, points.size(), cells.size());
         std::map<int, int> reruns;
         auto figures = run_points(source, cells, points, settings, reruns);
         for (const auto& [extra, count] : reruns)
             out << fmt::format("# {} points settled in {} run{}\n", count, extra + 1, extra ? "s" : "");
 
-        std::vector<Leak> leaks;
-        std::vector<spice::Deck> decks;
-        for (size_t c = 0; c < cells.size(); ++c) {
-            for (unsigned state = 0; state < 1u << cells[c].inputs.size(); ++state) {
-                leaks.push_back({c, state});
-                decks.push_back(leakage_deck(source, cells[c], state));
-            }
-        }
-        auto leak_results = spice::run_all(decks, settings);
+        // leakage runs
+        auto leakage = run_leakage(source, cells, settings);
 
-        Library library;
-        library.name = fmt::format("haloop_asap7_{}", corner);
-        library.generator = fmt::format("written by haloop characterise {} from its own ngspice runs at {}, {:g} V, "
-                                        "{:g} C; no table is copied from the kit", study.file.generic_string(), corner,
-                                        source.corner.vdd, source.corner.temp);
-        library.vdd = source.corner.vdd;
-        library.temperature = source.corner.temp;
-        library.thresholds = cells.front().header;
+        // cells and tables
+        auto library = corner_library(study, corner, source, cells);
         std::vector<std::vector<Miss>> cell_misses(cells.size());
-        for (size_t c = 0; c < cells.size(); ++c) {
-            std::vector<Leakage> leakage;
-            for (size_t k = 0; k < leaks.size(); ++k)
-                if (leaks[k].cell == c)
-                    leakage.push_back({when_text(cells[c].inputs, leaks[k].state),
-                                       leakage_power(leak_results[k], source.supply.vdd, leaks[k].state)});
-            library.cells.push_back(assemble_cell(cells[c], c, source.supply.vdd, points, figures, leakage,
+        for (size_t c = 0; c < cells.size(); ++c)
+            library.cells.push_back(assemble_cell(cells[c], c, source.supply.vdd, points, figures,
+                                                  cell_leakage(leakage, cells[c], c, source.supply.vdd),
                                                   cell_probes[c], cell_misses[c]));
-        }
-
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - began).count();
+
         if (options.refine) {
-            size_t count = 0;
-            for (const auto& found : cell_misses)
-                count += found.size();
-            out << fmt::format("# corner {}: {} misses of the midpoint rule\n", corner, count);
-            for (const auto& found : cell_misses)
-                for (const auto& miss : found)
-                    out << fmt::format("miss {} at the {}: table {:.4g} ps, ngspice {:.4g} ps ({:+.2f} %)\n",
-                                       miss.table, probe_name(miss.probe), miss.interpolated, miss.measured,
-                                       miss.error_percent());
-            for (size_t c = 0; c < cells.size(); ++c) {
-                auto added = added_points(cell_misses[c]);
-                if (added.slews.empty() && added.loads.empty())
-                    continue;
+            if (!report_misses(corner, cells, cell_misses, seconds, out))
                 refined = false;
-                out << fmt::format("add {}: added_slew_ps = [{}], added_load_ff = [{}]\n", cells[c].name,
-                                   fmt::join(added.slews, ", "), fmt::join(added.loads, ", "));
-            }
-            out << fmt::format("# corner {} probed in {:.0f} s\n", corner, seconds);
             continue;
         }
-
-        // the file that a [[sta]] or [[derate]] block with liberty = "haloop" reads
-        auto path = study::haloop_liberty_file(corner);
-        std::filesystem::create_directories(path.parent_path());
-        auto text = write_liberty(library);
-        std::ofstream file(path);
-        file << text;
-        if (!file)
-            throw Error(fmt::format("can't write {}", path.string()));
-        out << fmt::format("# {} written in {:.0f} s\n", path.string(), seconds);
+        write_library(corner, library, seconds, out);
     }
     if (options.refine)
         out << (refined ? "# the grid needs no point added\n" : "# the grid needs the points above\n");
