@@ -4,18 +4,12 @@
 #include <string>
 #include <vector>
 
-#include "kit/function.hpp"
-#include "kit/liberty.hpp"
-#include "spice/deck.hpp"
 #include "spice/pool.hpp"
-#include "study/figures.hpp"
 #include "study/runs.hpp"
-#include "study/source.hpp"
-#include "study/study.hpp"
 
 namespace haloop::study {
 
-// error of each point against the kit's table, in per cent
+// one point against the kit's table
 struct CellError {
     CellPoint point;
     std::string state;                       // when tag of the slowest side state, where there are several
@@ -23,7 +17,7 @@ struct CellError {
     double delay_error = 0, slew_error = 0;  // %
 };
 
-// medians of absolute error for each cell, arc, edge and quantity
+// the median absolute error of one group and quantity
 struct GroupMedian {
     std::string group;     // cell_pin_output_edge
     std::string quantity;  // delay or slew
@@ -34,14 +28,15 @@ struct GroupMedian {
 struct CellSummary {
     std::vector<CellError> errors;
     std::vector<GroupMedian> medians;
-    GroupMedian worst_median;       // the greatest median
+    GroupMedian worst_median;                       // the greatest median
     std::map<std::string, GroupMedian> cell_worst;  // the greatest median of each cell
-    CellError worst_point;          // the greatest single error
+    CellError worst_point;                          // the greatest single error
     std::string worst_quantity;
 };
 
-// a point takes the figures of its slowest side state, as a group that several states share must hold
-// for the slowest; refuses failed runs, and every run must have both figures
+// the errors of every point and the medians of its groups. A point takes the figures of its slowest side state,
+// because a group that several states share must hold for the slowest. A failed run, or one without both figures,
+// is refused.
 CellSummary summarise_cells(const CellPlan& plan, const std::vector<spice::Result>& results);
 
 }  // namespace haloop::study

@@ -222,8 +222,7 @@ std::string when_tag(const std::map<std::string, bool>& side)
     return tag;
 }
 
-std::vector<Sensitisation> arc_sides(const std::string& cell, const Function& function,
-                                          const TimingArc& arc)
+std::vector<Sensitisation> arc_sides(const std::string& cell, const Function& function, const TimingArc& arc)
 {
     std::optional<Function> condition;
     if (!arc.when.empty())

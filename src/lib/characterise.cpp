@@ -54,7 +54,7 @@ namespace {
 constexpr double start_ps = 10;
 
 // A half window is estimated as the input ramp plus twice the kit's delay and slew at the point. The doubling rule
-// catches a short estimate, which then costs only a rerun.
+// catches a window that is too short, so the estimate only sets how often it must act.
 constexpr double estimate_factor = 2;
 constexpr double least_window_ps = 30;
 
@@ -69,7 +69,6 @@ constexpr double generous_factor = 10;
 // Gear integration and the tolerances of signoff's own runs are used. A NAND2 stack node at the start of a ramp
 // stopped both the default method and plain gear with "Timestep too small" at 0.50 V.
 constexpr const char* options = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15";
-
 
 double ramp_of(const kit::Header& header, double slew)
 {
@@ -101,6 +100,7 @@ ArcRun plan_run(const CellSetup& cell, const kit::TimingArc& estimate_arc, doubl
     return run;
 }
 
+// the leakage when of an input state, whose bit k holds input k
 std::string when_text(const std::vector<std::string>& inputs, unsigned state)
 {
     std::string out;
@@ -117,7 +117,6 @@ struct Point {
     std::string name;
     ArcRun run;
 };
-
 
 std::string point_name(const CellSetup& cell, const ArcPlan& arc, size_t state, double slew, double load)
 {
@@ -190,17 +189,6 @@ std::vector<ArcFigures> run_points(const study::Source& source, const std::vecto
     return figures;
 }
 
-struct Leak {
-    size_t cell = 0;
-    unsigned state = 0;
-};
-
-// every input state of every cell, run in one batch
-struct LeakageRuns {
-    std::vector<Leak> leaks;
-    std::vector<spice::Result> results;
-};
-
 spice::Deck leakage_deck(const study::Source& source, const CellSetup& cell, unsigned state)
 {
     double vdd = source.supply.vdd;
@@ -247,6 +235,17 @@ double leakage_power(const spice::Result& result, double vdd, unsigned state)
     return watts * 1e9;
 }
 
+struct Leak {
+    size_t cell = 0;
+    unsigned state = 0;
+};
+
+// every input state of every cell, run in one batch
+struct LeakageRuns {
+    std::vector<Leak> leaks;
+    std::vector<spice::Result> results;
+};
+
 LeakageRuns run_leakage(const study::Source& source, const std::vector<CellSetup>& cells,
                         const spice::PoolSettings& settings)
 {
@@ -272,6 +271,7 @@ std::vector<Leakage> cell_leakage(const LeakageRuns& runs, const CellSetup& cell
     return leakage;
 }
 
+// the ratio of the corner's delay and slew to tt's, from one run of the first arc at the middle of the grid
 double ratio_to_tt(const study::Source& source, const std::vector<CellSetup>& cells,
                    const spice::PoolSettings& settings, std::ostream& out)
 {
@@ -358,8 +358,8 @@ Arc assemble_arc(const CellSetup& setup, size_t c, size_t a, const std::vector<P
     return arc;
 }
 
-// a cell of the library: the kit's attributes, the leakage of each input state, the capacitance of each input from
-// its first arc's run at the first grid point, and the tables
+// a cell of the library with the kit's attributes, the leakage of each input state and the tables. The capacitance
+// of an input comes from its first arc's run at the first grid point.
 Cell assemble_cell(const CellSetup& setup, size_t c, double vdd, const std::vector<Point>& points,
                    const std::vector<ArcFigures>& figures, const std::vector<Leakage>& leakage,
                    const std::vector<Probe>& between, std::vector<Miss>& found)
@@ -465,7 +465,6 @@ std::string settle_measures(int half, double from, double to, double window)
 }
 
 }  // namespace
-
 
 KitShape kit_shape(const kit::Cell& cell, const std::string& where)
 {
@@ -577,7 +576,6 @@ spice::Deck arc_deck(const study::Source& source, const CellSetup& cell, const A
     });
     return deck;
 }
-
 
 Attempt judge(const spice::Result& result, bool inverting, double vdd, ArcFigures* figures)
 {

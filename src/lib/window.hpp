@@ -6,22 +6,23 @@
 
 namespace haloop::lib {
 
-// the end of one edge's half of a run: the output against the rail it moves to, and the supply current at the end
-// and a tenth of the window before it, against its peak in that half
+// the end of one edge's half of a run, the output against the rail it moves to, and the supply current at the end
+// and a tenth of the window before it against its peak in that half
 struct HalfEnd {
     double output = 0, rail = 0;      // V
     double current = 0, earlier = 0;  // A
     double peak = 0;                  // A, magnitude
 };
 
-// the output lies within 1 % of the supply of its rail, and the supply current has stopped moving: over the last
-// tenth of the window it changed by at most 1 % of its peak. The current settles on the leakage, not on zero, and
-// at ss the leakage of INVx8_ASAP7_75t_L stayed above 1 % of the peak of its falling edge in every window
+// true where the output lies within 1 % of the supply of its rail and the supply current changed by at most 1 % of
+// its peak over the last tenth of the window. The current is judged by its change because it settles on the
+// leakage, not on zero. At ss the leakage of INVx8_ASAP7_75t_L stayed above 1 % of the peak of its falling edge in
+// every window.
 inline constexpr double settle_share = 0.01;
 inline constexpr double settle_tail = 0.1;
 bool settled(const HalfEnd& end, double vdd);
 
-// a run at one window: it ended with every half settled, ended before some half settled (or before its output
+// a run at one window, ended with every half settled, ended before some half settled (or before its output
 // crossed a threshold), or failed in ngspice
 enum class Outcome { settled, unsettled, failed };
 struct Attempt {
@@ -29,9 +30,9 @@ struct Attempt {
     std::string reason;  // why it failed or which half has not settled
 };
 
-// each point runs at its estimated window; a point that has not settled runs again with its window doubled, at
-// most three times, and a point still not settled after the third doubling, or whose run failed, is an error
-// naming it. run takes the points and windows of one round and gives an attempt for each
+// the window that each point settled in. A point runs at its estimated window and, while it has not settled, again
+// with its window doubled, at most three times. A point still unsettled after the third doubling, or whose run
+// failed, is refused, naming it. The round runs the given points at the given windows and gives an attempt for each.
 inline constexpr int most_doublings = 3;
 struct Windows {
     std::vector<double> windows;  // the window each point settled in
