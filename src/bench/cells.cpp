@@ -34,8 +34,8 @@ CellError point_error(const CellPoint& point, const std::vector<spice::Result>& 
         }
     }
 
-    // A slow input on a small load can give a negative table delay (AOI21xp5 A2 at 320 ps and 0.36 fF). The error
-    // is taken against the delay's magnitude, so that it keeps its sense.
+    // a slow input on a small load can give a negative table delay (AOI21xp5 A2 at 320 ps and 0.36 fF). The error
+    // is taken against the delay's magnitude, so that it keeps its sense
     if (!(std::abs(point.table_delay) > 0) || !(point.table_slew > 0))
         throw Error(fmt::format("the kit's table at {} has a zero delay or a slew that is not positive",
                                 point.name()));

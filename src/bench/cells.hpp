@@ -36,7 +36,7 @@ struct CellSummary {
 
 // the errors of every point and the medians of its groups. A point takes the figures of its slowest side state,
 // because a group that several states share must hold for the slowest. A failed run, or one without both figures,
-// is refused.
+// is refused
 CellSummary summarise_cells(const CellPlan& plan, const std::vector<spice::Result>& results);
 
 }  // namespace haloop::study

@@ -7,7 +7,7 @@
 namespace haloop::kit {
 
 // a Liberty function such as "!(A * B)" or "((A1 * A2) + B)", with the operators ! ' * & + | ^ and parentheses.
-// Text that does not parse is refused, naming the character.
+// Text that does not parse is refused, naming the character
 class Function {
 public:
     explicit Function(const std::string& text);
@@ -40,7 +40,7 @@ struct Sensitisation {
 Sensitisation sensitise(const Function& function, const std::string& pin, const Function* condition = nullptr);
 
 // every such assignment in counting order. Refused where there is none, or where the condition names the switching
-// pin or a pin that is not an input of the function.
+// pin or a pin that is not an input of the function
 std::vector<Sensitisation> sensitisations(const Function& function, const std::string& pin,
                                           const Function* condition = nullptr);
 
@@ -48,7 +48,7 @@ struct TimingArc;
 
 // the side states of one timing group, those that its when allows or, without a when, every one that the function
 // allows. A state that contradicts the group's timing_sense is refused, and so is a group that inverts in some
-// states only.
+// states only
 std::vector<Sensitisation> arc_sides(const std::string& cell, const Function& function, const TimingArc& arc);
 
 // when_A1_nA2 for A1 high and A2 low

@@ -53,21 +53,21 @@ namespace {
 
 constexpr double start_ps = 10;
 
-// A half window is estimated as the input ramp plus twice the kit's delay and slew at the point. The doubling rule
-// catches a window that is too short, so the estimate only sets how often it must act.
+// a half window is estimated as the input ramp plus twice the kit's delay and slew at the point. The doubling rule
+// catches a window that is too short, so the estimate only sets how often it must act
 constexpr double estimate_factor = 2;
 constexpr double least_window_ps = 30;
 
-// The largest time step is a 25th of the output slew, so that threshold crossings are interpolated over short
-// steps. With 5 ps steps a 22 ps slew was measured 1 ps long.
+// the largest time step is a 25th of the output slew, so that threshold crossings are interpolated over short
+// steps. With 5 ps steps a 22 ps slew was measured 1 ps long
 constexpr double steps_per_slew = 25;
 constexpr double least_step_ps = 0.1, most_step_ps = 10;
 
 // the lowv ratio run keeps the old window of ten times the kit's delay and slew
 constexpr double generous_factor = 10;
 
-// Gear integration and the tolerances of signoff's own runs are used. A NAND2 stack node at the start of a ramp
-// stopped both the default method and plain gear with "Timestep too small" at 0.50 V.
+// gear integration and the tolerances of signoff's own runs are used. A NAND2 stack node at the start of a ramp
+// stopped both the default method and plain gear with "Timestep too small" at 0.50 V
 constexpr const char* options = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15";
 
 double ramp_of(const kit::Header& header, double slew)
@@ -359,7 +359,7 @@ Arc assemble_arc(const CellSetup& setup, size_t c, size_t a, const std::vector<P
 }
 
 // a cell of the library with the kit's attributes, the leakage of each input state and the tables. The capacitance
-// of an input comes from its first arc's run at the first grid point.
+// of an input comes from its first arc's run at the first grid point
 Cell assemble_cell(const CellSetup& setup, size_t c, double vdd, const std::vector<Point>& points,
                    const std::vector<ArcFigures>& figures, const std::vector<Leakage>& leakage,
                    const std::vector<Probe>& between, std::vector<Miss>& found)

@@ -25,7 +25,7 @@ struct CharacteriseOptions {
 
 // writes build/lib/CORNER/haloop_asap7_CORNER.lib for each corner of the study and gives 0. With refine it writes
 // no file, prints the misses of the midpoint rule and the points that they call for, and gives 1 where a point is
-// called for.
+// called for
 int characterise(const study::Study& study, const CharacteriseOptions& options, std::ostream& out);
 
 // one timing group of the kit and the side states that its when allows
@@ -47,7 +47,7 @@ struct CellSetup {
 };
 
 // the inputs, timing groups and shared grid of a kit cell. A kit attribute that the Liberty needs and lacks is
-// refused, naming the cell.
+// refused, naming the cell
 struct KitShape {
     std::vector<std::string> inputs;
     std::vector<ArcPlan> arcs;
@@ -59,7 +59,7 @@ KitShape kit_shape(const kit::Cell& cell, const std::string& where);
 CellSetup cell_setup(const study::Source& source, const study::LibertySweep& sweep, const study::LibertyCell& cell);
 
 // the cells of each corner that characterise runs. --corner, and the supply and every cell's grid at each corner
-// of the study, are checked before the first run.
+// of the study, are checked before the first run
 struct CornerSetup {
     std::string corner;
     study::Source source;
@@ -69,16 +69,16 @@ std::vector<CornerSetup> corner_setups(const study::Study& study, const Characte
 
 // the kit's delay and slew of an arc at a point, at the kit's own corner. Far past the kit's tables the bilinear
 // extrapolation can give an edge a slew below zero, and that edge then sets no time step. Refused where neither
-// edge has a slew above zero.
+// edge has a slew above zero
 struct Estimate {
     double time = 0;  // ps, delay and slew, the larger edge's
     double slew = 0;  // ps, the faster output edge's
 };
 Estimate kit_estimate(const kit::TimingArc& arc, double slew, double load);
 
-// The bus window at lowv takes its drive ratio (study::lowv_drive_ratio) from this run of the characteriser. A run
+// the bus window at lowv takes its drive ratio (study::lowv_drive_ratio) from this run of the characteriser. A run
 // at that very point whose ratio lies more than 0.0005 away is refused, because the windows would then rest on a
-// figure that the models no longer give.
+// figure that the models no longer give
 inline constexpr const char* lowv_ratio_cell = "BUFx10_ASAP7_75t_R";
 inline constexpr double lowv_ratio_slew = 80;     // ps
 inline constexpr double lowv_ratio_load = 92.16;  // fF
@@ -106,7 +106,7 @@ struct ArcFigures {
 };
 
 // the outcome of a run. A run that failed in ngspice fails, and one whose output never crossed a threshold within
-// its window, or whose halves have not settled, is unsettled.
+// its window, or whose halves have not settled, is unsettled
 Attempt judge(const spice::Result& result, bool inverting, double vdd, ArcFigures* figures = nullptr);
 
 // the table entry of an output edge at a point, the slowest side state's delay and that state's slew

@@ -17,7 +17,7 @@ bool agrees(double table_ps, double measured_ps);
 std::vector<double> extend(const std::vector<double>& index, double limit);
 
 // the index with the points of the midpoint rule merged in. A point that is not positive, lies outside the index or
-// is already in it is refused, naming where (the study file, cell and key).
+// is already in it is refused, naming where (the study file, cell and key)
 std::vector<double> merge(std::vector<double> index, const std::vector<double>& added, const std::string& where);
 
 // a point between grid points: the midpoint of an edge along one axis, or the centre of a grid cell
@@ -44,7 +44,7 @@ std::vector<Miss> misses(const kit::Table& table, const std::string& name, const
                          const std::vector<double>& measured);
 
 // the index points that the misses call for. An edge adds the midpoint of its own axis. A centre whose four edges
-// all agree adds both midpoints, because there the errors of both axes add.
+// all agree adds both midpoints, because there the errors of both axes add
 struct Added {
     std::vector<double> slews, loads;
 };

@@ -17,7 +17,7 @@ struct HalfEnd {
 // true where the output lies within 1 % of the supply of its rail and the supply current changed by at most 1 % of
 // its peak over the last tenth of the window. The current is judged by its change because it settles on the
 // leakage, not on zero. At ss the leakage of INVx8_ASAP7_75t_L stayed above 1 % of the peak of its falling edge in
-// every window.
+// every window
 inline constexpr double settle_share = 0.01;
 inline constexpr double settle_tail = 0.1;
 bool settled(const HalfEnd& end, double vdd);
@@ -32,7 +32,7 @@ struct Attempt {
 
 // the window that each point settled in. A point runs at its estimated window and, while it has not settled, again
 // with its window doubled, at most three times. A point still unsettled after the third doubling, or whose run
-// failed, is refused, naming it. The round runs the given points at the given windows and gives an attempt for each.
+// failed, is refused, naming it. The round runs the given points at the given windows and gives an attempt for each
 inline constexpr int most_doublings = 3;
 struct Windows {
     std::vector<double> windows;  // the window each point settled in

@@ -44,18 +44,18 @@ std::string edge_measures(const CellEdge& edge, Crossing output, const kit::Head
     const char* in = edge.input_rise ? "rise" : "fall";
     const char* out = edge.output_rise ? "rise" : "fall";
     const char* crossing = output == Crossing::last ? "LAST" : "1";
-    std::string delay = edge.from ? " td=" + seconds(*edge.from) : "";
+    std::string after = edge.from ? " td=" + seconds(*edge.from) : "";
 
     double trig = edge.input_rise ? header.input_threshold_rise : header.input_threshold_fall;
     double targ = edge.output_rise ? header.output_threshold_rise : header.output_threshold_fall;
     std::string text = fmt::format(".meas tran {} trig v(in) val={} {}=1{} targ v(out) val={} {}={}{}\n", edge.delay,
-                                   volts(trig), in, delay, volts(targ), out, crossing, delay);
+                                   volts(trig), in, after, volts(targ), out, crossing, after);
 
     // slew thresholds in crossing order
     double first = edge.output_rise ? header.slew_lower_rise : header.slew_upper_fall;
     double second = edge.output_rise ? header.slew_upper_rise : header.slew_lower_fall;
     text += fmt::format(".meas tran {} trig v(out) val={} {}={}{} targ v(out) val={} {}={}{}\n", edge.slew,
-                        volts(first), out, crossing, delay, volts(second), out, crossing, delay);
+                        volts(first), out, crossing, after, volts(second), out, crossing, after);
     return text;
 }
 

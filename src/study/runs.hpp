@@ -38,7 +38,7 @@ struct CellPlan {
 };
 
 // every timing group of the sweep's cells, rising and falling, at the grid positions on both axes. Refused where a
-// position lies beyond a table, or where a cell has two groups from one pin under one condition.
+// position lies beyond a table, or where a cell has two groups from one pin under one condition
 CellPlan plan_cells(const Source& source, const CellSweep& sweep);
 
 // sta
