@@ -29,17 +29,18 @@ struct Lookup {
     }
 };
 
+using Refinements = std::vector<Refinement>;
+
 // the point at a multiple of its own section count and the 5 ps step
 bus::BusPoint at_count(const bus::BusPoint& point, int factor)
 {
     return refined(point, Refinement{factor, bus::default_step, {}, {}, {}});
 }
 
-// the change of a figure under each refinement, empty where the refinement does not run
+// empty where the refinement does not run
 template <typename Value>
-std::vector<std::optional<double>> under_each(const std::vector<Refinement>& refinements,
-                                              const bus::BusPoint& point, const std::string& corner,
-                                              const Value& value)
+std::vector<std::optional<double>> under_each(const Refinements& refinements, const bus::BusPoint& point,
+                                              const std::string& corner, const Value& value)
 {
     std::vector<std::optional<double>> changes;
     for (const auto& refinement : refinements)
@@ -52,7 +53,7 @@ double change_pct(double base, double value)
     return (value - base) / std::abs(base) * 100;
 }
 
-// the limit a part is judged by, none for slews and receiver figures
+// slews and receiver figures are not judged
 std::optional<double> limit(const std::string& part)
 {
     if (part == "delay_ps")
@@ -86,32 +87,23 @@ std::string heading(const Refinement& refinement)
     where.insert(where.end(), refinement.corners.begin(), refinement.corners.end());
     if (where.empty())
         return refinement.label();
-    std::string text;
-    for (const auto& name : where)
-        text += (text.empty() ? "" : ", ") + name;
-    return fmt::format("{} ({})", refinement.label(), text);
+    return fmt::format("{} ({})", refinement.label(), fmt::join(where, ", "));
 }
 
-}  // namespace
-
-ConvergenceResult converge(const Study& study, const CornerFigures& corners)
+// header and rule lines, with a column for each refinement
+std::string table_head(std::string head, std::string rule, const Refinements& refinements)
 {
-    if (!study.bus || !study.convergence)
-        throw Error(fmt::format("{} has no [bus] and [convergence]", study.file.string()));
-    const auto& sweep = *study.bus;
-    const auto& refinements = study.convergence->refinements;
-    if (corners.empty())
-        throw Error(fmt::format("{}: no corner's figures to compare", study.file.string()));
-    ConvergenceResult result;
+    for (const auto& refinement : refinements) {
+        head += fmt::format(" {} |", heading(refinement));
+        rule += "---|";
+    }
+    return head + "\n" + rule + "\n";
+}
 
-    std::vector<Lookup> lookups;
-    for (const auto& [corner, figures] : corners)
-        lookups.push_back({std::map<std::string, double>(figures.begin(), figures.end()), corner});
-    std::map<std::string, const Lookup*> by_corner;
-    for (const auto& lookup : lookups)
-        by_corner[lookup.corner] = &lookup;
-
-    // every figure of every base run against each refinement
+std::vector<FigureChange> figure_changes(const BusSweep& sweep, const Refinements& refinements,
+                                         const std::vector<Lookup>& lookups)
+{
+    std::vector<FigureChange> out;
     for (const auto& lookup : lookups)
         for (const auto& point : sweep_points(sweep))
             for (const auto& part : point_parts(point.pattern)) {
@@ -119,10 +111,15 @@ ConvergenceResult converge(const Study& study, const CornerFigures& corners)
                 auto changes = under_each(refinements, point, lookup.corner, [&](const Refinement& refinement) {
                     return change_pct(value, lookup.at(refined(point, refinement).name() + "_" + part));
                 });
-                result.changes.push_back({lookup.corner, point, part, value, changes});
+                out.push_back({lookup.corner, point, part, value, changes});
             }
+    return out;
+}
 
-    // the noise ratio, where pattern b ran with both models
+// the noise ratio's changes and u, where pattern b ran with both models
+void ratio_changes(const BusSweep& sweep, const Refinements& refinements, const std::vector<Lookup>& lookups,
+                   ConvergenceResult& result)
+{
     bool ratios = std::count(sweep.patterns.begin(), sweep.patterns.end(), bus::Pattern::b) &&
                   std::count(sweep.models.begin(), sweep.models.end(), false) &&
                   std::count(sweep.models.begin(), sweep.models.end(), true);
@@ -139,8 +136,11 @@ ConvergenceResult converge(const Study& study, const CornerFigures& corners)
                     result.u = std::max(result.u, std::abs(*change));
             result.ratios.push_back({lookup.corner, point.layer, point.length, point.edge, ratio, changes});
         }
+}
 
-    // a shorter step
+// moves under a shorter step
+void step_changes(const Refinements& refinements, ConvergenceResult& result)
+{
     for (const auto& change : result.changes)
         for (size_t k = 0; k < refinements.size(); ++k) {
             if (refinements[k].factor != 1 || !change.changes[k])
@@ -153,85 +153,95 @@ ConvergenceResult converge(const Study& study, const CornerFigures& corners)
         }
     result.step_converged =
         result.step_delay_pct <= converged_delay_pct && result.step_glitch_pct <= converged_glitch_pct;
+}
 
-    // the least section count whose change to every finer count run is within the limits; a refinement
-    // may run at some of a length's edges and corners only
-    auto ran = [&](int factor, const bus::BusPoint& point, const std::string& corner) {
+// The least section count whose change to every finer count that ran stays within the limits. A refinement
+// may run at some of a length's edges and corners only.
+struct CountChoice {
+    const Refinements& refinements;
+    const std::vector<FigureChange>& changes;
+    const std::map<std::string, const Lookup*>& by_corner;
+
+    bool ran(int factor, const bus::BusPoint& point, const std::string& corner) const
+    {
         return factor == 1 || std::any_of(refinements.begin(), refinements.end(), [&](const Refinement& refinement) {
                    return refinement.factor == factor && refinement.runs_at(point, corner);
                });
-    };
-    for (double length : sweep.lengths) {
-        int count = sweep.sections > 0 ? sweep.sections : wire::letter_sections(length);
+    }
+
+    // empty when every judged figure stays within its limit
+    std::string first_miss(double length, int count, int factor, const std::vector<int>& finer) const
+    {
+        std::string miss;
+        for (const auto& change : changes) {
+            auto bound = limit(change.part);
+            if (change.point.length != length || !bound || !ran(factor, change.point, change.corner))
+                continue;
+            const auto& lookup = *by_corner.at(change.corner);
+            double base = lookup.at(at_count(change.point, factor).name() + "_" + change.part);
+            for (int other : finer) {
+                if (!ran(other, change.point, change.corner))
+                    continue;
+                auto point = at_count(change.point, other);
+                double moved = change_pct(base, lookup.at(point.name() + "_" + change.part));
+                if (std::abs(moved) > *bound && miss.empty())
+                    miss = fmt::format("{} at {} moves {:+.2f} % from {} to {} sections", change.part,
+                                       change.corner, moved, factor * count, other * count);
+            }
+        }
+        return miss;
+    }
+
+    SectionChoice choose(double length, int count) const
+    {
         std::set<int> factors{1};
         for (const auto& refinement : refinements)
             if (refinement.factor != 1 && refinement.runs_at(length))
                 factors.insert(refinement.factor);
+
         SectionChoice choice{length, count, 0, ""};
+        auto note = [&](const std::string& text) { choice.reason += (choice.reason.empty() ? "" : "; ") + text; };
         for (int factor : factors) {
             std::vector<int> finer(factors.upper_bound(factor), factors.end());
-            auto note = [&](const std::string& text) { choice.reason += (choice.reason.empty() ? "" : "; ") + text; };
             if (finer.empty()) {
                 note(fmt::format("{} sections have no finer run", factor * count));
                 break;
             }
-            std::string miss;
-            for (const auto& change : result.changes) {
-                auto bound = limit(change.part);
-                if (change.point.length != length || !bound || !ran(factor, change.point, change.corner))
-                    continue;
-                const auto& lookup = *by_corner.at(change.corner);
-                double base = lookup.at(at_count(change.point, factor).name() + "_" + change.part);
-                for (int other : finer) {
-                    if (!ran(other, change.point, change.corner))
-                        continue;
-                    auto point = at_count(change.point, other);
-                    double moved = change_pct(base, lookup.at(point.name() + "_" + change.part));
-                    if (std::abs(moved) > *bound && miss.empty())
-                        miss = fmt::format("{} at {} moves {:+.2f} % from {} to {} sections", change.part,
-                                           change.corner, moved, factor * count, other * count);
-                }
-            }
+            auto miss = first_miss(length, count, factor, finer);
             if (miss.empty()) {
                 choice.chosen = factor * count;
                 break;
             }
             note(miss);
         }
-        result.sections.push_back(choice);
+        return choice;
     }
-    return result;
-}
+};
 
-std::string convergence_report(const Study& study, const ConvergenceResult& result, const std::string& commit,
-                               const std::string& ngspice)
+std::string introduction(const Study& study, const std::string& commit, const std::string& ngspice)
 {
     const auto& sweep = *study.bus;
-    const auto& refinements = study.convergence->refinements;
-    std::string corners;
-    for (const auto& corner : study.corners)
-        corners += (corners.empty() ? "" : ", ") + corner;
-    std::string edges;
+    std::vector<std::string> edges;
     for (auto edge : sweep.edges)
-        edges += (edges.empty() ? "" : " and ") + std::string(edge == bus::Wave::rise ? "rising" : "falling");
+        edges.push_back(edge == bus::Wave::rise ? "rising" : "falling");
 
-    std::string out;
-    out += "# Convergence of the wire model\n\n";
+    std::string out = "# Convergence of the wire model\n\n";
     out += fmt::format("Generated by `haloop run {}` at commit {} with {}, corners {}. Do not edit.\n\n",
-                       study.file.generic_string(), commit, ngspice, corners);
-    std::string layers;
-    for (const auto& layer : sweep.layers)
-        layers += (layers.empty() ? "" : " and ") + layer;
+                       study.file.generic_string(), commit, ngspice, fmt::join(study.corners, ", "));
     out += fmt::format("The runs drive the {} victim from {} to {} on the {} edge{}. Each refinement changes one "
                        "thing against the bus's own runs, which use N = max(2, ceil(l / 250 um)) sections and a "
                        "5 ps step. {} A change is (refined - base) / base, and an empty cell is a refinement that "
                        "did not run at that length, edge and corner. The model counts as converged where the "
                        "far-end delay moves by at most {} % and the far-end glitch by at most {} %.\n\n",
-                       layers, sweep.pairs.front().driver, sweep.pairs.front().receiver, edges,
-                       sweep.edges.size() > 1 ? "s" : "", bus::step_limit_sentence(bus::default_step),
-                       converged_delay_pct, converged_glitch_pct);
+                       fmt::join(sweep.layers, " and "), sweep.pairs.front().driver, sweep.pairs.front().receiver,
+                       fmt::join(edges, " and "), sweep.edges.size() > 1 ? "s" : "",
+                       bus::step_limit_sentence(bus::default_step), converged_delay_pct, converged_glitch_pct);
+    return out;
+}
 
-    out += "## Section count\n\n";
+std::string count_table(const ConvergenceResult& result)
+{
+    std::string out = "## Section count\n\n";
     out += "| length (um) | N | count used | reason |\n|---|---|---|---|\n";
     for (const auto& choice : result.sections) {
         std::string used = choice.chosen == choice.count ? fmt::format("{} (N)", choice.chosen)
@@ -240,50 +250,47 @@ std::string convergence_report(const Study& study, const ConvergenceResult& resu
         std::string reason = choice.chosen == choice.count ? "every refinement within the limits" : choice.reason;
         out += fmt::format("| {} | {} | {} | {} |\n", spice::number(choice.length), choice.count, used, reason);
     }
-    bool glitches = std::find(sweep.patterns.begin(), sweep.patterns.end(), bus::Pattern::b) != sweep.patterns.end();
+    return out;
+}
+
+std::string step_sentence(const ConvergenceResult& result, bool glitches)
+{
     if (glitches)
-        out += fmt::format("\nThe 5 ps step moves delay by at most {:.2f} % and glitch by at most {:.2f} % against "
+        return fmt::format("\nThe 5 ps step moves delay by at most {:.2f} % and glitch by at most {:.2f} % against "
                            "the shorter step, so it is {}.\n\n",
                            result.step_delay_pct, result.step_glitch_pct,
                            result.step_converged ? "kept" : "not converged");
-    else
-        out += fmt::format("\nThe 5 ps step moves delay by at most {:.2f} % against the shorter step, so it is {}. "
-                           "The study runs no pattern b, so no glitch was measured.\n\n",
-                           result.step_delay_pct, result.step_converged ? "kept" : "not converged");
+    return fmt::format("\nThe 5 ps step moves delay by at most {:.2f} % against the shorter step, so it is {}. "
+                       "The study runs no pattern b, so no glitch was measured.\n\n",
+                       result.step_delay_pct, result.step_converged ? "kept" : "not converged");
+}
 
-    out += "## Noise ratio\n\n";
-    std::string head, rule;
-    if (!glitches) {
-        // no line starts with "u = ", so a noise study that names this report is refused for want of u
-        out += "The study runs no pattern b, so the noise ratio and its uncertainty u are not measured.\n";
-    } else {
-        out += fmt::format("u = {:.5f} is the largest change of the noise ratio (RLC over RC glitch, pattern b) "
-                           "under any refinement.\n\n",
-                           result.u);
-        head = "| corner | length (um) | edge | ratio |";
-        rule = "|---|---|---|---|";
-        for (const auto& refinement : refinements) {
-            head += fmt::format(" {} |", heading(refinement));
-            rule += "---|";
-        }
-        out += head + "\n" + rule + "\n";
-        for (const auto& ratio : result.ratios) {
-            out += fmt::format("| {} | {} | {} | {:.5f} |", ratio.corner, spice::number(ratio.length),
-                               bus::wave_name(ratio.edge), ratio.ratio);
-            for (const auto& change : ratio.changes)
-                out += change ? fmt::format(" {:+.5f} |", *change) : " |";
-            out += "\n";
-        }
-    }
+std::string ratio_table(const ConvergenceResult& result, const Refinements& refinements, bool glitches)
+{
+    std::string out = "## Noise ratio\n\n";
+    // A noise study that names this report must be refused for want of u, so no line here starts with "u = ".
+    if (!glitches)
+        return out + "The study runs no pattern b, so the noise ratio and its uncertainty u are not measured.\n";
 
-    out += "\n## Changes\n\n";
-    head = "| corner | length (um) | edge | pattern | model | figure | base |";
-    rule = "|---|---|---|---|---|---|---|";
-    for (const auto& refinement : refinements) {
-        head += fmt::format(" {} |", heading(refinement));
-        rule += "---|";
+    out += fmt::format("u = {:.5f} is the largest change of the noise ratio (RLC over RC glitch, pattern b) "
+                       "under any refinement.\n\n",
+                       result.u);
+    out += table_head("| corner | length (um) | edge | ratio |", "|---|---|---|---|", refinements);
+    for (const auto& ratio : result.ratios) {
+        out += fmt::format("| {} | {} | {} | {:.5f} |", ratio.corner, spice::number(ratio.length),
+                           bus::wave_name(ratio.edge), ratio.ratio);
+        for (const auto& change : ratio.changes)
+            out += change ? fmt::format(" {:+.5f} |", *change) : " |";
+        out += "\n";
     }
-    out += head + "\n" + rule + "\n";
+    return out;
+}
+
+std::string change_table(const ConvergenceResult& result, const Refinements& refinements)
+{
+    std::string out = "\n## Changes\n\n";
+    out += table_head("| corner | length (um) | edge | pattern | model | figure | base |",
+                      "|---|---|---|---|---|---|---|", refinements);
     for (const auto& change : result.changes) {
         out += fmt::format("| {} | {} | {} | {} | {} | {} | {:.2f} |", change.corner,
                            spice::number(change.point.length), bus::wave_name(change.point.edge),
@@ -294,6 +301,46 @@ std::string convergence_report(const Study& study, const ConvergenceResult& resu
         out += "\n";
     }
     return out;
+}
+
+}  // namespace
+
+ConvergenceResult converge(const Study& study, const CornerFigures& corners)
+{
+    if (!study.bus || !study.convergence)
+        throw Error(fmt::format("{} has no [bus] and [convergence]", study.file.string()));
+    const auto& sweep = *study.bus;
+    const auto& refinements = study.convergence->refinements;
+    if (corners.empty())
+        throw Error(fmt::format("{}: no corner's figures to compare", study.file.string()));
+
+    std::vector<Lookup> lookups;
+    for (const auto& [corner, figures] : corners)
+        lookups.push_back({std::map<std::string, double>(figures.begin(), figures.end()), corner});
+    std::map<std::string, const Lookup*> by_corner;
+    for (const auto& lookup : lookups)
+        by_corner[lookup.corner] = &lookup;
+
+    ConvergenceResult result;
+    result.changes = figure_changes(sweep, refinements, lookups);
+    ratio_changes(sweep, refinements, lookups, result);
+    step_changes(refinements, result);
+
+    CountChoice counts{refinements, result.changes, by_corner};
+    for (double length : sweep.lengths)
+        result.sections.push_back(
+            counts.choose(length, sweep.sections > 0 ? sweep.sections : wire::letter_sections(length)));
+    return result;
+}
+
+std::string convergence_report(const Study& study, const ConvergenceResult& result, const std::string& commit,
+                               const std::string& ngspice)
+{
+    const auto& sweep = *study.bus;
+    const auto& refinements = study.convergence->refinements;
+    bool glitches = std::find(sweep.patterns.begin(), sweep.patterns.end(), bus::Pattern::b) != sweep.patterns.end();
+    return introduction(study, commit, ngspice) + count_table(result) + step_sentence(result, glitches) +
+           ratio_table(result, refinements, glitches) + change_table(result, refinements);
 }
 
 }  // namespace haloop::study

@@ -10,7 +10,7 @@
 
 namespace haloop::study {
 
-// the wire model counts as converged where a refinement moves delay and glitch by no more than this
+// limits of a converged wire model, per cent
 inline constexpr double converged_delay_pct = 1;
 inline constexpr double converged_glitch_pct = 2;
 
@@ -19,7 +19,7 @@ struct FigureChange {
     bus::BusPoint point;  // the run at the bus's count and the 5 ps step
     std::string part;     // delay_ps, glitch_mv, ...
     double value = 0;
-    std::vector<std::optional<double>> changes;  // per refinement, per cent; empty where it was not run
+    std::vector<std::optional<double>> changes;  // per refinement, per cent, empty where not run
 };
 
 struct RatioChange {
@@ -34,7 +34,7 @@ struct RatioChange {
 struct SectionChoice {
     double length = 0;
     int count = 0;    // the bus's count N
-    int chosen = 0;   // the least count shown converged, 0 when none is
+    int chosen = 0;   // least count shown converged, 0 for none
     std::string reason;
 };
 
@@ -48,12 +48,13 @@ struct ConvergenceResult {
     bool step_converged = true;
 };
 
-// figures of each corner, as run_study collects them
+// figures by corner, as run_study collects them
 using CornerFigures = std::vector<std::pair<std::string, Figures>>;
 
-// a missing figure throws, naming it
+// changes under every refinement, u and the section count of each length; a missing figure is refused by name
 ConvergenceResult converge(const Study& study, const CornerFigures& corners);
 
+// the Markdown report that a noise study reads u from
 std::string convergence_report(const Study& study, const ConvergenceResult& result, const std::string& commit,
                                const std::string& ngspice);
 
