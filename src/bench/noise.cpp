@@ -27,13 +27,13 @@ std::string ratio_name(const BusSweep& sweep, const std::string& pair, const std
     return summary_name(ratio_points(sweep, pair, layer, edge, length).front());
 }
 
-// a bracket still open, with the curve, level and crossing it belongs to
+// an open bracket, by curve and level
 struct OpenBracket {
     size_t curve = 0, level = 0;
     Bracket bracket;
 };
 
-// one round of bisection runs: every open bracket's next length, each pair, layer, edge and length run once
+// one round of bisection runs, with each pair, layer, edge and length run once
 std::map<std::tuple<size_t, double>, double> bisection_round(const BusSweep& sweep, const Source& source,
                                                              const spice::PoolSettings& settings,
                                                              const std::vector<NoiseCurve>& curves,
@@ -65,6 +65,91 @@ std::map<std::tuple<size_t, double>, double> bisection_round(const BusSweep& swe
                 ratios[{curve, length}] = value;
     }
     return ratios;
+}
+
+std::vector<OpenBracket> open_brackets(const NoiseOutcome& outcome)
+{
+    std::vector<OpenBracket> open;
+    for (size_t curve = 0; curve < outcome.curves.size(); ++curve)
+        for (size_t level = 0; level < outcome.levels.size(); ++level)
+            for (const auto& bracket : crossings(outcome.curves[curve].sweep, outcome.levels[level]))
+                open.push_back({curve, level, bracket});
+    return open;
+}
+
+// each open bracket narrowed by its run, which joins the curve's points
+void narrow(const std::map<std::tuple<size_t, double>, double>& ratios, std::vector<OpenBracket>& open,
+            NoiseOutcome& outcome)
+{
+    for (auto& entry : open) {
+        auto length = next_length(entry.bracket);
+        if (!length)
+            continue;
+        auto found = ratios.find({entry.curve, *length});
+        if (found == ratios.end())
+            throw Error(fmt::format("the bisection run of {} at {} um gave no noise ratio",
+                                    outcome.curves[entry.curve].prefix(), *length));
+        double ratio = found->second;
+        entry.bracket = narrowed(entry.bracket, *length, ratio, outcome.levels[entry.level]);
+        insert_point(outcome.curves[entry.curve].points, {*length, ratio});
+    }
+}
+
+// bisects every bracket in rounds that share the workers, stopping after the first round with a failed run
+std::vector<std::string> bisect(const BusSweep& sweep, const Source& source, const spice::PoolSettings& settings,
+                                std::vector<OpenBracket>& open, NoiseOutcome& outcome)
+{
+    std::vector<std::string> failures;
+    for (int round = 0; round < bisection_steps; ++round) {
+        std::set<std::tuple<size_t, double>> wanted;
+        for (const auto& entry : open)
+            if (auto length = next_length(entry.bracket))
+                wanted.insert({entry.curve, *length});
+        if (wanted.empty())
+            break;
+        auto ratios = bisection_round(sweep, source, settings, outcome.curves, wanted, outcome.bisection_runs,
+                                      failures);
+        if (!failures.empty())
+            break;
+        narrow(ratios, open, outcome);
+    }
+    return failures;
+}
+
+// the first crossing, beside the linear interpolation between the sweep's own bracketing lengths
+Figures crossing_figures(const NoiseCurve& curve, const Threshold& found, const std::string& tag)
+{
+    const auto& first = found.crossings.front();
+    auto unrefined = crossings(curve.sweep, found.level).front();
+    double length = first.interpolated(found.level);
+    return {
+        {fmt::format("{}_crossing_{}_um", curve.prefix(), tag), length},
+        {fmt::format("{}_bracket_{}_um", curve.prefix(), tag), first.width()},
+        {fmt::format("{}_steps_{}", curve.prefix(), tag), double(first.steps)},
+        {fmt::format("{}_sweep_gap_{}_um", curve.prefix(), tag),
+         std::abs(length - unrefined.interpolated(found.level))},
+    };
+}
+
+void add_thresholds(const std::vector<OpenBracket>& open, NoiseOutcome& outcome, std::ostream& out)
+{
+    for (size_t curve = 0; curve < outcome.curves.size(); ++curve) {
+        auto& entry = outcome.curves[curve];
+        for (size_t level = 0; level < outcome.levels.size(); ++level) {
+            std::vector<Bracket> refined;
+            for (const auto& bracket : open)
+                if (bracket.curve == curve && bracket.level == level)
+                    refined.push_back(bracket.bracket);
+            entry.thresholds.push_back(threshold(entry.sweep, outcome.levels[level], refined));
+            const auto& found = entry.thresholds.back();
+            out << fmt::format("# noise threshold {} at {:.5f}: {}\n", entry.prefix(), outcome.levels[level],
+                               found.words());
+            if (found.crossings.empty())
+                continue;
+            auto more = crossing_figures(entry, found, level_tag(level, outcome.levels[level]));
+            outcome.figures.insert(outcome.figures.end(), more.begin(), more.end());
+        }
+    }
 }
 
 }  // namespace
@@ -133,7 +218,7 @@ LayerWindow layer_window(const std::string& layer, double ramp_2080, const spice
     for (const auto& loop : loops)
         if (loop.drive == wire::Drive::victim_alone)
             out.inductance = loop.ac / check.length;
-    // the ramp runs linearly from 0 to 100 % in ramp_2080 / 0.6, so 10 to 90 % takes 0.8 of that
+    // the ramp runs linearly from 0 to 100 % in ramp_2080 / 0.6, so its 10 to 90 % time is 0.8 of that
     out.rise_time = ramp_2080 / 0.6 * 0.8 * 1e-12;
     out.window = inductance_window(out.resistance, out.inductance, out.capacitance, out.rise_time);
     return out;
@@ -150,71 +235,16 @@ NoiseOutcome run_noise(const Study& study, const Source& source, const spice::Po
     outcome.levels.insert(outcome.levels.end(), noise.levels.begin(), noise.levels.end());
     outcome.curves = noise_curves(sweep, bus_figures);
 
-    // every crossing of every level, bisected in rounds so that one round's runs share the workers
-    std::vector<OpenBracket> open;
-    for (size_t curve = 0; curve < outcome.curves.size(); ++curve)
-        for (size_t level = 0; level < outcome.levels.size(); ++level)
-            for (const auto& bracket : crossings(outcome.curves[curve].sweep, outcome.levels[level]))
-                open.push_back({curve, level, bracket});
-    std::vector<std::string> failures;
-    for (int round = 0; round < bisection_steps; ++round) {
-        std::set<std::tuple<size_t, double>> wanted;
-        for (const auto& entry : open)
-            if (auto length = next_length(entry.bracket))
-                wanted.insert({entry.curve, *length});
-        if (wanted.empty())
-            break;
-        auto ratios = bisection_round(sweep, source, settings, outcome.curves, wanted, outcome.bisection_runs,
-                                      failures);
-        if (!failures.empty())
-            break;
-        for (auto& entry : open) {
-            auto length = next_length(entry.bracket);
-            if (!length)
-                continue;
-            auto found = ratios.find({entry.curve, *length});
-            if (found == ratios.end())
-                throw Error(fmt::format("the bisection run of {} at {} um gave no noise ratio",
-                                        outcome.curves[entry.curve].prefix(), *length));
-            double ratio = found->second;
-            entry.bracket = narrowed(entry.bracket, *length, ratio, outcome.levels[entry.level]);
-            insert_point(outcome.curves[entry.curve].points, {*length, ratio});
-        }
-    }
+    auto open = open_brackets(outcome);
+    auto failures = bisect(sweep, source, settings, open, outcome);
     for (const auto& failure : failures)
         out << fmt::format("# noise bisection run failed: {}\n", failure);
     if (!failures.empty())
         return outcome;
 
-    for (size_t curve = 0; curve < outcome.curves.size(); ++curve) {
-        auto& entry = outcome.curves[curve];
-        for (size_t level = 0; level < outcome.levels.size(); ++level) {
-            std::vector<Bracket> refined;
-            for (const auto& bracket : open)
-                if (bracket.curve == curve && bracket.level == level)
-                    refined.push_back(bracket.bracket);
-            entry.thresholds.push_back(threshold(entry.sweep, outcome.levels[level], refined));
-            const auto& found = entry.thresholds.back();
-            auto tag = level_tag(level, outcome.levels[level]);
-            out << fmt::format("# noise threshold {} at {:.5f}: {}\n", entry.prefix(), outcome.levels[level],
-                               found.words());
-            if (found.crossings.empty())
-                continue;
-            // the first crossing, beside the linear interpolation between the sweep's own bracketing lengths
-            const auto& first = found.crossings.front();
-            auto unrefined = crossings(entry.sweep, outcome.levels[level]).front();
-            double length = first.interpolated(outcome.levels[level]);
-            Figures more{
-                {fmt::format("{}_crossing_{}_um", entry.prefix(), tag), length},
-                {fmt::format("{}_bracket_{}_um", entry.prefix(), tag), first.width()},
-                {fmt::format("{}_steps_{}", entry.prefix(), tag), double(first.steps)},
-                {fmt::format("{}_sweep_gap_{}_um", entry.prefix(), tag),
-                 std::abs(length - unrefined.interpolated(outcome.levels[level]))},
-            };
-            outcome.figures.insert(outcome.figures.end(), more.begin(), more.end());
-        }
-    }
+    add_thresholds(open, outcome, out);
 
+    // inductance windows
     for (const auto& layer : sweep.layers) {
         outcome.windows.push_back(layer_window(layer, sweep.ramp_2080, settings));
         const auto& window = outcome.windows.back();

@@ -45,8 +45,8 @@ struct NoiseOutcome {
     Figures figures;
 };
 
-// adds a bisection run to a curve's points, which stay in order of length; a length that is there already, such as a
-// midpoint on a sweep length, keeps its first point
+// adds a bisection run to a curve's points in order of length, keeping the first point at a length already there
+// (a midpoint on a sweep length)
 void insert_point(std::vector<RatioPoint>& points, RatioPoint point);
 
 // 1, 1_plus_u, 1_05
@@ -55,10 +55,11 @@ std::string level_tag(size_t index, double level);
 // the noise ratios of pattern b at the sweep's lengths, read from the bus figures of one corner
 std::vector<NoiseCurve> noise_curves(const BusSweep& sweep, const Figures& bus_figures);
 
+// the window of a layer's victim, refusing a loop inductance outside its check
 LayerWindow layer_window(const std::string& layer, double ramp_2080, const spice::PoolSettings& settings);
 
-// the crossings of every level, refined by bisection runs of pattern b, and each layer's window; comment lines
-// go to out
+// the crossings of every level refined by bisection runs of pattern b, and each layer's window, with comment lines
+// to out
 NoiseOutcome run_noise(const Study& study, const Source& source, const spice::PoolSettings& settings,
                        const Figures& bus_figures, std::ostream& out);
 
