@@ -24,7 +24,7 @@ struct ReportInput {
 inline constexpr double letter_pushout_pct = 9.6;
 inline constexpr double letter_noise_ratio = 2.1;
 
-// "ngspice 45" from the version line that ngspice -v prints; a line of another form throws
+// "ngspice 45" from the version line that ngspice -v prints, refusing a line of another form
 std::string ngspice_name(const std::string& line);
 
 struct Bin {
@@ -32,8 +32,8 @@ struct Bin {
     int count = 0;
 };
 
-// bins of a width of 1, 2 or 5 times a power of ten, about ten of them over the values' range; every value
-// lands in exactly one bin, and a non-finite value is refused
+// about ten bins of 1, 2 or 5 times a power of ten over the values' range, with each value in one bin, refusing a
+// non-finite value
 std::vector<Bin> histogram(const std::vector<double>& values);
 
 struct ReportFile {
@@ -47,12 +47,12 @@ struct Report {
     std::vector<std::string> scripts; // the gnuplot scripts to run, each drawing one SVG
 };
 
-// the report's text with its figures in figure_folder, a folder name relative to the report; a corner whose vdd
-// is not a positive voltage is refused
+// the report's text and figures, with figure_folder named relative to the report, refusing a corner whose vdd is
+// not a positive voltage
 Report make_report(const ReportInput& input, const std::string& figure_folder);
 
-// writes folder/STEM.md and its figures in folder/STEM/, each SVG drawn by gnuplot from the CSV beside it;
-// a gnuplot that is missing or fails throws
+// writes folder/STEM.md and its figures in folder/STEM/, each SVG drawn by gnuplot from the CSV beside it, and
+// throws where gnuplot is missing or fails
 void write_report(const ReportInput& input, const std::filesystem::path& markdown);
 
 }  // namespace haloop::report
