@@ -21,7 +21,7 @@ namespace haloop::study {
 
 namespace {
 
-// the figures go to table and corners as well
+// each corner's runs, with its figures in table and corners
 bool run_corners(const Study& study, const BenchOptions& options, std::ostream& out, std::ostream& table,
                  CornerFigures& corners, report::ReportInput& input)
 {
@@ -41,7 +41,7 @@ bool run_corners(const Study& study, const BenchOptions& options, std::ostream& 
     return ok;
 }
 
-// only when every corner ran, and refused after a failed run
+// the convergence report, written only when every corner ran and refused after a failed run
 void write_convergence(const Study& study, const BenchOptions& options, bool ok, const CornerFigures& corners,
                        std::ostream& out)
 {

@@ -12,11 +12,11 @@ struct Comparison {
     double sta = 0;
     double spice = 0;
 
-    // (STA - ngspice) / ngspice, per cent; a zero or non-finite delay throws
+    // (STA - ngspice) / ngspice, per cent, refusing a zero or non-finite delay
     double error() const;
 };
 
-// the comparison of greatest error magnitude, the first of equals; an empty list throws
+// the comparison of greatest error magnitude, the first of equals, refusing an empty list
 const Comparison& worst(const std::vector<Comparison>& comparisons);
 
 // the opposite-edge factor k that best matches, in least squares, the model's delays at the training
@@ -36,7 +36,7 @@ struct FitSettings {
     double highest = 10;
 };
 
-// Gauss-Newton with secant slopes from the last two factors; the model returns one delay per measured one
+// Gauss-Newton with secant slopes from the last two factors, where the model gives one delay per measured one
 FactorFit fit_factor(const std::function<std::vector<double>(double)>& model, const std::vector<double>& measured,
                      const FitSettings& settings = {});
 

@@ -14,8 +14,8 @@ struct RatioPoint {
     double ratio = 0;
 };
 
-// every crossing of the level between neighbouring points of a curve; the lengths must rise strictly and every
-// ratio must be finite
+// every crossing of the level between neighbouring points of a curve, refusing lengths that do not rise strictly
+// and a ratio that is not finite
 std::vector<Bracket> crossings(const std::vector<RatioPoint>& curve, double level);
 
 enum class Shape { once, above_at_first, never_above, several };
@@ -27,13 +27,14 @@ struct Threshold {
     std::vector<Bracket> crossings;  // in order of length
     double first_length = 0, last_length = 0;  // um, of the sweep
 
-    // the first length at which the ratio exceeds the level: the first upward crossing, or the sweep's first
-    // length where the curve starts above; none when it never exceeds it
+    // the first length at which the ratio exceeds the level, which is the first upward crossing or the sweep's
+    // first length where the curve starts above, and none where it never does
     std::optional<double> length() const;
     // "412 um (405 to 420 um)", "at or below 100 um", "none up to 3000 um"
     std::string words() const;
 };
 
+// refuses a curve of fewer than two points and a count of refined crossings other than the curve's
 Threshold threshold(const std::vector<RatioPoint>& curve, double level, const std::vector<Bracket>& refined);
 
 // the window of Ismail, Friedman and Neves, tr / (2 sqrt(LC)) < l < (2 / R) sqrt(L / C), um
@@ -43,7 +44,8 @@ struct InductanceWindow {
     std::string words() const;  // "empty (1200 um above 700 um)" or "350 to 900 um"
 };
 
-// resistance ohm/um, inductance H/um, capacitance F/um, rise time (10 to 90 %) s; each must be above zero
+// from resistance in ohm/um, inductance in H/um, capacitance in F/um and rise time (10 to 90 %) in s, refusing any
+// that is not above zero
 InductanceWindow inductance_window(double resistance, double inductance, double capacitance, double rise_time);
 
 }  // namespace haloop::study

@@ -114,6 +114,7 @@ LateFit fit_late(const std::function<double(double)>& slack, double start, const
     };
     finite(start, "the late factor's start");
 
+    // doubling steps up
     double lower = start;
     double value = call(start);
     if (value >= 0)
@@ -124,6 +125,8 @@ LateFit fit_late(const std::function<double(double)>& slack, double start, const
         step *= 2;
         upper = lower + step;
     }
+
+    // bisection
     double met = value;
     while (upper - lower > settings.tolerance) {
         double middle = (lower + upper) / 2;

@@ -29,9 +29,7 @@ double stage_bound_ratio(double sta, double spice);
 inline constexpr double pushout_gate_fraction = 0.25;
 double pushout_gate_ratio(double predicted, double measured, double u);
 
-// the late SPEF's factor: the least one, not below start, at which slack (the least of OpenSTA minus ngspice
-// RLC over the training stages and paths, ps) is not negative; stepped up from start by doubling steps, then
-// bisected to the tolerance, keeping the end that meets it
+// the search for the late SPEF's factor, by doubling steps up from start and then bisection to the tolerance
 struct LateSettings {
     double step = 0.05;
     double tolerance = 1e-3;
@@ -45,6 +43,8 @@ struct LateFit {
     int evaluations = 0;
 };
 
+// the least factor not below start at which slack is not negative, keeping the bisection's end that meets it, with
+// slack the least of OpenSTA minus ngspice RLC over the training stages and paths, in ps
 LateFit fit_late(const std::function<double(double)>& slack, double start, const LateSettings& settings = {});
 
 }  // namespace haloop::study

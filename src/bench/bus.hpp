@@ -17,6 +17,7 @@ struct BusOutcome {
     std::vector<std::string> failures;  // runs that failed, with their reasons
 };
 
+// refuses results that do not match the plan and an RC glitch that leaves the noise ratio without a value
 BusOutcome bus_outcome(const BusPlan& plan, const std::vector<spice::Result>& results);
 
 }  // namespace haloop::study

@@ -77,12 +77,14 @@ spice::Deck rc_delay_deck(const bus::Geometry& geometry, const CheckCase& check,
     int index = window.signals[window.victim].conductor;
     const auto& victim = window.conductors[index];
 
+    // the victim's elements, with its neighbours' nodes grounded
     std::set<std::string> own;
     for (int k = 0; k <= sections; ++k)
         own.insert(wire::node(victim, k, sections));
     std::string wires;
     for (const auto& element : ladder.elements) {
-        bool mine = element.conductor == index || (element.kind == wire::Element::capacitor && element.other == index);
+        bool mine =
+            element.conductor == index || (element.kind == wire::Element::capacitor && element.other == index);
         if (!mine)
             continue;
         std::string a = own.count(element.node_a) ? element.node_a : "0";
@@ -150,7 +152,8 @@ std::vector<std::string> check_misses(const Figures& figures)
     };
     std::vector<std::string> misses;
     for (const auto& [name, bound] : bounds) {
-        auto found = std::find_if(figures.begin(), figures.end(), [&](const auto& entry) { return entry.first == name; });
+        auto found =
+            std::find_if(figures.begin(), figures.end(), [&](const auto& entry) { return entry.first == name; });
         if (found == figures.end())
             misses.push_back(fmt::format("{} is missing", name));
         else if (!(std::abs(found->second) <= bound))
@@ -162,6 +165,7 @@ std::vector<std::string> check_misses(const Figures& figures)
 Figures run_checks(const bus::Geometry& geometry, const CheckCase& check, double vdd,
                    const spice::PoolSettings& settings)
 {
+    // linear checks
     auto results = spice::run_all({rc_delay_deck(geometry, check, vdd), rc_glitch_deck(geometry, check, vdd)},
                                   settings);
     for (const auto& result : results)
@@ -173,6 +177,8 @@ Figures run_checks(const bus::Geometry& geometry, const CheckCase& check, double
     double formula = rc_delay_formula(check.driver, wire.resistance, wire.ground + wire.coupling, check.load);
     double glitch = falling_glitch(results[1], vdd);
     double estimate = charge_sharing_glitch(wire, check.pin, vdd);
+
+    // loop inductance checks
     auto window = bus::make_window(geometry, check.layer);
     int victim = window.signals[window.victim].conductor;
     auto ladder = wire::build_ladder(window.conductors, window.couplings, check.length,
@@ -185,6 +191,7 @@ Figures run_checks(const bus::Geometry& geometry, const CheckCase& check, double
         figures.push_back({stem + "_reference_nh", loop.reference * 1e9});
         figures.push_back({stem + "_error_pct", std::abs(loop.error)});
     }
+
     Figures linear{
         {"rc_delay_ps", delay},
         {"rc_delay_formula_ps", formula},

@@ -155,8 +155,8 @@ void step_changes(const Refinements& refinements, ConvergenceResult& result)
         result.step_delay_pct <= converged_delay_pct && result.step_glitch_pct <= converged_glitch_pct;
 }
 
-// The least section count whose change to every finer count that ran stays within the limits. A refinement
-// may run at some of a length's edges and corners only.
+// the least section count whose change to every finer count that ran stays within the limits, where a refinement
+// may run at some of a length's edges and corners only
 struct CountChoice {
     const Refinements& refinements;
     const std::vector<FigureChange>& changes;
@@ -268,7 +268,7 @@ std::string step_sentence(const ConvergenceResult& result, bool glitches)
 std::string ratio_table(const ConvergenceResult& result, const Refinements& refinements, bool glitches)
 {
     std::string out = "## Noise ratio\n\n";
-    // A noise study that names this report must be refused for want of u, so no line here starts with "u = ".
+    // no line here may start with "u = ", because a noise study that names this report must be refused for want of u
     if (!glitches)
         return out + "The study runs no pattern b, so the noise ratio and its uncertainty u are not measured.\n";
 

@@ -51,7 +51,7 @@ struct ConvergenceResult {
 // figures by corner, as run_study collects them
 using CornerFigures = std::vector<std::pair<std::string, Figures>>;
 
-// changes under every refinement, u and the section count of each length; a missing figure is refused by name
+// changes under every refinement, u and the section count of each length, refusing a missing figure by name
 ConvergenceResult converge(const Study& study, const CornerFigures& corners);
 
 // the Markdown report that a noise study reads u from

@@ -16,7 +16,8 @@ void write_reference(const std::filesystem::path& file, const std::filesystem::p
 {
     std::filesystem::create_directories(file.parent_path());
     std::ofstream out(file);
-    out << fmt::format("# written by haloop bench --write-reference from {}; the reference bench compares fresh runs with it\n",
+    out << fmt::format("# written by haloop bench --write-reference from {}; the reference bench compares fresh "
+                       "runs with it\n",
                        study.generic_string());
     out << "[figures]\n";
     for (const auto& [name, value] : figures)
@@ -76,10 +77,13 @@ Figures reference_shifts(const Figures& reference, const Figures& fresh)
             shifts[key] = std::max(shifts[key], shift);
         }
     }
+
+    // fresh bus figures with no reference row
     std::map<std::string, double> old(reference.begin(), reference.end());
     for (const auto& [name, value] : fresh)
         if (!old.count(name) && std::regex_match(name, row))
             throw Error(fmt::format("fresh figure {} has no reference row", name));
+
     Figures out;
     for (const auto& key : order)
         out.push_back({key, shifts[key]});

@@ -92,7 +92,7 @@ std::string series_title(const std::string& corner, const std::string& pair, con
     return fmt::format("{} {} {} {}", corner, pair, layer, bus::wave_name(edge));
 }
 
-// 1, 2 or 5 times a power of ten, at least a tenth of the span
+// the least of 1, 2 or 5 times a power of ten that is at least a tenth of the span
 double nice_width(double span)
 {
     double raw = span / 10;
@@ -613,7 +613,8 @@ void write_missing(Writer& writer, std::vector<std::string> missing)
         missing.push_back("OpenSTA's timing with Haloop's own Liberty at lowv and past the kit's tables, which "
                           "studies/ci-lib-sta.toml computes for the R pair at tt and lowv and studies/sta.toml "
                           "computes with the full library of studies/lib.toml up to 3000 um at tt");
-    bool lowv_noise = study.noise && std::find(study.corners.begin(), study.corners.end(), "lowv") != study.corners.end();
+    bool lowv_noise =
+        study.noise && std::find(study.corners.begin(), study.corners.end(), "lowv") != study.corners.end();
     if (!lowv_noise)
         missing.push_back("the noise sweep at lowv, which studies/noise.toml computes beside tt (reports/noise.md)");
     missing.push_back("the pushout, noise thresholds and derate of every wire class, length band and corner, which no "
@@ -705,7 +706,7 @@ void write_report(const ReportInput& input, const fs::path& markdown)
     for (const auto& file : report.files)
         write(folder / file.name, file.text);
 
-    // svg figures
+    // SVG figures
     for (const auto& script : report.scripts) {
         auto log = folder / (script + ".log");
         int status = spice::run_tool({"gnuplot", script}, folder, log);
