@@ -1751,7 +1751,7 @@ Each fault is a patch under tests/faults whose first line says that it is a deli
      - ``sta_stage_error``
      - worst stage error 43.22 % against 10 % at lowv (r_m6_700_c_rc_rise, 114.58 ps against 201.81 ps), and tt unchanged, in ``haloop bench studies/ci-lib-sta.toml --only sta`` at each corner on the patched tree of commit da55b08
    * - ``arc_axes_swapped``
-     - src/study/cells.cpp
+     - src/study/cell_runs.cpp
      - reads the tables of every arc from a pin named B with their axes exchanged, so that the arcs from B of NAND2xp5_ASAP7_75t_R, AOI21xp5_ASAP7_75t_SL and XOR2xp5_ASAP7_75t_L are wrong while the others stay right
      - ``kit_median``
      - greatest median 84.7 %, against 25 %

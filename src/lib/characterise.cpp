@@ -45,7 +45,7 @@ void check_bus_ratio(const std::string& cell, double vdd, double slew, double lo
                       std::abs(slew - lowv_ratio_slew) < 1e-9 && std::abs(load - lowv_ratio_load) < 1e-9;
     if (same_point && std::abs(ratio - study::lowv_drive_ratio) > 0.0005)
         throw Error(fmt::format("{} at {:g} ps and {:g} fF slows by {:.4f} at {:.2f} V, while the bus window at lowv "
-                                "is sized with {:.3f}; write the new ratio into study/setup.hpp", cell, slew, load,
+                                "is sized with {:.3f}; write the new ratio into study/source.hpp", cell, slew, load,
                                 ratio, vdd, study::lowv_drive_ratio));
 }
 
