@@ -664,12 +664,13 @@ const std::vector<Section> sections = {
     {"liberty", Form::table, {"cell", "slew_to_ps", "driver_load_to_ff"}, nullptr, false, read_liberty},
 };
 
-// a key that is not a table leaves a table section out, as a missing one does
 void read_section(const toml::table& root, const Section& section, Study& study, const std::string& where)
 {
     const auto* node = root.get(section.key);
-    if (!node || (section.form == Form::table && !node->is_table()))
+    if (!node)
         return;
+    if (section.form == Form::table && !node->is_table())
+        throw Error(fmt::format("{}: {} must be a table, [{}]", where, section.key, section.key));
     auto ask_bus = [&] {
         if (section.bus_use && !study.bus)
             throw Error(fmt::format("{}: [{}] {} the [bus] points, and there is none", where, section.key,

@@ -820,3 +820,23 @@ TEST_CASE("plan counts the runs of the --corner it is given, and bench under sig
     unsetenv("SIGNOFF_HEADER");
     CHECK(out.str().empty());
 }
+
+TEST_CASE("a section given as a plain value is refused, not left out")
+{
+    auto refused = [](const std::string& name, const std::string& text) {
+        auto path = scratch(name, "corners = [\"tt\"]\n" + text);
+        try {
+            study::read_study(path);
+        } catch (const Error& error) {
+            return std::string(error.what());
+        }
+        return std::string("no refusal");
+    };
+    auto where = [](const std::string& name) {
+        return (std::filesystem::temp_directory_path() / "haloop-test-study" / name).string();
+    };
+    CHECK(refused("bus-value.toml", "bus = 3\n") == where("bus-value.toml") + ": bus must be a table, [bus]");
+    CHECK(refused("convergence-value.toml", "convergence = \"x\"\n") ==
+          where("convergence-value.toml") + ": convergence must be a table, [convergence]");
+    CHECK(refused("liberty-list.toml", "liberty = [1]\n") == where("liberty-list.toml") + ": liberty must be a table, [liberty]");
+}
