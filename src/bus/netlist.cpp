@@ -73,6 +73,93 @@ const char* direction(Wave wave)
     return wave == Wave::rise ? "rise" : "fall";
 }
 
+struct SignalLines {
+    std::string stimulus, instances;
+};
+
+SignalLines signal_lines(const Window& window, const std::vector<Wave>& waves, const BusPoint& point,
+                         const CellUse& driver, const CellUse& victim_cell, const CellUse& receiver,
+                         const Supply& supply, int sections)
+{
+    SignalLines lines;
+    for (size_t k = 0; k < window.signals.size(); ++k) {
+        const auto& signal = window.signals[k];
+        const auto& conductor = window.conductors[signal.conductor];
+        std::string name = signal_name(signal);
+        const auto& own = static_cast<int>(k) == window.victim ? victim_cell : driver;
+        lines.stimulus += source("V" + name, "in_" + name, input_wave(waves[k], own.inverting), supply.vdd, point.ramp) + "\n";
+        lines.instances += instance_line("XD" + name, own, "in_" + name, wire::node(conductor, 0, sections)) + "\n";
+        lines.instances += instance_line("XR" + name, receiver, wire::node(conductor, sections, sections), "out_" + name) + "\n";
+        lines.instances += fmt::format("CL{} out_{} 0 {}\n", name, name, spice::number(point.load * 1e-15));
+    }
+    return lines;
+}
+
+// the victim's quiet far end and output, pattern b
+std::string peak_measures(const std::string& far, const std::string& out, double stop)
+{
+    std::string window_text = fmt::format("from={} to={}", ps(ramp_start), ps(stop));
+    std::string measures;
+    measures += fmt::format(".meas tran far_max max {} {}\n", far, window_text);
+    measures += fmt::format(".meas tran far_min min {} {}\n", far, window_text);
+    measures += fmt::format(".meas tran out_max max {} {}\n", out, window_text);
+    measures += fmt::format(".meas tran out_min min {} {}\n", out, window_text);
+    return measures;
+}
+
+// the switching victim's delays and far-end slews
+std::string edge_measures(const std::string& in, const std::string& far, const std::string& out,
+                          const BusPoint& point, const CellUse& victim_cell, const CellUse& receiver,
+                          const Thresholds& thresholds, double vdd)
+{
+    Wave input = input_wave(point.edge, victim_cell.inverting);
+    Wave output = input_wave(point.edge, receiver.inverting);
+    double trig = (input == Wave::rise ? thresholds.input_rise : thresholds.input_fall) / 100 * vdd;
+    double at_far = (point.edge == Wave::rise ? thresholds.input_rise : thresholds.input_fall) / 100 * vdd;
+    double at_out = (output == Wave::rise ? thresholds.output_rise : thresholds.output_fall) / 100 * vdd;
+    std::string start = fmt::format("trig {} val={} {}=1", in, volts(trig), direction(input));
+    std::string measures;
+    measures += fmt::format(".meas tran delay {} targ {} val={} {}=LAST\n", start, far, volts(at_far),
+                            direction(point.edge));
+    measures += fmt::format(".meas tran path {} targ {} val={} {}=LAST\n", start, out, volts(at_out),
+                            direction(output));
+    auto slew = [&](const char* name, double low, double high) {
+        double first = point.edge == Wave::rise ? low : high;
+        double second = point.edge == Wave::rise ? high : low;
+        const char* edge = direction(point.edge);
+        return fmt::format(".meas tran {} trig {} val={} {}=LAST targ {} val={} {}=LAST\n", name, far,
+                           volts(first * vdd), edge, far, volts(second * vdd), edge);
+    };
+    measures += slew("slew2080", 0.2, 0.8);
+    measures += slew("slew1090", thresholds.slew_lower / 100, thresholds.slew_upper / 100);
+    return measures;
+}
+
+std::string measure_lines(const Window& window, int sections, const BusPoint& point, const CellUse& victim_cell,
+                          const CellUse& receiver, const Thresholds& thresholds, double vdd, double stop)
+{
+    const auto& victim = window.signals[window.victim];
+    std::string victim_name = signal_name(victim);
+    std::string in = "v(in_" + victim_name + ")";
+    std::string far = "v(" + wire::node(window.conductors[victim.conductor], sections, sections) + ")";
+    std::string out = "v(out_" + victim_name + ")";
+    if (point.pattern == Pattern::b)
+        return peak_measures(far, out, stop);
+    return edge_measures(in, far, out, point, victim_cell, receiver, thresholds, vdd);
+}
+
+// each cell's subcircuits once
+std::string cell_text(const CellUse& driver, const CellUse& receiver, const CellUse* victim_driver)
+{
+    std::string cells = driver.netlist.text;
+    if (receiver.netlist.name != driver.netlist.name)
+        cells += receiver.netlist.text;
+    if (victim_driver && victim_driver->netlist.name != driver.netlist.name &&
+        victim_driver->netlist.name != receiver.netlist.name)
+        cells += victim_driver->netlist.text;
+    return cells;
+}
+
 }  // namespace
 
 std::string BusPoint::name() const
@@ -133,64 +220,15 @@ spice::Deck bus_deck(const Geometry& geometry, const BusPoint& point, const Cell
             wire::check_matrix(wire::section_matrix(ladder, static_cast<int>(window.conductors.size()), s),
                                window.conductors);
 
-    std::vector<Wave> waves = wire_waves(window, point.pattern, point.edge);
-    std::string stimulus, instances;
-    for (size_t k = 0; k < window.signals.size(); ++k) {
-        const auto& signal = window.signals[k];
-        const auto& conductor = window.conductors[signal.conductor];
-        std::string name = signal_name(signal);
-        const auto& own = victim_driver && static_cast<int>(k) == window.victim ? *victim_driver : driver;
-        stimulus += source("V" + name, "in_" + name, input_wave(waves[k], own.inverting), supply.vdd, point.ramp) + "\n";
-        instances += instance_line("XD" + name, own, "in_" + name, wire::node(conductor, 0, sections)) + "\n";
-        instances += instance_line("XR" + name, receiver, wire::node(conductor, sections, sections), "out_" + name) + "\n";
-        instances += fmt::format("CL{} out_{} 0 {}\n", name, name, spice::number(point.load * 1e-15));
-    }
+    const CellUse& victim_cell = victim_driver ? *victim_driver : driver;
+    SignalLines lines = signal_lines(window, wire_waves(window, point.pattern, point.edge), point, driver, victim_cell,
+                                     receiver, supply, sections);
 
-    const auto& victim = window.signals[window.victim];
-    std::string victim_name = signal_name(victim);
-    std::string in = "v(in_" + victim_name + ")";
-    std::string far = "v(" + wire::node(window.conductors[victim.conductor], sections, sections) + ")";
-    std::string out = "v(out_" + victim_name + ")";
     double stop = stop_time(geometry, point);
     double vdd = supply.vdd;
+    std::string measures = measure_lines(window, sections, point, victim_cell, receiver, thresholds, vdd, stop);
 
-    std::string measures;
-    if (point.pattern == Pattern::b) {
-        std::string window_text = fmt::format("from={} to={}", ps(ramp_start), ps(stop));
-        measures += fmt::format(".meas tran far_max max {} {}\n", far, window_text);
-        measures += fmt::format(".meas tran far_min min {} {}\n", far, window_text);
-        measures += fmt::format(".meas tran out_max max {} {}\n", out, window_text);
-        measures += fmt::format(".meas tran out_min min {} {}\n", out, window_text);
-    } else {
-        Wave input = input_wave(point.edge, (victim_driver ? *victim_driver : driver).inverting);
-        Wave output = input_wave(point.edge, receiver.inverting);
-        double trig = (input == Wave::rise ? thresholds.input_rise : thresholds.input_fall) / 100 * vdd;
-        double at_far = (point.edge == Wave::rise ? thresholds.input_rise : thresholds.input_fall) / 100 * vdd;
-        double at_out = (output == Wave::rise ? thresholds.output_rise : thresholds.output_fall) / 100 * vdd;
-        std::string start = fmt::format("trig {} val={} {}=1", in, volts(trig), direction(input));
-        measures += fmt::format(".meas tran delay {} targ {} val={} {}=LAST\n", start, far, volts(at_far),
-                                direction(point.edge));
-        measures += fmt::format(".meas tran path {} targ {} val={} {}=LAST\n", start, out, volts(at_out),
-                                direction(output));
-        auto slew = [&](const char* name, double low, double high) {
-            double first = point.edge == Wave::rise ? low : high;
-            double second = point.edge == Wave::rise ? high : low;
-            const char* edge = direction(point.edge);
-            return fmt::format(".meas tran {} trig {} val={} {}=LAST targ {} val={} {}=LAST\n", name, far,
-                               volts(first * vdd), edge, far, volts(second * vdd), edge);
-        };
-        measures += slew("slew2080", 0.2, 0.8);
-        measures += slew("slew1090", thresholds.slew_lower / 100, thresholds.slew_upper / 100);
-    }
-
-    std::string cells = driver.netlist.text;
-    if (receiver.netlist.name != driver.netlist.name)
-        cells += receiver.netlist.text;
-    if (victim_driver && victim_driver->netlist.name != driver.netlist.name &&
-        victim_driver->netlist.name != receiver.netlist.name)
-        cells += victim_driver->netlist.text;
-
-    // the RC decks stay as they were, so that their cache entries hold
+    // ordering capacitors go into RLC decks only, so that the RC cache entries still hold
     std::string wires = wire::spice_text(ladder);
     if (point.inductance)
         wires += wire::ordering_text(window.conductors, sections);
@@ -204,10 +242,10 @@ spice::Deck bus_deck(const Geometry& geometry, const BusPoint& point, const Cell
     deck.text = spice::fill(spice::read_template("bus.sp"), {
         {"name", deck.name},
         {"header", supply.header},
-        {"cells", cells},
+        {"cells", cell_text(driver, receiver, victim_driver)},
         {"vdd", volts(vdd)},
-        {"stimulus", stimulus},
-        {"instances", instances},
+        {"stimulus", lines.stimulus},
+        {"instances", lines.instances},
         {"wires", wires},
         {"step", spice::number(point.step) + "p"},
         {"stop", ps(stop)},

@@ -21,7 +21,7 @@ struct CellUse {
     bool inverting = false;
 };
 
-// an instance line with the ports in .subckt order; supplies go to vdd and 0, side inputs to their levels
+// an instance line with the ports in .subckt order, the supplies on vdd and 0 and the side inputs at their levels
 std::string instance_line(const std::string& name, const CellUse& cell, const std::string& input_node,
                           const std::string& output_node);
 
@@ -50,7 +50,7 @@ struct BusPoint {
     bool inductance = false;
     Wave edge = Wave::rise;    // at the victim's far end
     int sections = 0;          // 0 takes the letter's count
-    double step = default_step;  // transient print step, ps; ngspice's largest step is the smaller of it and stop / 50
+    double step = default_step;  // transient print step, ps (ngspice's largest step is the smaller of it and stop / 50)
     double ramp = 80;          // input 0 to 100 %, ps
     double load = 2;           // receiver output load, fF
     double driver_resistance = 0;  // ohm, sets the stop time only
@@ -66,7 +66,7 @@ double stop_time(const Geometry& geometry, const BusPoint& point);
 // the reports' sentence on ngspice's largest internal step, which the .tran line leaves to its default
 std::string step_limit_sentence(double step);
 
-// every signal gets the driver, or the victim its own where victim_driver is given
+// the deck of one point. Every signal gets the driver, and the victim gets victim_driver where one is given
 spice::Deck bus_deck(const Geometry& geometry, const BusPoint& point, const CellUse& driver,
                      const CellUse& receiver, const Supply& supply, const Thresholds& thresholds,
                      const CellUse* victim_driver = nullptr);

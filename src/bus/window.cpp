@@ -12,6 +12,92 @@ namespace haloop::bus {
 using wire::Conductor;
 using wire::Role;
 
+namespace {
+
+const char* const layer_names[2] = {"m6", "m4"};
+
+double layer_height(const Geometry& geometry, int layer)
+{
+    return layer == 0 ? 0.0 : -geometry.layer_separation;
+}
+
+// the bus wires of one layer, as conductor indices from left to right
+std::vector<int> add_layer(Window& window, const Geometry& geometry, int layer)
+{
+    auto& conductors = window.conductors;
+    const int middle = wires_per_layer / 2;
+    std::vector<int> row;
+    int slot = 0, supply = 0;
+    for (int position = 0; position < wires_per_layer; ++position) {
+        Conductor conductor;
+        conductor.x = (position - middle) * geometry.pitch;
+        conductor.y = layer_height(geometry, layer);
+        conductor.width = geometry.width;
+        conductor.thickness = geometry.thickness;
+        conductor.resistance = geometry.resistance;
+        conductor.ground_capacitance = geometry.ground_capacitance;
+        if (position % (signals_per_group + 1) == 0) {
+            bool power = supply % 2 == 0;
+            conductor.role = power ? Role::power : Role::ground;
+            conductor.supply = power ? "vdd" : "0";
+            conductor.name = fmt::format("{}_{}{}", layer_names[layer], power ? "p" : "g", supply);
+            ++supply;
+        } else {
+            conductor.role = Role::signal;
+            conductor.name = fmt::format("{}_{}", layer_names[layer], slot);
+            window.signals.push_back({layer_names[layer], slot, static_cast<int>(conductors.size())});
+            ++slot;
+        }
+        row.push_back(static_cast<int>(conductors.size()));
+        conductors.push_back(conductor);
+    }
+    return row;
+}
+
+// the return grid above m6 and below m4, its strips alternating between ground and supply
+std::vector<int> add_grid(std::vector<Conductor>& conductors, const Geometry& geometry)
+{
+    const double grid_y[2] = {layer_height(geometry, 0) + geometry.grid_offset,
+                              layer_height(geometry, 1) - geometry.grid_offset};
+    const char* grid_name[2] = {"gt", "gb"};
+    std::vector<int> strips;
+    for (int side = 0; side < 2; ++side) {
+        for (int k = 0; k < grid_strips; ++k) {
+            Conductor strip;
+            strip.role = Role::grid;
+            strip.name = fmt::format("{}{}", grid_name[side], k);
+            strip.x = (k - grid_strips / 2) * geometry.grid_pitch;
+            strip.y = grid_y[side];
+            strip.width = geometry.grid_width;
+            strip.thickness = geometry.grid_thickness;
+            strip.resistance = geometry.grid_resistance;
+            strip.supply = k % 2 == 0 ? "0" : "vdd";
+            strips.push_back(static_cast<int>(conductors.size()));
+            conductors.push_back(strip);
+        }
+    }
+    return strips;
+}
+
+// ground capacitance ends on the nearest strip
+void set_ground_returns(std::vector<Conductor>& conductors, const std::vector<int>& strips)
+{
+    for (auto& conductor : conductors) {
+        if (conductor.role == Role::grid)
+            continue;
+        double best = std::numeric_limits<double>::infinity();
+        for (int strip : strips) {
+            double d = std::hypot(conductor.x - conductors[strip].x, conductor.y - conductors[strip].y);
+            if (d < best - 1e-12) {
+                best = d;
+                conductor.ground_return = strip;
+            }
+        }
+    }
+}
+
+}  // namespace
+
 std::string signal_name(const Signal& signal)
 {
     return fmt::format("{}_{}", signal.layer, signal.slot);
@@ -50,75 +136,13 @@ Window make_window(const Geometry& geometry, const std::string& victim_layer)
         throw Error(fmt::format("victim layer must be m6 or m4, not {}", victim_layer));
 
     Window window;
-    auto& conductors = window.conductors;
-    const double layer_y[2] = {0.0, -geometry.layer_separation};
-    const char* layer_name[2] = {"m6", "m4"};
-    const int middle = wires_per_layer / 2;
-
-    // bus wires
     std::vector<std::vector<int>> rows(2);
-    for (int layer = 0; layer < 2; ++layer) {
-        int slot = 0, supply = 0;
-        for (int position = 0; position < wires_per_layer; ++position) {
-            Conductor conductor;
-            conductor.x = (position - middle) * geometry.pitch;
-            conductor.y = layer_y[layer];
-            conductor.width = geometry.width;
-            conductor.thickness = geometry.thickness;
-            conductor.resistance = geometry.resistance;
-            conductor.ground_capacitance = geometry.ground_capacitance;
-            if (position % (signals_per_group + 1) == 0) {
-                bool power = supply % 2 == 0;
-                conductor.role = power ? Role::power : Role::ground;
-                conductor.supply = power ? "vdd" : "0";
-                conductor.name = fmt::format("{}_{}{}", layer_name[layer], power ? "p" : "g", supply);
-                ++supply;
-            } else {
-                conductor.role = Role::signal;
-                conductor.name = fmt::format("{}_{}", layer_name[layer], slot);
-                window.signals.push_back({layer_name[layer], slot, static_cast<int>(conductors.size())});
-                ++slot;
-            }
-            rows[layer].push_back(static_cast<int>(conductors.size()));
-            conductors.push_back(conductor);
-        }
-    }
+    for (int layer = 0; layer < 2; ++layer)
+        rows[layer] = add_layer(window, geometry, layer);
+    std::vector<int> strips = add_grid(window.conductors, geometry);
+    set_ground_returns(window.conductors, strips);
 
-    // return grid; strips alternate between ground and supply
-    const double grid_y[2] = {layer_y[0] + geometry.grid_offset, layer_y[1] - geometry.grid_offset};
-    const char* grid_name[2] = {"gt", "gb"};
-    std::vector<int> strips;
-    for (int side = 0; side < 2; ++side) {
-        for (int k = 0; k < grid_strips; ++k) {
-            Conductor strip;
-            strip.role = Role::grid;
-            strip.name = fmt::format("{}{}", grid_name[side], k);
-            strip.x = (k - grid_strips / 2) * geometry.grid_pitch;
-            strip.y = grid_y[side];
-            strip.width = geometry.grid_width;
-            strip.thickness = geometry.grid_thickness;
-            strip.resistance = geometry.grid_resistance;
-            strip.supply = k % 2 == 0 ? "0" : "vdd";
-            strips.push_back(static_cast<int>(conductors.size()));
-            conductors.push_back(strip);
-        }
-    }
-
-    // ground capacitance ends on the nearest strip
-    for (auto& conductor : conductors) {
-        if (conductor.role == Role::grid)
-            continue;
-        double best = std::numeric_limits<double>::infinity();
-        for (int strip : strips) {
-            double d = std::hypot(conductor.x - conductors[strip].x, conductor.y - conductors[strip].y);
-            if (d < best - 1e-12) {
-                best = d;
-                conductor.ground_return = strip;
-            }
-        }
-    }
-
-    // neighbours on one layer couple; the layers do not, a routing layer lies between
+    // the layers do not couple because a routing layer lies between them
     for (const auto& row : rows)
         for (size_t k = 0; k + 1 < row.size(); ++k)
             window.couplings.push_back({row[k], row[k + 1], geometry.coupling_capacitance});

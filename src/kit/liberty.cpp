@@ -5,6 +5,7 @@
 #include <charconv>
 #include <cmath>
 #include <cstdlib>
+#include <optional>
 #include <regex>
 #include <set>
 #include <string_view>
@@ -140,37 +141,44 @@ private:
         if (position_ >= text_.size()) return token;
 
         char c = text_[position_];
-        auto single = [&](Kind kind) {
-            token.kind = kind;
+        if (auto kind = punctuation(c)) {
+            token.kind = *kind;
             token.text = std::string_view(text_).substr(position_++, 1);
             return token;
-        };
+        }
+        if (c == '"') return lex_string(token);
+        return lex_word(token);
+    }
+
+    static std::optional<Kind> punctuation(char c) {
         switch (c) {
-            case '(': return single(Kind::open);
-            case ')': return single(Kind::close);
-            case '{': return single(Kind::begin);
-            case '}': return single(Kind::end);
-            case ':': return single(Kind::colon);
-            case ';': return single(Kind::semicolon);
-            case ',': return single(Kind::comma);
-            default: break;
+            case '(': return Kind::open;
+            case ')': return Kind::close;
+            case '{': return Kind::begin;
+            case '}': return Kind::end;
+            case ':': return Kind::colon;
+            case ';': return Kind::semicolon;
+            case ',': return Kind::comma;
+            default: return std::nullopt;
         }
+    }
 
-        if (c == '"') {
-            auto start = ++position_;
-            while (position_ < text_.size() && text_[position_] != '"') {
-                if (text_[position_] == '\\') ++position_;
-                if (position_ < text_.size() && text_[position_] == '\n') ++line_;
-                ++position_;
-            }
-            if (position_ >= text_.size()) fail(token.line, "string is not closed");
-            token.kind = Kind::string;
-            token.text = std::string_view(text_).substr(start, position_ - start);
+    Token lex_string(Token token) {
+        auto start = ++position_;
+        while (position_ < text_.size() && text_[position_] != '"') {
+            if (text_[position_] == '\\') ++position_;
+            if (position_ < text_.size() && text_[position_] == '\n') ++line_;
             ++position_;
-            return token;
         }
+        if (position_ >= text_.size()) fail(token.line, "string is not closed");
+        token.kind = Kind::string;
+        token.text = std::string_view(text_).substr(start, position_ - start);
+        ++position_;
+        return token;
+    }
 
-        // a word runs to the next delimiter; a colon inside brackets belongs to a bus range
+    // a word runs to the next delimiter, and a colon inside brackets belongs to a bus range
+    Token lex_word(Token token) {
         auto start = position_;
         int depth = 0;
         while (position_ < text_.size()) {
@@ -202,25 +210,39 @@ private:
         return lookahead_;
     }
 
-    // parent is null inside a cell that is not wanted: it is checked but not kept
+    // a null parent stands for a cell that is not wanted, which is checked but not kept
     void statement(Group* parent) {
         auto name = next();
         if (name.kind != Kind::word) fail(name.line, fmt::format("expected a name, found {}", describe(name)));
 
         auto separator = next();
         if (separator.kind == Kind::colon) {
-            Attribute attribute{name.text, {}, name.line};
-            while ((peek().kind == Kind::word || peek().kind == Kind::string) &&
-                   (attribute.values.empty() || !peek().newline))
-                attribute.values.push_back(next().text);
-            if (attribute.values.empty()) fail(name.line, fmt::format("attribute {} has no value", name.text));
-            if (peek().kind == Kind::semicolon) next();
-            if (parent) parent->attributes.push_back(std::move(attribute));
+            simple_attribute(name, parent);
             return;
         }
         if (separator.kind != Kind::open)
             fail(separator.line, fmt::format("expected ':' or '(' after {}, found {}", name.text, describe(separator)));
 
+        auto arguments = argument_list(name);
+        if (peek().kind != Kind::begin) {
+            complex_attribute(name, std::move(arguments), parent);
+            return;
+        }
+        next();
+        group_body(name, std::move(arguments), parent);
+    }
+
+    void simple_attribute(const Token& name, Group* parent) {
+        Attribute attribute{name.text, {}, name.line};
+        while ((peek().kind == Kind::word || peek().kind == Kind::string) &&
+               (attribute.values.empty() || !peek().newline))
+            attribute.values.push_back(next().text);
+        if (attribute.values.empty()) fail(name.line, fmt::format("attribute {} has no value", name.text));
+        if (peek().kind == Kind::semicolon) next();
+        if (parent) parent->attributes.push_back(std::move(attribute));
+    }
+
+    std::vector<std::string_view> argument_list(const Token& name) {
         std::vector<std::string_view> arguments;
         while (true) {
             auto token = next();
@@ -233,18 +255,19 @@ private:
             if (token.kind == Kind::eof) fail(name.line, fmt::format("'(' after {} is not closed", name.text));
             fail(token.line, fmt::format("unexpected {} in the arguments of {}", describe(token), name.text));
         }
+        return arguments;
+    }
 
-        if (peek().kind != Kind::begin) {
-            if (peek().kind == Kind::semicolon) {
-                next();
-            } else if (!peek().newline && peek().kind != Kind::end && peek().kind != Kind::eof) {
-                fail(peek().line, fmt::format("expected ';' after {} (...), found {}", name.text, describe(peek())));
-            }
-            if (parent) parent->attributes.push_back({name.text, std::move(arguments), name.line});
-            return;
+    void complex_attribute(const Token& name, std::vector<std::string_view> arguments, Group* parent) {
+        if (peek().kind == Kind::semicolon) {
+            next();
+        } else if (!peek().newline && peek().kind != Kind::end && peek().kind != Kind::eof) {
+            fail(peek().line, fmt::format("expected ';' after {} (...), found {}", name.text, describe(peek())));
         }
-        next();
+        if (parent) parent->attributes.push_back({name.text, std::move(arguments), name.line});
+    }
 
+    void group_body(const Token& name, std::vector<std::string_view> arguments, Group* parent) {
         Group group{name.text, std::move(arguments), {}, {}, name.line};
         bool keep = parent && !(group.type == "cell" && !group.names.empty() &&
                                 !cells_.count(std::string(group.names.front())));
@@ -436,19 +459,45 @@ void check_index(const std::vector<double>& index, const Group& group, const Con
         if (!(index[i] > index[i - 1])) context.fail(group.line, fmt::format("{} index does not rise", group.type));
 }
 
-// index_1 always holds the input transition and index_2 the load, whatever order
-// the template gives its variables in
+Template table_template(const Group& group, const std::map<std::string, Template>& templates,
+                        const Context& context) {
+    if (group.names.empty()) return {};
+    auto name = clean(group.names.front());
+    auto found = templates.find(name);
+    if (found != templates.end()) return found->second;
+    if (name != "scalar")
+        context.fail(group.line, fmt::format("{} uses template {}, which is not defined", group.type, name));
+    return {};
+}
+
+void check_shape(const Table& table, const Group& group, const Attribute& values, const Context& context) {
+    std::size_t rows = std::max<std::size_t>(1, table.index_1.size());
+    std::size_t columns = std::max<std::size_t>(1, table.index_2.size());
+    if (table.values.size() != rows)
+        context.fail(values.line, fmt::format("{} has {} rows of values for {} index_1 points", group.type,
+                                              table.values.size(), rows));
+    for (const auto& row : table.values)
+        if (row.size() != columns)
+            context.fail(values.line, fmt::format("{} has a row of {} values for {} index_2 points", group.type,
+                                                  row.size(), columns));
+    check_index(table.index_1, group, context);
+    check_index(table.index_2, group, context);
+}
+
+void turn(Table& table) {
+    std::size_t rows = table.values.size();
+    std::size_t columns = table.values.front().size();
+    std::vector<std::vector<double>> turned(columns, std::vector<double>(rows));
+    for (std::size_t i = 0; i < rows; ++i)
+        for (std::size_t j = 0; j < columns; ++j) turned[j][i] = table.values[i][j];
+    table.values = std::move(turned);
+    std::swap(table.index_1, table.index_2);
+}
+
+// index_1 always holds the input transition and index_2 the load, whatever order the template gives its
+// variables in
 Table read_table(const Group& group, const std::map<std::string, Template>& templates, const Context& context) {
-    Template shape;
-    if (!group.names.empty()) {
-        auto name = clean(group.names.front());
-        auto found = templates.find(name);
-        if (found != templates.end()) {
-            shape = found->second;
-        } else if (name != "scalar") {
-            context.fail(group.line, fmt::format("{} uses template {}, which is not defined", group.type, name));
-        }
-    }
+    Template shape = table_template(group, templates, context);
 
     Table table;
     table.index_1 = shape.index_1;
@@ -462,33 +511,15 @@ Table read_table(const Group& group, const std::map<std::string, Template>& temp
     if (!values || values->values.empty()) context.fail(group.line, fmt::format("{} has no values", group.type));
     for (auto row : values->values) table.values.push_back(numbers(row, *values, context));
 
-    bool one_axis = table.index_2.empty();
-    if (one_axis && table.values.size() == 1 && table.index_1.size() > 1) {
-        // a one-axis table writes its values as one row along index_1
+    // a one-axis table writes its values as one row along index_1
+    if (table.index_2.empty() && table.values.size() == 1 && table.index_1.size() > 1) {
         std::vector<std::vector<double>> column;
         for (double value : table.values.front()) column.push_back({value});
         table.values = std::move(column);
     }
 
-    std::size_t rows = std::max<std::size_t>(1, table.index_1.size());
-    std::size_t columns = std::max<std::size_t>(1, table.index_2.size());
-    if (table.values.size() != rows)
-        context.fail(values->line, fmt::format("{} has {} rows of values for {} index_1 points", group.type,
-                                               table.values.size(), rows));
-    for (const auto& row : table.values)
-        if (row.size() != columns)
-            context.fail(values->line, fmt::format("{} has a row of {} values for {} index_2 points", group.type,
-                                                   row.size(), columns));
-    check_index(table.index_1, group, context);
-    check_index(table.index_2, group, context);
-
-    if (is_load(shape.variable_1)) {
-        std::vector<std::vector<double>> turned(columns, std::vector<double>(rows));
-        for (std::size_t i = 0; i < rows; ++i)
-            for (std::size_t j = 0; j < columns; ++j) turned[j][i] = table.values[i][j];
-        table.values = std::move(turned);
-        std::swap(table.index_1, table.index_2);
-    }
+    check_shape(table, group, *values, context);
+    if (is_load(shape.variable_1)) turn(table);
     return table;
 }
 
@@ -571,6 +602,46 @@ std::string join(const std::vector<std::filesystem::path>& files) {
     return result;
 }
 
+struct Dated {
+    std::string date;
+    std::filesystem::path file;
+};
+
+// the kit's Liberty files of one threshold and corner, by group
+std::map<std::string, std::vector<Dated>> dated_groups(const std::filesystem::path& folder,
+                                                       const std::string& threshold, const std::string& corner) {
+    std::map<std::string, std::vector<Dated>> groups;
+    static const std::regex pattern(R"(asap7sc7p5t_([A-Za-z0-9]+)_(RVT|LVT|SLVT|SRAM)_(TT|FF|SS)_nldm_([0-9]+)\.lib(\.gz)?)");
+    for (const auto& entry : std::filesystem::directory_iterator(folder)) {
+        std::smatch match;
+        auto name = entry.path().filename().string();
+        if (!std::regex_match(name, match, pattern)) continue;
+        if (match[2] != threshold || match[3] != corner) continue;
+        groups[match[1]].push_back({match[4], entry.path()});
+    }
+    return groups;
+}
+
+// the newest file of each group, with the older files of its group in older
+std::vector<std::filesystem::path> newest_dates(
+    std::map<std::string, std::vector<Dated>>& groups,
+    std::map<std::filesystem::path, std::vector<std::filesystem::path>>& older) {
+    std::vector<std::filesystem::path> newest;
+    for (auto& [group, files] : groups) {
+        // dates are digit strings, so a longer one is the later
+        std::sort(files.begin(), files.end(), [](const Dated& a, const Dated& b) {
+            if (a.date.size() != b.date.size()) return a.date.size() > b.date.size();
+            return a.date != b.date ? a.date > b.date : a.file < b.file;
+        });
+        if (files.size() > 1 && files[0].date == files[1].date)
+            throw Error(fmt::format("two Liberty files of group {} have the same date: {}, {}", group,
+                                    files[0].file.string(), files[1].file.string()));
+        newest.push_back(files.front().file);
+        for (std::size_t i = 1; i < files.size(); ++i) older[files.front().file].push_back(files[i].file);
+    }
+    return newest;
+}
+
 }  // namespace
 
 double Table::at(double x1, double x2) const {
@@ -628,39 +699,12 @@ LibertyChoice find_liberty(const std::string& cell, const std::string& process,
     std::error_code code;
     if (!std::filesystem::is_directory(folder, code))
         throw Error(fmt::format("Liberty folder {} does not exist", folder.string()));
-
-    struct Dated {
-        std::string date;
-        std::filesystem::path file;
-    };
-    std::map<std::string, std::vector<Dated>> groups;
-    static const std::regex pattern(R"(asap7sc7p5t_([A-Za-z0-9]+)_(RVT|LVT|SLVT|SRAM)_(TT|FF|SS)_nldm_([0-9]+)\.lib(\.gz)?)");
-    for (const auto& entry : std::filesystem::directory_iterator(folder)) {
-        std::smatch match;
-        auto name = entry.path().filename().string();
-        if (!std::regex_match(name, match, pattern)) continue;
-        if (match[2] != threshold || match[3] != corner) continue;
-        groups[match[1]].push_back({match[4], entry.path()});
-    }
+    auto groups = dated_groups(folder, threshold, corner);
     if (groups.empty())
         throw Error(fmt::format("no Liberty for {} {} in {}", threshold, corner, folder.string()));
 
-    // newest date of each group
-    std::vector<std::filesystem::path> newest;
     std::map<std::filesystem::path, std::vector<std::filesystem::path>> older;
-    for (auto& [group, files] : groups) {
-        // dates are digit strings, so a longer one is the later
-        std::sort(files.begin(), files.end(), [](const Dated& a, const Dated& b) {
-            if (a.date.size() != b.date.size()) return a.date.size() > b.date.size();
-            return a.date != b.date ? a.date > b.date : a.file < b.file;
-        });
-        if (files.size() > 1 && files[0].date == files[1].date)
-            throw Error(fmt::format("two Liberty files of group {} have the same date: {}, {}", group,
-                                    files[0].file.string(), files[1].file.string()));
-        newest.push_back(files.front().file);
-        for (std::size_t i = 1; i < files.size(); ++i) older[files.front().file].push_back(files[i].file);
-    }
-
+    auto newest = newest_dates(groups, older);
     std::vector<std::filesystem::path> holding;
     for (const auto& file : newest)
         if (holds_cell(read_file(file), cell)) holding.push_back(file);

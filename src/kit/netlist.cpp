@@ -30,7 +30,7 @@ using text::ends_with;
 
 constexpr std::size_t wrap_width = 100;
 
-// ohm; the kit's smallest real resistor is 30.9 mohm, and its extraction shorts are 10 uohm
+// ohm, between the kit's smallest real resistor (30.9 mohm) and its extraction shorts (10 uohm)
 constexpr double short_resistance = 1e-3;
 
 struct Line {
@@ -80,8 +80,26 @@ std::string last_name(const std::vector<std::string>& tokens) {
     return {};
 }
 
-// comment lines are dropped, $ annotations end a physical line as in HSPICE, and
-// continuation lines are joined onto their statement
+// a $ annotation ends a physical line, as in HSPICE
+std::string_view without_annotation(std::string_view line) {
+    for (std::size_t i = 0; i < line.size(); ++i)
+        if (line[i] == '$' && (i == 0 || line[i - 1] == ' ' || line[i - 1] == '\t')) return line.substr(0, i);
+    return line;
+}
+
+std::vector<std::string> words(std::string_view line) {
+    std::vector<std::string> tokens;
+    std::size_t i = 0;
+    while (i < line.size()) {
+        while (i < line.size() && std::isspace(static_cast<unsigned char>(line[i]))) ++i;
+        auto start = i;
+        while (i < line.size() && !std::isspace(static_cast<unsigned char>(line[i]))) ++i;
+        if (i > start) tokens.emplace_back(line.substr(start, i - start));
+    }
+    return tokens;
+}
+
+// comment lines are dropped and continuation lines are joined onto their statement
 std::vector<Line> statements(const std::string& text, const std::filesystem::path& file) {
     std::vector<Line> result;
     std::size_t position = 0;
@@ -93,21 +111,7 @@ std::vector<Line> statements(const std::string& text, const std::filesystem::pat
         position = end + 1;
         ++number;
 
-        for (std::size_t i = 0; i < line.size(); ++i) {
-            if (line[i] == '$' && (i == 0 || line[i - 1] == ' ' || line[i - 1] == '\t')) {
-                line = line.substr(0, i);
-                break;
-            }
-        }
-
-        std::vector<std::string> tokens;
-        std::size_t i = 0;
-        while (i < line.size()) {
-            while (i < line.size() && std::isspace(static_cast<unsigned char>(line[i]))) ++i;
-            auto start = i;
-            while (i < line.size() && !std::isspace(static_cast<unsigned char>(line[i]))) ++i;
-            if (i > start) tokens.emplace_back(line.substr(start, i - start));
-        }
+        auto tokens = words(without_annotation(line));
         if (tokens.empty() || tokens.front().front() == '*') continue;
 
         if (tokens.front().front() == '+') {
@@ -225,6 +229,105 @@ std::string model_suffix(const std::string& flavour) {
     return "_slvt";
 }
 
+// the cell first, then each subcircuit in the order it is first called
+std::vector<const Subcircuit*> call_order(const std::unordered_map<std::string, Subcircuit>& table,
+                                          const std::string& cell, const std::filesystem::path& file) {
+    std::vector<const Subcircuit*> order{&table.at(cell)};
+    std::unordered_set<std::string> seen{cell};
+    for (std::size_t next = 0; next < order.size(); ++next) {
+        const auto& circuit = *order[next];
+        for (const auto& line : circuit.body) {
+            if (std::tolower(static_cast<unsigned char>(line.tokens.front().front())) != 'x') continue;
+            auto called = last_name(line.tokens);
+            auto key = lower(called);
+            if (seen.count(key)) continue;
+            auto it = table.find(key);
+            if (it == table.end())
+                throw Error(fmt::format("{}:{}: subcircuit {} called in {} is not in the file", file.string(),
+                                        line.number, called, circuit.name));
+            seen.insert(key);
+            order.push_back(&it->second);
+        }
+    }
+    return order;
+}
+
+// the subcircuits of one cell as ngspice is to read them
+struct CircuitWriter {
+    const std::filesystem::path& file;
+    const std::string& cell;
+    const std::string& expected;  // model suffix of the cell's flavour
+    std::string& text;
+
+    void write(const Subcircuit& circuit);
+    std::vector<std::string> resistor(const Line& line, const Subcircuit& circuit,
+                                      const std::unordered_set<std::string>& names, Shorts& shorts);
+    std::vector<std::string> device(const Line& line, const Subcircuit& circuit);
+};
+
+void CircuitWriter::write(const Subcircuit& circuit) {
+    std::vector<std::string> header{".subckt", circuit.name};
+    header.insert(header.end(), circuit.header.begin(), circuit.header.end());
+    append(text, header);
+
+    std::unordered_set<std::string> names;
+    for (const auto& line : circuit.body) names.insert(lower(line.tokens.front()));
+    Shorts shorts;
+
+    for (const auto& line : circuit.body) {
+        auto kind = std::tolower(static_cast<unsigned char>(line.tokens.front().front()));
+        if (kind == 'r')
+            append(text, resistor(line, circuit, names, shorts));
+        else if (kind == 'm' || kind == 'n')
+            append(text, device(line, circuit));
+        else
+            append(text, line.tokens);
+    }
+    text += ".ends\n";
+}
+
+std::vector<std::string> CircuitWriter::resistor(const Line& line, const Subcircuit& circuit,
+                                                 const std::unordered_set<std::string>& names, Shorts& shorts) {
+    const auto& tokens = line.tokens;
+    if (tokens.size() < 4)
+        throw Error(fmt::format("{}:{}: resistor {} of {} has no value", file.string(), line.number,
+                                tokens.front(), circuit.name));
+    auto value = spice_value(tokens[3]);
+    if (!value)
+        throw Error(fmt::format("{}:{}: resistor {} of {} has the value '{}', which is not a number",
+                                file.string(), line.number, tokens.front(), circuit.name, tokens[3]));
+    if (*value >= short_resistance) return tokens;
+
+    // the extractor's 10 uohm links put 1e5 S between two nodes. Near the supply, the last bit of a voltage across
+    // them is more current than ngspice's abstol and Newton fails, so each becomes a zero-volt source, the same
+    // short with a well-scaled row
+    auto source = "V" + tokens.front();
+    if (names.count(lower(source)))
+        throw Error(fmt::format("{}:{}: resistor {} of {} would become {}, which {} already holds",
+                                file.string(), line.number, tokens.front(), circuit.name, source,
+                                circuit.name));
+    if (!shorts.join(tokens[1], tokens[2]))
+        throw Error(fmt::format("{}:{}: resistor {} of {} closes a loop of resistors below {} ohm "
+                                "between {} and {}", file.string(), line.number, tokens.front(),
+                                circuit.name, short_resistance, tokens[1], tokens[2]));
+    return {source, tokens[1], tokens[2], "0"};
+}
+
+// ngspice binds OSDI models only to N instances, and BSIM-CMG takes nfin and refuses W
+std::vector<std::string> CircuitWriter::device(const Line& line, const Subcircuit& circuit) {
+    auto tokens = line.tokens;
+    if (std::tolower(static_cast<unsigned char>(tokens.front().front())) == 'm') tokens.front().insert(0, "N");
+    tokens.erase(std::remove_if(tokens.begin() + 1, tokens.end(),
+                                [](const std::string& token) { return starts_with(lower(token), "w="); }),
+                 tokens.end());
+
+    auto model = lower(last_name(tokens));
+    if (!ends_with(model, expected))
+        throw Error(fmt::format("{}:{}: device {} of {} uses model '{}', but cell {} needs *{}", file.string(),
+                                line.number, line.tokens.front(), circuit.name, model, cell, expected));
+    return tokens;
+}
+
 }  // namespace
 
 std::string flavour(const std::string& cell) {
@@ -261,82 +364,8 @@ CellNetlist read_cell(const std::filesystem::path& file, const std::string& cell
         result.ports.push_back(token);
     }
 
-    // the cell first, then each subcircuit in the order it is first called
-    std::vector<const Subcircuit*> order{&found->second};
-    std::unordered_set<std::string> seen{found->first};
-    for (std::size_t next = 0; next < order.size(); ++next) {
-        const auto& circuit = *order[next];
-        for (const auto& line : circuit.body) {
-            if (std::tolower(static_cast<unsigned char>(line.tokens.front().front())) != 'x') continue;
-            auto called = last_name(line.tokens);
-            auto key = lower(called);
-            if (seen.count(key)) continue;
-            auto it = table.find(key);
-            if (it == table.end())
-                throw Error(fmt::format("{}:{}: subcircuit {} called in {} is not in the file", file.string(),
-                                        line.number, called, circuit.name));
-            seen.insert(key);
-            order.push_back(&it->second);
-        }
-    }
-
-    for (const auto* circuit : order) {
-        std::vector<std::string> header{".subckt", circuit->name};
-        header.insert(header.end(), circuit->header.begin(), circuit->header.end());
-        append(result.text, header);
-
-        std::unordered_set<std::string> names;
-        for (const auto& line : circuit->body) names.insert(lower(line.tokens.front()));
-        Shorts shorts;
-
-        for (const auto& line : circuit->body) {
-            auto tokens = line.tokens;
-            auto kind = std::tolower(static_cast<unsigned char>(tokens.front().front()));
-            if (kind == 'r') {
-                if (tokens.size() < 4)
-                    throw Error(fmt::format("{}:{}: resistor {} of {} has no value", file.string(), line.number,
-                                            tokens.front(), circuit->name));
-                auto value = spice_value(tokens[3]);
-                if (!value)
-                    throw Error(fmt::format("{}:{}: resistor {} of {} has the value '{}', which is not a number",
-                                            file.string(), line.number, tokens.front(), circuit->name, tokens[3]));
-                if (*value < short_resistance) {
-                    // the extractor's 10 uohm links put 1e5 S between two nodes, and near the supply a
-                    // voltage's last bit across them is more current than ngspice's abstol, so Newton
-                    // fails; a zero-volt source is the same short with a well-scaled row
-                    auto source = "V" + tokens.front();
-                    if (names.count(lower(source)))
-                        throw Error(fmt::format("{}:{}: resistor {} of {} would become {}, which {} already holds",
-                                                file.string(), line.number, tokens.front(), circuit->name, source,
-                                                circuit->name));
-                    if (!shorts.join(tokens[1], tokens[2]))
-                        throw Error(fmt::format("{}:{}: resistor {} of {} closes a loop of resistors below {} ohm "
-                                                "between {} and {}", file.string(), line.number, tokens.front(),
-                                                circuit->name, short_resistance, tokens[1], tokens[2]));
-                    append(result.text, {source, tokens[1], tokens[2], "0"});
-                    continue;
-                }
-            }
-            if (kind == 'm' || kind == 'n') {
-                // ngspice binds OSDI models only to N instances, and BSIM-CMG takes nfin
-                // and refuses W
-                if (kind == 'm') tokens.front().insert(0, "N");
-                tokens.erase(std::remove_if(tokens.begin() + 1, tokens.end(),
-                                            [](const std::string& token) {
-                                                return starts_with(lower(token), "w=");
-                                            }),
-                             tokens.end());
-
-                auto model = lower(last_name(tokens));
-                if (!ends_with(model, expected))
-                    throw Error(fmt::format("{}:{}: device {} of {} uses model '{}', but cell {} needs *{}",
-                                            file.string(), line.number, line.tokens.front(), circuit->name,
-                                            model, cell, expected));
-            }
-            append(result.text, tokens);
-        }
-        result.text += ".ends\n";
-    }
+    CircuitWriter writer{file, cell, expected, result.text};
+    for (const auto* circuit : call_order(table, found->first, file)) writer.write(*circuit);
     return result;
 }
 

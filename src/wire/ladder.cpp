@@ -15,7 +15,7 @@ namespace haloop::wire {
 
 namespace {
 
-// values are kept exactly as the deck prints them, so the matrix check sees the written matrix
+// rounded as the deck prints it, because the matrix check must see the written matrix
 double written(double value)
 {
     return std::stod(spice::number(value));
@@ -29,6 +29,110 @@ double distance(const Conductor& first, const Conductor& second)
 std::string inductor_name(int conductor, int section)
 {
     return fmt::format("L{}_{}", conductor, section);
+}
+
+void check_ladder(const std::vector<Conductor>& conductors, double length, int sections)
+{
+    double shortest = shortest_length(conductors);
+    if (!(length >= shortest))
+        throw Error(fmt::format("length {} um is below the shortest legal length of this window, {:.1f} um", length, shortest));
+    if (length > longest_length)
+        throw Error(fmt::format("length {} um is above the longest length, {} um", length, longest_length));
+    if (sections < 1)
+        throw Error(fmt::format("a ladder needs at least one section, not {}", sections));
+}
+
+// the elements of one ladder in deck order: series, mutual, ground, coupling
+struct LadderWriter {
+    const std::vector<Conductor>& conductors;
+    double length;
+    int sections;
+    bool inductance;
+    std::vector<Element>& out;
+    int count = static_cast<int>(conductors.size());
+    double piece = length / sections;
+    std::vector<double> self = std::vector<double>(count);
+
+    // a pi section puts half its capacitance at either end
+    double share(int index) const { return (index == 0 || index == sections) ? 0.5 : 1.0; }
+
+    void series();
+    void mutuals();
+    void ground();
+    void coupling(const std::vector<Coupling>& couplings);
+};
+
+void LadderWriter::series()
+{
+    for (int c = 0; c < count; ++c) {
+        const auto& conductor = conductors[c];
+        self[c] = self_inductance(length, conductor.width, conductor.thickness) / sections;
+        for (int s = 0; s < sections; ++s) {
+            std::string near = node(conductor, s, sections);
+            std::string far = node(conductor, s + 1, sections);
+            if (inductance) {
+                std::string middle = fmt::format("{}_{}m", conductor.name, s);
+                out.push_back({Element::resistor, fmt::format("R{}_{}", c, s), near, middle,
+                               written(conductor.resistance * piece), s, c});
+                out.push_back({Element::inductor, inductor_name(c, s), middle, far, written(self[c]), s, c});
+            } else {
+                out.push_back({Element::resistor, fmt::format("R{}_{}", c, s), near, far,
+                               written(conductor.resistance * piece), s, c});
+            }
+        }
+    }
+}
+
+// the coupling factor of a pair is the same in every section
+void LadderWriter::mutuals()
+{
+    for (int i = 0; i < count; ++i) {
+        for (int j = i + 1; j < count; ++j) {
+            double mutual = mutual_inductance(length, distance(conductors[i], conductors[j])) / sections;
+            if (!(mutual > 0))
+                throw Error(fmt::format("mutual inductance of {} and {} is {:.4g} H at {} um, not positive",
+                                        conductors[i].name, conductors[j].name, mutual * sections, length));
+            double factor = written(mutual / std::sqrt(self[i] * self[j]));
+            for (int s = 0; s < sections; ++s)
+                out.push_back({Element::mutual, fmt::format("K{}_{}_{}", s, i, j), inductor_name(i, s),
+                               inductor_name(j, s), factor, s, i, j});
+        }
+    }
+}
+
+void LadderWriter::ground()
+{
+    for (int c = 0; c < count; ++c) {
+        const auto& conductor = conductors[c];
+        if (conductor.ground_capacitance <= 0)
+            continue;
+        if (conductor.ground_return < 0 || conductor.ground_return >= count)
+            throw Error(fmt::format("conductor {} has ground capacitance but no return conductor", conductor.name));
+        const auto& back = conductors[conductor.ground_return];
+        for (int k = 0; k <= sections; ++k) {
+            std::string a = node(conductor, k, sections), b = node(back, k, sections);
+            if (a == b)
+                continue;
+            out.push_back({Element::capacitor, fmt::format("CG{}_{}", c, k), a, b,
+                           written(conductor.ground_capacitance * 1e-15 * piece * share(k)), k, c});
+        }
+    }
+}
+
+void LadderWriter::coupling(const std::vector<Coupling>& couplings)
+{
+    for (const auto& coupling : couplings) {
+        const auto& first = conductors.at(coupling.first);
+        const auto& second = conductors.at(coupling.second);
+        for (int k = 0; k <= sections; ++k) {
+            std::string a = node(first, k, sections), b = node(second, k, sections);
+            if (a == b)
+                continue;
+            out.push_back({Element::capacitor, fmt::format("CC{}_{}_{}", coupling.first, coupling.second, k), a, b,
+                           written(coupling.capacitance * 1e-15 * piece * share(k)), k, coupling.first,
+                           coupling.second});
+        }
+    }
 }
 
 }  // namespace
@@ -57,86 +161,17 @@ std::string node(const Conductor& conductor, int index, int sections)
 Ladder build_ladder(const std::vector<Conductor>& conductors, const std::vector<Coupling>& couplings,
                     double length, int sections, bool inductance)
 {
-    double shortest = shortest_length(conductors);
-    if (!(length >= shortest))
-        throw Error(fmt::format("length {} um is below the shortest legal length of this window, {:.1f} um", length, shortest));
-    if (length > longest_length)
-        throw Error(fmt::format("length {} um is above the longest length, {} um", length, longest_length));
-    if (sections < 1)
-        throw Error(fmt::format("a ladder needs at least one section, not {}", sections));
+    check_ladder(conductors, length, sections);
 
     Ladder ladder;
     ladder.sections = sections;
     ladder.inductance = inductance;
-    auto& out = ladder.elements;
-    int count = static_cast<int>(conductors.size());
-    double piece = length / sections;
-
-    // series elements
-    std::vector<double> self(count);
-    for (int c = 0; c < count; ++c) {
-        const auto& conductor = conductors[c];
-        self[c] = self_inductance(length, conductor.width, conductor.thickness) / sections;
-        for (int s = 0; s < sections; ++s) {
-            std::string near = node(conductor, s, sections);
-            std::string far = node(conductor, s + 1, sections);
-            if (inductance) {
-                std::string middle = fmt::format("{}_{}m", conductor.name, s);
-                out.push_back({Element::resistor, fmt::format("R{}_{}", c, s), near, middle,
-                               written(conductor.resistance * piece), s, c});
-                out.push_back({Element::inductor, inductor_name(c, s), middle, far, written(self[c]), s, c});
-            } else {
-                out.push_back({Element::resistor, fmt::format("R{}_{}", c, s), near, far,
-                               written(conductor.resistance * piece), s, c});
-            }
-        }
-    }
-
-    // mutual inductance, the same factor in every section
-    if (inductance) {
-        for (int i = 0; i < count; ++i) {
-            for (int j = i + 1; j < count; ++j) {
-                double mutual = mutual_inductance(length, distance(conductors[i], conductors[j])) / sections;
-                if (!(mutual > 0))
-                    throw Error(fmt::format("mutual inductance of {} and {} is {:.4g} H at {} um, not positive",
-                                            conductors[i].name, conductors[j].name, mutual * sections, length));
-                double factor = written(mutual / std::sqrt(self[i] * self[j]));
-                for (int s = 0; s < sections; ++s)
-                    out.push_back({Element::mutual, fmt::format("K{}_{}_{}", s, i, j), inductor_name(i, s),
-                                   inductor_name(j, s), factor, s, i, j});
-            }
-        }
-    }
-
-    // ground and coupling capacitance; each pi section puts half at either end
-    auto share = [&](int index) { return (index == 0 || index == sections) ? 0.5 : 1.0; };
-    for (int c = 0; c < count; ++c) {
-        const auto& conductor = conductors[c];
-        if (conductor.ground_capacitance <= 0)
-            continue;
-        if (conductor.ground_return < 0 || conductor.ground_return >= count)
-            throw Error(fmt::format("conductor {} has ground capacitance but no return conductor", conductor.name));
-        const auto& back = conductors[conductor.ground_return];
-        for (int k = 0; k <= sections; ++k) {
-            std::string a = node(conductor, k, sections), b = node(back, k, sections);
-            if (a == b)
-                continue;
-            out.push_back({Element::capacitor, fmt::format("CG{}_{}", c, k), a, b,
-                           written(conductor.ground_capacitance * 1e-15 * piece * share(k)), k, c});
-        }
-    }
-    for (const auto& coupling : couplings) {
-        const auto& first = conductors.at(coupling.first);
-        const auto& second = conductors.at(coupling.second);
-        for (int k = 0; k <= sections; ++k) {
-            std::string a = node(first, k, sections), b = node(second, k, sections);
-            if (a == b)
-                continue;
-            out.push_back({Element::capacitor, fmt::format("CC{}_{}_{}", coupling.first, coupling.second, k), a, b,
-                           written(coupling.capacitance * 1e-15 * piece * share(k)), k, coupling.first,
-                           coupling.second});
-        }
-    }
+    LadderWriter writer{conductors, length, sections, inductance, ladder.elements};
+    writer.series();
+    if (inductance)
+        writer.mutuals();
+    writer.ground();
+    writer.coupling(couplings);
     return ladder;
 }
 

@@ -51,27 +51,27 @@ constexpr double longest_length = 5000;
 // shortest legal length for this set of conductors, um
 double shortest_length(const std::vector<Conductor>& conductors);
 
-// node k (0 at the near end, sections at the far end) of a conductor as written
+// node index of a conductor as the deck names it, 0 at the near end and sections at the far end
 std::string node(const Conductor& conductor, int index, int sections);
 
-// R, C and, with inductance, L and K of every conductor over its whole length;
-// refuses a length out of range and a pair whose mutual is not positive
+// R and C of every conductor over its whole length, and L and K with inductance. Refuses a length out of range
+// and a pair whose mutual inductance is not positive
 Ladder build_ladder(const std::vector<Conductor>& conductors, const std::vector<Coupling>& couplings,
                     double length, int sections, bool inductance);
 
 // the partial inductance matrix of one section as the elements write it, signs included
 Eigen::MatrixXd section_matrix(const Ladder& ladder, int conductors, int section);
 
-// Cholesky of the written matrix; throws naming the least eigenvalue and its conductors
+// refuses a written matrix with no Cholesky factor, naming its least eigenvalue and the conductors that carry it
 void check_matrix(const Eigen::MatrixXd& matrix, const std::vector<Conductor>& conductors);
 
 // the ladder as SPICE element lines
 std::string spice_text(const Ladder& ladder);
 
-// capacitors of value 0 between every pair of conductors at each inner node position. They change no value of
-// the matrix, but KLU then orders each section's dense block of mutual inductances on its own, where without
-// them it merges the blocks of all sections into one: at 3000 um and 12 sections the fill-in falls from 456,778
-// to 103,757 and an RLC run from about 420 s to about 65 s
+// zero-valued capacitors between every pair of conductors at each inner node position. They change no value,
+// but they make KLU order each section's dense block of mutual inductances on its own instead of merging the
+// blocks of all sections into one. At 3000 um and 12 sections the fill-in falls from 456,778 to 103,757 and an
+// RLC run from about 420 s to about 65 s
 std::string ordering_text(const std::vector<Conductor>& conductors, int sections);
 
 }  // namespace haloop::wire

@@ -38,6 +38,50 @@ std::vector<int> driven(const std::vector<Conductor>& conductors, int victim, Dr
     return signals;
 }
 
+// the lumped impedance matrix of the whole length
+Eigen::MatrixXcd impedance_matrix(const std::vector<Conductor>& conductors, double length, double omega,
+                                  bool resistance)
+{
+    int count = static_cast<int>(conductors.size());
+    Eigen::MatrixXcd impedance(count, count);
+    for (int i = 0; i < count; ++i) {
+        const auto& first = conductors[i];
+        for (int j = 0; j < count; ++j) {
+            const auto& second = conductors[j];
+            double inductance = i == j ? self_inductance(length, first.width, first.thickness)
+                                       : mutual_inductance(length, std::hypot(first.x - second.x, first.y - second.y));
+            double series = i == j && resistance ? first.resistance * length : 0;
+            impedance(i, j) = {series, omega * inductance};
+        }
+    }
+    return impedance;
+}
+
+// sets the return currents that leave no drop on any return
+void add_returns(const std::vector<Conductor>& conductors, const Eigen::MatrixXcd& impedance,
+                 Eigen::VectorXcd& current)
+{
+    std::vector<int> returns;
+    for (int c = 0; c < static_cast<int>(conductors.size()); ++c)
+        if (is_return(conductors[c]))
+            returns.push_back(c);
+    if (returns.empty())
+        throw Error("a loop needs at least one return conductor");
+
+    Eigen::VectorXcd drop = impedance * current;
+    int size = static_cast<int>(returns.size());
+    Eigen::MatrixXcd shorted(size, size);
+    Eigen::VectorXcd induced(size);
+    for (int a = 0; a < size; ++a) {
+        for (int b = 0; b < size; ++b)
+            shorted(a, b) = impedance(returns[a], returns[b]);
+        induced(a) = -drop(returns[a]);
+    }
+    Eigen::VectorXcd back = shorted.partialPivLu().solve(induced);
+    for (int a = 0; a < size; ++a)
+        current(returns[a]) = back(a);
+}
+
 }  // namespace
 
 std::string drive_name(Drive drive)
@@ -51,44 +95,12 @@ std::complex<double> loop_impedance(const std::vector<Conductor>& conductors, do
     check_case(conductors, victim, frequency);
     if (!(length > 0) || !std::isfinite(length))
         throw Error(fmt::format("loop length must be positive, not {} um", length));
-    int count = static_cast<int>(conductors.size());
-    double omega = 2 * M_PI * frequency;
+    Eigen::MatrixXcd impedance = impedance_matrix(conductors, length, 2 * M_PI * frequency, resistance);
 
-    // lumped impedance matrix
-    Eigen::MatrixXcd impedance(count, count);
-    for (int i = 0; i < count; ++i) {
-        const auto& first = conductors[i];
-        for (int j = 0; j < count; ++j) {
-            const auto& second = conductors[j];
-            double inductance = i == j ? self_inductance(length, first.width, first.thickness)
-                                       : mutual_inductance(length, std::hypot(first.x - second.x, first.y - second.y));
-            double series = i == j && resistance ? first.resistance * length : 0;
-            impedance(i, j) = {series, omega * inductance};
-        }
-    }
-
-    // return currents that leave no drop on a return
-    std::vector<int> returns;
-    for (int c = 0; c < count; ++c)
-        if (is_return(conductors[c]))
-            returns.push_back(c);
-    if (returns.empty())
-        throw Error("a loop needs at least one return conductor");
-    Eigen::VectorXcd current = Eigen::VectorXcd::Zero(count);
+    Eigen::VectorXcd current = Eigen::VectorXcd::Zero(static_cast<int>(conductors.size()));
     for (int c : driven(conductors, victim, drive))
         current(c) = 1;
-    Eigen::VectorXcd drop = impedance * current;
-    int size = static_cast<int>(returns.size());
-    Eigen::MatrixXcd shorted(size, size);
-    Eigen::VectorXcd induced(size);
-    for (int a = 0; a < size; ++a) {
-        for (int b = 0; b < size; ++b)
-            shorted(a, b) = impedance(returns[a], returns[b]);
-        induced(a) = -drop(returns[a]);
-    }
-    Eigen::VectorXcd back = shorted.partialPivLu().solve(induced);
-    for (int a = 0; a < size; ++a)
-        current(returns[a]) = back(a);
+    add_returns(conductors, impedance, current);
 
     std::complex<double> loop = (impedance.row(victim) * current)(0);
     if (!std::isfinite(loop.real()) || !std::isfinite(loop.imag()))
@@ -110,7 +122,7 @@ spice::Deck loop_deck(const std::vector<Conductor>& conductors, const Ladder& la
         if (element.kind != Element::capacitor)
             series.elements.push_back(element);
 
-    // an undriven signal is tied at its far end only, so it carries no current and does not float
+    // an undriven signal is tied at its far end only, where it carries no current and cannot float
     std::string sources;
     for (int c : driven(conductors, victim, drive))
         sources += fmt::format("Idrive{} 0 {} dc 0 ac 1\n", c, node(conductors[c], 0, ladder.sections));

@@ -19,8 +19,8 @@ constexpr double loop_frequency = 5e9;
 // agreement of the two loop inductances, per cent
 constexpr double loop_tolerance = 2;
 
-// victim's loop impedance from the partial matrix of the whole length: returns shorted at both ends,
-// undriven signals open, 1 A in each driven signal; ohm
+// the victim's loop impedance, ohm, from the partial matrix of the whole length, with the returns shorted at
+// both ends, undriven signals open and 1 A in each driven signal
 std::complex<double> loop_impedance(const std::vector<Conductor>& conductors, double length, int victim, Drive drive,
                                     double frequency, bool resistance = true);
 
@@ -28,7 +28,7 @@ std::complex<double> loop_impedance(const std::vector<Conductor>& conductors, do
 spice::Deck loop_deck(const std::vector<Conductor>& conductors, const Ladder& ladder, int victim, Drive drive,
                       double frequency);
 
-// loop inductance of a run of loop_deck, H; throws with the reason of a failed run
+// loop inductance of a run of loop_deck, H, or an error that gives a failed run's reason
 double loop_inductance(const spice::Result& result, double frequency);
 
 struct LoopResult {
