@@ -5,8 +5,7 @@
 
 namespace haloop {
 
-// every refusal of an input, a kit file or a run goes through this type, so the
-// command line can print it and exit non-zero
+// every refusal of an input, a kit file or a run, which the command line prints before it exits non-zero
 class Error : public std::runtime_error {
 public:
     using std::runtime_error::runtime_error;

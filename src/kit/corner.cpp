@@ -33,8 +33,8 @@ Corner corner(const std::string& name, std::optional<double> supply) {
             return result;
         }
 
-        // the kit's Liberty for this corner is characterised at its own supply, so
-        // a different one would make the tables disagree with the simulation
+        // another supply is refused because the kit's Liberty for this corner is characterised at its own, and
+        // its tables would disagree with the simulation
         if (supply && std::abs(*supply - result.vdd) > 1e-9)
             throw Error(fmt::format("corner {} has a fixed supply of {:.2f} V, not {} V", name,
                                     result.vdd, *supply));

@@ -12,7 +12,7 @@ struct Corner {
     double temp = 0;      // C
 };
 
-// the corner table; lowv takes the TT header and needs the study's supply
+// the named corner of the corner table. lowv takes the TT header and needs the study's supply
 Corner corner(const std::string& name, std::optional<double> supply = std::nullopt);
 
 // whether the kit ships a Liberty at the corner's supply: tt, ff and ss have one, lowv has none

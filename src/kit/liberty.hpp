@@ -8,7 +8,7 @@
 
 namespace haloop::kit {
 
-// a two-axis lookup table; index_1 is input transition, index_2 output load
+// a two-axis lookup table with the input transition on index_1 and the output load on index_2
 struct Table {
     std::vector<double> index_1;
     std::vector<double> index_2;
@@ -51,7 +51,7 @@ struct Cell {
     std::map<std::string, Pin> pins;
 };
 
-// the header fields Haloop needs; a missing one is an error naming it
+// the header fields that Haloop needs, each of which must be present
 struct Header {
     std::string library;
     double nom_voltage = 0;
@@ -71,17 +71,18 @@ struct Library {
     std::map<std::string, Cell> cells;
 };
 
-// reads a .lib or .lib.gz; only the named cells are kept, and each must be present
+// the named cells of a .lib or .lib.gz, each of which must be present
 Library read_liberty(const std::filesystem::path& file, const std::vector<std::string>& cells);
 
-// the kit's Liberty holding the cell at a process corner (TT, FF, SS) under
-// $FLOW_HOME/platforms/asap7/lib/NLDM; of two dates the newer is taken
+// the kit's Liberty that holds the cell at a process corner (TT, FF, SS), taking the newer of two dates
 struct LibertyChoice {
     std::filesystem::path file;
     std::vector<std::filesystem::path> passed_over;  // older dates of the same group
 };
 LibertyChoice find_liberty(const std::string& cell, const std::string& process,
                            const std::filesystem::path& folder);
+
+// $FLOW_HOME/platforms/asap7/lib/NLDM
 std::filesystem::path kit_liberty_folder();
 
 }  // namespace haloop::kit

@@ -24,8 +24,8 @@ using text::trim;
 
 namespace fs = std::filesystem;
 
-// raised whenever an older entry can no longer be trusted; entries of format 1 were
-// written while two processes could share a run folder, so any of them may hold another deck's figures
+// raised whenever an older entry can no longer be trusted. Entries of format 1 were written while two processes
+// could share a run folder, and any of them may hold another deck's figures
 constexpr const char* cache_format = "2";
 
 struct Split {
@@ -110,6 +110,34 @@ std::string file_digest(const fs::path& path)
 
 std::atomic<unsigned long> temporary_count{0};
 
+// writes text to a new file and syncs it, and removes the file where a step fails
+void write_synced(const fs::path& path, const std::string& text)
+{
+    const int file = open(path.c_str(), O_WRONLY | O_CREAT | O_EXCL | O_CLOEXEC, 0644);
+    if (file < 0) {
+        throw Error("cannot create " + path.string() + ": " + std::strerror(errno));
+    }
+    std::size_t written = 0;
+    while (written < text.size()) {
+        const auto count = write(file, text.data() + written, text.size() - written);
+        if (count < 0 && errno == EINTR) {
+            continue;
+        }
+        if (count <= 0) {
+            const int error = errno;
+            close(file);
+            unlink(path.c_str());
+            throw Error("cannot write " + path.string() + ": " + std::strerror(error));
+        }
+        written += static_cast<std::size_t>(count);
+    }
+    if (fsync(file) != 0 || close(file) != 0) {
+        const int error = errno;
+        unlink(path.c_str());
+        throw Error("cannot write " + path.string() + ": " + std::strerror(error));
+    }
+}
+
 }  // namespace
 
 std::string deck_key(const Deck& deck, const std::string& spiceinit, const std::string& version,
@@ -183,29 +211,7 @@ void store(const fs::path& cache, const std::string& key, const std::vector<std:
         text += line + "\n";
     }
 
-    const int file = open(temporary.c_str(), O_WRONLY | O_CREAT | O_EXCL | O_CLOEXEC, 0644);
-    if (file < 0) {
-        throw Error("cannot create " + temporary.string() + ": " + std::strerror(errno));
-    }
-    std::size_t written = 0;
-    while (written < text.size()) {
-        const auto count = write(file, text.data() + written, text.size() - written);
-        if (count < 0 && errno == EINTR) {
-            continue;
-        }
-        if (count <= 0) {
-            const int error = errno;
-            close(file);
-            unlink(temporary.c_str());
-            throw Error("cannot write " + temporary.string() + ": " + std::strerror(error));
-        }
-        written += static_cast<std::size_t>(count);
-    }
-    if (fsync(file) != 0 || close(file) != 0) {
-        const int error = errno;
-        unlink(temporary.c_str());
-        throw Error("cannot write " + temporary.string() + ": " + std::strerror(error));
-    }
+    write_synced(temporary, text);
     if (rename(temporary.c_str(), entry.c_str()) != 0) {
         const int error = errno;
         unlink(temporary.c_str());

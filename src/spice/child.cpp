@@ -24,7 +24,7 @@ namespace {
 
 namespace fs = std::filesystem;
 
-// ngspice children of every pool in this process, read by the signal handler
+// ngspice children of every pool in this process, which the signal handler reads
 constexpr int child_slot_count = 256;
 std::atomic<pid_t> child_slots[child_slot_count];
 std::atomic<int> stop_signal{0};
@@ -50,7 +50,7 @@ void on_stop_signal(int signal)
     }
 }
 
-// the first free slot, now holding child; none when every slot is taken
+// the first free slot, which then holds child, or none when every slot is taken
 std::atomic<pid_t>* claim_slot(pid_t child)
 {
     for (auto& candidate : child_slots) {
@@ -60,6 +60,58 @@ std::atomic<pid_t>* claim_slot(pid_t child)
         }
     }
     return nullptr;
+}
+
+// starts the child in its own process group, with stdin on /dev/null and stdout and stderr in log
+Exit spawn_child(pid_t& child, std::vector<char*>& argv, const fs::path& folder, const fs::path& log,
+                 const std::vector<char*>& environment, int lock)
+{
+    posix_spawn_file_actions_t actions;
+    posix_spawn_file_actions_init(&actions);
+    posix_spawn_file_actions_addchdir_np(&actions, folder.c_str());
+    posix_spawn_file_actions_addopen(&actions, 0, "/dev/null", O_RDONLY, 0);
+    posix_spawn_file_actions_addopen(&actions, 1, log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    posix_spawn_file_actions_adddup2(&actions, 1, 2);
+    if (lock >= 0) {
+        posix_spawn_file_actions_adddup2(&actions, lock, 3);
+    }
+    posix_spawnattr_t attributes;
+    posix_spawnattr_init(&attributes);
+    posix_spawnattr_setflags(&attributes, POSIX_SPAWN_SETPGROUP);
+    posix_spawnattr_setpgroup(&attributes, 0);
+
+    Exit exit;
+    if (stop_signal.load() != 0) {
+        exit.error = ECANCELED;
+    }
+    if (exit.error == 0) {
+        exit.error = posix_spawn(&child, argv.front(), &actions, &attributes, argv.data(), environment.data());
+    }
+    posix_spawn_file_actions_destroy(&actions);
+    posix_spawnattr_destroy(&attributes);
+    return exit;
+}
+
+void wait_child(pid_t child, Exit& exit)
+{
+    // the handler sets the stop before it reads the slots, so either it sees this child or this thread sees the stop
+    std::atomic<pid_t>* const slot = claim_slot(child);
+    if (slot == nullptr || stop_signal.load() != 0) {
+        kill(-child, SIGKILL);
+    }
+
+    while (waitpid(child, &exit.status, 0) < 0) {
+        if (errno != EINTR) {
+            exit.error = errno;
+            break;
+        }
+    }
+    if (slot != nullptr) {
+        slot->store(0);
+    }
+    if (slot == nullptr && exit.error == 0) {
+        exit.error = EAGAIN;
+    }
 }
 
 }  // namespace
@@ -115,51 +167,10 @@ Exit run_program(const std::vector<std::string>& arguments, const fs::path& fold
     }
     argv.push_back(nullptr);
 
-    posix_spawn_file_actions_t actions;
-    posix_spawn_file_actions_init(&actions);
-    posix_spawn_file_actions_addchdir_np(&actions, folder.c_str());
-    posix_spawn_file_actions_addopen(&actions, 0, "/dev/null", O_RDONLY, 0);
-    posix_spawn_file_actions_addopen(&actions, 1, log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    posix_spawn_file_actions_adddup2(&actions, 1, 2);
-    if (lock >= 0) {
-        posix_spawn_file_actions_adddup2(&actions, lock, 3);
-    }
-    posix_spawnattr_t attributes;
-    posix_spawnattr_init(&attributes);
-    posix_spawnattr_setflags(&attributes, POSIX_SPAWN_SETPGROUP);
-    posix_spawnattr_setpgroup(&attributes, 0);
-
-    Exit exit;
-    if (stop_signal.load() != 0) {
-        exit.error = ECANCELED;
-    }
     pid_t child = 0;
+    Exit exit = spawn_child(child, argv, folder, log, environment, lock);
     if (exit.error == 0) {
-        exit.error = posix_spawn(&child, argv.front(), &actions, &attributes, argv.data(), environment.data());
-    }
-    posix_spawn_file_actions_destroy(&actions);
-    posix_spawnattr_destroy(&attributes);
-    if (exit.error != 0) {
-        return exit;
-    }
-
-    // the handler sets the stop before it reads the slots, so either it sees this child or this thread sees the stop
-    std::atomic<pid_t>* const slot = claim_slot(child);
-    if (slot == nullptr || stop_signal.load() != 0) {
-        kill(-child, SIGKILL);
-    }
-
-    while (waitpid(child, &exit.status, 0) < 0) {
-        if (errno != EINTR) {
-            exit.error = errno;
-            break;
-        }
-    }
-    if (slot != nullptr) {
-        slot->store(0);
-    }
-    if (slot == nullptr && exit.error == 0) {
-        exit.error = EAGAIN;
+        wait_child(child, exit);
     }
     return exit;
 }

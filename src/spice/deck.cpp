@@ -25,6 +25,23 @@ std::string join(const std::set<std::string>& names)
     return text;
 }
 
+void check_fields(const std::map<std::string, std::string>& fields, const std::set<std::string>& used,
+                  const std::set<std::string>& unfilled)
+{
+    if (!unfilled.empty()) {
+        throw Error("template fields without a value: " + join(unfilled));
+    }
+    std::set<std::string> unused;
+    for (const auto& [key, value] : fields) {
+        if (used.count(key) == 0) {
+            unused.insert(key);
+        }
+    }
+    if (!unused.empty()) {
+        throw Error("values not used by the template: " + join(unused));
+    }
+}
+
 }  // namespace
 
 std::string number(double value, int digits)
@@ -83,18 +100,7 @@ std::string fill(const std::string& text, const std::map<std::string, std::strin
         position = close + 2;
     }
 
-    if (!unfilled.empty()) {
-        throw Error("template fields without a value: " + join(unfilled));
-    }
-    std::set<std::string> unused;
-    for (const auto& [key, value] : fields) {
-        if (used.count(key) == 0) {
-            unused.insert(key);
-        }
-    }
-    if (!unused.empty()) {
-        throw Error("values not used by the template: " + join(unused));
-    }
+    check_fields(fields, used, unfilled);
     return filled;
 }
 

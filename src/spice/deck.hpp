@@ -21,7 +21,7 @@ struct Deck {
 // fixed-precision number text, so equal inputs give equal decks
 std::string number(double value, int digits = 6);
 
-// fills {{key}} fields of a template; an unknown or unfilled field is an error
+// the template with each {{key}} field filled. An unknown field, an unfilled one and an unused value are errors
 std::string fill(const std::string& text, const std::map<std::string, std::string>& fields);
 
 // templates/NAME from the source tree

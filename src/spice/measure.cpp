@@ -41,7 +41,7 @@ std::vector<std::string> split_lines(const std::string& text)
     return lines;
 }
 
-// the lower-case name of the measure that a failure line reports, for
+// the lower-case name of the measure that a failure line reports, from any of these forms:
 // "Error: measure  s  trig(TARG) : ...", ".meas tran s ... failed!" and "measure 's'  failed"
 std::optional<std::string> failed_measure(const std::string& line)
 {
@@ -99,6 +99,44 @@ std::string format(double value)
     return std::string(buffer, result.ptr);
 }
 
+struct Printed {
+    std::string name;  // as the caller spells it
+    double value = 0;
+};
+
+// the expected measure that a log line prints, or none. The failure line of an expected measure throws
+std::optional<Printed> printed_measure(const std::string& line, const std::map<std::string, std::string>& spelling)
+{
+    const auto failed = failed_measure(line);
+    if (failed) {
+        const auto name = spelling.find(*failed);
+        if (name != spelling.end()) {
+            throw Error("measure " + name->second + " failed: " + trim(line));
+        }
+        return std::nullopt;
+    }
+
+    const auto equals = line.find('=');
+    if (equals == std::string::npos) {
+        return std::nullopt;
+    }
+    const auto left = trim(line.substr(0, equals));
+    if (left.empty() || left.find_first_of(" \t") != std::string::npos) {
+        return std::nullopt;
+    }
+    const auto name = spelling.find(lower(left));
+    if (name == spelling.end()) {
+        return std::nullopt;
+    }
+
+    const auto right = words(line.substr(equals + 1));
+    const auto value = right.empty() ? std::nullopt : read_number(right.front());
+    if (!value) {
+        throw Error("measure " + name->second + " has no valid value: " + trim(line));
+    }
+    return Printed{name->second, *value};
+}
+
 }  // namespace
 
 std::map<std::string, double> parse_measures(const std::string& log, const std::vector<std::string>& expected,
@@ -113,40 +151,16 @@ std::map<std::string, double> parse_measures(const std::string& log, const std::
     std::map<std::string, double> values;
     lines.clear();
     for (const auto& line : split_lines(log)) {
-        const auto failed = failed_measure(line);
-        if (failed) {
-            const auto name = spelling.find(*failed);
-            if (name != spelling.end()) {
-                throw Error("measure " + name->second + " failed: " + trim(line));
-            }
+        const auto printed = printed_measure(line, spelling);
+        if (!printed) {
             continue;
         }
-
-        const auto equals = line.find('=');
-        if (equals == std::string::npos) {
-            continue;
+        const auto known = values.find(printed->name);
+        if (known != values.end() && known->second != printed->value) {
+            throw Error("measure " + printed->name + " printed twice with different values, " +
+                        format(known->second) + " and " + format(printed->value));
         }
-        const auto left = trim(line.substr(0, equals));
-        if (left.empty() || left.find_first_of(" \t") != std::string::npos) {
-            continue;
-        }
-        const auto name = spelling.find(lower(left));
-        if (name == spelling.end()) {
-            continue;
-        }
-
-        const auto right = words(line.substr(equals + 1));
-        const auto value = right.empty() ? std::nullopt : read_number(right.front());
-        if (!value) {
-            throw Error("measure " + name->second + " has no valid value: " + trim(line));
-        }
-
-        const auto known = values.find(name->second);
-        if (known != values.end() && known->second != *value) {
-            throw Error("measure " + name->second + " printed twice with different values, " + format(known->second) +
-                        " and " + format(*value));
-        }
-        values[name->second] = *value;
+        values[printed->name] = printed->value;
         lines.push_back(line);
     }
 
@@ -184,7 +198,7 @@ std::vector<std::string> error_lines(const std::string& log)
 
     std::vector<std::string> found;
     for (const auto& line : split_lines(log)) {
-        // a failed measure is reported by parse_measures, with its name
+        // parse_measures reports a failed measure by its name
         if (failed_measure(line)) {
             continue;
         }

@@ -6,8 +6,8 @@
 
 namespace haloop::spice {
 
-// the values of the named .meas results in an ngspice log; a missing,
-// failed or garbled measure, or one printed twice with different values, throws
+// the values of the named .meas results in an ngspice log. A missing, failed or garbled measure throws, and so
+// does one printed twice with different values
 std::map<std::string, double> parse_measures(const std::string& log, const std::vector<std::string>& expected);
 
 // the same, and also the log lines that held the values, in log order

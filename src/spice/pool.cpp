@@ -96,7 +96,7 @@ std::string bound_reason(const std::string& text, int limit, const std::string& 
     return fmt::format("the run passed its bound of {} time points, at {} of simulated time{}", limit, reached, see);
 }
 
-// why a run failed, judged from its exit and its log in this order; empty when both are sound
+// why a run failed, judged from its exit and its log in this order, or empty when both are sound
 std::string judge_log(const Exit& exit, const std::string& text, const std::string& title, const std::string& program,
                       int limit, const std::string& see)
 {
@@ -145,6 +145,8 @@ private:
     std::string run_deck(const Group& group, const HeldFolder& folder, const fs::path& log,
                          std::optional<int>& points);
     std::string take_measures(const Group& group, const std::string& text, const std::string& see);
+    void record_run(const Deck& deck, double seconds, std::optional<int> points);
+    void finish_group(const Group& group, const fs::path& log, const std::string& reason, double seconds);
     void fail_group(const Group& group, const std::string& reason, const std::string& status);
 
     const std::vector<Deck>& decks;
@@ -317,13 +319,25 @@ void Pool::run_group(const Group& group, const HeldFolder& folder)
 
     const std::chrono::duration<double> seconds = std::chrono::steady_clock::now() - start;
     if (reason.empty()) {
-        try {
-            record_time(settings.run_root, run_time_line(deck, seconds.count(), settings.jobs, points));
-        } catch (const std::exception& error) {
-            std::lock_guard<std::mutex> lock(output);
-            std::cerr << "run time of " << deck.name << " not recorded: " << error.what() << "\n";
-        }
+        record_run(deck, seconds.count(), points);
     }
+    finish_group(group, log, reason, seconds.count());
+}
+
+// a run time that can't be written costs only its line in times.csv
+void Pool::record_run(const Deck& deck, double seconds, std::optional<int> points)
+{
+    try {
+        record_time(settings.run_root, run_time_line(deck, seconds, settings.jobs, points));
+    } catch (const std::exception& error) {
+        std::lock_guard<std::mutex> lock(output);
+        std::cerr << "run time of " << deck.name << " not recorded: " << error.what() << "\n";
+    }
+}
+
+void Pool::finish_group(const Group& group, const fs::path& log, const std::string& reason, double seconds)
+{
+    const auto& deck = decks[group.members.front()];
     for (const auto index : group.members) {
         auto& result = results[index];
         result.ok = reason.empty();
@@ -333,7 +347,7 @@ void Pool::run_group(const Group& group, const HeldFolder& folder)
         if (!result.ok) {
             result.measures.clear();
         }
-        auto text = fmt::format("{:.1f} s", seconds.count());
+        auto text = fmt::format("{:.1f} s", seconds);
         if (index != group.members.front()) {
             text += ", same run as " + deck.name;
         }
@@ -366,7 +380,8 @@ std::string Pool::run_deck(const Group& group, const HeldFolder& folder, const f
     }
 }
 
-// the measures of every member, and the cache entry unless a stop came; the reason they failed, else empty
+// takes the measures of every member and, unless a stop came, writes the cache entry. Gives the reason where the
+// measures fail, else empty
 std::string Pool::take_measures(const Group& group, const std::string& text, const std::string& see)
 {
     std::vector<std::string> lines;

@@ -50,7 +50,7 @@ private:
 };
 
 // the first of root/w0 to root/w255 that no process holds, held by an exclusive flock on its file named lock
-// while this object lives; the kernel drops the lock when its holder ends, so a crash blocks nothing
+// while this object lives. The kernel drops the lock when its holder ends, so a crash blocks nothing
 class HeldFolder {
 public:
     explicit HeldFolder(const std::filesystem::path& root);
@@ -62,18 +62,17 @@ public:
     int descriptor = -1;
 };
 
-// runs a program other than ngspice in folder with its output in log, and returns its wait status; the stop
-// signals end it as they end ngspice and then throw Stopped, and a program that can't be found or started throws
+// the wait status of a program other than ngspice, run in folder with its output in log. The stop signals end
+// it as they end ngspice and then throw Stopped. A program that can't be found or started throws
 int run_tool(const std::vector<std::string>& arguments, const std::filesystem::path& folder,
              const std::filesystem::path& log);
 
-// SIGTERM and SIGINT kill the ngspice children of every pool and make run_all throw Stopped;
-// with no pool running they end the process as before, and one that is ignored stays ignored
+// SIGTERM and SIGINT kill the ngspice children of every pool and make run_all throw Stopped. With no pool
+// running they end the process as before, and a signal that is ignored stays ignored
 void stop_runs_on_signals();
 
-// runs every deck, at most jobs at a time, and returns the results in deck order;
-// a failed run is reported, never cached and never given a value. Each run that ends well
-// adds a line to times.csv in the run root (see run_time_line)
+// the results of every deck in deck order, run at most jobs at a time. A failed run is reported, never cached
+// and never given a value. Each run that ends well adds a line to times.csv in the run root (see run_time_line)
 std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& settings);
 
 // the line of times.csv for a run: its name, its wall time in seconds, the pool's worker count and the
@@ -86,16 +85,16 @@ std::string run_time_line(const Deck& deck, double seconds, int workers, std::op
 // limit, so that ngspice pauses a run there. The block has no run command, so batch mode simulates once
 Deck bounded_deck(const Deck& deck, int limit);
 
-// the time points of a run that ended, from ngspice's "No. of Data Rows" line; none where the log has none
+// the time points of a run that ended, from ngspice's "No. of Data Rows" line, or none where the log has none
 std::optional<int> point_count(const std::string& log);
 
-// how many of the decks run_all would take from the cache; none when ngspice cannot be run
+// how many of the decks run_all would take from the cache, 0 when ngspice cannot be run
 std::size_t cached_count(const std::vector<Deck>& decks, const PoolSettings& settings);
 
 // for each deck, whether run_all would take it from the cache
 std::vector<bool> cached_flags(const std::vector<Deck>& decks, const PoolSettings& settings);
 
-// the version line that ngspice -v prints, as the cache key holds it; throws when ngspice cannot be run
+// the version line that ngspice -v prints, as the cache key holds it, or an error when ngspice cannot be run
 std::string ngspice_version(const PoolSettings& settings);
 
 // that line without the asterisks that ngspice prints before it, as a report names the version

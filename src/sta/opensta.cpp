@@ -71,19 +71,7 @@ std::string read_text(const fs::path& path)
     return text.str();
 }
 
-}  // namespace
-
-const StaPath& StaReport::path(bus::Wave edge) const
-{
-    for (const auto& candidate : paths) {
-        if (candidate.edge == edge) {
-            return candidate;
-        }
-    }
-    throw Error("the OpenSTA report has no " + bus::wave_name(edge) + " path");
-}
-
-StaReport parse_report(const std::string& text, const std::string& log)
+json read_json(const std::string& text)
 {
     if (text::trim(text).empty()) {
         throw Error("the OpenSTA report is empty");
@@ -97,14 +85,16 @@ StaReport parse_report(const std::string& text, const std::string& log)
     if (!report.is_object()) {
         throw Error("the OpenSTA report is not a JSON object");
     }
+    return report;
+}
 
-    StaReport result;
-
-    // paths
-    const auto& paths = section(report, "paths");
+// one path of each edge at most
+std::vector<StaPath> read_paths(const json& paths)
+{
     if (!paths.is_array()) {
         throw Error("the OpenSTA report's paths are not a list");
     }
+    std::vector<StaPath> result;
     for (const auto& entry : paths) {
         const auto name = word(entry, "edge", "a path");
         if (name != "rise" && name != "fall") {
@@ -117,22 +107,24 @@ StaReport parse_report(const std::string& text, const std::string& log)
         path.stage = number(entry, "stage_ps", where);
         path.wire = number(entry, "wire_ps", where);
         path.far_slew = number(entry, "far_slew_ps", where);
-        for (const auto& other : result.paths) {
+        for (const auto& other : result) {
             if (other.edge == path.edge) {
                 throw Error("the OpenSTA report has two " + name + " paths");
             }
         }
-        result.paths.push_back(path);
+        result.push_back(path);
     }
-    for (const auto edge : {bus::Wave::rise, bus::Wave::fall}) {
-        result.path(edge);
-    }
+    return result;
+}
 
-    // violations
+// every listed violation, checked against the report's count of each check
+std::vector<Violation> read_violations(const json& report)
+{
     const auto& violations = section(report, "violations");
     if (!violations.is_array()) {
         throw Error("the OpenSTA report's violations are not a list");
     }
+    std::vector<Violation> result;
     std::map<std::string, long> listed{{"max_capacitance", 0}, {"max_slew", 0}};
     for (const auto& entry : violations) {
         Violation violation;
@@ -145,7 +137,7 @@ StaReport parse_report(const std::string& text, const std::string& log)
         violation.limit = number(entry, "limit", where);
         violation.value = number(entry, "value", where);
         ++listed[violation.check];
-        result.violations.push_back(violation);
+        result.push_back(violation);
     }
     const auto& counts = section(report, "violation_counts");
     for (const auto& [check, count] : listed) {
@@ -158,30 +150,27 @@ StaReport parse_report(const std::string& text, const std::string& log)
                         std::to_string(count));
         }
     }
+    return result;
+}
 
-    result.victim_wire_capacitance = number(report, "victim_wire_capacitance_ff", "the OpenSTA report");
-
-    // warnings
+std::vector<std::string> warnings(const std::string& log)
+{
+    std::vector<std::string> found;
     std::istringstream lines(log);
     for (std::string line; std::getline(lines, line);) {
         if (!line.empty() && line.back() == '\r') {
             line.pop_back();
         }
         if (text::starts_with(line, "Warning") || text::starts_with(line, "Error")) {
-            result.warnings.push_back(line);
+            found.push_back(line);
         }
     }
-    return result;
+    return found;
 }
 
-StaReport run_opensta(const StaRun& run, const fs::path& folder, const std::string& program)
+// run.tcl: the run's files and names as Tcl variables, then tcl/sta.tcl
+void write_script(const StaRun& run, const fs::path& folder, const fs::path& report)
 {
-    fs::create_directories(folder);
-    const auto log = folder / "sta.log";
-    const auto report = folder / "report.json";
-    fs::remove(report);
-
-    // run.tcl
     std::string libraries;
     for (const auto& file : run.liberty) {
         libraries += " " + tcl_word(fs::absolute(file).string());
@@ -205,10 +194,11 @@ StaReport run_opensta(const StaRun& run, const fs::path& folder, const std::stri
     if (!file) {
         throw Error("cannot write " + (folder / "run.tcl").string());
     }
+}
 
-    // run
-    const auto status = spice::run_tool({program, "-no_init", "-exit", "run.tcl"}, folder, log);
-    const auto see = ", see " + log.string();
+// a kill or a non-zero exit throws with the first error line of the log
+void check_exit(int status, const fs::path& log, const std::string& see)
+{
     if (WIFSIGNALED(status)) {
         throw Error("OpenSTA was killed by signal " + std::to_string(WTERMSIG(status)) + see);
     }
@@ -222,6 +212,45 @@ StaReport run_opensta(const StaRun& run, const fs::path& folder, const std::stri
         }
         throw Error("OpenSTA exited with status " + std::to_string(WEXITSTATUS(status)) + first + see);
     }
+}
+
+}  // namespace
+
+const StaPath& StaReport::path(bus::Wave edge) const
+{
+    for (const auto& candidate : paths) {
+        if (candidate.edge == edge) {
+            return candidate;
+        }
+    }
+    throw Error("the OpenSTA report has no " + bus::wave_name(edge) + " path");
+}
+
+StaReport parse_report(const std::string& text, const std::string& log)
+{
+    const json report = read_json(text);
+    StaReport result;
+    result.paths = read_paths(section(report, "paths"));
+    for (const auto edge : {bus::Wave::rise, bus::Wave::fall}) {
+        result.path(edge);
+    }
+    result.violations = read_violations(report);
+    result.victim_wire_capacitance = number(report, "victim_wire_capacitance_ff", "the OpenSTA report");
+    result.warnings = warnings(log);
+    return result;
+}
+
+StaReport run_opensta(const StaRun& run, const fs::path& folder, const std::string& program)
+{
+    fs::create_directories(folder);
+    const auto log = folder / "sta.log";
+    const auto report = folder / "report.json";
+    fs::remove(report);
+    write_script(run, folder, report);
+
+    const auto status = spice::run_tool({program, "-no_init", "-exit", "run.tcl"}, folder, log);
+    const auto see = ", see " + log.string();
+    check_exit(status, log, see);
     if (!fs::exists(report)) {
         throw Error("OpenSTA wrote no report " + report.string() + see);
     }

@@ -10,7 +10,7 @@ namespace haloop::sta {
 
 // what one OpenSTA run reads, and the victim's path that it reports
 struct StaRun {
-    std::vector<std::filesystem::path> liberty;  // the kit's files; message 1212 is suppressed for SIMPLE ones only
+    std::vector<std::filesystem::path> liberty;  // the kit's files (message 1212 is suppressed for the SIMPLE ones only)
     std::filesystem::path verilog, spef, sdc;
     std::string victim = "m6_7";                 // net name
     std::string driver_pin = "XDm6_7/Y";
@@ -45,12 +45,12 @@ struct StaReport {
     const StaPath& path(bus::Wave edge) const;
 };
 
-// the JSON that tcl/sta.tcl writes and the log of its run; a missing path, section or number, or
-// a garbled one, throws
+// the report that tcl/sta.tcl writes as JSON, with the warnings of its log. A missing or garbled path, section or
+// number throws
 StaReport parse_report(const std::string& json, const std::string& log);
 
-// writes run.tcl into folder, runs OpenSTA there with its log in sta.log, and reads its report;
-// a missing program, a non-zero exit or an unreadable report throws naming the log
+// the report of an OpenSTA run of run.tcl in folder, with its log in sta.log. A missing program, a non-zero exit
+// or an unreadable report throws naming the log
 StaReport run_opensta(const StaRun& run, const std::filesystem::path& folder, const std::string& program = "sta");
 
 }  // namespace haloop::sta

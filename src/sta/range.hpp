@@ -28,8 +28,8 @@ struct RangeCheck {
     double headroom = 0;               // least of 1 - value / limit over load and both slews, per cent
 };
 
-// compared only within the driver's max_capacitance and the receiver's last slew index, and with a clean
-// OpenSTA report; a value equal to its limit is inside
+// whether a point lies within the driver's max_capacitance and the receiver's last slew index, with a clean
+// OpenSTA report. A value equal to its limit is inside
 RangeCheck check_range(const TablePoint& point, const TableLimits& limits);
 
 }  // namespace haloop::sta

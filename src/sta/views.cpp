@@ -37,6 +37,108 @@ std::string value(double number)
     return fmt::format("{:.6g}", number);
 }
 
+// a node of a signal wire: its net and its SPEF name
+struct Place {
+    int net = -1;
+    std::string name;
+};
+
+// the nets of the window's signals, and every node of their wires as the deck names it. Any other node is AC
+// ground
+std::map<std::string, Place> signal_places(const bus::Window& window, int sections, const bus::CellUse& driver,
+                                           const bus::CellUse& receiver, Parasitics& parasitics)
+{
+    std::map<std::string, Place> places;
+    for (size_t k = 0; k < window.signals.size(); ++k) {
+        const auto& signal = window.signals[k];
+        Net net;
+        net.name = bus::signal_name(signal);
+        net.signal = static_cast<int>(k);
+        net.driver_pin = driver_instance(signal) + ":" + driver.output;
+        net.receiver_pin = receiver_instance(signal) + ":" + receiver.input;
+        net.driver_cell = driver.netlist.name;
+        net.receiver_cell = receiver.netlist.name;
+        for (int index = 0; index <= sections; ++index) {
+            auto name = index == 0 ? net.driver_pin
+                        : index == sections ? net.receiver_pin
+                                            : fmt::format("{}:{}", net.name, index);
+            places[wire::node(window.conductors.at(signal.conductor), index, sections)] = {static_cast<int>(k), name};
+        }
+        parasitics.nets.push_back(net);
+    }
+    return places;
+}
+
+void add_element(Parasitics& parasitics, const wire::Element& element, const Place& first, const Place& second)
+{
+    switch (element.kind) {
+    case wire::Element::resistor:
+        if (first.net < 0 && second.net < 0)
+            break;
+        if (first.net != second.net)
+            throw Error(fmt::format("{} joins {} and {}, which are not nodes of one signal wire", element.name,
+                                    element.node_a, element.node_b));
+        parasitics.nets[first.net].resistors.push_back({first.name, second.name, element.value});
+        break;
+    case wire::Element::capacitor: {
+        double femto = element.value * 1e15;
+        if (first.net >= 0 && second.net >= 0) {
+            if (first.net == second.net)
+                throw Error(fmt::format("{} lies across one signal wire", element.name));
+            parasitics.nets[first.net].couplings.push_back({first.name, second.net, second.name, femto});
+            parasitics.nets[second.net].couplings.push_back({second.name, first.net, first.name, femto});
+        } else if (first.net >= 0) {
+            parasitics.nets[first.net].ground.push_back({first.name, femto});
+        } else if (second.net >= 0) {
+            parasitics.nets[second.net].ground.push_back({second.name, femto});
+        }
+        break;
+    }
+    case wire::Element::inductor:
+    case wire::Element::mutual:
+        throw Error(fmt::format("{} is an inductive element in an RC ladder", element.name));
+    }
+}
+
+NetDerate derate_line(const std::string& line, int number)
+{
+    std::smatch match;
+    static const std::regex form(R"(^\s*set_timing_derate -late -(rise|fall) -net_delay (\S+) \[get_nets \{([^{}]*)\}\]\s*$)");
+    if (!std::regex_match(line, match, form))
+        throw Error(fmt::format("SDC line {} is a set_timing_derate of another form: {}", number, line));
+    NetDerate derate;
+    derate.edge = bus::parse_edge(match[1]);
+    const std::string word = match[2];
+    size_t used = 0;
+    try {
+        derate.value = std::stod(word, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != word.size() || !std::isfinite(derate.value) || derate.value <= 0)
+        throw Error(fmt::format("SDC line {} has the derate {}, not a positive number", number, word));
+    std::istringstream names(match[3].str());
+    for (std::string net; names >> net;)
+        derate.nets.push_back(net);
+    return derate;
+}
+
+std::vector<NetDerate> expected_order(const std::vector<NetDerate>& found, const std::vector<NetDerate>& expected)
+{
+    std::vector<NetDerate> ordered;
+    for (const auto& want : expected) {
+        auto match = std::find_if(found.begin(), found.end(), [&](const NetDerate& derate) {
+            return derate.edge == want.edge && derate.nets == want.nets;
+        });
+        if (match == found.end())
+            throw Error(fmt::format("the SDC has no {} net derate of {}{}", bus::wave_name(want.edge),
+                                    want.nets.empty() ? "no net" : want.nets.front(),
+                                    want.nets.size() > 1 ? fmt::format(" and {} more nets", want.nets.size() - 1) : ""));
+        ordered.push_back(*match);
+    }
+    return ordered;
+}
+
 }  // namespace
 
 std::string driver_instance(const bus::Signal& signal)
@@ -90,67 +192,15 @@ Parasitics extract(const bus::Window& window, const wire::Ladder& ladder, const 
 {
     if (ladder.inductance)
         throw Error("a SPEF holds the RC ladder, and this ladder has inductance");
-    int sections = ladder.sections;
 
-    // every node of a signal wire, as the deck names it, to its net and SPEF name; any other node is AC ground
     Parasitics parasitics;
-    struct Place {
-        int net = -1;
-        std::string name;
-    };
-    std::map<std::string, Place> places;
-    for (size_t k = 0; k < window.signals.size(); ++k) {
-        const auto& signal = window.signals[k];
-        Net net;
-        net.name = bus::signal_name(signal);
-        net.signal = static_cast<int>(k);
-        net.driver_pin = driver_instance(signal) + ":" + driver.output;
-        net.receiver_pin = receiver_instance(signal) + ":" + receiver.input;
-        net.driver_cell = driver.netlist.name;
-        net.receiver_cell = receiver.netlist.name;
-        for (int index = 0; index <= sections; ++index) {
-            auto name = index == 0 ? net.driver_pin
-                        : index == sections ? net.receiver_pin
-                                            : fmt::format("{}:{}", net.name, index);
-            places[wire::node(window.conductors.at(signal.conductor), index, sections)] = {static_cast<int>(k), name};
-        }
-        parasitics.nets.push_back(net);
-    }
+    auto places = signal_places(window, ladder.sections, driver, receiver, parasitics);
     auto place = [&](const std::string& node) {
         auto found = places.find(node);
         return found == places.end() ? Place{} : found->second;
     };
-
-    for (const auto& element : ladder.elements) {
-        auto first = place(element.node_a), second = place(element.node_b);
-        switch (element.kind) {
-        case wire::Element::resistor:
-            if (first.net < 0 && second.net < 0)
-                break;
-            if (first.net != second.net)
-                throw Error(fmt::format("{} joins {} and {}, which are not nodes of one signal wire", element.name,
-                                        element.node_a, element.node_b));
-            parasitics.nets[first.net].resistors.push_back({first.name, second.name, element.value});
-            break;
-        case wire::Element::capacitor: {
-            double femto = element.value * 1e15;
-            if (first.net >= 0 && second.net >= 0) {
-                if (first.net == second.net)
-                    throw Error(fmt::format("{} lies across one signal wire", element.name));
-                parasitics.nets[first.net].couplings.push_back({first.name, second.net, second.name, femto});
-                parasitics.nets[second.net].couplings.push_back({second.name, first.net, first.name, femto});
-            } else if (first.net >= 0) {
-                parasitics.nets[first.net].ground.push_back({first.name, femto});
-            } else if (second.net >= 0) {
-                parasitics.nets[second.net].ground.push_back({second.name, femto});
-            }
-            break;
-        }
-        case wire::Element::inductor:
-        case wire::Element::mutual:
-            throw Error(fmt::format("{} is an inductive element in an RC ladder", element.name));
-        }
-    }
+    for (const auto& element : ladder.elements)
+        add_element(parasitics, element, place(element.node_a), place(element.node_b));
     return parasitics;
 }
 
@@ -272,24 +322,7 @@ std::vector<NetDerate> read_derates(const std::string& text, const std::vector<N
         auto first = line.find_first_not_of(" \t");
         if (first == std::string::npos || line.compare(first, 17, "set_timing_derate") != 0)
             continue;
-        std::smatch match;
-        static const std::regex form(R"(^\s*set_timing_derate -late -(rise|fall) -net_delay (\S+) \[get_nets \{([^{}]*)\}\]\s*$)");
-        if (!std::regex_match(line, match, form))
-            throw Error(fmt::format("SDC line {} is a set_timing_derate of another form: {}", number, line));
-        NetDerate derate;
-        derate.edge = bus::parse_edge(match[1]);
-        const std::string word = match[2];
-        size_t used = 0;
-        try {
-            derate.value = std::stod(word, &used);
-        } catch (const std::exception&) {
-            used = 0;
-        }
-        if (used != word.size() || !std::isfinite(derate.value) || derate.value <= 0)
-            throw Error(fmt::format("SDC line {} has the derate {}, not a positive number", number, word));
-        std::istringstream names(match[3].str());
-        for (std::string net; names >> net;)
-            derate.nets.push_back(net);
+        NetDerate derate = derate_line(line, number);
         auto same = [&](const NetDerate& other) { return other.edge == derate.edge && other.nets == derate.nets; };
         if (std::none_of(expected.begin(), expected.end(), same))
             throw Error(fmt::format("SDC line {} derates a class that is not expected: {}", number, line));
@@ -297,18 +330,7 @@ std::vector<NetDerate> read_derates(const std::string& text, const std::vector<N
             throw Error(fmt::format("SDC line {} derates a class a second time", number));
         found.push_back(derate);
     }
-    std::vector<NetDerate> ordered;
-    for (const auto& want : expected) {
-        auto match = std::find_if(found.begin(), found.end(), [&](const NetDerate& derate) {
-            return derate.edge == want.edge && derate.nets == want.nets;
-        });
-        if (match == found.end())
-            throw Error(fmt::format("the SDC has no {} net derate of {}{}", bus::wave_name(want.edge),
-                                    want.nets.empty() ? "no net" : want.nets.front(),
-                                    want.nets.size() > 1 ? fmt::format(" and {} more nets", want.nets.size() - 1) : ""));
-        ordered.push_back(*match);
-    }
-    return ordered;
+    return expected_order(found, expected);
 }
 
 }  // namespace haloop::sta

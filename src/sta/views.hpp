@@ -16,10 +16,10 @@ inline constexpr const char* top_module = "bus";
 std::string driver_instance(const bus::Signal& signal);    // XDm6_7
 std::string receiver_instance(const bus::Signal& signal);  // XRm6_7
 
-// one driver and one receiver for each signal of the window; side inputs are tied as the deck ties them
+// the window's netlist, one driver and one receiver for each signal, with side inputs tied as the deck ties them
 std::string verilog(const bus::Window& window, const bus::CellUse& driver, const bus::CellUse& receiver);
 
-// capacitance in fF, resistance in ohm; nodes are SPEF names (XDm6_7:Y, m6_7:3, XRm6_7:A)
+// capacitance in fF and resistance in ohm, on nodes named as in the SPEF (XDm6_7:Y, m6_7:3, XRm6_7:A)
 struct GroundCap {
     std::string node;
     double value = 0;
@@ -55,7 +55,7 @@ struct Parasitics {
     const Net& net(const std::string& name) const;
 };
 
-// the signal wires of an RC ladder; capacitance to power, ground and grid conductors, which are AC ground,
+// the signal wires of an RC ladder. Capacitance to power, ground and grid conductors, which are AC ground,
 // becomes ground capacitance, and pin capacitance is left to the Liberty
 Parasitics extract(const bus::Window& window, const wire::Ladder& ladder, const bus::CellUse& driver,
                    const bus::CellUse& receiver);
@@ -69,7 +69,7 @@ Parasitics decouple(const Parasitics& parasitics, const std::vector<bus::Wave>& 
 // every signal-to-signal coupling grounded on both of its nets with one factor, as the late SPEF has them
 Parasitics ground_couplings(const Parasitics& parasitics, double factor);
 
-// IEEE 1481 text; comments go into the header as // lines
+// IEEE 1481 text with the comments as // lines in its header
 std::string spef(const Parasitics& parasitics, const std::vector<std::string>& comments);
 
 struct SdcSettings {
@@ -93,7 +93,7 @@ struct NetDerate {
 std::string derated_sdc(const std::string& base, const std::vector<std::string>& comments,
                         const std::vector<NetDerate>& derates);
 
-// the derates of a derated SDC, one for each expected class (edge and nets) in its order; a garbled
+// the derates of a derated SDC, one for each expected class (edge and nets) in its order. A garbled
 // set_timing_derate line, a missing class, a class given twice and a derate of no expected class throw
 std::vector<NetDerate> read_derates(const std::string& text, const std::vector<NetDerate>& expected);
 
