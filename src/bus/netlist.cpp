@@ -95,7 +95,7 @@ SignalLines signal_lines(const Window& window, const std::vector<Wave>& waves, c
     return lines;
 }
 
-// the victim's quiet far end and output, pattern b
+// highs and lows of the held victim, pattern b
 std::string peak_measures(const std::string& far, const std::string& out, double stop)
 {
     std::string window_text = fmt::format("from={} to={}", ps(ramp_start), ps(stop));
