@@ -1,7 +1,7 @@
 Design review
 =============
 
-These are the failing cases found in the plan of Haloop by its design review, two of them while its findings were being checked, and by a second review that read the plan and simulated nothing (the four rows after the section-count row). The rows after those are cases found by running the built tool, up to the last ten rows. Four of those come from a review of the plan's changes after the first landing by a reviewer who had no part in them, each checked against the kit's Liberty or an OpenSTA run before the plan was changed. The three after them come from a review of the changes after the six-cell landing, checked against signoff's rule that a crash is no catch and against OpenSTA runs. The next was found by running the derate bench, the one after it is a finding of that third review built with the noise sweep, the next was found by measuring where a long RLC run spends its time, and the two after it are the cases of that third review on the sample of Haloop's own Liberty, built with it. The row of the SL pair's pattern c, the stalled run and the three rows after them come from a review of the six-cell landing that ran the tool as a new user would and drew one-line mutants at random. The seven rows after those come from a review of the views, derate and noise landings that drew one-line mutants at random and ran the tool as a new user would, and from the runs made to answer it. The six rows after those come from a review of the landings up to Haloop's own Liberty that ran the tool as a new user would and ran CI without a locale, and from the runs made to answer it. The three rows after them come from a review of the plan's changes for timing at the lower supply and past the kit's tables, by a reviewer who had no part in them and worked each case with the project's measured figures. Each finding was checked before the plan was changed, the first against .ci/run and its pending keys and the second by running ``haloop plan`` on a study that lists tt with a supply. The three rows after them were found while that part was built. The next row is a case of the plan's source layout, found by reading the include lines of the tree against it, and built with the split of the study folder, and the last row was found during that split. A part that is not built yet is named by its key in signoff/pending.
+These are the failing cases found in the plan of Haloop by its design review, two of them while its findings were being checked, and by a second review that read the plan and simulated nothing (the four rows after the section-count row). The rows after those are cases found by running the built tool, up to the last ten rows. Four of those come from a review of the plan's changes after the first landing by a reviewer who had no part in them, each checked against the kit's Liberty or an OpenSTA run before the plan was changed. The three after them come from a review of the changes after the six-cell landing, checked against signoff's rule that a crash is no catch and against OpenSTA runs. The next was found by running the derate bench, the one after it is a finding of that third review built with the noise sweep, the next was found by measuring where a long RLC run spends its time, and the two after it are the cases of that third review on the sample of Haloop's own Liberty, built with it. The row of the SL pair's pattern c, the stalled run and the three rows after them come from a review of the six-cell landing that ran the tool as a new user would and drew one-line mutants at random. The seven rows after those come from a review of the views, derate and noise landings that drew one-line mutants at random and ran the tool as a new user would, and from the runs made to answer it. The six rows after those come from a review of the landings up to Haloop's own Liberty that ran the tool as a new user would and ran CI without a locale, and from the runs made to answer it. The three rows after them come from a review of the plan's changes for timing at the lower supply and past the kit's tables, by a reviewer who had no part in them and worked each case with the project's measured figures. Each finding was checked before the plan was changed, the first against .ci/run and its pending keys and the second by running ``haloop plan`` on a study that lists tt with a supply. The three rows after them were found while that part was built. The next row is a case of the plan's source layout, found by reading the include lines of the tree against it, and built with the split of the study folder, and the last two rows were found during that split. A part that is not built yet is named by its key in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -255,3 +255,7 @@ These are the failing cases found in the plan of Haloop by its design review, tw
      - low
      - The two refusals of ``haloop run`` are tested on the command itself, in an empty folder with no ngspice on the path. Built.
      - Ctest ``cli_run_refusals`` (tests/cli/test_run_refusals.sh), which demands exit status 2, the one message, no output and an empty folder for the study of tests/cases/cli/only-liberty.toml and for studies/default.toml with --corner nokit, ff and lowv.
+   * - A section written as a plain value instead of a table, such as ``bus = 3`` or ``convergence = "x"``, was left out as a missing section is, so a study could run without the part that its file names.
+     - low
+     - A table section given as a value or an array is refused, naming the key (``FILE: bus must be a table, [bus]``). Built.
+     - Unit test "a section given as a plain value is refused, not left out", for [bus], [convergence] and [liberty].
