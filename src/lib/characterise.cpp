@@ -63,11 +63,10 @@ constexpr double least_window_ps = 30;
 constexpr double steps_per_slew = 25;
 constexpr double least_step_ps = 0.1, most_step_ps = 10;
 
-// the lowv ratio run keeps the old window of ten times the kit's delay and slew
-constexpr double generous_factor = 10;
+constexpr double generous_factor = 10;  // the lowv ratio run keeps the old window of ten times the kit's figures
 
-// gear integration and the tolerances of signoff's own runs are used. A NAND2 stack node at the start of a ramp
-// stopped both the default method and plain gear with "Timestep too small" at 0.50 V
+// gear integration is used with the tolerances of signoff's own runs. At 0.50 V a NAND2 stack node at the start of
+// a ramp stopped both the default method and plain gear with "Timestep too small"
 constexpr const char* options = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15";
 
 double ramp_of(const kit::Header& header, double slew)
@@ -86,12 +85,15 @@ std::string number_tag(double value)
 ArcRun plan_run(const CellSetup& cell, const kit::TimingArc& estimate_arc, double slew, double load, double ratio,
                 double factor)
 {
+    // kit estimate
     Estimate estimate;
     try {
         estimate = kit_estimate(estimate_arc, slew, load);
     } catch (const Error& error) {
         throw Error(fmt::format("{} from {}: {}", cell.name, estimate_arc.related_pin, error.what()));
     }
+
+    // window and time step
     ArcRun run;
     run.slew = slew;
     run.load = load;
@@ -100,7 +102,7 @@ ArcRun plan_run(const CellSetup& cell, const kit::TimingArc& estimate_arc, doubl
     return run;
 }
 
-// the leakage when of an input state, whose bit k holds input k
+// bit k of the state holds input k
 std::string when_text(const std::vector<std::string>& inputs, unsigned state)
 {
     std::string out;
@@ -109,7 +111,6 @@ std::string when_text(const std::vector<std::string>& inputs, unsigned state)
     return out;
 }
 
-// one arc run: a cell, arc and side state at a grid point or at a probe between grid points
 struct Point {
     size_t cell = 0, arc = 0, state = 0;
     int i = -1, j = -1;  // grid position, or -1 for a probe
@@ -125,7 +126,6 @@ std::string point_name(const CellSetup& cell, const ArcPlan& arc, size_t state, 
                        number_tag(load));
 }
 
-// every arc run of a corner: each arc and side state of each cell at the grid points, then at the probes
 std::vector<Point> plan_points(const std::vector<CellSetup>& cells, bool refine, double ratio,
                                std::vector<std::vector<Probe>>& cell_probes)
 {
@@ -141,9 +141,13 @@ std::vector<Point> plan_points(const std::vector<CellSetup>& cells, bool refine,
                     points.push_back({c, a, s, i, j, probe, point_name(cell, arc, s, slew, load),
                                       plan_run(cell, arc.kit, slew, load, ratio, estimate_factor)});
                 };
+
+                // grid point runs
                 for (size_t i = 0; i < cell.slews.size(); ++i)
                     for (size_t j = 0; j < cell.loads.size(); ++j)
                         add(cell.slews[i], cell.loads[j], static_cast<int>(i), static_cast<int>(j), -1);
+
+                // probe runs
                 for (size_t p = 0; p < cell_probes[c].size(); ++p)
                     add(cell_probes[c][p].slew, cell_probes[c][p].load, -1, -1, static_cast<int>(p));
             }
@@ -152,17 +156,19 @@ std::vector<Point> plan_points(const std::vector<CellSetup>& cells, bool refine,
     return points;
 }
 
-// runs every point through the window rule and gives the figures of each, in order
 std::vector<ArcFigures> run_points(const study::Source& source, const std::vector<CellSetup>& cells,
                                    std::vector<Point>& points, const spice::PoolSettings& settings,
                                    std::map<int, int>& reruns)
 {
+    // names and window estimates
     std::vector<std::string> names;
     std::vector<double> estimates;
     for (const auto& point : points) {
         names.push_back(point.name);
         estimates.push_back(point.run.window);
     }
+
+    // one round at given windows
     std::vector<ArcFigures> figures(points.size());
     auto round = [&](const std::vector<size_t>& open, const std::vector<double>& windows) {
         std::vector<spice::Deck> decks;
@@ -181,6 +187,8 @@ std::vector<ArcFigures> run_points(const study::Source& source, const std::vecto
         }
         return attempts;
     };
+
+    // settled windows and reruns
     auto windows = settle(names, estimates, round);
     for (size_t k = 0; k < points.size(); ++k) {
         points[k].run.window = windows.windows[k];
@@ -191,6 +199,7 @@ std::vector<ArcFigures> run_points(const study::Source& source, const std::vecto
 
 spice::Deck leakage_deck(const study::Source& source, const CellSetup& cell, unsigned state)
 {
+    // input levels of the state
     double vdd = source.supply.vdd;
     std::map<std::string, bool> levels;
     for (size_t k = 0; k < cell.inputs.size(); ++k)
@@ -203,6 +212,7 @@ spice::Deck leakage_deck(const study::Source& source, const CellSetup& cell, uns
     use.side.erase(use.input);
     double level = levels.at(use.input) ? vdd : 0;
 
+    // currents at 20 ps
     spice::Deck deck;
     deck.name = fmt::format("{}_leakage_{}", cell.name, kit::when_tag(levels).substr(5));
     deck.loads = source.supply.loads;
@@ -223,7 +233,7 @@ spice::Deck leakage_deck(const study::Source& source, const CellSetup& cell, uns
     return deck;
 }
 
-// nW drawn from every source in the state
+// nW drawn from every source
 double leakage_power(const spice::Result& result, double vdd, unsigned state)
 {
     if (!result.ok)
@@ -240,7 +250,6 @@ struct Leak {
     unsigned state = 0;
 };
 
-// every input state of every cell, run in one batch
 struct LeakageRuns {
     std::vector<Leak> leaks;
     std::vector<spice::Result> results;
@@ -251,6 +260,8 @@ LeakageRuns run_leakage(const study::Source& source, const std::vector<CellSetup
 {
     LeakageRuns runs;
     std::vector<spice::Deck> decks;
+
+    // every state of every cell
     for (size_t c = 0; c < cells.size(); ++c) {
         for (unsigned state = 0; state < 1u << cells[c].inputs.size(); ++state) {
             runs.leaks.push_back({c, state});
@@ -271,15 +282,17 @@ std::vector<Leakage> cell_leakage(const LeakageRuns& runs, const CellSetup& cell
     return leakage;
 }
 
-// the ratio of the corner's delay and slew to tt's, from one run of the first arc at the middle of the grid
 double ratio_to_tt(const study::Source& source, const std::vector<CellSetup>& cells,
                    const spice::PoolSettings& settings, std::ostream& out)
 {
+    // first arc at mid grid
     auto tt = study::kit_source("tt", std::nullopt);
     const auto& cell = cells.front();
     const auto& arc = cell.arcs.front();
     double slew = cell.slews[cell.slews.size() / 2], load = cell.loads[cell.loads.size() / 2];
     auto run = plan_run(cell, arc.kit, slew, load, 1, generous_factor);
+
+    // tt run and corner run
     std::vector<spice::Deck> decks;
     for (const study::Source* given : std::initializer_list<const study::Source*>{&tt, &source}) {
         auto setup = cell;
@@ -287,6 +300,8 @@ double ratio_to_tt(const study::Source& source, const std::vector<CellSetup>& ce
         decks.push_back(arc_deck(*given, setup, arc, 0, run));
     }
     auto results = spice::run_all(decks, settings);
+
+    // sums of delay and slew
     double sums[2] = {0, 0};
     for (int k = 0; k < 2; ++k) {
         ArcFigures figures;
@@ -297,6 +312,8 @@ double ratio_to_tt(const study::Source& source, const std::vector<CellSetup>& ce
                                     "kit's delay and slew: {}", source.corner.name, attempt.reason));
         sums[k] = figures.first.delay + figures.first.slew + figures.second.delay + figures.second.slew;
     }
+
+    // ratio and bus check
     double ratio = sums[1] / sums[0];
     out << fmt::format("# window estimates at {} are tt's times {:.3f}, the ratio of delay and slew of {} at {:g} ps "
                        "and {:g} fF\n", source.corner.name, ratio, cell.name, slew, load);
@@ -304,10 +321,10 @@ double ratio_to_tt(const study::Source& source, const std::vector<CellSetup>& ce
     return ratio;
 }
 
-// an arc's tables from its grid points, and in refine mode the misses of its probes
 Arc assemble_arc(const CellSetup& setup, size_t c, size_t a, const std::vector<Point>& points,
                  const std::vector<ArcFigures>& figures, const std::vector<Probe>& between, std::vector<Miss>& found)
 {
+    // kit attributes, empty tables
     const auto& plan = setup.arcs[a];
     Arc arc;
     arc.related_pin = plan.kit.related_pin;
@@ -319,6 +336,7 @@ Arc assemble_arc(const CellSetup& setup, size_t c, size_t a, const std::vector<P
                 std::vector<std::vector<double>>(setup.slews.size(), std::vector<double>(setup.loads.size()))};
     arc.cell_rise = arc.cell_fall = arc.rise_transition = arc.fall_transition = empty;
 
+    // grid and probe figures
     std::map<std::pair<int, int>, std::vector<ArcFigures>> grid;
     std::map<int, std::vector<ArcFigures>> probed;
     for (size_t k = 0; k < points.size(); ++k) {
@@ -329,6 +347,8 @@ Arc assemble_arc(const CellSetup& setup, size_t c, size_t a, const std::vector<P
         else
             grid[{points[k].i, points[k].j}].push_back(figures[k]);
     }
+
+    // slowest state per entry
     for (const auto& [at, states] : grid) {
         for (bool rise : {true, false}) {
             auto entry = slowest(states, rise, plan.inverting);
@@ -339,6 +359,7 @@ Arc assemble_arc(const CellSetup& setup, size_t c, size_t a, const std::vector<P
     if (probed.empty())
         return arc;
 
+    // probe misses per table
     std::string label = fmt::format("{} {} to {}", setup.name, arc.related_pin, plan.output);
     for (bool rise : {true, false}) {
         std::vector<double> delays, slews;
@@ -358,17 +379,18 @@ Arc assemble_arc(const CellSetup& setup, size_t c, size_t a, const std::vector<P
     return arc;
 }
 
-// a cell of the library with the kit's attributes, the leakage of each input state and the tables. The capacitance
-// of an input comes from its first arc's run at the first grid point
 Cell assemble_cell(const CellSetup& setup, size_t c, double vdd, const std::vector<Point>& points,
                    const std::vector<ArcFigures>& figures, const std::vector<Leakage>& leakage,
                    const std::vector<Probe>& between, std::vector<Miss>& found)
 {
+    // kit attributes and leakage
     Cell cell;
     cell.name = setup.name;
     cell.area = *setup.kit.area;
     cell.pg_pins = setup.kit.pg_pins;
     cell.leakage = leakage;
+
+    // pins in kit order
     for (const auto& name : setup.kit.pin_order) {
         const auto& kit_pin = setup.kit.pins.at(name);
         Pin pin;
@@ -377,6 +399,8 @@ Cell assemble_cell(const CellSetup& setup, size_t c, double vdd, const std::vect
         pin.function = kit_pin.function;
         pin.related_power_pin = kit_pin.related_power_pin;
         pin.related_ground_pin = kit_pin.related_ground_pin;
+
+        // an input's capacitance comes from the charge of its first arc's run at the first grid point
         if (pin.direction == "input") {
             pin.max_transition = setup.slews.back();
             for (size_t k = 0; k < points.size(); ++k) {
@@ -389,6 +413,8 @@ Cell assemble_cell(const CellSetup& setup, size_t c, double vdd, const std::vect
                 }
             }
         }
+
+        // timing groups of an output
         for (size_t a = 0; a < setup.arcs.size(); ++a)
             if (setup.arcs[a].output == name)
                 pin.timing.push_back(assemble_arc(setup, c, a, points, figures, between, found));
@@ -411,10 +437,10 @@ Library corner_library(const study::Study& study, const std::string& corner, con
     return library;
 }
 
-// prints the misses of the midpoint rule and the points that they call for; false where a cell needs a point
 bool report_misses(const std::string& corner, const std::vector<CellSetup>& cells,
                    const std::vector<std::vector<Miss>>& cell_misses, double seconds, std::ostream& out)
 {
+    // misses of the midpoint rule
     size_t count = 0;
     for (const auto& found : cell_misses)
         count += found.size();
@@ -424,6 +450,7 @@ bool report_misses(const std::string& corner, const std::vector<CellSetup>& cell
             out << fmt::format("miss {} at the {}: table {:.4g} ps, ngspice {:.4g} ps ({:+.2f} %)\n", miss.table,
                                probe_name(miss.probe), miss.interpolated, miss.measured, miss.error_percent());
 
+    // points the misses call for
     bool refined = true;
     for (size_t c = 0; c < cells.size(); ++c) {
         auto added = added_points(cell_misses[c]);
@@ -437,7 +464,6 @@ bool report_misses(const std::string& corner, const std::vector<CellSetup>& cell
     return refined;
 }
 
-// the file that a [[sta]] or [[derate]] block with liberty = "haloop" reads
 void write_library(const std::string& corner, const Library& library, double seconds, std::ostream& out)
 {
     auto path = study::haloop_liberty_file(corner);
@@ -450,7 +476,6 @@ void write_library(const std::string& corner, const Library& library, double sec
     out << fmt::format("# {} written in {:.0f} s\n", path.string(), seconds);
 }
 
-// the settling figures of one half, over its window from the start of its ramp
 std::string settle_measures(int half, double from, double to, double window)
 {
     auto ps = [](double time) { return spice::number(time * 1e-12); };
@@ -468,11 +493,13 @@ std::string settle_measures(int half, double from, double to, double window)
 
 KitShape kit_shape(const kit::Cell& cell, const std::string& where)
 {
+    // cell attributes
     if (!cell.area)
         throw Error(fmt::format("{}: the cell gives no area, which Haloop's Liberty takes from the kit", where));
     if (cell.pg_pins.empty())
         throw Error(fmt::format("{}: the cell gives no pg_pin", where));
 
+    // inputs and timing groups
     KitShape shape;
     const kit::Table* index = nullptr;
     for (const auto& name : cell.pin_order) {
@@ -489,6 +516,8 @@ KitShape kit_shape(const kit::Cell& cell, const std::string& where)
         for (const auto& arc : pin.timing) {
             if (arc.related_pin.empty() || arc.timing_sense.empty())
                 throw Error(fmt::format("{}: a timing group of {} gives no related_pin or timing_sense", where, name));
+
+            // one grid for every table
             for (const auto* table : {&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition}) {
                 if (table->values.empty())
                     throw Error(fmt::format("{}: the group from {} to {} lacks a delay or slew table", where,
@@ -498,6 +527,8 @@ KitShape kit_shape(const kit::Cell& cell, const std::string& where)
                 else if (table->index_1 != index->index_1 || table->index_2 != index->index_2)
                     throw Error(fmt::format("{}: the tables of {} do not share one grid", where, name));
             }
+
+            // side states of the group
             ArcPlan plan;
             plan.output = name;
             plan.kit = arc;
@@ -514,6 +545,7 @@ KitShape kit_shape(const kit::Cell& cell, const std::string& where)
 
 CellSetup cell_setup(const study::Source& source, const study::LibertySweep& sweep, const study::LibertyCell& entry)
 {
+    // kit cell and its shape
     const auto& library = study::liberty(source, entry.name);
     auto found = library.cells.find(entry.name);
     if (found == library.cells.end())
@@ -526,6 +558,8 @@ CellSetup cell_setup(const study::Source& source, const study::LibertySweep& swe
     cell.inputs = shape.inputs;
     cell.arcs = shape.arcs;
     cell.netlist = study::cell_netlist(source, entry.name);
+
+    // extended grid, added points
     auto where = fmt::format("{} [liberty] [[cell]] {}:", sweep.file.string(), entry.name);
     const auto& corner = source.corner.name;
     cell.slews = merge(extend(shape.index.index_1, sweep.slew_to_for(corner)), entry.added_slews,
@@ -538,6 +572,7 @@ CellSetup cell_setup(const study::Source& source, const study::LibertySweep& swe
 spice::Deck arc_deck(const study::Source& source, const CellSetup& cell, const ArcPlan& arc, size_t state,
                      const ArcRun& run)
 {
+    // window against ramp
     double vdd = source.supply.vdd;
     double ramp = ramp_of(cell.header, run.slew);
     if (!(run.window > ramp))
@@ -546,7 +581,7 @@ spice::Deck arc_deck(const study::Source& source, const CellSetup& cell, const A
     auto ps = [](double time) { return spice::number(time * 1e-12); };
     bus::CellUse use{cell.netlist, arc.kit.related_pin, arc.output, arc.states.at(state).side, arc.inverting};
 
-    // the input rises, then falls one window later, and the falling half's measures start at its ramp
+    // the input rises, then falls one window later. The falling half's measures start at its ramp
     std::vector<spice::CellEdge> edges = {
         {first, ramp, true, !arc.inverting, "d1", "s1", std::nullopt},
         {second, ramp, false, arc.inverting, "d2", "s2", second},
@@ -556,6 +591,7 @@ spice::Deck arc_deck(const study::Source& source, const CellSetup& cell, const A
                            spice::edge_measures(edges[1], spice::Crossing::first, cell.header, vdd) +
                            settle_measures(2, second, stop, run.window);
 
+    // deck and its facts
     spice::Deck deck;
     deck.name = point_name(cell, arc, state, run.slew, run.load);
     deck.loads = source.supply.loads;
@@ -579,10 +615,13 @@ spice::Deck arc_deck(const study::Source& source, const CellSetup& cell, const A
 
 Attempt judge(const spice::Result& result, bool inverting, double vdd, ArcFigures* figures)
 {
+    // failed crossing is unsettled
     if (!result.ok) {
         bool crossing = result.reason.rfind("measure ", 0) == 0 && result.reason.find(" failed") != std::string::npos;
         return {crossing ? Outcome::unsettled : Outcome::failed, result.reason};
     }
+
+    // figures of each half
     ArcFigures found;
     std::string reason;
     for (int half = 1; half <= 2; ++half) {
@@ -624,7 +663,7 @@ std::vector<CornerSetup> corner_setups(const study::Study& study, const Characte
         throw Error(fmt::format("{} has no [liberty] to characterise", study.file.string()));
     study::check_corner(study, options.corner);
 
-    // every corner's cells and grids, so that a refused study has run and written nothing
+    // every corner's cells and grids are set up first, so that a refused study has run and written nothing
     std::vector<CornerSetup> out;
     for (const auto& corner : study.corners) {
         CornerSetup setup{corner, study::kit_source(corner, study.supply_for(corner)), {}};
@@ -645,7 +684,7 @@ int characterise(const study::Study& study, const CharacteriseOptions& options, 
     for (const auto& [corner, source, cells] : setups) {
         auto began = std::chrono::steady_clock::now();
 
-        // lowv has no kit table of its own, so its estimates are tt's scaled by one measured run
+        // lowv has no kit table of its own. Its estimates are tt's, scaled by one measured run
         double ratio = 1;
         if (corner == "lowv")
             ratio = ratio_to_tt(source, cells, settings, out);
@@ -662,7 +701,7 @@ int characterise(const study::Study& study, const CharacteriseOptions& options, 
         // leakage runs
         auto leakage = run_leakage(source, cells, settings);
 
-        // cells and tables
+        // cells and their tables
         auto library = corner_library(study, corner, source, cells);
         std::vector<std::vector<Miss>> cell_misses(cells.size());
         for (size_t c = 0; c < cells.size(); ++c)
@@ -671,6 +710,7 @@ int characterise(const study::Study& study, const CharacteriseOptions& options, 
                                                   cell_probes[c], cell_misses[c]));
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - began).count();
 
+        // misses or library file
         if (options.refine) {
             if (!report_misses(corner, cells, cell_misses, seconds, out))
                 refined = false;

@@ -23,16 +23,14 @@ struct CharacteriseOptions {
     std::optional<std::string> corner;
 };
 
-// writes build/lib/CORNER/haloop_asap7_CORNER.lib for each corner of the study and gives 0. With refine it writes
-// no file, prints the misses of the midpoint rule and the points that they call for, and gives 1 where a point is
-// called for
+// writes build/lib/CORNER/haloop_asap7_CORNER.lib for each corner and gives 0. With refine it writes no file,
+// prints the misses of the midpoint rule and the points they call for, and gives 1 where a point is called for
 int characterise(const study::Study& study, const CharacteriseOptions& options, std::ostream& out);
 
-// one timing group of the kit and the side states that its when allows
 struct ArcPlan {
     std::string output;
     kit::TimingArc kit;
-    std::vector<kit::Sensitisation> states;
+    std::vector<kit::Sensitisation> states;  // the side states that the group's when allows
     bool inverting = false;
 };
 
@@ -46,8 +44,6 @@ struct CellSetup {
     std::vector<ArcPlan> arcs;
 };
 
-// the inputs, timing groups and shared grid of a kit cell. A kit attribute that the Liberty needs and lacks is
-// refused, naming the cell
 struct KitShape {
     std::vector<std::string> inputs;
     std::vector<ArcPlan> arcs;
@@ -55,11 +51,8 @@ struct KitShape {
 };
 KitShape kit_shape(const kit::Cell& cell, const std::string& where);
 
-// the kit's attributes and grid of a cell, with the study's extension and added points
 CellSetup cell_setup(const study::Source& source, const study::LibertySweep& sweep, const study::LibertyCell& cell);
 
-// the cells of each corner that characterise runs. --corner, and the supply and every cell's grid at each corner
-// of the study, are checked before the first run
 struct CornerSetup {
     std::string corner;
     study::Source source;
@@ -67,51 +60,46 @@ struct CornerSetup {
 };
 std::vector<CornerSetup> corner_setups(const study::Study& study, const CharacteriseOptions& options);
 
-// the kit's delay and slew of an arc at a point, at the kit's own corner. Far past the kit's tables the bilinear
-// extrapolation can give an edge a slew below zero, and that edge then sets no time step. Refused where neither
-// edge has a slew above zero
 struct Estimate {
     double time = 0;  // ps, delay and slew, the larger edge's
     double slew = 0;  // ps, the faster output edge's
 };
+// the estimate is read at the kit's own corner. Far past the kit's tables, bilinear extrapolation can give an edge
+// a slew below zero, and such an edge sets no time step. An arc where neither edge has a slew above zero is refused
 Estimate kit_estimate(const kit::TimingArc& arc, double slew, double load);
 
 // the bus window at lowv takes its drive ratio (study::lowv_drive_ratio) from this run of the characteriser. A run
-// at that very point whose ratio lies more than 0.0005 away is refused, because the windows would then rest on a
+// at this point whose ratio lies more than 0.0005 away is refused, because the bus windows would then rest on a
 // figure that the models no longer give
 inline constexpr const char* lowv_ratio_cell = "BUFx10_ASAP7_75t_R";
 inline constexpr double lowv_ratio_slew = 80;     // ps
 inline constexpr double lowv_ratio_load = 92.16;  // fF
 void check_bus_ratio(const std::string& cell, double vdd, double slew, double load, double ratio);
 
-// both edges of one arc in one side state, the input rising and then falling, each edge in its own half window
 struct ArcRun {
     double slew = 0, load = 0;  // ps, fF
     double window = 0;          // ps, each half, from the start of its input ramp
     double step = 0;            // ps, the largest time step
 };
 
-// the deck of a run, refused where the window is no longer than the input ramp
 spice::Deck arc_deck(const study::Source& source, const CellSetup& cell, const ArcPlan& arc, size_t state,
                      const ArcRun& run);
 
-// the figures of each half, the first following the rising input and the second the falling one
 struct Half {
     double delay = 0, slew = 0;  // ps
     double charge = 0;           // fC, drawn by the switching input during its edge and settling
     HalfEnd end;
 };
 struct ArcFigures {
-    Half first, second;
+    Half first, second;  // after the rising input, then after the falling one
 };
 
-// the outcome of a run. A run that failed in ngspice fails, and one whose output never crossed a threshold within
-// its window, or whose halves have not settled, is unsettled
+// a run whose output never crossed a threshold within its window is unsettled, as is one whose halves have not
+// settled. Only a run that failed in ngspice fails
 Attempt judge(const spice::Result& result, bool inverting, double vdd, ArcFigures* figures = nullptr);
 
-// the table entry of an output edge at a point, the slowest side state's delay and that state's slew
 struct Entry {
-    double delay = 0, slew = 0;  // ps
+    double delay = 0, slew = 0;  // ps, both of the side state with the slowest delay
     size_t state = 0;
 };
 Entry slowest(const std::vector<ArcFigures>& states, bool output_rise, bool inverting);
