@@ -34,6 +34,8 @@ std::vector<double> merge(std::vector<double> index, const std::vector<double>& 
 {
     if (index.empty())
         throw Error(fmt::format("{}: points can't be added to an empty index", where));
+
+    // added point checks
     double first = index.front(), last = index.back();
     for (double value : added) {
         if (!(value > 0) || !std::isfinite(value))
@@ -46,6 +48,8 @@ std::vector<double> merge(std::vector<double> index, const std::vector<double>& 
             throw Error(fmt::format("{} holds {}, which is already in the index", where, value));
         index.push_back(value);
     }
+
+    // merged index
     std::sort(index.begin(), index.end());
     return index;
 }
@@ -56,6 +60,8 @@ std::vector<Probe> probes(const std::vector<double>& slews, const std::vector<do
         throw Error("a grid needs two points on each axis to have probes between them");
     std::vector<Probe> out;
     int rows = static_cast<int>(slews.size()), columns = static_cast<int>(loads.size());
+
+    // edge and centre probes
     for (int i = 0; i < rows; ++i) {
         for (int j = 0; j < columns; ++j) {
             if (i + 1 < rows)
@@ -87,6 +93,8 @@ std::vector<Miss> misses(const kit::Table& table, const std::string& name, const
     if (points.size() != measured.size())
         throw Error(fmt::format("{}: {} probes and {} ngspice values", name, points.size(), measured.size()));
     std::vector<Miss> out;
+
+    // bilinear table against ngspice
     for (size_t k = 0; k < points.size(); ++k) {
         if (!std::isfinite(measured[k]))
             throw Error(fmt::format("{}: the ngspice value at the {} is not a number", name, probe_name(points[k])));
@@ -101,6 +109,8 @@ Added added_points(const std::vector<Miss>& found)
 {
     std::set<std::pair<int, int>> slew_edges, load_edges;
     std::set<double> slews, loads;
+
+    // edge misses
     for (const auto& miss : found) {
         if (miss.probe.kind == ProbeKind::slew_edge) {
             slew_edges.insert({miss.probe.slew_index, miss.probe.load_index});
@@ -110,6 +120,8 @@ Added added_points(const std::vector<Miss>& found)
             loads.insert(miss.probe.load);
         }
     }
+
+    // centres with agreeing edges
     for (const auto& miss : found) {
         if (miss.probe.kind != ProbeKind::centre)
             continue;

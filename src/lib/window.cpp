@@ -21,6 +21,7 @@ Windows settle(const std::vector<std::string>& names, const std::vector<double>&
 {
     if (names.size() != estimates.size())
         throw Error("window estimates and points differ in number");
+    // estimate checks
     Windows out{estimates, std::vector<int>(names.size(), 0)};
     std::vector<size_t> open;
     for (size_t k = 0; k < names.size(); ++k) {
@@ -29,6 +30,7 @@ Windows settle(const std::vector<std::string>& names, const std::vector<double>&
         open.push_back(k);
     }
 
+    // doubling rounds
     for (int round = 0; !open.empty(); ++round) {
         std::vector<double> windows;
         for (size_t k : open)
@@ -37,6 +39,7 @@ Windows settle(const std::vector<std::string>& names, const std::vector<double>&
         if (attempts.size() != open.size())
             throw Error(fmt::format("a round of {} runs gave {} results", open.size(), attempts.size()));
 
+        // settled, refused or doubled
         std::vector<size_t> again;
         for (size_t at = 0; at < open.size(); ++at) {
             size_t k = open[at];

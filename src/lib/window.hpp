@@ -6,33 +6,28 @@
 
 namespace haloop::lib {
 
-// the end of one edge's half of a run, the output against the rail it moves to, and the supply current at the end
-// and a tenth of the window before it against its peak in that half
 struct HalfEnd {
-    double output = 0, rail = 0;      // V
-    double current = 0, earlier = 0;  // A
-    double peak = 0;                  // A, magnitude
+    double output = 0, rail = 0;      // V, the rail the output moves to
+    double current = 0, earlier = 0;  // A, supply current at the end and a tenth of the window before
+    double peak = 0;                  // A, magnitude in the half
 };
 
-// true where the output lies within 1 % of the supply of its rail and the supply current changed by at most 1 % of
-// its peak over the last tenth of the window. The current is judged by its change because it settles on the
-// leakage, not on zero. At ss the leakage of INVx8_ASAP7_75t_L stayed above 1 % of the peak of its falling edge in
-// every window
+// a half has settled where its output lies within 1 % of the supply of its rail and the supply current changed by at
+// most 1 % of its peak over the last tenth of the window. The current is judged by its change because it settles on
+// the leakage, not on zero. At ss the leakage of INVx8_ASAP7_75t_L stayed above 1 % of the peak of its falling edge
+// in every window
 inline constexpr double settle_share = 0.01;
 inline constexpr double settle_tail = 0.1;
 bool settled(const HalfEnd& end, double vdd);
 
-// a run at one window, ended with every half settled, ended before some half settled (or before its output
-// crossed a threshold), or failed in ngspice
 enum class Outcome { settled, unsettled, failed };
 struct Attempt {
     Outcome outcome = Outcome::failed;
     std::string reason;  // why it failed or which half has not settled
 };
 
-// the window that each point settled in. A point runs at its estimated window and, while it has not settled, again
-// with its window doubled, at most three times. A point still unsettled after the third doubling, or whose run
-// failed, is refused, naming it. The round runs the given points at the given windows and gives an attempt for each
+// a point runs at its estimated window and, while it has not settled, again with its window doubled, at most three
+// times. A point still unsettled after the third doubling, or whose run failed, is refused
 inline constexpr int most_doublings = 3;
 struct Windows {
     std::vector<double> windows;  // the window each point settled in

@@ -30,7 +30,7 @@ std::string template_name(const Table& table)
     return fmt::format("delay_template_{}x{}", table.index_1.size(), table.index_2.size());
 }
 
-// templates are named by their size and numbered where two grids share a size
+// template names by grid size
 struct Templates {
     std::vector<std::pair<std::string, const Table*>> entries;
 
@@ -66,13 +66,15 @@ void check_table(const Table& table, const std::string& where, bool slew)
     }
 }
 
-// the checks that come before any text, and the template of every table in order
 void check_library(const Library& library, Templates& templates, double& longest_slew)
 {
+    // library checks
     if (library.cells.empty())
         throw Error(fmt::format("library {} has no cell", library.name));
     if (!(library.vdd > 0))
         throw Error(fmt::format("library {} has no supply", library.name));
+
+    // cell, pin and table checks
     for (const auto& cell : library.cells) {
         if (!(cell.area > 0))
             throw Error(fmt::format("{} has no area", cell.name));
@@ -86,6 +88,8 @@ void check_library(const Library& library, Templates& templates, double& longest
                 check_table(arc.cell_fall, where + " cell_fall", false);
                 check_table(arc.rise_transition, where + " rise_transition", true);
                 check_table(arc.fall_transition, where + " fall_transition", true);
+
+                // templates in table order
                 for (const auto* table : {&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition}) {
                     templates.name(*table);
                     longest_slew = std::max(longest_slew, table->index_1.back());
@@ -97,6 +101,7 @@ void check_library(const Library& library, Templates& templates, double& longest
 
 void write_head(std::ostream& out, const Library& library, Templates& templates, double longest_slew)
 {
+    // units and nominal values
     const auto& kit = library.thresholds;
     out << fmt::format("/* {} */\n", library.generator);
     out << fmt::format("library ({}) {{\n", library.name);
@@ -123,7 +128,7 @@ void write_head(std::ostream& out, const Library& library, Templates& templates,
     out << "  }\n";
     out << fmt::format("  default_operating_conditions : {};\n", conditions);
 
-    // thresholds
+    // kit thresholds
     out << fmt::format("  input_threshold_pct_rise : {};\n", value(kit.input_threshold_rise));
     out << fmt::format("  input_threshold_pct_fall : {};\n", value(kit.input_threshold_fall));
     out << fmt::format("  output_threshold_pct_rise : {};\n", value(kit.output_threshold_rise));
@@ -176,6 +181,7 @@ void write_timing(std::ostream& out, const Arc& arc, Templates& templates)
 
 void write_pin(std::ostream& out, const Cell& cell, const Pin& pin, Templates& templates, double longest_slew)
 {
+    // pin attributes
     out << fmt::format("    pin ({}) {{\n", pin.name);
     out << fmt::format("      direction : {};\n", pin.direction);
     if (!pin.function.empty())
@@ -184,6 +190,8 @@ void write_pin(std::ostream& out, const Cell& cell, const Pin& pin, Templates& t
         out << fmt::format("      related_power_pin : {};\n", pin.related_power_pin);
     if (!pin.related_ground_pin.empty())
         out << fmt::format("      related_ground_pin : {};\n", pin.related_ground_pin);
+
+    // capacitance or max_capacitance
     if (pin.direction == "input") {
         for (double farads : {pin.rise_capacitance, pin.fall_capacitance})
             if (!(farads > 0) || !std::isfinite(farads))
@@ -197,6 +205,8 @@ void write_pin(std::ostream& out, const Cell& cell, const Pin& pin, Templates& t
     } else {
         out << fmt::format("      max_capacitance : {};\n", value(transition_reach(cell.name, pin, longest_slew)));
     }
+
+    // timing groups
     for (const auto& arc : pin.timing)
         write_timing(out, arc, templates);
     out << "    }\n";
@@ -204,6 +214,7 @@ void write_pin(std::ostream& out, const Cell& cell, const Pin& pin, Templates& t
 
 void write_cell(std::ostream& out, const Cell& cell, Templates& templates, double longest_slew)
 {
+    // area and pg pins
     out << fmt::format("  cell ({}) {{\n", cell.name);
     out << fmt::format("    area : {};\n", value(cell.area));
     for (const auto& pg : cell.pg_pins) {
@@ -212,6 +223,8 @@ void write_cell(std::ostream& out, const Cell& cell, Templates& templates, doubl
         out << fmt::format("      voltage_name : \"{}\";\n", pg.voltage_name);
         out << "    }\n";
     }
+
+    // leakage states
     for (const auto& state : cell.leakage) {
         if (!std::isfinite(state.power) || state.power < 0)
             throw Error(fmt::format("{} when {}: leakage {} nW is not a power", cell.name, state.when, state.power));
@@ -221,6 +234,8 @@ void write_cell(std::ostream& out, const Cell& cell, Templates& templates, doubl
         out << "    }\n";
     }
     out << fmt::format("    cell_leakage_power : {};\n", value(mean_leakage(cell)));
+
+    // pin groups
     for (const auto& pin : cell.pins)
         write_pin(out, cell, pin, templates, longest_slew);
     out << "  }\n";
@@ -236,6 +251,8 @@ double transition_reach(const std::string& cell, const Pin& pin, double max_tran
     if (pin.timing.empty())
         throw Error(fmt::format("{} pin {}: an output without a timing group has no load index for max_capacitance",
                                 cell, pin.name));
+
+    // reach of each slew row
     double reach = std::numeric_limits<double>::infinity();
     for (const auto& arc : pin.timing) {
         for (const auto& [kind, table] : {std::pair{"rise_transition", &arc.rise_transition},

@@ -7,8 +7,7 @@
 
 namespace haloop::lib {
 
-// a table over input slew (index_1, ps) and load (index_2, fF)
-using Table = kit::Table;
+using Table = kit::Table;  // input slew (index_1, ps) against load (index_2, fF)
 
 struct Arc {
     std::string related_pin;
@@ -51,18 +50,17 @@ struct Library {
     std::vector<Cell> cells;
 };
 
-// the Liberty text of the library. A table that is not rectangular or holds a value that is not a finite number, a
-// slew that is not positive, or a pin without its attributes is refused, naming the cell, pin and table. An output's
-// max_capacitance is its transition reach at the library's max_transition, the last slew index
+// a table that is not rectangular or holds a value that is not a finite number, a slew that is not positive, or a
+// pin without its attributes is refused, naming the cell, pin and table. An output's max_capacitance is its
+// transition reach at the library's max_transition, the last slew index
 std::string write_liberty(const Library& library);
 
-// the largest load at which no rise_transition or fall_transition entry of an output passes max_transition, at any
-// arc and input slew. Each slew row gives the load where it first passes, interpolated linearly from the load
-// before, or the last load index where it never passes, and the least of these is taken. Refused where an entry
-// passes at the first load, because the pin then has no legal load
+// the largest load at which no transition entry of an output passes max_transition, at any arc and input slew. Each
+// slew row gives the load where it first passes, interpolated linearly from the load before, or the last load index
+// where it never passes, and the least of these is taken. Refused where an entry passes at the first load, because
+// the pin then has no legal load
 double transition_reach(const std::string& cell, const Pin& pin, double max_transition);
 
-// the mean of the leakage states, as cell_leakage_power, refused for a cell without one
 double mean_leakage(const Cell& cell);
 
 }  // namespace haloop::lib
