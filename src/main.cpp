@@ -21,7 +21,6 @@ namespace haloop::study {
 
 namespace {
 
-// each corner's runs, with its figures in table and corners
 bool run_corners(const Study& study, const BenchOptions& options, std::ostream& out, std::ostream& table,
                  CornerFigures& corners, report::ReportInput& input)
 {
@@ -41,10 +40,10 @@ bool run_corners(const Study& study, const BenchOptions& options, std::ostream& 
     return ok;
 }
 
-// the convergence report, written only when every corner ran and refused after a failed run
 void write_convergence(const Study& study, const BenchOptions& options, bool ok, const CornerFigures& corners,
                        std::ostream& out)
 {
+    // all corners, no failure
     if (!study.convergence)
         return;
     if (options.corner) {
@@ -55,6 +54,7 @@ void write_convergence(const Study& study, const BenchOptions& options, bool ok,
     if (!ok)
         throw Error(fmt::format("a run failed, so {} is not written", study.convergence->report.string()));
 
+    // convergence report file
     auto result = converge(study, corners);
     auto ngspice = spice::ngspice_version(spice::pool_settings(options.jobs, osdi_library()));
     auto text = convergence_report(study, result, source_commit(), report::ngspice_name(ngspice));
@@ -68,14 +68,16 @@ void write_convergence(const Study& study, const BenchOptions& options, bool ok,
     out << fmt::format("# convergence report in {}\n", path.string());
 }
 
-// report.md in folder, and the study's own report when every corner ran
 void write_reports(const Study& study, const BenchOptions& options, report::ReportInput& input,
                    const std::filesystem::path& folder, std::ostream& out)
 {
+    // report.md in the build folder
     input.ngspice = spice::ngspice_version(spice::pool_settings(options.jobs, osdi_library()));
     auto markdown = folder / "report.md";
     report::write_report(input, markdown);
     out << fmt::format("# report in {}\n", markdown.string());
+
+    // the study's own report
     if (!study.report)
         return;
     if (options.corner) {
@@ -87,16 +89,18 @@ void write_reports(const Study& study, const BenchOptions& options, report::Repo
     out << fmt::format("# report in {}\n", study.report->string());
 }
 
-// every corner of the study, with its figures in build/NAME/figures.csv
 int run_study(const Study& study, const BenchOptions& options, std::ostream& out)
 {
     refuse_liberty_only(study);
     check_corner(study, options.corner);
+
+    // figures table
     auto folder = std::filesystem::path("build") / study.name;
     std::filesystem::create_directories(folder);
     std::ofstream table(folder / "figures.csv");
     table << "corner,figure,value\n";
 
+    // every corner's runs
     CornerFigures corners;
     report::ReportInput input;
     input.study = &study;
@@ -106,6 +110,8 @@ int run_study(const Study& study, const BenchOptions& options, std::ostream& out
     // the commit is taken before the convergence report makes the tree dirty
     input.commit = commit_name();
     write_convergence(study, options, ok, corners, out);
+
+    // reports after a clean run
     if (!ok) {
         out << "# no report is written, because a run failed\n";
         return 1;
@@ -114,7 +120,6 @@ int run_study(const Study& study, const BenchOptions& options, std::ostream& out
     return 0;
 }
 
-// the subcommands and the values their options fill
 struct CommandLine {
     std::string file;
     std::string bench_name;
@@ -127,6 +132,7 @@ struct CommandLine {
 
     void declare(CLI::App& app)
     {
+        // run, plan and bench
         run = app.add_subcommand("run", "run every stage a study supports, at each of its corners");
         plan = app.add_subcommand("plan", "print the number of runs, how many are cached, and a time estimate");
         auto* bench = app.add_subcommand("bench", "run a study at one corner and print its figures for signoff");
@@ -136,6 +142,7 @@ struct CommandLine {
             command->add_option("--corner", options.corner, "corner, where signoff does not give one");
         }
 
+        // characterise options
         characterise = app.add_subcommand("characterise",
                                           "characterise the study's cells and write Haloop's own Liberty");
         characterise->add_option("study", file, "study file")->required()->check(CLI::ExistingFile);
@@ -144,10 +151,12 @@ struct CommandLine {
         characterise->add_flag("--refine", characterise_options.refine,
                                "run the probes between grid points and print the points the midpoint rule adds");
 
+        // goals options
         goals = app.add_subcommand("goals", "print signoff rows that record every bus figure of a bench");
         goals->add_option("study", file, "study file")->required()->check(CLI::ExistingFile);
         goals->add_option("bench", bench_name, "the bench's name in the signoff configuration")->required();
 
+        // bench flags
         bench->add_flag("--write-reference", options.write_reference,
                         "write the study's reference file from this run");
         bench->add_option("--only", options.only, "one section of the study, sta or derate, for a bench of its own")
@@ -189,7 +198,7 @@ int main(int argc, char** argv)
         std::cerr << "haloop: " << error.what() << "\n";
         return 2;
     } catch (const haloop::spice::Stopped& stopped) {
-        // every ngspice child has ended, and the process now ends by the signal, as the shell expects
+        // every ngspice child has ended. The process now ends by the signal, as the shell expects
         std::cerr << "haloop: " << stopped.what() << ", its ngspice runs were ended and not cached\n";
         std::signal(stopped.signal, SIG_DFL);
         std::raise(stopped.signal);

@@ -25,20 +25,19 @@ std::string with_supply(const CornerRun& run)
     return fmt::format("{} ({:.2f} V)", run.corner, run.vdd);
 }
 
-// a study that gives any corner its own supply (lowv) prints every corner with its supply
+// where any corner has its own supply (lowv), every corner is printed with its supply
 bool names_supplies(const study::Study& study)
 {
     return std::any_of(study.corners.begin(), study.corners.end(),
                        [&](const std::string& corner) { return study.supply_for(corner).has_value(); });
 }
 
-// the corner as its tables and figures name it
 std::string corner_label(const ReportInput& input, const CornerRun& run)
 {
     return names_supplies(*input.study) ? with_supply(run) : run.corner;
 }
 
-// the RC and RLC runs of one base point of pattern a or b
+// RC and RLC pair
 struct ModelPair {
     std::string corner;
     std::string label;  // the corner as printed
@@ -53,6 +52,8 @@ std::vector<ModelPair> model_pairs(const ReportInput& input, bus::Pattern patter
     std::vector<ModelPair> out;
     const auto& sweep = *input.study->bus;
     std::string part = pattern == bus::Pattern::b ? "_glitch_mv" : "_delay_ps";
+
+    // base points with both figures
     for (const auto& run : input.corners) {
         std::map<std::string, double> known(run.bus_figures.begin(), run.bus_figures.end());
         for (const auto& point : run.bus_points) {
@@ -67,6 +68,8 @@ std::vector<ModelPair> model_pairs(const ReportInput& input, bus::Pattern patter
                 out.push_back({run.corner, corner_label(input, run), point, rc_value->second, rlc_value->second});
         }
     }
+
+    // corner and place order
     std::stable_sort(out.begin(), out.end(), [](const ModelPair& a, const ModelPair& b) {
         return std::tie(a.corner, a.point.pair, a.point.layer, a.point.edge, a.point.length) <
                std::tie(b.corner, b.point.pair, b.point.layer, b.point.edge, b.point.length);
@@ -92,7 +95,6 @@ std::string series_title(const std::string& corner, const std::string& pair, con
     return fmt::format("{} {} {} {}", corner, pair, layer, bus::wave_name(edge));
 }
 
-// the least of 1, 2 or 5 times a power of ten that is at least a tenth of the span
 double nice_width(double span)
 {
     double raw = span / 10;
@@ -105,10 +107,10 @@ double nice_width(double span)
 
 const char* svg_terminal = "set terminal svg size 720,420 font \"sans,12\" background rgb \"white\"\n";
 
-// gnuplot skips the '#' line that opens each CSV, and takes the next line for the column names
+// gnuplot skips the '#' line that opens each CSV and takes the next line for the column names
 const char* csv_format = "set datafile separator \",\"\nset datafile columnheaders\n";
 
-// a gnuplot script for lines against length, one CSV a series
+// gnuplot lines against length
 struct Plot {
     std::string name;  // stem of the SVG
     std::string xlabel, ylabel;
@@ -118,9 +120,12 @@ struct Plot {
 
     std::string script() const
     {
+        // terminal and axes
         std::string text = svg_terminal;
         text += fmt::format("set output \"{}.svg\"\n{}set key outside right\nset grid\nset xlabel \"{}\"\n"
                             "set ylabel \"{}\"\n", name, csv_format, xlabel, ylabel);
+
+        // series, marks and levels
         std::vector<std::string> parts;
         for (const auto& [file, title] : series)
             parts.push_back(fmt::format("\"{}\" using 1:2 with linespoints title \"{}\"", file, title));
@@ -128,6 +133,8 @@ struct Plot {
             parts.push_back(fmt::format("\"{}\" using 1:2 with points pt 7 ps 1.2 title \"{}\"", file, title));
         for (const auto& [level, title] : levels)
             parts.push_back(fmt::format("{:.6f} with lines dt 2 title \"{}\"", level, title));
+
+        // one plot command
         text += "plot " + parts.front();
         for (size_t k = 1; k < parts.size(); ++k)
             text += ", \\\n     " + parts[k];
@@ -155,7 +162,7 @@ public:
 
     void line(const std::string& text = "") { report_.markdown += text + "\n"; }
 
-    // every CSV and gnuplot script opens with the line that names its run
+    // the generated-by line first
     void file(const std::string& name, const std::string& text) { report_.files.push_back({name, generated_ + text}); }
 
     void plot(const Plot& plot, const std::string& caption)
@@ -166,14 +173,16 @@ public:
         line();
     }
 
-    // a histogram of per cent errors and its CSV
     void histogram_figure(const std::string& name, const std::string& xlabel, const std::vector<double>& values,
                           const std::string& caption)
     {
+        // bins as CSV
         std::string csv = "low_pct,high_pct,count\n";
         for (const auto& bin : histogram(values))
             csv += fmt::format("{:.6g},{:.6g},{}\n", bin.low, bin.high, bin.count);
         file(name + ".csv", csv);
+
+        // boxes script and figure
         std::string text = svg_terminal;
         text += fmt::format("set output \"{}.svg\"\n{}set style fill solid 0.5\nset grid\nset xlabel \"{}\"\n"
                             "set ylabel \"points\"\nset yrange [0:*]\n"
@@ -185,7 +194,6 @@ public:
         line();
     }
 
-    // a line of the values' spread and their histogram
     void errors(const std::string& name, const std::string& what, const std::vector<double>& values)
     {
         line(fmt::format("{}: {}.", what, spread(values)));
@@ -202,7 +210,7 @@ private:
     Report report_;
 };
 
-// "# Study default at 0.70 V (tt) and 0.50 V (lowv)" where the study names supplies
+// "# Study default at 0.70 V (tt) and 0.50 V (lowv)" where corners have their own supplies
 std::string title(const ReportInput& input)
 {
     std::vector<std::string> supplies;
@@ -219,6 +227,7 @@ std::string title(const ReportInput& input)
 
 std::string bus_sentence(const study::BusSweep& sweep)
 {
+    // pairs, lengths, patterns, edges
     std::vector<std::string> pairs, lengths, patterns, edges;
     for (const auto& pair : sweep.pairs)
         pairs.push_back(fmt::format("{} to {} ({})", pair.driver, pair.receiver, study::pair_tag(pair)));
@@ -228,6 +237,8 @@ std::string bus_sentence(const study::BusSweep& sweep)
         patterns.push_back(bus::pattern_name(pattern));
     for (auto edge : sweep.edges)
         edges.push_back(bus::wave_name(edge));
+
+    // sentence of the bus runs
     std::string sections = sweep.sections > 0 ? fmt::format("{} sections", sweep.sections)
                                               : "N = max(2, ceil(l / 250 um)) sections";
     return fmt::format("The bus runs drive the {} victim from {} at {} um, patterns {}, edges {}, with {} and a "
@@ -239,6 +250,7 @@ std::string bus_sentence(const study::BusSweep& sweep)
 
 void write_header(Writer& writer)
 {
+    // title and generated-by line
     const auto& input = writer.input();
     const auto& study = *input.study;
     std::vector<std::string> corners;
@@ -250,15 +262,17 @@ void write_header(Writer& writer)
                             study.file.generic_string(), input.commit, ngspice_name(input.ngspice),
                             fmt::join(corners, ", ")));
     writer.line();
+
+    // bus runs
     if (!study.bus)
         return;
     writer.line(bus_sentence(*study.bus));
     writer.line();
 }
 
-// the RC and RLC figure of each run pair, with its pushout or noise ratio
 void write_model_table(Writer& writer, const std::vector<ModelPair>& pairs, bool glitch)
 {
+    // column heads
     if (glitch) {
         writer.line("| corner | pair | layer | edge | length (um) | RC glitch (mV) | RLC glitch (mV) | noise ratio |");
         writer.line("|---|---|---|---|---|---|---|---|");
@@ -267,6 +281,8 @@ void write_model_table(Writer& writer, const std::vector<ModelPair>& pairs, bool
                     "pushout (%) |");
         writer.line("|---|---|---|---|---|---|---|---|---|");
     }
+
+    // a row for each pair
     for (const auto& pair : pairs) {
         std::string start = fmt::format("| {} | {} | {} | {} | {:g} | {:.2f} | {:.2f} |", pair.label, pair.point.pair,
                                         pair.point.layer, bus::wave_name(pair.point.edge), pair.point.length, pair.rc,
@@ -289,9 +305,9 @@ bool has_curve(const std::vector<ModelPair>& pairs)
     return false;
 }
 
-// one CSV for each corner, pair, layer and edge
 void draw_pushout(Writer& writer, const std::vector<ModelPair>& pairs)
 {
+    // one CSV per series
     Plot plot{"pushout", "length (um)", "pushout (ps)", {}, {}, {{0, "0"}}};
     std::map<std::string, std::string> csv;
     std::vector<std::string> order;
@@ -305,6 +321,8 @@ void draw_pushout(Writer& writer, const std::vector<ModelPair>& pairs)
         }
         csv[name] += fmt::format("{:g},{:.6g}\n", pair.point.length, pair.rlc - pair.rc);
     }
+
+    // CSV files and figure
     for (const auto& name : order)
         writer.file(name + ".csv", csv[name]);
     writer.plot(plot, "pushout against length");
@@ -317,6 +335,8 @@ void write_pushout(Writer& writer, std::vector<std::string>& missing)
         missing.push_back("the pushout (pattern a, RC and RLC), which studies/noise.toml computes");
         return;
     }
+
+    // pattern a table
     writer.line("## Pushout");
     writer.line();
     writer.line(fmt::format("The pushout is the RLC minus the RC far-end delay of pattern a, {}.",
@@ -324,6 +344,7 @@ void write_pushout(Writer& writer, std::vector<std::string>& missing)
     writer.line();
     write_model_table(writer, pairs, false);
 
+    // pattern c table
     auto along = model_pairs(writer.input(), bus::Pattern::c);
     if (!along.empty()) {
         writer.line(fmt::format("Pattern c, {}, gives these delays.", bus::pattern_meaning(bus::Pattern::c)));
@@ -331,6 +352,7 @@ void write_pushout(Writer& writer, std::vector<std::string>& missing)
         write_model_table(writer, along, false);
     }
 
+    // pushout curves
     if (!has_curve(pairs)) {
         missing.push_back("the pushout against length, which needs two lengths or more (studies/noise.toml)");
         return;
@@ -343,10 +365,10 @@ const study::NoiseOutcome* noise_of(const CornerRun& run)
     return run.noise && run.noise->ok ? &*run.noise : nullptr;
 }
 
-// a curve's CSV and series, and its crossings as marks
 void add_curve(Writer& writer, Plot& plot, const CornerRun& run, const std::string& label,
                const study::NoiseCurve& curve)
 {
+    // curve CSV and series
     auto name = fmt::format("noise_ratio_{}_{}", run.corner, curve.prefix());
     std::string csv = "length_um,noise_ratio\n";
     for (const auto& point : curve.points)
@@ -365,9 +387,9 @@ void add_curve(Writer& writer, Plot& plot, const CornerRun& run, const std::stri
     plot.marks.push_back({name + "_crossings.csv", fmt::format("crossings, {}", bus::wave_name(curve.edge))});
 }
 
-// one figure for each pair and layer of the corner, with every edge and level, and false for none
 bool draw_noise_ratio(Writer& writer, const CornerRun& run, const study::NoiseOutcome& noise)
 {
+    // figure per pair and layer
     auto label = corner_label(writer.input(), run);
     std::set<std::pair<std::string, std::string>> plots;
     for (const auto& curve : noise.curves)
@@ -375,6 +397,8 @@ bool draw_noise_ratio(Writer& writer, const CornerRun& run, const study::NoiseOu
     for (const auto& [pair, layer] : plots) {
         Plot plot{fmt::format("noise_ratio_{}_{}_{}", run.corner, pair, layer), "length (um)", "noise ratio",
                   {}, {}, {}};
+
+        // every edge and level
         for (const auto& curve : noise.curves)
             if (curve.pair == pair && curve.layer == layer)
                 add_curve(writer, plot, run, label, curve);
@@ -393,6 +417,8 @@ void write_noise_ratio(Writer& writer, std::vector<std::string>& missing)
         missing.push_back("the noise ratio (pattern b, RC and RLC), which studies/noise.toml computes");
         return;
     }
+
+    // pattern b table
     writer.line("## Noise ratio");
     writer.line();
     writer.line(fmt::format("The noise ratio is the RLC over the RC far-end glitch of pattern b, {}.",
@@ -400,6 +426,7 @@ void write_noise_ratio(Writer& writer, std::vector<std::string>& missing)
     writer.line();
     write_model_table(writer, pairs, true);
 
+    // curves of every corner
     bool drawn = false;
     for (const auto& run : writer.input().corners)
         if (const auto* noise = noise_of(run))
@@ -423,6 +450,8 @@ std::string threshold_row(const std::string& label, const study::NoiseCurve& cur
 void write_threshold_table(Writer& writer)
 {
     const auto& input = writer.input();
+
+    // rows of curve levels
     writer.line("| corner | pair | layer | edge | level | threshold | crossings | bisection steps |");
     writer.line("|---|---|---|---|---|---|---|---|");
     for (const auto& run : input.corners) {
@@ -453,9 +482,9 @@ void write_windows(Writer& writer, const std::vector<study::LayerWindow>& window
     writer.line();
 }
 
-// the windows come from the first corner that ran the noise sweep
 void write_thresholds(Writer& writer, std::vector<std::string>& missing)
 {
+    // first corner that ran noise
     const auto& input = writer.input();
     auto first = std::find_if(input.corners.begin(), input.corners.end(),
                               [](const CornerRun& run) { return noise_of(run) != nullptr; });
@@ -464,6 +493,8 @@ void write_thresholds(Writer& writer, std::vector<std::string>& missing)
         missing.push_back("the inductance window of Ismail, Friedman and Neves, which studies/noise.toml computes");
         return;
     }
+
+    // threshold text, table and windows
     const auto& noise = *noise_of(*first);
     writer.line("## Threshold length");
     writer.line();
@@ -478,7 +509,7 @@ void write_thresholds(Writer& writer, std::vector<std::string>& missing)
     write_windows(writer, noise.windows);
 }
 
-// per cent errors of every corner
+// per cent errors, all corners
 struct Errors {
     std::vector<double> delays, glitches;      // RC against RLC, patterns a and b
     std::vector<double> cell_delays, cell_slews;
@@ -495,15 +526,20 @@ std::vector<double> rc_errors(const std::vector<ModelPair>& pairs)
 
 Errors collect_errors(const ReportInput& input)
 {
+    // bus errors
     Errors errors;
     errors.delays = rc_errors(model_pairs(input, bus::Pattern::a));
     errors.glitches = rc_errors(model_pairs(input, bus::Pattern::b));
+
+    // cell errors
     for (const auto& run : input.corners)
         if (run.cells)
             for (const auto& error : run.cells->errors) {
                 errors.cell_delays.push_back(error.delay_error);
                 errors.cell_slews.push_back(error.slew_error);
             }
+
+    // sta errors
     for (const auto& run : input.corners)
         for (const auto& outcome : run.sta) {
             for (const auto& stage : outcome.stages)
@@ -516,6 +552,7 @@ Errors collect_errors(const ReportInput& input)
 
 void write_errors(Writer& writer, std::vector<std::string>& missing)
 {
+    // sections not computed
     auto errors = collect_errors(writer.input());
     if (errors.cell_delays.empty())
         missing.push_back("the cells' delay and slew against the kit's tables, which studies/ci-cells.toml computes");
@@ -524,6 +561,7 @@ void write_errors(Writer& writer, std::vector<std::string>& missing)
     if (errors.delays.empty() && errors.glitches.empty() && errors.cell_delays.empty() && errors.stages.empty())
         return;
 
+    // error histograms
     writer.line("## Errors");
     writer.line();
     writer.line("Each histogram counts the points of every corner. The RC model's error is (RC - RLC) / RLC.");
@@ -553,6 +591,8 @@ void write_derate(Writer& writer, std::vector<std::string>& missing)
                           "class of BUFx10_ASAP7_75t_R at tt");
         return;
     }
+
+    // derate of every corner
     writer.line("## Net derate");
     writer.line();
     writer.line("| corner | figure | value |");
@@ -569,6 +609,8 @@ void write_letter(Writer& writer)
     auto glitches = model_pairs(writer.input(), bus::Pattern::b);
     if (delays.empty() && glitches.empty())
         return;
+
+    // letter table head
     writer.line("## Beside the letter");
     writer.line();
     writer.line(fmt::format("The letter of Qi et al. gives a {:g} % pushout and a noise ratio of {:g} at 90 nm. They "
@@ -599,6 +641,7 @@ void write_letter(Writer& writer)
 
 void write_missing(Writer& writer, std::vector<std::string> missing)
 {
+    // sections other studies compute
     const auto& study = *writer.input().study;
     if (!study.convergence)
         missing.push_back("the convergence of the section count and step, which studies/convergence.toml computes "
@@ -620,6 +663,7 @@ void write_missing(Writer& writer, std::vector<std::string> missing)
     missing.push_back("the pushout, noise thresholds and derate of every wire class, length band and corner, which no "
                       "study computes yet (plan:study:classes in signoff/pending)");
 
+    // list of sections
     writer.line("## Not computed");
     writer.line();
     writer.line("This study did not compute:");
@@ -642,16 +686,21 @@ std::string ngspice_name(const std::string& line)
 
 std::vector<Bin> histogram(const std::vector<double>& values)
 {
+    // finite values
     if (values.empty())
         return {};
     for (double value : values)
         if (!std::isfinite(value))
             throw Error(fmt::format("a histogram can't hold {}", value));
+
+    // bin width and count
     auto [least, greatest] = std::minmax_element(values.begin(), values.end());
     double span = *greatest - *least;
     double width = nice_width(span > 0 ? span : std::max(std::abs(*least), 1e-6) * 0.1);
     double low = std::floor(*least / width) * width;
     int count = std::max(1, static_cast<int>(std::floor((*greatest - low) / width)) + 1);
+
+    // one bin for each value
     std::vector<Bin> bins;
     for (int k = 0; k < count; ++k)
         bins.push_back({low + k * width, low + (k + 1) * width, 0});
@@ -664,11 +713,14 @@ std::vector<Bin> histogram(const std::vector<double>& values)
 
 Report make_report(const ReportInput& input, const std::string& figure_folder)
 {
+    // input checks
     if (!input.study)
         throw Error("a report needs its study");
     for (const auto& run : input.corners)
         if (!std::isfinite(run.vdd) || run.vdd <= 0)
             throw Error(fmt::format("corner {} of the report has no supply (vdd {})", run.corner, run.vdd));
+
+    // sections in order
     Writer writer(input, figure_folder);
     std::vector<std::string> missing;
     write_header(writer);
@@ -691,8 +743,11 @@ void write_report(const ReportInput& input, const fs::path& markdown)
 {
     auto stem = markdown.stem().string();
     auto folder = markdown.parent_path() / stem;
+
     // the report is made before the folder is touched, so that a refused input leaves no folder behind
     auto report = make_report(input, stem);
+
+    // folder and its files
     fs::create_directories(folder);
     for (const auto& entry : fs::directory_iterator(folder))
         if (entry.is_regular_file())
@@ -714,6 +769,8 @@ void write_report(const ReportInput& input, const fs::path& markdown)
             throw Error(fmt::format("gnuplot failed on {}, see {}", (folder / script).string(), log.string()));
         fs::remove(log);
     }
+
+    // markdown file
     write(markdown, report.markdown);
 }
 

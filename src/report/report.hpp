@@ -20,20 +20,18 @@ struct ReportInput {
     std::vector<CornerRun> corners;
 };
 
-// the letter's 90 nm figures, printed beside the study's for comparison only
+// the letter's 90 nm figures
 inline constexpr double letter_pushout_pct = 9.6;
 inline constexpr double letter_noise_ratio = 2.1;
 
-// "ngspice 45" from the version line that ngspice -v prints, refusing a line of another form
-std::string ngspice_name(const std::string& line);
+std::string ngspice_name(const std::string& line);  // "ngspice 45"
 
 struct Bin {
     double low = 0, high = 0;
     int count = 0;
 };
 
-// about ten bins of 1, 2 or 5 times a power of ten over the values' range, with each value in one bin, refusing a
-// non-finite value
+// about ten bins, each 1, 2 or 5 times a power of ten wide, over the values' range
 std::vector<Bin> histogram(const std::vector<double>& values);
 
 struct ReportFile {
@@ -47,12 +45,11 @@ struct Report {
     std::vector<std::string> scripts; // the gnuplot scripts to run, each drawing one SVG
 };
 
-// the report's text and figures, with figure_folder named relative to the report, refusing a corner whose vdd is
-// not a positive voltage
+// figure_folder is named relative to the report
 Report make_report(const ReportInput& input, const std::string& figure_folder);
 
-// writes folder/STEM.md and its figures in folder/STEM/, each SVG drawn by gnuplot from the CSV beside it, and
-// throws where gnuplot is missing or fails
+// writes folder/STEM.md and its figures in folder/STEM/, each SVG drawn by gnuplot from the CSV beside it. Throws
+// where gnuplot is missing or fails
 void write_report(const ReportInput& input, const std::filesystem::path& markdown);
 
 }  // namespace haloop::report
