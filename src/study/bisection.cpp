@@ -25,14 +25,16 @@ std::optional<double> next_length(const Bracket& bracket, double width, int step
 
 Bracket narrowed(const Bracket& bracket, double length, double ratio, double level)
 {
+    // range checks
     if (!(length > bracket.short_length && length < bracket.long_length))
         throw Error(fmt::format("{} um lies outside the bracket {} to {} um", length, bracket.short_length,
                                 bracket.long_length));
     if (!std::isfinite(ratio))
         throw Error(fmt::format("the noise ratio at {} um is {}", length, ratio));
+
+    // end on the run's side
     auto out = bracket;
     bool above = ratio > level;
-    // the end whose side of the level the new run shares is the one it replaces
     if (above == (bracket.long_ratio > level)) {
         out.long_length = length;
         out.long_ratio = ratio;

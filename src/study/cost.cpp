@@ -41,6 +41,7 @@ bool is_bus_run(const RunTime& run)
 
 ModelCost fit_model(const std::vector<const RunTime*>& runs, const std::string& model)
 {
+    // least run count
     constexpr int least_runs = 8;
     if (static_cast<int>(runs.size()) < least_runs)
         throw Error(fmt::format("the {} cost law needs {} runs or more, and times.csv has {}", model, least_runs,
@@ -99,6 +100,8 @@ std::vector<RunTime> read_run_times(const std::string& text, const std::string& 
         ++number;
         if (text::trim(line).empty() || text::starts_with(line, "#"))
             continue;
+
+        // header line
         if (!header) {
             if (text::trim(line) != spice::run_time_header)
                 throw Error(fmt::format("{}: the first line that is not a comment must be \"{}\"", where,
@@ -125,6 +128,7 @@ std::vector<RunTime> read_run_times(const std::string& text, const std::string& 
         if (!(run.seconds > 0) || run.workers < 1)
             throw Error(fmt::format("{}: a run takes some time on one worker or more", at));
 
+        // key=value facts
         std::istringstream facts(fields[3]);
         std::string fact;
         while (facts >> fact) {
@@ -148,6 +152,7 @@ double ModelCost::seconds(double stop_ps, int sections, double step_ps) const
 
 CostLaw fit_cost(const std::vector<RunTime>& runs)
 {
+    // bus runs by model
     std::vector<const RunTime*> rc, rlc;
     CostLaw law;
     for (const auto& run : runs) {
@@ -159,6 +164,8 @@ CostLaw fit_cost(const std::vector<RunTime>& runs)
                                     run.workers));
         law.workers = run.workers;
     }
+
+    // one law per model
     law.rc = fit_model(rc, "RC");
     law.rlc = fit_model(rlc, "RLC");
     return law;

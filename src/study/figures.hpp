@@ -6,10 +6,10 @@
 
 namespace haloop::study {
 
-// named figures in the order a bench prints them
+// figures in print order
 using Figures = std::vector<std::pair<std::string, double>>;
 
-// the value of a figure; a missing one throws, naming it
+// a missing figure throws
 double figure(const Figures& figures, const std::string& name);
 
 }  // namespace haloop::study

@@ -54,7 +54,6 @@ std::string source_commit()
     return text;
 }
 
-// a tree that git can't name is said to be so and not refused, because the comment checks nothing
 std::string commit_name()
 {
     try {
