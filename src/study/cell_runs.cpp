@@ -15,7 +15,7 @@ namespace {
 
 constexpr double cell_start = 20;  // ps
 
-// a kit cell with the units of its library's tables
+// cell with table units
 struct KitCell {
     std::string name;
     const kit::Header& header;
@@ -24,7 +24,7 @@ struct KitCell {
     double capacitance = 0;  // fF per table unit
 };
 
-// the when tag of a conditional group: the side values that all its allowed states share
+// side values every state shares
 std::string shared_when(const kit::TimingArc& arc, const std::vector<kit::Sensitisation>& states)
 {
     if (arc.when.empty())
@@ -61,24 +61,25 @@ CellPoint grid_point(const KitCell& cell, const std::string& output, const kit::
     return point;
 }
 
-// one deck for each side state of the point's group
 void add_decks(CellPlan& plan, const Source& source, const KitCell& cell, const kit::TimingArc& arc,
                const std::vector<kit::Sensitisation>& states, CellPoint& point)
 {
+    // input ramp
     const auto& header = cell.header;
     double vdd = source.supply.vdd;
     bool inverting = states.front().inverting;
     double slew_span = (header.slew_upper_rise - header.slew_lower_rise) / 100;
     double ramp = point.slew * cell.time * header.slew_derate / slew_span;
 
-    // the window is ten times the kit's own delay and slew
+    // the window is ten times the kit's own delay plus slew
     double stop = cell_start + ramp + 10 * (point.table_delay + point.table_slew) * cell.time;
 
-    // one edge, measured at the output's last crossings
+    // one edge, last crossings
     spice::CellEdge edge{cell_start, ramp, point.rise != inverting, point.rise, "delay", "slew", std::nullopt};
     std::string stimulus = spice::cell_source({edge}, vdd);
     std::string measures = spice::edge_measures(edge, spice::Crossing::last, header, vdd);
 
+    // one deck per side state
     for (const auto& state : states) {
         bus::CellUse use{cell.netlist, arc.related_pin, point.output, state.side, inverting};
         std::string tag = kit::when_tag(state.side);
@@ -137,12 +138,14 @@ CellPlan plan_cells(const Source& source, const CellSweep& sweep)
 {
     CellPlan plan;
     for (const auto& name : sweep.cells) {
+        // kit cell and units
         const auto& library = liberty(source, name);
         const auto& kit_cell = library.cells.at(name);
         const auto& header = library.header;
         KitCell cell{name, header, cell_netlist(source, name), header.time_unit / 1e-12,
                      header.capacitance_unit / 1e-15};
 
+        // timing groups of each output
         for (const auto& [output, pin] : kit_cell.pins) {
             if (pin.direction != "output")
                 continue;

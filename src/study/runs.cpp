@@ -42,9 +42,13 @@ std::vector<bus::BusPoint> sta_points(const StaSample& sample)
         point.load = sample.load;
         points.push_back(point);
     };
+
+    // pattern c runs
     for (double length : sample.plain_lengths)
         for (auto edge : sample.plain_edges)
             add(length, bus::Pattern::c, edge);
+
+    // pattern a runs
     for (const auto* lengths : {&sample.train_lengths, &sample.check_lengths})
         for (double length : *lengths)
             for (auto edge : sample.edges)
@@ -90,11 +94,15 @@ bus::BusPoint derate_point(const DerateSample& sample, double length, bool induc
 std::vector<bus::BusPoint> derate_points(const DerateSample& sample)
 {
     std::vector<bus::BusPoint> points;
+
+    // fit and check runs
     for (auto edge : sample.edges)
         for (const auto* lengths : {&sample.train_lengths, &sample.check_lengths})
             for (double length : *lengths)
                 for (bool inductance : {false, true})
                     points.push_back(derate_point(sample, length, inductance, edge));
+
+    // refined runs
     for (auto edge : sample.edges)
         for (double length : sample.train_lengths)
             for (const auto* refinement : {&derate_finer_sections, &derate_shorter_step})
@@ -127,6 +135,7 @@ std::vector<bus::BusPoint> ratio_points(const BusSweep& sweep, const std::string
 AssumedBisection assumed_bisection(const Source& source, const BusSweep& sweep, const NoiseSweep& noise,
                                    const std::function<double(const spice::Deck&)>& charge)
 {
+    // sorted lengths
     auto lengths = sweep.lengths;
     if (lengths.size() < 2)
         throw Error(fmt::format("a noise sweep needs two lengths or more to bisect between, and has {}",

@@ -12,9 +12,9 @@
 
 namespace haloop::study {
 
-// cells
+// cell runs
 
-// one cell on a lumped load at one grid point of one arc
+// arc point on lumped load
 struct CellPoint {
     std::string cell;
     std::string pin;     // related input pin
@@ -37,47 +37,46 @@ struct CellPlan {
     std::vector<spice::Deck> decks;
 };
 
-// every timing group of the sweep's cells, rising and falling, at the grid positions on both axes. Refused where a
-// position lies beyond a table, or where a cell has two groups from one pin under one condition
+// every timing group, both edges, at the grid positions on both axes. A position beyond a table is refused, and so is
+// a cell with two groups from one pin under one condition
 CellPlan plan_cells(const Source& source, const CellSweep& sweep);
 
-// sta
+// sta runs
 
-// the ngspice RC runs of a sample: pattern c at the plain lengths, pattern a at the training and check
-// lengths, each edge
+// RC runs only, pattern c at the plain lengths and edges, then pattern a at the training and check lengths of each
+// edge
 std::vector<bus::BusPoint> sta_points(const StaSample& sample);
 
-// the decks of those runs, with the driver's resistance set for their stop times
 PairPlan plan_sta(const Source& source, const StaSample& sample);
 
-// the figures of one timed path, in order
+// figures of one path
 extern const std::vector<std::string> sta_path_parts;
 
-// the figures that the bench prints besides the worst errors and the warning count, in order
+// every figure the bench prints, in order, apart from the worst errors and the warning count
 std::vector<std::string> sta_figure_names(const std::vector<StaSample>& samples);
 
-// derate
+// derate runs
 
-// the refinements of both models at the training lengths, which give u
+// refinements that give u
 extern const Refinement derate_finer_sections;
 extern const Refinement derate_shorter_step;
 
 bus::BusPoint derate_point(const DerateSample& sample, double length, bool inductance, bus::Wave edge);
 
-// pattern a, RC and RLC, at the training and check lengths of each edge, then the 2N and 1 ps refinements of
-// both models at the training lengths
+// pattern a, RC and RLC, at the training and check lengths of each edge, then the 2N and 1 ps refinements of both
+// models at the training lengths
 std::vector<bus::BusPoint> derate_points(const DerateSample& sample);
 PairPlan plan_derate(const Source& source, const DerateSample& sample);
 
-// noise
+// noise runs
 
-// the pattern b points, RC then RLC, of one pair, layer and edge at a length, as the sweep makes them
+// the RC and RLC pattern b points at one length, as the sweep makes them. A run that the sweep leaves out is refused
 std::vector<bus::BusPoint> ratio_points(const BusSweep& sweep, const std::string& pair, const std::string& layer,
                                         bus::Wave edge, double length);
 
 // the plan's charge for the bisection runs, which only the sweep's ratios decide. Every level of every curve is taken
-// to cross once, alike in each interval of the sweep, so each interval adds its steps of RC and RLC runs at its
-// middle length by its share. It gives one time for each curve and level, and the runs that they average
+// to cross once, alike in each interval of the sweep. Each interval then adds its steps of RC and RLC runs at its
+// middle length by its share. There is one time for each curve and level, and the runs that they average
 struct AssumedBisection {
     std::vector<double> seconds;
     double runs = 0;

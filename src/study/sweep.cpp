@@ -13,12 +13,15 @@ namespace haloop::study {
 
 PairPlan plan_pair(const Source& source, const Pair& pair, std::vector<bus::BusPoint> points)
 {
+    // cells and thresholds
     auto driver = driver_use(source, pair.driver);
     auto receiver = receiver_use(source, pair.receiver);
     auto levels = thresholds(liberty(source, pair.driver).header);
     if (thresholds(liberty(source, pair.receiver).header).input_rise != levels.input_rise)
         throw Error(fmt::format("{} and {} have different thresholds", pair.driver, pair.receiver));
     double resistance = driver_resistance(source, pair.driver);
+
+    // decks with driver resistance
     PairPlan plan;
     plan.points = std::move(points);
     for (auto& point : plan.points) {
@@ -113,6 +116,7 @@ std::string summary_name(const bus::BusPoint& point)
 
 std::vector<Summary> summaries(const BusPlan& plan)
 {
+    // runs of either model
     std::vector<Summary> out;
     auto has = [&](const bus::BusPoint& point, bool inductance) {
         return std::any_of(plan.points.begin(), plan.points.end(), [&](const bus::BusPoint& other) {
@@ -121,6 +125,8 @@ std::vector<Summary> summaries(const BusPlan& plan)
                    other.inductance == inductance;
         });
     };
+
+    // RC runs with RLC twin
     for (const auto& point : plan.points) {
         if (point.pattern == bus::Pattern::c || point.inductance || !has(point, true))
             continue;
