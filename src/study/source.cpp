@@ -49,6 +49,7 @@ std::filesystem::path osdi_library()
 
 bus::Supply read_header(const std::string& text)
 {
+    // header lines
     bus::Supply supply;
     std::optional<double> vdd, temp;
     static const std::regex include(R"re(^\s*\.include\s+"?([^"\s]+)"?\s*$)re", std::regex::icase);
@@ -71,6 +72,7 @@ bus::Supply read_header(const std::string& text)
         supply.header += line + "\n";
     }
 
+    // required lines
     if (!vdd)
         throw Error("the header sets no .param vdd");
     if (!temp)
@@ -170,6 +172,7 @@ std::filesystem::path haloop_liberty_file(const std::string& corner)
 
 const kit::Library& timing_liberty(const Source& source, LibertyFrom from, const std::string& cell)
 {
+    // kit Liberty
     if (from == LibertyFrom::kit) {
         if (!kit::kit_tables(source.corner.name))
             throw Error(fmt::format("corner {} has no Liberty in the kit; a block at it reads Haloop's own",
@@ -253,12 +256,14 @@ bus::CellUse cell_use(const Source& source, const std::string& name, bool single
         }
     }
 
+    // pin checks
     if (use.output.empty() || inputs.empty())
         throw Error(fmt::format("{} has no input or no output in its Liberty", name));
     if (single_input && inputs.size() != 1)
         throw Error(fmt::format("driver {} must have one input, it has {}", name, inputs.size()));
     use.input = inputs.front();
 
+    // side pins
     kit::Function function(cell.pins.at(use.output).function);
     auto sensitised = kit::sensitise(function, use.input);
     use.side = sensitised.side;
@@ -292,6 +297,8 @@ double driver_resistance(const Source& source, const std::string& name)
 {
     const auto& library = liberty(source, name);
     const auto& cell = liberty_cell(source, name);
+
+    // steepest delay slope
     double slope = 0;
     for (const auto& [pin, data] : cell.pins)
         for (const auto& arc : data.timing)

@@ -13,7 +13,7 @@
 
 namespace haloop::study {
 
-// where the models, supply and cell netlists of a run come from, the kit or signoff's header and netlist
+// a run's models and netlists
 struct Source {
     kit::Corner corner;
     bus::Supply supply;
@@ -23,39 +23,38 @@ struct Source {
 
 Source kit_source(const std::string& corner, std::optional<double> supply);
 
-// the source that $SIGNOFF_CORNER, $SIGNOFF_VDD, $SIGNOFF_HEADER and $SIGNOFF_NETLIST give. A supply that the study
-// gives must equal $SIGNOFF_VDD, and the header's vdd must be the corner's
+// read from $SIGNOFF_CORNER, $SIGNOFF_VDD, $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A supply that the study gives must
+// equal $SIGNOFF_VDD, and the header's vdd must be the corner's
 Source signoff_source(std::optional<double> supply);
 bool under_signoff();
 
-// the supply of a header text, refused where it lacks a model card, .temp or .param vdd
+// refused where the header lacks a model card, .temp or .param vdd
 bus::Supply read_header(const std::string& text);
 
-// a cell's Liberty at the source's corner, each file read once
+// each file read once
 const kit::Library& liberty(const Source& source, const std::string& cell);
 
-// the file taken for a cell, and the older dates passed over
+// chosen file and older dates
 std::string liberty_note(const Source& source, const std::string& cell);
 
-// Haloop's own Liberty of a corner, where haloop characterise writes it
+// where characterise writes it
 std::filesystem::path haloop_liberty_file(const std::string& corner);
 
-// the Liberty that OpenSTA reads for a cell of a [[sta]] or [[derate]] block, the kit's at the source's corner or
-// Haloop's own of the corner. Haloop's file must exist, hold the cell and be characterised at the source's supply,
-// and it is read again when it changes
+// the kit's Liberty at the source's corner, or Haloop's own of the corner. Haloop's file must exist, hold the cell
+// and be characterised at the source's supply, and it is read again when it changes
 const kit::Library& timing_liberty(const Source& source, LibertyFrom from, const std::string& cell);
 
 kit::CellNetlist cell_netlist(const Source& source, const std::string& cell);
 
 bus::Thresholds thresholds(const kit::Header& header);
 
-// a single-input driver, and a receiver switched on its first input with side pins sensitising it
+// a driver must have a single input. A receiver is switched on its first input, with side pins sensitising it
 bus::CellUse driver_use(const Source& source, const std::string& cell);
 bus::CellUse receiver_use(const Source& source, const std::string& cell);
 
 // lowv runs the TT models below the 0.70 V of the TT tables. BUFx10_ASAP7_75t_R's delay plus slew, both edges, at
-// 80 ps and 92.16 fF grew by this ratio at 0.50 V (the lowv window ratio that haloop characterise prints), and the
-// L and SL drivers slow down less, so a window sized with it holds for every pair at 0.50 V and above
+// 80 ps and 92.16 fF grew by this ratio at 0.50 V (the lowv window ratio that haloop characterise prints). The L and
+// SL drivers slow down less, so a window sized with it holds for every pair at 0.50 V and above
 inline constexpr double lowv_drive_ratio = 1.788;
 inline constexpr double lowv_ratio_supply = 0.50;  // V
 
@@ -63,11 +62,10 @@ inline constexpr double lowv_ratio_supply = 0.50;  // V
 // ratio is not measured, so it is refused
 double supply_drive_ratio(const kit::Corner& corner);
 
-// the driver's output resistance at the corner's supply, from the slope of its delay tables at the largest loads.
-// It sets stop times only
+// from the slope of the delay tables at the largest loads, at the corner's supply. It sets stop times only
 double driver_resistance(const Source& source, const std::string& cell);
 
-// the BSIM-CMG model library that ngspice loads, in the kit
+// BSIM-CMG library in the kit
 std::filesystem::path osdi_library();
 
 }  // namespace haloop::study

@@ -34,7 +34,7 @@ bool LeaveOut::matches(const bus::BusPoint& point) const
 
 namespace {
 
-// values
+// value readers
 
 void known_keys(const toml::table& table, const std::set<std::string>& keys, const std::string& where)
 {
@@ -98,7 +98,6 @@ double number(const toml::table& table, const std::string& key, double fallback,
     return *value;
 }
 
-// every entry must be a table holding only the given keys
 std::vector<const toml::table*> table_list(const toml::table& table, const std::string& key,
                                            const std::set<std::string>& keys, const std::string& where)
 {
@@ -149,18 +148,22 @@ std::string read_layer(const toml::table& table, const std::string& where)
     return layer;
 }
 
-// one number for every corner, or a table that gives each corner of the study and no other
+// scalar or per-corner table
 std::map<std::string, double> by_corner(const toml::table& table, const std::string& key, double fallback, double low,
                                         double high, const std::vector<std::string>& corners, const std::string& where)
 {
     std::map<std::string, double> out;
     const auto* values = table[key].as_table();
+
+    // scalar form
     if (!values) {
         double value = number(table, key, fallback, low, high, where);
         for (const auto& corner : corners)
             out[corner] = value;
         return out;
     }
+
+    // table form
     for (const auto& [name, value] : *values) {
         std::string corner(name.str());
         if (!holds(corners, corner))
@@ -173,7 +176,6 @@ std::map<std::string, double> by_corner(const toml::table& table, const std::str
     return out;
 }
 
-// a report that the study writes must stay inside the checkout it runs in
 void check_inside(const std::string& path, const std::string& key, const std::string& where)
 {
     std::filesystem::path written(path);
@@ -183,9 +185,9 @@ void check_inside(const std::string& path, const std::string& key, const std::st
                                 where, key, path));
 }
 
-// bus
+// bus section
 
-// the pairs and their flavour tags, which must differ because the figures are named by them
+// pairs and flavour tags
 std::set<std::string> read_pairs(const toml::table& table, BusSweep& sweep, const std::string& where)
 {
     const auto* pairs = table["pairs"].as_array();
@@ -201,6 +203,7 @@ std::set<std::string> read_pairs(const toml::table& table, BusSweep& sweep, cons
     }
     once(shown, "pairs", where);
 
+    // distinct flavour tags
     std::set<std::string> tags;
     for (const auto& pair : sweep.pairs)
         if (!tags.insert(pair_tag(pair)).second)
@@ -323,11 +326,12 @@ void read_report(const toml::table& root, Study& study, const std::string& where
     study.report = *path;
 }
 
-// convergence
+// convergence section
 
 Refinement read_refinement(const toml::table& entry, const BusSweep& bus, const std::vector<std::string>& corners,
                            const std::string& where)
 {
+    // sections or step
     Refinement refinement;
     double sections = number(entry, "sections", 1, 1, 16, where);
     refinement.factor = static_cast<int>(sections);
@@ -339,18 +343,21 @@ Refinement read_refinement(const toml::table& entry, const BusSweep& bus, const 
     if (refinement.factor != 1 && refinement.step != 5)
         throw Error(fmt::format("{}: an entry sets either sections or step_ps, so each change is seen alone", where));
 
+    // lengths of the bus
     refinement.lengths = list<double>(entry, "lengths_um", where);
     once(refinement.lengths, "lengths_um", where);
     for (double length : refinement.lengths)
         if (!holds(bus.lengths, length))
             throw Error(fmt::format("{}: {} um is not one of the bus's lengths_um", where, length));
 
+    // edges of the bus
     if (entry.contains("edges"))
         refinement.edges = edges(entry, "edges", where);
     for (auto edge : refinement.edges)
         if (!holds(bus.edges, edge))
             throw Error(fmt::format("{}: the {} edge is not one of the bus's edges", where, bus::wave_name(edge)));
 
+    // corners of the study
     if (entry.contains("corners")) {
         refinement.corners = list<std::string>(entry, "corners", where);
         once(refinement.corners, "corners", where);
@@ -361,7 +368,7 @@ Refinement read_refinement(const toml::table& entry, const BusSweep& bus, const 
     return refinement;
 }
 
-// two entries that refine one run alike would run it twice
+// each run refined once
 void check_refined_once(const Convergence& convergence, const BusSweep& bus, const std::vector<std::string>& corners,
                         const std::string& where)
 {
@@ -414,7 +421,7 @@ Pair read_pair(const toml::table& table, const std::string& where)
     return {pair[0], pair[1]};
 }
 
-// a length may train or check the fit, not both
+// train and check lengths apart
 void read_fit_lengths(const toml::table& table, std::vector<double>& train, std::vector<double>& check,
                       const std::string& where)
 {
@@ -426,10 +433,10 @@ void read_fit_lengths(const toml::table& table, std::vector<double>& train, std:
             throw Error(fmt::format("{}: {} um is a training length, so it can't check the fit", where, length));
 }
 
-// a corner without the kit's Liberty (lowv) must read Haloop's own
 void read_block_liberty(const toml::table& table, const std::vector<std::string>& study_corners, LibertyFrom& from,
                         std::vector<std::string>& corners, const std::string& where)
 {
+    // block corners
     if (table.contains("corners")) {
         corners = list<std::string>(table, "corners", where);
         once(corners, "corners", where);
@@ -439,6 +446,7 @@ void read_block_liberty(const toml::table& table, const std::vector<std::string>
                                         fmt::join(study_corners, ", ")));
     }
 
+    // kit or haloop
     std::string name = "kit";
     if (table.contains("liberty")) {
         auto value = table["liberty"].value<std::string>();
@@ -447,6 +455,8 @@ void read_block_liberty(const toml::table& table, const std::vector<std::string>
         name = *value;
     }
     from = name == "haloop" ? LibertyFrom::haloop : LibertyFrom::kit;
+
+    // kit tables at each corner
     if (from == LibertyFrom::kit)
         for (const auto& corner : corners.empty() ? study_corners : corners)
             if (!kit::kit_tables(corner))
@@ -454,7 +464,7 @@ void read_block_liberty(const toml::table& table, const std::vector<std::string>
                                         "(liberty = \"haloop\")", where, corner));
 }
 
-// two blocks of one flavour tag must not run at one corner, because their figures would share names
+// one flavour tag per corner
 template <typename Block>
 void check_tags(const std::vector<Block>& blocks, const std::vector<std::string>& study_corners,
                 const std::string& kind, const std::string& where)
@@ -478,6 +488,7 @@ DerateSample read_derate(const toml::table& table, const std::vector<std::string
     sample.layer = read_layer(table, where);
     sample.edges = edges(table, "edges", where);
 
+    // fit lengths and span
     read_fit_lengths(table, sample.train_lengths, sample.check_lengths, where);
     if (sample.train_lengths.size() < 2)
         throw Error(fmt::format("{}: train_lengths_um needs two lengths or more, so that a class spans a range", where));
@@ -487,6 +498,7 @@ DerateSample read_derate(const toml::table& table, const std::vector<std::string
             throw Error(fmt::format("{}: {} um lies outside the training span {} to {} um, which is the class's range",
                                     where, length, *shortest, *longest));
 
+    // ramp, load and Liberty
     sample.ramp_2080 = number(table, "ramp_2080_ps", 48, 1, 1000, where);
     sample.load = number(table, "load_ff", 2, 0, 1000, where);
     read_block_liberty(table, study_corners, sample.liberty, sample.corners, where);
@@ -500,6 +512,7 @@ StaSample read_sta(const toml::table& table, const std::vector<std::string>& stu
     sample.layer = read_layer(table, where);
     sample.edges = edges(table, "edges", where);
 
+    // pattern c edges
     sample.plain_edges = sample.edges;
     if (table.contains("plain_edges")) {
         sample.plain_edges = edges(table, "plain_edges", where);
@@ -514,6 +527,7 @@ StaSample read_sta(const toml::table& table, const std::vector<std::string>& stu
         throw Error(fmt::format("{}: plain_reason explains plain_edges, and there is none", where));
     }
 
+    // lengths, ramp and Liberty
     sample.plain_lengths = lengths(table, "plain_lengths_um", where);
     read_fit_lengths(table, sample.train_lengths, sample.check_lengths, where);
     sample.ramp_2080 = number(table, "ramp_2080_ps", 48, 1, 1000, where);
@@ -536,7 +550,7 @@ void read_derate_samples(const toml::table& root, Study& study, const std::strin
     check_tags(study.derate, study.corners, "[[derate]]", where);
 }
 
-// noise
+// noise section
 
 void read_noise(const toml::table& table, Study& study, const std::string& where)
 {
@@ -546,6 +560,7 @@ void read_noise(const toml::table& table, Study& study, const std::string& where
     if (bus.lengths.size() < 2)
         throw Error(fmt::format("{}: a threshold needs two lengths or more in [bus]", where));
 
+    // further levels
     NoiseSweep noise;
     if (table.contains("levels"))
         noise.levels = list<double>(table, "levels", where);
@@ -555,6 +570,7 @@ void read_noise(const toml::table& table, Study& study, const std::string& where
                                     where, level));
     once(noise.levels, "levels", where);
 
+    // u from its report
     auto report = table["uncertainty_report"].value<std::string>();
     if (!report || report->empty())
         throw Error(fmt::format("{}: uncertainty_report must name the convergence report that gives u", where));
@@ -563,9 +579,9 @@ void read_noise(const toml::table& table, Study& study, const std::string& where
     study.noise = noise;
 }
 
-// liberty
+// liberty section
 
-// the points that a cell adds to a kit index, listed as the rising index will hold them
+// added points in rising order
 std::vector<double> read_added(const toml::table& entry, const std::string& key, const std::string& where)
 {
     std::vector<double> values;
@@ -582,6 +598,8 @@ std::vector<double> read_added(const toml::table& entry, const std::string& key,
             throw Error(fmt::format("{}: {} must hold positive numbers, not {}", where, key, *value));
         values.push_back(*value);
     }
+
+    // each once, rising
     once(values, key, where);
     for (size_t k = 1; k < values.size(); ++k)
         if (values[k] < values[k - 1])
@@ -599,6 +617,7 @@ LibertyCell read_liberty_cell(const toml::table& entry, std::set<std::string>& n
     if (!names.insert(cell.name).second)
         throw Error(fmt::format("{}: {} is listed twice", where, cell.name));
 
+    // driver and added points
     auto at = where + " [[cell]] " + cell.name;
     if (entry.contains("driver")) {
         auto driver = entry["driver"].value<bool>();
@@ -623,16 +642,16 @@ void read_liberty(const toml::table& table, Study& study, const std::string& whe
     study.liberty = sweep;
 }
 
-// sections
+// study sections
 
-// how a section sits in the study file
+// section forms in the file
 enum class Form {
     table,   // [bus]
     tables,  // [[sta]]
     value,   // report = "..."
 };
 
-// reads a section into the study, given its table, or the root for a value or an array of tables
+// a reader gets the section's table, or the root for a value or an array of tables
 using SectionReader = void (*)(const toml::table& table, Study& study, const std::string& where);
 
 struct Section {
@@ -644,7 +663,7 @@ struct Section {
     SectionReader read;
 };
 
-// in the order they are read, which sets the order of refusals
+// sections are read in this order, which sets the order of refusals
 const std::vector<Section> sections = {
     {"bus", Form::table,
      {"pairs", "layers", "lengths_um", "patterns", "models", "edges", "ramp_2080_ps", "load_ff", "sections",
@@ -677,6 +696,7 @@ void read_section(const toml::table& root, const Section& section, Study& study,
                                     section.bus_use));
     };
 
+    // keys, reader and [bus]
     if (section.reads_bus)
         ask_bus();
     if (section.form == Form::table) {
@@ -703,7 +723,7 @@ toml::table parse_study(const std::filesystem::path& file)
     }
 }
 
-// the study's folder under build/
+// folder name under build/
 bool plain_name(const std::string& name)
 {
     auto allowed = [](char c) {
@@ -835,10 +855,12 @@ std::optional<double> Study::supply_for(const std::string& corner) const
 
 Study read_study(const std::filesystem::path& file)
 {
+    // root keys
     auto root = parse_study(file);
     std::string where = file.string();
     known_keys(root, root_keys(), where);
 
+    // name, corners and supply
     Study study;
     study.file = file;
     read_name(root, study, where);
@@ -847,6 +869,7 @@ Study read_study(const std::filesystem::path& file)
     read_supply(root, study, where);
     check_corners(study, where);
 
+    // sections in order
     for (const auto& section : sections)
         read_section(root, section, study, where);
     if (!study.bus && !study.cells && !study.checks && study.sta.empty() && study.derate.empty() && !study.liberty)

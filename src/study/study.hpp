@@ -19,7 +19,7 @@ struct Pair {
 // r for two R cells, rsl for an R driver and an SL receiver
 std::string pair_tag(const Pair& pair);
 
-// runs of a pair that the sweep leaves out, with the reason that the bench prints
+// runs the sweep leaves out
 struct LeaveOut {
     std::string pair;  // the pair's tag
     bus::Pattern pattern = bus::Pattern::c;
@@ -42,10 +42,9 @@ struct BusSweep {
     int sections = 0;             // 0 takes the letter's count
 };
 
-// a convergence run beside the bus points, with a whole multiple of the bus's section count or a shorter step, at
-// some of the bus's lengths
+// convergence run beside bus points
 struct Refinement {
-    int factor = 1;
+    int factor = 1;   // multiple of the bus's section count
     double step = 5;  // ps
     std::vector<double> lengths;  // um, each one of the bus's lengths
     std::vector<bus::Wave> edges;       // empty for every edge of the bus
@@ -61,7 +60,7 @@ struct Convergence {
     std::filesystem::path report;  // the Markdown table the study writes
 };
 
-// the linear-driver cases that the reported figures are held against
+// linear-driver check cases
 struct CheckCase {
     std::string layer = "m6";
     double length = 1000;    // um
@@ -77,14 +76,13 @@ struct CellSweep {
     std::vector<int> grid;        // table positions taken on both axes
 };
 
-// the Liberty that OpenSTA reads for a [[sta]] or [[derate]] block, the kit's at the corner or the one that haloop
-// characterise wrote for it
+// Liberty that OpenSTA reads
 enum class LibertyFrom { kit, haloop };
 
 std::string liberty_name(LibertyFrom from);
 
 // OpenSTA against ngspice on the RC bus. Pattern c is timed on the plain SPEF and pattern a on the decoupled SPEF of
-// each victim edge, whose opposite-edge factor is fitted at the training lengths and judged at the check lengths
+// each victim edge. The opposite-edge factor is fitted at the training lengths and judged at the check lengths
 struct StaSample {
     Pair pair;
     std::string layer = "m6";
@@ -119,7 +117,7 @@ struct DerateSample {
     bool runs_at(const std::string& corner) const;
 };
 
-// the threshold search on the bus's pattern b runs: the crossings of 1, of 1 + u and of each further level
+// the threshold search on the bus's pattern b runs finds the crossings of 1, of 1 + u and of each further level
 struct NoiseSweep {
     std::vector<double> levels;
     std::filesystem::path uncertainty_report;  // the convergence report that gives u
@@ -153,7 +151,6 @@ struct Study {
     std::optional<double> supply;                 // V, the scalar form, for a study of one corner
     std::map<std::string, double> corner_supply;  // V, the table form, by corner
 
-    // the supply that a corner takes from the study, if any
     std::optional<double> supply_for(const std::string& corner) const;
 
     std::optional<BusSweep> bus;
@@ -168,14 +165,13 @@ struct Study {
     std::optional<std::filesystem::path> report;  // a copy of the report outside build/, with its figures beside it
 };
 
-// a study file, refused naming the key for an unknown key or a value out of range, and naming the file for a
-// corner that the kit table lacks or whose supply is missing or differs from its fixed one
+// an unknown key or a value out of range is refused naming the key. A corner that the kit table lacks, or whose
+// supply is missing or differs from its fixed one, is refused naming the file
 Study read_study(const std::filesystem::path& file);
 
-// u, the noise ratio's convergence uncertainty, from the convergence report's line "u = 0.00126 is ..."
+// u, the noise ratio's convergence uncertainty, from the report's line "u = 0.00126 is ..."
 double read_uncertainty(const std::string& report_text, const std::string& where);
 
-// refuses a --corner that is not one of the study's corners
 void check_corner(const Study& study, const std::optional<std::string>& corner);
 
 }  // namespace haloop::study
