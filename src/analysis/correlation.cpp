@@ -52,6 +52,7 @@ double rms(const std::vector<double>& delays, const std::vector<double>& measure
 FactorFit fit_factor(const std::function<std::vector<double>(double)>& model, const std::vector<double>& measured,
                      const FitSettings& settings)
 {
+    // input checks
     if (measured.empty())
         throw Error("no measured delay to fit the factor to");
     for (double delay : measured)
@@ -60,6 +61,7 @@ FactorFit fit_factor(const std::function<std::vector<double>(double)>& model, co
     if (settings.evaluations < 2 || settings.first == settings.second)
         throw Error("the fit needs two different starting factors and at least two calls of the model");
 
+    // two starting calls
     FactorFit fit;
     double previous = settings.first, current = settings.second;
     auto before = checked(model(previous), measured.size(), previous);
@@ -67,7 +69,7 @@ FactorFit fit_factor(const std::function<std::vector<double>(double)>& model, co
     fit.evaluations = 2;
 
     while (true) {
-        // residual r = model - measured, slope J from the last two factors, step = -sum(J r) / sum(J J)
+        // secant Gauss-Newton step
         double numerator = 0, denominator = 0;
         for (size_t k = 0; k < measured.size(); ++k) {
             double slope = (now[k] - before[k]) / (current - previous);
@@ -77,6 +79,8 @@ FactorFit fit_factor(const std::function<std::vector<double>(double)>& model, co
         if (!(denominator > 0))
             throw Error(fmt::format("the delays do not move with the factor between {} and {}", previous, current));
         double next = current - numerator / denominator;
+
+        // range and settling checks
         if (!(next >= settings.lowest && next <= settings.highest))
             throw Error(fmt::format("the fit wants a factor of {:.4g}, outside [{}, {}]", next, settings.lowest,
                                     settings.highest));
@@ -88,6 +92,8 @@ FactorFit fit_factor(const std::function<std::vector<double>(double)>& model, co
         if (fit.evaluations >= settings.evaluations)
             throw Error(fmt::format("the factor fit did not settle within {} calls of the model (last step {:.3g})",
                                     settings.evaluations, next - current));
+
+        // next call
         previous = current;
         before = now;
         current = next;

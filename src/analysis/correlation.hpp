@@ -6,21 +6,16 @@
 
 namespace haloop::study {
 
-// an OpenSTA delay beside the ngspice delay of the same path, ps
 struct Comparison {
     std::string name;
-    double sta = 0;
-    double spice = 0;
+    double sta = 0;    // ps
+    double spice = 0;  // ps
 
-    // (STA - ngspice) / ngspice, per cent, refusing a zero or non-finite delay
-    double error() const;
+    double error() const;  // per cent of ngspice
 };
 
-// the comparison of greatest error magnitude, the first of equals, refusing an empty list
 const Comparison& worst(const std::vector<Comparison>& comparisons);
 
-// the opposite-edge factor k that best matches, in least squares, the model's delays at the training
-// lengths to the measured ones
 struct FactorFit {
     double factor = 0;
     int evaluations = 0;  // calls of the model
@@ -36,7 +31,6 @@ struct FitSettings {
     double highest = 10;
 };
 
-// Gauss-Newton with secant slopes from the last two factors, where the model gives one delay per measured one
 FactorFit fit_factor(const std::function<std::vector<double>(double)>& model, const std::vector<double>& measured,
                      const FitSettings& settings = {});
 

@@ -12,6 +12,7 @@ namespace haloop::study {
 
 std::vector<Bracket> crossings(const std::vector<RatioPoint>& curve, double level)
 {
+    // curve checks
     for (size_t k = 0; k < curve.size(); ++k) {
         if (!std::isfinite(curve[k].ratio) || !std::isfinite(curve[k].length))
             throw Error(fmt::format("the noise ratio at {} um is {}, so its crossings are unknown", curve[k].length,
@@ -20,6 +21,8 @@ std::vector<Bracket> crossings(const std::vector<RatioPoint>& curve, double leve
             throw Error(fmt::format("noise ratio lengths must rise, and {} um follows {} um", curve[k].length,
                                     curve[k - 1].length));
     }
+
+    // crossings of the level
     std::vector<Bracket> out;
     for (size_t k = 1; k < curve.size(); ++k) {
         bool before = curve[k - 1].ratio > level;
@@ -38,6 +41,8 @@ Threshold threshold(const std::vector<RatioPoint>& curve, double level, const st
     if (found.size() != refined.size())
         throw Error(fmt::format("the sweep crosses {} {} times, and {} refined crossings were given", level,
                                 found.size(), refined.size()));
+
+    // shape of the curve
     Threshold out;
     out.level = level;
     out.crossings = refined;
@@ -90,6 +95,8 @@ std::string Threshold::words() const
                            crossings.size());
         break;
     }
+
+    // remaining crossings
     for (size_t k = shape == Shape::several ? 1 : 0; k < crossings.size(); ++k)
         text += fmt::format("; {} at {}", crossings[k].upward ? "up" : "down", crossing_words(crossings[k], level));
     return text;
@@ -104,10 +111,13 @@ std::string InductanceWindow::words() const
 
 InductanceWindow inductance_window(double resistance, double inductance, double capacitance, double rise_time)
 {
+    // input checks
     for (auto [name, value] : {std::pair{"resistance", resistance}, std::pair{"inductance", inductance},
                                std::pair{"capacitance", capacitance}, std::pair{"rise time", rise_time}})
         if (!(std::isfinite(value) && value > 0))
             throw Error(fmt::format("the inductance window needs a {} above zero, not {}", name, value));
+
+    // window bounds
     InductanceWindow window;
     window.lower = rise_time / (2 * std::sqrt(inductance * capacitance));
     window.upper = 2 / resistance * std::sqrt(inductance / capacitance);

@@ -100,6 +100,7 @@ double pushout_gate_ratio(double predicted, double measured, double u)
 
 LateFit fit_late(const std::function<double(double)>& slack, double start, const LateSettings& settings)
 {
+    // bounded slack calls
     LateFit fit;
     auto call = [&](double factor) {
         if (fit.evaluations >= settings.evaluations)
@@ -126,7 +127,7 @@ LateFit fit_late(const std::function<double(double)>& slack, double start, const
         upper = lower + step;
     }
 
-    // bisection
+    // bisection to tolerance
     double met = value;
     while (upper - lower > settings.tolerance) {
         double middle = (lower + upper) / 2;

@@ -6,30 +6,28 @@
 
 namespace haloop::study {
 
-// the late net derate of a wire class, d - 1 = sum(t_net p) / sum(t_net^2) over its training lengths, with
-// t_net OpenSTA's wire delay on the base SDC and p the ngspice RLC minus RC stage delay, both ps
+// The late net derate d of a wire class, with d - 1 = sum(t_net p) / sum(t_net^2) over its training lengths.
+// t_net is OpenSTA's wire delay on the base SDC and p the ngspice RLC minus RC stage delay, both in ps.
 double fit_derate(const std::vector<double>& wire, const std::vector<double>& pushout);
 
-// u, the largest move of a pushout under any refinement, from pairs of base and refined pushouts
+// u is the largest move of a pushout under any refinement.
 double pushout_uncertainty(const std::vector<std::pair<double, double>>& base_and_refined);
 
-// the smallest training pushout in magnitude must be at least 3u, and every training pushout of one sign
+// A class is resolved when its least training pushout in magnitude is at least 3u and every training pushout
+// has one sign.
 inline constexpr double resolution_multiple = 3;
 bool resolved(const std::vector<double>& pushouts, double u);
-
-// whether the training pushouts hold a positive and a negative value, so that one derate can't fit the class
 bool sign_change(const std::vector<double>& pushouts);
 
-// |STA - ngspice| over the larger of 5 % of the ngspice delay and 2 ps
+// |STA - ngspice| over the larger of 5 % of the ngspice delay and 2 ps.
 inline constexpr double stage_bound_fraction = 0.05;
 inline constexpr double stage_bound_floor = 2;  // ps
 double stage_bound_ratio(double sta, double spice);
 
-// |predicted - measured pushout| over 25 % of |measured| plus u
+// |predicted - measured pushout| over 25 % of |measured| plus u.
 inline constexpr double pushout_gate_fraction = 0.25;
 double pushout_gate_ratio(double predicted, double measured, double u);
 
-// the search for the late SPEF's factor, by doubling steps up from start and then bisection to the tolerance
 struct LateSettings {
     double step = 0.05;
     double tolerance = 1e-3;
@@ -43,8 +41,8 @@ struct LateFit {
     int evaluations = 0;
 };
 
-// the least factor not below start at which slack is not negative, keeping the bisection's end that meets it, with
-// slack the least of OpenSTA minus ngspice RLC over the training stages and paths, in ps
+// Gives the least factor not below start at which slack (ps) is not negative, by doubling steps up from start and
+// then bisection to the tolerance. The factor returned is the bisection's end that meets it.
 LateFit fit_late(const std::function<double(double)>& slack, double start, const LateSettings& settings = {});
 
 }  // namespace haloop::study

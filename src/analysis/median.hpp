@@ -4,7 +4,6 @@
 
 namespace haloop::study {
 
-// the middle value or the mean of the two middle ones, refusing no values
 double median(std::vector<double> values);
 
 }  // namespace haloop::study
