@@ -16,7 +16,6 @@
 
 namespace haloop::study {
 
-// what the sections of one corner gave, for the report
 struct CornerRun {
     std::string corner;
     double vdd = 0;
@@ -28,13 +27,9 @@ struct CornerRun {
     std::optional<NoiseOutcome> noise;
 };
 
-// runs one corner; figures are printed and appended to collected, and what the report draws goes to record; false
-// when any run failed
 bool run_corner(const Study& study, const Source& source, const BenchOptions& options, std::ostream& out,
                 Figures& collected, CornerRun& record);
 
-// runs what the study holds at one corner and prints each figure as "name = value";
-// returns the exit status, non-zero when any run failed
 int bench(const Study& study, const BenchOptions& options, std::ostream& out);
 
 }  // namespace haloop::study

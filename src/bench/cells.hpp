@@ -9,7 +9,6 @@
 
 namespace haloop::study {
 
-// one point against the kit's table
 struct CellError {
     CellPoint point;
     std::string state;                       // when tag of the slowest side state, where there are several
@@ -17,11 +16,10 @@ struct CellError {
     double delay_error = 0, slew_error = 0;  // %
 };
 
-// the median absolute error of one group and quantity
 struct GroupMedian {
     std::string group;     // cell_pin_output_edge
     std::string quantity;  // delay or slew
-    double median = 0;     // %
+    double median = 0;     // %, of the absolute errors
     int points = 0;
 };
 
@@ -34,9 +32,8 @@ struct CellSummary {
     std::string worst_quantity;
 };
 
-// the errors of every point and the medians of its groups. A point takes the figures of its slowest side state,
-// because a group that several states share must hold for the slowest. A failed run, or one without both figures,
-// is refused
+// A point takes the figures of its slowest side state, because a group that several states share must hold for
+// the slowest. A failed run, or one without both figures, is refused.
 CellSummary summarise_cells(const CellPlan& plan, const std::vector<spice::Result>& results);
 
 }  // namespace haloop::study

@@ -10,7 +10,7 @@
 
 namespace haloop::study {
 
-// limits of a converged wire model, per cent
+// converged wire model limits
 inline constexpr double converged_delay_pct = 1;
 inline constexpr double converged_glitch_pct = 2;
 
@@ -48,13 +48,11 @@ struct ConvergenceResult {
     bool step_converged = true;
 };
 
-// figures by corner, as run_study collects them
 using CornerFigures = std::vector<std::pair<std::string, Figures>>;
 
-// changes under every refinement, u and the section count of each length, refusing a missing figure by name
 ConvergenceResult converge(const Study& study, const CornerFigures& corners);
 
-// the Markdown report that a noise study reads u from
+// A noise study reads u from this Markdown report.
 std::string convergence_report(const Study& study, const ConvergenceResult& result, const std::string& commit,
                                const std::string& ngspice);
 

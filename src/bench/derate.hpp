@@ -16,21 +16,18 @@
 
 namespace haloop::study {
 
-// the comment above a class's derate line, which calls a derate below 1 a speed-up
 std::string class_comment(const std::string& name, bus::Wave edge, const std::string& span, double u, double derate);
 
-// the comment line of a class's fit, each training pushout beside its wire delay, without its leading "# "
-// refused unless both lists hold the same number of lengths, at least one
+// Gives the fit line of a class without its leading "# ". Lists that are empty or differ in size are refused.
 std::string class_line(const std::string& name, bus::Wave edge, const std::string& span, double derate, double u,
                        const std::vector<double>& pushouts, const std::vector<double>& wires);
 
-// the views (by path) and figures that two passes of the bench wrote differently, or that one pass alone wrote
+// second pass differences
 std::vector<std::string> differing_views(const std::map<std::string, std::string>& first,
                                          const std::map<std::string, std::string>& second);
 std::vector<std::string> differing_figures(const Figures& first, const Figures& second);
 
-// the nets of a wire class, the signal wires of its layer in the window
-// refused for a layer with none
+// A wire class holds the signal wires of its layer in the window. A layer with none is refused.
 std::vector<std::string> class_nets(const bus::Window& window, const std::string& layer);
 
 struct DerateOutcome {
@@ -45,11 +42,10 @@ struct DerateOutcome {
     Figures figures;
 };
 
-// runs one sample at the source's corner, with its views in views_root/TAG and its comment lines on out
+// Writes the views in views_root/TAG and the comment lines to out.
 DerateOutcome run_derate(const DerateSample& sample, const Source& source, const spice::PoolSettings& settings,
                          const std::filesystem::path& views_root, const std::string& run_name, std::ostream& out);
 
-// the judged worsts and counts over every sample, then each sample's figures
 Figures derate_figures(const std::vector<DerateOutcome>& outcomes);
 
 }  // namespace haloop::study

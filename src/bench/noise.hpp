@@ -13,7 +13,6 @@
 
 namespace haloop::study {
 
-// the noise ratio of one pair, layer and edge at one corner against length
 struct NoiseCurve {
     std::string pair;   // flavour tag
     std::string layer;
@@ -25,7 +24,6 @@ struct NoiseCurve {
     std::string prefix() const;  // r_m6_rise
 };
 
-// the Ismail, Friedman and Neves window of a layer's victim, from its wire values and the loop check
 struct LayerWindow {
     std::string layer;
     double resistance = 0;   // ohm/um
@@ -45,21 +43,16 @@ struct NoiseOutcome {
     Figures figures;
 };
 
-// adds a bisection run to a curve's points in order of length, keeping the first point at a length already there
-// (a midpoint on a sweep length)
+// Keeps points in order of length. A point at a length already there is dropped, which happens when a midpoint
+// falls on a sweep length.
 void insert_point(std::vector<RatioPoint>& points, RatioPoint point);
 
-// 1, 1_plus_u, 1_05
-std::string level_tag(size_t index, double level);
+std::string level_tag(size_t index, double level);  // 1, 1_plus_u, 1_05
 
-// the noise ratios of pattern b at the sweep's lengths, read from the bus figures of one corner
 std::vector<NoiseCurve> noise_curves(const BusSweep& sweep, const Figures& bus_figures);
 
-// the window of a layer's victim, refusing a loop inductance outside its check
 LayerWindow layer_window(const std::string& layer, double ramp_2080, const spice::PoolSettings& settings);
 
-// the crossings of every level refined by bisection runs of pattern b, and each layer's window, with comment lines
-// to out
 NoiseOutcome run_noise(const Study& study, const Source& source, const spice::PoolSettings& settings,
                        const Figures& bus_figures, std::ostream& out);
 

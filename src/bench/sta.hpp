@@ -29,7 +29,6 @@ struct StaOutcome {
     Figures figures;       // the fitted factors, then the delays and slews of every timed path
 };
 
-// one ngspice run beside its OpenSTA path
 struct TimedPath {
     bus::BusPoint point;
     double spice_stage = 0, spice_path = 0, spice_slew = 0;  // ps
@@ -39,16 +38,14 @@ struct TimedPath {
     enum Role { plain, train, check } role = plain;
 };
 
-// adds each timed path inside the tables to outcome and counts those beyond them
-// false when a training path lies beyond the tables, or pattern a or c has no judged path
+// Gives false when a training path lies beyond the tables, or when pattern a or c has no judged path.
 bool judge_paths(const std::vector<TimedPath>& timed, const std::function<bool(const std::string&)>& about_victim,
                  StaOutcome& outcome, std::ostream& out);
 
-// runs one sample at the source's corner, with its views in views_root/TAG and its comment lines on out
+// Writes the views in views_root/TAG and the comment lines to out.
 StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::PoolSettings& settings,
                    const std::filesystem::path& views_root, const std::string& run_name, std::ostream& out);
 
-// the worst errors, counts and headroom over every sample, then each sample's figures
 Figures sta_figures(const std::vector<StaOutcome>& outcomes, std::ostream& out);
 
 }  // namespace haloop::study
