@@ -31,8 +31,8 @@ void print(std::ostream& out, const std::string& name, double value)
     out << fmt::format("{} = {:.6g}\n", name, value);
 }
 
-// the study with one section alone, sta or derate, so that a study holding both serves two benches whose figures
-// would otherwise share names
+// Keep the sta or the derate section alone. A study that holds both serves two benches, whose figures would
+// otherwise share names.
 Study only_section(const Study& study, const std::string& section)
 {
     Study alone;
@@ -53,7 +53,6 @@ Study only_section(const Study& study, const std::string& section)
     return alone;
 }
 
-// one corner's runs, a section at a time
 class CornerBench {
 public:
     CornerBench(const Study& study, const Source& source, const BenchOptions& options, std::ostream& out,
@@ -94,10 +93,13 @@ private:
 
 bool CornerBench::run()
 {
+    // blocks and pool settings
     select_blocks();
     settings_ = spice::pool_settings(options_.jobs, osdi_library());
     record_.corner = source_.corner.name;
     record_.vdd = source_.supply.vdd;
+
+    // ngspice sections
     notes();
     if (study_.cells)
         cells();
@@ -106,6 +108,7 @@ bool CornerBench::run()
     if (study_.bus)
         bus();
 
+    // timing blocks
     views_ = std::filesystem::path("build") / study_.name / source_.corner.name;
     if (!sta_blocks_.empty() || !derate_blocks_.empty())
         run_name_ = fmt::format("{} at corner {}, {}", study_.file.generic_string(), source_.corner.name,
@@ -118,7 +121,7 @@ bool CornerBench::run()
     return ok_;
 }
 
-// a missing or foreign Liberty of a block is refused here, before any run or printed line
+// Each block's Liberty is read here, so that a missing or foreign one is refused before any run or printed line.
 void CornerBench::select_blocks()
 {
     for (const auto& sample : study_.sta)
@@ -135,10 +138,12 @@ void CornerBench::select_blocks()
 
 void CornerBench::notes()
 {
+    // lower supply note
     if (source_.corner.name == "lowv")
         out_ << fmt::format("# lower supply {:.2f} V, with the {} models and the {} Liberty header for thresholds and "
                             "units\n", source_.corner.vdd, source_.corner.process, source_.corner.process);
 
+    // Liberty notes
     std::vector<std::string> names;
     if (study_.cells)
         names = study_.cells->cells;
@@ -150,6 +155,7 @@ void CornerBench::notes()
     for (const auto& cell : names)
         out_ << "# " << liberty_note(source_, cell) << "\n";
 
+    // left-out bus runs
     if (study_.bus)
         for (const auto& left : study_.bus->leave_out)
             out_ << fmt::format("# left out: pair {} pattern {} {} edge, every length and model: {}\n", left.pair,
@@ -166,6 +172,7 @@ void CornerBench::keep(const Figures& figures)
 
 void CornerBench::cells()
 {
+    // cell runs
     auto plan = plan_cells(source_, *study_.cells);
     auto results = spice::run_all(plan.decks, settings_);
     for (const auto& result : results)
@@ -176,6 +183,7 @@ void CornerBench::cells()
     if (!ok_)
         return;
 
+    // worst median and point
     auto summary = summarise_cells(plan, results);
     record_.cells = summary;
     const auto& worst = summary.worst_point;
@@ -186,6 +194,7 @@ void CornerBench::cells()
                         summary.worst_quantity, delay ? worst.delay : worst.slew,
                         delay ? worst.point.table_delay : worst.point.table_slew);
 
+    // kit error figures
     Figures figures{{"kit_median_error_pct", summary.worst_median.median}};
     figures.push_back({"kit_worst_point_error_pct", std::abs(delay ? worst.delay_error : worst.slew_error)});
     for (const auto& [cell, group] : summary.cell_worst)
@@ -207,6 +216,7 @@ void CornerBench::checks()
 
 void CornerBench::bus()
 {
+    // bus runs
     auto plan = plan_bus(source_, *study_.bus, refinements(study_));
     auto outcome = bus_outcome(plan, spice::run_all(plan.decks, settings_));
     for (const auto& failure : outcome.failures) {
@@ -217,6 +227,7 @@ void CornerBench::bus()
     record_.bus_points = plan.points;
     record_.bus_figures = outcome.figures;
 
+    // noise and reference
     if (study_.noise && outcome.failures.empty())
         noise(outcome.figures);
     if (study_.reference)
@@ -232,12 +243,14 @@ void CornerBench::noise(const Figures& bus_figures)
 
 void CornerBench::reference(const Figures& bus_figures)
 {
+    // shifts from the reference
     if (!options_.write_reference) {
         if (ok_)
             keep(reference_shifts(read_reference(*study_.reference), bus_figures));
         return;
     }
 
+    // new reference, without summaries
     if (!ok_)
         throw Error("a run failed, so no reference is written");
     Figures rows;
@@ -303,6 +316,7 @@ bool run_corner(const Study& study, const Source& source, const BenchOptions& op
 
 int bench(const Study& study, const BenchOptions& options, std::ostream& out)
 {
+    // corner choice
     refuse_liberty_only(study);
     const char* given = std::getenv("SIGNOFF_CORNER");
     if (!(under_signoff() && given))
@@ -311,8 +325,12 @@ int bench(const Study& study, const BenchOptions& options, std::ostream& out)
         throw Error(fmt::format("{}: --corner {} differs from signoff's corner {}", study.file.string(),
                                 *options.corner, given));
     std::string corner = under_signoff() && given ? given : options.corner.value_or(study.corners.front());
+
+    // models and Liberty
     Source source = under_signoff() ? signoff_source(study.supply_for(corner))
                                     : kit_source(corner, study.supply_for(corner));
+
+    // one section or all
     Figures figures;
     CornerRun record;
     if (options.only)

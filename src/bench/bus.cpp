@@ -11,6 +11,7 @@ namespace haloop::study {
 
 Figures point_figures(const bus::BusPoint& point, const spice::Result& result, double vdd, bool receiver_inverting)
 {
+    // glitches or delays and slews
     const auto& m = result.measures;
     std::vector<double> values;
     if (point.pattern == bus::Pattern::b) {
@@ -23,6 +24,8 @@ Figures point_figures(const bus::BusPoint& point, const spice::Result& result, d
     } else {
         values = {m.at("delay") * 1e12, m.at("path") * 1e12, m.at("slew2080") * 1e12, m.at("slew1090") * 1e12};
     }
+
+    // figure names by part
     auto parts = point_parts(point.pattern);
     Figures figures;
     for (size_t k = 0; k < parts.size(); ++k)
@@ -34,6 +37,8 @@ BusOutcome bus_outcome(const BusPlan& plan, const std::vector<spice::Result>& re
 {
     if (results.size() != plan.points.size())
         throw Error("bus results do not match the plan");
+
+    // point figures and failures
     BusOutcome outcome;
     std::map<std::string, double> known;
     for (size_t k = 0; k < results.size(); ++k) {
@@ -47,7 +52,7 @@ BusOutcome bus_outcome(const BusPlan& plan, const std::vector<spice::Result>& re
         }
     }
 
-    // pushout of pattern a and noise ratio of pattern b, where both models ran
+    // pushouts and noise ratios
     for (const auto& summary : summaries(plan)) {
         auto rc = known.find(summary.rc);
         auto rlc = known.find(summary.rlc);

@@ -12,11 +12,12 @@ namespace haloop::study {
 
 namespace {
 
-// the figures of the point's slowest side state, against the kit's table
 CellError point_error(const CellPoint& point, const std::vector<spice::Result>& results)
 {
     if (point.runs.empty() || point.runs.size() != point.states.size())
         throw Error(fmt::format("cell point {} has no runs, or runs and states that differ", point.name()));
+
+    // slowest side state
     CellError error;
     error.point = point;
     for (size_t k = 0; k < point.runs.size(); ++k) {
@@ -34,8 +35,8 @@ CellError point_error(const CellPoint& point, const std::vector<spice::Result>& 
         }
     }
 
-    // a slow input on a small load can give a negative table delay (AOI21xp5 A2 at 320 ps and 0.36 fF). The error
-    // is taken against the delay's magnitude, so that it keeps its sense
+    // A slow input on a small load can give a negative table delay (AOI21xp5 A2 at 320 ps and 0.36 fF). Take the
+    // error against the delay's magnitude, so that it keeps its sense.
     if (!(std::abs(point.table_delay) > 0) || !(point.table_slew > 0))
         throw Error(fmt::format("the kit's table at {} has a zero delay or a slew that is not positive",
                                 point.name()));
@@ -67,6 +68,8 @@ CellSummary summarise_cells(const CellPlan& plan, const std::vector<spice::Resul
 {
     if (results.size() != plan.decks.size())
         throw Error("cell results do not match the plan");
+
+    // point errors and worst point
     CellSummary summary;
     Groups groups;
     std::map<std::string, std::string> group_cell;
@@ -87,6 +90,8 @@ CellSummary summarise_cells(const CellPlan& plan, const std::vector<spice::Resul
     }
     if (summary.errors.empty())
         throw Error("no cell point was run");
+
+    // group medians
     add_medians(summary, groups, group_cell);
     return summary;
 }

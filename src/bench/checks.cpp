@@ -71,13 +71,14 @@ VictimWire victim_wire(const bus::Geometry& geometry, const CheckCase& check)
 
 spice::Deck rc_delay_deck(const bus::Geometry& geometry, const CheckCase& check, double vdd)
 {
+    // victim ladder
     auto window = bus::make_window(geometry, check.layer);
     int sections = wire::letter_sections(check.length);
     auto ladder = wire::build_ladder(window.conductors, window.couplings, check.length, sections, false);
     int index = window.signals[window.victim].conductor;
     const auto& victim = window.conductors[index];
 
-    // the victim's elements, with its neighbours' nodes grounded
+    // victim elements, neighbours grounded
     std::set<std::string> own;
     for (int k = 0; k <= sections; ++k)
         own.insert(wire::node(victim, k, sections));
@@ -92,6 +93,7 @@ spice::Deck rc_delay_deck(const bus::Geometry& geometry, const CheckCase& check,
         wires += fmt::format("{} {} {} {}\n", element.name, a, b, spice::number(element.value));
     }
 
+    // deck from template
     auto wire = victim_wire(geometry, check);
     double formula = rc_delay_formula(check.driver, wire.resistance, wire.ground + wire.coupling, check.load);
     spice::Deck deck;
@@ -115,6 +117,7 @@ spice::Deck rc_delay_deck(const bus::Geometry& geometry, const CheckCase& check,
 
 spice::Deck rc_glitch_deck(const bus::Geometry& geometry, const CheckCase& check, double vdd)
 {
+    // pattern b point
     bus::BusPoint point;
     point.layer = check.layer;
     point.length = check.length;
@@ -122,6 +125,8 @@ spice::Deck rc_glitch_deck(const bus::Geometry& geometry, const CheckCase& check
     point.inductance = false;
     point.edge = bus::Wave::rise;
     point.driver_resistance = check.driver;
+
+    // linear cells and deck
     auto driver = linear_driver("LINEAR_DRIVER", check.driver);
     auto holder = linear_driver("LINEAR_HOLDER", check.holder);
     auto receiver = linear_receiver(check.pin);
@@ -144,12 +149,15 @@ double falling_glitch(const spice::Result& result, double vdd)
 
 std::vector<std::string> check_misses(const Figures& figures)
 {
+    // figure bounds
     const std::pair<const char*, double> bounds[] = {
         {"loop_alone_error_pct", wire::loop_tolerance},
         {"loop_in_phase_error_pct", wire::loop_tolerance},
         {"rc_delay_error_pct", rc_delay_tolerance},
         {"rc_glitch_error_pct", rc_glitch_tolerance},
     };
+
+    // missing or past bound
     std::vector<std::string> misses;
     for (const auto& [name, bound] : bounds) {
         auto found =
@@ -172,6 +180,7 @@ Figures run_checks(const bus::Geometry& geometry, const CheckCase& check, double
         if (!result.ok)
             throw Error(fmt::format("check {} failed: {}", result.name, result.reason));
 
+    // measured against estimates
     auto wire = victim_wire(geometry, check);
     double delay = results[0].measures.at("delay") * 1e12;
     double formula = rc_delay_formula(check.driver, wire.resistance, wire.ground + wire.coupling, check.load);
@@ -192,6 +201,7 @@ Figures run_checks(const bus::Geometry& geometry, const CheckCase& check, double
         figures.push_back({stem + "_error_pct", std::abs(loop.error)});
     }
 
+    // linear figures last
     Figures linear{
         {"rc_delay_ps", delay},
         {"rc_delay_formula_ps", formula},

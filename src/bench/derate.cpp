@@ -84,7 +84,6 @@ std::vector<std::string> class_nets(const bus::Window& window, const std::string
 
 namespace {
 
-// the fit, the views and their validation from one set of ngspice figures
 class DeratePass {
 public:
     DeratePass(const DerateSample& sample, const Source& source, const spice::PoolSettings& settings,
@@ -147,12 +146,13 @@ DeratePass::DeratePass(const DerateSample& sample, const Source& source, const s
 
 DerateOutcome DeratePass::run()
 {
+    // class derates and their check
     time_classes();
     fit_classes();
     write_sdc();
     judge_unseen();
 
-    // an unfitted late factor ends the pass with ok left false
+    // An unfitted late factor ends the pass with ok left false.
     auto late = fit_late_factor();
     if (!late) {
         outcome_.warnings = views_.warnings();
@@ -190,7 +190,7 @@ bool DeratePass::inside(const std::string& name, double load, double spice_slew,
     return range.inside;
 }
 
-// class timing on the base SDC
+// class timing, base SDC
 void DeratePass::time_classes()
 {
     for (auto edge : sample_.edges) {
@@ -321,7 +321,7 @@ void DeratePass::judge_unseen()
     }
 }
 
-// true where a resolved class's point lies inside the tables and is judged
+// Gives true only for a point of a resolved class that lies inside the tables.
 bool DeratePass::judge_unseen_length(const WireClass& wire_class, double length)
 {
     // derated timing
@@ -393,7 +393,7 @@ std::optional<LateFit> DeratePass::fit_late_factor()
         return least;
     };
 
-    // fit
+    // late factor fit
     LateFit late;
     try {
         late = fit_late(slack, start);
@@ -410,11 +410,14 @@ std::optional<LateFit> DeratePass::fit_late_factor()
 // late bound, unseen lengths
 void DeratePass::judge_late(const LateFit& late)
 {
+    // late SPEF header
     std::vector<std::string> comments = {
         fmt::format("late SPEF: every signal-to-signal coupling grounded on both nets with {:.6f}, the least factor "
                     "not below 2 or the fitted k_E of either edge at which no stage or path at {} reads faster than "
                     "ngspice RLC with the derated SDC", late.factor, lengths_text(sample_.train_lengths)),
         "a bound for timing the whole bus with the derated SDC, not a model", "written by haloop from " + run_name_};
+
+    // late view of each unseen length
     for (double length : sample_.check_lengths) {
         auto name = fmt::format("{}_{}_late", views_.prefix(), spice::number(length));
         auto view = sta::ground_couplings(views_.plain(length), late.factor);
@@ -541,6 +544,7 @@ DerateOutcome run_derate(const DerateSample& sample, const Source& source, const
 
 Figures derate_figures(const std::vector<DerateOutcome>& outcomes)
 {
+    // sums over samples
     std::vector<double> stages, paths, gates;
     double judged = 0, optimistic = 0, warnings = 0, repeats = 0;
     for (const auto& outcome : outcomes) {
@@ -553,6 +557,7 @@ Figures derate_figures(const std::vector<DerateOutcome>& outcomes)
         warnings += outcome.warnings;
         repeats += outcome.repeat_differences;
     }
+
     // Leave out a worst over no judged point, so that its signoff row fails as missing.
     Figures figures;
     for (const auto& [name, values] : {std::pair{"worst_stage_bound_ratio", &stages},
@@ -560,6 +565,8 @@ Figures derate_figures(const std::vector<DerateOutcome>& outcomes)
                                        std::pair{"worst_pushout_gate_ratio", &gates}})
         if (!values->empty())
             figures.push_back({name, *std::max_element(values->begin(), values->end())});
+
+    // counts, then sample figures
     figures.push_back({"classes_judged", judged});
     figures.push_back({"late_optimistic_points", optimistic});
     figures.push_back({"opensta_warnings", warnings});

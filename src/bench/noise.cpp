@@ -27,19 +27,19 @@ std::string ratio_name(const BusSweep& sweep, const std::string& pair, const std
     return summary_name(ratio_points(sweep, pair, layer, edge, length).front());
 }
 
-// an open bracket, by curve and level
 struct OpenBracket {
     size_t curve = 0, level = 0;
     Bracket bracket;
 };
 
-// one round of bisection runs, with each pair, layer, edge and length run once
+// Runs each wanted curve and length once, however many levels' brackets share it.
 std::map<std::tuple<size_t, double>, double> bisection_round(const BusSweep& sweep, const Source& source,
                                                              const spice::PoolSettings& settings,
                                                              const std::vector<NoiseCurve>& curves,
                                                              const std::set<std::tuple<size_t, double>>& wanted,
                                                              size_t& runs, std::vector<std::string>& failures)
 {
+    // plan by pair
     BusPlan plan;
     plan.vdd = source.supply.vdd;
     for (const auto& pair : sweep.pairs) {
@@ -53,10 +53,13 @@ std::map<std::tuple<size_t, double>, double> bisection_round(const BusSweep& swe
             continue;
         append(plan, plan_pair(source, pair, std::move(points)));
     }
+
+    // bisection runs
     runs += plan.decks.size();
     auto outcome = bus_outcome(plan, spice::run_all(plan.decks, settings));
     failures.insert(failures.end(), outcome.failures.begin(), outcome.failures.end());
 
+    // ratios of the wanted points
     std::map<std::tuple<size_t, double>, double> ratios;
     for (const auto& [curve, length] : wanted) {
         auto name = ratio_name(sweep, curves[curve].pair, curves[curve].layer, curves[curve].edge, length);
@@ -77,7 +80,6 @@ std::vector<OpenBracket> open_brackets(const NoiseOutcome& outcome)
     return open;
 }
 
-// each open bracket narrowed by its run, which joins the curve's points
 void narrow(const std::map<std::tuple<size_t, double>, double>& ratios, std::vector<OpenBracket>& open,
             NoiseOutcome& outcome)
 {
@@ -95,18 +97,20 @@ void narrow(const std::map<std::tuple<size_t, double>, double>& ratios, std::vec
     }
 }
 
-// bisects every bracket in rounds that share the workers, stopping after the first round with a failed run
 std::vector<std::string> bisect(const BusSweep& sweep, const Source& source, const spice::PoolSettings& settings,
                                 std::vector<OpenBracket>& open, NoiseOutcome& outcome)
 {
     std::vector<std::string> failures;
     for (int round = 0; round < bisection_steps; ++round) {
+        // next lengths of open brackets
         std::set<std::tuple<size_t, double>> wanted;
         for (const auto& entry : open)
             if (auto length = next_length(entry.bracket))
                 wanted.insert({entry.curve, *length});
         if (wanted.empty())
             break;
+
+        // one round of runs
         auto ratios = bisection_round(sweep, source, settings, outcome.curves, wanted, outcome.bisection_runs,
                                       failures);
         if (!failures.empty())
@@ -116,7 +120,8 @@ std::vector<std::string> bisect(const BusSweep& sweep, const Source& source, con
     return failures;
 }
 
-// the first crossing, beside the linear interpolation between the sweep's own bracketing lengths
+// The sweep gap sets the first crossing against the linear interpolation between the sweep's own bracketing
+// lengths.
 Figures crossing_figures(const NoiseCurve& curve, const Threshold& found, const std::string& tag)
 {
     const auto& first = found.crossings.front();
@@ -136,10 +141,13 @@ void add_thresholds(const std::vector<OpenBracket>& open, NoiseOutcome& outcome,
     for (size_t curve = 0; curve < outcome.curves.size(); ++curve) {
         auto& entry = outcome.curves[curve];
         for (size_t level = 0; level < outcome.levels.size(); ++level) {
+            // refined brackets of the level
             std::vector<Bracket> refined;
             for (const auto& bracket : open)
                 if (bracket.curve == curve && bracket.level == level)
                     refined.push_back(bracket.bracket);
+
+            // threshold note and figures
             entry.thresholds.push_back(threshold(entry.sweep, outcome.levels[level], refined));
             const auto& found = entry.thresholds.back();
             out << fmt::format("# noise threshold {} at {:.5f}: {}\n", entry.prefix(), outcome.levels[level],
@@ -200,6 +208,7 @@ std::vector<NoiseCurve> noise_curves(const BusSweep& sweep, const Figures& bus_f
 
 LayerWindow layer_window(const std::string& layer, double ramp_2080, const spice::PoolSettings& settings)
 {
+    // loop check
     bus::Geometry geometry;
     CheckCase check;
     check.layer = layer;
@@ -211,6 +220,7 @@ LayerWindow layer_window(const std::string& layer, double ramp_2080, const spice
     auto loops = wire::compare_loop(window.conductors, ladder, check.length, victim, settings, check.frequency);
     wire::check_loop(loops);
 
+    // wire values per um
     LayerWindow out;
     out.layer = layer;
     out.resistance = wire.resistance / check.length;
@@ -218,7 +228,8 @@ LayerWindow layer_window(const std::string& layer, double ramp_2080, const spice
     for (const auto& loop : loops)
         if (loop.drive == wire::Drive::victim_alone)
             out.inductance = loop.ac / check.length;
-    // the ramp runs linearly from 0 to 100 % in ramp_2080 / 0.6, so its 10 to 90 % time is 0.8 of that
+
+    // The ramp runs linearly from 0 to 100 % in ramp_2080 / 0.6, so its 10 to 90 % time is 0.8 of that.
     out.rise_time = ramp_2080 / 0.6 * 0.8 * 1e-12;
     out.window = inductance_window(out.resistance, out.inductance, out.capacitance, out.rise_time);
     return out;
@@ -227,6 +238,7 @@ LayerWindow layer_window(const std::string& layer, double ramp_2080, const spice
 NoiseOutcome run_noise(const Study& study, const Source& source, const spice::PoolSettings& settings,
                        const Figures& bus_figures, std::ostream& out)
 {
+    // levels and sweep curves
     const auto& sweep = *study.bus;
     const auto& noise = *study.noise;
     NoiseOutcome outcome;
@@ -235,6 +247,7 @@ NoiseOutcome run_noise(const Study& study, const Source& source, const spice::Po
     outcome.levels.insert(outcome.levels.end(), noise.levels.begin(), noise.levels.end());
     outcome.curves = noise_curves(sweep, bus_figures);
 
+    // bisection rounds
     auto open = open_brackets(outcome);
     auto failures = bisect(sweep, source, settings, open, outcome);
     for (const auto& failure : failures)
@@ -242,6 +255,7 @@ NoiseOutcome run_noise(const Study& study, const Source& source, const spice::Po
     if (!failures.empty())
         return outcome;
 
+    // thresholds of every level
     add_thresholds(open, outcome, out);
 
     // inductance windows

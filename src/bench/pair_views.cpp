@@ -61,13 +61,17 @@ sta::TableLimits table_limits(const Source& source, LibertyFrom from, const Pair
     limits.driver = pair.driver;
     limits.receiver = pair.receiver;
 
+    // driver max_capacitance
     auto driver = driver_use(source, pair.driver);
     const auto& driver_cell = timing_liberty(source, from, pair.driver).cells.at(pair.driver);
     limits.max_capacitance = driver_cell.pins.at(driver.output).max_capacitance;
 
+    // receiver last slew index
     auto receiver = receiver_use(source, pair.receiver);
     const auto& receiver_cell = timing_liberty(source, from, pair.receiver).cells.at(pair.receiver);
     limits.last_slew = last_slew_index(receiver_cell, receiver.input, receiver.output);
+
+    // limits present
     if (!(limits.max_capacitance > 0))
         throw Error(fmt::format("{} pin {} has no max_capacitance in its Liberty", pair.driver, driver.output));
     if (!(limits.last_slew > 0))
@@ -93,6 +97,7 @@ PairViews::PairViews(const Pair& pair, const std::string& layer, double ramp_208
       views_folder_(views_folder),
       folder_(settings.run_root)
 {
+    // receiver pin capacitance
     pin_ = timing_liberty(source, from, pair.receiver).cells.at(pair.receiver).pins.at(receiver_.input).capacitance;
 
     // netlist and base SDC
@@ -103,8 +108,8 @@ PairViews::PairViews(const Pair& pair, const std::string& layer, double ramp_208
     auto verilog = sta::verilog(window_, driver_, receiver_);
     const auto& header = timing_liberty(source, from, pair.driver).header;
 
-    // The study gives the 20 to 80 % time of its ramp, and input_slew scales the whole ramp to the library's
-    // thresholds.
+    // The study gives the 20 to 80 % time of its ramp, so the whole ramp (ramp_2080 / 0.6) is what input_slew
+    // scales to the library's thresholds.
     auto sdc = sta::base_sdc({input_slew(header, ramp_2080 / 0.6), load, 10000});
     for (const auto& where : {base, views_folder_}) {
         write_file(where / "bus.v", verilog);
@@ -168,6 +173,7 @@ sta::Parasitics PairViews::decoupled(double length, bus::Wave edge, double facto
 std::optional<FactorFit> PairViews::fit_opposite(bus::Wave edge, const std::vector<double>& lengths,
                                                  const std::vector<double>& measured)
 {
+    // trial timings per call
     int calls = 0;
     auto model = [&](double factor) {
         ++calls;
@@ -180,6 +186,8 @@ std::optional<FactorFit> PairViews::fit_opposite(bus::Wave edge, const std::vect
         }
         return delays;
     };
+
+    // fit or undecided
     try {
         return fit_factor(model, measured);
     } catch (const Error& error) {
@@ -196,6 +204,8 @@ std::vector<DecoupledTiming> PairViews::time_decoupled(bus::Wave edge, double fa
 {
     std::vector<DecoupledTiming> timings;
     auto comments = decoupled_comments(victim(), edge, factor, train_lengths, run_name);
+
+    // training, then check lengths
     for (const auto* lengths : {&train_lengths, &check_lengths})
         for (double length : *lengths) {
             DecoupledTiming timing;

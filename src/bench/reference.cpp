@@ -34,6 +34,8 @@ Figures read_reference(const std::filesystem::path& file)
     } catch (const toml::parse_error& error) {
         throw Error(fmt::format("{}: {}", file.string(), error.description()));
     }
+
+    // finite figures
     const auto* table = root["figures"].as_table();
     if (!table || table->empty())
         throw Error(fmt::format("{} holds no [figures]", file.string()));
@@ -53,6 +55,8 @@ Figures reference_shifts(const Figures& reference, const Figures& fresh)
     std::map<std::string, double> now(fresh.begin(), fresh.end());
     std::map<std::string, double> shifts;
     std::vector<std::string> order;
+
+    // largest shift of each key
     for (const auto& [name, value] : reference) {
         std::smatch match;
         if (!std::regex_match(name, match, row))
@@ -78,12 +82,13 @@ Figures reference_shifts(const Figures& reference, const Figures& fresh)
         }
     }
 
-    // fresh bus figures with no reference row
+    // fresh figures without reference
     std::map<std::string, double> old(reference.begin(), reference.end());
     for (const auto& [name, value] : fresh)
         if (!old.count(name) && std::regex_match(name, row))
             throw Error(fmt::format("fresh figure {} has no reference row", name));
 
+    // shifts in first-seen order
     Figures out;
     for (const auto& key : order)
         out.push_back({key, shifts[key]});

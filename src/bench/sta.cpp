@@ -26,8 +26,10 @@ bool judge_paths(const std::vector<TimedPath>& timed, const std::function<bool(c
         if (!entry.timed)
             continue;
         auto name = entry.point.name();
+
+        // paths beyond the table
         if (!entry.range.inside) {
-            // name only the victim's pins, because OpenSTA reports every net of the window
+            // Name only the victim's pins, because OpenSTA reports every net of the window.
             size_t others = 0;
             for (const auto& reason : entry.range.reasons) {
                 if (about_victim(reason))
@@ -45,6 +47,8 @@ bool judge_paths(const std::vector<TimedPath>& timed, const std::function<bool(c
             }
             continue;
         }
+
+        // judged comparison
         outcome.headroom = std::min(outcome.headroom, entry.range.headroom);
         Comparison stage{name, entry.path.stage, entry.spice_stage}, path{name, entry.path.path, entry.spice_path};
         out << fmt::format("# {}{}: stage {:.2f} ps against {:.2f} ps ({:+.2f} %), path {:.2f} ps against {:.2f} ps "
@@ -56,6 +60,8 @@ bool judge_paths(const std::vector<TimedPath>& timed, const std::function<bool(c
         outcome.paths.push_back(path);
         ++judged[entry.point.pattern];
     }
+
+    // patterns a and c judged
     for (auto pattern : {bus::Pattern::c, bus::Pattern::a})
         if (judged[pattern] == 0) {
             std::cerr << fmt::format("pattern {} has no path inside the table that OpenSTA and ngspice both timed\n",
@@ -75,15 +81,16 @@ void print_left_out(const StaSample& sample, std::ostream& out)
                                bus::wave_name(edge), sample.plain_reason);
 }
 
-// every ngspice RC run of the sample with its role, or nothing when a run failed
 std::optional<std::vector<TimedPath>> spice_paths(const StaSample& sample, const Source& source,
                                                   const spice::PoolSettings& settings)
 {
+    // ngspice RC runs
     auto plan = plan_sta(source, sample);
     auto results = spice::run_all(plan.decks, settings);
     if (!all_ran(results))
         return std::nullopt;
 
+    // measures and roles
     std::vector<TimedPath> timed;
     for (size_t k = 0; k < plan.points.size(); ++k) {
         TimedPath entry;
@@ -129,7 +136,6 @@ void time_plain(const StaSample& sample, const std::string& run_name, PairViews&
     }
 }
 
-// false when the factor of an edge could not be fitted
 bool time_decoupled_edges(const StaSample& sample, const std::string& run_name, PairViews& views,
                           std::vector<TimedPath>& timed, StaOutcome& outcome, std::ostream& out)
 {
@@ -176,19 +182,20 @@ void add_path_figures(const std::vector<TimedPath>& timed, Figures& figures)
 StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::PoolSettings& settings,
                    const fs::path& views_root, const std::string& run_name, std::ostream& out)
 {
+    // ngspice paths
     print_left_out(sample, out);
     auto timed = spice_paths(sample, source, settings);
     if (!timed)
         return {};
 
-    // views
+    // plain and decoupled views
     StaOutcome outcome;
     PairViews views(sample.pair, sample.layer, sample.ramp_2080, sample.load, source, sample.liberty, settings,
                     views_root / pair_tag(sample.pair));
     time_plain(sample, run_name, views, *timed);
     bool ok = time_decoupled_edges(sample, run_name, views, *timed, outcome, out);
 
-    // comparison
+    // comparison with ngspice
     if (!judge_paths(*timed, [&](const std::string& reason) { return views.about_victim(reason); }, outcome, out))
         ok = false;
     outcome.ok = ok;
@@ -199,6 +206,7 @@ StaOutcome run_sta(const StaSample& sample, const Source& source, const spice::P
 
 Figures sta_figures(const std::vector<StaOutcome>& outcomes, std::ostream& out)
 {
+    // sums over samples
     std::vector<Comparison> stages, paths;
     double warnings = 0, beyond = 0, headroom = 100;
     for (const auto& outcome : outcomes) {
@@ -208,6 +216,8 @@ Figures sta_figures(const std::vector<StaOutcome>& outcomes, std::ostream& out)
         beyond += outcome.beyond;
         headroom = std::min(headroom, outcome.headroom);
     }
+
+    // worst path and stage
     Figures figures;
     if (!stages.empty()) {
         const auto& path = worst(paths);
@@ -216,6 +226,8 @@ Figures sta_figures(const std::vector<StaOutcome>& outcomes, std::ostream& out)
         figures.push_back({"worst_path_error_pct", std::abs(path.error())});
         figures.push_back({"worst_stage_error_pct", std::abs(stage.error())});
     }
+
+    // counts, then sample figures
     figures.push_back({"opensta_warnings", warnings});
     figures.push_back({"paths_compared", static_cast<double>(stages.size())});
     figures.push_back({"paths_beyond_table", beyond});
