@@ -25,6 +25,7 @@ Corner corner(const std::string& name, std::optional<double> supply) {
         if (entry.name != name) continue;
         Corner result = entry;
 
+        // lowv takes the study's supply
         if (name == "lowv") {
             if (!supply) throw Error("corner lowv needs a supply from the study");
             if (!std::isfinite(*supply) || *supply <= 0)
@@ -33,8 +34,8 @@ Corner corner(const std::string& name, std::optional<double> supply) {
             return result;
         }
 
-        // another supply is refused because the kit's Liberty for this corner is characterised at its own, and
-        // its tables would disagree with the simulation
+        // Another supply is refused. The kit's Liberty for this corner is characterised at its own supply, and its
+        // tables would disagree with the simulation.
         if (supply && std::abs(*supply - result.vdd) > 1e-9)
             throw Error(fmt::format("corner {} has a fixed supply of {:.2f} V, not {} V", name,
                                     result.vdd, *supply));

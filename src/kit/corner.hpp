@@ -12,10 +12,11 @@ struct Corner {
     double temp = 0;      // C
 };
 
-// the named corner of the corner table. lowv takes the TT header and needs the study's supply
+// lowv takes the TT model card and needs the study's supply.
+// Every other corner refuses a supply other than its own.
 Corner corner(const std::string& name, std::optional<double> supply = std::nullopt);
 
-// whether the kit ships a Liberty at the corner's supply: tt, ff and ss have one, lowv has none
+// false for lowv only
 bool kit_tables(const std::string& name);
 
 }  // namespace haloop::kit

@@ -80,7 +80,7 @@ private:
         return std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '(' || c == '!';
     }
 
-    // juxtaposition (A B) is an AND in Liberty
+    // juxtaposition (A B) is AND
     int parse_and()
     {
         int left = parse_not();
@@ -107,12 +107,16 @@ private:
     int parse_primary()
     {
         skip();
+
+        // bracketed expression
         if (take('(')) {
             int inner = parse_or();
             if (!take(')'))
                 fail("missing )");
             return inner;
         }
+
+        // pin or constant
         size_t start = position_;
         while (position_ < text_.size() &&
                (std::isalnum(static_cast<unsigned char>(text_[position_])) || text_[position_] == '_'))
@@ -143,7 +147,7 @@ Function::Function(const std::string& text) : text_(text)
 bool Function::evaluate(const std::map<std::string, bool>& inputs) const
 {
     std::vector<signed char> value(nodes_.size(), -1);
-    // nodes are stored children first, so one pass in order evaluates the tree
+    // Nodes are stored children first, so one pass in order evaluates the tree.
     for (size_t k = 0; k < nodes_.size(); ++k) {
         const Node& node = nodes_[k];
         switch (node.op) {
@@ -168,6 +172,7 @@ bool Function::evaluate(const std::map<std::string, bool>& inputs) const
 std::vector<Sensitisation> sensitisations(const Function& function, const std::string& pin,
                                           const Function* condition)
 {
+    // side pins
     const auto& pins = function.pins();
     if (std::find(pins.begin(), pins.end(), pin) == pins.end())
         throw Error(fmt::format("pin {} is not an input of \"{}\"", pin, function.text()));
@@ -175,6 +180,8 @@ std::vector<Sensitisation> sensitisations(const Function& function, const std::s
     for (const auto& other : pins)
         if (other != pin)
             side.push_back(other);
+
+    // condition pin check
     if (condition)
         for (const auto& other : condition->pins()) {
             if (other == pin)
@@ -184,10 +191,11 @@ std::vector<Sensitisation> sensitisations(const Function& function, const std::s
                                         condition->text(), other, function.text()));
         }
 
+    // states that follow the pin
     std::vector<Sensitisation> found;
     for (unsigned code = 0; code < (1u << side.size()); ++code) {
         std::map<std::string, bool> inputs;
-        // the first side pin takes the highest bit, so counting order is the pins' order
+        // The first side pin takes the highest bit, so counting order is the pins' order.
         for (size_t k = 0; k < side.size(); ++k)
             inputs[side[k]] = (code >> (side.size() - 1 - k)) & 1u;
         if (condition && !condition->evaluate(inputs))
@@ -201,6 +209,7 @@ std::vector<Sensitisation> sensitisations(const Function& function, const std::s
             found.push_back({inputs, high == false});
         }
     }
+
     if (found.empty() && condition)
         throw Error(fmt::format("no side values under \"{}\" make \"{}\" follow pin {}", condition->text(),
                                 function.text(), pin));
@@ -224,10 +233,13 @@ std::string when_tag(const std::map<std::string, bool>& side)
 
 std::vector<Sensitisation> arc_sides(const std::string& cell, const Function& function, const TimingArc& arc)
 {
+    // states under the when
     std::optional<Function> condition;
     if (!arc.when.empty())
         condition.emplace(arc.when);
     auto states = sensitisations(function, arc.related_pin, condition ? &*condition : nullptr);
+
+    // timing sense check
     bool positive = arc.timing_sense == "positive_unate";
     bool negative = arc.timing_sense == "negative_unate";
     for (const auto& state : states) {

@@ -6,8 +6,8 @@
 
 namespace haloop::kit {
 
-// a Liberty function such as "!(A * B)" or "((A1 * A2) + B)", with the operators ! ' * & + | ^ and parentheses.
-// Text that does not parse is refused, naming the character
+// A Liberty function such as "!(A * B)" with the operators ! ' * & + | ^ and parentheses. Text that does not
+// parse is refused, naming the character.
 class Function {
 public:
     explicit Function(const std::string& text);
@@ -30,28 +30,26 @@ private:
     friend class FunctionParser;
 };
 
-// side-input values that make the output follow the switching pin
 struct Sensitisation {
     std::map<std::string, bool> side;
     bool inverting = false;  // output falls when the pin rises
 };
 
-// the first such values in counting order (all side pins at 0 first) under which the condition, where given, holds
+// first of sensitisations
 Sensitisation sensitise(const Function& function, const std::string& pin, const Function* condition = nullptr);
 
-// every such assignment in counting order. Refused where there is none, or where the condition names the switching
-// pin or a pin that is not an input of the function
+// States come in counting order, all side pins at 0 first. Refused where no state makes the output follow the
+// pin, and where the condition names the switching pin or a pin that is not an input of the function.
 std::vector<Sensitisation> sensitisations(const Function& function, const std::string& pin,
                                           const Function* condition = nullptr);
 
 struct TimingArc;
 
-// the side states of one timing group, those that its when allows or, without a when, every one that the function
-// allows. A state that contradicts the group's timing_sense is refused, and so is a group that inverts in some
-// states only
+// Gives the states that the group's when allows, or every state without a when. A state against the group's
+// timing_sense is refused, and so is a group that inverts in some states only.
 std::vector<Sensitisation> arc_sides(const std::string& cell, const Function& function, const TimingArc& arc);
 
-// when_A1_nA2 for A1 high and A2 low
+// tag such as when_A1_nA2
 std::string when_tag(const std::map<std::string, bool>& side);
 
 }  // namespace haloop::kit

@@ -25,11 +25,12 @@ using text::lower;
 using text::upper;
 
 std::string read_file(const std::filesystem::path& file) {
-    // gzread passes a plain file through unchanged, so one reader serves .lib and .lib.gz
+    // gzread passes a plain file through unchanged, so one reader serves .lib and .lib.gz.
     gzFile stream = gzopen(file.string().c_str(), "rb");
     if (!stream) throw Error(fmt::format("cannot read Liberty {}", file.string()));
     gzbuffer(stream, 1 << 18);
 
+    // read in 1 MiB chunks
     std::string text;
     std::vector<char> chunk(1 << 20);
     while (true) {
@@ -47,7 +48,7 @@ std::string read_file(const std::filesystem::path& file) {
     return text;
 }
 
-// parser
+// group parser
 
 enum class Kind { word, string, open, close, begin, end, colon, semicolon, comma, eof };
 
@@ -105,7 +106,7 @@ private:
         throw Error(fmt::format("{}:{}: {}", file_.string(), line, message));
     }
 
-    // whitespace, comments and backslash line continuations
+    // blanks, comments and continuations
     void skip(bool& newline) {
         while (position_ < text_.size()) {
             char c = text_[position_];
@@ -177,7 +178,7 @@ private:
         return token;
     }
 
-    // a word runs to the next delimiter, and a colon inside brackets belongs to a bus range
+    // A colon inside brackets belongs to a bus range (A[3:0]) and does not end the word.
     Token lex_word(Token token) {
         auto start = position_;
         int depth = 0;
@@ -210,11 +211,12 @@ private:
         return lookahead_;
     }
 
-    // a null parent stands for a cell that is not wanted, which is checked but not kept
+    // A null parent stands for a cell that is not wanted. Its text is checked but not kept.
     void statement(Group* parent) {
         auto name = next();
         if (name.kind != Kind::word) fail(name.line, fmt::format("expected a name, found {}", describe(name)));
 
+        // simple attribute
         auto separator = next();
         if (separator.kind == Kind::colon) {
             simple_attribute(name, parent);
@@ -223,6 +225,7 @@ private:
         if (separator.kind != Kind::open)
             fail(separator.line, fmt::format("expected ':' or '(' after {}, found {}", name.text, describe(separator)));
 
+        // complex attribute or group
         auto arguments = argument_list(name);
         if (peek().kind != Kind::begin) {
             complex_attribute(name, std::move(arguments), parent);
@@ -290,9 +293,9 @@ private:
     bool ahead_ = false;
 };
 
-// values
+// attribute values
 
-// drops the backslash-newline continuations inside a string
+// drops backslash-newline continuations
 std::string clean(std::string_view value) {
     if (value.find('\\') == std::string_view::npos) return std::string(value);
     std::string result;
@@ -367,7 +370,7 @@ std::string word(const Group& group, std::string_view name) {
     return result;
 }
 
-// header
+// header fields
 
 double scale(std::string unit, const std::vector<std::pair<std::string, double>>& units) {
     unit = lower(trim(unit));
@@ -423,11 +426,13 @@ Header read_header(const Group& library, const Context& context) {
     header.slew_lower_fall = field("slew_lower_threshold_pct_fall");
     header.slew_upper_rise = field("slew_upper_threshold_pct_rise");
     header.slew_upper_fall = field("slew_upper_threshold_pct_fall");
+
+    // slew derate defaults to 1
     if (library.attribute("slew_derate_from_library")) header.slew_derate = field("slew_derate_from_library");
     return header;
 }
 
-// tables
+// lookup tables
 
 struct Template {
     std::string variable_1, variable_2;
@@ -494,11 +499,10 @@ void turn(Table& table) {
     std::swap(table.index_1, table.index_2);
 }
 
-// index_1 always holds the input transition and index_2 the load, whatever order the template gives its
-// variables in
 Table read_table(const Group& group, const std::map<std::string, Template>& templates, const Context& context) {
     Template shape = table_template(group, templates, context);
 
+    // index axes
     Table table;
     table.index_1 = shape.index_1;
     table.index_2 = shape.index_2;
@@ -507,11 +511,12 @@ Table read_table(const Group& group, const std::map<std::string, Template>& temp
     if (auto* index = group.attribute("index_2"); index && !index->values.empty())
         table.index_2 = numbers(index->values.front(), *index, context);
 
+    // value rows
     auto* values = group.attribute("values");
     if (!values || values->values.empty()) context.fail(group.line, fmt::format("{} has no values", group.type));
     for (auto row : values->values) table.values.push_back(numbers(row, *values, context));
 
-    // a one-axis table writes its values as one row along index_1
+    // one-axis row as a column
     if (table.index_2.empty() && table.values.size() == 1 && table.index_1.size() > 1) {
         std::vector<std::vector<double>> column;
         for (double value : table.values.front()) column.push_back({value});
@@ -519,20 +524,25 @@ Table read_table(const Group& group, const std::map<std::string, Template>& temp
     }
 
     check_shape(table, group, *values, context);
+
+    // load-first templates turned
     if (is_load(shape.variable_1)) turn(table);
     return table;
 }
 
-// cells
+// cell groups
 
 TimingArc read_timing(const Group& group, const std::map<std::string, Template>& templates,
                       const Context& context) {
+    // arc attributes
     TimingArc arc;
     arc.related_pin = word(group, "related_pin");
     arc.timing_sense = word(group, "timing_sense");
     arc.timing_type = word(group, "timing_type");
     arc.when = word(group, "when");
     arc.sdf_cond = word(group, "sdf_cond");
+
+    // delay and transition tables
     for (const auto& table : group.groups) {
         if (table.type == "cell_rise") arc.cell_rise = read_table(table, templates, context);
         if (table.type == "cell_fall") arc.cell_fall = read_table(table, templates, context);
@@ -544,10 +554,13 @@ TimingArc read_timing(const Group& group, const std::map<std::string, Template>&
 
 Cell read_cell_group(const Group& group, const std::map<std::string, Template>& templates,
                      const std::filesystem::path& file) {
+    // name and area
     Cell cell;
     cell.name = clean(group.names.front());
     if (auto* attribute = group.attribute("area"))
         cell.area = number(*attribute, Context{file, fmt::format("cell {}", cell.name)});
+
+    // power and signal pins
     for (const auto& member : group.groups) {
         if (member.type == "pg_pin" && !member.names.empty())
             cell.pg_pins.push_back({clean(member.names.front()), word(member, "pg_type"), word(member, "voltage_name")});
@@ -574,15 +587,18 @@ Cell read_cell_group(const Group& group, const std::map<std::string, Template>& 
 
 // finding the file
 
+// cell (NAME) by text search
 bool holds_cell(const std::string& text, const std::string& cell) {
     auto identifier = [](char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_'; };
     auto space = [](char c) { return c == ' ' || c == '\t' || c == '\r' || c == '\n'; };
     for (auto at = text.find(cell); at != std::string::npos; at = text.find(cell, at + 1)) {
+        // closing bracket after the name
         auto after = at + cell.size();
         if (after < text.size() && text[after] == '"') ++after;
         while (after < text.size() && space(text[after])) ++after;
         if (after >= text.size() || text[after] != ')') continue;
 
+        // cell ( before the name
         auto before = at;
         if (before > 0 && text[before - 1] == '"') --before;
         while (before > 0 && space(text[before - 1])) --before;
@@ -607,7 +623,7 @@ struct Dated {
     std::filesystem::path file;
 };
 
-// the kit's Liberty files of one threshold and corner, by group
+// dated files by group
 std::map<std::string, std::vector<Dated>> dated_groups(const std::filesystem::path& folder,
                                                        const std::string& threshold, const std::string& corner) {
     std::map<std::string, std::vector<Dated>> groups;
@@ -622,13 +638,13 @@ std::map<std::string, std::vector<Dated>> dated_groups(const std::filesystem::pa
     return groups;
 }
 
-// the newest file of each group, with the older files of its group in older
+// newest file of each group
 std::vector<std::filesystem::path> newest_dates(
     std::map<std::string, std::vector<Dated>>& groups,
     std::map<std::filesystem::path, std::vector<std::filesystem::path>>& older) {
     std::vector<std::filesystem::path> newest;
     for (auto& [group, files] : groups) {
-        // dates are digit strings, so a longer one is the later
+        // Dates are digit strings, so a longer one is the later.
         std::sort(files.begin(), files.end(), [](const Dated& a, const Dated& b) {
             if (a.date.size() != b.date.size()) return a.date.size() > b.date.size();
             return a.date != b.date ? a.date > b.date : a.file < b.file;
@@ -647,7 +663,7 @@ std::vector<std::filesystem::path> newest_dates(
 double Table::at(double x1, double x2) const {
     if (values.empty() || values.front().empty()) throw Error("lookup in an empty table");
 
-    // the interval holding x, or the first or last one for linear extrapolation
+    // interval and fraction per axis
     auto locate = [](const std::vector<double>& axis, std::size_t count, double x) {
         if (axis.size() != count || count < 2) return std::pair<std::size_t, double>{0, 0.0};
         auto upper = std::upper_bound(axis.begin() + 1, axis.end() - 1, x);
@@ -659,6 +675,7 @@ double Table::at(double x1, double x2) const {
     auto i1 = std::min(i + 1, values.size() - 1);
     auto j1 = std::min(j + 1, values.front().size() - 1);
 
+    // bilinear blend
     return (1 - t1) * (1 - t2) * values[i][j] + (1 - t1) * t2 * values[i][j1] + t1 * (1 - t2) * values[i1][j] +
            t1 * t2 * values[i1][j1];
 }
@@ -668,21 +685,26 @@ Library read_liberty(const std::filesystem::path& file, const std::vector<std::s
     std::set<std::string> wanted(cells.begin(), cells.end());
     auto root = Parser(text, file, wanted).parse();
 
+    // library group
     auto library = std::find_if(root.groups.begin(), root.groups.end(),
                                 [](const Group& group) { return group.type == "library"; });
     if (library == root.groups.end()) throw Error(fmt::format("{}: no library group", file.string()));
 
+    // header and templates
     Library result;
     result.file = file;
     Context context{file, {}};
     result.header = read_header(*library, context);
     auto templates = read_templates(*library, context);
 
+    // wanted cells
     for (const auto& group : library->groups) {
         if (group.type != "cell" || group.names.empty()) continue;
         auto cell = read_cell_group(group, templates, file);
         result.cells[cell.name] = std::move(cell);
     }
+
+    // missing cell check
     for (const auto& name : cells)
         if (!result.cells.count(name)) throw Error(fmt::format("cell {} is not in {}", name, file.string()));
     return result;
@@ -690,12 +712,14 @@ Library read_liberty(const std::filesystem::path& file, const std::vector<std::s
 
 LibertyChoice find_liberty(const std::string& cell, const std::string& process,
                            const std::filesystem::path& folder) {
+    // threshold and corner
     static const std::map<std::string, std::string> thresholds = {{"R", "RVT"}, {"L", "LVT"}, {"SL", "SLVT"}};
     auto threshold = thresholds.at(flavour(cell));
     auto corner = upper(process);
     if (corner != "TT" && corner != "FF" && corner != "SS")
         throw Error(fmt::format("process '{}' is not TT, FF or SS", process));
 
+    // dated groups
     std::error_code code;
     if (!std::filesystem::is_directory(folder, code))
         throw Error(fmt::format("Liberty folder {} does not exist", folder.string()));
@@ -703,6 +727,7 @@ LibertyChoice find_liberty(const std::string& cell, const std::string& process,
     if (groups.empty())
         throw Error(fmt::format("no Liberty for {} {} in {}", threshold, corner, folder.string()));
 
+    // newest file holding the cell
     std::map<std::filesystem::path, std::vector<std::filesystem::path>> older;
     auto newest = newest_dates(groups, older);
     std::vector<std::filesystem::path> holding;

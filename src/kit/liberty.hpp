@@ -8,13 +8,13 @@
 
 namespace haloop::kit {
 
-// a two-axis lookup table with the input transition on index_1 and the output load on index_2
+// index_1 always holds the input transition and index_2 the output load, whatever order the template gives.
 struct Table {
     std::vector<double> index_1;
     std::vector<double> index_2;
     std::vector<std::vector<double>> values;  // values[i][j] at index_1[i], index_2[j]
 
-    // bilinear, and linear beyond the last interval as STA tools do
+    // Bilinear inside the table and linear beyond its edges, as STA tools do.
     double at(double x1, double x2) const;
 };
 
@@ -51,7 +51,6 @@ struct Cell {
     std::map<std::string, Pin> pins;
 };
 
-// the header fields that Haloop needs, each of which must be present
 struct Header {
     std::string library;
     double nom_voltage = 0;
@@ -71,18 +70,20 @@ struct Library {
     std::map<std::string, Cell> cells;
 };
 
-// the named cells of a .lib or .lib.gz, each of which must be present
+// Reads a .lib or .lib.gz. A missing cell or header field is refused.
 Library read_liberty(const std::filesystem::path& file, const std::vector<std::string>& cells);
 
-// the kit's Liberty that holds the cell at a process corner (TT, FF, SS), taking the newer of two dates
 struct LibertyChoice {
     std::filesystem::path file;
     std::vector<std::filesystem::path> passed_over;  // older dates of the same group
 };
+
+// Searches the newest date of each file group at a process corner (TT, FF, SS). A cell in no file or in more than
+// one is refused, and so are two files of a group with the same date.
 LibertyChoice find_liberty(const std::string& cell, const std::string& process,
                            const std::filesystem::path& folder);
 
-// $FLOW_HOME/platforms/asap7/lib/NLDM
+// the folder $FLOW_HOME/platforms/asap7/lib/NLDM
 std::filesystem::path kit_liberty_folder();
 
 }  // namespace haloop::kit

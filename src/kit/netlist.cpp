@@ -30,7 +30,7 @@ using text::ends_with;
 
 constexpr std::size_t wrap_width = 100;
 
-// ohm, between the kit's smallest real resistor (30.9 mohm) and its extraction shorts (10 uohm)
+// Ohm. The threshold lies between the kit's smallest real resistor (30.9 mohm) and its extraction shorts (10 uohm).
 constexpr double short_resistance = 1e-3;
 
 struct Line {
@@ -53,7 +53,7 @@ std::string read_text(const std::filesystem::path& file) {
     return buffer.str();
 }
 
-// W = 8e-08 and W= 8e-08 become one token, so parameters can be dropped by name
+// W = 8e-08 and W= 8e-08 become one token, so that a parameter can be dropped by name.
 std::vector<std::string> join_assignments(std::vector<std::string> tokens) {
     std::vector<std::string> result;
     for (std::size_t i = 0; i < tokens.size(); ++i) {
@@ -72,7 +72,7 @@ std::vector<std::string> join_assignments(std::vector<std::string> tokens) {
 
 bool is_parameter(std::string_view token) { return token.find('=') != std::string_view::npos; }
 
-// the last token that is not a parameter: the model of a device, the subcircuit of an instance
+// model or called subcircuit
 std::string last_name(const std::vector<std::string>& tokens) {
     for (auto it = tokens.rbegin(); it != tokens.rend() - 1; ++it) {
         if (!is_parameter(*it) && lower(*it) != "params:") return *it;
@@ -80,7 +80,7 @@ std::string last_name(const std::vector<std::string>& tokens) {
     return {};
 }
 
-// a $ annotation ends a physical line, as in HSPICE
+// A $ annotation ends a physical line, as in HSPICE.
 std::string_view without_annotation(std::string_view line) {
     for (std::size_t i = 0; i < line.size(); ++i)
         if (line[i] == '$' && (i == 0 || line[i - 1] == ' ' || line[i - 1] == '\t')) return line.substr(0, i);
@@ -99,7 +99,7 @@ std::vector<std::string> words(std::string_view line) {
     return tokens;
 }
 
-// comment lines are dropped and continuation lines are joined onto their statement
+// comments dropped, continuations joined
 std::vector<Line> statements(const std::string& text, const std::filesystem::path& file) {
     std::vector<Line> result;
     std::size_t position = 0;
@@ -114,6 +114,7 @@ std::vector<Line> statements(const std::string& text, const std::filesystem::pat
         auto tokens = words(without_annotation(line));
         if (tokens.empty() || tokens.front().front() == '*') continue;
 
+        // continuation line
         if (tokens.front().front() == '+') {
             if (result.empty())
                 throw Error(fmt::format("{}:{}: continuation line with no statement", file.string(), number));
@@ -128,10 +129,13 @@ std::vector<Line> statements(const std::string& text, const std::filesystem::pat
         }
         result.push_back({std::move(tokens), number});
     }
+
+    // assignments joined
     for (auto& line : result) line.tokens = join_assignments(std::move(line.tokens));
     return result;
 }
 
+// subcircuits by lower-case name
 std::unordered_map<std::string, Subcircuit> subcircuits(const std::vector<Line>& lines,
                                                         const std::filesystem::path& file) {
     std::unordered_map<std::string, Subcircuit> result;
@@ -181,13 +185,14 @@ void append(std::string& text, const std::vector<std::string>& tokens) {
     text += '\n';
 }
 
-// a plain number with an optional SPICE scale factor (1e-05, 10m, 2.5k), or nothing
+// number with scale (10m, 2.5k)
 std::optional<double> spice_value(const std::string& token) {
     const char* start = token.c_str();
     char* end = nullptr;
     double value = std::strtod(start, &end);
     if (end == start || !std::isfinite(value)) return std::nullopt;
 
+    // meg tried before m (milli)
     auto rest = lower(std::string_view(end));
     static const std::vector<std::pair<std::string, double>> scales = {
         {"meg", 1e6}, {"t", 1e12}, {"g", 1e9}, {"k", 1e3}, {"m", 1e-3},
@@ -199,11 +204,13 @@ std::optional<double> spice_value(const std::string& token) {
             break;
         }
     }
+
+    // trailing letters as a unit
     bool unit = std::all_of(rest.begin(), rest.end(), [](char c) { return std::isalpha(static_cast<unsigned char>(c)); });
     return unit ? std::optional<double>(value) : std::nullopt;
 }
 
-// nodes joined by shorts, so that a loop of shorts is caught before ngspice sees it
+// short loops caught before ngspice
 class Shorts {
 public:
     bool join(const std::string& first, const std::string& second) {
@@ -229,7 +236,7 @@ std::string model_suffix(const std::string& flavour) {
     return "_slvt";
 }
 
-// the cell first, then each subcircuit in the order it is first called
+// cell first, then callees
 std::vector<const Subcircuit*> call_order(const std::unordered_map<std::string, Subcircuit>& table,
                                           const std::string& cell, const std::filesystem::path& file) {
     std::vector<const Subcircuit*> order{&table.at(cell)};
@@ -252,7 +259,7 @@ std::vector<const Subcircuit*> call_order(const std::unordered_map<std::string, 
     return order;
 }
 
-// the subcircuits of one cell as ngspice is to read them
+// cell subcircuits for ngspice
 struct CircuitWriter {
     const std::filesystem::path& file;
     const std::string& cell;
@@ -266,14 +273,17 @@ struct CircuitWriter {
 };
 
 void CircuitWriter::write(const Subcircuit& circuit) {
+    // subckt line
     std::vector<std::string> header{".subckt", circuit.name};
     header.insert(header.end(), circuit.header.begin(), circuit.header.end());
     append(text, header);
 
+    // element names
     std::unordered_set<std::string> names;
     for (const auto& line : circuit.body) names.insert(lower(line.tokens.front()));
     Shorts shorts;
 
+    // body lines
     for (const auto& line : circuit.body) {
         auto kind = std::tolower(static_cast<unsigned char>(line.tokens.front().front()));
         if (kind == 'r')
@@ -288,6 +298,7 @@ void CircuitWriter::write(const Subcircuit& circuit) {
 
 std::vector<std::string> CircuitWriter::resistor(const Line& line, const Subcircuit& circuit,
                                                  const std::unordered_set<std::string>& names, Shorts& shorts) {
+    // resistor value
     const auto& tokens = line.tokens;
     if (tokens.size() < 4)
         throw Error(fmt::format("{}:{}: resistor {} of {} has no value", file.string(), line.number,
@@ -298,9 +309,9 @@ std::vector<std::string> CircuitWriter::resistor(const Line& line, const Subcirc
                                 file.string(), line.number, tokens.front(), circuit.name, tokens[3]));
     if (*value >= short_resistance) return tokens;
 
-    // the extractor's 10 uohm links put 1e5 S between two nodes. Near the supply, the last bit of a voltage across
-    // them is more current than ngspice's abstol and Newton fails, so each becomes a zero-volt source, the same
-    // short with a well-scaled row
+    // The extractor's 10 uohm links put 1e5 S between two nodes. Near the supply the last bit of a voltage across
+    // one is more current than ngspice's abstol, and Newton fails. Each link becomes a zero-volt source instead,
+    // the same short with a well-scaled row.
     auto source = "V" + tokens.front();
     if (names.count(lower(source)))
         throw Error(fmt::format("{}:{}: resistor {} of {} would become {}, which {} already holds",
@@ -313,7 +324,7 @@ std::vector<std::string> CircuitWriter::resistor(const Line& line, const Subcirc
     return {source, tokens[1], tokens[2], "0"};
 }
 
-// ngspice binds OSDI models only to N instances, and BSIM-CMG takes nfin and refuses W
+// ngspice binds OSDI models only to N instances. BSIM-CMG takes nfin and refuses W.
 std::vector<std::string> CircuitWriter::device(const Line& line, const Subcircuit& circuit) {
     auto tokens = line.tokens;
     if (std::tolower(static_cast<unsigned char>(tokens.front().front())) == 'm') tokens.front().insert(0, "N");
@@ -321,6 +332,7 @@ std::vector<std::string> CircuitWriter::device(const Line& line, const Subcircui
                                 [](const std::string& token) { return starts_with(lower(token), "w="); }),
                  tokens.end());
 
+    // model flavour check
     auto model = lower(last_name(tokens));
     if (!ends_with(model, expected))
         throw Error(fmt::format("{}:{}: device {} of {} uses model '{}', but cell {} needs *{}", file.string(),
@@ -357,6 +369,7 @@ CellNetlist read_cell(const std::filesystem::path& file, const std::string& cell
     auto found = table.find(lower(cell));
     if (found == table.end()) throw Error(fmt::format("cell {} is not in {}", cell, file.string()));
 
+    // ports up to the parameters
     CellNetlist result;
     result.name = found->second.name;
     for (const auto& token : found->second.header) {
@@ -364,6 +377,7 @@ CellNetlist read_cell(const std::filesystem::path& file, const std::string& cell
         result.ports.push_back(token);
     }
 
+    // cell and its callees
     CircuitWriter writer{file, cell, expected, result.text};
     for (const auto* circuit : call_order(table, found->first, file)) writer.write(*circuit);
     return result;
