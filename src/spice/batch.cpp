@@ -21,6 +21,7 @@ namespace fs = std::filesystem;
 Batch::Batch(const PoolSettings& settings)
     : root(fs::absolute(settings.run_root)), point_limit(settings.point_limit)
 {
+    // run root and spiceinit
     fs::create_directories(root);
     version_log = root / "ngspice-version.log";
     spiceinit = "set num_threads=1\n";
@@ -61,7 +62,8 @@ void Batch::find_ngspice(const PoolSettings& settings)
         return;
     }
     program = *found;
-    // two processes may start together, so each writes its own file and renames it
+
+    // Two processes may start together, so each writes its own file and renames it.
     const auto own_log = root / ("ngspice-version.log." + std::to_string(getpid()) + "." +
                                  std::to_string(reinterpret_cast<std::uintptr_t>(this)));
     const auto exit = run_program({program, "-v"}, root, own_log, environment);
@@ -72,6 +74,8 @@ void Batch::find_ngspice(const PoolSettings& settings)
         failure = "cannot start " + program + ": " + std::strerror(exit.error) + see;
         return;
     }
+
+    // version line
     std::istringstream text(printed);
     for (std::string line; std::getline(text, line);) {
         if (line.find("ngspice") != std::string::npos) {
@@ -84,7 +88,7 @@ void Batch::find_ngspice(const PoolSettings& settings)
     }
 }
 
-// the key hashes the deck as it runs, so a cached run holds for the bound it ran under
+// The key hashes the deck as it runs, so a cached run holds only for the bound it ran under.
 std::string Batch::key(const Deck& deck, std::map<fs::path, std::string>& digests) const
 {
     auto loaded = bounded_deck(deck, point_limit);

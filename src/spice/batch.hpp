@@ -9,7 +9,7 @@
 
 namespace haloop::spice {
 
-// what every run of a batch shares: the run folder setup, the child environment, ngspice and its version
+// what every run shares
 class Batch {
 public:
     explicit Batch(const PoolSettings& settings);

@@ -24,8 +24,8 @@ using text::trim;
 
 namespace fs = std::filesystem;
 
-// raised whenever an older entry can no longer be trusted. Entries of format 1 were written while two processes
-// could share a run folder, and any of them may hold another deck's figures
+// Raised whenever an older entry can no longer be trusted. Entries of format 1 were written while two processes
+// could share a run folder, and any of them may hold another deck's figures.
 constexpr const char* cache_format = "2";
 
 struct Split {
@@ -62,7 +62,7 @@ public:
         }
     }
 
-    // a label and the length go first, so that no two sets of parts give the same stream
+    // A label and the length go first, so that no two sets of parts give the same stream.
     void add_part(const std::string& label, const std::string& bytes)
     {
         const auto head = label + " " + std::to_string(bytes.size()) + "\n";
@@ -96,6 +96,7 @@ std::string file_digest(const fs::path& path)
     if (!file || fs::is_directory(path)) {
         throw Error("loaded file " + path.string() + " is missing or unreadable");
     }
+    // digest in 64 KiB blocks
     Sha256 digest;
     std::vector<char> buffer(1 << 16);
     while (file) {
@@ -110,13 +111,14 @@ std::string file_digest(const fs::path& path)
 
 std::atomic<unsigned long> temporary_count{0};
 
-// writes text to a new file and syncs it, and removes the file where a step fails
+// removed where a step fails
 void write_synced(const fs::path& path, const std::string& text)
 {
     const int file = open(path.c_str(), O_WRONLY | O_CREAT | O_EXCL | O_CLOEXEC, 0644);
     if (file < 0) {
         throw Error("cannot create " + path.string() + ": " + std::strerror(errno));
     }
+    // write until done
     std::size_t written = 0;
     while (written < text.size()) {
         const auto count = write(file, text.data() + written, text.size() - written);
@@ -131,6 +133,8 @@ void write_synced(const fs::path& path, const std::string& text)
         }
         written += static_cast<std::size_t>(count);
     }
+
+    // sync and close
     if (fsync(file) != 0 || close(file) != 0) {
         const int error = errno;
         unlink(path.c_str());
@@ -146,6 +150,8 @@ std::string deck_key(const Deck& deck, const std::string& spiceinit, const std::
     Sha256 digest;
     digest.add_part("format", cache_format);
     digest.add_part("deck", split_title(deck.text).body);
+
+    // loaded files by digest
     for (const auto& path : deck.loads) {
         auto known = digests.find(path);
         if (known == digests.end()) {
@@ -153,6 +159,8 @@ std::string deck_key(const Deck& deck, const std::string& spiceinit, const std::
         }
         digest.add_part("load", known->second);
     }
+
+    // spiceinit and version
     digest.add_part("spiceinit", spiceinit);
     digest.add_part("version", version);
     return digest.hex();
@@ -177,6 +185,7 @@ fs::path entry_path(const fs::path& cache, const std::string& key)
 
 KeyLock::KeyLock(const fs::path& cache, const std::string& key)
 {
+    // lock file
     const auto folder = cache / "locks";
     fs::create_directories(folder);
     const auto path = folder / (key + ".lock");
@@ -184,6 +193,8 @@ KeyLock::KeyLock(const fs::path& cache, const std::string& key)
     if (descriptor < 0) {
         throw Error("can't open the lock " + path.string() + ": " + std::strerror(errno));
     }
+
+    // blocking flock
     while (flock(descriptor, LOCK_EX) != 0) {
         if (errno != EINTR) {
             const int code = errno;
@@ -200,17 +211,20 @@ KeyLock::~KeyLock()
 
 void store(const fs::path& cache, const std::string& key, const std::vector<std::string>& lines)
 {
+    // temporary name
     const auto entry = entry_path(cache, key);
     const auto folder = entry.parent_path();
     fs::create_directories(folder);
     const auto temporary = folder / (key + ".meas.tmp." + std::to_string(getpid()) + "." +
                                      std::to_string(temporary_count++));
 
+    // entry text
     std::string text;
     for (const auto& line : lines) {
         text += line + "\n";
     }
 
+    // sync, then rename
     write_synced(temporary, text);
     if (rename(temporary.c_str(), entry.c_str()) != 0) {
         const int error = errno;

@@ -24,7 +24,7 @@ namespace {
 
 namespace fs = std::filesystem;
 
-// ngspice children of every pool in this process, which the signal handler reads
+// ngspice children of every pool
 constexpr int child_slot_count = 256;
 std::atomic<pid_t> child_slots[child_slot_count];
 std::atomic<int> stop_signal{0};
@@ -32,6 +32,7 @@ std::atomic<int> running_pools{0};
 
 void on_stop_signal(int signal)
 {
+    // children killed
     stop_signal.store(signal);
     for (auto& slot : child_slots) {
         const pid_t child = slot.load();
@@ -40,7 +41,7 @@ void on_stop_signal(int signal)
         }
     }
 
-    // outside a pool the signal ends the process as it would have without this handler
+    // Outside a pool the signal ends the process as it would have without this handler.
     if (running_pools.load() == 0) {
         struct sigaction action {};
         action.sa_handler = SIG_DFL;
@@ -50,7 +51,7 @@ void on_stop_signal(int signal)
     }
 }
 
-// the first free slot, which then holds child, or none when every slot is taken
+// first free slot, or none
 std::atomic<pid_t>* claim_slot(pid_t child)
 {
     for (auto& candidate : child_slots) {
@@ -62,10 +63,10 @@ std::atomic<pid_t>* claim_slot(pid_t child)
     return nullptr;
 }
 
-// starts the child in its own process group, with stdin on /dev/null and stdout and stderr in log
 Exit spawn_child(pid_t& child, std::vector<char*>& argv, const fs::path& folder, const fs::path& log,
                  const std::vector<char*>& environment, int lock)
 {
+    // stdin null, output to log
     posix_spawn_file_actions_t actions;
     posix_spawn_file_actions_init(&actions);
     posix_spawn_file_actions_addchdir_np(&actions, folder.c_str());
@@ -75,11 +76,14 @@ Exit spawn_child(pid_t& child, std::vector<char*>& argv, const fs::path& folder,
     if (lock >= 0) {
         posix_spawn_file_actions_adddup2(&actions, lock, 3);
     }
+
+    // own process group
     posix_spawnattr_t attributes;
     posix_spawnattr_init(&attributes);
     posix_spawnattr_setflags(&attributes, POSIX_SPAWN_SETPGROUP);
     posix_spawnattr_setpgroup(&attributes, 0);
 
+    // spawn unless stopped
     Exit exit;
     if (stop_signal.load() != 0) {
         exit.error = ECANCELED;
@@ -94,12 +98,14 @@ Exit spawn_child(pid_t& child, std::vector<char*>& argv, const fs::path& folder,
 
 void wait_child(pid_t child, Exit& exit)
 {
-    // the handler sets the stop before it reads the slots, so either it sees this child or this thread sees the stop
+    // The handler sets the stop before it reads the slots, so either it sees this child or this thread sees the
+    // stop.
     std::atomic<pid_t>* const slot = claim_slot(child);
     if (slot == nullptr || stop_signal.load() != 0) {
         kill(-child, SIGKILL);
     }
 
+    // wait and release
     while (waitpid(child, &exit.status, 0) < 0) {
         if (errno != EINTR) {
             exit.error = errno;
@@ -146,6 +152,7 @@ std::optional<std::string> find_program(const std::string& program)
         return runnable(path) ? std::optional<std::string>(path.string()) : std::nullopt;
     }
 
+    // PATH search
     const char* search = std::getenv("PATH");
     std::istringstream folders(search != nullptr ? search : "/usr/local/bin:/usr/bin:/bin");
     std::string folder;
@@ -161,12 +168,14 @@ std::optional<std::string> find_program(const std::string& program)
 Exit run_program(const std::vector<std::string>& arguments, const fs::path& folder, const fs::path& log,
                  const std::vector<char*>& environment, int lock)
 {
+    // argument vector
     std::vector<char*> argv;
     for (const auto& argument : arguments) {
         argv.push_back(const_cast<char*>(argument.c_str()));
     }
     argv.push_back(nullptr);
 
+    // spawn and wait
     pid_t child = 0;
     Exit exit = spawn_child(child, argv, folder, log, environment, lock);
     if (exit.error == 0) {
@@ -184,7 +193,7 @@ void stop_runs_on_signals()
     sigemptyset(&action.sa_mask);
     action.sa_flags = SA_RESTART;
     for (const int signal : {SIGTERM, SIGINT}) {
-        // a signal ignored by the parent stays ignored, as a shell's background job expects
+        // A signal ignored by the parent stays ignored, as a shell's background job expects.
         struct sigaction current {};
         if (sigaction(signal, nullptr, &current) == 0 && current.sa_handler == SIG_IGN) {
             continue;
@@ -200,6 +209,7 @@ int run_tool(const std::vector<std::string>& arguments, const fs::path& folder, 
     if (arguments.empty()) {
         throw Error("no program to run");
     }
+    // program and environment
     const auto program = find_program(arguments.front());
     if (!program) {
         throw Error(arguments.front() + " not found");
@@ -210,7 +220,7 @@ int run_tool(const std::vector<std::string>& arguments, const fs::path& folder, 
     }
     environment.push_back(nullptr);
 
-    // the child changes folder before it opens the log, so both paths must be absolute
+    // The child changes folder before it opens the log, so both paths must be absolute.
     auto command = arguments;
     command.front() = *program;
     const auto exit = run_program(command, fs::absolute(folder), fs::absolute(log), environment);

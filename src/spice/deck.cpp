@@ -31,6 +31,8 @@ void check_fields(const std::map<std::string, std::string>& fields, const std::s
     if (!unfilled.empty()) {
         throw Error("template fields without a value: " + join(unfilled));
     }
+
+    // unused values
     std::set<std::string> unused;
     for (const auto& [key, value] : fields) {
         if (used.count(key) == 0) {
@@ -53,12 +55,12 @@ std::string number(double value, int digits)
         throw Error("number: a deck value must be finite");
     }
 
-    // negative zero would print as -0
+    // negative zero as 0
     if (value == 0) {
         value = 0;
     }
 
-    // to_chars ignores the locale, unlike printf
+    // to_chars ignores the locale
     char buffer[64];
     const auto result = std::to_chars(buffer, buffer + sizeof buffer, value, std::chars_format::general, digits);
     if (result.ec != std::errc()) {
@@ -73,6 +75,7 @@ std::string fill(const std::string& text, const std::map<std::string, std::strin
     std::set<std::string> used;
     std::set<std::string> unfilled;
 
+    // field names
     std::size_t position = 0;
     while (true) {
         const auto open = text.find("{{", position);
@@ -89,6 +92,7 @@ std::string fill(const std::string& text, const std::map<std::string, std::strin
             throw Error("template field at offset " + std::to_string(open) + " has no name");
         }
 
+        // field value
         filled.append(text, position, open - position);
         const auto field = fields.find(key);
         if (field == fields.end()) {
@@ -110,7 +114,7 @@ void check_template(const std::string& text, const std::string& name)
     std::string line;
     std::getline(stream, line);
 
-    // ngspice takes the first line as the title whatever it holds, so a card there is lost
+    // ngspice takes the first line as the title whatever it holds, so a card there is lost.
     const auto title = trim(line);
     if (title.empty()) {
         throw Error("template " + name + " must start with a title line, not an empty line");
@@ -119,7 +123,7 @@ void check_template(const std::string& text, const std::string& name)
         throw Error("template " + name + " must start with a title line, not the card " + title);
     }
 
-    // a run in a .control block would simulate the circuit a second time in batch mode
+    // A run in a .control block would simulate the circuit a second time in batch mode.
     int line_number = 1;
     while (std::getline(stream, line)) {
         ++line_number;
@@ -141,6 +145,7 @@ std::string read_template(const std::string& name)
         throw Error("template name " + name + " must be a file under templates/");
     }
 
+    // template text
     const auto path = std::filesystem::path(HALOOP_SOURCE_DIR) / "templates" / name;
     std::ifstream file(path, std::ios::binary);
     if (!file) {

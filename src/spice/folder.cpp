@@ -16,7 +16,7 @@ namespace {
 
 namespace fs = std::filesystem;
 
-// a count, not a time: a pool takes the first of these run folders that no process holds
+// a count of run folders
 constexpr int run_folder_limit = 256;
 
 }  // namespace
@@ -24,6 +24,7 @@ constexpr int run_folder_limit = 256;
 HeldFolder::HeldFolder(const fs::path& root)
 {
     for (int index = 0; index < run_folder_limit; ++index) {
+        // lock file of the folder
         const auto candidate = root / ("w" + std::to_string(index));
         fs::create_directories(candidate);
         const auto lock_path = candidate / "lock";
@@ -31,6 +32,8 @@ HeldFolder::HeldFolder(const fs::path& root)
         if (file < 0) {
             throw Error("cannot open " + lock_path.string() + ": " + std::strerror(errno));
         }
+
+        // first free folder
         if (flock(file, LOCK_EX | LOCK_NB) == 0) {
             descriptor = file;
             path = candidate;

@@ -41,8 +41,8 @@ std::vector<std::string> split_lines(const std::string& text)
     return lines;
 }
 
-// the lower-case name of the measure that a failure line reports, from any of these forms:
-// "Error: measure  s  trig(TARG) : ...", ".meas tran s ... failed!" and "measure 's'  failed"
+// ngspice reports a failed measure in three forms, "Error: measure  s  trig(TARG) : ...", ".meas tran s ...
+// failed!" and "measure 's'  failed". The name comes back in lower case.
 std::optional<std::string> failed_measure(const std::string& line)
 {
     const auto text = lower(trim(line));
@@ -55,6 +55,7 @@ std::optional<std::string> failed_measure(const std::string& line)
         return std::nullopt;
     }
 
+    // failed card
     const auto parts = words(text);
     if (parts.empty()) {
         return std::nullopt;
@@ -64,6 +65,8 @@ std::optional<std::string> failed_measure(const std::string& line)
     if (meas_card && text.find("failed!") != std::string::npos) {
         return parts.size() >= 3 ? parts[2] : std::string();
     }
+
+    // quoted name
     if (card == "measure" && text.find("failed") != std::string::npos) {
         const auto open = text.find('\'');
         const auto close = open == std::string::npos ? open : text.find('\'', open + 1);
@@ -79,7 +82,7 @@ std::optional<double> read_number(std::string text)
 {
     if (!text.empty() && text.front() == '+') {
         text.erase(0, 1);
-        // from_chars takes a minus, which must not follow the plus
+        // from_chars takes a minus, which must not follow the plus.
         if (!text.empty() && text.front() == '-')
             return std::nullopt;
     }
@@ -104,9 +107,9 @@ struct Printed {
     double value = 0;
 };
 
-// the expected measure that a log line prints, or none. The failure line of an expected measure throws
 std::optional<Printed> printed_measure(const std::string& line, const std::map<std::string, std::string>& spelling)
 {
+    // failure line
     const auto failed = failed_measure(line);
     if (failed) {
         const auto name = spelling.find(*failed);
@@ -116,6 +119,7 @@ std::optional<Printed> printed_measure(const std::string& line, const std::map<s
         return std::nullopt;
     }
 
+    // name before the equals
     const auto equals = line.find('=');
     if (equals == std::string::npos) {
         return std::nullopt;
@@ -129,6 +133,7 @@ std::optional<Printed> printed_measure(const std::string& line, const std::map<s
         return std::nullopt;
     }
 
+    // value after it
     const auto right = words(line.substr(equals + 1));
     const auto value = right.empty() ? std::nullopt : read_number(right.front());
     if (!value) {
@@ -142,12 +147,13 @@ std::optional<Printed> printed_measure(const std::string& line, const std::map<s
 std::map<std::string, double> parse_measures(const std::string& log, const std::vector<std::string>& expected,
                                              std::vector<std::string>& lines)
 {
-    // ngspice prints measure names in lower case
+    // ngspice prints measure names in lower case.
     std::map<std::string, std::string> spelling;
     for (const auto& name : expected) {
         spelling.emplace(lower(name), name);
     }
 
+    // printed values
     std::map<std::string, double> values;
     lines.clear();
     for (const auto& line : split_lines(log)) {
@@ -164,6 +170,7 @@ std::map<std::string, double> parse_measures(const std::string& log, const std::
         lines.push_back(line);
     }
 
+    // missing measures
     std::string missing;
     for (const auto& [key, name] : spelling) {
         if (values.count(name) == 0) {
@@ -198,11 +205,12 @@ std::vector<std::string> error_lines(const std::string& log)
 
     std::vector<std::string> found;
     for (const auto& line : split_lines(log)) {
-        // parse_measures reports a failed measure by its name
+        // left to parse_measures
         if (failed_measure(line)) {
             continue;
         }
 
+        // error prefixes and markers
         const auto text = trim(line);
         bool bad = lower(text).find("error:") != std::string::npos;
         for (const auto& prefix : prefixes) {

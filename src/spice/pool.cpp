@@ -57,17 +57,21 @@ struct Group {
     std::vector<std::string> measures;  // union over the members
 };
 
-// appends one line in a single write, so that lines of several processes don't interleave
+// One line goes out in a single write, so that the lines of several processes don't interleave.
 void record_time(const fs::path& root, const std::string& line)
 {
     fs::create_directories(root);
     const auto path = root / "times.csv";
+
+    // header on a new file
     const int created = open(path.c_str(), O_WRONLY | O_CREAT | O_EXCL | O_APPEND | O_CLOEXEC, 0644);
     std::string text = line + "\n";
     if (created >= 0) {
         text = std::string(run_time_header) + "\n" + text;
         close(created);
     }
+
+    // single append write
     const int file = open(path.c_str(), O_WRONLY | O_APPEND | O_CLOEXEC);
     if (file < 0) {
         throw Error("cannot open " + path.string() + ": " + std::strerror(errno));
@@ -83,7 +87,7 @@ void record_time(const fs::path& root, const std::string& line)
     }
 }
 
-// ngspice's words when a "stop after" of the bounded deck pauses the run
+// bound stop message
 constexpr const char* bound_message = "condition met: stop";
 
 std::string bound_reason(const std::string& text, int limit, const std::string& see)
@@ -96,7 +100,7 @@ std::string bound_reason(const std::string& text, int limit, const std::string& 
     return fmt::format("the run passed its bound of {} time points, at {} of simulated time{}", limit, reached, see);
 }
 
-// why a run failed, judged from its exit and its log in this order, or empty when both are sound
+// The first check in this order that fails gives the reason. Empty when the exit and the log are both sound.
 std::string judge_log(const Exit& exit, const std::string& text, const std::string& title, const std::string& program,
                       int limit, const std::string& see)
 {
@@ -124,7 +128,7 @@ std::string judge_log(const Exit& exit, const std::string& text, const std::stri
     return reason;
 }
 
-// one call of run_all: its decks, their results and the progress lines
+// one call of run_all
 class Pool {
 public:
     Pool(const std::vector<Deck>& decks, const PoolSettings& settings, const Batch& batch,
@@ -154,7 +158,7 @@ private:
     const Batch& batch;
     std::vector<Result>& results;
 
-    // progress
+    // progress lines
     std::mutex output;
     std::size_t finished = 0;
 };
@@ -168,7 +172,7 @@ void Pool::report(std::size_t index, const std::string& text)
     }
 }
 
-// keys, with equal keys in one group
+// decks grouped by cache key
 std::vector<Group> Pool::group_by_key()
 {
     std::vector<Group> groups;
@@ -176,6 +180,8 @@ std::vector<Group> Pool::group_by_key()
     std::map<fs::path, std::string> digests;
     for (std::size_t index = 0; index < decks.size(); ++index) {
         const auto& deck = decks[index];
+
+        // cache key
         try {
             results[index].key = batch.key(deck, digests);
         } catch (const Error& error) {
@@ -184,12 +190,15 @@ std::vector<Group> Pool::group_by_key()
             continue;
         }
 
+        // group of the key
         const auto [known, added] = group_of_key.emplace(results[index].key, groups.size());
         if (added) {
             groups.push_back({results[index].key, {}, {}});
         }
         auto& group = groups[known->second];
         group.members.push_back(index);
+
+        // measure union
         for (const auto& name : deck.measures) {
             bool listed = false;
             for (const auto& other : group.measures) {
@@ -203,7 +212,7 @@ std::vector<Group> Pool::group_by_key()
     return groups;
 }
 
-// a cache hit fills the group's results (an entry that lacks a measure is run again)
+// An entry that lacks a measure counts as a miss, so that the group runs again.
 bool Pool::take_entry(const Group& group)
 {
     const auto entry = entry_path(settings.cache, group.key);
@@ -243,12 +252,13 @@ std::vector<const Group*> Pool::take_cache_hits(const std::vector<Group>& groups
     return pending;
 }
 
-// workers
+// worker threads
 void Pool::run_pending(const std::vector<const Group*>& pending)
 {
     std::atomic<std::size_t> next{0};
     const auto work = [&]() { run_worker(pending, next); };
 
+    // thread start
     const auto count = std::min<std::size_t>(static_cast<std::size_t>(settings.jobs), pending.size());
     std::vector<std::thread> threads;
     for (std::size_t worker = 0; worker < count; ++worker) {
@@ -262,7 +272,7 @@ void Pool::run_pending(const std::vector<const Group*>& pending)
         thread.join();
     }
 
-    // no thread could be started, so the work is done here
+    // work here without threads
     if (threads.empty() && count > 0) {
         work();
     }
@@ -270,6 +280,7 @@ void Pool::run_pending(const std::vector<const Group*>& pending)
 
 void Pool::run_worker(const std::vector<const Group*>& pending, std::atomic<std::size_t>& next)
 {
+    // run folder setup
     std::unique_ptr<HeldFolder> folder;
     std::string setup_error;
     try {
@@ -279,6 +290,7 @@ void Pool::run_worker(const std::vector<const Group*>& pending, std::atomic<std:
         setup_error = error.what();
     }
 
+    // pending groups
     for (auto index = next++; index < pending.size(); index = next++) {
         if (const int signal = caught_stop_signal(); signal != 0) {
             fail_group(*pending[index], "not run, stopped by signal " + std::to_string(signal), "not run");
@@ -292,7 +304,8 @@ void Pool::run_worker(const std::vector<const Group*>& pending, std::atomic<std:
 
 void Pool::run_group(const Group& group, const HeldFolder& folder)
 {
-    // another process may have run the deck since the pool looked, or be running it now
+    // Another process may have run the deck since the pool looked, or be running it now. The key is locked and
+    // the cache read again.
     std::optional<KeyLock> held;
     try {
         held.emplace(settings.cache, group.key);
@@ -311,12 +324,14 @@ void Pool::run_group(const Group& group, const HeldFolder& folder)
         return;
     }
 
+    // deck run
     const auto& deck = decks[group.members.front()];
     const auto log = folder.path / log_name(deck.name);
     const auto start = std::chrono::steady_clock::now();
     std::optional<int> points;
     const auto reason = run_deck(group, folder, log, points);
 
+    // run time and results
     const std::chrono::duration<double> seconds = std::chrono::steady_clock::now() - start;
     if (reason.empty()) {
         record_run(deck, seconds.count(), points);
@@ -324,7 +339,7 @@ void Pool::run_group(const Group& group, const HeldFolder& folder)
     finish_group(group, log, reason, seconds.count());
 }
 
-// a run time that can't be written costs only its line in times.csv
+// times.csv failure only warns
 void Pool::record_run(const Deck& deck, double seconds, std::optional<int> points)
 {
     try {
@@ -355,15 +370,18 @@ void Pool::finish_group(const Group& group, const fs::path& log, const std::stri
     }
 }
 
-// the reason the run failed, empty when it ended well
+// failure reason, empty when sound
 std::string Pool::run_deck(const Group& group, const HeldFolder& folder, const fs::path& log,
                            std::optional<int>& points)
 {
     const auto& deck = decks[group.members.front()];
     try {
+        // bounded deck with its key
         const auto text_written = titled_text(bounded_deck(deck, settings.point_limit), group.key);
         const auto title = trim(text_written.substr(0, text_written.find('\n')));
         write_text(folder.path / "deck.sp", text_written);
+
+        // ngspice run
         const auto exit =
             run_program({batch.program, "-b", "deck.sp"}, folder.path, log, batch.environment, folder.descriptor);
         const auto text = read_text(log).value_or("");
@@ -380,10 +398,9 @@ std::string Pool::run_deck(const Group& group, const HeldFolder& folder, const f
     }
 }
 
-// takes the measures of every member and, unless a stop came, writes the cache entry. Gives the reason where the
-// measures fail, else empty
 std::string Pool::take_measures(const Group& group, const std::string& text, const std::string& see)
 {
+    // member measures
     std::vector<std::string> lines;
     try {
         parse_measures(text, group.measures, lines);
@@ -394,6 +411,7 @@ std::string Pool::take_measures(const Group& group, const std::string& text, con
         return error.what() + see;
     }
 
+    // cache entry unless stopped
     if (caught_stop_signal() == 0) {
         try {
             store(settings.cache, group.key, lines);
@@ -434,6 +452,7 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
         throw Error("jobs must be at least 1, not " + std::to_string(settings.jobs));
     }
 
+    // named results
     std::vector<Result> results(decks.size());
     for (std::size_t index = 0; index < decks.size(); ++index) {
         results[index].name = decks[index].name;
@@ -443,6 +462,7 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
     }
     const PoolGuard guard;
 
+    // ngspice missing or broken
     const Batch batch(settings);
     Pool pool(decks, settings, batch, results);
     if (!batch.failure.empty()) {
@@ -454,6 +474,7 @@ std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& 
         return results;
     }
 
+    // cache hits, then runs
     const auto groups = pool.group_by_key();
     const auto pending = pool.take_cache_hits(groups);
     pool.run_pending(pending);
@@ -481,7 +502,7 @@ Deck bounded_deck(const Deck& deck, int limit)
         throw Error("a run's bound must be at least 1 time point, not " + std::to_string(limit));
     }
 
-    // where the last .end line starts, and whether the deck runs a transient
+    // last .end line, any .tran
     const auto& text = deck.text;
     std::size_t end = text.size();
     bool transient = false;
@@ -498,6 +519,7 @@ Deck bounded_deck(const Deck& deck, int limit)
         start = stop + 1;
     }
 
+    // bound block
     std::string block = end == text.size() && !text.empty() && text.back() != '\n' ? "\n" : "";
     if (transient) {
         block += ".meas tran reached max time\n";
@@ -539,12 +561,15 @@ std::vector<bool> cached_flags(const std::vector<Deck>& decks, const PoolSetting
     if (decks.empty()) {
         return flags;
     }
+
+    // batch setup
     const PoolGuard guard;
     const Batch batch(settings);
     if (!batch.failure.empty()) {
         return flags;
     }
 
+    // entry of each deck
     std::map<fs::path, std::string> digests;
     for (std::size_t index = 0; index < decks.size(); ++index) {
         try {

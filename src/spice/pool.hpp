@@ -21,8 +21,8 @@ struct Result {
     std::map<std::string, double> measures;
 };
 
-// the most time points that a run may take: ten times the most that a run of the CI sample or of the
-// convergence study took (reference manual, "Pool and cache")
+// Ten times the most time points that a run of the CI sample or of the convergence study took (reference manual,
+// "Pool and cache").
 inline constexpr int default_point_limit = 97840;
 
 struct PoolSettings {
@@ -35,10 +35,10 @@ struct PoolSettings {
     bool progress = true;
 };
 
-// the settings of a run of haloop: run folders under $SIGNOFF_DIR/runs when signoff gives that folder
+// run root from $SIGNOFF_DIR/runs
 PoolSettings pool_settings(int jobs, const std::filesystem::path& osdi);
 
-// thrown by run_all after SIGTERM or SIGINT, once every ngspice child has ended
+// Thrown by run_all after SIGTERM or SIGINT, once every ngspice child has ended.
 class Stopped : public std::exception {
 public:
     explicit Stopped(int signal);
@@ -49,8 +49,8 @@ private:
     std::string message;
 };
 
-// the first of root/w0 to root/w255 that no process holds, held by an exclusive flock on its file named lock
-// while this object lives. The kernel drops the lock when its holder ends, so a crash blocks nothing
+// Holds the first of root/w0 to root/w255 that no process holds, by an exclusive flock on its file named lock.
+// The kernel drops the lock when its holder ends, so a crash blocks nothing.
 class HeldFolder {
 public:
     explicit HeldFolder(const std::filesystem::path& root);
@@ -62,52 +62,51 @@ public:
     int descriptor = -1;
 };
 
-// the wait status of a program other than ngspice, run in folder with its output in log. The stop signals end
-// it as they end ngspice and then throw Stopped. A program that can't be found or started throws
+// Gives the wait status of a program other than ngspice. The stop signals end it as they end ngspice and then
+// throw Stopped. A program that can't be found or started throws.
 int run_tool(const std::vector<std::string>& arguments, const std::filesystem::path& folder,
              const std::filesystem::path& log);
 
-// SIGTERM and SIGINT kill the ngspice children of every pool and make run_all throw Stopped. With no pool
-// running they end the process as before, and a signal that is ignored stays ignored
+// SIGTERM and SIGINT kill the ngspice children of every pool and make run_all throw Stopped. With no pool running
+// they end the process as before, and a signal that is ignored stays ignored.
 void stop_runs_on_signals();
 
-// the results of every deck in deck order, run at most jobs at a time. A failed run is reported, never cached
-// and never given a value. Each run that ends well adds a line to times.csv in the run root (see run_time_line)
+// Results come in deck order, with at most jobs runs at a time. A failed run is reported, never cached and never
+// given a value. Each run that ends well adds a line to times.csv in the run root.
 std::vector<Result> run_all(const std::vector<Deck>& decks, const PoolSettings& settings);
 
-// the line of times.csv for a run: its name, its wall time in seconds, the pool's worker count and the
-// deck's facts as key=value separated by spaces, with the run's time points last where they are known
+// The deck's facts go in the last field as key=value separated by spaces, with the run's time points last where
+// they are known. Seconds are wall time.
 inline constexpr const char* run_time_header = "name,seconds,workers,facts";
 std::string run_time_line(const Deck& deck, double seconds, int workers, std::optional<int> points = std::nullopt);
 
-// the deck as its run folder holds it: before its .end line a transient deck gains the measure "reached",
-// its last time point, and every deck a .control block that holds only "stop after" one point past the
-// limit, so that ngspice pauses a run there. The block has no run command, so batch mode simulates once
+// Before the .end line a transient deck gains the measure "reached" (its last time point), and every deck gains a
+// .control block holding only "stop after" one point past the limit, so that ngspice pauses the run there. The
+// block has no run command, so batch mode simulates once.
 Deck bounded_deck(const Deck& deck, int limit);
 
-// the time points of a run that ended, from ngspice's "No. of Data Rows" line, or none where the log has none
+// from the Data Rows line
 std::optional<int> point_count(const std::string& log);
 
-// how many of the decks run_all would take from the cache, 0 when ngspice cannot be run
+// 0 when ngspice cannot run
 std::size_t cached_count(const std::vector<Deck>& decks, const PoolSettings& settings);
 
-// for each deck, whether run_all would take it from the cache
 std::vector<bool> cached_flags(const std::vector<Deck>& decks, const PoolSettings& settings);
 
-// the version line that ngspice -v prints, as the cache key holds it, or an error when ngspice cannot be run
+// the key's ngspice -v line
 std::string ngspice_version(const PoolSettings& settings);
 
-// that line without the asterisks that ngspice prints before it, as a report names the version
+// version line without its asterisks
 std::string version_text(const std::string& line);
 
-// cache key of a deck: SHA-256 over the cache format, the deck text below its title line,
-// the bytes of each loaded file, the .spiceinit text and ngspice's version line
+// SHA-256 over the cache format, the deck text below its title line, the bytes of each loaded file, the .spiceinit
+// text and ngspice's version line, in this order.
 std::string cache_key(const Deck& deck, const std::string& spiceinit, const std::string& version);
 
-// the deck as written to its run folder: the title line gains the key, and ngspice echoes it
+// key appended to the title
 std::string titled_text(const Deck& deck, const std::string& key);
 
-// the title that an ngspice log echoes ("Circuit: ..."), empty when it shows none
+// echoed title (Circuit line)
 std::string log_title(const std::string& log);
 
 }  // namespace haloop::spice

@@ -25,6 +25,8 @@ std::string cell_source(const std::vector<CellEdge>& edges, double vdd)
 {
     if (edges.empty())
         throw Error("a cell stimulus needs at least one input ramp");
+
+    // starting rail, then each ramp
     std::string points = "0 " + rail(!edges.front().input_rise, vdd);
     for (size_t k = 0; k < edges.size(); ++k) {
         const auto& edge = edges[k];
@@ -46,6 +48,7 @@ std::string edge_measures(const CellEdge& edge, Crossing output, const kit::Head
     const char* crossing = output == Crossing::last ? "LAST" : "1";
     std::string after = edge.from ? " td=" + seconds(*edge.from) : "";
 
+    // delay from input to output
     double trig = edge.input_rise ? header.input_threshold_rise : header.input_threshold_fall;
     double targ = edge.output_rise ? header.output_threshold_rise : header.output_threshold_fall;
     std::string text = fmt::format(".meas tran {} trig v(in) val={} {}=1{} targ v(out) val={} {}={}{}\n", edge.delay,
