@@ -30,6 +30,7 @@ std::string volts(double value)
 std::string instance_line(const std::string& name, const CellUse& cell, const std::string& input_node,
                           const std::string& output_node)
 {
+    // ports in .subckt order
     std::string line = name;
     for (const auto& port : cell.netlist.ports) {
         std::string key = lower(port);
@@ -81,6 +82,7 @@ SignalLines signal_lines(const Window& window, const std::vector<Wave>& waves, c
                          const CellUse& driver, const CellUse& victim_cell, const CellUse& receiver,
                          const Supply& supply, int sections)
 {
+    // stimulus and cells per signal
     SignalLines lines;
     for (size_t k = 0; k < window.signals.size(); ++k) {
         const auto& signal = window.signals[k];
@@ -95,7 +97,7 @@ SignalLines signal_lines(const Window& window, const std::vector<Wave>& waves, c
     return lines;
 }
 
-// highs and lows of the held victim, pattern b
+// held victim peaks, pattern b
 std::string peak_measures(const std::string& far, const std::string& out, double stop)
 {
     std::string window_text = fmt::format("from={} to={}", ps(ramp_start), ps(stop));
@@ -107,22 +109,27 @@ std::string peak_measures(const std::string& far, const std::string& out, double
     return measures;
 }
 
-// the switching victim's delays and far-end slews
+// switching victim delays and slews
 std::string edge_measures(const std::string& in, const std::string& far, const std::string& out,
                           const BusPoint& point, const CellUse& victim_cell, const CellUse& receiver,
                           const Thresholds& thresholds, double vdd)
 {
+    // trigger and target levels
     Wave input = input_wave(point.edge, victim_cell.inverting);
     Wave output = input_wave(point.edge, receiver.inverting);
     double trig = (input == Wave::rise ? thresholds.input_rise : thresholds.input_fall) / 100 * vdd;
     double at_far = (point.edge == Wave::rise ? thresholds.input_rise : thresholds.input_fall) / 100 * vdd;
     double at_out = (output == Wave::rise ? thresholds.output_rise : thresholds.output_fall) / 100 * vdd;
+
+    // delay and path
     std::string start = fmt::format("trig {} val={} {}=1", in, volts(trig), direction(input));
     std::string measures;
     measures += fmt::format(".meas tran delay {} targ {} val={} {}=LAST\n", start, far, volts(at_far),
                             direction(point.edge));
     measures += fmt::format(".meas tran path {} targ {} val={} {}=LAST\n", start, out, volts(at_out),
                             direction(output));
+
+    // far-end slews
     auto slew = [&](const char* name, double low, double high) {
         double first = point.edge == Wave::rise ? low : high;
         double second = point.edge == Wave::rise ? high : low;
@@ -138,11 +145,13 @@ std::string edge_measures(const std::string& in, const std::string& far, const s
 std::string measure_lines(const Window& window, int sections, const BusPoint& point, const CellUse& victim_cell,
                           const CellUse& receiver, const Thresholds& thresholds, double vdd, double stop)
 {
+    // victim nodes
     const auto& victim = window.signals[window.victim];
     std::string victim_name = signal_name(victim);
     std::string in = "v(in_" + victim_name + ")";
     std::string far = "v(" + wire::node(window.conductors[victim.conductor], sections, sections) + ")";
     std::string out = "v(out_" + victim_name + ")";
+
     if (point.pattern == Pattern::b)
         return peak_measures(far, out, stop);
     return edge_measures(in, far, out, point, victim_cell, receiver, thresholds, vdd);
@@ -185,6 +194,7 @@ std::string BusPoint::variant() const
 
 double stop_time(const Geometry& geometry, const BusPoint& point)
 {
+    // Elmore delay of the path
     double capacitance = (geometry.ground_capacitance + 4 * geometry.coupling_capacitance) * point.length + point.load;
     double resistance = geometry.resistance * point.length;
     double elmore = point.driver_resistance * capacitance + resistance * (capacitance - point.load) / 2 +
@@ -211,6 +221,8 @@ spice::Deck bus_deck(const Geometry& geometry, const BusPoint& point, const Cell
 {
     if (!(point.step > 0 && point.step <= default_step))
         throw Error(fmt::format("{}: a step of {} ps is out of range (0, {}]", point.name(), point.step, default_step));
+
+    // window and ladder
     Window window = make_window(geometry, point.layer);
     int sections = point.sections > 0 ? point.sections : wire::letter_sections(point.length);
     wire::Ladder ladder = wire::build_ladder(window.conductors, window.couplings, point.length, sections,
@@ -220,6 +232,7 @@ spice::Deck bus_deck(const Geometry& geometry, const BusPoint& point, const Cell
             wire::check_matrix(wire::section_matrix(ladder, static_cast<int>(window.conductors.size()), s),
                                window.conductors);
 
+    // stimulus and measures
     const CellUse& victim_cell = victim_driver ? *victim_driver : driver;
     SignalLines lines = signal_lines(window, wire_waves(window, point.pattern, point.edge), point, driver, victim_cell,
                                      receiver, supply, sections);
@@ -228,11 +241,12 @@ spice::Deck bus_deck(const Geometry& geometry, const BusPoint& point, const Cell
     double vdd = supply.vdd;
     std::string measures = measure_lines(window, sections, point, victim_cell, receiver, thresholds, vdd, stop);
 
-    // ordering capacitors go into RLC decks only, so that the RC cache entries still hold
+    // Ordering capacitors go into RLC decks only, so that the RC cache entries still hold.
     std::string wires = wire::spice_text(ladder);
     if (point.inductance)
         wires += wire::ordering_text(window.conductors, sections);
 
+    // deck text and facts
     spice::Deck deck;
     deck.name = point.name();
     deck.loads = supply.loads;

@@ -12,7 +12,6 @@
 
 namespace haloop::bus {
 
-// a cell as a bus deck instantiates it
 struct CellUse {
     kit::CellNetlist netlist;
     std::string input;                   // the switching input
@@ -21,18 +20,18 @@ struct CellUse {
     bool inverting = false;
 };
 
-// an instance line with the ports in .subckt order, the supplies on vdd and 0 and the side inputs at their levels
+// Ports go in .subckt order, with the supplies on vdd and 0 and the side inputs tied to their levels. A port with
+// no connection is refused.
 std::string instance_line(const std::string& name, const CellUse& cell, const std::string& input_node,
                           const std::string& output_node);
 
-// model card, temperature and supply as the deck writes them
 struct Supply {
     std::string header;                          // .include, .temp, .param vdd lines
     double vdd = 0;
     std::vector<std::filesystem::path> loads;    // files the header loads
 };
 
-// the Liberty header's thresholds, in per cent of the supply
+// Liberty thresholds in per cent
 struct Thresholds {
     double input_rise = 50, input_fall = 50;
     double output_rise = 50, output_fall = 50;
@@ -49,7 +48,7 @@ struct BusPoint {
     Pattern pattern = Pattern::a;
     bool inductance = false;
     Wave edge = Wave::rise;    // at the victim's far end
-    int sections = 0;          // 0 takes the letter's count
+    int sections = 0;          // 0 takes letter_sections
     double step = default_step;  // transient print step, ps (ngspice's largest step is the smaller of it and stop / 50)
     double ramp = 80;          // input 0 to 100 %, ps
     double load = 2;           // receiver output load, fF
@@ -60,18 +59,18 @@ struct BusPoint {
     std::string variant() const;  // _n8 for a set section count, _t1ps for another step, else empty
 };
 
-// stop time: five Elmore delays of the victim's path plus the ramp, ps
+// Five Elmore delays of the victim's path after the ramp ends, ps.
 double stop_time(const Geometry& geometry, const BusPoint& point);
 
-// the reports' sentence on ngspice's largest internal step, which the .tran line leaves to its default
+// reports' sentence on step limit
 std::string step_limit_sentence(double step);
 
-// the deck of one point. Every signal gets the driver, and the victim gets victim_driver where one is given
+// Every signal gets the driver, and the victim gets victim_driver where one is given.
 spice::Deck bus_deck(const Geometry& geometry, const BusPoint& point, const CellUse& driver,
                      const CellUse& receiver, const Supply& supply, const Thresholds& thresholds,
                      const CellUse* victim_driver = nullptr);
 
-// the measures of each pattern, as the deck names them
+// measure names per pattern
 std::vector<std::string> bus_measures(Pattern pattern);
 
 }  // namespace haloop::bus

@@ -14,7 +14,7 @@ enum class Pattern { a, b, c };
 Pattern parse_pattern(const std::string& text);
 std::string pattern_name(Pattern pattern);
 
-// what the pattern does to each signal, in the words of the report
+// report wording of the pattern
 std::string pattern_meaning(Pattern pattern);
 Wave parse_edge(const std::string& text);  // rise or fall
 std::string wave_name(Wave wave);
@@ -23,10 +23,10 @@ Wave opposite(Wave wave);
 Wave initial_level(Wave wave);  // the held level a wave starts from
 Wave final_level(Wave wave);
 
-// the wave on every signal wire of the window, for the victim's far-end edge
+// waves for victim's far-end edge
 std::vector<Wave> wire_waves(const Window& window, Pattern pattern, Wave edge);
 
-// the driver input that gives a wire wave through a driver of this sense
+// driver input for wire wave
 Wave input_wave(Wave wire, bool inverting);
 
 }  // namespace haloop::bus

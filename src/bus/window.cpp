@@ -21,7 +21,7 @@ double layer_height(const Geometry& geometry, int layer)
     return layer == 0 ? 0.0 : -geometry.layer_separation;
 }
 
-// the bus wires of one layer, as conductor indices from left to right
+// layer wires, left to right
 std::vector<int> add_layer(Window& window, const Geometry& geometry, int layer)
 {
     auto& conductors = window.conductors;
@@ -36,6 +36,8 @@ std::vector<int> add_layer(Window& window, const Geometry& geometry, int layer)
         conductor.thickness = geometry.thickness;
         conductor.resistance = geometry.resistance;
         conductor.ground_capacitance = geometry.ground_capacitance;
+
+        // supply every fourth wire
         if (position % (signals_per_group + 1) == 0) {
             bool power = supply % 2 == 0;
             conductor.role = power ? Role::power : Role::ground;
@@ -54,7 +56,7 @@ std::vector<int> add_layer(Window& window, const Geometry& geometry, int layer)
     return row;
 }
 
-// the return grid above m6 and below m4, its strips alternating between ground and supply
+// return grid above and below
 std::vector<int> add_grid(std::vector<Conductor>& conductors, const Geometry& geometry)
 {
     const double grid_y[2] = {layer_height(geometry, 0) + geometry.grid_offset,
@@ -79,7 +81,7 @@ std::vector<int> add_grid(std::vector<Conductor>& conductors, const Geometry& ge
     return strips;
 }
 
-// ground capacitance ends on the nearest strip
+// nearest strip as ground return
 void set_ground_returns(std::vector<Conductor>& conductors, const std::vector<int>& strips)
 {
     for (auto& conductor : conductors) {
@@ -135,6 +137,7 @@ Window make_window(const Geometry& geometry, const std::string& victim_layer)
     if (victim_layer != "m6" && victim_layer != "m4")
         throw Error(fmt::format("victim layer must be m6 or m4, not {}", victim_layer));
 
+    // layers, grid and returns
     Window window;
     std::vector<std::vector<int>> rows(2);
     for (int layer = 0; layer < 2; ++layer)
@@ -142,11 +145,12 @@ Window make_window(const Geometry& geometry, const std::string& victim_layer)
     std::vector<int> strips = add_grid(window.conductors, geometry);
     set_ground_returns(window.conductors, strips);
 
-    // the layers do not couple because a routing layer lies between them
+    // The layers do not couple because a routing layer lies between them.
     for (const auto& row : rows)
         for (size_t k = 0; k + 1 < row.size(); ++k)
             window.couplings.push_back({row[k], row[k + 1], geometry.coupling_capacitance});
 
+    // victim in the middle slot
     window.victim = window.signal_index(victim_layer, victim_slot);
     return window;
 }

@@ -7,7 +7,7 @@
 
 namespace haloop::bus {
 
-// the letter's wire values and the assumed return grid
+// given wires, assumed return grid
 struct Geometry {
     double resistance = 0.25;           // ohm/um
     double ground_capacitance = 0.10;   // fF/um
@@ -46,7 +46,7 @@ struct Window {
     std::vector<int> neighbours(int signal) const;  // signals adjacent on the same layer
 };
 
-// m6 above m4, each layer P S S S G S S S P ..., grid strips above m6 and below m4
+// m6 lies above m4 and each layer reads P S S S G S S S P ... Grid strips run above m6 and below m4.
 Window make_window(const Geometry& geometry, const std::string& victim_layer);
 
 std::string signal_name(const Signal& signal);  // m6_7

@@ -15,7 +15,7 @@ namespace haloop::wire {
 
 namespace {
 
-// rounded as the deck prints it, because the matrix check must see the written matrix
+// Rounded as the deck prints it, because the matrix check must see the written matrix.
 double written(double value)
 {
     return std::stod(spice::number(value));
@@ -42,7 +42,6 @@ void check_ladder(const std::vector<Conductor>& conductors, double length, int s
         throw Error(fmt::format("a ladder needs at least one section, not {}", sections));
 }
 
-// the elements of one ladder in deck order: series, mutual, ground, coupling
 struct LadderWriter {
     const std::vector<Conductor>& conductors;
     double length;
@@ -53,7 +52,7 @@ struct LadderWriter {
     double piece = length / sections;
     std::vector<double> self = std::vector<double>(count);
 
-    // a pi section puts half its capacitance at either end
+    // half capacitance at the ends
     double share(int index) const { return (index == 0 || index == sections) ? 0.5 : 1.0; }
 
     void series();
@@ -71,6 +70,7 @@ void LadderWriter::series()
             std::string near = node(conductor, s, sections);
             std::string far = node(conductor, s + 1, sections);
             if (inductance) {
+                // R and L in series
                 std::string middle = fmt::format("{}_{}m", conductor.name, s);
                 out.push_back({Element::resistor, fmt::format("R{}_{}", c, s), near, middle,
                                written(conductor.resistance * piece), s, c});
@@ -83,7 +83,7 @@ void LadderWriter::series()
     }
 }
 
-// the coupling factor of a pair is the same in every section
+// one factor per pair
 void LadderWriter::mutuals()
 {
     for (int i = 0; i < count; ++i) {
@@ -106,8 +106,12 @@ void LadderWriter::ground()
         const auto& conductor = conductors[c];
         if (conductor.ground_capacitance <= 0)
             continue;
+
+        // return conductor check
         if (conductor.ground_return < 0 || conductor.ground_return >= count)
             throw Error(fmt::format("conductor {} has ground capacitance but no return conductor", conductor.name));
+
+        // pi capacitors to the return
         const auto& back = conductors[conductor.ground_return];
         for (int k = 0; k <= sections; ++k) {
             std::string a = node(conductor, k, sections), b = node(back, k, sections);
@@ -163,6 +167,7 @@ Ladder build_ladder(const std::vector<Conductor>& conductors, const std::vector<
 {
     check_ladder(conductors, length, sections);
 
+    // elements in deck order
     Ladder ladder;
     ladder.sections = sections;
     ladder.inductance = inductance;
@@ -177,6 +182,7 @@ Ladder build_ladder(const std::vector<Conductor>& conductors, const std::vector<
 
 Eigen::MatrixXd section_matrix(const Ladder& ladder, int conductors, int section)
 {
+    // self terms
     Eigen::MatrixXd matrix = Eigen::MatrixXd::Zero(conductors, conductors);
     std::map<std::string, int> owner;
     for (const auto& element : ladder.elements) {
@@ -185,6 +191,8 @@ Eigen::MatrixXd section_matrix(const Ladder& ladder, int conductors, int section
         matrix(element.conductor, element.conductor) = element.value;
         owner[element.name] = element.conductor;
     }
+
+    // mutual terms
     for (const auto& element : ladder.elements) {
         if (element.kind != Element::mutual || element.section != section)
             continue;
@@ -204,6 +212,8 @@ void check_matrix(const Eigen::MatrixXd& matrix, const std::vector<Conductor>& c
     Eigen::LLT<Eigen::MatrixXd> cholesky(matrix);
     if (cholesky.info() == Eigen::Success)
         return;
+
+    // least eigenvalue and its carriers
     Eigen::SelfAdjointEigenSolver<Eigen::MatrixXd> solver(matrix);
     double least = solver.eigenvalues()(0);
     Eigen::VectorXd shape = solver.eigenvectors().col(0);

@@ -42,36 +42,34 @@ struct Ladder {
     std::vector<Element> elements;
 };
 
-// the letter's six sections per 1500 um, and never fewer than two
+// One section per 250 um, and never fewer than two.
 int letter_sections(double length);
 
-// the longest length the study accepts, um
-constexpr double longest_length = 5000;
+constexpr double longest_length = 5000;  // um
 
-// shortest legal length for this set of conductors, um
+// um, where the mutual formula of the widest pair turns positive
 double shortest_length(const std::vector<Conductor>& conductors);
 
-// node index of a conductor as the deck names it, 0 at the near end and sections at the far end
+// Index 0 is the near end and sections the far end. A supply conductor's two ends are its supply node.
 std::string node(const Conductor& conductor, int index, int sections);
 
-// R and C of every conductor over its whole length, and L and K with inductance. Refuses a length out of range
-// and a pair whose mutual inductance is not positive
+// L and K are written only with inductance. A length out of range and a pair whose mutual inductance is not
+// positive are refused.
 Ladder build_ladder(const std::vector<Conductor>& conductors, const std::vector<Coupling>& couplings,
                     double length, int sections, bool inductance);
 
-// the partial inductance matrix of one section as the elements write it, signs included
+// partial matrix as written, signed
 Eigen::MatrixXd section_matrix(const Ladder& ladder, int conductors, int section);
 
-// refuses a written matrix with no Cholesky factor, naming its least eigenvalue and the conductors that carry it
+// Refuses a matrix with no Cholesky factor, naming its least eigenvalue and the conductors that carry it.
 void check_matrix(const Eigen::MatrixXd& matrix, const std::vector<Conductor>& conductors);
 
-// the ladder as SPICE element lines
 std::string spice_text(const Ladder& ladder);
 
-// zero-valued capacitors between every pair of conductors at each inner node position. They change no value,
-// but they make KLU order each section's dense block of mutual inductances on its own instead of merging the
-// blocks of all sections into one. At 3000 um and 12 sections the fill-in falls from 456,778 to 103,757 and an
-// RLC run from about 420 s to about 65 s
+// Zero-valued capacitors between every pair of conductors at each inner node position. They change no value, but
+// they make KLU order each section's dense block of mutual inductances on its own instead of merging the blocks of
+// all sections into one. At 3000 um and 12 sections the fill-in falls from 456,778 to 103,757 and an RLC run from
+// about 420 s to about 65 s.
 std::string ordering_text(const std::vector<Conductor>& conductors, int sections);
 
 }  // namespace haloop::wire

@@ -38,7 +38,7 @@ std::vector<int> driven(const std::vector<Conductor>& conductors, int victim, Dr
     return signals;
 }
 
-// the lumped impedance matrix of the whole length
+// whole-length impedance matrix
 Eigen::MatrixXcd impedance_matrix(const std::vector<Conductor>& conductors, double length, double omega,
                                   bool resistance)
 {
@@ -57,7 +57,7 @@ Eigen::MatrixXcd impedance_matrix(const std::vector<Conductor>& conductors, doub
     return impedance;
 }
 
-// sets the return currents that leave no drop on any return
+// return currents with no drop
 void add_returns(const std::vector<Conductor>& conductors, const Eigen::MatrixXcd& impedance,
                  Eigen::VectorXcd& current)
 {
@@ -68,6 +68,7 @@ void add_returns(const std::vector<Conductor>& conductors, const Eigen::MatrixXc
     if (returns.empty())
         throw Error("a loop needs at least one return conductor");
 
+    // shorted returns solved
     Eigen::VectorXcd drop = impedance * current;
     int size = static_cast<int>(returns.size());
     Eigen::MatrixXcd shorted(size, size);
@@ -97,11 +98,13 @@ std::complex<double> loop_impedance(const std::vector<Conductor>& conductors, do
         throw Error(fmt::format("loop length must be positive, not {} um", length));
     Eigen::MatrixXcd impedance = impedance_matrix(conductors, length, 2 * M_PI * frequency, resistance);
 
+    // driven and return currents
     Eigen::VectorXcd current = Eigen::VectorXcd::Zero(static_cast<int>(conductors.size()));
     for (int c : driven(conductors, victim, drive))
         current(c) = 1;
     add_returns(conductors, impedance, current);
 
+    // victim row
     std::complex<double> loop = (impedance.row(victim) * current)(0);
     if (!std::isfinite(loop.real()) || !std::isfinite(loop.imag()))
         throw Error(fmt::format("loop impedance of {} is not finite", conductors[victim].name));
@@ -115,20 +118,21 @@ spice::Deck loop_deck(const std::vector<Conductor>& conductors, const Ladder& la
     if (!ladder.inductance)
         throw Error("a loop deck needs a ladder with inductance");
 
-    // capacitance would add a shunt to the series loop
+    // series elements only, no shunt
     Ladder series = ladder;
     series.elements.clear();
     for (const auto& element : ladder.elements)
         if (element.kind != Element::capacitor)
             series.elements.push_back(element);
 
-    // an undriven signal is tied at its far end only, where it carries no current and cannot float
+    // An undriven signal is tied at its far end only, where it carries no current and cannot float.
     std::string sources;
     for (int c : driven(conductors, victim, drive))
         sources += fmt::format("Idrive{} 0 {} dc 0 ac 1\n", c, node(conductors[c], 0, ladder.sections));
     for (int c : driven(conductors, victim, Drive::all_in_phase))
         sources += fmt::format("Vfar{} {} 0 0\n", c, node(conductors[c], ladder.sections, ladder.sections));
 
+    // deck text
     spice::Deck deck;
     deck.name = fmt::format("loop_{}_{}", conductors[victim].name, drive_name(drive));
     deck.text = spice::fill(spice::read_template("loop.sp"),
@@ -156,12 +160,14 @@ double loop_inductance(const spice::Result& result, double frequency)
 std::vector<LoopResult> compare_loop(const std::vector<Conductor>& conductors, const Ladder& ladder, double length,
                                      int victim, const spice::PoolSettings& settings, double frequency)
 {
+    // AC runs
     const Drive drives[] = {Drive::victim_alone, Drive::all_in_phase};
     std::vector<spice::Deck> decks;
     for (Drive drive : drives)
         decks.push_back(loop_deck(conductors, ladder, victim, drive, frequency));
     auto runs = spice::run_all(decks, settings);
 
+    // against the formula
     std::vector<LoopResult> results;
     double omega = 2 * M_PI * frequency;
     for (size_t k = 0; k < runs.size(); ++k) {
