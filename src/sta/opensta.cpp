@@ -50,7 +50,7 @@ std::string word(const json& object, const std::string& name, const std::string&
     return object.at(name).get<std::string>();
 }
 
-// a Tcl word with every character that Tcl would read specially escaped
+// Tcl word, specials escaped
 std::string tcl_word(const std::string& text)
 {
     std::string word;
@@ -88,7 +88,7 @@ json read_json(const std::string& text)
     return report;
 }
 
-// one path of each edge at most
+// one path per edge
 std::vector<StaPath> read_paths(const json& paths)
 {
     if (!paths.is_array()) {
@@ -100,6 +100,8 @@ std::vector<StaPath> read_paths(const json& paths)
         if (name != "rise" && name != "fall") {
             throw Error("a path has the unknown edge " + name);
         }
+
+        // figures in ps
         const auto where = "the " + name + " path";
         StaPath path;
         path.edge = bus::parse_edge(name);
@@ -107,6 +109,8 @@ std::vector<StaPath> read_paths(const json& paths)
         path.stage = number(entry, "stage_ps", where);
         path.wire = number(entry, "wire_ps", where);
         path.far_slew = number(entry, "far_slew_ps", where);
+
+        // second path of an edge
         for (const auto& other : result) {
             if (other.edge == path.edge) {
                 throw Error("the OpenSTA report has two " + name + " paths");
@@ -117,13 +121,15 @@ std::vector<StaPath> read_paths(const json& paths)
     return result;
 }
 
-// every listed violation, checked against the report's count of each check
+// violations checked against counts
 std::vector<Violation> read_violations(const json& report)
 {
     const auto& violations = section(report, "violations");
     if (!violations.is_array()) {
         throw Error("the OpenSTA report's violations are not a list");
     }
+
+    // listed violations
     std::vector<Violation> result;
     std::map<std::string, long> listed{{"max_capacitance", 0}, {"max_slew", 0}};
     for (const auto& entry : violations) {
@@ -139,6 +145,8 @@ std::vector<Violation> read_violations(const json& report)
         ++listed[violation.check];
         result.push_back(violation);
     }
+
+    // count check
     const auto& counts = section(report, "violation_counts");
     for (const auto& [check, count] : listed) {
         if (!counts.is_object() || !counts.contains(check) || !counts.at(check).is_number_integer()) {
@@ -168,13 +176,15 @@ std::vector<std::string> warnings(const std::string& log)
     return found;
 }
 
-// run.tcl: the run's files and names as Tcl variables, then tcl/sta.tcl
+// Tcl variables, then tcl/sta.tcl
 void write_script(const StaRun& run, const fs::path& folder, const fs::path& report)
 {
     std::string libraries;
     for (const auto& file : run.liberty) {
         libraries += " " + tcl_word(fs::absolute(file).string());
     }
+
+    // file and name variables
     std::string text;
     text += "set liberty_files [list" + libraries + "]\n";
     text += "set verilog_file " + tcl_word(fs::absolute(run.verilog).string()) + "\n";
@@ -188,6 +198,8 @@ void write_script(const StaRun& run, const fs::path& folder, const fs::path& rep
     text += "set output_port " + tcl_word(run.output_port) + "\n";
     text += "set report_file " + tcl_word(fs::absolute(report).string()) + "\n";
     text += "source " + tcl_word(spice::source_file("tcl/sta.tcl").string()) + "\n";
+
+    // script file
     std::ofstream file(folder / "run.tcl", std::ios::binary | std::ios::trunc);
     file << text;
     file.close();
@@ -196,7 +208,7 @@ void write_script(const StaRun& run, const fs::path& folder, const fs::path& rep
     }
 }
 
-// a kill or a non-zero exit throws with the first error line of the log
+// first error line on failure
 void check_exit(int status, const fs::path& log, const std::string& see)
 {
     if (WIFSIGNALED(status)) {
@@ -231,6 +243,8 @@ StaReport parse_report(const std::string& text, const std::string& log)
     const json report = read_json(text);
     StaReport result;
     result.paths = read_paths(section(report, "paths"));
+
+    // both edges required
     for (const auto edge : {bus::Wave::rise, bus::Wave::fall}) {
         result.path(edge);
     }
@@ -242,12 +256,14 @@ StaReport parse_report(const std::string& text, const std::string& log)
 
 StaReport run_opensta(const StaRun& run, const fs::path& folder, const std::string& program)
 {
+    // script written
     fs::create_directories(folder);
     const auto log = folder / "sta.log";
     const auto report = folder / "report.json";
     fs::remove(report);
     write_script(run, folder, report);
 
+    // OpenSTA run
     const auto status = spice::run_tool({program, "-no_init", "-exit", "run.tcl"}, folder, log);
     const auto see = ", see " + log.string();
     check_exit(status, log, see);
@@ -255,6 +271,7 @@ StaReport run_opensta(const StaRun& run, const fs::path& folder, const std::stri
         throw Error("OpenSTA wrote no report " + report.string() + see);
     }
 
+    // report parsed
     try {
         return parse_report(read_text(report), read_text(log));
     } catch (const Error& error) {

@@ -8,7 +8,7 @@
 
 namespace haloop::sta {
 
-// what one OpenSTA run reads, and the victim's path that it reports
+// inputs and reported path
 struct StaRun {
     std::vector<std::filesystem::path> liberty;  // the kit's files (message 1212 is suppressed for the SIMPLE ones only)
     std::filesystem::path verilog, spef, sdc;
@@ -19,7 +19,7 @@ struct StaRun {
     std::string output_port = "out_m6_7";
 };
 
-// one far-end edge of the victim's path, ps
+// victim path edge, ps
 struct StaPath {
     bus::Wave edge = bus::Wave::rise;  // at the far end
     double path = 0;                   // input port to output port
@@ -28,7 +28,6 @@ struct StaPath {
     double far_slew = 0;               // at the receiver's input pin, between the Liberty's slew thresholds
 };
 
-// an electrical violation as OpenSTA reports it
 struct Violation {
     std::string check;  // max_capacitance or max_slew
     std::string pin;
@@ -45,12 +44,11 @@ struct StaReport {
     const StaPath& path(bus::Wave edge) const;
 };
 
-// the report that tcl/sta.tcl writes as JSON, with the warnings of its log. A missing or garbled path, section or
-// number throws
+// Reads the JSON that tcl/sta.tcl writes. A missing or garbled path, section or number throws.
 StaReport parse_report(const std::string& json, const std::string& log);
 
-// the report of an OpenSTA run of run.tcl in folder, with its log in sta.log. A missing program, a non-zero exit
-// or an unreadable report throws naming the log
+// Runs run.tcl in folder with its log in sta.log. A missing program, a non-zero exit or an unreadable report
+// throws, naming the log.
 StaReport run_opensta(const StaRun& run, const std::filesystem::path& folder, const std::string& program = "sta");
 
 }  // namespace haloop::sta

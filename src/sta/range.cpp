@@ -18,6 +18,7 @@ RangeCheck check_range(const TablePoint& point, const TableLimits& limits)
         if (!std::isfinite(value) || value < 0)
             throw Error(fmt::format("a load or slew of {} can't be placed in the tables", value));
 
+    // limits passed
     RangeCheck check;
     if (point.load > limits.max_capacitance)
         check.reasons.push_back(fmt::format("load {:.2f} fF past the max_capacitance {:.2f} fF of {}", point.load,
@@ -28,6 +29,8 @@ RangeCheck check_range(const TablePoint& point, const TableLimits& limits)
     for (const auto& violation : point.violations)
         check.reasons.push_back(fmt::format("OpenSTA {} at {}: {:.2f} against {:.2f}", violation.check, violation.pin,
                                             violation.value, violation.limit));
+
+    // inside and headroom
     check.inside = check.reasons.empty();
     check.headroom = 100 * std::min({1 - point.load / limits.max_capacitance, 1 - point.spice_slew / limits.last_slew,
                                      1 - point.sta_slew / limits.last_slew});

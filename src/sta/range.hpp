@@ -7,14 +7,13 @@
 
 namespace haloop::sta {
 
-// the ends of the kit's tables for one driver and receiver pair
+// table ends of a pair
 struct TableLimits {
     std::string driver, receiver;
     double max_capacitance = 0;  // fF, the driver's
     double last_slew = 0;        // ps, the receiver's last input slew index
 };
 
-// a point's place in the tables: its load on the driver, its ngspice far-end slew and OpenSTA's own report
 struct TablePoint {
     double load = 0;          // fF, wire plus receiver pin
     double spice_slew = 0;    // ps, ngspice far end between the slew thresholds
@@ -28,8 +27,7 @@ struct RangeCheck {
     double headroom = 0;               // least of 1 - value / limit over load and both slews, per cent
 };
 
-// whether a point lies within the driver's max_capacitance and the receiver's last slew index, with a clean
-// OpenSTA report. A value equal to its limit is inside
+// A value equal to its limit is inside. A point inside also needs a clean OpenSTA report.
 RangeCheck check_range(const TablePoint& point, const TableLimits& limits);
 
 }  // namespace haloop::sta

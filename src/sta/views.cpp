@@ -37,19 +37,19 @@ std::string value(double number)
     return fmt::format("{:.6g}", number);
 }
 
-// a node of a signal wire: its net and its SPEF name
+// node's net and SPEF name
 struct Place {
     int net = -1;
     std::string name;
 };
 
-// the nets of the window's signals, and every node of their wires as the deck names it. Any other node is AC
-// ground
+// other nodes are AC ground
 std::map<std::string, Place> signal_places(const bus::Window& window, int sections, const bus::CellUse& driver,
                                            const bus::CellUse& receiver, Parasitics& parasitics)
 {
     std::map<std::string, Place> places;
     for (size_t k = 0; k < window.signals.size(); ++k) {
+        // net and its pins
         const auto& signal = window.signals[k];
         Net net;
         net.name = bus::signal_name(signal);
@@ -58,6 +58,8 @@ std::map<std::string, Place> signal_places(const bus::Window& window, int sectio
         net.receiver_pin = receiver_instance(signal) + ":" + receiver.input;
         net.driver_cell = driver.netlist.name;
         net.receiver_cell = receiver.netlist.name;
+
+        // nodes by deck name
         for (int index = 0; index <= sections; ++index) {
             auto name = index == 0 ? net.driver_pin
                         : index == sections ? net.receiver_pin
@@ -102,12 +104,15 @@ void add_element(Parasitics& parasitics, const wire::Element& element, const Pla
 
 NetDerate derate_line(const std::string& line, int number)
 {
+    // command form
     std::smatch match;
     static const std::regex form(R"(^\s*set_timing_derate -late -(rise|fall) -net_delay (\S+) \[get_nets \{([^{}]*)\}\]\s*$)");
     if (!std::regex_match(line, match, form))
         throw Error(fmt::format("SDC line {} is a set_timing_derate of another form: {}", number, line));
     NetDerate derate;
     derate.edge = bus::parse_edge(match[1]);
+
+    // positive derate value
     const std::string word = match[2];
     size_t used = 0;
     try {
@@ -117,6 +122,8 @@ NetDerate derate_line(const std::string& line, int number)
     }
     if (used != word.size() || !std::isfinite(derate.value) || derate.value <= 0)
         throw Error(fmt::format("SDC line {} has the derate {}, not a positive number", number, word));
+
+    // net names
     std::istringstream names(match[3].str());
     for (std::string net; names >> net;)
         derate.nets.push_back(net);
@@ -153,6 +160,7 @@ std::string receiver_instance(const bus::Signal& signal)
 
 std::string verilog(const bus::Window& window, const bus::CellUse& driver, const bus::CellUse& receiver)
 {
+    // ports and wires
     std::string text = fmt::format("module {} ({}, {});\n", top_module, port_list(window, "in"),
                                    port_list(window, "out"));
     text += fmt::format("  input {};\n", port_list(window, "in"));
@@ -161,6 +169,8 @@ std::string verilog(const bus::Window& window, const bus::CellUse& driver, const
     for (const auto& signal : window.signals)
         wires += (wires.empty() ? "" : ", ") + bus::signal_name(signal);
     text += fmt::format("  wire {};\n\n", wires);
+
+    // driver and receiver per signal
     for (const auto& signal : window.signals) {
         auto name = bus::signal_name(signal);
         text += instance(driver.netlist.name, driver_instance(signal), driver, "in_" + name, name);
@@ -193,6 +203,7 @@ Parasitics extract(const bus::Window& window, const wire::Ladder& ladder, const 
     if (ladder.inductance)
         throw Error("a SPEF holds the RC ladder, and this ladder has inductance");
 
+    // elements onto nets
     Parasitics parasitics;
     auto places = signal_places(window, ladder.sections, driver, receiver, parasitics);
     auto place = [&](const std::string& node) {
@@ -241,6 +252,7 @@ Parasitics ground_couplings(const Parasitics& parasitics, double factor)
 
 std::string spef(const Parasitics& parasitics, const std::vector<std::string>& comments)
 {
+    // SPEF header
     std::string text = "*SPEF \"IEEE 1481-1998\"\n";
     text += fmt::format("*DESIGN \"{}\"\n", top_module);
     text += "*DATE \"\"\n*VENDOR \"haloop\"\n*PROGRAM \"haloop\"\n*VERSION \"1\"\n";
@@ -249,12 +261,14 @@ std::string spef(const Parasitics& parasitics, const std::vector<std::string>& c
     for (const auto& comment : comments)
         text += "// " + comment + "\n";
 
+    // port list
     text += "\n*PORTS\n";
     for (const auto& net : parasitics.nets)
         text += fmt::format("in_{} I\n", net.name);
     for (const auto& net : parasitics.nets)
         text += fmt::format("out_{} O\n", net.name);
 
+    // net sections
     for (const auto& net : parasitics.nets) {
         text += fmt::format("\n*D_NET {} {}\n*CONN\n", net.name, value(net.total()));
         text += fmt::format("*I {} O *D {}\n", net.driver_pin, net.driver_cell);
@@ -292,8 +306,12 @@ std::string derated_sdc(const std::string& base, const std::vector<std::string>&
     if (!text.empty() && text.back() != '\n')
         text += "\n";
     text += "\n";
+
+    // header comments
     for (const auto& comment : comments)
         text += "# " + comment + "\n";
+
+    // one command per derate
     for (const auto& derate : derates) {
         if (derate.nets.empty())
             throw Error(fmt::format("the {} derate names no net", bus::wave_name(derate.edge)));
@@ -313,6 +331,7 @@ std::string derated_sdc(const std::string& base, const std::vector<std::string>&
 
 std::vector<NetDerate> read_derates(const std::string& text, const std::vector<NetDerate>& expected)
 {
+    // set_timing_derate lines
     std::vector<NetDerate> found;
     std::istringstream lines(text);
     std::string line;
@@ -322,6 +341,8 @@ std::vector<NetDerate> read_derates(const std::string& text, const std::vector<N
         auto first = line.find_first_not_of(" \t");
         if (first == std::string::npos || line.compare(first, 17, "set_timing_derate") != 0)
             continue;
+
+        // expected once
         NetDerate derate = derate_line(line, number);
         auto same = [&](const NetDerate& other) { return other.edge == derate.edge && other.nets == derate.nets; };
         if (std::none_of(expected.begin(), expected.end(), same))

@@ -12,14 +12,14 @@ namespace haloop::sta {
 
 inline constexpr const char* top_module = "bus";
 
-// instance names as the bus deck has them
+// instance names of the deck
 std::string driver_instance(const bus::Signal& signal);    // XDm6_7
 std::string receiver_instance(const bus::Signal& signal);  // XRm6_7
 
-// the window's netlist, one driver and one receiver for each signal, with side inputs tied as the deck ties them
+// One driver and one receiver for each signal, with side inputs tied as the deck ties them.
 std::string verilog(const bus::Window& window, const bus::CellUse& driver, const bus::CellUse& receiver);
 
-// capacitance in fF and resistance in ohm, on nodes named as in the SPEF (XDm6_7:Y, m6_7:3, XRm6_7:A)
+// Capacitance in fF and resistance in ohm, on nodes named as in the SPEF (XDm6_7:Y, m6_7:3, XRm6_7:A).
 struct GroundCap {
     std::string node;
     double value = 0;
@@ -55,21 +55,21 @@ struct Parasitics {
     const Net& net(const std::string& name) const;
 };
 
-// the signal wires of an RC ladder. Capacitance to power, ground and grid conductors, which are AC ground,
-// becomes ground capacitance, and pin capacitance is left to the Liberty
+// Capacitance to power, ground and grid conductors, which are AC ground, becomes ground capacitance. Pin
+// capacitance is left to the Liberty.
 Parasitics extract(const bus::Window& window, const wire::Ladder& ladder, const bus::CellUse& driver,
                    const bus::CellUse& receiver);
 
-// Miller factor of a coupling: 0 for equal edges, 1 where a side is held, the opposite factor for opposite edges
+// The Miller factor is 0 for equal edges, 1 where a side is held and opposite for opposite edges.
 double switching_factor(bus::Wave first, bus::Wave second, double opposite);
 
-// every coupling grounded on both of its nets with the switching factor of the two wires' waves
+// couplings grounded by switching factor
 Parasitics decouple(const Parasitics& parasitics, const std::vector<bus::Wave>& waves, double opposite);
 
-// every signal-to-signal coupling grounded on both of its nets with one factor, as the late SPEF has them
+// One factor grounds every coupling on both of its nets, as the late SPEF has them.
 Parasitics ground_couplings(const Parasitics& parasitics, double factor);
 
-// IEEE 1481 text with the comments as // lines in its header
+// IEEE 1481 with // comments
 std::string spef(const Parasitics& parasitics, const std::vector<std::string>& comments);
 
 struct SdcSettings {
@@ -78,23 +78,23 @@ struct SdcSettings {
     double period = 10000;   // ps, of the virtual clock
 };
 
-// the base SDC: a virtual clock, zero input and output delays, the input slew and the receivers' load
+// virtual clock, slew and load
 std::string base_sdc(const SdcSettings& settings);
 
-// one wire class's late net derate, on the wire's edge at its load pins
+// a wire class's late derate
 struct NetDerate {
-    bus::Wave edge = bus::Wave::rise;
+    bus::Wave edge = bus::Wave::rise;  // at the load pins
     double value = 1;
     std::vector<std::string> nets;
     std::vector<std::string> comments;  // # lines above the command
 };
 
-// the base SDC, the header comments, and one set_timing_derate -late -net_delay per derate with six decimals
+// six decimals per derate
 std::string derated_sdc(const std::string& base, const std::vector<std::string>& comments,
                         const std::vector<NetDerate>& derates);
 
-// the derates of a derated SDC, one for each expected class (edge and nets) in its order. A garbled
-// set_timing_derate line, a missing class, a class given twice and a derate of no expected class throw
+// Gives one derate for each expected class (edge and nets) in its order. A garbled set_timing_derate line, a
+// missing class, a class given twice and a derate of no expected class throw.
 std::vector<NetDerate> read_derates(const std::string& text, const std::vector<NetDerate>& expected);
 
 }  // namespace haloop::sta
