@@ -217,19 +217,19 @@ spice::Deck leakage_deck(const study::Source& source, const CellSetup& cell, uns
     deck.name = fmt::format("{}_leakage_{}", cell.name, kit::when_tag(levels).substr(5));
     deck.loads = source.supply.loads;
     deck.measures = {"isupply", "iinput"};
-    deck.text = spice::fill(spice::read_template("cell.sp"), {
-        {"name", deck.name},
-        {"header", source.supply.header},
-        {"cells", cell.netlist.text},
-        {"vdd", spice::number(vdd)},
-        {"stimulus", fmt::format("Vin in 0 {}", spice::number(level))},
-        {"instance", bus::instance_line("Xcell", use, "in", "out")},
-        {"load", spice::number(1e-15)},
-        {"options", options},
-        {"step", "1p"},
-        {"stop", "2e-11"},
-        {"measures", ".meas tran isupply find i(Vsupply) at=2e-11\n.meas tran iinput find i(Vin) at=2e-11\n"},
-    });
+    spice::CellDeck cell_deck;
+    cell_deck.name = deck.name;
+    cell_deck.header = source.supply.header;
+    cell_deck.cells = cell.netlist.text;
+    cell_deck.stimulus = fmt::format("Vin in 0 {}", spice::number(level));
+    cell_deck.instance = bus::instance_line("Xcell", use, "in", "out");
+    cell_deck.options = options;
+    cell_deck.step = "1p";
+    cell_deck.stop = "2e-11";
+    cell_deck.measures = ".meas tran isupply find i(Vsupply) at=2e-11\n.meas tran iinput find i(Vin) at=2e-11\n";
+    cell_deck.vdd = vdd;
+    cell_deck.load = 1e-15;
+    deck.text = spice::cell_deck_text(cell_deck);
     return deck;
 }
 
@@ -597,19 +597,19 @@ spice::Deck arc_deck(const study::Source& source, const CellSetup& cell, const A
     deck.loads = source.supply.loads;
     deck.measures = {"d1", "s1", "v1", "i1", "j1", "hi1", "lo1", "q1", "d2", "s2", "v2", "i2", "j2", "hi2", "lo2", "q2"};
     deck.facts = {{"slew_ps", run.slew}, {"load_ff", run.load}, {"window_ps", run.window}, {"step_ps", run.step}};
-    deck.text = spice::fill(spice::read_template("cell.sp"), {
-        {"name", deck.name},
-        {"header", source.supply.header},
-        {"cells", cell.netlist.text},
-        {"vdd", spice::number(vdd)},
-        {"stimulus", spice::cell_source(edges, vdd)},
-        {"instance", bus::instance_line("Xcell", use, "in", "out")},
-        {"load", spice::number(run.load * 1e-15)},
-        {"options", options},
-        {"step", ps(run.step)},
-        {"stop", ps(stop + run.step)},
-        {"measures", measures},
-    });
+    spice::CellDeck cell_deck;
+    cell_deck.name = deck.name;
+    cell_deck.header = source.supply.header;
+    cell_deck.cells = cell.netlist.text;
+    cell_deck.stimulus = spice::cell_source(edges, vdd);
+    cell_deck.instance = bus::instance_line("Xcell", use, "in", "out");
+    cell_deck.options = options;
+    cell_deck.step = ps(run.step);
+    cell_deck.stop = ps(stop + run.step);
+    cell_deck.measures = measures;
+    cell_deck.vdd = vdd;
+    cell_deck.load = run.load * 1e-15;
+    deck.text = spice::cell_deck_text(cell_deck);
     return deck;
 }
 

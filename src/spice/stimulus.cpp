@@ -62,4 +62,21 @@ std::string edge_measures(const CellEdge& edge, Crossing output, const kit::Head
     return text;
 }
 
+std::string cell_deck_text(const CellDeck& deck)
+{
+    return fill(read_template("cell.sp"), {
+        {"name", deck.name},
+        {"header", deck.header},
+        {"cells", deck.cells},
+        {"vdd", number(deck.vdd)},
+        {"stimulus", deck.stimulus},
+        {"instance", deck.instance},
+        {"load", number(deck.load)},
+        {"options", deck.options},
+        {"step", deck.step},
+        {"stop", deck.stop},
+        {"measures", deck.measures},
+    });
+}
+
 }  // namespace haloop::spice

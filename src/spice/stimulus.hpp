@@ -28,4 +28,13 @@ std::string cell_source(const std::vector<CellEdge>& edges, double vdd);
 // The input's first crossing triggers the delay.
 std::string edge_measures(const CellEdge& edge, Crossing output, const kit::Header& header, double vdd);
 
+// the fields of templates/cell.sp, one cell from in to out on a lumped load
+struct CellDeck {
+    std::string name, header, cells, stimulus, instance, options, step, stop, measures;
+    double vdd = 0;   // V
+    double load = 0;  // F
+};
+
+std::string cell_deck_text(const CellDeck& deck);
+
 }  // namespace haloop::spice

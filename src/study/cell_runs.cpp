@@ -88,19 +88,19 @@ void add_decks(CellPlan& plan, const Source& source, const KitCell& cell, const 
         deck.name = point.name() + (states.size() > 1 ? "_" + tag : "");
         deck.loads = source.supply.loads;
         deck.measures = {"delay", "slew"};
-        deck.text = spice::fill(spice::read_template("cell.sp"), {
-            {"name", deck.name},
-            {"header", source.supply.header},
-            {"cells", cell.netlist.text},
-            {"vdd", spice::number(vdd)},
-            {"stimulus", stimulus},
-            {"instance", bus::instance_line("Xcell", use, "in", "out")},
-            {"load", spice::number(point.load * cell.capacitance * 1e-15)},
-            {"options", "klu"},
-            {"step", "1p"},
-            {"stop", spice::number(stop * 1e-12)},
-            {"measures", measures},
-        });
+        spice::CellDeck cell_deck;
+        cell_deck.name = deck.name;
+        cell_deck.header = source.supply.header;
+        cell_deck.cells = cell.netlist.text;
+        cell_deck.stimulus = stimulus;
+        cell_deck.instance = bus::instance_line("Xcell", use, "in", "out");
+        cell_deck.options = "klu";
+        cell_deck.step = "1p";
+        cell_deck.stop = spice::number(stop * 1e-12);
+        cell_deck.measures = measures;
+        cell_deck.vdd = vdd;
+        cell_deck.load = point.load * cell.capacitance * 1e-15;
+        deck.text = spice::cell_deck_text(cell_deck);
         point.runs.push_back(plan.decks.size());
         point.states.push_back(tag);
         plan.decks.push_back(deck);
