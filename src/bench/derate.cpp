@@ -152,15 +152,12 @@ DerateOutcome DeratePass::run()
     write_sdc();
     judge_unseen();
 
-    // An unfitted late factor ends the pass with ok left false.
+    // late bound
     auto late = fit_late_factor();
-    if (!late) {
-        outcome_.warnings = views_.warnings();
-        return outcome_;
-    }
-    judge_late(*late);
+    if (late)
+        judge_late(*late);
     outcome_.warnings = views_.warnings();
-    outcome_.ok = ok_;
+    outcome_.ok = late && ok_;
     return outcome_;
 }
 

@@ -69,12 +69,6 @@ constexpr double generous_factor = 10;  // the lowv ratio run keeps the old wind
 // a ramp stopped both the default method and plain gear with "Timestep too small"
 constexpr const char* options = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15";
 
-double ramp_of(const kit::Header& header, double slew)
-{
-    double span = (header.slew_upper_rise - header.slew_lower_rise) / 100;
-    return slew * header.slew_derate / span;
-}
-
 std::string number_tag(double value)
 {
     auto text = fmt::format("{:g}", value);
@@ -97,7 +91,7 @@ ArcRun plan_run(const CellSetup& cell, const kit::TimingArc& estimate_arc, doubl
     ArcRun run;
     run.slew = slew;
     run.load = load;
-    run.window = std::max(ramp_of(cell.header, slew) + factor * ratio * estimate.time, least_window_ps);
+    run.window = std::max(spice::input_ramp(cell.header, slew) + factor * ratio * estimate.time, least_window_ps);
     run.step = std::clamp(ratio * estimate.slew / steps_per_slew, least_step_ps, most_step_ps);
     return run;
 }
@@ -574,7 +568,7 @@ spice::Deck arc_deck(const study::Source& source, const CellSetup& cell, const A
 {
     // window against ramp
     double vdd = source.supply.vdd;
-    double ramp = ramp_of(cell.header, run.slew);
+    double ramp = spice::input_ramp(cell.header, run.slew);
     if (!(run.window > ramp))
         throw Error(fmt::format("{}: a window of {:g} ps is no longer than the input ramp", cell.name, run.window));
     double first = start_ps, second = first + run.window, stop = second + run.window;

@@ -21,6 +21,12 @@ std::string rail(bool high, double vdd)
 
 }  // namespace
 
+double input_ramp(const kit::Header& header, double slew)
+{
+    double span = (header.slew_upper_rise - header.slew_lower_rise) / 100;
+    return slew * header.slew_derate / span;
+}
+
 std::string cell_source(const std::vector<CellEdge>& edges, double vdd)
 {
     if (edges.empty())

@@ -18,6 +18,10 @@ struct CellEdge {
     std::optional<double> from;  // ps, td of its crossings, so that an earlier edge's crossings are passed over
 };
 
+// The rail-to-rail time in ps of an input whose table slew, also ps, spans the library's slew thresholds, scaled
+// by slew_derate_from_library.
+double input_ramp(const kit::Header& header, double slew);
+
 // targeted output crossing
 enum class Crossing { first, last };
 

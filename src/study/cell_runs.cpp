@@ -68,8 +68,7 @@ void add_decks(CellPlan& plan, const Source& source, const KitCell& cell, const 
     const auto& header = cell.header;
     double vdd = source.supply.vdd;
     bool inverting = states.front().inverting;
-    double slew_span = (header.slew_upper_rise - header.slew_lower_rise) / 100;
-    double ramp = point.slew * cell.time * header.slew_derate / slew_span;
+    double ramp = spice::input_ramp(header, point.slew * cell.time);
 
     // the window is ten times the kit's own delay plus slew
     double stop = cell_start + ramp + 10 * (point.table_delay + point.table_slew) * cell.time;

@@ -1,3 +1,4 @@
+#include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
@@ -67,4 +68,12 @@ TEST_CASE("edge measures take the thresholds of their own edges and the crossing
     CHECK(spice::edge_measures(fall, spice::Crossing::first, thresholds(), 0.7) ==
           ".meas tran delay_fall trig v(in) val=0.28 fall=1 td=9e-11 targ v(out) val=0.42 rise=1 td=9e-11\n"
           ".meas tran slew_fall trig v(out) val=0.07 rise=1 td=9e-11 targ v(out) val=0.63 rise=1 td=9e-11\n");
+}
+
+TEST_CASE("an input ramp is the table slew over the library's slew span, scaled by its slew derate")
+{
+    // 80 ps between 10 % and 90 % with a slew derate of 0.5: 80 * 0.5 / 0.8 = 50 ps rail to rail
+    auto header = thresholds();
+    header.slew_derate = 0.5;
+    CHECK(spice::input_ramp(header, 80) == Catch::Approx(50).epsilon(1e-12));
 }
