@@ -430,7 +430,7 @@ An [[sta]] sample names a driver and receiver pair, the victim's layer and edges
 
 A point is compared only where it lies inside the tables of the Liberty that OpenSTA reads. Its load on the driver, the SPEF total of the victim plus the receiver's input pin capacitance, must be within the driver's max_capacitance. Its ngspice far-end slew must be within the last input slew index of the receiver's tables from the switching pin, and OpenSTA's report must show no violation anywhere in the design. A value equal to its limit is inside. A point outside is printed with each limit it passed and counted in ``paths_beyond_table``, and a training point outside fails the bench, because its fit would rest on OpenSTA's extrapolation. OpenSTA reports each pin's slew at its worse edge, so a falling point whose rising slew passes the limit is left out as well. The headroom of a point is the least of 1 - value / limit over its load, its ngspice slew and its OpenSTA slew. The samples of the project keep 10 % on every point, and a [[goal]] of both configurations holds ``least_table_headroom_pct`` to at least 10, so that a small shift cannot move a point in or out unseen.
 
-The error of a compared path is (STA - ngspice) / ngspice, for the path delay and for the stage delay, and the worst of each is the greatest magnitude over every pattern and sample. The specification bounds both at 10 %, the bound for whole timed paths. A pattern of a sample with no compared path fails the bench.
+The error of a compared path is (STA - ngspice) / ngspice, for the path delay and for the stage delay, and the worst of each is the greatest magnitude over every pattern and sample. The specification bounds both at 10 %, the bound for whole timed paths. Every sample of the project runs at the default input ramp of 48 ps from 20 to 80 %, and its figures hold at that ramp only, because the error moves with the ramp. A pattern of a sample with no compared path fails the bench.
 
 .. list-table:: Figures of the sta bench
    :header-rows: 1
@@ -1830,7 +1830,7 @@ Each run drives the cell on a lumped load with a straight input ramp of slew / 0
    * - ``q1``, ``q2``
      - charge that the switching input's source delivers in the half
 
-Pin capacitance is the charge over the swing, rise_capacitance from the rising half and fall_capacitance from the falling half of the run at the first grid point of the first arc from that pin, and capacitance is their mean. leakage_power is written for every state of the inputs with its ``when``, from the power that every source delivers in a DC state, and cell_leakage_power is the mean of the states. Internal power is not written, because signoff compares energy only where a library states it (``plan:liberty:internal_power``).
+Pin capacitance is the charge over the swing, rise_capacitance from the rising half and fall_capacitance from the falling half of the run at the first grid point of the first arc from that pin, and capacitance is their mean. leakage_power is written for every state of the inputs with its ``when``, and cell_leakage_power is the mean of the states. Each state's value is the power that every source delivers 20 ps into a transient started from the DC state, before the supply current has settled. In one state at lowv (NAND2xp5_ASAP7_75t_R, A * !B) it was seen to read more than a tenth below the DC power. Internal power is not written, because signoff compares energy only where a library states it (``plan:liberty:internal_power``).
 
 Run window
 ~~~~~~~~~~
@@ -2093,7 +2093,7 @@ studies/ci-lib-sta.toml times the R pair's m6 victim on the CI sample of Haloop'
      - 500 and 700 um
      - 600 um
 
-At tt the sample holds the nine paths that the kit's tables could not serve in studies/sta.toml (section "OpenSTA against ngspice"): pattern c at 1250 and 1500 um and pattern a at 850 and 1000 um, both edges, and pattern a at 700 um rising, with 1000 um as a training length. It goes on to 1900 um, where OpenSTA reads the rising far end of pattern a with 11.88 % of headroom on the last slew index of 1280 ps. 2000 um was tried first, in ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 02dd12e. Its rising far end read 1191.63 ps in OpenSTA, inside the index but with 6.9 % of headroom, short of the tenth that the samples keep, so 1900 um took its place. At lowv the factor is trained at 900 and 1150 um, where both edges' factors settle, and OpenSTA is judged at 500 and 700 um, because it misses from 900 um on (section "Reach of the lowv sample").
+At tt the sample holds the nine paths that the kit's tables could not serve in studies/sta.toml (section "OpenSTA against ngspice"): pattern c at 1250 and 1500 um and pattern a at 850 and 1000 um, both edges, and pattern a at 700 um rising, with 1000 um as a training length. It goes on to 1900 um, where OpenSTA reads the rising far end of pattern a with 11.88 % of headroom on the last slew index of 1280 ps. 2000 um was tried first, in ``haloop bench studies/ci-lib-sta.toml --corner tt --only sta`` at commit 02dd12e. Its rising far end read 1191.63 ps in OpenSTA, inside the index but with 6.9 % of headroom, short of the tenth that the samples keep, so 1900 um took its place. At lowv the factor is trained at 900 and 1150 um, where both edges' factors settle, and OpenSTA is judged at 500 and 700 um, because it misses from 900 um on. That reach holds at the default ramp of 48 ps only (section "Reach of the lowv sample").
 
 .. list-table:: sta bench on Haloop's CI sample, ``haloop bench studies/ci-lib-sta.toml --corner C --only sta``, tt at commit 0ed254b and lowv at commit da55b08
    :header-rows: 1
@@ -2209,7 +2209,7 @@ OpenSTA on Haloop's lowv file reads the rising path of pattern a, on the decoupl
      - +0.57 %
      - +11.35 %
 
-The falling path of pattern a stays within 5.76 % at every length. Pattern c's stage reads +7.26 % rising and +9.15 % falling at 700 um, and +10.19 % and +13.48 % at 1150 um (``plan:lowv:plain_stage``). The derate trained at 900 and 1150 um and checked at 1000 um gave a rising derate of 0.995317, a speed-up written as measured, and a falling derate of 1.001825, with stage bound ratios of 0.071 and 0.070 and pushout gate ratios of 0.597 and 0.401, but it read the rising path +10.70 % from ngspice RLC, the miss above, so the CI derate at lowv judges the falling class alone.
+The falling path of pattern a stays within 5.76 % at every length. At the 48 ps ramp, pattern c's stage reads +7.26 % rising and +9.15 % falling at 700 um, and +10.19 % and +13.48 % at 1150 um (``plan:lowv:plain_stage``). With a 10 ps ramp (20 to 80 %) the falling stage at 700 um fails the 10 % bound. No run of the project gives its figure. The derate trained at 900 and 1150 um and checked at 1000 um gave a rising derate of 0.995317, a speed-up written as measured, and a falling derate of 1.001825, with stage bound ratios of 0.071 and 0.070 and pushout gate ratios of 0.597 and 0.401, but it read the rising path +10.70 % from ngspice RLC, the miss above, so the CI derate at lowv judges the falling class alone.
 
 Trained at the short lengths, the factor behaves otherwise. ``haloop run studies/lowv-short-sta.toml`` at commit da55b08 trains it at 200 and 300 um: the rising path then reads +8.88 % at 250 um, and the rising class's derate, 1.004730, is resolved by lowv's own u (3u = 0.0102 ps against the least pushout of 0.0108 ps) and judged at 250 um with a pushout gate ratio of 0.328 and a path error of +8.90 %. The falling edge's opposite-edge factor does not settle there within 8 calls of OpenSTA, its last step being 0.000435, and the run exits non-zero (``plan:lowv:fall_factor``). Between 500 and 700 um the rising pushouts of the sweep, +0.022 and -0.033 ps, differ in sign, and such a class is not resolved (section "Net derate of each wire class").
 
